@@ -1,0 +1,67 @@
+# Block interfaces
+
+Every block is one subcircuit in circuits/, named as its file. Ports are listed in the order of the `.subckt` line. Levels are at tt (0.70 V, 25 C) unless a corner is named. The lane is budgeted at 0.645 V on the die (ss_cold, step load on) with resistors 15% high.
+
+## Conventions
+
+- Devices are `nmos_lvt` and `pmos_lvt` with `l=20n` and a fin count. Instance names start with N.
+- Every device carries `delvtrand={mmsig*agauss(0,1,1)}`. Decks set `.param mmsig=0`; the offset bench sets 12 mV.
+- Every resistor is `{R*rscale}` and every capacitor `{C*cscale}`.
+- Every local net of a subcircuit carries a `{cwire}` capacitor to vss (named `Cw_<net>`), ports excluded because the parent owns them.
+- CMOS control inputs are full-swing levels of vdd and vss, driven by the bench through 1 kohm.
+
+## Bias units
+
+All current-mode-logic tails are built from one unit so that one constant-swing replica biases them all.
+
+| Item | Value at tt |
+|---|---|
+| unit tail device | nmos_lvt, nfin=2, gate at vbn_cs, Vds near 0.10 V |
+| unit current I_u | 100 uA (held at 0.15 V over R_u) |
+| unit load R_u | 1500 ohm x rscale |
+| a stage with k units | tail k x (nfin=2), load R_u/k, drop 0.15 V at balance |
+| DAC unit device | nmos_lvt, nfin=1, gate at vbn_dac, 6.25 uA (I_u/16) |
+| latch clock unit | nmos_lvt, nfin=2, gate at vck_cm plus the clock swing, 100 uA at the crossing |
+
+Because the replica holds I_u times R_u at 0.15 V, a load drop keeps its tt value when rscale moves.
+
+## Ports
+
+| Block | Ports |
+|---|---|
+| termination | rxp rxn vcm_rx vss |
+| cal_switch | tp tn cp cn vcm_rx cal vdd vss |
+| ctle_stage | inp inn outp outn c0 c1 c2 vbn_cs vdd vss |
+| cml_buffer | inp inn outp outn vbn_cs vdd vss |
+| current_dac | outp outn b0 b1 b2 b3 b4 b5 vbn_dac vdd vss, parameter m (unit multiple) |
+| cml_latch | dp dn qp qn ckp ckn vdd vss, parameter k (units) |
+| phase_interpolator | ip in qp qn outp outn u0 .. u15 si sq vbn_cs vdd vss |
+| clock_buffer | inp inn outp outn vcm_out vbn_cs vdd vss (outputs AC-coupled, biased at vcm_out) |
+| cml_to_cmos | inp inn out vbn_cs vdd vss |
+| clock_divider | ck8 ck4 ck2 vdd vss |
+| deserialiser | din ck8 ck2 q0 q1 q2 q3 vdd vss |
+| bias | ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd vss |
+| decap | vdd vss |
+
+Parents include their children by `.include` in the decks only.
+
+| Parent | Ports | Holds |
+|---|---|---|
+| ctle | inp inn outp outn c0 c1 c2 vbn_cs vdd vss | two ctle_stage |
+| demux | dp dn ckp ckn evp evn odp odn te0..te5 to0..to5 vbn_dac vdd vss | five cml_latch, two current_dac (trims at L1 and L3 outputs) |
+| lane | see the architecture's lane ports | every block |
+
+## Signal levels
+
+| Net | Common mode | Swing |
+|---|---|---|
+| pad, termination | vcm_rx = 0.56 V (0.8 vdd) | 300 mVppd after the channel, 75 mVppd at 8 GHz |
+| CTLE and buffer outputs | vdd - 0.15 V | |
+| latch data and outputs | vdd - 0.15 V | 0.3 V single-ended full swing |
+| latch clock pairs | vck_cm, from the replica | at least 0.3 Vppd at 8 GHz |
+| bench clocks | vdd - 0.15 V | 400 mVppd open circuit behind 50 ohm a side |
+| CMOS outputs | rail to rail | |
+
+## Bit order
+
+data[0] and err[0] are the earliest bits of a clk_2g cycle and come from the even latches. data[2i] is the i-th even bit and data[2i+1] the i-th odd bit. The even latch (L1) samples on the falling edge of its ckp, which is the rising edge of the data clock ck_data_p - ck_data_n as taken at the demux port ckn.
