@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed once before design work by reviewers who had no part in it. They
+worked concrete cases by hand, and each fault below came with its failing case. A second
+reading of the plan added the cases R2-1 to R2-5. The last column says whether the covering
+test exists in this tree, and if not, which part brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Test exists
+   * - DR1
+     - At +-200 ppm the loop walks the interpolator 0.2 codes a word, so a lock test on
+       "code within +-2 codes over 256 words" never passes, and 1 MHz jitter and the code
+       wrap make it worse. A detector blinded by a pinned dlev freezes the code and reads
+       as locked.
+     - Lock and PRBS31 rows fail
+     - Lock is judged on the loop state: votes balanced within 1/8 of the nonzero votes, at
+       least 64 nonzero votes, integral register within 4 LSB over 256 words, dlev steady.
+       The phase accumulator wraps modulo 64 and is never clamped.
+     - Logic bench cases at +-200 ppm with jitter, a start at code 60, and a case with err
+       held low that must time out. Model rows cdr_lock, cdr_start_phases, prbs31_*.
+     - No: logic and model
+   * - DR2
+     - A current injected at a latch output is worth I/gm at its input, so 0.2 mA trims
+       reach 33 to 50 mV against +-60 mV, and a 120 mV threshold at a latch output would
+       take 0.7 mA out of a 0.3 V latch.
+     - Trim and threshold rows fail
+     - Every DAC is steered with a constant total, sized from the ff_cold gm with 25%
+       margin. dlev sits in the error buffer and fe_trim in the data buffer.
+     - Offset bench rows trim_range and threshold_range; an op check of the error-latch
+       swing at full dlev.
+     - No: offset bench
+   * - DR3
+     - Shorting the buffer output left the front end's 25 mV sigma outside calibration.
+     - Slow-corner eye lost on a mismatched lane
+     - The calibration switch opens the path from the termination and shorts the first
+       CTLE's inputs with transmission gates. fe_trim is set first, then each latch trim.
+     - Offset bench with mismatch on every device from the first CTLE to the latches; one
+       step-load lane run at ss_cold with the worst seed.
+     - Switch built (circuits/cal_switch.sp); bench no: offset bench
+   * - DR4
+     - At 0.645 V the second CTLE inherits 0.47 V and its tails keep 0.05 to 0.08 V; a
+       latch fed from a latch has no room for a clock pair and a tail; rscale 1.15 adds 15%
+       to every drop.
+     - prbs7_load and eye rows at ss_cold
+     - Stacks budgeted at 0.645 V with rscale 1.15. CML tails from a constant-swing
+       replica. The latch has no tail, and its clock common mode comes from a replica.
+     - An op run at ss_cold with the step load and a 7-bit run, printing the least
+       Vds - Vdsat of every tail and clock device; then prbs7_load and the eye rows.
+     - Replicas built (circuits/bias.sp); op run no: op bench
+   * - DR5
+     - Binary interpolator codes change five or six lines at quadrant boundaries. With
+       20 ps of skew the clock visits a far phase and the first divider can toggle twice.
+     - PRBS31 on silicon
+     - The interpolator takes 16 thermometer unit lines and two polarity lines, a polarity
+       moves only at zero weight, and an update moves one code.
+     - Row pi_slips in the pi bench; a logic bench check of one line an update. The lane
+       bench's decode is unit-tested for one line a step (tests/test_lane.cpp).
+     - Decode test yes; pi bench and logic no
+   * - DR6
+     - ngspice solves the operating point at the PWL's first value, so a leading 1 charges
+       the bench coupling capacitors for the whole run. A Q clock written as a phase starts
+       unbalanced.
+     - prbs7_tt
+     - Both driver legs sit at the common mode for the operating point and the first bits;
+       Q is a delayed sine.
+     - The lane bench fails its run when the mean differential at the termination is more
+       than 5 mV from the PRBS7 mean, or when latch clock crossings are not 62.5 +-1 ps
+       apart.
+     - Yes: lane bench
+   * - DR7
+     - The model knew only relative phase per code, and the clock path adds 10 to 15 ps.
+     - prbs7_tt margin and model_agreement
+     - The absolute sampling instant per code is measured on transistors, and the lane's
+       codes come from a model pass that replays the lane deck.
+     - The lane bench fails when the transistor sampling instant of the handed code is
+       more than 2 codes from the model's; model_agreement.
+     - No: model. The lane bench now picks its code from a transistor sweep of the latch
+       clock crossings.
+   * - DR8
+     - The model's eye came from its noisy PRBS31 run, 20 to 30% below a 127-bit PRBS7 eye.
+     - model_agreement
+     - The agreement eye is the model's noiseless replay of the transistor run.
+     - Eye-function unit test (h0 40 mV, h1 10 mV, h-1 5 mV gives 50 mVppd); model_agreement.
+     - Unit test yes (tests/test_meas.cpp); agreement no: model
+   * - DR9
+     - A decision reaches the logic 1.5 to 2 words after it is made, so a trim step counts
+       decisions of the previous code and lands about 30 mV off.
+     - offset_residual
+     - After each trim write the count waits 4 words. The model carries the measured
+       latency.
+     - Logic bench case with a +5 mV offset and 2 words of latency, every trim within 1 LSB.
+     - No: logic
+   * - DR10
+     - Pairs at J_pfT/2 with 0.17 V drops give about unity front-end gain at 8 GHz and a
+       33 mVppd eye at ss_hot.
+     - eye_height at ss_hot
+     - CTLE and buffer pairs near J_pfT/5, front end budgeted for a gain of 1.5 at 8 GHz at
+       ss_hot on the top code.
+     - The ctle bench prints gain_8g_top; eye_height and eye_width at ss_hot and ss_cold.
+     - ctle bench yes; eye rows no: lane_load

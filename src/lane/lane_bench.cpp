@@ -1,0 +1,372 @@
+// PRBS7 through driver, channel, package and the transistor lane, with the bench's own code search.
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "lane/spice.h"
+#include "lane/stimulus.h"
+#include "meas/bits.h"
+#include "meas/clock.h"
+#include "meas/energy.h"
+#include "meas/eye.h"
+#include "meas/prbs.h"
+#include "meas/signal.h"
+#include "meas/wave.h"
+
+namespace {
+
+// BENCH SETTINGS
+constexpr double ui = 62.5e-12;
+constexpr double edge = 15e-12;
+constexpr double driver_swing = 0.15;    // a leg, 600 mVppd open circuit
+constexpr double driver_common = 0.35;
+constexpr double clock_amplitude = 0.1;  // a leg, 400 mVppd open circuit
+constexpr int lead_bits = 16;            // legs held at common mode for the first 2 bits
+constexpr int hold_bits = 2;
+constexpr int compared_min = 127;
+constexpr int delay_span = 32;           // latency search, bits
+constexpr int tail_bits = 48;            // channel and pipeline latency allowance
+
+struct Codes {
+    int ctle = 7;
+    int pi = 0;
+    int fe_trim = 32;
+    int latch_trim = 32;
+    int dlev = 48;
+};
+
+std::string fmt(const char* format, double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, format, value);
+    return text;
+}
+
+// DECK PIECES
+std::string deck_head(const lane::Corner& corner, const std::string& title) {
+    std::ostringstream deck;
+    deck << "* " << title << "\n"
+         << ".include " << corner.header << "\n"
+         << ".include " << corner.netlist << "\n"
+         << ".include " << corner.root << "/circuits/ctle.sp\n"
+         << ".include " << corner.root << "/circuits/demux.sp\n"
+         << ".include " << corner.root << "/circuits/frontend.sp\n"
+         << ".include " << corner.root << "/circuits/clock_path.sp\n"
+         << ".include " << corner.root << "/circuits/lane.sp\n"
+         << ".include " << corner.root << "/benches/channel.inc\n"
+         << ".param mmsig=0\n";
+    return deck.str();
+}
+
+std::string supply(bool step_load) {
+    std::ostringstream deck;
+    deck << "* SUPPLY\n"
+         << "Vsup vsup 0 {vdd}\n"
+         << "Rpkg vsup vpkg1 50m\n"
+         << "Lpkg vpkg1 vpkg 0.25n\n"
+         << "Cpkg vpkg 0 2p\n"
+         << "Vmeas vpkg vdd_die 0\n";
+    if (step_load)
+        deck << "Iload vpkg 0 PULSE(0 20m 0.2n 20p 20p 230p 500p)\n";
+    deck << "Iib vsup ibias 50u\n"
+         << "Rib vsup ibias 1Meg\n";
+    return deck.str();
+}
+
+std::string clocks() {
+    std::ostringstream deck;
+    std::string amplitude = fmt("%.4f", clock_amplitude);
+    deck << "* CLOCKS\n"
+         << "Vcip cip_s 0 SIN({vdd-0.15} " << amplitude << " 8G 0 0 0)\n"
+         << "Vcin cin_s 0 SIN({vdd-0.15} -" << amplitude << " 8G 0 0 0)\n"
+         << "Vcqp cqp_s 0 SIN({vdd-0.15} " << amplitude << " 8G 31.25p 0 0)\n"
+         << "Vcqn cqn_s 0 SIN({vdd-0.15} -" << amplitude << " 8G 31.25p 0 0)\n"
+         << "Rcip cip_s cki_p 50\nRcin cin_s cki_n 50\nRcqp cqp_s ckq_p 50\nRcqn cqn_s ckq_n 50\n";
+    return deck.str();
+}
+
+// A CMOS control line at vdd or 0 behind 1 kohm.
+std::string control(const std::string& net, int level) {
+    return "Vc_" + net + " " + net + "_s 0 " + (level ? "{vdd}" : "0") + "\nRc_" + net + " " + net +
+           "_s " + net + " 1k\n";
+}
+
+std::string bus(const std::string& prefix, int value, int width) {
+    std::string text;
+    for (int bit = 0; bit < width; ++bit) text += control(prefix + std::to_string(bit), (value >> bit) & 1);
+    return text;
+}
+
+std::string bus_nets(const std::string& prefix, int width) {
+    std::string text;
+    for (int bit = 0; bit < width; ++bit) text += " " + prefix + std::to_string(bit);
+    return text;
+}
+
+std::string pi_controls(int code) {
+    lane::PiLines lines = lane::pi_decode(code);
+    std::string text;
+    for (int j = 0; j < 16; ++j) text += control("u" + std::to_string(j), lines.units[j]);
+    text += control("si", lines.sign_i);
+    text += control("sq", lines.sign_q);
+    return text;
+}
+
+// CTLE CODE SEARCH
+// One isolated bit through channel and front end for each code; the code with the widest
+// pulse-response eye at the data-latch input wins.
+struct Pulse {
+    int code;
+    double eye_mvppd;
+    double delay;  // driver bit centre to pulse peak at the latch input
+};
+
+Pulse pulse_run(const lane::Corner& corner, const Codes& codes, int ctle_code) {
+    const double start = 0.4e-9;
+    std::vector<int> bits(48, 0);
+    bits[0] = 1;
+    std::ostringstream deck;
+    deck << deck_head(corner, "ctle pulse search")
+         << supply(false)
+         << "* DRIVER\n"
+         << "Vdp dp_s 0 " << lane::pwl_text(lane::nrz_leg(bits, start, ui, edge, driver_common, driver_swing, 1)) << "\n"
+         << "Vdn dn_s 0 " << lane::pwl_text(lane::nrz_leg(bits, start, ui, edge, driver_common, driver_swing, -1)) << "\n"
+         << "Rdp dp_s drv_p 50\nRdn dn_s drv_n 50\n"
+         << "Xchannel drv_p drv_n rxp rxn channel\n"
+         << "* FRONT END\n"
+         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
+         << "Xfront rxp rxn cal" << bus_nets("c", 3) << bus_nets("fe", 6) << bus_nets("dl", 6)
+         << " dinp dinn einp einn vcm_rx vbn_cs vbn_dac vdd_die 0 frontend\n"
+         << "Xdemux_data dinp dinn vck_cm vck_cm devp devn dodp dodn" << bus_nets("tde", 6) << bus_nets("tdo", 6)
+         << " vbn_dac vdd_die 0 demux\n"
+         << "Xdemux_error einp einn vck_cm vck_cm eevp eevn eodp eodn" << bus_nets("tee", 6) << bus_nets("teo", 6)
+         << " vbn_dac vdd_die 0 demux\n"
+         << control("cal", 0) << bus("c", ctle_code, 3) << bus("fe", codes.fe_trim, 6) << bus("dl", codes.dlev, 6)
+         << bus("tde", codes.latch_trim, 6) << bus("tdo", codes.latch_trim, 6)
+         << bus("tee", codes.latch_trim, 6) << bus("teo", codes.latch_trim, 6)
+         << ".control\n"
+         << "tran 1p 3.4n\n"
+         << "let latch = v(dinp) - v(dinn)\n"
+         << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
+         << "wrdata pulse.txt latch\n"
+         << "echo ANALYSIS DONE\n"
+         << ".endc\n.end\n";
+    std::string name = "pulse_code" + std::to_string(ctle_code);
+    lane::run_ngspice(corner.dir, name, deck.str());
+
+    meas::Wave wave = meas::read_wrdata(corner.dir + "/pulse.txt");
+    const auto& time = wave.scale;
+    const auto& volts = wave.col("latch");
+
+    // AC coupling removes the zeros' level, so the response to one bit is twice the cursor.
+    size_t peak = 0;
+    for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] > start && volts[i] > volts[peak]) peak = i;
+    double peak_time = time[peak];
+    std::vector<double> cursors_mv;
+    const int pre = 2, post = 12;
+    for (int k = -pre; k <= post; ++k)
+        cursors_mv.push_back(1e3 * meas::at(time, volts, peak_time + k * ui) / 2.0);
+    Pulse pulse;
+    pulse.code = ctle_code;
+    pulse.eye_mvppd = meas::pulse_eye_mvppd(cursors_mv, pre);
+    pulse.delay = peak_time - (start + ui / 2);
+    return pulse;
+}
+
+// INTERPOLATOR CODE SEARCH
+// Latch clock crossings for a code, taken after the clock path has settled.
+std::vector<double> crossing_times(const lane::Corner& corner, int pi_code) {
+    std::ostringstream deck;
+    deck << deck_head(corner, "interpolator code search")
+         << supply(false) << clocks()
+         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
+         << "Xclock cki_p cki_n ckq_p ckq_n" << bus_nets("u", 16)
+         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vdd_die 0 clock_path\n"
+         << "Xdemux_data vcm_cml vcm_cml ckdp ckdn devp devn dodp dodn" << bus_nets("tde", 6) << bus_nets("tdo", 6)
+         << " vbn_dac vdd_die 0 demux\n"
+         << "Xdemux_error vcm_cml vcm_cml ckep cken eevp eevn eodp eodn" << bus_nets("tee", 6) << bus_nets("teo", 6)
+         << " vbn_dac vdd_die 0 demux\n"
+         << "Xclock_cmos ckcp ckcn ck8 vbn_cs vdd_die 0 cml_to_cmos\n"
+         << pi_controls(pi_code)
+         << bus("tde", 32, 6) << bus("tdo", 32, 6) << bus("tee", 32, 6) << bus("teo", 32, 6)
+         << ".control\n"
+         << "tran 1p 1.2n\n"
+         << "let clock = v(ckdp) - v(ckdn)\n"
+         << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
+         << "wrdata clock.txt clock\n"
+         << "echo ANALYSIS DONE\n"
+         << ".endc\n.end\n";
+    lane::run_ngspice(corner.dir, "clock_code" + std::to_string(pi_code), deck.str());
+    meas::Wave wave = meas::read_wrdata(corner.dir + "/clock.txt");
+    std::vector<double> times;
+    for (const auto& crossing : meas::crossings(wave.scale, wave.col("clock"), 0.0, 0.6e-9, 1.2e-9))
+        times.push_back(crossing.time);
+    if (times.size() < 4) throw std::runtime_error("latch clock does not toggle at code " + std::to_string(pi_code));
+    return times;
+}
+
+// Distance of the crossings from the wanted sampling phase, wrapped into +-ui/2.
+double phase_error(const std::vector<double>& crossings, double target) {
+    double sum = 0;
+    for (double time : crossings) {
+        double error = std::remainder(time - target, ui);
+        sum += error;
+    }
+    return sum / crossings.size();
+}
+
+int best_pi_code(const lane::Corner& corner, double target, std::map<int, double>& errors) {
+    auto measure = [&](int code) {
+        code = ((code % 64) + 64) % 64;
+        if (!errors.count(code)) errors[code] = phase_error(crossing_times(corner, code), target);
+        return std::fabs(errors[code]);
+    };
+    int best = 0;
+    for (int code = 0; code < 64; code += 4)
+        if (measure(code) < measure(best)) best = code;
+    int coarse = best;
+    for (int code = coarse - 3; code <= coarse + 3; ++code)
+        if (measure(code) < measure(best)) best = ((code % 64) + 64) % 64;
+    return best;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        bool step_load = argc > 1 && std::string(argv[1]) == "--load";
+        lane::Corner corner = lane::corner_from_env();
+        Codes codes;
+
+        // CTLE CODE
+        Pulse best{-1, -1e9, 0};
+        for (int code = 0; code < 8; ++code) {
+            Pulse pulse = pulse_run(corner, codes, code);
+            std::printf("search: ctle_code %d pulse eye %.1f mVppd, delay %.1f ps\n", code, pulse.eye_mvppd,
+                        pulse.delay * 1e12);
+            if (pulse.eye_mvppd > best.eye_mvppd) best = pulse;
+        }
+        codes.ctle = best.code;
+
+        // INTERPOLATOR CODE
+        double target = hold_bits * ui + ui / 2 + best.delay;
+        std::map<int, double> errors;
+        codes.pi = best_pi_code(corner, target, errors);
+        for (const auto& entry : errors)
+            std::printf("search: pi_code %d phase error %.1f ps\n", entry.first, entry.second * 1e12);
+
+        // PRBS7 RUN
+        int compared_bits = compared_min + delay_span;
+        int total_bits = lead_bits + compared_bits + tail_bits;
+        meas::Prbs generator = meas::prbs7();
+        std::vector<int> sent = generator.bits(total_bits - hold_bits);
+        std::vector<int> driven(sent);
+        double start = hold_bits * ui;
+        double stop = (total_bits + 1) * ui;
+
+        std::ostringstream deck;
+        deck << deck_head(corner, "lane PRBS7") << supply(step_load) << clocks()
+             << "* DRIVER\n"
+             << "Vdp dp_s 0 " << lane::pwl_text(lane::nrz_leg(driven, start, ui, edge, driver_common, driver_swing, 1)) << "\n"
+             << "Vdn dn_s 0 " << lane::pwl_text(lane::nrz_leg(driven, start, ui, edge, driver_common, driver_swing, -1)) << "\n"
+             << "Rdp dp_s drv_p 50\nRdn dn_s drv_n 50\n"
+             << "Xchannel drv_p drv_n rxp rxn channel\n"
+             << "* LANE\n"
+             << "Xlane rxp rxn vdd_die 0 cki_p cki_n ckq_p ckq_n ibias" << bus_nets("c", 3) << bus_nets("fe", 6)
+             << bus_nets("tde", 6) << bus_nets("tdo", 6) << bus_nets("tee", 6) << bus_nets("teo", 6)
+             << bus_nets("dl", 6) << bus_nets("u", 16) << " si sq cal" << bus_nets("d", 8) << bus_nets("e", 8)
+             << " clk_2g lane\n"
+             << control("cal", 0) << bus("c", codes.ctle, 3) << bus("fe", codes.fe_trim, 6)
+             << bus("tde", codes.latch_trim, 6) << bus("tdo", codes.latch_trim, 6)
+             << bus("tee", codes.latch_trim, 6) << bus("teo", codes.latch_trim, 6)
+             << bus("dl", codes.dlev, 6) << pi_controls(codes.pi)
+             << ".control\n"
+             << "tran 1p " << fmt("%.4e", stop) << "\n"
+             << "let latch = v(xlane.dinp) - v(xlane.dinn)\n"
+             << "let clock = v(xlane.ckdp) - v(xlane.ckdn)\n"
+             << "let term = v(rxp) - v(rxn)\n"
+             << "let supply = -i(vmeas)\n"
+             << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
+             << "wrdata lane.txt latch clock term supply clk_2g d0 d1 d2 d3 d4 d5 d6 d7\n"
+             << "echo ANALYSIS DONE\n"
+             << ".endc\n.end\n";
+        lane::run_ngspice(corner.dir, "lane", deck.str());
+
+        meas::Wave wave = meas::read_wrdata(corner.dir + "/lane.txt");
+        const auto& time = wave.scale;
+
+        // WORDS AT CLK_2G
+        // The deserialiser updates on the rising edge of clk_2g, so words are read on the falling one.
+        std::vector<double> capture;
+        for (const auto& crossing : meas::crossings(time, wave.col("clk_2g"), corner.vdd / 2, 0.5e-9, stop))
+            if (!crossing.rising) capture.push_back(crossing.time);
+        std::vector<std::vector<int>> lines;
+        for (int bit = 0; bit < 8; ++bit)
+            lines.push_back(meas::sample_cmos(time, wave.col("d" + std::to_string(bit)), capture, corner.vdd));
+        std::vector<int> received = meas::bits_from_lines(lines);
+
+        // ALIGNMENT
+        std::vector<int> compared(sent.begin() + (lead_bits - hold_bits), sent.end() - tail_bits);
+        double first_capture = capture.front();
+        // The pulse search gives the front end's delay, and the pipeline adds at most delay_span bits.
+        double earliest = start + (lead_bits - hold_bits) * ui + best.delay;
+        int delay_min = (int)std::floor((earliest - first_capture) / ui) - 8;
+        meas::Alignment alignment =
+            meas::align_by_delay(compared, received, delay_min, delay_min + delay_span, compared_min);
+
+        // EYE AT THE DATA-LATCH INPUT
+        double window_start = start + (lead_bits - hold_bits) * ui + best.delay;
+        double window_stop = window_start + compared_min * ui;
+        std::vector<double> instants;
+        std::vector<int> eye_bits;
+        for (const auto& crossing : meas::crossings(time, wave.col("clock"), 0.0, window_start, window_stop)) {
+            long index = std::lround((crossing.time - start - ui / 2 - best.delay) / ui);
+            if (index < 0 || index >= (long)sent.size()) continue;
+            instants.push_back(crossing.time);
+            eye_bits.push_back(sent[index]);
+        }
+        meas::Eye eye = meas::sampled_eye(time, wave.col("latch"), eye_bits, instants, ui);
+
+        // ENERGY
+        meas::Energy energy = meas::supply_energy(time, wave.col("supply"), corner.vdd, window_start, window_stop);
+
+        // DR6 CHECKS
+        double term_start = start + (lead_bits - hold_bits) * ui + best.delay;
+        std::vector<int> window_bits(sent.begin() + (lead_bits - hold_bits),
+                                     sent.begin() + (lead_bits - hold_bits) + compared_min);
+        double amplitude = 0;
+        for (double value : wave.col("term")) amplitude = std::max(amplitude, std::fabs(value));
+        meas::MeanCheck mean = meas::prbs_mean_check(time, wave.col("term"), term_start - best.delay,
+                                                     term_start - best.delay + compared_min * ui, window_bits,
+                                                     amplitude);
+        auto clock_edges = meas::crossings(time, wave.col("clock"), 0.0, window_start, window_stop);
+        meas::Spacing spacing = meas::crossing_spacing(clock_edges, ui);
+
+        std::printf("ctle_code = %d\npi_code = %d\n", codes.ctle, codes.pi);
+        std::printf("latency_bits = %d\n", alignment.delay);
+        std::printf("mean_deviation_mv = %.3f\n", mean.deviation_mv);
+        std::printf("clock_spacing_error_ps = %.3f\n", spacing.worst_deviation * 1e12);
+        std::printf("errors = %ld\nbits = %ld\n", alignment.errors, alignment.compared);
+        std::printf("energy_pj_per_bit = %.4f\n", energy.pj_per_bit);
+        std::printf("eye_height_mv = %.2f\neye_width_ui = %.4f\n", eye.height_mv, eye.width_ui);
+
+        bool failed = false;
+        if (std::fabs(mean.deviation_mv) > 5.0) {
+            std::printf("lane: mean differential at the termination %.2f mV from the PRBS7 mean\n", mean.deviation_mv);
+            failed = true;
+        }
+        if (std::fabs(spacing.worst_deviation) > 1e-12) {
+            std::printf("lane: latch clock crossings %.2f ps from 62.5 ps\n", spacing.worst_deviation * 1e12);
+            failed = true;
+        }
+        return failed ? 1 : 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "lane: %s\n", error.what());
+        return 1;
+    }
+}

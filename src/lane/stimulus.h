@@ -1,0 +1,30 @@
+#pragma once
+#include <string>
+#include <vector>
+
+namespace lane {
+
+// A piecewise-linear source as (time, value) corners.
+using Pwl = std::vector<std::pair<double, double>>;
+
+// NRZ levels of one leg: before start the leg sits at the common mode, then bit k holds
+// common + sign * swing from start + k ui, with linear edges of the given width centred on
+// each bit boundary. sign is +1 for the P leg and -1 for the N leg.
+Pwl nrz_leg(const std::vector<int>& bits, double start, double ui, double edge, double common,
+            double swing, int sign);
+
+// ngspice PWL text, one corner a pair.
+std::string pwl_text(const Pwl& corners);
+
+// INTERPOLATOR DECODE
+struct PiLines {
+    int units[16];  // u0..u15, thermometer: the first n lines high give the Q pair n units
+    int sign_i;     // 1 inverts the I contribution
+    int sign_q;
+};
+
+// Code 0..63, 16 codes a quadrant, phase rising with code. Each one-code step changes one
+// unit line; a polarity changes only where its pair's weight is zero.
+PiLines pi_decode(int code);
+
+}

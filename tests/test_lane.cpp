@@ -1,0 +1,79 @@
+#include "check.h"
+#include "lane/stimulus.h"
+
+#include <cstdlib>
+
+// NRZ LEGS
+CHECK_CASE(leg_levels_and_edges) {
+    auto corners = lane::nrz_leg({1, 0, 0, 1}, 100e-12, 62.5e-12, 15e-12, 0.35, 0.15, 1);
+    // hold, rise into the first 1, fall at the 1-0 boundary, rise at 0-1
+    check::require(corners.size() == 7, "corner count " + std::to_string(corners.size()));
+    check::near(corners[0].second, 0.35, 1e-12, "common mode before start");
+    check::near(corners[1].first, 92.5e-12, 1e-15, "first edge begins half an edge early");
+    check::near(corners[2].first, 107.5e-12, 1e-15, "first edge ends half an edge late");
+    check::near(corners[2].second, 0.50, 1e-12, "one on the P leg");
+    check::near(corners[3].first, 162.5e-12 - 7.5e-12, 1e-15, "falling edge at the second boundary");
+    check::near(corners[4].second, 0.20, 1e-12, "zero on the P leg");
+    check::near(corners[5].first, 287.5e-12 - 7.5e-12, 1e-15, "rising edge at the fourth boundary");
+}
+
+CHECK_CASE(leg_sign_mirrors) {
+    auto p = lane::nrz_leg({1, 0}, 50e-12, 62.5e-12, 15e-12, 0.35, 0.15, 1);
+    auto n = lane::nrz_leg({1, 0}, 50e-12, 62.5e-12, 15e-12, 0.35, 0.15, -1);
+    check::require(p.size() == n.size(), "same corners");
+    for (size_t i = 0; i < p.size(); ++i) {
+        check::near(p[i].first, n[i].first, 1e-18, "same times");
+        check::near(p[i].second + n[i].second, 0.70, 1e-12, "legs mirror about the common mode");
+    }
+}
+
+CHECK_CASE(leg_bad_input) {
+    check::throws([] { lane::nrz_leg({}, 50e-12, 62.5e-12, 15e-12, 0.35, 0.15, 1); }, "no bits");
+    check::throws([] { lane::nrz_leg({1, 2}, 50e-12, 62.5e-12, 15e-12, 0.35, 0.15, 1); }, "bit 2");
+    check::throws([] { lane::nrz_leg({1}, 5e-12, 62.5e-12, 15e-12, 0.35, 0.15, 1); }, "start before edge");
+    check::throws([] { lane::nrz_leg({1}, 50e-12, 62.5e-12, 70e-12, 0.35, 0.15, 1); }, "edge longer than ui");
+    check::throws([] { lane::nrz_leg({1}, 50e-12, 62.5e-12, 15e-12, 0.35, 0.15, 0); }, "sign 0");
+}
+
+CHECK_CASE(pwl_text_format) {
+    std::string text = lane::pwl_text({{0.0, 0.35}, {1e-12, 0.5}});
+    check::require(text == "PWL( 0.000000e+00 0.350000 1.000000e-12 0.500000 )", text);
+}
+
+// INTERPOLATOR DECODE
+static int ones(const lane::PiLines& lines) {
+    int count = 0;
+    for (int j = 0; j < 16; ++j) count += lines.units[j];
+    return count;
+}
+
+CHECK_CASE(pi_decode_quadrants) {
+    check::require(ones(lane::pi_decode(0)) == 0 && !lane::pi_decode(0).sign_i && !lane::pi_decode(0).sign_q,
+                   "code 0 is all I, positive");
+    check::require(ones(lane::pi_decode(16)) == 16 && lane::pi_decode(16).sign_i, "code 16 is all Q, I inverted");
+    check::require(ones(lane::pi_decode(32)) == 0 && lane::pi_decode(32).sign_q, "code 32 is all -I");
+    check::require(ones(lane::pi_decode(48)) == 16 && !lane::pi_decode(48).sign_i && lane::pi_decode(48).sign_q,
+                   "code 48 is all -Q");
+    check::require(ones(lane::pi_decode(5)) == 5, "code 5 has five Q units");
+    check::require(ones(lane::pi_decode(21)) == 11, "code 21 has eleven Q units");
+}
+
+CHECK_CASE(pi_decode_one_line_a_step) {
+    for (int code = 0; code < 64; ++code) {
+        auto now = lane::pi_decode(code);
+        auto next = lane::pi_decode((code + 1) % 64);
+        int unit_changes = 0;
+        for (int j = 0; j < 16; ++j) unit_changes += now.units[j] != next.units[j];
+        check::require(unit_changes == 1, "one unit line from code " + std::to_string(code));
+        int q_weight = ones(next), i_weight = 16 - q_weight;
+        if (now.sign_i != next.sign_i) check::require(i_weight == 0, "I polarity moves at zero weight");
+        if (now.sign_q != next.sign_q) check::require(q_weight == 0, "Q polarity moves at zero weight");
+    }
+}
+
+CHECK_CASE(pi_decode_range) {
+    check::throws([] { lane::pi_decode(-1); }, "code -1");
+    check::throws([] { lane::pi_decode(64); }, "code 64");
+}
+
+int main() { return check::run("lane"); }

@@ -12,16 +12,16 @@ Every block is one subcircuit in circuits/, named as its file. Ports are listed 
 
 ## Bias units
 
-All current-mode-logic tails are built from one unit so that one constant-swing replica biases them all.
+All current-mode-logic tails are built from one unit so that one constant-swing replica biases them all. A quick sweep puts J_pfT of nmos_lvt near 15 uA/fin at tt (Vds 0.35 V), so J_pfT/2 is near 7.5 uA/fin and J_pfT/5 near 3 uA/fin. The tables in tables/ replace these figures.
 
 | Item | Value at tt |
 |---|---|
-| unit tail device | nmos_lvt, nfin=2, gate at vbn_cs, Vds near 0.10 V |
+| unit tail device | nmos_lvt, nfin=16, gate at vbn_cs (near 0.45 V), Vds near 0.10 V |
 | unit current I_u | 100 uA (held at 0.15 V over R_u) |
 | unit load R_u | 1500 ohm x rscale |
-| a stage with k units | tail k x (nfin=2), load R_u/k, drop 0.15 V at balance |
+| a stage with k units | tail nfin=16k, load R_u/k, drop 0.15 V at balance |
 | DAC unit device | nmos_lvt, nfin=1, gate at vbn_dac, 6.25 uA (I_u/16) |
-| latch clock unit | nmos_lvt, nfin=2, gate at vck_cm plus the clock swing, 100 uA at the crossing |
+| latch clock unit | nmos_lvt, nfin=16, gate at vck_cm, 100 uA at the clock crossing with the reading pair above it |
 
 Because the replica holds I_u times R_u at 0.15 V, a load drop keeps its tt value when rscale moves.
 
@@ -64,4 +64,4 @@ Parents include their children by `.include` in the decks only.
 
 ## Bit order
 
-data[0] and err[0] are the earliest bits of a clk_2g cycle and come from the even latches. data[2i] is the i-th even bit and data[2i+1] the i-th odd bit. The even latch (L1) samples on the falling edge of its ckp, which is the rising edge of the data clock ck_data_p - ck_data_n as taken at the demux port ckn.
+data[0] and err[0] are the earliest bits of a clk_2g cycle and come from the even latches. data[2i] is the i-th even bit and data[2i+1] the i-th odd bit. L1 is transparent while ckp is above ckn and holds the even bit from the falling crossing of ckp.
