@@ -366,6 +366,8 @@ CHECK_CASE(energy_square_wave) {
     check::near(supply_energy(time, current, 0.7, 0, 8e-9).pj_per_bit, 0.875, 1e-9, "energy a bit");
     check::near(supply_energy(time, current, 0.7, 0, 1.5e-9).current_a, 50e-3 / 3, 1e-12, "part period");
     check::near(supply_energy(time, current, 0.7, 1e-9, 2.5e-9).current_a, 70e-3 / 3, 1e-12, "start on a step");
+    check::near(supply_energy(time, current, 0.7, 0, 1e-9).current_a, 10e-3, 1e-12, "stop on a step");
+    check::near(supply_energy(time, current, 0.7, 1e-9, 2e-9).current_a, 30e-3, 1e-12, "both ends on steps");
 }
 
 CHECK_CASE(energy_sign_and_window) {

@@ -55,7 +55,7 @@ double integral(const std::vector<double>& time, const std::vector<double>& valu
     double t_prev = start;
     double v_prev = at(time, values, start);
     auto first = std::upper_bound(time.begin(), time.end(), start);
-    for (size_t i = first - time.begin(); i < time.size() && time[i] < stop; ++i) {
+    for (size_t i = first - time.begin(); i < time.size() && time[i] <= stop; ++i) {
         sum += 0.5 * (v_prev + values[i]) * (time[i] - t_prev);
         t_prev = time[i];
         v_prev = values[i];
