@@ -15,28 +15,29 @@ Npi5 bb5 b5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ stat
 Nni5 bb5 b5 vss vss nmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ static inverter
 
 * BINARY SOURCES
-Ns0 s0 vbn_dac vss vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} $ 1 unit, 6.25 uA each
-Ns1 s1 vbn_dac vss vss nmos_lvt l=20n nfin={2*m} delvtrand={mmsig*agauss(0,1,1)} $ 2 units
-Ns2 s2 vbn_dac vss vss nmos_lvt l=20n nfin={4*m} delvtrand={mmsig*agauss(0,1,1)} $ 4 units
-Ns3 s3 vbn_dac vss vss nmos_lvt l=20n nfin={8*m} delvtrand={mmsig*agauss(0,1,1)} $ 8 units
-Ns4 s4 vbn_dac vss vss nmos_lvt l=20n nfin={16*m} delvtrand={mmsig*agauss(0,1,1)} $ 16 units
-Ns5 s5 vbn_dac vss vss nmos_lvt l=20n nfin={32*m} delvtrand={mmsig*agauss(0,1,1)} $ 32 units
+Ns0 s0 vbn_dac vss vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} $ m units
+Ns1 s1 vbn_dac vss vss nmos_lvt l=20n nfin={2*m} delvtrand={mmsig*agauss(0,1,1)} $ 2m units
+Ns2 s2 vbn_dac vss vss nmos_lvt l=20n nfin={4*m} delvtrand={mmsig*agauss(0,1,1)} $ 4m units
+Ns3 s3 vbn_dac vss vss nmos_lvt l=20n nfin={8*m} delvtrand={mmsig*agauss(0,1,1)} $ 8m units
+Ns4 s4 vbn_dac vss vss nmos_lvt l=20n nfin={16*m} delvtrand={mmsig*agauss(0,1,1)} $ 16m units
+Ns5 s5 vbn_dac vss vss nmos_lvt l=20n nfin={32*m} delvtrand={mmsig*agauss(0,1,1)} $ 32m units
 
 * STEERING PAIRS
-* Switches carry the same 6.25 uA/fin as their source (J_pfT/2.4 at tt), so
-* their Vgs lowers the source node enough to keep both devices saturated.
-Nwp0 outp b0 s0 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwn0 outn bb0 s0 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwp1 outp b1 s1 vss nmos_lvt l=20n nfin={2*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwn1 outn bb1 s1 vss nmos_lvt l=20n nfin={2*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwp2 outp b2 s2 vss nmos_lvt l=20n nfin={4*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwn2 outn bb2 s2 vss nmos_lvt l=20n nfin={4*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwp3 outp b3 s3 vss nmos_lvt l=20n nfin={8*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwn3 outn bb3 s3 vss nmos_lvt l=20n nfin={8*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwp4 outp b4 s4 vss nmos_lvt l=20n nfin={16*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwn4 outn bb4 s4 vss nmos_lvt l=20n nfin={16*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwp5 outp b5 s5 vss nmos_lvt l=20n nfin={32*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
-Nwn5 outn bb5 s5 vss nmos_lvt l=20n nfin={32*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.42 J_pfT
+* Switches run at the density of their sources. Their Vgs keeps each source
+* saturated, and a bit loses about 1% of its current when its output falls
+* from vdd - 0.15 V to vdd - 0.3 V at 0.645 V.
+Nwp0 outp b0 s0 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwn0 outn bb0 s0 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwp1 outp b1 s1 vss nmos_lvt l=20n nfin={2*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwn1 outn bb1 s1 vss nmos_lvt l=20n nfin={2*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwp2 outp b2 s2 vss nmos_lvt l=20n nfin={4*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwn2 outn bb2 s2 vss nmos_lvt l=20n nfin={4*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwp3 outp b3 s3 vss nmos_lvt l=20n nfin={8*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwn3 outn bb3 s3 vss nmos_lvt l=20n nfin={8*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwp4 outp b4 s4 vss nmos_lvt l=20n nfin={16*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwn4 outn bb4 s4 vss nmos_lvt l=20n nfin={16*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwp5 outp b5 s5 vss nmos_lvt l=20n nfin={32*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
+Nwn5 outn bb5 s5 vss nmos_lvt l=20n nfin={32*m} delvtrand={mmsig*agauss(0,1,1)} $ switch pair, 6.25 uA/fin, 0.51 J_pfT
 
 * WIRE LOAD
 Cw_bb0 bb0 vss {cwire}

@@ -31,6 +31,10 @@ constexpr int hold_bits = 2;
 constexpr int compared_min = 127;
 constexpr int delay_span = 32;           // latency search, bits
 constexpr int tail_bits = 48;            // channel and pipeline latency allowance
+constexpr double max_step = 4e-12;       // a quarter of an edge
+// A static latch decides about 17.5 ps before the crossing that starts its hold phase
+// (latch bench at tt), so the wanted crossing lies that much after the eye centre.
+constexpr double latch_lead = 17.5e-12;
 
 struct Codes {
     int ctle = 7;
@@ -58,7 +62,12 @@ std::string deck_head(const lane::Corner& corner, const std::string& title) {
          << ".include " << corner.root << "/circuits/clock_path.sp\n"
          << ".include " << corner.root << "/circuits/lane.sp\n"
          << ".include " << corner.root << "/benches/channel.inc\n"
-         << ".param mmsig=0\n";
+         << ".param mmsig=0\n"
+         << "* KLU cuts the operating point of the whole lane from minutes to seconds, and the\n"
+         << "* 1 pS shunts carry the solver past the kit flip-flops' floating internal nodes.\n"
+         << "* With the default 10 iterations a step, flip-flop edges stopped the transient with\n"
+         << "* a collapsed time step at the package node.\n"
+         << ".option klu rshunt=1e12 itl4=100\n";
     return deck.str();
 }
 
@@ -68,7 +77,7 @@ std::string supply(bool step_load) {
          << "Vsup vsup 0 {vdd}\n"
          << "Rpkg vsup vpkg1 50m\n"
          << "Lpkg vpkg1 vpkg 0.25n\n"
-         << "Cpkg vpkg 0 2p\n"
+         << "Rpkg_damp vpkg1 vpkg 10\n"
          << "Vmeas vpkg vdd_die 0\n";
     if (step_load)
         deck << "Iload vpkg 0 PULSE(0 20m 0.2n 20p 20p 230p 500p)\n";
@@ -107,6 +116,15 @@ std::string bus_nets(const std::string& prefix, int width) {
     return text;
 }
 
+// Each lane output drives one flip-flop input of the logic.
+std::string logic_load() {
+    std::string text;
+    for (int bit = 0; bit < 8; ++bit)
+        text += "Cl_d" + std::to_string(bit) + " d" + std::to_string(bit) + " 0 0.6f\nCl_e" + std::to_string(bit) +
+                " e" + std::to_string(bit) + " 0 0.6f\n";
+    return text + "Cl_clk clk_2g 0 20f\n";
+}
+
 std::string pi_controls(int code) {
     lane::PiLines lines = lane::pi_decode(code);
     std::string text;
@@ -125,16 +143,19 @@ struct Pulse {
     double delay;  // driver bit centre to pulse peak at the latch input
 };
 
-Pulse pulse_run(const lane::Corner& corner, const Codes& codes, int ctle_code) {
-    const double start = 0.4e-9;
-    std::vector<int> bits(48, 0);
+constexpr double pulse_start = 0.2e-9;
+
+std::string pulse_deck(const lane::Corner& corner, const Codes& codes, int ctle_code) {
+    // The driver idles at a zero, so the coupling capacitors hold the zeros' level and the
+    // latch input rests near zero until the single one arrives.
+    std::vector<int> bits(24, 0);
     bits[0] = 1;
     std::ostringstream deck;
     deck << deck_head(corner, "ctle pulse search")
          << supply(false)
          << "* DRIVER\n"
-         << "Vdp dp_s 0 " << lane::pwl_text(lane::nrz_leg(bits, start, ui, edge, driver_common, driver_swing, 1)) << "\n"
-         << "Vdn dn_s 0 " << lane::pwl_text(lane::nrz_leg(bits, start, ui, edge, driver_common, driver_swing, -1)) << "\n"
+         << "Vdp dp_s 0 " << lane::pwl_text(lane::nrz_leg(bits, pulse_start, ui, edge, driver_common, driver_swing, 1, 0)) << "\n"
+         << "Vdn dn_s 0 " << lane::pwl_text(lane::nrz_leg(bits, pulse_start, ui, edge, driver_common, driver_swing, -1, 0)) << "\n"
          << "Rdp dp_s drv_p 50\nRdn dn_s drv_n 50\n"
          << "Xchannel drv_p drv_n rxp rxn channel\n"
          << "* FRONT END\n"
@@ -149,38 +170,60 @@ Pulse pulse_run(const lane::Corner& corner, const Codes& codes, int ctle_code) {
          << bus("tde", codes.latch_trim, 6) << bus("tdo", codes.latch_trim, 6)
          << bus("tee", codes.latch_trim, 6) << bus("teo", codes.latch_trim, 6)
          << ".control\n"
-         << "tran 1p 3.4n\n"
+         << "tran 1p 2.3n 0 2p\n"
          << "let latch = v(dinp) - v(dinn)\n"
          << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
-         << "wrdata pulse.txt latch\n"
+         << "wrdata pulse_code" << ctle_code << ".txt latch\n"
          << "echo ANALYSIS DONE\n"
          << ".endc\n.end\n";
-    std::string name = "pulse_code" + std::to_string(ctle_code);
-    lane::run_ngspice(corner.dir, name, deck.str());
+    return deck.str();
+}
 
-    meas::Wave wave = meas::read_wrdata(corner.dir + "/pulse.txt");
+Pulse pulse_measure(const std::string& path, int ctle_code) {
+    meas::Wave wave = meas::read_wrdata(path);
     const auto& time = wave.scale;
     const auto& volts = wave.col("latch");
 
-    // AC coupling removes the zeros' level, so the response to one bit is twice the cursor.
+    // The bit swings the driver by two levels, so the response over the resting level is
+    // twice the cursor.
+    double rest = meas::at(time, volts, pulse_start);
     size_t peak = 0;
     for (size_t i = 0; i < time.size(); ++i)
-        if (time[i] > start && volts[i] > volts[peak]) peak = i;
+        if (time[i] > pulse_start && volts[i] > volts[peak]) peak = i;
     double peak_time = time[peak];
     std::vector<double> cursors_mv;
-    const int pre = 2, post = 12;
+    const int pre = 2, post = 10;
     for (int k = -pre; k <= post; ++k)
-        cursors_mv.push_back(1e3 * meas::at(time, volts, peak_time + k * ui) / 2.0);
+        cursors_mv.push_back(1e3 * (meas::at(time, volts, peak_time + k * ui) - rest) / 2.0);
     Pulse pulse;
     pulse.code = ctle_code;
     pulse.eye_mvppd = meas::pulse_eye_mvppd(cursors_mv, pre);
-    pulse.delay = peak_time - (start + ui / 2);
+    pulse.delay = peak_time - (pulse_start + ui / 2);
     return pulse;
+}
+
+Pulse best_ctle_code(const lane::Corner& corner, const Codes& codes) {
+    std::vector<std::string> names, decks;
+    for (int code = 0; code < 8; ++code) {
+        names.push_back("pulse_code" + std::to_string(code));
+        decks.push_back(pulse_deck(corner, codes, code));
+    }
+    lane::run_ngspice_batch(corner.dir, names, decks, lane::search_jobs());
+    Pulse best{-1, -1e9, 0};
+    for (int code = 0; code < 8; ++code) {
+        Pulse pulse = pulse_measure(corner.dir + "/pulse_code" + std::to_string(code) + ".txt", code);
+        std::printf("search: ctle_code %d pulse eye %.1f mVppd, delay %.1f ps\n", code, pulse.eye_mvppd,
+                    pulse.delay * 1e12);
+        if (pulse.eye_mvppd > best.eye_mvppd) best = pulse;
+    }
+    return best;
 }
 
 // INTERPOLATOR CODE SEARCH
 // Latch clock crossings for a code, taken after the clock path has settled.
-std::vector<double> crossing_times(const lane::Corner& corner, int pi_code) {
+constexpr double clock_settle = 0.5e-9, clock_stop = 0.9e-9;
+
+std::string clock_deck(const lane::Corner& corner, int pi_code) {
     std::ostringstream deck;
     deck << deck_head(corner, "interpolator code search")
          << supply(false) << clocks()
@@ -195,44 +238,73 @@ std::vector<double> crossing_times(const lane::Corner& corner, int pi_code) {
          << pi_controls(pi_code)
          << bus("tde", 32, 6) << bus("tdo", 32, 6) << bus("tee", 32, 6) << bus("teo", 32, 6)
          << ".control\n"
-         << "tran 1p 1.2n\n"
+         << "tran 1p " << fmt("%.4e", clock_stop) << " 0 2p\n"
          << "let clock = v(ckdp) - v(ckdn)\n"
          << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
-         << "wrdata clock.txt clock\n"
+         << "wrdata clock_code" << pi_code << ".txt clock\n"
          << "echo ANALYSIS DONE\n"
          << ".endc\n.end\n";
-    lane::run_ngspice(corner.dir, "clock_code" + std::to_string(pi_code), deck.str());
-    meas::Wave wave = meas::read_wrdata(corner.dir + "/clock.txt");
-    std::vector<double> times;
-    for (const auto& crossing : meas::crossings(wave.scale, wave.col("clock"), 0.0, 0.6e-9, 1.2e-9))
-        times.push_back(crossing.time);
-    if (times.size() < 4) throw std::runtime_error("latch clock does not toggle at code " + std::to_string(pi_code));
-    return times;
+    return deck.str();
 }
 
-// Distance of the crossings from the wanted sampling phase, wrapped into +-ui/2.
-double phase_error(const std::vector<double>& crossings, double target) {
+// Mean distance of the crossings from the wanted sampling phase, each wrapped into +-ui/2.
+double phase_error(const std::string& path, double target, int pi_code) {
+    meas::Wave wave = meas::read_wrdata(path);
+    auto edges = meas::crossings(wave.scale, wave.col("clock"), 0.0, clock_settle, clock_stop);
+    if (edges.size() < 4) throw std::runtime_error("latch clock does not toggle at code " + std::to_string(pi_code));
     double sum = 0;
-    for (double time : crossings) {
-        double error = std::remainder(time - target, ui);
-        sum += error;
+    for (const auto& edge : edges) sum += std::remainder(edge.time - target, ui);
+    return sum / edges.size();
+}
+
+void measure_codes(const lane::Corner& corner, const std::vector<int>& codes, double target,
+                   std::map<int, double>& errors) {
+    std::vector<std::string> names, decks;
+    for (int code : codes) {
+        if (errors.count(code)) continue;
+        names.push_back("clock_code" + std::to_string(code));
+        decks.push_back(clock_deck(corner, code));
     }
-    return sum / crossings.size();
+    if (names.empty()) return;
+    lane::run_ngspice_batch(corner.dir, names, decks, lane::search_jobs());
+    for (int code : codes)
+        if (!errors.count(code))
+            errors[code] = phase_error(corner.dir + "/clock_code" + std::to_string(code) + ".txt", target, code);
 }
 
 int best_pi_code(const lane::Corner& corner, double target, std::map<int, double>& errors) {
-    auto measure = [&](int code) {
-        code = ((code % 64) + 64) % 64;
-        if (!errors.count(code)) errors[code] = phase_error(crossing_times(corner, code), target);
-        return std::fabs(errors[code]);
+    auto closest = [&]() {
+        int best = errors.begin()->first;
+        for (const auto& entry : errors)
+            if (std::fabs(entry.second) < std::fabs(errors[best])) best = entry.first;
+        return best;
     };
-    int best = 0;
-    for (int code = 0; code < 64; code += 4)
-        if (measure(code) < measure(best)) best = code;
-    int coarse = best;
-    for (int code = coarse - 3; code <= coarse + 3; ++code)
-        if (measure(code) < measure(best)) best = ((code % 64) + 64) % 64;
-    return best;
+    std::vector<int> coarse;
+    for (int code = 0; code < 64; code += 4) coarse.push_back(code);
+    measure_codes(corner, coarse, target, errors);
+    int centre = closest();
+    std::vector<int> fine;
+    for (int step = -3; step <= 3; ++step) fine.push_back(((centre + step) % 64 + 64) % 64);
+    measure_codes(corner, fine, target, errors);
+    return closest();
+}
+
+// EYE TRACES
+// One trace a sampling instant, +-1 UI around it, for the eye plot.
+void write_eye_traces(const std::string& path, const std::vector<double>& time, const std::vector<double>& volts,
+                      const std::vector<double>& instants) {
+    FILE* out = std::fopen(path.c_str(), "w");
+    if (!out) throw std::runtime_error("cannot write " + path);
+    std::fprintf(out, "# offset_ui latch_mv, one trace a sampling instant\n");
+    for (double instant : instants) {
+        for (int step = -64; step <= 64; ++step) {
+            double when = instant + step * ui / 64;
+            if (when < time.front() || when > time.back()) continue;
+            std::fprintf(out, "%.5f %.3f\n", step / 64.0, 1e3 * meas::at(time, volts, when));
+        }
+        std::fprintf(out, "\n");
+    }
+    std::fclose(out);
 }
 
 }  // namespace
@@ -244,17 +316,11 @@ int main(int argc, char** argv) {
         Codes codes;
 
         // CTLE CODE
-        Pulse best{-1, -1e9, 0};
-        for (int code = 0; code < 8; ++code) {
-            Pulse pulse = pulse_run(corner, codes, code);
-            std::printf("search: ctle_code %d pulse eye %.1f mVppd, delay %.1f ps\n", code, pulse.eye_mvppd,
-                        pulse.delay * 1e12);
-            if (pulse.eye_mvppd > best.eye_mvppd) best = pulse;
-        }
+        Pulse best = best_ctle_code(corner, codes);
         codes.ctle = best.code;
 
         // INTERPOLATOR CODE
-        double target = hold_bits * ui + ui / 2 + best.delay;
+        double target = hold_bits * ui + ui / 2 + best.delay + latch_lead;
         std::map<int, double> errors;
         codes.pi = best_pi_code(corner, target, errors);
         for (const auto& entry : errors)
@@ -281,12 +347,13 @@ int main(int argc, char** argv) {
              << bus_nets("tde", 6) << bus_nets("tdo", 6) << bus_nets("tee", 6) << bus_nets("teo", 6)
              << bus_nets("dl", 6) << bus_nets("u", 16) << " si sq cal" << bus_nets("d", 8) << bus_nets("e", 8)
              << " clk_2g lane\n"
+             << "* LOGIC INPUT LOAD\n" << logic_load()
              << control("cal", 0) << bus("c", codes.ctle, 3) << bus("fe", codes.fe_trim, 6)
              << bus("tde", codes.latch_trim, 6) << bus("tdo", codes.latch_trim, 6)
              << bus("tee", codes.latch_trim, 6) << bus("teo", codes.latch_trim, 6)
              << bus("dl", codes.dlev, 6) << pi_controls(codes.pi)
              << ".control\n"
-             << "tran 1p " << fmt("%.4e", stop) << "\n"
+             << "tran 1p " << fmt("%.4e", stop) << " 0 " << fmt("%.1e", max_step) << "\n"
              << "let latch = v(xlane.dinp) - v(xlane.dinn)\n"
              << "let clock = v(xlane.ckdp) - v(xlane.ckdn)\n"
              << "let term = v(rxp) - v(rxn)\n"
@@ -301,10 +368,10 @@ int main(int argc, char** argv) {
         const auto& time = wave.scale;
 
         // WORDS AT CLK_2G
-        // The deserialiser updates on the rising edge of clk_2g, so words are read on the falling one.
+        // The deserialiser updates on the falling edge of clk_2g, so words are read on the rising one.
         std::vector<double> capture;
         for (const auto& crossing : meas::crossings(time, wave.col("clk_2g"), corner.vdd / 2, 0.5e-9, stop))
-            if (!crossing.rising) capture.push_back(crossing.time);
+            if (crossing.rising) capture.push_back(crossing.time);
         std::vector<std::vector<int>> lines;
         for (int bit = 0; bit < 8; ++bit)
             lines.push_back(meas::sample_cmos(time, wave.col("d" + std::to_string(bit)), capture, corner.vdd));
@@ -325,12 +392,14 @@ int main(int argc, char** argv) {
         std::vector<double> instants;
         std::vector<int> eye_bits;
         for (const auto& crossing : meas::crossings(time, wave.col("clock"), 0.0, window_start, window_stop)) {
-            long index = std::lround((crossing.time - start - ui / 2 - best.delay) / ui);
+            double instant = crossing.time - latch_lead;
+            long index = std::lround((instant - start - ui / 2 - best.delay) / ui);
             if (index < 0 || index >= (long)sent.size()) continue;
-            instants.push_back(crossing.time);
+            instants.push_back(instant);
             eye_bits.push_back(sent[index]);
         }
         meas::Eye eye = meas::sampled_eye(time, wave.col("latch"), eye_bits, instants, ui);
+        write_eye_traces(corner.dir + "/eye.txt", time, wave.col("latch"), instants);
 
         // ENERGY
         meas::Energy energy = meas::supply_energy(time, wave.col("supply"), corner.vdd, window_start, window_stop);

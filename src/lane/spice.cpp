@@ -27,19 +27,16 @@ Corner corner_from_env() {
     return corner;
 }
 
-void run_ngspice(const std::string& dir, const std::string& name, const std::string& deck) {
+static void write_deck(const std::string& dir, const std::string& name, const std::string& deck) {
+    std::string deck_path = dir + "/" + name + ".sp";
+    std::ofstream out(deck_path);
+    if (!out) throw std::runtime_error("cannot write " + deck_path);
+    out << deck;
+}
+
+static void check_log(const std::string& dir, const std::string& name) {
     std::string deck_path = dir + "/" + name + ".sp";
     std::string log_path = dir + "/" + name + ".log";
-    {
-        std::ofstream out(deck_path);
-        if (!out) throw std::runtime_error("cannot write " + deck_path);
-        out << deck;
-    }
-
-    std::string command = "cd '" + dir + "' && ngspice -b '" + name + ".sp' > '" + name + ".log' 2>&1";
-    int status = std::system(command.c_str());
-    if (status != 0) throw std::runtime_error("ngspice failed on " + deck_path + ", see " + log_path);
-
     std::ifstream log(log_path);
     if (!log) throw std::runtime_error("no log " + log_path);
     std::string line;
@@ -55,6 +52,36 @@ void run_ngspice(const std::string& dir, const std::string& name, const std::str
             throw std::runtime_error("ngspice: '" + line + "' in " + log_path);
     }
     if (!done) throw std::runtime_error("ngspice did not finish " + deck_path);
+}
+
+void run_ngspice(const std::string& dir, const std::string& name, const std::string& deck) {
+    write_deck(dir, name, deck);
+    std::string command = "cd '" + dir + "' && ngspice -b '" + name + ".sp' > '" + name + ".log' 2>&1";
+    if (std::system(command.c_str()) != 0)
+        throw std::runtime_error("ngspice failed on " + dir + "/" + name + ".sp");
+    check_log(dir, name);
+}
+
+void run_ngspice_batch(const std::string& dir, const std::vector<std::string>& names,
+                       const std::vector<std::string>& decks, int jobs) {
+    if (names.size() != decks.size() || names.empty()) throw std::runtime_error("ngspice batch: bad list");
+    std::string list;
+    for (size_t i = 0; i < names.size(); ++i) {
+        write_deck(dir, names[i], decks[i]);
+        list += names[i] + "\n";
+    }
+    std::string command = "cd '" + dir + "' && printf '" + list + "' | xargs -P " + std::to_string(jobs) +
+                          " -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1'";
+    if (std::system(command.c_str()) != 0) throw std::runtime_error("ngspice failed in a batch in " + dir);
+    for (const auto& name : names) check_log(dir, name);
+}
+
+int search_jobs() {
+    int jobs = 4;
+    if (const char* text = std::getenv("LANE_JOBS")) jobs = std::atoi(text);
+    long cores = sysconf(_SC_NPROCESSORS_ONLN);
+    if (cores > 0 && jobs > cores) jobs = (int)cores;
+    return jobs < 1 ? 1 : jobs;
 }
 
 }

@@ -6,14 +6,15 @@
 namespace lane {
 
 Pwl nrz_leg(const std::vector<int>& bits, double start, double ui, double edge, double common,
-            double swing, int sign) {
+            double swing, int sign, int idle) {
     if (bits.empty()) throw std::runtime_error("nrz_leg: no bits");
     if (!(ui > 0) || !(edge > 0) || edge >= ui) throw std::runtime_error("nrz_leg: bad timing");
     if (start < edge) throw std::runtime_error("nrz_leg: start before the first edge");
     if (sign != 1 && sign != -1) throw std::runtime_error("nrz_leg: sign must be +1 or -1");
+    if (idle < -1 || idle > 1) throw std::runtime_error("nrz_leg: idle must be -1, 0 or 1");
 
     Pwl corners;
-    double level = common;
+    double level = idle < 0 ? common : common + sign * swing * (idle ? 1.0 : -1.0);
     corners.push_back({0.0, level});
     for (size_t k = 0; k < bits.size(); ++k) {
         if (bits[k] != 0 && bits[k] != 1) throw std::runtime_error("nrz_leg: bit not 0 or 1");

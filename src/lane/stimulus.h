@@ -7,11 +7,12 @@ namespace lane {
 // A piecewise-linear source as (time, value) corners.
 using Pwl = std::vector<std::pair<double, double>>;
 
-// NRZ levels of one leg: before start the leg sits at the common mode, then bit k holds
-// common + sign * swing from start + k ui, with linear edges of the given width centred on
-// each bit boundary. sign is +1 for the P leg and -1 for the N leg.
+// NRZ levels of one leg: bit k holds common + sign * swing from start + k ui, with linear
+// edges of the given width centred on each bit boundary. sign is +1 for the P leg and -1 for
+// the N leg. Before start the leg sits at the common mode (idle -1) or at the level of the
+// idle bit (0 or 1).
 Pwl nrz_leg(const std::vector<int>& bits, double start, double ui, double edge, double common,
-            double swing, int sign);
+            double swing, int sign, int idle = -1);
 
 // ngspice PWL text, one corner a pair.
 std::string pwl_text(const Pwl& corners);

@@ -64,4 +64,6 @@ Parents include their children by `.include` in the decks only.
 
 ## Bit order
 
-data[0] and err[0] are the earliest bits of a clk_2g cycle and come from the even latches. data[2i] is the i-th even bit and data[2i+1] the i-th odd bit. L1 is transparent while ckp is above ckn and holds the even bit from the falling crossing of ckp.
+data[0] and err[0] are the earliest bits of a clk_2g cycle and come from the even latches. data[2i] is the i-th even bit and data[2i+1] the i-th odd bit. In the demux the even sampler is L3, which holds its bit from the rising crossing of ckp, and the odd sampler is L1, which holds from the falling crossing half a clock period later. L2 and L5 update evp and odp together, so the even bit of every output cycle precedes the odd one.
+
+A static latch samples about 17.5 ps before the clock crossing that starts its hold phase (latch bench, tt, 0.3 Vppd clock; 17.1 ps at ss_hot and 17.6 ps at ff_cold).

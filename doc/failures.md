@@ -23,6 +23,19 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Second CTLE stage gates at 0.475 V on a 0.645 V die.** A unit tail at Vds 0.2 V carries about 125 uA instead of the 100 uA defined at 0.1 V, so the load drops were larger than planned. The loads were cut to 110 ohm, which the gain margin allows.
 - **Tail Vds 0.094 V at the bottom of a 7-bit run.** The first stage's low-side source followed its gate at code 7. The pair went from 320 to 384 fins and the code-7 degeneration resistor from 300 to 200 ohm.
 
+## Latch and demultiplexer
+
+- **Trim too weak.** A trim DAC of 63 units (m=1) moved the latch threshold only +-43 to 47 mV at ff_cold, because at the sampling moment the reading pair carries about 600 uA and saturates. Each trim is now m=2 (+-85 mV at code 8 and 56 at ff_cold), which draws about 0.79 mA against the 0.4 mA budgeted.
+- **Retiming latches lost headroom to the trim current.** The trim's common-mode current pulled the sampling-latch outputs down, leaving the next latch's reading-pair source at 0.127 V at ss_cold with m=1. A PMOS mirror in the demux returns half of each trim's current into each output, which restored 0.175 V.
+- **Retiming race with a soft clock.** With equal clock devices and clocks up to 0.36 Vppd at ss_hot, inputs above 100 mV leaked through a latch in hold and L2 and L5 made errors, because the off clock device of a sine clock still conducts. The hold device is now wider than the track device (20 to 12 fins a unit), at the cost of 3 mV of hysteresis and a sampling instant 17.5 ps ahead of the crossing.
+- **Bit order reversed against the port rule.** The path named even (L1, L2) carried the later bit of each output cycle. The paths were renamed so that L3, which samples first, is the even sampler, and data[0] is the earliest bit.
+
+## Lane bench
+
+- **Pulse search read a step, not a pulse.** The first pulse decks held the driver at its common mode before the bit, so the zeros after the single one formed a step and every code's pulse eye came out near -1 V. The driver now idles at a zero for the operating point, so the coupling capacitors hold the zeros' level and the response over the resting level is twice the cursor.
+- **Operating point of the whole lane took minutes.** With the default sparse solver the lane's operating point needed gmin stepping and then a transient operating point, over three minutes before the first time step. The lane decks use KLU and 1 pS node shunts, which reach the operating point by dynamic gmin stepping in about 20 s.
+- **Transient aborted with a collapsed time step.** Whole-lane runs stopped with "Timestep too small" at the package node, at 2.78 ns in one run and 3.78 ns in another, each time on a kit flip-flop edge in the clock divider. Newton's method did not converge within ngspice's default 10 iterations a time step on those edges, and each failure cut the step until it vanished. We first damped the package inductance (10 ohm across it) and took the unused 4 GHz output straight from its toggle flop, which moved the failure but did not remove it. Raising the iteration limit a step to 100 (itl4) let the same deck pass the failing edges.
+
 ## Measurements
 
 - **Mean over a window ending on a step read double.** `integral()` summed a zero-width trapezoid twice when the window ended between two samples at the same time, so a 10 mA window read 20 mA. The trapezoid now skips repeated time points, and two test cases hold it.
