@@ -107,3 +107,60 @@ test exists in this tree, and if not, which part brings it.
        ss_hot on the top code.
      - The ctle bench prints gain_8g_top; eye_height and eye_width at ss_hot and ss_cold.
      - ctle bench yes; eye rows no: lane_load
+
+Second reading
+--------------
+
+A second reading of the plan, also by hand, gave five more cases. Each is kept as a row of
+signoff/pending until the part that covers it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 22 8
+
+   * - Case
+     - Failing case
+     - Fix or rule
+     - Covered by
+     - Status
+   * - R2-1
+     - The error path has no front-end trim, so each error-latch trim must also cancel the
+       front end's offset: 33 mV sigma against a 75 mV range, so about one latch in 40
+       runs out of range and raises cal_fail on a correctable lane.
+     - The trims are now m=2 (about +-85 mV at codes 8 and 56 at ff_cold, latch bench).
+       Whether that covers the combined offset, or the error buffer needs its own trim,
+       is decided on the offset bench.
+     - Offset bench (pending row review-error-trim)
+     - Open
+   * - R2-2
+     - The order of bits between the lane and the logic was undefined, so a reversed word
+       would invert the Mueller-Muller votes while every bench passed.
+     - data[0] and err[0] are the earliest bits and come from the even latches
+       (doc/blocks.md). The demux paths were renamed after the latch bench showed the
+       first-named path carried the later bit. The lane bench reads words in that order.
+     - A d_cosim run of the transistor lane into the real logic (pending row
+       review-bit-order-cosim)
+     - Rule fixed; cosim not built
+   * - R2-3
+     - The lane-to-logic timing at 2 GHz was undefined, so a hold failure at the logic's
+       input flops would pass sign-off.
+     - The deserialiser updates its outputs on the falling edge of clk_2g, and the logic
+       captures on the rising edge. The output delays are to be measured on the loaded
+       lane at each corner and applied as input delays in the flow.
+     - Flow script (pending row review-interface-timing)
+     - Edge fixed; delays not built
+   * - R2-4
+     - With cal on, the series gates cut the CTLE inputs from their only DC path, so the
+       inputs float during calibration.
+     - The calibration switch holds each CTLE input at vcm_rx through its own transmission
+       gate while cal is high (circuits/cal_switch.sp). The front-end block bench saw both
+       inputs at vcm_rx within 17 uV of each other with cal high.
+     - Offset bench starting with cal off (pending row review-cal-transient)
+     - Fixed in the circuit
+   * - R2-5
+     - fe_trim set against two data latches that disagree ends at one edge, leaving the
+       whole even-odd difference to one latch trim.
+     - The calibration nulls fe_trim on each data latch separately and loads the mean of
+       the two codes.
+     - Logic bench (pending row review-fe-trim-split)
+     - Not built
