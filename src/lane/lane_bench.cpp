@@ -51,7 +51,7 @@ std::string fmt(const char* format, double value) {
 }
 
 // DECK PIECES
-std::string deck_head(const lane::Corner& corner, const std::string& title) {
+std::string deck_head(const lane::Corner& corner, const std::string& title, bool flip_flops = false) {
     std::ostringstream deck;
     deck << "* " << title << "\n"
          << ".include " << corner.header << "\n"
@@ -65,9 +65,12 @@ std::string deck_head(const lane::Corner& corner, const std::string& title) {
          << ".param mmsig=0\n"
          << "* KLU cuts the operating point of the whole lane from minutes to seconds, and the\n"
          << "* 1 pS shunts carry the solver past the kit flip-flops' floating internal nodes.\n"
-         << "* With the default 10 iterations a step, flip-flop edges stopped the transient with\n"
-         << "* a collapsed time step at the package node.\n"
          << ".option klu rshunt=1e12 itl4=100\n";
+    // Some internal nodes of the kit flip-flops carry no capacitance, and on some of their
+    // edges Newton's method chattered until the time step collapsed. 0.01 fF on every node
+    // removes that. The searches have no flip-flops and run without it, because with it one
+    // CTLE code's pulse run stalled for over ten minutes.
+    if (flip_flops) deck << ".option cshunt=1e-17\n";
     return deck.str();
 }
 
@@ -336,7 +339,7 @@ int main(int argc, char** argv) {
         double stop = (total_bits + 1) * ui;
 
         std::ostringstream deck;
-        deck << deck_head(corner, "lane PRBS7") << supply(step_load) << clocks()
+        deck << deck_head(corner, "lane PRBS7", true) << supply(step_load) << clocks()
              << "* DRIVER\n"
              << "Vdp dp_s 0 " << lane::pwl_text(lane::nrz_leg(driven, start, ui, edge, driver_common, driver_swing, 1)) << "\n"
              << "Vdn dn_s 0 " << lane::pwl_text(lane::nrz_leg(driven, start, ui, edge, driver_common, driver_swing, -1)) << "\n"
@@ -370,7 +373,7 @@ int main(int argc, char** argv) {
         // WORDS AT CLK_2G
         // The deserialiser updates on the falling edge of clk_2g, so words are read on the rising one.
         std::vector<double> capture;
-        for (const auto& crossing : meas::crossings(time, wave.col("clk_2g"), corner.vdd / 2, 0.5e-9, stop))
+        for (const auto& crossing : meas::crossings(time, wave.col("clk_2g"), corner.vdd / 2, 0.5e-9, time.back()))
             if (crossing.rising) capture.push_back(crossing.time);
         std::vector<std::vector<int>> lines;
         for (int bit = 0; bit < 8; ++bit)
@@ -405,14 +408,16 @@ int main(int argc, char** argv) {
         meas::Energy energy = meas::supply_energy(time, wave.col("supply"), corner.vdd, window_start, window_stop);
 
         // DR6 CHECKS
+        // The window at the termination follows the first compared bit by the pulse delay, which
+        // includes a few picoseconds of front end. Any 127 consecutive PRBS7 bits hold 64 ones,
+        // so that small shift leaves the expected mean unchanged.
         double term_start = start + (lead_bits - hold_bits) * ui + best.delay;
         std::vector<int> window_bits(sent.begin() + (lead_bits - hold_bits),
                                      sent.begin() + (lead_bits - hold_bits) + compared_min);
         double amplitude = 0;
         for (double value : wave.col("term")) amplitude = std::max(amplitude, std::fabs(value));
-        meas::MeanCheck mean = meas::prbs_mean_check(time, wave.col("term"), term_start - best.delay,
-                                                     term_start - best.delay + compared_min * ui, window_bits,
-                                                     amplitude);
+        meas::MeanCheck mean = meas::prbs_mean_check(time, wave.col("term"), term_start,
+                                                     term_start + compared_min * ui, window_bits, amplitude);
         auto clock_edges = meas::crossings(time, wave.col("clock"), 0.0, window_start, window_stop);
         meas::Spacing spacing = meas::crossing_spacing(clock_edges, ui);
 

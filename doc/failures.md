@@ -34,7 +34,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 
 - **Pulse search read a step, not a pulse.** The first pulse decks held the driver at its common mode before the bit, so the zeros after the single one formed a step and every code's pulse eye came out near -1 V. The driver now idles at a zero for the operating point, so the coupling capacitors hold the zeros' level and the response over the resting level is twice the cursor.
 - **Operating point of the whole lane took minutes.** With the default sparse solver the lane's operating point needed gmin stepping and then a transient operating point, over three minutes before the first time step. The lane decks use KLU and 1 pS node shunts, which reach the operating point by dynamic gmin stepping in about 20 s.
-- **Transient aborted with a collapsed time step.** Whole-lane runs stopped with "Timestep too small" at the package node, at 2.78 ns in one run and 3.78 ns in another, each time on a kit flip-flop edge in the clock divider. Newton's method did not converge within ngspice's default 10 iterations a time step on those edges, and each failure cut the step until it vanished. We first damped the package inductance (10 ohm across it) and took the unused 4 GHz output straight from its toggle flop, which moved the failure but did not remove it. Raising the iteration limit a step to 100 (itl4) let the same deck pass the failing edges.
+- **Transient aborted with a collapsed time step.** Whole-lane runs stopped with "Timestep too small" at the package node, at 2.78 ns in one run and 3.78 ns in another, each time on a kit flip-flop edge in the clock divider. Newton's method did not converge within ngspice's default 10 iterations a time step on those edges, and each failure cut the step until it vanished. We first damped the package inductance (10 ohm across it) and took the unused 4 GHz output straight from its toggle flop, which moved the failure but did not remove it. Raising the iteration limit a step to 100 (itl4) and tightening the tolerances only moved it again, as did the sparse solver. Some internal nodes of the kit flip-flop netlists carry no capacitance, and Newton's method chattered on them. 0.01 fF on every node (ngspice's cshunt) removed the failure, and the lane deck now carries it. The search decks, which hold no flip-flops, run without it, because with it one CTLE code's pulse run stalled for over ten minutes.
 
 ## Measurements
 
