@@ -11,7 +11,18 @@ ck_i, ck_q (8 GHz) ─ clock buffers ─ PI ─ clock buffers ─ both DEMUX clo
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from schematic simulation in ngspice (nothing is drawn or extracted) and names the run that made it. The lane run is the `lane` bench at tt (`make lane`), 223 bits of PRBS7 through the driver, channel, package and every transistor block, with step load off and codes from the bench's own search.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PRBS7 errors at 16 Gb/s, tt | 0 in 127 compared bits | 0 in at least 127 | lane bench, tt |
+| Energy of the lane, tt | 1.37 pJ/bit (31.3 mA at 0.70 V) | at most 2.5 | lane bench, tt |
+| Eye at the data-latch input, tt | 137 mVppd, 0.91 UI | | lane bench, tt |
+| Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench, tt |
+| CTLE peaking, least and most | -0.12 and 12.89 dB at ss_hot, -0.14 and 14.31 dB at ss_cold | at most 2, at least 10 | ctle bench |
+| Front-end gain at 8 GHz, top code | 2.22 at ss_hot | at least 1.5 | ctle bench |
+
+The lane bench chose CTLE code 6 and interpolator code 25 at tt. The remaining rows of the specification (step load and corners, offset calibration, interpolator linearity, the model and the logic) are not built yet and stand in `signoff/pending`. The datasheet (doc/datasheet.md) gives the block figures, and doc/plots holds the channel loss, the eye at tt and the device tables.
 
 ## Getting started
 

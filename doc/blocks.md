@@ -12,11 +12,11 @@ Every block is one subcircuit in circuits/, named as its file. Ports are listed 
 
 ## Bias units
 
-All current-mode-logic tails are built from one unit so that one constant-swing replica biases them all. A quick sweep puts J_pfT of nmos_lvt near 15 uA/fin at tt (Vds 0.35 V), so J_pfT/2 is near 7.5 uA/fin and J_pfT/5 near 3 uA/fin. The tables in tables/ replace these figures.
+All current-mode-logic tails are built from one unit so that one constant-swing replica biases them all. The tables in tables/ put J_pfT of nmos_lvt at 12.4 uA/fin at tt (10.4 at the slow corners, 14.2 at ff_cold), so J_pfT/2 is 6.2 uA/fin and J_pfT/5 is 2.5 uA/fin at tt.
 
 | Item | Value at tt |
 |---|---|
-| unit tail device | nmos_lvt, nfin=16, gate at vbn_cs (near 0.45 V), Vds near 0.10 V |
+| unit tail device | nmos_lvt, nfin=16, gate at vbn_cs (0.36 V at tt), Vds 0.13 to 0.19 V in the replica |
 | unit current I_u | 100 uA (held at 0.15 V over R_u) |
 | unit load R_u | 1500 ohm x rscale |
 | a stage with k units | tail nfin=16k, load R_u/k, drop 0.15 V at balance |
@@ -32,11 +32,11 @@ Because the replica holds I_u times R_u at 0.15 V, a load drop keeps its tt valu
 | termination | rxp rxn vcm_rx vss |
 | cal_switch | tp tn cp cn vcm_rx cal vdd vss |
 | ctle_stage | inp inn outp outn c0 c1 c2 vbn_cs vdd vss |
-| cml_buffer | inp inn outp outn vbn_cs vdd vss |
+| cml_buffer | inp inn outp outn vbn_cs vdd vss, parameters k (tail units) and m (the multiple of its DAC) |
 | current_dac | outp outn b0 b1 b2 b3 b4 b5 vbn_dac vdd vss, parameter m (unit multiple) |
 | cml_latch | dp dn qp qn ckp ckn vdd vss, parameter k (units) |
 | phase_interpolator | ip in qp qn outp outn u0 .. u15 si sq vbn_cs vdd vss |
-| clock_buffer | inp inn outp outn vcm_out vbn_cs vdd vss (outputs AC-coupled, biased at vcm_out) |
+| clock_buffer | inp inn outp outn vcm_out vbn_cs vdd vss, parameters k, load, fins (outputs AC-coupled, biased at vcm_out) |
 | cml_to_cmos | inp inn out vbn_cs vdd vss |
 | clock_divider | ck8 ck4 ck2 vdd vss |
 | deserialiser | din ck8 ck2 q0 q1 q2 q3 vdd vss |
@@ -48,7 +48,7 @@ Parents include their children by `.include` in the decks only.
 | Parent | Ports | Holds |
 |---|---|---|
 | ctle | inp inn outp outn c0 c1 c2 vbn_cs vdd vss | two ctle_stage |
-| demux | dp dn ckp ckn evp evn odp odn te0..te5 to0..to5 vbn_dac vdd vss | five cml_latch, two current_dac (trims at L1 and L3 outputs) |
+| demux | dp dn ckp ckn evp evn odp odn te0..te5 to0..to5 vbn_dac vdd vss | five cml_latch, two current_dac (trims at the L3 and L1 outputs), and a PMOS mirror that returns half of each trim's current to each sampling-latch output |
 | lane | see the architecture's lane ports | every block |
 
 ## Signal levels
@@ -58,7 +58,7 @@ Parents include their children by `.include` in the decks only.
 | pad, termination | vcm_rx = 0.56 V (0.8 vdd) | 300 mVppd after the channel, 75 mVppd at 8 GHz |
 | CTLE and buffer outputs | vdd - 0.15 V | |
 | latch data and outputs | vdd - 0.15 V | 0.3 V single-ended full swing |
-| latch clock pairs | vck_cm, from the replica | at least 0.3 Vppd at 8 GHz |
+| latch clock pairs | vck_cm, from the replica (0.36 V at tt) | 0.43 to 0.50 Vppd at 8 GHz |
 | bench clocks | vdd - 0.15 V | 400 mVppd open circuit behind 50 ohm a side |
 | CMOS outputs | rail to rail | |
 

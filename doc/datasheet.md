@@ -13,7 +13,21 @@ ligature-rx receives 16 Gb/s NRZ at the pad and delivers 8-bit data and error wo
 
 ## Lane at tt
 
-LANE_TABLE
+The lane bench (`signoff sim signoff/lane.toml lane --corner tt`, or `make lane`) drives 223 bits of PRBS7 (600 mVppd open circuit behind 50 ohm a side, 15 ps edges) through the channel, the package (50 mohm and 0.25 nH with 10 ohm of damping) and the whole transistor lane, with the step load off. It compares the deserialiser words with the bits sent after a 16-bit lead-in, aligned by delay alone.
+
+| Figure | Value | Limit |
+|---|---|---|
+| errors | 0 in 127 compared bits | 0, at least 127 bits |
+| energy, the whole lane from its supply | 1.37 pJ/bit (31.3 mA at 0.70 V) | at most 2.5 pJ/bit |
+| eye height at the data-latch input | 137 mVppd | |
+| eye width at the data-latch input | 0.91 UI | |
+| mean differential at the termination against the PRBS7 mean | -0.34 mV | within 5 mV (the bench's own check) |
+| latch clock crossing spacing, worst error against 62.5 ps | 0.14 ps | within 1 ps (the bench's own check) |
+| CTLE code chosen by the pulse search | 6 (pulse eye 81 mVppd) | |
+| interpolator code chosen by the crossing sweep | 25 | |
+| latency from the compared stream to the words | 37 bits | |
+
+The eye is taken at the latch clock crossings less the latch's 17.5 ps lead, over the 127 compared bits (doc/plots/eye_tt.png). The codes come from the bench's own search on the transistor front end. The CTLE code maximises the eye of one isolated bit's response at the data-latch input, and the interpolator code puts the latch clock crossings nearest the pulse peak. Trims and fe_trim sit at code 32 and dlev at code 48. A 127-bit run proves no error rate.
 
 ## Channel
 

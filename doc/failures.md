@@ -30,6 +30,17 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Retiming race with a soft clock.** With equal clock devices and clocks up to 0.36 Vppd at ss_hot, inputs above 100 mV leaked through a latch in hold and L2 and L5 made errors, because the off clock device of a sine clock still conducts. The hold device is now wider than the track device (20 to 12 fins a unit), at the cost of 3 mV of hysteresis and a sampling instant 17.5 ps ahead of the crossing.
 - **Bit order reversed against the port rule.** The path named even (L1, L2) carried the later bit of each output cycle. The paths were renamed so that L3, which samples first, is the even sampler, and data[0] is the earliest bit.
 
+## Clock path
+
+- **Interpolator codes bunched near the axes.** INL was 11 degrees at tt, with steps from 0.8 to 4.6 ps, because the input clock buffers drove the interpolating pairs into hard switching and the summed edges were too square. The input buffers are now low-gain stages (load=1, fins=8, k=6), and the interpolator output carries no shaping capacitor, which brought INL to 2.4 degrees at tt.
+- **Latch clock too small at ss_hot.** With the demux clock buffer's pair near J_pfT its gain was about 1 and the latch clock only 0.26 Vppd, because gain is about 0.15 V times gm/ID. The pair moved to 0.25 J_pfT (fins=32) and the output capacitor was removed, giving 0.43 Vppd.
+
+## CMOS back end
+
+- **Word register race.** With clk_2g from a ripple divider, and then from a ring clocked on the ck8 fall, the clk_2g edge came 8 ps before the shift-register update at ss_hot and every word was wrong, because clk_2g trailed ck8 by several cell delays that stretch at slow corners. The ring now runs on the ck8 rise and clk_2g is taken after the ring inverter.
+- **Operating point failed at ff_cold.** The clock converter's threshold sat 1.5 mV from zero, so at the balanced start its output was mid-rail on 19 clock pins and gmin and source stepping failed. The output mirror device is one fin short (10 to 9), which holds the output low at the start.
+- **Words read on the wrong edge.** The lane bench first read the words on the clk_2g fall, which is when the deserialiser updates them. It now reads them on the rise, 164 ps or more after the last change.
+
 ## Lane bench
 
 - **Pulse search read a step, not a pulse.** The first pulse decks held the driver at its common mode before the bit, so the zeros after the single one formed a step and every code's pulse eye came out near -1 V. The driver now idles at a zero for the operating point, so the coupling capacitors hold the zeros' level and the response over the resting level is twice the cursor.
