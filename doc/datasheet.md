@@ -27,7 +27,7 @@ The lane bench (`signoff sim signoff/lane.toml lane --corner tt`, or `make lane`
 | interpolator code chosen by the crossing sweep | 25 | |
 | latency from the compared stream to the words | 37 bits | |
 
-The eye is taken at the latch clock crossings less the latch's 17.5 ps lead, over the 127 compared bits (doc/plots/eye_tt.png). The codes come from the bench's own search on the transistor front end. The CTLE code maximises the eye of one isolated bit's response at the data-latch input, and the interpolator code puts the latch clock crossings nearest the pulse peak. Trims and fe_trim sit at code 32 and dlev at code 48. A 127-bit run proves no error rate.
+The eye is taken at the latch clock crossings less the latch's 17.5 ps lead, over the 127 compared bits (doc/plots/eye_tt.png). The codes come from the bench's own search on the transistor front end. The CTLE code maximises the eye of one isolated bit's response at the data-latch input, and the interpolator code puts the latch clock crossings nearest the pulse peak. Trims and fe_trim sit at code 32 and dlev at code 48. A 127-bit run proves no error rate. The same deck does not yet simulate at the other corners (doc/failures.md), so no corner figure of the whole lane exists.
 
 ## Channel
 

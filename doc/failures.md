@@ -47,6 +47,8 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Operating point of the whole lane took minutes.** With the default sparse solver the lane's operating point needed gmin stepping and then a transient operating point, over three minutes before the first time step. The lane decks use KLU and 1 pS node shunts, which reach the operating point by dynamic gmin stepping in about 20 s.
 - **Transient aborted with a collapsed time step.** Whole-lane runs stopped with "Timestep too small" at the package node, at 2.78 ns in one run and 3.78 ns in another, each time on a kit flip-flop edge in the clock divider. Newton's method did not converge within ngspice's default 10 iterations a time step on those edges, and each failure cut the step until it vanished. We first damped the package inductance (10 ohm across it) and took the unused 4 GHz output straight from its toggle flop, which moved the failure but did not remove it. Raising the iteration limit a step to 100 (itl4) and tightening the tolerances only moved it again, as did the sparse solver. Some internal nodes of the kit flip-flop netlists carry no capacitance, and Newton's method chattered on them. 0.01 fF on every node (ngspice's cshunt) removed the failure, and the lane deck now carries it. The search decks, which hold no flip-flops, run without it, because with it one CTLE code's pulse run stalled for over ten minutes.
 
+- **Lane deck fails away from tt (open).** In the clean-clone CI run the lane deck, which passes at tt, failed at the other corners that signoff runs for the model agreement row: the operating point failed at ss_hot and ss_cold ("Transient op failed, timestep too small", with singular-matrix warnings in the error demux), and at ff_cold the time step collapsed at 1.65 ns as before. The node shunts and iteration limit are not enough there. This must be fixed before the step-load bench runs at every corner.
+
 ## Measurements
 
 - **Mean over a window ending on a step read double.** `integral()` summed a zero-width trapezoid twice when the window ended between two samples at the same time, so a 10 mA window read 20 mA. The trapezoid now skips repeated time points, and two test cases hold it.
