@@ -27,6 +27,19 @@ CHECK_CASE(leg_sign_mirrors) {
     }
 }
 
+CHECK_CASE(leg_idle_level) {
+    // Idling at a zero puts the operating point at the zeros' level, so a leading zero adds no edge.
+    auto p = lane::nrz_leg({0, 1}, 50e-12, 62.5e-12, 15e-12, 0.35, 0.15, 1, 0);
+    check::require(p.size() == 3, "no edge into a leading zero, corners " + std::to_string(p.size()));
+    check::near(p[0].second, 0.20, 1e-12, "P leg idles at a zero");
+    check::near(p[1].first, 112.5e-12 - 7.5e-12, 1e-15, "rising edge at the second boundary");
+    auto n = lane::nrz_leg({0, 1}, 50e-12, 62.5e-12, 15e-12, 0.35, 0.15, -1, 1);
+    check::near(n[0].second, 0.20, 1e-12, "N leg idles at a one");
+    check::require(n.size() == 5, "edges into the zero and back into the one");
+    check::near(n[1].first, 50e-12 - 7.5e-12, 1e-15, "edge at the first boundary");
+    check::throws([] { lane::nrz_leg({1}, 50e-12, 62.5e-12, 15e-12, 0.35, 0.15, 1, 2); }, "idle 2");
+}
+
 CHECK_CASE(leg_bad_input) {
     check::throws([] { lane::nrz_leg({}, 50e-12, 62.5e-12, 15e-12, 0.35, 0.15, 1); }, "no bits");
     check::throws([] { lane::nrz_leg({1, 2}, 50e-12, 62.5e-12, 15e-12, 0.35, 0.15, 1); }, "bit 2");

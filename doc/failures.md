@@ -51,4 +51,4 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 
 ## Measurements
 
-- **Mean over a window ending on a step read double.** `integral()` summed a zero-width trapezoid twice when the window ended between two samples at the same time, so a 10 mA window read 20 mA. The trapezoid now skips repeated time points, and two test cases hold it.
+- **Mean over a window ending on a step read double.** `integral()` stopped before a sample lying exactly at the window's end, so when that end was a step (two samples at one time) a 10 mA window read 20 mA. The sum now takes samples up to and including the end, and two test cases hold it.
