@@ -153,7 +153,7 @@ signoff/pending until the part that covers it exists.
      - With cal on, the series gates cut the CTLE inputs from their only DC path, so the
        inputs float during calibration.
      - The calibration switch holds each CTLE input at vcm_rx through its own transmission
-       gate while cal is high (circuits/cal_switch.sp). The front-end block bench saw both
+       gate while cal is high (circuits/cal_switch.sp). The front-end block bench (schematic, ss_hot) saw both
        inputs at vcm_rx within 17 uV of each other with cal high.
      - Offset bench starting with cal off (pending row review-cal-transient)
      - Fixed in the circuit
