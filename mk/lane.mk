@@ -1,5 +1,5 @@
 # LANE BENCH
-LANE_SRC := src/lane/spice.cpp src/lane/stimulus.cpp
+LANE_SRC := src/lane/spice.cpp src/lane/stimulus.cpp src/lane/deck.cpp
 LANE_OBJ := $(LANE_SRC:%.cpp=$(BUILD)/obj/%.o)
 
 $(BIN)/lane_bench: $(BUILD)/obj/src/lane/lane_bench.o $(LANE_OBJ) $(BUILD)/lib/libmeas.a

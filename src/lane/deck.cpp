@@ -1,0 +1,100 @@
+#include "lane/deck.h"
+
+#include <cstdio>
+#include <sstream>
+
+#include "lane/stimulus.h"
+
+namespace lane {
+
+std::string fmt(const char* format, double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, format, value);
+    return text;
+}
+
+std::string deck_head(const Corner& corner, const std::string& title, bool flip_flops) {
+    std::ostringstream deck;
+    deck << "* " << title << "\n"
+         << ".include " << corner.header << "\n"
+         << ".include " << corner.netlist << "\n"
+         << ".include " << corner.root << "/circuits/ctle.sp\n"
+         << ".include " << corner.root << "/circuits/demux.sp\n"
+         << ".include " << corner.root << "/circuits/frontend.sp\n"
+         << ".include " << corner.root << "/circuits/clock_path.sp\n"
+         << ".include " << corner.root << "/circuits/lane.sp\n"
+         << ".include " << corner.root << "/benches/channel.inc\n"
+         << ".param mmsig=0\n"
+         << "* KLU cuts the operating point of the whole lane from minutes to seconds, and the\n"
+         << "* 1 pS shunts carry the solver past the kit flip-flops' floating internal nodes.\n"
+         << ".option klu rshunt=1e12 itl4=100\n";
+    // Some internal nodes of the kit flip-flops carry no capacitance, and on some of their
+    // edges Newton's method chattered until the time step collapsed. 0.01 fF on every node
+    // removes that. The searches have no flip-flops and run without it, because with it one
+    // CTLE code's pulse run stalled for over ten minutes.
+    if (flip_flops) deck << ".option cshunt=1e-17\n";
+    return deck.str();
+}
+
+std::string supply(bool step_load) {
+    std::ostringstream deck;
+    deck << "* SUPPLY\n"
+         << "Vsup vsup 0 {vdd}\n"
+         << "Rpkg vsup vpkg1 50m\n"
+         << "Lpkg vpkg1 vpkg 0.25n\n"
+         << "Rpkg_damp vpkg1 vpkg 10\n"
+         << "Vmeas vpkg vdd_die 0\n";
+    if (step_load)
+        deck << "Iload vpkg 0 PULSE(0 20m 0.2n 20p 20p 230p 500p)\n";
+    deck << "Iib vsup ibias 50u\n"
+         << "Rib vsup ibias 1Meg\n";
+    return deck.str();
+}
+
+std::string clocks() {
+    std::ostringstream deck;
+    std::string amplitude = fmt("%.4f", clock_amplitude);
+    deck << "* CLOCKS\n"
+         << "Vcip cip_s 0 SIN({vdd-0.15} " << amplitude << " 8G 0 0 0)\n"
+         << "Vcin cin_s 0 SIN({vdd-0.15} -" << amplitude << " 8G 0 0 0)\n"
+         << "Vcqp cqp_s 0 SIN({vdd-0.15} " << amplitude << " 8G 31.25p 0 0)\n"
+         << "Vcqn cqn_s 0 SIN({vdd-0.15} -" << amplitude << " 8G 31.25p 0 0)\n"
+         << "Rcip cip_s cki_p 50\nRcin cin_s cki_n 50\nRcqp cqp_s ckq_p 50\nRcqn cqn_s ckq_n 50\n";
+    return deck.str();
+}
+
+std::string control(const std::string& net, int level) {
+    return "Vc_" + net + " " + net + "_s 0 " + (level ? "{vdd}" : "0") + "\nRc_" + net + " " + net +
+           "_s " + net + " 1k\n";
+}
+
+std::string bus(const std::string& prefix, int value, int width) {
+    std::string text;
+    for (int bit = 0; bit < width; ++bit) text += control(prefix + std::to_string(bit), (value >> bit) & 1);
+    return text;
+}
+
+std::string bus_nets(const std::string& prefix, int width) {
+    std::string text;
+    for (int bit = 0; bit < width; ++bit) text += " " + prefix + std::to_string(bit);
+    return text;
+}
+
+std::string logic_load() {
+    std::string text;
+    for (int bit = 0; bit < 8; ++bit)
+        text += "Cl_d" + std::to_string(bit) + " d" + std::to_string(bit) + " 0 0.6f\nCl_e" + std::to_string(bit) +
+                " e" + std::to_string(bit) + " 0 0.6f\n";
+    return text + "Cl_clk clk_2g 0 20f\n";
+}
+
+std::string pi_controls(int code) {
+    PiLines lines = pi_decode(code);
+    std::string text;
+    for (int j = 0; j < 16; ++j) text += control("u" + std::to_string(j), lines.units[j]);
+    text += control("si", lines.sign_i);
+    text += control("sq", lines.sign_q);
+    return text;
+}
+
+}

@@ -1,0 +1,38 @@
+#pragma once
+#include <string>
+
+#include "lane/spice.h"
+
+namespace lane {
+
+// BENCH SETTINGS
+constexpr double ui = 62.5e-12;
+constexpr double edge = 15e-12;
+constexpr double driver_swing = 0.15;    // a leg, 600 mVppd open circuit
+constexpr double driver_common = 0.35;
+constexpr double clock_amplitude = 0.1;  // a leg, 400 mVppd open circuit
+
+std::string fmt(const char* format, double value);
+
+// DECK PIECES
+// Title, corner header and cells, the parents, the channel and the solver options.
+std::string deck_head(const Corner& corner, const std::string& title, bool flip_flops = false);
+
+// Corner supply through the package, the bench step load and the bias reference.
+std::string supply(bool step_load);
+
+// Quadrature 8 GHz bench clocks behind 50 ohm, Q delayed by a quarter period.
+std::string clocks();
+
+// A CMOS control line at vdd or 0 behind 1 kohm, and a bus of them.
+std::string control(const std::string& net, int level);
+std::string bus(const std::string& prefix, int value, int width);
+std::string bus_nets(const std::string& prefix, int width);
+
+// One flip-flop input of the logic on every lane output.
+std::string logic_load();
+
+// Unit and polarity lines of an interpolator code.
+std::string pi_controls(int code);
+
+}
