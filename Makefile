@@ -1,5 +1,3 @@
-# ligature-rx build
-
 PDK_ROOT ?= /opt/pdk
 CXX ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -pedantic

@@ -1,4 +1,3 @@
-// Small test harness: each test binary ends with the line "N passed, N failed".
 #pragma once
 #include <cmath>
 #include <cstdio>

@@ -1,5 +1,4 @@
 #!/bin/bash
-# Runs each test binary and sums their closing lines.
 set -u
 passed=0
 failed=0

@@ -1,4 +1,3 @@
-# Run from the top of the tree (make plots-tables).
 set terminal pngcairo size 800,500 font ",9"
 set output "doc/plots/tables.png"
 set datafile separator comma

@@ -1,4 +1,3 @@
-// PRBS7 through driver, channel, package and the transistor lane, with the bench's own code search.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>

@@ -1,4 +1,3 @@
-// Waveforms written by ngspice's wrdata with wr_singlescale and wr_vecnames.
 #pragma once
 #include <string>
 #include <vector>

@@ -49,7 +49,28 @@ Parents include their children by `.include` in the decks only.
 |---|---|---|
 | ctle | inp inn outp outn c0 c1 c2 vbn_cs vdd vss | two ctle_stage |
 | demux | dp dn ckp ckn evp evn odp odn te0..te5 to0..to5 vbn_dac vdd vss | five cml_latch, two current_dac (trims at the L3 and L1 outputs), and a PMOS mirror that returns half of each trim's current to each sampling-latch output |
-| lane | see the architecture's lane ports | every block |
+| lane | see Lane ports below | every block |
+
+## Lane ports
+
+The lane subcircuit (circuits/lane.sp) takes its ports in this order.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| rxp, rxn | in | pad inputs after the channel |
+| vdd, vss | supply | die supply, behind the package network in the benches |
+| cki_p, cki_n, ckq_p, ckq_n | in | quadrature 8 GHz clocks, Q a quarter period after I |
+| ibias | in | 50 uA reference current into the bias block |
+| c0..c2 | in | ctle_code, shared by both CTLE stages |
+| fe0..fe5 | in | fe_trim, front-end offset trim in the data buffer |
+| tde0..tde5, tdo0..tdo5, tee0..tee5, teo0..teo5 | in | offset trims of the even and odd data latches and the even and odd error latches |
+| dl0..dl5 | in | dlev, error threshold in the error buffer |
+| u0..u15, si, sq | in | interpolator unit and polarity lines (doc/pi_decode.md) |
+| cal | in | opens the path from the termination and shorts the first CTLE's inputs |
+| d0..d7, e0..e7 | out | data and error words, CMOS, updated on the clk_2g fall, bit 0 earliest |
+| clk_2g | out | CMOS 2 GHz clock for the logic |
+
+Every control input is a CMOS level, bit 0 the least significant.
 
 ## Signal levels
 
