@@ -48,8 +48,8 @@ C1p sp k1p {200f*cscale}
 C1n sn k1n {200f*cscale}
 N16 k1p c1 vss vss nmos_lvt l=20n nfin=384 delvtrand={mmsig*agauss(0,1,1)} $ switch RC corner near 40 GHz
 N17 k1n c1 vss vss nmos_lvt l=20n nfin=384 delvtrand={mmsig*agauss(0,1,1)} $ switch RC corner near 40 GHz
-C2p sp k2p {400f*cscale}
-C2n sn k2n {400f*cscale}
+C2p sp k2p {600f*cscale} $ keeps 10 dB at code 7 with slow devices and fast passives
+C2n sn k2n {600f*cscale} $ keeps 10 dB at code 7 with slow devices and fast passives
 N18 k2p c2 vss vss nmos_lvt l=20n nfin=768 delvtrand={mmsig*agauss(0,1,1)} $ switch RC corner near 40 GHz
 N19 k2n c2 vss vss nmos_lvt l=20n nfin=768 delvtrand={mmsig*agauss(0,1,1)} $ switch RC corner near 40 GHz
 

@@ -52,3 +52,18 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 ## Measurements
 
 - **Mean over a window ending on a step read double.** `integral()` stopped before a sample lying exactly at the window's end, so when that end was a step (two samples at one time) a 10 mA window read 20 mA. The sum now takes samples up to and including the end, and two test cases hold it.
+
+## Model
+
+- **CTLE code never reached the logic.** The first model runs trained every phase at CTLE code 4, the register's reset value, while the program printed the sweep's code 6. The CTLE write went out on the first cycle after rst_n rose, when the reset synchroniser still held the register file in reset, and the write was dropped without a sign. The model now waits four cycles after reset before its first write and reads the CTLE register back, stopping the run when the value differs.
+
+## Operating-point bench
+
+- **Lane transient lost its time step at the first driver edge.** With CTLE code 7 and dlev 63 set together, the whole-lane deck stopped at 123.5 ps at tt with "Timestep too small" at the package node, while either code alone ran. The same deck cost about 50 CPU seconds a nanosecond, most of it in the kit flip-flops. The op deck drops the dividers and deserialisers, which hold none of its devices, and hangs on the converter outputs the flip-flop pin capacitance that they carried (the kit's Liberty values at its fast corner). It then runs at about 7 CPU seconds a nanosecond without a time-step failure at any corner.
+- **Operating point failed at ff_cold without the back end.** Gmin and source stepping both failed inside the transient, with singular-matrix warnings at the interpolator output. A plain .op of the same circuit with itl1=500 and gminsteps=50 converged by source stepping, so the bench runs that .op first and gives its node voltages to the transient as nodesets.
+- **Holding pairs above the density ceiling at ff_cold (open).** All ten holding pairs run at 0.68 to 0.70 of J_pfT at their worst phase against 0.65, with the reading pairs at 0.45 to 0.52. The hold clock device is 20 fins a unit against 12 for the track device, so in its own half period the holding pair carries about 5/3 of the reading pair's current over only 36/32 of its fins.
+- **Closed DAC switches below saturation (open).** At every corner the closed steering switches of the latch trims fall 140 to 190 mV below saturation when their latch output is at its low level near the clock peak (0.26 V at tt). Their gates are CMOS lines at vdd, so a closed switch has a Vdsat near 0.2 V while its source sits only about 0.05 V under that output. The DAC unit under each switch stays saturated, by 56 mV at least (ss_cold).
+
+## Crossed corners
+
+- **CTLE peaking short with slow devices and fast passives.** Run outside CI at ss, 85 C and 0.665 V with resistors and capacitors 15% low (tools/crossed_corners.sh, ctle bench), the top code peaked 9.63 dB against at least 10, and the front end's gain at 8 GHz fell to 1.18. The degeneration zero moves up with the passives while the slow devices keep their gm low. The largest degeneration capacitor went from 400 fF to 600 fF a side, which gives 10.58 dB there and raises the top code's peaking at every locked corner (13.38 dB at ss_hot, 14.92 dB at ss_cold).
