@@ -1,0 +1,58 @@
+# MODEL LIBRARY
+MODEL_SRC := params.cpp signal.cpp sampling.cpp slicer.cpp eye.cpp source.cpp pi_lines.cpp lane.cpp runs.cpp replay.cpp
+MODEL_OBJ := $(MODEL_SRC:%.cpp=$(BUILD)/obj/src/model/%.o) $(BUILD)/obj/src/lane/stimulus.o
+
+$(BUILD)/lib/libmodel.a: $(MODEL_OBJ)
+	@mkdir -p $(dir $@)
+	ar rcs $@ $^
+
+# VERILATED LOGIC
+# Verilator's own makefile builds the model and its runtime, with -O2 in place of its defaults.
+# The build goes to a private folder that replaces build/verilated at the end, because the
+# offset bench links the same model and two builds at once would mix their files.
+VERILATOR ?= verilator
+VERILATED := $(BUILD)/verilated
+VERILATOR_INCLUDE = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
+RTL_SRC := $(wildcard rtl/*.sv)
+VERILATED_LIBS := $(VERILATED)/Vlane_logic__ALL.a $(VERILATED)/libverilated.a
+
+$(VERILATED)/Vlane_logic__ALL.a: $(RTL_SRC)
+	@test -f rtl/lane_logic.sv || { echo "model: rtl/lane_logic.sv is missing"; exit 1; }
+	tmp=$(VERILATED).$$$$ && rm -rf $$tmp && \
+	$(VERILATOR) --cc $(RTL_SRC) --top-module lane_logic -O2 -Mdir $$tmp --build -j 1 \
+		-MAKEFLAGS "CXX=$(CXX) OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" && \
+	rm -rf $(VERILATED) && mv $$tmp $(VERILATED)
+
+$(VERILATED)/libverilated.a: $(VERILATED)/Vlane_logic__ALL.a
+
+$(BUILD)/obj/src/model/verilated_logic.o: src/model/verilated_logic.cpp $(VERILATED)/Vlane_logic__ALL.a
+	@mkdir -p $(dir $@)
+	$(CXX) -O2 -std=c++17 -Isrc -I$(VERILATED) -I$(VERILATOR_INCLUDE) -I$(VERILATOR_INCLUDE)/vltstd -c $< -o $@
+
+MODEL_LOGIC := $(BUILD)/obj/src/model/verilated_logic.o $(VERILATED_LIBS)
+
+# PROGRAMS
+PROGRAMS += $(BIN)/model $(BIN)/logic_bench $(BIN)/synthetic_params
+TESTS += $(BIN)/test_model
+
+$(BIN)/model: $(BUILD)/obj/src/model/main.o $(MODEL_LOGIC) $(BUILD)/lib/libmodel.a $(BUILD)/lib/libmeas.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(VERILATED_LIBS),$^) $(VERILATED_LIBS) -pthread
+
+$(BIN)/logic_bench: $(BUILD)/obj/src/model/logic_bench.o $(MODEL_LOGIC) $(BUILD)/lib/libmodel.a $(BUILD)/lib/libmeas.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(VERILATED_LIBS),$^) $(VERILATED_LIBS) -pthread
+
+$(BIN)/synthetic_params: $(BUILD)/obj/src/model/synthetic_params.o $(BUILD)/lib/libmodel.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+$(BIN)/test_model: $(BUILD)/obj/tests/test_model.o $(BUILD)/lib/libmodel.a $(BUILD)/lib/libmeas.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+# CASE FILES
+# The committed parameter files of the logic bench are remade only by this target.
+.PHONY: model-cases
+model-cases: $(BIN)/synthetic_params
+	$(BIN)/synthetic_params tests/cases/tt.params

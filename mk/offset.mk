@@ -1,0 +1,22 @@
+# OFFSET BENCH
+# The sessions drive ngspice through its shared library, so a run can stop, change codes and go on.
+THRESHOLDS_OBJ := $(BUILD)/obj/src/lane/thresholds.o $(BUILD)/obj/src/lane/spice.o $(BUILD)/obj/src/lane/deck.o \
+	$(BUILD)/obj/src/lane/stimulus.o
+NGSPICE_LIB := -lngspice
+
+PROGRAMS += $(BIN)/offset_bench
+TESTS += $(BIN)/test_offset
+
+$(BIN)/offset_bench: $(BUILD)/obj/src/offset/main.o $(BUILD)/obj/src/offset/calibrate.o $(THRESHOLDS_OBJ) \
+		$(MODEL_LOGIC) $(BUILD)/lib/libmodel.a $(BUILD)/lib/libmeas.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(VERILATED_LIBS),$^) $(VERILATED_LIBS) $(NGSPICE_LIB) -pthread
+
+$(BIN)/test_offset: $(BUILD)/obj/tests/test_offset.o $(BUILD)/obj/src/offset/calibrate.o $(THRESHOLDS_OBJ) \
+		$(MODEL_LOGIC) $(BUILD)/lib/libmodel.a $(BUILD)/lib/libmeas.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(VERILATED_LIBS),$^) $(VERILATED_LIBS) $(NGSPICE_LIB) -pthread
+
+.PHONY: offset
+offset: $(BIN)/offset_bench
+	signoff sim signoff/lane.toml offset --corner tt

@@ -1,0 +1,135 @@
+// Lock and threshold-steadiness detection judged on the loop state.
+module lock_detect #(
+    parameter int FRACTION = 12  // fractional bits of the loop registers
+) (
+    input  logic                       clk,
+    input  logic                       rst_n,
+    input  logic                       steady_enable,
+    input  logic                       lock_enable,
+    input  logic signed [6:0]          word_votes,
+    input  logic [5:0]                 word_nonzero,
+    input  logic signed [FRACTION+2:0] integral,
+    input  logic [3:0]                 ki_shift,
+    input  logic [7:0]                 lock_bound,      // integral travel allowed in a window, in integral steps
+    input  logic [5:0]                 dlev,
+    output logic                       dlev_steady,     // within +-1 code of its reference for 256 words
+    output logic                       window_pass,
+    output logic                       lock_seen,       // two windows in a row passed
+    output logic [10:0]                last_nonzero,
+    output logic signed [11:0]         last_votes,
+    output logic [FRACTION+3:0]        last_travel      // integral travel over the last window
+);
+
+    localparam int INTEGRAL_BITS = FRACTION + 3;
+    localparam logic [INTEGRAL_BITS+8:0] BOUND_ONE = 1;
+
+    // DLEV STEADINESS
+    logic [5:0] steady_reference;
+    logic [8:0] steady_words;
+    logic       dlev_moved;
+
+    assign dlev_moved = (dlev > steady_reference + 6'd1) || (steady_reference > dlev + 6'd1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            steady_reference <= '0;
+            steady_words     <= '0;
+            dlev_steady      <= 1'b0;
+        end else if (!steady_enable) begin
+            steady_reference <= dlev;
+            steady_words     <= '0;
+            dlev_steady      <= 1'b0;
+        end else begin
+            if (dlev_moved) begin
+                steady_reference <= dlev;
+                steady_words     <= '0;
+                dlev_steady      <= 1'b0;
+            end else if (steady_words == 9'd255) begin
+                dlev_steady <= 1'b1;
+            end else begin
+                steady_words <= steady_words + 9'd1;
+            end
+        end
+    end
+
+    // LOCK WINDOW
+    // A window restarts every 32 words. Its votes must balance within 1/8 of the nonzero votes,
+    // with at least 64 nonzero, while the integral and dlev stay put.
+    logic [4:0]                     window_words;
+    logic signed [11:0]             window_votes, votes_total;
+    logic [10:0]                    votes_magnitude;
+    logic [10:0]                    window_nonzero, nonzero_total;
+    logic signed [INTEGRAL_BITS-1:0] integral_start;
+    logic [5:0]                     window_dlev;
+    logic                           window_dlev_moved;
+    logic signed [INTEGRAL_BITS:0]  integral_travel;
+    logic [INTEGRAL_BITS:0]         travel_magnitude;
+    logic [INTEGRAL_BITS+8:0]       travel_bound;
+    logic [3:0]                     ki_limited;
+    logic                           pass_now;
+    logic [1:0]                     passes;
+
+    assign votes_total      = window_votes + 12'(word_votes);
+    assign nonzero_total    = window_nonzero + 11'(word_nonzero);
+    assign votes_magnitude  = 11'((votes_total < 0) ? -votes_total : votes_total);
+    assign integral_travel  = $signed({integral[INTEGRAL_BITS-1], integral})
+                              - $signed({integral_start[INTEGRAL_BITS-1], integral_start});
+    assign travel_magnitude = (integral_travel < 0) ? -integral_travel : integral_travel;
+    assign ki_limited       = (ki_shift > 4'(FRACTION)) ? 4'(FRACTION) : ki_shift;
+    assign travel_bound     = (BOUND_ONE * lock_bound) << (4'(FRACTION) - ki_limited);
+    assign window_dlev_moved = (dlev > window_dlev + 6'd1) || (window_dlev > dlev + 6'd1);
+
+    assign pass_now = (nonzero_total >= 11'd64)
+                      && ({votes_magnitude, 3'b000} <= {3'b000, nonzero_total})
+                      && ({8'd0, travel_magnitude} <= travel_bound)
+                      && !window_dlev_moved;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_words   <= '0;
+            window_votes   <= '0;
+            window_nonzero <= '0;
+            integral_start <= '0;
+            window_dlev    <= '0;
+            window_pass    <= 1'b0;
+            passes         <= '0;
+            lock_seen      <= 1'b0;
+            last_nonzero   <= '0;
+            last_votes     <= '0;
+            last_travel    <= '0;
+        end else if (!lock_enable) begin
+            window_words   <= '0;
+            window_votes   <= '0;
+            window_nonzero <= '0;
+            integral_start <= integral;
+            window_dlev    <= dlev;
+            window_pass    <= 1'b0;
+            passes         <= '0;
+            lock_seen      <= 1'b0;
+        end else begin
+            window_words <= window_words + 5'd1;
+            if (window_words == 5'd31) begin
+                window_votes   <= '0;
+                window_nonzero <= '0;
+                integral_start <= integral;
+                window_dlev    <= dlev;
+                window_pass    <= pass_now;
+                last_nonzero   <= nonzero_total;
+                last_votes     <= votes_total;
+                last_travel    <= travel_magnitude;
+                if (!pass_now) begin
+                    passes <= '0;
+                end else if (passes != 2'd2) begin
+                    passes <= passes + 2'd1;
+                end
+                if (pass_now && passes != 2'd0) begin
+                    lock_seen <= 1'b1;
+                end
+            end else begin
+                window_votes   <= votes_total;
+                window_nonzero <= nonzero_total;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,958 @@
+#include "lane/thresholds.h"
+
+#include <ngspice/sharedspice.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include "lane/deck.h"
+#include "meas/clock.h"
+#include "meas/wave.h"
+
+namespace lane {
+
+const char* const sampling_latch_names[sampling_latches] = {"de", "do", "ee", "eo"};
+const char* const dac_names[dacs] = {"fe", "dlev", "de", "do", "ee", "eo"};
+
+// DAC TRANSFER
+CodeTable steered_current(const BitCurrents& bits) {
+    CodeTable table{};
+    for (int code = 0; code < dac_codes; ++code) {
+        double sum = 0;
+        for (int bit = 0; bit < 6; ++bit) {
+            if (!std::isfinite(bits[bit]) || bits[bit] < 0) throw std::runtime_error("steered_current: bad bit current");
+            sum += ((code >> bit) & 1) ? bits[bit] : -bits[bit];
+        }
+        table[code] = sum;
+    }
+    return table;
+}
+
+Line fit_line(const std::vector<double>& x, const std::vector<double>& y) {
+    if (x.size() != y.size()) throw std::runtime_error("fit_line: unequal lengths");
+    size_t n = x.size();
+    if (n < 2) throw std::runtime_error("fit_line: fewer than two points");
+    double mean_x = 0, mean_y = 0;
+    for (size_t i = 0; i < n; ++i) {
+        if (!std::isfinite(x[i]) || !std::isfinite(y[i])) throw std::runtime_error("fit_line: value not finite");
+        mean_x += x[i] / n;
+        mean_y += y[i] / n;
+    }
+    double sxx = 0, sxy = 0;
+    for (size_t i = 0; i < n; ++i) {
+        sxx += (x[i] - mean_x) * (x[i] - mean_x);
+        sxy += (x[i] - mean_x) * (y[i] - mean_y);
+    }
+    double spread = 0;
+    for (double value : x) spread = std::max(spread, std::fabs(value - mean_x));
+    if (!(spread > 1e-12 * (std::fabs(mean_x) + 1e-30)) || sxx <= 0) throw std::runtime_error("fit_line: x all equal");
+    double slope = sxy / sxx;
+    return {mean_y - slope * mean_x, slope};
+}
+
+double interpolate(std::vector<Anchor> anchors, double current) {
+    if (!std::isfinite(current)) throw std::runtime_error("interpolate: current not finite");
+    for (const auto& anchor : anchors)
+        if (!std::isfinite(anchor.current) || !std::isfinite(anchor.input_mv))
+            throw std::runtime_error("interpolate: anchor not finite");
+    std::sort(anchors.begin(), anchors.end(), [](const Anchor& a, const Anchor& b) { return a.current < b.current; });
+
+    // Anchors at one current are merged into their mean.
+    std::vector<Anchor> merged;
+    for (size_t i = 0; i < anchors.size();) {
+        size_t j = i;
+        double sum = 0;
+        while (j < anchors.size() && std::fabs(anchors[j].current - anchors[i].current) <= 1e-12) sum += anchors[j++].input_mv;
+        merged.push_back({anchors[i].current, sum / (j - i)});
+        i = j;
+    }
+    if (merged.size() < 2) throw std::runtime_error("interpolate: fewer than two distinct anchors");
+
+    size_t segment = 0;
+    while (segment + 2 < merged.size() && current > merged[segment + 1].current) ++segment;
+    const Anchor& a = merged[segment];
+    const Anchor& b = merged[segment + 1];
+    return a.input_mv + (current - a.current) * (b.input_mv - a.input_mv) / (b.current - a.current);
+}
+
+CodeTable threshold_table(const std::vector<Anchor>& anchors, const CodeTable& current) {
+    CodeTable table{};
+    for (int code = 0; code < dac_codes; ++code) table[code] = interpolate(anchors, current[code]);
+    return table;
+}
+
+double trim_range_mv(const CodeTable& threshold, int low_code, int high_code) {
+    if (low_code < 0 || high_code >= dac_codes || low_code >= 32 || high_code <= 32)
+        throw std::runtime_error("trim_range_mv: bad working range");
+    return std::min(threshold[high_code] - threshold[32], threshold[32] - threshold[low_code]);
+}
+
+// TRIM SEARCH
+void TrimSearch::decide(int decision) {
+    if (done()) throw std::runtime_error("TrimSearch: search already done");
+    if (decision != 0 && decision != 1) throw std::runtime_error("TrimSearch: decision not 0 or 1");
+    if (decision) code_ |= 1 << bit_;
+    --bit_;
+}
+
+int TrimSearch::result() const {
+    if (!done()) throw std::runtime_error("TrimSearch: search not done");
+    return code_;
+}
+
+bool TrimSearch::saturated() const {
+    int code = result();
+    return code == 0 || code == dac_codes - 1;
+}
+
+// FLIPS
+Flips find_flips(const std::vector<Sample>& samples) {
+    if (samples.size() < 2) throw std::runtime_error("find_flips: fewer than two samples");
+    for (const auto& sample : samples) {
+        if (sample.decision != 0 && sample.decision != 1) throw std::runtime_error("find_flips: decision not 0 or 1");
+        if (!std::isfinite(sample.input_mv)) throw std::runtime_error("find_flips: input not finite");
+    }
+    Flips flips;
+    for (size_t i = 1; i < samples.size(); ++i) {
+        const Sample& before = samples[i - 1];
+        const Sample& after = samples[i];
+        double middle = 0.5 * (before.input_mv + after.input_mv);
+        if (!flips.rising && before.decision == 0 && after.decision == 1) {
+            flips.rising = true;
+            flips.rising_mv = middle;
+        }
+        if (!flips.falling && before.decision == 1 && after.decision == 0) {
+            flips.falling = true;
+            flips.falling_mv = middle;
+        }
+    }
+    return flips;
+}
+
+namespace {
+
+// SESSION TIMING
+constexpr double period = 125e-12;
+constexpr double latch_lead = 17.5e-12;    // decision ahead of the crossing that starts the hold
+constexpr double stop_delay = 59.5e-12;    // after the crossing that starts a hold, 3 ps before it ends
+constexpr double gain_step_v = 0.02;       // pad differential of the gain step
+constexpr double gain_step_on = 250e-12;
+constexpr double gain_step_off = 500e-12;
+constexpr int search_steps = 6;
+constexpr int release_periods = 2;
+constexpr int zero_periods = 2;
+
+// Rough steps, used only to centre the levels: fe_trim and dlev at the buffer outputs.
+constexpr double fe_step_mv = 2.45;
+constexpr double dlev_step_mv = 4.9;
+
+// Each trial of a search holds its code for step_periods clock periods, and only the last
+// decision counts.
+int level_periods(const SessionSettings& settings) { return search_steps * settings.step_periods + 1; }
+
+struct Timeline {
+    double cal_on;     // cal switched on
+    double levels;     // first trim search starts at the first even stop after this
+    double release;    // final codes applied and cal released at the first even stop after this
+    double end;        // latest end of the ramp
+};
+
+// A draw with nominal tables skips the gain step, which does not depend on the draw.
+Timeline timeline(const SessionSettings& settings) {
+    Timeline t;
+    bool nominal = settings.nominal.has_value();
+    t.cal_on = nominal ? 50e-12 : 500e-12;
+    t.levels = t.cal_on + 200e-12;
+    t.release = t.levels + (settings.fe_offsets.size() * level_periods(settings) + 1) * period;
+    t.end = t.release + (release_periods + zero_periods + 3 * settings.ramp_periods + 2) * period;
+    return t;
+}
+
+// NGSPICE SESSION
+// The shared library reports each output line through a callback, so the log is written here
+// and scanned for the same failures as a batch run.
+struct SessionState {
+    FILE* log = nullptr;
+    std::string failure;
+};
+
+SessionState* state_of(void* user) { return static_cast<SessionState*>(user); }
+
+int on_output(char* text, int, void* user) {
+    SessionState* state = state_of(user);
+    std::string line = text ? text : "";
+    for (const char* prefix : {"stdout ", "stderr "})
+        if (line.rfind(prefix, 0) == 0) line = line.substr(std::strlen(prefix));
+    if (state->log) std::fprintf(state->log, "%s\n", line.c_str());
+    bool bad = line.rfind("Error", 0) == 0 || line.find("aborted") != std::string::npos ||
+               line.find("Timestep too small") != std::string::npos ||
+               line.find("is not a valid") != std::string::npos ||
+               line.find("Unable to find definition") != std::string::npos ||
+               line.find("no such vector") != std::string::npos;
+    if (bad && state->failure.empty()) state->failure = line;
+    return 0;
+}
+
+int on_status(char*, int, void*) { return 0; }
+
+int on_exit(int status, NG_BOOL, NG_BOOL, int, void* user) {
+    SessionState* state = state_of(user);
+    if (state->failure.empty()) state->failure = "ngspice asked to exit with status " + std::to_string(status);
+    return 0;
+}
+
+int on_thread(NG_BOOL, int, void*) { return 0; }
+
+double cpu() {
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+class Session {
+public:
+    Session(const std::string& log_path) {
+        state_.log = std::fopen(log_path.c_str(), "w");
+        if (!state_.log) throw std::runtime_error("cannot write " + log_path);
+        ngSpice_Init(on_output, on_status, on_exit, nullptr, nullptr, on_thread, &state_);
+        check("ngspice start");
+
+        // The shared library does not read the start-up file that batch runs find through
+        // SPICE_USERINIT_DIR, so its lines are replayed here.
+        const char* folder = std::getenv("SPICE_USERINIT_DIR");
+        if (!folder || !*folder) throw std::runtime_error("SPICE_USERINIT_DIR is not set");
+        std::string init_path = std::string(folder) + "/.spiceinit";
+        std::ifstream init(init_path);
+        if (!init) throw std::runtime_error("cannot read " + init_path);
+        std::string line;
+        while (std::getline(init, line))
+            if (!line.empty() && line[0] != '*' && line[0] != '#') command(line);
+    }
+
+    ~Session() {
+        if (state_.log) std::fclose(state_.log);
+    }
+
+    void command(const std::string& text) {
+        std::vector<char> buffer(text.begin(), text.end());
+        buffer.push_back('\0');
+        if (ngSpice_Command(buffer.data()) != 0) throw std::runtime_error("ngspice refused '" + text + "'");
+        check(text);
+    }
+
+    std::vector<double> vector(const std::string& name) {
+        std::vector<char> buffer(name.begin(), name.end());
+        buffer.push_back('\0');
+        pvector_info info = ngGet_Vec_Info(buffer.data());
+        if (!info || !info->v_realdata || info->v_length < 1) throw std::runtime_error("ngspice has no vector " + name);
+        return std::vector<double>(info->v_realdata, info->v_realdata + info->v_length);
+    }
+
+    double last(const std::string& name) { return vector(name).back(); }
+
+    void note(const std::string& text) {
+        if (state_.log) std::fprintf(state_.log, "session: %s\n", text.c_str());
+    }
+
+    double now() { return last("time"); }
+
+    // Runs the transient until time passes stop, starting it on the first call.
+    void advance(double stop, const std::string& transient) {
+        if (started_) command("delete all");
+        command(fmt("stop when time > %.6e", stop));
+        command(started_ ? "resume" : transient);
+        started_ = true;
+        if (state_.log) std::fprintf(state_.log, "session: stop at %.4e, cpu %.2f s\n", now(), cpu());
+        if (now() < stop) throw std::runtime_error("ngspice stopped at " + fmt("%.4e", now()) + " before " + fmt("%.4e", stop));
+    }
+
+    void close() {
+        if (state_.log) std::fprintf(state_.log, "ANALYSIS DONE\n");
+    }
+
+    void finish(double end) {
+        command("delete all");
+        command("resume");
+        if (now() < end * (1 - 1e-9)) throw std::runtime_error("transient ended early at " + fmt("%.4e", now()));
+        if (state_.log) std::fprintf(state_.log, "ANALYSIS DONE\n");
+    }
+
+private:
+    void check(const std::string& what) {
+        if (!state_.failure.empty()) throw std::runtime_error("ngspice: '" + state_.failure + "' after " + what);
+    }
+
+    SessionState state_;
+    bool started_ = false;
+};
+
+// DECK
+std::string seeded_header(const Corner& corner, const SessionSettings& settings) {
+    std::ifstream in(corner.header);
+    if (!in) throw std::runtime_error("cannot read the corner header " + corner.header);
+    std::ostringstream out;
+    std::string line;
+    bool seeded = false;
+    while (std::getline(in, line)) {
+        // The sign-off header fixes one seed for the whole run, so each draw replaces it.
+        if (line.rfind(".option seed=", 0) == 0) {
+            size_t end = line.find(' ', 8);
+            std::string rest = end == std::string::npos ? "" : line.substr(end);
+            line = ".option seed=" + std::to_string(settings.seed) + rest;
+            seeded = true;
+        }
+        out << line << "\n";
+    }
+    if (!seeded && settings.mmsig != 0) throw std::runtime_error("no '.option seed=' line in " + corner.header);
+    return out.str();
+}
+
+std::string pwl(const std::vector<std::pair<double, double>>& corners) {
+    std::string text = "PWL(";
+    for (const auto& corner : corners) text += fmt(" %.6e", corner.first) + fmt(" %.6f", corner.second);
+    return text + " )";
+}
+
+std::string session_deck(const Corner& corner, const SessionSettings& settings, const std::string& header_path) {
+    std::ostringstream deck;
+    deck << "* offset session\n"
+         << ".include " << header_path << "\n"
+         << ".include " << corner.netlist << "\n"
+         << ".include " << corner.root << "/circuits/ctle.sp\n"
+         << ".include " << corner.root << "/circuits/demux.sp\n"
+         << ".include " << corner.root << "/circuits/frontend.sp\n"
+         << ".param mmsig=" << fmt("%.6g", settings.mmsig) << "\n"
+         << ".option klu rshunt=1e12 itl4=100\n"
+         << "* SUPPLY\n"
+         << "Vsup vdd_die 0 {vdd}\n"
+         << "Iib vdd_die ibias 50u\nRib vdd_die ibias 1Meg\n"
+         << "* FRONT END AND SAMPLERS\n"
+         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
+         << "Xfront rxp rxn cal" << bus_nets("c", 3) << bus_nets("fe", 6) << bus_nets("dl", 6)
+         << " dinp dinn einp einn vcm_rx vbn_cs vbn_dac vdd_die 0 frontend\n"
+         << "Xdemux_data dinp dinn ckdp ckdn devp devn dodp dodn" << bus_nets("tde", 6) << bus_nets("tdo", 6)
+         << " vbn_dac vdd_die 0 demux\n"
+         << "Xdemux_error einp einn ckep cken eevp eevn eodp eodn" << bus_nets("tee", 6) << bus_nets("teo", 6)
+         << " vbn_dac vdd_die 0 demux\n"
+         << "* LATCH CLOCKS\n"
+         << "Xclock_data ck_p ck_n ckdp ckdn vck_cm vbn_cs vdd_die 0 clock_buffer\n"
+         << "Xclock_error ck_p ck_n ckep cken vck_cm vbn_cs vdd_die 0 clock_buffer\n"
+         << "* CONVERTERS\n"
+         << "Xcmos_de devp devn de vbn_cs vdd_die 0 cml_to_cmos\n"
+         << "Xcmos_do dodp dodn do vbn_cs vdd_die 0 cml_to_cmos\n"
+         << "Xcmos_ee eevp eevn ee vbn_cs vdd_die 0 cml_to_cmos\n"
+         << "Xcmos_eo eodp eodn eo vbn_cs vdd_die 0 cml_to_cmos\n"
+         << "Cl_de de 0 0.6f\nCl_do do 0 0.6f\nCl_ee ee 0 0.6f\nCl_eo eo 0 0.6f\n"
+         << "* WIRE LOAD\n";
+    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "dinp", "dinn", "einp", "einn", "ckdp",
+                            "ckdn", "ckep", "cken", "devp", "devn", "dodp", "dodn", "eevp", "eevn", "eodp", "eodn", "de",
+                            "do", "ee", "eo", "ck_p", "ck_n"})
+        deck << "Cw_" << net << " " << net << " 0 {cwire}\n";
+    deck << "* BENCH CLOCK\n"
+         << "Vck_p ck_p_s 0 SIN({vdd-0.15} " << fmt("%.4f", clock_amplitude) << " 8G 0 0 0)\n"
+         << "Vck_n ck_n_s 0 SIN({vdd-0.15} -" << fmt("%.4f", clock_amplitude) << " 8G 0 0 0)\n"
+         << "Rck_p ck_p_s ck_p 50\nRck_n ck_n_s ck_n 50\n"
+         << "* PAD DRIVER\n"
+         << "Vstep step 0 "
+         << pwl({{0, 0}, {gain_step_on, 0}, {gain_step_on + edge, gain_step_v}, {gain_step_off, gain_step_v},
+                 {gain_step_off + edge, 0}})
+         << "\n"
+         << "Vramp ramp 0 0\n"
+         << "Bpad_p pad_p_s 0 V = " << fmt("%.6f", 0.8 * corner.vdd) << " + 0.5*(v(step) + v(ramp))\n"
+         << "Bpad_n pad_n_s 0 V = " << fmt("%.6f", 0.8 * corner.vdd) << " - 0.5*(v(step) + v(ramp))\n"
+         << "Rpad_p pad_p_s rxp 50\nRpad_n pad_n_s rxn 50\n"
+         << "* CONTROLS\n"
+         << control("cal", 0) << bus("c", settings.ctle_code, 3) << bus("fe", 32, 6)
+         << bus("dl", 32, 6) << bus("tde", 32, 6) << bus("tdo", 32, 6) << bus("tee", 32, 6)
+         << bus("teo", 32, 6) << ".end\n";
+    return deck.str();
+}
+
+// CONTROL LINES
+std::string set_line(const std::string& net, int level, double vdd) {
+    return "alter vc_" + net + " dc = " + fmt("%.4f", level ? vdd : 0.0);
+}
+
+void set_bus(Session& session, const std::string& prefix, int value, double vdd) {
+    for (int bit = 0; bit < 6; ++bit) session.command(set_line(prefix + std::to_string(bit), (value >> bit) & 1, vdd));
+}
+
+const char* const trim_prefix[sampling_latches] = {"tde", "tdo", "tee", "teo"};
+const char* const latch_node[sampling_latches] = {"xdemux_data.e1", "xdemux_data.o1", "xdemux_error.e1", "xdemux_error.o1"};
+const char* const dac_instance[dacs] = {"xfront.xtrim_fe", "xfront.xdlev", "xdemux_data.xte", "xdemux_data.xto",
+                                        "xdemux_error.xte", "xdemux_error.xto"};
+
+bool is_even(int latch) { return latch == even_data || latch == even_error; }
+bool is_data(int latch) { return latch == even_data || latch == odd_data; }
+
+// WAVEFORM READING
+struct Waves {
+    std::vector<double> time;
+    std::map<std::string, std::vector<double>> columns;
+};
+
+const char* const saved_nodes[] = {"ckdp", "ckdn", "ckep", "cken", "dinp", "dinn", "einp", "einn",
+                                   "xdemux_data.e1p", "xdemux_data.e1n", "xdemux_data.o1p", "xdemux_data.o1n",
+                                   "xdemux_error.e1p", "xdemux_error.e1n", "xdemux_error.o1p", "xdemux_error.o1n"};
+
+Waves read_waves(Session& session) {
+    Waves waves;
+    waves.time = session.vector("time");
+    for (const char* node : saved_nodes) {
+        auto values = session.vector(node);
+        if (values.size() != waves.time.size()) throw std::runtime_error(std::string("vector length differs: ") + node);
+        waves.columns[node] = values;
+    }
+    return waves;
+}
+
+std::vector<double> difference(const Waves& waves, const std::string& plus, const std::string& minus) {
+    const auto& a = waves.columns.at(plus);
+    const auto& b = waves.columns.at(minus);
+    std::vector<double> out(a.size());
+    for (size_t i = 0; i < a.size(); ++i) out[i] = a[i] - b[i];
+    return out;
+}
+
+double window_mean(const std::vector<double>& time, const std::vector<double>& values, double start, double stop) {
+    double sum = 0;
+    int count = 0;
+    for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] >= start && time[i] <= stop) {
+            sum += values[i];
+            ++count;
+        }
+    if (count < 3) throw std::runtime_error("too few points in a window at " + fmt("%.4e", start));
+    return sum / count;
+}
+
+// Crossings that start the hold of the even sampler (rising) or of the odd one (falling).
+std::vector<double> hold_starts(const Waves& waves, const std::string& p, const std::string& n, bool even,
+                                double start, double stop) {
+    std::vector<double> times;
+    start = std::max(start, waves.time.front());
+    stop = std::min(stop, waves.time.back());
+    for (const auto& crossing : meas::crossings(waves.time, difference(waves, p, n), 0.0, start, stop))
+        if (crossing.rising == even) times.push_back(crossing.time);
+    return times;
+}
+
+// Input at each sampling instant of a latch and its decision at the end of that hold.
+std::vector<Sample> latch_samples(const Waves& waves, int latch, double start, double stop) {
+    bool data = is_data(latch);
+    std::string clock_p = data ? "ckdp" : "ckep", clock_n = data ? "ckdn" : "cken";
+    std::vector<double> input = data ? difference(waves, "dinp", "dinn") : difference(waves, "einp", "einn");
+    std::string node = latch_node[latch];
+    std::vector<double> output = difference(waves, node + "p", node + "n");
+    std::vector<Sample> samples;
+    for (double hold : hold_starts(waves, clock_p, clock_n, is_even(latch), start, stop)) {
+        double end_of_hold = hold + period / 2 - 3e-12;
+        if (hold - latch_lead < waves.time.front() || end_of_hold > waves.time.back()) continue;
+        double level = meas::at(waves.time, output, end_of_hold);
+        samples.push_back({1e3 * meas::at(waves.time, input, hold - latch_lead), level > 0 ? 1 : 0});
+    }
+    return samples;
+}
+
+double mean_input(const std::vector<Sample>& samples) {
+    if (samples.empty()) throw std::runtime_error("no sampling instants in a window");
+    double sum = 0;
+    for (const auto& sample : samples) sum += sample.input_mv;
+    return sum / samples.size();
+}
+
+// THE SESSION
+SeedRun run_session(const Corner& corner, const SessionSettings& settings, const Calibration& calibrate,
+                    const std::string& name) {
+    const bool nominal = settings.nominal.has_value();
+    size_t levels = settings.fe_offsets.size();
+    if (levels < 1 || settings.dlev_offsets.size() != levels) throw std::runtime_error("session: unequal level lists");
+    if (!nominal && levels < 2) throw std::runtime_error("session: tables without nominal ones need two or more levels");
+    if (settings.ramp_periods < 8 || !(settings.ramp_mv > 0)) throw std::runtime_error("session: bad ramp");
+
+    std::string header_path = corner.dir + "/" + name + ".header.spice";
+    {
+        std::ofstream header(header_path);
+        if (!header) throw std::runtime_error("cannot write " + header_path);
+        header << seeded_header(corner, settings);
+    }
+    std::string deck_path = corner.dir + "/" + name + ".sp";
+    {
+        std::ofstream deck(deck_path);
+        if (!deck) throw std::runtime_error("cannot write " + deck_path);
+        deck << session_deck(corner, settings, header_path);
+    }
+
+    Timeline plan = timeline(settings);
+    double stop_time = calibrate ? plan.end : plan.release;
+    std::string transient = "tran 1p " + fmt("%.6e", stop_time) + " 0 " + fmt("%.3e", settings.max_step_ps * 1e-12);
+    double vdd = corner.vdd;
+
+    Session session(corner.dir + "/" + name + ".log");
+    session.command("source " + deck_path);
+    std::string saves = "save time";
+    for (const char* node : saved_nodes) saves += std::string(" v(") + node + ")";
+    session.command(saves);
+
+    SeedRun run;
+    Tables& tables = run.tables;
+
+    // BIT CURRENTS AT THE OPERATING POINT
+    session.advance(2e-12, transient);
+    for (int dac = 0; dac < dacs; ++dac)
+        for (int bit = 0; bit < 6; ++bit) {
+            std::string vector = std::string("bit_") + dac_names[dac] + std::to_string(bit);
+            session.command("let " + vector + " = @n." + dac_instance[dac] + ".ns" + std::to_string(bit) + "[ids]");
+            tables.bits[dac][bit] = session.last(vector);
+        }
+    std::array<CodeTable, dacs> steered;
+    for (int dac = 0; dac < dacs; ++dac) steered[dac] = steered_current(tables.bits[dac]);
+
+    // LEVELS
+    // The first level nulls each buffer output as the operating point shows it, and the others
+    // sit at fixed code offsets from there.
+    auto clamp_code = [](double code) { return (int)std::max(0.0, std::min(63.0, std::round(code))); };
+    double data_op_mv = 1e3 * (session.last("dinp") - session.last("dinn"));
+    double error_op_mv = 1e3 * (session.last("einp") - session.last("einn"));
+    int fe_centre = clamp_code(32 + data_op_mv / fe_step_mv);
+    int dlev_centre = clamp_code(32 + error_op_mv / dlev_step_mv);
+    for (size_t k = 0; k < levels; ++k) {
+        run.fe_levels.push_back(clamp_code(fe_centre + settings.fe_offsets[k]));
+        run.dlev_levels.push_back(clamp_code(dlev_centre + settings.dlev_offsets[k]));
+    }
+
+    // PAD GAIN
+    session.advance(plan.cal_on, transient);
+    Waves opening = read_waves(session);
+    if (nominal) {
+        tables.pad_gain_data = settings.nominal->pad_gain_data;
+        tables.pad_gain_error = settings.nominal->pad_gain_error;
+    } else {
+        auto gain = [&](const std::string& p, const std::string& n) {
+            auto input = difference(opening, p, n);
+            double before = window_mean(opening.time, input, gain_step_on - period, gain_step_on);
+            double after = window_mean(opening.time, input, gain_step_off - 100e-12, gain_step_off);
+            return (after - before) / gain_step_v;
+        };
+        tables.pad_gain_data = gain("dinp", "dinn");
+        tables.pad_gain_error = gain("einp", "einn");
+    }
+    if (!(tables.pad_gain_data > 0.05) || !(tables.pad_gain_error > 0.05))
+        throw std::runtime_error("pad gain too low to ramp: data " + fmt("%.3f", tables.pad_gain_data) + ", error " +
+                                 fmt("%.3f", tables.pad_gain_error));
+    session.command(set_line("cal", 1, vdd));
+
+    // CLOCK PHASE
+    // Stops sit at the end of a hold, where the decision has fully regenerated. A code changed
+    // there has the next track phase, about 45 ps, to settle before its latch samples again.
+    auto rises = hold_starts(opening, "ckdp", "ckdn", true, 0, plan.cal_on);
+    if (rises.empty()) throw std::runtime_error("latch clock does not toggle");
+    double first_rise = rises.front();
+    auto even_stop = [&](double after) {
+        double n = std::ceil((after - first_rise - stop_delay) / period);
+        return first_rise + n * period + stop_delay;
+    };
+
+    // TRIM SEARCHES WITH CAL ON
+    std::vector<std::array<TrimSearch, sampling_latches>> searches(levels);
+    std::vector<std::pair<double, double>> level_windows;
+    double t = even_stop(plan.levels);
+    for (size_t k = 0; k < levels; ++k) {
+        auto& search = searches[k];
+        int periods = level_periods(settings);
+        level_windows.push_back({t + period, t + (periods - 1) * period});
+        for (int step = 0; step < periods; ++step) {
+            if (step % settings.step_periods) continue;
+            for (int half = 0; half < 2; ++half) {
+                session.advance(t + step * period + half * period / 2, transient);
+                bool even = half == 0;
+                if (even && step == 0) {
+                    set_bus(session, "fe", run.fe_levels[k], vdd);
+                    set_bus(session, "dl", run.dlev_levels[k], vdd);
+                    session.note("level " + std::to_string(k) + ": fe_trim " + std::to_string(run.fe_levels[k]) +
+                                 ", dlev " + std::to_string(run.dlev_levels[k]));
+                }
+                for (int latch = 0; latch < sampling_latches; ++latch) {
+                    if (is_even(latch) != even) continue;
+                    std::string node = latch_node[latch];
+                    if (step > 0) search[latch].decide(session.last(node + "p") > session.last(node + "n") ? 1 : 0);
+                    if (!search[latch].done()) set_bus(session, trim_prefix[latch], search[latch].trial(), vdd);
+                }
+            }
+        }
+        t += periods * period;
+    }
+
+    // TABLES
+    {
+        Waves waves = read_waves(session);
+        std::array<std::vector<double>, sampling_latches> level_input;
+        std::vector<double> data_x, data_y, error_x, error_y;
+        for (size_t k = 0; k < levels; ++k) {
+            for (int latch = 0; latch < sampling_latches; ++latch)
+                level_input[latch].push_back(
+                    mean_input(latch_samples(waves, latch, level_windows[k].first, level_windows[k].second)));
+            data_x.push_back(steered[fe_dac][run.fe_levels[k]]);
+            data_y.push_back(0.5 * (level_input[even_data][k] + level_input[odd_data][k]));
+            error_x.push_back(steered[dlev_dac][run.dlev_levels[k]]);
+            error_y.push_back(0.5 * (level_input[even_error][k] + level_input[odd_error][k]));
+        }
+
+        // Buffer outputs against the DAC currents: a line through the levels, or the nominal
+        // slope through this draw's own first level.
+        if (nominal) {
+            tables.data_input.slope = settings.nominal->data_input.slope;
+            tables.error_input.slope = settings.nominal->error_input.slope;
+            tables.data_input.intercept = data_y[0] - tables.data_input.slope * data_x[0];
+            tables.error_input.intercept = error_y[0] - tables.error_input.slope * error_x[0];
+        } else {
+            tables.data_input = fit_line(data_x, data_y);
+            tables.error_input = fit_line(error_x, error_y);
+        }
+        for (int code = 0; code < dac_codes; ++code) {
+            tables.fe_trim_mv[code] = tables.data_input.slope * (steered[fe_dac][code] - steered[fe_dac][32]);
+            tables.dlev_mv[code] = -tables.error_input.slope * (steered[dlev_dac][code] - steered[dlev_dac][0]);
+        }
+        tables.cal_data_mv = tables.data_input.intercept + tables.data_input.slope * steered[fe_dac][32];
+        tables.cal_error_mv = tables.error_input.intercept + tables.error_input.slope * steered[dlev_dac][0];
+
+        // Each flip gives an anchor; a search that ran into an end code gives none.
+        for (int latch = 0; latch < sampling_latches; ++latch) {
+            const CodeTable& current = steered[de_dac + latch];
+            for (size_t k = 0; k < levels; ++k) {
+                const TrimSearch& search = searches[k][latch];
+                if (search.saturated()) continue;
+                int code = search.result();
+                tables.anchors[latch].push_back({0.5 * (current[code] + current[code + 1]), level_input[latch][k]});
+            }
+        }
+
+        // Thresholds: through this draw's anchors, or the nominal shape moved onto them. A latch
+        // that never flipped is moved onto the end code its search reached, which is a bound.
+        for (int latch = 0; latch < sampling_latches; ++latch) {
+            const CodeTable& current = steered[de_dac + latch];
+            if (!nominal) {
+                tables.threshold_mv[latch] = threshold_table(tables.anchors[latch], current);
+                continue;
+            }
+            const std::vector<Anchor>& shape = settings.nominal->anchors[latch];
+            double shift = 0;
+            if (!tables.anchors[latch].empty()) {
+                for (const auto& anchor : tables.anchors[latch])
+                    shift += (anchor.input_mv - interpolate(shape, anchor.current)) / tables.anchors[latch].size();
+            } else {
+                double bound = current[searches[0][latch].result()];
+                shift = level_input[latch][0] - interpolate(shape, bound);
+            }
+            for (int code = 0; code < dac_codes; ++code)
+                tables.threshold_mv[latch][code] = interpolate(shape, current[code]) + shift;
+        }
+    }
+    if (!calibrate) {
+        session.finish(stop_time);
+        return run;
+    }
+
+    // CALIBRATION
+    run.codes = calibrate(tables);
+    run.calibrated = true;
+    const Codes& codes = run.codes;
+
+    // RELEASE
+    // The final codes go in as cal is released, so the input is measured with cal off from here.
+    double release_at = even_stop(plan.release);
+    session.advance(release_at, transient);
+    set_bus(session, "fe", codes.fe_trim, vdd);
+    set_bus(session, "dl", codes.dlev, vdd);
+    for (int latch = 0; latch < sampling_latches; ++latch) set_bus(session, trim_prefix[latch], codes.trim[latch], vdd);
+    session.command(set_line("cal", 0, vdd));
+    double zero_at = release_at + release_periods * period;
+    double ramp_at = zero_at + zero_periods * period;
+
+    // RAMP
+    // The pad moves one step every half period: up until every latch decides 1, down until every
+    // latch decides 0, and up again until each has flipped both ways. Each path turns at its own
+    // reach, and a latch whose table puts it far beyond the reach is not waited for.
+    double step = 1e-3 * settings.ramp_step_mv / std::max(tables.pad_gain_data, tables.pad_gain_error);
+    double reach_data = 1e-3 * settings.ramp_mv / tables.pad_gain_data;
+    double reach_error = 1e-3 * settings.ramp_mv / tables.pad_gain_error;
+    std::array<int, sampling_latches> last{};
+    std::array<bool, sampling_latches> rose{}, fell{}, seen{}, waited{};
+    for (int latch = 0; latch < sampling_latches; ++latch) {
+        double input = is_data(latch) ? tables.cal_data_mv + tables.fe_trim_mv[codes.fe_trim]
+                                      : tables.cal_error_mv - tables.dlev_mv[codes.dlev];
+        waited[latch] = std::fabs(input - tables.threshold_mv[latch][codes.trim[latch]]) < 2 * settings.ramp_mv;
+    }
+    int direction = 1, legs = 0, stops = 0;
+    double level = 0, time = ramp_at - period / 2;
+    while (stops < 8 * settings.ramp_periods) {
+        time += period / 2;
+        session.advance(time, transient);
+        bool even = std::fabs(std::remainder(time - first_rise - stop_delay, period)) < period / 4;
+        for (int latch = 0; latch < sampling_latches; ++latch) {
+            if (is_even(latch) != even) continue;
+            std::string node = latch_node[latch];
+            int decision = session.last(node + "p") > session.last(node + "n") ? 1 : 0;
+            if (seen[latch] && decision != last[latch]) (decision ? rose : fell)[latch] = true;
+            last[latch] = decision;
+            seen[latch] = true;
+        }
+        ++stops;
+        if (!std::all_of(seen.begin(), seen.end(), [](bool value) { return value; })) continue;
+
+        bool done = true, turn = true;
+        for (int latch = 0; latch < sampling_latches; ++latch) {
+            if (!waited[latch]) continue;
+            double reach = is_data(latch) ? reach_data : reach_error;
+            bool beyond = direction > 0 ? level >= reach : level <= -reach;
+            turn = turn && (last[latch] == (direction > 0 ? 1 : 0) || beyond);
+            done = done && rose[latch] && fell[latch];
+        }
+        if (legs == 2 && (done || level >= 0)) break;
+        if (turn) {
+            direction = -direction;
+            ++legs;
+        }
+        level += direction * step;
+        session.command("alter vramp dc = " + fmt("%.6e", level));
+    }
+    double end = session.now();
+    std::string written = "wrdata " + corner.dir + "/" + name + ".txt";
+    for (const char* node : saved_nodes) written += std::string(" v(") + node + ")";
+    session.command("set wr_singlescale");
+    session.command("set wr_vecnames");
+    session.command(written);
+    session.close();
+
+    // RESIDUALS
+    Waves waves = read_waves(session);
+    for (int latch = 0; latch < sampling_latches; ++latch) {
+        Residual& residual = run.residuals[latch];
+        residual.zero_input_mv = mean_input(latch_samples(waves, latch, zero_at, ramp_at));
+        Flips flips = find_flips(latch_samples(waves, latch, ramp_at, end));
+        residual.measured = flips.rising && flips.falling;
+        residual.rising_mv = flips.rising_mv;
+        residual.falling_mv = flips.falling_mv;
+        if (residual.measured) residual.residual_mv = residual.zero_input_mv - 0.5 * (flips.rising_mv + flips.falling_mv);
+    }
+    return run;
+}
+
+double cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+std::string read_file(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) return "";
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+}  // namespace
+
+SeedRun measure_session(const Corner& corner, const SessionSettings& settings, const Calibration& calibrate,
+                        const std::string& name) {
+    std::string result_path = corner.dir + "/" + name + ".result";
+    std::string error_path = corner.dir + "/" + name + ".error";
+    std::remove(result_path.c_str());
+    std::remove(error_path.c_str());
+    std::fflush(nullptr);
+
+    pid_t child = fork();
+    if (child < 0) throw std::runtime_error("fork failed");
+    if (child == 0) {
+        int status = 0;
+        try {
+            double start = cpu_seconds();
+            SeedRun run = run_session(corner, settings, calibrate, name);
+            run.cpu_s = cpu_seconds() - start;
+            std::ofstream out(result_path);
+            out << seed_run_text(run);
+            if (!out) throw std::runtime_error("cannot write " + result_path);
+        } catch (const std::exception& error) {
+            std::ofstream out(error_path);
+            out << error.what() << "\n";
+            status = 1;
+        }
+        std::fflush(nullptr);
+        _exit(status);
+    }
+
+    int status = 0;
+    if (waitpid(child, &status, 0) != child) throw std::runtime_error("lost the session process of " + name);
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+        std::string message = read_file(error_path);
+        while (!message.empty() && message.back() == '\n') message.pop_back();
+        throw std::runtime_error(name + ": " + (message.empty() ? "session process failed" : message));
+    }
+    std::string text = read_file(result_path);
+    if (text.empty()) throw std::runtime_error(name + ": no result");
+    return parse_seed_run(text);
+}
+
+Tables measure_tables(const Corner& corner, const SessionSettings& settings) {
+    return measure_session(corner, settings, nullptr, "tables_" + corner.name).tables;
+}
+
+// TEXT FORM
+namespace {
+
+void put(std::ostringstream& out, const std::string& key, const std::vector<double>& values) {
+    out << key;
+    char text[40];
+    for (double value : values) {
+        std::snprintf(text, sizeof text, " %.10g", value);
+        out << text;
+    }
+    out << "\n";
+}
+
+template <size_t N>
+std::vector<double> as_vector(const std::array<double, N>& values) {
+    return std::vector<double>(values.begin(), values.end());
+}
+
+double number(const std::string& token, const std::string& key) {
+    char* end = nullptr;
+    double value = std::strtod(token.c_str(), &end);
+    if (token.empty() || *end != '\0' || !std::isfinite(value))
+        throw std::runtime_error("seed run: '" + token + "' in " + key + " is not a number");
+    return value;
+}
+
+int whole(double value, const std::string& key) {
+    if (value != std::floor(value)) throw std::runtime_error("seed run: " + key + " needs whole numbers");
+    return (int)value;
+}
+
+}  // namespace
+
+std::string seed_run_text(const SeedRun& run) {
+    const Tables& tables = run.tables;
+    std::ostringstream out;
+    put(out, "fe_trim_mv", as_vector(tables.fe_trim_mv));
+    put(out, "dlev_mv", as_vector(tables.dlev_mv));
+    for (int latch = 0; latch < sampling_latches; ++latch)
+        put(out, std::string("threshold_") + sampling_latch_names[latch] + "_mv", as_vector(tables.threshold_mv[latch]));
+    put(out, "cal_data_mv", {tables.cal_data_mv});
+    put(out, "cal_error_mv", {tables.cal_error_mv});
+    for (int dac = 0; dac < dacs; ++dac) put(out, std::string("bits_") + dac_names[dac], as_vector(tables.bits[dac]));
+    for (int latch = 0; latch < sampling_latches; ++latch) {
+        std::vector<double> values;
+        for (const auto& anchor : tables.anchors[latch]) {
+            values.push_back(anchor.current);
+            values.push_back(anchor.input_mv);
+        }
+        put(out, std::string("anchors_") + sampling_latch_names[latch], values);
+    }
+    put(out, "data_input", {tables.data_input.intercept, tables.data_input.slope});
+    put(out, "error_input", {tables.error_input.intercept, tables.error_input.slope});
+    put(out, "pad_gain", {tables.pad_gain_data, tables.pad_gain_error});
+    put(out, "levels_fe", std::vector<double>(run.fe_levels.begin(), run.fe_levels.end()));
+    put(out, "levels_dlev", std::vector<double>(run.dlev_levels.begin(), run.dlev_levels.end()));
+    put(out, "calibrated", {run.calibrated ? 1.0 : 0.0});
+    const Codes& codes = run.codes;
+    put(out, "codes", {(double)codes.fe_trim, (double)codes.dlev, (double)codes.trim[0], (double)codes.trim[1],
+                       (double)codes.trim[2], (double)codes.trim[3], codes.cal_fail ? 1.0 : 0.0});
+    for (int latch = 0; latch < sampling_latches; ++latch) {
+        const Residual& r = run.residuals[latch];
+        put(out, std::string("residual_") + sampling_latch_names[latch],
+            {r.measured ? 1.0 : 0.0, r.residual_mv, r.rising_mv, r.falling_mv, r.zero_input_mv});
+    }
+    put(out, "cpu_s", {run.cpu_s});
+    return out.str();
+}
+
+SeedRun parse_seed_run(const std::string& text) {
+    SeedRun run;
+    Tables& tables = run.tables;
+    std::map<std::string, std::vector<double>> items;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty()) continue;
+        std::istringstream words(line);
+        std::string key, token;
+        words >> key;
+        std::vector<double> values;
+        while (words >> token) values.push_back(number(token, key));
+        if (items.count(key)) throw std::runtime_error("seed run: repeated " + key);
+        items[key] = values;
+    }
+
+    auto take = [&](const std::string& key, size_t count) -> std::vector<double> {
+        auto found = items.find(key);
+        if (found == items.end()) throw std::runtime_error("seed run: missing " + key);
+        if (count != (size_t)-1 && found->second.size() != count)
+            throw std::runtime_error("seed run: " + key + " has " + std::to_string(found->second.size()) + " values, not " +
+                                     std::to_string(count));
+        std::vector<double> values = found->second;
+        items.erase(found);
+        return values;
+    };
+    auto fill = [&](const std::string& key, CodeTable& table) {
+        auto values = take(key, dac_codes);
+        std::copy(values.begin(), values.end(), table.begin());
+    };
+
+    fill("fe_trim_mv", tables.fe_trim_mv);
+    fill("dlev_mv", tables.dlev_mv);
+    for (int latch = 0; latch < sampling_latches; ++latch)
+        fill(std::string("threshold_") + sampling_latch_names[latch] + "_mv", tables.threshold_mv[latch]);
+    tables.cal_data_mv = take("cal_data_mv", 1)[0];
+    tables.cal_error_mv = take("cal_error_mv", 1)[0];
+    for (int dac = 0; dac < dacs; ++dac) {
+        auto values = take(std::string("bits_") + dac_names[dac], 6);
+        std::copy(values.begin(), values.end(), tables.bits[dac].begin());
+    }
+    for (int latch = 0; latch < sampling_latches; ++latch) {
+        std::string key = std::string("anchors_") + sampling_latch_names[latch];
+        auto values = take(key, (size_t)-1);
+        if (values.size() % 2) throw std::runtime_error("seed run: " + key + " needs pairs");
+        for (size_t i = 0; i < values.size(); i += 2) tables.anchors[latch].push_back({values[i], values[i + 1]});
+    }
+    auto data = take("data_input", 2);
+    tables.data_input = {data[0], data[1]};
+    auto error = take("error_input", 2);
+    tables.error_input = {error[0], error[1]};
+    auto gain = take("pad_gain", 2);
+    tables.pad_gain_data = gain[0];
+    tables.pad_gain_error = gain[1];
+    for (double code : take("levels_fe", (size_t)-1)) run.fe_levels.push_back(whole(code, "levels_fe"));
+    for (double code : take("levels_dlev", (size_t)-1)) run.dlev_levels.push_back(whole(code, "levels_dlev"));
+    if (run.fe_levels.size() != run.dlev_levels.size()) throw std::runtime_error("seed run: level lists differ in length");
+    run.calibrated = take("calibrated", 1)[0] != 0;
+    auto codes = take("codes", 7);
+    run.codes.fe_trim = whole(codes[0], "codes");
+    run.codes.dlev = whole(codes[1], "codes");
+    for (int latch = 0; latch < sampling_latches; ++latch) run.codes.trim[latch] = whole(codes[2 + latch], "codes");
+    run.codes.cal_fail = codes[6] != 0;
+    for (int latch = 0; latch < sampling_latches; ++latch) {
+        auto values = take(std::string("residual_") + sampling_latch_names[latch], 5);
+        Residual& r = run.residuals[latch];
+        r.measured = values[0] != 0;
+        r.residual_mv = values[1];
+        r.rising_mv = values[2];
+        r.falling_mv = values[3];
+        r.zero_input_mv = values[4];
+    }
+    run.cpu_s = take("cpu_s", 1)[0];
+    if (!items.empty()) throw std::runtime_error("seed run: unknown key " + items.begin()->first);
+    return run;
+}
+
+}

@@ -1,0 +1,167 @@
+#pragma once
+#include <array>
+#include <functional>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "lane/spice.h"
+
+namespace lane {
+
+constexpr int dac_codes = 64;
+using CodeTable = std::array<double, dac_codes>;
+using BitCurrents = std::array<double, 6>;  // bit 0 first, amperes
+
+// SAMPLING LATCHES
+enum SamplingLatch { even_data = 0, odd_data = 1, even_error = 2, odd_error = 3 };
+constexpr int sampling_latches = 4;
+extern const char* const sampling_latch_names[sampling_latches];  // de, do, ee, eo
+
+// DACS OF THE FRONT END AND THE DEMULTIPLEXERS
+enum Dac { fe_dac = 0, dlev_dac = 1, de_dac = 2, do_dac = 3, ee_dac = 4, eo_dac = 5 };
+constexpr int dacs = 6;
+extern const char* const dac_names[dacs];  // fe, dlev, de, do, ee, eo
+
+// Current steered into the positive output less that into the negative output, at every code.
+CodeTable steered_current(const BitCurrents& bits);
+
+// A flip seen in the circuit: the latch input lies between the thresholds of two neighbouring
+// codes, here taken at the mean of their steered currents.
+struct Anchor {
+    double current;   // amperes
+    double input_mv;
+};
+
+// Threshold at a current, piecewise linear through the anchors and straight on past the outer
+// ones. Anchors at one current count as their mean. Throws with fewer than two distinct currents.
+double interpolate(std::vector<Anchor> anchors, double current);
+
+// The same at every code of a DAC.
+CodeTable threshold_table(const std::vector<Anchor>& anchors, const CodeTable& current);
+
+struct Line {
+    double intercept;
+    double slope;
+};
+
+// Least squares; throws with fewer than two distinct x.
+Line fit_line(const std::vector<double>& x, const std::vector<double>& y);
+
+// TRIM SEARCH
+// Six-bit successive approximation that keeps a bit when the latch decides 1 with it, because
+// the threshold is then still below the input. The result is the highest code deciding 1.
+class TrimSearch {
+public:
+    int trial() const { return code_ | (1 << bit_); }
+    void decide(int decision);
+    bool done() const { return bit_ < 0; }
+    int result() const;            // throws before the search is done
+    bool saturated() const;        // result at 0 or 63, where no flip was seen
+
+private:
+    int code_ = 0;
+    int bit_ = 5;
+};
+
+// FLIPS ON A SLOW RAMP
+struct Sample {
+    double input_mv;
+    int decision;  // 0 or 1
+};
+
+struct Flips {
+    bool rising = false;    // a 0 to 1 change was seen
+    bool falling = false;   // a 1 to 0 change was seen
+    double rising_mv = 0;   // input midway between the two samples around the first of each
+    double falling_mv = 0;
+};
+
+// Throws on a decision other than 0 or 1, or on fewer than two samples.
+Flips find_flips(const std::vector<Sample>& samples);
+
+// TABLES OF ONE DRAW
+struct Tables {
+    CodeTable fe_trim_mv{};                       // data-latch input shift against code 32
+    CodeTable dlev_mv{};                          // error threshold against code 0
+    std::array<CodeTable, sampling_latches> threshold_mv{};
+    double cal_data_mv = 0;                       // fe_trim 32
+    double cal_error_mv = 0;                      // dlev 0
+
+    // What they were built from
+    std::array<BitCurrents, dacs> bits{};
+    std::array<std::vector<Anchor>, sampling_latches> anchors;
+    Line data_input{};                            // data-latch input mV against fe steered current
+    Line error_input{};                           // error-latch input mV against dlev steered current
+    double pad_gain_data = 0;                     // DC, latch input over pad differential
+    double pad_gain_error = 0;
+};
+
+// Trim range of a latch inside the working codes: the smaller of the two moves from code 32.
+double trim_range_mv(const CodeTable& threshold, int low_code, int high_code);
+
+// CALIBRATION RESULT
+struct Codes {
+    int fe_trim = 32;
+    int dlev = 0;
+    std::array<int, sampling_latches> trim{{32, 32, 32, 32}};
+    bool cal_fail = false;
+};
+
+// RESIDUAL AFTER CALIBRATION
+struct Residual {
+    bool measured = false;       // both flips seen on the ramp
+    double residual_mv = 0;      // input with the pad at zero less the mean threshold
+    double rising_mv = 0;
+    double falling_mv = 0;
+    double zero_input_mv = 0;
+};
+
+struct SessionSettings {
+    double mmsig = 0;
+    int seed = 1;
+    int ctle_code = 6;
+    // Trim searches run at data-latch and error-latch inputs set by fe_trim and dlev, at these
+    // offsets in codes from the codes that null each input at the operating point.
+    std::vector<int> fe_offsets{0, -8, 8, -16, 16, -31, 31};
+    std::vector<int> dlev_offsets{0, -5, 5, -12, 12, -24, 24};
+    // Tables at mmsig 0 from this corner. A draw then runs one level and takes its slopes,
+    // its threshold shapes and its pad gain from them.
+    std::optional<Tables> nominal;
+    int step_periods = 1;                         // clock periods a search trial holds its code
+    double ramp_mv = 12;                          // reach of the residual ramp at the latch input
+    double ramp_step_mv = 0.6;                    // ramp step each half period at the latch input
+    int ramp_periods = 16;                        // longest leg of the ramp
+    double max_step_ps = 4;
+};
+
+struct SeedRun {
+    Tables tables;
+    std::vector<int> fe_levels;                   // as run
+    std::vector<int> dlev_levels;
+    bool calibrated = false;
+    Codes codes;
+    std::array<Residual, sampling_latches> residuals;
+    double cpu_s = 0;
+};
+
+using Calibration = std::function<Codes(const Tables&)>;
+
+// One ngspice session on the front end and both demultiplexers at the corner, with the draw of
+// the seed when mmsig is not zero. The session reads the bit currents at the operating point,
+// steps the trims with cal on to build the tables, and, when calibrate is given, applies its
+// codes, releases cal and measures each sampling latch's residual on a slow pad ramp. The work
+// runs in a child process because ngspice keeps global state. Throws when ngspice fails.
+SeedRun measure_session(const Corner& corner, const SessionSettings& settings, const Calibration& calibrate,
+                        const std::string& name);
+
+// Tables alone, as the model's parameter file takes them.
+Tables measure_tables(const Corner& corner, const SessionSettings& settings);
+
+// TEXT FORM
+// One item a line, as the child hands its run to the parent. The reader throws on an unknown
+// key, a wrong count or a value that is not a number.
+std::string seed_run_text(const SeedRun& run);
+SeedRun parse_seed_run(const std::string& text);
+
+}

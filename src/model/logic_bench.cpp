@@ -1,0 +1,279 @@
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "model/eye.h"
+#include "model/logic.h"
+#include "model/params.h"
+#include "model/runs.h"
+
+namespace {
+
+using namespace model;
+
+constexpr long lock_limit_words = 4000;
+constexpr long check_bits = 100000;
+
+struct Case {
+    std::string name;
+    std::function<std::vector<std::string>()> run;  // returns the failed checks
+};
+
+struct Findings {
+    std::vector<std::string> failed;
+    void require(bool condition, const std::string& what) {
+        if (!condition) failed.push_back(what);
+    }
+};
+
+bool cal_fail_seen = false;
+
+TrainingSettings base_settings(const Params& params, int ctle) {
+    TrainingSettings settings;
+    settings.lane.source.ui_ps = params.ui_ps;
+    settings.lane.noise_mv = 1.0;
+    settings.ctle_code = ctle;
+    settings.prbs31 = true;
+    settings.timeout_words = 2 * lock_limit_words;
+    return settings;
+}
+
+void with_jitter(TrainingSettings& settings, double ppm, double phase_rad, uint64_t seed) {
+    settings.lane.source.ppm = ppm;
+    settings.lane.source.sj_ui_pp = 0.3;
+    settings.lane.source.sj_hz = 1e6;
+    settings.lane.source.sj_phase_rad = phase_rad;
+    settings.lane.noise_seed = seed;
+}
+
+// Distance of each trimmed latch's threshold from the input it sees with cal on, in LSB of
+// its own trim step there.
+void require_trims_within_one_lsb(const Params& params, const Codes& codes, Findings& findings) {
+    for (int latch = 0; latch < latches; ++latch) {
+        bool data = latch == even_data || latch == odd_data;
+        Codes cal = codes;
+        cal.cal = true;
+        cal.dlev = 0;
+        double input = data ? data_input_mv(params, cal, 0) : error_input_mv(params, cal, 0);
+        int code = codes.trim[latch];
+        const auto& table = params.threshold_mv[latch];
+        double lsb = code < trim_codes - 1 ? table[code + 1] - table[code] : table[code] - table[code - 1];
+        double residual = table[code] - input;
+        char text[160];
+        std::snprintf(text, sizeof text, "trim_%s at %d leaves %.2f mV against an LSB of %.2f mV", latch_names[latch], code,
+                      residual, lsb);
+        std::printf("  %s\n", text);
+        findings.require(std::fabs(residual) <= std::fabs(lsb), text);
+    }
+}
+
+void report_run(const TrainingResult& result) {
+    std::printf("  locked %d at %ld words, step %d, cal_fail %d, train_fail %d, prbs_ok %d, %ld errors in %ld bits, "
+                "pi code %d, %d interpolator step violations\n",
+                result.locked, result.lock_words, result.last_step, result.cal_fail, result.train_fail, result.prbs_ok,
+                result.errors, result.checked_bits, result.pi_code_at_end, result.pi_violations);
+}
+
+}
+
+int main(int argc, char** argv) {
+    try {
+        std::string path = argc > 1 ? argv[1] : "tests/cases/tt.params";
+        const Params typical = read_params(path);
+        int ctle = channel_sweep(typical).best;
+        std::printf("parameters %s, ctle_code %d from the channel sweep\n", path.c_str(), ctle);
+
+        std::vector<Case> cases;
+
+        // TRAINING FROM RESET
+        cases.push_back({"training_from_reset", [&] {
+            Findings findings;
+            TrainingSettings settings = base_settings(typical, ctle);
+            settings.check_bits = check_bits;
+            auto logic = verilated_logic();
+            TrainingResult result = train(typical, *logic, settings, prbs31_levels());
+            report_run(result);
+            findings.require(result.locked && result.lock_words <= lock_limit_words, "lock within 4000 words");
+            findings.require(!result.cal_fail && !result.train_fail, "no calibration or training failure");
+            findings.require(result.prbs_ok, "PRBS check passed");
+            findings.require(result.checked_bits >= check_bits && result.errors == 0, "no PRBS31 error after lock");
+            findings.require(result.pi_violations == 0, "interpolator steps");
+            findings.require(result.monitor_mismatches == 0, "pi_code matches the lines");
+            findings.require(result.codes_at_lock.ctle == ctle, "ctle_code from the register");
+            require_trims_within_one_lsb(typical, result.codes_at_lock, findings);
+
+            // The sign-sign adaptation must settle dlev near the mean level of a 1 at the error latch.
+            Cursors cursors = cursors_at(typical.response[ctle], result.mean_phase_ps, typical.ui_ps);
+            double one = transfer_at(typical.buffer_error, typical.ctle_rest_mv[ctle] + cursors.mv[cursors.main]);
+            double dlev = typical.dlev_mv[result.codes_at_lock.dlev];
+            std::printf("  dlev %d sets %.1f mV against a mean 1 of %.1f mV at the error latch\n",
+                        result.codes_at_lock.dlev, dlev, one);
+            findings.require(dlev > 0.7 * one && dlev < 1.3 * one, "dlev within 30% of the mean 1 level");
+            return findings.failed;
+        }});
+
+        // WRAP AND FREQUENCY OFFSET
+        // Started at code 60 so that the code crosses 63 to 0 while locking, at both offsets, with
+        // the jitter started at 16 phases. The slowest phase is printed as the worst.
+        cases.push_back({"start_code_60_with_offset_and_jitter", [&] {
+            Findings findings;
+            for (double ppm : {+200.0, -200.0}) {
+                long worst = -1;
+                int worst_phase = 0;
+                for (int phase = 0; phase < 16; ++phase) {
+                    TrainingSettings settings = base_settings(typical, ctle);
+                    with_jitter(settings, ppm, 2 * M_PI * phase / 16, 200 + phase);
+                    settings.start_code = 60;
+                    settings.check_bits = check_bits;
+                    auto logic = verilated_logic();
+                    TrainingResult result = train(typical, *logic, settings, prbs31_levels());
+                    std::string label = std::to_string((int)ppm) + " ppm, jitter phase " + std::to_string(phase) + "/16";
+                    findings.require(result.locked && result.lock_words <= lock_limit_words, label + ": lock within 4000 words");
+                    findings.require(result.code_wraps_before_lock > 0, label + ": code wrapped while locking");
+                    findings.require(result.checked_bits >= check_bits && result.errors == 0, label + ": no PRBS31 error");
+                    findings.require(result.pi_violations == 0, label + ": interpolator steps");
+                    if (result.lock_words > worst) worst = result.lock_words, worst_phase = phase;
+                }
+                std::printf("  %+.0f ppm: worst jitter phase %d/16, lock at %ld words\n", ppm, worst_phase, worst);
+            }
+            return findings.failed;
+        }});
+
+        // BLIND DETECTOR
+        cases.push_back({"errors_held_low_never_lock", [&] {
+            Findings findings;
+            TrainingSettings settings = base_settings(typical, ctle);
+            settings.lane.errors_low = true;
+            settings.timeout_words = lock_limit_words + 2000;
+            bool ever_locked = false;
+            auto logic = verilated_logic();
+            TrainingResult result = train(typical, *logic, settings, prbs31_levels(),
+                                          [&](Lane&, const CycleRecord& record) { ever_locked |= record.outputs.locked; });
+            report_run(result);
+            findings.require(!result.cal_fail, "calibration unaffected");
+            findings.require(!ever_locked, "lock never reported");
+            findings.require(result.train_fail && result.last_step == step::failed, "training ends in its time-out");
+            return findings.failed;
+        }});
+
+        // TRIM AT THE END OF ITS RANGE
+        // The even error latch carries 100 mV of offset, which its trim cannot reach inside the
+        // working range. The table holds the overpowered codes beyond it.
+        cases.push_back({"trim_end_raises_cal_fail", [&] {
+            Findings findings;
+            Params params = typical;
+            for (double& value : params.threshold_mv[even_error]) value += 100.0;
+            TrainingSettings settings = base_settings(params, ctle);
+            auto logic = verilated_logic();
+            TrainingResult result = train(params, *logic, settings, prbs31_levels());
+            report_run(result);
+            std::printf("  trim_ee ended at %d\n", result.codes_at_end.trim[even_error]);
+            findings.require(result.cal_fail, "cal_fail raised");
+            findings.require(!result.locked, "no lock after a failed calibration");
+            cal_fail_seen = result.cal_fail;
+            return findings.failed;
+        }});
+
+        // MISSION MODE
+        cases.push_back({"mission_holds_trained_codes", [&] {
+            Findings findings;
+            TrainingSettings settings = base_settings(typical, ctle);
+            with_jitter(settings, +200, 0.0, 300);
+            settings.mission_words = 3000;
+            long moves = 0;
+            long last = 0;
+            bool first = true;
+            auto logic = verilated_logic();
+            TrainingResult result = train(typical, *logic, settings, prbs31_levels(), [&](Lane& lane, const CycleRecord& record) {
+                if (!record.outputs.mission_mode) return;
+                if (!first && lane.position() != last) ++moves;
+                last = lane.position();
+                first = false;
+            });
+            report_run(result);
+            std::printf("  %ld interpolator moves in mission mode\n", moves);
+            findings.require(result.mission_mode, "mission mode entered");
+            findings.require(result.codes_held, "trims, dlev and ctle_code held");
+            findings.require(moves >= 300, "clock recovery still tracks +200 ppm");
+            return findings.failed;
+        }});
+
+        // INTERPOLATOR LINES
+        // Codes rise steadily at -200 ppm, so every axis step is crossed.
+        cases.push_back({"one_interpolator_line_an_update", [&] {
+            Findings findings;
+            TrainingSettings settings = base_settings(typical, ctle);
+            with_jitter(settings, -200, 1.0, 400);
+            settings.check_bits = 400000;
+            int axis_steps[4] = {0, 0, 0, 0};
+            long updates = 0, violations = 0;
+            PiLines before = pi_lines(0);
+            auto logic = verilated_logic();
+            train(typical, *logic, settings, prbs31_levels(), [&](Lane&, const CycleRecord& record) {
+                const PiLines& after = record.outputs.pi;
+                if (after == before) return;
+                ++updates;
+                if (!pi_step_allowed(before, after)) ++violations;
+                int from = pi_code_from_lines(before), to = pi_code_from_lines(after);
+                for (int axis = 0; axis < 4; ++axis) {
+                    int high = axis == 0 ? 64 : 16 * axis;
+                    if ((from == high - 1 && to == high % 64) || (to == high - 1 && from == high % 64)) ++axis_steps[axis];
+                }
+                before = after;
+            });
+            std::printf("  %ld updates, %ld with more lines than allowed, axis steps %d %d %d %d\n", updates, violations,
+                        axis_steps[0], axis_steps[1], axis_steps[2], axis_steps[3]);
+            findings.require(violations == 0, "at most one line an update, or a unit and a polarity into an axis");
+            for (int axis = 0; axis < 4; ++axis)
+                findings.require(axis_steps[axis] > 0, "axis step into code " + std::to_string((16 * axis + 16) % 64) + " seen");
+            return findings.failed;
+        }});
+
+        // LATENCY DURING CALIBRATION
+        // Every latch 5 mV high and the decisions 2 words (8 clk_2g cycles) late.
+        cases.push_back({"offset_5mv_latency_2_words", [&] {
+            Findings findings;
+            Params params = typical;
+            for (auto& table : params.threshold_mv)
+                for (double& value : table) value += 5.0;
+            params.latency_words = 8;
+            TrainingSettings settings = base_settings(params, ctle);
+            settings.lane.noise_mv = 0.0;
+            auto logic = verilated_logic();
+            TrainingResult result = train(params, *logic, settings, prbs31_levels());
+            report_run(result);
+            findings.require(!result.cal_fail, "calibration succeeds");
+            require_trims_within_one_lsb(params, result.codes_at_lock, findings);
+            return findings.failed;
+        }});
+
+        // RUN
+        std::vector<std::string> failed_cases;
+        for (const auto& c : cases) {
+            std::printf("case %s\n", c.name.c_str());
+            std::vector<std::string> failed;
+            try {
+                failed = c.run();
+            } catch (const std::exception& error) {
+                failed.push_back(std::string("exception: ") + error.what());
+            }
+            for (const auto& what : failed) std::printf("  check failed: %s\n", what.c_str());
+            std::printf("case %s: %s\n", c.name.c_str(), failed.empty() ? "pass" : "FAIL");
+            if (!failed.empty()) failed_cases.push_back(c.name);
+        }
+
+        for (const auto& name : failed_cases) std::printf("failed case: %s\n", name.c_str());
+        std::printf("failures = %zu\n", failed_cases.size());
+        std::printf("cases = %zu\n", cases.size());
+        std::printf("cal_fail_flagged = %d\n", cal_fail_seen ? 1 : 0);
+        std::printf("cpu_seconds = %.1f\n", (double)std::clock() / CLOCKS_PER_SEC);
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 1;
+    }
+}

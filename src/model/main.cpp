@@ -1,0 +1,141 @@
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <stdexcept>
+#include <string>
+
+#include "model/eye.h"
+#include "model/logic.h"
+#include "model/params.h"
+#include "model/replay.h"
+#include "model/runs.h"
+
+namespace {
+
+using namespace model;
+
+constexpr int start_phases = 64;
+constexpr double offsets_ppm[] = {+200, -200};
+constexpr double sj_ui_pp = 0.3;
+constexpr double sj_hz = 1e6;
+constexpr double rj_ui = 0.01;
+constexpr double noise_mv = 1.0;
+constexpr double target_rate = 1e-12;
+constexpr long check_bits = 1000000;
+constexpr long timeout_words = 8000;  // twice the lock limit, so a run that never locks fails the row
+
+double cpu_seconds() { return (double)std::clock() / CLOCKS_PER_SEC; }
+
+Sweep sweep_and_print(const Params& params) {
+    Sweep sweep = channel_sweep(params);
+    for (int code = 0; code < ctle_codes; ++code)
+        std::printf("sweep: ctle_code %d eye %.1f mVppd at %.1f ps\n", code, sweep.eye_mv[code], sweep.phase_ps[code]);
+    return sweep;
+}
+
+int bench(const std::string& path) {
+    Params params = read_params(path);
+    Sweep sweep = sweep_and_print(params);
+    int ctle = sweep.best;
+
+    // TRAINING RUNS
+    // Random jitter enters the margin estimate only, so the runs take the cursor-table sum.
+    // The jitter phase steps by 27/64 of a turn from one start phase to the next, so each offset
+    // meets every jitter phase once, in an order unrelated to the start phase.
+    Tally tally;
+    Codes trained;
+    long violations = 0;
+    int index = 0;
+    for (double ppm : offsets_ppm) {
+        for (int phase = 0; phase < start_phases; ++phase, ++index) {
+            TrainingSettings settings;
+            SourceSettings& source = settings.lane.source;
+            source.ui_ps = params.ui_ps;
+            source.ppm = ppm;
+            source.offset_ps = phase * params.period_ps() / start_phases;
+            source.sj_ui_pp = sj_ui_pp;
+            source.sj_hz = sj_hz;
+            source.sj_phase_rad = 2 * M_PI * ((phase * 27 + (ppm > 0 ? 0 : 13)) % start_phases) / start_phases;
+            settings.lane.noise_mv = noise_mv;
+            settings.lane.noise_seed = 5000 + index;
+            settings.ctle_code = ctle;
+            settings.prbs31 = true;
+            settings.timeout_words = timeout_words;
+            settings.check_bits = check_bits;
+
+            auto logic = verilated_logic();
+            TrainingResult result = train(params, *logic, settings, prbs31_levels());
+            tally.add(result);
+            violations += result.pi_violations;
+            if (index == 0) trained = result.codes_at_lock;
+            if (!result.locked || result.errors || result.pi_violations)
+                std::printf("run: %+.0f ppm phase %d: locked %d at %ld words, step %d, %ld errors in %ld bits, "
+                            "%d interpolator step violations\n",
+                            ppm, phase, result.locked, result.lock_words, result.last_step, result.errors,
+                            result.checked_bits, result.pi_violations);
+        }
+    }
+
+    // MARGIN
+    // Each data latch slices at its own threshold less the front-end trim of the first run.
+    double phase = tally.mean_phase_ps();
+    double margin = 1e9;
+    for (int latch : {even_data, odd_data}) {
+        double threshold = params.threshold_mv[latch][trained.trim[latch]] - params.fe_trim_mv[trained.fe_trim];
+        Margin contour = timing_margin(params, ctle, phase, threshold, rj_ui, noise_mv, target_rate);
+        std::printf("margin: latch %s threshold %.2f mV, contour %+.3f to %+.3f UI\n", latch_names[latch], threshold,
+                    contour.left_ui, contour.right_ui);
+        margin = std::min(margin, contour.margin_ui);
+    }
+
+    std::printf("ctle_code = %d\n", ctle);
+    std::printf("lock_words = %ld\n", tally.worst_lock_words);
+    std::printf("start_phases = %d\n", start_phases);
+    std::printf("prbs31_errors = %ld\n", tally.total_errors);
+    std::printf("prbs31_bits = %ld\n", tally.shortest_bits);
+    std::printf("margin_ui = %.4f\n", margin);
+    std::printf("sampling_phase_ps = %.2f\n", phase);
+    std::printf("unlocked_runs = %ld\n", tally.unlocked);
+    std::printf("interpolator_step_violations = %ld\n", violations);
+    std::printf("cpu_seconds = %.1f\n", cpu_seconds());
+    std::printf("note: margin_ui is an estimate at 1e-12 from the statistical eye, assuming %.2f UI rms random "
+                "jitter and %.1f mV rms noise\n", rj_ui, noise_mv);
+    return 0;
+}
+
+int replay_mode(const std::string& params_path, const std::string& stimulus_path) {
+    Params params = read_params(params_path);
+    Stimulus stimulus = read_stimulus(stimulus_path);
+    Sweep sweep = sweep_and_print(params);
+    auto logic = verilated_logic();
+    Replay result = replay(params, *logic, stimulus, sweep.best);
+
+    std::printf("ctle_code = %d\npi_code = %d\nfe_trim = %d\n", result.codes.ctle, result.pi_code, result.codes.fe_trim);
+    for (int latch = 0; latch < latches; ++latch) std::printf("trim_%s = %d\n", latch_names[latch], result.codes.trim[latch]);
+    std::printf("dlev = %d\n", result.codes.dlev);
+    std::printf("instant_de_ps = %.2f\ninstant_do_ps = %.2f\n", params.instant_ps[even_data][result.pi_code],
+                params.instant_ps[odd_data][result.pi_code]);
+    std::printf("locked = %d\nmission_mode = %d\nlock_words = %ld\n", result.locked, result.mission_mode, result.lock_words);
+    std::printf("eye_height_mv = %.2f\neye_width_ui = %.4f\neye_bits = %ld\n", result.eye.height_mv,
+                result.eye.width_ui, result.eye_bits);
+    std::printf("cpu_seconds = %.1f\n", cpu_seconds());
+    if (!result.locked || !result.mission_mode) {
+        std::fprintf(stderr, "model: replay training did not reach mission mode\n");
+        return 1;
+    }
+    return 0;
+}
+
+}
+
+int main(int argc, char** argv) {
+    try {
+        if (argc == 2) return bench(argv[1]);
+        if (argc == 4 && std::string(argv[1]) == "replay") return replay_mode(argv[2], argv[3]);
+        std::fprintf(stderr, "usage: model PARAMS\n       model replay PARAMS STIMULUS\n");
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "model: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,90 @@
+#pragma once
+#include <functional>
+#include <vector>
+
+#include "model/lane.h"
+#include "model/logic.h"
+#include "model/params.h"
+
+namespace model {
+
+// REGISTER MAP
+namespace reg {
+constexpr int control = 0x00;  // bit 0 start, bit 1 prbs31, bit 2 mission request
+constexpr int ctle = 0x01;
+constexpr int trim_range = 0x02;  // low bound in [5:0], high bound in [13:8]
+constexpr int status = 0x05;
+constexpr int error_count = 0x07;
+constexpr int pi_code = 0x0e;  // loads the interpolator code while training is stopped
+constexpr uint16_t start = 1u << 0;
+constexpr uint16_t prbs31 = 1u << 1;
+constexpr uint16_t mission = 1u << 2;
+}
+
+// TRAINING STEPS
+namespace step {
+constexpr int idle = 0, offset_cal = 1, threshold_phase = 2, lock = 3, prbs_check = 4, mission = 5, failed = 7;
+}
+
+// DATA PATTERNS
+// Driver levels of PRBS31 and PRBS7 (meas::prbs31 and meas::prbs7), a 1 driven high.
+std::function<int()> prbs31_levels();
+std::function<int()> prbs7_levels();
+
+struct TrainingSettings {
+    LaneSettings lane;
+    int ctle_code = 0;
+    bool prbs31 = true;
+    int start_code = -1;         // interpolator code loaded before the start, -1 keeps the reset code
+    long timeout_words = 8000;   // the run stops here when lock never comes
+    long check_bits = 0;         // model's own PRBS check after lock, 0 for none
+    long settle_words = 64;      // after lock, before the model's checker starts
+    long mission_words = 0;      // words run after mission mode is asserted, 0 for no request
+    bool calibration_only = false;  // stop when offset calibration is over, codes in codes_at_end
+};
+
+struct TrainingResult {
+    bool locked = false;
+    long lock_words = 0;         // word clocks from reset release, the time-out when never locked
+    bool cal_fail = false;
+    bool train_fail = false;
+    bool prbs_ok = false;
+    bool mission_mode = false;
+    int last_step = 0;
+    long checked_bits = 0;
+    long errors = 0;
+    Codes codes_at_lock;
+    Codes codes_at_end;
+    int pi_code_at_end = 0;
+    int pi_violations = 0;
+    int monitor_mismatches = 0;
+    int code_wraps_before_lock = 0;
+    double mean_phase_ps = 0;    // data latches against the sampled bit's edge, after lock
+    long phase_samples = 0;
+    bool codes_held = true;      // every trained code unchanged through mission mode
+    long words = 0;
+};
+
+// Called after every clk_2g cycle.
+using Observer = std::function<void(Lane&, const CycleRecord&)>;
+
+// Reset, CTLE code, start, then cycles until lock or the time-out, then the model's PRBS check
+// and the mission request as set.
+TrainingResult train(const Params& params, Logic& logic, const TrainingSettings& settings,
+                     std::function<int()> pattern, const Observer& observer = nullptr);
+
+// WORST OVER RUNS
+struct Tally {
+    long runs = 0;
+    long worst_lock_words = 0;
+    long total_errors = 0;
+    long shortest_bits = -1;
+    long unlocked = 0;
+    double phase_sum_ps = 0;
+    long phase_samples = 0;
+
+    void add(const TrainingResult& result);
+    double mean_phase_ps() const { return phase_samples ? phase_sum_ps / phase_samples : 0.0; }
+};
+
+}

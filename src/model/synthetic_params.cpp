@@ -1,0 +1,113 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+
+#include "model/params.h"
+
+namespace {
+
+using model::Params;
+
+constexpr double ui = 62.5;
+constexpr double delay = 200;   // channel and front end, ps
+constexpr double first = 100;   // first response sample, ps
+constexpr double last = 1300;
+
+// Step response of the channel and CTLE at a code, per unit of driver level.
+double step(int code, double t) {
+    double sigma = 30.0 - 2.2 * code;  // edge rate improves with peaking
+    double tail = 0.28 - 0.065 * code;  // droop below the best code, overshoot above it
+    double gain = 88.0 - 2.0 * code;
+    double x = t - delay;
+    double edge = 0.5 * std::erfc(-x / (sigma * M_SQRT2));
+    double slow = x > 0 ? tail * (1 - std::exp(-x / 180.0)) : 0.0;
+    return gain * (edge - slow);
+}
+
+double overpowered(double linear_edge, int distance, int direction) {
+    return linear_edge + direction * (250.0 + 20.0 * distance);
+}
+
+// A trim beyond codes 8 and 56 overpowers the reading pair, so the latch then decides the
+// trim's way whatever its input.
+std::array<double, model::trim_codes> threshold_table(double offset_mv) {
+    std::array<double, model::trim_codes> table{};
+    for (int code = 0; code < model::trim_codes; ++code) {
+        double linear = offset_mv + 2.45 * (code - 32);
+        if (code < 8) table[code] = overpowered(offset_mv + 2.45 * (8 - 32), 8 - code, -1);
+        else if (code > 56) table[code] = overpowered(offset_mv + 2.45 * (56 - 32), code - 56, +1);
+        else table[code] = linear;
+    }
+    return table;
+}
+
+// Typical-corner values for the logic bench, from closed-form shapes so the file can be remade.
+Params typical() {
+    Params params;
+    params.corner = "tt";
+    params.vdd_v = 0.7;
+    params.ui_ps = ui;
+    params.response_step_ps = 1.0;
+
+    // RESPONSES
+    for (int code = 0; code < model::ctle_codes; ++code) {
+        auto& response = params.response[code];
+        response.t0_ps = first;
+        response.step_ps = 1.0;
+        for (double t = first; t <= last; t += 1.0) response.mv.push_back(step(code, t) - step(code, t - ui));
+        params.ctle_rest_mv[code] = 1.2 + 0.1 * code;
+    }
+
+    // BUFFERS
+    for (int i = -30; i <= 30; ++i) {
+        double x = 10.0 * i;
+        params.buffer_data.x_mv.push_back(x);
+        params.buffer_data.y_mv.push_back(170.0 * std::tanh(x / 160.0) + 0.6);
+        params.buffer_error.x_mv.push_back(x);
+        params.buffer_error.y_mv.push_back(160.0 * std::tanh(x / 150.0) - 0.4);
+    }
+
+    // DACS
+    for (int code = 0; code < model::trim_codes; ++code) {
+        params.fe_trim_mv[code] = -2.40 * (code - 32);
+        params.dlev_mv[code] = 2.30 * code - 0.004 * code * code;
+    }
+
+    // LATCHES
+    const double offsets[model::latches] = {3.1, -2.4, 1.7, -4.2};
+    for (int latch = 0; latch < model::latches; ++latch) params.threshold_mv[latch] = threshold_table(offsets[latch]);
+    params.cal_data_mv = params.ctle_rest_mv[0] + 0.8;
+    params.cal_error_mv = params.ctle_rest_mv[0] - 1.5;
+
+    // INSTANTS
+    // 1.95 ps a code with a small periodic nonlinearity, odd latches half a period later and the
+    // error latches 0.8 ps behind their data latches.
+    const double skew[model::latches] = {0.0, ui, 0.8, ui + 0.8};
+    for (int latch = 0; latch < model::latches; ++latch)
+        for (int code = 0; code < model::pi_codes; ++code) {
+            double phase = 17.0 + skew[latch] + code * 125.0 / 64 + 0.6 * std::sin(2 * M_PI * code / 16);
+            params.instant_ps[latch][code] = std::fmod(phase, 125.0);
+        }
+    params.latch_lead_ps = 17.5;
+    params.latency_words = 3;
+    return params;
+}
+
+}
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: synthetic_params OUTPUT\n");
+        return 2;
+    }
+    std::ofstream out(argv[1]);
+    if (!out) {
+        std::fprintf(stderr, "synthetic_params: cannot write %s\n", argv[1]);
+        return 1;
+    }
+    out << "# Synthetic typical-corner parameters for the logic bench (build/bin/synthetic_params)\n";
+    model::write_params(out, typical());
+    return out ? 0 : 1;
+}

@@ -1,0 +1,227 @@
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "lane/deck.h"
+#include "lane/spice.h"
+#include "lane/thresholds.h"
+#include "offset/calibrate.h"
+
+namespace {
+
+// BENCH SETTINGS
+constexpr double mismatch_sigma = 0.012;  // volts of threshold a device
+const std::vector<int> all_seeds = {1001, 1002, 1003, 1004, 1005, 1006, 1007, 1008, 1009, 1010,
+                                    1011, 1012, 1013, 1014, 1015, 1016, 1017, 1018, 1019, 1020};
+constexpr int ctle_code = 6;
+constexpr int range_low = 8;   // working range of the latch trims, as the logic resets it
+constexpr int range_high = 56;
+constexpr int max_jobs = 2;
+
+std::string run_name(int seed) { return "seed" + std::to_string(seed); }
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+double children_cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+// SEEDS IN WORKERS
+// Each worker takes every jobs-th seed; a session runs in its own process below the worker.
+bool run_seeds(const lane::Corner& corner, const lane::SessionSettings& base, const std::vector<int>& seeds, int jobs) {
+    int seed_count = (int)seeds.size();
+    std::vector<pid_t> workers;
+    std::fflush(nullptr);
+    for (int worker = 0; worker < jobs; ++worker) {
+        pid_t pid = fork();
+        if (pid < 0) throw std::runtime_error("fork failed");
+        if (pid == 0) {
+            int status = 0;
+            for (int index = worker; index < seed_count; index += jobs) {
+                lane::SessionSettings settings = base;
+                settings.seed = seeds[index];
+                auto calibrate = [&](const lane::Tables& tables) {
+                    return offset::calibrate_with_logic(tables, corner.name, corner.vdd, ctle_code).codes;
+                };
+                try {
+                    lane::measure_session(corner, settings, calibrate, run_name(seeds[index]));
+                } catch (const std::exception& error) {
+                    std::fprintf(stderr, "offset: %s\n", error.what());
+                    status = 1;
+                }
+            }
+            std::fflush(nullptr);
+            _exit(status);
+        }
+        workers.push_back(pid);
+    }
+    bool ok = true;
+    for (pid_t pid : workers) {
+        int status = 0;
+        if (waitpid(pid, &status, 0) != pid || !WIFEXITED(status) || WEXITSTATUS(status) != 0) ok = false;
+    }
+    return ok;
+}
+
+// DAC TRANSFER
+// Mean step over the working codes and the step across the carry into bit 5, in mV.
+struct Transfer {
+    double lsb_mv;
+    double carry_mv;
+};
+
+Transfer transfer(const lane::CodeTable& table) {
+    return {(table[range_high] - table[range_low]) / (range_high - range_low), table[32] - table[31]};
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        lane::Corner corner = lane::corner_from_env();
+
+        // One seed alone while working on the bench
+        std::vector<int> seeds = all_seeds;
+        if (argc == 3 && std::string(argv[1]) == "--seed") seeds = {std::stoi(argv[2])};
+        else if (argc != 1) throw std::runtime_error("usage: offset_bench [--seed N]");
+        int seed_count = (int)seeds.size();
+        int jobs = std::min(lane::search_jobs(), max_jobs);
+        double cpu_before = children_cpu_seconds();
+
+        // NOMINAL TABLES
+        // Slopes, threshold shapes and the pad gain at this corner without mismatch.
+        lane::SessionSettings nominal_settings;
+        nominal_settings.ctle_code = ctle_code;
+        if (const char* steps = std::getenv("OFFSET_STEP_PERIODS")) nominal_settings.step_periods = std::atoi(steps);
+        lane::SeedRun nominal = lane::measure_session(corner, nominal_settings, nullptr, "nominal");
+        for (int latch = 0; latch < lane::sampling_latches; ++latch) {
+            const lane::CodeTable& threshold = nominal.tables.threshold_mv[latch];
+            std::printf("nominal %s: threshold %+.2f at code 0, %+.2f at 8, %+.2f at 32, %+.2f at 56, %+.2f at 63 mV, "
+                        "%zu anchors\n",
+                        lane::sampling_latch_names[latch], threshold[0], threshold[range_low], threshold[32],
+                        threshold[range_high], threshold[63], nominal.tables.anchors[latch].size());
+        }
+        std::printf("nominal: fe_trim %+.2f to %+.2f mV, dlev %.2f mV at code 63, pad gain %.3f and %.3f, cpu %.1f s\n",
+                    nominal.tables.fe_trim_mv[0], nominal.tables.fe_trim_mv[63], nominal.tables.dlev_mv[63],
+                    nominal.tables.pad_gain_data, nominal.tables.pad_gain_error, nominal.cpu_s);
+
+        lane::SessionSettings base;
+        base.mmsig = mismatch_sigma;
+        base.ctle_code = ctle_code;
+        base.fe_offsets = {0};
+        base.dlev_offsets = {0};
+        base.nominal = nominal.tables;
+        base.step_periods = nominal_settings.step_periods;
+
+        std::printf("offset: %d seeds at %.0f mV sigma a device, ctle_code %d, %d at once\n", seed_count,
+                    1e3 * mismatch_sigma, ctle_code, jobs);
+        std::printf("offset: calibration by the Verilated rtl/lane_logic on the model with each seed's tables\n");
+        bool all_ran = run_seeds(corner, base, seeds, jobs);
+
+        // RESULTS
+        double worst_residual = 0, worst_raw = 0, least_range = 1e9, least_threshold = 1e9, cpu_sum = 0;
+        int complete = 0;
+        bool unmeasured = false;
+        for (int index = 0; index < seed_count; ++index) {
+            std::string name = run_name(seeds[index]);
+            lane::SeedRun run;
+            try {
+                run = lane::parse_seed_run(read_text(corner.dir + "/" + name + ".result"));
+            } catch (const std::exception& error) {
+                std::printf("seed %d: no result (%s)\n", seeds[index], error.what());
+                continue;
+            }
+            const lane::Tables& tables = run.tables;
+            const lane::Codes& codes = run.codes;
+            cpu_sum += run.cpu_s;
+            std::printf("seed %d: levels fe %d %d, dlev %d %d\n", seeds[index], run.fe_levels.size() > 0 ? run.fe_levels[0] : -1,
+                        run.fe_levels.size() > 1 ? run.fe_levels[1] : -1, run.dlev_levels.size() > 0 ? run.dlev_levels[0] : -1,
+                        run.dlev_levels.size() > 1 ? run.dlev_levels[1] : -1);
+            std::printf("seed %d: cpu %.1f s, codes fe_trim %d dlev %d trims %d %d %d %d%s\n", seeds[index], run.cpu_s,
+                        codes.fe_trim, codes.dlev, codes.trim[0], codes.trim[1], codes.trim[2], codes.trim[3],
+                        codes.cal_fail ? ", cal_fail raised" : "");
+            Transfer fe = transfer(tables.fe_trim_mv);
+            std::printf("seed %d: cal_data %.2f mV, cal_error %.2f mV at dlev 0, fe_trim %.3f mV/code (carry %.3f), "
+                        "dlev %.3f mV/code, pad gain %.3f and %.3f\n",
+                        seeds[index], tables.cal_data_mv, tables.cal_error_mv, fe.lsb_mv, fe.carry_mv,
+                        (tables.dlev_mv[63] - tables.dlev_mv[0]) / 63, tables.pad_gain_data, tables.pad_gain_error);
+
+            bool seed_complete = run.calibrated;
+            for (int latch = 0; latch < lane::sampling_latches; ++latch) {
+                const lane::CodeTable& threshold = tables.threshold_mv[latch];
+                const lane::Residual& residual = run.residuals[latch];
+                bool data = latch == lane::even_data || latch == lane::odd_data;
+                double input = data ? tables.cal_data_mv + tables.fe_trim_mv[32]
+                                    : tables.cal_error_mv - tables.dlev_mv[codes.dlev];
+                double raw = input - threshold[32];
+                double range = lane::trim_range_mv(threshold, range_low, range_high);
+                Transfer trim = transfer(threshold);
+                std::printf("seed %d %s: residual %s mV (flips %+.2f and %+.2f, zero input %+.2f), raw %+.2f mV, "
+                            "own offset %+.2f mV, trim %.3f mV/code (carry %.3f), range %.1f mV, %zu anchors\n",
+                            seeds[index], lane::sampling_latch_names[latch],
+                            residual.measured ? lane::fmt("%+.2f", residual.residual_mv).c_str() : "not seen",
+                            residual.rising_mv, residual.falling_mv, residual.zero_input_mv, raw, threshold[32],
+                            trim.lsb_mv, trim.carry_mv,
+                            range, tables.anchors[latch].size());
+                worst_raw = std::max(worst_raw, std::fabs(raw));
+                least_range = std::min(least_range, range);
+                if (residual.measured) {
+                    worst_residual = std::max(worst_residual, std::fabs(residual.residual_mv));
+                } else {
+                    unmeasured = true;
+                    seed_complete = false;
+                }
+            }
+
+            // The threshold is counted from the dlev code held during calibration, where the error
+            // latches were zeroed.
+            least_threshold = std::min(least_threshold, tables.dlev_mv[63] - tables.dlev_mv[codes.dlev]);
+            double zero_code = 0;
+            for (int code = 0; code < 63; ++code)
+                if ((tables.cal_error_mv - tables.dlev_mv[code]) * (tables.cal_error_mv - tables.dlev_mv[code + 1]) <= 0)
+                    zero_code = code + (tables.cal_error_mv - tables.dlev_mv[code]) / (tables.dlev_mv[code + 1] - tables.dlev_mv[code]);
+            std::printf("seed %d: error-latch input crosses zero at dlev %.1f\n", seeds[index], zero_code);
+            if (seed_complete) ++complete;
+        }
+
+        // A residual outside the ramp was not measured, so the ramp's reach stands as its floor.
+        if (unmeasured) {
+            std::printf("offset: some residuals lie outside the +-%.1f mV ramp; residual_mv is that floor\n", base.ramp_mv);
+            worst_residual = std::max(worst_residual, base.ramp_mv);
+        }
+        double cpu_total = children_cpu_seconds() - cpu_before;
+        std::printf("offset: session cpu %.1f s, bench cpu %.1f s\n", cpu_sum, cpu_total);
+        if (!all_ran) {
+            std::printf("offset: a session failed\n");
+            return 1;
+        }
+        std::printf("residual_mv = %.3f\n", worst_residual);
+        std::printf("seeds = %d\n", complete);
+        std::printf("trim_range_mv = %.2f\n", least_range);
+        std::printf("threshold_full_mv = %.2f\n", least_threshold);
+        std::printf("raw_mv = %.2f\n", worst_raw);
+        std::printf("cpu_s = %.1f\n", cpu_total);
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "offset: %s\n", error.what());
+        return 1;
+    }
+}

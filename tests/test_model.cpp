@@ -1,0 +1,451 @@
+#include <cmath>
+#include <sstream>
+#include <string>
+
+#include "check.h"
+#include "meas/prbs.h"
+#include "model/eye.h"
+#include "model/lane.h"
+#include "model/logic.h"
+#include "model/params.h"
+#include "model/replay.h"
+#include "model/runs.h"
+#include "model/sampling.h"
+#include "model/signal.h"
+#include "model/slicer.h"
+#include "model/source.h"
+
+using namespace model;
+
+namespace {
+
+Transfer identity() {
+    Transfer transfer;
+    transfer.x_mv = {-1000, 1000};
+    transfer.y_mv = {-1000, 1000};
+    return transfer;
+}
+
+// A small complete parameter set: triangular responses, linear trims, 1.953125 ps a code.
+Params small_params() {
+    Params params;
+    params.corner = "tt";
+    params.vdd_v = 0.7;
+    params.ui_ps = 62.5;
+    params.response_step_ps = 1;
+    for (int code = 0; code < ctle_codes; ++code) {
+        params.response[code].t0_ps = 0;
+        params.response[code].step_ps = 1;
+        params.response[code].mv = {0, 10, 20, 10, 0};
+        params.ctle_rest_mv[code] = 0.5 * code;
+    }
+    params.buffer_data = identity();
+    params.buffer_error = identity();
+    for (int code = 0; code < trim_codes; ++code) {
+        params.fe_trim_mv[code] = -2.0 * (code - 32);
+        params.dlev_mv[code] = 2.0 * code;
+        for (int latch = 0; latch < latches; ++latch) params.threshold_mv[latch][code] = 2.5 * (code - 32) + latch;
+        for (int latch = 0; latch < latches; ++latch)
+            params.instant_ps[latch][code] = std::fmod(100.0 + (latch % 2) * 62.5 + code * 125.0 / 64, 125.0);
+    }
+    params.cal_data_mv = 1.5;
+    params.cal_error_mv = -0.5;
+    params.latch_lead_ps = 17.5;
+    params.latency_words = 2;
+    return params;
+}
+
+std::string text_of(const Params& params) {
+    std::ostringstream out;
+    write_params(out, params);
+    return out.str();
+}
+
+Params parse_text(const std::string& text) {
+    std::istringstream in(text);
+    return parse_params(in, "test");
+}
+
+// Replaces the whole line that starts with key.
+std::string with_line(const std::string& text, const std::string& key, const std::string& line) {
+    size_t start = text.find(key + " ");
+    if (start == std::string::npos) throw check::Failure{"no line " + key};
+    size_t end = text.find('\n', start);
+    return text.substr(0, start) + line + text.substr(end);
+}
+
+}
+
+// STATISTICAL EYE
+
+CHECK_CASE(eye_noise_off_is_peak_distortion) {
+    Cursors cursors{{5, 40, 10}, 1};
+    check::near(statistical_eye_mv(cursors, 0, identity(), 0, 1e-12), 50.0, 1e-9, "h0 40, h1 10, h-1 5");
+    Cursors negative{{-5, 40, -10}, 1};
+    check::near(statistical_eye_mv(negative, 3, identity(), 0, 1e-12), 50.0, 1e-9, "negative cursors, offset rest");
+}
+
+CHECK_CASE(eye_with_noise_at_1e12) {
+    Cursors cursors{{5, 40, 10}, 1};
+    check::near(statistical_eye_mv(cursors, 0, identity(), 1.0, 1e-12), 36.32, 0.05, "1 mV rms");
+}
+
+CHECK_CASE(eye_through_compressing_buffer) {
+    Transfer clip;
+    clip.x_mv = {-100, -20, 20, 100};
+    clip.y_mv = {-20, -20, 20, 20};
+    Cursors cursors{{5, 40, 10}, 1};
+    check::near(statistical_eye_mv(cursors, 0, clip, 0, 1e-12), 40.0, 1e-9, "worst levels clipped at 20 mV");
+}
+
+CHECK_CASE(slicer_error_rate_known) {
+    Cursors cursors{{0, 40, 0}, 1};
+    check::near(slicer_error_rate(cursors, 0, identity(), 10.0, 0.0), 3.167e-5, 0.01e-5, "Q(4)");
+}
+
+CHECK_CASE(timing_margin_of_one_ui_pulse) {
+    Params params = small_params();
+    for (auto& response : params.response) {
+        response.step_ps = 0.5;
+        response.mv.assign(126, 40.0);
+        response.mv.push_back(0.0);
+    }
+    Margin margin = timing_margin(params, 0, 31.25, params.ctle_rest_mv[0], 0.01, 1.0, 1e-12);
+    check::near(margin.margin_ui, 0.431, 0.006, "half a UI less 6.94 sigma of 0.01 UI");
+}
+
+// SUPERPOSITION
+
+CHECK_CASE(superposition_known_sum) {
+    Response response;
+    response.t0_ps = 0;
+    response.step_ps = 1;
+    for (int i = 0; i <= 10; ++i) response.mv.push_back(i);
+    Bit bits[] = {{+1, 0.0}, {-1, 5.0}};
+    check::near(ctle_output_mv(2.0, response, bits, 2, 7.0), 2 + 7 - 2, 1e-12, "t = 7");
+    check::near(ctle_output_mv(2.0, response, bits, 2, 12.0), 2 - 7, 1e-12, "first bit's response over");
+    check::near(ctle_output_mv(0.0, response, bits, 2, 6.5), 6.5 - 1.5, 1e-12, "between samples");
+    Bit idle[] = {{0, 0.0}};
+    check::near(ctle_output_mv(2.0, response, idle, 1, 7.0), 2.0, 1e-12, "common mode adds nothing");
+}
+
+CHECK_CASE(buffer_transfer_interpolates_and_holds) {
+    Transfer transfer;
+    transfer.x_mv = {-10, 0, 10};
+    transfer.y_mv = {-30, 2, 12};
+    check::near(transfer_at(transfer, 5), 7, 1e-12, "inside");
+    check::near(transfer_at(transfer, -5), -14, 1e-12, "inside, negative side");
+    check::near(transfer_at(transfer, 50), 12, 1e-12, "held above");
+    check::near(transfer_at(transfer, -50), -30, 1e-12, "held below");
+}
+
+CHECK_CASE(cursor_table_matches_superposition) {
+    Params params = read_params("tests/cases/tt.params");
+    const Response& response = params.response[6];
+    SourceSettings settings;
+    settings.ppm = 200;
+    settings.sj_ui_pp = 0.3;
+    settings.sj_phase_rad = 0.7;
+    settings.offset_ps = 3;
+    Source exact(settings, prbs31_levels()), fast(settings, prbs31_levels());
+    CursorTable table = cursor_table(response, fast.nominal_ui_ps());
+    double worst = 0;
+    for (int i = 0; i < 2000; ++i) {
+        double t = 3000 + i * 7.31;
+        size_t count;
+        const Bit* bits = exact.window(t - response.end_ps(), t - response.t0_ps, count);
+        double want = ctle_output_mv(1.0, response, bits, count, t);
+        long n = fast.bit_before(t);
+        const double* levels = fast.levels(n - table.k_last, table.k_last - table.k_first + 1);
+        double got = ctle_output_mv(1.0, table, levels, t - fast.bit(n).edge_ps);
+        worst = std::max(worst, std::fabs(got - want));
+    }
+    check::near(worst, 0.0, 0.06, "largest difference in mV, sinusoidal jitter taken as a common shift");
+}
+
+// SAMPLING INSTANTS
+
+CHECK_CASE(unwrap_is_continuous_across_the_wrap) {
+    Params params = small_params();
+    InstantTable table = unwrap_instants(params);
+    double step = 125.0 / 64;
+    check::near(sampling_instant_ps(table, even_data, 0, 63), 100 + 63 * step, 1e-9, "code 63");
+    check::near(sampling_instant_ps(table, even_data, 0, 64), 100 + 64 * step, 1e-9, "code 0 a turn on");
+    check::near(sampling_instant_ps(table, even_data, 0, -1), 100 - step, 1e-9, "code 63 a turn back");
+    check::near(sampling_instant_ps(table, even_data, 2, 0), 100 + 250, 1e-9, "two periods on");
+    check::near(sampling_instant_ps(table, odd_data, 0, 0), 162.5, 1e-9, "odd latch after the even one");
+    check::require(follow_code(63, 0) == 64, "63 to 0 steps forward");
+    check::require(follow_code(64, 63) == 63, "0 to 63 steps back");
+    check::require(follow_code(-1, 62) == -2, "negative positions");
+    check::require(turn_of(-1) == -1 && turn_of(63) == 0 && turn_of(64) == 1, "turns");
+}
+
+CHECK_CASE(unwrap_rejects_a_table_that_does_not_turn) {
+    Params params = small_params();
+    for (double& value : params.instant_ps[odd_error]) value = 40.0;
+    check::throws([&] { unwrap_instants(params); }, "flat instants");
+    Params reversed = small_params();
+    for (int code = 0; code < pi_codes; ++code) reversed.instant_ps[even_data][code] = small_params().instant_ps[even_data][63 - code];
+    check::throws([&] { unwrap_instants(reversed); }, "phase falling with code");
+}
+
+// SLICER
+
+CHECK_CASE(slicer_uses_trim_and_threshold_signs) {
+    Params params = small_params();
+    Codes codes;
+    codes.fe_trim = 34;  // -4 mV at the data-latch input
+    check::near(data_input_mv(params, codes, 10.0), 6.0, 1e-12, "fe_trim shift");
+    codes.cal = true;
+    check::near(data_input_mv(params, codes, 10.0), 1.5 - 4.0, 1e-12, "cal input");
+    codes.cal = false;
+    codes.dlev = 5;
+    check::near(error_input_mv(params, codes, 30.0), 20.0, 1e-12, "dlev raises the error threshold");
+    codes.trim[even_data] = 33;  // threshold 2.5 mV
+    check::require(decide(params, codes, even_data, 2.6) == 1, "above threshold");
+    check::require(decide(params, codes, even_data, 2.4) == 0, "below threshold");
+    codes.trim[even_data] = 64;
+    check::throws([&] { check_codes(codes); }, "trim out of range");
+}
+
+// DRIVER
+
+CHECK_CASE(source_frequency_offset_and_jitter) {
+    SourceSettings settings;
+    settings.ppm = 200;
+    settings.offset_ps = 10;
+    Source fast(settings, [] { return 1; });
+    size_t count;
+    fast.window(0, 62.5 * 10001, count);
+    check::near(fast.bit(10000).edge_ps, 10 + 10000 * 62.5 / 1.0002, 1e-6, "+200 ppm is faster");
+
+    settings.ppm = 0;
+    settings.sj_ui_pp = 0.3;
+    settings.sj_phase_rad = M_PI / 2;
+    Source jittered(settings, [] { return -1; });
+    jittered.window(0, 100, count);
+    check::near(jittered.bit(0).edge_ps, 10 + 0.15 * 62.5, 1e-6, "peak of 0.3 UIpp");
+}
+
+// PARAMETER FILE
+
+CHECK_CASE(params_round_trip) {
+    Params params = parse_text(text_of(small_params()));
+    check::near(params.threshold_mv[odd_error][40], 2.5 * 8 + 3, 1e-6, "threshold_eo");
+    check::near(params.response[3].mv[2], 20, 1e-9, "response");
+    check::require(params.latency_words == 2, "latency");
+    check::require(params.buffer_data.x_mv.size() == 2, "buffer points");
+}
+
+CHECK_CASE(params_missing_key_fails) {
+    std::string text = text_of(small_params());
+    check::throws([&] { parse_text(with_line(text, "cal_error_mv", "")); }, "cal_error_mv removed");
+    check::throws([&] { parse_text(with_line(text, "response 5", "")); }, "one response removed");
+    check::throws([&] { parse_text(""); }, "empty file");
+}
+
+CHECK_CASE(params_wrong_count_fails) {
+    std::string text = text_of(small_params());
+    std::string short_line = "fe_trim_mv";
+    for (int i = 0; i < 63; ++i) short_line += " 1.0";
+    check::throws([&] { parse_text(with_line(text, "fe_trim_mv", short_line)); }, "63 trim values");
+    check::throws([&] { parse_text(with_line(text, "buffer_data", "buffer_data 3 -1 0 1 -1 0")); }, "short transfer");
+    check::throws([&] { parse_text(with_line(text, "ui_ps", "ui_ps 62.5 62.5")); }, "two values for ui");
+}
+
+CHECK_CASE(params_garbled_number_fails) {
+    std::string text = text_of(small_params());
+    check::throws([&] { parse_text(with_line(text, "cal_data_mv", "cal_data_mv 1.5x")); }, "1.5x");
+    check::throws([&] { parse_text(with_line(text, "cal_data_mv", "cal_data_mv nan")); }, "nan");
+    check::throws([&] { parse_text(with_line(text, "latency_words", "latency_words 2.5")); }, "fractional latency");
+    check::throws([&] { parse_text(with_line(text, "latch_lead_ps", "latch_lead 17.5")); }, "unknown key");
+    check::throws([&] { parse_text(text + "cal_data_mv 1.0\n"); }, "repeated key");
+}
+
+CHECK_CASE(committed_case_reads) {
+    Params params = read_params("tests/cases/tt.params");
+    Sweep sweep = channel_sweep(params);
+    check::require(sweep.best >= 3 && sweep.best <= 7, "best CTLE code of the typical case");
+    double h0 = cursors_at(params.response[sweep.best], sweep.phase_ps[sweep.best], params.ui_ps).mv[0];
+    check::require(h0 != 0, "response sampled");
+}
+
+// WORST OVER RUNS
+
+CHECK_CASE(tally_picks_worst_in_both_orders) {
+    TrainingResult fast, slow;
+    fast.locked = slow.locked = true;
+    fast.lock_words = 900;
+    slow.lock_words = 3100;
+    fast.checked_bits = 1200000;
+    slow.checked_bits = 1000100;
+    fast.errors = 2;
+    slow.errors = 1;
+    Tally forward, backward;
+    forward.add(fast);
+    forward.add(slow);
+    backward.add(slow);
+    backward.add(fast);
+    for (const Tally* tally : {&forward, &backward}) {
+        check::require(tally->worst_lock_words == 3100, "worst lock");
+        check::require(tally->shortest_bits == 1000100, "shortest run");
+        check::require(tally->total_errors == 3, "errors summed");
+    }
+}
+
+CHECK_CASE(sweep_picks_best_code_in_both_orders) {
+    Params params = small_params();
+    params.response[2].mv = {0, 5, 30, 5, 0};
+    Sweep first = channel_sweep(params);
+    check::require(first.best == 2, "widest eye at code 2");
+    std::swap(params.response[2], params.response[6]);
+    Sweep second = channel_sweep(params);
+    check::require(second.best == 6, "widest eye moved to code 6");
+}
+
+CHECK_CASE(margin_takes_nearer_edge) {
+    Params params = small_params();
+    for (auto& response : params.response) {
+        response.step_ps = 0.5;
+        response.mv.assign(126, 40.0);
+        response.mv.push_back(0.0);
+    }
+    Margin early = timing_margin(params, 0, 20.0, params.ctle_rest_mv[0], 0.01, 1.0, 1e-12);
+    Margin late = timing_margin(params, 0, 42.5, params.ctle_rest_mv[0], 0.01, 1.0, 1e-12);
+    check::near(early.margin_ui, 20.0 / 62.5 - 0.069, 0.006, "left edge nearer");
+    check::near(late.margin_ui, 20.25 / 62.5 - 0.069, 0.006, "right edge nearer");
+}
+
+// TRAINING LOOP
+// A stand-in logic that keeps code 0 and reports lock after a set number of cycles.
+class StandIn : public Logic {
+public:
+    explicit StandIn(long lock_cycle) : lock_cycle_(lock_cycle) {}
+    LogicOutputs reset(int) override {
+        cycles_ = 0;
+        return outputs();
+    }
+    LogicOutputs cycle(const LogicInputs& inputs) override {
+        if (inputs.reg_write && inputs.reg_addr == reg::ctle) ctle_ = inputs.reg_wdata & 7;
+        ++cycles_;
+        return outputs();
+    }
+    uint16_t read(int address) override { return address == reg::ctle ? (uint16_t)ctle_ : 0; }
+
+private:
+    LogicOutputs outputs() const {
+        LogicOutputs out;
+        out.codes.ctle = ctle_;
+        out.pi = pi_lines(0);
+        out.locked = lock_cycle_ >= 0 && cycles_ >= lock_cycle_;
+        return out;
+    }
+    long lock_cycle_;
+    long cycles_ = 0;
+    int ctle_ = 4;
+};
+
+CHECK_CASE(lock_time_counts_from_reset) {
+    Params params = small_params();
+    TrainingSettings settings;
+    settings.ctle_code = 2;
+    settings.timeout_words = 8000;
+    StandIn locks(4000);
+    TrainingResult result = train(params, locks, settings, prbs31_levels());
+    check::require(result.locked, "locked");
+    check::require(result.lock_words == 1000, "4000 cycles are 1000 words, got " + std::to_string(result.lock_words));
+    check::require(result.codes_at_lock.ctle == 2, "ctle code written");
+}
+
+CHECK_CASE(run_without_lock_reports_the_time_out) {
+    Params params = small_params();
+    TrainingSettings settings;
+    settings.timeout_words = 8000;
+    StandIn never(-1);
+    TrainingResult result = train(params, never, settings, prbs31_levels());
+    check::require(!result.locked, "not locked");
+    check::require(result.lock_words == 8000, "time-out reported");
+    Tally tally;
+    tally.add(result);
+    check::require(tally.worst_lock_words > 4000 && tally.unlocked == 1, "fails the 4000-word limit");
+}
+
+CHECK_CASE(replay_eye_of_triangular_pulse) {
+    // A 40 mV triangle one UI wide, sampled 37.5 ps after each edge at code 0, gives exactly
+    // 2 x 32 mVppd, and a bit taken one place off would close the eye.
+    Params params = small_params();
+    for (auto& response : params.response) {
+        response.step_ps = 0.5;
+        response.mv.clear();
+        for (int i = 0; i <= 125; ++i) response.mv.push_back(40.0 * (1 - std::fabs(i * 0.5 - 31.25) / 31.25));
+    }
+    for (double& rest : params.ctle_rest_mv) rest = 0;
+    Stimulus stimulus;
+    stimulus.ui_ps = 62.5;
+    stimulus.start_ps = 125;
+    stimulus.period_bits = 127;
+    meas::Prbs generator = meas::prbs7();
+    stimulus.bits = generator.bits(200);
+    stimulus.compare_first = 14;
+    stimulus.compare_count = 127;
+    StandIn logic(100);
+    Replay result = replay(params, logic, stimulus, 0);
+    check::require(result.eye_bits == 127, "every compared bit sampled once");
+    check::near(result.eye.height_mv, 64.0, 1e-6, "height");
+    check::near(result.eye.width_ui, 0.9, 0.02, "width, held at -0.5 UI on the left");
+}
+
+// INTERPOLATOR LINES
+
+CHECK_CASE(pi_lines_decode_and_steps) {
+    for (int code = 0; code < pi_codes; ++code)
+        check::require(pi_code_from_lines(pi_lines(code)) == code, "round trip " + std::to_string(code));
+    PiLines broken = pi_lines(5);
+    broken.unit = 0x0005;
+    check::throws([&] { pi_code_from_lines(broken); }, "not a thermometer");
+    PiLines wrong_sign = pi_lines(16);
+    wrong_sign.sign_q = true;
+    check::throws([&] { pi_code_from_lines(wrong_sign); }, "all units high with both signs");
+    check::require(pi_step_allowed(pi_lines(15), pi_lines(16)), "15 to 16 with si");
+    check::require(pi_step_allowed(pi_lines(0), pi_lines(63)), "0 to 63 with sq");
+    check::require(pi_step_allowed(pi_lines(20), pi_lines(21)), "inside a quadrant");
+    check::require(!pi_step_allowed(pi_lines(20), pi_lines(22)), "two codes at once");
+    check::require(!pi_step_allowed(pi_lines(14), pi_lines(16)), "two codes into the axis");
+}
+
+// PRBS CHECKER
+
+CHECK_CASE(prbs_checker_counts_flips_and_slips) {
+    meas::Prbs generator = meas::prbs31();
+    PrbsChecker clean(31, 28), flipped(31, 28), slipped(31, 28);
+    for (int i = 0; i < 20000; ++i) {
+        int bit = generator.next();
+        clean.feed(bit);
+        flipped.feed(i == 5000 ? !bit : bit);
+        if (i != 5000) slipped.feed(bit);
+    }
+    check::require(clean.counting() && clean.errors() == 0, "clean stream");
+    check::require(clean.bits() == 20000 - 31 - 62, "bits after seeding and confirming");
+    check::require(flipped.errors() == 1, "one flipped bit is one error");
+    check::require(slipped.errors() > 1000, "a dropped bit shows as a slip");
+}
+
+// STIMULUS FILE
+
+CHECK_CASE(stimulus_reader) {
+    std::string good = "ui_ps 62.5\nstart_ps 125\nperiod_bits 4\nbits 1 0 1 1 0 0\ncompare_first 1\ncompare_count 4\n";
+    std::istringstream in(good);
+    Stimulus stimulus = parse_stimulus(in, "good");
+    check::require(stimulus.bits.size() == 6 && stimulus.bits[2] == 1, "bits");
+    auto bad = [](const std::string& text) {
+        std::istringstream stream(text);
+        parse_stimulus(stream, "bad");
+    };
+    check::throws([&] { bad("ui_ps 62.5\nstart_ps 125\nperiod_bits 4\nbits 1 0 1 1\ncompare_first 1\n"); }, "missing count");
+    check::throws([&] { bad(good + "bits 1\n"); }, "repeated bits");
+    check::throws([&] { bad("ui_ps 62.5\nstart_ps 12x\nperiod_bits 4\nbits 1 0 1 1\ncompare_first 0\ncompare_count 4\n"); }, "garbled start");
+    check::throws([&] { bad("ui_ps 62.5\nstart_ps 125\nperiod_bits 4\nbits 1 0 2 1\ncompare_first 0\ncompare_count 4\n"); }, "bit 2");
+    check::throws([&] { bad("ui_ps 62.5\nstart_ps 125\nperiod_bits 4\nbits 1 0 1 1\ncompare_first 2\ncompare_count 4\n"); }, "past the end");
+}
+
+int main() { return check::run("model"); }

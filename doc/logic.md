@@ -1,0 +1,199 @@
+# Lane logic
+
+The lane logic in rtl/ takes the 8-bit data and error words from the deserialisers, forms the 32-bit word, recovers the clock with a baud-rate Mueller-Muller loop, and trains the lane from reset to mission mode. Everything runs on clk_2g. The word-rate blocks use an enable that is high once every four clk_2g cycles, so the design has one clock domain and clk_word is only an output. Reset is asserted asynchronously and released on the second clk_2g rise after rst_n rises (rtl/reset_sync.sv).
+
+| Module | File | Function |
+|---|---|---|
+| lane_logic | rtl/lane_logic.sv | top level |
+| reset_sync | rtl/reset_sync.sv | reset release on clk_2g |
+| gearbox | rtl/gearbox.sv | byte capture, 8:32 gearbox, clk_word |
+| mm_detector | rtl/mm_detector.sv | phase votes and dlev signs summed over a word |
+| cdr_loop | rtl/cdr_loop.sv | second-order loop filter and phase accumulator |
+| pi_bank | rtl/pi_bank.sv | one-code walk and interpolator decode, one register bank |
+| offset_cal | rtl/offset_cal.sv | fe_trim and latch trim searches, cal_fail |
+| dlev_adapt | rtl/dlev_adapt.sv | sign-sign LMS of the error threshold |
+| lock_detect | rtl/lock_detect.sv | lock windows and dlev steadiness |
+| prbs_check | rtl/prbs_check.sv | self-synchronising PRBS7 and PRBS31 checker |
+| train_seq | rtl/train_seq.sv | training steps, time-outs and status |
+| lane_regs | rtl/lane_regs.sv | register file |
+
+## Ports
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk_2g | in | 1 | 2 GHz clock from the lane |
+| rst_n | in | 1 | reset, active low |
+| data | in | 8 | data decisions, data[0] earliest, captured on the clk_2g rise |
+| err | in | 8 | error decisions, same order |
+| reg_write | in | 1 | register write strobe |
+| reg_addr | in | 5 | register address |
+| reg_wdata | in | 16 | write data |
+| reg_rdata | out | 16 | combinational read of reg_addr |
+| cal | out | 1 | calibration switch of the lane |
+| ctle_code | out | 3 | code of both CTLE stages |
+| fe_trim | out | 6 | front-end trim in the data buffer |
+| trim_de, trim_do, trim_ee, trim_eo | out | 6 each | latch trims |
+| dlev | out | 6 | error threshold |
+| pi_unit | out | 16 | interpolator unit lines |
+| pi_sign_i, pi_sign_q | out | 1 each | interpolator polarity lines |
+| pi_code | out | 6 | code that the lines encode |
+| clk_word | out | 1 | clk_2g divided by 4 |
+| word | out | 32 | data word, word[0] earliest |
+| train_step | out | 3 | current training step |
+| cal_fail, locked, prbs_ok, mission_mode, train_fail | out | 1 each | training flags |
+
+Every output comes from a flop or from a decode of flops, except reg_rdata. The word changes on the clk_word fall and is stable for the whole word period, so a consumer on the clk_word rise has 1 ns of setup and hold. word[7:0] is the first byte captured, and word[0] its earliest bit.
+
+The first register write after reset is taken at the third clk_2g rise after rst_n rises. Writes before that are lost.
+
+## Registers
+
+Addresses not listed read as zero. Fields marked "idle" accept writes only while train_step is 0 or 7, and go straight to the code that the block drives.
+
+| Address | Name | Access | Bits | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | write, read | 0 | 0 | start: writing 1 starts training, reads 0 |
+| | | | 1 | 0 | prbs31: 0 checks PRBS7, 1 checks PRBS31 |
+| | | | 2 | 0 | mission_request |
+| 0x01 | CTLE | write, read | 2:0 | 4 | ctle_setting, driven on ctle_code except in mission mode |
+| 0x02 | TRIM_RANGE | write, read | 5:0 | 8 | low bound of the latch trim search |
+| | | | 13:8 | 56 | high bound of the latch trim search |
+| 0x03 | LOOP_GAIN | write, read | 3:0 | 2 | kp_lock_shift, proportional step 2^-n code in steps 3 to 5 |
+| | | | 7:4 | 3 | kp_acquire_shift, proportional step 2^-n code in step 2 |
+| | | | 11:8 | 8 | ki_shift, integral step 2^-n code a word |
+| | | | 15:12 | 6 | dlev_shift, dlev step 2^-n code a sample |
+| 0x04 | LOCK_BOUND | write, read | 7:0 | 12 | integral travel allowed in a lock window, in integral steps |
+| 0x05 | STATUS | read | 7:0 | 0 | step status, two bits a step (offset, threshold, lock, PRBS from bit 0) |
+| | | | 10:8 | 0 | train_step |
+| | | | 15:11 | 0 | train_fail, mission_mode, prbs_ok, locked, cal_fail (from bit 15) |
+| 0x06 | CAL_RESULT | read | 3:0 | 0 | latches that raised cal_fail (de, do, ee, eo from bit 0) |
+| | | | 15 | 0 | calibration busy |
+| 0x07 | ERROR_COUNT | read | 15:0 | 0 | PRBS error flags since the PRBS step began, saturating |
+| 0x08 | FE_TRIM | read, write idle | 5:0 | 32 | fe_trim |
+| 0x09 to 0x0c | TRIM_DE, TRIM_DO, TRIM_EE, TRIM_EO | read, write idle | 5:0 | 32 | latch trims |
+| 0x0d | DLEV | read, write idle | 5:0 | 0 | dlev |
+| 0x0e | PI_CODE | read, write idle | 5:0 | 0 | pi_code on read. A write places the accumulator on that code and the lines walk to it one code a word |
+| | | | 13:8 | 0 | whole code of the phase accumulator |
+| 0x0f | INTEGRAL | read | 15:0 | 0 | integral register, signed, 2^-12 code a word |
+| 0x10 | LOCK_WORDS | read | 12:0 | 0 | words from reset to lock |
+| 0x11 | WORD_COUNT | read | 12:0 | 0 | words from reset, held at 8191 |
+| 0x12 | FE_SPLIT | read | 5:0, 13:8 | 32 | fe_trim found on the even and on the odd data latch |
+| 0x13 | LOCK_NONZERO | read | 10:0 | 0 | nonzero votes in the last lock window |
+| | | | 15 | 0 | the last lock window passed |
+| 0x14 | LOCK_VOTES | read | 15:0 | 0 | vote sum of the last lock window, signed |
+| 0x15 | PRBS_RUN | read | 10:0 | 0 | error-free words in a row, held at 1024 |
+| | | | 15 | 0 | the last checked word had an error |
+| 0x16 | LOCK_TRAVEL | read | 15:0 | 0 | integral travel over the last lock window, in 2^-12 code a word |
+
+## Training
+
+Training starts when 1 is written to the start bit. A start written while training runs or after it has ended begins again at step 1. Each step has a two-bit status in STATUS: 0 not run, 1 running, 2 passed, 3 failed. A failed step sends train_step to 7 and raises train_fail, and the trims, dlev and the phase then hold.
+
+| train_step | Step | Action | Done when | Time-out |
+|---|---|---|---|---|
+| 0 | idle | codes hold their reset or written values | start written | none |
+| 1 | offset calibration | cal on, ctle_code loaded, dlev 0, trims searched | all six searches ended and no latch raised cal_fail | 2048 words from the step's start |
+| 2 | threshold and phase | dlev adapts, loop on at the acquisition gain | dlev within +-1 code of one value for 256 words | 4000 words from reset, shared with step 3 |
+| 3 | lock | loop at full gain, lock windows run | two lock windows in a row pass | as step 2 |
+| 4 | PRBS check | checker runs, error count cleared at entry | 1024 error-free words in a row (prbs_ok) | 4096 words from the step's start |
+| 5 | mission | trims, dlev and ctle_code frozen, loop keeps tracking | | none |
+| 7 | failed | codes hold | | |
+
+The lane stays in step 4 after prbs_ok until mission_request is set, and moves to step 5 on the next clock once both hold. Lock time is counted in words from reset. A restart clears the count, so a second run is timed from its own start.
+
+## Offset calibration
+
+With cal on, the first CTLE's inputs are shorted, so a latch that decides 1 has its threshold below its input and its code must rise. Six searches run in this order: fe_trim on the even data latch, fe_trim on the odd data latch, then trim_de, trim_do, trim_ee and trim_eo. The latch trims start at 32, and fe_trim is set to the rounded-up mean of its two results before the latch searches.
+
+Each search is a six-bit successive approximation. A trial code is written, the count waits 16 clk_2g cycles (4 words) so that every decision made with the previous code has left the sampler-to-logic pipeline, and then 64 decisions of that latch are counted over 16 cycles. More than 32 ones keep the trial bit. The latch trims are clamped to the TRIM_RANGE bounds before every write, because beyond them a trim overpowers the reading pair. fe_trim searches all 64 codes.
+
+After the last bit the result is written and counted once more. If a latch trim sits at its high bound and still gives more than 32 ones, or at its low bound with fewer than 32, cal_fail is raised and the latch is flagged in CAL_RESULT. A search costs 7 measurements of 8 words, so the whole step takes about 340 words.
+
+## Phase detector
+
+For each pair of adjacent samples with both data decisions at 1, the vote is e(k) - e(k-1), where k is the later sample. This is d(k-1)e(k) - d(k)e(k-1) restricted to the pairs where the single +dlev error slicer gives the sign of the error. The expected vote is h1 - h-1, so a positive vote means the sampling is early and the code must rise. The pair across two bytes uses the last bit of the previous byte. The votes of a word are summed, and the loop uses only the sign of the sum.
+
+The error threshold adapts on every sample with d = 1. e = 1 adds 2^-6 code to dlev and e = 0 subtracts it, so dlev settles on the median of the data-latch input for ones, which is h0 when the phase is right.
+
+## Loop
+
+The loop updates once a word with v = -1, 0 or +1, the sign of the word's vote sum. Both registers carry 12 fractional bits of a code.
+
+| Register | Update | Width | Range |
+|---|---|---|---|
+| integral I | I += Ki v, saturating | 15 bits signed | +-4 codes a word |
+| phase P | P += I + Kp v, wrapping | 18 bits | modulo 64 codes, never clamped |
+
+pi_bank compares the whole code of P with pi_code after each update and moves pi_code one code toward it by the shorter way round. The lines are decoded from the new code and registered with it in one bank, so each update changes one unit line, plus the polarity line on the four steps into an axis code.
+
+We chose the gains from these figures:
+
+- A code is 1.953 ps and a word is 32 UI (2000 ps).
+- 200 ppm of frequency offset moves the phase 0.2048 codes a word.
+- 0.3 UIpp of jitter at 1 MHz is 9.6 codes peak to peak with a period of 500 words. Its peak slope is 4.8 x 2 pi / 500 = 0.060 codes a word, and its peak rate of change of frequency is 4.8 x (2 pi / 500)^2 = 7.6e-4 codes a word per word.
+- The loop delay D is about 3 words: 2 words from the sampler to the logic, half a word on average to sum the votes, and one clk_2g cycle each in the loop filter and the interpolator bank.
+
+The integral carries the frequency offset. With Ki = 2^-8 code a word (16 LSB), it reaches 0.2048 codes a word after 52 votes of one sign, and it can change by 3.9e-3 codes a word per word, five times the 7.6e-4 that the jitter asks of it. The proportional step Kp = 2^-2 code covers the jitter slope four times over, so the phase follows the jitter while the integral lags it.
+
+The proportional path must dominate the integral over the loop delay, or a bang-bang loop of second order oscillates. Over D the integral moves at most Ki D = 0.012 codes a word, 5% of Kp, so the loop behaves as a first-order bang-bang loop with a slow frequency estimate. Its phase dithers by about Kp D = 0.75 code either way (1.5 ps). The proportional step stays below one code, as DR5 requires.
+
+In step 2 the proportional step is 2^-3 code, which keeps the phase quieter while dlev settles. The integral does the frequency pull-in alone at this gain, and the phase slips by at most a few codes while it charges.
+
+## Lock detection
+
+Lock is judged on the loop state over a window of 32 words that restarts at every window end. A window passes when all of the following hold:
+
+- at least 64 pairs gave a nonzero vote,
+- the vote sum is within 1/8 of the number of nonzero votes,
+- the integral moved by at most LOCK_BOUND integral steps between the window's ends,
+- dlev stayed within +-1 code of its value at the window's start.
+
+Lock is declared when two windows in a row pass. A detector that sees every e equal gives no nonzero vote, so a blind loop never locks (DR1).
+
+The integral bound follows from the jitter (DR13). Over a 32-word window, following 0.3 UIpp at 1 MHz moves the integral by up to 7.6e-4 x 32 = 0.024 codes a word, which is 6.2 integral steps. We allow twice that for the bang-bang dither, 12 steps (192 LSB, 0.047 codes a word). While the loop is still pulling in frequency the integral moves up to 32 steps a window, so the bound rejects any window in which the integral still ramps at more than 3/8 of its full rate.
+
+Under jitter the vote balance test is the one that fails most often, because about 115 nonzero votes a window give a random spread of about 11 against a bound of 14. That is why one passing window is not enough and why windows keep running after lock, where LOCK_NONZERO, LOCK_VOTES and LOCK_TRAVEL show the live state.
+
+## PRBS check
+
+The checker predicts each bit of the word from the bits 7 and 6 (PRBS7, x^7 + x^6 + 1) or 31 and 28 (PRBS31, x^31 + x^28 + 1) before it, taking them from the previous word where needed. It needs no seed, finds its own alignment after one word, and does not care where the word boundary falls. One wrong bit raises three flags. A word of all zeros satisfies both recurrences, so it is counted as an error, because a dead input would otherwise pass. The first word after the checker is enabled only fills its history. The recurrences are those of src/meas/prbs.h.
+
+## Mission mode
+
+In mission mode the trims, dlev and ctle_code hold their trained values. Writes to CTLE still change the register but not the output until training is started again. The loop keeps tracking at the lock gain, the PRBS checker keeps counting, and the lock windows keep running as a live indicator.
+
+## Verification
+
+These runs were made on the RTL as it stands:
+
+| Run | Command | Result |
+|---|---|---|
+| lint | `make rtl-lint` (Verilator 5.046, -Wall) | no warning, no waiver |
+| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, about 4000 cells and 520 flops |
+| reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
+| functional | `make rtl-test` (Icarus 13) | see below |
+
+The reset testbench (tests/rtl/reset_tb.sv) asserts rst_n with no clock running, runs 20 clocks in reset and 64 after release with changing data and err, and reads every register address. An output bit counts as unknown if it is X or Z at any of these checks.
+
+The functional testbench (tests/rtl/logic_tb.sv) drives the logic from a behavioural lane. The pulse is 80 mV high and asymmetric (35 ps ahead of its peak, 50 ps behind), every trim and dlev step is 1.9 mV, each latch has its own offset and 1 mV rms of noise, trims beyond codes 8 and 56 overpower their latch, and decisions reach the logic 8 clk_2g cycles (2 words) after they are made. Its cases are listed below.
+
+| Case | Checks |
+|---|---|
+| gearbox | byte order in the word |
+| pi | walks across the wrap both ways and through every axis code, each update against the decode table with one line changed |
+| offset | offsets of 20 mV (front end), 5, -12, 30 and -25 mV, every residual within 1 LSB, time under 2048 words |
+| cal_fail | an error latch 130 mV high raises cal_fail and flags that latch |
+| plus, minus | +200 ppm with PRBS31 from code 60, -200 ppm with PRBS7 from code 10, both with 0.3 UIpp at 1 MHz: mission mode reached, lock within 4000 words, no PRBS error over 3000 words of mission mode |
+| blind | err held low after calibration: lock never reported, the lock step times out |
+
+The last full run passed all 20 checks. Its figures:
+
+| Case | Figure |
+|---|---|
+| offset | step 1 ended 348 words after the start write, residuals -1.60, -1.50, -0.40 and -0.30 mV against 1.9 mV a code |
+| plus | lock at 1148 words from reset, 0 PRBS errors in 3000 words of mission mode, worst integral travel 160 LSB (10 steps) in a window, 30 of 93 mission windows failed the lock test |
+| minus | lock at 919 words from reset, 0 PRBS errors in 3000 words of mission mode, worst integral travel 144 LSB (9 steps), 93 of 93 mission windows failed the lock test |
+
+The mission windows are not judged by the testbench. In the plus case the failures came from the vote balance. In the minus case, the first five windows printed had 43 to 63 nonzero votes, below the 64 that a window needs. The testbench pulse has little ISI (h1 is 0.21 of h0), so with PRBS7 and dlev near h0 few pairs of ones straddle dlev. Lock was still declared in step 3, but LOCK_NONZERO bit 15 is a poor live indicator on such a channel. A 64-vote floor over 32 words suits a lossier channel than this pulse, and the logic bench around the lane model is where it must be judged.
+
+The self-checking bench that closes these loops around the lane model is separate from rtl/ and was not run here.

@@ -1,0 +1,121 @@
+# Bit-level model
+
+The model runs the lane one bit at a time around the Verilated logic (rtl/lane_logic.sv). The analog part is linear up to the CTLE output and static after it, so each decision costs one sum of pulse responses, one table look-up for the buffer and one comparison. Every number in it comes from the parameter file that the model bench writes at its corner. The logic receives its words with the lane's latency, on a clock that follows the interpolator as the lane's divided clock does.
+
+## Equations
+
+The driver sends levels a_n of +1 or -1 (0 while it idles at its common mode). Bit n starts at the centre of its first edge,
+
+    t_n = t_offset + n ui / (1 + ppm 1e-6) + A_sj sin(2 pi f_sj t + phi_sj) + rj_n
+
+with A_sj = 0.15 UI for 0.3 UIpp at f_sj = 1 MHz and rj_n a seeded Gaussian draw. A positive ppm makes the data faster than the bench clocks.
+
+The CTLE output is the superposition of unit-bit responses of the CTLE code in use,
+
+    y(t) = y_rest + sum_n a_n p_code(t - t_n)
+
+Jitter moves each bit's whole pulse, which is exact for the sinusoidal jitter (it changes the bit width by about 1e-4 UI) and a close approximation for the random jitter. Without random jitter the model evaluates the sum from a table of cursors on a grid of 256 phases a UI, which moves every bit in the response span with the sampled bit's jitter. At 0.3 UIpp and 1 MHz that differs from the full sum by under 0.05 mV.
+
+The latch inputs follow from the buffer transfers, held at their end values beyond the swept range:
+
+    x_data  = buffer_data(y) + fe_trim_mv[fe_trim]
+    x_error = buffer_error(y) - dlev_mv[dlev]
+
+With cal on, buffer_data(y) and buffer_error(y) are replaced by cal_data_mv and cal_error_mv. Noise of the set rms is added to each latch input. A latch decides 1 when its input exceeds threshold_mv[trim] of that latch.
+
+The sampling instant of a latch in clock period k is
+
+    t_sample = k T + U_latch(code) + T floor(position / 64)
+
+where T is the 125 ps clock period and U is the instant table unwrapped over one turn, so that neighbouring codes differ by less than T/2 and one turn of 64 codes adds exactly T. The model keeps an interpolator position that counts codes without wrapping. Each new code from the logic moves it by the shorter way round, so the phase stays continuous when the code wraps from 63 to 0. The odd data latch is placed half a period after the even one, and each error latch beside its data latch.
+
+The buffers are static, so the model samples the CTLE output at the latch's own instant and leaves out the buffers' delay, which the parameter file does not carry. A code found by the model therefore samples the transistor lane earlier on its eye by that delay.
+
+Each clk_2g cycle holds four clock periods and so eight data and eight error decisions. data[0] is the even latch's decision in the first period. The word sampled in cycle m is presented to the logic at the clk_2g rise that ends cycle m + latency_words - 1, so a latency of one cycle means capture at the end of the sampling cycle. The logic's codes take effect for the samples of the next cycle. The interpolator code is decoded back from pi_unit, pi_sign_i and pi_sign_q with the decode of the interpolator note (Interpolator control decode, section Decode), and a line pattern that no code drives stops the run with an error.
+
+## Statistical eye and margin
+
+At a sampling phase tau after a bit's edge the cursors are h_k = p(tau + k ui), and the intersymbol term is the sum of +-h_k over k != 0 with equal odds. Its distribution is built on a 0.01 mV grid and mapped through buffer_data. The eye height at an error rate is the level that a 1 falls below with that probability less the level that a 0 rises above it, with Gaussian noise after the buffer. Without noise every pattern of a finite response has a nonzero probability, so the eye is the peak-distortion eye, which through a linear buffer is 2 (h0 - sum |h_k|).
+
+The channel sweep takes, for each CTLE code, the largest noiseless eye over phases within one UI of the pulse peak. The best code is written into the logic's CTLE register before training starts.
+
+The timing margin is estimated at 1e-12 with 1 mV rms noise and 0.01 UI rms random jitter. We compute the bit error rate of each data latch at its trained threshold (its threshold table at the trained trim less the fe_trim shift) on a grid of 1/256 UI over one UI either side of the sampling phase, and convolve it with the Gaussian jitter. The sampling phase is the mean phase of the data latches against the sampled bit's edge over the PRBS31 part of every run. The margin is the distance from that phase to the nearer point where the rate reaches 1e-12, and the smaller of the two data latches is printed. It is an estimate, and it leaves out the loop's tracking error.
+
+## Running it
+
+`make build/bin/model` verilates rtl/*.sv into build/verilated and links the program. `make build/bin/test_model` builds the unit tests.
+
+    build/bin/model PARAMS
+    build/bin/model replay PARAMS STIMULUS
+
+The first form is the model bench's part. It runs the channel sweep, then training from reset at +200 and -200 ppm from 64 start phases each, the data offset by 1/64 of a clock period from one phase to the next. The sinusoidal jitter is on in every run, with its phase stepped by 27/64 of a turn from one start phase to the next (13/64 further at -200 ppm), so each offset meets every jitter phase once. Noise of 1 mV rms is on at every latch input, with a fixed seed per run. Random jitter is left out of these runs and enters only the margin estimate, because the per-edge sum it needs doubles the CPU time with responses 35 UI long. After lock the model checks at least 1e6 bits of PRBS31 itself. It seeds a PRBS31 generator from the received bits, confirms the next 62 and then never seeds again, so a slip counts as errors. A run that never locks within 8000 words reports 8000 as its lock time. The whole program takes about 100 CPU seconds on tests/cases/tt.params and about 85 on a typical-corner file with responses 35 UI long.
+
+| Figure | Meaning |
+|---|---|
+| lock_words | word clocks from reset release to lock, worst run |
+| start_phases | start phases run at each offset |
+| prbs31_errors | PRBS31 errors after lock, summed over all runs |
+| prbs31_bits | PRBS31 bits checked in the shortest run |
+| margin_ui | estimated timing margin at 1e-12 |
+| ctle_code | code chosen by the channel sweep |
+| sampling_phase_ps | mean sampling phase after the bit edge |
+| unlocked_runs | runs that never locked |
+| interpolator_step_violations | updates that changed more interpolator lines than allowed, summed |
+| cpu_seconds | CPU time of the whole program |
+
+Other benches call the library in src/model directly. train() runs one training from reset on a parameter set and a logic, and with calibration_only set it stops when offset calibration is over and returns the codes it left.
+
+The replay form serves the lane bench. It trains at 0 ppm with no jitter or noise on the stimulus, repeated with its period after its last bit, and stops in mission mode. It prints the codes it hands to the transistor lane (ctle_code, pi_code, fe_trim, trim_de, trim_do, trim_ee, trim_eo, dlev) and the data latches' instants at that pi_code, then replays the stimulus alone with those codes and prints eye_height_mv and eye_width_ui. The eye is meas::sampled_eye over the compared bits, on the data-latch input computed every 0.25 ps and sampled at the data latches' instants for the handed code. A sampling instant belongs to the bit whose pulse peak lies within half a UI of it.
+
+## Parameter file
+
+Plain text, one item a line, `KEY value value ...`. A '#' starts a comment, and numbers are plain decimal (an exponent is accepted, hex, inf and nan are not). An unknown, repeated or missing key, a wrong count of values and anything that is not a number stop the reader with the file name and line.
+
+| Key | Values | Meaning |
+|---|---|---|
+| corner | name | corner of the run |
+| vdd_v | 1 | supply |
+| ui_ps | 1 | 62.5 |
+| response_step_ps | 1 | time step of every response line |
+| response | code t0_ps v... | one line for each CTLE code 0 to 7, each code exactly once, at least 2 samples. Differential voltage at the CTLE output (second stage, mp-mn) in mV per unit bit, half the difference of two runs in which one driver bit is flipped, against time from the centre of the driver edge that starts that bit, first sample at t0_ps. Zero outside the sampled span |
+| ctle_rest_mv | 8 values | y_rest for each code, the DC differential at the CTLE output with the driver at its common mode |
+| buffer_data | n x1..xn y1..yn | static DC transfer of the data buffer from CTLE output mV to data-latch input mV at fe_trim 32, n at least 2, x strictly rising |
+| buffer_error | n x1..xn y1..yn | the same for the error buffer to the error-latch input, dlev at code 0 |
+| fe_trim_mv | 64 values | shift of the data-latch input at each fe_trim code against code 32. A higher code raises the threshold seen from the CTLE, so the shift falls with code |
+| dlev_mv | 64 values | error threshold that each dlev code sets at the error-latch input against code 0, rising with code |
+| threshold_de_mv, threshold_do_mv, threshold_ee_mv, threshold_eo_mv | 64 values each | the latch's input-referred decision threshold at each of its trim codes, absolute (it includes the latch's own offset), through the overpowered end codes |
+| cal_data_mv, cal_error_mv | 1 each | data-latch and error-latch input with cal on (CTLE inputs shorted), fe_trim 32, dlev 0 |
+| instant_de_ps, instant_do_ps, instant_ee_ps, instant_eo_ps | 64 values each | absolute sampling instant of the latch at each interpolator code, in [0, 125) ps from t=0 of the bench clocks (I clock rising zero crossing at t=0). Driver bit edges lie at whole multiples of ui_ps. The instant is the latch clock crossing less the latch's measured decision lead. Over 64 codes the instants must advance by exactly one clock period |
+| latch_lead_ps | 1 | the measured decision lead used |
+| latency_words | 1 | whole clk_2g cycles, at least 1, from the cycle in which a bit is sampled to the clk_2g rise at which the logic captures it |
+
+## Stimulus file
+
+The stimulus describes the lane deck's driver in the same line format.
+
+| Key | Values | Meaning |
+|---|---|---|
+| ui_ps | 1 | must equal the parameter file's |
+| start_ps | 1 | centre of the edge that starts the first driven bit. The driver idles at its common mode before it |
+| period_bits | 1 | period with which the training stream repeats the bits (127 for PRBS7) |
+| bits | 0 or 1 each | every driven bit in order, at least one period |
+| compare_first | 1 | index in bits of the first compared bit |
+| compare_count | 1 | compared bits, all inside bits |
+
+tests/cases/lane_prbs7.stimulus holds the driver of the lane deck in src/lane/lane_bench.cpp, 221 bits of PRBS7 from its default seed starting at 125 ps, and the 127 bits from index 14 that its eye uses.
+
+## Logic bench
+
+build/bin/logic_bench closes the Verilated logic's loops around the model on tests/cases/tt.params and prints `failures`, `cases` and `cal_fail_flagged`. A case that fails is listed by name with each check it missed. All cases run with 1 mV rms noise unless stated, and the whole bench takes about 5 CPU seconds.
+
+| Case | Stimulus | Passes when |
+|---|---|---|
+| training_from_reset | 0 ppm, no jitter | lock within 4000 words, PRBS check passed, no error in 1e5 bits of PRBS31, ctle_code as written, every trim within 1 LSB of its latch's cal input, dlev within 30% of the mean level of a 1 at the error latch |
+| start_code_60_with_offset_and_jitter | code 60 loaded before the start, +200 and -200 ppm, jitter started at 16 phases each | every run locks within 4000 words after the code has crossed 63 to 0, with no error in 1e5 bits. The slowest jitter phase is printed |
+| errors_held_low_never_lock | error decisions held at 0 once cal is off | calibration passes, lock is never reported, and training ends in its time-out |
+| trim_end_raises_cal_fail | even error latch 100 mV high, beyond its working range | cal_fail is raised and lock never comes |
+| mission_holds_trained_codes | +200 ppm with jitter, mission requested after the PRBS check, 3000 words | trims, dlev and ctle_code unchanged, and the interpolator still moves at least 300 times |
+| one_interpolator_line_an_update | -200 ppm with jitter, codes rising through several turns | no update changes more than one line, except a unit line with the polarity line on the four axis steps, and every axis step is crossed |
+| offset_5mv_latency_2_words | every latch 5 mV high, latency 8 clk_2g cycles, no noise | calibration passes and every trim lands within 1 LSB |
+
+tests/cases/tt.params is synthetic. `make model-cases` remakes it from closed-form shapes in src/model/synthetic_params.cpp: a Gaussian edge of 30 - 2.2 code ps sigma with a slow tail that droops below code 4 and overshoots above it, a tanh buffer, linear DACs of 2.4 mV (fe_trim) and 2.3 mV (dlev) a code, latch trims of 2.45 mV a code that overpower the latch beyond codes 8 and 56, latch offsets of +3.1, -2.4, +1.7 and -4.2 mV, and instants of 1.953 ps a code with 0.6 ps of periodic nonlinearity. Code 6 wins its channel sweep with h0 near 73 mV.
