@@ -5,14 +5,14 @@ Rlp vdd qp {1500/k*rscale} $ R_u/k, 0.15 V drop
 Rln vdd qn {1500/k*rscale} $ R_u/k, 0.15 V drop
 
 * READING PAIR
-* Pair densities are the latch current at the clock crossing (200 uA a unit)
-* over one device's fins, as for a tail of that size.
-Nrp qn dp sr vss nmos_lvt l=20n nfin={32*k} delvtrand={mmsig*agauss(0,1,1)} $ reading pair, 6.25 uA/fin, 0.51 J_pfT
-Nrn qp dn sr vss nmos_lvt l=20n nfin={32*k} delvtrand={mmsig*agauss(0,1,1)} $ reading pair, 6.25 uA/fin, 0.51 J_pfT
+* Densities are the op bench's, the mean pair current over its half period
+* over one device's fins (doc/blocks.md), from ss_hot to ff_cold.
+Nrp qn dp sr vss nmos_lvt l=20n nfin={32*k} delvtrand={mmsig*agauss(0,1,1)} $ reading pair, 0.36 to 0.45 J_pfT
+Nrn qp dn sr vss nmos_lvt l=20n nfin={32*k} delvtrand={mmsig*agauss(0,1,1)} $ reading pair, 0.36 to 0.45 J_pfT
 
 * HOLDING PAIR
-Nhp qn qp sh vss nmos_lvt l=20n nfin={36*k} delvtrand={mmsig*agauss(0,1,1)} $ holding pair, 5.6 uA/fin, 0.45 J_pfT
-Nhn qp qn sh vss nmos_lvt l=20n nfin={36*k} delvtrand={mmsig*agauss(0,1,1)} $ holding pair, 5.6 uA/fin, 0.45 J_pfT
+Nhp qn qp sh vss nmos_lvt l=20n nfin={40*k} delvtrand={mmsig*agauss(0,1,1)} $ holding pair, 0.50 to 0.64 J_pfT, 40 fins keep ff_cold under 0.65
+Nhn qp qn sh vss nmos_lvt l=20n nfin={40*k} delvtrand={mmsig*agauss(0,1,1)} $ holding pair, 0.50 to 0.64 J_pfT, 40 fins keep ff_cold under 0.65
 
 * CLOCK SWITCH
 * There is no tail. The gates sit at vck_cm, where the bias replica gives

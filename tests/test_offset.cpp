@@ -1,6 +1,257 @@
+#include <cmath>
+#include <string>
+#include <vector>
+
 #include "check.h"
 #include "lane/thresholds.h"
+#include "offset/calibrate.h"
 
-CHECK_CASE(placeholder) {}
+namespace {
+
+lane::BitCurrents binary_bits(double lsb) { return {lsb, 2 * lsb, 4 * lsb, 8 * lsb, 16 * lsb, 32 * lsb}; }
+
+lane::CodeTable linear_table(double at_32, double per_code) {
+    lane::CodeTable table{};
+    for (int code = 0; code < lane::dac_codes; ++code) table[code] = at_32 + per_code * (code - 32);
+    return table;
+}
+
+// A draw with distinct values everywhere, so a swapped field shows in the round trip.
+lane::SeedRun sample_run() {
+    lane::SeedRun run;
+    lane::Tables& tables = run.tables;
+    tables.fe_trim_mv = linear_table(0.0, -2.5);
+    tables.dlev_mv = linear_table(73.6, 2.3);
+    for (int latch = 0; latch < lane::sampling_latches; ++latch)
+        tables.threshold_mv[latch] = linear_table(1.5 * latch - 2.0, 2.4 + 0.01 * latch);
+    tables.cal_data_mv = 12.25;
+    tables.cal_error_mv = -7.5;
+    for (int dac = 0; dac < lane::dacs; ++dac) tables.bits[dac] = binary_bits(1e-5 * (dac + 1));
+    tables.anchors[lane::odd_data] = {{1e-5, -3.25}, {2e-4, 40.5}};
+    tables.anchors[lane::even_error] = {{-3e-5, 1.75}};
+    tables.data_input = {72.5, -119000.0};
+    tables.error_input = {40.25, -121000.0};
+    tables.pad_gain_data = 0.368;
+    tables.pad_gain_error = 0.2;
+    run.fe_levels = {62};
+    run.dlev_levels = {40};
+    run.calibrated = true;
+    run.codes.fe_trim = 41;
+    run.codes.dlev = 3;
+    run.codes.trim = {{30, 31, 33, 34}};
+    run.codes.cal_fail = true;
+    run.residuals[lane::odd_data] = {true, 8.375, -17.25, -19.5, -9.875};
+    run.cpu_s = 21.5;
+    return run;
+}
+
+}  // namespace
+
+// DAC TRANSFER
+CHECK_CASE(steered_current_of_binary_bits) {
+    auto current = lane::steered_current(binary_bits(1e-6));
+    check::near(current[0], -63e-6, 1e-12, "code 0 steers everything to the negative output");
+    check::near(current[63], 63e-6, 1e-12, "code 63 steers everything to the positive output");
+    check::near(current[32], 1e-6, 1e-12, "code 32 is one unit positive");
+    check::near(current[31], -1e-6, 1e-12, "code 31 is one unit negative");
+}
+
+CHECK_CASE(steered_current_shows_the_carry) {
+    lane::BitCurrents bits = binary_bits(1e-6);
+    bits[5] = 40e-6;  // the 32-unit bit 8 units strong
+    auto current = lane::steered_current(bits);
+    check::near(current[32] - current[31], 2 * 40e-6 - 2 * 31e-6, 1e-12, "step across the carry");
+    check::near(current[31] - current[30], 2e-6, 1e-12, "ordinary step");
+    bits[2] = -1e-6;
+    check::throws([&] { lane::steered_current(bits); }, "negative bit current");
+}
+
+// INTERPOLATION
+CHECK_CASE(interpolate_known_line_segments) {
+    std::vector<lane::Anchor> anchors = {{0, 0}, {10, 20}, {20, 30}};
+    check::near(lane::interpolate(anchors, 5), 10, 1e-12, "first segment");
+    check::near(lane::interpolate(anchors, 15), 25, 1e-12, "second segment");
+    check::near(lane::interpolate(anchors, 25), 35, 1e-12, "straight on past the last anchor");
+    check::near(lane::interpolate(anchors, -5), -10, 1e-12, "straight on before the first anchor");
+    std::vector<lane::Anchor> shuffled = {{20, 30}, {0, 0}, {10, 20}};
+    check::near(lane::interpolate(shuffled, 15), 25, 1e-12, "order of the anchors does not matter");
+}
+
+CHECK_CASE(interpolate_merges_and_rejects) {
+    std::vector<lane::Anchor> doubled = {{0, 0}, {10, 18}, {10, 22}};
+    check::near(lane::interpolate(doubled, 5), 10, 1e-12, "anchors at one current count as their mean");
+    check::throws([] { lane::interpolate({{10, 1}, {10, 2}}, 3); }, "one distinct current");
+    check::throws([] { lane::interpolate({}, 3); }, "no anchors");
+    check::throws([] { lane::interpolate({{0, 0}, {1, NAN}}, 0.5); }, "anchor not finite");
+}
+
+CHECK_CASE(threshold_table_follows_the_current) {
+    auto current = lane::steered_current(binary_bits(1e-6));
+    auto table = lane::threshold_table({{-63e-6, -126}, {63e-6, 126}}, current);
+    check::near(table[0], -126, 1e-9, "code 0");
+    check::near(table[32], 2, 1e-9, "code 32");
+    check::near(table[63], 126, 1e-9, "code 63");
+}
+
+CHECK_CASE(fit_line_known_answer) {
+    lane::Line line = lane::fit_line({1, 2, 4}, {5, 7, 11});
+    check::near(line.intercept, 3, 1e-12, "intercept");
+    check::near(line.slope, 2, 1e-12, "slope");
+    check::throws([] { lane::fit_line({2, 2}, {1, 3}); }, "equal x");
+    check::throws([] { lane::fit_line({1, 2}, {1}); }, "unequal lengths");
+    check::throws([] { lane::fit_line({1}, {1}); }, "one point");
+}
+
+// TRIM SEARCH
+CHECK_CASE(trim_search_finds_the_highest_code_deciding_one) {
+    // Threshold of code c at c mV: an input of 37.4 mV lies above codes up to 37.
+    for (double input : {37.4, 36.6}) {
+        lane::TrimSearch search;
+        while (!search.done()) search.decide(input > search.trial() ? 1 : 0);
+        check::require(search.result() == (int)std::floor(input), "result for " + std::to_string(input));
+        check::require(!search.saturated(), "not saturated");
+    }
+}
+
+CHECK_CASE(trim_search_saturates_at_both_ends) {
+    lane::TrimSearch high;
+    while (!high.done()) high.decide(1);
+    check::require(high.result() == 63 && high.saturated(), "every decision 1 ends at 63");
+    lane::TrimSearch low;
+    while (!low.done()) low.decide(0);
+    check::require(low.result() == 0 && low.saturated(), "every decision 0 ends at 0");
+}
+
+CHECK_CASE(trim_search_rejects_misuse) {
+    lane::TrimSearch search;
+    check::throws([&] { search.result(); }, "result before the end");
+    check::throws([&] { search.decide(2); }, "decision 2");
+    while (!search.done()) search.decide(1);
+    check::throws([&] { search.decide(1); }, "decision after the end");
+}
+
+// FLIPS
+CHECK_CASE(flips_on_a_triangle) {
+    // Up in 2 mV steps to +10, down to -10, up to 0, with a latch that flips up at 4.5 and down at -3.5.
+    std::vector<lane::Sample> samples;
+    int decision = 0;
+    auto add = [&](double input) {
+        if (input > 4.5) decision = 1;
+        if (input < -3.5) decision = 0;
+        samples.push_back({input, decision});
+    };
+    for (int i = 0; i <= 5; ++i) add(2.0 * i);
+    for (int i = 4; i >= -5; --i) add(2.0 * i);
+    for (int i = -4; i <= 0; ++i) add(2.0 * i);
+    lane::Flips flips = lane::find_flips(samples);
+    check::require(flips.rising && flips.falling, "both flips seen");
+    check::near(flips.rising_mv, 5.0, 1e-12, "rising flip between 4 and 6");
+    check::near(flips.falling_mv, -3.0, 1e-12, "falling flip between -2 and -4");
+}
+
+CHECK_CASE(flips_in_either_order) {
+    std::vector<lane::Sample> falling_first = {{0, 1}, {-2, 1}, {-4, 0}, {-2, 0}, {0, 1}};
+    lane::Flips a = lane::find_flips(falling_first);
+    check::near(a.falling_mv, -3, 1e-12, "falling flip");
+    check::near(a.rising_mv, -1, 1e-12, "rising flip after it");
+    std::vector<lane::Sample> rising_only = {{0, 0}, {2, 0}, {4, 1}};
+    lane::Flips b = lane::find_flips(rising_only);
+    check::require(b.rising && !b.falling, "only a rising flip");
+    check::near(b.rising_mv, 3, 1e-12, "rising flip");
+}
+
+CHECK_CASE(flips_reject_bad_samples) {
+    check::throws([] { lane::find_flips({{0, 0}}); }, "one sample");
+    check::throws([] { lane::find_flips({{0, 0}, {1, 2}}); }, "decision 2");
+    check::throws([] { lane::find_flips({{0, 0}, {NAN, 1}}); }, "input not finite");
+}
+
+// TRIM RANGE
+CHECK_CASE(trim_range_takes_the_smaller_side) {
+    lane::CodeTable table = linear_table(0, 2.5);
+    table[56] = 50;
+    table[8] = -70;
+    check::near(lane::trim_range_mv(table, 8, 56), 50, 1e-12, "upper side smaller");
+    table[56] = 80;
+    check::near(lane::trim_range_mv(table, 8, 56), 70, 1e-12, "lower side smaller");
+    check::throws([&] { lane::trim_range_mv(table, 40, 56); }, "range not around code 32");
+}
+
+// HEADER
+CHECK_CASE(header_seed_is_replaced) {
+    std::string header = "* tt\n.include models.pm\n.option seed=1 reltol=1e-4\n.temp 25\n";
+    std::string seeded = lane::reseeded_header(header, 1007);
+    check::require(seeded.find(".option seed=1007 reltol=1e-4\n") != std::string::npos, "seed replaced, options kept");
+    check::require(seeded.find("seed=1 ") == std::string::npos, "old seed gone");
+    check::require(seeded.find(".temp 25\n") != std::string::npos, "other lines kept");
+    check::throws([] { lane::reseeded_header("* tt\n.temp 25\n", 3); }, "no seed line");
+    check::throws([] { lane::reseeded_header(".option seed=1\n.option seed=2\n", 3); }, "two seed lines");
+}
+
+// TEXT FORM
+CHECK_CASE(seed_run_round_trip) {
+    lane::SeedRun run = sample_run();
+    lane::SeedRun back = lane::parse_seed_run(lane::seed_run_text(run));
+    check::near(back.tables.fe_trim_mv[0], 80, 1e-9, "fe_trim at code 0");
+    check::near(back.tables.dlev_mv[63], 73.6 + 2.3 * 31, 1e-9, "dlev at code 63");
+    check::near(back.tables.threshold_mv[lane::odd_error][40], 2.5 + 2.43 * 8, 1e-9, "eo threshold at code 40");
+    check::near(back.tables.cal_data_mv, 12.25, 1e-12, "cal_data");
+    check::near(back.tables.cal_error_mv, -7.5, 1e-12, "cal_error");
+    check::near(back.tables.bits[lane::dlev_dac][5], 32 * 2e-5, 1e-15, "dlev bit 5");
+    check::require(back.tables.anchors[lane::odd_data].size() == 2, "two do anchors");
+    check::near(back.tables.anchors[lane::odd_data][1].input_mv, 40.5, 1e-12, "second do anchor");
+    check::require(back.tables.anchors[lane::even_data].empty(), "no de anchors");
+    check::near(back.tables.data_input.slope, -119000, 1e-6, "data input slope");
+    check::near(back.tables.pad_gain_error, 0.2, 1e-12, "error pad gain");
+    check::require(back.fe_levels == std::vector<int>{62} && back.dlev_levels == std::vector<int>{40}, "levels");
+    check::require(back.codes.fe_trim == 41 && back.codes.dlev == 3, "fe_trim and dlev codes");
+    check::require(back.codes.trim[0] == 30 && back.codes.trim[3] == 34, "trim codes in latch order");
+    check::require(back.codes.cal_fail, "cal_fail");
+    check::require(back.residuals[lane::odd_data].measured && !back.residuals[lane::even_data].measured, "measured flags");
+    check::near(back.residuals[lane::odd_data].residual_mv, 8.375, 1e-12, "do residual");
+    check::near(back.residuals[lane::odd_data].falling_mv, -19.5, 1e-12, "do falling flip");
+    check::near(back.cpu_s, 21.5, 1e-12, "cpu");
+}
+
+CHECK_CASE(seed_run_rejects_garbled_text) {
+    std::string text = lane::seed_run_text(sample_run());
+    auto without = [&](const std::string& key) {
+        size_t start = text.find(key + " ");
+        size_t end = text.find('\n', start);
+        return text.substr(0, start) + text.substr(end + 1);
+    };
+    check::throws([&] { lane::parse_seed_run(without("cal_data_mv")); }, "missing key");
+    check::throws([&] { lane::parse_seed_run(text + "extra 1\n"); }, "unknown key");
+    check::throws([&] { lane::parse_seed_run(text + "cpu_s 3\n"); }, "repeated key");
+    check::throws([&] { lane::parse_seed_run(without("pad_gain") + "pad_gain 0.3\n"); }, "wrong count");
+    check::throws([&] { lane::parse_seed_run(without("cal_error_mv") + "cal_error_mv 1.5x\n"); }, "not a number");
+    check::throws([&] { lane::parse_seed_run(without("codes") + "codes 41.5 3 30 31 33 34 1\n"); }, "code not whole");
+    check::throws([] { lane::parse_seed_run(""); }, "empty text");
+}
+
+// CALIBRATION BY THE LOGIC
+// Linear tables with known offsets: the front end shows +20 mV, each latch has its own offset,
+// and every trim and DAC moves 2.5 mV a code. The logic must land each latch within one step.
+CHECK_CASE(logic_calibrates_linear_tables) {
+    lane::Tables tables;
+    tables.fe_trim_mv = linear_table(0, -2.5);
+    for (int code = 0; code < lane::dac_codes; ++code) tables.dlev_mv[code] = 2.5 * code;
+    const double offsets[lane::sampling_latches] = {6.0, -9.0, 11.0, -4.0};
+    for (int latch = 0; latch < lane::sampling_latches; ++latch) tables.threshold_mv[latch] = linear_table(offsets[latch], 2.5);
+    tables.cal_data_mv = 20;
+    tables.cal_error_mv = 3;
+    offset::LogicCalibration result = offset::calibrate_with_logic(tables, "tt", 0.7, 6);
+    check::require(result.finished, "offset step ended");
+    const lane::Codes& codes = result.codes;
+    double data_input = tables.cal_data_mv + tables.fe_trim_mv[codes.fe_trim];
+    double error_input = tables.cal_error_mv - tables.dlev_mv[codes.dlev];
+    for (int latch = 0; latch < lane::sampling_latches; ++latch) {
+        double input = latch < 2 ? data_input : error_input;
+        double residual = input - tables.threshold_mv[latch][codes.trim[latch]];
+        check::require(std::fabs(residual) <= 2.5, std::string(lane::sampling_latch_names[latch]) + " residual " +
+                                                        std::to_string(residual) + " mV");
+    }
+    check::require(!codes.cal_fail, "no cal_fail");
+}
 
 int main() { return check::run("offset"); }

@@ -1,5 +1,6 @@
 #include "lane/deck.h"
 
+#include <cctype>
 #include <cstdio>
 #include <sstream>
 
@@ -26,13 +27,48 @@ std::string deck_head(const Corner& corner, const std::string& title, bool flip_
          << ".include " << corner.root << "/benches/channel.inc\n"
          << ".param mmsig=0\n"
          << "* KLU cuts the operating point of the whole lane from minutes to seconds, and the\n"
-         << "* 1 pS shunts carry the solver past the kit flip-flops' floating internal nodes.\n"
-         << ".option klu rshunt=1e12 itl4=100\n";
+         << "* node shunts carry the solver past the kit flip-flops' floating internal nodes.\n"
+         << ".option klu rshunt=" << (flip_flops ? "1e10" : "1e12") << " itl4=100\n";
     // Some internal nodes of the kit flip-flops carry no capacitance, and on some of their
     // edges Newton's method chattered until the time step collapsed. 0.01 fF on every node
     // removes that. The searches have no flip-flops and run without it, because with it one
     // CTLE code's pulse run stalled for over ten minutes.
+    // At -5 C the node between two off PMOS devices in the flip-flops' clocked inverters
+    // leaks far less than 1 pA, so with 1 pS shunts the operating point never settled there.
+    // 100 pS on every node draws about 1 uA over the whole lane.
     if (flip_flops) deck << ".option cshunt=1e-17\n";
+    return deck.str();
+}
+
+std::string reset_state(const std::string& lane, double vdd) {
+    std::string prefix;
+    for (char letter : lane) prefix += (char)std::tolower((unsigned char)letter);
+    prefix += ".";
+    std::ostringstream deck;
+    std::string high = fmt("%.4f", vdd), low = fmt("%.4f", vdd - 0.3);
+    auto hold = [&](const std::string& node, const std::string& level) {
+        deck << ".ic v(" << prefix << node << ")=" << level << "\n";
+    };
+
+    // With both clock legs at vck_cm every latch is bistable, and the converters and
+    // flip-flops behind the retiming latches make Newton's method wander between states.
+    // Holding each latch output at a zero gives the solve one state. The holds are released
+    // at the first time step.
+    deck << "* RESET STATE\n";
+    const char* demuxes[][2] = {{"xdemux_data", "d"}, {"xdemux_error", "e"}};
+    for (const auto& demux : demuxes) {
+        for (const char* latch : {"o1", "e1", "e2"}) {
+            hold(std::string(demux[0]) + "." + latch + "p", low);
+            hold(std::string(demux[0]) + "." + latch + "n", high);
+        }
+        for (const char* output : {"ev", "od"}) {
+            hold(std::string(demux[1]) + output + "p", low);
+            hold(std::string(demux[1]) + output + "n", high);
+        }
+    }
+
+    // Converter outputs, ck8 low as its converter's offset leaves it
+    for (const char* converter : {"de", "do", "ee", "eo", "ck8"}) hold(converter, "0");
     return deck.str();
 }
 

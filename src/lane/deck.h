@@ -18,6 +18,10 @@ std::string fmt(const char* format, double value);
 // Title, corner header and cells, the parents, the channel and the solver options.
 std::string deck_head(const Corner& corner, const std::string& title, bool flip_flops = false);
 
+// The whole lane's operating point solved with every demux latch holding a zero, for the
+// lane instance named (e.g. "Xlane").
+std::string reset_state(const std::string& lane, double vdd);
+
 // Corner supply through the package, the bench step load and the bias reference.
 std::string supply(bool step_load);
 

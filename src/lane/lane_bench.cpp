@@ -270,7 +270,7 @@ int main(int argc, char** argv) {
              << control("cal", 0) << bus("c", codes.ctle, 3) << bus("fe", codes.fe_trim, 6)
              << bus("tde", codes.latch_trim, 6) << bus("tdo", codes.latch_trim, 6)
              << bus("tee", codes.latch_trim, 6) << bus("teo", codes.latch_trim, 6)
-             << bus("dl", codes.dlev, 6) << pi_controls(codes.pi)
+             << bus("dl", codes.dlev, 6) << pi_controls(codes.pi) << lane::reset_state("Xlane", corner.vdd)
              << ".control\n"
              << "tran 1p " << fmt("%.4e", stop) << " 0 " << fmt("%.1e", max_step) << "\n"
              << "let latch = v(xlane.dinp) - v(xlane.dinn)\n"

@@ -139,6 +139,25 @@ Flips find_flips(const std::vector<Sample>& samples) {
     return flips;
 }
 
+std::string reseeded_header(const std::string& header, int seed) {
+    std::istringstream in(header);
+    std::ostringstream out;
+    std::string line;
+    bool seeded = false;
+    while (std::getline(in, line)) {
+        // The sign-off header fixes one seed for the whole run, so each draw replaces it.
+        if (line.rfind(".option seed=", 0) == 0) {
+            if (seeded) throw std::runtime_error("header: two '.option seed=' lines");
+            size_t end = line.find(' ', 8);
+            line = ".option seed=" + std::to_string(seed) + (end == std::string::npos ? "" : line.substr(end));
+            seeded = true;
+        }
+        out << line << "\n";
+    }
+    if (!seeded) throw std::runtime_error("header: no '.option seed=' line");
+    return out.str();
+}
+
 namespace {
 
 // SESSION TIMING
@@ -300,21 +319,9 @@ private:
 std::string seeded_header(const Corner& corner, const SessionSettings& settings) {
     std::ifstream in(corner.header);
     if (!in) throw std::runtime_error("cannot read the corner header " + corner.header);
-    std::ostringstream out;
-    std::string line;
-    bool seeded = false;
-    while (std::getline(in, line)) {
-        // The sign-off header fixes one seed for the whole run, so each draw replaces it.
-        if (line.rfind(".option seed=", 0) == 0) {
-            size_t end = line.find(' ', 8);
-            std::string rest = end == std::string::npos ? "" : line.substr(end);
-            line = ".option seed=" + std::to_string(settings.seed) + rest;
-            seeded = true;
-        }
-        out << line << "\n";
-    }
-    if (!seeded && settings.mmsig != 0) throw std::runtime_error("no '.option seed=' line in " + corner.header);
-    return out.str();
+    std::ostringstream text;
+    text << in.rdbuf();
+    return reseeded_header(text.str(), settings.seed);
 }
 
 std::string pwl(const std::vector<std::pair<double, double>>& corners) {
@@ -726,6 +733,8 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
         level += direction * step;
         session.command("alter vramp dc = " + fmt("%.6e", level));
     }
+    // One more period so that the last decision lies inside the waveform.
+    session.advance(time + period, transient);
     double end = session.now();
     std::string written = "wrdata " + corner.dir + "/" + name + ".txt";
     for (const char* node : saved_nodes) written += std::string(" v(") + node + ")";

@@ -123,14 +123,14 @@ struct SessionSettings {
     int ctle_code = 6;
     // Trim searches run at data-latch and error-latch inputs set by fe_trim and dlev, at these
     // offsets in codes from the codes that null each input at the operating point.
-    std::vector<int> fe_offsets{0, -8, 8, -16, 16, -31, 31};
-    std::vector<int> dlev_offsets{0, -5, 5, -12, 12, -24, 24};
+    std::vector<int> fe_offsets{0, -12, 12, -31, 31};
+    std::vector<int> dlev_offsets{0, -8, 8, -24, 24};
     // Tables at mmsig 0 from this corner. A draw then runs one level and takes its slopes,
     // its threshold shapes and its pad gain from them.
     std::optional<Tables> nominal;
     int step_periods = 1;                         // clock periods a search trial holds its code
     double ramp_mv = 12;                          // reach of the residual ramp at the latch input
-    double ramp_step_mv = 0.6;                    // ramp step each half period at the latch input
+    double ramp_step_mv = 1.0;                    // ramp step each half period at the latch input
     int ramp_periods = 16;                        // longest leg of the ramp
     double max_step_ps = 4;
 };
@@ -157,6 +157,10 @@ SeedRun measure_session(const Corner& corner, const SessionSettings& settings, c
 
 // Tables alone, as the model's parameter file takes them.
 Tables measure_tables(const Corner& corner, const SessionSettings& settings);
+
+// The corner header with its seed option set to seed, which fixes the draw of every agauss in
+// the deck. Throws when the header has no '.option seed=' line or has two.
+std::string reseeded_header(const std::string& header, int seed);
 
 // TEXT FORM
 // One item a line, as the child hands its run to the parent. The reader throws on an unknown

@@ -138,8 +138,9 @@ int main(int argc, char** argv) {
 
         // RESULTS
         double worst_residual = 0, worst_raw = 0, least_range = 1e9, least_threshold = 1e9, cpu_sum = 0;
-        int complete = 0;
+        int complete = 0, error_outside = 0;
         bool unmeasured = false;
+        double worst_error_need = 0, worst_front_end = 0, least_fe_reach = 1e9;
         for (int index = 0; index < seed_count; ++index) {
             std::string name = run_name(seeds[index]);
             lane::SeedRun run;
@@ -199,6 +200,26 @@ int main(int argc, char** argv) {
                 if ((tables.cal_error_mv - tables.dlev_mv[code]) * (tables.cal_error_mv - tables.dlev_mv[code + 1]) <= 0)
                     zero_code = code + (tables.cal_error_mv - tables.dlev_mv[code]) / (tables.dlev_mv[code + 1] - tables.dlev_mv[code]);
             std::printf("seed %d: error-latch input crosses zero at dlev %.1f\n", seeds[index], zero_code);
+
+            // ERROR PATH WITHOUT ITS OWN FRONT-END TRIM
+            // At the dlev code nearest a zero threshold, each error-latch trim must cancel the
+            // front end's offset as well as its own.
+            int zero_dlev = std::max(0, std::min(63, (int)std::lround(zero_code)));
+            double error_input = tables.cal_error_mv - tables.dlev_mv[zero_dlev];
+            for (int latch : {lane::even_error, lane::odd_error}) {
+                const lane::CodeTable& threshold = tables.threshold_mv[latch];
+                bool inside = error_input >= threshold[range_low] && error_input <= threshold[range_high];
+                double need = error_input - threshold[32];
+                worst_error_need = std::max(worst_error_need, std::fabs(need));
+                if (!inside) ++error_outside;
+                std::printf("seed %d %s: at dlev %d the input is %+.2f mV, %+.2f mV from the threshold at code 32, %s the "
+                            "working range (%+.2f to %+.2f mV)\n",
+                            seeds[index], lane::sampling_latch_names[latch], zero_dlev, error_input, need,
+                            inside ? "inside" : "outside", threshold[range_low], threshold[range_high]);
+            }
+            double fe_reach = std::min(tables.fe_trim_mv[0], -tables.fe_trim_mv[63]);
+            worst_front_end = std::max(worst_front_end, std::fabs(tables.cal_data_mv));
+            least_fe_reach = std::min(least_fe_reach, fe_reach);
             if (seed_complete) ++complete;
         }
 
@@ -207,6 +228,11 @@ int main(int argc, char** argv) {
             std::printf("offset: some residuals lie outside the +-%.1f mV ramp; residual_mv is that floor\n", base.ramp_mv);
             worst_residual = std::max(worst_residual, base.ramp_mv);
         }
+        std::printf("error path: %d of %d error latches outside their working range at the dlev code nearest zero "
+                    "threshold, worst %.2f mV from code 32\n",
+                    error_outside, 2 * seed_count, worst_error_need);
+        std::printf("data path: front-end offset at the data-latch input up to %.2f mV, fe_trim reach at least %.2f mV\n",
+                    worst_front_end, least_fe_reach);
         double cpu_total = children_cpu_seconds() - cpu_before;
         std::printf("offset: session cpu %.1f s, bench cpu %.1f s\n", cpu_sum, cpu_total);
         if (!all_ran) {

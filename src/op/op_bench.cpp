@@ -29,7 +29,7 @@ constexpr int hold_bits = 2;            // legs at the common mode for the opera
 constexpr double settle = 0.6e-9;       // clock coupling and bias settle
 constexpr double max_step = 4e-12;
 constexpr int latch_count = 10;
-constexpr double table_agreement = 0.01;
+constexpr double table_agreement = 0.01;  // J_pfT of the summary against its corner table
 
 // Code 7 has the most degeneration, which lets the low-side source of the first CTLE stage
 // follow its gate furthest down at the bottom of a run. dlev is at full code for the swing check.
@@ -39,19 +39,20 @@ constexpr int latch_trim = 32;
 constexpr int dlev = 63;
 constexpr int pi_code = 8;  // half the units on each interpolating pair
 
-// A seven-bit run of each sign between alternating bits, placed so that the runs reach the
-// front end inside the window after the channel's flat delay of about 1.1 ns.
-constexpr int lead_alternating = 4;
+// A seven-bit run of each sign between alternating bits. After the channel's flat delay of
+// about 1.1 ns the run of ones ends at the front end near 1.9 ns, where the step load has the
+// die supply at its lowest.
+constexpr int lead_bits = 5;
 constexpr int run_bits = 7;
 constexpr double stop = 2.6e-9;
 
 std::vector<int> pattern() {
     int total = (int)(stop / lane::ui) - hold_bits;
     std::vector<int> bits;
-    for (int k = 0; k < lead_alternating; ++k) bits.push_back(1 - k % 2);
+    for (int k = 0; k < lead_bits; ++k) bits.push_back((lead_bits - 1 - k) % 2);
     for (int k = 0; k < run_bits; ++k) bits.push_back(1);
     for (int k = 0; k < run_bits; ++k) bits.push_back(0);
-    while ((int)bits.size() < total) bits.push_back(1 - bits.size() % 2);
+    while ((int)bits.size() < total) bits.push_back(1 - bits.back());
     return bits;
 }
 
@@ -59,6 +60,8 @@ std::vector<int> pattern() {
 // The dividers and deserialisers hold no device of these figures and cost most of the run, so
 // the bench drops them and hangs the flip-flop pins that they put on the converter outputs in
 // their place (the kit Liberty's pin capacitance at its fast corner, the largest of the three).
+// At tt the whole lane (on Gear steps, which it needed at these codes) gave the same figures
+// within 0.2 mV and 0.001 of J_pfT, for ten times the CPU time.
 const char* back_end[] = {"clock_divider", "deserialiser"};
 const std::map<std::string, double> flip_flop_pins = {
     {"dffhqnx1_asap7_75t_l:clk", 0.54e-15},
@@ -343,12 +346,12 @@ int main() {
             if (group.open) std::printf(", %d open switches left out", group.open);
             std::printf("%s\n", group.in_headroom ? "" : " (logged only)");
         }
-        op::Named headroom_min = op::least_of(headroom);
+        op::Named switches_min = op::least_of(headroom);
 
         // A closed DAC switch has its gate at vdd and sits in triode whenever its drain is low,
-        // while the unit under it still sets the current. The sources figure leaves the
-        // switches out, so the stacks' own saturation stays visible beside it.
-        op::Named sources_min = op::least_of(sources);
+        // while the unit under it still sets the current. The headroom figure is therefore
+        // judged on the tails, clock devices and DAC units, and the switches are printed apart.
+        op::Named headroom_min = op::least_of(sources);
 
         // ERROR-LATCH SWING AT FULL DLEV
         // At full dlev the threshold lies beyond the error buffer's output range, so every
@@ -382,13 +385,13 @@ int main() {
 
         // FIGURES
         std::printf("op: least density on %s, greatest on %s\n", density_min.name.c_str(), density_max.name.c_str());
-        std::printf("op: least headroom on %s, least without the DAC switches on %s\n", headroom_min.name.c_str(),
-                    sources_min.name.c_str());
+        std::printf("op: least headroom on %s, least with the DAC switches on %s\n", headroom_min.name.c_str(),
+                    switches_min.name.c_str());
         std::printf("op: least error-latch swing on %s\n", swing_min.name.c_str());
         std::printf("density_ratio_min = %.4f\n", density_min.value);
         std::printf("density_ratio_max = %.4f\n", density_max.value);
         std::printf("headroom_min_mv = %.2f\n", headroom_min.value * 1e3);
-        std::printf("headroom_sources_min_mv = %.2f\n", sources_min.value * 1e3);
+        std::printf("headroom_with_switches_min_mv = %.2f\n", switches_min.value * 1e3);
         std::printf("error_swing_full_dlev_mv = %.1f\n", swing_min.value * 1e3);
         std::printf("cpu_seconds = %.1f\n", cpu_seconds());
         return 0;

@@ -29,7 +29,7 @@ Because the replica holds I_u times R_u at 0.15 V, a load drop keeps its tt valu
 
 The latch has no tail, so the density of its reading and holding pairs needs its own definition. We take a pair's current as the sum of its two drain currents, which is the current of the clock device under it. A pair conducts only in the half period in which its own clock device is driven above the other (the reading pair while ckp is above ckn, the holding pair in the other half), and its current rises from the crossing to the clock peak and falls back. The density of a pair is the mean of that current over one such half period, divided by the fins of one device of the pair. This is the constant tail current that would move the same charge in the same time, so it compares directly with the tail current over one device's fins of a tailed CML stage. The current at the crossing is not used because it is split between the two pairs, and the peak is not used because it lasts only an instant.
 
-The op bench measures every whole half period of all twenty pairs (ten latches in both demultiplexers) in a transient of the running lane with the step load on, and the density rows take the least and the greatest over them, as a share of that corner's J_pfT of nmos_lvt from tables/summary.csv. The device comments in cml_latch.sp still quote the older figure of the whole latch current at the crossing over one device's fins.
+The op bench measures every whole half period of all twenty pairs (ten latches in both demultiplexers) in a transient of the running lane with the step load on, and the density rows take the least and the greatest over them, as a share of that corner's J_pfT of nmos_lvt from tables/summary.csv.
 
 ## Ports
 

@@ -67,3 +67,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 ## Crossed corners
 
 - **CTLE peaking short with slow devices and fast passives.** Run outside CI at ss, 85 C and 0.665 V with resistors and capacitors 15% low (tools/crossed_corners.sh, ctle bench), the top code peaked 9.63 dB against at least 10, and the front end's gain at 8 GHz fell to 1.18. The degeneration zero moves up with the passives while the slow devices keep their gm low. The largest degeneration capacitor went from 400 fF to 600 fF a side, which gives 10.58 dB there and raises the top code's peaking at every locked corner (13.38 dB at ss_hot, 14.92 dB at ss_cold).
+
+## Latch pair density
+
+- **Holding pair above 0.65 of J_pfT at ff_cold.** The op bench put all ten holding pairs at 0.68 to 0.70 of J_pfT at ff_cold, because the wider hold clock device (20 fins a unit against 12) gives the holding pair about 5/3 of the reading pair's current over only 36/32 of its fins. The holding pair went from 36 to 40 fins a unit, which gives 0.635 at ff_cold and 0.505 at ss_hot. The reading pair, the least dense, is unchanged at 0.363 at ss_hot.
