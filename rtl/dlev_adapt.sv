@@ -4,7 +4,8 @@ module dlev_adapt (
     input  logic              rst_n,
     input  logic signed [6:0] word_levels,
     input  logic              enable,
-    input  logic              clear,        // holds the threshold at code 0
+    input  logic              hold_zero,    // holds the threshold at zero_code
+    input  logic [5:0]        zero_code,    // code of a zero threshold
     input  logic [3:0]        step_shift,   // 2^-step_shift code a sample
     input  logic              load,
     input  logic [5:0]        load_code,
@@ -25,9 +26,9 @@ module dlev_adapt (
     // SATURATING ACCUMULATOR
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            level <= '0;
-        end else if (clear) begin
-            level <= '0;
+            level <= {6'd32, FRACTION'(0)};
+        end else if (hold_zero) begin
+            level <= {zero_code, FRACTION'(0)};
         end else if (load) begin
             level <= {load_code, FRACTION'(0)};
         end else if (enable) begin

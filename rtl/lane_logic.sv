@@ -24,7 +24,8 @@ module lane_logic (
 
     localparam int FRACTION = 12;  // fractional bits of the phase accumulator
 
-    logic rst_sync_n;
+    logic rst_sync_n, rst_word_n;
+    logic word_running;  // clk_word logic is out of reset
 
     // clk_2g side
     logic [31:0] data_word, err_word;
@@ -34,6 +35,7 @@ module lane_logic (
     logic [5:0]  range_low, range_high;
     logic [3:0]  kp_lock_shift, kp_acquire_shift, ki_shift, dlev_shift;
     logic [7:0]  lock_bound;
+    logic [5:0]  dlev_zero;
     logic [6:0]  load;
     logic [41:0] load_values;
 
@@ -44,6 +46,7 @@ module lane_logic (
     logic [5:0]  low_q, high_q;
     logic [3:0]  kp_lock_q, kp_acquire_q, ki_q, dlev_shift_q;
     logic [7:0]  bound_q;
+    logic [5:0]  dlev_zero_q;
     logic [6:0]  load_q, load_now;
     logic [41:0] values_q;
 
@@ -105,6 +108,7 @@ module lane_logic (
         .reg_wdata        (reg_wdata),
         .reg_rdata        (reg_rdata),
         .word_end         (word_end),
+        .word_running     (word_running),
         .start            (start),
         .prbs31           (prbs31),
         .mission_request  (mission_request),
@@ -116,6 +120,7 @@ module lane_logic (
         .ki_shift         (ki_shift),
         .dlev_shift       (dlev_shift),
         .lock_bound       (lock_bound),
+        .dlev_zero        (dlev_zero),
         .load             (load),
         .load_values      (load_values),
         .train_step       (train_step),
@@ -149,11 +154,28 @@ module lane_logic (
         .word_error       (word_error)
     );
 
+    // WORD CLOCK RESET
+    // clk_word logic leaves reset on its own clock, which gives its reset tree a whole word.
+    // Register requests wait in lane_regs until this logic runs, so none is lost on the way.
+    reset_sync u_word_reset (
+        .clk        (clk_word),
+        .rst_n      (rst_sync_n),
+        .rst_sync_n (rst_word_n)
+    );
+
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
+            word_running <= 1'b0;
+        end else begin
+            word_running <= 1'b1;
+        end
+    end
+
     // WORD CLOCK INPUTS
     // Everything below runs on clk_word and starts from these registers, so its paths get a
     // whole word period.
-    always_ff @(posedge clk_word or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
             data_q       <= '0;
             err_q        <= '0;
             start_q      <= 1'b0;
@@ -165,8 +187,9 @@ module lane_logic (
             kp_lock_q    <= 4'd2;
             kp_acquire_q <= 4'd3;
             ki_q         <= 4'd8;
-            dlev_shift_q <= 4'd6;
-            bound_q      <= 8'd12;
+            dlev_shift_q <= 4'd7;
+            bound_q      <= 8'd16;
+            dlev_zero_q  <= 6'd32;
             load_q       <= '0;
             values_q     <= '0;
         end else begin
@@ -183,6 +206,7 @@ module lane_logic (
             ki_q         <= ki_shift;
             dlev_shift_q <= dlev_shift;
             bound_q      <= lock_bound;
+            dlev_zero_q  <= dlev_zero;
             load_q       <= load;
             values_q     <= load_values;
         end
@@ -194,7 +218,7 @@ module lane_logic (
 
     mm_detector u_detector (
         .clk          (clk_word),
-        .rst_n        (rst_sync_n),
+        .rst_n        (rst_word_n),
         .data_word    (data_q),
         .err_word     (err_q),
         .word_votes   (word_votes),
@@ -205,7 +229,7 @@ module lane_logic (
     // TRAINING SEQUENCE
     train_seq u_sequence (
         .clk             (clk_word),
-        .rst_n           (rst_sync_n),
+        .rst_n           (rst_word_n),
         .start           (start_q),
         .mission_request (mission_q),
         .cal_done        (cal_done),
@@ -237,7 +261,7 @@ module lane_logic (
     // OFFSET CALIBRATION
     offset_cal u_offset (
         .clk          (clk_word),
-        .rst_n        (rst_sync_n),
+        .rst_n        (rst_word_n),
         .start        (cal_start),
         .data_word    (data_q),
         .err_word     (err_q),
@@ -261,10 +285,11 @@ module lane_logic (
     // ERROR THRESHOLD
     dlev_adapt u_dlev (
         .clk         (clk_word),
-        .rst_n       (rst_sync_n),
+        .rst_n       (rst_word_n),
         .word_levels (word_levels),
         .enable      (adapt_enable),
-        .clear       (offset_step),
+        .hold_zero   (offset_step),
+        .zero_code   (dlev_zero_q),
         .step_shift  (dlev_shift_q),
         .load        (load_now[5]),
         .load_code   (values_q[35:30]),
@@ -274,7 +299,7 @@ module lane_logic (
     // CLOCK RECOVERY
     cdr_loop #(.FRACTION(FRACTION)) u_loop (
         .clk            (clk_word),
-        .rst_n          (rst_sync_n),
+        .rst_n          (rst_word_n),
         .word_votes     (word_votes),
         .enable         (loop_enable),
         .clear_integral (cal_start),
@@ -288,7 +313,7 @@ module lane_logic (
 
     pi_bank u_pi (
         .clk        (clk_word),
-        .rst_n      (rst_sync_n),
+        .rst_n      (rst_word_n),
         .target     (phase_code),
         .code       (pi_code),
         .unit_lines (pi_unit),
@@ -298,7 +323,7 @@ module lane_logic (
 
     lock_detect #(.FRACTION(FRACTION)) u_lock (
         .clk           (clk_word),
-        .rst_n         (rst_sync_n),
+        .rst_n         (rst_word_n),
         .steady_enable (steady_enable),
         .lock_enable   (lock_enable),
         .word_votes    (word_votes),
@@ -318,7 +343,7 @@ module lane_logic (
     // PRBS CHECK
     prbs_check u_prbs (
         .clk         (clk_word),
-        .rst_n       (rst_sync_n),
+        .rst_n       (rst_word_n),
         .enable      (prbs_enable),
         .clear       (prbs_clear),
         .word        (data_q),
@@ -330,8 +355,8 @@ module lane_logic (
 
     // CTLE CODE
     // Mission mode holds the code that training ran with, whatever the register is given later.
-    always_ff @(posedge clk_word or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
             ctle_code <= 3'd4;
         end else if (!mission_mode) begin
             ctle_code <= ctle_q;

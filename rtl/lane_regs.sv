@@ -7,6 +7,7 @@ module lane_regs (
     input  logic [15:0]        reg_wdata,
     output logic [15:0]        reg_rdata,
     input  logic               word_end,        // copies change only on this clk_2g rise
+    input  logic               word_running,    // clk_word logic is out of reset
 
     // Copies of the control fields
     output logic               start,           // one word after a start write
@@ -20,6 +21,7 @@ module lane_regs (
     output logic [3:0]         ki_shift,
     output logic [3:0]         dlev_shift,
     output logic [7:0]         lock_bound,
+    output logic [5:0]         dlev_zero,
 
     // Code loads, one word long: fe, de, do, ee, eo, dlev, pi from bit 0
     output logic [6:0]         load,
@@ -81,6 +83,7 @@ module lane_regs (
     localparam logic [4:0] ADDR_LOCK_VOTES   = 5'h14;
     localparam logic [4:0] ADDR_PRBS_RUN     = 5'h15;
     localparam logic [4:0] ADDR_LOCK_TRAVEL  = 5'h16;
+    localparam logic [4:0] ADDR_DLEV_ZERO    = 5'h17;
 
     logic [15:0] integral_wide, last_votes_wide;
 
@@ -90,6 +93,7 @@ module lane_regs (
     logic [5:0]  low_live, high_live;
     logic [3:0]  kp_lock_live, kp_acquire_live, ki_live, dlev_shift_live;
     logic [7:0]  bound_live;
+    logic [5:0]  zero_live;
 
     // Requests waiting for the next copy
     logic        start_write, start_pending;
@@ -125,8 +129,9 @@ module lane_regs (
             kp_lock_live    <= 4'd2;
             kp_acquire_live <= 4'd3;
             ki_live         <= 4'd8;
-            dlev_shift_live <= 4'd6;
-            bound_live      <= 8'd12;
+            dlev_shift_live <= 4'd7;
+            bound_live      <= 8'd16;
+            zero_live       <= 6'd32;
             load_live       <= '0;
         end else if (reg_write) begin
             case (reg_addr)
@@ -146,6 +151,7 @@ module lane_regs (
                     dlev_shift_live <= reg_wdata[15:12];
                 end
                 ADDR_LOCK_BOUND: bound_live <= reg_wdata[7:0];
+                ADDR_DLEV_ZERO:  zero_live  <= reg_wdata[5:0];
                 default: ;
             endcase
             for (int i = 0; i < 7; i++) begin
@@ -172,9 +178,10 @@ module lane_regs (
             kp_lock_shift    <= 4'd2;
             kp_acquire_shift <= 4'd3;
             ki_shift         <= 4'd8;
-            dlev_shift       <= 4'd6;
-            lock_bound       <= 8'd12;
-        end else if (word_end) begin
+            dlev_shift       <= 4'd7;
+            lock_bound       <= 8'd16;
+            dlev_zero        <= 6'd32;
+        end else if (word_end && word_running) begin
             start_pending    <= start_write;
             load_pending     <= load_write;
             start            <= start_pending;
@@ -190,6 +197,7 @@ module lane_regs (
             ki_shift         <= ki_live;
             dlev_shift       <= dlev_shift_live;
             lock_bound       <= bound_live;
+            dlev_zero        <= zero_live;
         end else begin
             start_pending <= start_pending || start_write;
             load_pending  <= load_pending | load_write;
@@ -226,6 +234,7 @@ module lane_regs (
             ADDR_LOCK_VOTES:   reg_rdata = last_votes_wide;
             ADDR_PRBS_RUN:     reg_rdata = {word_error, 4'd0, clean_words};
             ADDR_LOCK_TRAVEL:  reg_rdata = last_travel;
+            ADDR_DLEV_ZERO:    reg_rdata = {10'd0, zero_live};
             default:           reg_rdata = '0;
         endcase
     end

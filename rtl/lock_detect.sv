@@ -28,7 +28,8 @@ module lock_detect #(
     logic [8:0] steady_words;
     logic       dlev_moved;
 
-    assign dlev_moved = (dlev > steady_reference + 6'd1) || (steady_reference > dlev + 6'd1);
+    assign dlev_moved = ({1'b0, dlev} > {1'b0, steady_reference} + 7'd1)
+                        || ({1'b0, steady_reference} > {1'b0, dlev} + 7'd1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -77,7 +78,8 @@ module lock_detect #(
     assign travel_magnitude = (integral_travel < 0) ? -integral_travel : integral_travel;
     assign ki_limited       = (ki_shift > 4'(FRACTION)) ? 4'(FRACTION) : ki_shift;
     assign travel_bound     = (BOUND_ONE * lock_bound) << (4'(FRACTION) - ki_limited);
-    assign window_dlev_moved = (dlev > window_dlev + 6'd1) || (window_dlev > dlev + 6'd1);
+    assign window_dlev_moved = ({1'b0, dlev} > {1'b0, window_dlev} + 7'd1)
+                               || ({1'b0, window_dlev} > {1'b0, dlev} + 7'd1);
 
     assign pass_now = (nonzero_total >= 11'd64)
                       && ({votes_magnitude, 3'b000} <= {3'b000, nonzero_total})

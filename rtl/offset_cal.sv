@@ -39,24 +39,24 @@ module offset_cal (
 
     typedef enum logic [1:0] {CAL_IDLE, CAL_SETTLE, CAL_COUNT, CAL_DECIDE} cal_state_t;
 
-    cal_state_t state;
-    logic [2:0] target, target_next;
-    logic [2:0] bit_index;
-    logic       checking;
-    logic [5:0] sar_code, sar_next;
-    logic [5:0] applied, apply_value;
+    cal_state_t  state;
+    logic [2:0]  target, target_next;
+    logic [2:0]  bit_index;
+    logic        checking;      // the result is being counted once more
+    logic [5:0]  sar_code, sar_next;
+    logic [5:0]  applied, apply_value;
     logic [2:0]  timer;
     logic [6:0]  ones;
     logic [15:0] data_even, data_odd, err_even, err_odd, picked;
     logic [4:0]  picked_ones;
-    logic       decide_high, decide_low;
-    logic [5:0] raw_trial;
-    logic [5:0] low_bound, high_bound, next_low, next_high;
-    logic       latch_target;
-    logic       bound_fail;
-    logic       finished;
-    logic [5:0] fe_mean;
-    logic [1:0] latch_index;
+    logic        decide_high, decide_low;
+    logic [5:0]  raw_trial;
+    logic [5:0]  low_bound, high_bound, next_low, next_high;
+    logic        latch_target;
+    logic        bound_fail;
+    logic        finished;
+    logic [5:0]  fe_mean;
+    logic [1:0]  latch_index;
 
     // DECISIONS OF THE LATCH UNDER TRIM
     always_comb begin
@@ -104,14 +104,13 @@ module offset_cal (
     endfunction
 
     // NEXT TRIAL
-    assign raw_trial  = sar_code | (6'd1 << bit_index);
-    assign sar_next   = decide_high ? raw_trial : sar_code;
-    assign bound_fail = latch_target &&
-                        ((applied == high_bound && decide_high) || (applied == low_bound && decide_low));
-    assign finished   = checking && (target == LATCH_EO);
-    assign fe_mean    = 6'(({1'b0, fe_even} + {1'b0, applied} + 7'd1) >> 1);
+    assign raw_trial   = sar_code | (6'd1 << bit_index);
+    assign sar_next    = decide_high ? raw_trial : sar_code;
+    assign bound_fail  = latch_target &&
+                         ((applied == high_bound && decide_high) || (applied == low_bound && decide_low));
+    assign finished    = checking && (target == LATCH_EO);
+    assign fe_mean     = 6'(({1'b0, fe_even} + {1'b0, applied} + 7'd1) >> 1);
     assign latch_index = 2'(target - LATCH_DE);
-
     assign target_next = checking ? target + 3'd1 : target;
 
     always_comb begin
@@ -204,7 +203,7 @@ module offset_cal (
                             end
                         end else begin
                             if (bound_fail) begin
-                                fail                             <= 1'b1;
+                                fail                      <= 1'b1;
                                 fail_latches[latch_index] <= 1'b1;
                             end
                             if (target == FE_ON_DE) fe_even <= applied;

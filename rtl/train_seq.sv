@@ -11,7 +11,7 @@ module train_seq (
     input  logic [10:0] clean_words,
     output logic [2:0]  train_step,
     output logic [7:0]  step_status,    // two bits a step: 0 not run, 1 running, 2 passed, 3 failed
-    output logic        cal_start,      // one cycle on entering offset calibration
+    output logic        cal_start,      // one word on entering offset calibration
     output logic        cal,
     output logic        adapt_enable,
     output logic        loop_enable,

@@ -318,6 +318,7 @@ lane::BlockParams complete_params() {
     params.cal_data_mv = -1.25;
     params.cal_error_mv = 3.5;
     params.latch_lead_ps = 17.5;
+    params.buffer_delay_ps = 3;
     params.latency_words = 2;
     params.notes = {"placeholder: thresholds"};
     return params;
@@ -346,6 +347,7 @@ CHECK_CASE(params_round_trip) {
     check::near(read.instant_ps[1][0], 82.5, 1e-4, "instant of do");
     check::near(read.cal_error_mv, 3.5, 1e-9, "cal");
     check::near(read.latch_lead_ps, 17.5, 1e-9, "lead");
+    check::near(read.buffer_delay_ps, 3, 1e-9, "buffer delay");
     check::require(read.latency_words == 2, "latency");
 }
 

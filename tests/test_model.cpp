@@ -51,6 +51,7 @@ Params small_params() {
     params.cal_data_mv = 1.5;
     params.cal_error_mv = -0.5;
     params.latch_lead_ps = 17.5;
+    params.buffer_delay_ps = 0;
     params.latency_words = 2;
     return params;
 }
@@ -178,6 +179,15 @@ CHECK_CASE(unwrap_is_continuous_across_the_wrap) {
     check::require(follow_code(64, 63) == 63, "0 to 63 steps back");
     check::require(follow_code(-1, 62) == -2, "negative positions");
     check::require(turn_of(-1) == -1 && turn_of(63) == 0 && turn_of(64) == 1, "turns");
+}
+
+CHECK_CASE(buffer_delay_moves_instants_onto_the_ctle_output) {
+    Params params = small_params();
+    params.buffer_delay_ps = 3;
+    InstantTable table = unwrap_instants(params);
+    check::near(sampling_instant_ps(table, even_data, 0, 0), 97, 1e-9, "even latch 3 ps earlier");
+    check::near(sampling_instant_ps(table, odd_data, 0, 0), 159.5, 1e-9, "odd latch 3 ps earlier");
+    check::near(sampling_instant_ps(table, even_data, 0, 64), 97 + 125, 1e-9, "a turn on");
 }
 
 CHECK_CASE(unwrap_rejects_a_table_that_does_not_turn) {

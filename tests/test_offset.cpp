@@ -33,6 +33,7 @@ lane::SeedRun sample_run() {
     tables.error_input = {40.25, -121000.0};
     tables.pad_gain_data = 0.368;
     tables.pad_gain_error = 0.2;
+    run.nodeset = "build/run/nominal.nodeset";
     run.fe_levels = {62};
     run.dlev_levels = {40};
     run.calibrated = true;
@@ -188,6 +189,27 @@ CHECK_CASE(header_seed_is_replaced) {
     check::throws([] { lane::reseeded_header(".option seed=1\n.option seed=2\n", 3); }, "two seed lines");
 }
 
+// NODESET
+CHECK_CASE(nodeset_from_the_initial_solution) {
+    std::string log =
+        "Circuit: * offset session\n"
+        "Initial Transient Solution\n"
+        "--------------------------\n"
+        "Node                                   Voltage\n"
+        "----                                   -------\n"
+        "vdd_die                                    0.7\n"
+        "n.xbias.nin#di                        0.35\n"
+        "xdemux_data.e1p                      0.62125\n"
+        "vsup#branch                         -0.025\n"
+        "\n"
+        "Source\tCurrent\n";
+    std::string text = lane::nodeset_text(log);
+    check::require(text == ".nodeset v(vdd_die)=0.7\n.nodeset v(xdemux_data.e1p)=0.62125\n", "nodeset lines: " + text);
+    check::throws([] { lane::nodeset_text("Circuit: * offset session\nNo. of Data Rows : 1\n"); }, "no solution table");
+    check::throws([] { lane::nodeset_text("Initial Transient Solution\nNode Voltage\n---- ----\nvdd 0.7x\n"); },
+                  "garbled value");
+}
+
 // TEXT FORM
 CHECK_CASE(seed_run_round_trip) {
     lane::SeedRun run = sample_run();
@@ -211,6 +233,7 @@ CHECK_CASE(seed_run_round_trip) {
     check::near(back.residuals[lane::odd_data].residual_mv, 8.375, 1e-12, "do residual");
     check::near(back.residuals[lane::odd_data].falling_mv, -19.5, 1e-12, "do falling flip");
     check::near(back.cpu_s, 21.5, 1e-12, "cpu");
+    check::require(back.nodeset == "build/run/nominal.nodeset", "nodeset path");
 }
 
 CHECK_CASE(seed_run_rejects_garbled_text) {
@@ -230,8 +253,9 @@ CHECK_CASE(seed_run_rejects_garbled_text) {
 }
 
 // CALIBRATION BY THE LOGIC
-// Linear tables with known offsets: the front end shows +20 mV, each latch has its own offset,
-// and every trim and DAC moves 2.5 mV a code. The logic must land each latch within one step.
+// Linear tables with known offsets: the front end shows +20 mV at the data latches and +3 mV at
+// the error latches with dlev at code 32, each latch has its own offset, and every trim and DAC
+// moves 2.5 mV a code. The logic must land each latch within one step.
 CHECK_CASE(logic_calibrates_linear_tables) {
     lane::Tables tables;
     tables.fe_trim_mv = linear_table(0, -2.5);
@@ -239,10 +263,11 @@ CHECK_CASE(logic_calibrates_linear_tables) {
     const double offsets[lane::sampling_latches] = {6.0, -9.0, 11.0, -4.0};
     for (int latch = 0; latch < lane::sampling_latches; ++latch) tables.threshold_mv[latch] = linear_table(offsets[latch], 2.5);
     tables.cal_data_mv = 20;
-    tables.cal_error_mv = 3;
+    tables.cal_error_mv = 3 + tables.dlev_mv[32];
     offset::LogicCalibration result = offset::calibrate_with_logic(tables, "tt", 0.7, 6);
     check::require(result.finished, "offset step ended");
     const lane::Codes& codes = result.codes;
+    check::require(codes.dlev == 32, "dlev held at its zero code during calibration, got " + std::to_string(codes.dlev));
     double data_input = tables.cal_data_mv + tables.fe_trim_mv[codes.fe_trim];
     double error_input = tables.cal_error_mv - tables.dlev_mv[codes.dlev];
     for (int latch = 0; latch < lane::sampling_latches; ++latch) {

@@ -267,9 +267,9 @@ struct Dividers {
     std::vector<double> time, ck8, ck4, clk_2g;
 };
 
-// ck8 from 0.1 ns, ck4 and clk_2g toggling 30 ps after ck8 rises, with extra pulses
-// in ck4 at the times listed.
-Dividers make_dividers(const std::vector<double>& extra_pulses) {
+// ck8 from 0.1 ns, ck4 and clk_2g toggling 30 ps after ck8 rises, with extra pulses in ck4
+// at the times listed. After skip the ring behind clk_2g misses one ck8 rise.
+Dividers make_dividers(const std::vector<double>& extra_pulses, double skip = 1.0) {
     Dividers d;
     const double vdd = 0.7, p = 125e-12;
     for (double t = 0; t <= 4e-9; t += 1e-12) {
@@ -277,8 +277,10 @@ Dividers make_dividers(const std::vector<double>& extra_pulses) {
         d.time.push_back(t);
         d.ck8.push_back(std::fmod(t - 0.1e-9 + 10 * p, p) < p / 2 ? vdd : 0.0);
         long rises = since < 0 ? -1 : (long)std::floor(since / p);
+        long skipped = (long)std::floor((skip - 0.1e-9 - 30e-12) / p);
+        long ring = rises - (rises > skipped ? 1 : 0);
         d.ck4.push_back(rises >= 0 && rises % 2 == 0 ? vdd : 0.0);
-        d.clk_2g.push_back(rises >= 0 && rises % 4 < 2 ? vdd : 0.0);
+        d.clk_2g.push_back(ring >= 0 && ring % 4 < 2 ? vdd : 0.0);
         for (double pulse : extra_pulses)
             if (t >= pulse && t < pulse + 20e-12) d.ck4.back() = vdd - d.ck4.back();
     }
@@ -291,7 +293,9 @@ CHECK_CASE(slips_none) {
     Dividers d = make_dividers({});
     auto windows = pi::count_windows(d.time, d.ck8, d.ck4, d.clk_2g, 0.7, {1.0e-9, 2.0e-9});
     check::require(windows.size() == 2, "two windows");
-    check::require(windows[0].ck4 == 4 && windows[0].clk_2g == 2, "four ck4 and two clk_2g edges");
+    check::require(windows[0].ck4.edges == 4 && windows[0].clk_2g.edges == 2, "four ck4 and two clk_2g edges");
+    check::require(windows[0].ck4.expected == 4 && windows[0].clk_2g.expected == 2, "expected counts");
+    check::near(windows[1].clk_2g.longest_gap, 4.0, 0.01, "clk_2g every four ck8 periods");
     check::require(pi::divider_slips(windows) == 0, "no slip");
 }
 
@@ -299,14 +303,25 @@ CHECK_CASE(slips_extra_edge) {
     // A runt in a low phase of ck4 is one edge gained, in the second window only.
     Dividers d = make_dividers({2.30e-9});
     auto windows = pi::count_windows(d.time, d.ck8, d.ck4, d.clk_2g, 0.7, {1.0e-9, 2.0e-9});
-    check::require(windows[0].ck4 == 4, "first window clean");
-    check::require(windows[1].ck4 == 5, "second window gains one, got " + std::to_string(windows[1].ck4));
+    check::require(windows[0].ck4.edges == 4, "first window clean");
+    check::require(windows[1].ck4.edges == 5, "second window gains one, got " + std::to_string(windows[1].ck4.edges));
     check::require(pi::divider_slips(windows) == 1, "one slip");
+}
+
+CHECK_CASE(slips_skipped_ring_edge) {
+    // The ring misses one ck8 rise inside the second window, which still holds two clk_2g edges.
+    Dividers d = make_dividers({}, 2.2e-9);
+    auto windows = pi::count_windows(d.time, d.ck8, d.ck4, d.clk_2g, 0.7, {1.0e-9, 2.0e-9});
+    check::require(windows[1].clk_2g.edges == 2, "count alone misses it, got " + std::to_string(windows[1].clk_2g.edges));
+    check::near(windows[1].clk_2g.longest_gap, 5.0, 0.01, "one gap of five ck8 periods");
+    check::require(pi::divider_slips(windows) == 1, "one slip, got " + std::to_string(pi::divider_slips(windows)));
 }
 
 CHECK_CASE(slips_hysteresis) {
     std::vector<double> time{0, 1, 2, 3, 4, 5, 6}, volts{0, 0.7, 0.4, 0.6, 0.1, 0.7, 0.0};
-    check::require(pi::rising_edges(time, volts, 0.21, 0.49, 0, 6) == 2, "a dip to 0.4 V is no edge");
+    auto edges = pi::rising_edges(time, volts, 0.21, 0.49, 0, 6);
+    check::require(edges.size() == 2, "a dip to 0.4 V is no edge");
+    check::near(edges[1], 4 + (0.49 - 0.1) / 0.6, 1e-12, "edge where the level passes high");
     check::throws([&] { pi::rising_edges(time, volts, 0.5, 0.4, 0, 6); }, "levels swapped");
 }
 

@@ -1,6 +1,6 @@
 #include <sys/resource.h>
 
-#include <cmath>
+#include <array>
 #include <cstdio>
 #include <stdexcept>
 #include <string>
@@ -12,6 +12,7 @@
 #include "lane/params.h"
 #include "lane/responses.h"
 #include "lane/spice.h"
+#include "lane/thresholds.h"
 #include "meas/wave.h"
 
 namespace {
@@ -29,24 +30,9 @@ double cpu_seconds() {
 // The data buffer's delay is a few picoseconds, so a search to 20 ps has room on both sides.
 constexpr int max_buffer_lag_ps = 20;
 
-// THRESHOLD TABLES, PLACEHOLDER
-// Straight lines of the designed ranges stand in for the transistor tables of the DACs and
-// latches until the threshold measurement is joined here. They are marked in the file.
-void nominal_thresholds(lane::BlockParams& params) {
-    params.fe_trim_mv.clear();
-    params.dlev_mv.clear();
-    for (int code = 0; code < lane::trim_code_count; ++code) {
-        params.fe_trim_mv.push_back(2.5 * (code - 32));
-        params.dlev_mv.push_back(2.0 * code);
-    }
-    for (auto& table : params.threshold_mv) {
-        table.clear();
-        for (int code = 0; code < lane::trim_code_count; ++code) table.push_back(2.5 * (code - 32));
-    }
-    params.cal_data_mv = 0;
-    params.cal_error_mv = 0;
-    params.notes.push_back("placeholder: fe_trim_mv, dlev_mv, threshold_*_mv, cal_data_mv and cal_error_mv are "
-                           "nominal straight lines, not transistor results");
+template <size_t N>
+std::vector<double> as_vector(const std::array<double, N>& values) {
+    return std::vector<double>(values.begin(), values.end());
 }
 
 }  // namespace
@@ -62,41 +48,58 @@ int main() {
         std::vector<std::string> decks{lane::response_deck(corner, plan), lane::buffer_deck(corner),
                                        lane::latency_deck(corner)};
         lane::run_ngspice_batch(corner.dir, names, decks, lane::search_jobs());
-        double blocks_done = cpu_seconds();
+        double blocks_cpu = cpu_seconds() - start;
 
-        // SAMPLING INSTANTS
-        lane::Instants instants = lane::sampling_instants(corner);
-        double instants_done = cpu_seconds();
-
-        // MEASUREMENTS
         lane::BlockParams params;
         params.corner = corner.name;
         params.vdd_v = corner.vdd;
         params.ui_ps = lane::ui * 1e12;
         params.response_step_ps = lane::response_step * 1e12;
+
+        // RESPONSES AND BUFFERS
         meas::Wave walk = meas::read_wrdata(corner.dir + "/responses.txt");
         params.responses = lane::measure_responses(walk, plan);
         lane::FrontEndStatics statics = lane::measure_statics(corner.dir, corner.vdd);
         params.ctle_rest_mv = statics.rest_mv;
         params.buffer_data = statics.data;
         params.buffer_error = statics.error;
+        lane::StaticCheck check = lane::check_static_transfer(walk, statics.data, plan.switches.front(),
+                                                              plan.stop - 1e-12, max_buffer_lag_ps);
+        std::vector<double> eyes;
+        for (const auto& response : params.responses) eyes.push_back(lane::pulse_eye_mv(response, params.ui_ps));
+        int best = lane::widest_eye_code(eyes);
+
+        // SAMPLING INSTANTS
+        double instants_start = cpu_seconds();
+        lane::Instants instants = lane::sampling_instants(corner);
+        double instants_cpu = cpu_seconds() - instants_start;
         params.instant_ps = {instants.data_even, instants.data_odd, instants.error_even, instants.error_odd};
         params.latch_lead_ps = instants.lead_ps;
+
+        // LATENCY
         lane::Latency latency =
             lane::measure_latency(meas::read_wrdata(corner.dir + "/latency.txt"), instants.lead_ps * 1e-12, corner.vdd);
         params.latency_words = latency.words;
-        lane::StaticCheck check = lane::check_static_transfer(walk, statics.data, plan.switches.front(),
-                                                              plan.stop - 1e-12, max_buffer_lag_ps);
-        nominal_thresholds(params);
+
+        // THRESHOLD TABLES
+        // They are taken with cal on at the code that the responses favour.
+        lane::SessionSettings settings;
+        settings.ctle_code = best;
+        double tables_start = cpu_seconds();
+        lane::Tables tables = lane::measure_tables(corner, settings);
+        double tables_cpu = cpu_seconds() - tables_start;
+        params.fe_trim_mv = as_vector(tables.fe_trim_mv);
+        params.dlev_mv = as_vector(tables.dlev_mv);
+        for (int latch = 0; latch < 4; ++latch) params.threshold_mv[latch] = as_vector(tables.threshold_mv[latch]);
+        params.cal_data_mv = tables.cal_data_mv;
+        params.cal_error_mv = tables.cal_error_mv;
+
         lane::write_params(corner.dir + "/params.txt", params);
 
         // FIGURES
-        std::vector<double> eyes;
-        for (const auto& response : params.responses) eyes.push_back(lane::pulse_eye_mv(response, params.ui_ps));
         for (int code = 0; code < lane::ctle_code_count; ++code)
             std::printf("blocks: ctle_code %d h0 %.2f mV, pulse eye %.2f mVppd, rest %.3f mV\n", code,
                         lane::main_cursor_mv(params.responses[code]), eyes[code], params.ctle_rest_mv[code]);
-        int best = lane::widest_eye_code(eyes);
         std::printf("blocks: latency step at even position %d, %.1f ps from a sampling instant\n", latency.position,
                     latency.margin_ps);
         std::printf("blocks: wrote %s/params.txt\n", corner.dir.c_str());
@@ -109,8 +112,9 @@ int main() {
         std::printf("data_buffer_delay_ps = %.0f\n", check.lag_ps);
         std::printf("latency_words = %d\n", latency.words);
         std::printf("latency_words_latest = %d\n", latency.words_latest);
-        std::printf("blocks_cpu_s = %.1f\n", blocks_done - start);
-        std::printf("instants_cpu_s = %.1f\n", instants_done - blocks_done);
+        std::printf("blocks_cpu_s = %.1f\n", blocks_cpu);
+        std::printf("instants_cpu_s = %.1f\n", instants_cpu);
+        std::printf("tables_cpu_s = %.1f\n", tables_cpu);
         std::printf("cpu_s = %.1f\n", cpu_seconds() - start);
         return 0;
     } catch (const std::exception& error) {

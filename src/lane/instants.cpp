@@ -57,6 +57,7 @@ std::string pi_walk_controls(int first_code, const std::vector<CodeStep>& steps,
 std::string clock_path_loads(const std::string& data_inputs) {
     std::ostringstream deck;
     deck << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
+         << "Xdecap vdd_die 0 decap\n"
          << "Xclock cki_p cki_n ckq_p ckq_n" << bus_nets("u", 16)
          << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vdd_die 0 clock_path\n"
          << "Xdemux_data " << data_inputs << " ckdp ckdn devp devn dodp dodn" << bus_nets("tde", 6)
@@ -64,6 +65,7 @@ std::string clock_path_loads(const std::string& data_inputs) {
          << "Xdemux_error vcm_cml vcm_cml ckep cken eevp eevn eodp eodn" << bus_nets("tee", 6) << bus_nets("teo", 6)
          << " vbn_dac vdd_die 0 demux\n"
          << "Xcmos_ck ckcp ckcn ck8 vbn_cs vdd_die 0 cml_to_cmos\n"
+         << "Cpins_ck8 ck8 0 " << fmt("%.3e", ck8_pins * pin_capacitance) << "\n"
          << bus("tde", 32, 6) << bus("tdo", 32, 6) << bus("tee", 32, 6) << bus("teo", 32, 6);
     for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "ckdp", "ckdn", "ckep", "cken",
                             "ckcp", "ckcn", "devp", "devn", "dodp", "dodn", "eevp", "eevn", "eodp", "eodn", "ck8"})
@@ -176,10 +178,8 @@ LeadTrials walk_lead_trials(const std::vector<double>& time, const std::vector<d
         for (double crossing : hold) {
             const meas::Crossing* edge = nullptr;
             for (const auto& candidate : data)
-                if (candidate.time > crossing - lead_early && candidate.time <= crossing + lead_late) {
-                    if (edge) throw std::runtime_error("lead: two data edges against one clock crossing");
+                if (candidate.time > crossing + lead_late - lead_window && candidate.time <= crossing + lead_late)
                     edge = &candidate;
-                }
             if (!edge) throw std::runtime_error("lead: no data edge near a latch clock crossing");
             if (crossing + decision_delay > time.back()) throw std::runtime_error("lead: waveform ends early");
             double out = meas::at(time, latch_out, crossing + decision_delay);

@@ -24,9 +24,13 @@ struct CodeStep {
 
 std::string pi_walk_controls(int first_code, const std::vector<CodeStep>& steps, double vdd);
 
-// Bias, clock path, both demultiplexers and the clock converter with the lane's wire loads.
-// data_inputs names the data demultiplexer's input nets. The data converters are left out
-// because they load no clock, and with them a walk costs about a third more.
+// Bias, decap, clock path, both demultiplexers and the clock converter with the lane's wire
+// loads. data_inputs names the data demultiplexer's input nets. The data converters are left
+// out because they load no clock, and with them a walk costs about a third more. ck8 carries
+// the clock pins of the divider and deserialisers as capacitance. With the bare net, or
+// without the decap, the time step collapsed at ff_cold.
+constexpr double pin_capacitance = 0.49e-15;  // kit flip-flop clock pin, 20 ps rising edge at tt
+constexpr int ck8_pins = 19;
 std::string clock_path_loads(const std::string& data_inputs);
 
 // CODE WALK
@@ -45,7 +49,7 @@ constexpr double walk_max_step = 4e-12;
 // walk. Its zero crossings stay on whole UIs while the clock moves 1.95 ps a code, so the
 // 64 codes sweep the data edge twice over a data latch, once in each direction. After the
 // channel that pattern is close to an 8 GHz sine, and a sine source adds no breakpoints.
-constexpr double data_swing = 0.04;       // a leg, about 80 mV and 4 mV/ps at the latch input as in the lane's eye
+constexpr double data_swing = 0.04;       // a leg, 93 mV and 5 mV/ps at the latch input at tt, near the lane's eye
 constexpr double data_common_drop = 0.11; // CTLE output common mode below vdd
 constexpr double data_source = 110;       // CTLE load resistor
 
@@ -80,10 +84,11 @@ constexpr double overlap_tolerance = 0.5e-12;
 double decision_lead(const std::vector<LeadTrial>& trials);
 
 // Trials of one latch, split by the direction of the data edge. A trial pairs each clock
-// crossing used by walk_crossings with the one data edge that lies from lead_early before
-// it to lead_late after it, and reads the latch output decision_delay after the crossing.
-constexpr double lead_early = 42.5e-12;
+// crossing used by walk_crossings with the last data edge up to lead_late after it, which
+// must lie within lead_window, and reads the latch output decision_delay after the crossing.
+// The window is a little over 1 UI because kickback moves the data crossings by about 1 ps.
 constexpr double lead_late = 20e-12;
+constexpr double lead_window = 70e-12;
 constexpr double decision_delay = 45e-12;
 
 struct LeadTrials {

@@ -40,7 +40,7 @@ constexpr int hold_bits = 2;
 constexpr int compared_min = 127;
 constexpr int delay_span = 32;           // latency search, bits
 constexpr int tail_bits = 48;            // channel and pipeline latency allowance
-constexpr double max_step = 4e-12;       // a quarter of an edge
+constexpr double max_step = 2e-12;       // half a data converter output edge at ff_cold
 // A static latch decides about 17.5 ps before the crossing that starts its hold phase
 // (latch bench at tt), so the wanted crossing lies that much after the eye centre.
 constexpr double latch_lead = 17.5e-12;

@@ -1,7 +1,6 @@
 #include "lane/latency.h"
 
 #include <algorithm>
-#include <cmath>
 #include <sstream>
 #include <stdexcept>
 #include <vector>
@@ -16,6 +15,9 @@ namespace lane {
 std::string latency_deck(const Corner& corner) {
     double common = corner.vdd - 0.15;
     std::vector<int> step{1};
+
+    // Only the even deserialiser is built. The odd converter still loads the odd demultiplexer
+    // output and drives its wire alone.
     std::ostringstream deck;
     deck << deck_head(corner, "sampler to logic latency", true) << supply(false) << clocks()
          << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
@@ -105,7 +107,7 @@ Latency measure_latency(const meas::Wave& wave, double lead, double vdd) {
             int value = lines[bit][capture];
             if (value == meas::undecided) throw std::runtime_error("latency: undecided bit in a word");
             if (value == 1 && position < 0) position = bit;
-            if (value == 0 && position >= 0) throw std::runtime_error("latency: ones before zeros in a word");
+            if (value == 0 && position >= 0) throw std::runtime_error("latency: a zero follows a one in a word");
         }
         if (position >= 0) word = (int)capture;
     }

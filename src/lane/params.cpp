@@ -16,8 +16,6 @@ std::string number(double value, const std::string& key) {
     if (!std::isfinite(value)) throw std::runtime_error("params: " + key + " holds a value that is not finite");
     char text[48];
     std::snprintf(text, sizeof text, "%.4f", value);
-    // A tiny negative value would print as -0.0000.
-    if (std::string(text) == "-0.0000") return "0.0000";
     return text;
 }
 
@@ -102,6 +100,8 @@ std::string params_text(const BlockParams& params) {
         values(out, key, wrapped, trim_code_count);
     }
     scalar(out, "latch_lead_ps", params.latch_lead_ps);
+    if (params.buffer_delay_ps < 0) throw std::runtime_error("params: negative buffer delay");
+    scalar(out, "buffer_delay_ps", params.buffer_delay_ps);
     if (params.latency_words < 1) throw std::runtime_error("params: latency_words below 1");
     out << "latency_words " << params.latency_words << "\n";
     return out.str();

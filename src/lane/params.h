@@ -26,6 +26,7 @@ struct BlockParams {
     double cal_error_mv = 0;
     std::array<std::vector<double>, 4> instant_ps;    // de, do, ee, eo, 64 each, [0, 125)
     double latch_lead_ps = 0;
+    double buffer_delay_ps = 0;
     int latency_words = 0;
     std::vector<std::string> notes;           // written as comment lines at the top
 };

@@ -57,6 +57,9 @@ std::vector<Response> measure_responses(const meas::Wave& wave, const WalkPlan& 
 // Main cursor of a response, its greatest sample, in mV.
 double main_cursor_mv(const Response& response);
 
+// Time of the greatest sample after the bit's edge centre, in ps.
+double peak_time_ps(const Response& response);
+
 // Pulse-response eye from the samples a UI apart around the main cursor, in mVppd.
 double pulse_eye_mv(const Response& response, double ui_ps);
 

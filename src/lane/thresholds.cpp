@@ -158,6 +158,36 @@ std::string reseeded_header(const std::string& header, int seed) {
     return out.str();
 }
 
+std::string nodeset_text(const std::string& log) {
+    std::istringstream in(log);
+    std::ostringstream out;
+    std::string line;
+    bool block = false, heading = false, table = false;
+    int nodes = 0;
+    while (std::getline(in, line)) {
+        if (!block) {
+            block = line.find("Initial Transient Solution") != std::string::npos;
+            continue;
+        }
+        if (!table) {
+            heading = heading || line.rfind("Node", 0) == 0;
+            table = heading && line.rfind("----", 0) == 0;
+            continue;
+        }
+        std::istringstream words(line);
+        std::string node, value, extra;
+        if (!(words >> node >> value) || (words >> extra)) break;
+        if (node.find('#') != std::string::npos) continue;
+        char* end = nullptr;
+        std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0') break;
+        out << ".nodeset v(" << node << ")=" << value << "\n";
+        ++nodes;
+    }
+    if (nodes == 0) throw std::runtime_error("no initial transient solution in the log");
+    return out.str();
+}
+
 namespace {
 
 // SESSION TIMING
@@ -169,15 +199,25 @@ constexpr double gain_step_on = 250e-12;
 constexpr double gain_step_off = 500e-12;
 constexpr int search_steps = 6;
 constexpr int release_periods = 2;
-constexpr int zero_periods = 2;
+constexpr int zero_periods = 1;
 
 // Rough steps, used only to centre the levels: fe_trim and dlev at the buffer outputs.
 constexpr double fe_step_mv = 2.45;
 constexpr double dlev_step_mv = 4.9;
 
+constexpr double least_anchor_codes = 4;   // anchors closer than this give no slope of their own
+constexpr double aim_least_mv = 10;        // second level's move from the first, at least
+constexpr double aim_most_mv = 40;
+constexpr double wait_margin_mv = 4;       // table error allowed for before the ramp gives a latch up
+
 // Each trial of a search holds its code for step_periods clock periods, and only the last
 // decision counts.
 int level_periods(const SessionSettings& settings) { return search_steps * settings.step_periods + 1; }
+
+// A draw with nominal tables runs two levels, the second aimed from the first.
+size_t level_count(const SessionSettings& settings) {
+    return settings.nominal ? 2 : settings.fe_offsets.size();
+}
 
 struct Timeline {
     double cal_on;     // cal switched on
@@ -192,8 +232,8 @@ Timeline timeline(const SessionSettings& settings) {
     bool nominal = settings.nominal.has_value();
     t.cal_on = nominal ? 50e-12 : 500e-12;
     t.levels = t.cal_on + 200e-12;
-    t.release = t.levels + (settings.fe_offsets.size() * level_periods(settings) + 1) * period;
-    t.end = t.release + (release_periods + zero_periods + 3 * settings.ramp_periods + 2) * period;
+    t.release = t.levels + (level_count(settings) * level_periods(settings) + 1) * period;
+    t.end = t.release + (release_periods + zero_periods + 3 * settings.ramp_periods + 3) * period;
     return t;
 }
 
@@ -232,7 +272,7 @@ int on_exit(int status, NG_BOOL, NG_BOOL, int, void* user) {
 
 int on_thread(NG_BOOL, int, void*) { return 0; }
 
-double cpu() {
+double cpu_seconds() {
     rusage usage{};
     getrusage(RUSAGE_SELF, &usage);
     return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
@@ -240,7 +280,7 @@ double cpu() {
 
 class Session {
 public:
-    Session(const std::string& log_path) {
+    Session(const std::string& log_path) : log_path_(log_path) {
         state_.log = std::fopen(log_path.c_str(), "w");
         if (!state_.log) throw std::runtime_error("cannot write " + log_path);
         ngSpice_Init(on_output, on_status, on_exit, nullptr, nullptr, on_thread, &state_);
@@ -285,13 +325,22 @@ public:
 
     double now() { return last("time"); }
 
+    std::string log_text() {
+        if (!state_.log) return "";
+        std::fflush(state_.log);
+        std::ifstream in(log_path_);
+        std::ostringstream text;
+        text << in.rdbuf();
+        return text.str();
+    }
+
     // Runs the transient until time passes stop, starting it on the first call.
     void advance(double stop, const std::string& transient) {
         if (started_) command("delete all");
         command(fmt("stop when time > %.6e", stop));
         command(started_ ? "resume" : transient);
         started_ = true;
-        if (state_.log) std::fprintf(state_.log, "session: stop at %.4e, cpu %.2f s\n", now(), cpu());
+        if (state_.log) std::fprintf(state_.log, "session: stop at %.4e, cpu %.2f s\n", now(), cpu_seconds());
         if (now() < stop) throw std::runtime_error("ngspice stopped at " + fmt("%.4e", now()) + " before " + fmt("%.4e", stop));
     }
 
@@ -311,9 +360,18 @@ private:
         if (!state_.failure.empty()) throw std::runtime_error("ngspice: '" + state_.failure + "' after " + what);
     }
 
+    std::string log_path_;
     SessionState state_;
     bool started_ = false;
 };
+
+std::string write_nodeset(const std::string& log, const std::string& path) {
+    std::string text = nodeset_text(log);
+    std::ofstream file(path);
+    file << text;
+    if (!file) throw std::runtime_error("cannot write " + path);
+    return path;
+}
 
 // DECK
 std::string seeded_header(const Corner& corner, const SessionSettings& settings) {
@@ -339,7 +397,11 @@ std::string session_deck(const Corner& corner, const SessionSettings& settings, 
          << ".include " << corner.root << "/circuits/demux.sp\n"
          << ".include " << corner.root << "/circuits/frontend.sp\n"
          << ".param mmsig=" << fmt("%.6g", settings.mmsig) << "\n"
-         << ".option klu rshunt=1e12 itl4=100\n"
+         << ".option klu rshunt=1e12 itl4=100\n";
+    // Some draws do not reach an operating point from scratch, so the nominal one is given as a
+    // start for every node.
+    if (!settings.nodeset.empty()) deck << ".include " << settings.nodeset << "\n";
+    deck
          << "* SUPPLY\n"
          << "Vsup vdd_die 0 {vdd}\n"
          << "Iib vdd_die ibias 50u\nRib vdd_die ibias 1Meg\n"
@@ -354,16 +416,13 @@ std::string session_deck(const Corner& corner, const SessionSettings& settings, 
          << "* LATCH CLOCKS\n"
          << "Xclock_data ck_p ck_n ckdp ckdn vck_cm vbn_cs vdd_die 0 clock_buffer\n"
          << "Xclock_error ck_p ck_n ckep cken vck_cm vbn_cs vdd_die 0 clock_buffer\n"
-         << "* CONVERTERS\n"
-         << "Xcmos_de devp devn de vbn_cs vdd_die 0 cml_to_cmos\n"
-         << "Xcmos_do dodp dodn do vbn_cs vdd_die 0 cml_to_cmos\n"
-         << "Xcmos_ee eevp eevn ee vbn_cs vdd_die 0 cml_to_cmos\n"
-         << "Xcmos_eo eodp eodn eo vbn_cs vdd_die 0 cml_to_cmos\n"
-         << "Cl_de de 0 0.6f\nCl_do do 0 0.6f\nCl_ee ee 0 0.6f\nCl_eo eo 0 0.6f\n"
          << "* WIRE LOAD\n";
+    // The CML-to-CMOS converters are left out. They load only the retiming latches, and with a
+    // mismatch draw a balanced retiming output can hold one at mid-rail, where the operating
+    // point fails for about one seed in five.
     for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "dinp", "dinn", "einp", "einn", "ckdp",
-                            "ckdn", "ckep", "cken", "devp", "devn", "dodp", "dodn", "eevp", "eevn", "eodp", "eodn", "de",
-                            "do", "ee", "eo", "ck_p", "ck_n"})
+                            "ckdn", "ckep", "cken", "devp", "devn", "dodp", "dodn", "eevp", "eevn", "eodp", "eodn",
+                            "ck_p", "ck_n"})
         deck << "Cw_" << net << " " << net << " 0 {cwire}\n";
     deck << "* BENCH CLOCK\n"
          << "Vck_p ck_p_s 0 SIN({vdd-0.15} " << fmt("%.4f", clock_amplitude) << " 8G 0 0 0)\n"
@@ -482,9 +541,10 @@ double mean_input(const std::vector<Sample>& samples) {
 SeedRun run_session(const Corner& corner, const SessionSettings& settings, const Calibration& calibrate,
                     const std::string& name) {
     const bool nominal = settings.nominal.has_value();
-    size_t levels = settings.fe_offsets.size();
-    if (levels < 1 || settings.dlev_offsets.size() != levels) throw std::runtime_error("session: unequal level lists");
-    if (!nominal && levels < 2) throw std::runtime_error("session: tables without nominal ones need two or more levels");
+    size_t levels = level_count(settings);
+    if (!nominal && (levels < 2 || settings.dlev_offsets.size() != levels))
+        throw std::runtime_error("session: tables without nominal ones need two or more levels in equal lists");
+    if (settings.cal_dlev < 0 || settings.cal_dlev > 63) throw std::runtime_error("session: cal_dlev outside 0..63");
     if (settings.ramp_periods < 8 || !(settings.ramp_mv > 0)) throw std::runtime_error("session: bad ramp");
 
     std::string header_path = corner.dir + "/" + name + ".header.spice";
@@ -516,6 +576,7 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
 
     // BIT CURRENTS AT THE OPERATING POINT
     session.advance(2e-12, transient);
+    if (!nominal) run.nodeset = write_nodeset(session.log_text(), corner.dir + "/" + name + ".nodeset");
     for (int dac = 0; dac < dacs; ++dac)
         for (int bit = 0; bit < 6; ++bit) {
             std::string vector = std::string("bit_") + dac_names[dac] + std::to_string(bit);
@@ -526,16 +587,35 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     for (int dac = 0; dac < dacs; ++dac) steered[dac] = steered_current(tables.bits[dac]);
 
     // LEVELS
-    // The first level nulls each buffer output as the operating point shows it, and the others
-    // sit at fixed code offsets from there.
+    // The first level nulls the data buffer's output as the operating point shows it. For the
+    // nominal tables the error buffer's is nulled too and further levels sit at fixed offsets. A
+    // draw holds dlev at the code the calibration holds, so the error latches flip at the input
+    // they are calibrated at, and aims its second level from the first.
     auto clamp_code = [](double code) { return (int)std::max(0.0, std::min(63.0, std::round(code))); };
     double data_op_mv = 1e3 * (session.last("dinp") - session.last("dinn"));
     double error_op_mv = 1e3 * (session.last("einp") - session.last("einn"));
     int fe_centre = clamp_code(32 + data_op_mv / fe_step_mv);
     int dlev_centre = clamp_code(32 + error_op_mv / dlev_step_mv);
-    for (size_t k = 0; k < levels; ++k) {
-        run.fe_levels.push_back(clamp_code(fe_centre + settings.fe_offsets[k]));
-        run.dlev_levels.push_back(clamp_code(dlev_centre + settings.dlev_offsets[k]));
+    // Predicted input change from one code to another, with this draw's bit currents and the
+    // nominal slope, and the code whose prediction lies nearest a target.
+    auto nearest = [&](Dac dac, int from, double target_change_mv) {
+        double slope = dac == fe_dac ? settings.nominal->data_input.slope : settings.nominal->error_input.slope;
+        int best = from;
+        for (int code = 0; code < dac_codes; ++code) {
+            double change = slope * (steered[dac][code] - steered[dac][from]);
+            if (std::fabs(change - target_change_mv) < std::fabs(slope * (steered[dac][best] - steered[dac][from]) - target_change_mv))
+                best = code;
+        }
+        return best;
+    };
+    if (nominal) {
+        run.fe_levels.push_back(nearest(fe_dac, 32, -data_op_mv));
+        run.dlev_levels.push_back(settings.cal_dlev);
+    } else {
+        for (size_t k = 0; k < levels; ++k) {
+            run.fe_levels.push_back(clamp_code(fe_centre + settings.fe_offsets[k]));
+            run.dlev_levels.push_back(clamp_code(dlev_centre + settings.dlev_offsets[k]));
+        }
     }
 
     // PAD GAIN
@@ -584,6 +664,29 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
                 session.advance(t + step * period + half * period / 2, transient);
                 bool even = half == 0;
                 if (even && step == 0) {
+                    // The second level moves each input toward the latches' thresholds at code 32
+                    // as the first searches and the nominal shapes put them, which is where the
+                    // calibration brings the data input, by 10 to 40 mV.
+                    if (k == run.fe_levels.size()) {
+                        double data_input = 1e3 * (session.last("dinp") - session.last("dinn"));
+                        double error_input = 1e3 * (session.last("einp") - session.last("einn"));
+                        auto threshold_at_32 = [&](int latch) {
+                            const std::vector<Anchor>& shape = settings.nominal->anchors[latch];
+                            const CodeTable& current = steered[de_dac + latch];
+                            int code = searches[0][latch].result();
+                            double flip = code == dac_codes - 1 ? current[code] : 0.5 * (current[code] + current[code + 1]);
+                            double input = is_data(latch) ? data_input : error_input;
+                            return input + interpolate(shape, current[32]) - interpolate(shape, flip);
+                        };
+                        auto move = [](double wanted) {
+                            double size = std::min(aim_most_mv, std::max(aim_least_mv, std::fabs(wanted)));
+                            return wanted < 0 ? -size : size;
+                        };
+                        double data_move = move(0.5 * (threshold_at_32(even_data) + threshold_at_32(odd_data)) - data_input);
+                        double error_move = move(0.5 * (threshold_at_32(even_error) + threshold_at_32(odd_error)) - error_input);
+                        run.fe_levels.push_back(nearest(fe_dac, run.fe_levels[0], data_move));
+                        run.dlev_levels.push_back(nearest(dlev_dac, run.dlev_levels[0], error_move));
+                    }
                     set_bus(session, "fe", run.fe_levels[k], vdd);
                     set_bus(session, "dl", run.dlev_levels[k], vdd);
                     session.note("level " + std::to_string(k) + ": fe_trim " + std::to_string(run.fe_levels[k]) +
@@ -652,17 +755,26 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
                 tables.threshold_mv[latch] = threshold_table(tables.anchors[latch], current);
                 continue;
             }
+            // The draw's own anchors correct the nominal shape, by a shift with one anchor and by a
+            // line through the corrections with two far enough apart.
             const std::vector<Anchor>& shape = settings.nominal->anchors[latch];
-            double shift = 0;
-            if (!tables.anchors[latch].empty()) {
-                for (const auto& anchor : tables.anchors[latch])
-                    shift += (anchor.input_mv - interpolate(shape, anchor.current)) / tables.anchors[latch].size();
-            } else {
+            std::vector<Anchor> corrections;
+            for (const auto& anchor : tables.anchors[latch])
+                corrections.push_back({anchor.current, anchor.input_mv - interpolate(shape, anchor.current)});
+            if (corrections.empty()) {
                 double bound = current[searches[0][latch].result()];
-                shift = level_input[latch][0] - interpolate(shape, bound);
+                corrections.push_back({bound, level_input[latch][0] - interpolate(shape, bound)});
             }
-            for (int code = 0; code < dac_codes; ++code)
-                tables.threshold_mv[latch][code] = interpolate(shape, current[code]) + shift;
+            double least_apart = least_anchor_codes * (current[63] - current[0]) / 63;
+            bool apart = false;
+            for (const auto& a : corrections)
+                for (const auto& b : corrections) apart = apart || std::fabs(a.current - b.current) >= least_apart;
+            double mean = 0;
+            for (const auto& correction : corrections) mean += correction.input_mv / corrections.size();
+            for (int code = 0; code < dac_codes; ++code) {
+                double correction = apart ? interpolate(corrections, current[code]) : mean;
+                tables.threshold_mv[latch][code] = interpolate(shape, current[code]) + correction;
+            }
         }
     }
     if (!calibrate) {
@@ -688,23 +800,30 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
 
     // RAMP
     // The pad moves one step every half period: up until every latch decides 1, down until every
-    // latch decides 0, and up again until each has flipped both ways. Each path turns at its own
-    // reach, and a latch whose table puts it far beyond the reach is not waited for.
+    // latch decides 0, and up again until each has flipped both ways. A leg also ends when the
+    // latch inputs of a path have moved by the reach from the zero input, and a latch whose table
+    // puts it far beyond the reach is not waited for.
     double step = 1e-3 * settings.ramp_step_mv / std::max(tables.pad_gain_data, tables.pad_gain_error);
-    double reach_data = 1e-3 * settings.ramp_mv / tables.pad_gain_data;
-    double reach_error = 1e-3 * settings.ramp_mv / tables.pad_gain_error;
     std::array<int, sampling_latches> last{};
     std::array<bool, sampling_latches> rose{}, fell{}, seen{}, waited{};
     for (int latch = 0; latch < sampling_latches; ++latch) {
         double input = is_data(latch) ? tables.cal_data_mv + tables.fe_trim_mv[codes.fe_trim]
                                       : tables.cal_error_mv - tables.dlev_mv[codes.dlev];
-        waited[latch] = std::fabs(input - tables.threshold_mv[latch][codes.trim[latch]]) < 2 * settings.ramp_mv;
+        waited[latch] = std::fabs(input - tables.threshold_mv[latch][codes.trim[latch]]) < settings.ramp_mv + wait_margin_mv;
     }
-    int direction = 1, legs = 0, stops = 0;
+    auto path_input = [&](bool data) {
+        return 1e3 * (data ? session.last("dinp") - session.last("dinn") : session.last("einp") - session.last("einn"));
+    };
+    int direction = 1, legs = 0, leg_stops = 0;
     double level = 0, time = ramp_at - period / 2;
-    while (stops < 8 * settings.ramp_periods) {
+    double zero_data = 0, zero_error = 0;
+    while (true) {
         time += period / 2;
         session.advance(time, transient);
+        if (leg_stops == 0 && legs == 0) {
+            zero_data = path_input(true);
+            zero_error = path_input(false);
+        }
         bool even = std::fabs(std::remainder(time - first_rise - stop_delay, period)) < period / 4;
         for (int latch = 0; latch < sampling_latches; ++latch) {
             if (is_even(latch) != even) continue;
@@ -714,25 +833,36 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
             last[latch] = decision;
             seen[latch] = true;
         }
-        ++stops;
+        ++leg_stops;
         if (!std::all_of(seen.begin(), seen.end(), [](bool value) { return value; })) continue;
 
+        double moved_data = direction * (path_input(true) - zero_data);
+        double moved_error = direction * (path_input(false) - zero_error);
+
+        // The DC gain from pad to latch differs from draw to draw, so the step is rescaled once
+        // from the inputs seen after the first few steps.
+        if (legs == 0 && leg_stops == 5 && level > 0) {
+            double gain = std::max(moved_data, moved_error) / (1e3 * level);
+            if (gain > 0.02) step = 1e-3 * settings.ramp_step_mv / gain;
+        }
         bool done = true, turn = true;
         for (int latch = 0; latch < sampling_latches; ++latch) {
             if (!waited[latch]) continue;
-            double reach = is_data(latch) ? reach_data : reach_error;
-            bool beyond = direction > 0 ? level >= reach : level <= -reach;
+            bool beyond = (is_data(latch) ? moved_data : moved_error) >= settings.ramp_mv;
             turn = turn && (last[latch] == (direction > 0 ? 1 : 0) || beyond);
             done = done && rose[latch] && fell[latch];
         }
-        if (legs == 2 && (done || level >= 0)) break;
-        if (turn) {
+        if (done) break;
+        if (turn || leg_stops >= 2 * settings.ramp_periods) {
+            if (legs == 2) break;
             direction = -direction;
             ++legs;
+            leg_stops = 0;
         }
         level += direction * step;
         session.command("alter vramp dc = " + fmt("%.6e", level));
     }
+
     // One more period so that the last decision lies inside the waveform.
     session.advance(time + period, transient);
     double end = session.now();
@@ -757,12 +887,6 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     return run;
 }
 
-double cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_SELF, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
-
 std::string read_file(const std::string& path) {
     std::ifstream in(path);
     if (!in) return "";
@@ -773,7 +897,9 @@ std::string read_file(const std::string& path) {
 
 }  // namespace
 
-SeedRun measure_session(const Corner& corner, const SessionSettings& settings, const Calibration& calibrate,
+namespace {
+
+SeedRun session_process(const Corner& corner, const SessionSettings& settings, const Calibration& calibrate,
                         const std::string& name) {
     std::string result_path = corner.dir + "/" + name + ".result";
     std::string error_path = corner.dir + "/" + name + ".error";
@@ -811,6 +937,25 @@ SeedRun measure_session(const Corner& corner, const SessionSettings& settings, c
     std::string text = read_file(result_path);
     if (text.empty()) throw std::runtime_error(name + ": no result");
     return parse_seed_run(text);
+}
+
+}  // namespace
+
+SeedRun measure_session(const Corner& corner, const SessionSettings& settings, const Calibration& calibrate,
+                        const std::string& name) {
+    if (settings.nodeset.empty()) return session_process(corner, settings, calibrate, name);
+
+    // The nominal start helps most draws to an operating point and misleads a few, so a draw
+    // that fails with it runs once more from scratch.
+    try {
+        return session_process(corner, settings, calibrate, name);
+    } catch (const std::exception& first) {
+        SessionSettings plain = settings;
+        plain.nodeset.clear();
+        SeedRun run = session_process(corner, plain, calibrate, name);
+        run.retried = true;
+        return run;
+    }
 }
 
 Tables measure_tables(const Corner& corner, const SessionSettings& settings) {
@@ -871,9 +1016,11 @@ std::string seed_run_text(const SeedRun& run) {
     put(out, "data_input", {tables.data_input.intercept, tables.data_input.slope});
     put(out, "error_input", {tables.error_input.intercept, tables.error_input.slope});
     put(out, "pad_gain", {tables.pad_gain_data, tables.pad_gain_error});
+    if (!run.nodeset.empty()) out << "nodeset " << run.nodeset << "\n";
     put(out, "levels_fe", std::vector<double>(run.fe_levels.begin(), run.fe_levels.end()));
     put(out, "levels_dlev", std::vector<double>(run.dlev_levels.begin(), run.dlev_levels.end()));
     put(out, "calibrated", {run.calibrated ? 1.0 : 0.0});
+    put(out, "retried", {run.retried ? 1.0 : 0.0});
     const Codes& codes = run.codes;
     put(out, "codes", {(double)codes.fe_trim, (double)codes.dlev, (double)codes.trim[0], (double)codes.trim[1],
                        (double)codes.trim[2], (double)codes.trim[3], codes.cal_fail ? 1.0 : 0.0});
@@ -897,6 +1044,11 @@ SeedRun parse_seed_run(const std::string& text) {
         std::istringstream words(line);
         std::string key, token;
         words >> key;
+        if (key == "nodeset") {
+            if (!run.nodeset.empty() || !(words >> run.nodeset) || (words >> token))
+                throw std::runtime_error("seed run: bad nodeset line");
+            continue;
+        }
         std::vector<double> values;
         while (words >> token) values.push_back(number(token, key));
         if (items.count(key)) throw std::runtime_error("seed run: repeated " + key);
@@ -945,6 +1097,7 @@ SeedRun parse_seed_run(const std::string& text) {
     for (double code : take("levels_dlev", (size_t)-1)) run.dlev_levels.push_back(whole(code, "levels_dlev"));
     if (run.fe_levels.size() != run.dlev_levels.size()) throw std::runtime_error("seed run: level lists differ in length");
     run.calibrated = take("calibrated", 1)[0] != 0;
+    run.retried = take("retried", 1)[0] != 0;
     auto codes = take("codes", 7);
     run.codes.fe_trim = whole(codes[0], "codes");
     run.codes.dlev = whole(codes[1], "codes");

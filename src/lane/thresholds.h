@@ -125,21 +125,25 @@ struct SessionSettings {
     // offsets in codes from the codes that null each input at the operating point.
     std::vector<int> fe_offsets{0, -12, 12, -31, 31};
     std::vector<int> dlev_offsets{0, -8, 8, -24, 24};
-    // Tables at mmsig 0 from this corner. A draw then runs one level and takes its slopes,
-    // its threshold shapes and its pad gain from them.
+    // Tables at mmsig 0 from this corner. A draw then runs two levels of its own and takes its
+    // slopes, its threshold shapes and its pad gain from them.
     std::optional<Tables> nominal;
+    std::string nodeset;                          // .nodeset file from the nominal session, or empty
+    int cal_dlev = 32;                            // dlev the calibration holds, where a draw searches the error latches
     int step_periods = 1;                         // clock periods a search trial holds its code
     double ramp_mv = 12;                          // reach of the residual ramp at the latch input
-    double ramp_step_mv = 1.0;                    // ramp step each half period at the latch input
-    int ramp_periods = 16;                        // longest leg of the ramp
+    double ramp_step_mv = 1.5;                    // ramp step each half period at the latch input
+    int ramp_periods = 16;                        // longest leg of the ramp in clock periods
     double max_step_ps = 4;
 };
 
 struct SeedRun {
     Tables tables;
+    std::string nodeset;                          // written by a session without nominal tables
     std::vector<int> fe_levels;                   // as run
     std::vector<int> dlev_levels;
     bool calibrated = false;
+    bool retried = false;                         // ran again without the nodeset after failing with it
     Codes codes;
     std::array<Residual, sampling_latches> residuals;
     double cpu_s = 0;
@@ -161,6 +165,10 @@ Tables measure_tables(const Corner& corner, const SessionSettings& settings);
 // The corner header with its seed option set to seed, which fixes the draw of every agauss in
 // the deck. Throws when the header has no '.option seed=' line or has two.
 std::string reseeded_header(const std::string& header, int seed);
+
+// .nodeset lines for the node voltages of the first transient solution in an ngspice log, the
+// internal device nodes left out. Throws when the log holds no such table.
+std::string nodeset_text(const std::string& log);
 
 // TEXT FORM
 // One item a line, as the child hands its run to the parent. The reader throws on an unknown

@@ -17,6 +17,7 @@ using namespace model;
 
 constexpr long lock_limit_words = 4000;
 constexpr long check_bits = 100000;
+constexpr int dlev_zero_code = 32;  // the logic's reset value of its dlev_zero register
 
 struct Case {
     std::string name;
@@ -57,7 +58,7 @@ void require_trims_within_one_lsb(const Params& params, const Codes& codes, Find
         bool data = latch == even_data || latch == odd_data;
         Codes cal = codes;
         cal.cal = true;
-        cal.dlev = 0;
+        cal.dlev = dlev_zero_code;
         double input = data ? data_input_mv(params, cal, 0) : error_input_mv(params, cal, 0);
         int code = codes.trim[latch];
         const auto& table = params.threshold_mv[latch];

@@ -113,7 +113,7 @@ Params parse_params(std::istream& in, const std::string& name) {
         "corner", "vdd_v", "ui_ps", "response_step_ps", "response", "ctle_rest_mv", "buffer_data",
         "buffer_error", "fe_trim_mv", "dlev_mv", "threshold_de_mv", "threshold_do_mv", "threshold_ee_mv",
         "threshold_eo_mv", "cal_data_mv", "cal_error_mv", "instant_de_ps", "instant_do_ps", "instant_ee_ps",
-        "instant_eo_ps", "latch_lead_ps", "latency_words"};
+        "instant_eo_ps", "latch_lead_ps", "buffer_delay_ps", "latency_words"};
 
     while (std::getline(in, text)) {
         ++number;
@@ -164,6 +164,9 @@ Params parse_params(std::istream& in, const std::string& name) {
             params.cal_error_mv = reader.scalar(line);
         } else if (key == "latch_lead_ps") {
             params.latch_lead_ps = reader.scalar(line);
+        } else if (key == "buffer_delay_ps") {
+            params.buffer_delay_ps = reader.scalar(line);
+            if (params.buffer_delay_ps < 0) reader.fail(line, "must not be negative");
         } else if (key == "latency_words") {
             reader.count(line, 1);
             params.latency_words = reader.integer(line, 0);
@@ -255,6 +258,8 @@ void write_params(std::ostream& out, const Params& params) {
         put_line(out, std::string("instant_") + latch_names[latch] + "_ps", params.instant_ps[latch]);
     out << "latch_lead_ps";
     put(out, params.latch_lead_ps);
+    out << "\nbuffer_delay_ps";
+    put(out, params.buffer_delay_ps);
     out << "\nlatency_words " << params.latency_words << "\n";
 }
 

@@ -46,6 +46,7 @@ struct Params {
     double cal_error_mv = 0;
     std::array<std::array<double, pi_codes>, latches> instant_ps{};
     double latch_lead_ps = 0;
+    double buffer_delay_ps = 0;
     int latency_words = 0;
 
     double period_ps() const { return 2 * ui_ps; }

@@ -20,7 +20,9 @@ InstantTable unwrap_instants(const Params& params) {
     for (int latch = 0; latch < latches; ++latch) {
         const auto& raw = params.instant_ps[latch];
         auto& out = table.unwrapped_ps[latch];
-        out[0] = raw[0];
+        // The buffers are static in the model, so their delay moves the instant back onto the
+        // CTLE output that the responses describe.
+        out[0] = raw[0] - params.buffer_delay_ps;
         for (int code = 1; code < pi_codes; ++code) out[code] = out[code - 1] + wrap_phase(raw[code] - raw[code - 1], period);
         double turn = out[pi_codes - 1] + wrap_phase(raw[0] - raw[pi_codes - 1], period) - out[0];
         if (std::fabs(turn - period) > 1e-6)

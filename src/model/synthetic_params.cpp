@@ -60,26 +60,29 @@ Params typical() {
         params.ctle_rest_mv[code] = 1.2 + 0.1 * code;
     }
 
+    // DACS
+    for (int code = 0; code < model::trim_codes; ++code) {
+        params.fe_trim_mv[code] = -2.40 * (code - 32);
+        params.dlev_mv[code] = 4.60 * code - 0.008 * code * code;
+    }
+
     // BUFFERS
+    // The dlev DAC steers a constant total, so at code 0 it holds the error-latch input about
+    // half its range high, and the threshold passes zero near code 32.
+    double dlev_zero = params.dlev_mv[32];
     for (int i = -30; i <= 30; ++i) {
         double x = 10.0 * i;
         params.buffer_data.x_mv.push_back(x);
         params.buffer_data.y_mv.push_back(170.0 * std::tanh(x / 160.0) + 0.6);
         params.buffer_error.x_mv.push_back(x);
-        params.buffer_error.y_mv.push_back(160.0 * std::tanh(x / 150.0) - 0.4);
-    }
-
-    // DACS
-    for (int code = 0; code < model::trim_codes; ++code) {
-        params.fe_trim_mv[code] = -2.40 * (code - 32);
-        params.dlev_mv[code] = 2.30 * code - 0.004 * code * code;
+        params.buffer_error.y_mv.push_back(160.0 * std::tanh(x / 150.0) - 0.4 + dlev_zero);
     }
 
     // LATCHES
     const double offsets[model::latches] = {3.1, -2.4, 1.7, -4.2};
     for (int latch = 0; latch < model::latches; ++latch) params.threshold_mv[latch] = threshold_table(offsets[latch]);
     params.cal_data_mv = params.ctle_rest_mv[0] + 0.8;
-    params.cal_error_mv = params.ctle_rest_mv[0] - 1.5;
+    params.cal_error_mv = params.ctle_rest_mv[0] - 1.5 + dlev_zero;
 
     // INSTANTS
     // 1.95 ps a code with a small periodic nonlinearity, odd latches half a period later and the
@@ -91,7 +94,8 @@ Params typical() {
             params.instant_ps[latch][code] = std::fmod(phase, 125.0);
         }
     params.latch_lead_ps = 17.5;
-    params.latency_words = 3;
+    params.buffer_delay_ps = 3;
+    params.latency_words = 2;
     return params;
 }
 

@@ -4,7 +4,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdlib>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -110,7 +109,6 @@ int main(int argc, char** argv) {
         // Slopes, threshold shapes and the pad gain at this corner without mismatch.
         lane::SessionSettings nominal_settings;
         nominal_settings.ctle_code = ctle_code;
-        if (const char* steps = std::getenv("OFFSET_STEP_PERIODS")) nominal_settings.step_periods = std::atoi(steps);
         lane::SeedRun nominal = lane::measure_session(corner, nominal_settings, nullptr, "nominal");
         for (int latch = 0; latch < lane::sampling_latches; ++latch) {
             const lane::CodeTable& threshold = nominal.tables.threshold_mv[latch];
@@ -123,13 +121,17 @@ int main(int argc, char** argv) {
                     nominal.tables.fe_trim_mv[0], nominal.tables.fe_trim_mv[63], nominal.tables.dlev_mv[63],
                     nominal.tables.pad_gain_data, nominal.tables.pad_gain_error, nominal.cpu_s);
 
+        // The dlev code the logic holds during calibration, where each draw's error latches are
+        // searched.
+        int cal_dlev = offset::calibrate_with_logic(nominal.tables, corner.name, corner.vdd, ctle_code).codes.dlev;
+        std::printf("nominal: the logic holds dlev at %d during calibration\n", cal_dlev);
+
         lane::SessionSettings base;
+        base.cal_dlev = cal_dlev;
         base.mmsig = mismatch_sigma;
         base.ctle_code = ctle_code;
-        base.fe_offsets = {0};
-        base.dlev_offsets = {0};
         base.nominal = nominal.tables;
-        base.step_periods = nominal_settings.step_periods;
+        base.nodeset = nominal.nodeset;
 
         std::printf("offset: %d seeds at %.0f mV sigma a device, ctle_code %d, %d at once\n", seed_count,
                     1e3 * mismatch_sigma, ctle_code, jobs);
@@ -140,7 +142,8 @@ int main(int argc, char** argv) {
         double worst_residual = 0, worst_raw = 0, least_range = 1e9, least_threshold = 1e9, cpu_sum = 0;
         int complete = 0, error_outside = 0;
         bool unmeasured = false;
-        double worst_error_need = 0, worst_front_end = 0, least_fe_reach = 1e9;
+        double worst_error_need = 0, worst_front_end = 0, least_fe_reach = 1e9, worst_hysteresis = 0;
+        int unmeasured_count = 0;
         for (int index = 0; index < seed_count; ++index) {
             std::string name = run_name(seeds[index]);
             lane::SeedRun run;
@@ -153,84 +156,82 @@ int main(int argc, char** argv) {
             const lane::Tables& tables = run.tables;
             const lane::Codes& codes = run.codes;
             cpu_sum += run.cpu_s;
-            std::printf("seed %d: levels fe %d %d, dlev %d %d\n", seeds[index], run.fe_levels.size() > 0 ? run.fe_levels[0] : -1,
-                        run.fe_levels.size() > 1 ? run.fe_levels[1] : -1, run.dlev_levels.size() > 0 ? run.dlev_levels[0] : -1,
-                        run.dlev_levels.size() > 1 ? run.dlev_levels[1] : -1);
-            std::printf("seed %d: cpu %.1f s, codes fe_trim %d dlev %d trims %d %d %d %d%s\n", seeds[index], run.cpu_s,
-                        codes.fe_trim, codes.dlev, codes.trim[0], codes.trim[1], codes.trim[2], codes.trim[3],
-                        codes.cal_fail ? ", cal_fail raised" : "");
+            std::printf("seed %d: cpu %.1f s%s, codes fe_trim %d dlev %d trims %d %d %d %d%s\n", seeds[index], run.cpu_s,
+                        run.retried ? " after a second start without the nodeset" : "", codes.fe_trim, codes.dlev,
+                        codes.trim[0], codes.trim[1], codes.trim[2], codes.trim[3], codes.cal_fail ? ", cal_fail raised" : "");
             Transfer fe = transfer(tables.fe_trim_mv);
-            std::printf("seed %d: cal_data %.2f mV, cal_error %.2f mV at dlev 0, fe_trim %.3f mV/code (carry %.3f), "
-                        "dlev %.3f mV/code, pad gain %.3f and %.3f\n",
+            std::printf("seed %d: cal_data %+.2f mV, cal_error %+.2f mV at dlev 0, fe_trim %.3f mV/code (carry %+.3f), "
+                        "dlev %.3f mV/code, searched at fe_trim %d and dlev %d\n",
                         seeds[index], tables.cal_data_mv, tables.cal_error_mv, fe.lsb_mv, fe.carry_mv,
-                        (tables.dlev_mv[63] - tables.dlev_mv[0]) / 63, tables.pad_gain_data, tables.pad_gain_error);
+                        (tables.dlev_mv[63] - tables.dlev_mv[0]) / 63, run.fe_levels.empty() ? -1 : run.fe_levels[0],
+                        run.dlev_levels.empty() ? -1 : run.dlev_levels[0]);
 
-            bool seed_complete = run.calibrated;
+            // ERROR-PATH ZERO
+            // The error-latch input with cal on crosses zero at this dlev code; raw offsets and the
+            // threshold range of the error latches are counted from there.
+            double zero_code = -1;
+            for (int code = 0; code < 63 && zero_code < 0; ++code) {
+                double low = tables.cal_error_mv - tables.dlev_mv[code];
+                double high = tables.cal_error_mv - tables.dlev_mv[code + 1];
+                if (low * high <= 0 && low != high) zero_code = code + low / (low - high);
+            }
+            int zero_dlev = zero_code < 0 ? 0 : (int)std::lround(zero_code);
+            double threshold_full = tables.dlev_mv[63] - tables.cal_error_mv;
+            least_threshold = std::min(least_threshold, threshold_full);
+            std::printf("seed %d: error-latch input crosses zero at dlev %.1f, threshold at dlev 63 %.2f mV from there "
+                        "(%.2f mV from dlev %d held during calibration)\n",
+                        seeds[index], zero_code, threshold_full, tables.dlev_mv[63] - tables.dlev_mv[codes.dlev], codes.dlev);
+
             for (int latch = 0; latch < lane::sampling_latches; ++latch) {
                 const lane::CodeTable& threshold = tables.threshold_mv[latch];
                 const lane::Residual& residual = run.residuals[latch];
                 bool data = latch == lane::even_data || latch == lane::odd_data;
                 double input = data ? tables.cal_data_mv + tables.fe_trim_mv[32]
-                                    : tables.cal_error_mv - tables.dlev_mv[codes.dlev];
+                                    : tables.cal_error_mv - tables.dlev_mv[zero_dlev];
                 double raw = input - threshold[32];
                 double range = lane::trim_range_mv(threshold, range_low, range_high);
                 Transfer trim = transfer(threshold);
-                std::printf("seed %d %s: residual %s mV (flips %+.2f and %+.2f, zero input %+.2f), raw %+.2f mV, "
-                            "own offset %+.2f mV, trim %.3f mV/code (carry %.3f), range %.1f mV, %zu anchors\n",
+                std::string flips = lane::fmt("rising %+.2f", residual.rising_mv) + lane::fmt(", falling %+.2f", residual.falling_mv);
+                if (!residual.measured) flips = "a flip not seen within the reach";
+                std::printf("seed %d %s: residual %s mV at trim %d (%s, zero input %+.2f), raw %+.2f mV, own offset %+.2f mV, "
+                            "trim %.3f mV/code (carry %+.3f), range %.1f mV\n",
                             seeds[index], lane::sampling_latch_names[latch],
-                            residual.measured ? lane::fmt("%+.2f", residual.residual_mv).c_str() : "not seen",
-                            residual.rising_mv, residual.falling_mv, residual.zero_input_mv, raw, threshold[32],
-                            trim.lsb_mv, trim.carry_mv,
-                            range, tables.anchors[latch].size());
+                            residual.measured ? lane::fmt("%+.2f", residual.residual_mv).c_str() : "not measured",
+                            codes.trim[latch], flips.c_str(), residual.zero_input_mv, raw, threshold[32], trim.lsb_mv,
+                            trim.carry_mv, range);
+                if (residual.measured) worst_hysteresis = std::max(worst_hysteresis, residual.rising_mv - residual.falling_mv);
+                if (!residual.measured) ++unmeasured_count;
                 worst_raw = std::max(worst_raw, std::fabs(raw));
                 least_range = std::min(least_range, range);
-                if (residual.measured) {
+                if (residual.measured)
                     worst_residual = std::max(worst_residual, std::fabs(residual.residual_mv));
-                } else {
+                else
                     unmeasured = true;
-                    seed_complete = false;
+
+                // Without a front-end trim of its own, each error-latch trim must also cancel the
+                // front end's offset.
+                if (!data) {
+                    bool inside = input >= threshold[range_low] && input <= threshold[range_high];
+                    worst_error_need = std::max(worst_error_need, std::fabs(raw));
+                    if (!inside) ++error_outside;
                 }
-            }
-
-            // The threshold is counted from the dlev code held during calibration, where the error
-            // latches were zeroed.
-            least_threshold = std::min(least_threshold, tables.dlev_mv[63] - tables.dlev_mv[codes.dlev]);
-            double zero_code = 0;
-            for (int code = 0; code < 63; ++code)
-                if ((tables.cal_error_mv - tables.dlev_mv[code]) * (tables.cal_error_mv - tables.dlev_mv[code + 1]) <= 0)
-                    zero_code = code + (tables.cal_error_mv - tables.dlev_mv[code]) / (tables.dlev_mv[code + 1] - tables.dlev_mv[code]);
-            std::printf("seed %d: error-latch input crosses zero at dlev %.1f\n", seeds[index], zero_code);
-
-            // ERROR PATH WITHOUT ITS OWN FRONT-END TRIM
-            // At the dlev code nearest a zero threshold, each error-latch trim must cancel the
-            // front end's offset as well as its own.
-            int zero_dlev = std::max(0, std::min(63, (int)std::lround(zero_code)));
-            double error_input = tables.cal_error_mv - tables.dlev_mv[zero_dlev];
-            for (int latch : {lane::even_error, lane::odd_error}) {
-                const lane::CodeTable& threshold = tables.threshold_mv[latch];
-                bool inside = error_input >= threshold[range_low] && error_input <= threshold[range_high];
-                double need = error_input - threshold[32];
-                worst_error_need = std::max(worst_error_need, std::fabs(need));
-                if (!inside) ++error_outside;
-                std::printf("seed %d %s: at dlev %d the input is %+.2f mV, %+.2f mV from the threshold at code 32, %s the "
-                            "working range (%+.2f to %+.2f mV)\n",
-                            seeds[index], lane::sampling_latch_names[latch], zero_dlev, error_input, need,
-                            inside ? "inside" : "outside", threshold[range_low], threshold[range_high]);
             }
             double fe_reach = std::min(tables.fe_trim_mv[0], -tables.fe_trim_mv[63]);
             worst_front_end = std::max(worst_front_end, std::fabs(tables.cal_data_mv));
             least_fe_reach = std::min(least_fe_reach, fe_reach);
-            if (seed_complete) ++complete;
+            ++complete;
         }
 
         // A residual outside the ramp was not measured, so the ramp's reach stands as its floor.
+        std::printf("offset: widest hysteresis between the rising and falling flips %.2f mV\n", worst_hysteresis);
         if (unmeasured) {
-            std::printf("offset: some residuals lie outside the +-%.1f mV ramp; residual_mv is that floor\n", base.ramp_mv);
+            std::printf("offset: %d residuals lie beyond the +-%.1f mV ramp; residual_mv is that floor\n", unmeasured_count,
+                        base.ramp_mv);
             worst_residual = std::max(worst_residual, base.ramp_mv);
         }
-        std::printf("error path: %d of %d error latches outside their working range at the dlev code nearest zero "
-                    "threshold, worst %.2f mV from code 32\n",
-                    error_outside, 2 * seed_count, worst_error_need);
+        std::printf("error path: %d of %d error latches need more than their working range at the dlev code nearest "
+                    "zero threshold, worst raw %.2f mV\n",
+                    error_outside, 2 * complete, worst_error_need);
         std::printf("data path: front-end offset at the data-latch input up to %.2f mV, fe_trim reach at least %.2f mV\n",
                     worst_front_end, least_fe_reach);
         double cpu_total = children_cpu_seconds() - cpu_before;

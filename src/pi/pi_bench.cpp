@@ -71,9 +71,12 @@ int main() {
                                          corner.vdd, starts);
         for (size_t i = 0; i < windows.size(); ++i) {
             const auto& segment = plan.segments[i];
-            std::printf("slips: step %d/%d, polarity line %s, ck4 %ld of %ld, clk_2g %ld of %ld\n",
+            const auto& window = windows[i];
+            std::printf("slips: step %d/%d, polarity line %s, ck4 %ld of %ld, clk_2g %ld of %ld, longest gaps "
+                        "%.2f and %.2f ck8 periods\n",
                         segment.boundary, (segment.boundary + 1) % 64, segment.polarity_first ? "first" : "last",
-                        windows[i].ck4, windows[i].ck4_expected, windows[i].clk_2g, windows[i].clk_2g_expected);
+                        window.ck4.edges, window.ck4.expected, window.clk_2g.edges, window.clk_2g.expected,
+                        window.ck4.longest_gap, window.clk_2g.longest_gap);
         }
 
         std::printf("monotonic = %d\ncodes = %d\ninl_deg = %.3f\ndivider_slips = %ld\n", monotonic ? 1 : 0, codes,

@@ -1,5 +1,6 @@
 #include "pi/slips.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <sstream>
@@ -33,7 +34,8 @@ SlipPlan slip_plan() {
             double unit_skew = polarity_first ? line_skew : 0.0;
             double polarity_skew = polarity_first ? 0.0 : line_skew;
             plan.segments.push_back({below, polarity_first, time});
-            for (int i = 0; i < 6; ++i) plan.steps.push_back({time + i * step_spacing, walk[i], unit_skew, polarity_skew});
+            for (int i = 0; i < 6; ++i)
+                plan.steps.push_back({time + i * step_spacing, walk[i], unit_skew, polarity_skew});
             time += segment_pitch;
         }
     }
@@ -46,6 +48,7 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
     deck << lane::deck_head(corner, "interpolator skewed code walk", true) << lane::supply(false) << lane::clocks()
          << "* CLOCK PATH\n"
          << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
+         << "Xdecap vdd_die 0 decap\n"
          << "Xclock cki_p cki_n ckq_p ckq_n" << lane::bus_nets("u", 16)
          << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vdd_die 0 clock_path\n"
          << "Xcmos_ck ckcp ckcn ck8 vbn_cs vdd_die 0 cml_to_cmos\n"
@@ -53,10 +56,10 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
          << "Xdivider ck8 ck4 clk_2g vdd_die 0 clock_divider\n"
          << "* CLOCK PINS\n"
          << "* The demultiplexers load only the latch clock buffers and are left out. The 32\n"
-         << "* deserialiser flip-flops are stood in for by their clock pins (0.49 fF each at tt,\n"
-         << "* charge of a 20 ps rising edge), because with them the run costs five times as much.\n"
-         << "Cpins_ck8 ck8 0 " << lane::fmt("%.3e", 16 * pin_capacitance) << "\n"
-         << "Cpins_clk_2g clk_2g 0 " << lane::fmt("%.3e", 16 * pin_capacitance) << "\n"
+         << "* deserialiser flip-flops are stood in for by their clock pins, because with them\n"
+         << "* the run costs five times as much.\n"
+         << "Cpins_ck8 ck8 0 " << lane::fmt("%.3e", 16 * lane::pin_capacitance) << "\n"
+         << "Cpins_clk_2g clk_2g 0 " << lane::fmt("%.3e", 16 * lane::pin_capacitance) << "\n"
          << "Cl_clk clk_2g 0 20f\n";
     for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "ckdp", "ckdn", "ckep", "cken",
                             "ckcp", "ckcn", "ck8", "ck4"})
@@ -72,13 +75,13 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
 }
 
 // EDGE COUNTS
-long rising_edges(const std::vector<double>& time, const std::vector<double>& volts, double low, double high,
-                  double start, double stop) {
+std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& volts, double low,
+                                 double high, double start, double stop) {
     meas::require_wave(time, volts, "edge count");
     meas::require_window(time, start, stop, "edge count");
     if (!(low < high)) throw std::runtime_error("edge count: low level not below high");
 
-    long edges = 0;
+    std::vector<double> edges;
     bool armed = false;
     bool first = true;
     for (size_t i = 0; i < time.size(); ++i) {
@@ -90,7 +93,10 @@ long rising_edges(const std::vector<double>& time, const std::vector<double>& vo
         }
         if (volts[i] < low) armed = true;
         if (armed && volts[i] > high) {
-            ++edges;
+            double when = time[i];
+            if (i > 0 && volts[i] != volts[i - 1])
+                when = time[i - 1] + (high - volts[i - 1]) * (time[i] - time[i - 1]) / (volts[i] - volts[i - 1]);
+            edges.push_back(when);
             armed = false;
         }
     }
@@ -102,6 +108,20 @@ static long whole_periods(double length, double period, const char* what) {
     if (std::fabs(count - std::round(count)) > 1e-6)
         throw std::runtime_error(std::string("count window is not a whole number of ") + what + " periods");
     return std::lround(count);
+}
+
+static DividerCount divider_count(const std::vector<double>& time, const std::vector<double>& volts, double vdd,
+                                  double start, double stop, int ratio, const char* name) {
+    DividerCount count{};
+    auto edges = rising_edges(time, volts, 0.3 * vdd, 0.7 * vdd, start, stop);
+    count.edges = (long)edges.size();
+    count.expected = whole_periods(stop - start, ratio * clock_period, name);
+    for (size_t i = 1; i < edges.size(); ++i) {
+        double gap = (edges[i] - edges[i - 1]) / clock_period;
+        count.longest_gap = std::max(count.longest_gap, gap);
+        if (gap > ratio + 0.5) ++count.long_gaps;
+    }
+    return count;
 }
 
 std::vector<WindowCount> count_windows(const std::vector<double>& time, const std::vector<double>& ck8,
@@ -124,10 +144,8 @@ std::vector<WindowCount> count_windows(const std::vector<double>& time, const st
         window.start = last_rise - clock_period / 4;
         window.stop = window.start + count_window;
         if (window.stop > time.back()) throw std::runtime_error("slips: waveform ends inside a count window");
-        window.ck4_expected = whole_periods(count_window, 2 * clock_period, "ck4");
-        window.clk_2g_expected = whole_periods(count_window, 4 * clock_period, "clk_2g");
-        window.ck4 = rising_edges(time, ck4, 0.3 * vdd, 0.7 * vdd, window.start, window.stop);
-        window.clk_2g = rising_edges(time, clk_2g, 0.3 * vdd, 0.7 * vdd, window.start, window.stop);
+        window.ck4 = divider_count(time, ck4, vdd, window.start, window.stop, 2, "ck4");
+        window.clk_2g = divider_count(time, clk_2g, vdd, window.start, window.stop, 4, "clk_2g");
         windows.push_back(window);
     }
     return windows;
@@ -137,7 +155,8 @@ long divider_slips(const std::vector<WindowCount>& windows) {
     if (windows.empty()) throw std::runtime_error("slips: no count windows");
     long slips = 0;
     for (const auto& window : windows)
-        slips += std::labs(window.ck4 - window.ck4_expected) + std::labs(window.clk_2g - window.clk_2g_expected);
+        for (const DividerCount* count : {&window.ck4, &window.clk_2g})
+            slips += std::max(std::labs(count->edges - count->expected), count->long_gaps);
     return slips;
 }
 

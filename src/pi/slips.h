@@ -8,16 +8,16 @@
 namespace pi {
 
 // SKEWED CODE WALK
-// Each boundary step (15/16, 31/32, 47/48, 63/0) is walked up and back down, once with the
-// polarity line 20 ps before its unit line and once 20 ps after it. A segment starts and ends
-// on the code below the boundary, and a jump with no skew moves the code between boundaries.
+// Each boundary step (15/16, 31/32, 47/48, 63/0) is walked one code at a time from the code
+// under it to one past it and back (14 to 17 and back to 14 for 15/16), once with the polarity
+// line 20 ps before its unit line and once 20 ps after it. A jump with no skew moves the code
+// to the next boundary outside the count windows.
 constexpr double line_skew = 20e-12;
 constexpr double slip_start = 1.0e-9;
 constexpr double step_spacing = 125e-12;
 constexpr double segment_pitch = 1.0e-9;
 constexpr double jump_settle = 0.5e-9;
 constexpr double count_window = 1.0e-9;   // two clk_2g periods
-constexpr double pin_capacitance = 0.49e-15;  // kit flip-flop clock pin
 
 struct Segment {
     int boundary;          // code below the boundary step
@@ -36,14 +36,20 @@ SlipPlan slip_plan();
 std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan);
 
 // EDGE COUNTS
-// Rising edges between start and stop: the level must fall below low and then pass high.
-long rising_edges(const std::vector<double>& time, const std::vector<double>& volts, double low, double high,
-                  double start, double stop);
+// Times of the rising edges between start and stop, each taken where the level passes high
+// after it has been below low.
+std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& volts, double low,
+                                 double high, double start, double stop);
+
+struct DividerCount {
+    long edges, expected;
+    long long_gaps;        // gaps between edges more than half a clock period over nominal
+    double longest_gap;    // in clock periods
+};
 
 struct WindowCount {
     double start, stop;
-    long ck4, ck4_expected;
-    long clk_2g, clk_2g_expected;
+    DividerCount ck4, clk_2g;
 };
 
 // A window opens a quarter of a clock period before the last ck8 rise that comes at least
@@ -53,7 +59,9 @@ std::vector<WindowCount> count_windows(const std::vector<double>& time, const st
                                        const std::vector<double>& ck4, const std::vector<double>& clk_2g,
                                        double vdd, const std::vector<double>& segment_starts);
 
-// Sum over the windows of the edges gained or lost on ck4 and clk_2g.
+// Edges gained or lost on ck4 and clk_2g, summed over the windows. A divider that skips a ck8
+// edge now and then can still fit the expected count into a short window, so a window's
+// long gaps count as lost edges when they are more than its count shows.
 long divider_slips(const std::vector<WindowCount>& windows);
 
 }

@@ -6,7 +6,8 @@ module logic_tb;
     localparam int  HALF_PERIOD = 250;            // clk_2g
     localparam real UI_PS       = 62.5;
     localparam real CODE_PS     = 125.0 / 64.0;
-    localparam real TRIM_MV     = 1.9;            // every trim and dlev step at the latch input
+    localparam real TRIM_MV     = 1.9;            // every trim step at the latch input
+    localparam real DLEV_MV     = 4.6;            // dlev step, zero threshold at code 32
     localparam real PEAK_MV     = 80.0;
     localparam real RISE_PS     = 35.0;           // pulse width ahead of its peak
     localparam real FALL_PS     = 50.0;           // and behind it
@@ -15,14 +16,14 @@ module logic_tb;
     localparam int  MAX_LATENCY = 32;
 
     // Register addresses
-    localparam logic [4:0] CONTROL     = 5'h00;
-    localparam logic [4:0] TRIM_RANGE  = 5'h02;
-    localparam logic [4:0] STATUS      = 5'h05;
-    localparam logic [4:0] ERROR_COUNT = 5'h07;
-    localparam logic [4:0] PI_CODE     = 5'h0e;
-    localparam logic [4:0] LOCK_WORDS  = 5'h10;
+    localparam logic [4:0] CONTROL      = 5'h00;
+    localparam logic [4:0] STATUS       = 5'h05;
+    localparam logic [4:0] CAL_RESULT   = 5'h06;
+    localparam logic [4:0] ERROR_COUNT  = 5'h07;
+    localparam logic [4:0] PI_CODE      = 5'h0e;
+    localparam logic [4:0] LOCK_WORDS   = 5'h10;
     localparam logic [4:0] LOCK_NONZERO = 5'h13;
-    localparam logic [4:0] LOCK_TRAVEL = 5'h16;
+    localparam logic [4:0] LOCK_TRAVEL  = 5'h16;
 
     logic        clk_2g = 1'b0;
     logic        rst_n = 1'b0;
@@ -128,8 +129,12 @@ module logic_tb;
                + (odd ? offset_do + trim_threshold(trim_do) : offset_de + trim_threshold(trim_de));
     endfunction
 
+    function automatic real error_offset(input bit odd);
+        return odd ? offset_eo + trim_threshold(trim_eo) : offset_ee + trim_threshold(trim_ee);
+    endfunction
+
     function automatic real error_threshold(input bit odd);
-        return real'(dlev) * TRIM_MV + (odd ? offset_eo + trim_threshold(trim_eo) : offset_ee + trim_threshold(trim_ee));
+        return (real'(dlev) - 32.0) * DLEV_MV + error_offset(odd);
     endfunction
 
     // SAMPLERS
@@ -336,8 +341,8 @@ module logic_tb;
         end
         residual[0] = data_threshold(1'b0);
         residual[1] = data_threshold(1'b1);
-        residual[2] = error_threshold(1'b0);
-        residual[3] = error_threshold(1'b1);
+        residual[2] = error_offset(1'b0);
+        residual[3] = error_offset(1'b1);
         $display("offset calibration took %0d words, fe %0d, trims %0d %0d %0d %0d, residuals %.2f %.2f %.2f %.2f mV",
                  words, fe_trim, trim_de, trim_do, trim_ee, trim_eo, residual[0], residual[1], residual[2], residual[3]);
         expect_true(words <= 2048 && !cal_fail && train_step == 3'd2, "offset calibration ends in time without cal_fail");
@@ -360,7 +365,7 @@ module logic_tb;
         reset_logic();
         write_register(CONTROL, 16'h0001);
         train(3000, words);
-        read_register(5'h06, result);
+        read_register(CAL_RESULT, result);
         expect_true(cal_fail && train_fail && train_step == 3'd7 && result == 16'h0004,
                     "a latch beyond the working range raises cal_fail and names the ee latch");
     endtask
@@ -433,9 +438,12 @@ module logic_tb;
         ppm = 0.0;
     endtask
 
-    // A +case=NAME argument runs one case alone.
+    // A +case=NAME argument runs one case alone. +case=point runs one training case at +ppm=X,
+    // +jitter_phase=X (radians) and +start_code=N, with PRBS31.
     initial begin
         string only;
+        real   point_ppm, point_phase;
+        int    point_code;
         if (!$value$plusargs("case=%s", only)) only = "all";
         trace = $test$plusargs("trace");
         make_prbs(7, 6);
@@ -446,6 +454,12 @@ module logic_tb;
         if (only == "all" || only == "plus") case_training(200.0, 1'b1, 6'd60, 0.0);
         if (only == "all" || only == "minus") case_training(-200.0, 1'b0, 6'd10, 1.3);
         if (only == "all" || only == "blind") case_blind();
+        if (only == "point") begin
+            if (!$value$plusargs("ppm=%f", point_ppm)) point_ppm = 200.0;
+            if (!$value$plusargs("jitter_phase=%f", point_phase)) point_phase = 0.0;
+            if (!$value$plusargs("start_code=%d", point_code)) point_code = 0;
+            case_training(point_ppm, 1'b1, 6'(point_code), point_phase);
+        end
         $display("logic_tb: %0d passed, %0d failed", passed, failed);
         $finish;
     end

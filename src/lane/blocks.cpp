@@ -1,0 +1,113 @@
+#include "lane/blocks.h"
+
+#include <sys/resource.h>
+
+#include <array>
+#include <cstdio>
+
+#include "lane/deck.h"
+#include "lane/responses.h"
+#include "lane/thresholds.h"
+#include "meas/wave.h"
+
+namespace lane {
+
+namespace {
+
+// The data buffer's delay is a few picoseconds, so a search to 20 ps has room on both sides.
+constexpr int max_buffer_lag_ps = 20;
+
+template <size_t N>
+std::vector<double> as_vector(const std::array<double, N>& values) {
+    return std::vector<double>(values.begin(), values.end());
+}
+
+}  // namespace
+
+double cpu_seconds() {
+    double total = 0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage usage;
+        getrusage(who, &usage);
+        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    }
+    return total;
+}
+
+BlockRun measure_blocks(const Corner& corner) {
+    BlockRun run;
+    double start = cpu_seconds();
+
+    // BLOCK DECKS
+    WalkPlan plan = response_plan();
+    std::vector<std::string> names{"responses", "buffers", "latency"};
+    std::vector<std::string> decks{response_deck(corner, plan), buffer_deck(corner), latency_deck(corner)};
+    run_ngspice_batch(corner.dir, names, decks, search_jobs());
+    run.blocks_cpu_s = cpu_seconds() - start;
+
+    BlockParams& params = run.params;
+    params.corner = corner.name;
+    params.vdd_v = corner.vdd;
+    params.ui_ps = ui * 1e12;
+    params.response_step_ps = response_step * 1e12;
+
+    // RESPONSES AND BUFFERS
+    meas::Wave walk = meas::read_wrdata(corner.dir + "/responses.txt");
+    params.responses = measure_responses(walk, plan);
+    FrontEndStatics statics = measure_statics(corner.dir, corner.vdd);
+    params.ctle_rest_mv = statics.rest_mv;
+    params.buffer_data = statics.data;
+    params.buffer_error = statics.error;
+    run.buffer_check = check_static_transfer(walk, statics.data, plan.switches.front(), plan.stop - 1e-12, max_buffer_lag_ps);
+    params.buffer_delay_ps = run.buffer_check.lag_ps;
+    for (const auto& response : params.responses) run.pulse_eyes_mv.push_back(pulse_eye_mv(response, params.ui_ps));
+    run.best_code = widest_eye_code(run.pulse_eyes_mv);
+
+    // SAMPLING INSTANTS
+    double instants_start = cpu_seconds();
+    run.instants = sampling_instants(corner);
+    run.instants_cpu_s = cpu_seconds() - instants_start;
+    const Instants& instants = run.instants;
+    params.instant_ps = {instants.data_even, instants.data_odd, instants.error_even, instants.error_odd};
+    params.latch_lead_ps = instants.lead_ps;
+
+    // LATENCY
+    run.latency = measure_latency(meas::read_wrdata(corner.dir + "/latency.txt"), instants.lead_ps * 1e-12, corner.vdd);
+    params.latency_words = run.latency.words;
+
+    // THRESHOLD TABLES
+    // They are taken with cal on at the code that the responses favour.
+    SessionSettings settings;
+    settings.ctle_code = run.best_code;
+    double tables_start = cpu_seconds();
+    Tables tables = measure_tables(corner, settings);
+    run.tables_cpu_s = cpu_seconds() - tables_start;
+    params.fe_trim_mv = as_vector(tables.fe_trim_mv);
+    params.dlev_mv = as_vector(tables.dlev_mv);
+    for (int latch = 0; latch < 4; ++latch) params.threshold_mv[latch] = as_vector(tables.threshold_mv[latch]);
+    params.cal_data_mv = tables.cal_data_mv;
+    params.cal_error_mv = tables.cal_error_mv;
+
+    write_params(corner.dir + "/params.txt", params);
+    return run;
+}
+
+void print_blocks(const BlockRun& run) {
+    const BlockParams& params = run.params;
+    for (int code = 0; code < ctle_code_count; ++code)
+        std::printf("blocks: ctle_code %d h0 %.2f mV, pulse eye %.2f mVppd, rest %.3f mV\n", code,
+                    main_cursor_mv(params.responses[code]), run.pulse_eyes_mv[code], params.ctle_rest_mv[code]);
+    std::printf("blocks: latency step at even position %d, %.1f ps from a sampling instant\n", run.latency.position,
+                run.latency.margin_ps);
+    std::printf("h0_mv = %.3f\n", main_cursor_mv(params.responses[run.best_code]));
+    std::printf("data_buffer_gain = %.4f\n", gain_at_zero(params.buffer_data));
+    std::printf("error_buffer_gain = %.4f\n", gain_at_zero(params.buffer_error));
+    std::printf("data_buffer_static_error_mv = %.3f\n", run.buffer_check.rms_mv);
+    std::printf("buffer_delay_ps = %.0f\n", params.buffer_delay_ps);
+    std::printf("latch_lead_ps = %.2f\n", params.latch_lead_ps);
+    std::printf("latency_words = %d\n", params.latency_words);
+    std::printf("blocks_cpu_s = %.1f\ninstants_cpu_s = %.1f\ntables_cpu_s = %.1f\n", run.blocks_cpu_s,
+                run.instants_cpu_s, run.tables_cpu_s);
+}
+
+}

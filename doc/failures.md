@@ -71,3 +71,29 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 ## Latch pair density
 
 - **Holding pair above 0.65 of J_pfT at ff_cold.** The op bench put all ten holding pairs at 0.68 to 0.70 of J_pfT at ff_cold, because the wider hold clock device (20 fins a unit against 12) gives the holding pair about 5/3 of the reading pair's current over only 36/32 of its fins. The holding pair went from 36 to 40 fins a unit, which gives 0.635 at ff_cold and 0.505 at ss_hot. The reading pair, the least dense, is unchanged at 0.363 at ss_hot.
+
+## Block parameter benches
+
+- **Resting-clock latches at dlev 0.** The first response deck held the sampling latches' clocks at vck_cm and set dlev to 0. Its operating point failed after gmin and source stepping, as the whole error demultiplexer does in the same state. At code 0 the dlev DAC holds the error buffer about 145 mV off balance, and the error latches have no resting state near it. The response walk now runs the error buffer at dlev 32, close to balance, and the error buffer's table is still taken at dlev 0 in a deck without latches.
+- **Buffer sweep stalled on the latch loads.** With the four sampling latches on the buffer outputs and a 20 mV step, the DC sweep stopped with "Timestep too small" at the package node and every later operating point failed, because a resting-clock latch flips inside the sweep. The latches draw no DC current at their inputs, so the sweep deck leaves them off.
+- **Rest levels lost at ss_cold.** The code lines were swept in quarters of vdd, printed to four decimals. At 0.665 V the quarter rounded up to 166.3 mV, the last step passed vdd and was dropped, and codes with a line high had no level. The quarter is now rounded down, so the fourth step ends under 1 mV below vdd.
+- **Time step above 5 ps collapsed at the package node.** Maximum steps of 7 and 10 ps in the response runs, and 8 ps in the latency deck, ended in "Timestep too small" at vpkg1. The walk runs at 5 ps and the latency deck at 4 ps.
+- **Latency step on a sampling instant.** A first latency deck used a step up and a step down 4.5 clock periods apart. The step up crossed zero 0.5 ps after an even sampling instant and was taken by it, so the words held one sample more between the steps than the clock predicted. The deck now uses one step timed half a clock period from the even instants of code 0 and fails when the step lands within 10 ps of an instant.
+
+## Lane logic
+
+- **Word-rate logic on clk_2g had no chance of 500 ps at ss.** The first RTL ran every block on clk_2g with a word enable. A synthesis to the kit's RVT cells at the SS corner, timed with OpenSTA on ideal clocks and no wire load, gave paths of 1.9 ns from the word register through the vote count and the loop adders, against a 500 ps period, because the tools cannot tell that an enabled path has four cycles. The word-rate blocks now run on clk_word from registers of their own, the vote sums are registered, and the phase takes the previous word's integral, which left 330 ps of slack in the same check. The loop delay grew by about two words.
+- **Synthesis merged the word clock with data.** Taking clk_word from the gearbox's beat counter, and then from a separate flop fed from beat, left synthesis free to merge the two, so the clock net drove the counter's own logic and timing saw a clock as data. clk_word now comes from its own two-bit divider.
+
+## Block parameter benches at the corners
+
+- **Latency deck at ff_cold.** After the lane decks moved to 100 pS node shunts and the latch holding pair widened, the latency deck at ff_cold stopped with "Timestep too small" at the package node, 0.16 ns after its data step, with a 4 ps maximum step. The same deck with 1 pS shunts failed the same way, and with a 3 ps maximum step it ran. The deck now runs at 3 ps at every corner, which costs about 20% more than 4 ps.
+- **Cost of the 3 ps step.** At tt the three block decks then took 91.7 CPU seconds against 90.6 before the change, well under the 20% that the single ff_cold trial suggested.
+
+## Interpolator bench
+
+- **Code walk over its CPU budget.** The first walk of all 64 codes cost 134 CPU seconds at tt, and a skewed walk that carried the four deserialisers cost 125 s for its first 3 ns. The walk now leaves out the data converters, which load no clock. The skewed walk leaves out the demultiplexers, which load only the latch clock buffers, and stands in for the 32 deserialiser flip-flops by their clock pins (0.49 fF each, the charge of a 20 ps edge at tt). The bench then took 137 to 204 CPU seconds a corner on a busy machine.
+- **Decision lead read from a sharp step.** A data step with 15 ps edges and 125 mV at the latch input put the data latches' decision only 4 to 6 ps ahead of the clock crossing, and the two latches read 2.4 ps apart because each saw one edge direction against the offset left at trim code 32. The lead depends on the slope at the latch input. The walk now feeds the data buffer an 8 GHz sine that gives the latch input about the amplitude and slope of the lane's eye, and each latch's lead is the mean of its rising and falling boundaries. That gives 8.0 ps at tt, 8.3 ps at ss_cold, 9.3 ps at ss_hot and 7.4 ps at ff_cold, where the lane bench assumes 17.5 ps.
+- **Time step collapsed at ff_cold.** The walk stopped with "Timestep too small" at the package node at 2.78 ns, and at 7.31 ns once the die decap was added. The clock converter drove a bare ck8 net, whose edges were too fast for the solver, as the bare ck4 net once was in the divider. ck8 now carries the clock pins of the divider and deserialisers (19 of 0.49 fF), and the decks carry the decap block as the lane does.
+- **Lead trials lost at ss_hot.** Latch kickback moves the data crossings at the latch input by up to 1.2 ps, so a search window of exactly 1 UI sometimes held no data edge. A trial now takes the last data edge up to 20 ps after its clock crossing, within 70 ps.
+- **Ring divider skips ck8 edges at ss_hot (open).** In the skewed walk at ss_hot, clk_2g rises four or five ck8 periods apart in every count window, with or without a code step. The ring flip-flops switch 81 to 85 ps after the ck8 rise and the twist inverter adds about 17 ps, so the first ring stage sees its input change about 100 ps into the 125 ps period and misses its setup time. pi_slips fails at ss_hot (6 edges) for this reason, and the lane's words would slip there too. The divider needs a shorter ring loop or a divider that does not run a two-gate loop at 8 GHz.

@@ -1,21 +1,29 @@
 # Lane logic
 
-The lane logic in rtl/ takes the 8-bit data and error words from the deserialisers, forms the 32-bit word, recovers the clock with a baud-rate Mueller-Muller loop, and trains the lane from reset to mission mode. Everything runs on clk_2g. The word-rate blocks use an enable that is high once every four clk_2g cycles, so the design has one clock domain and clk_word is only an output. Reset is asserted asynchronously and released on the second clk_2g rise after rst_n rises (rtl/reset_sync.sv).
+The lane logic in rtl/ takes the 8-bit data and error words from the deserialisers, forms the 32-bit word, recovers the clock with a baud-rate Mueller-Muller loop, and trains the lane from reset to mission mode. Two clocks are used. clk_2g runs the byte capture, the gearbox and the register port. clk_word, clk_2g divided by 4, runs everything that works once a word, so the loop, calibration and training logic get a whole 2 ns period. Reset is asserted asynchronously in both clock domains. The clk_2g logic leaves reset on the second clk_2g rise after rst_n rises, and the clk_word logic two clk_word rises later through its own synchroniser, so each reset tree has a whole period of its own clock.
 
-| Module | File | Function |
-|---|---|---|
-| lane_logic | rtl/lane_logic.sv | top level |
-| reset_sync | rtl/reset_sync.sv | reset release on clk_2g |
-| gearbox | rtl/gearbox.sv | byte capture, 8:32 gearbox, clk_word |
-| mm_detector | rtl/mm_detector.sv | phase votes and dlev signs summed over a word |
-| cdr_loop | rtl/cdr_loop.sv | second-order loop filter and phase accumulator |
-| pi_bank | rtl/pi_bank.sv | one-code walk and interpolator decode, one register bank |
-| offset_cal | rtl/offset_cal.sv | fe_trim and latch trim searches, cal_fail |
-| dlev_adapt | rtl/dlev_adapt.sv | sign-sign LMS of the error threshold |
-| lock_detect | rtl/lock_detect.sv | lock windows and dlev steadiness |
-| prbs_check | rtl/prbs_check.sv | self-synchronising PRBS7 and PRBS31 checker |
-| train_seq | rtl/train_seq.sv | training steps, time-outs and status |
-| lane_regs | rtl/lane_regs.sv | register file |
+| Module | File | Clock | Function |
+|---|---|---|---|
+| lane_logic | rtl/lane_logic.sv | both | top level, and the registers that take words and controls onto clk_word |
+| reset_sync | rtl/reset_sync.sv | both | reset release, one for each clock |
+| gearbox | rtl/gearbox.sv | clk_2g | 8:32 gearbox and the divider of clk_word |
+| lane_regs | rtl/lane_regs.sv | clk_2g | register file |
+| mm_detector | rtl/mm_detector.sv | clk_word | phase votes and dlev signs of a word |
+| cdr_loop | rtl/cdr_loop.sv | clk_word | second-order loop filter and phase accumulator |
+| pi_bank | rtl/pi_bank.sv | clk_word | one-code walk and interpolator decode, one register bank |
+| offset_cal | rtl/offset_cal.sv | clk_word | fe_trim and latch trim searches, cal_fail |
+| dlev_adapt | rtl/dlev_adapt.sv | clk_word | sign-sign LMS of the error threshold |
+| lock_detect | rtl/lock_detect.sv | clk_word | lock windows and dlev steadiness |
+| prbs_check | rtl/prbs_check.sv | clk_word | self-synchronising PRBS7 and PRBS31 checker |
+| train_seq | rtl/train_seq.sv | clk_word | training steps, time-outs and status |
+
+## Clocking
+
+The gearbox writes four bytes into data_word and err_word, which change on the clk_word fall. clk_word rises two clk_2g cycles later, so the word is stable for 1 ns either side of the edge that takes it. The register file keeps a copy of every control field and of every pending request, and these copies also change only on the clk_word fall. A clk_word register therefore never samples a clk_2g register on the edge where it changes, which keeps zero-delay simulation free of races between the two clocks.
+
+clk_word comes from its own two-bit divider in the gearbox, which counts in step with the gearbox's beat counter. The two are kept apart so that synthesis does not merge them and put a clock net into data logic. The flow must declare clk_word as a clock generated from clk_2g divided by 4 at the output of that divider's upper bit.
+
+Every path that starts on clk_2g and ends on clk_word is a register-to-register transfer. Timing tools see these with one clk_2g period, and all arithmetic starts from clk_word registers. Because clk_word lags clk_2g by the divider's clock-to-output delay, hold fixing may add delay on these transfers, which their one-period budget allows.
 
 ## Ports
 
@@ -42,13 +50,13 @@ The lane logic in rtl/ takes the 8-bit data and error words from the deserialise
 | train_step | out | 3 | current training step |
 | cal_fail, locked, prbs_ok, mission_mode, train_fail | out | 1 each | training flags |
 
-Every output comes from a flop or from a decode of flops, except reg_rdata. The word changes on the clk_word fall and is stable for the whole word period, so a consumer on the clk_word rise has 1 ns of setup and hold. word[7:0] is the first byte captured, and word[0] its earliest bit.
+Every output comes from a flop or from a decode of flops, except reg_rdata. word[7:0] is the first byte captured, and word[0] its earliest bit. The training outputs and the codes change on the clk_word rise.
 
-The first register write after reset is taken at the third clk_2g rise after rst_n rises. Writes before that are lost.
+The first register write after reset is taken at the third clk_2g rise after rst_n rises. Writes before that are lost. A write to a control register reads back at once, and reaches the word logic at the second clk_word rise after it at the latest. A start or a code load reaches it in the same time and acts exactly once. Writes may follow each other on consecutive clk_2g cycles. Requests written while the clk_word logic is still in reset wait for it, which takes up to 14 clk_2g cycles after rst_n rises.
 
 ## Registers
 
-Addresses not listed read as zero. Fields marked "idle" accept writes only while train_step is 0 or 7, and go straight to the code that the block drives.
+Addresses not listed read as zero. Code registers marked "idle" are loaded into the code that the block drives, and only while train_step is 0 or 7. A load at any other time is dropped.
 
 | Address | Name | Access | Bits | Reset | Meaning |
 |---|---|---|---|---|---|
@@ -61,8 +69,8 @@ Addresses not listed read as zero. Fields marked "idle" accept writes only while
 | 0x03 | LOOP_GAIN | write, read | 3:0 | 2 | kp_lock_shift, proportional step 2^-n code in steps 3 to 5 |
 | | | | 7:4 | 3 | kp_acquire_shift, proportional step 2^-n code in step 2 |
 | | | | 11:8 | 8 | ki_shift, integral step 2^-n code a word |
-| | | | 15:12 | 6 | dlev_shift, dlev step 2^-n code a sample |
-| 0x04 | LOCK_BOUND | write, read | 7:0 | 12 | integral travel allowed in a lock window, in integral steps |
+| | | | 15:12 | 7 | dlev_shift, dlev step 2^-n code a sample |
+| 0x04 | LOCK_BOUND | write, read | 7:0 | 16 | integral travel allowed in a lock window, in integral steps |
 | 0x05 | STATUS | read | 7:0 | 0 | step status, two bits a step (offset, threshold, lock, PRBS from bit 0) |
 | | | | 10:8 | 0 | train_step |
 | | | | 15:11 | 0 | train_fail, mission_mode, prbs_ok, locked, cal_fail (from bit 15) |
@@ -71,7 +79,7 @@ Addresses not listed read as zero. Fields marked "idle" accept writes only while
 | 0x07 | ERROR_COUNT | read | 15:0 | 0 | PRBS error flags since the PRBS step began, saturating |
 | 0x08 | FE_TRIM | read, write idle | 5:0 | 32 | fe_trim |
 | 0x09 to 0x0c | TRIM_DE, TRIM_DO, TRIM_EE, TRIM_EO | read, write idle | 5:0 | 32 | latch trims |
-| 0x0d | DLEV | read, write idle | 5:0 | 0 | dlev |
+| 0x0d | DLEV | read, write idle | 5:0 | 32 | dlev |
 | 0x0e | PI_CODE | read, write idle | 5:0 | 0 | pi_code on read. A write places the accumulator on that code and the lines walk to it one code a word |
 | | | | 13:8 | 0 | whole code of the phase accumulator |
 | 0x0f | INTEGRAL | read | 15:0 | 0 | integral register, signed, 2^-12 code a word |
@@ -84,6 +92,7 @@ Addresses not listed read as zero. Fields marked "idle" accept writes only while
 | 0x15 | PRBS_RUN | read | 10:0 | 0 | error-free words in a row, held at 1024 |
 | | | | 15 | 0 | the last checked word had an error |
 | 0x16 | LOCK_TRAVEL | read | 15:0 | 0 | integral travel over the last lock window, in 2^-12 code a word |
+| 0x17 | DLEV_ZERO | write, read | 5:0 | 32 | dlev code of a zero error threshold, held through offset calibration |
 
 ## Training
 
@@ -92,7 +101,7 @@ Training starts when 1 is written to the start bit. A start written while traini
 | train_step | Step | Action | Done when | Time-out |
 |---|---|---|---|---|
 | 0 | idle | codes hold their reset or written values | start written | none |
-| 1 | offset calibration | cal on, ctle_code loaded, dlev 0, trims searched | all six searches ended and no latch raised cal_fail | 2048 words from the step's start |
+| 1 | offset calibration | cal on, ctle_code loaded, dlev at DLEV_ZERO, trims searched | all six searches ended and no latch raised cal_fail | 2048 words from the step's start |
 | 2 | threshold and phase | dlev adapts, loop on at the acquisition gain | dlev within +-1 code of one value for 256 words | 4000 words from reset, shared with step 3 |
 | 3 | lock | loop at full gain, lock windows run | two lock windows in a row pass | as step 2 |
 | 4 | PRBS check | checker runs, error count cleared at entry | 1024 error-free words in a row (prbs_ok) | 4096 words from the step's start |
@@ -105,15 +114,15 @@ The lane stays in step 4 after prbs_ok until mission_request is set, and moves t
 
 With cal on, the first CTLE's inputs are shorted, so a latch that decides 1 has its threshold below its input and its code must rise. Six searches run in this order: fe_trim on the even data latch, fe_trim on the odd data latch, then trim_de, trim_do, trim_ee and trim_eo. The latch trims start at 32, and fe_trim is set to the rounded-up mean of its two results before the latch searches.
 
-Each search is a six-bit successive approximation. A trial code is written, the count waits 16 clk_2g cycles (4 words) so that every decision made with the previous code has left the sampler-to-logic pipeline, and then 64 decisions of that latch are counted over 16 cycles. More than 32 ones keep the trial bit. The latch trims are clamped to the TRIM_RANGE bounds before every write, because beyond them a trim overpowers the reading pair. fe_trim searches all 64 codes.
+Each search is a six-bit successive approximation. A trial code is written and the count waits 6 words, which covers 4 words of sampler-to-logic latency and the 2 words that the gearbox and the clk_word input registers add. Only then are 64 decisions of that latch counted, 16 a word over 4 words. More than 32 ones keep the trial bit. The latch trims are clamped to the TRIM_RANGE bounds before every write, because beyond them a trim overpowers the reading pair. fe_trim searches all 64 codes.
 
-After the last bit the result is written and counted once more. If a latch trim sits at its high bound and still gives more than 32 ones, or at its low bound with fewer than 32, cal_fail is raised and the latch is flagged in CAL_RESULT. A search costs 7 measurements of 8 words, so the whole step takes about 340 words.
+After the last bit the result is written and counted once more. If a latch trim sits at its high bound and still gives more than 32 ones, or at its low bound with fewer than 32, cal_fail is raised and the latch is flagged in CAL_RESULT. A search costs 7 measurements of 10 words, so the whole step takes about 470 words.
 
 ## Phase detector
 
-For each pair of adjacent samples with both data decisions at 1, the vote is e(k) - e(k-1), where k is the later sample. This is d(k-1)e(k) - d(k)e(k-1) restricted to the pairs where the single +dlev error slicer gives the sign of the error. The expected vote is h1 - h-1, so a positive vote means the sampling is early and the code must rise. The pair across two bytes uses the last bit of the previous byte. The votes of a word are summed, and the loop uses only the sign of the sum.
+For each pair of adjacent samples with both data decisions at 1, the vote is e(k) - e(k-1), where k is the later sample. This is d(k-1)e(k) - d(k)e(k-1) restricted to the pairs where the single +dlev error slicer gives the sign of the error. The expected vote is h1 - h-1, so a positive vote means the sampling is early and the code must rise. The first pair of a word uses the last sample of the previous word. The votes of a word are summed and registered, and the loop uses only the sign of the sum.
 
-The error threshold adapts on every sample with d = 1. e = 1 adds 2^-6 code to dlev and e = 0 subtracts it, so dlev settles on the median of the data-latch input for ones, which is h0 when the phase is right.
+The error threshold adapts on every sample with d = 1, starting from DLEV_ZERO. e = 1 adds 2^-7 code to dlev and e = 0 subtracts it (dlev_shift at its reset value), so dlev settles on the median of the data-latch input for ones, which is h0 when the phase is right. The dlev DAC steers a constant total, so its zero threshold lies near code 32 and lower codes give negative thresholds. The LMS may use every code from 0 to 63. With about 16 ones a word, dlev can move one code in 8 words, so it reaches h0 from its zero code within a few hundred words. A step of 2^-6 code locked the testbench sweep below as fast in most cases but let dlev wander by two codes where the levels of the ones leave a gap around h0, which stretched step 2 of one run to 1400 words and its lock to 2767 words. At 2^-7 the same eight points locked within 1369 words.
 
 ## Loop
 
@@ -124,6 +133,8 @@ The loop updates once a word with v = -1, 0 or +1, the sign of the word's vote s
 | integral I | I += Ki v, saturating | 15 bits signed | +-4 codes a word |
 | phase P | P += I + Kp v, wrapping | 18 bits | modulo 64 codes, never clamped |
 
+The phase takes the integral of the previous word, so the two adders work side by side within one clk_word period. The step sizes are registered from LOOP_GAIN, which keeps the shifters off the loop path.
+
 pi_bank compares the whole code of P with pi_code after each update and moves pi_code one code toward it by the shorter way round. The lines are decoded from the new code and registered with it in one bank, so each update changes one unit line, plus the polarity line on the four steps into an axis code.
 
 We chose the gains from these figures:
@@ -131,11 +142,11 @@ We chose the gains from these figures:
 - A code is 1.953 ps and a word is 32 UI (2000 ps).
 - 200 ppm of frequency offset moves the phase 0.2048 codes a word.
 - 0.3 UIpp of jitter at 1 MHz is 9.6 codes peak to peak with a period of 500 words. Its peak slope is 4.8 x 2 pi / 500 = 0.060 codes a word, and its peak rate of change of frequency is 4.8 x (2 pi / 500)^2 = 7.6e-4 codes a word per word.
-- The loop delay D is about 3 words: 2 words from the sampler to the logic, half a word on average to sum the votes, and one clk_2g cycle each in the loop filter and the interpolator bank.
+- The loop delay D is about 6 words: 2 words from the sampler to the logic, about one word in the gearbox and the clk_word input register, and one word each in the vote register, the loop registers and the interpolator bank.
 
 The integral carries the frequency offset. With Ki = 2^-8 code a word (16 LSB), it reaches 0.2048 codes a word after 52 votes of one sign, and it can change by 3.9e-3 codes a word per word, five times the 7.6e-4 that the jitter asks of it. The proportional step Kp = 2^-2 code covers the jitter slope four times over, so the phase follows the jitter while the integral lags it.
 
-The proportional path must dominate the integral over the loop delay, or a bang-bang loop of second order oscillates. Over D the integral moves at most Ki D = 0.012 codes a word, 5% of Kp, so the loop behaves as a first-order bang-bang loop with a slow frequency estimate. Its phase dithers by about Kp D = 0.75 code either way (1.5 ps). The proportional step stays below one code, as DR5 requires.
+The proportional path must dominate the integral over the loop delay, or a bang-bang loop of second order oscillates. Over D the integral moves at most Ki D = 0.023 codes a word, 9% of Kp, so the loop behaves as a first-order bang-bang loop with a slow frequency estimate. Its phase dithers by about Kp D = 1.5 codes either way (2.9 ps, 0.05 UI). The proportional step stays below one code, as DR5 requires.
 
 In step 2 the proportional step is 2^-3 code, which keeps the phase quieter while dlev settles. The integral does the frequency pull-in alone at this gain, and the phase slips by at most a few codes while it charges.
 
@@ -150,9 +161,9 @@ Lock is judged on the loop state over a window of 32 words that restarts at ever
 
 Lock is declared when two windows in a row pass. A detector that sees every e equal gives no nonzero vote, so a blind loop never locks (DR1).
 
-The integral bound follows from the jitter (DR13). Over a 32-word window, following 0.3 UIpp at 1 MHz moves the integral by up to 7.6e-4 x 32 = 0.024 codes a word, which is 6.2 integral steps. We allow twice that for the bang-bang dither, 12 steps (192 LSB, 0.047 codes a word). While the loop is still pulling in frequency the integral moves up to 32 steps a window, so the bound rejects any window in which the integral still ramps at more than 3/8 of its full rate.
+The integral bound follows from the jitter and the loop gains (DR13). Over a 32-word window, following 0.3 UIpp at 1 MHz moves the integral by up to 7.6e-4 x 32 = 0.024 codes a word, which is 6.2 integral steps. The bang-bang limit cycle has a period of about 2D words, so within a window the integral also swings by about D = 6 steps. We set the bound to 16 steps (256 LSB, 0.0625 codes a word), which covers both with some margin. While the loop is still pulling in frequency the integral moves up to 32 steps a window, so the bound rejects any window in which the integral still ramps at more than half its full rate.
 
-Under jitter the vote balance test is the one that fails most often, because about 115 nonzero votes a window give a random spread of about 11 against a bound of 14. That is why one passing window is not enough and why windows keep running after lock, where LOCK_NONZERO, LOCK_VOTES and LOCK_TRAVEL show the live state.
+The vote balance is the test that fails most often under jitter. About 110 nonzero votes a window have a random spread of about 10 against a bound of 14, and following the jitter biases the votes further. In the testbench about half the windows fail after lock, yet two passing windows in a row still come soon enough for lock well within 4000 words. The windows keep running after lock, and LOCK_NONZERO, LOCK_VOTES and LOCK_TRAVEL show their state, but bit 15 of LOCK_NONZERO is not a dependable live lock flag.
 
 ## PRBS check
 
@@ -160,7 +171,7 @@ The checker predicts each bit of the word from the bits 7 and 6 (PRBS7, x^7 + x^
 
 ## Mission mode
 
-In mission mode the trims, dlev and ctle_code hold their trained values. Writes to CTLE still change the register but not the output until training is started again. The loop keeps tracking at the lock gain, the PRBS checker keeps counting, and the lock windows keep running as a live indicator.
+In mission mode the trims, dlev and ctle_code hold their trained values. Writes to CTLE still change the register but not the output until training is started again. The loop keeps tracking at the lock gain, the PRBS checker keeps counting, and the lock windows keep running as a live indicator. With dlev frozen, the phase detector only votes on pairs of ones that straddle it, so its gain depends on how widely the data-latch levels spread around the frozen dlev.
 
 ## Verification
 
@@ -169,13 +180,14 @@ These runs were made on the RTL as it stands:
 | Run | Command | Result |
 |---|---|---|
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | no warning, no waiver |
-| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, about 4000 cells and 520 flops |
+| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, about 5100 cells and 930 flops |
 | reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
-| functional | `make rtl-test` (Icarus 13) | see below |
+| functional | `make rtl-test` (Icarus 13, about 75 s) | 20 passed, 0 failed |
+| training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
 
 The reset testbench (tests/rtl/reset_tb.sv) asserts rst_n with no clock running, runs 20 clocks in reset and 64 after release with changing data and err, and reads every register address. An output bit counts as unknown if it is X or Z at any of these checks.
 
-The functional testbench (tests/rtl/logic_tb.sv) drives the logic from a behavioural lane. The pulse is 80 mV high and asymmetric (35 ps ahead of its peak, 50 ps behind), every trim and dlev step is 1.9 mV, each latch has its own offset and 1 mV rms of noise, trims beyond codes 8 and 56 overpower their latch, and decisions reach the logic 8 clk_2g cycles (2 words) after they are made. Its cases are listed below.
+The functional testbench (tests/rtl/logic_tb.sv) drives the logic from a behavioural lane. The pulse is 80 mV high and asymmetric (35 ps ahead of its peak, 50 ps behind), every trim step is 1.9 mV, a dlev step is 4.6 mV with a zero threshold at code 32, each latch has its own offset and 1 mV rms of noise, trims beyond codes 8 and 56 overpower their latch, and decisions reach the logic 8 clk_2g cycles (2 words) after they are made. Its cases are listed below.
 
 | Case | Checks |
 |---|---|
@@ -186,14 +198,25 @@ The functional testbench (tests/rtl/logic_tb.sv) drives the logic from a behavio
 | plus, minus | +200 ppm with PRBS31 from code 60, -200 ppm with PRBS7 from code 10, both with 0.3 UIpp at 1 MHz: mission mode reached, lock within 4000 words, no PRBS error over 3000 words of mission mode |
 | blind | err held low after calibration: lock never reported, the lock step times out |
 
-The last full run passed all 20 checks. Its figures:
+The figures of the last `make rtl-test`:
 
 | Case | Figure |
 |---|---|
-| offset | step 1 ended 348 words after the start write, residuals -1.60, -1.50, -0.40 and -0.30 mV against 1.9 mV a code |
-| plus | lock at 1148 words from reset, 0 PRBS errors in 3000 words of mission mode, worst integral travel 160 LSB (10 steps) in a window, 30 of 93 mission windows failed the lock test |
-| minus | lock at 919 words from reset, 0 PRBS errors in 3000 words of mission mode, worst integral travel 144 LSB (9 steps), 93 of 93 mission windows failed the lock test |
+| offset | step 1 ended 468 words after the start write, residuals -1.60, -1.50, -0.40 and -0.30 mV against 1.9 mV a code |
+| plus | lock at 1100 words from reset, 0 PRBS errors in 3000 words of mission mode, worst integral travel 144 LSB (9 steps) in a window, 93 of 93 mission windows failed the lock test |
+| minus | lock at 1185 words from reset, 0 PRBS errors in 3000 words of mission mode, worst integral travel 208 LSB (13 steps), 60 of 93 mission windows failed the lock test |
 
-The mission windows are not judged by the testbench. In the plus case the failures came from the vote balance. In the minus case, the first five windows printed had 43 to 63 nonzero votes, below the 64 that a window needs. The testbench pulse has little ISI (h1 is 0.21 of h0), so with PRBS7 and dlev near h0 few pairs of ones straddle dlev. Lock was still declared in step 3, but LOCK_NONZERO bit 15 is a poor live indicator on such a channel. A 64-vote floor over 32 words suits a lossier channel than this pulse, and the logic bench around the lane model is where it must be judged.
+The mission windows are not judged by the testbench. Where about half of them fail, the vote balance is the cause. Where all of them fail, dlev froze at code 48 and the windows held far fewer than 64 nonzero votes (0 to 22 in a traced PRBS7 run). The testbench pulse has little ISI and only 1 mV of noise, so the ones sit at a few discrete levels, and a frozen dlev (4.6 mV a code) that falls between two of them leaves almost no pair of ones straddling it. Before mission mode the adapting dlev dithers across a level, which is how the same runs gathered enough votes to lock. The loop still tracked with the few votes left and made no error in 3000 words, but its phase gain in mission mode depends on where dlev froze. A real channel with more ISI, or more noise, spreads the levels, and the lane model is where this must be judged.
 
-The self-checking bench that closes these loops around the lane model is separate from rtl/ and was not run here.
+`make rtl-sweep` trains the logic at both frequency offsets, each at four jitter phases and from spread start codes, with PRBS31 and the other settings of the plus case. Every point reached mission mode with no PRBS error in 3000 words.
+
+| Offset | Jitter phase | Start code | Lock | Worst integral travel | Mission windows failed |
+|---|---|---|---|---|---|
+| +200 ppm | 0 | 5 | 1080 words | 256 LSB | 48 of 93 |
+| +200 ppm | pi/2 | 28 | 1028 words | 224 LSB | 54 of 93 |
+| +200 ppm | pi | 51 | 1369 words | 208 LSB | 45 of 93 |
+| +200 ppm | 3 pi/2 | 10 | 1200 words | 224 LSB | 48 of 93 |
+| -200 ppm | 0 | 33 | 1231 words | 160 LSB | 93 of 93 |
+| -200 ppm | pi/2 | 56 | 1039 words | 240 LSB | 50 of 93 |
+| -200 ppm | pi | 15 | 989 words | 224 LSB | 51 of 93 |
+| -200 ppm | 3 pi/2 | 38 | 1337 words | 144 LSB | 93 of 93 |

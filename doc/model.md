@@ -29,7 +29,7 @@ The sampling instant of a latch in clock period k is
 
 where T is the 125 ps clock period and U is the instant table unwrapped over one turn, so that neighbouring codes differ by less than T/2 and one turn of 64 codes adds exactly T. The model keeps an interpolator position that counts codes without wrapping. Each new code from the logic moves it by the shorter way round, so the phase stays continuous when the code wraps from 63 to 0. The odd data latch is placed half a period after the even one, and each error latch beside its data latch.
 
-The buffers are static, so the model samples the CTLE output at the latch's own instant and leaves out the buffers' delay, which the parameter file does not carry. A code found by the model therefore samples the transistor lane earlier on its eye by that delay.
+The buffers are static, so their delay is taken out of every sampling instant: the model samples the CTLE output buffer_delay_ps before the latch's own instant. The model bench takes that delay as the lag at which the data buffer's static table best reproduces the data-latch input of its response run (3 ps at tt, ss_cold and ff_cold).
 
 Each clk_2g cycle holds four clock periods and so eight data and eight error decisions. data[0] is the even latch's decision in the first period. The word sampled in cycle m is presented to the logic at the clk_2g rise that ends cycle m + latency_words - 1, so a latency of one cycle means capture at the end of the sampling cycle. The logic's codes take effect for the samples of the next cycle. The interpolator code is decoded back from pi_unit, pi_sign_i and pi_sign_q with the decode of the interpolator note (Interpolator control decode, section Decode), and a line pattern that no code drives stops the run with an error.
 
@@ -87,6 +87,7 @@ Plain text, one item a line, `KEY value value ...`. A '#' starts a comment, and 
 | cal_data_mv, cal_error_mv | 1 each | data-latch and error-latch input with cal on (CTLE inputs shorted), fe_trim 32, dlev 0 |
 | instant_de_ps, instant_do_ps, instant_ee_ps, instant_eo_ps | 64 values each | absolute sampling instant of the latch at each interpolator code, in [0, 125) ps from t=0 of the bench clocks (I clock rising zero crossing at t=0). Driver bit edges lie at whole multiples of ui_ps. The instant is the latch clock crossing less the latch's measured decision lead. Over 64 codes the instants must advance by exactly one clock period |
 | latch_lead_ps | 1 | the measured decision lead used |
+| buffer_delay_ps | 1 | delay of the buffers from the CTLE output to the latch inputs, not negative |
 | latency_words | 1 | whole clk_2g cycles, at least 1, from the cycle in which a bit is sampled to the clk_2g rise at which the logic captures it |
 
 ## Stimulus file
@@ -118,4 +119,4 @@ build/bin/logic_bench closes the Verilated logic's loops around the model on tes
 | one_interpolator_line_an_update | -200 ppm with jitter, codes rising through several turns | no update changes more than one line, except a unit line with the polarity line on the four axis steps, and every axis step is crossed |
 | offset_5mv_latency_2_words | every latch 5 mV high, latency 8 clk_2g cycles, no noise | calibration passes and every trim lands within 1 LSB |
 
-tests/cases/tt.params is synthetic. `make model-cases` remakes it from closed-form shapes in src/model/synthetic_params.cpp: a Gaussian edge of 30 - 2.2 code ps sigma with a slow tail that droops below code 4 and overshoots above it, a tanh buffer, linear DACs of 2.4 mV (fe_trim) and 2.3 mV (dlev) a code, latch trims of 2.45 mV a code that overpower the latch beyond codes 8 and 56, latch offsets of +3.1, -2.4, +1.7 and -4.2 mV, and instants of 1.953 ps a code with 0.6 ps of periodic nonlinearity. Code 6 wins its channel sweep with h0 near 73 mV.
+tests/cases/tt.params is synthetic. `make model-cases` remakes it from closed-form shapes in src/model/synthetic_params.cpp: a Gaussian edge of 30 - 2.2 code ps sigma with a slow tail that droops below code 4 and overshoots above it, a tanh buffer, linear DACs of 2.4 mV (fe_trim) and 4.6 mV (dlev) a code, with the error buffer held about 143 mV high at dlev 0 so that the threshold passes zero at code 32 as in the lane, latch trims of 2.45 mV a code that overpower the latch beyond codes 8 and 56, latch offsets of +3.1, -2.4, +1.7 and -4.2 mV, and instants of 1.953 ps a code with 0.6 ps of periodic nonlinearity. Code 6 wins its channel sweep with h0 near 73 mV.
