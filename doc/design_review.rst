@@ -164,3 +164,64 @@ signoff/pending until the part that covers it exists.
        the two codes.
      - Logic bench (pending row review-fe-trim-split)
      - Not built
+
+Review of the training plan
+---------------------------
+
+The plan of the logic, the model and the corner work was read once more by a reviewer who had
+no part in it, against the lane as it stood after its first landing. Five faults came with
+their cases, and the plan was fixed before the work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Test exists
+   * - DR11
+     - An isolated pulse swings the latch input to about 2h0, where the buffers compress it,
+       so a model built on it reads the eye 10 to 15% low (81 against 137 mVppd at tt).
+     - model_agreement at every corner
+     - The model takes the linear response at the CTLE output, as half the difference of
+       two runs with one bit flipped, and each buffer's static DC transfer, with the
+       buffers' delay taken out of the sampling instants.
+     - The lane bench's replay eye against the transistor eye at tt first, then
+       model_agreement at every corner.
+     - Yes: lane bench (eye_height_error_pct)
+   * - DR12
+     - Benches that share nothing repeat the block runs, and the plan came to 210 to 300
+       CPU minutes against 200.
+     - Nothing lands on two cores
+     - One transient walks all 64 interpolator codes, one transient a seed steps the trims,
+       the lane decks keep the least bit count, and every bench prints its CPU time.
+     - .ci/run prints each bench's CPU time and the total.
+     - Yes: .ci/run
+   * - DR13
+     - A 256-word lock window is half the 1 MHz jitter period, so a fixed 4 LSB integral
+       test fails over most jitter phases.
+     - cdr_lock and the PRBS31 rows
+     - The integral bound comes from the loop gains (doc/logic.md), windows restart every
+       32 words, and the model's 64 runs spread the jitter phase as well as the start phase.
+     - cdr_lock over 64 start phases; the logic bench starts +200 ppm at 16 jitter phases
+       and reports the slowest.
+     - Yes: model and logic benches
+   * - DR14
+     - Each binary DAC bit is one device, so the 32-unit bit is about 2.3 LSB off and logic
+       working from nominal steps lands 8 to 9 mV off near the carry.
+     - offset_residual
+     - Each seed's bit currents are read from one operating point and give the calibration
+       that seed's own transfer. The residual is measured on transistors at the final codes.
+     - The offset bench prints each seed's residual beside its DAC transfer.
+     - Yes: offset bench
+   * - DR15
+     - Beyond codes 8 and 56 a trim overpowers its latch, so the search never ends at 0 or
+       63 and cal_fail is never raised.
+     - Uncalibrated latch with no flag
+     - Each search is bounded to its working range, held in registers, and cal_fail is
+       raised when a result sits at a bound while its latch still decides toward it.
+     - The logic bench's cal_fail case on tables that hold the overpowered codes.
+     - Yes: logic bench (trim_end_raises_cal_fail)

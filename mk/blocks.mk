@@ -2,21 +2,10 @@
 BLOCKS_OBJ := $(BUILD)/obj/src/lane/responses.o $(BUILD)/obj/src/lane/latency.o $(BUILD)/obj/src/lane/params.o \
 	$(BUILD)/obj/src/lane/spice.o $(BUILD)/obj/src/lane/stimulus.o $(BUILD)/obj/src/lane/deck.o
 
-PROGRAMS += $(BIN)/block_params
 TESTS += $(BIN)/test_blocks
-
-# The threshold tables drive ngspice through its shared library.
-$(BIN)/block_params: $(BUILD)/obj/src/lane/block_params.o $(BUILD)/obj/src/lane/instants.o \
-		$(BUILD)/obj/src/lane/thresholds.o $(BLOCKS_OBJ) $(BUILD)/lib/libmeas.a
-	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -o $@ $^ -lngspice -pthread
 
 # The round trip goes through the model's own reader.
 $(BIN)/test_blocks: $(BUILD)/obj/tests/test_blocks.o $(BUILD)/obj/src/model/params.o $(BLOCKS_OBJ) \
 		$(BUILD)/lib/libmeas.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^
-
-.PHONY: blocks
-blocks: $(BIN)/block_params
-	signoff sim signoff/lane.toml blocks --corner tt

@@ -116,6 +116,14 @@ CHECK_CASE(main_cursor_either_side) {
     check::throws([] { lane::main_cursor_mv(lane::Response{0, 0, {}}); }, "empty response");
 }
 
+CHECK_CASE(peak_time_from_the_first_sample) {
+    lane::Response early{0, 875, {1, 9, 4, 2}};
+    lane::Response late{0, 875, {1, 4, 2, 9}};
+    check::near(lane::peak_time_ps(early), 876, 1e-9, "peak one sample after t0");
+    check::near(lane::peak_time_ps(late), 878, 1e-9, "peak three samples after t0");
+    check::throws([] { lane::peak_time_ps(lane::Response{0, 0, {}}); }, "empty response");
+}
+
 CHECK_CASE(pulse_eye_from_cursors) {
     // Cursors of 60, 10 and -5 mV a UI apart at 1 ps: 2 (60 - 10 - 5) = 90 mVppd.
     lane::Response response{6, 875, std::vector<double>(400, 0.0)};

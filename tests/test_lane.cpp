@@ -1,4 +1,6 @@
+#include <cmath>
 #include "check.h"
+#include "lane/lane_run.h"
 #include "lane/stimulus.h"
 
 #include <cstdlib>
@@ -87,6 +89,50 @@ CHECK_CASE(pi_decode_one_line_a_step) {
 CHECK_CASE(pi_decode_range) {
     check::throws([] { lane::pi_decode(-1); }, "code -1");
     check::throws([] { lane::pi_decode(64); }, "code 64");
+}
+
+// LANE RUN
+CHECK_CASE(mean_instant_takes_the_lead_off) {
+    double got = lane::mean_instant({50e-12, 175e-12, 300e-12}, 5e-12, 125e-12);
+    check::near(got, 45e-12, 1e-18, "crossings at 50 ps less a 5 ps lead");
+    check::near(lane::mean_instant({50e-12}, -5e-12, 125e-12), 55e-12, 1e-18, "a negative lead adds");
+}
+
+CHECK_CASE(mean_instant_across_the_period) {
+    double got = lane::mean_instant({124e-12, 126e-12, 249e-12, 251e-12}, 0, 125e-12);
+    double distance = std::fabs(std::remainder(got, 125e-12));
+    check::near(distance, 0, 1e-15, "crossings either side of the period average to 0");
+    check::require(got >= 0 && got < 125e-12, "inside one period");
+}
+
+CHECK_CASE(mean_instant_rejects_bad_input) {
+    check::throws([] { lane::mean_instant({}, 0, 125e-12); }, "no crossing");
+    check::throws([] { lane::mean_instant({0, 62.5e-12}, 0, 125e-12); }, "crossings half a period apart");
+    check::throws([] { lane::mean_instant({1e-12}, 0, 0); }, "zero period");
+}
+
+CHECK_CASE(lane_stimulus_layout) {
+    lane::LaneStimulus stimulus = lane::lane_stimulus();
+    check::require(stimulus.bits.size() == 221, "221 driven bits, got " + std::to_string(stimulus.bits.size()));
+    check::near(stimulus.start, 125e-12, 1e-18, "first driven edge after two held bits");
+    check::require(stimulus.compare_first == 14 && stimulus.compare_count == 127, "compared window");
+    int ones = 0;
+    for (int k = 0; k < 127; ++k) ones += stimulus.bits[stimulus.compare_first + k];
+    check::require(ones == 64, "a PRBS7 period holds 64 ones");
+}
+
+CHECK_CASE(stimulus_text_lines) {
+    lane::LaneStimulus stimulus;
+    stimulus.bits = {1, 0, 1};
+    stimulus.start = 125e-12;
+    stimulus.compare_first = 1;
+    stimulus.compare_count = 2;
+    stimulus.period = 3;
+    std::string text = lane::stimulus_text(stimulus);
+    check::require(text.find("ui_ps 62.5000\n") != std::string::npos, "ui");
+    check::require(text.find("start_ps 125.0000\n") != std::string::npos, "start");
+    check::require(text.find("bits 1 0 1\n") != std::string::npos, "bits in order");
+    check::require(text.find("compare_first 1\ncompare_count 2\n") != std::string::npos, "window");
 }
 
 int main() { return check::run("lane"); }

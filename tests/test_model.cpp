@@ -194,9 +194,23 @@ CHECK_CASE(unwrap_rejects_a_table_that_does_not_turn) {
     Params params = small_params();
     for (double& value : params.instant_ps[odd_error]) value = 40.0;
     check::throws([&] { unwrap_instants(params); }, "flat instants");
-    Params reversed = small_params();
-    for (int code = 0; code < pi_codes; ++code) reversed.instant_ps[even_data][code] = small_params().instant_ps[even_data][63 - code];
-    check::throws([&] { unwrap_instants(reversed); }, "phase falling with code");
+    Params mixed = small_params();
+    for (int code = 0; code < pi_codes; ++code) mixed.instant_ps[even_data][code] = small_params().instant_ps[even_data][63 - code];
+    check::throws([&] { unwrap_instants(mixed); }, "one latch turning against the others");
+}
+
+CHECK_CASE(reversed_interpolator_turns_back) {
+    Params params = small_params();
+    for (int latch = 0; latch < latches; ++latch)
+        for (int code = 0; code < pi_codes; ++code)
+            params.instant_ps[latch][code] = small_params().instant_ps[latch][(pi_codes - code) % pi_codes];
+    InstantTable table = unwrap_instants(params);
+    double step = 125.0 / 64;
+    check::near(table.turn_ps, -125, 1e-9, "a turn takes a period off");
+    check::near(sampling_instant_ps(table, even_data, 0, 1), 100 - step, 1e-9, "code 1 a step earlier");
+    check::near(sampling_instant_ps(table, even_data, 0, 64), 100 - 125, 1e-9, "code 0 a turn on");
+    check::near(sampling_instant_ps(table, even_data, 0, 65) - sampling_instant_ps(table, even_data, 0, 64), -step,
+                1e-9, "still falling after the wrap");
 }
 
 // SLICER

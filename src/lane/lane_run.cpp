@@ -20,7 +20,6 @@ namespace lane {
 
 namespace {
 
-constexpr double max_step = 4e-12;   // a quarter of an edge
 constexpr double clock_period = 2 * ui;
 
 void write_eye_traces(const std::string& path, const std::vector<double>& time, const std::vector<double>& volts,
@@ -44,11 +43,11 @@ void write_eye_traces(const std::string& path, const std::vector<double>& time, 
 // STIMULUS
 LaneStimulus lane_stimulus() {
     LaneStimulus stimulus;
-    int total_bits = lead_bits + compared_min + delay_span + tail_bits;
+    int total_bits = prbs_lead_bits + compared_min + prbs_delay_span + prbs_tail_bits;
     meas::Prbs generator = meas::prbs7();
-    stimulus.bits = generator.bits(total_bits - hold_bits);
-    stimulus.start = hold_bits * ui;
-    stimulus.compare_first = lead_bits - hold_bits;
+    stimulus.bits = generator.bits(total_bits - prbs_hold_bits);
+    stimulus.start = prbs_hold_bits * ui;
+    stimulus.compare_first = prbs_lead_bits - prbs_hold_bits;
     stimulus.compare_count = compared_min;
     stimulus.period = 127;
     return stimulus;
@@ -104,7 +103,7 @@ std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneSt
          << bus("dl", codes.dlev, 6) << pi_controls(codes.pi)
          << reset_state("Xlane", corner.vdd)
          << ".control\n"
-         << "tran 1p " << fmt("%.4e", stop) << " 0 " << fmt("%.1e", max_step) << "\n"
+         << "tran 1p " << fmt("%.4e", stop) << " 0 " << fmt("%.1e", lane_max_step) << "\n"
          << "let latch = v(xlane.dinp) - v(xlane.dinn)\n"
          << "let clock = v(xlane.ckdp) - v(xlane.ckdn)\n"
          << "let term = v(rxp) - v(rxn)\n"
@@ -139,13 +138,13 @@ LaneResult run_lane(const Corner& corner, const LaneCodes& codes, const LaneStim
     std::vector<int> received = meas::bits_from_lines(lines);
 
     // ALIGNMENT
-    int tail = (int)sent.size() - stimulus.compare_first - stimulus.compare_count - delay_span;
+    int tail = (int)sent.size() - stimulus.compare_first - stimulus.compare_count - prbs_delay_span;
     if (tail < 0) throw std::runtime_error("lane: stimulus too short for its compared bits");
     std::vector<int> compared(sent.begin() + stimulus.compare_first, sent.end() - tail);
     double earliest = start + stimulus.compare_first * ui + settings.front_delay;
     int delay_min = (int)std::floor((earliest - capture.front()) / ui) - 8;
     meas::Alignment alignment =
-        meas::align_by_delay(compared, received, delay_min, delay_min + delay_span, compared_min);
+        meas::align_by_delay(compared, received, delay_min, delay_min + prbs_delay_span, compared_min);
     result.errors = alignment.errors;
     result.bits = alignment.compared;
     result.latency_bits = alignment.delay;

@@ -19,14 +19,14 @@ struct LaneCodes {
 };
 
 // PRBS7 STIMULUS
-// The driver legs sit at the common mode for the operating point and the first hold_bits,
+// The driver legs sit at the common mode for the operating point and the first prbs_hold_bits,
 // then carry PRBS7 from its default seed. Bits from compare_first on are compared and form
 // the eye; the tail leaves room for the channel and the pipeline.
-constexpr int lead_bits = 16;
-constexpr int hold_bits = 2;
+constexpr int prbs_lead_bits = 16;
+constexpr int prbs_hold_bits = 2;
 constexpr int compared_min = 127;
-constexpr int delay_span = 32;       // latency search, bits
-constexpr int tail_bits = 48;
+constexpr int prbs_delay_span = 32;       // latency search, bits
+constexpr int prbs_tail_bits = 48;
 
 struct LaneStimulus {
     std::vector<int> bits;  // driven bits, the first at start

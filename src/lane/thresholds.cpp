@@ -229,8 +229,7 @@ struct Timeline {
 // A draw with nominal tables skips the gain step, which does not depend on the draw.
 Timeline timeline(const SessionSettings& settings) {
     Timeline t;
-    bool nominal = settings.nominal.has_value();
-    t.cal_on = nominal ? 50e-12 : 500e-12;
+    t.cal_on = settings.nominal ? 50e-12 : 500e-12;
     t.levels = t.cal_on + 200e-12;
     t.release = t.levels + (level_count(settings) * level_periods(settings) + 1) * period;
     t.end = t.release + (release_periods + zero_periods + 3 * settings.ramp_periods + 3) * period;
@@ -449,9 +448,21 @@ std::string set_line(const std::string& net, int level, double vdd) {
     return "alter vc_" + net + " dc = " + fmt("%.4f", level ? vdd : 0.0);
 }
 
-void set_bus(Session& session, const std::string& prefix, int value, double vdd) {
-    for (int bit = 0; bit < 6; ++bit) session.command(set_line(prefix + std::to_string(bit), (value >> bit) & 1, vdd));
-}
+// Only the lines that change are altered, and the bus remembers what it drives.
+class Bus {
+public:
+    Bus(const std::string& prefix, int value) : prefix_(prefix), value_(value) {}
+
+    void set(Session& session, int value, double vdd) {
+        for (int bit = 0; bit < 6; ++bit)
+            if (((value ^ value_) >> bit) & 1) session.command(set_line(prefix_ + std::to_string(bit), (value >> bit) & 1, vdd));
+        value_ = value;
+    }
+
+private:
+    std::string prefix_;
+    int value_;
+};
 
 const char* const trim_prefix[sampling_latches] = {"tde", "tdo", "tee", "teo"};
 const char* const latch_node[sampling_latches] = {"xdemux_data.e1", "xdemux_data.o1", "xdemux_error.e1", "xdemux_error.o1"};
@@ -540,9 +551,9 @@ double mean_input(const std::vector<Sample>& samples) {
 // THE SESSION
 SeedRun run_session(const Corner& corner, const SessionSettings& settings, const Calibration& calibrate,
                     const std::string& name) {
-    const bool nominal = settings.nominal.has_value();
+    const bool draw = settings.nominal.has_value();
     size_t levels = level_count(settings);
-    if (!nominal && (levels < 2 || settings.dlev_offsets.size() != levels))
+    if (!draw && (levels < 2 || settings.dlev_offsets.size() != levels))
         throw std::runtime_error("session: tables without nominal ones need two or more levels in equal lists");
     if (settings.cal_dlev < 0 || settings.cal_dlev > 63) throw std::runtime_error("session: cal_dlev outside 0..63");
     if (settings.ramp_periods < 8 || !(settings.ramp_mv > 0)) throw std::runtime_error("session: bad ramp");
@@ -573,10 +584,13 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
 
     SeedRun run;
     Tables& tables = run.tables;
+    Bus fe_bus("fe", 32), dlev_bus("dl", 32);
+    std::vector<Bus> trim_bus;
+    for (int latch = 0; latch < sampling_latches; ++latch) trim_bus.emplace_back(trim_prefix[latch], 32);
 
     // BIT CURRENTS AT THE OPERATING POINT
     session.advance(2e-12, transient);
-    if (!nominal) run.nodeset = write_nodeset(session.log_text(), corner.dir + "/" + name + ".nodeset");
+    if (!draw) run.nodeset = write_nodeset(session.log_text(), corner.dir + "/" + name + ".nodeset");
     for (int dac = 0; dac < dacs; ++dac)
         for (int bit = 0; bit < 6; ++bit) {
             std::string vector = std::string("bit_") + dac_names[dac] + std::to_string(bit);
@@ -596,6 +610,7 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     double error_op_mv = 1e3 * (session.last("einp") - session.last("einn"));
     int fe_centre = clamp_code(32 + data_op_mv / fe_step_mv);
     int dlev_centre = clamp_code(32 + error_op_mv / dlev_step_mv);
+
     // Predicted input change from one code to another, with this draw's bit currents and the
     // nominal slope, and the code whose prediction lies nearest a target.
     auto nearest = [&](Dac dac, int from, double target_change_mv) {
@@ -608,7 +623,7 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
         }
         return best;
     };
-    if (nominal) {
+    if (draw) {
         run.fe_levels.push_back(nearest(fe_dac, 32, -data_op_mv));
         run.dlev_levels.push_back(settings.cal_dlev);
     } else {
@@ -621,7 +636,7 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     // PAD GAIN
     session.advance(plan.cal_on, transient);
     Waves opening = read_waves(session);
-    if (nominal) {
+    if (draw) {
         tables.pad_gain_data = settings.nominal->pad_gain_data;
         tables.pad_gain_error = settings.nominal->pad_gain_error;
     } else {
@@ -687,8 +702,8 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
                         run.fe_levels.push_back(nearest(fe_dac, run.fe_levels[0], data_move));
                         run.dlev_levels.push_back(nearest(dlev_dac, run.dlev_levels[0], error_move));
                     }
-                    set_bus(session, "fe", run.fe_levels[k], vdd);
-                    set_bus(session, "dl", run.dlev_levels[k], vdd);
+                    fe_bus.set(session, run.fe_levels[k], vdd);
+                    dlev_bus.set(session, run.dlev_levels[k], vdd);
                     session.note("level " + std::to_string(k) + ": fe_trim " + std::to_string(run.fe_levels[k]) +
                                  ", dlev " + std::to_string(run.dlev_levels[k]));
                 }
@@ -696,7 +711,7 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
                     if (is_even(latch) != even) continue;
                     std::string node = latch_node[latch];
                     if (step > 0) search[latch].decide(session.last(node + "p") > session.last(node + "n") ? 1 : 0);
-                    if (!search[latch].done()) set_bus(session, trim_prefix[latch], search[latch].trial(), vdd);
+                    if (!search[latch].done()) trim_bus[latch].set(session, search[latch].trial(), vdd);
                 }
             }
         }
@@ -720,7 +735,7 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
 
         // Buffer outputs against the DAC currents: a line through the levels, or the nominal
         // slope through this draw's own first level.
-        if (nominal) {
+        if (draw) {
             tables.data_input.slope = settings.nominal->data_input.slope;
             tables.error_input.slope = settings.nominal->error_input.slope;
             tables.data_input.intercept = data_y[0] - tables.data_input.slope * data_x[0];
@@ -751,12 +766,12 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
         // that never flipped is moved onto the end code its search reached, which is a bound.
         for (int latch = 0; latch < sampling_latches; ++latch) {
             const CodeTable& current = steered[de_dac + latch];
-            if (!nominal) {
+            if (!draw) {
                 tables.threshold_mv[latch] = threshold_table(tables.anchors[latch], current);
                 continue;
             }
             // The draw's own anchors correct the nominal shape, by a shift with one anchor and by a
-            // line through the corrections with two far enough apart.
+            // line through the corrections with two that give a slope.
             const std::vector<Anchor>& shape = settings.nominal->anchors[latch];
             std::vector<Anchor> corrections;
             for (const auto& anchor : tables.anchors[latch])
@@ -765,10 +780,16 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
                 double bound = current[searches[0][latch].result()];
                 corrections.push_back({bound, level_input[latch][0] - interpolate(shape, bound)});
             }
+            // Anchors closer than a few codes give no slope of their own, and a pair whose slope
+            // is outside half to twice the nominal one is taken for a misread flip.
             double least_apart = least_anchor_codes * (current[63] - current[0]) / 63;
             bool apart = false;
-            for (const auto& a : corrections)
-                for (const auto& b : corrections) apart = apart || std::fabs(a.current - b.current) >= least_apart;
+            for (const auto& a : tables.anchors[latch])
+                for (const auto& b : tables.anchors[latch]) {
+                    double nominal_change = interpolate(shape, b.current) - interpolate(shape, a.current);
+                    double ratio = (b.input_mv - a.input_mv) / nominal_change;
+                    if (std::fabs(a.current - b.current) >= least_apart && ratio > 0.5 && ratio < 2.0) apart = true;
+                }
             double mean = 0;
             for (const auto& correction : corrections) mean += correction.input_mv / corrections.size();
             for (int code = 0; code < dac_codes; ++code) {
@@ -791,9 +812,9 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     // The final codes go in as cal is released, so the input is measured with cal off from here.
     double release_at = even_stop(plan.release);
     session.advance(release_at, transient);
-    set_bus(session, "fe", codes.fe_trim, vdd);
-    set_bus(session, "dl", codes.dlev, vdd);
-    for (int latch = 0; latch < sampling_latches; ++latch) set_bus(session, trim_prefix[latch], codes.trim[latch], vdd);
+    fe_bus.set(session, codes.fe_trim, vdd);
+    dlev_bus.set(session, codes.dlev, vdd);
+    for (int latch = 0; latch < sampling_latches; ++latch) trim_bus[latch].set(session, codes.trim[latch], vdd);
     session.command(set_line("cal", 0, vdd));
     double zero_at = release_at + release_periods * period;
     double ramp_at = zero_at + zero_periods * period;

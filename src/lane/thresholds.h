@@ -53,7 +53,7 @@ Line fit_line(const std::vector<double>& x, const std::vector<double>& y);
 // the threshold is then still below the input. The result is the highest code deciding 1.
 class TrimSearch {
 public:
-    int trial() const { return code_ | (1 << bit_); }
+    int trial() const { return done() ? code_ : code_ | (1 << bit_); }
     void decide(int decision);
     bool done() const { return bit_ < 0; }
     int result() const;            // throws before the search is done

@@ -25,10 +25,14 @@ InstantTable unwrap_instants(const Params& params) {
         out[0] = raw[0] - params.buffer_delay_ps;
         for (int code = 1; code < pi_codes; ++code) out[code] = out[code - 1] + wrap_phase(raw[code] - raw[code - 1], period);
         double turn = out[pi_codes - 1] + wrap_phase(raw[0] - raw[pi_codes - 1], period) - out[0];
-        if (std::fabs(turn - period) > 1e-6)
+        if (std::fabs(std::fabs(turn) - period) > 1e-6)
             throw std::runtime_error(std::string("instant_") + latch_names[latch] +
-                                     "_ps: instants do not advance one period over 64 codes (" + std::to_string(turn) +
+                                     "_ps: instants do not move one period over 64 codes (" + std::to_string(turn) +
                                      " ps)");
+        double direction = turn > 0 ? period : -period;
+        if (latch > 0 && direction != table.turn_ps)
+            throw std::runtime_error(std::string("instant_") + latch_names[latch] + "_ps: turns against the other latches");
+        table.turn_ps = direction;
     }
 
     // PLACEMENT
@@ -57,7 +61,7 @@ long follow_code(long position, int code) {
 }
 
 double sampling_instant_ps(const InstantTable& table, int latch, long period, long position) {
-    return (period + turn_of(position)) * table.period_ps + table.unwrapped_ps[latch][code_of(position)];
+    return period * table.period_ps + turn_of(position) * table.turn_ps + table.unwrapped_ps[latch][code_of(position)];
 }
 
 }

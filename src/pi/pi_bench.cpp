@@ -36,7 +36,7 @@ int main() {
                     instants.lead.odd * 1e12);
 
         // LINEARITY
-        // Each of the four latch clock crossings is judged, and the worst is printed.
+        // The clock crossings of all four sampling latches are judged, and the worst is printed.
         struct Table {
             const char* name;
             const std::vector<double>& crossings;

@@ -97,3 +97,12 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Time step collapsed at ff_cold.** The walk stopped with "Timestep too small" at the package node at 2.78 ns, and at 7.31 ns once the die decap was added. The clock converter drove a bare ck8 net, whose edges were too fast for the solver, as the bare ck4 net once was in the divider. ck8 now carries the clock pins of the divider and deserialisers (19 of 0.49 fF), and the decks carry the decap block as the lane does.
 - **Lead trials lost at ss_hot.** Latch kickback moves the data crossings at the latch input by up to 1.2 ps, so a search window of exactly 1 UI sometimes held no data edge. A trial now takes the last data edge up to 20 ps after its clock crossing, within 70 ps.
 - **Ring divider skips ck8 edges at ss_hot (open).** In the skewed walk at ss_hot, clk_2g rises four or five ck8 periods apart in every count window, with or without a code step. The ring flip-flops switch 81 to 85 ps after the ck8 rise and the twist inverter adds about 17 ps, so the first ring stage sees its input change about 100 ps into the 125 ps period and misses its setup time. pi_slips fails at ss_hot (6 edges) for this reason, and the lane's words would slip there too. The divider needs a shorter ring loop or a divider that does not run a two-gate loop at 8 GHz.
+
+## Offset bench
+
+- **Error latches out of reach with dlev at code 0.** The dlev DAC steers a constant total between the error buffer's outputs, so code 0 puts 145 mV on the error-latch inputs at tt without mismatch, and the error-latch input crosses zero near code 32 (codes 19.7 to 47.0 over the 20 seeds). With dlev at 0 during calibration, every error-latch trim ran to its bound and cal_fail was raised on every seed. The calibration now holds dlev at its zero code (register, reset 32), and dlev_mv stays counted from code 0.
+- **Binary DAC weights are single devices (open).** Each binary weight of current_dac is one device, so with 12 mV sigma a device and no area scaling, a bit's current lay between 0.32 and 1.72 of its nominal value over the 20 seeds at tt. A trim's step across the 31 to 32 carry ranged from -31.7 to +80.5 mV against 3.7 mV nominal, and 69 of the 80 trim tables are not monotonic somewhere. A latch calibrated next to such a step keeps up to the step as residual (+10.4 mV at code 32 in seed 1007, +8.4 mV at code 31 in seed 1001). Each weight needs building from unit devices, as DR14 allows.
+- **DAC current follows the bias replica's draw (open).** vbn_dac ranged from 0.314 to 0.382 V over the 20 seeds against 0.355 V without mismatch, because the DAC units and their replica run at low overdrive and the replica amplifier's offset adds to the unit's own. Every DAC of a draw scales with it: the trims' mean step ranged from 0.9 to 8.2 mV a code, the least trim range over the seeds was 12.7 mV and the least dlev reach from the error path's zero to code 63 was 48.6 mV. Resistor degeneration in the DAC units and the replica would tie the current to the resistors, which carry no mismatch here.
+- **Latch hysteresis (open).** On a slow pad ramp some sampling latches flip up and down at inputs up to 14.9 mV apart (seed 1015, de at +4 and -11 mV). The residual is taken midway between the two flips.
+- **Operating point of mismatched decks.** With the CML-to-CMOS converters in the deck, about one seed in five failed its operating point, because a balanced retiming output can hold a converter at mid-rail. The offset deck leaves the converters out, and each draw starts from the node voltages of the nominal operating point (.nodeset), running once more from scratch if that start fails.
+- **Code steps at large time steps.** Codes changed between transient stops ended in "Timestep too small" at a 6 or 8 ps maximum step, so the sessions run at 4 ps.
