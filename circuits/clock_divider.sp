@@ -1,22 +1,39 @@
 .subckt clock_divider ck8 ck4 ck2 vdd vss
 
+* The divider is built from kit latches, never from kit flip-flops. At ss_hot a DFFHQNx1
+* needs about 100 ps of the 125 ps period for clock to output and setup, and it loses its
+* new state when the ck8 high phase falls below about 63 ps, which an interpolator code
+* step can cause. A latch passes its data on as soon as it opens and held its state on
+* the same short phases.
+
 * DIVIDE BY TWO
-XT4 vss vdd ck8 ck4 ck4 DFFHQNx1_ASAP7_75t_L $ toggle flop, x1 is enough
+* ck4 is the slave output itself. A kit buffer driving the bare ck4 net of the lane gave an
+* edge so fast that ngspice's time step collapsed.
+XA vss vdd ck8 t4b t4a DLLx1_ASAP7_75t_L $ toggle master, x1 is enough
+XB vss vdd ck8 t4a ck4 DHLx1_ASAP7_75t_L $ toggle slave, x1 is enough
+XT vss vdd ck4 t4b INVx1_ASAP7_75t_L $ toggle feedback
 
 * DIVIDE BY FOUR
-* A two-bit twisted ring has no illegal state, so any start state divides.
-XJ1 vss vdd ck8 j2b j1 DFFHQNx1_ASAP7_75t_L $ ring stage, x1 is enough
-XJ2 vss vdd ck8 j1 j2 DFFHQNx1_ASAP7_75t_L $ ring stage, x1 is enough
-XR vss vdd j2 j2b INVx1_ASAP7_75t_L $ ring twist
+* Two master-slave pairs with the twist after the second. Every state of the ring lies on
+* its cycle, so any start state divides.
+XL1 vss vdd ck8 r4b r1 DLLx1_ASAP7_75t_L $ first master, x1 is enough
+XL2 vss vdd ck8 r1 r2 DHLx1_ASAP7_75t_L $ first slave, x1 is enough
+XL3 vss vdd ck8 r2 r3 DLLx1_ASAP7_75t_L $ second master, x1 is enough
+XL4 vss vdd ck8 r3 r4 DHLx1_ASAP7_75t_L $ second slave, x1 is enough
+XR vss vdd r4 r4b INVx1_ASAP7_75t_L $ ring twist
 
-* OUTPUT BUFFERS
-* ck4 is the toggle node itself. A kit buffer driving the bare ck4 net of the lane gave an
-* edge so fast that ngspice's time step collapsed.
-* ck2 is taken after the ring twist on purpose. The extra inverter delay moves the word
-* register's capture further behind the shift-register update, which is tightest at ff_cold.
-XB2 vss vdd j2b ck2 BUFx4_ASAP7_75t_L $ drives 16 word-register pins
+* OUTPUT
+* r4 switches on the ck8 rise like the shift-register flip-flops of the deserialisers, and
+* the inverter and buffer place the ck2 fall between two shift-register updates.
+XO vss vdd r4 ck2b INVx1_ASAP7_75t_L $ output delay, keeps the twist node light
+XB2 vss vdd ck2b ck2 BUFx4_ASAP7_75t_L $ drives 16 word-register pins
 
-Cw_j1 j1 vss {cwire}
-Cw_j2 j2 vss {cwire}
-Cw_j2b j2b vss {cwire}
+Cw_t4a t4a vss {cwire}
+Cw_t4b t4b vss {cwire}
+Cw_r1 r1 vss {cwire}
+Cw_r2 r2 vss {cwire}
+Cw_r3 r3 vss {cwire}
+Cw_r4 r4 vss {cwire}
+Cw_r4b r4b vss {cwire}
+Cw_ck2b ck2b vss {cwire}
 .ends clock_divider

@@ -185,7 +185,8 @@ Margin timing_margin(const Params& params, int ctle_code, double phase_ps, doubl
     }
 
     // CONTOUR
-    Margin margin{0, 0, 0};
+    Margin margin{0, 0, 0, {}, rate, jittered};
+    for (int j = -steps; j <= steps; ++j) margin.offset_ui.push_back((double)j / steps);
     if (!(jittered[steps] < error_rate)) return margin;
     auto crossing = [&](int direction) {
         int j = steps;

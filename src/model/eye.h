@@ -45,6 +45,9 @@ struct Margin {
     double margin_ui;
     double left_ui;   // contour edges against the sampling phase
     double right_ui;
+    std::vector<double> offset_ui;      // bathtub, offsets from the sampling phase
+    std::vector<double> rate;           // error rate without random jitter
+    std::vector<double> jittered_rate;  // with it
 };
 Margin timing_margin(const Params& params, int ctle_code, double phase_ps, double threshold_mv, double rj_ui,
                      double noise_mv, double error_rate);

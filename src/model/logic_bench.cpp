@@ -271,7 +271,7 @@ int main(int argc, char** argv) {
         std::printf("failures = %zu\n", failed_cases.size());
         std::printf("cases = %zu\n", cases.size());
         std::printf("cal_fail_flagged = %d\n", cal_fail_seen ? 1 : 0);
-        std::printf("cpu_seconds = %.1f\n", (double)std::clock() / CLOCKS_PER_SEC);
+        std::printf("bench_cpu_s = %.1f\n", (double)std::clock() / CLOCKS_PER_SEC);
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());

@@ -103,6 +103,71 @@ int bench(const std::string& path) {
     return 0;
 }
 
+// TRAINING TRACE
+// One run from reset at +200 ppm with the jitter, the code, dlev and the training step at
+// every word clock.
+int trace_mode(const std::string& params_path, const std::string& out_path) {
+    Params params = read_params(params_path);
+    Sweep sweep = sweep_and_print(params);
+    FILE* out = std::fopen(out_path.c_str(), "w");
+    if (!out) throw std::runtime_error("cannot write " + out_path);
+    std::fprintf(out, "# word pi_code dlev train_step locked\n");
+    TrainingSettings settings;
+    settings.lane.source.ui_ps = params.ui_ps;
+    settings.lane.source.ppm = offsets_ppm[0];
+    settings.lane.source.sj_ui_pp = sj_ui_pp;
+    settings.lane.source.sj_hz = sj_hz;
+    settings.lane.noise_mv = noise_mv;
+    settings.lane.noise_seed = 5000;
+    settings.ctle_code = sweep.best;
+    settings.prbs31 = true;
+    settings.timeout_words = timeout_words;
+    settings.mission_words = 2000;
+    long cycle = 0;
+    auto logic = verilated_logic();
+    TrainingResult result = train(params, *logic, settings, prbs31_levels(), [&](Lane&, const CycleRecord& record) {
+        if (cycle++ % 4) return;
+        const LogicOutputs& outputs = record.outputs;
+        std::fprintf(out, "%ld %d %d %d %d\n", cycle / 4, outputs.pi_code, outputs.codes.dlev, outputs.train_step,
+                     outputs.locked ? 1 : 0);
+    });
+    std::fclose(out);
+    std::printf("lock_words = %ld\nmission_mode = %d\n", result.lock_words, result.mission_mode);
+    return result.locked ? 0 : 1;
+}
+
+// BATHTUB
+// One run at 0 ppm without jitter sets the sampling phase and the trims, then the error rate of
+// the even data latch against the sampling offset.
+int bathtub_mode(const std::string& params_path, const std::string& out_path) {
+    Params params = read_params(params_path);
+    Sweep sweep = sweep_and_print(params);
+    TrainingSettings settings;
+    settings.lane.source.ui_ps = params.ui_ps;
+    settings.lane.noise_mv = noise_mv;
+    settings.lane.noise_seed = 5000;
+    settings.ctle_code = sweep.best;
+    settings.prbs31 = true;
+    settings.timeout_words = timeout_words;
+    settings.check_bits = 100000;
+    auto logic = verilated_logic();
+    TrainingResult result = train(params, *logic, settings, prbs31_levels());
+    if (!result.locked) throw std::runtime_error("bathtub: the training did not lock");
+    const Codes& trained = result.codes_at_lock;
+    double threshold = params.threshold_mv[even_data][trained.trim[even_data]] - params.fe_trim_mv[trained.fe_trim];
+    Margin margin = timing_margin(params, sweep.best, result.mean_phase_ps, threshold, rj_ui, noise_mv, target_rate);
+    FILE* out = std::fopen(out_path.c_str(), "w");
+    if (!out) throw std::runtime_error("cannot write " + out_path);
+    std::fprintf(out, "# offset_ui rate rate_with_%.2f_ui_rms_jitter\n", rj_ui);
+    for (size_t i = 0; i < margin.offset_ui.size(); ++i)
+        std::fprintf(out, "%.5f %.4e %.4e\n", margin.offset_ui[i], std::max(margin.rate[i], 1e-30),
+                     std::max(margin.jittered_rate[i], 1e-30));
+    std::fclose(out);
+    std::printf("margin_ui = %.4f\nnote: an estimate at 1e-12 with %.2f UI rms random jitter and %.1f mV rms noise\n",
+                margin.margin_ui, rj_ui, noise_mv);
+    return 0;
+}
+
 int replay_mode(const std::string& params_path, const std::string& stimulus_path) {
     Params params = read_params(params_path);
     Stimulus stimulus = read_stimulus(stimulus_path);
@@ -132,7 +197,10 @@ int main(int argc, char** argv) {
     try {
         if (argc == 2) return bench(argv[1]);
         if (argc == 4 && std::string(argv[1]) == "replay") return replay_mode(argv[2], argv[3]);
-        std::fprintf(stderr, "usage: model PARAMS\n       model replay PARAMS STIMULUS\n");
+        if (argc == 4 && std::string(argv[1]) == "trace") return trace_mode(argv[2], argv[3]);
+        if (argc == 4 && std::string(argv[1]) == "bathtub") return bathtub_mode(argv[2], argv[3]);
+        std::fprintf(stderr, "usage: model PARAMS\n       model replay PARAMS STIMULUS\n       model trace PARAMS OUT\n"
+                             "       model bathtub PARAMS OUT\n");
         return 2;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "model: %s\n", error.what());

@@ -393,7 +393,7 @@ int main() {
         std::printf("headroom_min_mv = %.2f\n", headroom_min.value * 1e3);
         std::printf("headroom_with_switches_min_mv = %.2f\n", switches_min.value * 1e3);
         std::printf("error_swing_full_dlev_mv = %.1f\n", swing_min.value * 1e3);
-        std::printf("cpu_seconds = %.1f\n", cpu_seconds());
+        std::printf("bench_cpu_s = %.1f\n", cpu_seconds());
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "op: %s\n", error.what());

@@ -82,7 +82,7 @@ int main() {
         std::printf("monotonic = %d\ncodes = %d\ninl_deg = %.3f\ndivider_slips = %ld\n", monotonic ? 1 : 0, codes,
                     inl_deg, pi::divider_slips(windows));
         std::printf("latch_lead_ps = %.3f\n", instants.lead_ps);
-        std::printf("cpu_seconds = %.1f\n", cpu_seconds());
+        std::printf("bench_cpu_s = %.1f\n", cpu_seconds());
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "pi: %s\n", error.what());

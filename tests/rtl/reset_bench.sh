@@ -22,3 +22,5 @@ fi
 
 echo "unknown_outputs = $unknown"
 echo "outputs_checked = $checked"
+times | awk '{ for (i = 1; i <= NF; ++i) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
+             END { printf "bench_cpu_s = %.1f\n", total }'

@@ -106,3 +106,4 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Latch hysteresis (open).** On a slow pad ramp some sampling latches flip up and down at inputs up to 14.9 mV apart (seed 1015, de at +4 and -11 mV). The residual is taken midway between the two flips.
 - **Operating point of mismatched decks.** With the CML-to-CMOS converters in the deck, about one seed in five failed its operating point, because a balanced retiming output can hold a converter at mid-rail. The offset deck leaves the converters out, and each draw starts from the node voltages of the nominal operating point (.nodeset), running once more from scratch if that start fails.
 - **Code steps at large time steps.** Codes changed between transient stops ended in "Timestep too small" at a 6 or 8 ps maximum step, so the sessions run at 4 ps.
+- **Offset bench over its CPU budget (open).** With 20 seeds the bench takes 476 to 498 CPU seconds at tt, 531 at ss_hot and 440 to 496 at ff_cold against about 300. The nominal session takes 26 to 33 s and each draw 16 to 30 s, about half in its two trim searches and half in the residual ramp. Larger time steps would halve it but fail on the code steps, as above.
