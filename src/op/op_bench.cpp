@@ -1,6 +1,7 @@
 #include <sys/resource.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <map>
 #include <sstream>
@@ -196,12 +197,15 @@ int main() {
         lane::Corner corner = lane::corner_from_env();
 
         // PEAK-FT DENSITY OF THE CORNER
-        double j_pft = op::summary_j_pft(corner.root + "/tables/summary.csv", corner.name, "nmos_lvt");
-        double j_table = op::table_j_pft(corner.root + "/tables/" + corner.name + "_nmos_lvt.csv", corner.vdd / 2);
+        // A corner outside the tables (a crossed-corner study) names its nearest table corner.
+        std::string table_corner = corner.name;
+        if (const char* nearest = std::getenv("OP_TABLE_CORNER")) table_corner = nearest;
+        double j_pft = op::summary_j_pft(corner.root + "/tables/summary.csv", table_corner, "nmos_lvt");
+        double j_table = op::table_j_pft(corner.root + "/tables/" + table_corner + "_nmos_lvt.csv", corner.vdd / 2);
         if (std::fabs(j_table / j_pft - 1) > table_agreement)
             throw std::runtime_error("tables disagree on J_pfT: summary " + fmt("%.3f", j_pft * 1e6) +
                                      " uA/fin, corner table " + fmt("%.3f", j_table * 1e6) + " uA/fin");
-        std::printf("op: J_pfT of nmos_lvt at %s is %.3f uA/fin (tables/summary.csv)\n", corner.name.c_str(), j_pft * 1e6);
+        std::printf("op: J_pfT of nmos_lvt at %s is %.3f uA/fin (tables/summary.csv)\n", table_corner.c_str(), j_pft * 1e6);
 
         // DEVICES OF THE LANE
         op::Library library;
@@ -244,6 +248,13 @@ int main() {
         std::string body = circuit(corner, analog_lane);
         lane::run_ngspice(corner.dir, "op_point", op_deck(body));
         auto nodes = op::read_operating_point(corner.dir + "/op_point.txt");
+
+        // BIAS AT THE OPERATING POINT
+        for (const char* bias : {"vbn_cs", "vbn_dac", "vck_cm", "vcm_rx"}) {
+            auto found = nodes.find(std::string("xlane.") + bias);
+            if (found == nodes.end()) throw std::runtime_error(std::string("no bias node ") + bias + " in the operating point");
+            std::printf("bias_%s_v = %.4f\n", bias, found->second);
+        }
         lane::run_ngspice(corner.dir, "op", tran_deck(body, nodes, probes));
         meas::Wave wave = meas::read_wrdata(corner.dir + "/op.txt");
         Reader reader{wave, probes};
