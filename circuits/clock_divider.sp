@@ -1,10 +1,9 @@
 .subckt clock_divider ck8 ck4 ck2 vdd vss
 
-* The divider is built from kit latches, never from kit flip-flops. At ss_hot a DFFHQNx1
-* needs about 100 ps of the 125 ps period for clock to output and setup, and it loses its
-* new state when the ck8 high phase falls below about 63 ps, which an interpolator code
-* step can cause. A latch passes its data on as soon as it opens and held its state on
-* the same short phases.
+* The divider uses kit latches and no flip-flop. At ss_hot a DFFHQNx1 needs about 100 ps
+* of the 125 ps period for clock to output and setup, and it falls back to its old state
+* when an interpolator code step cuts the ck8 high phase below about 63 ps. A latch passes
+* its data on as soon as it opens, and the latches held their state on those phases.
 
 * DIVIDE BY TWO
 * ck4 is the slave output itself. A kit buffer driving the bare ck4 net of the lane gave an

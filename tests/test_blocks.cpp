@@ -272,6 +272,23 @@ meas::Wave latency_wave(double step, int offset, double vdd, bool undecided = fa
 
 }
 
+CHECK_CASE(latency_code_keeps_the_step_off_the_instants) {
+    // The step lies at 690 ps, 65 ps into a clock period.
+    std::vector<double> even, odd;
+    for (int code = 0; code < 64; ++code) {
+        even.push_back(std::fmod(code * 125.0 / 64, 125.0));
+        odd.push_back(std::fmod(code * 125.0 / 64 + 62.5, 125.0));
+    }
+    int code = lane::latency_code(even, odd);
+    check::require(code == 17 || code == 49, "a code a quarter period from the step, got " + std::to_string(code));
+    std::vector<double> late(even), late_odd(odd);
+    for (double& value : late) value = std::fmod(value + 20, 125.0);
+    for (double& value : late_odd) value = std::fmod(value + 20, 125.0);
+    int moved = lane::latency_code(late, late_odd);
+    check::require(moved == 7 || moved == 39, "instants 20 ps later move the code back, got " + std::to_string(moved));
+    check::throws([&] { lane::latency_code(even, std::vector<double>(63, 0.0)); }, "tables of unequal length");
+}
+
 CHECK_CASE(latency_counts_rises) {
     // Step at 1030 ps: first sample 8 at 1100 ps, word 5 (rise 2750) position 0. data[0] at
     // 1100 ps sees rises 1250, 1750, 2250 and 2750; data[7] at 1537.5 ps sees the last three.

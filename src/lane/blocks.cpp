@@ -40,8 +40,8 @@ BlockRun measure_blocks(const Corner& corner) {
 
     // BLOCK DECKS
     WalkPlan plan = response_plan();
-    std::vector<std::string> names{"responses", "buffers", "latency"};
-    std::vector<std::string> decks{response_deck(corner, plan), buffer_deck(corner), latency_deck(corner)};
+    std::vector<std::string> names{"responses", "buffers"};
+    std::vector<std::string> decks{response_deck(corner, plan), buffer_deck(corner)};
     run_ngspice_batch(corner.dir, names, decks, search_jobs());
     run.blocks_cpu_s = cpu_seconds() - start;
 
@@ -72,6 +72,9 @@ BlockRun measure_blocks(const Corner& corner) {
     params.latch_lead_ps = instants.lead_ps;
 
     // LATENCY
+    double latency_start = cpu_seconds();
+    run_ngspice(corner.dir, "latency", latency_deck(corner, latency_code(instants.data_even, instants.data_odd)));
+    run.blocks_cpu_s += cpu_seconds() - latency_start;
     run.latency = measure_latency(meas::read_wrdata(corner.dir + "/latency.txt"), instants.lead_ps * 1e-12, corner.vdd);
     params.latency_words = run.latency.words;
 

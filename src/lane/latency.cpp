@@ -1,6 +1,7 @@
 #include "lane/latency.h"
 
 #include <algorithm>
+#include <cmath>
 #include <sstream>
 #include <stdexcept>
 #include <vector>
@@ -12,7 +13,24 @@
 
 namespace lane {
 
-std::string latency_deck(const Corner& corner) {
+int latency_code(const std::vector<double>& even_ps, const std::vector<double>& odd_ps) {
+    if (even_ps.empty() || even_ps.size() != odd_ps.size()) throw std::runtime_error("latency: instant tables differ");
+    double period = 2 * ui * 1e12;
+    double step = std::fmod(step_time * 1e12, period);
+    int best = -1;
+    double farthest = -1;
+    for (size_t code = 0; code < even_ps.size(); ++code) {
+        double distance = std::min(std::fabs(std::remainder(even_ps[code] - step, period)),
+                                   std::fabs(std::remainder(odd_ps[code] - step, period)));
+        if (distance > farthest) {
+            farthest = distance;
+            best = (int)code;
+        }
+    }
+    return best;
+}
+
+std::string latency_deck(const Corner& corner, int pi_code) {
     double common = corner.vdd - 0.15;
     std::vector<int> step{1};
 
@@ -38,7 +56,7 @@ std::string latency_deck(const Corner& corner) {
          << "Xdes_de de ck8 clk_2g d0 d2 d4 d6 vdd_die 0 deserialiser\n"
          << "* LOGIC INPUT LOAD\n"
          << "Cl_d0 d0 0 0.6f\nCl_d2 d2 0 0.6f\nCl_d4 d4 0 0.6f\nCl_d6 d6 0 0.6f\nCl_clk clk_2g 0 20f\n"
-         << pi_controls(latency_pi_code) << bus("tde", 32, 6) << bus("tdo", 32, 6)
+         << pi_controls(pi_code) << bus("tde", 32, 6) << bus("tdo", 32, 6)
          << "* WIRE LOAD\n";
     for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "dinp", "dinn", "ckdp", "ckdn",
                             "ckep", "cken", "ckcp", "ckcn", "devp", "devn", "dodp", "dodn", "de", "do", "ck8", "ck4"})

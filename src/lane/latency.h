@@ -17,10 +17,14 @@ constexpr double step_swing = 0.05;            // a leg, 100 mV differential
 constexpr double step_source = 120;            // ohm
 // At 4 ps the time step collapsed at the package node at ff_cold, 0.16 ns after the data step.
 constexpr double latency_max_step = 3e-12;
-constexpr int latency_pi_code = 0;
 constexpr double clear_margin = 10e-12;        // least distance of the step from an instant
 
-std::string latency_deck(const Corner& corner);
+std::string latency_deck(const Corner& corner, int pi_code);
+
+// The interpolator code whose data sampling instants (ps in [0, 125), even and odd latches)
+// lie farthest from the step, so the step never meets an instant whatever the clock path's
+// delay at the corner.
+int latency_code(const std::vector<double>& even_ps, const std::vector<double>& odd_ps);
 
 struct Latency {
     int words;           // clk_2g rises from the sampling of data[0] to the capture of its word
