@@ -22,6 +22,12 @@ namespace {
 
 constexpr double clock_period = 2 * ui;
 
+// The fast corner's converter edges need the finer step of the deck pieces. Elsewhere the
+// edges are slower, and twice the step halves the cost of the run.
+double max_step(const Corner& corner) {
+    return corner.name.rfind("ff", 0) == 0 ? lane_max_step : 2 * lane_max_step;
+}
+
 void write_eye_traces(const std::string& path, const std::vector<double>& time, const std::vector<double>& volts,
                       const std::vector<double>& instants) {
     FILE* out = std::fopen(path.c_str(), "w");
@@ -103,7 +109,7 @@ std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneSt
          << bus("dl", codes.dlev, 6) << pi_controls(codes.pi)
          << reset_state("Xlane", corner.vdd)
          << ".control\n"
-         << "tran 1p " << fmt("%.4e", stop) << " 0 " << fmt("%.1e", lane_max_step) << "\n"
+         << "tran 1p " << fmt("%.4e", stop) << " 0 " << fmt("%.1e", max_step(corner)) << "\n"
          << "let latch = v(xlane.dinp) - v(xlane.dinn)\n"
          << "let clock = v(xlane.ckdp) - v(xlane.ckdn)\n"
          << "let term = v(rxp) - v(rxn)\n"

@@ -107,3 +107,12 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Operating point of mismatched decks.** With the CML-to-CMOS converters in the deck, about one seed in five failed its operating point, because a balanced retiming output can hold a converter at mid-rail. The offset deck leaves the converters out, and each draw starts from the node voltages of the nominal operating point (.nodeset), running once more from scratch if that start fails.
 - **Code steps at large time steps.** Codes changed between transient stops ended in "Timestep too small" at a 6 or 8 ps maximum step, so the sessions run at 4 ps.
 - **Offset bench over its CPU budget (open).** With 20 seeds the bench takes 476 to 498 CPU seconds at tt, 531 at ss_hot and 440 to 496 at ff_cold against about 300. The nominal session takes 26 to 33 s and each draw 16 to 30 s, about half in its two trim searches and half in the residual ramp. Larger time steps would halve it but fail on the code steps, as above.
+
+## Clock divider at ss_hot
+
+- **Twisted flip-flop ring divided by five.** A deck of our own at ss_hot (interpolator, clock buffers, converter, divider and four deserialisers) showed the ring dividing by five on every cycle. On the converter's ck8 a kit DFFHQNx1 switches 83 to 84 ps after the ck8 rise and needs its D 15 ps ahead of the next rise for under 10% of push-out. With an ideal 10 ps clock edge it switches at 77 ps and needs 22.5 ps, so the ck8 edge is not the cause. That leaves about 26 ps for the twist, and the twist inverter with the output buffer on its node took 17 to 19 ps with a slow edge.
+- **A Q-output stage in place of the twist.** With DFFHQx4 as one ring stage the Q and QN outputs give the inversion without an inverter, but the cell's clock to Q is 105 ps at ss_hot and the ring still divided by five.
+- **Lighter twist node.** With the output buffer moved to an inverter of its own and an INVx1 or INVx2 twist driving only the next D pin, the ring still divided by five, because the second inverter on the ring node slowed that flip-flop to 90 to 98 ps.
+- **Latch ring with flip-flops at its ends.** Four kit latches (DLLx1, DHLx1, DLLx1, DHLx1) with the twist after the last share two periods, and divided by exactly four at tt, ss_hot and ff_cold in the deck above. The toggle flop for ck4 and a DFFHQNx1 retiming ck2 were kept. The pi bench at ss_hot then counted 3 slips, all in the two 63/0 windows. Both flip-flops started to switch on a ck8 rise whose high phase was 60.9 ps, against 63 to 66 ps over the rest of the walk, and fell back to their old state. The latches held their new state on the same phase.
+- **Fix: no flip-flop in the divider.** The toggle is now a DLLx1 and DHLx1 pair with an inverter, and ck2 is taken from the ring's last latch through the same inverter and BUFx4 as before. The pi bench gives divider_slips = 0 at tt, ss_hot, ss_cold and ff_cold. In our deck every latch D settles at least 42.9 ps before its closing edge at ss_hot (79.8 ps at ff_cold). The latches need 17.5 ps (DLLx1) and 20 ps (DHLx1) at ss_hot, which leaves 25 ps of setup margin on the twist path and 31 ps or more elsewhere. The ck2 fall comes 63.7 ps after the last shift-register change and 52.8 ps before the next at ss_hot, and 35.5 ps after and 87.9 ps before at ff_cold. The word register (DFFLQNx1 on the loaded ck2 edge) needs 7.5 ps of setup at both corners and 27.5 ps of hold at ss_hot against 12.5 ps at ff_cold, because the loaded ck2 fall is slow at ss_hot. That leaves 56 ps of setup and 25 ps of hold margin at ss_hot, and 28 ps and 75 ps at ff_cold.
+- **Shift registers on short ck8 phases (open).** The deserialisers' shift registers are DFFHQNx1 on the same ck8, so the short high phase that upset the divider's flip-flops at the 63/0 step can also upset them at ss_hot. Neither the pi bench, which stands in for them by their clock pins, nor our deck, which holds the code, exercises this.
