@@ -35,3 +35,6 @@ rtl-sweep:
 			| grep -v 'finish called' | tee -a $(BUILD)/rtl/sweep.log; \
 	done
 	@! grep -q '^FAIL' $(BUILD)/rtl/sweep.log
+
+# The functional testbench also runs with the unit tests.
+TESTS += tests/rtl/logic_test.sh

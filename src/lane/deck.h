@@ -13,7 +13,8 @@ constexpr double driver_common = 0.35;
 constexpr double clock_amplitude = 0.1;  // a leg, 400 mVppd open circuit
 
 // Largest time step of a whole-lane transient. A data converter drives one flip-flop pin,
-// and at ff_cold its output edge takes about 4 ps, which a 4 ps step jumped across.
+// and at ff_cold its output edge takes about 4 ps, which a 4 ps step jumped across until
+// the time step collapsed.
 constexpr double lane_max_step = 2e-12;
 
 std::string fmt(const char* format, double value);

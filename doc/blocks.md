@@ -48,6 +48,7 @@ The op bench measures every whole half period of all twenty pairs (ten latches i
 | deserialiser | din ck8 ck2 q0 q1 q2 q3 vdd vss |
 | bias | ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd vss |
 | decap | vdd vss |
+| trim_return | oddp oddn evenp evenn vbn_dac vdd vss |
 
 Parents include their children by `.include` in the decks only.
 

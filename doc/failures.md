@@ -116,3 +116,15 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Latch ring with flip-flops at its ends.** Four kit latches (DLLx1, DHLx1, DLLx1, DHLx1) with the twist after the last share two periods, and divided by exactly four at tt, ss_hot and ff_cold in the deck above. The toggle flop for ck4 and a DFFHQNx1 retiming ck2 were kept. The pi bench at ss_hot then counted 3 slips, all in the two 63/0 windows. Both flip-flops started to switch on a ck8 rise whose high phase was 60.9 ps, against 63 to 66 ps over the rest of the walk, and fell back to their old state. The latches held their new state on the same phase.
 - **Fix: no flip-flop in the divider.** The toggle is now a DLLx1 and DHLx1 pair with an inverter, and ck2 is taken from the ring's last latch through the same inverter and BUFx4 as before. The pi bench gives divider_slips = 0 at tt, ss_hot, ss_cold and ff_cold. In our deck every latch D settles at least 42.9 ps before its closing edge at ss_hot (79.8 ps at ff_cold). The latches need 17.5 ps (DLLx1) and 20 ps (DHLx1) at ss_hot, which leaves 25 ps of setup margin on the twist path and 31 ps or more elsewhere. The ck2 fall comes 63.7 ps after the last shift-register change and 52.8 ps before the next at ss_hot, and 35.5 ps after and 87.9 ps before at ff_cold. The word register (DFFLQNx1 on the loaded ck2 edge) needs 7.5 ps of setup at both corners and 27.5 ps of hold at ss_hot against 12.5 ps at ff_cold, because the loaded ck2 fall is slow at ss_hot. That leaves 56 ps of setup and 25 ps of hold margin at ss_hot, and 28 ps and 75 ps at ff_cold.
 - **Shift registers on short ck8 phases (open).** The deserialisers' shift registers are DFFHQNx1 on the same ck8, so the short high phase that upset the divider's flip-flops at the 63/0 step can also upset them at ss_hot. Neither the pi bench, which stands in for them by their clock pins, nor our deck, which holds the code, exercises this.
+
+## Lane deck at the corners
+
+- **Operating point of the whole lane failed away from tt.** At ss_hot, ss_cold and ff_cold, gmin stepping, source stepping and the transient operating point all failed, and the last Newton iterate was meaningless (22 kA through the supply). We cut the deck apart at ss_cold. The lane without its CMOS back end converged in 3 to 10 CPU s at every corner, and so did the back end with its converter inputs driven from a source. The lane with the divider but no deserialisers also converged, so no single block was at fault. Temperature alone decided it. tt models at -5 C failed, while tt models at 0.665 V, tt with resistors 15% high, and ss models at 25 C all converged.
+- **Nodesets did not give the state.** A .nodeset on every demux latch output, converter output, divider ring node and deserialiser output (each latch holding a zero) let ff_cold converge in 52 CPU s but changed nothing at ss_hot or ss_cold. Every node of the tt solution as a nodeset at ss_cold failed too, and reading its 15,700 lines took over a minute.
+- **Cause at -5 C.** Two ss_cold solutions, one with 1 nS and one with 100 pS node shunts, differed at 774 nodes whose level the shunt alone sets. They lie between two off PMOS devices in the clocked inverters of the kit flip-flops, which leak far below 1 pA at -5 C, so with 1 pS shunts Newton's method never settled there. With 100 pS shunts the ss_cold operating point converged in 14 s. The shunts draw about 1 uA over the whole lane. They were not enough at ss_hot or ff_cold, and 1 nS shunts did not help at ss_hot.
+- **Cause at ss_hot.** With both clock legs at vck_cm every demux latch conducts through its reading and its holding pair, so each latch is bistable at DC, and a sampling latch with its input near zero can sit close to its metastable point (5 mV between its outputs in one ss_cold solution). Gmin stepping has to carry ten such latches, five converters and 35 flip-flops through their folds at once. Without the error-path deserialisers ss_hot converged in 7 s. Holding the latch outputs at a zero while the operating point is solved (.ic without uic) let the whole deck converge in 38 s where nodesets on the same nodes had not.
+- **Attempts that failed.** Holds on the latch outputs alone, with 100 pS shunts, stalled in gmin stepping at ss_cold for over five minutes. ngspice's transient operating point with a 1 ns supply ramp over 3 ns reported success but left vbn_cs at 0.03 V and vcm_rx at 0.06 V, and with a 10 ps step it failed.
+- **Fix for the operating point.** Every deck with flip-flops carries 100 pS node shunts, and the lane deck holds the outputs of all ten demux latches and the five converters at the reset state (every latch holding a zero, ck8 low) while the operating point is solved. The holds are released at the first time step. The operating point then converged at all four corners, with and without the step load. With a 4 ps step the whole tt run took 557 CPU s against 533 s before.
+- **Time step collapsed at 1.6465 ns at ff_cold.** With the operating point found, the ff_cold run stopped as before with "Timestep too small" at vpkg1. At that instant the odd data converter's output rises for the first one of the run while ck8 falls. The converter's 16-fin output inverter drives a single flip-flop D pin, so its edge takes about 4 ps at ff_cold, and the solver had stepped 4 ps straight across it. Gear integration and itl4=500 failed at the same instant, and 0.1 fF node shunts passed it but load every kit flip-flop node. A maximum step of 2 ps passed it, and so did 3 ps, which gave the same 216 word bits as 2 ps at ff_cold with and without the step load and a data-latch input within 0.9 mV, at 636 CPU s against 916 with the step load. The whole-lane deck takes 2 ps at ff_cold. At the other corners 4 ps ran through, and 3 ps gave the same words as 2 ps at tt and at ss_hot with the load. A smaller output inverter in the data converters would allow 4 ps at ff_cold too.
+- **PRBS7 cannot be aligned at ss_hot (open).** The deck now runs through at ss_hot with and without the step load, but clk_2g rises every 625 ps for the whole run, because the ring divider misses its setup time there (see the interpolator bench entries). The words slip, and the bench stops with "too few bits overlap" and prints no figures. At ss_cold the same divider settles at 500 ps, but its first period varied from 481 to 586 ps between runs, so the word phase there depends on the start.
+- **CPU time.** A whole-lane run of 223 bits costs 560 to 920 CPU s, 2.5 to 4 s a bit, against about 1 s a bit planned. The kit flip-flops take most of it.
