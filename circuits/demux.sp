@@ -21,19 +21,10 @@ XTE e1p e1n te0 te1 te2 te3 te4 te5 vbn_dac vdd vss current_dac m=2 $ even trim
 XTO o1p o1n to0 to1 to2 to3 to4 to5 vbn_dac vdd vss current_dac m=2 $ odd trim
 
 * TRIM COMMON-MODE RETURN
-* Each trim sinks 126 DAC units at every code. Half of that is sourced back
-* into each sampling-latch output so that L2 and L4 see the same input
-* common mode as the other latches and keep their reading-pair headroom.
-Nref pg vbn_dac vss vss nmos_lvt l=20n nfin=8 delvtrand={mmsig*agauss(0,1,1)} $ 8 DAC units
-Npd pg pg vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mmsig*agauss(0,1,1)} $ mirror diode, 6.25 uA/fin
-Npo1p o1p pg vdd vdd pmos_lvt l=20n nfin=63 delvtrand={mmsig*agauss(0,1,1)} $ half a trim
-Npo1n o1n pg vdd vdd pmos_lvt l=20n nfin=63 delvtrand={mmsig*agauss(0,1,1)} $ half a trim
-Npe1p e1p pg vdd vdd pmos_lvt l=20n nfin=63 delvtrand={mmsig*agauss(0,1,1)} $ half a trim
-Npe1n e1n pg vdd vdd pmos_lvt l=20n nfin=63 delvtrand={mmsig*agauss(0,1,1)} $ half a trim
-Cpg pg vdd {100f*cscale} $ steadies the mirror gate
+* L2 and L4 keep their input common mode, and so their reading-pair headroom.
+XTR o1p o1n e1p e1n vbn_dac vdd vss trim_return
 
 * WIRE LOAD
-Cw_pg pg vss {cwire}
 Cw_o1p o1p vss {cwire}
 Cw_o1n o1n vss {cwire}
 Cw_e1p e1p vss {cwire}

@@ -27,7 +27,8 @@ test exists in this tree, and if not, which part brings it.
        The phase accumulator wraps modulo 64 and is never clamped.
      - Logic bench cases at +-200 ppm with jitter, a start at code 60, and a case with err
        held low that must time out. Model rows cdr_lock, cdr_start_phases, prbs31_*.
-     - No: logic and model
+     - Yes: logic bench (start_code_60_with_offset_and_jitter, errors_held_low_never_lock) and
+       model bench (cdr_lock, prbs31_*)
    * - DR2
      - A current injected at a latch output is worth I/gm at its input, so 0.2 mA trims
        reach 33 to 50 mV against +-60 mV, and a 120 mV threshold at a latch output would
@@ -37,7 +38,7 @@ test exists in this tree, and if not, which part brings it.
        margin. dlev sits in the error buffer and fe_trim in the data buffer.
      - Offset bench rows trim_range and threshold_range; an op check of the error-latch
        swing at full dlev.
-     - No: offset bench
+     - Yes: offset bench (trim_range, threshold_range) and op bench (error_swing_full_dlev_mv)
    * - DR3
      - Shorting the buffer output left the front end's 25 mV sigma outside calibration.
      - Slow-corner eye lost on a mismatched lane
@@ -45,7 +46,8 @@ test exists in this tree, and if not, which part brings it.
        CTLE's inputs with transmission gates. fe_trim is set first, then each latch trim.
      - Offset bench with mismatch on every device from the first CTLE to the latches; one
        step-load lane run at ss_cold with the worst seed.
-     - Switch built (circuits/cal_switch.sp); bench no: offset bench
+     - Offset bench yes (20 seeds, every device of its deck). The worst-seed lane_load run at
+       ss_cold is not built yet
    * - DR4
      - At 0.645 V the second CTLE inherits 0.47 V and its tails keep 0.05 to 0.08 V; a
        latch fed from a latch has no room for a clock pair and a tail; rscale 1.15 adds 15%
@@ -55,7 +57,8 @@ test exists in this tree, and if not, which part brings it.
        replica. The latch has no tail, and its clock common mode comes from a replica.
      - An op run at ss_cold with the step load and a 7-bit run, printing the least
        Vds - Vdsat of every tail and clock device; then prbs7_load and the eye rows.
-     - Replicas built (circuits/bias.sp); op run no: op bench
+     - Yes: op bench (headroom_min_mv with the step load and a 7-bit run), then prbs7_load and
+       the eye rows
    * - DR5
      - Binary interpolator codes change five or six lines at quadrant boundaries. With
        20 ps of skew the clock visits a far phase and the first divider can toggle twice.
@@ -64,7 +67,7 @@ test exists in this tree, and if not, which part brings it.
        moves only at zero weight, and an update moves one code.
      - Row pi_slips in the pi bench; a logic bench check of one line an update. The lane
        bench's decode is unit-tested for one line a step (tests/test_lane.cpp).
-     - Decode test yes; pi bench and logic no
+     - Yes: pi bench (divider_slips) and logic bench (one_interpolator_line_an_update)
    * - DR6
      - ngspice solves the operating point at the PWL's first value, so a leading 1 charges
        the bench coupling capacitors for the whole run. A Q clock written as a phase starts
@@ -83,14 +86,13 @@ test exists in this tree, and if not, which part brings it.
        codes come from a model pass that replays the lane deck.
      - The lane bench fails when the transistor sampling instant of the handed code is
        more than 2 codes from the model's; model_agreement.
-     - No: model. The lane bench now picks its code from a transistor sweep of the latch
-       clock crossings.
+     - Yes: lane and lane_load benches (instant_gap_ps), model_agreement
    * - DR8
      - The model's eye came from its noisy PRBS31 run, 20 to 30% below a 127-bit PRBS7 eye.
      - model_agreement
      - The agreement eye is the model's noiseless replay of the transistor run.
      - Eye-function unit test (h0 40 mV, h1 10 mV, h-1 5 mV gives 50 mVppd); model_agreement.
-     - Unit test yes (tests/test_meas.cpp); agreement no: model
+     - Yes: tests/test_meas.cpp and tests/test_model.cpp; model_agreement in the lane bench
    * - DR9
      - A decision reaches the logic 1.5 to 2 words after it is made, so a trim step counts
        decisions of the previous code and lands about 30 mV off.
@@ -98,7 +100,7 @@ test exists in this tree, and if not, which part brings it.
      - After each trim write the count waits 4 words. The model carries the measured
        latency.
      - Logic bench case with a +5 mV offset and 2 words of latency, every trim within 1 LSB.
-     - No: logic
+     - Yes: logic bench (offset_5mv_latency_2_words); the cal_settle_short fault
    * - DR10
      - Pairs at J_pfT/2 with 0.17 V drops give about unity front-end gain at 8 GHz and a
        33 mVppd eye at ss_hot.
@@ -106,12 +108,12 @@ test exists in this tree, and if not, which part brings it.
      - CTLE and buffer pairs near J_pfT/5, front end budgeted for a gain of 1.5 at 8 GHz at
        ss_hot on the top code.
      - The ctle bench prints gain_8g_top; eye_height and eye_width at ss_hot and ss_cold.
-     - ctle bench yes; eye rows no: lane_load
+     - Yes: ctle bench and lane_load (eye_height, eye_width)
 
 Second reading
 --------------
 
-A second reading of the plan, also by hand, gave five more cases. Each is kept as a row of
+A second reading of the plan, also by hand, gave five more cases. A case stays a row of
 signoff/pending until the part that covers it exists.
 
 .. list-table::
@@ -131,7 +133,8 @@ signoff/pending until the part that covers it exists.
        Whether that covers the combined offset, or the error buffer needs its own trim,
        is decided on the offset bench.
      - Offset bench (pending row review-error-trim)
-     - Open
+     - Open: the offset bench shows 9 of 40 error latches at or next to a bound at tt, and
+       the fix is a dlev zero search in the calibration
    * - R2-2
      - The order of bits between the lane and the logic was undefined, so a reversed word
        would invert the Mueller-Muller votes while every bench passed.
@@ -155,15 +158,16 @@ signoff/pending until the part that covers it exists.
      - The calibration switch holds each CTLE input at vcm_rx through its own transmission
        gate while cal is high (circuits/cal_switch.sp). The front-end block bench (schematic, ss_hot) saw both
        inputs at vcm_rx within 17 uV of each other with cal high.
-     - Offset bench starting with cal off (pending row review-cal-transient)
-     - Fixed in the circuit
+     - Offset bench, which starts with cal off, switches it in transient and measures after
+       release
+     - Yes: offset bench
    * - R2-5
      - fe_trim set against two data latches that disagree ends at one edge, leaving the
        whole even-odd difference to one latch trim.
      - The calibration nulls fe_trim on each data latch separately and loads the mean of
        the two codes.
-     - Logic bench (pending row review-fe-trim-split)
-     - Not built
+     - Logic bench (training_from_reset, unequal data-latch offsets, every trim within 1 LSB)
+     - Yes: rtl/offset_cal.sv and the logic bench
 
 Review of the training plan
 ---------------------------

@@ -55,7 +55,7 @@ Parents include their children by `.include` in the decks only.
 | Parent | Ports | Holds |
 |---|---|---|
 | ctle | inp inn outp outn c0 c1 c2 vbn_cs vdd vss | two ctle_stage |
-| demux | dp dn ckp ckn evp evn odp odn te0..te5 to0..to5 vbn_dac vdd vss | five cml_latch, two current_dac (trims at the L3 and L1 outputs), and a PMOS mirror that returns half of each trim's current to each sampling-latch output |
+| demux | dp dn ckp ckn evp evn odp odn te0..te5 to0..to5 vbn_dac vdd vss | five cml_latch, two current_dac (trims at the L3 and L1 outputs) and one trim_return |
 | lane | see Lane ports below | every block |
 
 ## Lane ports
@@ -94,4 +94,4 @@ Every control input is a CMOS level, bit 0 the least significant.
 
 data[0] and err[0] are the earliest bits of a clk_2g cycle and come from the even latches. data[2i] is the i-th even bit and data[2i+1] the i-th odd bit. In the demux the even sampler is L3, which holds its bit from the rising crossing of ckp, and the odd sampler is L1, which holds from the falling crossing half a clock period later. L2 and L5 update evp and odp together, so the even bit of every output cycle precedes the odd one.
 
-A static latch samples about 17.5 ps before the clock crossing that starts its hold phase (latch bench, tt, 0.3 Vppd clock; 17.1 ps at ss_hot and 17.6 ps at ff_cold).
+A sampling latch decides 8.0 ps before the clock crossing that starts its hold phase at tt (9.3 ps at ss_hot, 8.3 ps at ss_cold, 7.4 ps at ff_cold). The pi bench measures this lead in the same run as the code walk, with an 8 GHz data sine of the eye's amplitude and slope at the latch input, as the mean of the rising and falling boundaries. A sharper data step gives a shorter lead, so the lead is only meaningful for the slope it was taken at.

@@ -1,6 +1,6 @@
 # ligature-rx datasheet
 
-ligature-rx receives 16 Gb/s NRZ at the pad and delivers 8-bit data and error words at 2 GHz. Every figure below comes from schematic simulation in ngspice 45 on the ASAP7 models, with ideal resistors and capacitors scaled by the corner and 0.15 fF of wire on every local net. Nothing has been drawn or extracted. Each figure names the bench or deck that made it and the corner.
+ligature-rx receives 16 Gb/s NRZ at the pad and delivers 8-bit data and error words at 2 GHz to its training logic, which forms 32-bit words at 500 MHz. Every circuit figure below comes from schematic simulation in ngspice 45 on the ASAP7 models, with ideal resistors and capacitors scaled by the corner and 0.15 fF of wire on every local net. Nothing has been drawn or extracted. Model figures come from the bit-level model around the Verilated logic, with parameters measured on the transistors at the same corner in the same run. Each figure names its bench and corner. Unless a figure says otherwise, it comes from one `signoff run signoff/lane.toml` of this tree (the run of the sign-off that `.ci/run` makes).
 
 ## Operating conditions
 
@@ -11,23 +11,23 @@ ligature-rx receives 16 Gb/s NRZ at the pad and delivers 8-bit data and error wo
 | ss_cold | SS | 0.665 V | -5 C | 1.15 |
 | ff_cold | FF | 0.735 V | -5 C | 0.85 |
 
-## Lane at tt
+## Lane
 
-The lane bench (`signoff sim signoff/lane.toml lane --corner tt`, or `make lane`) drives 223 bits of PRBS7 (600 mVppd open circuit behind 50 ohm a side, 15 ps edges) through the channel, the package (50 mohm and 0.25 nH with 10 ohm of damping) and the whole transistor lane, with the step load off. It compares the deserialiser words with the bits sent after a 16-bit lead-in, aligned by delay alone.
+The lane and lane_load benches measure the blocks at their corner, write the model's parameter file, let the logic train on the model on the lane deck's own stimulus (0 ppm, no jitter or noise), and run the whole transistor lane at the codes the logic handed over. The driver sends 221 bits of PRBS7 (600 mVppd open circuit behind 50 ohm a side, 15 ps edges) through the channel, the package (50 mohm and 0.25 nH with 10 ohm of damping) and every block, and 127 bits after a 14-bit lead-in are compared at the deserialiser outputs, aligned by delay alone. lane_load adds the 2 GHz step load of 0 to 20 mA, with the logic in mission mode. The eye is taken at the data-latch input at the latch clock crossings less the latch's decision lead measured in the same run, and the model's eye is its replay of the same bits at the same instants. A 127-bit run proves no error rate.
 
-| Figure | Value | Limit |
-|---|---|---|
-| errors | 0 in 127 compared bits | 0, at least 127 bits |
-| energy, the whole lane from its supply | 1.37 pJ/bit (31.3 mA at 0.70 V) | at most 2.5 pJ/bit |
-| eye height at the data-latch input | 137 mVppd | |
-| eye width at the data-latch input | 0.91 UI | |
-| mean differential at the termination against the PRBS7 mean | -0.34 mV | within 5 mV (the bench's own check) |
-| latch clock crossing spacing, worst error against 62.5 ps | 0.14 ps | within 1 ps (the bench's own check) |
-| CTLE code chosen by the pulse search | 6 (pulse eye 81 mVppd) | |
-| interpolator code chosen by the crossing sweep | 25 | |
-| latency from the compared stream to the words | 37 bits | |
+LANE_TABLE
 
-The eye is taken at the latch clock crossings less the latch's 17.5 ps lead, over the 127 compared bits (doc/plots/eye_tt.png). The codes come from the bench's own search on the transistor front end. The CTLE code maximises the eye of one isolated bit's response at the data-latch input, and the interpolator code puts the latch clock crossings nearest the pulse peak. Trims and fe_trim sit at code 32 and dlev at code 48. A 127-bit run proves no error rate. The same deck does not yet simulate at the other corners (doc/failures.md), so no corner figure of the whole lane exists.
+The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.07 to 0.15 ps at every corner.
+
+At ss_hot the lane made 27 errors in 127 bits with the step load although its eye is open. The deserialisers' first shift-register flip-flop takes the data converter's output on the same ck8 rise on which that output changes, and at ss_hot it is caught mid-switch in about one cycle in five (doc/failures.md, Clock divider at ss_hot). This row stands in signoff/pending.
+
+## Training on the model
+
+The model bench trains from reset from each of 64 start phases at +200 and -200 ppm with 0.3 UIpp of sinusoidal jitter at 1 MHz and 1 mV rms of noise, the jitter phase spread over its period, and then checks at least 1e6 bits of PRBS31 in every run. The margin is an estimate at 1e-12 from the statistical eye, assuming 0.01 UI rms random jitter and 1 mV rms noise.
+
+MODEL_TABLE
+
+doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
 ## Channel
 
@@ -40,46 +40,77 @@ The eye is taken at the latch clock crossings less the latch's 17.5 ps lead, ove
 
 ## CTLE and front end
 
-Peaking is the gain of the two CTLE stages at 8 GHz over their DC gain. The front-end gain runs from the pad to the data-latch input on the top code, with both demultiplexers as the load and the real bias block.
+Peaking is the gain of the two CTLE stages at 8 GHz over their DC gain. The front-end gain runs from the pad to the data-latch input on the top code, with both demultiplexers as the load and the real bias block. The largest degeneration capacitor is 600 fF a side (doc/crossed_corners.md).
 
 | Corner | Least peaking | Most peaking | Front-end gain at 8 GHz | Source |
 |---|---|---|---|---|
-| ss_hot | -0.12 dB | 12.89 dB | 2.22 | ctle bench (benches/ctle.sp) |
-| ss_cold | -0.14 dB | 14.31 dB | 3.67 | ctle bench |
-| tt | -0.13 dB | 13.05 dB | 2.84 | ctle bench |
+| ss_hot | -0.11 dB | 13.38 dB | 2.38 | ctle bench |
+| ss_cold | -0.14 dB | 14.92 dB | 3.95 | ctle bench |
+| tt | -0.12 dB | 13.94 dB | 3.16 | ctle bench (signoff sim) |
 
 The limits are at most 2 dB and at least 10 dB at the slow corners, and a gain of at least 1.5 at ss_hot.
 
-## Bias
+## Training logic
 
-| Figure | tt | ss_hot | ss_cold at 0.645 V | ff_cold | Source |
-|---|---|---|---|---|---|
-| unit current x R_u (target 0.15 V) | 0.1516 V | 0.1499 V | 0.1464 V | 0.1526 V | bias block bench, scratch |
-| vbn_cs = vck_cm | 0.361 V | 0.372 V | 0.384 V | 0.354 V | same |
-| vcm_rx | 0.560 V | 0.532 V | 0.516 V | 0.588 V | same |
-| replica loop phase margin | at least 81 degrees at every corner | | | | same |
-
-These figures come from block benches that are not in the tree.
-
-## Latch and demultiplexer
+The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (about 5,140 cells and 930 flip-flops before mapping to the kit, `make rtl-synth`). It has not been through the OpenROAD flow yet.
 
 | Figure | Value | Source |
 |---|---|---|
-| sampling instant before the clock crossing | 17.5 ps (tt), 17.1 ps (ss_hot), 17.6 ps (ff_cold) | latch block bench, scratch |
-| smallest input with no errors, 0.3 Vppd clock | 6 mV (tt), 12 mV (ss_hot, ss_cold) | same |
-| offset trim per code near mid-scale | 3.4 mV (tt), 3.1 mV (ff_cold) | same |
-| trim at codes 8 and 56 | -99.6 and +111.3 mV (tt), -84.8 and +92.6 mV (ff_cold) | same |
+| outputs unknown after reset, of output bits checked | 0 of 121 | reset bench (Icarus) |
+| logic bench cases, failures | 7, 0 | logic bench: Verilated logic around the model on tests/cases/tt.params |
+| cal_fail with a latch beyond its trim range | raised | logic bench, case trim_end_raises_cal_fail |
+| functional testbench checks | 20 passed, 0 failed | tests/rtl/logic_test.sh (Icarus), part of `make check` |
 
-## Clock path
+The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, and a 5 mV offset with two words of latency. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
 
-| Figure | tt | ss_hot | ff_cold | Source |
-|---|---|---|---|---|
-| interpolator monotonic over 64 codes | yes | yes | yes | interpolator block bench, scratch |
-| interpolator INL at the latch clock | 2.36 degrees | 1.92 degrees | 4.55 degrees | same |
-| latch clock amplitude | 0.50 Vppd | 0.43 Vppd | 0.50 Vppd | same |
+## Offset and thresholds
 
-The signed-off pi bench (rows pi_monotonic, pi_codes, pi_slips, pi_inl) is not built yet, so these rows stand in signoff/pending.
+The offset bench draws 12 mV sigma on every device of its deck (front end, buffers, DACs, demultiplexers, and also the bias block and clock buffers, whose mismatch the review's plan did not ask for), with 20 fixed seeds (1001 to 1020). Each seed's tables come from one operating point and one transient that steps the trims, the Verilated logic calibrates on them, and the residual is measured on transistors after cal is released.
 
-## Not yet measured
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| residual after calibration, worst (mV) | 12.0 (floor) | 12.0 (floor) | 12.0 (floor) | 12.0 (floor) | at most 10 |
+| seeds | 20 | 20 | 20 | 20 | at least 20 |
+| trim range without mismatch, smaller side, codes 8 to 56 (mV) | 89.2 | 100.5 | 81.0 | **55.8** | at least 60 |
+| error threshold at full code from zero input, without mismatch (mV) | 145.2 | 143.2 | 143.8 | 146.3 | at least 120 |
+| the same two over the seeds, least (mV) | 12.7, 48.6 | 23.1, 55.0 | 15.1, 44.3 | 11.7, 44.8 | |
+| raw latch offset, worst (mV) | 103.1 | 88.7 | 104.3 | 121.4 | reported |
+| CPU seconds | 513 | 542 | 536 | 487 | |
 
-The offset, op, pi, model, logic and step-load benches are not built. Their rows, with the reason, are listed in signoff/pending, which `.ci/run` prints.
+A residual of 12.0 mV is the reach of the bench's ramp, printed because some residuals lie beyond it (11 of 80 at tt, most at a working-range bound with cal_fail raised). The 69 residuals measured at tt lie within 10.4 mV. The misses come from the DACs: each binary weight is one device, so with 12 mV of mismatch a bit carries 0.32 to 1.72 of its nominal current and the carry at code 32 can step by -32 to +81 mV, and the DAC bias follows its replica's mismatch (vbn_dac from 0.314 to 0.382 V), so a seed's step ranges from 0.9 to 8.2 mV a code. The error path has no front-end trim, and with dlev held at code 32 during calibration 9 of 40 error latches ended at or next to a bound at tt. doc/failures.md (Offset bench) gives the figures and the fixes planned.
+
+## Interpolator
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| monotonic over 64 codes | yes | yes | yes | yes | yes |
+| codes in one period | 64 | 64 | 64 | 64 | 64 |
+| INL at the latch clock (degrees) | 2.32 | 2.17 | 2.01 | 4.38 | at most 15 |
+| divider edges gained or lost in the skewed code walk | 0 | 0 | 0 | 0 | 0 |
+| latch decision lead (ps) | 8.03 | 9.32 | 8.35 | 7.41 | |
+
+The pi bench walks all 64 codes in one transient and measures each latch's decision lead in the same run with an 8 GHz data sine, then walks the code across 63/0 and every quadrant boundary in both directions with 20 ps of skew on the lines. Before the divider was rebuilt from kit latches it lost 6 edges at ss_hot (doc/failures.md, Clock divider at ss_hot).
+
+## Operating point
+
+The op bench runs the lane with the 2 GHz step load on, CTLE code 7, dlev 63 and a 7-bit run at the input. A pair's density is its mean current over its own half period over one device's fins (doc/blocks.md, Latch pair density).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| least pair density (of J_pfT) | 0.408 | 0.363 | 0.429 | 0.454 | at least 0.35 |
+| greatest pair density (of J_pfT) | 0.564 | 0.505 | 0.575 | 0.635 | at most 0.65 |
+| least Vds - Vdsat of tails, clock devices and DAC units (mV) | 62.2 | 6.9 | 10.5 | 108.6 | |
+| least Vds - Vdsat with the closed DAC switches (mV) | -169.2 | -142.6 | -150.9 | -193.3 | |
+| error-latch output swing at full dlev (mV) | 335 | 305 | 344 | 344 | |
+| vbn_cs, vbn_dac, vck_cm (V) | 0.362, 0.355, 0.362 | 0.373, 0.361, 0.373 | 0.384, 0.374, 0.384 | 0.354, 0.349, 0.354 | |
+| vcm_rx (V) | 0.559 | 0.531 | 0.531 | 0.587 | |
+
+A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails sit 106 to 129 mV below saturation whenever their output is low. They are logged by the bench and not counted. The closest devices at the slow corners are the clock-buffer and interpolator tails.
+
+## Crossed corners
+
+doc/crossed_corners.md gives the ctle and op benches at slow devices with the high supply, fast devices at 85 C with the low supply, and the passives against the devices. The CTLE capacitor was enlarged for one of them, and the clock-buffer and interpolator tails fall 20 to 24 mV below saturation at slow devices, 85 C and fast passives.
+
+## Not met yet
+
+signoff/pending lists every row and part that is not met, with its best figure: PRBS7 with the step load at ss_hot, the offset residual, the trim range at ff_cold, the logic's flow and its rows, the flow fault, the error path's own zero search, the d_cosim bit-order run, the lane-to-logic timing and the two crossed-corner items. The flow and d_cosim are not built yet.
