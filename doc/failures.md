@@ -129,7 +129,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **PRBS7 cannot be aligned at ss_hot (open).** The deck now runs through at ss_hot with and without the step load, but clk_2g rises every 625 ps for the whole run, because the ring divider misses its setup time there (see the interpolator bench entries). The words slip, and the bench stops with "too few bits overlap" and prints no figures. At ss_cold the same divider settles at 500 ps, but its first period varied from 481 to 586 ps between runs, so the word phase there depends on the start.
 - **CPU time.** A whole-lane run of 223 bits costs 560 to 920 CPU s, 2.5 to 4 s a bit, against about 1 s a bit planned. The kit flip-flops take most of it.
 - **Lane errors at ss_hot (open).** With the latch divider the whole lane at ss_hot (lane bench, CTLE code 5, interpolator code 53) ran to the end and compared 127 bits with 23 errors, while its eye at the data-latch input was 128 mVppd and 0.86 UI wide. In a rerun of the same deck with the deserialiser nodes recorded, the first shift-register stage of both data deserialisers (DFFHQNx1) was still between 20% and 80% of vdd 118 ps after the ck8 rise in 18 of 95 cycles, and a later stage started to switch and fell back, with a ck8 high phase of 65 ps. The ck2 fall came 23.5 to 26.7 ps after a ck8 rise, as in our divider deck. The errors therefore point at the shift-register flip-flops on ck8 at ss_hot rather than at the divider, which has not been shown by a run that changes only the shift register.
-- **Same errors with the step load at ss_hot (open).** With the bench's own code search at ss_hot (CTLE code 5, interpolator code 29) the lane gave 19 errors in 127 bits without the step load and 28 with it, with eyes of 129.6 and 128.3 mVppd at the data-latch input. Without the load every error fell on d0 to d3, the two bits of each data deserialiser's word that pass through its third and fourth shift-register stages, and with the load some also fell on d4 and d5.
+- **Same errors with the step load at ss_hot (open).** With the bench's own code search at ss_hot (CTLE code 5, interpolator code 29) the lane gave 19 errors in 127 bits without the step load and 29 with it, with eyes of 129.6 and 128.3 mVppd at the data-latch input. Without the load every error fell on d0 to d3, the two bits of each data deserialiser's word that pass through its third and fourth shift-register stages, and with the load some also fell on d4 and d5.
 
 ## Trim range at ff_cold
 
