@@ -28,5 +28,5 @@ LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
 .PHONY: plots-eye
 plots-eye:
 	test -f $(LANE_RUN)/eye.txt || $(MAKE) lane
-	gnuplot -e "data='$(LANE_RUN)/eye.txt'; out='doc/plots/eye_tt.png'; title_text='Data-latch input at tt, PRBS7 through the 14.3 dB channel (schematic, lane bench)'" tools/eye.gp
+	gnuplot -e "data='$(LANE_RUN)/eye.txt'; out='doc/plots/eye_tt.png'; title_text='Data-latch input at tt, PRBS7 through the 14.3 dB channel (schematic, lane)'" tools/eye.gp
 

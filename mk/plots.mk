@@ -24,4 +24,4 @@ plots-bathtub: $(BIN)/model $(MODEL_TT)/params.txt
 
 plots-eye-load:
 	test -f $(LOAD_SS_COLD)/eye.txt || { $(MAKE) all && signoff sim signoff/lane.toml lane_load --corner ss_cold; }
-	gnuplot -e "data='$(LOAD_SS_COLD)/eye.txt'; out='doc/plots/eye_ss_cold_load.png'; title_text='Data-latch input at ss_cold with the step load, PRBS7 (schematic, lane_load bench)'" tools/eye.gp
+	gnuplot -e "data='$(LOAD_SS_COLD)/eye.txt'; out='doc/plots/eye_ss_cold_load.png'; title_text='Data-latch input at ss_cold with the step load (schematic, lane_load)'" tools/eye.gp

@@ -1,6 +1,6 @@
-set terminal png size 640,400 font ",9"
+set terminal png size 560,360 font ",8"
 set output out
-set title title_text
+set title title_text noenhanced
 set xlabel "offset from the sampling instant (UI)"
 set ylabel "data-latch input (mV differential)"
 set xrange [-1:1]

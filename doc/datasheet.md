@@ -15,7 +15,22 @@ ligature-rx receives 16 Gb/s NRZ at the pad and delivers 8-bit data and error wo
 
 The lane and lane_load benches measure the blocks at their corner, write the model's parameter file, let the logic train on the model on the lane deck's own stimulus (0 ppm, no jitter or noise), and run the whole transistor lane at the codes the logic handed over. The driver sends 221 bits of PRBS7 (600 mVppd open circuit behind 50 ohm a side, 15 ps edges) through the channel, the package (50 mohm and 0.25 nH with 10 ohm of damping) and every block, and 127 bits after a 14-bit lead-in are compared at the deserialiser outputs, aligned by delay alone. lane_load adds the 2 GHz step load of 0 to 20 mA, with the logic in mission mode. The eye is taken at the data-latch input at the latch clock crossings less the latch's decision lead measured in the same run, and the model's eye is its replay of the same bits at the same instants. A 127-bit run proves no error rate.
 
-LANE_TABLE
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| errors in compared bits, no step load | 0 | 26 | 0 | 0 | 0, tt |
+| compared bits, no step load | 127 | 127 | 127 | 127 | at least 127, tt |
+| errors with the step load, mission mode | 0 | 27 | 0 |  | 0 |
+| compared bits with the step load | 127 | 127 | 127 |  | at least 127 |
+| eye height at the data-latch input, step load (mVppd) | 146.59 | 127.52 | 177.29 |  | at least 50, slow corners |
+| eye width at the data-latch input, step load (UI) | 0.8399 | 0.8605 | 0.7888 |  | at least 0.5, slow corners |
+| eye height, no step load (mVppd) | 147.06 | 127.82 | 178.14 | 144.18 |  |
+| model's replay eye height, no step load (mVppd) | 150.03 | 133.66 | 183.97 | 144.65 |  |
+| model against transistors, eye height (%) | 2.02 | 4.57 | 3.27 | 0.33 | at most 20 |
+| energy, no step load (pJ/bit) | 1.3796 | 1.1198 | 1.1400 | 1.7450 | at most 2.5, tt |
+| supply current, no step load (mA) | 31.53 | 26.94 | 27.43 | 37.99 |  |
+| least die supply with the step load (V) | 0.6777 | 0.6453 | 0.6448 |  |  |
+| CTLE and interpolator codes from the logic | 5, 51 | 5, 53 | 5, 50 | 6, 49 |  |
+| bench CPU seconds, lane | 877.8 | 910.6 | 936.9 | 1373.1 |  |
 
 The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.07 to 0.15 ps at every corner.
 
@@ -25,7 +40,15 @@ At ss_hot the lane made 27 errors in 127 bits with the step load although its ey
 
 The model bench trains from reset from each of 64 start phases at +200 and -200 ppm with 0.3 UIpp of sinusoidal jitter at 1 MHz and 1 mV rms of noise, the jitter phase spread over its period, and then checks at least 1e6 bits of PRBS31 in every run. The margin is an estimate at 1e-12 from the statistical eye, assuming 0.01 UI rms random jitter and 1 mV rms noise.
 
-MODEL_TABLE
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| lock, worst of 128 runs (word clocks) | 1186 | 1314 | 1328 | 1698 | at most 4000 |
+| start phases at each offset | 64 | 64 | 64 | 64 | 64 |
+| PRBS31 errors, all runs | 0 | 0 | 0 | 0 | 0 |
+| PRBS31 bits, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
+| margin at 1e-12, estimate (UI) | 0.2450 | 0.2680 | 0.2135 | 0.1933 | at least 0.15 (stretch) |
+| CTLE code from the channel sweep | 5 | 5 | 5 | 6 |  |
+| bench CPU seconds | 377.0 | 360.0 | 380.5 | 384.3 |  |
 
 doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
