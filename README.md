@@ -1,44 +1,58 @@
 # ligature-rx
 
-ligature-rx is a 16 Gb/s NRZ receive lane for the host-side electrical interface of an optical module's retimer. It takes the signal from the pad through a 100 ohm termination, two switched-degeneration CTLE stages and CML buffers into half-rate five-latch demultiplexers for data and error, and brings both to 8-bit CMOS words at 2 GHz, with the sampling clock placed by a 64-code CML phase interpolator for a baud-rate Mueller-Muller CDR. It is a schematic-only design on the ASAP7 predictive low-threshold FinFET models at 0.7 V, simulated in ngspice, with every current-steering pair sized from the project's own current-density tables.
+ligature-rx is a 16 Gb/s NRZ receive lane for the host-side electrical interface of an optical module's retimer. It takes the signal from the pad through a 100 ohm termination, two switched-degeneration CTLE stages and CML buffers into half-rate five-latch demultiplexers for data and error, and brings both to 8-bit CMOS words at 2 GHz. A 64-code CML phase interpolator places the sampling clock, and the training logic (SystemVerilog) forms 32-bit words at 500 MHz, runs the baud-rate Mueller-Muller CDR and trains the lane from reset: offset calibration, error-threshold adaptation, lock and a PRBS check. It is a schematic-only design on the ASAP7 predictive low-threshold FinFET models at 0.7 V, simulated in ngspice, with a bit-level C++ model around the Verilated logic.
+
+The technique that sets the design apart is current-density-centric sizing. Every current-steering pair is sized from the project's own gm/ID, fT and delay tables of the kit's devices at each corner (tables/), and the latch pairs are held inside 0.35 to 0.65 of the peak-fT density at every corner, which the op bench measures on the running lane. The second one is that the codes the transistor lane runs with are never searched on transistors: the real logic finds them on the model, whose every parameter is measured on the transistors at the same corner in the same run.
 
 ```
-driver ─ channel ─ pad/ESD ─ term ─ cal switch ─ CTLE ─ CTLE ─┬─ data buffer (fe_trim DAC)  ─ data DEMUX  ─ CML2CMOS x2 ─ 1:4 x2 ─ data[7:0]
-                                                               └─ error buffer (dlev DAC)    ─ error DEMUX ─ CML2CMOS x2 ─ 1:4 x2 ─ err[7:0]
-ck_i, ck_q (8 GHz) ─ clock buffers ─ PI ─ clock buffers ─ both DEMUX clocks
-                                              └─ CML2CMOS ─ ÷2 ─ ÷4 ─ deserialiser clocks, clk_2g
+driver ─ channel ─ pad/ESD ─ term ─ cal switch ─ CTLE ─ CTLE ─┬─ data buffer (fe_trim DAC)  ─ data DEMUX  ─ CML2CMOS x2 ─ 1:4 x2 ─ data[7:0] ─┐
+                                                               └─ error buffer (dlev DAC)    ─ error DEMUX ─ CML2CMOS x2 ─ 1:4 x2 ─ err[7:0]  ─┤
+ck_i, ck_q (8 GHz) ─ clock buffers ─ PI ─ clock buffers ─ both DEMUX clocks                                                                 │
+                                              └─ CML2CMOS ─ ÷2 ─ ÷4 ─ deserialiser clocks, clk_2g ──────────────────────────────────────────┤
+                  training logic on clk_2g and clk_word: 8:32 gearbox, MM detector, loop, calibration, dlev, lock, PRBS ◄──────────────────┘
 ```
 
 ## Results
 
-Every figure comes from schematic simulation in ngspice (nothing is drawn or extracted) and names the run that made it. The lane run is the `lane` bench at tt (`make lane`), 223 bits of PRBS7 through the driver, channel, package and every transistor block, with step load off and codes from the bench's own search.
+Every circuit figure comes from schematic simulation in ngspice (nothing is drawn or extracted), and every model figure from the bit-level model on parameters measured on the transistors at the same corner in the same run. The figures are those of one `signoff run signoff/lane.toml` of this tree. doc/datasheet.md gives every corner, and signoff/pending lists what is not met yet.
 
-| Figure | Value | Limit | Run |
+| Figure | Value | Limit | Source |
 |---|---|---|---|
-| PRBS7 errors at 16 Gb/s, tt | 0 in 127 compared bits | 0 in at least 127 | lane bench, tt |
-| Energy of the lane, tt | 1.37 pJ/bit (31.3 mA at 0.70 V) | at most 2.5 | lane bench, tt |
-| Eye at the data-latch input, tt | 137 mVppd, 0.91 UI | | lane bench, tt |
-| Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench, tt |
-| CTLE peaking, least and most | -0.12 and 12.89 dB at ss_hot, -0.14 and 14.31 dB at ss_cold | at most 2, at least 10 | ctle bench |
-| Front-end gain at 8 GHz, top code | 2.22 at ss_hot | at least 1.5 | ctle bench |
+| PRBS7 errors at 16 Gb/s, tt | 0 in 127 compared bits | 0 in at least 127 | lane bench, tt (schematic) |
+| PRBS7 errors with the 2 GHz step load, mission mode | 0 in 127 at tt, ss_cold and ff_cold; 27 in 127 at ss_hot (not met) | 0 at every corner | lane_load bench (schematic) |
+| Eye at the data-latch input with the step load | 127.5 mVppd and 0.86 UI at ss_hot, 177.3 mVppd and 0.79 UI at ss_cold | at least 50 mVppd and 0.5 UI | lane_load bench (schematic) |
+| Energy of the lane, tt | 1.38 pJ/bit (31.5 mA at 0.70 V) | at most 2.5 | lane bench, tt (schematic) |
+| Model eye against the transistor eye | 2.0% at tt, 0.3 to 4.6% at the other corners | at most 20% | lane bench (model and schematic) |
+| Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1186 word clocks at tt, at most 1698 at any corner | at most 4000 | model bench (model) |
+| PRBS31 after lock | 0 errors, at least 1e6 bits in each of 128 runs a corner | 0 | model bench (model) |
+| Margin at 1e-12, estimate with 0.01 UI rms random jitter and 1 mV rms noise | 0.245 UI at tt, 0.193 UI at ff_cold | at least 0.15 (stretch) | model bench (model) |
+| CTLE peaking, least and most | -0.11 and 13.38 dB at ss_hot, -0.14 and 14.92 dB at ss_cold | at most 2, at least 10 | ctle bench (schematic) |
+| Offset residual after calibration, 20 seeds at 12 mV sigma | 12.0 mV, the bench's floor (not met) | at most 10 | offset bench (schematic) |
+| Trim range, error threshold at full code | 55.8 mV at ff_cold (not met), 81 to 101 mV elsewhere; 143 to 146 mV | at least 60; at least 120 | offset bench (schematic) |
+| Interpolator INL, monotonic, divider slips | 2.0 to 4.4 degrees, yes, 0 | at most 15 degrees, yes, 0 | pi bench (schematic) |
+| Latch pair density | 0.363 to 0.635 of J_pfT | 0.35 to 0.65 | op bench (schematic) |
+| Logic bench, reset test | 0 failures in 7 cases, cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
+| Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
 
-The lane bench chose CTLE code 6 and interpolator code 25 at tt. The remaining rows of the specification (step load and corners, offset calibration, interpolator linearity, the model and the logic) are not built yet and stand in `signoff/pending`. The datasheet (doc/datasheet.md) gives the block figures, and doc/plots holds the channel loss, the eye at tt and the device tables.
+The lane's codes come from the real logic training on the model at each corner, never from a search on transistors. A 127-bit run proves no error rate, and the model's margin is an estimate with the noise and jitter it names. The plots in doc/plots are made by make targets from simulations: the channel loss (`make plots-channel`), the eye at tt and at ss_cold with the step load (`make plots-eye`, `make plots-eye-load`), the training trace and the bathtub at tt from the model (`make plots-training`, `make plots-bathtub`) and the device tables.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine of this project's kind (Debian with the ASAP7 kit under `$PDK_ROOT`, ngspice and `signoff`):
+Two commands do all the set-up on a fresh machine of this project's kind (Debian with the ASAP7 kit under `$PDK_ROOT`, ngspice with its shared library, Icarus Verilog, Verilator and `signoff`):
 
 ```
 make lane     # builds everything and runs the whole lane at the typical corner
 make check    # builds everything and passes the tests
 ```
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`, which prints the lane's figures. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone.
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which takes about 30 minutes on 8 cores.
+
+The chip team's model is a program of its own. `build/bin/model PARAMS` trains from 64 start phases at +200 and -200 ppm with the jitter and checks PRBS31, `build/bin/model replay PARAMS STIMULUS` replays a lane deck, and `model trace` and `model bathtub` write the training trace and the bathtub. Every corner run of the model, lane or lane_load bench writes `params.txt` into its run folder (for example `build/signoff/lane.sim.model/spec/model/tt/params.txt` after `signoff sim signoff/lane.toml model --corner tt`), and doc/model.md gives the format.
 
 ## Tools
 
 - `signoff` is the project's sign-off command and is needed to run the benches. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in `signoff/pending`, which is the one list of what is not met yet.
-- ngspice 45 with the OSDI BSIM-CMG module of the kit, g++ (C++17), GNU make and gnuplot (Debian's gnuplot-nox, installed by `.ci/run`).
+- ngspice 45 with the OSDI BSIM-CMG module of the kit and its shared library (the offset and threshold benches drive it in-process), Icarus Verilog 13 and Verilator 5 as the machine has them, g++ (C++17), GNU make and gnuplot (Debian's gnuplot-nox, installed by `.ci/run`).
 
 ## Layout of the tree
 
@@ -46,11 +60,14 @@ make check    # builds everything and passes the tests
 |---|---|
 | circuits/ | one subcircuit a file; leaf blocks are the sign-off cells, and ctle, demux, frontend, clock_path and lane are parents |
 | benches/ | ngspice decks (channel, ctle) and the channel model |
-| src/lane/ | the lane bench: deck generation, the code search and the PRBS7 run |
+| rtl/ | the training logic, one module a file (doc/logic.md) |
+| src/lane/ | the model, lane and lane_load benches: block measurements, the parameter file, the transistor lane |
+| src/model/ | the bit-level model around the Verilated logic, and the logic bench (doc/model.md) |
+| src/offset/, src/pi/, src/op/ | the offset, interpolator and operating-point benches |
 | src/meas/ | measurements: PRBS, alignment, eye, energy, clock crossings |
 | src/channel/ | channel loss and the pulse-against-S21 check |
-| tools/ | the device table generator |
+| tools/ | the device table generator, the crossed-corner script and the plot scripts |
 | tables/ | gm/ID, fT and delay tables per corner, generated by tools/tables.cpp (`make tables`) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | datasheet, block interfaces, design review, failures, plots |
-| tests/ | unit tests; tests/cases holds inputs the project writes |
+| doc/ | datasheet, block interfaces, logic, model, design review, crossed corners, failures, plots |
+| tests/ | unit tests, the RTL testbenches (tests/rtl), planted faults (tests/faults); tests/cases holds inputs the project writes |
