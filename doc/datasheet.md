@@ -19,18 +19,18 @@ The lane and lane_load benches measure the blocks at their corner, write the mod
 |---|---|---|---|---|---|
 | errors in compared bits, no step load | 0 | 26 | 0 | 0 | 0, tt |
 | compared bits, no step load | 127 | 127 | 127 | 127 | at least 127, tt |
-| errors with the step load, mission mode | 0 | 27 | 0 |  | 0 |
-| compared bits with the step load | 127 | 127 | 127 |  | at least 127 |
-| eye height at the data-latch input, step load (mVppd) | 146.59 | 127.52 | 177.29 |  | at least 50, slow corners |
-| eye width at the data-latch input, step load (UI) | 0.8399 | 0.8605 | 0.7888 |  | at least 0.5, slow corners |
+| errors with the step load, mission mode | 0 | 27 | 0 | 0 | 0 |
+| compared bits with the step load | 127 | 127 | 127 | 127 | at least 127 |
+| eye height at the data-latch input, step load (mVppd) | 146.59 | 127.52 | 177.29 | 143.96 | at least 50, slow corners |
+| eye width at the data-latch input, step load (UI) | 0.8399 | 0.8605 | 0.7888 | 0.8108 | at least 0.5, slow corners |
 | eye height, no step load (mVppd) | 147.06 | 127.82 | 178.14 | 144.18 |  |
 | model's replay eye height, no step load (mVppd) | 150.03 | 133.66 | 183.97 | 144.65 |  |
 | model against transistors, eye height (%) | 2.02 | 4.57 | 3.27 | 0.33 | at most 20 |
 | energy, no step load (pJ/bit) | 1.3796 | 1.1198 | 1.1400 | 1.7450 | at most 2.5, tt |
 | supply current, no step load (mA) | 31.53 | 26.94 | 27.43 | 37.99 |  |
-| least die supply with the step load (V) | 0.6777 | 0.6453 | 0.6448 |  |  |
+| least die supply with the step load (V) | 0.6777 | 0.6453 | 0.6448 | 0.7091 |  |
 | CTLE and interpolator codes from the logic | 5, 51 | 5, 53 | 5, 50 | 6, 49 |  |
-| bench CPU seconds, lane | 877.8 | 910.6 | 936.9 | 1373.1 |  |
+| bench CPU seconds, lane | 881.5 | 781.7 | 779.0 | 1123.5 |  |
 
 The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.07 to 0.15 ps at every corner.
 
@@ -48,7 +48,7 @@ The model bench trains from reset from each of 64 start phases at +200 and -200 
 | PRBS31 bits, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
 | margin at 1e-12, estimate (UI) | 0.2450 | 0.2680 | 0.2135 | 0.1933 | at least 0.15 (stretch) |
 | CTLE code from the channel sweep | 5 | 5 | 5 | 6 |  |
-| bench CPU seconds | 377.0 | 360.0 | 380.5 | 384.3 |  |
+| bench CPU seconds | 290.1 | 317.8 | 341.3 | 363.2 |  |
 
 doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
