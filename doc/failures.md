@@ -47,7 +47,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Operating point of the whole lane took minutes.** With the default sparse solver the lane's operating point needed gmin stepping and then a transient operating point, over three minutes before the first time step. The lane decks use KLU and 1 pS node shunts, which reach the operating point by dynamic gmin stepping in about 20 s.
 - **Transient aborted with a collapsed time step.** Whole-lane runs stopped with "Timestep too small" at the package node, at 2.78 ns in one run and 3.78 ns in another, each time on a kit flip-flop edge in the clock divider. Newton's method did not converge within ngspice's default 10 iterations a time step on those edges, and each failure cut the step until it vanished. We first damped the package inductance (10 ohm across it) and took the unused 4 GHz output straight from its toggle flop, which moved the failure but did not remove it. Raising the iteration limit a step to 100 (itl4) and tightening the tolerances only moved it again, as did the sparse solver. Some internal nodes of the kit flip-flop netlists carry no capacitance, and Newton's method chattered on them. 0.01 fF on every node (ngspice's cshunt) removed the failure, and the lane deck now carries it. The search decks, which hold no flip-flops, run without it, because with it one CTLE code's pulse run stalled for over ten minutes.
 
-- **Lane deck fails away from tt (open).** In the clean-clone CI run the lane deck, which passes at tt, failed at the other corners that signoff runs for the model agreement row: the operating point failed at ss_hot and ss_cold ("Transient op failed, timestep too small", with singular-matrix warnings in the error demux), and at ff_cold the time step collapsed at 1.65 ns as before. The node shunts and iteration limit are not enough there. This must be fixed before the step-load bench runs at every corner.
+- **Lane deck fails away from tt (fixed, see Lane deck at the corners).** In the clean-clone CI run the lane deck, which passes at tt, failed at the other corners that signoff runs for the model agreement row: the operating point failed at ss_hot and ss_cold ("Transient op failed, timestep too small", with singular-matrix warnings in the error demux), and at ff_cold the time step collapsed at 1.65 ns as before. The node shunts and iteration limit are not enough there. This must be fixed before the step-load bench runs at every corner.
 
 ## Measurements
 
@@ -61,8 +61,8 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 
 - **Lane transient lost its time step at the first driver edge.** With CTLE code 7 and dlev 63 set together, the whole-lane deck stopped at 123.5 ps at tt with "Timestep too small" at the package node, while either code alone ran. The same deck cost about 50 CPU seconds a nanosecond, most of it in the kit flip-flops. The op deck drops the dividers and deserialisers, which hold none of its devices, and hangs on the converter outputs the flip-flop pin capacitance that they carried (the kit's Liberty values at its fast corner). It then runs at about 7 CPU seconds a nanosecond without a time-step failure at any corner.
 - **Operating point failed at ff_cold without the back end.** Gmin and source stepping both failed inside the transient, with singular-matrix warnings at the interpolator output. A plain .op of the same circuit with itl1=500 and gminsteps=50 converged by source stepping, so the bench runs that .op first and gives its node voltages to the transient as nodesets.
-- **Holding pairs above the density ceiling at ff_cold (open).** All ten holding pairs run at 0.68 to 0.70 of J_pfT at their worst phase against 0.65, with the reading pairs at 0.45 to 0.52. The hold clock device is 20 fins a unit against 12 for the track device, so in its own half period the holding pair carries about 5/3 of the reading pair's current over only 36/32 of its fins.
-- **Closed DAC switches below saturation (open).** At every corner the closed steering switches of the latch trims fall 140 to 190 mV below saturation when their latch output is at its low level near the clock peak (0.26 V at tt). Their gates are CMOS lines at vdd, so a closed switch has a Vdsat near 0.2 V while its source sits only about 0.05 V under that output. The DAC unit under each switch stays saturated, by 56 mV at least (ss_cold).
+- **Holding pairs above the density ceiling at ff_cold (fixed, see Latch pair density).** All ten holding pairs run at 0.68 to 0.70 of J_pfT at their worst phase against 0.65, with the reading pairs at 0.45 to 0.52. The hold clock device is 20 fins a unit against 12 for the track device, so in its own half period the holding pair carries about 5/3 of the reading pair's current over only 36/32 of its fins.
+- **Closed DAC switches below saturation (accepted).** The headroom figure now counts the DAC units under the switches, and the switches are printed apart. At every corner the closed steering switches of the latch trims fall 140 to 190 mV below saturation when their latch output is at its low level near the clock peak (0.26 V at tt). Their gates are CMOS lines at vdd, so a closed switch has a Vdsat near 0.2 V while its source sits only about 0.05 V under that output. The DAC unit under each switch stays saturated, by 56 mV at least (ss_cold).
 
 ## Crossed corners
 
@@ -93,10 +93,10 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 ## Interpolator bench
 
 - **Code walk over its CPU budget.** The first walk of all 64 codes cost 134 CPU seconds at tt, and a skewed walk that carried the four deserialisers cost 125 s for its first 3 ns. The walk now leaves out the data converters, which load no clock. The skewed walk leaves out the demultiplexers, which load only the latch clock buffers, and stands in for the 32 deserialiser flip-flops by their clock pins (0.49 fF each, the charge of a 20 ps edge at tt). The bench then took 137 to 204 CPU seconds a corner on a busy machine.
-- **Decision lead read from a sharp step.** A data step with 15 ps edges and 125 mV at the latch input put the data latches' decision only 4 to 6 ps ahead of the clock crossing, and the two latches read 2.4 ps apart because each saw one edge direction against the offset left at trim code 32. The lead depends on the slope at the latch input. The walk now feeds the data buffer an 8 GHz sine that gives the latch input about the amplitude and slope of the lane's eye, and each latch's lead is the mean of its rising and falling boundaries. That gives 8.0 ps at tt, 8.3 ps at ss_cold, 9.3 ps at ss_hot and 7.4 ps at ff_cold, where the lane bench assumes 17.5 ps.
+- **Decision lead read from a sharp step.** A data step with 15 ps edges and 125 mV at the latch input put the data latches' decision only 4 to 6 ps ahead of the clock crossing, and the two latches read 2.4 ps apart because each saw one edge direction against the offset left at trim code 32. The lead depends on the slope at the latch input. The walk now feeds the data buffer an 8 GHz sine that gives the latch input about the amplitude and slope of the lane's eye, and each latch's lead is the mean of its rising and falling boundaries. That gives 8.0 ps at tt, 8.3 ps at ss_cold, 9.3 ps at ss_hot and 7.4 ps at ff_cold. The lane bench now takes the lead from this walk at its own corner; the offset bench's residual ramp still reads the latch input 17.5 ps ahead of the crossing.
 - **Time step collapsed at ff_cold.** The walk stopped with "Timestep too small" at the package node at 2.78 ns, and at 7.31 ns once the die decap was added. The clock converter drove a bare ck8 net, whose edges were too fast for the solver, as the bare ck4 net once was in the divider. ck8 now carries the clock pins of the divider and deserialisers (19 of 0.49 fF), and the decks carry the decap block as the lane does.
 - **Lead trials lost at ss_hot.** Latch kickback moves the data crossings at the latch input by up to 1.2 ps, so a search window of exactly 1 UI sometimes held no data edge. A trial now takes the last data edge up to 20 ps after its clock crossing, within 70 ps.
-- **Ring divider skips ck8 edges at ss_hot (open).** In the skewed walk at ss_hot, clk_2g rises four or five ck8 periods apart in every count window, with or without a code step. The ring flip-flops switch 81 to 85 ps after the ck8 rise and the twist inverter adds about 17 ps, so the first ring stage sees its input change about 100 ps into the 125 ps period and misses its setup time. pi_slips fails at ss_hot (6 edges) for this reason, and the lane's words would slip there too. The divider needs a shorter ring loop or a divider that does not run a two-gate loop at 8 GHz.
+- **Ring divider skips ck8 edges at ss_hot (fixed, see Clock divider at ss_hot).** In the skewed walk at ss_hot, clk_2g rises four or five ck8 periods apart in every count window, with or without a code step. The ring flip-flops switch 81 to 85 ps after the ck8 rise and the twist inverter adds about 17 ps, so the first ring stage sees its input change about 100 ps into the 125 ps period and misses its setup time. pi_slips fails at ss_hot (6 edges) for this reason, and the lane's words would slip there too. The divider needs a shorter ring loop or a divider that does not run a two-gate loop at 8 GHz.
 
 ## Offset bench
 
@@ -126,7 +126,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Attempts that failed.** Holds on the latch outputs alone, with 100 pS shunts, stalled in gmin stepping at ss_cold for over five minutes. ngspice's transient operating point with a 1 ns supply ramp over 3 ns reported success but left vbn_cs at 0.03 V and vcm_rx at 0.06 V, and with a 10 ps step it failed.
 - **Fix for the operating point.** Every deck with flip-flops carries 100 pS node shunts, and the lane deck holds the outputs of all ten demux latches and the five converters at the reset state (every latch holding a zero, ck8 low) while the operating point is solved. The holds are released at the first time step. The operating point then converged at all four corners, with and without the step load. With a 4 ps step the whole tt run took 557 CPU s against 533 s before.
 - **Time step collapsed at 1.6465 ns at ff_cold.** With the operating point found, the ff_cold run stopped as before with "Timestep too small" at vpkg1. At that instant the odd data converter's output rises for the first one of the run while ck8 falls. The converter's 16-fin output inverter drives a single flip-flop D pin, so its edge takes about 4 ps at ff_cold, and the solver had stepped 4 ps straight across it. Gear integration and itl4=500 failed at the same instant, and 0.1 fF node shunts passed it but load every kit flip-flop node. A maximum step of 2 ps passed it, and so did 3 ps, which gave the same 216 word bits as 2 ps at ff_cold with and without the step load and a data-latch input within 0.9 mV, at 636 CPU s against 916 with the step load. The whole-lane deck takes 2 ps at ff_cold. At the other corners 4 ps ran through, and 3 ps gave the same words as 2 ps at tt and at ss_hot with the load. A smaller output inverter in the data converters would allow 4 ps at ff_cold too.
-- **PRBS7 cannot be aligned at ss_hot (open).** The deck now runs through at ss_hot with and without the step load, but clk_2g rises every 625 ps for the whole run, because the ring divider misses its setup time there (see the interpolator bench entries). The words slip, and the bench stops with "too few bits overlap" and prints no figures. At ss_cold the same divider settles at 500 ps, but its first period varied from 481 to 586 ps between runs, so the word phase there depends on the start.
+- **PRBS7 cannot be aligned at ss_hot (fixed by the latch divider; the errors that remain are the next entries).** The deck now runs through at ss_hot with and without the step load, but clk_2g rises every 625 ps for the whole run, because the ring divider misses its setup time there (see the interpolator bench entries). The words slip, and the bench stops with "too few bits overlap" and prints no figures. At ss_cold the same divider settles at 500 ps, but its first period varied from 481 to 586 ps between runs, so the word phase there depends on the start.
 - **CPU time.** A whole-lane run of 223 bits costs 560 to 920 CPU s, 2.5 to 4 s a bit, against about 1 s a bit planned. The kit flip-flops take most of it.
 - **Lane errors at ss_hot (open).** With the latch divider the whole lane at ss_hot (lane bench, CTLE code 5, interpolator code 53) ran to the end and compared 127 bits with 23 errors, while its eye at the data-latch input was 128 mVppd and 0.86 UI wide. In a rerun of the same deck with the deserialiser nodes recorded, the first shift-register stage of both data deserialisers (DFFHQNx1) was still between 20% and 80% of vdd 118 ps after the ck8 rise in 18 of 95 cycles, and a later stage started to switch and fell back, with a ck8 high phase of 65 ps. The ck2 fall came 23.5 to 26.7 ps after a ck8 rise, as in our divider deck. The errors therefore point at the shift-register flip-flops on ck8 at ss_hot rather than at the divider, which has not been shown by a run that changes only the shift register.
 - **Same errors with the step load at ss_hot (open).** With the bench's own code search at ss_hot (CTLE code 5, interpolator code 29) the lane gave 19 errors in 127 bits without the step load and 29 with it, with eyes of 129.6 and 128.3 mVppd at the data-latch input. Without the load every error fell on d0 to d3, the two bits of each data deserialiser's word that pass through its third and fourth shift-register stages, and with the load some also fell on d4 and d5.
