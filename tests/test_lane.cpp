@@ -113,7 +113,7 @@ CHECK_CASE(mean_instant_rejects_bad_input) {
 
 CHECK_CASE(lane_stimulus_layout) {
     lane::LaneStimulus stimulus = lane::lane_stimulus();
-    check::require(stimulus.bits.size() == 221, "221 driven bits, got " + std::to_string(stimulus.bits.size()));
+    check::require(stimulus.bits.size() == 197, "197 driven bits, got " + std::to_string(stimulus.bits.size()));
     check::near(stimulus.start, 125e-12, 1e-18, "first driven edge after two held bits");
     check::require(stimulus.compare_first == 14 && stimulus.compare_count == 127, "compared window");
     int ones = 0;

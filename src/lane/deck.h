@@ -14,8 +14,9 @@ constexpr double clock_amplitude = 0.1;  // a leg, 400 mVppd open circuit
 
 // Largest time step of a whole-lane transient. A data converter drives one flip-flop pin,
 // and at ff_cold its output edge takes about 4 ps, which a 4 ps step jumped across until
-// the time step collapsed.
-constexpr double lane_max_step = 2e-12;
+// the time step collapsed. 3 ps passes it and gives the same words as 2 ps.
+constexpr double lane_max_step_fast = 3e-12;
+constexpr double lane_max_step = 4e-12;
 
 std::string fmt(const char* format, double value);
 

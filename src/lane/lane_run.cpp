@@ -22,10 +22,9 @@ namespace {
 
 constexpr double clock_period = 2 * ui;
 
-// The fast corner's converter edges need the finer step of the deck pieces. Elsewhere the
-// edges are slower, and twice the step halves the cost of the run.
+// The fast corner's converter edges need the finer step.
 double max_step(const Corner& corner) {
-    return corner.name.rfind("ff", 0) == 0 ? lane_max_step : 2 * lane_max_step;
+    return corner.name.rfind("ff", 0) == 0 ? lane_max_step_fast : lane_max_step;
 }
 
 void write_eye_traces(const std::string& path, const std::vector<double>& time, const std::vector<double>& volts,

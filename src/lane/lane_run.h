@@ -26,7 +26,7 @@ constexpr int prbs_lead_bits = 16;
 constexpr int prbs_hold_bits = 2;
 constexpr int compared_min = 127;
 constexpr int prbs_delay_span = 32;       // latency search, bits
-constexpr int prbs_tail_bits = 48;
+constexpr int prbs_tail_bits = 24;
 
 struct LaneStimulus {
     std::vector<int> bits;  // driven bits, the first at start

@@ -13,7 +13,7 @@ ligature-rx receives 16 Gb/s NRZ at the pad and delivers 8-bit data and error wo
 
 ## Lane
 
-The lane and lane_load benches measure the blocks at their corner, write the model's parameter file, let the logic train on the model on the lane deck's own stimulus (0 ppm, no jitter or noise), and run the whole transistor lane at the codes the logic handed over. The driver sends 221 bits of PRBS7 (600 mVppd open circuit behind 50 ohm a side, 15 ps edges) through the channel, the package (50 mohm and 0.25 nH with 10 ohm of damping) and every block, and 127 bits after a 14-bit lead-in are compared at the deserialiser outputs, aligned by delay alone. lane_load adds the 2 GHz step load of 0 to 20 mA, with the logic in mission mode. The eye is taken at the data-latch input at the latch clock crossings less the latch's decision lead measured in the same run, and the model's eye is its replay of the same bits at the same instants. A 127-bit run proves no error rate.
+The lane and lane_load benches measure the blocks at their corner, write the model's parameter file, let the logic train on the model on the lane deck's own stimulus (0 ppm, no jitter or noise), and run the whole transistor lane at the codes the logic handed over. The driver sends 197 bits of PRBS7 (600 mVppd open circuit behind 50 ohm a side, 15 ps edges) through the channel, the package (50 mohm and 0.25 nH with 10 ohm of damping) and every block, and 127 bits after a 14-bit lead-in are compared at the deserialiser outputs, aligned by delay alone. lane_load adds the 2 GHz step load of 0 to 20 mA, with the logic in mission mode. The eye is taken at the data-latch input at the latch clock crossings less the latch's decision lead measured in the same run, and the model's eye is its replay of the same bits at the same instants. A 127-bit run proves no error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|

@@ -103,7 +103,7 @@ The stimulus describes the lane deck's driver in the same line format.
 | compare_first | 1 | index in bits of the first compared bit |
 | compare_count | 1 | compared bits, all inside bits |
 
-tests/cases/lane_prbs7.stimulus holds the driver of the lane deck in src/lane/lane_bench.cpp, 221 bits of PRBS7 from its default seed starting at 125 ps, and the 127 bits from index 14 that its eye uses.
+tests/cases/lane_prbs7.stimulus holds the driver of the lane deck in src/lane/lane_bench.cpp, 197 bits of PRBS7 from its default seed starting at 125 ps, and the 127 bits from index 14 that its eye uses.
 
 ## Logic bench
 
