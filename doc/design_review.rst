@@ -27,8 +27,9 @@ test exists in this tree, and if not, which part brings it.
        The phase accumulator wraps modulo 64 and is never clamped.
      - Logic bench cases at +-200 ppm with jitter, a start at code 60, and a case with err
        held low that must time out. Model rows cdr_lock, cdr_start_phases, prbs31_*.
-     - Yes: logic bench (start_code_60_with_offset_and_jitter, errors_held_low_never_lock) and
-       model bench (cdr_lock, prbs31_*)
+     - Yes: logic bench (start_code_60_with_offset_and_jitter, errors_held_low_never_lock, and
+       reversed_interpolator_never_locks for a loop settled half a UI off, which the lock probe
+       rejects) and model bench (cdr_lock, prbs31_*)
    * - DR2
      - A current injected at a latch output is worth I/gm at its input, so 0.2 mA trims
        reach 33 to 50 mV against +-60 mV, and a 120 mV threshold at a latch output would
@@ -100,7 +101,8 @@ test exists in this tree, and if not, which part brings it.
      - After each trim write the count waits 4 words. The model carries the measured
        latency.
      - Logic bench case with a +5 mV offset and 2 words of latency, every trim within 1 LSB.
-     - Yes: logic bench (offset_5mv_latency_2_words); the cal_settle_short fault
+     - Yes: logic bench (offset_5mv_latency_2_words, whose error-latch trims are judged at
+       the dlev code that calibration found and held); the cal_settle_short fault
    * - DR10
      - Pairs at J_pfT/2 with 0.17 V drops give about unity front-end gain at 8 GHz and a
        33 mVppd eye at ss_hot.
@@ -228,4 +230,5 @@ their cases, and the plan was fixed before the work began.
      - Each search is bounded to its working range, held in registers, and cal_fail is
        raised when a result sits at a bound while its latch still decides toward it.
      - The logic bench's cal_fail case on tables that hold the overpowered codes.
-     - Yes: logic bench (trim_end_raises_cal_fail)
+     - Yes: logic bench (trim_end_raises_cal_fail, now 150 mV on one error latch, because the
+       error path's zero takes half and both error latches are flagged)

@@ -52,7 +52,11 @@ $(BIN)/test_model: $(BUILD)/obj/tests/test_model.o $(BUILD)/lib/libmodel.a $(BUI
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
 # CASE FILES
-# The committed parameter files of the logic bench are remade only by this target.
+# The committed parameter files of the logic bench are remade only by this target. The error
+# path's zero sits near dlev code 17 in the first variant, and the second has the interpolator
+# turning the wrong way.
 .PHONY: model-cases
 model-cases: $(BIN)/synthetic_params
 	$(BIN)/synthetic_params tests/cases/tt.params
+	$(BIN)/synthetic_params --error-offset-mv -65 tests/cases/tt_error_offset.params
+	$(BIN)/synthetic_params --reversed-interpolator tests/cases/tt_reversed_pi.params

@@ -4,12 +4,15 @@ module dlev_adapt (
     input  logic              rst_n,
     input  logic signed [6:0] word_levels,
     input  logic              enable,
-    input  logic              hold_zero,    // holds the threshold at zero_code
-    input  logic [5:0]        zero_code,    // code of a zero threshold
+    input  logic              cal_write,    // offset calibration sets the code
+    input  logic [5:0]        cal_code,
     input  logic [3:0]        step_shift,   // 2^-step_shift code a sample
     input  logic              load,
     input  logic [5:0]        load_code,
-    output logic [5:0]        dlev
+    input  logic              probe,        // drives probe_code while the lock probe runs
+    input  logic [5:0]        probe_code,
+    output logic [5:0]        dlev,
+    output logic [5:0]        trained       // the adapted code, whatever is driven
 );
 
     localparam int FRACTION = 10;
@@ -27,8 +30,8 @@ module dlev_adapt (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             level <= {6'd32, FRACTION'(0)};
-        end else if (hold_zero) begin
-            level <= {zero_code, FRACTION'(0)};
+        end else if (cal_write) begin
+            level <= {cal_code, FRACTION'(0)};
         end else if (load) begin
             level <= {load_code, FRACTION'(0)};
         end else if (enable) begin
@@ -42,6 +45,7 @@ module dlev_adapt (
         end
     end
 
-    assign dlev = level[FRACTION+5:FRACTION];
+    assign trained = level[FRACTION+5:FRACTION];
+    assign dlev    = probe ? probe_code : trained;
 
 endmodule

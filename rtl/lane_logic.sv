@@ -23,6 +23,7 @@ module lane_logic (
 );
 
     localparam int FRACTION = 12;  // fractional bits of the phase accumulator
+    localparam logic [5:0] PROBE_STEP = 6'd5;  // dlev codes of the lock probe above the error path's zero
 
     logic rst_sync_n, rst_word_n;
     logic word_running;  // clk_word logic is out of reset
@@ -52,17 +53,20 @@ module lane_logic (
 
     // Detector
     logic signed [6:0] word_votes, word_levels;
-    logic [5:0]        word_nonzero;
+    logic [5:0]        word_nonzero, word_disagree;
+    logic signed [6:0] loop_votes;
 
     // Sequence
     logic [7:0]  step_status;
     logic        cal_start, adapt_enable, loop_enable, full_gain, steady_enable, lock_enable;
     logic        prbs_enable, prbs_clear;
     logic [12:0] origin_words, lock_words;
-    logic        offset_step, codes_writable;
+    logic        codes_writable;
 
     // Calibration
     logic [5:0]  fe_even, fe_odd;
+    logic        dlev_write;
+    logic [5:0]  dlev_value, dlev_found, zero_even, zero_odd, dlev_trained;
     logic        cal_busy, cal_done;
     logic [3:0]  fail_latches;
 
@@ -72,6 +76,9 @@ module lane_logic (
 
     // Lock and PRBS
     logic                dlev_steady, window_pass, lock_seen;
+    logic                probe_enable, probe_level, probe_hold, probe_pass;
+    logic [5:0]          probe_code;
+    logic [8:0]          probe_count;
     logic [10:0]         last_nonzero, clean_words;
     logic signed [11:0]  last_votes;
     logic [FRACTION+3:0] last_travel;
@@ -146,8 +153,13 @@ module lane_logic (
         .origin_words     (origin_words),
         .fe_even          (fe_even),
         .fe_odd           (fe_odd),
+        .dlev_found       (dlev_found),
+        .zero_even        (zero_even),
+        .zero_odd         (zero_odd),
         .last_nonzero     (last_nonzero),
         .window_pass      (window_pass),
+        .probe_count      (probe_count),
+        .probe_pass       (probe_pass),
         .last_votes       (last_votes),
         .last_travel      (last_travel),
         .clean_words      (clean_words),
@@ -222,8 +234,9 @@ module lane_logic (
         .data_word    (data_q),
         .err_word     (err_q),
         .word_votes   (word_votes),
-        .word_nonzero (word_nonzero),
-        .word_levels  (word_levels)
+        .word_nonzero  (word_nonzero),
+        .word_levels   (word_levels),
+        .word_disagree (word_disagree)
     );
 
     // TRAINING SEQUENCE
@@ -256,8 +269,6 @@ module lane_logic (
         .lock_words      (lock_words)
     );
 
-    assign offset_step = (train_step == 3'd1);
-
     // OFFSET CALIBRATION
     offset_cal u_offset (
         .clk          (clk_word),
@@ -269,6 +280,7 @@ module lane_logic (
         .range_high   (high_q),
         .load         (load_now[4:0]),
         .load_values  (values_q[29:0]),
+        .dlev_default (dlev_zero_q),
         .fe_trim      (fe_trim),
         .trim_de      (trim_de),
         .trim_do      (trim_do),
@@ -276,6 +288,11 @@ module lane_logic (
         .trim_eo      (trim_eo),
         .fe_even      (fe_even),
         .fe_odd       (fe_odd),
+        .dlev_write   (dlev_write),
+        .dlev_value   (dlev_value),
+        .dlev_found   (dlev_found),
+        .zero_even    (zero_even),
+        .zero_odd     (zero_odd),
         .busy         (cal_busy),
         .done         (cal_done),
         .fail         (cal_fail),
@@ -283,24 +300,40 @@ module lane_logic (
     );
 
     // ERROR THRESHOLD
+    // The lock probe sets dlev PROBE_STEP codes above the error path's zero, about 23 mV, just
+    // under the 25 mV that every one clears in an eye of 50 mVppd.
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n) begin
+            probe_code <= 6'd32 + PROBE_STEP;
+        end else begin
+            probe_code <= (dlev_found > 6'd63 - PROBE_STEP) ? 6'd63 : dlev_found + PROBE_STEP;
+        end
+    end
+
     dlev_adapt u_dlev (
         .clk         (clk_word),
         .rst_n       (rst_word_n),
         .word_levels (word_levels),
-        .enable      (adapt_enable),
-        .hold_zero   (offset_step),
-        .zero_code   (dlev_zero_q),
+        .enable      (adapt_enable && !probe_hold),
+        .cal_write   (dlev_write),
+        .cal_code    (dlev_value),
         .step_shift  (dlev_shift_q),
         .load        (load_now[5]),
         .load_code   (values_q[35:30]),
-        .dlev        (dlev)
+        .probe       (probe_level),
+        .probe_code  (probe_code),
+        .dlev        (dlev),
+        .trained     (dlev_trained)
     );
 
     // CLOCK RECOVERY
+    // The loop coasts on its integral while the lock probe holds the votes.
+    assign loop_votes = probe_hold ? 7'sd0 : word_votes;
+
     cdr_loop #(.FRACTION(FRACTION)) u_loop (
         .clk            (clk_word),
         .rst_n          (rst_word_n),
-        .word_votes     (word_votes),
+        .word_votes     (loop_votes),
         .enable         (loop_enable),
         .clear_integral (cal_start),
         .kp_shift       (full_gain ? kp_lock_q : kp_acquire_q),
@@ -321,23 +354,31 @@ module lane_logic (
         .sign_q     (pi_sign_q)
     );
 
+    assign probe_enable = (train_step == 3'd3);
+
     lock_detect #(.FRACTION(FRACTION)) u_lock (
         .clk           (clk_word),
         .rst_n         (rst_word_n),
         .steady_enable (steady_enable),
         .lock_enable   (lock_enable),
+        .probe_enable  (probe_enable),
         .word_votes    (word_votes),
         .word_nonzero  (word_nonzero),
+        .word_disagree (word_disagree),
         .integral      (integral),
         .ki_shift      (ki_q),
         .lock_bound    (bound_q),
-        .dlev          (dlev),
+        .dlev          (dlev_trained),
         .dlev_steady   (dlev_steady),
+        .probe_level   (probe_level),
+        .probe_hold    (probe_hold),
         .window_pass   (window_pass),
         .lock_seen     (lock_seen),
         .last_nonzero  (last_nonzero),
         .last_votes    (last_votes),
-        .last_travel   (last_travel)
+        .last_travel   (last_travel),
+        .probe_count   (probe_count),
+        .probe_pass    (probe_pass)
     );
 
     // PRBS CHECK

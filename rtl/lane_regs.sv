@@ -51,8 +51,13 @@ module lane_regs (
     input  logic [12:0]        origin_words,
     input  logic [5:0]         fe_even,
     input  logic [5:0]         fe_odd,
+    input  logic [5:0]         dlev_found,
+    input  logic [5:0]         zero_even,
+    input  logic [5:0]         zero_odd,
     input  logic [10:0]        last_nonzero,
     input  logic               window_pass,
+    input  logic [8:0]         probe_count,
+    input  logic               probe_pass,
     input  logic signed [11:0] last_votes,
     input  logic [15:0]        last_travel,
     input  logic [10:0]        clean_words,
@@ -84,6 +89,9 @@ module lane_regs (
     localparam logic [4:0] ADDR_PRBS_RUN     = 5'h15;
     localparam logic [4:0] ADDR_LOCK_TRAVEL  = 5'h16;
     localparam logic [4:0] ADDR_DLEV_ZERO    = 5'h17;
+    localparam logic [4:0] ADDR_DLEV_FOUND   = 5'h18;
+    localparam logic [4:0] ADDR_ZERO_SPLIT   = 5'h19;
+    localparam logic [4:0] ADDR_LOCK_PROBE   = 5'h1a;
 
     logic [15:0] integral_wide, last_votes_wide;
 
@@ -235,6 +243,9 @@ module lane_regs (
             ADDR_PRBS_RUN:     reg_rdata = {word_error, 4'd0, clean_words};
             ADDR_LOCK_TRAVEL:  reg_rdata = last_travel;
             ADDR_DLEV_ZERO:    reg_rdata = {10'd0, zero_live};
+            ADDR_DLEV_FOUND:   reg_rdata = {10'd0, dlev_found};
+            ADDR_ZERO_SPLIT:   reg_rdata = {2'd0, zero_odd, 2'd0, zero_even};
+            ADDR_LOCK_PROBE:   reg_rdata = {probe_pass, 6'd0, probe_count};
             default:           reg_rdata = '0;
         endcase
     end

@@ -1,4 +1,4 @@
-// Lock and threshold-steadiness detection judged on the loop state.
+// Lock and threshold-steadiness detection judged on the loop state and an eye probe.
 module lock_detect #(
     parameter int FRACTION = 12  // fractional bits of the loop registers
 ) (
@@ -6,15 +6,21 @@ module lock_detect #(
     input  logic                       rst_n,
     input  logic                       steady_enable,
     input  logic                       lock_enable,
+    input  logic                       probe_enable,    // lock is still to be declared
     input  logic signed [6:0]          word_votes,
     input  logic [5:0]                 word_nonzero,
+    input  logic [5:0]                 word_disagree,
     input  logic signed [FRACTION+2:0] integral,
     input  logic [3:0]                 ki_shift,
     input  logic [7:0]                 lock_bound,      // integral travel allowed in a window, in integral steps
-    input  logic [5:0]                 dlev,
+    input  logic [5:0]                 dlev,            // trained code, not the one the probe drives
     output logic                       dlev_steady,     // within +-1 code of its reference for 256 words
+    output logic                       probe_level,     // dlev driven a little above the error path's zero
+    output logic                       probe_hold,      // loop votes and dlev adaptation held
     output logic                       window_pass,
-    output logic                       lock_seen,       // two windows in a row passed
+    output logic                       lock_seen,       // two windows in a row and then the probe passed
+    output logic [8:0]                 probe_count,     // d and e disagreements in the last probe
+    output logic                       probe_pass,
     output logic [10:0]                last_nonzero,
     output logic signed [11:0]         last_votes,
     output logic [FRACTION+3:0]        last_travel      // integral travel over the last window
@@ -22,6 +28,12 @@ module lock_detect #(
 
     localparam int INTEGRAL_BITS = FRACTION + 3;
     localparam logic [INTEGRAL_BITS+8:0] BOUND_ONE = 1;
+
+    // Eye probe: the wait covers the sampler-to-logic latency as in offset calibration, and
+    // 256 samples are counted, of which at most PROBE_LIMIT may disagree.
+    localparam logic [3:0] PROBE_SETTLE = 4'd6;
+    localparam logic [3:0] PROBE_WORDS  = 4'd8;
+    localparam logic [8:0] PROBE_LIMIT  = 9'd8;
 
     // DLEV STEADINESS
     logic [5:0] steady_reference;
@@ -70,6 +82,13 @@ module lock_detect #(
     logic                           pass_now;
     logic [1:0]                     passes;
 
+    typedef enum logic [1:0] {PROBE_OFF, PROBE_SETTLING, PROBE_COUNTING, PROBE_RESTORING} probe_state_t;
+
+    probe_state_t probe_state;
+    logic [3:0]   probe_timer;
+    logic [8:0]   disagree_total;
+    logic         probe_start;
+
     assign votes_total      = window_votes + 12'(word_votes);
     assign nonzero_total    = window_nonzero + 11'(word_nonzero);
     assign votes_magnitude  = 11'((votes_total < 0) ? -votes_total : votes_total);
@@ -86,6 +105,12 @@ module lock_detect #(
                       && ({8'd0, travel_magnitude} <= travel_bound)
                       && !window_dlev_moved;
 
+    // The second pass in a row starts the probe while lock is still to be declared.
+    assign probe_start    = (window_words == 5'd31) && pass_now && (passes != 2'd0) && probe_enable && !lock_seen;
+    assign disagree_total = probe_count + 9'(word_disagree);
+    assign probe_level    = (probe_state == PROBE_SETTLING) || (probe_state == PROBE_COUNTING);
+    assign probe_hold     = (probe_state != PROBE_OFF);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_words   <= '0;
@@ -99,6 +124,10 @@ module lock_detect #(
             last_nonzero   <= '0;
             last_votes     <= '0;
             last_travel    <= '0;
+            probe_state    <= PROBE_OFF;
+            probe_timer    <= '0;
+            probe_count    <= '0;
+            probe_pass     <= 1'b0;
         end else if (!lock_enable) begin
             window_words   <= '0;
             window_votes   <= '0;
@@ -108,6 +137,48 @@ module lock_detect #(
             window_pass    <= 1'b0;
             passes         <= '0;
             lock_seen      <= 1'b0;
+            probe_state    <= PROBE_OFF;
+            probe_timer    <= '0;
+        end else if (probe_hold) begin
+            // EYE PROBE
+            // With dlev a few codes above the error path's zero, every sample that the data latch
+            // takes as a 1 must clear that level too where the eye is open. Where the data latches
+            // sample the transitions, as at the detector's second zero crossing, half the ones lie
+            // near zero and fail it.
+            probe_timer <= probe_timer + 4'd1;
+            case (probe_state)
+                PROBE_SETTLING: begin
+                    if (probe_timer == PROBE_SETTLE - 4'd1) begin
+                        probe_state <= PROBE_COUNTING;
+                        probe_timer <= '0;
+                        probe_count <= '0;
+                    end
+                end
+                PROBE_COUNTING: begin
+                    probe_count <= disagree_total;
+                    if (probe_timer == PROBE_WORDS - 4'd1) begin
+                        probe_state <= PROBE_RESTORING;
+                        probe_timer <= '0;
+                        probe_pass  <= (disagree_total <= PROBE_LIMIT);
+                    end
+                end
+                default: begin
+                    if (probe_timer == PROBE_SETTLE - 4'd1) begin
+                        probe_state    <= PROBE_OFF;
+                        probe_timer    <= '0;
+                        window_words   <= '0;
+                        window_votes   <= '0;
+                        window_nonzero <= '0;
+                        integral_start <= integral;
+                        window_dlev    <= dlev;
+                        if (probe_pass) begin
+                            lock_seen <= 1'b1;
+                        end else begin
+                            passes <= '0;
+                        end
+                    end
+                end
+            endcase
         end else begin
             window_words <= window_words + 5'd1;
             if (window_words == 5'd31) begin
@@ -124,8 +195,9 @@ module lock_detect #(
                 end else if (passes != 2'd2) begin
                     passes <= passes + 2'd1;
                 end
-                if (pass_now && passes != 2'd0) begin
-                    lock_seen <= 1'b1;
+                if (probe_start) begin
+                    probe_state <= PROBE_SETTLING;
+                    probe_timer <= '0;
                 end
             end else begin
                 window_votes   <= votes_total;

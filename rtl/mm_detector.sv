@@ -6,11 +6,12 @@ module mm_detector (
     input  logic [31:0]       err_word,
     output logic signed [6:0] word_votes,    // sum of d(k-1)e(k) - d(k)e(k-1) over pairs with both d = 1
     output logic [5:0]        word_nonzero,  // pairs with a nonzero vote
-    output logic signed [6:0] word_levels    // e = 1 counts +1, e = 0 counts -1, on samples with d = 1
+    output logic signed [6:0] word_levels,   // e = 1 counts +1, e = 0 counts -1, on samples with d = 1
+    output logic [5:0]        word_disagree  // samples whose d and e differ
 );
 
     logic        last_data, last_err;
-    logic [5:0]  up_count, down_count, above_count, below_count;
+    logic [5:0]  up_count, down_count, above_count, below_count, disagree_count;
     logic [31:0] earlier_data, earlier_err;
     logic [31:0] vote_up, vote_down, ones_above, ones_below;
 
@@ -34,26 +35,29 @@ module mm_detector (
         return total;
     endfunction
 
-    assign up_count    = count_ones(vote_up);
-    assign down_count  = count_ones(vote_down);
-    assign above_count = count_ones(ones_above);
-    assign below_count = count_ones(ones_below);
+    assign up_count       = count_ones(vote_up);
+    assign down_count     = count_ones(vote_down);
+    assign above_count    = count_ones(ones_above);
+    assign below_count    = count_ones(ones_below);
+    assign disagree_count = count_ones(data_word ^ err_word);
 
     // SUMS
     // The sums are registered so that the loop arithmetic behind them has a whole word.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            last_data    <= 1'b0;
-            last_err     <= 1'b0;
-            word_votes   <= '0;
-            word_nonzero <= '0;
-            word_levels  <= '0;
+            last_data     <= 1'b0;
+            last_err      <= 1'b0;
+            word_votes    <= '0;
+            word_nonzero  <= '0;
+            word_levels   <= '0;
+            word_disagree <= '0;
         end else begin
-            last_data    <= data_word[31];
-            last_err     <= err_word[31];
-            word_votes   <= $signed({1'b0, up_count}) - $signed({1'b0, down_count});
-            word_nonzero <= up_count + down_count;
-            word_levels  <= $signed({1'b0, above_count}) - $signed({1'b0, below_count});
+            last_data     <= data_word[31];
+            last_err      <= err_word[31];
+            word_votes    <= $signed({1'b0, up_count}) - $signed({1'b0, down_count});
+            word_nonzero  <= up_count + down_count;
+            word_levels   <= $signed({1'b0, above_count}) - $signed({1'b0, below_count});
+            word_disagree <= disagree_count;
         end
     end
 

@@ -1,4 +1,4 @@
-// Offset calibration of the front-end trim and the four latch trims by successive approximation.
+// Offset calibration of the trims and the error path's zero by successive approximation.
 module offset_cal (
     input  logic        clk,
     input  logic        rst_n,
@@ -9,6 +9,7 @@ module offset_cal (
     input  logic [5:0]  range_high,
     input  logic [4:0]  load,          // fe, de, do, ee, eo, honoured only while idle
     input  logic [29:0] load_values,   // six bits a code, fe in the lowest
+    input  logic [5:0]  dlev_default,  // dlev while the front-end trim is searched
     output logic [5:0]  fe_trim,
     output logic [5:0]  trim_de,
     output logic [5:0]  trim_do,
@@ -16,6 +17,11 @@ module offset_cal (
     output logic [5:0]  trim_eo,
     output logic [5:0]  fe_even,       // front-end code found on each data latch
     output logic [5:0]  fe_odd,
+    output logic        dlev_write,    // dlev takes dlev_value on this clock
+    output logic [5:0]  dlev_value,
+    output logic [5:0]  dlev_found,    // zero of the error path, the mean of the next two
+    output logic [5:0]  zero_even,     // dlev code of zero threshold found on each error latch
+    output logic [5:0]  zero_odd,
     output logic        busy,
     output logic        done,          // one word at the end of the sequence
     output logic        fail,
@@ -30,12 +36,14 @@ module offset_cal (
     localparam logic [2:0] COUNT_WORDS  = 3'd4;
 
     // Search order
-    localparam logic [2:0] FE_ON_DE = 3'd0;
-    localparam logic [2:0] FE_ON_DO = 3'd1;
-    localparam logic [2:0] LATCH_DE = 3'd2;
-    localparam logic [2:0] LATCH_DO = 3'd3;
-    localparam logic [2:0] LATCH_EE = 3'd4;
-    localparam logic [2:0] LATCH_EO = 3'd5;
+    localparam logic [2:0] FE_ON_DE   = 3'd0;
+    localparam logic [2:0] FE_ON_DO   = 3'd1;
+    localparam logic [2:0] DLEV_ON_EE = 3'd2;
+    localparam logic [2:0] DLEV_ON_EO = 3'd3;
+    localparam logic [2:0] LATCH_DE   = 3'd4;
+    localparam logic [2:0] LATCH_DO   = 3'd5;
+    localparam logic [2:0] LATCH_EE   = 3'd6;
+    localparam logic [2:0] LATCH_EO   = 3'd7;
 
     typedef enum logic [1:0] {CAL_IDLE, CAL_SETTLE, CAL_COUNT, CAL_DECIDE} cal_state_t;
 
@@ -55,7 +63,8 @@ module offset_cal (
     logic        latch_target;
     logic        bound_fail;
     logic        finished;
-    logic [5:0]  fe_mean;
+    logic [5:0]  fe_mean, zero_mean;
+    logic        dlev_next;
     logic [1:0]  latch_index;
 
     // DECISIONS OF THE LATCH UNDER TRIM
@@ -70,7 +79,7 @@ module offset_cal (
 
     assign picked = (target == FE_ON_DE || target == LATCH_DE) ? data_even
                   : (target == FE_ON_DO || target == LATCH_DO) ? data_odd
-                  : (target == LATCH_EE) ? err_even
+                  : (target == DLEV_ON_EE || target == LATCH_EE) ? err_even
                   : err_odd;
 
     always_comb begin
@@ -81,12 +90,13 @@ module offset_cal (
     end
 
     // A decision of 1 with the input shorted means the threshold is still below the input, so the
-    // code must rise. An even split of the 64 decisions counts as neither.
+    // code must rise. This holds for dlev too, because the error-latch input is the shorted
+    // buffer's output less the dlev threshold. An even split of the 64 decisions counts as neither.
     assign decide_high = (ones > 7'd32);
     assign decide_low  = (ones < 7'd32);
 
     // SEARCH BOUNDS
-    // The front-end trim has no overpowered end codes and searches its whole range.
+    // The front-end trim and dlev have no overpowered end codes and search their whole range.
     assign latch_target = (target >= LATCH_DE);
     assign low_bound    = latch_target ? range_low : 6'd0;
     assign high_bound   = latch_target ? range_high : 6'd63;
@@ -110,6 +120,7 @@ module offset_cal (
                          ((applied == high_bound && decide_high) || (applied == low_bound && decide_low));
     assign finished    = checking && (target == LATCH_EO);
     assign fe_mean     = 6'(({1'b0, fe_even} + {1'b0, applied} + 7'd1) >> 1);
+    assign zero_mean   = 6'(({1'b0, zero_even} + {1'b0, applied} + 7'd1) >> 1);
     assign latch_index = 2'(target - LATCH_DE);
     assign target_next = checking ? target + 3'd1 : target;
 
@@ -143,6 +154,9 @@ module offset_cal (
             trim_eo      <= MID_CODE;
             fe_even      <= MID_CODE;
             fe_odd       <= MID_CODE;
+            dlev_found   <= MID_CODE;
+            zero_even    <= MID_CODE;
+            zero_odd     <= MID_CODE;
             done         <= 1'b0;
             fail         <= 1'b0;
             fail_latches <= '0;
@@ -206,8 +220,13 @@ module offset_cal (
                                 fail                      <= 1'b1;
                                 fail_latches[latch_index] <= 1'b1;
                             end
-                            if (target == FE_ON_DE) fe_even <= applied;
-                            if (target == FE_ON_DO) fe_odd  <= applied;
+                            if (target == FE_ON_DE)   fe_even   <= applied;
+                            if (target == FE_ON_DO)   fe_odd    <= applied;
+                            if (target == DLEV_ON_EE) zero_even <= applied;
+                            if (target == DLEV_ON_EO) begin
+                                zero_odd   <= applied;
+                                dlev_found <= zero_mean;
+                            end
                             target    <= target_next;
                             bit_index <= 3'd5;
                             checking  <= 1'b0;
@@ -220,12 +239,13 @@ module offset_cal (
                         end else begin
                             state   <= CAL_SETTLE;
                             applied <= apply_value;
-                            case (checking ? target_next : target)
+                            case (target_next)
                                 FE_ON_DE, FE_ON_DO: fe_trim <= apply_value;
                                 LATCH_DE:           trim_de <= apply_value;
                                 LATCH_DO:           trim_do <= apply_value;
                                 LATCH_EE:           trim_ee <= apply_value;
-                                default:            trim_eo <= apply_value;
+                                LATCH_EO:           trim_eo <= apply_value;
+                                default: ;  // dlev is written through dlev_write
                             endcase
                             // Both data latches are trimmed with the mean of the two front-end codes.
                             if (checking && target == FE_ON_DO) begin
@@ -234,6 +254,28 @@ module offset_cal (
                         end
                     end
                 endcase
+            end
+        end
+    end
+
+    // DLEV WRITES
+    // dlev sits in dlev_adapt, which takes these writes on the same edge as a trim register, so a
+    // dlev trial sees the same settling wait as a trim trial. The error path's zero is loaded once
+    // both error latches have been searched, and held through the latch trim searches.
+    assign dlev_next = (target_next == DLEV_ON_EE) || (target_next == DLEV_ON_EO);
+
+    always_comb begin
+        dlev_write = 1'b0;
+        dlev_value = apply_value;
+        if (start) begin
+            dlev_write = 1'b1;
+            dlev_value = dlev_default;
+        end else if (state == CAL_DECIDE && !finished) begin
+            if (checking && target == DLEV_ON_EO) begin
+                dlev_write = 1'b1;
+                dlev_value = zero_mean;
+            end else if (dlev_next) begin
+                dlev_write = 1'b1;
             end
         end
     end

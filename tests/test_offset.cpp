@@ -255,7 +255,9 @@ CHECK_CASE(seed_run_rejects_garbled_text) {
 // CALIBRATION BY THE LOGIC
 // Linear tables with known offsets: the front end shows +20 mV at the data latches and +3 mV at
 // the error latches with dlev at code 32, each latch has its own offset, and every trim and DAC
-// moves 2.5 mV a code. The logic must land each latch within one step.
+// moves 2.5 mV a code. The error latches meet a zero input at dlev 28.8 and 34.8 with their trims
+// at code 32, so the logic must hold dlev within a code of 31.8. It must land each latch within one
+// step.
 CHECK_CASE(logic_calibrates_linear_tables) {
     lane::Tables tables;
     tables.fe_trim_mv = linear_table(0, -2.5);
@@ -267,7 +269,7 @@ CHECK_CASE(logic_calibrates_linear_tables) {
     offset::LogicCalibration result = offset::calibrate_with_logic(tables, "tt", 0.7, 6);
     check::require(result.finished, "offset step ended");
     const lane::Codes& codes = result.codes;
-    check::require(codes.dlev == 32, "dlev held at its zero code during calibration, got " + std::to_string(codes.dlev));
+    check::require(std::fabs(codes.dlev - 31.8) <= 1.0, "dlev held at the error path's zero, got " + std::to_string(codes.dlev));
     double data_input = tables.cal_data_mv + tables.fe_trim_mv[codes.fe_trim];
     double error_input = tables.cal_error_mv - tables.dlev_mv[codes.dlev];
     for (int latch = 0; latch < lane::sampling_latches; ++latch) {

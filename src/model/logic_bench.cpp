@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -17,7 +18,9 @@ using namespace model;
 
 constexpr long lock_limit_words = 4000;
 constexpr long check_bits = 100000;
-constexpr int dlev_zero_code = 32;  // the logic's reset value of its dlev_zero register
+constexpr int range_low = 8;       // TRIM_RANGE at reset
+constexpr int range_high = 56;
+constexpr int probe_limit = 8;     // disagreements a lock probe allows in 256 samples
 
 struct Case {
     std::string name;
@@ -52,13 +55,15 @@ void with_jitter(TrainingSettings& settings, double ppm, double phase_rad, uint6
 }
 
 // Distance of each trimmed latch's threshold from the input it sees with cal on, in LSB of
-// its own trim step there.
-void require_trims_within_one_lsb(const Params& params, const Codes& codes, Findings& findings) {
+// its own trim step there, with dlev where the calibration held it.
+void require_trims_within_one_lsb(const Params& params, const Codes& codes, int cal_dlev, Findings& findings) {
+    findings.require(cal_dlev >= 0, "cal came on");
+    if (cal_dlev < 0) return;
     for (int latch = 0; latch < latches; ++latch) {
         bool data = latch == even_data || latch == odd_data;
         Codes cal = codes;
         cal.cal = true;
-        cal.dlev = dlev_zero_code;
+        cal.dlev = cal_dlev;
         double input = data ? data_input_mv(params, cal, 0) : error_input_mv(params, cal, 0);
         int code = codes.trim[latch];
         const auto& table = params.threshold_mv[latch];
@@ -70,6 +75,27 @@ void require_trims_within_one_lsb(const Params& params, const Codes& codes, Find
         std::printf("  %s\n", text);
         findings.require(std::fabs(residual) <= std::fabs(lsb), text);
     }
+}
+
+// dlev code, interpolated, at which an error latch at trim 32 meets its input with cal on; -1
+// when no code reaches it.
+double zero_code(const Params& params, int latch) {
+    Codes cal;
+    cal.cal = true;
+    double threshold = params.threshold_mv[latch][32];
+    for (int code = 0; code + 1 < trim_codes; ++code) {
+        cal.dlev = code;
+        double low = error_input_mv(params, cal, 0) - threshold;
+        cal.dlev = code + 1;
+        double high = error_input_mv(params, cal, 0) - threshold;
+        if (low >= 0 && high < 0) return code + low / (low - high);
+    }
+    return -1;
+}
+
+std::string sibling(const std::string& path, const std::string& name) {
+    std::size_t slash = path.find_last_of('/');
+    return (slash == std::string::npos ? std::string() : path.substr(0, slash + 1)) + name;
 }
 
 void report_run(const TrainingResult& result) {
@@ -105,7 +131,11 @@ int main(int argc, char** argv) {
             findings.require(result.pi_violations == 0, "interpolator steps");
             findings.require(result.monitor_mismatches == 0, "pi_code matches the lines");
             findings.require(result.codes_at_lock.ctle == ctle, "ctle_code from the register");
-            require_trims_within_one_lsb(typical, result.codes_at_lock, findings);
+            require_trims_within_one_lsb(typical, result.codes_at_lock, result.cal_dlev, findings);
+            uint16_t probe = logic->read(reg::lock_probe);
+            std::printf("  error path's zero at dlev %d, lock probe passed %d with %d of 256 samples disagreeing\n",
+                        result.cal_dlev, probe >> 15, probe & 0x1ff);
+            findings.require((probe >> 15) && (probe & 0x1ff) <= probe_limit, "lock probe passed");
 
             // The sign-sign adaptation must settle dlev near the mean level of a 1 at the error latch.
             Cursors cursors = cursors_at(typical.response[ctle], result.mean_phase_ps, typical.ui_ps);
@@ -162,18 +192,22 @@ int main(int argc, char** argv) {
         }});
 
         // TRIM AT THE END OF ITS RANGE
-        // The even error latch carries 100 mV of offset, which its trim cannot reach inside the
-        // working range. The table holds the overpowered codes beyond it.
+        // The even error latch carries 150 mV of offset. The error path's zero takes half of it,
+        // which leaves each error latch 75 mV from its trim at code 32, beyond the working range.
+        // The table holds the overpowered codes beyond it.
         cases.push_back({"trim_end_raises_cal_fail", [&] {
             Findings findings;
             Params params = typical;
-            for (double& value : params.threshold_mv[even_error]) value += 100.0;
+            for (double& value : params.threshold_mv[even_error]) value += 150.0;
             TrainingSettings settings = base_settings(params, ctle);
             auto logic = verilated_logic();
             TrainingResult result = train(params, *logic, settings, prbs31_levels());
             report_run(result);
-            std::printf("  trim_ee ended at %d\n", result.codes_at_end.trim[even_error]);
+            int flagged = logic->read(reg::cal_result) & 0xf;
+            std::printf("  dlev held at %d, trim_ee ended at %d and trim_eo at %d, CAL_RESULT %x\n", result.cal_dlev,
+                        result.codes_at_end.trim[even_error], result.codes_at_end.trim[odd_error], flagged);
             findings.require(result.cal_fail, "cal_fail raised");
+            findings.require(flagged == 0xc, "both error latches flagged");
             findings.require(!result.locked, "no lock after a failed calibration");
             cal_fail_seen = result.cal_fail;
             return findings.failed;
@@ -248,7 +282,98 @@ int main(int argc, char** argv) {
             TrainingResult result = train(params, *logic, settings, prbs31_levels());
             report_run(result);
             findings.require(!result.cal_fail, "calibration succeeds");
-            require_trims_within_one_lsb(params, result.codes_at_lock, findings);
+            require_trims_within_one_lsb(params, result.codes_at_lock, result.cal_dlev, findings);
+            return findings.failed;
+        }});
+
+        // ERROR PATH'S ZERO
+        // The error buffer of these tables sits 65 mV low with its input shorted, so the error
+        // path's zero lies near dlev code 17. Held at code 32, both error latches would need more
+        // than their working range. The zero lies below 32 because above it the dlev codes left
+        // would not reach the level of a one.
+        cases.push_back({"error_path_zero_away_from_32", [&] {
+            Findings findings;
+            Params params = read_params(sibling(path, "tt_error_offset.params"));
+            double zero_even = zero_code(params, even_error), zero_odd = zero_code(params, odd_error);
+            std::printf("  error latches meet zero input at dlev %.2f and %.2f\n", zero_even, zero_odd);
+            findings.require(zero_even >= 0 && zero_even < 24 && zero_odd >= 0 && zero_odd < 24,
+                             "tables put the zero below code 24");
+            Codes at_32;
+            at_32.cal = true;
+            at_32.dlev = 32;
+            for (int latch : {even_error, odd_error}) {
+                const auto& table = params.threshold_mv[latch];
+                double input = error_input_mv(params, at_32, 0);
+                std::printf("  at dlev 32 trim_%s needs %.1f mV, its working range is %.1f to %.1f mV\n", latch_names[latch],
+                            input - table[32], table[range_low] - table[32], table[range_high] - table[32]);
+                findings.require(input < table[range_low] || input > table[range_high],
+                                 std::string("at dlev 32 trim_") + latch_names[latch] + " is beyond its working range");
+            }
+
+            TrainingSettings settings = base_settings(params, ctle);
+            settings.check_bits = check_bits;
+            auto logic = verilated_logic();
+            TrainingResult result = train(params, *logic, settings, prbs31_levels());
+            report_run(result);
+            int found = logic->read(reg::dlev_found) & 63;
+            uint16_t split = logic->read(reg::zero_split);
+            int found_even = split & 63, found_odd = (split >> 8) & 63;
+            std::printf("  zero found at %d and %d, dlev held at %d (register %d), trims ee %d and eo %d\n", found_even,
+                        found_odd, result.cal_dlev, found, result.codes_at_lock.trim[even_error],
+                        result.codes_at_lock.trim[odd_error]);
+            findings.require(!result.cal_fail, "no cal_fail");
+            findings.require(std::fabs(found_even - zero_even) <= 1.0 && std::fabs(found_odd - zero_odd) <= 1.0,
+                             "zero found on each error latch within one code");
+            findings.require(found == (found_even + found_odd + 1) / 2 && result.cal_dlev == found,
+                             "dlev held at the mean of the two zeros");
+            require_trims_within_one_lsb(params, result.codes_at_lock, result.cal_dlev, findings);
+            for (int latch : {even_error, odd_error}) {
+                int trim = result.codes_at_lock.trim[latch];
+                findings.require(trim > range_low + 1 && trim < range_high - 1,
+                                 std::string("trim_") + latch_names[latch] + " clear of its bounds");
+            }
+            findings.require(result.locked && result.lock_words <= lock_limit_words, "lock within 4000 words");
+            findings.require(result.checked_bits >= check_bits && result.errors == 0, "no PRBS31 error after lock");
+            return findings.failed;
+        }});
+
+        // REVERSED INTERPOLATOR
+        // Instants that fall with code turn the loop's sign, and it settles half a UI from the eye
+        // centre on the detector's second zero crossing, where it tracks the frequency offset and
+        // passes the loop-state windows. The lock probe finds the ones there near zero.
+        cases.push_back({"reversed_interpolator_never_locks", [&] {
+            Findings findings;
+            Params params = read_params(sibling(path, "tt_reversed_pi.params"));
+            for (double ppm : {+200.0, -200.0}) {
+                TrainingSettings settings = base_settings(params, ctle);
+                with_jitter(settings, ppm, 0.0, 500);
+                settings.timeout_words = lock_limit_words + 2000;
+                bool ever_locked = false;
+                std::vector<int> probes;  // disagreements of each finished probe
+                int count = 0;
+                auto logic = verilated_logic();
+                Logic* handle = logic.get();
+                TrainingResult result = train(params, *logic, settings, prbs31_levels(), [&](Lane& lane, const CycleRecord& record) {
+                    ever_locked |= record.outputs.locked;
+                    if (lane.cycles() % 4 != 0) return;
+                    // A probe clears its count when it starts counting.
+                    int now = handle->read(reg::lock_probe) & 0x1ff;
+                    if (now < count) probes.push_back(count);
+                    count = now;
+                });
+                if (count > 0) probes.push_back(count);
+                int least = probes.empty() ? 0 : *std::min_element(probes.begin(), probes.end());
+                int status = logic->read(reg::status);
+                std::string label = std::to_string((int)ppm) + " ppm";
+                std::printf("  %s: step %d, integral %.4f codes a word, %zu lock probes after two passing windows, "
+                            "the least with %d of 256 samples disagreeing\n",
+                            label.c_str(), result.last_step, (int16_t)logic->read(reg::integral) / 4096.0, probes.size(),
+                            least);
+                findings.require(!result.cal_fail, label + ": calibration unaffected");
+                findings.require(!ever_locked, label + ": lock never reported");
+                findings.require(result.train_fail && ((status >> 4) & 3) == 3, label + ": the lock step times out");
+                findings.require(!probes.empty() && least > probe_limit, label + ": the windows passed and every lock probe failed");
+            }
             return findings.failed;
         }});
 

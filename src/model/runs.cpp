@@ -60,6 +60,7 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
     while (lane.cycles() < timeout_cycles) {
         const CycleRecord& record = step(LogicInputs{});
         if (record.outputs.cal_fail) result.cal_fail = true;
+        if (record.outputs.codes.cal) result.cal_dlev = record.outputs.codes.dlev;
         if (record.outputs.train_step == step::offset_cal) calibrating = true;
         else if (calibrating && settings.calibration_only) break;
         if (record.outputs.locked) {

@@ -14,8 +14,13 @@ constexpr int control = 0x00;  // bit 0 start, bit 1 prbs31, bit 2 mission reque
 constexpr int ctle = 0x01;
 constexpr int trim_range = 0x02;  // low bound in [5:0], high bound in [13:8]
 constexpr int status = 0x05;
+constexpr int cal_result = 0x06;  // latches that raised cal_fail, de, do, ee, eo from bit 0
 constexpr int error_count = 0x07;
 constexpr int pi_code = 0x0e;  // loads the interpolator code while training is stopped
+constexpr int integral = 0x0f;
+constexpr int dlev_found = 0x18;  // error path's zero found by offset calibration
+constexpr int zero_split = 0x19;  // the zero on the even error latch in [5:0], the odd in [13:8]
+constexpr int lock_probe = 0x1a;  // disagreements in the last lock probe in [8:0], passed in bit 15
 constexpr uint16_t start = 1u << 0;
 constexpr uint16_t prbs31 = 1u << 1;
 constexpr uint16_t mission = 1u << 2;
@@ -55,6 +60,7 @@ struct TrainingResult {
     long errors = 0;
     Codes codes_at_lock;
     Codes codes_at_end;
+    int cal_dlev = -1;           // dlev while cal was last on, -1 when cal never came on
     int pi_code_at_end = 0;
     int pi_violations = 0;
     int monitor_mismatches = 0;

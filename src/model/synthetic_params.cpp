@@ -3,6 +3,7 @@
 #include <fstream>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "model/params.h"
 
@@ -43,8 +44,13 @@ std::array<double, model::trim_codes> threshold_table(double offset_mv) {
     return table;
 }
 
+struct Variant {
+    double error_offset_mv = 0;  // error buffer output with its input shorted
+    bool reversed = false;       // instants fall with code, as with the I clock inverted
+};
+
 // Typical-corner values for the logic bench, from closed-form shapes so the file can be remade.
-Params typical() {
+Params typical(const Variant& variant) {
     Params params;
     params.corner = "tt";
     params.vdd_v = 0.7;
@@ -75,23 +81,24 @@ Params typical() {
         params.buffer_data.x_mv.push_back(x);
         params.buffer_data.y_mv.push_back(170.0 * std::tanh(x / 160.0) + 0.6);
         params.buffer_error.x_mv.push_back(x);
-        params.buffer_error.y_mv.push_back(160.0 * std::tanh(x / 150.0) - 0.4 + dlev_zero);
+        params.buffer_error.y_mv.push_back(160.0 * std::tanh(x / 150.0) - 0.4 + dlev_zero + variant.error_offset_mv);
     }
 
     // LATCHES
     const double offsets[model::latches] = {3.1, -2.4, 1.7, -4.2};
     for (int latch = 0; latch < model::latches; ++latch) params.threshold_mv[latch] = threshold_table(offsets[latch]);
     params.cal_data_mv = params.ctle_rest_mv[0] + 0.8;
-    params.cal_error_mv = params.ctle_rest_mv[0] - 1.5 + dlev_zero;
+    params.cal_error_mv = params.ctle_rest_mv[0] - 1.5 + dlev_zero + variant.error_offset_mv;
 
     // INSTANTS
     // 1.95 ps a code with a small periodic nonlinearity, odd latches half a period later and the
     // error latches 0.8 ps behind their data latches.
     const double skew[model::latches] = {0.0, ui, 0.8, ui + 0.8};
+    double direction = variant.reversed ? -1.0 : 1.0;
     for (int latch = 0; latch < model::latches; ++latch)
         for (int code = 0; code < model::pi_codes; ++code) {
-            double phase = 17.0 + skew[latch] + code * 125.0 / 64 + 0.6 * std::sin(2 * M_PI * code / 16);
-            params.instant_ps[latch][code] = std::fmod(phase, 125.0);
+            double phase = 17.0 + skew[latch] + direction * (code * 125.0 / 64 + 0.6 * std::sin(2 * M_PI * code / 16));
+            params.instant_ps[latch][code] = std::fmod(variant.reversed ? phase + 250.0 : phase, 125.0);
         }
     params.latch_lead_ps = 17.5;
     params.buffer_delay_ps = 3;
@@ -102,16 +109,38 @@ Params typical() {
 }
 
 int main(int argc, char** argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: synthetic_params OUTPUT\n");
+    std::vector<std::string> args(argv + 1, argv + argc);
+    Variant variant;
+    std::string output, options;
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i] == "--error-offset-mv" && i + 1 < args.size()) {
+            try {
+                variant.error_offset_mv = std::stod(args[++i]);
+            } catch (const std::exception&) {
+                output.clear();
+                break;
+            }
+            options += " --error-offset-mv " + args[i];
+        } else if (args[i] == "--reversed-interpolator") {
+            variant.reversed = true;
+            options += " --reversed-interpolator";
+        } else if (output.empty() && args[i].rfind("--", 0) != 0) {
+            output = args[i];
+        } else {
+            output.clear();
+            break;
+        }
+    }
+    if (output.empty()) {
+        std::fprintf(stderr, "usage: synthetic_params [--error-offset-mv MV] [--reversed-interpolator] OUTPUT\n");
         return 2;
     }
-    std::ofstream out(argv[1]);
+    std::ofstream out(output);
     if (!out) {
-        std::fprintf(stderr, "synthetic_params: cannot write %s\n", argv[1]);
+        std::fprintf(stderr, "synthetic_params: cannot write %s\n", output.c_str());
         return 1;
     }
-    out << "# Synthetic typical-corner parameters for the logic bench (build/bin/synthetic_params)\n";
-    model::write_params(out, typical());
+    out << "# Synthetic typical-corner parameters for the logic bench (build/bin/synthetic_params" << options << ")\n";
+    model::write_params(out, typical(variant));
     return out ? 0 : 1;
 }

@@ -11,7 +11,7 @@ namespace offset {
 model::Params calibration_params(const lane::Tables& tables, const std::string& corner, double vdd);
 
 struct LogicCalibration {
-    lane::Codes codes;      // trims at the end of offset calibration, dlev as driven during it
+    lane::Codes codes;      // trims at the end of offset calibration, dlev as last driven with cal on (the error path's zero)
     long cycles = 0;        // clk_2g cycles from reset release to the end of the step
     bool finished = false;  // the step ended by itself
 };

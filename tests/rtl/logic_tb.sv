@@ -24,6 +24,9 @@ module logic_tb;
     localparam logic [4:0] LOCK_WORDS   = 5'h10;
     localparam logic [4:0] LOCK_NONZERO = 5'h13;
     localparam logic [4:0] LOCK_TRAVEL  = 5'h16;
+    localparam logic [4:0] DLEV_FOUND   = 5'h18;
+    localparam logic [4:0] ZERO_SPLIT   = 5'h19;
+    localparam logic [4:0] LOCK_PROBE   = 5'h1a;
 
     logic        clk_2g = 1'b0;
     logic        rst_n = 1'b0;
@@ -71,6 +74,7 @@ module logic_tb;
     real jitter_phase = 0.0;
     real noise_mv = 0.0;
     real offset_fe = 0.0;
+    real offset_error = 0.0;                       // error buffer output with its input shorted
     real offset_de = 0.0, offset_do = 0.0, offset_ee = 0.0, offset_eo = 0.0;
     bit  err_low = 1'b0;                           // error latches stuck low once calibrated
     int  latency = 8;                              // clk_2g cycles from sampling to the data input
@@ -133,8 +137,17 @@ module logic_tb;
         return odd ? offset_eo + trim_threshold(trim_eo) : offset_ee + trim_threshold(trim_ee);
     endfunction
 
+    function automatic real threshold_at(input bit odd, input logic [5:0] code);
+        return (real'(code) - 32.0) * DLEV_MV - offset_error + error_offset(odd);
+    endfunction
+
     function automatic real error_threshold(input bit odd);
-        return (real'(dlev) - 32.0) * DLEV_MV + error_offset(odd);
+        return threshold_at(odd, dlev);
+    endfunction
+
+    // dlev code where an error latch at trim 32 meets a zero input
+    function automatic real zero_code(input bit odd);
+        return 32.0 + (offset_error - (odd ? offset_eo : offset_ee)) / DLEV_MV;
     endfunction
 
     // SAMPLERS
@@ -320,14 +333,20 @@ module logic_tb;
                               line_updates, line_faults));
     endtask
 
+    // The error buffer's own 40 mV puts the error path's zero near dlev code 40. Held at code 32,
+    // the odd error latch would need 65 mV from its trim, beyond its working range.
     task automatic case_offset();
-        real residual [4];
-        int  words;
+        real         residual [4];
+        real         zero_mean;
+        int          words;
+        logic [5:0]  held_dlev;
+        logic [15:0] found, split;
         lane_on = 1'b1;
         err_low = 1'b0;
         noise_mv = 1.0;
         latency = 8;
         offset_fe = 20.0;
+        offset_error = 40.0;
         offset_de = 5.0;
         offset_do = -12.0;
         offset_ee = 30.0;
@@ -335,21 +354,34 @@ module logic_tb;
         reset_logic();
         write_register(CONTROL, 16'h0001);
         words = 0;
+        held_dlev = dlev;
         while (train_step == 3'd1 || train_step == 3'd0) begin
+            if (cal) held_dlev = dlev;
             run_words(1);
             words++;
         end
+        read_register(DLEV_FOUND, found);
+        read_register(ZERO_SPLIT, split);
         residual[0] = data_threshold(1'b0);
         residual[1] = data_threshold(1'b1);
-        residual[2] = error_offset(1'b0);
-        residual[3] = error_offset(1'b1);
-        $display("offset calibration took %0d words, fe %0d, trims %0d %0d %0d %0d, residuals %.2f %.2f %.2f %.2f mV",
-                 words, fe_trim, trim_de, trim_do, trim_ee, trim_eo, residual[0], residual[1], residual[2], residual[3]);
+        residual[2] = threshold_at(1'b0, held_dlev);
+        residual[3] = threshold_at(1'b1, held_dlev);
+        zero_mean = (zero_code(1'b0) + zero_code(1'b1)) / 2.0;
+        $display("offset calibration took %0d words, fe %0d, dlev zero %0d (%0d, %0d against %.1f, %.1f), trims %0d %0d %0d %0d, residuals %.2f %.2f %.2f %.2f mV",
+                 words, fe_trim, found, split[5:0], split[13:8], zero_code(1'b0), zero_code(1'b1),
+                 trim_de, trim_do, trim_ee, trim_eo, residual[0], residual[1], residual[2], residual[3]);
         expect_true(words <= 2048 && !cal_fail && train_step == 3'd2, "offset calibration ends in time without cal_fail");
         for (int i = 0; i < 4; i++) begin
             expect_true(residual[i] <= TRIM_MV && residual[i] >= -TRIM_MV,
                         $sformatf("latch %0d residual within 1 LSB with 2 words of latency", i));
         end
+        expect_true(real'(split[5:0]) > zero_code(1'b0) - 1.0 && real'(split[5:0]) < zero_code(1'b0) + 1.0
+                    && real'(split[13:8]) > zero_code(1'b1) - 1.0 && real'(split[13:8]) < zero_code(1'b1) + 1.0,
+                    "dlev zero found on each error latch within one code");
+        expect_true(found[5:0] == 6'((7'(split[5:0]) + 7'(split[13:8]) + 7'd1) >> 1) && held_dlev == found[5:0]
+                    && real'(found) > zero_mean - 1.0 && real'(found) < zero_mean + 1.0,
+                    "dlev held at the mean of the two zeros while the latch trims are searched");
+        offset_error = 0.0;
     endtask
 
     task automatic case_cal_fail();
@@ -366,8 +398,10 @@ module logic_tb;
         write_register(CONTROL, 16'h0001);
         train(3000, words);
         read_register(CAL_RESULT, result);
-        expect_true(cal_fail && train_fail && train_step == 3'd7 && result == 16'h0004,
-                    "a latch beyond the working range raises cal_fail and names the ee latch");
+        // The shared dlev zero takes half of the 130 mV, which leaves both error latches 65 mV
+        // from their trims at code 32.
+        expect_true(cal_fail && train_fail && train_step == 3'd7 && result == 16'h000c,
+                    "a latch beyond the working range raises cal_fail and names both error latches");
     endtask
 
     task automatic case_training(input real offset_ppm, input bit prbs31, input logic [5:0] start_code,
@@ -376,7 +410,7 @@ module logic_tb;
         logic [15:0] lock_time;
         logic [15:0] errors;
         logic [15:0] status;
-        logic [15:0] travel, worst_travel, window;
+        logic [15:0] travel, worst_travel, window, probe;
         int          failed_windows;
         lane_on = 1'b1;
         err_low = 1'b0;
@@ -396,8 +430,10 @@ module logic_tb;
         train(9000, words);
         read_register(LOCK_WORDS, lock_time);
         read_register(STATUS, status);
-        $display("training at %0.0f ppm: step %0d, status %h, lock at %0d words, dlev %0d, pi_code %0d",
-                 offset_ppm, train_step, status, lock_time, dlev, pi_code);
+        read_register(LOCK_PROBE, probe);
+        $display("training at %0.0f ppm: step %0d, status %h, lock at %0d words, dlev %0d, pi_code %0d, probe %0d disagreeing",
+                 offset_ppm, train_step, status, lock_time, dlev, pi_code, probe[8:0]);
+        expect_true(probe[15] && probe[8:0] <= 9'd8, $sformatf("lock probe at %0.0f ppm passed", offset_ppm));
         expect_true(mission_mode && locked && prbs_ok && !train_fail,
                     $sformatf("training at %0.0f ppm reaches mission mode", offset_ppm));
         expect_true(locked && lock_time <= 16'd4000, $sformatf("lock at %0.0f ppm within 4000 words", offset_ppm));

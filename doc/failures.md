@@ -84,6 +84,10 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 
 - **Word-rate logic on clk_2g had no chance of 500 ps at ss.** The first RTL ran every block on clk_2g with a word enable. A synthesis to the kit's RVT cells at the SS corner, timed with OpenSTA on ideal clocks and no wire load, gave paths of 1.9 ns from the word register through the vote count and the loop adders, against a 500 ps period, because the tools cannot tell that an enabled path has four cycles. The word-rate blocks now run on clk_word from registers of their own, the vote sums are registered, and the phase takes the previous word's integral, which left 330 ps of slack in the same check. The loop delay grew by about two words.
 - **Synthesis merged the word clock with data.** Taking clk_word from the gearbox's beat counter, and then from a separate flop fed from beat, left synthesis free to merge the two, so the clock net drove the counter's own logic and timing saw a clock as data. clk_word now comes from its own two-bit divider.
+- **Error-latch trims near their bounds (fixed).** With dlev held at DLEV_ZERO (code 32) during calibration, each error-latch trim also had to cancel the error buffer's own offset, and at tt 9 of 40 error latches over the offset bench's 20 seeds ended at or next to a bound of the working range. The error path's zero lies at dlev codes 19.7 to 47.0 over those seeds. Offset calibration now searches dlev against each error latch with its trim at 32, holds dlev at the rounded-up mean of the two through the latch trim searches, and dlev adapts from there. The step takes about 620 words against 470. A large offset on one error latch is now split between the pair by their shared zero, so the testbench's cal_fail case (one error latch 130 mV high) flags both error latches in CAL_RESULT, and the logic bench's case went from 100 to 150 mV, because at 100 mV the shared zero brings both latches inside their range.
+- **dlev cannot reach a one above a high zero (open).** A first logic-bench case put the error path's zero near dlev code 48 (error buffer 65 mV high). Calibration found it and every trim landed within 1 LSB, but the lane never locked, because the codes above 48 reach about 60 mV and the level of a 1 there is about 73 mV, so dlev pinned at 63 and the detector went blind. The case now puts the zero near code 17. The offset bench gives the least reach from a seed's zero to code 63 as 48.6 mV at tt, so a lane whose zero sits as high as the worst seed's may not lock either.
+- **Lock declared with the interpolator reversed.** With the interpolator's I clock inverted (the pi_polarity_swap fault), lock_detect declared lock after 1764 words in the model bench and only the PRBS31 rows failed. On the model with instants that fall with code (tests/cases/tt_reversed_pi.params), the loop does not run away. It settles on the detector's second zero crossing, with the data latches 13.6 ps after the bit edge against 46 ps in a true lock, tracks the frequency offset with a steady integral, and passes the windows as often as a true lock, at 1043 to 2982 words, with 20 to 37% of the bits wrong. A bound on the integral's drift, or on the phase travel against the integral, cannot reject this point, because both behave as in a true lock. Lock now also needs a probe of the eye after two passing windows, with dlev a few codes above the error path's zero (doc/logic.md, Lock probe). The model bench at tt on a copy of the lane with the fault applied then left all 128 runs unlocked (cdr_lock 8000 words, the time-out), with no PRBS31 bit checked, so the fault now names cdr_lock, the lock row that the plan meant it to move, in place of prbs31_errors, which reads 0 errors when no run locks.
+- **Lock probe at 3 codes (attempt 1).** With the probe level 3 codes (about 14 mV) above the zero, a true lock gave 0 disagreements in every probe, but the reversed interpolator gave 1 to 98 of 256, because the transitions rise about 4 mV a ps and the false lock point dithers by 2 to 4 ps, and one run at +200 ppm locked at 2263 words. At 5 codes (about 23 mV, attempt 2) the reversed interpolator gave 38 to 107 over eight runs, and the limit of 8 holds.
 
 ## Block parameter benches at the corners
 

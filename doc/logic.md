@@ -11,9 +11,9 @@ The lane logic in rtl/ takes the 8-bit data and error words from the deserialise
 | mm_detector | rtl/mm_detector.sv | clk_word | phase votes and dlev signs of a word |
 | cdr_loop | rtl/cdr_loop.sv | clk_word | second-order loop filter and phase accumulator |
 | pi_bank | rtl/pi_bank.sv | clk_word | one-code walk and interpolator decode, one register bank |
-| offset_cal | rtl/offset_cal.sv | clk_word | fe_trim and latch trim searches, cal_fail |
-| dlev_adapt | rtl/dlev_adapt.sv | clk_word | sign-sign LMS of the error threshold |
-| lock_detect | rtl/lock_detect.sv | clk_word | lock windows and dlev steadiness |
+| offset_cal | rtl/offset_cal.sv | clk_word | fe_trim, error-path zero and latch trim searches, cal_fail |
+| dlev_adapt | rtl/dlev_adapt.sv | clk_word | sign-sign LMS of the error threshold, the level of the lock probe |
+| lock_detect | rtl/lock_detect.sv | clk_word | lock windows, lock probe and dlev steadiness |
 | prbs_check | rtl/prbs_check.sv | clk_word | self-synchronising PRBS7 and PRBS31 checker |
 | train_seq | rtl/train_seq.sv | clk_word | training steps, time-outs and status |
 
@@ -92,7 +92,11 @@ Addresses not listed read as zero. Code registers marked "idle" are loaded into 
 | 0x15 | PRBS_RUN | read | 10:0 | 0 | error-free words in a row, held at 1024 |
 | | | | 15 | 0 | the last checked word had an error |
 | 0x16 | LOCK_TRAVEL | read | 15:0 | 0 | integral travel over the last lock window, in 2^-12 code a word |
-| 0x17 | DLEV_ZERO | write, read | 5:0 | 32 | dlev code of a zero error threshold, held through offset calibration |
+| 0x17 | DLEV_ZERO | write, read | 5:0 | 32 | dlev code driven from the start of offset calibration until the error path's zero is searched |
+| 0x18 | DLEV_FOUND | read | 5:0 | 32 | error path's zero found by offset calibration, the rounded-up mean of ZERO_SPLIT. dlev is held there through the latch trim searches and adapts from it |
+| 0x19 | ZERO_SPLIT | read | 5:0, 13:8 | 32 | dlev code of zero threshold found on the even and on the odd error latch |
+| 0x1a | LOCK_PROBE | read | 8:0 | 0 | samples whose d and e differed in the last lock probe, of 256 |
+| | | | 15 | 0 | the last lock probe passed |
 
 ## Training
 
@@ -101,9 +105,9 @@ Training starts when 1 is written to the start bit. A start written while traini
 | train_step | Step | Action | Done when | Time-out |
 |---|---|---|---|---|
 | 0 | idle | codes hold their reset or written values | start written | none |
-| 1 | offset calibration | cal on, ctle_code loaded, dlev at DLEV_ZERO, trims searched | all six searches ended and no latch raised cal_fail | 2048 words from the step's start |
+| 1 | offset calibration | cal on, ctle_code loaded, fe_trim, the error path's zero and the latch trims searched | all eight searches ended and no latch raised cal_fail | 2048 words from the step's start |
 | 2 | threshold and phase | dlev adapts, loop on at the acquisition gain | dlev within +-1 code of one value for 256 words | 4000 words from reset, shared with step 3 |
-| 3 | lock | loop at full gain, lock windows run | two lock windows in a row pass | as step 2 |
+| 3 | lock | loop at full gain, lock windows run | two lock windows in a row pass, then the lock probe passes | as step 2 |
 | 4 | PRBS check | checker runs, error count cleared at entry | 1024 error-free words in a row (prbs_ok) | 4096 words from the step's start |
 | 5 | mission | trims, dlev and ctle_code frozen, loop keeps tracking | | none |
 | 7 | failed | codes hold | | |
@@ -112,17 +116,27 @@ The lane stays in step 4 after prbs_ok until mission_request is set, and moves t
 
 ## Offset calibration
 
-With cal on, the first CTLE's inputs are shorted, so a latch that decides 1 has its threshold below its input and its code must rise. Six searches run in this order: fe_trim on the even data latch, fe_trim on the odd data latch, then trim_de, trim_do, trim_ee and trim_eo. The latch trims start at 32, and fe_trim is set to the rounded-up mean of its two results before the latch searches.
+With cal on, the first CTLE's inputs are shorted, so a latch that decides 1 has its threshold below its input and its code must rise. Eight searches run in this order:
 
-Each search is a six-bit successive approximation. A trial code is written and the count waits 6 words, which covers 4 words of sampler-to-logic latency and the 2 words that the gearbox and the clk_word input registers add. Only then are 64 decisions of that latch counted, 16 a word over 4 words. More than 32 ones keep the trial bit. The latch trims are clamped to the TRIM_RANGE bounds before every write, because beyond them a trim overpowers the reading pair. fe_trim searches all 64 codes.
+1. fe_trim on the even data latch, then on the odd data latch,
+2. dlev on the even error latch, then on the odd error latch,
+3. trim_de, trim_do, trim_ee and trim_eo.
 
-After the last bit the result is written and counted once more. If a latch trim sits at its high bound and still gives more than 32 ones, or at its low bound with fewer than 32, cal_fail is raised and the latch is flagged in CAL_RESULT. A search costs 7 measurements of 10 words, so the whole step takes about 470 words.
+The latch trims start at 32. fe_trim is set to the rounded-up mean of its two results before the latch searches, and dlev to the rounded-up mean of its two.
+
+The error buffer has no front-end trim, and its own offset moves the dlev code of zero threshold well away from 32 (codes 19.7 to 47.0 over the 20 seeds of the offset bench at tt, on the schematic). The dlev searches find that zero with the error-latch trims at 32. The error-latch input with cal on is the shorted error buffer's output less the dlev threshold, and dlev_mv rises with code, so an error latch that decides 1 needs a higher dlev code, which is the same rule as for the trims. The mean of the two results is the error path's zero (DLEV_FOUND). dlev is held there while the latch trims are searched, so each error-latch trim takes out only what is left of its own latch's offset, and the threshold adaptation of step 2 starts from it. DLEV_ZERO is driven from the start of the step until the dlev searches begin. It no longer bears on the result, and it stays as the code the error path sits at while the data latches are searched.
+
+dlev sits in dlev_adapt. offset_cal writes it on the same clk_word edge as a trim register, so a dlev trial has the same settling wait as a trim trial (DR9).
+
+Each search is a six-bit successive approximation. A trial code is written and the count waits 6 words, which covers 4 words of sampler-to-logic latency and the 2 words that the gearbox and the clk_word input registers add. Only then are 64 decisions of that latch counted, 16 a word over 4 words. More than 32 ones keep the trial bit. The latch trims are clamped to the TRIM_RANGE bounds before every write, because beyond them a trim overpowers the reading pair. fe_trim and dlev search all 64 codes.
+
+After the last bit the result is written and counted once more. If a latch trim sits at its high bound and still gives more than 32 ones, or at its low bound with fewer than 32, cal_fail is raised and the latch is flagged in CAL_RESULT. An offset that one latch of a pair cannot reach is shared by both through the mean, so a latch 130 mV off in the testbench flags both latches of its pair. A search costs 7 measurements of 10 words and a decision word, so the whole step takes about 620 words.
 
 ## Phase detector
 
 For each pair of adjacent samples with both data decisions at 1, the vote is e(k) - e(k-1), where k is the later sample. This is d(k-1)e(k) - d(k)e(k-1) restricted to the pairs where the single +dlev error slicer gives the sign of the error. The expected vote is h1 - h-1, so a positive vote means the sampling is early and the code must rise. The first pair of a word uses the last sample of the previous word. The votes of a word are summed and registered, and the loop uses only the sign of the sum.
 
-The error threshold adapts on every sample with d = 1, starting from DLEV_ZERO. e = 1 adds 2^-7 code to dlev and e = 0 subtracts it (dlev_shift at its reset value), so dlev settles on the median of the data-latch input for ones, which is h0 when the phase is right. The dlev DAC steers a constant total, so its zero threshold lies near code 32 and lower codes give negative thresholds. The LMS may use every code from 0 to 63. With about 16 ones a word, dlev can move one code in 8 words, so it reaches h0 from its zero code within a few hundred words. A step of 2^-6 code locked the testbench sweep below as fast in most cases but let dlev wander by two codes where the levels of the ones leave a gap around h0, which stretched step 2 of one run to 1400 words and its lock to 2767 words. At 2^-7 the same eight points locked within 1369 words.
+The error threshold adapts on every sample with d = 1, starting from the error path's zero found in offset calibration. e = 1 adds 2^-7 code to dlev and e = 0 subtracts it (dlev_shift at its reset value), so dlev settles on the median of the data-latch input for ones, which is h0 when the phase is right. The dlev DAC steers a constant total, so its zero threshold lies near code 32 without mismatch and lower codes give negative thresholds. The LMS may use every code from 0 to 63. With about 16 ones a word, dlev can move one code in 8 words, so it reaches h0 from its zero code within a few hundred words. A step of 2^-6 code locked the testbench sweep below as fast in most cases but let dlev wander by two codes where the levels of the ones leave a gap around h0, which stretched step 2 of one run to 1400 words and its lock to 2767 words. At 2^-7 the same eight points locked within 1369 words, before the error path's zero was searched and the lock probe was added.
 
 ## Loop
 
@@ -159,9 +173,19 @@ Lock is judged on the loop state over a window of 32 words that restarts at ever
 - the integral moved by at most LOCK_BOUND integral steps between the window's ends,
 - dlev stayed within +-1 code of its value at the window's start.
 
-Lock is declared when two windows in a row pass. A detector that sees every e equal gives no nonzero vote, so a blind loop never locks (DR1).
+When two windows in a row pass in step 3, the lock probe runs, and lock is declared if it passes. A failed probe clears the count of passing windows. A detector that sees every e equal gives no nonzero vote, so a blind loop never locks (DR1).
 
 The integral bound follows from the jitter and the loop gains (DR13). Over a 32-word window, following 0.3 UIpp at 1 MHz moves the integral by up to 7.6e-4 x 32 = 0.024 codes a word, which is 6.2 integral steps. The bang-bang limit cycle has a period of about 2D words, so within a window the integral also swings by about D = 6 steps. We set the bound to 16 steps (256 LSB, 0.0625 codes a word), which covers both with some margin. While the loop is still pulling in frequency the integral moves up to 32 steps a window, so the bound rejects any window in which the integral still ramps at more than half its full rate.
+
+### Lock probe
+
+The Mueller-Muller characteristic has a second zero crossing half a UI from the lock point, where the data latches sample the transitions. A loop whose interpolator turns the wrong way (the I clock inverted) is stable there. We traced it on the model with tests/cases/tt_reversed_pi.params at +-200 ppm with 0.3 UIpp at 1 MHz and at 0 ppm. The loop does not run away. The data latches settle 13.6 ps (median) after the bit edge against 46 ps in a true lock, the integral holds the frequency offset (0.15 to 0.27 codes a word) and the phase accumulator moves by it, exactly as in a true lock. The vote sums balance, the windows hold 110 to 220 nonzero votes against 68 to 90 in a true lock, and the integral moves 0 to 208 LSB a window, so the windows pass as often as in a true lock, and the logic without the probe declared lock at 1043 to 2982 words. dlev settled 3 to 5 codes above the error path's zero against 18 to 19 in a true lock, but at the transitions half of the ones lie near zero and half near the full level, so their median has no fixed place. Every figure of the loop state, the integral drift included, is the same as a true lock's, and no bound on them can reject this point.
+
+What differs is the eye. The probe drives dlev PROBE_STEP = 5 codes (about 23 mV) above the error path's zero, holds the loop's votes and the threshold adaptation, waits the 6 words of latency that calibration waits, and counts over 8 words the samples whose d and e differ (256 samples). Then dlev goes back to its adapted code, the hold stays on for another 6 words so that no vote or LMS step is taken on decisions made at the probe level, and the windows start again. The loop coasts on its integral for the 20 words, which at the jitter's peak slope of 0.060 codes a word moves the phase by at most 1.2 codes.
+
+In an open eye no 1 lies below 23 mV, because the specification's least eye of 50 mVppd puts a 1 at least 25 mV above zero, and d and e then agree. At the transitions a 1 decided near zero stays below the probe level, so about half the ones disagree. The probe passes with at most 8 disagreements. In the model runs a true lock gave 0 in every probe, and the reversed interpolator gave 38 to 107 over 152 probes in eight runs (+-200 ppm, four jitter phases each) and never fewer than 17 in the logic bench. With the interpolator's I clock inverted in the schematic, the model bench at tt left all 128 of its runs unlocked. The probe adds about 20 words to the lock time.
+
+### Window statistics
 
 The vote balance is the test that fails most often under jitter. About 110 nonzero votes a window have a random spread of about 10 against a bound of 14, and following the jitter biases the votes further. In the testbench about half the windows fail after lock, yet two passing windows in a row still come soon enough for lock well within 4000 words. The windows keep running after lock, and LOCK_NONZERO, LOCK_VOTES and LOCK_TRAVEL show their state, but bit 15 of LOCK_NONZERO is not a dependable live lock flag.
 
@@ -180,10 +204,12 @@ These runs were made on the RTL as it stands:
 | Run | Command | Result |
 |---|---|---|
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | no warning, no waiver |
-| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, about 5100 cells and 930 flops |
+| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5533 cells and 978 flops |
 | reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
-| functional | `make rtl-test` (Icarus 13, about 75 s) | 20 passed, 0 failed |
+| functional | `make rtl-test` (Icarus 13, about 50 s) | 24 passed, 0 failed |
 | training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
+| logic bench | `signoff sim signoff/lane.toml logic` (Verilator 5.046) | failures = 0, cases = 9, cal_fail_flagged = 1 |
+| model bench | `signoff sim signoff/lane.toml model --corner tt` (blocks from the schematic) | lock_words = 1352 against 1186 before the error path's zero and the lock probe, prbs31_errors = 0, margin_ui = 0.2448 |
 
 The reset testbench (tests/rtl/reset_tb.sv) asserts rst_n with no clock running, runs 20 clocks in reset and 64 after release with changing data and err, and reads every register address. An output bit counts as unknown if it is X or Z at any of these checks.
 
@@ -193,30 +219,30 @@ The functional testbench (tests/rtl/logic_tb.sv) drives the logic from a behavio
 |---|---|
 | gearbox | byte order in the word |
 | pi | walks across the wrap both ways and through every axis code, each update against the decode table with one line changed |
-| offset | offsets of 20 mV (front end), 5, -12, 30 and -25 mV, every residual within 1 LSB, time under 2048 words |
-| cal_fail | an error latch 130 mV high raises cal_fail and flags that latch |
-| plus, minus | +200 ppm with PRBS31 from code 60, -200 ppm with PRBS7 from code 10, both with 0.3 UIpp at 1 MHz: mission mode reached, lock within 4000 words, no PRBS error over 3000 words of mission mode |
+| offset | offsets of 20 mV (front end), 40 mV (error buffer, which puts the error path's zero near dlev code 40), 5, -12, 30 and -25 mV: every residual within 1 LSB at the dlev code held, the zero found on each error latch within one code of the testbench's, dlev held at their rounded-up mean, time under 2048 words |
+| cal_fail | an error latch 130 mV high raises cal_fail and flags both error latches, which share the error path's zero |
+| plus, minus | +200 ppm with PRBS31 from code 60, -200 ppm with PRBS7 from code 10, both with 0.3 UIpp at 1 MHz: mission mode reached, lock within 4000 words, the lock probe passed, no PRBS error over 3000 words of mission mode |
 | blind | err held low after calibration: lock never reported, the lock step times out |
 
 The figures of the last `make rtl-test`:
 
 | Case | Figure |
 |---|---|
-| offset | step 1 ended 468 words after the start write, residuals -1.60, -1.50, -0.40 and -0.30 mV against 1.9 mV a code |
-| plus | lock at 1100 words from reset, 0 PRBS errors in 3000 words of mission mode, worst integral travel 144 LSB (9 steps) in a window, 93 of 93 mission windows failed the lock test |
-| minus | lock at 1185 words from reset, 0 PRBS errors in 3000 words of mission mode, worst integral travel 208 LSB (13 steps), 60 of 93 mission windows failed the lock test |
+| offset | step 1 ended 622 words after the start write, zeros found at dlev 34 and 46 against 34.2 and 46.1, dlev held at 40, residuals -1.60, -1.50, -1.70 and -1.60 mV against 1.9 mV a code |
+| plus | lock at 1229 words from reset, lock probe 0 of 256 disagreeing, 0 PRBS errors in 3000 words of mission mode, worst integral travel 192 LSB (12 steps) in a window, 22 of 93 mission windows failed the lock test |
+| minus | lock at 1360 words from reset, lock probe 0 of 256 disagreeing, 0 PRBS errors in 3000 words of mission mode, worst integral travel 192 LSB (12 steps), 44 of 93 mission windows failed the lock test |
 
 The mission windows are not judged by the testbench. Where about half of them fail, the vote balance is the cause. Where all of them fail, dlev froze at code 48 and the windows held far fewer than 64 nonzero votes (0 to 22 in a traced PRBS7 run). The testbench pulse has little ISI and only 1 mV of noise, so the ones sit at a few discrete levels, and a frozen dlev (4.6 mV a code) that falls between two of them leaves almost no pair of ones straddling it. Before mission mode the adapting dlev dithers across a level, which is how the same runs gathered enough votes to lock. The loop still tracked with the few votes left and made no error in 3000 words, but its phase gain in mission mode depends on where dlev froze. A real channel with more ISI, or more noise, spreads the levels, and the lane model is where this must be judged.
 
-`make rtl-sweep` trains the logic at both frequency offsets, each at four jitter phases and from spread start codes, with PRBS31 and the other settings of the plus case. Every point reached mission mode with no PRBS error in 3000 words.
+`make rtl-sweep` trains the logic at both frequency offsets, each at four jitter phases and from spread start codes, with PRBS31 and the other settings of the plus case. Every point reached mission mode with no PRBS error in 3000 words, and every lock probe found 0 of 256 samples disagreeing.
 
 | Offset | Jitter phase | Start code | Lock | Worst integral travel | Mission windows failed |
 |---|---|---|---|---|---|
-| +200 ppm | 0 | 5 | 1080 words | 256 LSB | 48 of 93 |
-| +200 ppm | pi/2 | 28 | 1028 words | 224 LSB | 54 of 93 |
-| +200 ppm | pi | 51 | 1369 words | 208 LSB | 45 of 93 |
-| +200 ppm | 3 pi/2 | 10 | 1200 words | 224 LSB | 48 of 93 |
-| -200 ppm | 0 | 33 | 1231 words | 160 LSB | 93 of 93 |
-| -200 ppm | pi/2 | 56 | 1039 words | 240 LSB | 50 of 93 |
-| -200 ppm | pi | 15 | 989 words | 224 LSB | 51 of 93 |
-| -200 ppm | 3 pi/2 | 38 | 1337 words | 144 LSB | 93 of 93 |
+| +200 ppm | 0 | 5 | 1578 words | 192 LSB | 30 of 93 |
+| +200 ppm | pi/2 | 28 | 1183 words | 224 LSB | 26 of 93 |
+| +200 ppm | pi | 51 | 1284 words | 128 LSB | 93 of 93 |
+| +200 ppm | 3 pi/2 | 10 | 1212 words | 208 LSB | 33 of 93 |
+| -200 ppm | 0 | 33 | 1229 words | 128 LSB | 93 of 93 |
+| -200 ppm | pi/2 | 56 | 1197 words | 176 LSB | 34 of 93 |
+| -200 ppm | pi | 15 | 1220 words | 192 LSB | 29 of 93 |
+| -200 ppm | 3 pi/2 | 38 | 1218 words | 144 LSB | 93 of 93 |
