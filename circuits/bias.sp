@@ -39,14 +39,26 @@ Nck_pull vck_cm ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,
 Cck_hold vck_cm vss {1p*cscale} $ dominant pole
 
 * DAC UNIT REPLICA
+* The units and their source resistor copy a DAC bit, so vbn_dac carries the same
+* 0.15 V of degeneration to every DAC. The amplifier's pair and mirror are split
+* into single-fin devices with a draw each, because their offset over the 0.15 V
+* drop scales every DAC current of the die.
 Rdac vdd dac_load {6000*rscale} $ four R_u for 25 uA
 Ndac_switch dac_load vdd dac_source vss nmos_lvt l=20n nfin=4 delvtrand={mmsig*agauss(0,1,1)} $ closed DAC switch
-Ndac_unit dac_source vbn_dac vss vss nmos_lvt l=20n nfin=4 delvtrand={mmsig*agauss(0,1,1)} $ four DAC units
+Ndac_unit0 dac_source vbn_dac dac_degen vss nmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ one DAC unit, a draw of its own
+Ndac_unit1 dac_source vbn_dac dac_degen vss nmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ one DAC unit, a draw of its own
+Ndac_unit2 dac_source vbn_dac dac_degen vss nmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ one DAC unit, a draw of its own
+Ndac_unit3 dac_source vbn_dac dac_degen vss nmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ one DAC unit, a draw of its own
+Rdac_degen dac_degen vss {6000*rscale} $ 0.15 V at four units, as in the DAC
 Ndac_bias dac_ota_tail ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 12.5 uA tail
-Ndac_ref dac_mirror ref dac_ota_tail vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
-Ndac_sense dac_ota_out dac_load dac_ota_tail vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
-Ndac_diode dac_mirror dac_mirror vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 3.1 uA/fin
-Ndac_load dac_ota_out dac_mirror vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ mirror load
+Ndac_ref0 dac_mirror ref dac_ota_tail vss nmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
+Ndac_ref1 dac_mirror ref dac_ota_tail vss nmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
+Ndac_sense0 dac_ota_out dac_load dac_ota_tail vss nmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
+Ndac_sense1 dac_ota_out dac_load dac_ota_tail vss nmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
+Ndac_diode0 dac_mirror dac_mirror vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ 3.1 uA/fin
+Ndac_diode1 dac_mirror dac_mirror vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ 3.1 uA/fin
+Ndac_load0 dac_ota_out dac_mirror vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ mirror load
+Ndac_load1 dac_ota_out dac_mirror vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mmsig*agauss(0,1,1)} $ mirror load
 Ndac_drive vbn_dac dac_ota_out vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mmsig*agauss(0,1,1)} $ density of mirror diode
 Ndac_pull vbn_dac ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 12.5 uA sink
 Cdac_hold vbn_dac vss {1p*cscale} $ dominant pole
@@ -70,6 +82,7 @@ Cw_ck_mirror ck_mirror vss {cwire}
 Cw_ck_ota_out ck_ota_out vss {cwire}
 Cw_dac_load dac_load vss {cwire}
 Cw_dac_source dac_source vss {cwire}
+Cw_dac_degen dac_degen vss {cwire}
 Cw_dac_ota_tail dac_ota_tail vss {cwire}
 Cw_dac_mirror dac_mirror vss {cwire}
 Cw_dac_ota_out dac_ota_out vss {cwire}

@@ -1,7 +1,8 @@
 .subckt trim_return oddp oddn evenp evenn vbn_dac vdd vss
 
 * REFERENCE
-Nref pg vbn_dac vss vss nmos_lvt l=20n nfin=8 delvtrand={mmsig*agauss(0,1,1)} $ 8 DAC units
+Nref pg vbn_dac sref vss nmos_lvt l=20n nfin=8 delvtrand={mmsig*agauss(0,1,1)} $ 8 DAC units
+Rref sref vss {3000*rscale} $ DAC degeneration, 0.15 V at 8 units
 Npd pg pg vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mmsig*agauss(0,1,1)} $ mirror diode, 6.25 uA/fin
 Cpg pg vdd {100f*cscale} $ steadies the mirror gate
 
@@ -15,4 +16,5 @@ Npe1n evenn pg vdd vdd pmos_lvt l=20n nfin=63 delvtrand={mmsig*agauss(0,1,1)} $ 
 
 * WIRE LOAD
 Cw_pg pg vss {cwire}
+Cw_sref sref vss {cwire}
 .ends trim_return

@@ -43,6 +43,7 @@ lane::SeedRun sample_run() {
     run.codes.cal_fail = true;
     run.residuals[lane::odd_data] = {true, 8.375, -17.25, -19.5, -9.875};
     run.cpu_s = 21.5;
+    run.start = 2;
     return run;
 }
 
@@ -65,6 +66,14 @@ CHECK_CASE(steered_current_shows_the_carry) {
     check::near(current[31] - current[30], 2e-6, 1e-12, "ordinary step");
     bits[2] = -1e-6;
     check::throws([&] { lane::steered_current(bits); }, "negative bit current");
+}
+
+CHECK_CASE(bit_current_read_from_the_bit_resistor) {
+    check::require(lane::bit_current_vector("xdemux_data.xte", 5) == "@r.xdemux_data.xte.rd5[i]", "bit 5 of the even data trim");
+    check::require(lane::bit_current_vector("xfront.xdlev", 0) == "@r.xfront.xdlev.rd0[i]", "bit 0 of dlev");
+    check::throws([] { lane::bit_current_vector("xfront.xdlev", 6); }, "bit 6");
+    check::throws([] { lane::bit_current_vector("xfront.xdlev", -1); }, "bit -1");
+    check::throws([] { lane::bit_current_vector("", 2); }, "no instance");
 }
 
 // INTERPOLATION
@@ -121,6 +130,36 @@ CHECK_CASE(trim_search_saturates_at_both_ends) {
     lane::TrimSearch low;
     while (!low.done()) low.decide(0);
     check::require(low.result() == 0 && low.saturated(), "every decision 0 ends at 0");
+}
+
+CHECK_CASE(trim_search_in_a_window) {
+    // 16 codes from 20: an input of 27.4 mV lies above codes up to 27.
+    lane::TrimSearch search(20, 4);
+    check::require(search.trial() == 28, "first trial in the middle of the window");
+    int trials = 0;
+    while (!search.done()) {
+        search.decide(27.4 > search.trial() ? 1 : 0);
+        ++trials;
+    }
+    check::require(trials == 4 && search.result() == 27 && !search.saturated(), "four trials end at 27");
+
+    lane::TrimSearch above(20, 4);
+    while (!above.done()) above.decide(1);
+    check::require(above.result() == 35 && above.saturated(), "every decision 1 ends at the top of the window");
+    lane::TrimSearch below(20, 4);
+    while (!below.done()) below.decide(0);
+    check::require(below.result() == 20 && below.saturated(), "every decision 0 ends at the bottom of the window");
+    check::throws([] { lane::TrimSearch(50, 4); }, "window past code 63");
+    check::throws([] { lane::TrimSearch(-1, 4); }, "window below code 0");
+    check::throws([] { lane::TrimSearch(0, 7); }, "seven bits");
+}
+
+CHECK_CASE(search_window_keeps_the_code_inside) {
+    check::require(lane::search_window(30, 4) == 23, "code 30 at the middle of 23..38");
+    check::require(lane::search_window(3, 4) == 0, "held at code 0");
+    check::require(lane::search_window(60, 4) == 48, "held at code 63");
+    check::require(lane::search_window(40, 6) == 0, "six bits cover every code");
+    check::throws([] { lane::search_window(30, 0); }, "no bits");
 }
 
 CHECK_CASE(trim_search_rejects_misuse) {
@@ -233,6 +272,7 @@ CHECK_CASE(seed_run_round_trip) {
     check::near(back.residuals[lane::odd_data].residual_mv, 8.375, 1e-12, "do residual");
     check::near(back.residuals[lane::odd_data].falling_mv, -19.5, 1e-12, "do falling flip");
     check::near(back.cpu_s, 21.5, 1e-12, "cpu");
+    check::require(back.start == 2, "third start");
     check::require(back.nodeset == "build/run/nominal.nodeset", "nodeset path");
 }
 
@@ -250,6 +290,55 @@ CHECK_CASE(seed_run_rejects_garbled_text) {
     check::throws([&] { lane::parse_seed_run(without("cal_error_mv") + "cal_error_mv 1.5x\n"); }, "not a number");
     check::throws([&] { lane::parse_seed_run(without("codes") + "codes 41.5 3 30 31 33 34 1\n"); }, "code not whole");
     check::throws([] { lane::parse_seed_run(""); }, "empty text");
+    check::throws([&] { lane::parse_seed_run(without("start") + "start 3\n"); }, "start outside 0..2");
+}
+
+// RESIDUAL FROM THE PAD
+CHECK_CASE(residual_from_pad_known_answer) {
+    lane::Flips pad;
+    pad.rising = pad.falling = true;
+    pad.rising_mv = 20;    // pad mV
+    pad.falling_mv = -4;
+    lane::Residual residual = lane::residual_from_pad(pad, 0.25);
+    check::require(residual.measured, "both flips seen");
+    check::near(residual.rising_mv, 5, 1e-12, "rising flip at the latch input");
+    check::near(residual.falling_mv, -1, 1e-12, "falling flip at the latch input");
+    check::near(residual.residual_mv, -2, 1e-12, "latch flips 2 mV above the input at zero pad");
+
+    // A latch flipping below the input at zero pad has a positive residual.
+    pad.rising_mv = -10;
+    pad.falling_mv = -30;
+    check::near(lane::residual_from_pad(pad, 0.5).residual_mv, 10, 1e-12, "sign of the residual");
+}
+
+CHECK_CASE(residual_from_pad_needs_both_flips_and_a_gain) {
+    lane::Flips pad;
+    pad.rising = true;
+    pad.rising_mv = 8;
+    lane::Residual residual = lane::residual_from_pad(pad, 0.3);
+    check::require(!residual.measured, "falling flip missing");
+    check::near(residual.residual_mv, 0, 1e-12, "no residual without both flips");
+    check::throws([&] { lane::residual_from_pad(pad, 0); }, "zero gain");
+    check::throws([&] { lane::residual_from_pad(pad, -0.3); }, "negative gain");
+}
+
+CHECK_CASE(ramp_leg_crosses_the_whole_reach) {
+    // 136 mV of reach at 4.95 mV a step: 55 steps across and 4 to turn.
+    check::require(lane::ramp_leg_stops(4.95, 136, 32) == 59, "leg across twice the reach");
+    check::require(lane::ramp_leg_stops(4.95, 20, 32) == 32, "never fewer than the least");
+    check::require(lane::ramp_leg_stops(9.9, 136, 8) == 32, "twice the step, half the stops");
+    check::throws([] { lane::ramp_leg_stops(0, 136, 32); }, "no step");
+    check::throws([] { lane::ramp_leg_stops(4.95, -1, 32); }, "negative reach");
+}
+
+CHECK_CASE(ramp_start_below_the_lowest_prediction) {
+    check::near(lane::ramp_start({0.010, -0.020, 0.005}, 0.004, 0.1), -0.024, 1e-12, "lowest less the margin");
+    check::near(lane::ramp_start({-0.020, 0.010, 0.005}, 0.004, 0.1), -0.024, 1e-12, "order does not matter");
+    check::near(lane::ramp_start({0.030, 0.050}, 0.004, 0.1), 0, 1e-12, "never above zero");
+    check::near(lane::ramp_start({-0.5}, 0.004, 0.1), -0.1, 1e-12, "never beyond the reach");
+    check::near(lane::ramp_start({}, 0.004, 0.1), 0, 1e-12, "no prediction starts at zero");
+    check::throws([] { lane::ramp_start({NAN}, 0.004, 0.1); }, "prediction not finite");
+    check::throws([] { lane::ramp_start({0.01}, 0.004, 0); }, "no reach");
 }
 
 // CALIBRATION BY THE LOGIC

@@ -91,6 +91,37 @@ CodeTable threshold_table(const std::vector<Anchor>& anchors, const CodeTable& c
     return table;
 }
 
+std::string bit_current_vector(const std::string& instance, int bit) {
+    if (instance.empty() || bit < 0 || bit > 5) throw std::runtime_error("bit_current_vector: bad DAC or bit");
+    return "@r." + instance + ".rd" + std::to_string(bit) + "[i]";
+}
+
+Residual residual_from_pad(const Flips& pad_flips, double gain) {
+    if (!(gain > 0) || !std::isfinite(gain)) throw std::runtime_error("residual_from_pad: gain not positive");
+    Residual residual;
+    residual.measured = pad_flips.rising && pad_flips.falling;
+    if (pad_flips.rising) residual.rising_mv = gain * pad_flips.rising_mv;
+    if (pad_flips.falling) residual.falling_mv = gain * pad_flips.falling_mv;
+    if (residual.measured) residual.residual_mv = -0.5 * (residual.rising_mv + residual.falling_mv);
+    return residual;
+}
+
+double ramp_start(const std::vector<double>& predicted, double margin, double reach) {
+    if (!(margin >= 0) || !(reach > 0)) throw std::runtime_error("ramp_start: bad margin or reach");
+    double start = 0;
+    for (double level : predicted) {
+        if (!std::isfinite(level)) throw std::runtime_error("ramp_start: level not finite");
+        start = std::min(start, level - margin);
+    }
+    return std::max(start, -reach);
+}
+
+int ramp_leg_stops(double step, double reach, int least) {
+    if (!(step > 0) || !(reach > 0) || !std::isfinite(step) || !std::isfinite(reach) || least < 1)
+        throw std::runtime_error("ramp_leg_stops: bad step, reach or least");
+    return std::max(least, (int)std::ceil(2 * reach / step) + 4);
+}
+
 double trim_range_mv(const CodeTable& threshold, int low_code, int high_code) {
     if (low_code < 0 || high_code >= dac_codes || low_code >= 32 || high_code <= 32)
         throw std::runtime_error("trim_range_mv: bad working range");
@@ -98,21 +129,32 @@ double trim_range_mv(const CodeTable& threshold, int low_code, int high_code) {
 }
 
 // TRIM SEARCH
+TrimSearch::TrimSearch(int low, int bits) : low_(low), bits_(bits), bit_(bits - 1) {
+    if (bits < 1 || bits > 6 || low < 0 || low + (1 << bits) > dac_codes)
+        throw std::runtime_error("TrimSearch: window outside the codes");
+}
+
 void TrimSearch::decide(int decision) {
     if (done()) throw std::runtime_error("TrimSearch: search already done");
     if (decision != 0 && decision != 1) throw std::runtime_error("TrimSearch: decision not 0 or 1");
-    if (decision) code_ |= 1 << bit_;
+    if (decision) value_ |= 1 << bit_;
     --bit_;
 }
 
 int TrimSearch::result() const {
     if (!done()) throw std::runtime_error("TrimSearch: search not done");
-    return code_;
+    return low_ + value_;
 }
 
 bool TrimSearch::saturated() const {
-    int code = result();
-    return code == 0 || code == dac_codes - 1;
+    result();
+    return value_ == 0 || value_ == (1 << bits_) - 1;
+}
+
+int search_window(int code, int bits) {
+    if (bits < 1 || bits > 6) throw std::runtime_error("search_window: bits outside 1..6");
+    int size = 1 << bits;
+    return std::max(0, std::min(dac_codes - size, code - size / 2 + 1));
 }
 
 // FLIPS
@@ -192,12 +234,17 @@ namespace {
 
 // SESSION TIMING
 constexpr double period = 125e-12;
-constexpr double latch_lead = 17.5e-12;    // decision ahead of the crossing that starts the hold
+// Inputs are read this far ahead of the crossing that starts a hold. The pi bench puts the
+// decision 7.4 to 9.3 ps ahead, and near the crossing the input carries the latch's own
+// kickback. The tables read their level inputs and their anchors at the same instant, so the
+// offset of the reading cancels there, and the residual is read at the pad.
+constexpr double latch_lead = 17.5e-12;
 constexpr double stop_delay = 59.5e-12;    // after the crossing that starts a hold, 3 ps before it ends
 constexpr double gain_step_v = 0.02;       // pad differential of the gain step
 constexpr double gain_step_on = 250e-12;
 constexpr double gain_step_off = 500e-12;
-constexpr int search_steps = 6;
+constexpr int window_bits = 4;             // second search of a draw, around its predicted flip
+constexpr int ramp_legs = 4;               // down, up, down, and up once more when a flip is missing
 constexpr int release_periods = 2;
 constexpr int zero_periods = 1;
 
@@ -209,10 +256,12 @@ constexpr double least_anchor_codes = 4;   // anchors closer than this give no s
 constexpr double aim_least_mv = 10;        // second level's move from the first, at least
 constexpr double aim_most_mv = 40;
 constexpr double wait_margin_mv = 4;       // table error allowed for before the ramp gives a latch up
+constexpr double retry_shunt_ohms = 1e9;  // node shunts of the last start
+constexpr double jump_margin_mv = 6;       // below the lowest predicted flip, for table error and hysteresis
 
 // Each trial of a search holds its code for step_periods clock periods, and only the last
 // decision counts.
-int level_periods(const SessionSettings& settings) { return search_steps * settings.step_periods + 1; }
+int level_periods(const SessionSettings& settings, int bits = 6) { return bits * settings.step_periods + 1; }
 
 // A draw with nominal tables runs two levels, the second aimed from the first.
 size_t level_count(const SessionSettings& settings) {
@@ -226,13 +275,22 @@ struct Timeline {
     double end;        // latest end of the ramp
 };
 
+// Longest leg of a draw's ramp in half periods, from its pad gains.
+int leg_limit(const SessionSettings& settings, double gain_data, double gain_error) {
+    double step = settings.ramp_step_mv / std::max(gain_data, gain_error);
+    double reach = settings.ramp_mv / std::min(gain_data, gain_error);
+    return ramp_leg_stops(step, reach, 2 * settings.ramp_periods);
+}
+
 // A draw with nominal tables skips the gain step, which does not depend on the draw.
 Timeline timeline(const SessionSettings& settings) {
     Timeline t;
     t.cal_on = settings.nominal ? 50e-12 : 500e-12;
     t.levels = t.cal_on + 200e-12;
     t.release = t.levels + (level_count(settings) * level_periods(settings) + 1) * period;
-    t.end = t.release + (release_periods + zero_periods + 3 * settings.ramp_periods + 3) * period;
+    int leg = settings.nominal ? leg_limit(settings, settings.nominal->pad_gain_data, settings.nominal->pad_gain_error)
+                               : 2 * settings.ramp_periods;
+    t.end = t.release + (release_periods + zero_periods + ramp_legs * (leg + 1) / 2 + 3) * period;
     return t;
 }
 
@@ -396,10 +454,25 @@ std::string session_deck(const Corner& corner, const SessionSettings& settings, 
          << ".include " << corner.root << "/circuits/demux.sp\n"
          << ".include " << corner.root << "/circuits/frontend.sp\n"
          << ".param mmsig=" << fmt("%.6g", settings.mmsig) << "\n"
-         << ".option klu rshunt=1e12 itl4=100\n";
+         << ".option klu rshunt=" << fmt("%.3g", settings.shunt_ohms) << " itl4=100\n";
     // Some draws do not reach an operating point from scratch, so the nominal one is given as a
     // start for every node.
     if (!settings.nodeset.empty()) deck << ".include " << settings.nodeset << "\n";
+
+    // With both clock legs at vck_cm every latch is bistable, and with some draws Newton's method
+    // found no state for all ten at once. Each latch output is held while the operating point is
+    // solved, and the holds are released at the first time step. The sampling latches are held
+    // balanced at their common mode, where they decide, because the bit currents are read
+    // there and a held low output takes a trim unit out of saturation. The others hold a zero.
+    deck << "* HELD STATE\n";
+    std::string high = fmt("%.4f", corner.vdd), low = fmt("%.4f", corner.vdd - 0.3), middle = fmt("%.4f", corner.vdd - 0.15);
+    for (const char* demux : {"xdemux_data.", "xdemux_error."}) {
+        for (const char* latch : {"o1", "e1"})
+            deck << ".ic v(" << demux << latch << "p)=" << middle << " v(" << demux << latch << "n)=" << middle << "\n";
+        deck << ".ic v(" << demux << "e2p)=" << low << " v(" << demux << "e2n)=" << high << "\n";
+    }
+    for (const char* output : {"dev", "dod", "eev", "eod"})
+        deck << ".ic v(" << output << "p)=" << low << " v(" << output << "n)=" << high << "\n";
     deck
          << "* SUPPLY\n"
          << "Vsup vdd_die 0 {vdd}\n"
@@ -478,7 +551,7 @@ struct Waves {
     std::map<std::string, std::vector<double>> columns;
 };
 
-const char* const saved_nodes[] = {"ckdp", "ckdn", "ckep", "cken", "dinp", "dinn", "einp", "einn",
+const char* const saved_nodes[] = {"ramp", "ckdp", "ckdn", "ckep", "cken", "dinp", "dinn", "einp", "einn",
                                    "xdemux_data.e1p", "xdemux_data.e1n", "xdemux_data.o1p", "xdemux_data.o1n",
                                    "xdemux_error.e1p", "xdemux_error.e1n", "xdemux_error.o1p", "xdemux_error.o1n"};
 
@@ -524,11 +597,15 @@ std::vector<double> hold_starts(const Waves& waves, const std::string& p, const 
     return times;
 }
 
-// Input at each sampling instant of a latch and its decision at the end of that hold.
-std::vector<Sample> latch_samples(const Waves& waves, int latch, double start, double stop) {
+// Input at each sampling instant of a latch and its decision at the end of that hold. With pad
+// set, the ramp level at the pad is read in place of the latch input. The ramp steps 3 ps ahead
+// of a clock crossing, after the decision of the latch that holds from it, so the level read
+// is the one the latch decided on for any lead between 3 ps and half a period.
+std::vector<Sample> latch_samples(const Waves& waves, int latch, double start, double stop, bool pad = false) {
     bool data = is_data(latch);
     std::string clock_p = data ? "ckdp" : "ckep", clock_n = data ? "ckdn" : "cken";
-    std::vector<double> input = data ? difference(waves, "dinp", "dinn") : difference(waves, "einp", "einn");
+    std::vector<double> input = pad ? waves.columns.at("ramp")
+                                    : data ? difference(waves, "dinp", "dinn") : difference(waves, "einp", "einn");
     std::string node = latch_node[latch];
     std::vector<double> output = difference(waves, node + "p", node + "n");
     std::vector<Sample> samples;
@@ -594,7 +671,7 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     for (int dac = 0; dac < dacs; ++dac)
         for (int bit = 0; bit < 6; ++bit) {
             std::string vector = std::string("bit_") + dac_names[dac] + std::to_string(bit);
-            session.command("let " + vector + " = @n." + dac_instance[dac] + ".ns" + std::to_string(bit) + "[ids]");
+            session.command("let " + vector + " = " + bit_current_vector(dac_instance[dac], bit));
             tables.bits[dac][bit] = session.last(vector);
         }
     std::array<CodeTable, dacs> steered;
@@ -657,7 +734,11 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     // CLOCK PHASE
     // Stops sit at the end of a hold, where the decision has fully regenerated. A code changed
     // there has the next track phase, about 45 ps, to settle before its latch samples again.
-    auto rises = hold_starts(opening, "ckdp", "ckdn", true, 0, plan.cal_on);
+    // The bench clock starts at a rising crossing, which a draw's clock buffers can hide at
+    // t=0, so the crossing is looked for over a whole period.
+    double phase_read = std::max(plan.cal_on, period + 10e-12);
+    if (phase_read > plan.cal_on) session.advance(phase_read, transient);
+    auto rises = hold_starts(phase_read > plan.cal_on ? read_waves(session) : opening, "ckdp", "ckdn", true, 0, phase_read);
     if (rises.empty()) throw std::runtime_error("latch clock does not toggle");
     double first_rise = rises.front();
     auto even_stop = [&](double after) {
@@ -671,7 +752,49 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     double t = even_stop(plan.levels);
     for (size_t k = 0; k < levels; ++k) {
         auto& search = searches[k];
-        int periods = level_periods(settings);
+
+        // The second level moves each input toward the latches' thresholds at code 32 as the
+        // first searches and the nominal shapes put them, which is where the calibration brings
+        // the data input, by 10 to 40 mV. Its searches then cover 16 codes around the flips the
+        // nominal shapes predict there, or all 64 when a first search found no flip.
+        if (k == run.fe_levels.size()) {
+            double data_input = 1e3 * (session.last("dinp") - session.last("dinn"));
+            double error_input = 1e3 * (session.last("einp") - session.last("einn"));
+            auto first_flip = [&](int latch) {
+                const CodeTable& current = steered[de_dac + latch];
+                int code = searches[0][latch].result();
+                return code == dac_codes - 1 ? current[code] : 0.5 * (current[code] + current[code + 1]);
+            };
+            auto threshold_at_32 = [&](int latch) {
+                const std::vector<Anchor>& shape = settings.nominal->anchors[latch];
+                double input = is_data(latch) ? data_input : error_input;
+                return input + interpolate(shape, steered[de_dac + latch][32]) - interpolate(shape, first_flip(latch));
+            };
+            auto move = [](double wanted) {
+                double size = std::min(aim_most_mv, std::max(aim_least_mv, std::fabs(wanted)));
+                return wanted < 0 ? -size : size;
+            };
+            double data_move = move(0.5 * (threshold_at_32(even_data) + threshold_at_32(odd_data)) - data_input);
+            double error_move = move(0.5 * (threshold_at_32(even_error) + threshold_at_32(odd_error)) - error_input);
+            run.fe_levels.push_back(nearest(fe_dac, run.fe_levels[0], data_move));
+            run.dlev_levels.push_back(nearest(dlev_dac, run.dlev_levels[0], error_move));
+
+            bool flipped = std::none_of(searches[0].begin(), searches[0].end(), [](const TrimSearch& first) { return first.saturated(); });
+            for (int latch = 0; latch < sampling_latches && flipped; ++latch) {
+                bool data = is_data(latch);
+                Dac dac = data ? fe_dac : dlev_dac;
+                const std::vector<int>& used = data ? run.fe_levels : run.dlev_levels;
+                double slope = data ? settings.nominal->data_input.slope : settings.nominal->error_input.slope;
+                double change = slope * (steered[dac][used[k]] - steered[dac][used[0]]);
+                const std::vector<Anchor>& shape = settings.nominal->anchors[latch];
+                double from = interpolate(shape, first_flip(latch));
+                int predicted = 0;
+                for (int code = 0; code < dac_codes; ++code)
+                    if (interpolate(shape, steered[de_dac + latch][code]) - from < change) predicted = code;
+                search[latch] = TrimSearch(search_window(predicted, window_bits), window_bits);
+            }
+        }
+        int periods = level_periods(settings, search[0].bits());
         level_windows.push_back({t + period, t + (periods - 1) * period});
         for (int step = 0; step < periods; ++step) {
             if (step % settings.step_periods) continue;
@@ -679,29 +802,6 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
                 session.advance(t + step * period + half * period / 2, transient);
                 bool even = half == 0;
                 if (even && step == 0) {
-                    // The second level moves each input toward the latches' thresholds at code 32
-                    // as the first searches and the nominal shapes put them, which is where the
-                    // calibration brings the data input, by 10 to 40 mV.
-                    if (k == run.fe_levels.size()) {
-                        double data_input = 1e3 * (session.last("dinp") - session.last("dinn"));
-                        double error_input = 1e3 * (session.last("einp") - session.last("einn"));
-                        auto threshold_at_32 = [&](int latch) {
-                            const std::vector<Anchor>& shape = settings.nominal->anchors[latch];
-                            const CodeTable& current = steered[de_dac + latch];
-                            int code = searches[0][latch].result();
-                            double flip = code == dac_codes - 1 ? current[code] : 0.5 * (current[code] + current[code + 1]);
-                            double input = is_data(latch) ? data_input : error_input;
-                            return input + interpolate(shape, current[32]) - interpolate(shape, flip);
-                        };
-                        auto move = [](double wanted) {
-                            double size = std::min(aim_most_mv, std::max(aim_least_mv, std::fabs(wanted)));
-                            return wanted < 0 ? -size : size;
-                        };
-                        double data_move = move(0.5 * (threshold_at_32(even_data) + threshold_at_32(odd_data)) - data_input);
-                        double error_move = move(0.5 * (threshold_at_32(even_error) + threshold_at_32(odd_error)) - error_input);
-                        run.fe_levels.push_back(nearest(fe_dac, run.fe_levels[0], data_move));
-                        run.dlev_levels.push_back(nearest(dlev_dac, run.dlev_levels[0], error_move));
-                    }
                     fe_bus.set(session, run.fe_levels[k], vdd);
                     dlev_bus.set(session, run.dlev_levels[k], vdd);
                     session.note("level " + std::to_string(k) + ": fe_trim " + std::to_string(run.fe_levels[k]) +
@@ -809,8 +909,9 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     const Codes& codes = run.codes;
 
     // RELEASE
-    // The final codes go in as cal is released, so the input is measured with cal off from here.
-    double release_at = even_stop(plan.release);
+    // The final codes go in as cal is released, at the stop after the last trial, so the input
+    // is measured with cal off from here.
+    double release_at = t;
     session.advance(release_at, transient);
     fe_bus.set(session, codes.fe_trim, vdd);
     dlev_bus.set(session, codes.dlev, vdd);
@@ -820,65 +921,62 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     double ramp_at = zero_at + zero_periods * period;
 
     // RAMP
-    // The pad moves one step every half period: up until every latch decides 1, down until every
-    // latch decides 0, and up again until each has flipped both ways. A leg also ends when the
-    // latch inputs of a path have moved by the reach from the zero input, and a latch whose table
-    // puts it far beyond the reach is not waited for.
-    double step = 1e-3 * settings.ramp_step_mv / std::max(tables.pad_gain_data, tables.pad_gain_error);
+    // The pad jumps below the lowest flip the tables predict and then moves one step every half
+    // period: down until every latch decides 0, up until every latch decides 1, and down again
+    // until each has flipped both ways after the jump. A leg also ends where the latch inputs of
+    // a path would have moved by the reach, and a latch whose table puts it far beyond the reach
+    // is not waited for.
+    double gain_data = tables.pad_gain_data, gain_error = tables.pad_gain_error;
+    auto gain_of = [&](int latch) { return is_data(latch) ? gain_data : gain_error; };
+    double step = 1e-3 * settings.ramp_step_mv / std::max(gain_data, gain_error);
+    double reach = 1e-3 * settings.ramp_mv / std::min(gain_data, gain_error);
     std::array<int, sampling_latches> last{};
     std::array<bool, sampling_latches> rose{}, fell{}, seen{}, waited{};
+    std::vector<double> predicted;
     for (int latch = 0; latch < sampling_latches; ++latch) {
         double input = is_data(latch) ? tables.cal_data_mv + tables.fe_trim_mv[codes.fe_trim]
                                       : tables.cal_error_mv - tables.dlev_mv[codes.dlev];
-        waited[latch] = std::fabs(input - tables.threshold_mv[latch][codes.trim[latch]]) < settings.ramp_mv + wait_margin_mv;
+        double residual = input - tables.threshold_mv[latch][codes.trim[latch]];
+        waited[latch] = std::fabs(residual) < settings.ramp_mv + wait_margin_mv;
+        if (waited[latch]) predicted.push_back(1e-3 * -residual / gain_of(latch));
     }
-    auto path_input = [&](bool data) {
-        return 1e3 * (data ? session.last("dinp") - session.last("dinn") : session.last("einp") - session.last("einn"));
-    };
-    int direction = 1, legs = 0, leg_stops = 0;
-    double level = 0, time = ramp_at - period / 2;
-    double zero_data = 0, zero_error = 0;
+    double level = ramp_start(predicted, 1e-3 * jump_margin_mv / std::max(gain_data, gain_error), reach);
+    session.advance(ramp_at, transient);
+    session.command("alter vramp dc = " + fmt("%.6e", level));
+
+    int direction = -1, legs = 0, leg_stops = 0;
+    double time = ramp_at;
+    double flips_from = ramp_at;
     while (true) {
         time += period / 2;
         session.advance(time, transient);
-        if (leg_stops == 0 && legs == 0) {
-            zero_data = path_input(true);
-            zero_error = path_input(false);
-        }
         bool even = std::fabs(std::remainder(time - first_rise - stop_delay, period)) < period / 4;
         for (int latch = 0; latch < sampling_latches; ++latch) {
             if (is_even(latch) != even) continue;
             std::string node = latch_node[latch];
             int decision = session.last(node + "p") > session.last(node + "n") ? 1 : 0;
-            if (seen[latch] && decision != last[latch]) (decision ? rose : fell)[latch] = true;
+            if (seen[latch] && legs > 0 && decision != last[latch]) (decision ? rose : fell)[latch] = true;
             last[latch] = decision;
             seen[latch] = true;
         }
         ++leg_stops;
         if (!std::all_of(seen.begin(), seen.end(), [](bool value) { return value; })) continue;
 
-        double moved_data = direction * (path_input(true) - zero_data);
-        double moved_error = direction * (path_input(false) - zero_error);
-
-        // The DC gain from pad to latch differs from draw to draw, so the step is rescaled once
-        // from the inputs seen after the first few steps.
-        if (legs == 0 && leg_stops == 5 && level > 0) {
-            double gain = std::max(moved_data, moved_error) / (1e3 * level);
-            if (gain > 0.02) step = 1e-3 * settings.ramp_step_mv / gain;
-        }
         bool done = true, turn = true;
         for (int latch = 0; latch < sampling_latches; ++latch) {
             if (!waited[latch]) continue;
-            bool beyond = (is_data(latch) ? moved_data : moved_error) >= settings.ramp_mv;
+            bool beyond = 1e3 * direction * level * gain_of(latch) >= settings.ramp_mv;
             turn = turn && (last[latch] == (direction > 0 ? 1 : 0) || beyond);
             done = done && rose[latch] && fell[latch];
         }
         if (done) break;
-        if (turn || leg_stops >= 2 * settings.ramp_periods) {
-            if (legs == 2) break;
+        if (turn || leg_stops >= leg_limit(settings, gain_data, gain_error)) {
+            if (legs == ramp_legs - 1) break;
             direction = -direction;
             ++legs;
             leg_stops = 0;
+            // Flips count from the first up leg, which starts with every latch at 0.
+            if (legs == 1) flips_from = time;
         }
         level += direction * step;
         session.command("alter vramp dc = " + fmt("%.6e", level));
@@ -896,14 +994,14 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
 
     // RESIDUALS
     Waves waves = read_waves(session);
+    // The flips are read at the pad and taken to the latch input with the pad gain at DC, so
+    // neither the latch's kickback on its input nor the step response at the sampling instant
+    // enters them.
     for (int latch = 0; latch < sampling_latches; ++latch) {
+        Flips flips = find_flips(latch_samples(waves, latch, flips_from, end, true));
         Residual& residual = run.residuals[latch];
+        residual = residual_from_pad(flips, gain_of(latch));
         residual.zero_input_mv = mean_input(latch_samples(waves, latch, zero_at, ramp_at));
-        Flips flips = find_flips(latch_samples(waves, latch, ramp_at, end));
-        residual.measured = flips.rising && flips.falling;
-        residual.rising_mv = flips.rising_mv;
-        residual.falling_mv = flips.falling_mv;
-        if (residual.measured) residual.residual_mv = residual.zero_input_mv - 0.5 * (flips.rising_mv + flips.falling_mv);
     }
     return run;
 }
@@ -967,15 +1065,25 @@ SeedRun measure_session(const Corner& corner, const SessionSettings& settings, c
     if (settings.nodeset.empty()) return session_process(corner, settings, calibrate, name);
 
     // The nominal start helps most draws to an operating point and misleads a few, so a draw
-    // that fails with it runs once more from scratch.
+    // that fails with it runs once more from scratch. A draw that fails both ways runs with the
+    // nominal start and 1 nS node shunts, which draw under 1 nA a node against the 12.5 uA of
+    // a DAC unit.
     try {
         return session_process(corner, settings, calibrate, name);
     } catch (const std::exception& first) {
         SessionSettings plain = settings;
         plain.nodeset.clear();
-        SeedRun run = session_process(corner, plain, calibrate, name);
-        run.retried = true;
-        return run;
+        try {
+            SeedRun run = session_process(corner, plain, calibrate, name);
+            run.start = 1;
+            return run;
+        } catch (const std::exception& second) {
+            SessionSettings shunted = settings;
+            shunted.shunt_ohms = retry_shunt_ohms;
+            SeedRun run = session_process(corner, shunted, calibrate, name);
+            run.start = 2;
+            return run;
+        }
     }
 }
 
@@ -1041,7 +1149,7 @@ std::string seed_run_text(const SeedRun& run) {
     put(out, "levels_fe", std::vector<double>(run.fe_levels.begin(), run.fe_levels.end()));
     put(out, "levels_dlev", std::vector<double>(run.dlev_levels.begin(), run.dlev_levels.end()));
     put(out, "calibrated", {run.calibrated ? 1.0 : 0.0});
-    put(out, "retried", {run.retried ? 1.0 : 0.0});
+    put(out, "start", {(double)run.start});
     const Codes& codes = run.codes;
     put(out, "codes", {(double)codes.fe_trim, (double)codes.dlev, (double)codes.trim[0], (double)codes.trim[1],
                        (double)codes.trim[2], (double)codes.trim[3], codes.cal_fail ? 1.0 : 0.0});
@@ -1118,7 +1226,8 @@ SeedRun parse_seed_run(const std::string& text) {
     for (double code : take("levels_dlev", (size_t)-1)) run.dlev_levels.push_back(whole(code, "levels_dlev"));
     if (run.fe_levels.size() != run.dlev_levels.size()) throw std::runtime_error("seed run: level lists differ in length");
     run.calibrated = take("calibrated", 1)[0] != 0;
-    run.retried = take("retried", 1)[0] != 0;
+    run.start = whole(take("start", 1)[0], "start");
+    if (run.start < 0 || run.start > 2) throw std::runtime_error("seed run: start outside 0..2");
     auto codes = take("codes", 7);
     run.codes.fe_trim = whole(codes[0], "codes");
     run.codes.dlev = whole(codes[1], "codes");

@@ -26,6 +26,10 @@ extern const char* const dac_names[dacs];  // fe, dlev, de, do, ee, eo
 // Current steered into the positive output less that into the negative output, at every code.
 CodeTable steered_current(const BitCurrents& bits);
 
+// The bit's units share one source resistor, so its current is the sum of the units under it.
+// Throws on a bit outside 0..5 or an empty instance name.
+std::string bit_current_vector(const std::string& instance, int bit);
+
 // A flip seen in the circuit: the latch input lies between the thresholds of two neighbouring
 // codes, here taken at the mean of their steered currents.
 struct Anchor {
@@ -49,20 +53,28 @@ struct Line {
 Line fit_line(const std::vector<double>& x, const std::vector<double>& y);
 
 // TRIM SEARCH
-// Six-bit successive approximation that keeps a bit when the latch decides 1 with it, because
-// the threshold is then still below the input. The result is the highest code deciding 1.
+// Successive approximation over codes low .. low + 2^bits - 1 that keeps a bit when the latch
+// decides 1 with it, because the threshold is then still below the input. The result is the
+// highest code deciding 1. The default is all 64 codes. Throws on a window outside 0..63.
 class TrimSearch {
 public:
-    int trial() const { return done() ? code_ : code_ | (1 << bit_); }
+    explicit TrimSearch(int low = 0, int bits = 6);
+    int trial() const { return done() ? low_ + value_ : low_ + (value_ | (1 << bit_)); }
     void decide(int decision);
     bool done() const { return bit_ < 0; }
+    int bits() const { return bits_; }
     int result() const;            // throws before the search is done
-    bool saturated() const;        // result at 0 or 63, where no flip was seen
+    bool saturated() const;        // result at either end of the window, where no flip was seen
 
 private:
-    int code_ = 0;
-    int bit_ = 5;
+    int low_;
+    int bits_;
+    int value_ = 0;
+    int bit_;
 };
+
+// Lowest code of a window of 2^bits codes with code near its middle, kept inside 0..63.
+int search_window(int code, int bits);
 
 // FLIPS ON A SLOW RAMP
 struct Sample {
@@ -109,13 +121,27 @@ struct Codes {
 };
 
 // RESIDUAL AFTER CALIBRATION
+// Flips are latch-input changes from the input with the pad at zero.
 struct Residual {
     bool measured = false;       // both flips seen on the ramp
     double residual_mv = 0;      // input with the pad at zero less the mean threshold
     double rising_mv = 0;
     double falling_mv = 0;
-    double zero_input_mv = 0;
+    double zero_input_mv = 0;    // as sampled, for the log
 };
+
+// Flips found on pad levels in mV, taken to the latch input by the pad gain. Throws on a gain
+// that is not positive.
+Residual residual_from_pad(const Flips& pad_flips, double gain);
+
+// Half periods a ramp leg may take: enough to cross from one reach to the other at step a
+// half period, with a few to turn, and never fewer than least. Throws on a step or reach that
+// is not positive.
+int ramp_leg_stops(double step, double reach, int least);
+
+// Pad level where the ramp starts: margin below the lowest predicted flip, never above zero and
+// never beyond -reach. Levels in volts. Throws on a level that is not finite.
+double ramp_start(const std::vector<double>& predicted, double margin, double reach);
 
 struct SessionSettings {
     double mmsig = 0;
@@ -124,17 +150,18 @@ struct SessionSettings {
     // Trim searches run at data-latch and error-latch inputs set by fe_trim and dlev, at these
     // offsets in codes from the codes that null each input at the operating point.
     std::vector<int> fe_offsets{0, -12, 12, -31, 31};
-    std::vector<int> dlev_offsets{0, -8, 8, -24, 24};
+    std::vector<int> dlev_offsets{0, -8, 8, -20, 20};
     // Tables at mmsig 0 from this corner. A draw then runs two levels of its own and takes its
     // slopes, its threshold shapes and its pad gain from them.
     std::optional<Tables> nominal;
     std::string nodeset;                          // .nodeset file from the nominal session, or empty
     int cal_dlev = 32;                            // dlev the calibration holds, where a draw searches the error latches
     int step_periods = 1;                         // clock periods a search trial holds its code
-    double ramp_mv = 12;                          // reach of the residual ramp at the latch input
+    double ramp_mv = 20;                          // reach of the residual ramp at the latch input
     double ramp_step_mv = 1.5;                    // ramp step each half period at the latch input
-    int ramp_periods = 16;                        // longest leg of the ramp in clock periods
+    int ramp_periods = 16;                        // least limit of a ramp leg in clock periods
     double max_step_ps = 4;
+    double shunt_ohms = 1e12;                     // from every node to ground
 };
 
 struct SeedRun {
@@ -143,7 +170,7 @@ struct SeedRun {
     std::vector<int> fe_levels;                   // as run
     std::vector<int> dlev_levels;
     bool calibrated = false;
-    bool retried = false;                         // ran again without the nodeset after failing with it
+    int start = 0;                                // 0 nominal start, 1 from scratch, 2 nominal start with 1 nS shunts
     Codes codes;
     std::array<Residual, sampling_latches> residuals;
     double cpu_s = 0;

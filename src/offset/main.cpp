@@ -29,6 +29,12 @@ constexpr int max_jobs = 2;
 
 std::string run_name(int seed) { return "seed" + std::to_string(seed); }
 
+const char* start_note(int start) {
+    if (start == 1) return " after a second start without the nodeset";
+    if (start == 2) return " after a third start with 1 nS node shunts";
+    return "";
+}
+
 std::string read_text(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("cannot read " + path);
@@ -157,7 +163,7 @@ int main(int argc, char** argv) {
             const lane::Codes& codes = run.codes;
             cpu_sum += run.cpu_s;
             std::printf("seed %d: cpu %.1f s%s, codes fe_trim %d dlev %d trims %d %d %d %d%s\n", seeds[index], run.cpu_s,
-                        run.retried ? " after a second start without the nodeset" : "", codes.fe_trim, codes.dlev,
+                        start_note(run.start), codes.fe_trim, codes.dlev,
                         codes.trim[0], codes.trim[1], codes.trim[2], codes.trim[3], codes.cal_fail ? ", cal_fail raised" : "");
             Transfer fe = transfer(tables.fe_trim_mv);
             std::printf("seed %d: cal_data %+.2f mV, cal_error %+.2f mV at dlev 0, fe_trim %.3f mV/code (carry %+.3f), "
@@ -191,9 +197,9 @@ int main(int argc, char** argv) {
                 double raw = input - threshold[32];
                 double range = lane::trim_range_mv(threshold, range_low, range_high);
                 Transfer trim = transfer(threshold);
-                std::string flips = lane::fmt("rising %+.2f", residual.rising_mv) + lane::fmt(", falling %+.2f", residual.falling_mv);
+                std::string flips = lane::fmt("flips %+.2f up", residual.rising_mv) + lane::fmt(" and %+.2f down", residual.falling_mv);
                 if (!residual.measured) flips = "a flip not seen within the reach";
-                std::printf("seed %d %s: residual %s mV at trim %d (%s, zero input %+.2f), raw %+.2f mV, own offset %+.2f mV, "
+                std::printf("seed %d %s: residual %s mV at trim %d (%s, input at zero pad %+.2f), raw %+.2f mV, own offset %+.2f mV, "
                             "trim %.3f mV/code (carry %+.3f), range %.1f mV\n",
                             seeds[index], lane::sampling_latch_names[latch],
                             residual.measured ? lane::fmt("%+.2f", residual.residual_mv).c_str() : "not measured",

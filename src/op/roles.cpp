@@ -16,7 +16,7 @@ const std::vector<Rule>& lane_rules() {
         {"clock_buffer", "ntail", false, Role::tail, "clock buffer tail", true},
 
         // DACS
-        {"current_dac", "ns", true, Role::dac_unit, "DAC unit", true},
+        {"current_dac", "nu", true, Role::dac_unit, "DAC unit", true},
         {"current_dac", "nwp", true, Role::dac_switch, "DAC switch", true},
         {"current_dac", "nwn", true, Role::dac_switch, "DAC switch", true},
 

@@ -27,8 +27,8 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | PRBS31 after lock | 0 errors, at least 1e6 bits in each of 128 runs a corner | 0 | model bench (model) |
 | Margin at 1e-12, estimate with 0.01 UI rms random jitter and 1 mV rms noise | 0.245 UI at tt, 0.193 UI at ff_cold | at least 0.15 (stretch) | model bench (model) |
 | CTLE peaking, least and most | -0.11 and 13.38 dB at ss_hot, -0.14 and 14.92 dB at ss_cold | at most 2, at least 10 | ctle bench (schematic) |
-| Offset residual after calibration, 20 seeds at 12 mV sigma | 12.0 mV, the bench's floor (not met) | at most 10 | offset bench (schematic) |
-| Trim range, error threshold at full code | 55.8 mV at ff_cold (not met), 81 to 101 mV elsewhere; 143 to 146 mV | at least 60; at least 120 | offset bench (schematic) |
+| Offset residual after calibration, 20 seeds at 12 mV sigma | 7.85 mV at ss_hot, 11.67 mV at tt and the 20 mV floor at ff_cold (not met, error latches at a range bound), ss_cold not run | at most 10 | offset bench, single runs after the unit DACs (schematic) |
+| Trim range, error threshold at full code | 70.2 mV at ff_cold, 85.5 and 96.5 mV at tt and ss_hot, ss_cold not run; 138.8 to 145.2 mV | at least 60; at least 120 | offset bench, single runs after the unit DACs (schematic) |
 | Interpolator INL, monotonic, divider slips | 2.0 to 4.4 degrees, yes, 0 | at most 15 degrees, yes, 0 | pi bench (schematic) |
 | Latch pair density | 0.363 to 0.635 of J_pfT | 0.35 to 0.65 | op bench (schematic) |
 | Logic bench, reset test | 0 failures in 7 cases, cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |

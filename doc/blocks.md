@@ -20,10 +20,26 @@ All current-mode-logic tails are built from one unit so that one constant-swing 
 | unit current I_u | 100 uA (held at 0.15 V over R_u) |
 | unit load R_u | 1500 ohm x rscale |
 | a stage with k units | tail nfin=16k, load R_u/k, drop 0.15 V at balance |
-| DAC unit device | nmos_lvt, nfin=1, gate at vbn_dac, 6.25 uA (I_u/16) |
+| DAC unit device | nmos_lvt, nfin=1, gate at vbn_dac (0.51 V at tt), source on 0.15 V of degeneration, 6.25 uA (I_u/16) |
 | latch clock unit | nmos_lvt, nfin=16, gate at vck_cm, 100 uA at the clock crossing with the reading pair above it |
 
 Because the replica holds I_u times R_u at 0.15 V, a load drop keeps its tt value when rscale moves.
+
+## Current DACs
+
+Every trim and threshold is a six-bit current_dac, which steers its whole current between its two outputs at every code. Bit b is built from 2^b unit devices of m fins each, 63 units in all, and every unit is its own instance with its own mismatch draw. The kit's mismatch does not shrink with width. A single wide device would carry the full 12 mV threshold sigma, while a weight of 2^b units averages 2^b draws. The units of a bit share one source resistor of 24 kohm/(m 2^b) x rscale, which holds 0.15 V at the unit current. The degeneration ties each bit's current to its resistor, which carries no mismatch in this kit, and a unit's draw then moves its current by about 5% instead of about a third. Each bit has a steering pair at the density of its units and a static inverter for its complement.
+
+The bias block's DAC replica copies one bit of four units, each a single-fin device with its own draw, on the same 0.15 V of degeneration, and its amplifier holds the replica current at 0.15 V over 4 R_u. The amplifier's input pair and mirror are split into single-fin devices for the same reason as the units, because its offset scales every DAC of the die. The trim return's reference device in each demultiplexer sits on the same degeneration to keep tracking the DAC current.
+
+| Instance | Block | m | Unit current at tt |
+|---|---|---|---|
+| fe_trim | frontend | 2 | 12.5 uA |
+| dlev | frontend | 3 | 18.75 uA |
+| four latch trims | demux | 2 | 12.5 uA |
+
+The offset bench reads each bit's current at the operating point from the current of its source resistor, which is the sum of its units. In its run at tt (`signoff sim signoff/lane.toml offset --corner tt`, 20 seeds at 12 mV a device) a bit deviates from its DAC's mean unit by 3.9 to 5.2% of a unit over the square root of its unit count, the 31/32 carry steps by -0.01 to +2.04 LSB, and one of 80 latch-trim tables steps down, by 0.04 mV. A draw's DAC currents share a common scale of 0.83 to 1.17, set mostly by the replica amplifier's offset over the 0.15 V drop.
+
+While a sampling latch holds its low level, the trim units on that side leave saturation (by up to 72 mV at ss_hot in the op bench). With the latch outputs balanced at vdd - 0.15 V, as when the latch decides near its threshold, the units keep 0.157 V from drain to source at ss_hot (offset run at ss_hot, nominal operating point). The offset bench holds the sampling latches there while it solves the operating point and reads the bit currents.
 
 ## Latch pair density
 

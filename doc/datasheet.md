@@ -32,6 +32,8 @@ The lane and lane_load benches measure the blocks at their corner, write the mod
 | CTLE and interpolator codes from the logic | 5, 51 | 5, 53 | 5, 50 | 6, 49 |  |
 | bench CPU seconds, lane | 881.5 | 781.7 | 779.0 | 1123.5 |  |
 
+With the unit DACs, one lane run at tt (`signoff sim signoff/lane.toml lane --corner tt`) compared 127 bits with 0 errors, at 1.3732 pJ/bit and 31.39 mA, with a 147.12 mVppd, 0.8402 UI eye at the data-latch input and codes 5 and 51. The table above is from the run before them.
+
 The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.07 to 0.15 ps at every corner.
 
 At ss_hot the lane made 27 errors in 127 bits with the step load although its eye is open. The deserialisers' first shift-register flip-flop takes the data converter's output on the same ck8 rise on which that output changes, and at ss_hot it is caught mid-switch in about one cycle in five (doc/failures.md, Clock divider at ss_hot). This row stands in signoff/pending.
@@ -90,17 +92,22 @@ The logic bench's cases are training from reset, a start at code 60 at +200 and 
 
 The offset bench draws 12 mV sigma on every device of its deck (front end, buffers, DACs, demultiplexers, and also the bias block and clock buffers, whose mismatch the review's plan did not ask for), with 20 fixed seeds (1001 to 1020). Each seed's tables come from one operating point and one transient that steps the trims, the Verilated logic calibrates on them, and the residual is measured on transistors after cal is released.
 
+Each weight of every current DAC is built from unit devices with a draw each on 0.15 V of source degeneration (doc/blocks.md, Current DACs). The residual is the midpoint of the rising and falling flips on a slow pad ramp, read as pad levels and taken to the latch input with the pad gain at DC.
+
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| residual after calibration, worst (mV) | 12.0 (floor) | 12.0 (floor) | 12.0 (floor) | 12.0 (floor) | at most 10 |
-| seeds | 20 | 20 | 20 | 20 | at least 20 |
-| trim range without mismatch, smaller side, codes 8 to 56 (mV) | 89.2 | 100.5 | 81.0 | **55.8** | at least 60 |
-| error threshold at full code from zero input, without mismatch (mV) | 145.2 | 143.2 | 143.8 | 146.3 | at least 120 |
-| the same two over the seeds, least (mV) | 12.7, 48.6 | 23.1, 55.0 | 15.1, 44.3 | 11.7, 44.8 | |
-| raw latch offset, worst (mV) | 103.1 | 88.7 | 104.3 | 121.4 | reported |
-| CPU seconds | 513 | 542 | 536 | 487 | |
+| residual after calibration, worst (mV) | **11.67** | 7.85 | not run | **20.0 (floor)** | at most 10 |
+| residuals measured, of 80 | 80 | 80 | | 78 | |
+| seeds | 20 | 20 | | 20 | at least 20 |
+| trim range without mismatch, smaller side, codes 8 to 56 (mV) | 85.53 | 96.54 | | 70.18 | at least 60 |
+| error threshold at full code from zero input, without mismatch (mV) | 143.60 | 138.83 | | 145.16 | at least 120 |
+| the same two over the seeds, least (mV) | 34.42, 85.67 | 52.08, 90.70 | | 35.04, 77.12 | |
+| raw latch offset, worst (mV) | 93.01 | 81.37 | | 103.95 | reported |
+| CPU seconds | 573.5 | 537.4 | | 553.6 | |
 
-A residual of 12.0 mV is the reach of the bench's ramp, printed because some residuals lie beyond it (11 of 80 at tt, most at a working-range bound with cal_fail raised). The 69 residuals measured at tt lie within 10.4 mV. The misses come from the DACs: each binary weight is one device, so with 12 mV of mismatch a bit carries 0.32 to 1.72 of its nominal current and the carry at code 32 can step by -32 to +81 mV, and the DAC bias follows its replica's mismatch (vbn_dac from 0.314 to 0.382 V), so a seed's step ranges from 0.9 to 8.2 mV a code. The error path has no front-end trim, and with dlev held at code 32 during calibration 9 of 40 error latches ended at or next to a bound at tt. doc/failures.md (Offset bench) gives the figures and the fixes planned.
+These columns come from single offset runs of this tree (`signoff sim signoff/lane.toml offset --corner tt`, and ss_hot and ff_cold) on a machine shared with other runs, where the same tt run took 417.6 to 573.5 CPU s. ss_cold has not been run with the unit DACs. Over the 20 seeds at tt a bit's current lies between 0.76 and 1.22 of nominal, mostly the draw's common DAC scale, and the carry at code 32 steps by -0.01 to +2.04 LSB. One of the 80 trim tables steps down anywhere, by 0.04 mV.
+
+At tt two residuals exceed 10 mV. Seed 1006's ee ends at code 56 with cal_fail raised and keeps +11.67 mV, because with dlev held at code 32 during calibration its error path sits 51.4 mV off zero and the trim must cancel that too. Seed 1017's do keeps +10.24 mV with its two flips 3 mV apart, one code from where a run with slightly different tables left it at +3.97 mV. At ff_cold the ee latches of seeds 1006 and 1019 end at a bound with cal_fail raised, against 63 and 70 mV of error-path offset, and lie beyond the ramp's 20 mV reach, which the bench prints as its floor. Every error latch would need less than its working range at the dlev code of its own path's zero, which the logic does not search yet. doc/failures.md (Offset bench) gives the figures.
 
 ## Interpolator
 
@@ -120,15 +127,15 @@ The op bench runs the lane with the 2 GHz step load on, CTLE code 7, dlev 63 and
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| least pair density (of J_pfT) | 0.408 | 0.363 | 0.429 | 0.454 | at least 0.35 |
-| greatest pair density (of J_pfT) | 0.564 | 0.505 | 0.575 | 0.635 | at most 0.65 |
-| least Vds - Vdsat of tails, clock devices and DAC units (mV) | 62.2 | 6.9 | 10.5 | 108.6 | |
-| least Vds - Vdsat with the closed DAC switches (mV) | -169.2 | -142.6 | -150.9 | -193.3 | |
-| error-latch output swing at full dlev (mV) | 335 | 305 | 344 | 344 | |
-| vbn_cs, vbn_dac, vck_cm (V) | 0.362, 0.355, 0.362 | 0.373, 0.361, 0.373 | 0.384, 0.374, 0.384 | 0.354, 0.349, 0.354 | |
+| least pair density (of J_pfT) | 0.408 | 0.3632 | 0.429 | 0.4537 | at least 0.35 |
+| greatest pair density (of J_pfT) | 0.564 | 0.5048 | 0.575 | 0.6353 | at most 0.65 |
+| least Vds - Vdsat of tails, clock devices and DAC units (mV) | 62.2 | -71.8 | 10.5 | -37.2 | |
+| least Vds - Vdsat with the closed DAC switches (mV) | -169.2 | -142.1 | -150.9 | -192.5 | |
+| error-latch output swing at full dlev (mV) | 335 | 302 | 344 | 343.3 | |
+| vbn_cs, vbn_dac, vck_cm (V) | 0.362, 0.355, 0.362 | 0.373, 0.514, 0.373 | 0.384, 0.374, 0.384 | 0.354, 0.505, 0.354 | |
 | vcm_rx (V) | 0.559 | 0.531 | 0.531 | 0.587 | |
 
-A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails sit 106 to 129 mV below saturation whenever their output is low. They are logged by the bench and not counted. The closest devices at the slow corners are the clock-buffer and interpolator tails.
+The ss_hot and ff_cold columns come from single op runs of this tree with the unit DACs (`signoff sim signoff/lane.toml op --corner ss_hot`, and ff_cold), and the tt and ss_cold columns from the sign-off run before them. The units' 0.15 V of degeneration puts the latch-trim units below saturation while their latch output holds its low level, which sets the least Vds - Vdsat at both corners (doc/failures.md, Offset bench). A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails sit 106 to 129 mV below saturation whenever their output is low. They are logged by the bench and not counted. The closest devices at the slow corners are the clock-buffer and interpolator tails.
 
 ## Crossed corners
 

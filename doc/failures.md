@@ -101,12 +101,20 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 ## Offset bench
 
 - **Error latches out of reach with dlev at code 0.** The dlev DAC steers a constant total between the error buffer's outputs, so code 0 puts 145 mV on the error-latch inputs at tt without mismatch, and the error-latch input crosses zero near code 32 (codes 19.7 to 47.0 over the 20 seeds). With dlev at 0 during calibration, every error-latch trim ran to its bound and cal_fail was raised on every seed. The calibration now holds dlev at its zero code (register, reset 32), and dlev_mv stays counted from code 0.
-- **Binary DAC weights are single devices (open).** Each binary weight of current_dac is one device, so with 12 mV sigma a device and no area scaling, a bit's current lay between 0.32 and 1.72 of its nominal value over the 20 seeds at tt. A trim's step across the 31 to 32 carry ranged from -31.7 to +80.5 mV against 3.7 mV nominal, and 69 of the 80 trim tables are not monotonic somewhere. A latch calibrated next to such a step keeps up to the step as residual (+10.4 mV at code 32 in seed 1007, +8.4 mV at code 31 in seed 1001). Each weight needs building from unit devices, as DR14 allows.
-- **DAC current follows the bias replica's draw (open).** vbn_dac ranged from 0.314 to 0.382 V over the 20 seeds against 0.355 V without mismatch, because the DAC units and their replica run at low overdrive and the replica amplifier's offset adds to the unit's own. Every DAC of a draw scales with it: the trims' mean step ranged from 0.9 to 8.2 mV a code, the least trim range over the seeds was 12.7 mV and the least dlev reach from the error path's zero to code 63 was 48.6 mV. Resistor degeneration in the DAC units and the replica would tie the current to the resistors, which carry no mismatch here.
-- **Latch hysteresis (open).** On a slow pad ramp some sampling latches flip up and down at inputs up to 14.9 mV apart (seed 1015, de at +4 and -11 mV). The residual is taken midway between the two flips.
+- **Binary DAC weights are single devices (closed by the unit weights below).** Each binary weight of current_dac is one device, so with 12 mV sigma a device and no area scaling, a bit's current lay between 0.32 and 1.72 of its nominal value over the 20 seeds at tt. A trim's step across the 31 to 32 carry ranged from -31.7 to +80.5 mV against 3.7 mV nominal, and 69 of the 80 trim tables are not monotonic somewhere. A latch calibrated next to such a step keeps up to the step as residual (+10.4 mV at code 32 in seed 1007, +8.4 mV at code 31 in seed 1001). Each weight needs building from unit devices, as DR14 allows.
+- **DAC current follows the bias replica's draw (reduced by the unit weights below).** vbn_dac ranged from 0.314 to 0.382 V over the 20 seeds against 0.355 V without mismatch, because the DAC units and their replica run at low overdrive and the replica amplifier's offset adds to the unit's own. Every DAC of a draw scales with it: the trims' mean step ranged from 0.9 to 8.2 mV a code, the least trim range over the seeds was 12.7 mV and the least dlev reach from the error path's zero to code 63 was 48.6 mV. Resistor degeneration in the DAC units and the replica would tie the current to the resistors, which carry no mismatch here.
+- **Latch hysteresis (open).** On a slow pad ramp some sampling latches flip up and down at inputs up to 14.9 mV apart (seed 1015, de at +4 and -11 mV). The residual is taken midway between the two flips. With the unit DACs the widest gap is 12.2 mV at tt and 16.7 mV at ff_cold. Two runs at tt with slightly different tables put seed 1017's do at codes 38 and 37, its own offset 4.1 mV apart in the two tables, and left it at +3.97 and +10.24 mV, far more than one 3.9 mV code explains. A trim search that decides with alternating history need not find the flip midway between the ramp's two flips, and we suspect that is the cause, which has not been shown.
 - **Operating point of mismatched decks.** With the CML-to-CMOS converters in the deck, about one seed in five failed its operating point, because a balanced retiming output can hold a converter at mid-rail. The offset deck leaves the converters out, and each draw starts from the node voltages of the nominal operating point (.nodeset), running once more from scratch if that start fails.
-- **Code steps at large time steps.** Codes changed between transient stops ended in "Timestep too small" at a 6 or 8 ps maximum step, so the sessions run at 4 ps.
+- **Code steps at large time steps.** Codes changed between transient stops ended in "Timestep too small" at a 6 or 8 ps maximum step, so the sessions run at 4 ps. With the unit DACs, 8 ps failed in the nominal session at tt ("trouble with node ibias") with bare steps and with 5 ps RC edges on every code and ramp line, and 6 ps failed too. 5 ps ran through seed 1007 at tt and gave its residuals within 0.1 mV of 4 ps, but cost no less CPU.
 - **Offset bench over its CPU budget (open).** With 20 seeds the bench takes 476 to 498 CPU seconds at tt, 531 at ss_hot and 440 to 496 at ff_cold against about 300. The nominal session takes 26 to 33 s and each draw 16 to 30 s, about half in its two trim searches and half in the residual ramp. Larger time steps would halve it but fail on the code steps, as above.
+- **Unit DAC weights (offset_residual, attempt 2).** Each binary weight of current_dac is now 2^b unit devices of m fins, each with its own draw, and the units of a bit share one source resistor with 0.15 V across it. The bias block's DAC replica copies four such units on the same degeneration, with its amplifier's pair and mirror split into single-fin devices, and the trim return's reference device sits on the same degeneration. In the offset run at tt (`signoff sim signoff/lane.toml offset --corner tt`, schematic), a bit's current lies between 0.76 and 1.22 of nominal over the 20 seeds, most of it the draw's common DAC scale (0.83 to 1.17, vbn_dac 0.472 to 0.556 V). Against its own DAC's mean unit, a bit deviates by 3.9 to 5.2% of a unit over the square root of its unit count. Steps across the 31/32 carry lie between -0.01 and +2.04 LSB (-14.7 to +17.1 before), the fe_trim step between 2.52 and 3.52 mV a code (1.84 to 4.41 before) and the dlev step between 3.84 and 5.33 mV (2.58 to 7.03 before). One of the 80 latch-trim tables steps down, by 0.04 mV (69 before), and none at ff_cold. All 80 residuals at tt were measured. They lie between -3.85 and +11.67 mV, and three exceed 6 mV: two error latches of the next entry and seed 1017's do at +10.24 mV (hysteresis entry above). The bench prints 11.67 mV at tt against at most 10. At ff_cold 78 residuals lie between -14.84 and +8.60 mV, the two beyond the 20 mV reach are error latches at a working-range bound, and the bench prints its floor of 20 mV. At ss_hot all 80 residuals lie between -7.85 and +7.49 mV, and the bench prints 7.85 mV, within the row.
+- **Error latches at a working-range bound with dlev at code 32 (open).** With dlev held at its zero code during calibration, an error-latch trim must also cancel the error path's own offset, which reaches 50 to 70 mV at the error-latch input. In seed 1006 the error path sits 51.4 mV high at dlev 32 at tt (63.1 mV at ff_cold, its zero threshold at dlev 43.7 at tt), and ee ends at code 56 with cal_fail raised, leaving +11.67 mV at tt. At ff_cold the same ee lies beyond the 20 mV reach and eo ends at code 49 with +8.60 mV. In seed 1008 at tt ee ends inside its range at code 15 against -50.7 mV and keeps +7.90 mV, with 12.2 mV between its two flips. At ff_cold seed 1019's error latches both end at code 8 with cal_fail raised, against -69.5 mV (eo -14.84 mV, ee beyond the reach). At the dlev code of each draw's own error-path zero, every error latch of both runs would need less than its working range (worst raw offset 60.2 mV at tt, 60.5 mV at ff_cold). The logic's search of that code is the fix, and the bench already holds dlev at the code the logic returns while it ramps.
+- **Residual read at the latch input depended on the read instant.** The bench read the latch input 17.5 ps ahead of the clock crossing that starts the hold, while the pi bench puts the decision 7.4 to 9.3 ps ahead. Near the crossing the input carries the latch's own kickback, and on the waveforms of seed 1007 at tt the residuals moved by up to 1.8 mV (do, +3.57 to +5.35 mV) as the read instant moved from 20 to 5 ps ahead. The flips on the ramp are now read as pad levels and taken to the latch input with the pad gain the nominal session measures at DC. The pad level changes 3 ps ahead of a crossing, after the decision of the latch that holds from it, so any read instant from 3 ps to half a period ahead gives the level that latch decided on. For seed 1007 at tt this gives +2.94 and +4.44 mV on the data latches against +2.93 and +4.60 mV read 8 ps ahead. A draw's own pad gain differs from the nominal one by its mismatch and scales its residual by the ratio, which we have not measured. The tables still read their inputs 17.5 ps ahead, where the reading's offset is common to each anchor and to the input it is matched with.
+- **Operating point of seed 1006.** With the unit DACs the draw of seed 1006 at tt reached no operating point with the nominal start or from scratch (gmin and source stepping failed, with singular matrices at latch and DAC nodes), nor with cal on during the operating point. With the ten latch outputs held while the operating point is solved (.ic, released at the first time step), as in the lane deck, it converged with and without the nominal start. We first held every latch at a zero, as the lane deck does. That held each sampling latch's positive output 0.3 V low just as the bit currents are read, took the units of the bits steered there toward triode, and read bit 5 of the latch trims 3.9% low at ss_hot (1.5% at tt), so that 38 of 80 trim tables stepped down at the 31/32 carry in that run. The sampling latches are now held balanced at vdd - 0.15 V, where they decide, and bit 5 reads within 0.5% of 32 times bit 0 at ss_hot in the nominal session. The other latches still hold a zero. A third start with 1 nS node shunts stays behind the two others.
+- **Latch clock phase hidden at t=0 (seed 1011 at ff_cold).** A draw looked for the first rising crossing of the latch clock in its first 50 ps. In seed 1011 at ff_cold the clock buffers' draw hid the crossing at t=0, and all three starts failed with "latch clock does not toggle". The crossing is now looked for over a whole clock period.
+- **Ramp legs shorter than the reach at ss_hot (seed 1015).** The ramp steps by 1.5 mV at the path with the larger pad gain, and at ss_hot the error path's gain is half the data path's (0.147 against 0.303). A leg limited to 16 periods then turned after about 11 mV at the error-latch input, short of the 20 mV reach, and seed 1015's eo, which held 0 throughout, was reported beyond the reach. Its four legs also ran past the end of the transient in an earlier run. A leg's limit now follows from the reach and the step, the transient's end allows four such legs, and the same eo flips at +14.41 and +1.29 mV from the input at zero pad (-7.85 mV).
+- **DAC units leave saturation while their latch holds (open).** The op bench counts the DAC units in its headroom figure. With 0.15 V of degeneration, the units of a latch trim whose output holds its low level fall below saturation by up to 37.2 mV at ff_cold and 71.8 mV at ss_hot (`signoff sim signoff/lane.toml op`, 190 of 378 units at some instant), where they kept at least 56 mV before. The pair densities stay within their rows (0.454 to 0.635 of J_pfT at ff_cold, 0.363 to 0.505 at ss_hot). A trim sets the threshold while its latch tracks near a balanced output, and whatever the current lost in the hold does to the next decision is inside the residuals above.
+- **Offset bench CPU with the unit DACs (open).** The unit DACs add 342 devices to the offset deck and about double the cost of a time step (seed 1007 at tt took 23.0 CPU s against 12.8 s with single-device weights, on the same machine). Three changes shorten a draw. The ramp jumps 6 mV below the lowest flip the tables predict and then runs down, up and down, the second trim search covers 16 codes around the flip the nominal shape predicts, and the final codes go in at the stop after the last trial. With the ramp's reach raised to 20 mV, which lengthens the ramp of a latch that never flips, a draw at tt simulates 4.21 ns on average against 4.51 ns before. On a machine shared with other runs the bench took 417.6 to 573.5 CPU s at tt over three runs with the same figures, 367.6 to 553.6 s at ff_cold and 537.4 s at ss_hot, where the single-device DACs took 281.6 s at tt the same morning. That is 1.5 to 2 times the old cost, where the budget asks for about 0.6 of it. Two-unit devices in bits 4 and 5 would cut the DAC devices by a third and, by our estimate, raise the carry's sigma from the measured 0.44 LSB to about 0.7 LSB. We kept one instance a unit, as DR14 has them drawn.
 
 ## Clock divider at ss_hot
 
@@ -133,4 +141,5 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 
 ## Trim range at ff_cold
 
-- **Latch trim range 55.8 mV at ff_cold (open).** The offset bench, on the tables without mismatch, gives the smaller side of codes 8 to 56 as 55.8 mV at ff_cold against at least 60 (81.0 to 100.5 mV at the other corners). The holding pair went from 36 to 40 fins a unit to bring its density under 0.65 of J_pfT, which makes the latch harder to move with the same trim current. The working range of 8 to 56 was set where the narrower holding pair was overpowered, so the range the stronger latch allows has not been measured yet.
+- **Latch trim range 55.8 mV at ff_cold (closed by the next entry).** The offset bench, on the tables without mismatch, gives the smaller side of codes 8 to 56 as 55.8 mV at ff_cold against at least 60 (81.0 to 100.5 mV at the other corners). The holding pair went from 36 to 40 fins a unit to bring its density under 0.65 of J_pfT, which makes the latch harder to move with the same trim current. The working range of 8 to 56 was set where the narrower holding pair was overpowered, so the range the stronger latch allows has not been measured yet.
+- **Trim range read from an extrapolated table (trim_range, attempt 2).** At ff_cold the nominal session's error-latch searches at dlev 24 codes above the error path's zero (about -105 mV at the error-latch input) found no flip, because the error latches' threshold at code 1 lies above that input. Their tables below code 15 were then extrapolated with the slope between codes 15 and 31 (2.3 mV a code), while the data latches show the transfer steepening to about 4 mV a code toward both ends. The nominal error levels now lie 20 codes either side (about 90 mV), which every corner reaches. At ff_cold the error latches then flip at codes 3 and 60, and the trim range over codes 8 to 56 is 70.2 mV (offset run at ff_cold, set by the data latches' lower side), with the working range and the trim strength unchanged. With both unchanged, DR15's overpowering check stands as it was. As a check at the weakest corner, a nominal session at ss_hot with the error levels 28 codes either side (about 125 mV, a setting of that session alone) found the error latches still following their input at codes 7 and 55.5, with flips at -125.6 and +121.2 mV and 5.2 mV a code there against 4.4 mV near code 32.
