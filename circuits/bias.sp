@@ -15,7 +15,7 @@ Ccml vcm_cml vdd {1p*cscale} $ clock feedthrough filter
 * TAIL REPLICA
 Rcs vdd cs_load {1500*rscale} $ unit load R_u
 Ncs_in cs_load ref cs_tail vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ steered unit, 6.25 uA/fin
-Ncs_tail cs_tail vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ unit tail
+Ncs_tail cs_tail vbn_cs vss vss nmos_lvt l=20n nfin=32 delvtrand={mmsig*agauss(0,1,1)} $ unit tail, 3.1 uA/fin for a low Vdsat
 Ncs_bias cs_ota_tail ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 12.5 uA tail
 Ncs_ref cs_mirror ref cs_ota_tail vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
 Ncs_sense cs_ota_out cs_load cs_ota_tail vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT

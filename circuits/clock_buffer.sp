@@ -5,7 +5,7 @@
 * converter clock uses k=6. The interpolator inputs use load=1 fins=8 (12.5 uA/fin,
 * 1.0 J_pfT), a low-gain stage that keeps the bench sine nearly sinusoidal,
 * because a square drive bunches the interpolator codes near the axes.
-Ntail tail vbn_cs vss vss nmos_lvt l=20n nfin={16*k} delvtrand={mmsig*agauss(0,1,1)} $ k bias units
+Ntail tail vbn_cs vss vss nmos_lvt l=20n nfin={32*k} delvtrand={mmsig*agauss(0,1,1)} $ k bias units, Vdsat 30 mV under a 16-fin unit
 Ninp drainn inp tail vss nmos_lvt l=20n nfin={fins*k} delvtrand={mmsig*agauss(0,1,1)} $ 3.1 uA/fin, 0.25 J_pfT
 Ninn drainp inn tail vss nmos_lvt l=20n nfin={fins*k} delvtrand={mmsig*agauss(0,1,1)} $ 3.1 uA/fin, 0.25 J_pfT
 Rp vdd drainp {load*1500/k*rscale} $ load x 75 mV at balance

@@ -11,7 +11,7 @@ N1 outn inp s vss nmos_lvt l=20n nfin={24*k} delvtrand={mmsig*agauss(0,1,1)} $ b
 N2 outp inn s vss nmos_lvt l=20n nfin={24*k} delvtrand={mmsig*agauss(0,1,1)} $ buffer pair, 2.7 uA/fin, J_pfT/4.5
 
 * TAIL
-N3 s vbn_cs vss vss nmos_lvt l=20n nfin={16*k} delvtrand={mmsig*agauss(0,1,1)} $ k units
+N3 s vbn_cs vss vss nmos_lvt l=20n nfin={32*k} delvtrand={mmsig*agauss(0,1,1)} $ k units of 32 fins
 
 * WIRE LOAD
 Cw_s s vss {cwire}

@@ -2,7 +2,7 @@
 
 * INPUT PAIR WITH MIRROR LOAD
 * The mirror load keeps the converter DC-coupled, so a long run of equal bits holds its level.
-N1 tail vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ one bias unit
+N1 tail vbn_cs vss vss nmos_lvt l=20n nfin=32 delvtrand={mmsig*agauss(0,1,1)} $ one bias unit
 N2 mirror inp tail vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
 N3 stage inn tail vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
 * N5 is one fin short of N4, so a balanced input leaves out low with 10 to 26 mV to spare.

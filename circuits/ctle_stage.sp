@@ -12,8 +12,8 @@ N1 outn inp sp vss nmos_lvt l=20n nfin=384 delvtrand={mmsig*agauss(0,1,1)} $ inp
 N2 outp inn sn vss nmos_lvt l=20n nfin=384 delvtrand={mmsig*agauss(0,1,1)} $ input pair, 2.7 uA/fin, J_pfT/4.6
 
 * TAILS
-N3 sp vbn_cs vss vss nmos_lvt l=20n nfin=128 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
-N4 sn vbn_cs vss vss nmos_lvt l=20n nfin=128 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+N3 sp vbn_cs vss vss nmos_lvt l=20n nfin=256 delvtrand={mmsig*agauss(0,1,1)} $ 8 units of 32 fins a side
+N4 sn vbn_cs vss vss nmos_lvt l=20n nfin=256 delvtrand={mmsig*agauss(0,1,1)} $ 8 units of 32 fins a side
 
 * CODE COMPLEMENTS
 N5 c0b c0 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mmsig*agauss(0,1,1)} $ static inverter

@@ -1,5 +1,5 @@
 # DEVICE TABLES
-TABLE_CORNERS := tt ss_hot ss_cold ff_cold
+TABLE_CORNERS := tt ss_hot ss_cold ff_cold ff_hot_low
 TABLE_RUNS := $(BUILD)/tables
 
 PROGRAMS += $(BIN)/tables

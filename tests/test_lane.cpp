@@ -1,9 +1,91 @@
 #include <cmath>
 #include "check.h"
 #include "lane/lane_run.h"
+#include "lane/spice.h"
 #include "lane/stimulus.h"
 
+#include <cstdio>
 #include <cstdlib>
+#include <fstream>
+#include <unistd.h>
+
+static std::string scratch_file(const std::string& name, const std::string& text) {
+    std::string path = "/tmp/test_lane_" + std::to_string(getpid()) + "_" + name;
+    std::ofstream out(path);
+    out << text;
+    return path;
+}
+
+// TEMPERATURE WALK
+CHECK_CASE(deck_temperature_from_header) {
+    std::string hot = scratch_file("header_hot.spice", "* ff_hot_low\n.param vdd=0.665\n.temp 85\n");
+    check::near(lane::deck_temperature("* deck\n.include " + hot + "\nR1 a 0 1k\n"), 85, 1e-12, "85 C from the header");
+    check::near(lane::deck_temperature("* deck\n.temp -5\n.include /tmp/test_lane_no_such_file\n"), -5, 1e-12,
+                "-5 C in the deck itself, ahead of any include");
+    std::string bare = scratch_file("header_bare.spice", "* tt\n.param vdd=0.7\n");
+    check::throws([&] { lane::deck_temperature("* deck\n.include " + bare + "\n"); }, "no .temp line");
+    check::throws([] { lane::deck_temperature("* deck\n.include /tmp/test_lane_no_such_file\n"); }, "missing include");
+    check::throws([] { lane::deck_temperature("* deck\n.temp hot\n"); }, "garbled .temp");
+    std::remove(hot.c_str());
+    std::remove(bare.c_str());
+}
+
+CHECK_CASE(temperature_walk_deck) {
+    std::string deck = "* lane\nR1 a 0 1k\n.control\ntran 1p 1n\necho ANALYSIS DONE\n.endc\n.end\n";
+    std::string hot = lane::temperature_walk(deck, 25, 85, "w.txt");
+    check::require(hot.find("R1 a 0 1k\n.control\ndc temp 25 85 5\n") != std::string::npos, "rising walk in 5 C steps");
+    check::require(hot.find("tran") == std::string::npos, "the deck's own analysis is left out");
+    check::require(hot.find("wrdata w.txt all\n") != std::string::npos, "every vector written");
+    std::string cold = lane::temperature_walk(deck, 25, -5, "w.txt");
+    check::require(cold.find("dc temp 25 -5 -5\n") != std::string::npos, "falling walk");
+    std::string from_cold = lane::temperature_walk(deck, -5, 85, "w.txt");
+    check::require(from_cold.find("dc temp -5 85 5\n") != std::string::npos, "walk from -5 C");
+    std::string odd = lane::temperature_walk(deck, 25, 27, "w.txt");
+    check::require(odd.find("dc temp 25 27 2\n") != std::string::npos, "one short step");
+    check::throws([&] { lane::temperature_walk(deck, 25, 25, "w.txt"); }, "nowhere to walk");
+    check::throws([] { lane::temperature_walk("* lane\nR1 a 0 1k\n.end\n", 25, 85, "w.txt"); }, "no control block");
+}
+
+CHECK_CASE(walk_end_takes_last_point) {
+    // ngspice repeats the sweep column before each group of vectors.
+    std::string rising = scratch_file("walk_rising.txt",
+                                      " temp-sweep  c0  xlane.vbn_cs  temp-sweep  vsup#branch  n.xlane.xbias.ncs_tail#di\n"
+                                      "25  0.665  0.350  25  -3.0e-02  0.1\n"
+                                      "55  0.665  0.343  55  -3.1e-02  0.2\n"
+                                      "85  0.665  0.336  85  -3.2e-02  0.3\n");
+    auto nodes = lane::walk_end(rising, 85);
+    check::require(nodes.size() == 2, "two node voltages, got " + std::to_string(nodes.size()));
+    check::near(nodes.at("xlane.vbn_cs"), 0.336, 1e-12, "last point, not the first");
+    std::string falling = scratch_file("walk_falling.txt", " temp-sweep  xlane.vbn_cs\n25  0.336\n10  0.343\n-5  0.350\n");
+    check::near(lane::walk_end(falling, -5).at("xlane.vbn_cs"), 0.350, 1e-12, "last point of a falling walk");
+    check::near(lane::walk_end(rising, 25).at("xlane.vbn_cs"), 0.350, 1e-12, "first row when it holds the temperature");
+    check::throws([&] { lane::walk_end(rising, 65); }, "walk never at the corner");
+    std::string branches = scratch_file("walk_branches.txt", " temp-sweep  vsup#branch\n25  1e-3\n85  1e-3\n");
+    check::throws([&] { lane::walk_end(branches, 85); }, "no node voltage");
+    std::string broken = scratch_file("walk_nan.txt", " temp-sweep  xlane.vbn_cs\n25  0.35\n85  nan\n");
+    check::throws([&] { lane::walk_end(broken, 85); }, "NaN at the end");
+    check::throws([] { lane::walk_end("/tmp/test_lane_no_such_walk.txt", 85); }, "missing walk");
+    for (const auto& path : {rising, falling, branches, broken}) std::remove(path.c_str());
+}
+
+CHECK_CASE(shunts_replaced_on_option_lines) {
+    std::string deck = "* lane\n.option klu rshunt=1e10 itl4=100\n.option cshunt=1e-17\nRrshunt=1 a 0 1k\n.control\n";
+    check::require(lane::with_shunts(deck, 1e8) ==
+                       "* lane\n.option klu rshunt=1e+08 itl4=100\n.option cshunt=1e-17\nRrshunt=1 a 0 1k\n.control\n",
+                   "rshunt changed on the option line only");
+    check::require(lane::with_shunts("* lane\n.option rshunt=1e12\n", 1e8) == "* lane\n.option rshunt=1e+08\n",
+                   "rshunt at the end of its line");
+    check::throws([] { lane::with_shunts("* lane\n.option klu\n.control\n", 1e8); }, "no rshunt");
+}
+
+CHECK_CASE(nodesets_ahead_of_control) {
+    std::string deck = "* lane\nR1 a 0 1k\n.control\nop\n.endc\n.end\n";
+    std::string seeded = lane::with_nodesets(deck, {{"xlane.vbn_cs", 0.336}, {"a", 0.5}});
+    check::require(seeded == "* lane\nR1 a 0 1k\n.nodeset v(a)=5.000000000e-01\n"
+                             ".nodeset v(xlane.vbn_cs)=3.360000000e-01\n.control\nop\n.endc\n.end\n",
+                   "nodesets between circuit and control block");
+    check::throws([] { lane::with_nodesets("* lane\nR1 a 0 1k\n.end\n", {{"a", 0.5}}); }, "no control block");
+}
 
 // NRZ LEGS
 CHECK_CASE(leg_levels_and_edges) {

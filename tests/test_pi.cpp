@@ -325,6 +325,25 @@ CHECK_CASE(slips_hysteresis) {
     check::throws([&] { pi::rising_edges(time, volts, 0.5, 0.4, 0, 6); }, "levels swapped");
 }
 
+CHECK_CASE(slips_edge_on_window_start) {
+    // A 1 s clock rising from 0 to 0.7 V over its first 0.1 s passes 0.49 V at k + 0.07.
+    std::vector<double> time, volts;
+    for (int i = 0; i <= 8000; ++i) {
+        double t = i * 1e-3, phase = t - std::floor(t);
+        time.push_back(t);
+        volts.push_back(phase < 0.1 ? 7 * phase : phase < 0.5 ? 0.7 : phase < 0.6 ? 0.7 - 7 * (phase - 0.5) : 0.0);
+    }
+    // The window opens on the rise at 2 s, where the level is 0.35 V, halfway up.
+    auto opening = pi::rising_edges(time, volts, 0.21, 0.49, 2.05, 4.05);
+    check::require(opening.size() == 2, "edge rising through the window start counts, got " +
+                                            std::to_string(opening.size()));
+    check::near(opening.front(), 2.07, 1e-9, "first edge");
+    auto before = pi::rising_edges(time, volts, 0.21, 0.49, 0.05, 2.05);
+    check::require(before.size() == 2 && before.back() < 2.0, "and not in the window before");
+    auto after = pi::rising_edges(time, volts, 0.21, 0.49, 2.08, 4.08);
+    check::require(after.size() == 2 && after.front() > 3.0, "edge high before the start is left out");
+}
+
 CHECK_CASE(slips_bad_input) {
     Dividers d = make_dividers({});
     check::throws([&] { pi::count_windows(d.time, d.ck8, d.ck4, d.clk_2g, 0.7, {3.5e-9}); }, "window past the end");

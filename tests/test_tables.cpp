@@ -118,6 +118,8 @@ CHECK_CASE(corner_lookup) {
     check::near(tables::corner("tt").vdd, 0.70, 1e-12, "tt supply");
     check::near(tables::corner("ss_hot").temp, 85.0, 1e-12, "ss_hot temperature");
     check::near(tables::corner("ff_cold").vdd, 0.735, 1e-12, "ff_cold supply");
+    check::near(tables::corner("ff_hot_low").temp, 85.0, 1e-12, "ff_hot_low temperature");
+    check::near(tables::corner("ff_hot_low").vdd, 0.665, 1e-12, "ff_hot_low supply");
     check::require(tables::corner("ss_cold").models == "7nm_SS.pm", "ss_cold models");
     check::throws([] { tables::corner("slow"); }, "unknown corner");
 }

@@ -1,5 +1,8 @@
 #!/bin/bash
 # Usage: tools/crossed_corners.sh OUT BENCH...
+# CORNERS="name ..." runs only those of the five crossed corners. Each run has its own folder
+# under OUT, so runs of the script with the same benches can share OUT, and OUT/results.txt
+# gathers them all.
 set -euo pipefail
 out=$1
 shift
@@ -69,17 +72,18 @@ awk -v benches=" $* " '
 signoff validate "$out/crossed.toml"
 
 # RUNS
-corners=$(sed -n 's/^name = "\(.*\)"/\1/p' "$out/crossed.limits.toml" | head -n 5)
-: > "$out/results.txt"
-# The op bench takes J_pfT from tables/, which hold the locked corners only, so each crossed
-# corner names the table corner nearest to it in process and temperature.
-declare -A table_corner=([ss_cold_high]=ss_cold [ff_hot_low]=ff_cold [ss_hot_fast_passives]=ss_hot
-                         [ff_cold_slow_passives]=ff_cold [ff_hot_low_slow_passives]=ff_cold)
+corners=${CORNERS:-$(sed -n 's/^name = "\(.*\)"/\1/p' "$out/crossed.limits.toml" | head -n 5)}
+touch "$out/results.txt"
+# The op bench takes J_pfT from tables/, which hold the locked corners and ff_hot_low, so each
+# crossed corner names the table corner of its process, temperature and supply, or the nearest.
+declare -A table_corner=([ss_cold_high]=ss_cold [ff_hot_low]=ff_hot_low [ss_hot_fast_passives]=ss_hot
+                         [ff_cold_slow_passives]=ff_cold [ff_hot_low_slow_passives]=ff_hot_low)
 for bench in "$@"; do
     for corner in $corners; do
         export OP_TABLE_CORNER=${table_corner[$corner]}
         echo "== $bench $corner" | tee -a "$out/results.txt"
-        signoff sim "$out/crossed.toml" "$bench" --corner "$corner" > "$out/$bench.$corner.log" 2>&1 || true
+        signoff sim "$out/crossed.toml" "$bench" --corner "$corner" --out "$out/$bench.$corner" \
+            > "$out/$bench.$corner.log" 2>&1 || true
         grep -E "^$bench |^row |SIGNOFF|rror" "$out/$bench.$corner.log" | tee -a "$out/results.txt" || echo "no figures" | tee -a "$out/results.txt"
     done
 done

@@ -309,7 +309,7 @@ void check_spiceinit() {
 int main(int argc, char** argv) {
     if (argc < 3 || argc > 4) {
         std::cerr << "usage: tables CORNER RUN_FOLDER [TABLE_FOLDER]\n"
-                     "corners: tt ss_hot ss_cold ff_cold\n";
+                     "corners: tt ss_hot ss_cold ff_cold ff_hot_low\n";
         return 2;
     }
     try {

@@ -25,6 +25,7 @@ inline const std::vector<Corner>& corners() {
         {"ss_hot", "7nm_SS.pm", 0.665, 85.0},
         {"ss_cold", "7nm_SS.pm", 0.665, -5.0},
         {"ff_cold", "7nm_FF.pm", 0.735, -5.0},
+        {"ff_hot_low", "7nm_FF.pm", 0.665, 85.0},  // crossed-corner study only
     };
     return list;
 }

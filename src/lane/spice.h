@@ -1,4 +1,5 @@
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -21,9 +22,30 @@ Corner corner_from_env();
 // non-zero exit throws, because an aborted ASAP7 run can exit 0.
 void run_ngspice(const std::string& dir, const std::string& name, const std::string& deck);
 
+// A deck whose operating point fails, and which sets no nodesets of its own, runs once more
+// from the last point of a DC temperature walk (below) as nodesets. Both runners do this.
+
 // Several decks at once, at most jobs ngspice processes together, each checked as above.
 void run_ngspice_batch(const std::string& dir, const std::vector<std::string>& names,
                        const std::vector<std::string>& decks, int jobs);
+
+// TEMPERATURE WALK
+// Temperature of a deck, from a .temp line of its own or of a file it includes.
+double deck_temperature(const std::string& deck);
+
+// The deck's circuit with a DC sweep of temperature from start to the given one in steps of
+// at most 5 C, its node voltages at every step written to out by "wrdata ... all".
+std::string temperature_walk(const std::string& deck, double start, double temperature, const std::string& out);
+
+// Node voltages of such a walk at the given temperature, its last row there if several.
+// Branch currents, device-internal nodes and the repeated sweep columns are left out.
+std::map<std::string, double> walk_end(const std::string& path, double temperature);
+
+// The deck with every .option rshunt set to ohms; a deck without one throws.
+std::string with_shunts(const std::string& deck, double ohms);
+
+// The deck with a .nodeset for each node, placed ahead of its control block.
+std::string with_nodesets(const std::string& deck, const std::map<std::string, double>& nodes);
 
 // Parallel ngspice runs for the searches: LANE_JOBS if set, else 4, never above the cores.
 int search_jobs();

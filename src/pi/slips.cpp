@@ -81,22 +81,18 @@ std::vector<double> rising_edges(const std::vector<double>& time, const std::vec
     meas::require_window(time, start, stop, "edge count");
     if (!(low < high)) throw std::runtime_error("edge count: low level not below high");
 
+    // Edges are found over the whole wave and kept by time in [start, stop), so an edge that
+    // straddles a window boundary counts in exactly one of two adjacent windows. Arming at the
+    // window's first sample made such an edge vanish from both.
     std::vector<double> edges;
-    bool armed = false;
-    bool first = true;
+    bool armed = volts.front() < (low + high) / 2;
     for (size_t i = 0; i < time.size(); ++i) {
-        if (time[i] < start) continue;
-        if (time[i] > stop) break;
-        if (first) {
-            armed = volts[i] < (low + high) / 2;
-            first = false;
-        }
         if (volts[i] < low) armed = true;
         if (armed && volts[i] > high) {
             double when = time[i];
             if (i > 0 && volts[i] != volts[i - 1])
                 when = time[i - 1] + (high - volts[i - 1]) * (time[i] - time[i - 1]) / (volts[i] - volts[i - 1]);
-            edges.push_back(when);
+            if (when >= start && when < stop) edges.push_back(when);
             armed = false;
         }
     }

@@ -36,8 +36,8 @@ SlipPlan slip_plan();
 std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan);
 
 // EDGE COUNTS
-// Times of the rising edges between start and stop, each taken where the level passes high
-// after it has been below low.
+// Times of the rising edges in [start, stop), each taken where the level passes high after
+// it has been below low.
 std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& volts, double low,
                                  double high, double start, double stop);
 

@@ -16,14 +16,14 @@ All current-mode-logic tails are built from one unit so that one constant-swing 
 
 | Item | Value at tt |
 |---|---|
-| unit tail device | nmos_lvt, nfin=16, gate at vbn_cs (0.36 V at tt), Vds 0.13 to 0.19 V in the replica |
+| unit tail device | nmos_lvt, nfin=32, gate at vbn_cs (0.31 V at tt), Vds 0.13 to 0.19 V in the replica |
 | unit current I_u | 100 uA (held at 0.15 V over R_u) |
 | unit load R_u | 1500 ohm x rscale |
-| a stage with k units | tail nfin=16k, load R_u/k, drop 0.15 V at balance |
+| a stage with k units | tail nfin=32k, load R_u/k, drop 0.15 V at balance |
 | DAC unit device | nmos_lvt, nfin=1, gate at vbn_dac, 6.25 uA (I_u/16) |
 | latch clock unit | nmos_lvt, nfin=16, gate at vck_cm, 100 uA at the clock crossing with the reading pair above it |
 
-Because the replica holds I_u times R_u at 0.15 V, a load drop keeps its tt value when rscale moves.
+Because the replica holds I_u times R_u at 0.15 V, a load drop keeps its tt value when rscale moves. The unit tail has 32 fins, at about 3.1 uA/fin, so that its Vdsat stays low where the replica raises the current. With slow devices at 85 C and resistors 15% low, 16-fin tails under the interpolator and the input clock buffers fell 20 to 24 mV below saturation, and 32 fins gain about 30 mV there (doc/crossed_corners.md).
 
 ## Latch pair density
 

@@ -123,16 +123,17 @@ The op bench runs the lane with the 2 GHz step load on, CTLE code 7, dlev 63 and
 | least pair density (of J_pfT) | 0.408 | 0.363 | 0.429 | 0.454 | at least 0.35 |
 | greatest pair density (of J_pfT) | 0.564 | 0.505 | 0.575 | 0.635 | at most 0.65 |
 | least Vds - Vdsat of tails, clock devices and DAC units (mV) | 62.2 | 6.9 | 10.5 | 108.6 | |
+| the same with the 32-fin bias unit, op bench alone (mV) | 83.1 | 36.4 | 38.7 | 108.2 | |
 | least Vds - Vdsat with the closed DAC switches (mV) | -169.2 | -142.6 | -150.9 | -193.3 | |
 | error-latch output swing at full dlev (mV) | 335 | 305 | 344 | 344 | |
 | vbn_cs, vbn_dac, vck_cm (V) | 0.362, 0.355, 0.362 | 0.373, 0.361, 0.373 | 0.384, 0.374, 0.384 | 0.354, 0.349, 0.354 | |
 | vcm_rx (V) | 0.559 | 0.531 | 0.531 | 0.587 | |
 
-A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails sit 106 to 129 mV below saturation whenever their output is low. They are logged by the bench and not counted. The closest devices at the slow corners are the clock-buffer and interpolator tails.
+A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails sit 106 to 129 mV below saturation whenever their output is low. They are logged by the bench and not counted. The closest devices at the slow corners are the clock-buffer and interpolator tails. The columns above come from the sign-off run with 16-fin bias units. With the 32-fin unit the op bench alone gives vbn_cs of 0.313, 0.314, 0.333 and 0.310 V at tt, ss_hot, ss_cold and ff_cold, and pair densities within 0.004 of J_pfT of those above (doc/crossed_corners.md).
 
 ## Crossed corners
 
-doc/crossed_corners.md gives the ctle and op benches at slow devices with the high supply, fast devices at 85 C with the low supply, and the passives against the devices. The CTLE capacitor was enlarged for one of them, and the clock-buffer and interpolator tails fall 20 to 24 mV below saturation at slow devices, 85 C and fast passives.
+doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices with the high supply, fast devices at 85 C with the low supply, and the passives against the devices. The CTLE capacitor was enlarged for one of them, and the bias unit went from 16 to 32 fins so that the clock-buffer and interpolator tails stay saturated at slow devices, 85 C and fast passives (12.8 mV to spare). The reading-pair density falls to 0.3497 of J_pfT at fast devices, 85 C and 0.665 V, and the lane bench did not complete at two of the five corners. The 32-fin unit also slows the lane transient at ff_cold at least sevenfold, which is not solved yet.
 
 ## Not met yet
 

@@ -67,6 +67,14 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 ## Crossed corners
 
 - **CTLE peaking short with slow devices and fast passives.** Run outside CI at ss, 85 C and 0.665 V with resistors and capacitors 15% low (tools/crossed_corners.sh, ctle bench), the top code peaked 9.63 dB against at least 10, and the front end's gain at 8 GHz fell to 1.18. The degeneration zero moves up with the passives while the slow devices keep their gm low. The largest degeneration capacitor went from 400 fF to 600 fF a side, which gives 10.58 dB there and raises the top code's peaking at every locked corner (13.38 dB at ss_hot, 14.92 dB at ss_cold).
+- **Tails below saturation with slow devices and fast passives (fixed).** At ss, 85 C and 0.665 V with resistors 15% low, the op bench put the sixteen interpolator tails 19.9 to 22.3 mV below saturation and the input clock-buffer tails 23.8 mV below, against 6.9 mV above at ss_hot. The replica raises every tail current by 15% to hold its 0.15 V drop on the lower resistors, and slow devices need a larger Vdsat for it, while the tail's drain stays where the pair above it puts it. Attempt 1: the bias unit went from 16 to 32 fins, the replica's unit tail with it, so every tail carries the same current at half the density. The kit model at ss and 85 C gives a Vdsat of 0.163 V for 127 uA on 16 fins and 0.132 V on 32. The least Vds - Vdsat is now 12.8 mV at that corner, and 83.1, 36.4, 38.7 and 108.2 mV at tt, ss_hot, ss_cold and ff_cold. vbn_cs fell from 0.36 V to 0.31 V at tt. The larger tails add drain capacitance at the CTLE sources, which took the front-end gain at 8 GHz from 2.38 to 2.31 at ss_hot and the top code's peaking from 13.38 to 13.36 dB.
+- **No operating point with fast devices at 85 C and 0.665 V (fixed in the ngspice runners).** The op bench's .op failed at both fast-hot corners, and ngspice's transient fallback then ended in a collapsed time step in the channel model with every node NaN. We cut the deck apart at ff_hot_low. The lane without the latch clock buffers converged, and so did it with the data clock buffer at k=6, or at k=16 with its output common mode from vcm_cml instead of vck_cm, while the buffer as built failed. No single node was at fault, and the singular-matrix warnings named a different node in every variant. A DC sweep of temperature from -5 C to 85 C at 0.665 V followed one smooth solution (vbn_cs from 0.350 to 0.336 V, 16-fin tails), and its last point given as nodesets let the .op converge without stepping, so the solver's start was at fault and not the circuit. Once the op bench had its figures, the pi and lane decks failed the same way at ff_hot_low, and with the 32-fin tails the op bench's .op also failed at ss, -5 C and 0.735 V. Every deck run through lane::run_ngspice or its batch runner, whose operating point fails and which sets no nodesets of its own, now runs once more from the last point of a temperature walk that starts at 25 C, -5 C or 85 C, whichever converges first. The op bench's .op at ff_hot_low and the pi bench's skewed walk were walked from -5 C, the pi code walk from 25 C. The threshold tables, which drive ngspice through its shared library, do not have this.
+- **Reading-pair density below 0.35 with fast devices at 85 C and 0.665 V (open).** The op bench puts the reading pairs at 0.3497 of J_pfT at ff_hot_low and 0.334 with resistors 15% high, against a J_pfT of 13.79 uA/fin from a new ff_hot_low table (14.22 at ff_cold). The clock common-mode replica sets the latch current through resistors while J_pfT follows the devices, so fast devices with high resistors sit lowest. Fewer reading fins would lift every corner, but the holding pair is at 0.636 at ff_cold against 0.65 and the trim range at ff_cold is already short, so the latch needs a change of its own.
+- **Divider slip counted at a window edge (fixed).** The pi bench at ff, 85 C, 0.665 V and resistors 15% high counted one clk_2g edge missing in its last count window, while clk_2g rose every 0.494 to 0.531 ns through the whole walk. The window opened 2 ps before a clk_2g edge passed mid-level, and the counter armed itself from the window's first sample, so that edge counted in neither window. Edges are now found over the whole waveform and kept by time in [start, stop), and the same corner gives 0 slips. tt, ss_hot and ff_cold give 0 as before.
+- **PRBS7 errors with slow devices at 85 C and fast passives (open).** The lane bench made 27 errors in 127 bits with an open eye (67.1 mVppd, 0.88 UI), the count seen at ss_hot. We take it to be the deserialiser retiming fault under Clock divider at ss_hot, without checking it at the flip-flop.
+- **Training on the model did not lock at ff_hot_low (open).** The lane bench stopped before its transistor run because the logic, trained on the model with the parameters measured at ff_hot_low on the lane's repeated PRBS7 at 0 ppm, never left its lock step. The interpolator code held at 51 to 53, but the lock windows held 0 to 45 nonzero Mueller-Muller votes against the 64 the lock detector asks for (101 at ss_cold_high). Start offsets from 110 to 150 ps made no difference, and the model bench's own training (PRBS31, +200 ppm, jitter) locked in 994 words on the same parameters.
+- **Latency and threshold decks without an operating point at ff, -5 C and resistors 15% high (latency fixed, thresholds open).** The lane bench's latency deck, which carries the back end's kit flip-flops, failed its operating point by every stepping method at ff_cold_slow_passives, with the 16-fin units as well, and the temperature walks from 25 C and 85 C failed at their first points. With 1 nS node shunts it still failed, and with 10 nS dynamic gmin stepping reached the point at -5 C. The deck with its own 100 pS shunts then ran its transient from that point as nodesets, so the runners try this after the walks. The bench then stopped at the threshold tables' deck with "Transient op failed, timestep too small". That deck drives ngspice through its shared library, outside the runners, and was left alone.
+- **Lane transient at ff_cold slowed by the 32-fin unit (open).** After the bias unit went to 32 fins, the lane_load bench at ff_cold did not finish in its 40 minutes, while tt (460 CPU s for the lane bench) and ss_cold (547 s for lane_load) ran as before. The first 3 ns of the ff_cold lane deck took 168 CPU s with the 16-fin cells and did not finish in 1200 s with the 32-fin cells, both from the same operating-point method. Where the time step collapses is not known yet. The unit change must not land before this is found.
 
 ## Latch pair density
 
