@@ -632,7 +632,6 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     size_t levels = level_count(settings);
     if (!draw && (levels < 2 || settings.dlev_offsets.size() != levels))
         throw std::runtime_error("session: tables without nominal ones need two or more levels in equal lists");
-    if (settings.cal_dlev < 0 || settings.cal_dlev > 63) throw std::runtime_error("session: cal_dlev outside 0..63");
     if (settings.ramp_periods < 8 || !(settings.ramp_mv > 0)) throw std::runtime_error("session: bad ramp");
 
     std::string header_path = corner.dir + "/" + name + ".header.spice";
@@ -678,10 +677,11 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     for (int dac = 0; dac < dacs; ++dac) steered[dac] = steered_current(tables.bits[dac]);
 
     // LEVELS
-    // The first level nulls the data buffer's output as the operating point shows it. For the
-    // nominal tables the error buffer's is nulled too and further levels sit at fixed offsets. A
-    // draw holds dlev at the code the calibration holds, so the error latches flip at the input
-    // they are calibrated at, and aims its second level from the first.
+    // The first level nulls both buffer outputs as the operating point shows them, and further
+    // levels of the nominal tables sit at fixed offsets. A draw aims its second level from the
+    // first. The logic searches the error path's zero before the error-latch trims, so a draw's
+    // error latches are searched next to the dlev code the logic will hold. Tables taken at code
+    // 32 and extrapolated to a zero 18 codes away left error-latch residuals of 12 to 13 mV.
     auto clamp_code = [](double code) { return (int)std::max(0.0, std::min(63.0, std::round(code))); };
     double data_op_mv = 1e3 * (session.last("dinp") - session.last("dinn"));
     double error_op_mv = 1e3 * (session.last("einp") - session.last("einn"));
@@ -702,7 +702,7 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     };
     if (draw) {
         run.fe_levels.push_back(nearest(fe_dac, 32, -data_op_mv));
-        run.dlev_levels.push_back(settings.cal_dlev);
+        run.dlev_levels.push_back(nearest(dlev_dac, 32, -error_op_mv));
     } else {
         for (size_t k = 0; k < levels; ++k) {
             run.fe_levels.push_back(clamp_code(fe_centre + settings.fe_offsets[k]));

@@ -155,7 +155,6 @@ struct SessionSettings {
     // slopes, its threshold shapes and its pad gain from them.
     std::optional<Tables> nominal;
     std::string nodeset;                          // .nodeset file from the nominal session, or empty
-    int cal_dlev = 32;                            // dlev the calibration holds, where a draw searches the error latches
     int step_periods = 1;                         // clock periods a search trial holds its code
     double ramp_mv = 20;                          // reach of the residual ramp at the latch input
     double ramp_step_mv = 1.5;                    // ramp step each half period at the latch input

@@ -127,13 +127,10 @@ int main(int argc, char** argv) {
                     nominal.tables.fe_trim_mv[0], nominal.tables.fe_trim_mv[63], nominal.tables.dlev_mv[63],
                     nominal.tables.pad_gain_data, nominal.tables.pad_gain_error, nominal.cpu_s);
 
-        // The dlev code the logic holds during calibration, where each draw's error latches are
-        // searched.
-        int cal_dlev = offset::calibrate_with_logic(nominal.tables, corner.name, corner.vdd, ctle_code).codes.dlev;
-        std::printf("nominal: the logic holds dlev at %d during calibration\n", cal_dlev);
+        int nominal_zero = offset::calibrate_with_logic(nominal.tables, corner.name, corner.vdd, ctle_code).codes.dlev;
+        std::printf("nominal: the logic finds the error path's zero at dlev %d\n", nominal_zero);
 
         lane::SessionSettings base;
-        base.cal_dlev = cal_dlev;
         base.mmsig = mismatch_sigma;
         base.ctle_code = ctle_code;
         base.nominal = nominal.tables;

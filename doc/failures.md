@@ -67,14 +67,14 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 ## Crossed corners
 
 - **CTLE peaking short with slow devices and fast passives.** Run outside CI at ss, 85 C and 0.665 V with resistors and capacitors 15% low (tools/crossed_corners.sh, ctle bench), the top code peaked 9.63 dB against at least 10, and the front end's gain at 8 GHz fell to 1.18. The degeneration zero moves up with the passives while the slow devices keep their gm low. The largest degeneration capacitor went from 400 fF to 600 fF a side, which gives 10.58 dB there and raises the top code's peaking at every locked corner (13.38 dB at ss_hot, 14.92 dB at ss_cold).
-- **Tails below saturation with slow devices and fast passives (fixed).** At ss, 85 C and 0.665 V with resistors 15% low, the op bench put the sixteen interpolator tails 19.9 to 22.3 mV below saturation and the input clock-buffer tails 23.8 mV below, against 6.9 mV above at ss_hot. The replica raises every tail current by 15% to hold its 0.15 V drop on the lower resistors, and slow devices need a larger Vdsat for it, while the tail's drain stays where the pair above it puts it. Attempt 1: the bias unit went from 16 to 32 fins, the replica's unit tail with it, so every tail carries the same current at half the density. The kit model at ss and 85 C gives a Vdsat of 0.163 V for 127 uA on 16 fins and 0.132 V on 32. The least Vds - Vdsat is now 12.8 mV at that corner, and 83.1, 36.4, 38.7 and 108.2 mV at tt, ss_hot, ss_cold and ff_cold. vbn_cs fell from 0.36 V to 0.31 V at tt. The larger tails add drain capacitance at the CTLE sources, which took the front-end gain at 8 GHz from 2.38 to 2.31 at ss_hot and the top code's peaking from 13.38 to 13.36 dB.
+- **Tails below saturation with slow devices and fast passives (open).** At ss, 85 C and 0.665 V with resistors 15% low, the op bench put the sixteen interpolator tails 19.9 to 22.3 mV below saturation and the input clock-buffer tails 23.8 mV below, against 6.9 mV above at ss_hot. The replica raises every tail current by 15% to hold its 0.15 V drop on the lower resistors, and slow devices need a larger Vdsat for it, while the tail's drain stays where the pair above it puts it. Attempt 1: the bias unit went from 16 to 32 fins, the replica's unit tail with it, so every tail carries the same current at half the density. The kit model at ss and 85 C gives a Vdsat of 0.163 V for 127 uA on 16 fins and 0.132 V on 32. The least Vds - Vdsat is now 12.8 mV at that corner, and 83.1, 36.4, 38.7 and 108.2 mV at tt, ss_hot, ss_cold and ff_cold. vbn_cs fell from 0.36 V to 0.31 V at tt. The larger tails add drain capacitance at the CTLE sources, which took the front-end gain at 8 GHz from 2.38 to 2.31 at ss_hot and the top code's peaking from 13.38 to 13.36 dB. The 32-fin unit did not land, because it slowed the ff_cold lane transient at least sevenfold (entry below), and the tails stay 16 fins a unit.
 - **No operating point with fast devices at 85 C and 0.665 V (fixed in the ngspice runners).** The op bench's .op failed at both fast-hot corners, and ngspice's transient fallback then ended in a collapsed time step in the channel model with every node NaN. We cut the deck apart at ff_hot_low. The lane without the latch clock buffers converged, and so did it with the data clock buffer at k=6, or at k=16 with its output common mode from vcm_cml instead of vck_cm, while the buffer as built failed. No single node was at fault, and the singular-matrix warnings named a different node in every variant. A DC sweep of temperature from -5 C to 85 C at 0.665 V followed one smooth solution (vbn_cs from 0.350 to 0.336 V, 16-fin tails), and its last point given as nodesets let the .op converge without stepping, so the solver's start was at fault and not the circuit. Once the op bench had its figures, the pi and lane decks failed the same way at ff_hot_low, and with the 32-fin tails the op bench's .op also failed at ss, -5 C and 0.735 V. Every deck run through lane::run_ngspice or its batch runner, whose operating point fails and which sets no nodesets of its own, now runs once more from the last point of a temperature walk that starts at 25 C, -5 C or 85 C, whichever converges first. The op bench's .op at ff_hot_low and the pi bench's skewed walk were walked from -5 C, the pi code walk from 25 C. The threshold tables, which drive ngspice through its shared library, do not have this.
 - **Reading-pair density below 0.35 with fast devices at 85 C and 0.665 V (open).** The op bench puts the reading pairs at 0.3497 of J_pfT at ff_hot_low and 0.334 with resistors 15% high, against a J_pfT of 13.79 uA/fin from a new ff_hot_low table (14.22 at ff_cold). The clock common-mode replica sets the latch current through resistors while J_pfT follows the devices, so fast devices with high resistors sit lowest. Fewer reading fins would lift every corner, but the holding pair is at 0.636 at ff_cold against 0.65 and the trim range at ff_cold is already short, so the latch needs a change of its own.
 - **Divider slip counted at a window edge (fixed).** The pi bench at ff, 85 C, 0.665 V and resistors 15% high counted one clk_2g edge missing in its last count window, while clk_2g rose every 0.494 to 0.531 ns through the whole walk. The window opened 2 ps before a clk_2g edge passed mid-level, and the counter armed itself from the window's first sample, so that edge counted in neither window. Edges are now found over the whole waveform and kept by time in [start, stop), and the same corner gives 0 slips. tt, ss_hot and ff_cold give 0 as before.
 - **PRBS7 errors with slow devices at 85 C and fast passives (open).** The lane bench made 27 errors in 127 bits with an open eye (67.1 mVppd, 0.88 UI), the count seen at ss_hot. We take it to be the deserialiser retiming fault under Clock divider at ss_hot, without checking it at the flip-flop.
 - **Training on the model did not lock at ff_hot_low (open).** The lane bench stopped before its transistor run because the logic, trained on the model with the parameters measured at ff_hot_low on the lane's repeated PRBS7 at 0 ppm, never left its lock step. The interpolator code held at 51 to 53, but the lock windows held 0 to 45 nonzero Mueller-Muller votes against the 64 the lock detector asks for (101 at ss_cold_high). Start offsets from 110 to 150 ps made no difference, and the model bench's own training (PRBS31, +200 ppm, jitter) locked in 994 words on the same parameters.
 - **Latency and threshold decks without an operating point at ff, -5 C and resistors 15% high (latency fixed, thresholds open).** The lane bench's latency deck, which carries the back end's kit flip-flops, failed its operating point by every stepping method at ff_cold_slow_passives, with the 16-fin units as well, and the temperature walks from 25 C and 85 C failed at their first points. With 1 nS node shunts it still failed, and with 10 nS dynamic gmin stepping reached the point at -5 C. The deck with its own 100 pS shunts then ran its transient from that point as nodesets, so the runners try this after the walks. The bench then stopped at the threshold tables' deck with "Transient op failed, timestep too small". That deck drives ngspice through its shared library, outside the runners, and was left alone.
-- **Lane transient at ff_cold slowed by the 32-fin unit (open).** After the bias unit went to 32 fins, the lane_load bench at ff_cold did not finish in its 40 minutes, while tt (460 CPU s for the lane bench) and ss_cold (547 s for lane_load) ran as before. The first 3 ns of the ff_cold lane deck took 168 CPU s with the 16-fin cells and did not finish in 1200 s with the 32-fin cells, both from the same operating-point method. Where the time step collapses is not known yet. The unit change must not land before this is found.
+- **Lane transient at ff_cold slowed by the 32-fin unit (open).** After the bias unit went to 32 fins, the lane_load bench at ff_cold did not finish in its 40 minutes, while tt (460 CPU s for the lane bench) and ss_cold (547 s for lane_load) ran as before. The first 3 ns of the ff_cold lane deck took 168 CPU s with the 16-fin cells and did not finish in 1200 s with the 32-fin cells, both from the same operating-point method. Where the time step collapses is not known yet, and the 16-fin unit stays.
 
 ## Latch pair density
 
@@ -125,6 +125,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Operating point of seed 1006.** With the unit DACs the draw of seed 1006 at tt reached no operating point with the nominal start or from scratch (gmin and source stepping failed, with singular matrices at latch and DAC nodes), nor with cal on during the operating point. With the ten latch outputs held while the operating point is solved (.ic, released at the first time step), as in the lane deck, it converged with and without the nominal start. We first held every latch at a zero, as the lane deck does. That held each sampling latch's positive output 0.3 V low just as the bit currents are read, took the units of the bits steered there toward triode, and read bit 5 of the latch trims 3.9% low at ss_hot (1.5% at tt), so that 38 of 80 trim tables stepped down at the 31/32 carry in that run. The sampling latches are now held balanced at vdd - 0.15 V, where they decide, and bit 5 reads within 0.5% of 32 times bit 0 at ss_hot in the nominal session. The other latches still hold a zero. A third start with 1 nS node shunts stays behind the two others.
 - **Latch clock phase hidden at t=0 (seed 1011 at ff_cold).** A draw looked for the first rising crossing of the latch clock in its first 50 ps. In seed 1011 at ff_cold the clock buffers' draw hid the crossing at t=0, and all three starts failed with "latch clock does not toggle". The crossing is now looked for over a whole clock period.
 - **Ramp legs shorter than the reach at ss_hot (seed 1015).** The ramp steps by 1.5 mV at the path with the larger pad gain, and at ss_hot the error path's gain is half the data path's (0.147 against 0.303). A leg limited to 16 periods then turned after about 11 mV at the error-latch input, short of the 20 mV reach, and seed 1015's eo, which held 0 throughout, was reported beyond the reach. Its four legs also ran past the end of the transient in an earlier run. A leg's limit now follows from the reach and the step, the transient's end allows four such legs, and the same eo flips at +14.41 and +1.29 mV from the input at zero pad (-7.85 mV).
+- **Error-latch tables extrapolated to the error path's zero (offset_residual, attempt 3).** Once the logic searched the error path's zero on dlev, a draw still measured its error-latch tables at dlev 32 and at a second level aimed from it, and the logic used them up to 18 codes away. In the offset run at tt (`signoff sim signoff/lane.toml offset --corner tt`, schematic) seed 1009 held dlev at 14 with both error-latch trims near code 32 and kept +12.33 and +13.19 mV, and the bench printed 13.19 mV. A draw's first level now nulls the error buffer's output at its operating point with this draw's dlev currents, as the first level nulls the data buffer with fe_trim, so the error latches are searched next to the code the logic will hold. The next run at tt printed 10.29 mV, set by seed 1017's do alone (flips at -7.29 and -13.29 mV, trim 37, hysteresis entry above), with the other 79 residuals within 5.62 mV. The run at ff_cold printed 8.93 mV. The row stays pending at tt after three attempts.
 - **DAC units leave saturation while their latch holds (open).** The op bench counts the DAC units in its headroom figure. With 0.15 V of degeneration, the units of a latch trim whose output holds its low level fall below saturation by up to 37.2 mV at ff_cold and 71.8 mV at ss_hot (`signoff sim signoff/lane.toml op`, 190 of 378 units at some instant), where they kept at least 56 mV before. The pair densities stay within their rows (0.454 to 0.635 of J_pfT at ff_cold, 0.363 to 0.505 at ss_hot). A trim sets the threshold while its latch tracks near a balanced output, and whatever the current lost in the hold does to the next decision is inside the residuals above.
 - **Offset bench CPU with the unit DACs (open).** The unit DACs add 342 devices to the offset deck and about double the cost of a time step (seed 1007 at tt took 23.0 CPU s against 12.8 s with single-device weights, on the same machine). Three changes shorten a draw. The ramp jumps 6 mV below the lowest flip the tables predict and then runs down, up and down, the second trim search covers 16 codes around the flip the nominal shape predicts, and the final codes go in at the stop after the last trial. With the ramp's reach raised to 20 mV, which lengthens the ramp of a latch that never flips, a draw at tt simulates 4.21 ns on average against 4.51 ns before. On a machine shared with other runs the bench took 417.6 to 573.5 CPU s at tt over three runs with the same figures, 367.6 to 553.6 s at ff_cold and 537.4 s at ss_hot, where the single-device DACs took 281.6 s at tt the same morning. That is 1.5 to 2 times the old cost, where the budget asks for about 0.6 of it. Two-unit devices in bits 4 and 5 would cut the DAC devices by a third and, by our estimate, raise the carry's sigma from the measured 0.44 LSB to about 0.7 LSB. We kept one instance a unit, as DR14 has them drawn.
 
