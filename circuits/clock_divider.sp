@@ -22,8 +22,8 @@ XL4 vss vdd ck8 r3 r4 DHLx1_ASAP7_75t_L $ second slave, x1 is enough
 XR vss vdd r4 r4b INVx1_ASAP7_75t_L $ ring twist
 
 * OUTPUT
-* r4 switches on the ck8 rise like the shift-register flip-flops of the deserialisers, and
-* the inverter and buffer place the ck2 fall between two shift-register updates.
+* r4 switches on the ck8 rise like the shift-register slaves of the deserialisers, and the
+* inverter and buffer place the ck2 fall between two slave updates.
 XO vss vdd r4 ck2b INVx1_ASAP7_75t_L $ output delay, keeps the twist node light
 XB2 vss vdd ck2b ck2 BUFx4_ASAP7_75t_L $ drives 16 word-register pins
 

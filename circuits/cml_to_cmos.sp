@@ -14,8 +14,8 @@ N5 stage mirror vdd vdd pmos_lvt l=20n nfin=9 delvtrand={mmsig*agauss(0,1,1)} $ 
 * INVERTER CHAIN
 N6 mid stage vss vss nmos_lvt l=20n nfin=4 delvtrand={mmsig*agauss(0,1,1)} $ light load on stage
 N7 mid stage vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mmsig*agauss(0,1,1)} $ light load on stage
-N8 out mid vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ drives 19 clock pins
-N9 out mid vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ drives 19 clock pins
+N8 out mid vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ drives 38 clock pins
+N9 out mid vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ drives 38 clock pins
 
 Cw_tail tail vss {cwire}
 Cw_mirror mirror vss {cwire}

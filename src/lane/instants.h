@@ -29,8 +29,8 @@ std::string pi_walk_controls(int first_code, const std::vector<CodeStep>& steps,
 // out because they load no clock, and with them a walk costs about a third more. ck8 carries
 // the clock pins of the divider and deserialisers as capacitance. With the bare net, or
 // without the decap, the time step collapsed at ff_cold.
-constexpr double pin_capacitance = 0.49e-15;  // kit flip-flop clock pin, 20 ps rising edge at tt
-constexpr int ck8_pins = 19;
+constexpr double pin_capacitance = 0.49e-15;  // kit cell clock pin, 20 ps rising edge at tt
+constexpr int ck8_pins = 38;                  // six divider latches, eight latches a deserialiser
 std::string clock_path_loads(const std::string& data_inputs);
 
 // CODE WALK

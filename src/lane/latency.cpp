@@ -61,7 +61,14 @@ std::string latency_deck(const Corner& corner, int pi_code) {
     for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "dinp", "dinn", "ckdp", "ckdn",
                             "ckep", "cken", "ckcp", "ckcn", "devp", "devn", "dodp", "dodn", "de", "do", "ck8", "ck4"})
         deck << "Cw_" << net << " " << net << " 0 {cwire}\n";
-    deck << ".control\n"
+
+    // With latches in the deserialiser the operating point failed at ss_cold, in gmin and
+    // source stepping and the transient operating point. Holding the converter outputs at
+    // the lane deck's reset state while it is solved lets it converge. The holds are released
+    // at the first time step.
+    deck << "* RESET STATE\n"
+         << ".ic v(de)=0 v(do)=0 v(ck8)=0\n"
+         << ".control\n"
          << "tran 1p " << fmt("%.4e", latency_stop) << " 0 " << fmt("%.1e", latency_max_step) << "\n"
          << "let clock = v(ckdp) - v(ckdn)\n"
          << "let data = v(dinp) - v(dinn)\n"

@@ -59,16 +59,21 @@ std::vector<int> pattern() {
 
 // THE LANE WITHOUT ITS CMOS BACK END
 // The dividers and deserialisers hold no device of these figures and cost most of the run, so
-// the bench drops them and hangs the flip-flop pins that they put on the converter outputs in
-// their place (the kit Liberty's pin capacitance at its fast corner, the largest of the three).
+// the bench drops them and hangs the flip-flop and latch pins that they put on the converter
+// outputs in their place (the kit Liberty's pin capacitance at its fast corner, the largest of
+// the three).
 // At tt the whole lane (on Gear steps, which it needed at these codes) gave the same figures
 // within 0.2 mV and 0.001 of J_pfT, for ten times the CPU time.
 const char* back_end[] = {"clock_divider", "deserialiser"};
-const std::map<std::string, double> flip_flop_pins = {
+const std::map<std::string, double> kit_pins = {
     {"dffhqnx1_asap7_75t_l:clk", 0.54e-15},
     {"dffhqnx1_asap7_75t_l:d", 0.66e-15},
     {"dfflqnx1_asap7_75t_l:clk", 0.54e-15},
     {"dfflqnx1_asap7_75t_l:d", 0.66e-15},
+    {"dhlx1_asap7_75t_l:clk", 0.54e-15},
+    {"dhlx1_asap7_75t_l:d", 0.65e-15},
+    {"dllx1_asap7_75t_l:clk", 0.54e-15},
+    {"dllx1_asap7_75t_l:d", 0.66e-15},
 };
 
 // The error demultiplexer's even (L3) and odd (L1) samplers.
@@ -215,7 +220,7 @@ int main() {
         op::read_subckt_file(corner.netlist, library);
         for (const char* parent : parents) op::read_subckt_file(corner.root + "/circuits/" + parent + ".sp", library);
         std::string analog_lane = op::without_cells(library, "lane", "lane_analog",
-                                                    {std::begin(back_end), std::end(back_end)}, flip_flop_pins);
+                                                    {std::begin(back_end), std::end(back_end)}, kit_pins);
         op::read_subckts(analog_lane, library);
         std::vector<op::Device> devices = op::flatten(library, {lane_line()});
         std::vector<op::Member> members = op::select(devices, op::lane_rules());

@@ -56,9 +56,9 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
          << "Xdivider ck8 ck4 clk_2g vdd_die 0 clock_divider\n"
          << "* CLOCK PINS\n"
          << "* The demultiplexers load only the latch clock buffers and are left out. The 32\n"
-         << "* deserialiser flip-flops are stood in for by their clock pins, because with them\n"
-         << "* the run costs five times as much.\n"
-         << "Cpins_ck8 ck8 0 " << lane::fmt("%.3e", 16 * lane::pin_capacitance) << "\n"
+         << "* deserialiser latches on ck8 and 16 flip-flops on clk_2g are stood in for by their\n"
+         << "* clock pins, because with them the run costs five times as much.\n"
+         << "Cpins_ck8 ck8 0 " << lane::fmt("%.3e", 32 * lane::pin_capacitance) << "\n"
          << "Cpins_clk_2g clk_2g 0 " << lane::fmt("%.3e", 16 * lane::pin_capacitance) << "\n"
          << "Cl_clk clk_2g 0 20f\n";
     for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "ckdp", "ckdn", "ckep", "cken",

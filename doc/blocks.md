@@ -95,3 +95,24 @@ Every control input is a CMOS level, bit 0 the least significant.
 data[0] and err[0] are the earliest bits of a clk_2g cycle and come from the even latches. data[2i] is the i-th even bit and data[2i+1] the i-th odd bit. In the demux the even sampler is L3, which holds its bit from the rising crossing of ckp, and the odd sampler is L1, which holds from the falling crossing half a clock period later. L2 and L5 update evp and odp together, so the even bit of every output cycle precedes the odd one.
 
 A sampling latch decides 8.0 ps before the clock crossing that starts its hold phase at tt (9.3 ps at ss_hot, 8.3 ps at ss_cold, 7.4 ps at ff_cold). The pi bench measures this lead in the same run as the code walk, with an 8 GHz data sine of the eye's amplitude and slope at the latch input, as the mean of the rising and falling boundaries. A sharper data step gives a shorter lead, so the lead is only meaningful for the slope it was taken at.
+
+## Deserialiser
+
+Each deserialiser shifts its converter's bits through kit latches on ck8 and loads four of them into a word register on the ck2 fall. The shift register is four master and slave pairs (DLLx1, then DHLx1), so every stage takes a bit on the ck8 rise. The word register (DFFLQNx1) reads the slaves through BUFx2 buffers, and its inversion is undone by the INVx2 output drivers. q0 comes from the last slave and holds the earliest bit of the word.
+
+We use latches and no flip-flop on ck8. At ss_hot a DFFHQNx1 took 77 to 93 ps from the ck8 rise to its output, because its slave had not finished switching when ck8 fell 65 ps after the rise, and the next stage was then pushed out past its own rise. In a latch chain each D settles long before its closing edge, and a latch holds a settled state on a short phase.
+
+The converter output changes 52 to 64 ps after the ck8 rise at every corner, close to the ck8 fall, so the first master, which closes on the rise, takes it in the middle of the bit. The ck2 fall trails a ck8 rise through the divider's last latch, an inverter and the loaded BUFx4, and that path stretches more over the corners than a latch does (the fall comes 31 ps after a ck8 rise at ss_hot and 87 ps after it at ff_cold). Read directly, the slaves would change 33 ps after the ck2 fall at ss_hot, against the 27.5 ps of hold the word register needs there. The buffers add 15 to 28 ps, which centres the word register's inputs between ck2 falls at every corner.
+
+The deserialisers put 32 latch clock pins on ck8, and the divider six more. The margins below come from our deck of the lane (the lane deck of the lane bench cut to 70 bits, step load on, CTLE code 5, interpolator code 29, schematic), taken at half of vdd over both data deserialisers.
+
+| Corner | ck8 high phase | Converter change after ck8 rise | Least latch setup, hold | Word register setup, hold |
+|---|---|---|---|---|
+| ss_hot | 61.9 to 63.9 ps | 52.4 to 56.8 ps | 46.7, 52.4 ps | 54.9, 58.3 ps |
+| ss_cold | 62.7 to 64.4 ps | 55.1 to 58.7 ps | 51.2, 51.6 ps | 50.1, 63.4 ps |
+| tt | 65.8 to 67.3 ps | 56.5 to 61.4 ps | 63.8, 40.1 ps | 39.7, 76.1 ps |
+| ff_cold | 66.9 to 68.2 ps | 58.8 to 63.6 ps | 61.4, 30.3 ps | 29.9, 87.6 ps |
+
+At ss_hot the latches need 17.5 ps (DLLx1) and 20 ps (DHLx1) of setup, and the word register 7.5 ps of setup and 27.5 ps of hold (12.5 ps at ff_cold), from our divider deck.
+
+An interpolator code step shortens the ck8 high phase. With the code walked from 62 across the 63/0 step to 1 and back twice in the same deck, with the polarity line 20 ps before and after its unit line, the high phase fell to 56.8 ps at ss_hot and 58.9 ps at ss_cold, and every latch kept at least 42.8 ps of setup.

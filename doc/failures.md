@@ -115,7 +115,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Lighter twist node.** With the output buffer moved to an inverter of its own and an INVx1 or INVx2 twist driving only the next D pin, the ring still divided by five, because the second inverter on the ring node slowed that flip-flop to 90 to 98 ps.
 - **Latch ring with flip-flops at its ends.** Four kit latches (DLLx1, DHLx1, DLLx1, DHLx1) with the twist after the last share two periods, and divided by exactly four at tt, ss_hot and ff_cold in the deck above. The toggle flop for ck4 and a DFFHQNx1 retiming ck2 were kept. The pi bench at ss_hot then counted 3 slips, all in the two 63/0 windows. Both flip-flops started to switch on a ck8 rise whose high phase was 60.9 ps, against 63 to 66 ps over the rest of the walk, and fell back to their old state. The latches held their new state on the same phase.
 - **Fix: no flip-flop in the divider.** The toggle is now a DLLx1 and DHLx1 pair with an inverter, and ck2 is taken from the ring's last latch through the same inverter and BUFx4 as before. The pi bench gives divider_slips = 0 at tt, ss_hot, ss_cold and ff_cold. In our deck every latch D settles at least 42.9 ps before its closing edge at ss_hot (79.8 ps at ff_cold). The latches need 17.5 ps (DLLx1) and 20 ps (DHLx1) at ss_hot, which leaves 25 ps of setup margin on the twist path and 31 ps or more elsewhere. The ck2 fall comes 63.7 ps after the last shift-register change and 52.8 ps before the next at ss_hot, and 35.5 ps after and 87.9 ps before at ff_cold. The word register (DFFLQNx1 on the loaded ck2 edge) needs 7.5 ps of setup at both corners and 27.5 ps of hold at ss_hot against 12.5 ps at ff_cold, because the loaded ck2 fall is slow at ss_hot. That leaves 56 ps of setup and 25 ps of hold margin at ss_hot, and 28 ps and 75 ps at ff_cold.
-- **Shift registers on short ck8 phases (open).** The deserialisers' shift registers are DFFHQNx1 on the same ck8, so the short high phase that upset the divider's flip-flops at the 63/0 step can also upset them at ss_hot. Neither the pi bench, which stands in for them by their clock pins, nor our deck, which holds the code, exercises this.
+- **Shift registers on short ck8 phases (fixed, see Deserialiser at ss_hot).** The deserialisers' shift registers are DFFHQNx1 on the same ck8, so the short high phase that upset the divider's flip-flops at the 63/0 step can also upset them at ss_hot. Neither the pi bench, which stands in for them by their clock pins, nor our deck, which holds the code, exercises this.
 
 ## Lane deck at the corners
 
@@ -128,9 +128,18 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Time step collapsed at 1.6465 ns at ff_cold.** With the operating point found, the ff_cold run stopped as before with "Timestep too small" at vpkg1. At that instant the odd data converter's output rises for the first one of the run while ck8 falls. The converter's 16-fin output inverter drives a single flip-flop D pin, so its edge takes about 4 ps at ff_cold, and the solver had stepped 4 ps straight across it. Gear integration and itl4=500 failed at the same instant, and 0.1 fF node shunts passed it but load every kit flip-flop node. A maximum step of 2 ps passed it, and so did 3 ps, which gave the same 216 word bits as 2 ps at ff_cold with and without the step load and a data-latch input within 0.9 mV, at 636 CPU s against 916 with the step load. The whole-lane deck takes 2 ps at ff_cold. At the other corners 4 ps ran through, and 3 ps gave the same words as 2 ps at tt and at ss_hot with the load. A smaller output inverter in the data converters would allow 4 ps at ff_cold too.
 - **PRBS7 cannot be aligned at ss_hot (fixed by the latch divider; the errors that remain are the next entries).** The deck now runs through at ss_hot with and without the step load, but clk_2g rises every 625 ps for the whole run, because the ring divider misses its setup time there (see the interpolator bench entries). The words slip, and the bench stops with "too few bits overlap" and prints no figures. At ss_cold the same divider settles at 500 ps, but its first period varied from 481 to 586 ps between runs, so the word phase there depends on the start.
 - **CPU time.** A whole-lane run of 223 bits costs 560 to 920 CPU s, 2.5 to 4 s a bit, against about 1 s a bit planned. The kit flip-flops take most of it.
-- **Lane errors at ss_hot (open).** With the latch divider the whole lane at ss_hot (lane bench, CTLE code 5, interpolator code 53) ran to the end and compared 127 bits with 23 errors, while its eye at the data-latch input was 128 mVppd and 0.86 UI wide. In a rerun of the same deck with the deserialiser nodes recorded, the first shift-register stage of both data deserialisers (DFFHQNx1) was still between 20% and 80% of vdd 118 ps after the ck8 rise in 18 of 95 cycles, and a later stage started to switch and fell back, with a ck8 high phase of 65 ps. The ck2 fall came 23.5 to 26.7 ps after a ck8 rise, as in our divider deck. The errors therefore point at the shift-register flip-flops on ck8 at ss_hot rather than at the divider, which has not been shown by a run that changes only the shift register.
-- **Same errors with the step load at ss_hot (open).** With the bench's own code search at ss_hot (CTLE code 5, interpolator code 29) the lane gave 19 errors in 127 bits without the step load and 29 with it, with eyes of 129.6 and 128.3 mVppd at the data-latch input. Without the load every error fell on d0 to d3, the two bits of each data deserialiser's word that pass through its third and fourth shift-register stages, and with the load some also fell on d4 and d5.
+- **Lane errors at ss_hot (fixed, see Deserialiser at ss_hot).** With the latch divider the whole lane at ss_hot (lane bench, CTLE code 5, interpolator code 53) ran to the end and compared 127 bits with 23 errors, while its eye at the data-latch input was 128 mVppd and 0.86 UI wide. In a rerun of the same deck with the deserialiser nodes recorded, the first shift-register stage of both data deserialisers (DFFHQNx1) was still between 20% and 80% of vdd 118 ps after the ck8 rise in 18 of 95 cycles, and a later stage started to switch and fell back, with a ck8 high phase of 65 ps. The ck2 fall came 23.5 to 26.7 ps after a ck8 rise, as in our divider deck. The errors therefore point at the shift-register flip-flops on ck8 at ss_hot rather than at the divider, which has not been shown by a run that changes only the shift register.
+- **Same errors with the step load at ss_hot (fixed, see Deserialiser at ss_hot).** With the bench's own code search at ss_hot (CTLE code 5, interpolator code 29) the lane gave 19 errors in 127 bits without the step load and 29 with it, with eyes of 129.6 and 128.3 mVppd at the data-latch input. Without the load every error fell on d0 to d3, the two bits of each data deserialiser's word that pass through its third and fourth shift-register stages, and with the load some also fell on d4 and d5.
 
 ## Trim range at ff_cold
 
 - **Latch trim range 55.8 mV at ff_cold (open).** The offset bench, on the tables without mismatch, gives the smaller side of codes 8 to 56 as 55.8 mV at ff_cold against at least 60 (81.0 to 100.5 mV at the other corners). The holding pair went from 36 to 40 fins a unit to bring its density under 0.65 of J_pfT, which makes the latch harder to move with the same trim current. The working range of 8 to 56 was set where the narrower holding pair was overpowered, so the range the stronger latch allows has not been measured yet.
+
+## Deserialiser at ss_hot
+
+- **Shift-register flip-flops stalled on the ck8 high phase.** We recorded the deserialiser nodes in the lane bench's deck cut to 70 bits (step load, CTLE code 5, interpolator code 29, schematic) at ss_hot and ff_cold. The data converters' outputs change 57.6 to 62.0 ps after the ck8 rise at ss_hot (63.1 to 67.7 ps at ff_cold), close to the ck8 fall, so XS0 had 63.3 ps of setup and 57.6 ps of hold and its input was not at fault. The DFFHQNx1 stages reached half of vdd 77 to 93 ps after the ck8 rise, with 20% to 80% edges of 28 to 90 ps, because the slave had not finished switching when ck8 fell after 64.7 to 66.1 ps. That left the next stage 32.4 ps of setup. XS1 switched as late as 123.5 ps after its rise and once started to switch and fell back, and XS2 then saw its input change 1.6 ps before its rise. The short run gave 8 errors in 40 compared bits. At ff_cold the stages switched 44.5 to 51 ps after the rise with at least 57 ps of setup, and the run was clean.
+- **Latch shift register read at its masters.** A shift register of DLLx1 and DHLx1 pairs with the word register on the masters left every latch 43.9 ps of setup or more at ss_hot, but the word register had only 11.5 ps of setup at ss_hot, 6.9 ps of hold at tt and 11.0 ps of hold at ff_cold (against 12.5). The ck2 fall comes 31 ps after a ck8 rise at ss_hot, 115 ps at tt and 87 ps at ff_cold, because the divider's inverter and loaded BUFx4 stretch more over the corners than a latch does. The slaves read directly gave 45.5 ps of setup and 73 ps of hold at ff_cold but only 32.8 ps of hold at ss_hot, against 27.5.
+- **Fix: latch shift register with buffered taps.** The shift register is now four DLLx1 and DHLx1 pairs, and the word register reads the slaves through BUFx2 buffers. The output drivers are all INVx2, because the latches and buffers do not invert, and the bit order is unchanged. In the same deck every latch D settles at least 46.7 ps before its closing edge at ss_hot, and the word register has 54.9 ps of setup and 58.3 ps of hold there, 29.9 ps and 87.6 ps at ff_cold (Block interfaces, Deserialiser, gives every corner). ck8 now carries 38 clock pins, and its high phase fell from 64.7 to 61.9 ps at ss_hot. With the interpolator walked from code 62 across the 63/0 step to 1 and back twice, with the polarity line 20 ps before and after its unit line, the shortest high phase was 56.8 ps at ss_hot and 58.9 ps at ss_cold. Every latch still had 42.8 ps of setup, the divider still divided by four (clk_2g periods of 497 to 508 ps), and 40 compared bits were clean at both corners.
+- **Op deck without the divider's clock pins.** The op bench drops the dividers and deserialisers and hangs their kit pins on the converter outputs, but its pin table held only the flip-flops, so since the latch divider its ck8 carried none of the divider's six clock pins. The table now holds DHLx1 and DLLx1 as well (0.54 fF a clock pin, 0.65 and 0.66 fF a D pin, the kit Liberty at its fast corner).
+- **Latency deck operating point at ss_cold.** With the latch shift register the lane_load bench stopped at ss_cold, with and without doubled wire load, in its latency deck. The operating point failed in gmin stepping, source stepping and the transient operating point, and the last iterate was meaningless (9.6e8 A through the supply). The lane deck holds the converter outputs at the reset state while its operating point is solved, but the latency deck held nothing. Holding either the converter outputs (de, do and ck8 at zero) or the deserialiser's latch outputs let it converge by dynamic gmin stepping, and the latency deck now holds the converter outputs as the lane deck does. It then gave 2 words of latency at ss_cold, with the step at even position 3.
+- **Attempt 2 at prbs7_load (met).** With the latch shift register and the latency deck's holds, the lane_load bench gave 0 errors in 127 bits at every corner. The eyes at the data-latch input were 127.55 mVppd and 0.861 UI at ss_hot (bench_cpu_s 596.5), 177.37 mVppd and 0.789 UI at ss_cold (600.5), 146.46 mVppd and 0.840 UI at tt (557.5), and 143.90 mVppd and 0.811 UI at ff_cold (876.8), and the runs with doubled wire load were clean too. The lane bench gave 0 errors in 127 bits at ss_hot (127.84 mVppd, 0.860 UI, 1.134 pJ/bit, 603.7 s) and at tt (146.93 mVppd, 0.840 UI, 1.395 pJ/bit, 603.3 s), and the pi bench at ss_hot gave divider_slips = 0 with the 32 deserialiser clock pins on ck8. The sampler-to-logic latency was 2 words at every corner, and every lane run aligned at a delay of 34 bits.
