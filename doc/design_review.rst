@@ -131,12 +131,13 @@ signoff/pending until the part that covers it exists.
      - The error path has no front-end trim, so each error-latch trim must also cancel the
        front end's offset: 33 mV sigma against a 75 mV range, so about one latch in 40
        runs out of range and raises cal_fail on a correctable lane.
-     - The trims are now m=2 (about +-85 mV at codes 8 and 56 at ff_cold, latch bench).
-       Whether that covers the combined offset, or the error buffer needs its own trim,
-       is decided on the offset bench.
-     - Offset bench (pending row review-error-trim)
-     - Open: the offset bench shows 9 of 40 error latches at or next to a bound at tt, and
-       the fix is a dlev zero search in the calibration
+     - The calibration searches the error path's own zero on dlev, on each error latch with
+       its trim at mid code, loads the mean and holds it while the error-latch trims are
+       searched (rtl/offset_cal.sv, doc/logic.md).
+     - Logic bench (error_path_zero_away_from_32) and the offset bench
+     - Yes: in the offset runs at tt and ff_cold after the change no error latch of the 20
+       seeds ended at a bound or raised cal_fail, against 9 of 40 at or next to a bound at
+       tt before
    * - R2-2
      - The order of bits between the lane and the logic was undefined, so a reversed word
        would invert the Mueller-Muller votes while every bench passed.
@@ -219,10 +220,12 @@ their cases, and the plan was fixed before the work began.
      - Each binary DAC bit is one device, so the 32-unit bit is about 2.3 LSB off and logic
        working from nominal steps lands 8 to 9 mV off near the carry.
      - offset_residual
-     - Each seed's bit currents are read from one operating point and give the calibration
-       that seed's own transfer. The residual is measured on transistors at the final codes.
+     - Each weight is built from unit devices with a draw each on 0.15 V of source
+       degeneration (circuits/current_dac.sp). Each seed's bit currents are still read from
+       one operating point and give the calibration that seed's own transfer, and the
+       residual is measured on transistors at the final codes.
      - The offset bench prints each seed's residual beside its DAC transfer.
-     - Yes: offset bench
+     - Yes: offset bench (1 of 80 trim tables steps down at tt, by 0.04 mV, against 69)
    * - DR15
      - Beyond codes 8 and 56 a trim overpowers its latch, so the search never ends at 0 or
        63 and cal_fail is never raised.
