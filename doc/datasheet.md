@@ -139,7 +139,7 @@ The ss_hot and ff_cold columns come from single op runs of this tree with the un
 
 ## Crossed corners
 
-doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices with the high supply, fast devices at 85 C with the low supply, and the passives against the devices. The CTLE capacitor was enlarged for one of them. The clock-buffer and interpolator tails fall below saturation at slow devices, 85 C and fast passives. A bias unit of 32 fins mended that but slowed the lane transient at ff_cold at least sevenfold, so it did not land.
+doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices with the high supply, fast devices at 85 C with the low supply, and the passives against the devices, run once outside CI. The CTLE capacitor was enlarged for one of them, and the lane makes no error at the four crossed corners where it ran. Four findings stand in signoff/pending: the clock-buffer and interpolator tails below saturation at slow devices, 85 C and fast passives, the reading-pair density under 0.35 at fast devices, 85 C and the low supply, no lock of the model's replay training there, and no operating point for the pi bench's skewed walk at fast devices, -5 C and slow passives.
 
 ## Not met yet
 

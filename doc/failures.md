@@ -71,9 +71,9 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **No operating point with fast devices at 85 C and 0.665 V (fixed in the ngspice runners).** The op bench's .op failed at both fast-hot corners, and ngspice's transient fallback then ended in a collapsed time step in the channel model with every node NaN. We cut the deck apart at ff_hot_low. The lane without the latch clock buffers converged, and so did it with the data clock buffer at k=6, or at k=16 with its output common mode from vcm_cml instead of vck_cm, while the buffer as built failed. No single node was at fault, and the singular-matrix warnings named a different node in every variant. A DC sweep of temperature from -5 C to 85 C at 0.665 V followed one smooth solution (vbn_cs from 0.350 to 0.336 V, 16-fin tails), and its last point given as nodesets let the .op converge without stepping, so the solver's start was at fault and not the circuit. Once the op bench had its figures, the pi and lane decks failed the same way at ff_hot_low, and with the 32-fin tails the op bench's .op also failed at ss, -5 C and 0.735 V. Every deck run through lane::run_ngspice or its batch runner, whose operating point fails and which sets no nodesets of its own, now runs once more from the last point of a temperature walk that starts at 25 C, -5 C or 85 C, whichever converges first. The op bench's .op at ff_hot_low and the pi bench's skewed walk were walked from -5 C, the pi code walk from 25 C. The threshold tables, which drive ngspice through its shared library, do not have this.
 - **Reading-pair density below 0.35 with fast devices at 85 C and 0.665 V (open).** The op bench puts the reading pairs at 0.3497 of J_pfT at ff_hot_low and 0.334 with resistors 15% high, against a J_pfT of 13.79 uA/fin from a new ff_hot_low table (14.22 at ff_cold). The clock common-mode replica sets the latch current through resistors while J_pfT follows the devices, so fast devices with high resistors sit lowest. Fewer reading fins would lift every corner, but the holding pair is at 0.636 at ff_cold against 0.65 and the trim range at ff_cold is already short, so the latch needs a change of its own.
 - **Divider slip counted at a window edge (fixed).** The pi bench at ff, 85 C, 0.665 V and resistors 15% high counted one clk_2g edge missing in its last count window, while clk_2g rose every 0.494 to 0.531 ns through the whole walk. The window opened 2 ps before a clk_2g edge passed mid-level, and the counter armed itself from the window's first sample, so that edge counted in neither window. Edges are now found over the whole waveform and kept by time in [start, stop), and the same corner gives 0 slips. tt, ss_hot and ff_cold give 0 as before.
-- **PRBS7 errors with slow devices at 85 C and fast passives (open).** The lane bench made 27 errors in 127 bits with an open eye (67.1 mVppd, 0.88 UI), the count seen at ss_hot. We take it to be the deserialiser retiming fault under Clock divider at ss_hot, without checking it at the flip-flop.
+- **PRBS7 errors with slow devices at 85 C and fast passives (fixed, see Deserialiser at ss_hot).** The lane bench made 27 errors in 127 bits with an open eye (67.1 mVppd, 0.88 UI), the count seen at ss_hot. We took it to be the deserialiser fault under Clock divider at ss_hot, without checking it at the flip-flop. With the latch shift register the lane makes no error there (0 of 127, 69.8 mVppd).
 - **Training on the model did not lock at ff_hot_low (open).** The lane bench stopped before its transistor run because the logic, trained on the model with the parameters measured at ff_hot_low on the lane's repeated PRBS7 at 0 ppm, never left its lock step. The interpolator code held at 51 to 53, but the lock windows held 0 to 45 nonzero Mueller-Muller votes against the 64 the lock detector asks for (101 at ss_cold_high). Start offsets from 110 to 150 ps made no difference, and the model bench's own training (PRBS31, +200 ppm, jitter) locked in 994 words on the same parameters.
-- **Latency and threshold decks without an operating point at ff, -5 C and resistors 15% high (latency fixed, thresholds open).** The lane bench's latency deck, which carries the back end's kit flip-flops, failed its operating point by every stepping method at ff_cold_slow_passives, with the 16-fin units as well, and the temperature walks from 25 C and 85 C failed at their first points. With 1 nS node shunts it still failed, and with 10 nS dynamic gmin stepping reached the point at -5 C. The deck with its own 100 pS shunts then ran its transient from that point as nodesets, so the runners try this after the walks. The bench then stopped at the threshold tables' deck with "Transient op failed, timestep too small". That deck drives ngspice through its shared library, outside the runners, and was left alone.
+- **Latency and threshold decks without an operating point at ff, -5 C and resistors 15% high (fixed).** The lane bench's latency deck, which carries the back end's kit flip-flops, failed its operating point by every stepping method at ff_cold_slow_passives, with the 16-fin units as well, and the temperature walks from 25 C and 85 C failed at their first points. With 1 nS node shunts it still failed, and with 10 nS dynamic gmin stepping reached the point at -5 C. The deck with its own 100 pS shunts then ran its transient from that point as nodesets, so the runners try this after the walks. The bench then stopped at the threshold tables' deck with "Transient op failed, timestep too small". That deck drives ngspice through its shared library, outside the runners. Once it held its latch outputs while its point is solved and gained a start with 1 nS shunts (Offset bench), the lane bench ran through at this corner with no error.
 - **Lane transient at ff_cold slowed by the 32-fin unit (open).** After the bias unit went to 32 fins, the lane_load bench at ff_cold did not finish in its 40 minutes, while tt (460 CPU s for the lane bench) and ss_cold (547 s for lane_load) ran as before. The first 3 ns of the ff_cold lane deck took 168 CPU s with the 16-fin cells and did not finish in 1200 s with the 32-fin cells, both from the same operating-point method. Where the time step collapses is not known yet, and the 16-fin unit stays.
 
 ## Latch pair density
