@@ -36,7 +36,7 @@ The ctle figures come from the run of `tools/crossed_corners.sh` made when the C
 | ff_hot_low | **not run**: the training on the model did not lock | | | | |
 | ss_hot_fast_passives | 0 of 127 | 69.8, 0.874 | 4.12 | 1.388 | 710 |
 | ff_cold_slow_passives | 0 of 127 | 219.6, 0.748 | 6.14 | 1.485 | 885 |
-| ff_hot_low_slow_passives | LANE_FFHLSP |
+| ff_hot_low_slow_passives | **not completed**: the lane deck ran 26 CPU minutes and was stopped | | | | |
 
 The ss_cold_high density row takes J_pfT from the ss_cold table, and the ff_hot_low_slow_passives row from the ff_hot_low one. The limits are those of the locked rows: pair density 0.35 to 0.65, peaking at most 2 dB and at least 10 dB, INL at most 15 degrees, no slips and no errors. The machine ran other jobs beside these runs, so their CPU seconds are high.
 
@@ -47,6 +47,7 @@ The ss_cold_high density row takes J_pfT from the ss_cold table, and the ff_hot_
 - **No operating point with fast devices at 85 C and 0.665 V (mended in the runners).** The op bench's .op, and later the pi and lane decks, failed at ff_hot_low with every node NaN after ngspice's transient fallback. Cutting the deck apart found no single node at fault, while a DC sweep of temperature at the same supply followed one smooth solution, so the solver's start from zero was at fault and not the circuit. A deck whose operating point fails, and which sets no nodesets of its own, now runs once more from the last point of a temperature walk started at 25 C, -5 C or 85 C, whichever converges first, and failing those from a point found with 10 nS node shunts.
 - **Skewed interpolator walk without an operating point at ff_cold_slow_passives (open).** With the deserialisers' 32 shift-register clock pins standing in on ck8, the pi bench's skewed walk failed its operating point at ff, -5 C, 0.735 V and resistors 15% high, and neither the temperature walks nor the shunted start reached it, so no slip count exists there. The code walk of the same run was monotonic with an INL of 6.43 degrees. The pi bench gives 0 slips at the four locked corners with the same deck.
 - **Reading-pair density below 0.35 at fast devices, 85 C and 0.665 V (open).** The reading pairs run at 0.3497 of J_pfT at ff_hot_low and 0.3333 with the slow passives. The latch current is set through resistors by the clock common-mode replica, while J_pfT follows the devices, so fast devices with high resistors sit lowest. Fewer reading fins would raise every corner's density, but the holding pair already runs at 0.635 at ff_cold, so the latch needs a change of its own.
+- **Lane deck slow at fast devices, 85 C, 0.665 V and slow passives (open).** With the latch shift register and the unit DACs, the lane deck at ff_hot_low_slow_passives had run 26 CPU minutes, against about 10 for a whole-lane run elsewhere, when we stopped it to free the machine. An earlier run there, with 32-fin bias units and the flip-flop shift register, compared 127 bits with no error (152.7 mVppd, 0.799 UI) in 664 CPU s. Where the time step shrinks was not looked at.
 - **DAC units below saturation (open, every corner).** The unit-device DACs sit on 0.15 V of source degeneration, and at some instant every unit falls below saturation, by up to 70.5 mV at these corners, while its latch holds a low output (doc/failures.md, Offset bench).
 - **Slip counted at a window edge at fast devices, 85 C, slow passives (mended in the bench).** The first pi run there counted one clk_2g edge missing in its last window, with clk_2g rising every 0.494 to 0.531 ns over the whole walk. The window opened 2 ps before a clk_2g edge passed mid-level, and the edge counter armed itself from the window's first sample, so that edge counted in neither window. Edges are now found over the whole waveform and kept by time in each window.
 - **PRBS7 errors at slow devices, 85 C and fast passives (mended with the deserialiser).** Before the deserialiser's shift register was built from latches, the lane made 27 errors in 127 bits there with an open eye, as at ss_hot. With the latch shift register it makes none.

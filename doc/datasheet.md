@@ -77,16 +77,16 @@ The limits are at most 2 dB and at least 10 dB at the slow corners, and a gain o
 
 ## Training logic
 
-The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (about 5,140 cells and 930 flip-flops before mapping to the kit, `make rtl-synth`). It has not been through the OpenROAD flow yet.
+The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (5,533 cells and 978 flip-flops before mapping to the kit, `make rtl-synth`). It has not been through the OpenROAD flow yet.
 
 | Figure | Value | Source |
 |---|---|---|
 | outputs unknown after reset, of output bits checked | 0 of 121 | reset bench (Icarus) |
-| logic bench cases, failures | 7, 0 | logic bench: Verilated logic around the model on tests/cases/tt.params |
+| logic bench cases, failures | 9, 0 | logic bench: Verilated logic around the model on tests/cases/tt.params |
 | cal_fail with a latch beyond its trim range | raised | logic bench, case trim_end_raises_cal_fail |
-| functional testbench checks | 20 passed, 0 failed | tests/rtl/logic_test.sh (Icarus), part of `make check` |
+| functional testbench checks | 24 passed, 0 failed | tests/rtl/logic_test.sh (Icarus), part of `make check` |
 
-The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, and a 5 mV offset with two words of latency. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
+The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), and an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params). tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
 
 ## Offset and thresholds
 
