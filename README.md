@@ -19,19 +19,19 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | PRBS7 errors at 16 Gb/s, tt | 0 in 127 compared bits | 0 in at least 127 | lane bench, tt (schematic) |
-| PRBS7 errors with the 2 GHz step load, mission mode | 0 in 127 at tt, ss_cold and ff_cold; 27 in 127 at ss_hot (not met) | 0 at every corner | lane_load bench (schematic) |
-| Eye at the data-latch input with the step load | 127.5 mVppd and 0.86 UI at ss_hot, 177.3 mVppd and 0.79 UI at ss_cold | at least 50 mVppd and 0.5 UI | lane_load bench (schematic) |
-| Energy of the lane, tt | 1.38 pJ/bit (31.5 mA at 0.70 V) | at most 2.5 | lane bench, tt (schematic) |
-| Model eye against the transistor eye | 2.0% at tt, 0.3 to 4.6% at the other corners | at most 20% | lane bench (model and schematic) |
-| Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1186 word clocks at tt, at most 1698 at any corner | at most 4000 | model bench (model) |
+| PRBS7 errors with the 2 GHz step load, mission mode | 0 in 127 at every corner | 0 at every corner | lane_load bench (schematic) |
+| Eye at the data-latch input with the step load | 125.7 mVppd and 0.86 UI at ss_hot, 184.3 mVppd and 0.82 UI at ss_cold | at least 50 mVppd and 0.5 UI | lane_load bench (schematic) |
+| Energy of the lane, tt | 1.39 pJ/bit (31.7 mA at 0.70 V) | at most 2.5 | lane bench, tt (schematic) |
+| Model eye against the transistor eye | 2.1% at tt, 0.6 to 4.8% at the other corners | at most 20% | lane bench (model and schematic) |
+| Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1338 word clocks at tt, at most 1903 at any corner | at most 4000 | model bench (model) |
 | PRBS31 after lock | 0 errors, at least 1e6 bits in each of 128 runs a corner | 0 | model bench (model) |
-| Margin at 1e-12, estimate with 0.01 UI rms random jitter and 1 mV rms noise | 0.245 UI at tt, 0.193 UI at ff_cold | at least 0.15 (stretch) | model bench (model) |
+| Margin at 1e-12, estimate with 0.01 UI rms random jitter and 1 mV rms noise | 0.245 UI at tt, 0.195 UI at ff_cold | at least 0.15 (stretch) | model bench (model) |
 | CTLE peaking, least and most | -0.11 and 13.38 dB at ss_hot, -0.14 and 14.92 dB at ss_cold | at most 2, at least 10 | ctle bench (schematic) |
-| Offset residual after calibration, 20 seeds at 12 mV sigma | 7.85 mV at ss_hot, 11.67 mV at tt and the 20 mV floor at ff_cold (not met, error latches at a range bound), ss_cold not run | at most 10 | offset bench, single runs after the unit DACs (schematic) |
-| Trim range, error threshold at full code | 70.2 mV at ff_cold, 85.5 and 96.5 mV at tt and ss_hot, ss_cold not run; 138.8 to 145.2 mV | at least 60; at least 120 | offset bench, single runs after the unit DACs (schematic) |
+| Offset residual after calibration, 20 seeds at 12 mV sigma | 10.29 mV at tt (not met, one latch of 80), 7.0 to 9.6 mV at the other corners | at most 10 | offset bench (schematic) |
+| Trim range, error threshold at full code | 70.2 to 96.5 mV; 138.8 to 145.2 mV | at least 60; at least 120 | offset bench (schematic) |
 | Interpolator INL, monotonic, divider slips | 2.0 to 4.4 degrees, yes, 0 | at most 15 degrees, yes, 0 | pi bench (schematic) |
 | Latch pair density | 0.363 to 0.635 of J_pfT | 0.35 to 0.65 | op bench (schematic) |
-| Logic bench, reset test | 0 failures in 7 cases, cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
+| Logic bench, reset test | 0 failures in 9 cases, cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
 | Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
 
 The lane's codes come from the real logic training on the model at each corner, never from a search on transistors. A 127-bit run proves no error rate, and the model's margin is an estimate with the noise and jitter it names. The plots in doc/plots are made by make targets from simulations: the channel loss (`make plots-channel`), the eye at tt and at ss_cold with the step load (`make plots-eye`, `make plots-eye-load`), the training trace and the bathtub at tt from the model (`make plots-training`, `make plots-bathtub`) and the device tables.
@@ -45,7 +45,7 @@ make lane     # builds everything and runs the whole lane at the typical corner
 make check    # builds everything and passes the tests
 ```
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which takes about 30 minutes on 8 cores.
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which took 35 minutes on 8 cores.
 
 The chip team's model is a program of its own. `build/bin/model PARAMS` trains from 64 start phases at +200 and -200 ppm with the jitter and checks PRBS31, `build/bin/model replay PARAMS STIMULUS` replays a lane deck, and `model trace` and `model bathtub` write the training trace and the bathtub. Every corner run of the model, lane or lane_load bench writes `params.txt` into its run folder (for example `build/signoff/lane.sim.model/spec/model/tt/params.txt` after `signoff sim signoff/lane.toml model --corner tt`), and doc/model.md gives the format.
 

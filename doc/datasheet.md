@@ -17,26 +17,26 @@ The lane and lane_load benches measure the blocks at their corner, write the mod
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| errors in compared bits, no step load | 0 | 26 | 0 | 0 | 0, tt |
+| errors in compared bits, no step load | 0 | 0 | 0 | 0 | 0, tt |
 | compared bits, no step load | 127 | 127 | 127 | 127 | at least 127, tt |
-| errors with the step load, mission mode | 0 | 27 | 0 | 0 | 0 |
+| errors with the step load, mission mode | 0 | 0 | 0 | 0 | 0 |
 | compared bits with the step load | 127 | 127 | 127 | 127 | at least 127 |
-| eye height at the data-latch input, step load (mVppd) | 146.59 | 127.52 | 177.29 | 143.96 | at least 50, slow corners |
-| eye width at the data-latch input, step load (UI) | 0.8399 | 0.8605 | 0.7888 | 0.8108 | at least 0.5, slow corners |
-| eye height, no step load (mVppd) | 147.06 | 127.82 | 178.14 | 144.18 |  |
-| model's replay eye height, no step load (mVppd) | 150.03 | 133.66 | 183.97 | 144.65 |  |
-| model against transistors, eye height (%) | 2.02 | 4.57 | 3.27 | 0.33 | at most 20 |
-| energy, no step load (pJ/bit) | 1.3796 | 1.1198 | 1.1400 | 1.7450 | at most 2.5, tt |
-| supply current, no step load (mA) | 31.53 | 26.94 | 27.43 | 37.99 |  |
-| least die supply with the step load (V) | 0.6777 | 0.6453 | 0.6448 | 0.7091 |  |
-| CTLE and interpolator codes from the logic | 5, 51 | 5, 53 | 5, 50 | 6, 49 |  |
-| bench CPU seconds, lane | 881.5 | 781.7 | 779.0 | 1123.5 |  |
+| eye height at the data-latch input, step load (mVppd) | 146.50 | 125.65 | 184.29 | 141.14 | at least 50, slow corners |
+| eye width at the data-latch input, step load (UI) | 0.8400 | 0.8605 | 0.8227 | 0.7860 | at least 0.5, slow corners |
+| eye height with every wire load doubled, step load (mVppd) | | 122.31 | 177.16 | | at least 40, slow corners (stretch) |
+| eye height, no step load (mVppd) | 146.98 | 125.92 | 186.68 | 141.42 |  |
+| model's replay eye height, no step load (mVppd) | 150.06 | 132.00 | 185.59 | 142.55 |  |
+| model against transistors, eye height (%) | 2.09 | 4.83 | 0.59 | 0.80 | at most 20 |
+| energy, no step load (pJ/bit) | 1.3876 | 1.1280 | 1.1465 | 1.7625 | at most 2.5, tt |
+| supply current, no step load (mA) | 31.72 | 27.14 | 27.59 | 38.37 |  |
+| least die supply with the step load (V) | 0.6775 | 0.6452 | 0.6448 | 0.7088 |  |
+| CTLE and interpolator codes from the logic | 5, 51 | 5, 53 | 5, 51 | 6, 48 |  |
+| bench CPU seconds, lane | 743.9 | 630.7 | 634.0 | 746.7 |  |
+| bench CPU seconds, lane_load | 741.9 | 723.5 | 746.6 | 831.8 |  |
 
-With the unit DACs, one lane run at tt (`signoff sim signoff/lane.toml lane --corner tt`) compared 127 bits with 0 errors, at 1.3732 pJ/bit and 31.39 mA, with a 147.12 mVppd, 0.8402 UI eye at the data-latch input and codes 5 and 51. The table above is from the run before them.
+The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.06 to 0.13 ps at every corner.
 
-The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.07 to 0.15 ps at every corner.
-
-At ss_hot the lane made 27 errors in 127 bits with the step load although its eye is open. The deserialisers' first shift-register flip-flop takes the data converter's output on the same ck8 rise on which that output changes, and at ss_hot it is caught mid-switch in about one cycle in five (doc/failures.md, Clock divider at ss_hot). This row stands in signoff/pending.
+The deserialisers' shift registers are kit latch pairs on ck8. With kit flip-flops there the lane made 27 errors in 127 bits at ss_hot with an open eye, because a flip-flop's clock to output stretched past a short ck8 high phase (doc/failures.md, Deserialiser at ss_hot). The whole-lane deck runs with a 3 ps maximum step at ff_cold and 4 ps elsewhere, on 197 driven bits.
 
 ## Training on the model
 
@@ -44,13 +44,13 @@ The model bench trains from reset from each of 64 start phases at +200 and -200 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| lock, worst of 128 runs (word clocks) | 1186 | 1314 | 1328 | 1698 | at most 4000 |
+| lock, worst of 128 runs (word clocks) | 1338 | 1381 | 1638 | 1903 | at most 4000 |
 | start phases at each offset | 64 | 64 | 64 | 64 | 64 |
 | PRBS31 errors, all runs | 0 | 0 | 0 | 0 | 0 |
 | PRBS31 bits, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
-| margin at 1e-12, estimate (UI) | 0.2450 | 0.2680 | 0.2135 | 0.1933 | at least 0.15 (stretch) |
+| margin at 1e-12, estimate (UI) | 0.2451 | 0.2711 | 0.2125 | 0.1946 | at least 0.15 (stretch) |
 | CTLE code from the channel sweep | 5 | 5 | 5 | 6 |  |
-| bench CPU seconds | 290.1 | 317.8 | 341.3 | 363.2 |  |
+| bench CPU seconds | 273.3 | 264.3 | 266.7 | 284.8 |  |
 
 doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
@@ -96,18 +96,15 @@ Each weight of every current DAC is built from unit devices with a draw each on 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| residual after calibration, worst (mV) | **11.67** | 7.85 | not run | **20.0 (floor)** | at most 10 |
-| residuals measured, of 80 | 80 | 80 | | 78 | |
-| seeds | 20 | 20 | | 20 | at least 20 |
-| trim range without mismatch, smaller side, codes 8 to 56 (mV) | 85.53 | 96.54 | | 70.18 | at least 60 |
-| error threshold at full code from zero input, without mismatch (mV) | 143.60 | 138.83 | | 145.16 | at least 120 |
-| the same two over the seeds, least (mV) | 34.42, 85.67 | 52.08, 90.70 | | 35.04, 77.12 | |
-| raw latch offset, worst (mV) | 93.01 | 81.37 | | 103.95 | reported |
-| CPU seconds | 573.5 | 537.4 | | 553.6 | |
+| residual after calibration, worst (mV) | **10.29** | 7.04 | 9.59 | 8.93 | at most 10 |
+| seeds | 20 | 20 | 20 | 20 | at least 20 |
+| trim range without mismatch, smaller side, codes 8 to 56 (mV) | 85.53 | 96.54 | 73.63 | 70.18 | at least 60 |
+| error threshold at full code from zero input, without mismatch (mV) | 143.60 | 138.83 | 141.13 | 145.16 | at least 120 |
+| the same two over the seeds, least (mV) | 50.78, 85.55 | 42.31, 90.58 | 42.06, 78.74 | 35.05, 76.91 | |
+| raw latch offset, worst (mV) | 93.00 | 81.37 | 90.59 | 103.91 | reported |
+| CPU seconds | 413.7 | 426.5 | 416.7 | 608.0 | |
 
-These columns come from single offset runs of this tree (`signoff sim signoff/lane.toml offset --corner tt`, and ss_hot and ff_cold) on a machine shared with other runs, where the same tt run took 417.6 to 573.5 CPU s. ss_cold has not been run with the unit DACs. Over the 20 seeds at tt a bit's current lies between 0.76 and 1.22 of nominal, mostly the draw's common DAC scale, and the carry at code 32 steps by -0.01 to +2.04 LSB. One of the 80 trim tables steps down anywhere, by 0.04 mV.
-
-At tt two residuals exceed 10 mV. Seed 1006's ee ends at code 56 with cal_fail raised and keeps +11.67 mV, because with dlev held at code 32 during calibration its error path sits 51.4 mV off zero and the trim must cancel that too. Seed 1017's do keeps +10.24 mV with its two flips 3 mV apart, one code from where a run with slightly different tables left it at +3.97 mV. At ff_cold the ee latches of seeds 1006 and 1019 end at a bound with cal_fail raised, against 63 and 70 mV of error-path offset, and lie beyond the ramp's 20 mV reach, which the bench prints as its floor. Every error latch would need less than its working range at the dlev code of its own path's zero, which the logic does not search yet. doc/failures.md (Offset bench) gives the figures.
+The calibration finds the error path's own zero on dlev before the error-latch trims (doc/logic.md, Offset calibration), and a draw's error-latch tables are taken next to that code. No error latch of the 80 ended at a bound. At tt one residual of 80 exceeds 10 mV: seed 1017's do keeps +10.29 mV at trim code 37, with its flips on the pad ramp at -7.29 and -13.29 mV. The other 79 lie within 5.62 mV. The latches' hysteresis (up to 13.9 mV between the rising and falling flips at tt) is the suspected cause, and the row stands in signoff/pending after three attempts (doc/failures.md, Offset bench). Over the 20 seeds at tt a bit's current lies between 0.76 and 1.22 of nominal, mostly the draw's common DAC scale, and one of the 80 trim tables steps down anywhere, by 0.04 mV.
 
 ## Interpolator
 
@@ -115,9 +112,10 @@ At tt two residuals exceed 10 mV. Seed 1006's ee ends at code 56 with cal_fail r
 |---|---|---|---|---|---|
 | monotonic over 64 codes | yes | yes | yes | yes | yes |
 | codes in one period | 64 | 64 | 64 | 64 | 64 |
-| INL at the latch clock (degrees) | 2.32 | 2.17 | 2.01 | 4.38 | at most 15 |
+| INL at the latch clock (degrees) | 2.32 | 2.17 | 2.02 | 4.38 | at most 15 |
 | divider edges gained or lost in the skewed code walk | 0 | 0 | 0 | 0 | 0 |
-| latch decision lead (ps) | 8.03 | 9.32 | 8.35 | 7.41 | |
+| latch decision lead (ps) | 8.03 | 10.16 | 8.35 | 7.41 | |
+| bench CPU seconds | 201.7 | 194.9 | 147.2 | 159.3 | |
 
 The pi bench walks all 64 codes in one transient and measures each latch's decision lead in the same run with an 8 GHz data sine, then walks the code across 63/0 and every quadrant boundary in both directions with 20 ps of skew on the lines. Before the divider was rebuilt from kit latches it lost 6 edges at ss_hot (doc/failures.md, Clock divider at ss_hot).
 
@@ -127,20 +125,27 @@ The op bench runs the lane with the 2 GHz step load on, CTLE code 7, dlev 63 and
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| least pair density (of J_pfT) | 0.408 | 0.3632 | 0.429 | 0.4537 | at least 0.35 |
-| greatest pair density (of J_pfT) | 0.564 | 0.5048 | 0.575 | 0.6353 | at most 0.65 |
-| least Vds - Vdsat of tails, clock devices and DAC units (mV) | 62.2 | -71.8 | 10.5 | -37.2 | |
-| least Vds - Vdsat with the closed DAC switches (mV) | -169.2 | -142.1 | -150.9 | -192.5 | |
-| error-latch output swing at full dlev (mV) | 335 | 302 | 344 | 343.3 | |
-| vbn_cs, vbn_dac, vck_cm (V) | 0.362, 0.355, 0.362 | 0.373, 0.514, 0.373 | 0.384, 0.374, 0.384 | 0.354, 0.505, 0.354 | |
+| least pair density (of J_pfT) | 0.4082 | 0.3632 | 0.4293 | 0.4537 | at least 0.35 |
+| greatest pair density (of J_pfT) | 0.5651 | 0.5049 | 0.5752 | 0.6354 | at most 0.65 |
+| least Vds - Vdsat of the CML tails (CTLE, buffers, clock buffers, interpolator) (mV) | 62.1 | 7.0 | 10.5 | 110.5 | |
+| least Vds - Vdsat of the latch clock devices (mV) | 105.3 | 56.9 | 46.8 | 147.8 | |
+| least Vds - Vdsat of the DAC units (mV) | -57.2 | -71.8 | -80.6 | -37.2 | |
+| least Vds - Vdsat with the closed DAC switches (mV) | -168.0 | -142.1 | -149.4 | -192.5 | |
+| error-latch output swing at full dlev (mV) | 334.1 | 302.0 | 341.7 | 343.3 | |
+| vbn_cs, vbn_dac, vck_cm (V) | 0.362, 0.511, 0.362 | 0.373, 0.514, 0.373 | 0.384, 0.530, 0.384 | 0.354, 0.505, 0.354 | |
 | vcm_rx (V) | 0.559 | 0.531 | 0.531 | 0.587 | |
+| bench CPU seconds | 27.4 | 27.3 | 37.1 | 45.1 | |
 
-The ss_hot and ff_cold columns come from single op runs of this tree with the unit DACs (`signoff sim signoff/lane.toml op --corner ss_hot`, and ff_cold), and the tt and ss_cold columns from the sign-off run before them. The units' 0.15 V of degeneration puts the latch-trim units below saturation while their latch output holds its low level, which sets the least Vds - Vdsat at both corners (doc/failures.md, Offset bench). A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails sit 106 to 129 mV below saturation whenever their output is low. They are logged by the bench and not counted. The closest devices at the slow corners are the clock-buffer and interpolator tails.
+The DAC units sit on 0.15 V of source degeneration, and every unit of a latch trim falls below saturation at some instant while its latch output holds its low level (doc/failures.md, Offset bench). A trim sets the threshold while its latch tracks near a balanced output. The op bench's headroom_min_mv, which counts the DAC units, is therefore negative at every corner. A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails fall up to 107 to 130 mV below saturation, depending on the corner, while their output is low. They are logged by the bench and not counted. The closest tails at the slow corners are the interpolator's and the input clock buffers'.
 
 ## Crossed corners
 
 doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices with the high supply, fast devices at 85 C with the low supply, and the passives against the devices, run once outside CI. The CTLE capacitor was enlarged for one of them, and the lane makes no error at the four crossed corners where it ran. Four findings stand in signoff/pending: the clock-buffer and interpolator tails below saturation at slow devices, 85 C and fast passives, the reading-pair density under 0.35 at fast devices, 85 C and the low supply, no lock of the model's replay training there, and no operating point for the pi bench's skewed walk at fast devices, -5 C and slow passives.
 
+## Sign-off run
+
+The figures above come from one `.ci/run` on a clean clone of this tree with an empty HOME (8 cores), which ended SIGNOFF OPEN with 29 of 36 spec items passed, the seven others in signoff/pending, and the three faults caught (cal_settle_short by logic_failures, ctle_branch_polarity by ctle_peaking_high at ss_hot, pi_polarity_swap by pi_monotonic). It took 34 min 47 s of wall time. The bench runs, the fault reruns included, printed 192.2 CPU minutes in all, and the whole script used 196.2 minutes of user CPU. No run on two cores has been made.
+
 ## Not met yet
 
-signoff/pending lists every row and part that is not met, with its best figure: PRBS7 with the step load at ss_hot, the offset residual, the trim range at ff_cold, the logic's flow and its rows, the flow fault, the error path's own zero search, the d_cosim bit-order run, the lane-to-logic timing and the two crossed-corner items. The flow and d_cosim are not built yet.
+signoff/pending lists every row and part that is not met, with its best figure: the offset residual at tt, the logic's flow and its rows, the flow fault, the d_cosim bit-order run, the lane-to-logic timing and the findings at the crossed corners. The flow and d_cosim are not built yet.
