@@ -12,9 +12,10 @@ constexpr double driver_swing = 0.15;    // a leg, 600 mVppd open circuit
 constexpr double driver_common = 0.35;
 constexpr double clock_amplitude = 0.1;  // a leg, 400 mVppd open circuit
 
-// Largest time step of a whole-lane transient. A data converter drives one flip-flop pin,
+// Largest time step of a whole-lane transient. A data converter drives one kit cell pin,
 // and at ff_cold its output edge takes about 4 ps, which a 4 ps step jumped across until
-// the time step collapsed. 3 ps passes it and gives the same words as 2 ps.
+// the time step collapsed. 3 ps passes it, and gave the same words as 2 ps with the
+// flip-flop shift register.
 constexpr double lane_max_step_fast = 3e-12;
 constexpr double lane_max_step = 4e-12;
 

@@ -120,7 +120,7 @@ We use latches and no flip-flop on ck8. At ss_hot a DFFHQNx1 took 77 to 93 ps fr
 
 The converter output changes 52 to 64 ps after the ck8 rise at every corner, close to the ck8 fall, so the first master, which closes on the rise, takes it in the middle of the bit. The ck2 fall trails a ck8 rise through the divider's last latch, an inverter and the loaded BUFx4, and that path stretches more over the corners than a latch does (the fall comes 31 ps after a ck8 rise at ss_hot and 87 ps after it at ff_cold). Read directly, the slaves would change 33 ps after the ck2 fall at ss_hot, against the 27.5 ps of hold the word register needs there. The buffers add 15 to 28 ps, which centres the word register's inputs between ck2 falls at every corner.
 
-The deserialisers put 32 latch clock pins on ck8, and the divider six more. The margins below come from our deck of the lane (the lane deck of the lane bench cut to 70 bits, step load on, CTLE code 5, interpolator code 29, schematic), taken at half of vdd over both data deserialisers.
+The deserialisers put 32 latch clock pins on ck8, and the divider six more. The margins below come from a deck of our own, made outside the project's benches and not kept in the repository: the lane deck of the lane bench cut to 70 bits, step load on, CTLE code 5, interpolator code 29 (schematic), with the crossings taken at half of vdd over both data deserialisers. No bench of the project measures these margins, so they cannot be remade from this tree by a command. The lane and lane_load benches give 0 errors at every corner with this register.
 
 | Corner | ck8 high phase | Converter change after ck8 rise | Least latch setup, hold | Word register setup, hold |
 |---|---|---|---|---|

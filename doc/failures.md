@@ -74,6 +74,8 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **PRBS7 errors with slow devices at 85 C and fast passives (fixed, see Deserialiser at ss_hot).** The lane bench made 27 errors in 127 bits with an open eye (67.1 mVppd, 0.88 UI), the count seen at ss_hot. We took it to be the deserialiser fault under Clock divider at ss_hot, without checking it at the flip-flop. With the latch shift register the lane makes no error there (0 of 127, 69.8 mVppd).
 - **Training on the model did not lock at ff_hot_low (open).** The lane bench stopped before its transistor run because the logic, trained on the model with the parameters measured at ff_hot_low on the lane's repeated PRBS7 at 0 ppm, never left its lock step. The interpolator code held at 51 to 53, but the lock windows held 0 to 45 nonzero Mueller-Muller votes against the 64 the lock detector asks for (101 at ss_cold_high). Start offsets from 110 to 150 ps made no difference, and the model bench's own training (PRBS31, +200 ppm, jitter) locked in 994 words on the same parameters.
 - **Latency and threshold decks without an operating point at ff, -5 C and resistors 15% high (fixed).** The lane bench's latency deck, which carries the back end's kit flip-flops, failed its operating point by every stepping method at ff_cold_slow_passives, with the 16-fin units as well, and the temperature walks from 25 C and 85 C failed at their first points. With 1 nS node shunts it still failed, and with 10 nS dynamic gmin stepping reached the point at -5 C. The deck with its own 100 pS shunts then ran its transient from that point as nodesets, so the runners try this after the walks. The bench then stopped at the threshold tables' deck with "Transient op failed, timestep too small". That deck drives ngspice through its shared library, outside the runners. Once it held its latch outputs while its point is solved and gained a start with 1 nS shunts (Offset bench), the lane bench ran through at this corner with no error.
+- **Skewed interpolator walk without an operating point at ff, -5 C, 0.735 V and slow passives (open).** With the deserialisers' 32 latch clock pins standing in on ck8, the pi bench's skewed walk failed its operating point at ff_cold_slow_passives by gmin and source stepping, the temperature walks and the 10 nS start, so no slip count exists there (tools/crossed_corners.sh, pi). The code walk of the same run was monotonic (6.43 degrees of INL), and the four locked corners run the same deck.
+- **Lane deck slow at ff, 85 C, 0.665 V and slow passives (open).** With the latch shift register and the unit DACs the lane deck at ff_hot_low_slow_passives had run 26 CPU minutes, against about 10 elsewhere, when it was stopped. Where the time step shrinks was not looked at.
 - **Lane transient at ff_cold slowed by the 32-fin unit (open).** After the bias unit went to 32 fins, the lane_load bench at ff_cold did not finish in its 40 minutes, while tt (460 CPU s for the lane bench) and ss_cold (547 s for lane_load) ran as before. The first 3 ns of the ff_cold lane deck took 168 CPU s with the 16-fin cells and did not finish in 1200 s with the 32-fin cells, both from the same operating-point method. Where the time step collapses is not known yet, and the 16-fin unit stays.
 
 ## Latch pair density
@@ -94,6 +96,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Synthesis merged the word clock with data.** Taking clk_word from the gearbox's beat counter, and then from a separate flop fed from beat, left synthesis free to merge the two, so the clock net drove the counter's own logic and timing saw a clock as data. clk_word now comes from its own two-bit divider.
 - **Error-latch trims near their bounds (fixed).** With dlev held at DLEV_ZERO (code 32) during calibration, each error-latch trim also had to cancel the error buffer's own offset, and at tt 9 of 40 error latches over the offset bench's 20 seeds ended at or next to a bound of the working range. The error path's zero lies at dlev codes 19.7 to 47.0 over those seeds. Offset calibration now searches dlev against each error latch with its trim at 32, holds dlev at the rounded-up mean of the two through the latch trim searches, and dlev adapts from there. The step takes about 620 words against 470. A large offset on one error latch is now split between the pair by their shared zero, so the testbench's cal_fail case (one error latch 130 mV high) flags both error latches in CAL_RESULT, and the logic bench's case went from 100 to 150 mV, because at 100 mV the shared zero brings both latches inside their range.
 - **dlev cannot reach a one above a high zero (open).** A first logic-bench case put the error path's zero near dlev code 48 (error buffer 65 mV high). Calibration found it and every trim landed within 1 LSB, but the lane never locked, because the codes above 48 reach about 60 mV and the level of a 1 there is about 73 mV, so dlev pinned at 63 and the detector went blind. The case now puts the zero near code 17. The offset bench gives the least reach from a seed's zero to code 63 as 48.6 mV at tt, so a lane whose zero sits as high as the worst seed's may not lock either.
+- **One error latch 100 mV off, with noise (open, a listed miss).** The logic bench case trim_end_raises_cal_fail put 100 mV on the even error latch and expected cal_fail. Once the error path's zero was searched, that offset became correctable, so the case now uses 150 mV, and a case of its own checks that 100 mV is absorbed. With the bench's 1 mV of noise the odd error trim ended at code 53 with 2.66 mV left against a 2.45 mV step, one code short of its flip, because the input lay 0.2 mV past the code boundary and the 64-decision count there is close to an even split. The run with noise stays in the logic bench as a listed miss, and the same case without noise passes (trim 54, 0.21 mV left).
 - **Lock declared with the interpolator reversed.** With the interpolator's I clock inverted (the pi_polarity_swap fault), lock_detect declared lock after 1764 words in the model bench and only the PRBS31 rows failed. On the model with instants that fall with code (tests/cases/tt_reversed_pi.params), the loop does not run away. It settles on the detector's second zero crossing, with the data latches 13.6 ps after the bit edge against 46 ps in a true lock, tracks the frequency offset with a steady integral, and passes the windows as often as a true lock, at 1043 to 2982 words, with 20 to 37% of the bits wrong. A bound on the integral's drift, or on the phase travel against the integral, cannot reject this point, because both behave as in a true lock. Lock now also needs a probe of the eye after two passing windows, with dlev a few codes above the error path's zero (doc/logic.md, Lock probe). The model bench at tt on a copy of the lane with the fault applied then left all 128 runs unlocked (cdr_lock 8000 words, the time-out), with no PRBS31 bit checked, so the fault now names cdr_lock, the lock row that the plan meant it to move, in place of prbs31_errors, which reads 0 errors when no run locks.
 - **Lock probe at 3 codes (attempt 1).** With the probe level 3 codes (about 14 mV) above the zero, a true lock gave 0 disagreements in every probe, but the reversed interpolator gave 1 to 98 of 256, because the transitions rise about 4 mV a ps and the false lock point dithers by 2 to 4 ps, and one run at +200 ppm locked at 2263 words. At 5 codes (about 23 mV, attempt 2) the reversed interpolator gave 38 to 107 over eight runs, and the limit of 8 holds.
 

@@ -208,7 +208,7 @@ These runs were made on the RTL as it stands:
 | reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
 | functional | `make rtl-test` (Icarus 13, about 50 s) | 24 passed, 0 failed |
 | training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
-| logic bench | `signoff sim signoff/lane.toml logic` (Verilator 5.046) | failures = 0, cases = 9, cal_fail_flagged = 1 |
+| logic bench | `signoff sim signoff/lane.toml logic` (Verilator 5.046) | failures = 0, cases = 11 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1 |
 | model bench | `signoff sim signoff/lane.toml model --corner tt` (blocks from the schematic) | lock_words = 1352 against 1186 before the error path's zero and the lock probe, prbs31_errors = 0, margin_ui = 0.2448 |
 
 The reset testbench (tests/rtl/reset_tb.sv) asserts rst_n with no clock running, runs 20 clocks in reset and 64 after release with changing data and err, and reads every register address. An output bit counts as unknown if it is X or Z at any of these checks.

@@ -119,6 +119,8 @@ build/bin/logic_bench closes the Verilated logic's loops around the model on tes
 | one_interpolator_line_an_update | -200 ppm with jitter, codes rising through several turns | no update changes more than one line, except a unit line with the polarity line on the four axis steps, and every axis step is crossed |
 | offset_5mv_latency_2_words | every latch 5 mV high, latency 8 clk_2g cycles, no noise | calibration passes and every trim lands within 1 LSB |
 | error_path_zero_away_from_32 | tests/cases/tt_error_offset.params, 0 ppm, no jitter | the tables put both error latches beyond their working range at dlev 32, the zero found on each error latch (ZERO_SPLIT) is within one code of where the tables put it, dlev is held at their rounded-up mean, every trim lands within 1 LSB, both error-latch trims stay clear of their bounds by more than one code, and the lane locks within 4000 words with no error in 1e5 bits |
+| error_latch_100mv_absorbed_with_noise | even error latch 100 mV high, 0 ppm, 1 mV of noise | listed miss, printed and not counted: no cal_fail, lock, and every trim within 1 LSB. The odd error trim ends one code short (2.66 mV against a 2.45 mV step) |
+| error_latch_100mv_absorbed | the same without noise | no cal_fail, lock, and every trim within 1 LSB |
 | reversed_interpolator_never_locks | tests/cases/tt_reversed_pi.params, +200 and -200 ppm with jitter | calibration passes, at least one lock probe runs and every probe finds more than 8 of 256 samples disagreeing, lock is never reported, and the lock step times out |
 
 tests/cases/tt.params is synthetic. `make model-cases` remakes it and its two variants from closed-form shapes in src/model/synthetic_params.cpp: a Gaussian edge of 30 - 2.2 code ps sigma with a slow tail that droops below code 4 and overshoots above it, a tanh buffer, linear DACs of 2.4 mV (fe_trim) and 4.6 mV (dlev) a code, with the error buffer held about 143 mV high at dlev 0 so that the threshold passes zero at code 32 as in the lane, latch trims of 2.45 mV a code that overpower the latch beyond codes 8 and 56, latch offsets of +3.1, -2.4, +1.7 and -4.2 mV, and instants of 1.953 ps a code with 0.6 ps of periodic nonlinearity. Code 6 wins its channel sweep with h0 near 73 mV. In tests/cases/tt_error_offset.params the error buffer sits 65 mV lower, with its input shorted and in use, which puts the error path's zero near dlev code 17. The zero is put below 32 because from a zero near 47, as in the worst seed of the offset bench, the dlev codes left reach only about 60 mV, under the level of a 1 in these tables. In tests/cases/tt_reversed_pi.params every instant falls with code as it rises elsewhere, as with the interpolator's I clock inverted.
