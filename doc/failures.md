@@ -98,6 +98,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **dlev cannot reach a one above a high zero (open).** A first logic-bench case put the error path's zero near dlev code 48 (error buffer 65 mV high). Calibration found it and every trim landed within 1 LSB, but the lane never locked, because the codes above 48 reach about 60 mV and the level of a 1 there is about 73 mV, so dlev pinned at 63 and the detector went blind. The case now puts the zero near code 17. The offset bench gives the least reach from a seed's zero to code 63 as 48.6 mV at tt, so a lane whose zero sits as high as the worst seed's may not lock either.
 - **One error latch 100 mV off, with noise (open, a listed miss).** The logic bench case trim_end_raises_cal_fail put 100 mV on the even error latch and expected cal_fail. Once the error path's zero was searched, that offset became correctable, so the case now uses 150 mV, and a case of its own checks that 100 mV is absorbed. With the bench's 1 mV of noise the odd error trim ended at code 53 with 2.66 mV left against a 2.45 mV step, one code short of its flip, because the input lay 0.2 mV past the code boundary and the 64-decision count there is close to an even split. The run with noise stays in the logic bench as a listed miss, and the same case without noise passes (trim 54, 0.21 mV left).
 - **Lock declared with the interpolator reversed.** With the interpolator's I clock inverted (the pi_polarity_swap fault), lock_detect declared lock after 1764 words in the model bench and only the PRBS31 rows failed. On the model with instants that fall with code (tests/cases/tt_reversed_pi.params), the loop does not run away. It settles on the detector's second zero crossing, with the data latches 13.6 ps after the bit edge against 46 ps in a true lock, tracks the frequency offset with a steady integral, and passes the windows as often as a true lock, at 1043 to 2982 words, with 20 to 37% of the bits wrong. A bound on the integral's drift, or on the phase travel against the integral, cannot reject this point, because both behave as in a true lock. Lock now also needs a probe of the eye after two passing windows, with dlev a few codes above the error path's zero (doc/logic.md, Lock probe). The model bench at tt on a copy of the lane with the fault applied then left all 128 runs unlocked (cdr_lock 8000 words, the time-out), with no PRBS31 bit checked, so the fault now names cdr_lock, the lock row that the plan meant it to move, in place of prbs31_errors, which reads 0 errors when no run locks.
+- **Lock probe level against the least eye (open).** The probe drives dlev 5 codes (about 23 mV) above the error path's zero, and doc/logic.md compares that with the 25 mV a one clears in the specification's least eye of 50 mVppd. That eye is taken at the data-latch input, while dlev acts at the error-latch input, and the error buffer's gain is about 0.6 of the data buffer's in the lane bench (0.703 against 1.162 at ss_hot, 0.798 against 1.316 at tt). At the error latch an eye at the limit would then be about 30 mVppd, its ones would not clear the probe level, and the lane would not declare lock. The lane's eyes are 126 to 184 mVppd with the step load, so no run has shown it. The probe level should follow the error path's gain or the adapted dlev, for example a fraction of the trained dlev above the zero.
 - **Lock probe at 3 codes (attempt 1).** With the probe level 3 codes (about 14 mV) above the zero, a true lock gave 0 disagreements in every probe, but the reversed interpolator gave 1 to 98 of 256, because the transitions rise about 4 mV a ps and the false lock point dithers by 2 to 4 ps, and one run at +200 ppm locked at 2263 words. At 5 codes (about 23 mV, attempt 2) the reversed interpolator gave 38 to 107 over eight runs, and the limit of 8 holds.
 
 ## Block parameter benches at the corners
