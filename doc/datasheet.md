@@ -144,7 +144,7 @@ doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices w
 
 ## Sign-off run
 
-The figures above come from one `.ci/run` on a clean clone of this tree with an empty HOME (8 cores), which ended SIGNOFF OPEN with 29 of 36 spec items passed, the seven others in signoff/pending, and the three faults caught (cal_settle_short by logic_failures, ctle_branch_polarity by ctle_peaking_high at ss_hot, pi_polarity_swap by pi_monotonic). It took 34 min 47 s of wall time. The bench runs, the fault reruns included, printed 192.2 CPU minutes in all, and the whole script used 196.2 minutes of user CPU. No run on two cores has been made.
+The figures above come from one `.ci/run` on a clean clone of this tree with an empty HOME (8 cores), which ended SIGNOFF OPEN with 29 of 36 spec items passed, the seven others in signoff/pending, and the three faults caught (cal_settle_short by logic_failures, ctle_branch_polarity by ctle_peaking_high at ss_hot, pi_polarity_swap by pi_monotonic). It took 34 min 47 s of wall time. The bench runs, the fault reruns included, printed 192.2 CPU minutes in all, and the whole script used 196.2 minutes of user CPU. A second clean-clone run, after the logic bench gained its two cases with one error latch 100 mV off, ended the same way with the same offset residual (10.293 mV at tt), 11 logic cases and 0 failures, in 32 min 32 s, 185.6 CPU minutes for the bench runs and 189.0 minutes of user CPU. No run on two cores has been made.
 
 ## Not met yet
 
