@@ -53,10 +53,14 @@ $(BIN)/test_model: $(TEST_MAIN) $(BUILD)/obj/tests/test_model.o $(BUILD)/lib/lib
 
 # CASE FILES
 # The committed parameter files of the logic bench are remade only by this target. The error
-# path's zero sits near dlev code 17 in the first variant, and the second has the interpolator
-# turning the wrong way.
+# path's zero sits near dlev code 17 in the first variant, the second has the interpolator
+# turning the wrong way, the third puts the zero beyond dlev code 63, and the fourth leaves the
+# least eye that the specification allows with the error buffer at the lane's 0.6 of the data
+# buffer's gain.
 .PHONY: model-cases
 model-cases: $(BIN)/synthetic_params
 	$(BIN)/synthetic_params tests/cases/tt.params
 	$(BIN)/synthetic_params --error-offset-mv -65 tests/cases/tt_error_offset.params
 	$(BIN)/synthetic_params --reversed-interpolator tests/cases/tt_reversed_pi.params
+	$(BIN)/synthetic_params --error-offset-mv 130 tests/cases/tt_error_zero_high.params
+	$(BIN)/synthetic_params --eye-mv 50 --error-gain 0.6 tests/cases/tt_eye_50mv.params

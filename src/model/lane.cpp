@@ -75,6 +75,11 @@ void Lane::sample(CycleRecord& record) {
 
             double y_data = codes.cal ? 0.0 : ctle_at(t_data);
             double y_error = codes.cal ? 0.0 : t_error == t_data ? y_data : ctle_at(t_error);
+            if (gain_ != 1.0 && !codes.cal) {
+                double rest = params_.ctle_rest_mv[codes.ctle];
+                y_data = rest + gain_ * (y_data - rest);
+                y_error = rest + gain_ * (y_error - rest);
+            }
             double x_data = data_input_mv(params_, codes, y_data);
             double x_error = error_input_mv(params_, codes, y_error);
             if (settings_.noise_mv > 0) {

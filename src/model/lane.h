@@ -54,6 +54,10 @@ public:
     double mean_phase_ps() const { return phase_count_ ? phase_sum_ / phase_count_ : 0.0; }
     long phase_samples() const { return phase_count_; }
 
+    // Front-end gain against the one the lane was trained at, applied to the CTLE output swing.
+    void set_gain(double gain) { gain_ = gain; }
+    double gain() const { return gain_; }
+
     Source& source() { return source_; }
     const InstantTable& instants() const { return instants_; }
 
@@ -80,6 +84,7 @@ private:
     int code_wraps_ = 0;
     int monitor_mismatches_ = 0;
     bool measuring_ = false;
+    double gain_ = 1.0;
     double phase_sum_ = 0;
     long phase_count_ = 0;
 };

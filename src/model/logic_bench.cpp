@@ -18,6 +18,7 @@ using namespace model;
 
 constexpr long lock_limit_words = 4000;
 constexpr long check_bits = 100000;
+constexpr long drift_bits = 400000;  // 12,500 words from the freeze, past the 10,000-word ramp
 constexpr int range_low = 8;       // TRIM_RANGE at reset
 constexpr int range_high = 56;
 constexpr int probe_limit = 8;     // disagreements a lock probe allows in 256 samples
@@ -257,10 +258,55 @@ int main(int argc, char** argv) {
             report_run(result);
             std::printf("  %ld interpolator moves in mission mode\n", moves);
             findings.require(result.mission_mode, "mission mode entered");
-            findings.require(result.codes_held, "trims, dlev and ctle_code held");
+            findings.require(result.codes_held, "trims, fe_trim and ctle_code held");
             findings.require(moves >= 300, "clock recovery still tracks +200 ppm");
             return findings.failed;
         }});
+
+        // LATE START
+        // The threshold and lock steps share a time-out that must count from the start.
+        cases.push_back({"start_5000_words_after_reset_locks", [&] {
+            Findings findings;
+            TrainingSettings settings = base_settings(typical, ctle);
+            settings.start_words = 5000;
+            settings.check_bits = check_bits;
+            auto logic = verilated_logic();
+            TrainingResult result = train(typical, *logic, settings, prbs31_levels());
+            report_run(result);
+            long from_start = result.lock_words - settings.start_words;
+            int status = logic->read(reg::status);
+            std::printf("  lock %ld words after the start, status %04x\n", from_start, status);
+            findings.require(!result.cal_fail && !result.train_fail, "no calibration or training failure");
+            findings.require(result.locked && from_start <= lock_limit_words, "lock within 4000 words of the start");
+            findings.require(result.checked_bits >= check_bits && result.errors == 0, "no PRBS31 error after lock");
+            return findings.failed;
+        }});
+
+        // GAIN DRIFT IN MISSION MODE
+        // The front-end gain ramps over 10,000 words from the freeze and is then held, at +200 ppm
+        // with the jitter. PRBS31 is counted from the freeze.
+        auto gain_drift = [&](double gain, uint64_t seed) {
+            Findings findings;
+            TrainingSettings settings = base_settings(typical, ctle);
+            with_jitter(settings, +200, 0.5, seed);
+            settings.check_in_mission = true;
+            settings.check_bits = drift_bits;
+            settings.mission_gain = gain;
+            settings.gain_ramp_words = 10000;
+            auto logic = verilated_logic();
+            TrainingResult result = train(typical, *logic, settings, prbs31_levels());
+            report_run(result);
+            uint16_t loss = logic->read(reg::lock_loss);
+            std::printf("  gain %.2f: dlev %d to %d in mission mode, lock loss register %04x\n", gain, result.dlev_low,
+                        result.dlev_high, loss);
+            findings.require(result.mission_mode, "mission mode entered");
+            findings.require(result.checked_bits >= drift_bits && result.errors == 0, "no PRBS31 error in mission mode");
+            findings.require(result.locked_at_end && !result.lock_lost, "lock held");
+            findings.require(result.codes_held, "trims, fe_trim and ctle_code held");
+            return findings.failed;
+        };
+        cases.push_back({"mission_gain_drift_to_0p85", [&] { return gain_drift(0.85, 310); }});
+        cases.push_back({"mission_gain_drift_to_1p15", [&] { return gain_drift(1.15, 320); }});
 
         // INTERPOLATOR LINES
         // Codes rise steadily at -200 ppm, so every axis step is crossed.
@@ -359,6 +405,61 @@ int main(int argc, char** argv) {
             }
             findings.require(result.locked && result.lock_words <= lock_limit_words, "lock within 4000 words");
             findings.require(result.checked_bits >= check_bits && result.errors == 0, "no PRBS31 error after lock");
+            return findings.failed;
+        }});
+
+        // ERROR PATH'S ZERO BEYOND CODE 63
+        // The error buffer of these tables sits 130 mV high, so even dlev 63 leaves both error
+        // latches deciding 1 with cal on. Each latch trim could absorb what is left there.
+        cases.push_back({"error_path_zero_beyond_63_raises_cal_fail", [&] {
+            Findings findings;
+            Params params = read_params(sibling(path, "tt_error_zero_high.params"));
+            Codes at_top;
+            at_top.cal = true;
+            at_top.dlev = 63;
+            double input = error_input_mv(params, at_top, 0);
+            std::printf("  error-latch input with cal on at dlev 63: %.1f mV\n", input);
+            findings.require(input > params.threshold_mv[even_error][32] && input > params.threshold_mv[odd_error][32],
+                             "tables put the zero beyond code 63");
+            TrainingSettings settings = base_settings(params, ctle);
+            settings.timeout_words = lock_limit_words + 2000;
+            auto logic = verilated_logic();
+            TrainingResult result = train(params, *logic, settings, prbs31_levels());
+            report_run(result);
+            int flagged = logic->read(reg::cal_result) & 0xf;
+            uint16_t split = logic->read(reg::zero_split);
+            std::printf("  zero found at %d and %d, CAL_RESULT %x\n", split & 63, (split >> 8) & 63, flagged);
+            findings.require(result.cal_fail, "cal_fail raised");
+            findings.require(flagged == 0xc, "both error latches flagged");
+            findings.require(!result.locked, "no lock after a failed calibration");
+            return findings.failed;
+        }});
+
+        // LEAST EYE
+        // Every response of these tables is scaled down until the best CTLE code leaves a 50 mVppd
+        // eye at the data-latch input, and the error buffer has 0.6 of the data buffer's gain.
+        cases.push_back({"eye_50mv_locks", [&] {
+            Findings findings;
+            Params params = read_params(sibling(path, "tt_eye_50mv.params"));
+            Sweep sweep = channel_sweep(params);
+            int code = sweep.best;
+            std::printf("  ctle_code %d, eye %.1f mVppd\n", code, sweep.eye_mv[code]);
+            findings.require(std::fabs(sweep.eye_mv[code] - 50.0) < 1.0, "tables give a 50 mVppd eye");
+            for (double ppm : {+200.0, -200.0}) {
+                TrainingSettings settings = base_settings(params, code);
+                with_jitter(settings, ppm, 0.0, 600);
+                settings.check_bits = check_bits;
+                auto logic = verilated_logic();
+                TrainingResult result = train(params, *logic, settings, prbs31_levels());
+                report_run(result);
+                uint16_t probe = logic->read(reg::lock_probe);
+                std::string label = std::to_string((int)ppm) + " ppm";
+                std::printf("  %s: lock probe passed %d with %d of 256 samples disagreeing\n", label.c_str(), probe >> 15,
+                            probe & 0x1ff);
+                findings.require(!result.cal_fail, label + ": no cal_fail");
+                findings.require(result.locked && result.lock_words <= lock_limit_words, label + ": lock within 4000 words");
+                findings.require(result.checked_bits >= check_bits && result.errors == 0, label + ": no PRBS31 error after lock");
+            }
             return findings.failed;
         }});
 

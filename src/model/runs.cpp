@@ -1,5 +1,6 @@
 #include "model/runs.h"
 
+#include <algorithm>
 #include <memory>
 #include <stdexcept>
 
@@ -19,8 +20,15 @@ std::function<int()> prbs7_levels() {
 
 namespace {
 
-bool same_trained_codes(const Codes& a, const Codes& b) {
-    return a.cal == b.cal && a.ctle == b.ctle && a.fe_trim == b.fe_trim && a.dlev == b.dlev && a.trim == b.trim;
+// dlev keeps tracking in mission mode, so it is left out.
+bool same_frozen_codes(const Codes& a, const Codes& b) {
+    return a.cal == b.cal && a.ctle == b.ctle && a.fe_trim == b.fe_trim && a.trim == b.trim;
+}
+
+double ramped_gain(const TrainingSettings& settings, long mission_cycles) {
+    if (settings.gain_ramp_words <= 0) return settings.mission_gain;
+    double done = std::min(1.0, mission_cycles / (4.0 * settings.gain_ramp_words));
+    return 1.0 + (settings.mission_gain - 1.0) * done;
 }
 
 }
@@ -52,10 +60,11 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
     write(reg::ctle, (uint16_t)settings.ctle_code);
     if ((logic.read(reg::ctle) & 7) != settings.ctle_code) throw std::runtime_error("CTLE code register did not take the write");
     if (settings.start_code >= 0) write(reg::pi_code, (uint16_t)settings.start_code);
+    while (lane.cycles() < 4 * settings.start_words) step(LogicInputs{});
     write(reg::control, reg::start | mode);
 
     // LOCK
-    long timeout_cycles = 4 * settings.timeout_words;
+    long timeout_cycles = 4 * (settings.start_words + settings.timeout_words);
     bool calibrating = false;
     while (lane.cycles() < timeout_cycles) {
         const CycleRecord& record = step(LogicInputs{});
@@ -69,18 +78,18 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
         }
         if (record.outputs.train_fail) break;
     }
-    result.lock_words = result.locked ? (lane.cycles() + 3) / 4 : settings.timeout_words;
+    result.lock_words = result.locked ? (lane.cycles() + 3) / 4 : settings.start_words + settings.timeout_words;
     result.code_wraps_before_lock = lane.code_wraps();
     result.codes_at_lock = lane.codes();
 
     // PRBS CHECK
-    if (result.locked && settings.check_bits > 0) {
-        for (long i = 0; i < 4 * settings.settle_words; ++i) step(LogicInputs{});
+    auto check = [&](const std::function<const CycleRecord&()>& next) {
+        for (long i = 0; i < 4 * settings.settle_words; ++i) next();
         lane.measure_phase(true);
         PrbsChecker checker(settings.prbs31 ? 31 : 7, settings.prbs31 ? 28 : 6);
         long limit = lane.cycles() + settings.check_bits / 8 + 4 * 4096;
         while (checker.bits() < settings.check_bits && lane.cycles() < limit) {
-            const CycleRecord& record = step(LogicInputs{});
+            const CycleRecord& record = next();
             for (int bit = 0; bit < 8; ++bit) checker.feed((record.data >> bit) & 1);
         }
         lane.measure_phase(false);
@@ -88,10 +97,14 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
         result.errors = checker.errors();
         result.mean_phase_ps = lane.mean_phase_ps();
         result.phase_samples = lane.phase_samples();
-    }
+    };
+    auto plain = [&]() -> const CycleRecord& { return step(LogicInputs{}); };
+    if (result.locked && settings.check_bits > 0 && !settings.check_in_mission) check(plain);
 
     // MISSION
-    if (result.locked && settings.mission_words > 0) {
+    // The gain ramp starts at the freeze, and the PRBS check of check_in_mission runs inside it.
+    bool mission = settings.mission_words > 0 || (settings.check_in_mission && settings.check_bits > 0);
+    if (result.locked && mission) {
         long limit = lane.cycles() + 4 * 4096;
         while (!lane.outputs().prbs_ok && !lane.outputs().train_fail && lane.cycles() < limit) step(LogicInputs{});
         write(reg::control, reg::mission | mode);
@@ -99,10 +112,18 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
         while (!lane.outputs().mission_mode && lane.cycles() < limit) step(LogicInputs{});
         if (lane.outputs().mission_mode) {
             Codes trained = lane.codes();
-            for (long i = 0; i < 4 * settings.mission_words; ++i) {
-                step(LogicInputs{});
-                if (!same_trained_codes(trained, lane.codes())) result.codes_held = false;
-            }
+            result.dlev_low = result.dlev_high = trained.dlev;
+            long mission_cycles = 0;
+            auto tracked = [&]() -> const CycleRecord& {
+                lane.set_gain(ramped_gain(settings, mission_cycles++));
+                const CycleRecord& record = step(LogicInputs{});
+                if (!same_frozen_codes(trained, lane.codes())) result.codes_held = false;
+                result.dlev_low = std::min(result.dlev_low, lane.codes().dlev);
+                result.dlev_high = std::max(result.dlev_high, lane.codes().dlev);
+                return record;
+            };
+            if (settings.check_in_mission && settings.check_bits > 0) check(tracked);
+            while (mission_cycles < 4 * settings.mission_words) tracked();
         }
     }
 
@@ -111,6 +132,8 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
     result.train_fail = outputs.train_fail;
     result.prbs_ok = outputs.prbs_ok;
     result.mission_mode = outputs.mission_mode;
+    result.locked_at_end = outputs.locked;
+    result.lock_lost = (logic.read(reg::lock_loss) >> 15) & 1;
     result.last_step = outputs.train_step;
     result.codes_at_end = outputs.codes;
     result.pi_code_at_end = code_of(lane.position());

@@ -21,6 +21,7 @@ constexpr int integral = 0x0f;
 constexpr int dlev_found = 0x18;  // error path's zero found by offset calibration
 constexpr int zero_split = 0x19;  // the zero on the even error latch in [5:0], the odd in [13:8]
 constexpr int lock_probe = 0x1a;  // disagreements in the last lock probe in [8:0], passed in bit 15
+constexpr int lock_loss = 0x1b;   // loss of lock since it was declared in bit 15, starvation in bit 0, clamp in bit 1
 constexpr uint16_t start = 1u << 0;
 constexpr uint16_t prbs31 = 1u << 1;
 constexpr uint16_t mission = 1u << 2;
@@ -41,10 +42,14 @@ struct TrainingSettings {
     int ctle_code = 0;
     bool prbs31 = true;
     int start_code = -1;         // interpolator code loaded before the start, -1 keeps the reset code
-    long timeout_words = 8000;   // the run stops here when lock never comes
+    long start_words = 0;        // idle words between reset and the start write
+    long timeout_words = 8000;   // counted from the start; the run stops here when lock never comes
     long check_bits = 0;         // model's own PRBS check after lock, 0 for none
     long settle_words = 64;      // after lock, before the model's checker starts
     long mission_words = 0;      // words run after mission mode is asserted, 0 for no request
+    bool check_in_mission = false;  // the model's PRBS check runs in mission mode, after the freeze
+    double mission_gain = 1.0;   // front-end gain reached in mission mode, against the trained gain
+    long gain_ramp_words = 10000;  // words from the freeze over which the gain ramps, then held
     bool calibration_only = false;  // stop when offset calibration is over, codes in codes_at_end
 };
 
@@ -67,7 +72,10 @@ struct TrainingResult {
     int code_wraps_before_lock = 0;
     double mean_phase_ps = 0;    // data latches against the sampled bit's edge, after lock
     long phase_samples = 0;
-    bool codes_held = true;      // every trained code unchanged through mission mode
+    bool codes_held = true;      // trims, fe_trim and ctle_code unchanged through mission mode
+    int dlev_low = -1, dlev_high = -1;  // dlev range in mission mode
+    bool lock_lost = false;      // loss-of-lock flag at the end of the run
+    bool locked_at_end = false;
     long words = 0;
 };
 
@@ -75,7 +83,7 @@ struct TrainingResult {
 using Observer = std::function<void(Lane&, const CycleRecord&)>;
 
 // Reset, CTLE code, start, then cycles until lock or the time-out, then the model's PRBS check
-// and the mission request as set.
+// and the mission request as set. With check_in_mission the PRBS check waits for mission mode.
 TrainingResult train(const Params& params, Logic& logic, const TrainingSettings& settings,
                      std::function<int()> pattern, const Observer& observer = nullptr);
 

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "model/eye.h"
 #include "model/params.h"
 
 namespace {
@@ -47,6 +48,9 @@ std::array<double, model::trim_codes> threshold_table(double offset_mv) {
 struct Variant {
     double error_offset_mv = 0;  // error buffer output with its input shorted
     bool reversed = false;       // instants fall with code, as with the I clock inverted
+    double error_gain = 1.0;     // small-signal gain of the error buffer against the data buffer
+    double eye_mv = 0;           // eye of the best code at the data-latch input, 0 keeps the full swing
+    double swing = 1.0;          // scale of every response
 };
 
 // Typical-corner values for the logic bench, from closed-form shapes so the file can be remade.
@@ -62,7 +66,8 @@ Params typical(const Variant& variant) {
         auto& response = params.response[code];
         response.t0_ps = first;
         response.step_ps = 1.0;
-        for (double t = first; t <= last; t += 1.0) response.mv.push_back(step(code, t) - step(code, t - ui));
+        for (double t = first; t <= last; t += 1.0)
+            response.mv.push_back(variant.swing * (step(code, t) - step(code, t - ui)));
         params.ctle_rest_mv[code] = 1.2 + 0.1 * code;
     }
 
@@ -81,7 +86,8 @@ Params typical(const Variant& variant) {
         params.buffer_data.x_mv.push_back(x);
         params.buffer_data.y_mv.push_back(170.0 * std::tanh(x / 160.0) + 0.6);
         params.buffer_error.x_mv.push_back(x);
-        params.buffer_error.y_mv.push_back(160.0 * std::tanh(x / 150.0) - 0.4 + dlev_zero + variant.error_offset_mv);
+        params.buffer_error.y_mv.push_back(160.0 * variant.error_gain * std::tanh(x / 150.0) - 0.4 + dlev_zero +
+                                           variant.error_offset_mv);
     }
 
     // LATCHES
@@ -108,6 +114,18 @@ Params typical(const Variant& variant) {
 
 }
 
+// The eye grows with the swing, so the swing that gives the asked eye is found by bisection.
+Params with_eye(Variant variant) {
+    double low = 0.0, high = 1.0;
+    for (int i = 0; i < 40; ++i) {
+        variant.swing = 0.5 * (low + high);
+        model::Sweep sweep = model::channel_sweep(typical(variant));
+        (sweep.eye_mv[sweep.best] < variant.eye_mv ? low : high) = variant.swing;
+    }
+    variant.swing = high;
+    return typical(variant);
+}
+
 int main(int argc, char** argv) {
     std::vector<std::string> args(argv + 1, argv + argc);
     Variant variant;
@@ -121,6 +139,30 @@ int main(int argc, char** argv) {
                 break;
             }
             options += " --error-offset-mv " + args[i];
+        } else if (args[i] == "--error-gain" && i + 1 < args.size()) {
+            try {
+                variant.error_gain = std::stod(args[++i]);
+            } catch (const std::exception&) {
+                output.clear();
+                break;
+            }
+            if (!(variant.error_gain > 0)) {
+                output.clear();
+                break;
+            }
+            options += " --error-gain " + args[i];
+        } else if (args[i] == "--eye-mv" && i + 1 < args.size()) {
+            try {
+                variant.eye_mv = std::stod(args[++i]);
+            } catch (const std::exception&) {
+                output.clear();
+                break;
+            }
+            if (!(variant.eye_mv > 0)) {
+                output.clear();
+                break;
+            }
+            options += " --eye-mv " + args[i];
         } else if (args[i] == "--reversed-interpolator") {
             variant.reversed = true;
             options += " --reversed-interpolator";
@@ -132,7 +174,7 @@ int main(int argc, char** argv) {
         }
     }
     if (output.empty()) {
-        std::fprintf(stderr, "usage: synthetic_params [--error-offset-mv MV] [--reversed-interpolator] OUTPUT\n");
+        std::fprintf(stderr, "usage: synthetic_params [--error-offset-mv MV] [--error-gain G] [--eye-mv MV] [--reversed-interpolator] OUTPUT\n");
         return 2;
     }
     std::ofstream out(output);
@@ -141,6 +183,6 @@ int main(int argc, char** argv) {
         return 1;
     }
     out << "# Synthetic typical-corner parameters for the logic bench (build/bin/synthetic_params" << options << ")\n";
-    model::write_params(out, typical(variant));
+    model::write_params(out, variant.eye_mv > 0 ? with_eye(variant) : typical(variant));
     return out ? 0 : 1;
 }
