@@ -23,7 +23,6 @@ module lane_logic (
 );
 
     localparam int FRACTION = 12;  // fractional bits of the phase accumulator
-    localparam logic [5:0] PROBE_STEP = 6'd5;  // dlev codes of the lock probe above the error path's zero
 
     logic rst_sync_n, rst_word_n;
     logic word_running;  // clk_word logic is out of reset
@@ -53,7 +52,7 @@ module lane_logic (
 
     // Detector
     logic signed [6:0] word_votes, word_levels;
-    logic [5:0]        word_nonzero, word_disagree;
+    logic [5:0]        word_nonzero, word_above;
     logic signed [6:0] loop_votes;
 
     // Sequence
@@ -77,7 +76,9 @@ module lane_logic (
     // Lock and PRBS
     logic                dlev_steady, window_pass, lock_seen;
     logic                probe_enable, probe_level, probe_hold, probe_pass;
+    logic                watch_enable, starved, clamped, lock_lost;
     logic [5:0]          probe_code;
+    logic signed [9:0]   probe_wide;           // twice the probe code, before the clamp
     logic [8:0]          probe_count;
     logic [10:0]         last_nonzero, clean_words;
     logic signed [11:0]  last_votes;
@@ -163,7 +164,10 @@ module lane_logic (
         .last_votes       (last_votes),
         .last_travel      (last_travel),
         .clean_words      (clean_words),
-        .word_error       (word_error)
+        .word_error       (word_error),
+        .starved          (starved),
+        .clamped          (clamped),
+        .lock_lost        (lock_lost)
     );
 
     // WORD CLOCK RESET
@@ -236,7 +240,7 @@ module lane_logic (
         .word_votes   (word_votes),
         .word_nonzero  (word_nonzero),
         .word_levels   (word_levels),
-        .word_disagree (word_disagree)
+        .word_above    (word_above)
     );
 
     // TRAINING SEQUENCE
@@ -300,13 +304,20 @@ module lane_logic (
     );
 
     // ERROR THRESHOLD
-    // The lock probe sets dlev PROBE_STEP codes above the error path's zero, about 23 mV, just
-    // under the 25 mV that every one clears in an eye of 50 mVppd.
+    // The lock probe sets dlev half again as far above the error path's zero as the adapted
+    // level, so it scales with the eye. Halfway below the adapted level let the false lock of a
+    // reversed interpolator pass, whose dlev sits only a few codes above the zero.
+    assign probe_wide = 10'(3 * {4'd0, dlev_trained}) - {4'd0, dlev_found} + 10'sd1;
+
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
-            probe_code <= 6'd32 + PROBE_STEP;
+            probe_code <= 6'd63;
+        end else if (probe_wide < 0) begin
+            probe_code <= 6'd0;
+        end else if (probe_wide > 10'sd127) begin
+            probe_code <= 6'd63;
         end else begin
-            probe_code <= (dlev_found > 6'd63 - PROBE_STEP) ? 6'd63 : dlev_found + PROBE_STEP;
+            probe_code <= 6'(probe_wide >>> 1);
         end
     end
 
@@ -355,6 +366,7 @@ module lane_logic (
     );
 
     assign probe_enable = (train_step == 3'd3);
+    assign watch_enable = (train_step == 3'd4) || (train_step == 3'd5);
 
     lock_detect #(.FRACTION(FRACTION)) u_lock (
         .clk           (clk_word),
@@ -362,9 +374,10 @@ module lane_logic (
         .steady_enable (steady_enable),
         .lock_enable   (lock_enable),
         .probe_enable  (probe_enable),
+        .watch_enable  (watch_enable),
         .word_votes    (word_votes),
         .word_nonzero  (word_nonzero),
-        .word_disagree (word_disagree),
+        .word_above    (word_above),
         .integral      (integral),
         .ki_shift      (ki_q),
         .lock_bound    (bound_q),
@@ -378,7 +391,10 @@ module lane_logic (
         .last_votes    (last_votes),
         .last_travel   (last_travel),
         .probe_count   (probe_count),
-        .probe_pass    (probe_pass)
+        .probe_pass    (probe_pass),
+        .starved       (starved),
+        .clamped       (clamped),
+        .lock_lost     (lock_lost)
     );
 
     // PRBS CHECK

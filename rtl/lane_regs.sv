@@ -61,7 +61,10 @@ module lane_regs (
     input  logic signed [11:0] last_votes,
     input  logic [15:0]        last_travel,
     input  logic [10:0]        clean_words,
-    input  logic               word_error
+    input  logic               word_error,
+    input  logic               starved,
+    input  logic               clamped,
+    input  logic               lock_lost
 );
 
     // ADDRESSES
@@ -92,6 +95,7 @@ module lane_regs (
     localparam logic [4:0] ADDR_DLEV_FOUND   = 5'h18;
     localparam logic [4:0] ADDR_ZERO_SPLIT   = 5'h19;
     localparam logic [4:0] ADDR_LOCK_PROBE   = 5'h1a;
+    localparam logic [4:0] ADDR_LOCK_LOSS    = 5'h1b;
 
     logic [15:0] integral_wide, last_votes_wide;
 
@@ -246,6 +250,7 @@ module lane_regs (
             ADDR_DLEV_FOUND:   reg_rdata = {10'd0, dlev_found};
             ADDR_ZERO_SPLIT:   reg_rdata = {2'd0, zero_odd, 2'd0, zero_even};
             ADDR_LOCK_PROBE:   reg_rdata = {probe_pass, 6'd0, probe_count};
+            ADDR_LOCK_LOSS:    reg_rdata = {lock_lost, 13'd0, clamped, starved};
             default:           reg_rdata = '0;
         endcase
     end

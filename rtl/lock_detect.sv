@@ -7,30 +7,40 @@ module lock_detect #(
     input  logic                       steady_enable,
     input  logic                       lock_enable,
     input  logic                       probe_enable,    // lock is still to be declared
+    input  logic                       watch_enable,    // lock has been declared
     input  logic signed [6:0]          word_votes,
     input  logic [5:0]                 word_nonzero,
-    input  logic [5:0]                 word_disagree,
+    input  logic [5:0]                 word_above,      // ones that also cleared dlev
     input  logic signed [FRACTION+2:0] integral,
     input  logic [3:0]                 ki_shift,
     input  logic [7:0]                 lock_bound,      // integral travel allowed in a window, in integral steps
     input  logic [5:0]                 dlev,            // trained code, not the one the probe drives
     output logic                       dlev_steady,     // within +-1 code of its reference for 256 words
-    output logic                       probe_level,     // dlev driven a little above the error path's zero
+    output logic                       probe_level,     // dlev driven above the adapted level
     output logic                       probe_hold,      // loop votes and dlev adaptation held
     output logic                       window_pass,
     output logic                       lock_seen,       // two windows in a row and then the probe passed
-    output logic [8:0]                 probe_count,     // d and e disagreements in the last probe
+    output logic [8:0]                 probe_count,     // ones above the probe level in the last probe
     output logic                       probe_pass,
     output logic [10:0]                last_nonzero,
     output logic signed [11:0]         last_votes,
-    output logic [FRACTION+3:0]        last_travel      // integral travel over the last window
+    output logic [FRACTION+3:0]        last_travel,     // integral travel over the last window
+    output logic                       starved,         // a window after lock fell below the vote floor
+    output logic                       clamped,         // the integral reached its clamp after lock
+    output logic                       lock_lost
 );
 
     localparam int INTEGRAL_BITS = FRACTION + 3;
     localparam logic [INTEGRAL_BITS+8:0] BOUND_ONE = 1;
+    localparam logic signed [INTEGRAL_BITS-1:0] INTEGRAL_MAX = {1'b0, {(INTEGRAL_BITS - 1){1'b1}}};
+    localparam logic signed [INTEGRAL_BITS-1:0] INTEGRAL_MIN = {1'b1, {(INTEGRAL_BITS - 1){1'b0}}};
+
+    // Nonzero votes a 32-word window needs. A true lock at the least eye gives well over this,
+    // while a blind detector gives under one.
+    localparam logic [10:0] VOTE_FLOOR = 11'd16;
 
     // Eye probe: the wait covers the sampler-to-logic latency as in offset calibration, and
-    // 256 samples are counted, of which at most PROBE_LIMIT may disagree.
+    // 256 samples are counted, of which at most PROBE_LIMIT may be ones above the probe level.
     localparam logic [3:0] PROBE_SETTLE = 4'd6;
     localparam logic [3:0] PROBE_WORDS  = 4'd8;
     localparam logic [8:0] PROBE_LIMIT  = 9'd8;
@@ -67,7 +77,7 @@ module lock_detect #(
 
     // LOCK WINDOW
     // A window restarts every 32 words. Its votes must balance within 1/8 of the nonzero votes,
-    // with at least 64 nonzero, while the integral and dlev stay put.
+    // with at least VOTE_FLOOR nonzero, while the integral and dlev stay put.
     logic [4:0]                     window_words;
     logic signed [11:0]             window_votes, votes_total;
     logic [10:0]                    votes_magnitude;
@@ -86,7 +96,7 @@ module lock_detect #(
 
     probe_state_t probe_state;
     logic [3:0]   probe_timer;
-    logic [8:0]   disagree_total;
+    logic [8:0]   above_total;
     logic         probe_start;
 
     assign votes_total      = window_votes + 12'(word_votes);
@@ -100,14 +110,14 @@ module lock_detect #(
     assign window_dlev_moved = ({1'b0, dlev} > {1'b0, window_dlev} + 7'd1)
                                || ({1'b0, window_dlev} > {1'b0, dlev} + 7'd1);
 
-    assign pass_now = (nonzero_total >= 11'd64)
+    assign pass_now = (nonzero_total >= VOTE_FLOOR)
                       && ({votes_magnitude, 3'b000} <= {3'b000, nonzero_total})
                       && ({8'd0, travel_magnitude} <= travel_bound)
                       && !window_dlev_moved;
 
     // The second pass in a row starts the probe while lock is still to be declared.
     assign probe_start    = (window_words == 5'd31) && pass_now && (passes != 2'd0) && probe_enable && !lock_seen;
-    assign disagree_total = probe_count + 9'(word_disagree);
+    assign above_total    = probe_count + 9'(word_above);
     assign probe_level    = (probe_state == PROBE_SETTLING) || (probe_state == PROBE_COUNTING);
     assign probe_hold     = (probe_state != PROBE_OFF);
 
@@ -141,10 +151,10 @@ module lock_detect #(
             probe_timer    <= '0;
         end else if (probe_hold) begin
             // EYE PROBE
-            // With dlev a few codes above the error path's zero, every sample that the data latch
-            // takes as a 1 must clear that level too where the eye is open. Where the data latches
-            // sample the transitions, as at the detector's second zero crossing, half the ones lie
-            // near zero and fail it.
+            // In a true lock the ones gather around the adapted dlev, and hardly any clears a
+            // level half again as high. Where the data latches sample the transitions, as at the
+            // detector's second zero crossing, the ones split between near zero and the full
+            // level, dlev settles between them, and the full-level half clears the probe.
             probe_timer <= probe_timer + 4'd1;
             case (probe_state)
                 PROBE_SETTLING: begin
@@ -155,11 +165,11 @@ module lock_detect #(
                     end
                 end
                 PROBE_COUNTING: begin
-                    probe_count <= disagree_total;
+                    probe_count <= above_total;
                     if (probe_timer == PROBE_WORDS - 4'd1) begin
                         probe_state <= PROBE_RESTORING;
                         probe_timer <= '0;
-                        probe_pass  <= (disagree_total <= PROBE_LIMIT);
+                        probe_pass  <= (above_total <= PROBE_LIMIT);
                     end
                 end
                 default: begin
@@ -205,5 +215,39 @@ module lock_detect #(
             end
         end
     end
+
+    // LOSS OF LOCK
+    // A true lock at the least eye leaves about one window in a few hundred under the floor, so
+    // starvation takes STARVE_WINDOWS in a row. Both causes are held until training starts again.
+    localparam logic [1:0] STARVE_WINDOWS = 2'd3;  // windows under the floor before the last one
+
+    logic [1:0] starve_run;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            starve_run <= '0;
+            starved    <= 1'b0;
+            clamped    <= 1'b0;
+        end else if (!watch_enable) begin
+            starve_run <= '0;
+            starved    <= 1'b0;
+            clamped    <= 1'b0;
+        end else begin
+            if (window_words == 5'd31) begin
+                if (nonzero_total >= VOTE_FLOOR) begin
+                    starve_run <= '0;
+                end else if (starve_run == STARVE_WINDOWS) begin
+                    starved <= 1'b1;
+                end else begin
+                    starve_run <= starve_run + 2'd1;
+                end
+            end
+            if (integral == INTEGRAL_MAX || integral == INTEGRAL_MIN) begin
+                clamped <= 1'b1;
+            end
+        end
+    end
+
+    assign lock_lost = starved || clamped;
 
 endmodule

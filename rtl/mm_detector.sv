@@ -7,11 +7,11 @@ module mm_detector (
     output logic signed [6:0] word_votes,    // sum of d(k-1)e(k) - d(k)e(k-1) over pairs with both d = 1
     output logic [5:0]        word_nonzero,  // pairs with a nonzero vote
     output logic signed [6:0] word_levels,   // e = 1 counts +1, e = 0 counts -1, on samples with d = 1
-    output logic [5:0]        word_disagree  // samples whose d and e differ
+    output logic [5:0]        word_above     // samples with d = 1 and e = 1
 );
 
     logic        last_data, last_err;
-    logic [5:0]  up_count, down_count, above_count, below_count, disagree_count;
+    logic [5:0]  up_count, down_count, above_count, below_count;
     logic [31:0] earlier_data, earlier_err;
     logic [31:0] vote_up, vote_down, ones_above, ones_below;
 
@@ -39,7 +39,6 @@ module mm_detector (
     assign down_count     = count_ones(vote_down);
     assign above_count    = count_ones(ones_above);
     assign below_count    = count_ones(ones_below);
-    assign disagree_count = count_ones(data_word ^ err_word);
 
     // SUMS
     // The sums are registered so that the loop arithmetic behind them has a whole word.
@@ -50,14 +49,14 @@ module mm_detector (
             word_votes    <= '0;
             word_nonzero  <= '0;
             word_levels   <= '0;
-            word_disagree <= '0;
+            word_above    <= '0;
         end else begin
             last_data     <= data_word[31];
             last_err      <= err_word[31];
             word_votes    <= $signed({1'b0, up_count}) - $signed({1'b0, down_count});
             word_nonzero  <= up_count + down_count;
             word_levels   <= $signed({1'b0, above_count}) - $signed({1'b0, below_count});
-            word_disagree <= disagree_count;
+            word_above    <= above_count;
         end
     end
 

@@ -116,12 +116,11 @@ module offset_cal (
     // NEXT TRIAL
     assign raw_trial   = sar_code | (6'd1 << bit_index);
     assign sar_next    = decide_high ? raw_trial : sar_code;
-    assign bound_fail  = latch_target &&
-                         ((applied == high_bound && decide_high) || (applied == low_bound && decide_low));
+    assign bound_fail  = (applied == high_bound && decide_high) || (applied == low_bound && decide_low);
     assign finished    = checking && (target == LATCH_EO);
     assign fe_mean     = 6'(({1'b0, fe_even} + {1'b0, applied} + 7'd1) >> 1);
     assign zero_mean   = 6'(({1'b0, zero_even} + {1'b0, applied} + 7'd1) >> 1);
-    assign latch_index = 2'(target - LATCH_DE);
+    assign latch_index = target[1:0];  // fe and dlev searches flag the latch they ran on
     assign target_next = checking ? target + 3'd1 : target;
 
     always_comb begin

@@ -43,14 +43,15 @@ module train_seq (
 
     // Time-outs in words
     localparam logic [12:0] OFFSET_LIMIT = 13'd2048;
-    localparam logic [12:0] LOCK_LIMIT   = 13'd4000;  // from reset, shared by threshold and lock
+    localparam logic [12:0] LOCK_LIMIT   = 13'd4000;  // from the start, shared by threshold and lock
     localparam logic [12:0] PRBS_LIMIT   = 13'd4096;
     localparam logic [10:0] PRBS_CLEAN   = 11'd1024;
 
     logic [12:0] step_words;
-    logic        origin_out, step_out;
+    logic [12:0] start_words;   // words since the last start, held at 8191
+    logic        lock_out, step_out;
 
-    assign origin_out = (origin_words >= LOCK_LIMIT);
+    assign lock_out = (start_words >= LOCK_LIMIT);
 
     always_comb begin
         case (train_step)
@@ -62,7 +63,8 @@ module train_seq (
 
     // WORD COUNTERS
     // The origin counter restarts only when training is started again after a first run, so the
-    // lock time of a first run is counted from reset.
+    // lock time of a first run is counted from reset. Time-outs never use it, because a host may
+    // start long after reset.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             origin_words <= '0;
@@ -70,6 +72,16 @@ module train_seq (
             origin_words <= '0;
         end else if (origin_words != 13'h1fff) begin
             origin_words <= origin_words + 13'd1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_words <= '0;
+        end else if (start) begin
+            start_words <= '0;
+        end else if (start_words != 13'h1fff) begin
+            start_words <= start_words + 13'd1;
         end
     end
 
@@ -124,7 +136,7 @@ module train_seq (
                             step_status[3:2] <= PASSED;
                             step_status[5:4] <= RUNNING;
                             step_words       <= '0;
-                        end else if (origin_out) begin
+                        end else if (lock_out) begin
                             train_step       <= STEP_FAILED;
                             step_status[3:2] <= FAILED;
                         end
@@ -139,7 +151,7 @@ module train_seq (
                             prbs_clear       <= 1'b1;
                             locked           <= 1'b1;
                             lock_words       <= origin_words;
-                        end else if (origin_out) begin
+                        end else if (lock_out) begin
                             train_step       <= STEP_FAILED;
                             step_status[5:4] <= FAILED;
                         end
@@ -172,8 +184,10 @@ module train_seq (
         end
     end
 
-    assign adapt_enable = (train_step == STEP_THRESHOLD) || (train_step == STEP_LOCK) || (train_step == STEP_PRBS);
-    assign loop_enable  = adapt_enable || (train_step == STEP_MISSION);
+    // dlev is the reference of the phase detector, so it keeps adapting in mission mode.
+    assign adapt_enable = (train_step == STEP_THRESHOLD) || (train_step == STEP_LOCK) || (train_step == STEP_PRBS)
+                          || (train_step == STEP_MISSION);
+    assign loop_enable  = adapt_enable;
     assign full_gain    = (train_step != STEP_THRESHOLD);
     assign steady_enable = (train_step == STEP_THRESHOLD) || (train_step == STEP_LOCK);
     assign lock_enable   = (train_step == STEP_LOCK) || (train_step == STEP_PRBS) || (train_step == STEP_MISSION);

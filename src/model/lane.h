@@ -54,6 +54,9 @@ public:
     double mean_phase_ps() const { return phase_count_ ? phase_sum_ / phase_count_ : 0.0; }
     long phase_samples() const { return phase_count_; }
 
+    // Error decisions held at 0 from now on, as a blind detector.
+    void blind_errors(bool on) { settings_.errors_low = on; }
+
     // Front-end gain against the one the lane was trained at, applied to the CTLE output swing.
     void set_gain(double gain) { gain_ = gain; }
     double gain() const { return gain_; }

@@ -135,7 +135,7 @@ int main(int argc, char** argv) {
             findings.require(result.codes_at_lock.ctle == ctle, "ctle_code from the register");
             require_trims_within_one_lsb(typical, result.codes_at_lock, result.cal_dlev, findings);
             uint16_t probe = logic->read(reg::lock_probe);
-            std::printf("  error path's zero at dlev %d, lock probe passed %d with %d of 256 samples disagreeing\n",
+            std::printf("  error path's zero at dlev %d, lock probe passed %d with %d of 256 samples above the probe level\n",
                         result.cal_dlev, probe >> 15, probe & 0x1ff);
             findings.require((probe >> 15) && (probe & 0x1ff) <= probe_limit, "lock probe passed");
 
@@ -308,6 +308,24 @@ int main(int argc, char** argv) {
         cases.push_back({"mission_gain_drift_to_0p85", [&] { return gain_drift(0.85, 310); }});
         cases.push_back({"mission_gain_drift_to_1p15", [&] { return gain_drift(1.15, 320); }});
 
+        // LOSS OF LOCK
+        // Error decisions held at 0 from the freeze leave the detector without votes.
+        cases.push_back({"mission_blind_detector_flags_loss_of_lock", [&] {
+            Findings findings;
+            TrainingSettings settings = base_settings(typical, ctle);
+            with_jitter(settings, +200, 0.0, 330);
+            settings.mission_words = 1000;
+            settings.blind_in_mission = true;
+            auto logic = verilated_logic();
+            TrainingResult result = train(typical, *logic, settings, prbs31_levels());
+            report_run(result);
+            uint16_t loss = logic->read(reg::lock_loss);
+            std::printf("  lock loss register %04x\n", loss);
+            findings.require(result.mission_mode, "mission mode entered");
+            findings.require(result.lock_lost && (loss & 1), "loss of lock flagged with vote starvation");
+            return findings.failed;
+        }});
+
         // INTERPOLATOR LINES
         // Codes rise steadily at -200 ppm, so every axis step is crossed.
         cases.push_back({"one_interpolator_line_an_update", [&] {
@@ -454,7 +472,7 @@ int main(int argc, char** argv) {
                 report_run(result);
                 uint16_t probe = logic->read(reg::lock_probe);
                 std::string label = std::to_string((int)ppm) + " ppm";
-                std::printf("  %s: lock probe passed %d with %d of 256 samples disagreeing\n", label.c_str(), probe >> 15,
+                std::printf("  %s: lock probe passed %d with %d of 256 samples above the probe level\n", label.c_str(), probe >> 15,
                             probe & 0x1ff);
                 findings.require(!result.cal_fail, label + ": no cal_fail");
                 findings.require(result.locked && result.lock_words <= lock_limit_words, label + ": lock within 4000 words");
@@ -492,7 +510,7 @@ int main(int argc, char** argv) {
                 int status = logic->read(reg::status);
                 std::string label = std::to_string((int)ppm) + " ppm";
                 std::printf("  %s: step %d, integral %.4f codes a word, %zu lock probes after two passing windows, "
-                            "the least with %d of 256 samples disagreeing\n",
+                            "the least with %d of 256 samples above the probe level\n",
                             label.c_str(), result.last_step, (int16_t)logic->read(reg::integral) / 4096.0, probes.size(),
                             least);
                 findings.require(!result.cal_fail, label + ": calibration unaffected");

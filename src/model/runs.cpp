@@ -25,11 +25,6 @@ bool same_frozen_codes(const Codes& a, const Codes& b) {
     return a.cal == b.cal && a.ctle == b.ctle && a.fe_trim == b.fe_trim && a.trim == b.trim;
 }
 
-double ramped_gain(const TrainingSettings& settings, long mission_cycles) {
-    if (settings.gain_ramp_words <= 0) return settings.mission_gain;
-    double done = std::min(1.0, mission_cycles / (4.0 * settings.gain_ramp_words));
-    return 1.0 + (settings.mission_gain - 1.0) * done;
-}
 
 }
 
@@ -113,6 +108,7 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
         if (lane.outputs().mission_mode) {
             Codes trained = lane.codes();
             result.dlev_low = result.dlev_high = trained.dlev;
+            if (settings.blind_in_mission) lane.blind_errors(true);
             long mission_cycles = 0;
             auto tracked = [&]() -> const CycleRecord& {
                 lane.set_gain(ramped_gain(settings, mission_cycles++));
@@ -141,6 +137,19 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
     result.monitor_mismatches = lane.monitor_mismatches();
     result.words = lane.cycles() / 4;
     return result;
+}
+
+double ramped_gain(const TrainingSettings& settings, long mission_cycles) {
+    if (settings.gain_ramp_words <= 0) return settings.mission_gain;
+    double done = std::min(1.0, mission_cycles / (4.0 * settings.gain_ramp_words));
+    return 1.0 + (settings.mission_gain - 1.0) * done;
+}
+
+void DriftTally::add(const TrainingResult& result) {
+    long bits = result.mission_mode ? result.checked_bits : 0;
+    errors += result.errors;
+    if (fewest_bits < 0 || bits < fewest_bits) fewest_bits = bits;
+    if (result.lock_lost || !result.locked_at_end) ++lock_lost;
 }
 
 void Tally::add(const TrainingResult& result) {

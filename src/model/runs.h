@@ -50,6 +50,7 @@ struct TrainingSettings {
     bool check_in_mission = false;  // the model's PRBS check runs in mission mode, after the freeze
     double mission_gain = 1.0;   // front-end gain reached in mission mode, against the trained gain
     long gain_ramp_words = 10000;  // words from the freeze over which the gain ramps, then held
+    bool blind_in_mission = false;  // error decisions held at 0 from the freeze
     bool calibration_only = false;  // stop when offset calibration is over, codes in codes_at_end
 };
 
@@ -100,5 +101,18 @@ struct Tally {
     void add(const TrainingResult& result);
     double mean_phase_ps() const { return phase_samples ? phase_sum_ps / phase_samples : 0.0; }
 };
+
+// Gain-drift runs: errors summed, and the fewest bits counted in mission mode. A run that never
+// reached mission mode counts no bits.
+struct DriftTally {
+    long errors = 0;
+    long fewest_bits = -1;
+    long lock_lost = 0;
+
+    void add(const TrainingResult& result);
+};
+
+// Front-end gain after mission_cycles clk_2g cycles of mission mode.
+double ramped_gain(const TrainingSettings& settings, long mission_cycles);
 
 }
