@@ -322,6 +322,53 @@ TEST(model, tally_picks_worst_in_both_orders) {
     }
 }
 
+TEST(model, drift_tally_sums_errors_and_takes_fewest_bits_in_both_orders) {
+    TrainingResult low, high;
+    low.locked = high.locked = low.locked_at_end = high.locked_at_end = true;
+    low.mission_mode = high.mission_mode = true;
+    low.checked_bits = 1000040;
+    high.checked_bits = 2000000;
+    low.errors = 3;
+    high.errors = 0;
+    high.lock_lost = true;
+    DriftTally forward, backward;
+    forward.add(low);
+    forward.add(high);
+    backward.add(high);
+    backward.add(low);
+    for (const DriftTally* tally : {&forward, &backward}) {
+        ASSERT_TRUE(tally->errors == 3) << "errors summed";
+        ASSERT_TRUE(tally->fewest_bits == 1000040) << "fewest bits";
+        ASSERT_TRUE(tally->lock_lost == 1) << "one run lost lock";
+    }
+}
+
+TEST(model, drift_run_outside_mission_counts_no_bits) {
+    TrainingResult trained, stuck;
+    trained.locked = trained.locked_at_end = trained.mission_mode = true;
+    trained.checked_bits = 1200000;
+    stuck.locked = stuck.locked_at_end = true;
+    stuck.checked_bits = 1200000;  // counted before a freeze that never came
+    DriftTally tally;
+    tally.add(trained);
+    tally.add(stuck);
+    ASSERT_TRUE(tally.fewest_bits == 0) << "a run outside mission mode counts nothing";
+    DriftTally none;
+    ASSERT_TRUE(none.fewest_bits < 0) << "no run fails the bits row";
+}
+
+TEST(model, gain_ramp_reaches_its_end_and_holds) {
+    TrainingSettings settings;
+    settings.gain_ramp_words = 10000;
+    settings.mission_gain = 0.85;
+    ASSERT_NEAR(ramped_gain(settings, 0), 1.0, 1e-12) << "trained gain at the freeze";
+    ASSERT_NEAR(ramped_gain(settings, 4 * 5000), 0.925, 1e-12) << "halfway";
+    ASSERT_NEAR(ramped_gain(settings, 4 * 10000), 0.85, 1e-12) << "end of the ramp";
+    ASSERT_NEAR(ramped_gain(settings, 4 * 30000), 0.85, 1e-12) << "held";
+    settings.mission_gain = 1.15;
+    ASSERT_NEAR(ramped_gain(settings, 4 * 2500), 1.0375, 1e-12) << "rising ramp";
+}
+
 TEST(model, sweep_picks_best_code_in_both_orders) {
     Params params = small_params();
     params.response[2].mv = {0, 5, 30, 5, 0};

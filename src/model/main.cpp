@@ -23,6 +23,8 @@ constexpr double noise_mv = 1.0;
 constexpr double target_rate = 1e-12;
 constexpr long check_bits = 1000000;
 constexpr long timeout_words = 8000;  // twice the lock limit, so a run that never locks fails the row
+constexpr double drift_gains[] = {0.85, 1.15};
+constexpr long drift_ramp_words = 10000;
 
 double cpu_seconds() { return (double)std::clock() / CLOCKS_PER_SEC; }
 
@@ -45,6 +47,7 @@ int bench(const std::string& path) {
     Tally tally;
     Codes trained;
     long violations = 0;
+    long outside_mission = 0;
     int index = 0;
     for (double ppm : offsets_ppm) {
         for (int phase = 0; phase < start_phases; ++phase, ++index) {
@@ -62,18 +65,50 @@ int bench(const std::string& path) {
             settings.prbs31 = true;
             settings.timeout_words = timeout_words;
             settings.check_bits = check_bits;
+            settings.check_in_mission = true;
 
             auto logic = verilated_logic();
             TrainingResult result = train(params, *logic, settings, prbs31_levels());
             tally.add(result);
+            if (!result.mission_mode) ++outside_mission;
             violations += result.pi_violations;
             if (index == 0) trained = result.codes_at_lock;
-            if (!result.locked || result.errors || result.pi_violations)
-                std::printf("run: %+.0f ppm phase %d: locked %d at %ld words, step %d, %ld errors in %ld bits, "
+            if (!result.locked || !result.mission_mode || result.errors || result.pi_violations)
+                std::printf("run: %+.0f ppm phase %d: locked %d at %ld words, step %d, mission %d, %ld errors in %ld bits, "
                             "%d interpolator step violations\n",
-                            ppm, phase, result.locked, result.lock_words, result.last_step, result.errors,
-                            result.checked_bits, result.pi_violations);
+                            ppm, phase, result.locked, result.lock_words, result.last_step, result.mission_mode,
+                            result.errors, result.checked_bits, result.pi_violations);
         }
+    }
+
+    // GAIN DRIFT
+    // One run at each offset from start phase 0, the gain ramped after the freeze to 0.85 at
+    // +200 ppm and to 1.15 at -200 ppm.
+    DriftTally drift;
+    for (int i = 0; i < 2; ++i) {
+        TrainingSettings settings;
+        SourceSettings& source = settings.lane.source;
+        source.ui_ps = params.ui_ps;
+        source.ppm = offsets_ppm[i];
+        source.sj_ui_pp = sj_ui_pp;
+        source.sj_hz = sj_hz;
+        settings.lane.noise_mv = noise_mv;
+        settings.lane.noise_seed = 6000 + i;
+        settings.ctle_code = ctle;
+        settings.prbs31 = true;
+        settings.timeout_words = timeout_words;
+        settings.check_bits = check_bits;
+        settings.check_in_mission = true;
+        settings.mission_gain = drift_gains[i];
+        settings.gain_ramp_words = drift_ramp_words;
+
+        auto logic = verilated_logic();
+        TrainingResult result = train(params, *logic, settings, prbs31_levels());
+        drift.add(result);
+        std::printf("drift: gain %.2f at %+.0f ppm: locked %d at %ld words, mission %d, %ld errors in %ld bits, "
+                    "dlev %d to %d, trims and ctle_code held %d, lock lost %d\n",
+                    drift_gains[i], offsets_ppm[i], result.locked, result.lock_words, result.mission_mode, result.errors,
+                    result.checked_bits, result.dlev_low, result.dlev_high, result.codes_held, result.lock_lost);
     }
 
     // MARGIN
@@ -97,6 +132,10 @@ int bench(const std::string& path) {
     std::printf("sampling_phase_ps = %.2f\n", phase);
     std::printf("unlocked_runs = %ld\n", tally.unlocked);
     std::printf("interpolator_step_violations = %ld\n", violations);
+    std::printf("runs_outside_mission = %ld\n", outside_mission);
+    std::printf("drift_errors = %ld\n", drift.errors);
+    std::printf("drift_bits = %ld\n", drift.fewest_bits);
+    std::printf("drift_lock_lost = %ld\n", drift.lock_lost);
     std::printf("cpu_seconds = %.1f\n", cpu_seconds());
     std::printf("note: margin_ui is an estimate at 1e-12 from the statistical eye, assuming %.2f UI rms random "
                 "jitter and %.1f mV rms noise\n", rj_ui, noise_mv);
