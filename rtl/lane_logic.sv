@@ -52,7 +52,7 @@ module lane_logic (
 
     // Detector
     logic signed [6:0] word_votes, word_levels;
-    logic [5:0]        word_nonzero, word_above;
+    logic [5:0]        word_nonzero, word_above, word_below;
     logic signed [6:0] loop_votes;
 
     // Sequence
@@ -75,10 +75,10 @@ module lane_logic (
 
     // Lock and PRBS
     logic                dlev_steady, window_pass, lock_seen;
-    logic                probe_enable, probe_level, probe_hold, probe_pass;
+    logic                probe_enable, probe_level, probe_upper, probe_hold, probe_pass;
     logic                watch_enable, starved, clamped, lock_lost;
-    logic [5:0]          probe_code;
-    logic signed [9:0]   probe_wide;           // twice the probe code, before the clamp
+    logic [5:0]          probe_low, probe_high, probe_code;
+    logic signed [9:0]   probe_wide;           // twice the upper probe code, before the clamp
     logic [8:0]          probe_count;
     logic [10:0]         last_nonzero, clean_words;
     logic signed [11:0]  last_votes;
@@ -240,7 +240,8 @@ module lane_logic (
         .word_votes   (word_votes),
         .word_nonzero  (word_nonzero),
         .word_levels   (word_levels),
-        .word_above    (word_above)
+        .word_above    (word_above),
+        .word_below    (word_below)
     );
 
     // TRAINING SEQUENCE
@@ -304,22 +305,27 @@ module lane_logic (
     );
 
     // ERROR THRESHOLD
-    // The lock probe sets dlev half again as far above the error path's zero as the adapted
-    // level, so it scales with the eye. Halfway below the adapted level let the false lock of a
-    // reversed interpolator pass, whose dlev sits only a few codes above the zero.
+    // The lock probe levels sit halfway between the error path's zero and the adapted level, and
+    // half again as far above the zero as the adapted level, so both scale with the eye.
     assign probe_wide = 10'(3 * {4'd0, dlev_trained}) - {4'd0, dlev_found} + 10'sd1;
 
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
-            probe_code <= 6'd63;
-        end else if (probe_wide < 0) begin
-            probe_code <= 6'd0;
-        end else if (probe_wide > 10'sd127) begin
-            probe_code <= 6'd63;
+            probe_low  <= 6'd32;
+            probe_high <= 6'd63;
         end else begin
-            probe_code <= 6'(probe_wide >>> 1);
+            probe_low <= 6'(({1'b0, dlev_found} + {1'b0, dlev_trained} + 7'd1) >> 1);
+            if (probe_wide < 0) begin
+                probe_high <= 6'd0;
+            end else if (probe_wide > 10'sd127) begin
+                probe_high <= 6'd63;
+            end else begin
+                probe_high <= 6'(probe_wide >>> 1);
+            end
         end
     end
+
+    assign probe_code = probe_upper ? probe_high : probe_low;
 
     dlev_adapt u_dlev (
         .clk         (clk_word),
@@ -378,12 +384,14 @@ module lane_logic (
         .word_votes    (word_votes),
         .word_nonzero  (word_nonzero),
         .word_above    (word_above),
+        .word_below    (word_below),
         .integral      (integral),
         .ki_shift      (ki_q),
         .lock_bound    (bound_q),
         .dlev          (dlev_trained),
         .dlev_steady   (dlev_steady),
         .probe_level   (probe_level),
+        .probe_upper   (probe_upper),
         .probe_hold    (probe_hold),
         .window_pass   (window_pass),
         .lock_seen     (lock_seen),

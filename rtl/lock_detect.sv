@@ -11,16 +11,18 @@ module lock_detect #(
     input  logic signed [6:0]          word_votes,
     input  logic [5:0]                 word_nonzero,
     input  logic [5:0]                 word_above,      // ones that also cleared dlev
+    input  logic [5:0]                 word_below,      // ones under dlev
     input  logic signed [FRACTION+2:0] integral,
     input  logic [3:0]                 ki_shift,
     input  logic [7:0]                 lock_bound,      // integral travel allowed in a window, in integral steps
     input  logic [5:0]                 dlev,            // trained code, not the one the probe drives
     output logic                       dlev_steady,     // within +-1 code of its reference for 256 words
-    output logic                       probe_level,     // dlev driven above the adapted level
+    output logic                       probe_level,     // dlev driven at a probe level
+    output logic                       probe_upper,     // the upper probe level, else the lower
     output logic                       probe_hold,      // loop votes and dlev adaptation held
     output logic                       window_pass,
     output logic                       lock_seen,       // two windows in a row and then the probe passed
-    output logic [8:0]                 probe_count,     // ones above the probe level in the last probe
+    output logic [8:0]                 probe_count,     // ones on the wrong side of the probe levels
     output logic                       probe_pass,
     output logic [10:0]                last_nonzero,
     output logic signed [11:0]         last_votes,
@@ -39,8 +41,9 @@ module lock_detect #(
     // while a blind detector gives under one.
     localparam logic [10:0] VOTE_FLOOR = 11'd16;
 
-    // Eye probe: the wait covers the sampler-to-logic latency as in offset calibration, and
-    // 256 samples are counted, of which at most PROBE_LIMIT may be ones above the probe level.
+    // Eye probe: at each level the wait covers the sampler-to-logic latency as in offset
+    // calibration, and 256 samples are counted. At most PROBE_LIMIT ones may lie under the lower
+    // level or above the upper one, both levels taken together.
     localparam logic [3:0] PROBE_SETTLE = 4'd6;
     localparam logic [3:0] PROBE_WORDS  = 4'd8;
     localparam logic [8:0] PROBE_LIMIT  = 9'd8;
@@ -96,7 +99,7 @@ module lock_detect #(
 
     probe_state_t probe_state;
     logic [3:0]   probe_timer;
-    logic [8:0]   above_total;
+    logic [8:0]   probe_total;
     logic         probe_start;
 
     assign votes_total      = window_votes + 12'(word_votes);
@@ -117,7 +120,7 @@ module lock_detect #(
 
     // The second pass in a row starts the probe while lock is still to be declared.
     assign probe_start    = (window_words == 5'd31) && pass_now && (passes != 2'd0) && probe_enable && !lock_seen;
-    assign above_total    = probe_count + 9'(word_above);
+    assign probe_total    = probe_count + 9'(probe_upper ? word_above : word_below);
     assign probe_level    = (probe_state == PROBE_SETTLING) || (probe_state == PROBE_COUNTING);
     assign probe_hold     = (probe_state != PROBE_OFF);
 
@@ -135,6 +138,7 @@ module lock_detect #(
             last_votes     <= '0;
             last_travel    <= '0;
             probe_state    <= PROBE_OFF;
+            probe_upper    <= 1'b0;
             probe_timer    <= '0;
             probe_count    <= '0;
             probe_pass     <= 1'b0;
@@ -148,28 +152,35 @@ module lock_detect #(
             passes         <= '0;
             lock_seen      <= 1'b0;
             probe_state    <= PROBE_OFF;
+            probe_upper    <= 1'b0;
             probe_timer    <= '0;
         end else if (probe_hold) begin
             // EYE PROBE
-            // In a true lock the ones gather around the adapted dlev, and hardly any clears a
-            // level half again as high. Where the data latches sample the transitions, as at the
-            // detector's second zero crossing, the ones split between near zero and the full
-            // level, dlev settles between them, and the full-level half clears the probe.
+            // In a true lock the ones gather around the adapted dlev, so hardly any lies under
+            // the lower level or over the upper one. A loop that samples the transitions puts
+            // about half the ones near zero, under the lower level while dlev is still high.
+            // At the detector's second zero crossing dlev settles low between the ones near zero
+            // and those at the full level, and the full-level half clears the upper level.
             probe_timer <= probe_timer + 4'd1;
             case (probe_state)
                 PROBE_SETTLING: begin
                     if (probe_timer == PROBE_SETTLE - 4'd1) begin
                         probe_state <= PROBE_COUNTING;
                         probe_timer <= '0;
-                        probe_count <= '0;
                     end
                 end
                 PROBE_COUNTING: begin
-                    probe_count <= above_total;
+                    probe_count <= probe_total;
                     if (probe_timer == PROBE_WORDS - 4'd1) begin
-                        probe_state <= PROBE_RESTORING;
                         probe_timer <= '0;
-                        probe_pass  <= (above_total <= PROBE_LIMIT);
+                        if (!probe_upper) begin
+                            probe_state <= PROBE_SETTLING;
+                            probe_upper <= 1'b1;
+                        end else begin
+                            probe_state <= PROBE_RESTORING;
+                            probe_upper <= 1'b0;
+                            probe_pass  <= (probe_total <= PROBE_LIMIT);
+                        end
                     end
                 end
                 default: begin
@@ -208,6 +219,7 @@ module lock_detect #(
                 if (probe_start) begin
                     probe_state <= PROBE_SETTLING;
                     probe_timer <= '0;
+                    probe_count <= '0;
                 end
             end else begin
                 window_votes   <= votes_total;

@@ -7,7 +7,8 @@ module mm_detector (
     output logic signed [6:0] word_votes,    // sum of d(k-1)e(k) - d(k)e(k-1) over pairs with both d = 1
     output logic [5:0]        word_nonzero,  // pairs with a nonzero vote
     output logic signed [6:0] word_levels,   // e = 1 counts +1, e = 0 counts -1, on samples with d = 1
-    output logic [5:0]        word_above     // samples with d = 1 and e = 1
+    output logic [5:0]        word_above,    // samples with d = 1 and e = 1
+    output logic [5:0]        word_below     // samples with d = 1 and e = 0
 );
 
     logic        last_data, last_err;
@@ -50,6 +51,7 @@ module mm_detector (
             word_nonzero  <= '0;
             word_levels   <= '0;
             word_above    <= '0;
+            word_below    <= '0;
         end else begin
             last_data     <= data_word[31];
             last_err      <= err_word[31];
@@ -57,6 +59,7 @@ module mm_detector (
             word_nonzero  <= up_count + down_count;
             word_levels   <= $signed({1'b0, above_count}) - $signed({1'b0, below_count});
             word_above    <= above_count;
+            word_below    <= below_count;
         end
     end
 
