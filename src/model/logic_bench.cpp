@@ -21,7 +21,7 @@ constexpr long check_bits = 100000;
 constexpr long drift_bits = 400000;  // 12,500 words from the freeze, past the 10,000-word ramp
 constexpr int range_low = 8;       // TRIM_RANGE at reset
 constexpr int range_high = 56;
-constexpr int probe_limit = 8;     // disagreements a lock probe allows in 256 samples
+constexpr int probe_limit = 8;     // ones outside the probe levels that a lock probe allows
 
 struct Case {
     std::string name;
@@ -135,7 +135,7 @@ int main(int argc, char** argv) {
             findings.require(result.codes_at_lock.ctle == ctle, "ctle_code from the register");
             require_trims_within_one_lsb(typical, result.codes_at_lock, result.cal_dlev, findings);
             uint16_t probe = logic->read(reg::lock_probe);
-            std::printf("  error path's zero at dlev %d, lock probe passed %d with %d of 256 samples above the probe level\n",
+            std::printf("  error path's zero at dlev %d, lock probe passed %d with %d ones outside the probe levels\n",
                         result.cal_dlev, probe >> 15, probe & 0x1ff);
             findings.require((probe >> 15) && (probe & 0x1ff) <= probe_limit, "lock probe passed");
 
@@ -472,7 +472,7 @@ int main(int argc, char** argv) {
                 report_run(result);
                 uint16_t probe = logic->read(reg::lock_probe);
                 std::string label = std::to_string((int)ppm) + " ppm";
-                std::printf("  %s: lock probe passed %d with %d of 256 samples above the probe level\n", label.c_str(), probe >> 15,
+                std::printf("  %s: lock probe passed %d with %d ones outside the probe levels\n", label.c_str(), probe >> 15,
                             probe & 0x1ff);
                 findings.require(!result.cal_fail, label + ": no cal_fail");
                 findings.require(result.locked && result.lock_words <= lock_limit_words, label + ": lock within 4000 words");
@@ -484,7 +484,8 @@ int main(int argc, char** argv) {
         // REVERSED INTERPOLATOR
         // Instants that fall with code turn the loop's sign, and it settles half a UI from the eye
         // centre on the detector's second zero crossing, where it tracks the frequency offset and
-        // passes the loop-state windows. The lock probe finds the ones there near zero.
+        // passes the loop-state windows. The lock probe finds half the ones there above its upper
+        // level.
         cases.push_back({"reversed_interpolator_never_locks", [&] {
             Findings findings;
             Params params = read_params(sibling(path, "tt_reversed_pi.params"));
@@ -493,7 +494,7 @@ int main(int argc, char** argv) {
                 with_jitter(settings, ppm, 0.0, 500);
                 settings.timeout_words = lock_limit_words + 2000;
                 bool ever_locked = false;
-                std::vector<int> probes;  // disagreements of each finished probe
+                std::vector<int> probes;  // count of each finished probe
                 int count = 0;
                 auto logic = verilated_logic();
                 Logic* handle = logic.get();
@@ -510,7 +511,7 @@ int main(int argc, char** argv) {
                 int status = logic->read(reg::status);
                 std::string label = std::to_string((int)ppm) + " ppm";
                 std::printf("  %s: step %d, integral %.4f codes a word, %zu lock probes after two passing windows, "
-                            "the least with %d of 256 samples above the probe level\n",
+                            "the least with %d ones outside the probe levels\n",
                             label.c_str(), result.last_step, (int16_t)logic->read(reg::integral) / 4096.0, probes.size(),
                             least);
                 findings.require(!result.cal_fail, label + ": calibration unaffected");
