@@ -431,7 +431,7 @@ module logic_tb;
         read_register(LOCK_WORDS, lock_time);
         read_register(STATUS, status);
         read_register(LOCK_PROBE, probe);
-        $display("training at %0.0f ppm: step %0d, status %h, lock at %0d words, dlev %0d, pi_code %0d, probe %0d disagreeing",
+        $display("training at %0.0f ppm: step %0d, status %h, lock at %0d words, dlev %0d, pi_code %0d, probe %0d ones outside its levels",
                  offset_ppm, train_step, status, lock_time, dlev, pi_code, probe[8:0]);
         expect_true(probe[15] && probe[8:0] <= 9'd8, $sformatf("lock probe at %0.0f ppm passed", offset_ppm));
         expect_true(mission_mode && locked && prbs_ok && !train_fail,

@@ -95,8 +95,11 @@ Addresses not listed read as zero. Code registers marked "idle" are loaded into 
 | 0x17 | DLEV_ZERO | write, read | 5:0 | 32 | dlev code driven from the start of offset calibration until the error path's zero is searched |
 | 0x18 | DLEV_FOUND | read | 5:0 | 32 | error path's zero found by offset calibration, the rounded-up mean of ZERO_SPLIT. dlev is held there through the latch trim searches and adapts from it |
 | 0x19 | ZERO_SPLIT | read | 5:0, 13:8 | 32 | dlev code of zero threshold found on the even and on the odd error latch |
-| 0x1a | LOCK_PROBE | read | 8:0 | 0 | samples whose d and e differed in the last lock probe, of 256 |
+| 0x1a | LOCK_PROBE | read | 8:0 | 0 | ones under the lower probe level or above the upper one in the last lock probe, 256 samples at each level |
 | | | | 15 | 0 | the last lock probe passed |
+| 0x1b | LOCK_LOSS | read | 0 | 0 | vote starvation since lock was declared |
+| | | | 1 | 0 | integral at its clamp since lock was declared |
+| | | | 15 | 0 | lock_lost, either of the two |
 
 ## Training
 
@@ -106,13 +109,15 @@ Training starts when 1 is written to the start bit. A start written while traini
 |---|---|---|---|---|
 | 0 | idle | codes hold their reset or written values | start written | none |
 | 1 | offset calibration | cal on, ctle_code loaded, fe_trim, the error path's zero and the latch trims searched | all eight searches ended and no latch raised cal_fail | 2048 words from the step's start |
-| 2 | threshold and phase | dlev adapts, loop on at the acquisition gain | dlev within +-1 code of one value for 256 words | 4000 words from reset, shared with step 3 |
+| 2 | threshold and phase | dlev adapts, loop on at the acquisition gain | dlev within +-1 code of one value for 256 words | 4000 words from the start, shared with step 3 |
 | 3 | lock | loop at full gain, lock windows run | two lock windows in a row pass, then the lock probe passes | as step 2 |
 | 4 | PRBS check | checker runs, error count cleared at entry | 1024 error-free words in a row (prbs_ok) | 4096 words from the step's start |
-| 5 | mission | trims, dlev and ctle_code frozen, loop keeps tracking | | none |
+| 5 | mission | trims, fe_trim and ctle_code frozen, loop and dlev keep tracking | | none |
 | 7 | failed | codes hold | | |
 
-The lane stays in step 4 after prbs_ok until mission_request is set, and moves to step 5 on the next clock once both hold. Lock time is counted in words from reset. A restart clears the count, so a second run is timed from its own start.
+The lane stays in step 4 after prbs_ok until mission_request is set, and moves to step 5 on the next clock once both hold.
+
+Every start clears the step counter and a counter of words since the start, and the shared time-out of steps 2 and 3 is taken from the latter. A host may therefore start training at any time after reset. Lock time (LOCK_WORDS) is still counted from reset for a first run, because the benches start at reset, and from its own start for a later run. Both counters hold at 8191.
 
 ## Offset calibration
 
@@ -130,7 +135,7 @@ dlev sits in dlev_adapt. offset_cal writes it on the same clk_word edge as a tri
 
 Each search is a six-bit successive approximation. A trial code is written and the count waits 6 words, which covers 4 words of sampler-to-logic latency and the 2 words that the gearbox and the clk_word input registers add. Only then are 64 decisions of that latch counted, 16 a word over 4 words. More than 32 ones keep the trial bit. The latch trims are clamped to the TRIM_RANGE bounds before every write, because beyond them a trim overpowers the reading pair. fe_trim and dlev search all 64 codes.
 
-After the last bit the result is written and counted once more. If a latch trim sits at its high bound and still gives more than 32 ones, or at its low bound with fewer than 32, cal_fail is raised and the latch is flagged in CAL_RESULT. An offset that one latch of a pair cannot reach is shared by both through the mean, so a latch 130 mV off in the testbench flags both latches of its pair. A search costs 7 measurements of 10 words and a decision word, so the whole step takes about 620 words.
+After the last bit the result is written and counted once more. If the result sits at its high bound and the latch still gives more than 32 ones, or at its low bound with fewer than 32, cal_fail is raised and the latch is flagged in CAL_RESULT. This holds for all eight searches. The bounds are those of TRIM_RANGE for the latch trims and codes 0 and 63 for fe_trim and dlev. A front-end offset beyond the fe_trim DAC flags the data latch it was searched on, and an error path's zero beyond the dlev DAC flags the error latch. An offset that one latch of a pair cannot reach is shared by both through the mean, so a latch 130 mV off in the testbench flags both latches of its pair. A search costs 7 measurements of 10 words and a decision word, so the whole step takes about 620 words.
 
 ## Phase detector
 
@@ -168,7 +173,7 @@ In step 2 the proportional step is 2^-3 code, which keeps the phase quieter whil
 
 Lock is judged on the loop state over a window of 32 words that restarts at every window end. A window passes when all of the following hold:
 
-- at least 64 pairs gave a nonzero vote,
+- at least 16 pairs gave a nonzero vote (VOTE_FLOOR),
 - the vote sum is within 1/8 of the number of nonzero votes,
 - the integral moved by at most LOCK_BOUND integral steps between the window's ends,
 - dlev stayed within +-1 code of its value at the window's start.
@@ -177,17 +182,45 @@ When two windows in a row pass in step 3, the lock probe runs, and lock is decla
 
 The integral bound follows from the jitter and the loop gains (DR13). Over a 32-word window, following 0.3 UIpp at 1 MHz moves the integral by up to 7.6e-4 x 32 = 0.024 codes a word, which is 6.2 integral steps. The bang-bang limit cycle has a period of about 2D words, so within a window the integral also swings by about D = 6 steps. We set the bound to 16 steps (256 LSB, 0.0625 codes a word), which covers both with some margin. While the loop is still pulling in frequency the integral moves up to 32 steps a window, so the bound rejects any window in which the integral still ramps at more than half its full rate.
 
+### Vote floor
+
+The floor was 64 votes when the window was 256 words long, and it was kept when the window became 32 words. We derived it again for the 32-word window at the least eye that the specification allows (50 mVppd at the data-latch input), where the ones crowd into the fewest dlev codes.
+
+- A window holds 1024 pairs of adjacent samples. With PRBS31 a quarter of them are two ones, so about 256 pairs can vote, with a spread of about 14.
+- A pair votes when its two ones fall on opposite sides of dlev. With a fraction q of the ones above dlev, and the two levels taken as independent, the window gives about 256 x 2q(1 - q) votes, which is 128 at q = 1/2.
+- The sign-sign LMS holds dlev at the median of the ones on average, but the driven code is whole, so q is set by how many ones lie within one code of the median. At the least eye the error buffer's gain of 0.6 puts the lowest one 15 mV above the error path's zero, and the adapted dlev sits only 4 to 5 codes above it (tests/cases/tt_eye_50mv.params). Where 40% of the ones share one code, q at the next code is 0.1 or 0.9, which still gives 2q(1 - q) = 0.18 and about 46 votes, with a spread of about 6.
+- A blind detector gives 0 to 0.5 votes a window, so a floor of 16 is never reached by chance (Poisson with a mean of 0.5, below 1e-17 a window).
+- The reversed-interpolator false lock gives 110 to 229 votes, more than a true lock, so no floor separates it. The lock probe does.
+
+The logic bench's parameters gave these counts over 16 runs each (+200 and -200 ppm, 0.3 UIpp at 1 MHz, 1 mV of noise, PRBS31, about 5500 windows after lock each), on the RTL of this tree:
+
+| Parameters | Median | 5th percentile | 1st percentile | Windows under 16 | Windows under 64 |
+|---|---|---|---|---|---|
+| tests/cases/tt_eye_50mv.params | 95 | 64 | 45 | 6 | about 5% |
+| tests/cases/tt.params | 72 | 40 | 19 | 30 | about 40% |
+
+We set the floor to 16. It lies five spreads under the analytic 46 at the least eye, and more than 30 times over a blind detector. The larger eye of tests/cases/tt.params gives fewer votes because its ones sit in tighter groups, and the floor still leaves more than 99% of its windows passing on this test, where 64 failed about 40% of them. The vote balance (1/8 of the nonzero votes) is now the test that fails most often.
+
 ### Lock probe
 
-The Mueller-Muller characteristic has a second zero crossing half a UI from the lock point, where the data latches sample the transitions. A loop whose interpolator turns the wrong way (the I clock inverted) is stable there. We traced it on the model with tests/cases/tt_reversed_pi.params at +-200 ppm with 0.3 UIpp at 1 MHz and at 0 ppm. The loop does not run away. The data latches settle 13.6 ps (median) after the bit edge against 46 ps in a true lock, the integral holds the frequency offset (0.15 to 0.27 codes a word) and the phase accumulator moves by it, exactly as in a true lock. The vote sums balance, the windows hold 110 to 220 nonzero votes against 68 to 90 in a true lock, and the integral moves 0 to 208 LSB a window, so the windows pass as often as in a true lock, and the logic without the probe declared lock at 1043 to 2982 words. dlev settled 3 to 5 codes above the error path's zero against 18 to 19 in a true lock, but at the transitions half of the ones lie near zero and half near the full level, so their median has no fixed place. Every figure of the loop state, the integral drift included, is the same as a true lock's, and no bound on them can reject this point.
+The Mueller-Muller characteristic has a second zero crossing half a UI from the lock point, where the data latches sample the transitions. A loop whose interpolator turns the wrong way (the I clock inverted) is stable there. We traced it on the model with tests/cases/tt_reversed_pi.params at +-200 ppm with 0.3 UIpp at 1 MHz and at 0 ppm. The loop does not run away. The data latches settle 13.6 ps (median) after the bit edge against 46 ps in a true lock, the integral holds the frequency offset (0.15 to 0.27 codes a word) and the phase accumulator moves by it, exactly as in a true lock. The vote sums balance, the windows hold 110 to 220 nonzero votes against 68 to 90 in a true lock, and the integral moves 0 to 208 LSB a window, so the windows pass as often as in a true lock. dlev settles 3 to 5 codes above the error path's zero against 18 to 19 in a true lock. At the transitions half of the ones lie near zero and half near the full level, and the LMS leaves dlev between the two groups. No bound on the loop state can reject this point.
 
-What differs is the eye. The probe drives dlev PROBE_STEP = 5 codes (about 23 mV) above the error path's zero, holds the loop's votes and the threshold adaptation, waits the 6 words of latency that calibration waits, and counts over 8 words the samples whose d and e differ (256 samples). Then dlev goes back to its adapted code, the hold stays on for another 6 words so that no vote or LMS step is taken on decisions made at the probe level, and the windows start again. The loop coasts on its integral for the 20 words, which at the jitter's peak slope of 0.060 codes a word moves the phase by at most 1.2 codes.
+What differs is the eye. The probe holds the loop's votes and the threshold adaptation and drives dlev at two levels in turn, each set from the adapted dlev (dlev_trained) and the error path's zero (DLEV_FOUND):
 
-In an open eye no 1 lies below 23 mV, because the specification's least eye of 50 mVppd puts a 1 at least 25 mV above zero, and d and e then agree. At the transitions a 1 decided near zero stays below the probe level, so about half the ones disagree. The probe passes with at most 8 disagreements. In the model runs a true lock gave 0 in every probe, and the reversed interpolator gave 38 to 107 over 152 probes in eight runs (+-200 ppm, four jitter phases each) and never fewer than 17 in the logic bench. With the interpolator's I clock inverted in the schematic, the model bench at tt left all 128 of its runs unlocked. The probe adds about 20 words to the lock time.
+| Level | Code | Ones counted |
+|---|---|---|
+| lower | halfway from the zero to the adapted dlev, rounded up | ones under the level (d = 1, e = 0) |
+| upper | half again as far above the zero as the adapted dlev, at most 63 | ones above the level (d = 1, e = 1) |
+
+At each level the probe waits the 6 words of latency that calibration waits and counts over 8 words (256 samples). Then dlev goes back to its adapted code, and the hold stays on for another 6 words so that no vote or LMS step is taken on decisions made at a probe level. The probe passes when at most 8 ones were counted at both levels together. The loop coasts on its integral for the 34 words, which at the jitter's peak slope of 0.060 codes a word moves the phase by at most 2 codes.
+
+In a true lock the ones gather around the adapted dlev, and few lie under half of it or over one and a half times it. Both counts are tails of the same spread, so the probe scales with the eye, and the specification's least eye passes (tests/cases/tt_eye_50mv.params: 0 ones counted, with dlev 4 to 5 codes above the zero). At the second zero crossing dlev sits low, between the two groups of ones, and the full-level group clears the upper level. A loop that slips cycles, with the phase turning through the eye while dlev still sits at the level of a true lock, samples many transitions, whose ones fall under the lower level.
+
+Each level alone missed one of these. With the lower level alone the reversed interpolator locked in the logic bench, because its low dlev puts the lower level only 2 codes above the zero. With the upper level alone a loop on the same tables locked in 5 of 16 runs while slipping cycles, at dlev 46 to 49. With both, the reversed interpolator counted at least 81 ones in every probe of the logic bench and never locked in 32 runs, while the true locks counted 0. An earlier probe at a fixed 5 codes above the zero rejected a true lock at the least eye with 69 and 72 ones under it.
 
 ### Window statistics
 
-The vote balance is the test that fails most often under jitter. About 110 nonzero votes a window have a random spread of about 10 against a bound of 14, and following the jitter biases the votes further. In the testbench about half the windows fail after lock, yet two passing windows in a row still come soon enough for lock well within 4000 words. The windows keep running after lock, and LOCK_NONZERO, LOCK_VOTES and LOCK_TRAVEL show their state, but bit 15 of LOCK_NONZERO is not a dependable live lock flag.
+The vote balance is the test that fails most often under jitter. About 110 nonzero votes a window have a random spread of about 10 against a bound of 14, and following the jitter biases the votes further. In the testbench about half the windows fail after lock, yet two passing windows in a row still come soon enough for lock well within 4000 words. The windows keep running after lock, and LOCK_NONZERO, LOCK_VOTES and LOCK_TRAVEL show their state, but bit 15 of LOCK_NONZERO is not a dependable live lock flag. LOCK_LOSS is the flag to watch (Mission mode).
 
 ## PRBS check
 
@@ -195,7 +228,16 @@ The checker predicts each bit of the word from the bits 7 and 6 (PRBS7, x^7 + x^
 
 ## Mission mode
 
-In mission mode the trims, dlev and ctle_code hold their trained values. Writes to CTLE still change the register but not the output until training is started again. The loop keeps tracking at the lock gain, the PRBS checker keeps counting, and the lock windows keep running as a live indicator. With dlev frozen, the phase detector only votes on pairs of ones that straddle it, so its gain depends on how widely the data-latch levels spread around the frozen dlev.
+In mission mode the latch trims, fe_trim and ctle_code hold their trained values. Writes to CTLE still change the register but not the output until training is started again. The loop keeps tracking at the lock gain, the PRBS checker keeps counting, and the lock windows keep running.
+
+dlev keeps adapting at its LMS rate, because it is the reference of the phase detector. The detector votes only on pairs of ones that straddle dlev, so a frozen dlev starves it as soon as the eye moves. With dlev frozen, the logic bench's case mission_gain_drift_to_0p85 (front-end gain ramped to 0.85 over 10,000 words after the freeze, +200 ppm with the jitter) gave 103,294 PRBS31 errors in 400,003 bits on tests/cases/tt.params, and 0 once dlev tracked. At 2^-7 code a sample dlev can move about one code in 8 words, so it follows the eye's drift with temperature and supply, and it is far too slow to follow the 2 GHz step load.
+
+LOCK_LOSS is cleared at every start and raised in steps 4 and 5 by either cause below. Both stay set until training is started again.
+
+- Vote starvation: four windows in a row with fewer nonzero votes than the floor of 16. A true lock on the logic bench's parameters leaves up to one window in 200 under the floor (Vote floor), so a single window would give false alarms.
+- Integral at its clamp: the integral register at +4 or -4 codes a word, which a loop that tracks +-200 ppm never reaches.
+
+The flag does not clear `locked` or change the step.
 
 ## Verification
 
@@ -204,7 +246,7 @@ These runs were made on the RTL as it stands:
 | Run | Command | Result |
 |---|---|---|
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | no warning, no waiver |
-| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5533 cells and 978 flops |
+| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5638 cells and 1008 flops |
 | reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
 | functional | `make rtl-test` (Icarus 13, about 50 s) | 24 passed, 0 failed |
 | training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
@@ -229,10 +271,10 @@ The figures of the last `make rtl-test`:
 | Case | Figure |
 |---|---|
 | offset | step 1 ended 622 words after the start write, zeros found at dlev 34 and 46 against 34.2 and 46.1, dlev held at 40, residuals -1.60, -1.50, -1.70 and -1.60 mV against 1.9 mV a code |
-| plus | lock at 1229 words from reset, lock probe 0 of 256 disagreeing, 0 PRBS errors in 3000 words of mission mode, worst integral travel 192 LSB (12 steps) in a window, 22 of 93 mission windows failed the lock test |
-| minus | lock at 1360 words from reset, lock probe 0 of 256 disagreeing, 0 PRBS errors in 3000 words of mission mode, worst integral travel 192 LSB (12 steps), 44 of 93 mission windows failed the lock test |
+| plus | lock at 1243 words from reset, 0 ones outside the probe levels, 0 PRBS errors in 3000 words of mission mode, worst integral travel 160 LSB (10 steps) in a window, 51 of 93 mission windows failed the lock test |
+| minus | lock at 1527 words from reset, 0 ones outside the probe levels, 0 PRBS errors in 3000 words of mission mode, worst integral travel 160 LSB (10 steps), 56 of 93 mission windows failed the lock test |
 
-The mission windows are not judged by the testbench. Where about half of them fail, the vote balance is the cause. Where all of them fail, dlev froze at code 48 and the windows held far fewer than 64 nonzero votes (0 to 22 in a traced PRBS7 run). The testbench pulse has little ISI and only 1 mV of noise, so the ones sit at a few discrete levels, and a frozen dlev (4.6 mV a code) that falls between two of them leaves almost no pair of ones straddling it. Before mission mode the adapting dlev dithers across a level, which is how the same runs gathered enough votes to lock. The loop still tracked with the few votes left and made no error in 3000 words, but its phase gain in mission mode depends on where dlev froze. A real channel with more ISI, or more noise, spreads the levels, and the lane model is where this must be judged.
+The mission windows are not judged by the testbench, and the vote balance is what fails in them. Before dlev tracked in mission mode, some of these runs failed all 93 windows, because dlev froze between two of the few discrete levels of the testbench's ones and the windows held 0 to 22 nonzero votes.
 
 `make rtl-sweep` trains the logic at both frequency offsets, each at four jitter phases and from spread start codes, with PRBS31 and the other settings of the plus case. Every point reached mission mode with no PRBS error in 3000 words, and every lock probe found 0 of 256 samples disagreeing.
 
