@@ -98,7 +98,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **dlev cannot reach a one above a high zero (open).** A first logic-bench case put the error path's zero near dlev code 48 (error buffer 65 mV high). Calibration found it and every trim landed within 1 LSB, but the lane never locked, because the codes above 48 reach about 60 mV and the level of a 1 there is about 73 mV, so dlev pinned at 63 and the detector went blind. The case now puts the zero near code 17. The offset bench gives the least reach from a seed's zero to code 63 as 48.6 mV at tt, so a lane whose zero sits as high as the worst seed's may not lock either. The worst-seed lane at ss_cold (seed 1011, zero at dlev 36.1) ended with dlev at 53, 44.0 mV short of code 63, and the seed of least reach at ss_cold (1006, 78.74 mV) has not run on the lane.
 - **One error latch 100 mV off, with noise (open, a listed miss).** The logic bench case trim_end_raises_cal_fail put 100 mV on the even error latch and expected cal_fail. Once the error path's zero was searched, that offset became correctable, so the case now uses 150 mV, and a case of its own checks that 100 mV is absorbed. With the bench's 1 mV of noise the odd error trim ended at code 53 with 2.66 mV left against a 2.45 mV step, one code short of its flip, because the input lay 0.2 mV past the code boundary and the 64-decision count there is close to an even split. The run with noise stays in the logic bench as a listed miss, and the same case without noise passes (trim 54, 0.21 mV left).
 - **Lock declared with the interpolator reversed.** With the interpolator's I clock inverted (the pi_polarity_swap fault), lock_detect declared lock after 1764 words in the model bench and only the PRBS31 rows failed. On the model with instants that fall with code (tests/cases/tt_reversed_pi.params), the loop does not run away. It settles on the detector's second zero crossing, with the data latches 13.6 ps after the bit edge against 46 ps in a true lock, tracks the frequency offset with a steady integral, and passes the windows as often as a true lock, at 1043 to 2982 words, with 20 to 37% of the bits wrong. A bound on the integral's drift, or on the phase travel against the integral, cannot reject this point, because both behave as in a true lock. Lock now also needs a probe of the eye after two passing windows, with dlev a few codes above the error path's zero (doc/logic.md, Lock probe). The model bench at tt on a copy of the lane with the fault applied then left all 128 runs unlocked (cdr_lock 8000 words, the time-out), with no PRBS31 bit checked, so the fault now names cdr_lock, the lock row that the plan meant it to move, in place of prbs31_errors, which reads 0 errors when no run locks.
-- **Lock probe level against the least eye (open).** The probe drives dlev 5 codes (about 23 mV) above the error path's zero, and doc/logic.md compares that with the 25 mV a one clears in the specification's least eye of 50 mVppd. That eye is taken at the data-latch input, while dlev acts at the error-latch input, and the error buffer's gain is about 0.6 of the data buffer's in the lane bench (0.703 against 1.162 at ss_hot, 0.798 against 1.316 at tt). At the error latch an eye at the limit would then be about 30 mVppd, its ones would not clear the probe level, and the lane would not declare lock. The lane's eyes are 126 to 184 mVppd with the step load, so no run has shown it. The probe level should follow the error path's gain or the adapted dlev, for example a fraction of the trained dlev above the zero. The worst-seed lane at ss_cold (seed 1011) trained on the model with the probe 20.5 mV above the held code and dlev adapted 66.7 mV above it, on an eye far above the least one, so it does not test this.
+- **Lock probe level against the least eye (mended in the trained-lane repairs below).** The probe drives dlev 5 codes (about 23 mV) above the error path's zero, and doc/logic.md compares that with the 25 mV a one clears in the specification's least eye of 50 mVppd. That eye is taken at the data-latch input, while dlev acts at the error-latch input, and the error buffer's gain is about 0.6 of the data buffer's in the lane bench (0.703 against 1.162 at ss_hot, 0.798 against 1.316 at tt). At the error latch an eye at the limit would then be about 30 mVppd, its ones would not clear the probe level, and the lane would not declare lock. The lane's eyes are 126 to 184 mVppd with the step load, so no run has shown it. The probe level should follow the error path's gain or the adapted dlev, for example a fraction of the trained dlev above the zero. The worst-seed lane at ss_cold (seed 1011) trained on the model with the probe 20.5 mV above the held code and dlev adapted 66.7 mV above it, on an eye far above the least one, so it does not test this.
 - **Lock probe at 3 codes (attempt 1).** With the probe level 3 codes (about 14 mV) above the zero, a true lock gave 0 disagreements in every probe, but the reversed interpolator gave 1 to 98 of 256, because the transitions rise about 4 mV a ps and the false lock point dithers by 2 to 4 ps, and one run at +200 ppm locked at 2263 words. At 5 codes (about 23 mV, attempt 2) the reversed interpolator gave 38 to 107 over eight runs, and the limit of 8 holds.
 
 ## Block parameter benches at the corners
@@ -180,7 +180,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Over-long timeline.** The first cosim run bounded the logic's clk_word reset at 7 ns after rst_n, where it ends within 4 ns (two clk_2g rises, two more to the first clk_word rise, and a word). The deck ran to 22.75 ns (361 driven bits, bench_cpu_s 2006.3) where 19.75 ns would have done.
 - **Attempt 1 at cosim_vote_signs: no vote at the trained dlev.** With the codes trained on the model at tt (interpolator code 51, dlev 44) and the interpolator held at codes 48 and 54, the logic's checker counted 0 errors in 160 bits at each code, and the counted words matched the sent PRBS7 with no bit wrong, so the data order of bits and words holds. The detector formed no vote at either code (0 nonzero pairs), where the model on the same bits gave +4 at code 48 and -11 at code 54, so vote_sign_mismatches = 2 (cosim bench, schematic). A copy of the code-48 deck cut to 8 ns, with the error-latch input recorded, showed that input at most 5.6 mV above the dlev threshold at any instant and every err output at 0 on every clk_2g rise after the reset state. The model's training leaves dlev at the top of its ones (at code 44 only ones of the CTLE output above about 80 mV, against h0 = 74.9 mV, clear it), and the lane's sampled ones lie a few millivolts below the model's (the lane bench's eye at tt is 146.93 mVppd on the schematic, against 150.06 mVppd from the model's replay in this run), so none reached the threshold. The same frozen dlev would leave the mission-mode loop of this lane without votes, which the model does not show.
 - **Attempt 2 at cosim_vote_signs (met, thin).** With dlev held one code below the trained code (43) and the timeline bound corrected (19.75 ns, 313 driven bits), the logic's checker counted 0 errors in 128 bits at codes 48 and 54, the counted words matched the sent PRBS7, and the detector gave +3 (7 nonzero pairs) at code 48 and -1 (1 nonzero pair) at code 54, against +9 and -11 from the model on the same bits, so vote_sign_mismatches = 0 (cosim bench, schematic and RTL, bench_cpu_s 1883.4 on a shared machine, and the same figures again at 2060.8 s with no err bit set on a data zero). Only 5 of the counted ones at code 48 and 3 at code 54 set err, where the threshold adaptation aims at the median of the ones. The lane at dlev 43 gave about as few votes as the model at 44, so the lane's ones sit about one code below the model's. The code-54 sign rests on one vote. A longer count would firm it up at about 100 CPU s a word for each code.
-- **Frozen dlev against the lane's ones (open).** The two attempts above show that the dlev the logic freezes on the model leaves the transistor lane at tt with few or no pairs of ones straddling the threshold, so in mission mode the loop of this lane would get few votes or none. The model's error path and the lane's differ by about one dlev code (4.6 mV) at the ones. Mission mode should keep dlev adapting, or the model's error path should be matched to the lane's before the frozen code is trusted.
+- **Frozen dlev against the lane's ones (open).** The two attempts above show that the dlev the logic freezes on the model leaves the transistor lane at tt with few or no pairs of ones straddling the threshold, so in mission mode the loop of this lane would get few votes or none. The model's error path and the lane's differ by about one dlev code (4.6 mV) at the ones. Mission mode should keep dlev adapting, or the model's error path should be matched to the lane's before the frozen code is trusted. dlev now keeps adapting in mission mode (Trained-lane repairs of the logic, below), and the cosim bench was not run again on that logic.
 
 ## Wire-load margins
 
@@ -195,3 +195,16 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Cosim bench ends the run.** The sign-off tool starts the project's own rows after every locked row, so the cosim bench started 13 minutes into the run of commit 7cf69a3, when the first lane and step-load lane runs freed their slots. Its two transistor runs of 313 driven bits each (19.75 ns, about 880 CPU s each; in a 4 ns trial of the same deck, 162 CPU s with the logic against 140 s without) took 15.7 minutes, and it ended 5.4 minutes after the last locked bench. The fault reruns added 4.4 minutes and the whole script took 34 min 9 s. The deck needs the 313 bits to let the logic's reset, the word clock and the checker's priming word pass at any clk_word phase before four words are counted at each code, so a shorter run would count fewer bits than the row asks for.
 - **Two cores at the limit.** The same commit held to two cores took 99 min 18 s against the 100 minutes allowed, with 183.4 CPU minutes of bench runs. The cosim bench started 69 minutes in and ended 90 minutes in, and the fault reruns took 8.6 minutes. Any bench added to CI needs CPU taken out elsewhere first.
 - **Cosim bench fails in a folder with capital letters (open).** In a clean clone under /work/ci_stop.mVgi the cosim bench stopped with "cannot read cosim_words.txt" at both codes, because ngspice lowercased the d_cosim sim_args path to /work/ci_stop.mvgi/main/build/cosim/cosim_top.vvp and Icarus could not open it. The runs in lowercase folders were unaffected. The fix is to copy the compiled wrapper into each run folder under a lowercase name and pass that relative name, since ngspice runs in the run folder.
+
+## Trained-lane repairs of the logic
+
+Each case below was added to the logic bench and run on the RTL of commit bb2147b before the fix (`build/bin/logic_bench tests/cases/tt.params`, model).
+
+- **Training fails when started late (DR16, mended).** start_5000_words_after_reset_locks failed there: calibration passed, then the threshold step failed on its first word, because the 4000-word time-out of steps 2 and 3 was taken from the word count since reset. A start from idle did not clear that count. A second counter now starts at every start and sets the time-out. LOCK_WORDS still counts from reset for a first run, and the case locks 1165 words after its start.
+- **Frozen dlev blinds the detector in mission mode (DR17, mended).** With the front-end gain ramped to 0.85 over 10,000 words after the freeze (+200 ppm, jitter), mission_gain_drift_to_0p85 counted 103,294 PRBS31 errors in 400,003 bits with dlev frozen at 51 and no flag raised. The same ramp to 1.15 gave 0 errors on that RTL, because raising the ones above a frozen dlev still leaves enough of them straddling it on these tables. dlev now keeps adapting in mission mode (48 to 51 over the 0.85 ramp, 0 errors), and LOCK_LOSS flags vote starvation or an integral at its clamp.
+- **Loss of lock on one starved window.** The first form of LOCK_LOSS raised starvation on any window under the vote floor after lock, and both gain-drift cases raised it with no error. Over about 5500 windows after lock on tests/cases/tt.params, 30 held under 16 votes, the least 4. Starvation now takes four windows in a row. A detector blinded at the freeze raises it within 1000 words (mission_blind_detector_flags_loss_of_lock).
+- **Vote floor of 64 in a 32-word window (DR18, mended).** About 40% of the windows after lock on tests/cases/tt.params held fewer than 64 nonzero votes. The floor is now 16, derived at the least eye (doc/logic.md, Vote floor). The blind and reversed-interpolator cases still never lock.
+- **Lock probe against the least eye (DR19, mended).** On tests/cases/tt_eye_50mv.params (50 mVppd at the data-latch input, error buffer at 0.6 of the data buffer's gain) eye_50mv_locks failed at both offsets, with 69 and 72 of 256 probe samples disagreeing at the fixed level 5 codes above the zero. The adapted dlev sits only 4 to 5 codes above the zero there.
+- **Probe halfway to the adapted dlev (attempt 1).** The lower level alone passed the 50 mVppd case, but reversed_interpolator_never_locks locked at both offsets, with 1 and 2 of 256 disagreeing, because the false lock's dlev sits 3 to 5 codes above the zero and halfway is only 2 codes.
+- **Probe half again above the adapted dlev (attempt 2).** Counting the ones above a level 1.5 times the adapted dlev's height rejected the logic bench's two reversed runs (30 and 36 ones at the least), but over 16 runs of our own on the same tables (seeds 900 to 915, start offsets stepped by 37 ps) 5 locked at dlev 46 to 49. There the loop was slipping cycles with the integral near -0.25 codes a word and dlev still at the level of a true lock, and one of them then counted 61,319 PRBS31 errors in 200,003 bits. The old fixed probe had left all 16 unlocked. The probe now takes both levels in turn and counts the ones outside them together. The 16 runs, and 32 with both levels, never locked, and the 50 mVppd case counts 0.
+- **Error path's zero beyond the dlev DAC raised no cal_fail.** On tests/cases/tt_error_zero_high.params both zero searches ended at code 63 with the error latches still deciding 1, the error-latch trims absorbed the rest, and training ended in the lock step's time-out with cal_fail low. The search bound check now covers fe_trim and the dlev searches, and the case raises cal_fail with both error latches flagged.

@@ -48,22 +48,41 @@ The timing margin is estimated at 1e-12 with 1 mV rms noise and 0.01 UI rms rand
     build/bin/model PARAMS
     build/bin/model replay PARAMS STIMULUS
 
-The first form is the model bench's part. It runs the channel sweep, then training from reset at +200 and -200 ppm from 64 start phases each, the data offset by 1/64 of a clock period from one phase to the next. The sinusoidal jitter is on in every run, with its phase stepped by 27/64 of a turn from one start phase to the next (13/64 further at -200 ppm), so each offset meets every jitter phase once. Noise of 1 mV rms is on at every latch input, with a fixed seed per run. Random jitter is left out of these runs and enters only the margin estimate, because the per-edge sum it needs doubles the CPU time with responses 35 UI long. After lock the model checks at least 1e6 bits of PRBS31 itself. It seeds a PRBS31 generator from the received bits, confirms the next 62 and then never seeds again, so a slip counts as errors. A run that never locks within 8000 words reports 8000 as its lock time. The whole program takes about 100 CPU seconds on tests/cases/tt.params and about 85 on a typical-corner file with responses 35 UI long.
+The first form is the model bench's part. It runs the channel sweep, then training from reset at +200 and -200 ppm from 64 start phases each, the data offset by 1/64 of a clock period from one phase to the next. The sinusoidal jitter is on in every run, with its phase stepped by 27/64 of a turn from one start phase to the next (13/64 further at -200 ppm), so each offset meets every jitter phase once. Noise of 1 mV rms is on at every latch input, with a fixed seed per run. Random jitter is left out of these runs and enters only the margin estimate, because the per-edge sum it needs doubles the CPU time with responses 35 UI long. A run that never locks within 8000 words reports 8000 as its lock time.
+
+Each run counts PRBS31 in mission mode, the mode the lane ships in. After lock the model waits for prbs_ok, sets mission_request, and once mission_mode is asserted (the freeze) waits 64 words and checks at least 1e6 bits of PRBS31 itself. It seeds a PRBS31 generator from the received bits, confirms the next 62 and then never seeds again, so a slip counts as errors. A run that never reaches mission mode counts no bits, which fails prbs31_bits.
+
+### Gain drift
+
+Two more runs a corner check that the lane stays locked while its eye drifts after the freeze, as it does with temperature. The front-end gain is ramped linearly from its trained value over 10,000 words from the freeze and then held. The model applies it to the CTLE output's swing about its rest level (y_rest + g (y - y_rest)), ahead of both buffers, so both latch inputs follow it through their static transfers.
+
+| Run | Offset | Gain at the end of the ramp | Start phase | Noise seed |
+|---|---|---|---|---|
+| 1 | +200 ppm | 0.85 | 0 | 6000 |
+| 2 | -200 ppm | 1.15 | 0 | 6001 |
+
+Both runs have the 0.3 UIpp jitter at 1 MHz and 1 mV of noise, and count PRBS31 from 64 words after the freeze, at least 1e6 bits (31,250 words), so the count covers the whole ramp. drift_errors is the sum of their errors and drift_bits the fewer of their bit counts. A run that never reaches mission mode counts no bits. The model also prints each run's dlev range in mission mode, whether the trims, fe_trim and ctle_code held, and whether LOCK_LOSS was raised.
+
+The whole program takes about 60 CPU seconds on a corner's parameter file (63.5 on the tt file of this tree).
 
 | Figure | Meaning |
 |---|---|
 | lock_words | word clocks from reset release to lock, worst run |
 | start_phases | start phases run at each offset |
-| prbs31_errors | PRBS31 errors after lock, summed over all runs |
-| prbs31_bits | PRBS31 bits checked in the shortest run |
+| prbs31_errors | PRBS31 errors in mission mode, summed over all runs |
+| prbs31_bits | PRBS31 bits checked in mission mode in the shortest run |
 | margin_ui | estimated timing margin at 1e-12 |
 | ctle_code | code chosen by the channel sweep |
 | sampling_phase_ps | mean sampling phase after the bit edge |
 | unlocked_runs | runs that never locked |
 | interpolator_step_violations | updates that changed more interpolator lines than allowed, summed |
+| runs_outside_mission | runs that never reached mission mode |
+| drift_errors | PRBS31 errors in mission mode over the two gain-drift runs, summed |
+| drift_bits | PRBS31 bits checked in mission mode in the shorter gain-drift run |
+| drift_lock_lost | gain-drift runs that raised LOCK_LOSS or ended unlocked |
 | cpu_seconds | CPU time of the whole program |
 
-Other benches call the library in src/model directly. train() runs one training from reset on a parameter set and a logic, and with calibration_only set it stops when offset calibration is over and returns the codes it left.
+Other benches call the library in src/model directly. train() runs one training from reset on a parameter set and a logic, and with calibration_only set it stops when offset calibration is over and returns the codes it left. Its settings also delay the start from reset, move the PRBS check into mission mode, ramp the front-end gain after the freeze and blind the error decisions there.
 
 The replay form serves the lane bench. It trains at 0 ppm with no jitter or noise on the stimulus, repeated with its period after its last bit, and stops in mission mode. It prints the codes it hands to the transistor lane (ctle_code, pi_code, fe_trim, trim_de, trim_do, trim_ee, trim_eo, dlev) and the data latches' instants at that pi_code, then replays the stimulus alone with those codes and prints eye_height_mv and eye_width_ui. The eye is meas::sampled_eye over the compared bits, on the data-latch input computed every 0.25 ps and sampled at the data latches' instants for the handed code. A sampling instant belongs to the bit whose pulse peak lies within half a UI of it.
 
@@ -107,7 +126,7 @@ tests/cases/lane_prbs7.stimulus holds the driver of the lane deck in src/lane/la
 
 ## Logic bench
 
-build/bin/logic_bench closes the Verilated logic's loops around the model on tests/cases/tt.params and prints `failures`, `cases` and `cal_fail_flagged`. A case that fails is listed by name with each check it missed. All cases run with 1 mV rms noise unless stated, and the whole bench takes about 5 CPU seconds.
+build/bin/logic_bench closes the Verilated logic's loops around the model on tests/cases/tt.params and prints `failures`, `cases` and `cal_fail_flagged`. A case that fails is listed by name with each check it missed. All cases run with 1 mV rms noise unless stated, and the whole bench takes about 6 CPU seconds.
 
 | Case | Stimulus | Passes when |
 |---|---|---|
@@ -115,12 +134,17 @@ build/bin/logic_bench closes the Verilated logic's loops around the model on tes
 | start_code_60_with_offset_and_jitter | code 60 loaded before the start, +200 and -200 ppm, jitter started at 16 phases each | every run locks within 4000 words after the code has crossed 63 to 0, with no error in 1e5 bits. The slowest jitter phase is printed |
 | errors_held_low_never_lock | error decisions held at 0 once cal is off | calibration passes, lock is never reported, and training ends in its time-out |
 | trim_end_raises_cal_fail | even error latch 150 mV high, so that each error latch is 75 mV from its trim at code 32 once the error path's zero has taken half | cal_fail is raised, both error latches are flagged in CAL_RESULT, and lock never comes |
-| mission_holds_trained_codes | +200 ppm with jitter, mission requested after the PRBS check, 3000 words | trims, dlev and ctle_code unchanged, and the interpolator still moves at least 300 times |
+| mission_holds_trained_codes | +200 ppm with jitter, mission requested after the PRBS check, 3000 words | trims, fe_trim and ctle_code unchanged, and the interpolator still moves at least 300 times |
+| start_5000_words_after_reset_locks | start written 5000 words after reset, 0 ppm | no calibration or training failure, lock within 4000 words of the start, no error in 1e5 bits of PRBS31 |
+| mission_gain_drift_to_0p85, mission_gain_drift_to_1p15 | +200 ppm with jitter, front-end gain ramped after the freeze to 0.85 or 1.15 over 10,000 words | mission mode, no PRBS31 error in 400,000 bits counted from the freeze, locked and LOCK_LOSS clear at the end, trims, fe_trim and ctle_code unchanged |
+| mission_blind_detector_flags_loss_of_lock | +200 ppm with jitter, error decisions held at 0 from the freeze, 1000 words | mission mode, LOCK_LOSS raised with its starvation bit |
 | one_interpolator_line_an_update | -200 ppm with jitter, codes rising through several turns | no update changes more than one line, except a unit line with the polarity line on the four axis steps, and every axis step is crossed |
 | offset_5mv_latency_2_words | every latch 5 mV high, latency 8 clk_2g cycles, no noise | calibration passes and every trim lands within 1 LSB |
 | error_path_zero_away_from_32 | tests/cases/tt_error_offset.params, 0 ppm, no jitter | the tables put both error latches beyond their working range at dlev 32, the zero found on each error latch (ZERO_SPLIT) is within one code of where the tables put it, dlev is held at their rounded-up mean, every trim lands within 1 LSB, both error-latch trims stay clear of their bounds by more than one code, and the lane locks within 4000 words with no error in 1e5 bits |
 | error_latch_100mv_absorbed_with_noise | even error latch 100 mV high, 0 ppm, 1 mV of noise | listed miss, printed and not counted: no cal_fail, lock, and every trim within 1 LSB. The odd error trim ends one code short (2.66 mV against a 2.45 mV step) |
 | error_latch_100mv_absorbed | the same without noise | no cal_fail, lock, and every trim within 1 LSB |
-| reversed_interpolator_never_locks | tests/cases/tt_reversed_pi.params, +200 and -200 ppm with jitter | calibration passes, at least one lock probe runs and every probe finds more than 8 of 256 samples disagreeing, lock is never reported, and the lock step times out |
+| error_path_zero_beyond_63_raises_cal_fail | tests/cases/tt_error_zero_high.params | the tables leave both error latches deciding 1 at dlev 63 with cal on, cal_fail is raised, both error latches are flagged, and lock never comes |
+| eye_50mv_locks | tests/cases/tt_eye_50mv.params, +200 and -200 ppm with jitter | the tables give a 50 mVppd eye within 1 mV, no cal_fail, lock within 4000 words, no error in 1e5 bits of PRBS31 |
+| reversed_interpolator_never_locks | tests/cases/tt_reversed_pi.params, +200 and -200 ppm with jitter | calibration passes, at least one lock probe runs and every probe counts more than 8 ones outside its levels, lock is never reported, and the lock step times out |
 
-tests/cases/tt.params is synthetic. `make model-cases` remakes it and its two variants from closed-form shapes in src/model/synthetic_params.cpp: a Gaussian edge of 30 - 2.2 code ps sigma with a slow tail that droops below code 4 and overshoots above it, a tanh buffer, linear DACs of 2.4 mV (fe_trim) and 4.6 mV (dlev) a code, with the error buffer held about 143 mV high at dlev 0 so that the threshold passes zero at code 32 as in the lane, latch trims of 2.45 mV a code that overpower the latch beyond codes 8 and 56, latch offsets of +3.1, -2.4, +1.7 and -4.2 mV, and instants of 1.953 ps a code with 0.6 ps of periodic nonlinearity. Code 6 wins its channel sweep with h0 near 73 mV. In tests/cases/tt_error_offset.params the error buffer sits 65 mV lower, with its input shorted and in use, which puts the error path's zero near dlev code 17. The zero is put below 32 because from a zero near 47, as in the worst seed of the offset bench, the dlev codes left reach only about 60 mV, under the level of a 1 in these tables. In tests/cases/tt_reversed_pi.params every instant falls with code as it rises elsewhere, as with the interpolator's I clock inverted.
+tests/cases/tt.params is synthetic. `make model-cases` remakes it and its four variants from closed-form shapes in src/model/synthetic_params.cpp: a Gaussian edge of 30 - 2.2 code ps sigma with a slow tail that droops below code 4 and overshoots above it, a tanh buffer, linear DACs of 2.4 mV (fe_trim) and 4.6 mV (dlev) a code, with the error buffer held about 143 mV high at dlev 0 so that the threshold passes zero at code 32 as in the lane, latch trims of 2.45 mV a code that overpower the latch beyond codes 8 and 56, latch offsets of +3.1, -2.4, +1.7 and -4.2 mV, and instants of 1.953 ps a code with 0.6 ps of periodic nonlinearity. Code 6 wins its channel sweep with h0 near 73 mV. In tests/cases/tt_error_offset.params the error buffer sits 65 mV lower, with its input shorted and in use, which puts the error path's zero near dlev code 17. The zero is put below 32 because from a zero near 47, as in the worst seed of the offset bench, the dlev codes left reach only about 60 mV, under the level of a 1 in these tables. In tests/cases/tt_reversed_pi.params every instant falls with code as it rises elsewhere, as with the interpolator's I clock inverted. In tests/cases/tt_error_zero_high.params the error buffer sits 130 mV high, which puts the error path's zero beyond dlev code 63 while each error-latch trim could still absorb what is left at code 63. In tests/cases/tt_eye_50mv.params every response is scaled by the factor, found by bisection, that leaves the channel sweep's best eye at 50 mVppd, the specification's least eye at the data-latch input, and the error buffer has 0.6 of its usual gain, as the lane's error buffer has against its data buffer (0.798 against 1.316 at tt in the model bench).
