@@ -188,7 +188,7 @@ The floor was 64 votes when the window was 256 words long, and it was kept when 
 
 - A window holds 1024 pairs of adjacent samples. With PRBS31 a quarter of them are two ones, so about 256 pairs can vote, with a spread of about 14.
 - A pair votes when its two ones fall on opposite sides of dlev. With a fraction q of the ones above dlev, and the two levels taken as independent, the window gives about 256 x 2q(1 - q) votes, which is 128 at q = 1/2.
-- The sign-sign LMS holds dlev at the median of the ones on average, but the driven code is whole, so q is set by how many ones lie within one code of the median. At the least eye the error buffer's gain of 0.6 puts the lowest one 15 mV above the error path's zero, and the adapted dlev sits only 4 to 5 codes above it (tests/cases/tt_eye_50mv.params). Where 40% of the ones share one code, q at the next code is 0.1 or 0.9, which still gives 2q(1 - q) = 0.18 and about 46 votes, with a spread of about 6.
+- The sign-sign LMS holds dlev at the median of the ones on average, but the driven code is whole, and within a window it dithers between the codes either side of the median. The count then depends on how the ones spread across those codes. Were every one between the same two codes, q would be 1 at the lower and 0 at the upper, and no pair would vote. At the least eye the error buffer's gain of 0.6 puts the lowest one 15 mV above the error path's zero, and the adapted dlev sits only 4 to 5 codes (about 21 mV) above it (tests/cases/tt_eye_50mv.params), so the ones cover about three codes of 4.6 mV. With q at 0.9 and 0.1 at the two codes visited, 2q(1 - q) = 0.18 gives about 46 votes, with a spread of about 6.
 - A blind detector gives 0 to 0.5 votes a window, so a floor of 16 is never reached by chance (Poisson with a mean of 0.5, below 1e-17 a window).
 - The reversed-interpolator false lock gives 110 to 229 votes, more than a true lock, so no floor separates it. The lock probe does.
 
@@ -199,7 +199,7 @@ The logic bench's parameters gave these counts over 16 runs each (+200 and -200 
 | tests/cases/tt_eye_50mv.params | 95 | 64 | 45 | 6 | about 5% |
 | tests/cases/tt.params | 72 | 40 | 19 | 30 | about 40% |
 
-We set the floor to 16. It lies five spreads under the analytic 46 at the least eye, and more than 30 times over a blind detector. The larger eye of tests/cases/tt.params gives fewer votes because its ones sit in tighter groups, and the floor still leaves more than 99% of its windows passing on this test, where 64 failed about 40% of them. The vote balance (1/8 of the nonzero votes) is now the test that fails most often.
+We set the floor to 16. It lies five spreads under the 46 of that estimate and under a third of the measured 1st percentile at the least eye, and 30 times over a blind detector. The larger eye of tests/cases/tt.params gives fewer votes because its ones sit in tighter groups, and the floor still leaves more than 99% of its windows passing on this test, where 64 failed about 40% of them. The vote balance (1/8 of the nonzero votes) is now the test that fails most often.
 
 ### Lock probe
 
