@@ -196,10 +196,10 @@ The logic bench's parameters gave these counts over 16 runs each (+200 and -200 
 
 | Parameters | Median | 5th percentile | 1st percentile | Windows under 16 | Windows under 64 |
 |---|---|---|---|---|---|
-| tests/cases/tt_eye_50mv.params | 95 | 64 | 45 | 6 | about 5% |
-| tests/cases/tt.params | 72 | 40 | 19 | 30 | about 40% |
+| tests/cases/tt_eye_50mv.params | 95 | 64 | 45 | 6 of 5548 | 264 of 5548 |
+| tests/cases/tt.params | 72 | 40 | 19 | 30 of 5549 | 1756 of 5549 |
 
-We set the floor to 16. It lies five spreads under the 46 of that estimate and under a third of the measured 1st percentile at the least eye, and 30 times over a blind detector. The larger eye of tests/cases/tt.params gives fewer votes because its ones sit in tighter groups, and the floor still leaves more than 99% of its windows passing on this test, where 64 failed about 40% of them. The vote balance (1/8 of the nonzero votes) is now the test that fails most often.
+We set the floor to 16. It lies five spreads under the 46 of that estimate and under a third of the measured 1st percentile at the least eye, and 30 times over a blind detector. The larger eye of tests/cases/tt.params gives fewer votes because its ones sit in tighter groups, and the floor still leaves more than 99% of its windows passing on this test, where 64 failed 32% of them. The vote balance (1/8 of the nonzero votes) is now the test that fails most often.
 
 ### Lock probe
 
