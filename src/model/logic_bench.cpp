@@ -522,6 +522,29 @@ int main(int argc, char** argv) {
             return findings.failed;
         }});
 
+        // REVERSED INTERPOLATOR FROM SPREAD STARTS
+        // Some starts leave the loop slipping cycles with dlev still at the level of a true lock,
+        // where only the lower probe level sees the transitions.
+        cases.push_back({"reversed_interpolator_never_locks_from_16_starts", [&] {
+            Findings findings;
+            Params params = read_params(sibling(path, "tt_reversed_pi.params"));
+            int locks = 0;
+            for (int run = 0; run < 16; ++run) {
+                TrainingSettings settings = base_settings(params, ctle);
+                with_jitter(settings, run % 2 ? -200.0 : +200.0, 0.7 * run, 900 + run);
+                settings.lane.source.offset_ps = (run * 37) % 125;
+                settings.timeout_words = lock_limit_words + 2000;
+                bool ever_locked = false;
+                auto logic = verilated_logic();
+                train(params, *logic, settings, prbs31_levels(),
+                      [&](Lane&, const CycleRecord& record) { ever_locked |= record.outputs.locked; });
+                if (ever_locked) ++locks;
+            }
+            std::printf("  %d of 16 runs locked\n", locks);
+            findings.require(locks == 0, "no run locked");
+            return findings.failed;
+        }});
+
         // RUN
         std::vector<std::string> failed_cases, listed_misses;
         for (const auto& c : cases) {

@@ -146,5 +146,6 @@ build/bin/logic_bench closes the Verilated logic's loops around the model on tes
 | error_path_zero_beyond_63_raises_cal_fail | tests/cases/tt_error_zero_high.params | the tables leave both error latches deciding 1 at dlev 63 with cal on, cal_fail is raised, both error latches are flagged, and lock never comes |
 | eye_50mv_locks | tests/cases/tt_eye_50mv.params, +200 and -200 ppm with jitter | the tables give a 50 mVppd eye within 1 mV, no cal_fail, lock within 4000 words, no error in 1e5 bits of PRBS31 |
 | reversed_interpolator_never_locks | tests/cases/tt_reversed_pi.params, +200 and -200 ppm with jitter | calibration passes, at least one lock probe runs and every probe counts more than 8 ones outside its levels, lock is never reported, and the lock step times out |
+| reversed_interpolator_never_locks_from_16_starts | tests/cases/tt_reversed_pi.params, 16 runs alternating +200 and -200 ppm, jitter phase 0.7 rad apart, data offset 37 ps apart, noise seeds 900 to 915 | lock is never reported in any run |
 
 tests/cases/tt.params is synthetic. `make model-cases` remakes it and its four variants from closed-form shapes in src/model/synthetic_params.cpp: a Gaussian edge of 30 - 2.2 code ps sigma with a slow tail that droops below code 4 and overshoots above it, a tanh buffer, linear DACs of 2.4 mV (fe_trim) and 4.6 mV (dlev) a code, with the error buffer held about 143 mV high at dlev 0 so that the threshold passes zero at code 32 as in the lane, latch trims of 2.45 mV a code that overpower the latch beyond codes 8 and 56, latch offsets of +3.1, -2.4, +1.7 and -4.2 mV, and instants of 1.953 ps a code with 0.6 ps of periodic nonlinearity. Code 6 wins its channel sweep with h0 near 73 mV. In tests/cases/tt_error_offset.params the error buffer sits 65 mV lower, with its input shorted and in use, which puts the error path's zero near dlev code 17. The zero is put below 32 because from a zero near 47, as in the worst seed of the offset bench, the dlev codes left reach only about 60 mV, under the level of a 1 in these tables. In tests/cases/tt_reversed_pi.params every instant falls with code as it rises elsewhere, as with the interpolator's I clock inverted. In tests/cases/tt_error_zero_high.params the error buffer sits 130 mV high, which puts the error path's zero beyond dlev code 63 while each error-latch trim could still absorb what is left at code 63. In tests/cases/tt_eye_50mv.params every response is scaled by the factor, found by bisection, that leaves the channel sweep's best eye at 50 mVppd, the specification's least eye at the data-latch input, and the error buffer has 0.6 of its usual gain, as the lane's error buffer has against its data buffer (0.798 against 1.316 at tt in the model bench).
