@@ -64,10 +64,11 @@ awk -v benches=" $* " '
     END { flush() }
 ' signoff/lane.limits.toml >> "$out/crossed.limits.toml"
 
-# Cells and benches of the lane's configuration, without its faults.
+# Cells and benches of the lane's configuration, without its faults and its own rows, which may
+# name locked corners.
 {
     echo "include = \"$out/crossed.limits.toml\""
-    awk '/^include/ { next } /^# FAULTS/ { skip = 1 } /^\[\[fault\]\]/ { skip = 1; next } /^\[\[(cell|bench)\]\]/ { skip = 0 } !skip' signoff/lane.toml
+    awk '/^include/ { next } /^# FAULTS/ { skip = 1 } /^\[\[(fault|spec)\]\]/ { skip = 1; next } /^\[\[(cell|bench)\]\]/ { skip = 0 } !skip' signoff/lane.toml
 } > "$out/crossed.toml"
 signoff validate "$out/crossed.toml"
 
