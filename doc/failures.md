@@ -202,6 +202,7 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 
 - **Training fails when started late (DR16, mended).** start_5000_words_after_reset_locks failed there: calibration passed, then the threshold step failed on its first word, because the 4000-word time-out of steps 2 and 3 was taken from the word count since reset. A start from idle did not clear that count. A second counter now starts at every start and sets the time-out. LOCK_WORDS still counts from reset for a first run, and the case locks 1165 words after its start.
 - **Frozen dlev blinds the detector in mission mode (DR17, mended).** With the front-end gain ramped to 0.85 over 10,000 words after the freeze (+200 ppm, jitter), mission_gain_drift_to_0p85 counted 103,294 PRBS31 errors in 400,003 bits with dlev frozen at 51 and no flag raised. The same ramp to 1.15 gave 0 errors on that RTL, because raising the ones above a frozen dlev still leaves enough of them straddling it on these tables. dlev now keeps adapting in mission mode (48 to 51 over the 0.85 ramp, 0 errors), and LOCK_LOSS flags vote starvation or an integral at its clamp.
+- **The model's drift runs against a frozen dlev.** The model program of this tree linked with the RTL of bb2147b (dlev frozen in mission mode) gave drift_errors = 8 at ss_cold (8 errors in 1,000,003 bits at gain 0.85, +200 ppm) and 0 at tt, ss_hot and ff_cold, on the parameter files of this tree's model benches (model, blocks from the schematic). So on today's lane parameters the frozen dlev costs errors at one corner of four, far fewer than the 79,021 of the design review's case at gain 0.92, which was worked on an earlier lane. The repaired logic gives 0 at all four.
 - **Loss of lock on one starved window.** The first form of LOCK_LOSS raised starvation on any window under the vote floor after lock, and both gain-drift cases raised it with no error. Over about 5500 windows after lock on tests/cases/tt.params, 30 held under 16 votes, the least 4. Starvation now takes four windows in a row. A detector blinded at the freeze raises it within 1000 words (mission_blind_detector_flags_loss_of_lock).
 - **Vote floor of 64 in a 32-word window (DR18, mended).** On tests/cases/tt.params 1756 of 5549 windows after lock (32%) held fewer than 64 nonzero votes, over 16 runs at +-200 ppm with the jitter. The floor is now 16, derived at the least eye (doc/logic.md, Vote floor). The blind and reversed-interpolator cases still never lock.
 - **Lock probe against the least eye (DR19, mended).** On tests/cases/tt_eye_50mv.params (50 mVppd at the data-latch input, error buffer at 0.6 of the data buffer's gain) eye_50mv_locks failed at both offsets, with 69 and 72 of 256 probe samples disagreeing at the fixed level 5 codes above the zero. The adapted dlev sits only 4 to 5 codes above the zero there.
