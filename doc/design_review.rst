@@ -243,3 +243,45 @@ their cases, and the plan was fixed before the work began.
      - The logic bench's cal_fail case on tables that hold the overpowered codes.
      - Yes: logic bench (trim_end_raises_cal_fail, now 150 mV on one error latch, because the
        error path's zero takes half and both error latches are flagged)
+   * - DR16
+     - The 4000-word time-out of the threshold and lock steps counts from reset, and a start
+       from idle does not clear it, so a start 3,600 words after reset fails the threshold
+       step one word after calibration.
+     - A host that waits about 5 us never trains
+     - Every start clears the step counters, and each time-out counts from the start. The
+       lock row still counts from reset, because the benches start at reset.
+     - A logic-bench case started 5,000 words after reset, which must lock.
+     - Yes: logic bench (start_5000_words_after_reset_locks)
+   * - DR17
+     - With dlev frozen in mission mode the detector votes only where ones straddle it, so a
+       gain drift after the freeze starves the loop and the integral runs to its clamp with
+       lock still reported.
+     - Lock lost in mission mode
+     - Mission mode freezes the CTLE code, fe_trim and the latch trims. dlev keeps tracking at
+       its LMS rate. LOCK_LOSS flags vote starvation or an integral at its clamp.
+     - A model run at every corner that ramps the front-end gain to 0.85 and to 1.15 after
+       the freeze and counts PRBS31 in mission mode.
+     - Yes: model bench (drift_errors, drift_bits) and logic bench
+       (mission_gain_drift_to_0p85, mission_gain_drift_to_1p15,
+       mission_blind_detector_flags_loss_of_lock)
+   * - DR18
+     - The lock window became 32 words but kept its floor of 64 nonzero votes, which a true
+       lock at dlev 50 on the tt parameters reaches in under half its windows.
+     - cdr_lock, and the replay that hands codes to the transistor lane
+     - A floor of 16 derived for the 32-word window at the least eye (doc/logic.md, Vote
+       floor).
+     - The crossed-corner replay at ff, 85 C, 0.665 V locks, and the blind and
+       reversed-interpolator cases still never lock.
+     - Yes: logic bench (errors_held_low_never_lock, reversed_interpolator_never_locks and
+       reversed_interpolator_never_locks_from_16_starts) and the crossed-corner run
+       (doc/crossed_corners.md)
+   * - DR19
+     - The lock probe sits a fixed 5 codes above the error path's zero, and at a 50 mVppd eye
+       with the error path at 0.6 of the data path most ones fall under it.
+     - cdr_lock on a lane near its eye limit
+     - The probe takes two levels set from the adapted dlev, halfway up to it and half again
+       above it, and counts the ones outside them.
+     - A logic-bench case at a 50 mVppd data-latch eye that must lock, and the
+       reversed-interpolator cases that must not.
+     - Yes: logic bench (eye_50mv_locks, reversed_interpolator_never_locks,
+       reversed_interpolator_never_locks_from_16_starts)
