@@ -33,12 +33,12 @@ The ctle figures come from the run of `tools/crossed_corners.sh` made when the C
 | Corner | PRBS7 errors in compared bits, no step load | eye height (mVppd) and width (UI) at the data-latch input | model against transistors, eye height (%) | energy (pJ/bit) | lane bench CPU s |
 |---|---|---|---|---|---|
 | ss_cold_high | 0 of 127 | 197.7, 0.873 | 1.40 | 1.366 | 717 |
-| ff_hot_low | **not run**: the training on the model did not lock | | | | |
+| ff_hot_low | 0 of 127 | 89.32, 0.880 | 4.23 | 1.411 | 894 |
 | ss_hot_fast_passives | 0 of 127 | 69.8, 0.874 | 4.12 | 1.388 | 710 |
 | ff_cold_slow_passives | 0 of 127 | 219.6, 0.748 | 6.14 | 1.485 | 885 |
 | ff_hot_low_slow_passives | **not completed**: the lane deck ran 26 CPU minutes and was stopped | | | | |
 
-The ss_cold_high density row takes J_pfT from the ss_cold table, and the ff_hot_low_slow_passives row from the ff_hot_low one. The limits are those of the locked rows: pair density 0.35 to 0.65, peaking at most 2 dB and at least 10 dB, INL at most 15 degrees, no slips and no errors. The machine ran other jobs beside these runs, so their CPU seconds are high.
+The ff_hot_low lane row comes from a later run, `CORNERS=ff_hot_low tools/crossed_corners.sh build/crossed lane` at commit 7400073, with the lock window's vote floor at 16 and the two-level lock probe (doc/logic.md, Lock detection). The other lane rows were not run again on that logic. The ss_cold_high density row takes J_pfT from the ss_cold table, and the ff_hot_low_slow_passives row from the ff_hot_low one. The limits are those of the locked rows: pair density 0.35 to 0.65, peaking at most 2 dB and at least 10 dB, INL at most 15 degrees, no slips and no errors. The machine ran other jobs beside these runs, so their CPU seconds are high.
 
 ## What failed
 
@@ -51,5 +51,5 @@ The ss_cold_high density row takes J_pfT from the ss_cold table, and the ff_hot_
 - **DAC units below saturation (open, every corner).** The unit-device DACs sit on 0.15 V of source degeneration, and at some instant every unit falls below saturation, by up to 70.5 mV at these corners, while its latch holds a low output (doc/failures.md, Offset bench).
 - **Slip counted at a window edge at fast devices, 85 C, slow passives (mended in the bench).** The first pi run there counted one clk_2g edge missing in its last window, with clk_2g rising every 0.494 to 0.531 ns over the whole walk. The window opened 2 ps before a clk_2g edge passed mid-level, and the edge counter armed itself from the window's first sample, so that edge counted in neither window. Edges are now found over the whole waveform and kept by time in each window.
 - **PRBS7 errors at slow devices, 85 C and fast passives (mended with the deserialiser).** Before the deserialiser's shift register was built from latches, the lane made 27 errors in 127 bits there with an open eye, as at ss_hot. With the latch shift register it makes none.
-- **Training on the model did not lock at ff_hot_low (open).** With the parameters measured at ff_hot_low, the logic passed the offset and threshold steps and then stayed in its lock step to the time-out at 0 ppm on the lane's repeated PRBS7, because its lock windows held 0 to 45 nonzero Mueller-Muller votes against the 64 the lock detector needs (101 at ss_cold_high). The model bench's own training (PRBS31, +200 ppm, jitter) locked in 994 words on the same parameters. The replay's noiseless, repeated 127-bit pattern gives the detector too few votes there, and the lane deck was not reached.
+- **Training on the model did not lock at ff_hot_low (mended).** With the parameters measured at ff_hot_low, the logic passed the offset and threshold steps and then stayed in its lock step to the time-out at 0 ppm on the lane's repeated PRBS7, because its lock windows held 0 to 45 nonzero Mueller-Muller votes against the 64 the lock detector needs (101 at ss_cold_high). The model bench's own training (PRBS31, +200 ppm, jitter) locked in 994 words on the same parameters. The replay's noiseless, repeated 127-bit pattern gives the detector too few votes there, and the lane deck was not reached. The floor is now 16, derived for the 32-word window at the least eye. On the rerun the replay locked at 1148 words and handed ctle_code 6, pi_code 52, fe_trim 31, every latch trim at 32 and dlev 39 to the lane deck, which compared 127 bits with no error (model eye 93.10 mVppd against 89.32 on the transistors, 4.23%). The whole lane bench took 894 CPU s, so the deck did not run long at this corner.
 - **Threshold-table deck without an operating point at ff_cold_slow_passives (mended).** The latency deck there needed the runners' shunted start, and the threshold tables' deck, which drives ngspice through its shared library, failed its operating point. That deck now holds its latch outputs while the point is solved and has a third start with 1 nS node shunts (doc/failures.md, Offset bench), and the lane bench runs through at this corner. Which of the two reached the point there was not checked.

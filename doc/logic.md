@@ -250,7 +250,7 @@ These runs were made on the RTL as it stands:
 | reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
 | functional | `make rtl-test` (Icarus 13, about 50 s) | 24 passed, 0 failed |
 | training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
-| logic bench | `signoff sim signoff/lane.toml logic` (Verilator 5.046) | failures = 0, cases = 11 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1 |
+| logic bench | `signoff sim signoff/lane.toml logic` (Verilator 5.046) | failures = 0, cases = 18 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1 |
 | model bench | `signoff sim signoff/lane.toml model --corner tt` (blocks from the schematic) | lock_words = 1352 against 1186 before the error path's zero and the lock probe, prbs31_errors = 0, margin_ui = 0.2448 |
 
 The reset testbench (tests/rtl/reset_tb.sv) asserts rst_n with no clock running, runs 20 clocks in reset and 64 after release with changing data and err, and reads every register address. An output bit counts as unknown if it is X or Z at any of these checks.
@@ -276,15 +276,15 @@ The figures of the last `make rtl-test`:
 
 The mission windows are not judged by the testbench, and the vote balance is what fails in them. Before dlev tracked in mission mode, some of these runs failed all 93 windows, because dlev froze between two of the few discrete levels of the testbench's ones and the windows held 0 to 22 nonzero votes.
 
-`make rtl-sweep` trains the logic at both frequency offsets, each at four jitter phases and from spread start codes, with PRBS31 and the other settings of the plus case. Every point reached mission mode with no PRBS error in 3000 words, and every lock probe found 0 of 256 samples disagreeing.
+`make rtl-sweep` trains the logic at both frequency offsets, each at four jitter phases and from spread start codes, with PRBS31 and the other settings of the plus case. Every point reached mission mode with no PRBS error in 3000 words, and every lock probe counted 0 ones outside its levels.
 
 | Offset | Jitter phase | Start code | Lock | Worst integral travel | Mission windows failed |
 |---|---|---|---|---|---|
-| +200 ppm | 0 | 5 | 1578 words | 192 LSB | 30 of 93 |
-| +200 ppm | pi/2 | 28 | 1183 words | 224 LSB | 26 of 93 |
-| +200 ppm | pi | 51 | 1284 words | 128 LSB | 93 of 93 |
-| +200 ppm | 3 pi/2 | 10 | 1212 words | 208 LSB | 33 of 93 |
-| -200 ppm | 0 | 33 | 1229 words | 128 LSB | 93 of 93 |
-| -200 ppm | pi/2 | 56 | 1197 words | 176 LSB | 34 of 93 |
-| -200 ppm | pi | 15 | 1220 words | 192 LSB | 29 of 93 |
-| -200 ppm | 3 pi/2 | 38 | 1218 words | 144 LSB | 93 of 93 |
+| +200 ppm | 0 | 5 | 1592 words | 176 LSB | 56 of 93 |
+| +200 ppm | pi/2 | 28 | 1197 words | 176 LSB | 53 of 93 |
+| +200 ppm | pi | 51 | 1298 words | 160 LSB | 60 of 93 |
+| +200 ppm | 3 pi/2 | 10 | 1226 words | 144 LSB | 57 of 93 |
+| -200 ppm | 0 | 33 | 1179 words | 176 LSB | 50 of 93 |
+| -200 ppm | pi/2 | 56 | 1211 words | 176 LSB | 49 of 93 |
+| -200 ppm | pi | 15 | 1234 words | 176 LSB | 53 of 93 |
+| -200 ppm | 3 pi/2 | 38 | 1232 words | 240 LSB | 44 of 93 |
