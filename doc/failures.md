@@ -209,3 +209,4 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **Probe halfway to the adapted dlev (attempt 1).** The lower level alone passed the 50 mVppd case, but reversed_interpolator_never_locks locked at both offsets, with 1 and 2 of 256 disagreeing, because the false lock's dlev sits 3 to 5 codes above the zero and halfway is only 2 codes.
 - **Probe half again above the adapted dlev (attempt 2).** Counting the ones above a level 1.5 times the adapted dlev's height rejected the logic bench's two reversed runs (30 and 36 ones at the least), but over 16 runs of our own on the same tables (seeds 900 to 915, start offsets stepped by 37 ps) 5 locked at dlev 46 to 49. There the loop was slipping cycles with the integral near -0.25 codes a word and dlev still at the level of a true lock, and one of them then counted 61,319 PRBS31 errors in 200,003 bits. The old fixed probe had left all 16 unlocked. The probe now takes both levels in turn and counts the ones outside them together. With both levels none of 32 such runs (the same 16 and 16 more) locked, and the 50 mVppd case counts 0. The 16 runs are now the logic-bench case reversed_interpolator_never_locks_from_16_starts.
 - **Error path's zero beyond the dlev DAC raised no cal_fail.** On tests/cases/tt_error_zero_high.params both zero searches ended at code 63 with the error latches still deciding 1, the error-latch trims absorbed the rest, and training ended in the lock step's time-out with cal_fail low. The search bound check now covers fe_trim and the dlev searches, and the case raises cal_fail with both error latches flagged.
+- **Crossed-corner script stopped on the project's own rows.** The first run of `CORNERS=ff_hot_low tools/crossed_corners.sh build/crossed lane` stopped before any bench with "there is no corner tt", because the script copied the cosim rows of signoff/lane.toml, whose corner list names tt, into a configuration that holds only the crossed corners. The script now leaves the configuration's own rows out, as it leaves out the faults, and takes only the locked rows of the benches it runs.
