@@ -251,7 +251,7 @@ These runs were made on the RTL as it stands:
 | functional | `make rtl-test` (Icarus 13, about 50 s) | 24 passed, 0 failed |
 | training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
 | logic bench | `signoff sim signoff/lane.toml logic` (Verilator 5.046) | failures = 0, cases = 18 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1 |
-| model bench | `signoff sim signoff/lane.toml model --corner tt` (blocks from the schematic) | lock_words = 1352 against 1186 before the error path's zero and the lock probe, prbs31_errors = 0, margin_ui = 0.2448 |
+| model bench | `signoff sim signoff/lane.toml model --corner tt` (blocks from the schematic, commit 5a39982) | lock_words = 1352, prbs31_errors = 0 and prbs31_bits = 1000003 counted in mission mode, margin_ui = 0.2452, drift_errors = 0, drift_bits = 1000003 |
 
 The reset testbench (tests/rtl/reset_tb.sv) asserts rst_n with no clock running, runs 20 clocks in reset and 64 after release with changing data and err, and reads every register address. An output bit counts as unknown if it is X or Z at any of these checks.
 
