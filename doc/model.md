@@ -63,7 +63,7 @@ Two more runs a corner check that the lane stays locked while its eye drifts aft
 
 Both runs have the 0.3 UIpp jitter at 1 MHz and 1 mV of noise, and count PRBS31 from 64 words after the freeze, at least 1e6 bits (31,250 words), so the count covers the whole ramp. drift_errors is the sum of their errors and drift_bits the fewer of their bit counts. A run that never reaches mission mode counts no bits. The model also prints each run's dlev range in mission mode, whether the trims, fe_trim and ctle_code held, and whether LOCK_LOSS was raised.
 
-The whole program took 47 to 58 CPU seconds on the parameter files of the four corners in the model bench runs of commit 5a39982.
+The whole program took 47 to 58 CPU seconds on the parameter files of the four corners in the model bench runs of commits 5a39982 (tt) and 3ab8f04 (ss_hot, ss_cold, ff_cold), which differ only in notes.
 
 | Figure | Meaning |
 |---|---|
