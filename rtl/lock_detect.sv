@@ -27,7 +27,7 @@ module lock_detect #(
     output logic [10:0]                last_nonzero,
     output logic signed [11:0]         last_votes,
     output logic [FRACTION+3:0]        last_travel,     // integral travel over the last window
-    output logic                       starved,         // a window after lock fell below the vote floor
+    output logic                       starved,         // four windows in a row after lock under the vote floor
     output logic                       clamped,         // the integral reached its clamp after lock
     output logic                       lock_lost
 );
@@ -229,7 +229,7 @@ module lock_detect #(
     end
 
     // LOSS OF LOCK
-    // A true lock at the least eye leaves about one window in a few hundred under the floor, so
+    // A true lock leaves up to one window in 200 under the floor, so
     // starvation takes STARVE_WINDOWS in a row. Both causes are held until training starts again.
     localparam logic [1:0] STARVE_WINDOWS = 2'd3;  // windows under the floor before the last one
 
