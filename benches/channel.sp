@@ -16,5 +16,7 @@ ac lin 3 8e9 9e9
 let loss = -db(2 * (v(op) - v(on)))
 let loss_8g = loss[0]
 echo "loss_db = $&loss_8g"
+* CPU FOR THE CI TABLE
+rusage time
 .endc
 .end

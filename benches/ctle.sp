@@ -98,5 +98,8 @@ end
 echo "peaking_min_db = $peak_min"
 echo "peaking_max_db = $peak_max"
 echo "gain_8g_top = $gain_top"
+
+* CPU FOR THE CI TABLE
+rusage time
 .endc
 .end

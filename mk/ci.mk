@@ -1,0 +1,2 @@
+# CPU TABLE OF CI
+TESTS += tests/cpu_table_test.sh
