@@ -6,7 +6,7 @@
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
-#include <unistd.h>
+#include <sys/wait.h>
 
 #include "meas/bits.h"
 #include "meas/prbs.h"
@@ -76,6 +76,52 @@ TEST(cosim, words_tally_rejects) {
     ASSERT_ANY_THROW(cosim::tally_words(parse("word 1 0 00000001 0000ffff 0 0 2\nword 2 1 00000001 0000ffff 0 0 2\n"))) << "errors before the first counted word";
 }
 
+TEST(cosim, words_part_known_answer) {
+    cosim::Tally tally = cosim::tally_words(parse(
+        "word 5203 0 00000000 00000000 0 0 0\n"
+        "word 7203 1 5b2470be 00000000 3 5 0\n"
+        "word 9203 1 cee9637b 00000000 -2 4 2\n"
+        "word 11203 1 18207f54 00000000 -1 3 2\n"
+        "word 13203 1 2b9a278a 00000000 4 6 7\n"));
+    ASSERT_TRUE(tally.running_counts == std::vector<long>({0, 2, 2, 7})) << "running count kept a word";
+    ASSERT_TRUE(tally.counted_times == std::vector<long>({7203, 9203, 11203, 13203})) << "record times kept";
+
+    cosim::Tally middle = cosim::part(tally, 1, 2);
+    ASSERT_TRUE(middle.words == 2 && middle.bits == 64) << "two words";
+    ASSERT_TRUE(middle.errors == 2) << "errors of words 1 and 2 alone, not those ahead";
+    ASSERT_TRUE(middle.vote_sum == -3 && middle.nonzero == 7) << "votes of the two words";
+    ASSERT_TRUE(middle.counted_words.front() == 0xcee9637bu && middle.counted_words.back() == 0x18207f54u) << "their words";
+    cosim::Tally last = cosim::part(tally, 3, 1);
+    ASSERT_TRUE(last.errors == 5 && last.vote_sum == 4) << "the last word's own errors and votes";
+    ASSERT_TRUE(cosim::part(tally, 0, 4).errors == 7) << "the whole tally";
+
+    ASSERT_ANY_THROW(cosim::part(tally, 3, 2)) << "past the last word";
+    ASSERT_ANY_THROW(cosim::part(tally, -1, 1)) << "before the first word";
+    ASSERT_ANY_THROW(cosim::part(tally, 1, 0)) << "no word";
+}
+
+TEST(cosim, words_sampled_in_known_answer) {
+    // Bit i is sampled at 1000 + 10 i ps, so word k (first sent bit 3 + 32 k) spans
+    // 1030 + 320 k to 1340 + 320 k ps, with its bit ahead at 1020 + 320 k ps.
+    cosim::BitClock clock{1000e-12, 10e-12, -5e-12, 2e-12};
+    cosim::WordRange all = cosim::words_sampled_in(3, 6, clock, 0, 1e-6);
+    ASSERT_TRUE(all.first == 0 && all.count == 6) << "every word inside a long window";
+    cosim::WordRange ahead = cosim::words_sampled_in(3, 6, clock, 0, 1981e-12);
+    ASSERT_TRUE(ahead.first == 0 && ahead.count == 2) << "word 2 ends at 1980 ps and misses by its guard";
+    cosim::WordRange after = cosim::words_sampled_in(3, 6, clock, 1659e-12, 1e-6);
+    ASSERT_TRUE(after.first == 3 && after.count == 3) << "word 2's bit ahead at 1660 ps misses by its guard";
+    cosim::WordRange none = cosim::words_sampled_in(3, 6, clock, 1500e-12, 1800e-12);
+    ASSERT_TRUE(none.count == 0) << "a window shorter than a word";
+    cosim::BitClock loose = clock;
+    loose.guard = 0;
+    ASSERT_TRUE(cosim::words_sampled_in(3, 6, loose, 0, 1981e-12).count == 3) << "without the guard word 2 ends inside";
+    cosim::WordRange loose_after = cosim::words_sampled_in(3, 6, loose, 1659e-12, 1e-6);
+    ASSERT_TRUE(loose_after.first == 2 && loose_after.count == 4) << "and word 2 starts inside";
+
+    ASSERT_ANY_THROW(cosim::words_sampled_in(3, 6, cosim::BitClock{0, 0, 0, 0}, 0, 1)) << "no bit period";
+    ASSERT_ANY_THROW(cosim::words_sampled_in(3, -1, clock, 0, 1)) << "negative word count";
+}
+
 // VOTES
 TEST(cosim, vote_signs) {
     ASSERT_TRUE(cosim::vote_sign(7) == 1 && cosim::vote_sign(-2) == -1 && cosim::vote_sign(0) == 0) << "signs";
@@ -140,7 +186,7 @@ TEST(cosim, deck_bus_order) {
     ASSERT_ANY_THROW(cosim::bus_from_top("d", 0)) << "no bit";
 
     cosim::LogicDeck settings;
-    settings.vvp = "/x/cosim_top.vvp";
+    settings.vvp = "cosim_top.vvp";
     settings.vdd = 0.7;
     settings.reset_release = 0.5e-9;
     settings.check_start = 2.5e-9;
@@ -150,12 +196,16 @@ TEST(cosim, deck_bus_order) {
     ASSERT_TRUE(deck.find("rise_delay=1e-12 fall_delay=1e-12") != std::string::npos) << "bridge delays set";
     ASSERT_TRUE(deck.find("delay=1e-12\n") != std::string::npos) << "d_cosim delay set";
     ASSERT_TRUE(deck.find("in_low=3.500000e-01 in_high=3.500000e-01") != std::string::npos) << "threshold at half the supply";
-    ASSERT_TRUE(deck.find("simulation=\"ivlng\" sim_args=[\"/x/cosim_top.vvp\"]") != std::string::npos) << "Icarus wrapper";
+    ASSERT_TRUE(deck.find("simulation=\"ivlng\" sim_args=[\"cosim_top.vvp\"]") != std::string::npos) << "Icarus wrapper by its bare name";
     ASSERT_TRUE(deck.find("Vrst_n rst_n 0 PWL(0 0 5.000000e-10 0 5.100000e-10 7.000000e-01)") != std::string::npos) << "reset released at its time";
 
     cosim::LogicDeck bad = settings;
     bad.vvp.clear();
     ASSERT_ANY_THROW(cosim::logic_deck(bad)) << "no wrapper";
+    bad.vvp = "/x/cosim_top.vvp";
+    ASSERT_ANY_THROW(cosim::logic_deck(bad)) << "a path, which ngspice would lowercase";
+    bad.vvp = "Cosim_top.vvp";
+    ASSERT_ANY_THROW(cosim::logic_deck(bad)) << "a capital, which ngspice would lowercase";
     bad = settings;
     bad.vdd = 0;
     ASSERT_ANY_THROW(cosim::logic_deck(bad)) << "no supply";
@@ -166,17 +216,25 @@ TEST(cosim, deck_bus_order) {
 
 // WRAPPER UNDER D_COSIM
 // The compiled wrapper runs under ngspice on PRBS7 bytes from ideal sources, listed as the
-// bench lists the lane's outputs. Every byte changes on a clk_2g fall, data[0] earliest.
+// bench lists the lane's outputs. Every byte changes on a clk_2g fall, data[0] earliest. Each
+// run gets a folder under build/tests, and the wrapper is copied there as the bench does.
 struct SourceRun {
     cosim::Tally tally;
     long mismatches = 0;  // counted bits against the PRBS7 stream at the best delay
 };
 
-static SourceRun run_sources(const std::string& name, bool reversed) {
-    std::string dir = "/tmp/test_cosim_" + std::to_string(getpid()) + "_" + name;
-    std::string vvp = std::string(std::getenv("PWD") ? std::getenv("PWD") : ".") + "/build/cosim/cosim_top.vvp";
+static std::string project_root() { return std::getenv("PWD") ? std::getenv("PWD") : "."; }
+
+static std::string fresh_folder(const std::string& name) {
+    std::string dir = project_root() + "/build/tests/" + name;
+    if (std::system(("rm -rf '" + dir + "' && mkdir -p '" + dir + "'").c_str()) != 0)
+        throw std::runtime_error("no scratch folder " + dir);
+    return dir;
+}
+
+static SourceRun run_sources(const std::string& dir, bool reversed, bool place = true) {
+    std::string vvp = project_root() + "/build/cosim/cosim_top.vvp";
     if (!std::ifstream(vvp).good()) throw std::runtime_error("no compiled wrapper " + vvp);
-    if (std::system(("mkdir -p '" + dir + "'").c_str()) != 0) throw std::runtime_error("no scratch folder " + dir);
 
     const double period = 500e-12, vdd = 0.7;
     meas::Prbs generator = meas::prbs7();
@@ -198,7 +256,7 @@ static SourceRun run_sources(const std::string& name, bool reversed) {
         }
     }
     cosim::LogicDeck logic;
-    logic.vvp = vvp;
+    logic.vvp = place ? cosim::place_wrapper(vvp, dir) : "cosim_top.vvp";
     logic.vdd = vdd;
     logic.reset_release = 0.5e-9;
     logic.check_start = 2.5e-9;
@@ -217,8 +275,13 @@ static SourceRun run_sources(const std::string& name, bool reversed) {
         std::ofstream out(dir + "/wrapper.sp");
         out << deck.str();
     }
-    int status = std::system(("cd '" + dir + "' && ngspice -b wrapper.sp > wrapper.log 2>&1").c_str());
-    if (status != 0) throw std::runtime_error("ngspice failed in " + dir);
+    // Without its wrapper, ngspice hung after the Icarus message in about one run of four here, so
+    // that run is cut off after 20 s. Its log holds the message either way.
+    std::string limit = place ? "" : "timeout 20 ";
+    int status = std::system(("cd '" + dir + "' && " + limit + "ngspice -b wrapper.sp > wrapper.log 2>&1").c_str());
+    bool cut_off = !place && WIFEXITED(status) && WEXITSTATUS(status) == 124;
+    if (status != 0 && !cut_off) throw std::runtime_error("ngspice failed in " + dir);
+    cosim::check_logic_log(dir + "/wrapper.log");
 
     SourceRun run;
     run.tally = cosim::tally_words(cosim::read_words(dir + "/cosim_words.txt"));
@@ -226,18 +289,63 @@ static SourceRun run_sources(const std::string& name, bool reversed) {
     meas::Alignment alignment =
         meas::align_by_delay(sent, received, -(int)(sent.size() - received.size()), 0, (long)received.size());
     run.mismatches = alignment.errors;
-    std::system(("rm -rf '" + dir + "'").c_str());
     return run;
 }
 
 TEST(cosim, wrapper_bit_order) {
-    SourceRun straight = run_sources("straight", false);
+    SourceRun straight = run_sources(fresh_folder("cosim_straight"), false);
     ASSERT_TRUE(straight.tally.bits >= 128) << "at least four counted words";
     ASSERT_TRUE(straight.tally.errors == 0) << "no checker error with the buses from their top bit";
     ASSERT_TRUE(straight.mismatches == 0) << "the counted words are the sent bits, earliest in bit 0";
     ASSERT_TRUE(straight.tally.vote_sum == 0) << "no vote where err repeats data";
 
-    SourceRun reversed = run_sources("reversed", true);
+    SourceRun reversed = run_sources(fresh_folder("cosim_reversed"), true);
     ASSERT_TRUE(reversed.tally.errors > 32) << "a bus listed from its bottom bit floods the checker";
     ASSERT_TRUE(reversed.mismatches > 0) << "and the words no longer match the sent bits";
+}
+
+TEST(cosim, wrapper_in_folder_with_capitals) {
+    std::string dir = fresh_folder("CosimCaps");
+    ASSERT_TRUE(dir.find("CosimCaps") != std::string::npos) << "the folder keeps its capitals";
+    SourceRun run = run_sources(dir, false);
+    ASSERT_TRUE(run.tally.bits >= 128 && run.tally.errors == 0 && run.mismatches == 0)
+        << "the wrapper runs by its bare name from a folder that ngspice would lowercase";
+}
+
+TEST(cosim, wrapper_missing_fails_the_run) {
+    // Without the copy, Icarus cannot open the name and ngspice still exits 0.
+    std::string dir = fresh_folder("CosimMissing");
+    try {
+        run_sources(dir, false, false);
+        FAIL() << "a run whose wrapper could not be opened passed";
+    } catch (const std::runtime_error& error) {
+        ASSERT_TRUE(std::string(error.what()).find("Unable to open input file") != std::string::npos)
+            << "failed by the log check, not later: " << error.what();
+    }
+}
+
+TEST(cosim, logic_log_check) {
+    std::string dir = fresh_folder("cosim_logs");
+    {
+        std::ofstream(dir + "/clean.log") << "Circuit: * lane\nANALYSIS DONE\n";
+        std::ofstream(dir + "/missing.log") << "cosim_top.vvp: Unable to open input file.\nANALYSIS DONE\n";
+    }
+    ASSERT_NO_THROW(cosim::check_logic_log(dir + "/clean.log")) << "a clean log passes";
+    ASSERT_ANY_THROW(cosim::check_logic_log(dir + "/missing.log")) << "Icarus without its wrapper fails";
+    ASSERT_ANY_THROW(cosim::check_logic_log(dir + "/absent.log")) << "no log fails";
+}
+
+TEST(cosim, place_wrapper_copies) {
+    std::string dir = fresh_folder("cosim_place");
+    {
+        std::ofstream(dir + "/design.vvp") << "#! compiled\n";
+    }
+    std::string run = dir + "/Run";
+    ASSERT_TRUE(std::system(("mkdir -p '" + run + "'").c_str()) == 0);
+    ASSERT_TRUE(cosim::place_wrapper(dir + "/design.vvp", run) == "design.vvp") << "the bare name";
+    std::ifstream copy(run + "/design.vvp");
+    std::string text;
+    std::getline(copy, text);
+    ASSERT_TRUE(text == "#! compiled") << "the same contents in the run folder";
+    ASSERT_ANY_THROW(cosim::place_wrapper(dir + "/absent.vvp", run)) << "no wrapper to copy";
 }

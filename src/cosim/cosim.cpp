@@ -1,6 +1,7 @@
 #include "cosim/cosim.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cerrno>
 #include <cstdio>
 #include <cstdlib>
@@ -92,10 +93,51 @@ Tally tally_words(const std::vector<WordLine>& lines) {
         tally.errors = line.error_count;
         tally.counted_words.push_back(line.word);
         tally.counted_errors.push_back(line.err);
+        tally.counted_times.push_back(line.time_ps);
+        tally.counted_votes.push_back(line.votes);
+        tally.counted_nonzero.push_back(line.nonzero);
+        tally.running_counts.push_back(line.error_count);
     }
     if (tally.words == 0) throw std::runtime_error("words: the checker counted no word");
     tally.bits = 32 * tally.words;
     return tally;
+}
+
+Tally part(const Tally& tally, long first, long count) {
+    if (first < 0 || count < 1 || first + count > tally.words) throw std::runtime_error("words: part outside the counted words");
+    if ((long)tally.running_counts.size() != tally.words || (long)tally.counted_votes.size() != tally.words)
+        throw std::runtime_error("words: tally without its word figures");
+    Tally piece;
+    piece.words = count;
+    piece.bits = 32 * count;
+    piece.count_before = first == 0 ? tally.count_before : tally.running_counts[first - 1];
+    piece.errors = tally.running_counts[first + count - 1] - piece.count_before;
+    for (long k = first; k < first + count; ++k) {
+        piece.vote_sum += tally.counted_votes[k];
+        piece.nonzero += tally.counted_nonzero[k];
+        piece.counted_words.push_back(tally.counted_words[k]);
+        piece.counted_errors.push_back(tally.counted_errors[k]);
+        piece.counted_times.push_back(tally.counted_times[k]);
+        piece.counted_votes.push_back(tally.counted_votes[k]);
+        piece.counted_nonzero.push_back(tally.counted_nonzero[k]);
+        piece.running_counts.push_back(tally.running_counts[k]);
+    }
+    return piece;
+}
+
+// WORDS SAMPLED AT ONE CODE
+WordRange words_sampled_in(long first_sent, long words, const BitClock& clock, double from, double to) {
+    if (!(clock.ui > 0) || !(clock.guard >= 0) || words < 0) throw std::runtime_error("words: bad bit clock or count");
+    auto sampled = [&](long bit) { return clock.start + (bit + 0.5) * clock.ui + clock.front_delay; };
+    WordRange range;
+    for (long k = 0; k < words; ++k) {
+        long first_bit = first_sent + 32 * k;
+        if (sampled(first_bit - 1) - clock.guard < from) continue;
+        if (sampled(first_bit + 31) + clock.guard >= to) break;
+        if (range.count == 0) range.first = k;
+        ++range.count;
+    }
+    return range;
 }
 
 long errors_on_zeros(const Tally& tally) {
@@ -160,6 +202,9 @@ std::string bus_from_top(const std::string& prefix, int width) {
 
 std::string logic_deck(const LogicDeck& settings) {
     if (settings.vvp.empty()) throw std::runtime_error("logic deck: no compiled wrapper");
+    for (char c : settings.vvp)
+        if (c == '/' || c == '"' || std::isupper((unsigned char)c) || std::isspace((unsigned char)c))
+            throw std::runtime_error("logic deck: '" + settings.vvp + "' is not a lowercase name in the run folder");
     if (!(settings.vdd > 0)) throw std::runtime_error("logic deck: bad vdd");
     if (!(settings.reset_release > 0) || !(settings.check_start > 0))
         throw std::runtime_error("logic deck: reset and check must rise after the start");
@@ -182,6 +227,24 @@ std::string logic_deck(const LogicDeck& settings) {
          << "] [logic_clk_word] logic\n"
          << ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"" << settings.vvp << "\"] delay=1e-12\n";
     return deck.str();
+}
+
+std::string place_wrapper(const std::string& vvp, const std::string& dir) {
+    std::string name = vvp.substr(vvp.find_last_of('/') + 1);
+    std::ifstream in(vvp, std::ios::binary);
+    if (!in) throw std::runtime_error("no compiled wrapper " + vvp);
+    std::ofstream out(dir + "/" + name, std::ios::binary);
+    out << in.rdbuf();
+    if (!out) throw std::runtime_error("cannot copy the wrapper into " + dir);
+    return name;
+}
+
+void check_logic_log(const std::string& log) {
+    std::ifstream in(log);
+    if (!in) throw std::runtime_error("no log " + log);
+    std::string line;
+    while (std::getline(in, line))
+        if (line.find("Unable to open input file") != std::string::npos) throw std::runtime_error(log + ": " + line);
 }
 
 }

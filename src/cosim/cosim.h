@@ -25,17 +25,45 @@ std::vector<WordLine> parse_words(std::istream& in, const std::string& name);
 std::vector<WordLine> read_words(const std::string& path);
 
 struct Tally {
-    long errors = 0;      // the checker's count after the last counted word
+    long errors = 0;      // checker errors over the counted words
     long words = 0;       // counted words
     long bits = 0;
     long vote_sum = 0;    // detector votes over the counted words
     long nonzero = 0;
     std::vector<uint32_t> counted_words;
     std::vector<uint32_t> counted_errors;  // error words of the same words
+    std::vector<long> counted_times;       // ps, record time of each word
+    std::vector<int> counted_votes;
+    std::vector<int> counted_nonzero;
+    std::vector<long> running_counts;      // the checker's count after each word
+    long count_before = 0;                 // the count ahead of the first word
 };
 
 // The counted words must run without a gap, and the count must never fall.
 Tally tally_words(const std::vector<WordLine>& lines);
+
+// Words first .. first + count - 1 of a tally, their errors taken from the running count.
+Tally part(const Tally& tally, long first, long count);
+
+// WORDS SAMPLED AT ONE CODE
+// A sent bit i is sampled near start + (i + 0.5) ui + front_delay at the data latch, to within
+// guard.
+struct BitClock {
+    double start = 0;
+    double ui = 0;
+    double front_delay = 0;
+    double guard = 0;
+};
+
+struct WordRange {
+    long first = 0;
+    long count = 0;
+};
+
+// The counted words (word k holds sent bits first_sent + 32 k onward) whose bits, and the bit
+// ahead of each word, are all sampled inside [from, to). The detector pairs a word's first bit
+// with that bit ahead.
+WordRange words_sampled_in(long first_sent, long words, const BitClock& clock, double from, double to);
 
 // Error decisions set on a data zero over the counted words. The error latch slices at +dlev,
 // above every zero, so any such bit means the err bus is out of order against data.
@@ -78,14 +106,23 @@ std::vector<int> serial_bits(const std::vector<uint8_t>& bytes);
 std::string bus_from_top(const std::string& prefix, int width);
 
 struct LogicDeck {
-    std::string vvp;             // compiled wrapper
+    std::string vvp;             // compiled wrapper, a lowercase name in the run folder
     double vdd = 0;
     double reset_release = 0;    // s, rst_n rises
     double check_start = 0;      // s, check rises
 };
 
 // adc_bridges from the lane's clk_2g, d0..d7 and e0..e7 and from two bench sources, into the
-// wrapper under d_cosim. Every bridge delay is set.
+// wrapper under d_cosim. Every bridge delay is set. ngspice lowercases the sim_args path, so
+// the wrapper must be named without a folder or a capital, and a run folder whose path holds
+// capitals then still works. Throws on any other name.
 std::string logic_deck(const LogicDeck& settings);
+
+// Copies the compiled wrapper into the run folder and returns the name to give logic_deck.
+std::string place_wrapper(const std::string& vvp, const std::string& dir);
+
+// Icarus that cannot open the wrapper prints "Unable to open input file" and ngspice still ends
+// with exit 0, so the log is read for it. Throws on that line or a missing log.
+void check_logic_log(const std::string& log);
 
 }

@@ -4,7 +4,6 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
-#include <future>
 #include <map>
 #include <memory>
 #include <sstream>
@@ -15,6 +14,7 @@
 #include "cosim/cosim.h"
 #include "lane/blocks.h"
 #include "lane/deck.h"
+#include "lane/instants.h"
 #include "lane/lane_run.h"
 #include "lane/responses.h"
 #include "lane/spice.h"
@@ -30,10 +30,10 @@ namespace {
 const char* const model_program = "build/bin/model";
 const char* const wrapper_vvp = "build/cosim/cosim_top.vvp";
 
-// The interpolator is held 3 codes (5.9 ps, 0.09 UI) either side of the trained code. At the
-// trained code the votes balance and their sum can take either sign, while 3 codes off the
-// expected vote h1 - h-1 has a clear sign and the sampling stays well inside the eye, so the
-// checker still sees clean data.
+// The interpolator starts 3 codes (5.9 ps, 0.09 UI) below the trained code and walks to 3 codes
+// above it. At the trained code the votes balance and their sum can take either sign, while 3
+// codes off the expected vote h1 - h-1 has a clear sign and the sampling stays well inside the
+// eye, so the checker still sees clean data.
 constexpr int pi_offset = 3;
 
 // dlev is held one code (4.6 mV) below the trained code. The model's training leaves dlev at the
@@ -51,8 +51,46 @@ constexpr double reset_release = 0.5e-9;
 constexpr double clk_2g_period = 8 * lane::ui;
 constexpr double word_period = 4 * clk_2g_period;
 constexpr double word_reset_latest = 4 * clk_2g_period + word_period;
-constexpr int counted_words_min = 4;  // 128 bits
+constexpr int counted_words_min = 4;  // 128 bits a code
 constexpr double stop_margin = 0.25e-9;
+
+// The wrapper records a word 6 ns after the gearbox takes its last byte: one clk_2g cycle to
+// the next clk_word rise, three word registers, and half a word to the record.
+constexpr double logic_pipeline = 6e-9;
+
+// The logic's bank moves one code a word. The deck moves one code a clk_2g period, with the
+// lines of a step changed together as the bank registers them. Each step still has four latch
+// clock periods to settle, where the pi bench reads its crossings from 100 ps after a step,
+// and the walk is 7.5 ns shorter.
+constexpr double walk_step = clk_2g_period;
+
+// Bits count at the last code from two latch clock periods after the last step, which covers
+// the control lines' edges, the clock path's delay and the 100 ps above.
+constexpr double code_settle = 2 * lane::clock_period;
+constexpr double sampling_guard = lane::ui;  // error of a bit's sampling time taken from the front delay
+
+struct WalkPlan {
+    double walk_start = 0;  // first step, after the last bit of four counted words at the first code
+    double settled = 0;     // bits sampled from here on count at the last code
+    double stop = 0;
+};
+
+// check_start is when the first compared bit can reach the outputs. words_latest is the
+// sampler-to-gearbox latency of a byte's last bit in clk_2g rises, taken as one rise either way.
+WalkPlan walk_plan(double check_start, int words_latest, int steps) {
+    double first_count = std::max(reset_release + word_reset_latest + word_period, check_start + word_period) +
+                         3 * word_period;
+    double least_latency = logic_pipeline + (words_latest - 1) * clk_2g_period;
+    double most_latency = logic_pipeline + (words_latest + 1) * clk_2g_period;
+    WalkPlan plan;
+    plan.walk_start = first_count + (counted_words_min - 1) * word_period + word_period / 2 - least_latency +
+                      2 * sampling_guard;
+    plan.settled = plan.walk_start + (steps - 1) * walk_step + code_settle;
+    // The first whole word after the settled bits can start up to a word later.
+    double last_bit = plan.settled + 2 * sampling_guard + (counted_words_min + 1) * word_period;
+    plan.stop = last_bit + most_latency + stop_margin;
+    return plan;
+}
 
 std::map<std::string, double> read_figures(const std::string& path) {
     std::ifstream in(path);
@@ -127,50 +165,15 @@ ModelStreams model_streams(const model::Params& params, const model::Codes& code
     return {cosim::serial_bits(data), cosim::serial_bits(err)};
 }
 
-// ONE HELD CODE
-struct CodeRun {
+// ONE CODE OF THE WALK
+struct CodeFigures {
     int pi_code = 0;
-    lane::LaneResult lane;
+    int offset = 0;         // from the trained code
+    cosim::WordRange range;
     cosim::Tally rtl;
-    meas::Alignment rtl_alignment{};
     long model_votes = 0;
-    long model_errors = 0;
-    double first_clk_2g_rise = 0;
-    double check_start = 0;
+    long model_errors = 0;  // the model's own decisions against the sent bits
 };
-
-lane::Corner in_folder(const lane::Corner& corner, const std::string& name) {
-    lane::Corner moved = corner;
-    moved.dir = corner.dir + "/" + name;
-    if (mkdir(moved.dir.c_str(), 0777) != 0 && errno != EEXIST) throw std::runtime_error("cannot make " + moved.dir);
-    return moved;
-}
-
-CodeRun run_code(const lane::Corner& corner, const lane::LaneCodes& codes, const lane::LaneStimulus& stimulus,
-                 const lane::LaneSettings& settings, double check_start) {
-    CodeRun result;
-    result.pi_code = codes.pi;
-    result.check_start = check_start;
-    result.lane = lane::run_lane(corner, codes, stimulus, settings);
-
-    // RESET AFTER THE CLOCKS
-    meas::Wave wave = meas::read_wrdata(corner.dir + "/lane.txt");
-    for (const auto& crossing : meas::crossings(wave.scale, wave.col("clk_2g"), corner.vdd / 2, 0, wave.scale.back()))
-        if (crossing.rising) {
-            result.first_clk_2g_rise = crossing.time;
-            break;
-        }
-    if (!(result.first_clk_2g_rise > 0) || result.first_clk_2g_rise >= reset_release)
-        throw std::runtime_error(corner.dir + ": clk_2g does not run before rst_n rises");
-
-    // WORDS OF THE LOGIC
-    result.rtl = cosim::tally_words(cosim::read_words(corner.dir + "/cosim_words.txt"));
-    std::vector<int> received = meas::bits_from_words(result.rtl.counted_words, 32);
-    long spare = (long)stimulus.bits.size() - (long)received.size();
-    if (spare < 0) throw std::runtime_error("the logic counted more bits than were sent");
-    result.rtl_alignment = meas::align_by_delay(stimulus.bits, received, (int)-spare, 0, (long)received.size());
-    return result;
-}
 
 }  // namespace
 
@@ -188,26 +191,9 @@ int main(int argc, char** argv) {
         lane::print_blocks(blocks);
         std::string params_path = corner.dir + "/params.txt";
 
-        // TIMELINE AND STIMULUS
-        lane::LaneSettings settings;
-        settings.latch_lead = blocks.params.latch_lead_ps * 1e-12;
-        lane::LaneStimulus stimulus = lane::lane_stimulus();
-        double first_word_bit = stimulus.start + (stimulus.compare_first + 0.5) * lane::ui;
-        double check_start = 0;
-        // Sets check_start and gives the bits to add to the lane bench's stimulus.
-        auto extra_bits = [&](const lane::LaneCodes& codes) {
-            const auto& response = blocks.params.responses[codes.ctle];
-            settings.front_delay = (lane::peak_time_ps(response) + blocks.params.buffer_delay_ps) * 1e-12 - lane::ui / 2;
-            check_start = first_word_bit + settings.front_delay + (blocks.latency.words_latest + 1) * clk_2g_period;
-            double first_count = std::max(reset_release + word_reset_latest + word_period, check_start + word_period) +
-                                 3 * word_period;
-            double stop = first_count + (counted_words_min - 1) * word_period + word_period / 2 + stop_margin;
-            long needed = (long)std::ceil((stop - stimulus.start) / lane::ui) - 1;
-            return std::max(0L, needed - (long)stimulus.bits.size());
-        };
-
         // CODES FROM THE LOGIC ON THE MODEL
         // The training sees the stimulus repeated with its period, so its length does not bear on it.
+        lane::LaneStimulus stimulus = lane::lane_stimulus();
         std::string stimulus_path = corner.dir + "/lane.stimulus";
         std::string replay_path = corner.dir + "/replay.txt";
         {
@@ -228,37 +214,79 @@ int main(int argc, char** argv) {
         trained.trim_ee = (int)figure(replay, "trim_ee");
         trained.trim_eo = (int)figure(replay, "trim_eo");
         trained.dlev = (int)figure(replay, "dlev");
-        stimulus = lane::lane_stimulus((int)extra_bits(trained));
+        int trained_dlev = trained.dlev;
+        trained.dlev = std::max(0, trained.dlev + dlev_offset);
 
+        // TIMELINE AND STIMULUS
+        lane::LaneSettings settings;
+        settings.latch_lead = blocks.params.latch_lead_ps * 1e-12;
+        const auto& response = blocks.params.responses[trained.ctle];
+        settings.front_delay = (lane::peak_time_ps(response) + blocks.params.buffer_delay_ps) * 1e-12 - lane::ui / 2;
+        double first_word_bit = stimulus.start + (stimulus.compare_first + 0.5) * lane::ui;
+        double check_start = first_word_bit + settings.front_delay + (blocks.latency.words_latest + 1) * clk_2g_period;
+        int first_code = (trained.pi - pi_offset + 64) % 64;
+        int last_code = (trained.pi + pi_offset) % 64;
+        WalkPlan plan = walk_plan(check_start, blocks.latency.words_latest, 2 * pi_offset);
+        long needed = (long)std::ceil((plan.stop - stimulus.start) / lane::ui) - 1;
+        stimulus = lane::lane_stimulus((int)std::max(0L, needed - (long)stimulus.bits.size()));
+
+        // CODE WALK
+        std::vector<lane::CodeStep> steps;
+        for (int step = 1; step <= 2 * pi_offset; ++step)
+            steps.push_back({plan.walk_start + (step - 1) * walk_step, (first_code + step) % 64, 0.0, 0.0});
+        lane::LaneCodes codes = trained;
+        codes.pi = first_code;
+        settings.pi_lines = lane::pi_walk_controls(first_code, steps, corner.vdd);
+
+        // TRANSISTOR RUN
+        // ngspice runs in the run folder, so the wrapper goes there under its bare name.
+        lane::Corner walk = corner;
+        walk.dir = corner.dir + "/walk";
+        if (mkdir(walk.dir.c_str(), 0777) != 0 && errno != EEXIST) throw std::runtime_error("cannot make " + walk.dir);
         cosim::LogicDeck logic;
-        logic.vvp = vvp;
+        logic.vvp = cosim::place_wrapper(vvp, walk.dir);
         logic.vdd = corner.vdd;
         logic.reset_release = reset_release;
         logic.check_start = check_start;
         settings.logic = cosim::logic_deck(logic);
+        lane::LaneResult lane_run = lane::run_lane(walk, codes, stimulus, settings);
+        cosim::check_logic_log(walk.dir + "/lane.log");
 
-        // TRANSISTOR RUNS
-        // One ngspice run a held code, the two at once.
-        trained.dlev = std::max(0, trained.dlev + dlev_offset);
-        std::vector<lane::LaneCodes> held(2, trained);
-        held[0].pi = (trained.pi - pi_offset + 64) % 64;
-        held[1].pi = (trained.pi + pi_offset) % 64;
-        const char* folders[] = {"pi_minus", "pi_plus"};
-        std::vector<std::future<CodeRun>> pending;
-        for (int i = 0; i < 2; ++i) {
-            lane::Corner moved = in_folder(corner, folders[i]);
-            pending.push_back(std::async(std::launch::async, run_code, moved, held[i], stimulus, settings, check_start));
-        }
-        std::vector<CodeRun> runs;
-        std::string failure;
-        for (auto& future : pending) {
-            try {
-                runs.push_back(future.get());
-            } catch (const std::exception& error) {
-                failure += std::string(failure.empty() ? "" : "; ") + error.what();
+        // RESET AFTER THE CLOCKS
+        meas::Wave wave = meas::read_wrdata(walk.dir + "/lane.txt");
+        double first_clk_2g_rise = 0;
+        for (const auto& crossing : meas::crossings(wave.scale, wave.col("clk_2g"), corner.vdd / 2, 0, wave.scale.back()))
+            if (crossing.rising) {
+                first_clk_2g_rise = crossing.time;
+                break;
             }
+        if (!(first_clk_2g_rise > 0) || first_clk_2g_rise >= reset_release)
+            throw std::runtime_error(walk.dir + ": clk_2g does not run before rst_n rises");
+
+        // WORDS OF THE LOGIC
+        cosim::Tally rtl = cosim::tally_words(cosim::read_words(walk.dir + "/cosim_words.txt"));
+        std::vector<int> received = meas::bits_from_words(rtl.counted_words, 32);
+        long spare = (long)stimulus.bits.size() - (long)received.size();
+        if (spare < 0) throw std::runtime_error("the logic counted more bits than were sent");
+        meas::Alignment rtl_alignment = meas::align_by_delay(stimulus.bits, received, (int)-spare, 0, (long)received.size());
+        long first_sent = -rtl_alignment.delay;
+
+        // WORDS AT EACH CODE
+        cosim::BitClock bit_clock{stimulus.start, lane::ui, settings.front_delay, sampling_guard};
+        std::vector<CodeFigures> held(2);
+        held[0].pi_code = first_code;
+        held[0].offset = -pi_offset;
+        held[0].range = cosim::words_sampled_in(first_sent, rtl.words, bit_clock, 0, plan.walk_start);
+        held[1].pi_code = last_code;
+        held[1].offset = pi_offset;
+        held[1].range = cosim::words_sampled_in(first_sent, rtl.words, bit_clock, plan.settled, 1e30);
+        for (CodeFigures& code : held) {
+            if (code.range.count < 1)
+                throw std::runtime_error("the logic counted no word sampled at interpolator code " + std::to_string(code.pi_code));
+            code.rtl = cosim::part(rtl, code.range.first, code.range.count);
         }
-        if (!failure.empty()) throw std::runtime_error(failure);
+        if (held[0].range.first + held[0].range.count > held[1].range.first)
+            throw std::runtime_error("the words of the two codes overlap");
 
         // MODEL VOTES ON THE SAME BITS
         model::Params params = model::read_params(params_path);
@@ -267,44 +295,53 @@ int main(int argc, char** argv) {
         model_codes.fe_trim = trained.fe_trim;
         model_codes.dlev = trained.dlev;
         model_codes.trim = {{trained.trim_de, trained.trim_do, trained.trim_ee, trained.trim_eo}};
-        for (CodeRun& code_run : runs) {
-            ModelStreams streams = model_streams(params, model_codes, code_run.pi_code, stimulus);
+        for (CodeFigures& code : held) {
+            ModelStreams streams = model_streams(params, model_codes, code.pi_code, stimulus);
             meas::Alignment model_alignment = meas::align_by_delay(stimulus.bits, streams.data, 0, 32, 127);
-            long sent_first = -code_run.rtl_alignment.delay;
-            long first = sent_first + model_alignment.delay;
-            code_run.model_votes = cosim::mm_vote_sum(streams.data, streams.err, first, code_run.rtl.bits);
-            code_run.model_errors = model_alignment.errors;
+            long first = first_sent + 32 * code.range.first + model_alignment.delay;
+            code.model_votes = cosim::mm_vote_sum(streams.data, streams.err, first, code.rtl.bits);
+            code.model_errors = model_alignment.errors;
         }
 
         // FIGURES
         std::vector<cosim::CodeFigures> figures;
-        long word_mismatches = 0, err_on_zeros = 0;
-        for (const CodeRun& code_run : runs) {
-            const cosim::Tally& rtl = code_run.rtl;
-            int offset = code_run.pi_code == held[0].pi ? -pi_offset : pi_offset;
-            long stray = cosim::errors_on_zeros(rtl);
-            std::printf("cosim: pi_code %d (trained %+d): rtl errors %ld in %ld bits (%ld words), rtl votes %+ld "
-                        "(sign %+d, %ld nonzero), model votes %+ld (sign %+d); bits sent at delay %d with %ld "
-                        "mismatches, %ld err bits on data zeros; lane alone %ld errors in %ld bits, eye %.2f mVppd; "
-                        "clk_2g first rise %.1f ps, check at %.1f ps\n",
-                        code_run.pi_code, offset, rtl.errors, rtl.bits, rtl.words, rtl.vote_sum,
-                        cosim::vote_sign(rtl.vote_sum), rtl.nonzero, code_run.model_votes,
-                        cosim::vote_sign(code_run.model_votes), code_run.rtl_alignment.delay,
-                        code_run.rtl_alignment.errors, stray, code_run.lane.errors, code_run.lane.bits,
-                        code_run.lane.eye_height_mv, code_run.first_clk_2g_rise * 1e12, code_run.check_start * 1e12);
-            word_mismatches += code_run.rtl_alignment.errors;
+        long err_on_zeros = 0;
+        for (const CodeFigures& code : held) {
+            const cosim::Tally& words = code.rtl;
+            long stray = cosim::errors_on_zeros(words);
+            std::printf("cosim: pi_code %d (trained %+d): rtl errors %ld in %ld bits (counted words %ld to %ld, recorded "
+                        "%.3f to %.3f ns), rtl votes %+ld (sign %+d, %ld nonzero), model votes %+ld (sign %+d, %ld "
+                        "model errors), %ld err bits on data zeros\n",
+                        code.pi_code, code.offset, words.errors, words.bits, code.range.first,
+                        code.range.first + code.range.count - 1, words.counted_times.front() * 1e-3,
+                        words.counted_times.back() * 1e-3, words.vote_sum, cosim::vote_sign(words.vote_sum),
+                        words.nonzero, code.model_votes, cosim::vote_sign(code.model_votes), code.model_errors, stray);
             err_on_zeros += stray;
-            figures.push_back({rtl.errors, rtl.bits, rtl.vote_sum, code_run.model_votes});
+            figures.push_back({words.errors, words.bits, words.vote_sum, code.model_votes});
         }
+        long walk_first = held[0].range.first + held[0].range.count;
+        long walk_words = held[1].range.first - walk_first;
+        long walk_errors = walk_words > 0 ? cosim::part(rtl, walk_first, walk_words).errors : 0;
+        std::printf("cosim: walk from code %d at %.3f ns, one code every %.0f ps, settled at %.3f ns; %ld counted words "
+                    "between the codes with %ld checker errors; deck to %.3f ns\n",
+                    first_code, plan.walk_start * 1e9, walk_step * 1e12, plan.settled * 1e9, walk_words, walk_errors,
+                    plan.stop * 1e9);
+        std::printf("cosim: all %ld counted words against the sent PRBS7 at delay %d: %ld bits differ; lane alone at code "
+                    "%d: %ld errors in %ld bits, eye %.2f mVppd; clk_2g first rise %.1f ps, check at %.1f ps\n",
+                    rtl.words, rtl_alignment.delay, rtl_alignment.errors, first_code, lane_run.errors, lane_run.bits,
+                    lane_run.eye_height_mv, first_clk_2g_rise * 1e12, check_start * 1e12);
+
         cosim::Summary summary = cosim::summarise(figures);
         std::printf("trained_pi_code = %d\n", trained.pi);
-        std::printf("held_dlev = %d\n", trained.dlev);
-        std::printf("pi_code_minus = %d\npi_code_plus = %d\n", held[0].pi, held[1].pi);
-        std::printf("rtl_votes_minus = %ld\nrtl_votes_plus = %ld\n", runs[0].rtl.vote_sum, runs[1].rtl.vote_sum);
-        std::printf("model_votes_minus = %ld\nmodel_votes_plus = %ld\n", runs[0].model_votes, runs[1].model_votes);
+        std::printf("trained_dlev = %d\nheld_dlev = %d\n", trained_dlev, trained.dlev);
+        std::printf("pi_code_minus = %d\npi_code_plus = %d\n", held[0].pi_code, held[1].pi_code);
+        std::printf("rtl_votes_minus = %ld\nrtl_votes_plus = %ld\n", held[0].rtl.vote_sum, held[1].rtl.vote_sum);
+        std::printf("model_votes_minus = %ld\nmodel_votes_plus = %ld\n", held[0].model_votes, held[1].model_votes);
+        std::printf("bits_minus = %ld\nbits_plus = %ld\n", held[0].rtl.bits, held[1].rtl.bits);
         std::printf("errors = %ld\nbits = %ld\nvote_sign_mismatches = %ld\n", summary.errors, summary.bits,
                     summary.vote_sign_mismatches);
-        std::printf("word_bit_mismatches = %ld\nerr_on_data_zeros = %ld\n", word_mismatches, err_on_zeros);
+        std::printf("word_bit_mismatches = %ld\nerr_on_data_zeros = %ld\n", rtl_alignment.errors, err_on_zeros);
+        std::printf("walk_errors = %ld\n", walk_errors);
         std::printf("driven_bits = %zu\n", stimulus.bits.size());
         std::printf("bench_cpu_s = %.1f\n", lane::cpu_seconds() - start);
         return 0;

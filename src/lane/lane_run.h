@@ -49,6 +49,7 @@ struct LaneSettings {
     double front_delay = 0;  // s, driver bit centre to the pulse peak at the data-latch input
     std::string mismatch;    // alter lines run ahead of the transient
     std::string logic;       // deck lines placed beside the lane, such as a d_cosim instance
+    std::string pi_lines;    // interpolator control sources in place of the held code's, such as a code walk
 };
 
 struct LaneResult {
@@ -67,7 +68,7 @@ struct LaneResult {
 };
 
 std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneStimulus& stimulus, bool step_load,
-                      const std::string& mismatch = "", const std::string& logic = "");
+                      const std::string& mismatch = "", const std::string& logic = "", const std::string& pi_lines = "");
 
 // Runs the deck as lane.sp in the corner's folder and measures it. eye_file, when not empty,
 // receives one trace a sampling instant for the eye plot.
