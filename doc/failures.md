@@ -181,6 +181,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Attempt 1 at cosim_vote_signs: no vote at the trained dlev.** With the codes trained on the model at tt (interpolator code 51, dlev 44) and the interpolator held at codes 48 and 54, the logic's checker counted 0 errors in 160 bits at each code, and the counted words matched the sent PRBS7 with no bit wrong, so the data order of bits and words holds. The detector formed no vote at either code (0 nonzero pairs), where the model on the same bits gave +4 at code 48 and -11 at code 54, so vote_sign_mismatches = 2 (cosim bench, schematic). A copy of the code-48 deck cut to 8 ns, with the error-latch input recorded, showed that input at most 5.6 mV above the dlev threshold at any instant and every err output at 0 on every clk_2g rise after the reset state. The model's training leaves dlev at the top of its ones (at code 44 only ones of the CTLE output above about 80 mV, against h0 = 74.9 mV, clear it), and the lane's sampled ones lie a few millivolts below the model's (the lane bench's eye at tt is 146.93 mVppd on the schematic, against 150.06 mVppd from the model's replay in this run), so none reached the threshold. The same frozen dlev would leave the mission-mode loop of this lane without votes, which the model does not show.
 - **Attempt 2 at cosim_vote_signs (met, thin).** With dlev held one code below the trained code (43) and the timeline bound corrected (19.75 ns, 313 driven bits), the logic's checker counted 0 errors in 128 bits at codes 48 and 54, the counted words matched the sent PRBS7, and the detector gave +3 (7 nonzero pairs) at code 48 and -1 (1 nonzero pair) at code 54, against +9 and -11 from the model on the same bits, so vote_sign_mismatches = 0 (cosim bench, schematic and RTL, bench_cpu_s 1883.4 on a shared machine, and the same figures again at 2060.8 s with no err bit set on a data zero). Only 5 of the counted ones at code 48 and 3 at code 54 set err, where the threshold adaptation aims at the median of the ones. The lane at dlev 43 gave about as few votes as the model at 44, so the lane's ones sit about one code below the model's. The code-54 sign rests on one vote. A longer count would firm it up at about 100 CPU s a word for each code.
 - **Frozen dlev against the lane's ones (open).** The two attempts above show that the dlev the logic freezes on the model leaves the transistor lane at tt with few or no pairs of ones straddling the threshold, so in mission mode the loop of this lane would get few votes or none. The model's error path and the lane's differ by about one dlev code (4.6 mV) at the ones. Mission mode should keep dlev adapting, or the model's error path should be matched to the lane's before the frozen code is trusted.
+- **Icarus without its wrapper left ngspice hung.** A first test of a deck whose compiled wrapper was missing from its folder ran for 10 minutes without an end. Icarus printed "cosim_top.vvp: Unable to open input file." at the start, and ngspice then hung without using CPU in 6 of 16 runs of two small decks, and otherwise ended with exit 0 and ANALYSIS DONE, which the batch runner takes as a pass. The bench and the tests now read the log for that line (cosim::check_logic_log), and the test of a missing wrapper cuts its run off after 20 s.
 
 ## Wire-load margins
 
@@ -194,4 +195,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Run cache keyed a co-simulated deck by a path.** The first form of the cache followed only .include and .lib files, so the cosim deck's key held the path of the compiled logic and not its contents, and a hit would not have restored the logic's own word record (cosim_words.txt, written by the logic and not by wrdata). A second cosim run after an RTL change could have reused the old design's run. Found on reading the change before the sign-off run of 7cf69a3. A deck with d_cosim or sim_args now gets no key and always runs, and tests/test_cache.cpp holds the case.
 - **Cosim bench ends the run.** The sign-off tool starts the project's own rows after every locked row, so the cosim bench started 13 minutes into the run of commit 7cf69a3, when the first lane and step-load lane runs freed their slots. Its two transistor runs of 313 driven bits each (19.75 ns, about 880 CPU s each; in a 4 ns trial of the same deck, 162 CPU s with the logic against 140 s without) took 15.7 minutes, and it ended 5.4 minutes after the last locked bench. The fault reruns added 4.4 minutes and the whole script took 34 min 9 s. The deck needs the 313 bits to let the logic's reset, the word clock and the checker's priming word pass at any clk_word phase before four words are counted at each code, so a shorter run would count fewer bits than the row asks for.
 - **Two cores at the limit.** The same commit held to two cores took 99 min 18 s against the 100 minutes allowed, with 183.4 CPU minutes of bench runs. The cosim bench started 69 minutes in and ended 90 minutes in, and the fault reruns took 8.6 minutes. Any bench added to CI needs CPU taken out elsewhere first.
-- **Cosim bench fails in a folder with capital letters (open).** In a clean clone under /work/ci_stop.mVgi the cosim bench stopped with "cannot read cosim_words.txt" at both codes, because ngspice lowercased the d_cosim sim_args path to /work/ci_stop.mvgi/main/build/cosim/cosim_top.vvp and Icarus could not open it. The runs in lowercase folders were unaffected. The fix is to copy the compiled wrapper into each run folder under a lowercase name and pass that relative name, since ngspice runs in the run folder.
+- **Attempt 3: the cosim bench in one deck.** The cosim bench ran one lane deck a held interpolator code, each of 19.75 ns (313 driven bits), side by side. One deck now starts at code 48 (trained - 3), walks one code every 500 ps from 13.625 ns to code 54 (trained + 3), and counts a word at a code only when its bits were sampled before the first step or 250 ps after the last (doc/blocks.md, Logic under d_cosim). The run at tt (cosim bench, schematic and RTL, this tree) gave 0 errors in 128 bits at code 48 and in 160 bits at code 54, votes of +3 (7 nonzero pairs) and -1 (1) against +9 and -13 from the model, no checker error in the 2 words counted during the walk, and every counted word equal to the sent PRBS7. The deck is 33.75 ns (537 driven bits), 15% less simulated time than the two decks, and bench_cpu_s was 1894.2 on a shared machine, about what the two-deck bench took (1883.4 and 2060.8). The deck runs as one process for about 25 minutes, where the two decks took 15.7 minutes side by side, so in a sign-off run on 8 cores the cosim bench will end later than before.
+- **Cosim bench fails in a folder with capital letters (fixed, see the next entry).** In a clean clone under /work/ci_stop.mVgi the cosim bench stopped with "cannot read cosim_words.txt" at both codes, because ngspice lowercased the d_cosim sim_args path to /work/ci_stop.mvgi/main/build/cosim/cosim_top.vvp and Icarus could not open it. The runs in lowercase folders were unaffected. The fix is to copy the compiled wrapper into each run folder under a lowercase name and pass that relative name, since ngspice runs in the run folder.
+- **Cosim bench in a folder with capital letters (fixed).** The bench copies build/cosim/cosim_top.vvp into its run folder and names it in sim_args by its bare name, as ngspice's own Icarus example does, and the deck refuses a name with a folder or a capital. tests/test_cosim.cpp runs the wrapper deck on ideal PRBS7 bytes from build/tests/CosimCaps and counts 128 bits or more with no error. No whole sign-off run has been made from a folder with capitals.
+- **CPU table left out the deck benches.** The table in .ci/run summed the bench_cpu_s lines of every command.log. The ctle and channel benches are decks and print no such line, so they never appeared, a command bench without the line was left out without a word, and fault reruns were summed with the clean runs. The table is now tools/cpu_table.sh. It lists clean runs (spec/BENCH/POINT) apart from fault reruns (faults/FAULT/run/spec/BENCH/POINT), takes a deck bench's CPU from the line "Total analysis time (seconds)" that `rusage time` prints at the end of the deck, and fails on a run without exactly one readable CPU line. tests/cpu_table_test.sh runs it on a fake run tree in tests/cases/cpu_table.
