@@ -245,8 +245,19 @@ constexpr double gain_step_on = 250e-12;
 constexpr double gain_step_off = 500e-12;
 constexpr int window_bits = 4;             // second search of a draw, around its predicted flip
 constexpr int ramp_legs = 4;               // down, up, down, and up once more when a flip is missing
-constexpr int release_periods = 2;
 constexpr int zero_periods = 1;
+
+// One period after cal is released the latch inputs read within 0.13 mV on average of their level
+// a period later (offset run at tt, 72 latches with unchanged codes), so the zero-pad window
+// follows at once.
+constexpr int release_periods = 1;
+
+// A draw has no gain step, so the pad stays at zero as cal turns on and the latch inputs move
+// only by the switch's charge, gone within 50 ps. The nominal session turns cal on as the gain
+// step ends and waits for the front end's step response.
+constexpr double cal_settle_nominal = 200e-12;
+constexpr double cal_settle_draw = 100e-12;
+constexpr double tail = 30e-12;            // after the last ramp stop, so that its hold lies in the waveform
 
 // Rough steps, used only to centre the levels: fe_trim and dlev at the buffer outputs.
 constexpr double fe_step_mv = 2.45;
@@ -286,7 +297,7 @@ int leg_limit(const SessionSettings& settings, double gain_data, double gain_err
 Timeline timeline(const SessionSettings& settings) {
     Timeline t;
     t.cal_on = settings.nominal ? 50e-12 : 500e-12;
-    t.levels = t.cal_on + 200e-12;
+    t.levels = t.cal_on + (settings.nominal ? cal_settle_draw : cal_settle_nominal);
     t.release = t.levels + (level_count(settings) * level_periods(settings) + 1) * period;
     int leg = settings.nominal ? leg_limit(settings, settings.nominal->pad_gain_data, settings.nominal->pad_gain_error)
                                : 2 * settings.ramp_periods;
@@ -982,8 +993,7 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
         session.command("alter vramp dc = " + fmt("%.6e", level));
     }
 
-    // One more period so that the last decision lies inside the waveform.
-    session.advance(time + period, transient);
+    session.advance(time + tail, transient);
     double end = session.now();
     std::string written = "wrdata " + corner.dir + "/" + name + ".txt";
     for (const char* node : saved_nodes) written += std::string(" v(") + node + ")";
