@@ -41,6 +41,22 @@ The offset bench reads each bit's current at the operating point from the curren
 
 While a sampling latch holds its low level, the trim units on that side leave saturation (by up to 72 mV at ss_hot in the op bench). With the latch outputs balanced at vdd - 0.15 V, as when the latch decides near its threshold, the units keep 0.157 V from drain to source at ss_hot (offset run at ss_hot, nominal operating point). The offset bench holds the sampling latches there while it solves the operating point and reads the bit currents.
 
+A draw of the offset bench is one transient at a 4 ps maximum step, driven through ngspice's shared library, which stops at the end of each latch hold to read the decisions and change codes.
+
+| Step of a draw | Time |
+|---|---|
+| bit currents read | first stop, 2 ps |
+| cal on | 50 ps |
+| clock phase read | 135 ps |
+| first trim search | first even stop from 150 ps |
+| trim searches | 6 bits over 7 clock periods, then 4 bits over 5 around the predicted flip |
+| final codes, cal released | the stop after the last trial |
+| zero-pad window | one clock period, from one period after the release |
+| ramp | 1.5 mV a half period at the latch input of the path with the larger pad gain, down, up and down |
+| end | 30 ps after the last ramp stop |
+
+The nominal session steps the pad by 20 mV from 250 to 500 ps to measure the pad gains, turns cal on at 500 ps and starts its five levels 200 ps later, after the front end's step response.
+
 ## Latch pair density
 
 The latch has no tail, so the density of its reading and holding pairs needs its own definition. We take a pair's current as the sum of its two drain currents, which is the current of the clock device under it. A pair conducts only in the half period in which its own clock device is driven above the other (the reading pair while ckp is above ckn, the holding pair in the other half), and its current rises from the crossing to the clock peak and falls back. The density of a pair is the mean of that current over one such half period, divided by the fins of one device of the pair. This is the constant tail current that would move the same charge in the same time, so it compares directly with the tail current over one device's fins of a tailed CML stage. The current at the crossing is not used because it is split between the two pairs, and the peak is not used because it lasts only an instant.

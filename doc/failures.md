@@ -132,6 +132,18 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Error-latch tables extrapolated to the error path's zero (offset_residual, attempt 3).** Once the logic searched the error path's zero on dlev, a draw still measured its error-latch tables at dlev 32 and at a second level aimed from it, and the logic used them up to 18 codes away. In the offset run at tt (`signoff sim signoff/lane.toml offset --corner tt`, schematic) seed 1009 held dlev at 14 with both error-latch trims near code 32 and kept +12.33 and +13.19 mV, and the bench printed 13.19 mV. A draw's first level now nulls the error buffer's output at its operating point with this draw's dlev currents, as the first level nulls the data buffer with fe_trim, so the error latches are searched next to the code the logic will hold. The next run at tt printed 10.29 mV, set by seed 1017's do alone (flips at -7.29 and -13.29 mV, trim 37, hysteresis entry above), with the other 79 residuals within 5.62 mV. The run at ff_cold printed 8.93 mV. The row stays pending at tt after three attempts.
 - **DAC units leave saturation while their latch holds (open).** The op bench counts the DAC units in its headroom figure. With 0.15 V of degeneration, the units of a latch trim whose output holds its low level fall below saturation by up to 37.2 mV at ff_cold and 71.8 mV at ss_hot (`signoff sim signoff/lane.toml op`, 190 of 378 units at some instant), where they kept at least 56 mV before. The pair densities stay within their rows (0.454 to 0.635 of J_pfT at ff_cold, 0.363 to 0.505 at ss_hot). A trim sets the threshold while its latch tracks near a balanced output, and whatever the current lost in the hold does to the next decision is inside the residuals above.
 - **Offset bench CPU with the unit DACs (open).** The unit DACs add 342 devices to the offset deck and about double the cost of a time step (seed 1007 at tt took 23.0 CPU s against 12.8 s with single-device weights, on the same machine). Three changes shorten a draw. The ramp jumps 6 mV below the lowest flip the tables predict and then runs down, up and down, the second trim search covers 16 codes around the flip the nominal shape predicts, and the final codes go in at the stop after the last trial. With the ramp's reach raised to 20 mV, which lengthens the ramp of a latch that never flips, a draw at tt simulates 4.21 ns on average against 4.51 ns before. On a machine shared with other runs the bench took 417.6 to 573.5 CPU s at tt over three runs with the same figures, 367.6 to 553.6 s at ff_cold and 537.4 s at ss_hot, where the single-device DACs took 281.6 s at tt the same morning. That is 1.5 to 2 times the old cost, where the budget asks for about 0.6 of it. Two-unit devices in bits 4 and 5 would cut the DAC devices by a third and, by our estimate, raise the carry's sigma from the measured 0.44 LSB to about 0.7 LSB. We kept one instance a unit, as DR14 has them drawn.
+- **Offset bench CPU by phase (settles shortened).** We read the CPU at every stop of the sessions in the offset run at tt (`signoff sim signoff/lane.toml offset --corner tt`, schematic, commit 22fcd84), which gave bench_cpu_s 637.0. The nominal session took 32.2 s and the 20 draws 604.5 s, 7.5 CPU s a simulated nanosecond over 80.5 ns. Of the draws' time, 1% went to the operating point and the bit currents, which were already read at the transient's first stop, 8% to the wait from cal on to the first trim search, 23% and 16% to the two trim searches, 8% to the release of cal and the zero-pad window, and 44% to the ramp with its closing period. Three time points in four were at the 4 ps maximum step (seed 1001 at ff_cold). A draw now starts its searches 100 ps after cal on instead of 200 ps, because without a gain step the latch inputs move only by the cal switch's charge, which was gone 50 ps later (seed 1001 at ff_cold). The zero-pad window follows one period after the release instead of two, and the transient ends 30 ps after the last ramp stop instead of a period later. The seeds, latches, searches, ramp step and legs are as before. The offset runs before (commit 22fcd84) and after (commit 0658058) gave:
+
+| Figure | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| residual_mv | 10.293 | 10.329 | 8.929 | 8.947 |
+| raw_mv | 93.00 | 92.38 | 103.91 | 103.93 |
+| trim_range_mv | 85.53 | 85.53 | 70.18 | 70.18 |
+| threshold_full_mv | 143.60 | 143.60 | 145.16 | 145.16 |
+| simulated time of the draws | 80.5 ns | 73.8 ns | 81.2 ns | 74.3 ns |
+| bench_cpu_s | 637.0 | 494.3 | 639.5 | 551.8 |
+
+  The ranges come from the nominal session, whose timing did not change. At ff_cold 2 of 80 trims moved, no residual by more than 0.05 mV and no raw offset by more than 0.09 mV. At tt 4 of 80 trims moved by one or two codes (seeds 1010 and 1012), residuals of seeds 1008, 1009, 1010 and 1012 moved by 0.8 to 1.5 mV, and the worst raw offset (seed 1011's do) by 0.62 mV, while a draw's cal_data moved by 0.07 mV on average with no common sign. Two runs with slightly different tables are known to land a latch on another code (Latch hysteresis, above). The latch inputs read one period after the release lie within 0.13 mV on average of those read two periods after it (72 latches with unchanged codes at tt). bench_cpu_s fell by 22% at tt and 14% at ff_cold on a shared machine, where the CPU a simulated nanosecond also fell, from 7.5 to 6.3 s at tt, so the method accounts for about 8%. offset_residual stays pending at tt, set by seed 1017's do at trim 37 as before (flips at -7.33 and -13.33 mV).
 
 ## Clock divider at ss_hot
 
