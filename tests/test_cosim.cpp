@@ -83,7 +83,7 @@ TEST(cosim, words_part_known_answer) {
         "word 9203 1 cee9637b 00000000 -2 4 2\n"
         "word 11203 1 18207f54 00000000 -1 3 2\n"
         "word 13203 1 2b9a278a 00000000 4 6 7\n"));
-    ASSERT_TRUE(tally.running_counts == std::vector<long>({0, 2, 2, 7})) << "running count kept a word";
+    ASSERT_TRUE(tally.running_counts == std::vector<long>({0, 2, 2, 7})) << "running count kept for each word";
     ASSERT_TRUE(tally.counted_times == std::vector<long>({7203, 9203, 11203, 13203})) << "record times kept";
 
     cosim::Tally middle = cosim::part(tally, 1, 2);

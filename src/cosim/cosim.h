@@ -121,8 +121,8 @@ std::string logic_deck(const LogicDeck& settings);
 // Copies the compiled wrapper into the run folder and returns the name to give logic_deck.
 std::string place_wrapper(const std::string& vvp, const std::string& dir);
 
-// Icarus that cannot open the wrapper prints "Unable to open input file" and ngspice still ends
-// with exit 0, so the log is read for it. Throws on that line or a missing log.
+// Icarus that cannot open the wrapper prints "Unable to open input file", and ngspice then hangs
+// or ends with exit 0, so the log is read for it. Throws on that line or a missing log.
 void check_logic_log(const std::string& log);
 
 }
