@@ -179,7 +179,7 @@ The DAC units sit on 0.15 V of source degeneration, and every unit of a latch tr
 
 ## Logic on the transistor lane
 
-The cosim bench at tt runs the lane deck with its data and error words driving the logic's own reset synchronisers, gearbox, detector and PRBS7 checker under d_cosim (Icarus), with the interpolator held 3 codes either side of the code the logic trained on the model and dlev one code below its trained code (doc/blocks.md, Logic under d_cosim). The rows are the project's own.
+The cosim bench at tt runs the lane deck with its data and error words driving the logic's own reset synchronisers, gearbox, detector and PRBS7 checker under d_cosim (Icarus), with the interpolator 3 codes either side of the code the logic trained on the model and dlev one code below its trained code (doc/blocks.md, Logic under d_cosim). The rows are the project's own. The table comes from the sign-off run of commit 7cf69a3, which held each code in a deck of its own. The bench now walks from one code to the other in a single deck, and its run at tt on this tree gave the same figures at code 48, and 0 errors in 160 bits with a vote sum of -1 (1 nonzero pair) against -13 from the model at code 54.
 
 | Figure (cosim bench, tt, schematic and RTL) | Code 48 (trained - 3) | Code 54 (trained + 3) | Limit |
 |---|---|---|---|
