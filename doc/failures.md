@@ -209,5 +209,5 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Two cores at the limit.** The same commit held to two cores took 99 min 18 s against the 100 minutes allowed, with 183.4 CPU minutes of bench runs. The cosim bench started 69 minutes in and ended 90 minutes in, and the fault reruns took 8.6 minutes. Any bench added to CI needs CPU taken out elsewhere first.
 - **Attempt 3: the cosim bench in one deck.** The cosim bench ran one lane deck a held interpolator code, each of 19.75 ns (313 driven bits), side by side. One deck now starts at code 48 (trained - 3), walks one code every 500 ps from 13.625 ns to code 54 (trained + 3), and counts a word at a code only when its bits were sampled before the first step or 250 ps after the last (doc/blocks.md, Logic under d_cosim). The run at tt (cosim bench, schematic and RTL, this tree) gave 0 errors in 128 bits at code 48 and in 160 bits at code 54, votes of +3 (7 nonzero pairs) and -1 (1) against +9 and -13 from the model, no checker error in the 2 words counted during the walk, and every counted word equal to the sent PRBS7. The deck is 33.75 ns (537 driven bits), 15% less simulated time than the two decks, and bench_cpu_s was 1894.2 on a shared machine, about what the two-deck bench took (1883.4 and 2060.8). The deck runs as one process for about 25 minutes, where the two decks took 15.7 minutes side by side, so in a sign-off run on 8 cores the cosim bench will end later than before.
 - **Cosim bench fails in a folder with capital letters (fixed, see the next entry).** In a clean clone under /work/ci_stop.mVgi the cosim bench stopped with "cannot read cosim_words.txt" at both codes, because ngspice lowercased the d_cosim sim_args path to /work/ci_stop.mvgi/main/build/cosim/cosim_top.vvp and Icarus could not open it. The runs in lowercase folders were unaffected. The fix is to copy the compiled wrapper into each run folder under a lowercase name and pass that relative name, since ngspice runs in the run folder.
-- **Cosim bench in a folder with capital letters (fixed).** The bench copies build/cosim/cosim_top.vvp into its run folder and names it in sim_args by its bare name, as ngspice's own Icarus example does, and the deck refuses a name with a folder or a capital. tests/test_cosim.cpp runs the wrapper deck on ideal PRBS7 bytes from build/tests/CosimCaps and counts 128 bits or more with no error. No whole sign-off run has been made from a folder with capitals.
+- **Cosim bench in a folder with capital letters (fixed).** The bench copies build/cosim/cosim_top.vvp into its run folder and names it in sim_args by its bare name, as ngspice's own Icarus example does, and the deck refuses a name with a folder or a capital. tests/test_cosim.cpp runs the wrapper deck on ideal PRBS7 bytes from build/tests/CosimCaps and counts 128 bits or more with no error. The cosim bench run from a clone of this tree under build/CapsCheck/Lane (`signoff sim signoff/lane.toml cosim --corner tt`, commit cdddbb2) gave the same figures as in a lowercase folder, with bench_cpu_s 1704.4. No whole sign-off run has been made from such a folder.
 - **CPU table left out the deck benches.** The table in .ci/run summed the bench_cpu_s lines of every command.log. The ctle and channel benches are decks and print no such line, so they never appeared, a command bench without the line was left out without a word, and fault reruns were summed with the clean runs. The table is now tools/cpu_table.sh. It lists clean runs (spec/BENCH/POINT) apart from fault reruns (faults/FAULT/run/spec/BENCH/POINT), takes a deck bench's CPU from the line "Total analysis time (seconds)" that `rusage time` prints at the end of the deck, and fails on a run without exactly one readable CPU line. tests/cpu_table_test.sh runs it on a fake run tree in tests/cases/cpu_table.
