@@ -132,6 +132,18 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Error-latch tables extrapolated to the error path's zero (offset_residual, attempt 3).** Once the logic searched the error path's zero on dlev, a draw still measured its error-latch tables at dlev 32 and at a second level aimed from it, and the logic used them up to 18 codes away. In the offset run at tt (`signoff sim signoff/lane.toml offset --corner tt`, schematic) seed 1009 held dlev at 14 with both error-latch trims near code 32 and kept +12.33 and +13.19 mV, and the bench printed 13.19 mV. A draw's first level now nulls the error buffer's output at its operating point with this draw's dlev currents, as the first level nulls the data buffer with fe_trim, so the error latches are searched next to the code the logic will hold. The next run at tt printed 10.29 mV, set by seed 1017's do alone (flips at -7.29 and -13.29 mV, trim 37, hysteresis entry above), with the other 79 residuals within 5.62 mV. The run at ff_cold printed 8.93 mV. The row stays pending at tt after three attempts.
 - **DAC units leave saturation while their latch holds (open).** The op bench counts the DAC units in its headroom figure. With 0.15 V of degeneration, the units of a latch trim whose output holds its low level fall below saturation by up to 37.2 mV at ff_cold and 71.8 mV at ss_hot (`signoff sim signoff/lane.toml op`, 190 of 378 units at some instant), where they kept at least 56 mV before. The pair densities stay within their rows (0.454 to 0.635 of J_pfT at ff_cold, 0.363 to 0.505 at ss_hot). A trim sets the threshold while its latch tracks near a balanced output, and whatever the current lost in the hold does to the next decision is inside the residuals above.
 - **Offset bench CPU with the unit DACs (open).** The unit DACs add 342 devices to the offset deck and about double the cost of a time step (seed 1007 at tt took 23.0 CPU s against 12.8 s with single-device weights, on the same machine). Three changes shorten a draw. The ramp jumps 6 mV below the lowest flip the tables predict and then runs down, up and down, the second trim search covers 16 codes around the flip the nominal shape predicts, and the final codes go in at the stop after the last trial. With the ramp's reach raised to 20 mV, which lengthens the ramp of a latch that never flips, a draw at tt simulates 4.21 ns on average against 4.51 ns before. On a machine shared with other runs the bench took 417.6 to 573.5 CPU s at tt over three runs with the same figures, 367.6 to 553.6 s at ff_cold and 537.4 s at ss_hot, where the single-device DACs took 281.6 s at tt the same morning. That is 1.5 to 2 times the old cost, where the budget asks for about 0.6 of it. Two-unit devices in bits 4 and 5 would cut the DAC devices by a third and, by our estimate, raise the carry's sigma from the measured 0.44 LSB to about 0.7 LSB. We kept one instance a unit, as DR14 has them drawn.
+- **Offset bench CPU by phase (settles shortened).** We read the CPU at every stop of the sessions in the offset run at tt (`signoff sim signoff/lane.toml offset --corner tt`, schematic, commit 22fcd84), which gave bench_cpu_s 637.0. The nominal session took 32.2 s and the 20 draws 604.5 s, 7.5 CPU s a simulated nanosecond over 80.5 ns. Of the draws' time, 1% went to the operating point and the bit currents, which were already read at the transient's first stop, 8% to the wait from cal on to the first trim search, 23% and 16% to the two trim searches, 8% to the release of cal and the zero-pad window, and 44% to the ramp with its closing period. Three time points in four were at the 4 ps maximum step (seed 1001 at ff_cold). A draw now starts its searches 100 ps after cal on instead of 200 ps, because without a gain step the latch inputs move only by the cal switch's charge, which was gone 50 ps later (seed 1001 at ff_cold). The zero-pad window follows one period after the release instead of two, and the transient ends 30 ps after the last ramp stop instead of a period later. The seeds, latches, searches, ramp step and legs are as before. The offset runs before (commit 22fcd84) and after (commit 0658058) gave:
+
+| Figure | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| residual_mv | 10.293 | 10.329 | 8.929 | 8.947 |
+| raw_mv | 93.00 | 92.38 | 103.91 | 103.93 |
+| trim_range_mv | 85.53 | 85.53 | 70.18 | 70.18 |
+| threshold_full_mv | 143.60 | 143.60 | 145.16 | 145.16 |
+| simulated time of the draws | 80.5 ns | 73.8 ns | 81.2 ns | 74.3 ns |
+| bench_cpu_s | 637.0 | 494.3 | 639.5 | 551.8 |
+
+  The ranges come from the nominal session, whose timing did not change. At ff_cold 2 of 80 trims moved, no residual by more than 0.05 mV and no raw offset by more than 0.09 mV. At tt 4 of 80 trims moved by one or two codes (seeds 1010 and 1012), residuals of seeds 1008, 1009, 1010 and 1012 moved by 0.8 to 1.5 mV, and the worst raw offset (seed 1011's do) by 0.62 mV, while a draw's cal_data moved by 0.07 mV on average with no common sign. Two runs with slightly different tables are known to land a latch on another code (Latch hysteresis, above). The latch inputs read one period after the release lie within 0.13 mV on average of those read two periods after it (72 latches with unchanged codes at tt). bench_cpu_s fell by 22% at tt and 14% at ff_cold on a shared machine, where the CPU a simulated nanosecond also fell, from 7.5 to 6.3 s at tt, so the method accounts for about 8%. offset_residual stays pending at tt, set by seed 1017's do at trim 37 as before (flips at -7.33 and -13.33 mV).
 
 ## Clock divider at ss_hot
 
@@ -181,6 +193,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Attempt 1 at cosim_vote_signs: no vote at the trained dlev.** With the codes trained on the model at tt (interpolator code 51, dlev 44) and the interpolator held at codes 48 and 54, the logic's checker counted 0 errors in 160 bits at each code, and the counted words matched the sent PRBS7 with no bit wrong, so the data order of bits and words holds. The detector formed no vote at either code (0 nonzero pairs), where the model on the same bits gave +4 at code 48 and -11 at code 54, so vote_sign_mismatches = 2 (cosim bench, schematic). A copy of the code-48 deck cut to 8 ns, with the error-latch input recorded, showed that input at most 5.6 mV above the dlev threshold at any instant and every err output at 0 on every clk_2g rise after the reset state. The model's training leaves dlev at the top of its ones (at code 44 only ones of the CTLE output above about 80 mV, against h0 = 74.9 mV, clear it), and the lane's sampled ones lie a few millivolts below the model's (the lane bench's eye at tt is 146.93 mVppd on the schematic, against 150.06 mVppd from the model's replay in this run), so none reached the threshold. The same frozen dlev would leave the mission-mode loop of this lane without votes, which the model does not show.
 - **Attempt 2 at cosim_vote_signs (met, thin).** With dlev held one code below the trained code (43) and the timeline bound corrected (19.75 ns, 313 driven bits), the logic's checker counted 0 errors in 128 bits at codes 48 and 54, the counted words matched the sent PRBS7, and the detector gave +3 (7 nonzero pairs) at code 48 and -1 (1 nonzero pair) at code 54, against +9 and -11 from the model on the same bits, so vote_sign_mismatches = 0 (cosim bench, schematic and RTL, bench_cpu_s 1883.4 on a shared machine, and the same figures again at 2060.8 s with no err bit set on a data zero). Only 5 of the counted ones at code 48 and 3 at code 54 set err, where the threshold adaptation aims at the median of the ones. The lane at dlev 43 gave about as few votes as the model at 44, so the lane's ones sit about one code below the model's. The code-54 sign rests on one vote. A longer count would firm it up at about 100 CPU s a word for each code.
 - **Frozen dlev against the lane's ones (open).** The two attempts above show that the dlev the logic freezes on the model leaves the transistor lane at tt with few or no pairs of ones straddling the threshold, so in mission mode the loop of this lane would get few votes or none. The model's error path and the lane's differ by about one dlev code (4.6 mV) at the ones. Mission mode should keep dlev adapting, or the model's error path should be matched to the lane's before the frozen code is trusted. dlev now keeps adapting in mission mode (Trained-lane repairs of the logic, below), and the cosim bench was not run again on that logic.
+- **Icarus without its wrapper left ngspice hung.** A first test of a deck whose compiled wrapper was missing from its folder ran for 10 minutes without an end. Icarus printed "cosim_top.vvp: Unable to open input file." at the start, and ngspice then hung without using CPU in 6 of 16 runs of two small decks, and otherwise ended with exit 0 and ANALYSIS DONE, which the batch runner takes as a pass. The bench and the tests now read the log for that line (cosim::check_logic_log), and the test of a missing wrapper cuts its run off after 20 s.
 
 ## Wire-load margins
 
@@ -194,7 +207,10 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Run cache keyed a co-simulated deck by a path.** The first form of the cache followed only .include and .lib files, so the cosim deck's key held the path of the compiled logic and not its contents, and a hit would not have restored the logic's own word record (cosim_words.txt, written by the logic and not by wrdata). A second cosim run after an RTL change could have reused the old design's run. Found on reading the change before the sign-off run of 7cf69a3. A deck with d_cosim or sim_args now gets no key and always runs, and tests/test_cache.cpp holds the case.
 - **Cosim bench ends the run.** The sign-off tool starts the project's own rows after every locked row, so the cosim bench started 13 minutes into the run of commit 7cf69a3, when the first lane and step-load lane runs freed their slots. Its two transistor runs of 313 driven bits each (19.75 ns, about 880 CPU s each; in a 4 ns trial of the same deck, 162 CPU s with the logic against 140 s without) took 15.7 minutes, and it ended 5.4 minutes after the last locked bench. The fault reruns added 4.4 minutes and the whole script took 34 min 9 s. The deck needs the 313 bits to let the logic's reset, the word clock and the checker's priming word pass at any clk_word phase before four words are counted at each code, so a shorter run would count fewer bits than the row asks for.
 - **Two cores at the limit.** The same commit held to two cores took 99 min 18 s against the 100 minutes allowed, with 183.4 CPU minutes of bench runs. The cosim bench started 69 minutes in and ended 90 minutes in, and the fault reruns took 8.6 minutes. Any bench added to CI needs CPU taken out elsewhere first.
-- **Cosim bench fails in a folder with capital letters (open).** In a clean clone under /work/ci_stop.mVgi the cosim bench stopped with "cannot read cosim_words.txt" at both codes, because ngspice lowercased the d_cosim sim_args path to /work/ci_stop.mvgi/main/build/cosim/cosim_top.vvp and Icarus could not open it. The runs in lowercase folders were unaffected. The fix is to copy the compiled wrapper into each run folder under a lowercase name and pass that relative name, since ngspice runs in the run folder.
+- **Attempt 3: the cosim bench in one deck.** The cosim bench ran one lane deck a held interpolator code, each of 19.75 ns (313 driven bits), side by side. One deck now starts at code 48 (trained - 3), walks one code every 500 ps from 13.625 ns to code 54 (trained + 3), and counts a word at a code only when its bits were sampled before the first step or 250 ps after the last (doc/blocks.md, Logic under d_cosim). The run at tt (cosim bench, schematic and RTL, this tree) gave 0 errors in 128 bits at code 48 and in 160 bits at code 54, votes of +3 (7 nonzero pairs) and -1 (1) against +9 and -13 from the model, no checker error in the 2 words counted during the walk, and every counted word equal to the sent PRBS7. The deck is 33.75 ns (537 driven bits), 15% less simulated time than the two decks, and bench_cpu_s was 1894.2 on a shared machine, about what the two-deck bench took (1883.4 and 2060.8). The deck runs as one process for about 25 minutes, where the two decks took 15.7 minutes side by side, so in a sign-off run on 8 cores the cosim bench will end later than before.
+- **Cosim bench fails in a folder with capital letters (fixed, see the next entry).** In a clean clone under /work/ci_stop.mVgi the cosim bench stopped with "cannot read cosim_words.txt" at both codes, because ngspice lowercased the d_cosim sim_args path to /work/ci_stop.mvgi/main/build/cosim/cosim_top.vvp and Icarus could not open it. The runs in lowercase folders were unaffected. The fix is to copy the compiled wrapper into each run folder under a lowercase name and pass that relative name, since ngspice runs in the run folder.
+- **Cosim bench in a folder with capital letters (fixed).** The bench copies build/cosim/cosim_top.vvp into its run folder and names it in sim_args by its bare name, as ngspice's own Icarus example does, and the deck refuses a name with a folder or a capital. tests/test_cosim.cpp runs the wrapper deck on ideal PRBS7 bytes from build/tests/CosimCaps and counts 128 bits or more with no error. The cosim bench run from a clone of this tree under build/CapsCheck/Lane (`signoff sim signoff/lane.toml cosim --corner tt`, commit cdddbb2) gave the same figures as in a lowercase folder, with bench_cpu_s 1704.4. No whole sign-off run has been made from such a folder.
+- **CPU table left out the deck benches.** The table in .ci/run summed the bench_cpu_s lines of every command.log. The ctle and channel benches are decks and print no such line, so they never appeared, a command bench without the line was left out without a word, and fault reruns were summed with the clean runs. The table is now tools/cpu_table.sh. It lists clean runs (spec/BENCH/POINT) apart from fault reruns (faults/FAULT/run/spec/BENCH/POINT), takes a deck bench's CPU from the line "Total analysis time (seconds)" that `rusage time` prints at the end of the deck, and fails on a run without exactly one readable CPU line. tests/cpu_table_test.sh runs it on a fake run tree in tests/cases/cpu_table.
 
 ## Trained-lane repairs of the logic
 
