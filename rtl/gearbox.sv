@@ -47,6 +47,12 @@ module gearbox (
     // races in zero-delay simulation and gives it a whole clk_2g cycle either side in silicon.
     // The divider repeats beat in its own flops, because synthesis would otherwise merge the
     // clock with a data net.
+`ifdef SYNTHESIS
+    // Synthesis places a kit buffer after the divider so that the flow can declare clk_word on a
+    // gate output. OpenROAD's clock tree builder crashes on a generated clock at a flop's own pin.
+    BUFx4_ASAP7_75t_R u_word_clock (.A(divider[1]), .Y(clk_word));
+`else
     assign clk_word = divider[1];
+`endif
 
 endmodule
