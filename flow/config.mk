@@ -1,0 +1,39 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = lane_logic
+
+FLOW_DIR     := $(abspath $(dir $(DESIGN_CONFIG)))
+PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
+
+export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+export ABC_CLOCK_PERIOD_IN_PS = 500
+
+# CORNERS
+# Synthesis maps against the slow library, and every later step times both.
+export CORNER   = WC
+export CORNERS  = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# FLOORPLAN
+# At the platform's placement density of 0.60 the detailed router met 1573 violations in its
+# first pass at 4 minutes a pass, so the cells are spread further.
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 1
+export PLACE_DENSITY     = 0.50
+
+# PLACEMENT
+# Outputs are left unbuffered. A port buffer on clk_word sits on the word clock's own net, and
+# the tree builder then skips that clock (CTS-0105).
+export BUFFER_PORTS_ARGS = -inputs
+
+# REPAIR
+# Routed parasitics cost the PRBS error count about 30 ps against the estimate after placement,
+# so setup is repaired with a margin before routing.
+export SETUP_SLACK_MARGIN = 40
+export HOLD_SLACK_MARGIN  = 20
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_slack.tcl

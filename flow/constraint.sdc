@@ -1,0 +1,79 @@
+current_design lane_logic
+
+# CLOCKS
+create_clock -name clk_2g -period 500 [get_ports clk_2g]
+
+# The lane_load figures are taken from the clk_2g edge at this port, so no source latency is
+# added in front of it.
+set_clock_latency -source 0 [get_clocks clk_2g]
+set_clock_uncertainty 10 [get_clocks clk_2g]
+
+# The word clock is declared on the buffer after the divider, never on the divider flop itself.
+create_generated_clock -name clk_word -source [get_ports clk_2g] -divide_by 4 \
+    [get_pins u_gearbox.u_word_clock/Y]
+set_clock_uncertainty 10 [get_clocks clk_word]
+
+# CLOCK CROSSINGS
+# Every clk_2g register that clk_word logic reads changes only on the clk_word fall, 1 ns either
+# side of the rise that takes it, and the only clk_word signal that clk_2g registers take is
+# word_running, which is used only on that fall. clk_word lags clk_2g by its divider and its
+# own tree, about 430 ps at the slow corner, so single-cycle checks here would be false misses.
+set_multicycle_path -setup -start 2 -from [get_clocks clk_2g] -to [get_clocks clk_word]
+set_multicycle_path -hold -start 3 -from [get_clocks clk_2g] -to [get_clocks clk_word]
+set_multicycle_path -setup -end 2 -from [get_clocks clk_word] -to [get_clocks clk_2g]
+set_multicycle_path -hold -end 1 -from [get_clocks clk_word] -to [get_clocks clk_2g]
+
+# DERATE
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -late -net_delay 1.05
+
+# LANE INPUTS
+# Placeholders until the lane_load bench gives the least and greatest delay from the clk_2g fall
+# to each data and err bit at every corner.
+set lane_inputs [get_ports {data[*] err[*]}]
+set_input_delay -clock clk_2g -clock_fall -min 20 $lane_inputs
+set_input_delay -clock clk_2g -clock_fall -max 90 $lane_inputs
+
+# REGISTER PORT
+# The host launches the port from clk_2g flops beside the logic, so the inputs get 100 ps, a
+# flop's clock-to-output at the slow corner and a short wire. The host takes reg_rdata on the
+# second rise after it sets reg_addr, because the read decode of 27 addresses alone is about
+# 430 ps at the slow corner.
+set register_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
+set_input_delay -clock clk_2g -min 20 $register_inputs
+set_input_delay -clock clk_2g -max 100 $register_inputs
+set_output_delay -clock clk_2g -min 0 [get_ports {reg_rdata[*]}]
+set_output_delay -clock clk_2g -max 150 [get_ports {reg_rdata[*]}]
+set_multicycle_path -setup 2 -to [get_ports {reg_rdata[*]}]
+set_multicycle_path -hold 1 -to [get_ports {reg_rdata[*]}]
+
+# Word-clock registers change once a word at no fixed time from a read, so a read that meets a
+# change can take bits of two words whatever the path delay. Those reads are left untimed.
+set_false_path -from [get_clocks clk_word] -to [get_ports {reg_rdata[*]}]
+
+# rst_n is asynchronous and only reaches reset_sync, which releases on its own clock.
+set_false_path -from [get_ports rst_n]
+
+# LANE CONTROLS
+# Trims, codes and interpolator lines move at most once a word and the lane settles on them
+# over the word, so they get half a word to reach it.
+set lane_controls [get_ports {cal ctle_code[*] fe_trim[*] trim_de[*] trim_do[*] trim_ee[*] \
+    trim_eo[*] dlev[*] pi_unit[*] pi_sign_i pi_sign_q pi_code[*]}]
+set_output_delay -clock clk_word -min 0 $lane_controls
+set_output_delay -clock clk_word -max 1000 $lane_controls
+
+# WORD AND FLAGS
+# word leaves beside clk_word and is taken on its rise, 1 ns after it changes, so it falls under
+# the clk_2g to clk_word exceptions above. The receiver gets half of that nanosecond, and the
+# flags, from clk_word registers, get half a word.
+set_output_delay -clock clk_word -min 0 [get_ports {word[*]}]
+set_output_delay -clock clk_word -max 500 [get_ports {word[*]}]
+set flags [get_ports {train_step[*] cal_fail locked prbs_ok mission_mode train_fail}]
+set_output_delay -clock clk_word -min 0 $flags
+set_output_delay -clock clk_word -max 1000 $flags
+
+# LOADS
+set_load 2.0 [all_outputs]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]

@@ -1,0 +1,58 @@
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+#include <sys/resource.h>
+
+#include "flow/reports.h"
+
+namespace {
+
+double cpu_seconds() {
+    double total = 0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage usage{};
+        getrusage(who, &usage);
+        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    }
+    return total;
+}
+
+}  // namespace
+
+int main() {
+    try {
+        double start = cpu_seconds();
+        const char* signoff_dir = std::getenv("SIGNOFF_DIR");
+        std::filesystem::path run = std::filesystem::absolute(signoff_dir ? signoff_dir : "build/flow_bench");
+        std::filesystem::path work = run / "flow";
+        std::filesystem::path log = run / "flow.log";
+
+        // FLOW
+        // The flow starts from an empty folder on every run, so make never finds an old result.
+        std::filesystem::remove_all(work);
+        std::filesystem::create_directories(run);
+        std::string command = "WORK_HOME='" + work.string() + "' bash flow/run.sh > '" + log.string() + "' 2>&1";
+        int status = std::system(command.c_str());
+        if (status != 0) throw std::runtime_error("the flow failed (status " + std::to_string(status) + "), see " + log.string());
+
+        // FIGURES
+        flow::Figures figures = flow::read_run(flow::run_folders(work.string()));
+        std::printf("drc = %ld\n", figures.drc);
+        std::printf("design_rule_violations = %ld\n", figures.design_rules);
+        std::printf("violations = %ld\n", figures.violations);
+        std::printf("derate_pct = %.2f\n", figures.derate_pct);
+        std::printf("setup_slack_slow_ns = %.4f\n", figures.slow.setup_ns);
+        std::printf("hold_slack_slow_ns = %.4f\n", figures.slow.hold_ns);
+        std::printf("setup_slack_fast_ns = %.4f\n", figures.fast.setup_ns);
+        std::printf("hold_slack_fast_ns = %.4f\n", figures.fast.hold_ns);
+        std::printf("cells = %ld\n", figures.instances);
+        std::printf("area_um2 = %.1f\n", figures.instance_area_um2);
+        std::printf("bench_cpu_s = %.1f\n", cpu_seconds() - start);
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "flow: %s\n", error.what());
+        return 1;
+    }
+}
