@@ -37,13 +37,12 @@ set_input_delay -clock clk_2g -clock_fall -min 20 $lane_inputs
 set_input_delay -clock clk_2g -clock_fall -max 90 $lane_inputs
 
 # REGISTER PORT
-# The host launches the port from clk_2g flops beside the logic, so the inputs get 100 ps, a
-# flop's clock-to-output at the slow corner and a short wire. The host takes reg_rdata on the
-# second rise after it sets reg_addr, because the read decode of 27 addresses alone is about
-# 430 ps at the slow corner.
+# The host drives and samples the port on clk_2g with 150 ps on its side. It takes reg_rdata on
+# the second rise after it sets reg_addr, because the read decode of 27 addresses alone is
+# about 430 ps at the slow corner.
 set register_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
 set_input_delay -clock clk_2g -min 20 $register_inputs
-set_input_delay -clock clk_2g -max 100 $register_inputs
+set_input_delay -clock clk_2g -max 150 $register_inputs
 set_output_delay -clock clk_2g -min 0 [get_ports {reg_rdata[*]}]
 set_output_delay -clock clk_2g -max 150 [get_ports {reg_rdata[*]}]
 set_multicycle_path -setup 2 -to [get_ports {reg_rdata[*]}]

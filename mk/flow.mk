@@ -15,7 +15,7 @@ TESTS += $(BIN)/test_flow
 
 # LAYOUT PICTURE
 # Drawn from the routed GDS of the flow bench's own run, which is made first if it is missing.
-FLOW_RUN := build/signoff/lane.sim.flow/spec/flow
+FLOW_RUN := build/signoff/lane.sim.flow/spec/flow/tt
 FLOW_GDS := $(FLOW_RUN)/flow/results/asap7/lane_logic/base/6_final.gds
 
 .PHONY: plots-layout

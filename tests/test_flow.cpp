@@ -101,11 +101,13 @@ TEST(flow, derate_known_answer) {
 
 TEST(flow, derate_missing) {
     std::ifstream no_net = open_case("derate_no_net.sdc");
-    ASSERT_ANY_THROW(flow::derate_pct(no_net, "no net")) << "nets not derated";
+    ASSERT_TRUE(near(flow::derate_pct(no_net, "no net"), 0)) << "nets not derated";
     std::ifstream late_only = open_case("derate_late_only.sdc");
-    ASSERT_ANY_THROW(flow::derate_pct(late_only, "late only")) << "no early derate";
+    ASSERT_TRUE(near(flow::derate_pct(late_only, "late only"), 0)) << "no early derate";
     std::istringstream none("current_design lane_logic\n");
-    ASSERT_ANY_THROW(flow::derate_pct(none, "none")) << "no derate at all";
+    ASSERT_TRUE(near(flow::derate_pct(none, "none"), 0)) << "no derate at all";
+    std::istringstream no_factor("set_timing_derate -early\n");
+    ASSERT_ANY_THROW(flow::derate_pct(no_factor, "no factor")) << "a derate line without its factor";
 }
 
 TEST(flow, derate_garbled) {

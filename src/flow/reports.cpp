@@ -156,8 +156,8 @@ CornerSlack corner_slack(std::istream& in, const std::string& corner, const std:
 
 // DERATE
 // Only derates on the whole design count. A line without -early or -late sets both, and one
-// without a delay type sets cell and net delays. Every combination of edge and path kind must be
-// set, and the smallest spread from 1 is returned.
+// without a delay type sets cell and net delays. A combination of edge and path kind that no line
+// sets is not derated, and the smallest spread from 1 is returned.
 double derate_pct(std::istream& sdc, const std::string& name) {
     enum { early, late };
     enum { cell, net };
@@ -215,9 +215,7 @@ double derate_pct(std::istream& sdc, const std::string& name) {
             for (int edge : {0, 1})
                 for (int path : {0, 1}) {
                     double number = factor[slot(timing, type, edge, path)];
-                    if (std::isnan(number))
-                        throw std::runtime_error(name + ": no " + (timing == early ? "early " : "late ") +
-                                                 (type == cell ? "cell" : "net") + " derate");
+                    if (std::isnan(number)) number = 1;
                     double spread = 100 * (timing == early ? 1 - number : number - 1);
                     smallest = std::min(smallest, spread);
                 }
