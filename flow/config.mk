@@ -9,6 +9,11 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 500
 
+# The platform maps every adder onto the kit's full-adder cells, which ABC cannot restructure.
+# The PRBS error count then became a chain of about twenty of them, 1.9 ns of a 2 ns word at the
+# slow corner, so adders are left to ABC.
+export ADDER_MAP_FILE =
+
 # CORNERS
 # Synthesis maps against the slow library, and every later step times both.
 export CORNER   = WC

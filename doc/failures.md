@@ -195,3 +195,11 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Cosim bench ends the run.** The sign-off tool starts the project's own rows after every locked row, so the cosim bench started 13 minutes into the run of commit 7cf69a3, when the first lane and step-load lane runs freed their slots. Its two transistor runs of 313 driven bits each (19.75 ns, about 880 CPU s each; in a 4 ns trial of the same deck, 162 CPU s with the logic against 140 s without) took 15.7 minutes, and it ended 5.4 minutes after the last locked bench. The fault reruns added 4.4 minutes and the whole script took 34 min 9 s. The deck needs the 313 bits to let the logic's reset, the word clock and the checker's priming word pass at any clk_word phase before four words are counted at each code, so a shorter run would count fewer bits than the row asks for.
 - **Two cores at the limit.** The same commit held to two cores took 99 min 18 s against the 100 minutes allowed, with 183.4 CPU minutes of bench runs. The cosim bench started 69 minutes in and ended 90 minutes in, and the fault reruns took 8.6 minutes. Any bench added to CI needs CPU taken out elsewhere first.
 - **Cosim bench fails in a folder with capital letters (open).** In a clean clone under /work/ci_stop.mVgi the cosim bench stopped with "cannot read cosim_words.txt" at both codes, because ngspice lowercased the d_cosim sim_args path to /work/ci_stop.mvgi/main/build/cosim/cosim_top.vvp and Icarus could not open it. The runs in lowercase folders were unaffected. The fix is to copy the compiled wrapper into each run folder under a lowercase name and pass that relative name, since ngspice runs in the run folder.
+
+## Logic flow
+
+- **Word clock left without a tree.** The first full run buffered every port, and the buffer on the clk_word output sat on the word clock's own net, so the tree builder skipped clk_word (CTS-0105) and left its 665 sinks on one BUFx4. The repair after the tree stood at -1549 ps of setup when it was stopped. Outputs are no longer buffered (BUFFER_PORTS_ARGS = -inputs), and both trees are built.
+- **Crossings timed on one clk_2g cycle.** With both trees built, clk_word reached its registers about 430 ps after clk_2g at the slow corner, through the divider flop, an inverter, the buffer and its own three-level tree. The crossings then missed setup by 309 ps (word_running into the register copies) and hold by 352 ps (the copies into the clk_word input registers), and the repair after the tree inserted 1268 hold buffers without closing hold. The RTL moves every crossing on the clk_word fall, a whole nanosecond from the rise that uses it, so the SDC now gives both directions that budget with multicycle exceptions (doc/flow.md, Constraints).
+- **Combinational register read.** reg_addr to reg_rdata took about 430 ps at the slow corner after placement, against 190 ps left by a budget of 150 ps on each side of the port. The read is now a two-cycle path, and reads of clk_word registers are left untimed because they cross clocks at no fixed phase.
+- **Detailed routing at the platform's density.** At a placement density of 0.60 and 50% utilisation the detailed router met 1573 violations in its first pass and took about 4 minutes a pass on two threads, and the setup repair after global routing stalled at -23.9 ps on the PRBS error count (u_prbs.error_count[7]). The run was stopped there after 484 CPU s up to global routing. The density went to 0.50 at 45% utilisation, and setup is repaired with 40 ps of margin before routing.
+- **PRBS error count at the slow corner.** With the density at 0.50 the repair before routing met the margin everywhere but the PRBS error count, and after global routing that path missed setup by 44.3 ps (u_prbs.error_count[9], slow corner). The platform maps every adder onto the kit's full-adder cells, which ABC cannot restructure, so the 32-flag count and the 16-bit sum became a chain of about twenty full adders. With ADDER_MAP_FILE left empty, ABC maps the adders itself: the synthesised path fell from 1800 to under 1618 ps (slow corner, no wires), at 6867 cells against 6316.
