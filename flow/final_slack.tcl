@@ -1,14 +1,23 @@
 # The stock report gives the worst slack over both corners only, so each corner is added here
 # under its own heading, with the time unit of the numbers in seconds.
-set report_file $::env(REPORTS_DIR)/6_finish.rpt
-foreach corner [sta::corners] {
-  set name [$corner name]
-  set report [open $report_file a]
+proc slack_text { value unit } {
+  # A corner without a constrained path has an unbounded slack. It is printed as INF, which the
+  # bench refuses.
+  if { abs($value) > 1e-6 } {
+    return INF
+  }
+  return [format "%.4f" [expr { $value / $unit }]]
+}
+
+set unit [sta::unit_scale time]
+set report [open $::env(REPORTS_DIR)/6_finish.rpt a]
+foreach name $::env(CORNERS) {
+  set scene [sta::find_scene $name]
   puts $report "\n=========================================================================="
   puts $report "finish report_worst_slack corner $name"
   puts $report "--------------------------------------------------------------------------"
-  puts $report [format "time_unit_s %.6g" [sta::unit_scale time]]
-  close $report
-  report_worst_slack -max -corner $name -digits 4 >> $report_file
-  report_worst_slack -min -corner $name -digits 4 >> $report_file
+  puts $report [format "time_unit_s %.6g" $unit]
+  puts $report "worst slack max [slack_text [sta::worst_slack_scene $scene max] $unit]"
+  puts $report "worst slack min [slack_text [sta::worst_slack_scene $scene min] $unit]"
 }
+close $report

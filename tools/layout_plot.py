@@ -1,7 +1,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 if len(sys.argv) != 3:
@@ -18,13 +17,6 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["FLOW_HOME"], "platforms/asap7/KLayout/asap7.lyp"))
 view.max_hier()
 view.zoom_fit()
-
-# Cell outlines and text only clutter a picture of this size, so they are hidden.
-layout = view.cellview(0).layout()
-for layer in view.each_layer():
-    info = layout.get_info(layer.layer_index()) if layer.layer_index() >= 0 else None
-    if info is not None and info.layer in (100, 235):
-        layer.visible = False
 
 view.save_image(png, 900, 900)
 if not os.path.isfile(png):

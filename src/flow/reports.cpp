@@ -34,12 +34,6 @@ double parse_number(const std::string& text, const std::string& what, const std:
     return number;
 }
 
-long parse_count(const std::string& text, const std::string& what, const std::string& name) {
-    double number = parse_number(text, what, name);
-    if (number < 0 || number != std::floor(number))
-        throw std::runtime_error(name + ": " + what + " is not a count: '" + trim(text) + "'");
-    return static_cast<long>(number);
-}
 
 std::ifstream open(const std::string& path) {
     std::ifstream in(path);
@@ -223,6 +217,16 @@ double derate_pct(std::istream& sdc, const std::string& name) {
 }
 
 // ONE RUN
+namespace {
+
+long count_metric(const std::map<std::string, std::string>& metrics, const std::string& key, const std::string& name) {
+    double number = metric(metrics, key, name);
+    if (number < 0 || number != std::floor(number)) throw std::runtime_error(name + ": " + key + " is not a count");
+    return static_cast<long>(number);
+}
+
+}  // namespace
+
 RunFolders run_folders(const std::string& work_home) {
     const std::string design = "/asap7/lane_logic/base";
     return {work_home + "/reports" + design, work_home + "/logs" + design, work_home + "/results" + design};
@@ -239,10 +243,9 @@ Figures read_run(const RunFolders& folders) {
     std::ifstream json = open(json_path);
     auto metrics = read_metrics(json, json_path);
     for (const char* key : {"finish__timing__drv__max_slew", "finish__timing__drv__max_cap", "finish__timing__drv__max_fanout"})
-        figures.design_rules += parse_count(std::to_string(metric(metrics, key, json_path)), key, json_path);
+        figures.design_rules += count_metric(metrics, key, json_path);
     figures.violations = figures.drc + figures.design_rules;
-    figures.instances = parse_count(std::to_string(metric(metrics, "finish__design__instance__count", json_path)),
-                                    "finish__design__instance__count", json_path);
+    figures.instances = count_metric(metrics, "finish__design__instance__count", json_path);
     figures.instance_area_um2 = metric(metrics, "finish__design__instance__area", json_path);
 
     std::string finish_path = folders.reports + "/6_finish.rpt";
@@ -255,8 +258,8 @@ Figures read_run(const RunFolders& folders) {
         figures.fast = corner_slack(finish, "fast", finish_path);
     }
 
-    // The metrics are in the unit of the reports, and the corners must agree with their worst
-    // slack, which is rounded to a thousandth of that unit.
+    // The metrics are in the time unit of the corner sections, and the worse corner must match
+    // their worst slack to within one unit.
     if (figures.slow.unit_ns != figures.fast.unit_ns) throw std::runtime_error(finish_path + ": corners in different time units");
     figures.setup_ws_ns = figures.slow.unit_ns * metric(metrics, "finish__timing__setup__ws", json_path);
     figures.hold_ws_ns = figures.slow.unit_ns * metric(metrics, "finish__timing__hold__ws", json_path);

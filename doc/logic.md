@@ -50,7 +50,7 @@ Every path that starts on clk_2g and ends on clk_word is a register-to-register 
 | train_step | out | 3 | current training step |
 | cal_fail, locked, prbs_ok, mission_mode, train_fail | out | 1 each | training flags |
 
-Every output comes from a flop or from a decode of flops, except reg_rdata. word[7:0] is the first byte captured, and word[0] its earliest bit. The training outputs and the codes change on the clk_word rise.
+Every output comes from a flop or from a decode of flops, except reg_rdata, which the host must take on the second clk_2g rise after it sets reg_addr (doc/flow.md, Constraints). word[7:0] is the first byte captured, and word[0] its earliest bit. The training outputs and the codes change on the clk_word rise.
 
 The first register write after reset is taken at the third clk_2g rise after rst_n rises. Writes before that are lost. A write to a control register reads back at once, and reaches the word logic at the second clk_word rise after it at the latest. A start or a code load reaches it in the same time and acts exactly once. Writes may follow each other on consecutive clk_2g cycles. Requests written while the clk_word logic is still in reset wait for it, which takes up to 14 clk_2g cycles after rst_n rises.
 
