@@ -28,7 +28,7 @@ flow::RunFolders run_case(const std::string& folder) {
 // ROUTING DRC
 TEST(flow, drc_known_count) {
     std::ifstream three = open_case("route_drc_three.rpt");
-    ASSERT_EQ(flow::count_drc(three, "three"), 3) << "three violations, one with congestion information";
+    ASSERT_EQ(flow::count_drc(three, "three"), 3) << "three violations";
     std::ifstream clean = open_case("route_drc_clean.rpt");
     ASSERT_EQ(flow::count_drc(clean, "clean"), 0) << "an empty report is a clean route";
 }

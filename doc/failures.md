@@ -203,3 +203,5 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Combinational register read.** reg_addr to reg_rdata took about 430 ps at the slow corner after placement, against 190 ps left by a budget of 150 ps on each side of the port. The read is now a two-cycle path, and reads of clk_word registers are left untimed because they cross clocks at no fixed phase.
 - **Detailed routing at the platform's density.** At a placement density of 0.60 and 50% utilisation the detailed router met 1573 violations in its first pass and took about 4 minutes a pass on two threads, and the setup repair after global routing stalled at -23.9 ps on the PRBS error count (u_prbs.error_count[7]). The run was stopped there after 484 CPU s up to global routing. The density went to 0.50 at 45% utilisation, and setup is repaired with 40 ps of margin before routing.
 - **PRBS error count at the slow corner.** With the density at 0.50 the repair before routing met the margin everywhere but the PRBS error count, and after global routing that path missed setup by 44.3 ps (u_prbs.error_count[9], slow corner). The platform maps every adder onto the kit's full-adder cells, which ABC cannot restructure, so the 32-flag count and the 16-bit sum became a chain of about twenty full adders. With ADDER_MAP_FILE left empty, ABC maps the adders itself: the synthesised path fell from 1800 to under 1618 ps (slow corner, no wires), at 6867 cells against 6316.
+- **Slack of each corner in the final report.** The hook that adds each corner's worst slack to 6_finish.rpt first stopped the final report twice, because this OpenROAD has neither `sta::corners` nor a -corner option on report_worst_slack (its corners are scenes). It now loops over the flow's CORNERS and asks `sta::worst_slack_scene` of each, and the bench checks the worse corner against the worst slack in 6_report.json.
+- **Flow CPU over its allowance (open).** The flow bench of db5b64b took 1835 CPU s against the 10 CPU minutes planned for it in CI and the 15 allowed, and detailed routing took 1236 s of it, in two full passes of about 9 and 10 CPU minutes. The lower density cut the first pass only from 1573 to 1422 violations. The fault rerun costs as much again, so the flow and its fault add about an hour of CPU to a CI run that was already at its limit (CI time, above).
