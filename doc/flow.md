@@ -1,6 +1,6 @@
 # Logic flow
 
-The training logic (top lane_logic) goes through the stock OpenROAD flow for asap7, from synthesis to a routed GDS, with the platform's own scripts and no step of ours in between. flow/run.sh runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow` from the project root, and any make target of the flow can be passed on (`flow/run.sh synth`). The flow bench runs the same script in an empty folder of its own run and reads the flow's final reports. Every figure below comes from the flow's routed layout of the logic, never from a simulation.
+The training logic (top lane_logic) goes through the stock OpenROAD flow for asap7, from synthesis to a routed GDS, with the platform's own scripts and one hook of ours that only adds to the final report. flow/run.sh runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow` from the project root, and any make target of the flow can be passed on (`flow/run.sh synth`). The flow bench runs the same script in an empty folder of its own run and reads the flow's final reports. Every figure below comes from the flow's routed layout of the logic, never from a simulation.
 
 ## Settings
 
@@ -20,7 +20,7 @@ The flow's `make lvs` is not run, because the asap7 platform has no CDL_FILE and
 
 ## Word clock
 
-clk_word is clk_2g divided by 4 in the gearbox. OpenROAD's tree builder crashes on a generated clock declared at a flop's own output pin, so under synthesis (the SYNTHESIS define of the flow's slang frontend) rtl/gearbox.sv places a kit buffer, u_gearbox.u_word_clock, after the divider's upper flop, and the SDC declares clk_word at its output. Simulation keeps the plain assignment. This is the only RTL change made for the flow.
+clk_word is clk_2g divided by 4 in the gearbox. A generated clock declared at a flop's own output pin crashes OpenROAD's tree builder on this machine, so under synthesis (the SYNTHESIS define of the flow's slang frontend) rtl/gearbox.sv places a kit buffer, u_gearbox.u_word_clock, after the divider's upper flop, and the SDC declares clk_word at its output. Simulation keeps the plain assignment. This is the only RTL change made for the flow.
 
 After the trees are built, clk_word reaches its registers about 430 ps after clk_2g reaches its own at the slow corner, because its path holds the divider flop, an inverter, the buffer and a tree of its own. The RTL expects this. Every clk_2g register that the word logic reads changes only on the clk_word fall, a whole nanosecond from the rise that takes it, and the only word-clock signal that clk_2g registers use (word_running) is used only on that fall. The SDC gives the crossings exactly that budget.
 
