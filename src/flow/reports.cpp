@@ -34,7 +34,6 @@ double parse_number(const std::string& text, const std::string& what, const std:
     return number;
 }
 
-
 std::ifstream open(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("missing flow report " + path);
