@@ -38,7 +38,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
 | Logic through the stock OpenROAD flow | 0 violations, 5% derate, worst slack 0.0415 ns setup (slow) and 0.0194 ns hold (fast) | 0, at least 5%, at least 0 | flow bench of db5b64b (routed layout, doc/flow.md) |
 
-The lane's codes come from the real logic training on the model at each corner, never from a search on transistors. A 127-bit run proves no error rate, and the model's margin is an estimate with the noise and jitter it names. The plots in doc/plots are made by make targets from simulations: the channel loss (`make plots-channel`), the eye at tt and at ss_cold with the step load (`make plots-eye`, `make plots-eye-load`), the training trace and the bathtub at tt from the model (`make plots-training`, `make plots-bathtub`), the margin scan with every wire load doubled (`make margins`, which also writes doc/margins.md) and the device tables.
+The lane's codes come from the real logic training on the model at each corner, never from a search on transistors. A 127-bit run proves no error rate, and the model's margin is an estimate with the noise and jitter it names. The plots in doc/plots are made by make targets from simulations: the channel loss (`make plots-channel`), the eye at tt and at ss_cold with the step load (`make plots-eye`, `make plots-eye-load`), the training trace and the bathtub at tt from the model (`make plots-training`, `make plots-bathtub`), the margin scan with every wire load doubled (`make margins`, which also writes doc/margins.md), the device tables and the routed logic from the flow bench (`make plots-layout`).
 
 ## Getting started
 
