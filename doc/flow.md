@@ -103,6 +103,10 @@ The bench took 1835 CPU s (bench_cpu_s) on two threads of a shared machine, of w
 
 Detailed routing takes two thirds of the run. Its first two passes take about 9 and 10 CPU minutes (1422 and then 81 violations), and two short passes end at 0. Spreading the cells from a density of 0.60 to 0.50 changed the first pass only from 1573 to 1422 violations. The flow is therefore about twice the 15 CPU minutes allowed for it, and no cheaper route was found in the time available.
 
+## Fault
+
+tests/faults/flow_derate_cells_only.patch sets the derate on cell delays only, a slip that times net delays without the derate at both corners. It is entered in signoff/lane.toml as flow_derate_cells_only and must fail flow_derate. We applied it to a copy of commit db5b64b in a folder with capital letters and ran the flow bench there. The flow completed with 0 violations and every slack positive (setup 0.0436 and 0.1462 ns, hold 0.0614 and 0.0193 ns at the slow and fast corners), and derate_pct read back 0, so flow_derate missed and the other five rows were met. That run took 1891.5 CPU s.
+
 ## Layout
 
 ![Routed logic, metals M1 to M6](plots/layout_logic.png)
