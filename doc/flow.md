@@ -105,7 +105,7 @@ Detailed routing takes two thirds of the run. Its first two passes take about 9 
 
 ## Fault
 
-tests/faults/flow_derate_cells_only.patch sets the derate on cell delays only, a slip that times net delays without the derate at both corners. It is entered in signoff/lane.toml as flow_derate_cells_only and must fail flow_derate. We applied it to a copy of commit db5b64b in a folder with capital letters and ran the flow bench there. The flow completed with 0 violations and every slack positive (setup 0.0436 and 0.1462 ns, hold 0.0614 and 0.0193 ns at the slow and fast corners), and derate_pct read back 0, so flow_derate missed and the other five rows were met. That run took 1891.5 CPU s.
+tests/faults/flow_derate_cells_only.patch sets the derate on cell delays only, a slip that times net delays without the derate at both corners. It is entered in signoff/lane.toml as flow_derate_cells_only and must fail flow_derate. In a copy of commit db5b64b with the patch applied, in a folder with capital letters, the flow bench completed the flow with 0 violations and every slack positive (setup 0.0436 and 0.1462 ns, hold 0.0614 and 0.0193 ns at the slow and fast corners), and derate_pct read back 0, so flow_derate missed and the other five rows were met. That run took 1891.5 CPU s.
 
 ## Layout
 
