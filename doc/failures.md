@@ -226,3 +226,13 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **Probe half again above the adapted dlev (attempt 2).** Counting the ones above a level 1.5 times the adapted dlev's height rejected the logic bench's two reversed runs (30 and 36 ones at the least), but over 16 runs of our own on the same tables (seeds 900 to 915, start offsets stepped by 37 ps) 5 locked at dlev 46 to 49. There the loop was slipping cycles with the integral near -0.25 codes a word and dlev still at the level of a true lock, and one of them then counted 61,319 PRBS31 errors in 200,003 bits. The old fixed probe had left all 16 unlocked. The probe now takes both levels in turn and counts the ones outside them together. With both levels none of 32 such runs (the same 16 and 16 more) locked, and the 50 mVppd case counts 0. The 16 runs are now the logic-bench case reversed_interpolator_never_locks_from_16_starts.
 - **Error path's zero beyond the dlev DAC raised no cal_fail.** On tests/cases/tt_error_zero_high.params both zero searches ended at code 63 with the error latches still deciding 1, the error-latch trims absorbed the rest, and training ended in the lock step's time-out with cal_fail low. The search bound check now covers fe_trim and the dlev searches, and the case raises cal_fail with both error latches flagged.
 - **Crossed-corner script stopped on the project's own rows.** The first run of `CORNERS=ff_hot_low tools/crossed_corners.sh build/crossed lane` stopped before any bench with "there is no corner tt", because the script copied the cosim rows of signoff/lane.toml, whose corner list names tt, into a configuration that holds only the crossed corners. The script now leaves the configuration's own rows out, as it leaves out the faults, and takes only the locked rows of the benches it runs.
+
+## Logic flow
+
+- **Word clock left without a tree.** The first full run buffered every port, and the buffer on the clk_word output sat on the word clock's own net, so the tree builder skipped clk_word (CTS-0105) and left its 665 sinks on one BUFx4. The repair after the tree stood at -1549 ps of setup when it was stopped. Outputs are no longer buffered (BUFFER_PORTS_ARGS = -inputs), and both trees are built.
+- **Crossings timed on one clk_2g cycle.** With both trees built, clk_word reached its registers about 430 ps after clk_2g at the slow corner, through the divider flop, an inverter, the buffer and its own three-level tree. The crossings then missed setup by 309 ps (word_running into the register copies) and hold by 352 ps (the copies into the clk_word input registers), and the repair after the tree inserted 1268 hold buffers without closing hold. The RTL moves every crossing on the clk_word fall, a whole nanosecond from the rise that uses it, so the SDC now gives both directions that budget with multicycle exceptions (doc/flow.md, Constraints).
+- **Combinational register read.** reg_addr to reg_rdata took about 430 ps at the slow corner after placement, against 190 ps left by a budget of 150 ps on each side of the port. The read is now a two-cycle path, and reads of clk_word registers are left untimed because they cross clocks at no fixed phase.
+- **Detailed routing at the platform's density.** At a placement density of 0.60 and 50% utilisation the detailed router met 1573 violations in its first pass and took about 4 minutes a pass on two threads, and the setup repair after global routing stalled at -23.9 ps on the PRBS error count (u_prbs.error_count[7]). The run was stopped there after 484 CPU s up to global routing. The density went to 0.50 at 45% utilisation, and setup is repaired with 40 ps of margin before routing.
+- **PRBS error count at the slow corner.** With the density at 0.50 the repair before routing met the margin everywhere but the PRBS error count, and after global routing that path missed setup by 44.3 ps (u_prbs.error_count[9], slow corner). The platform maps every adder onto the kit's full-adder cells, which ABC cannot restructure, so the 32-flag count and the 16-bit sum became a chain of about twenty full adders. With ADDER_MAP_FILE left empty, ABC maps the adders itself: the synthesised path fell from 1800 to under 1618 ps (slow corner, no wires), at 6867 cells against 6316.
+- **Slack of each corner in the final report.** The hook that adds each corner's worst slack to 6_finish.rpt first stopped the final report twice, because this OpenROAD has neither `sta::corners` nor a -corner option on report_worst_slack (its corners are scenes). It now loops over the flow's CORNERS and asks `sta::worst_slack_scene` of each, and the bench checks the worse corner against the worst slack in 6_report.json.
+- **Flow CPU over its allowance (open).** The flow bench of db5b64b took 1835 CPU s against the 10 CPU minutes planned for it in CI and the 15 allowed, and detailed routing took 1236 s of it, in two full passes of about 9 and 10 CPU minutes. The lower density cut the first pass only from 1573 to 1422 violations. The fault rerun costs as much again, so the flow and its fault add about an hour of CPU to a CI run that was already at its limit (CI time, above).
