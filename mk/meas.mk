@@ -13,3 +13,9 @@ $(BIN)/test_wave: $(TEST_MAIN) $(BUILD)/obj/tests/test_wave.o $(BUILD)/lib/libme
 	$(CXX) $(CXXFLAGS) $^ -o $@ $(GTEST_LIBS)
 
 TESTS += $(BIN)/test_meas $(BIN)/test_wave
+
+$(BIN)/test_launch: $(TEST_MAIN) $(BUILD)/obj/tests/test_launch.o $(BUILD)/lib/libmeas.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@ $(GTEST_LIBS)
+
+TESTS += $(BIN)/test_launch

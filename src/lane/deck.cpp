@@ -118,9 +118,11 @@ std::string bus_nets(const std::string& prefix, int width) {
 
 std::string logic_load() {
     std::string text;
-    for (int bit = 0; bit < 8; ++bit)
-        text += "Cl_d" + std::to_string(bit) + " d" + std::to_string(bit) + " 0 0.6f\nCl_e" + std::to_string(bit) +
-                " e" + std::to_string(bit) + " 0 0.6f\n";
+    for (const char* bus : {"d", "e"})
+        for (int bit = 0; bit < 8; ++bit) {
+            std::string net = bus + std::to_string(bit);
+            text += "Cl_" + net + " " + net + " 0 0.6f\nCw_" + net + " " + net + " 0 {cwire}\n";
+        }
     return text + "Cl_clk clk_2g 0 20f\n";
 }
 

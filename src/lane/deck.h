@@ -40,7 +40,8 @@ std::string control(const std::string& net, int level);
 std::string bus(const std::string& prefix, int value, int width);
 std::string bus_nets(const std::string& prefix, int width);
 
-// One flip-flop input of the logic on every lane output.
+// One flip-flop input of the logic and a net of wire on every data and err output. The D pin
+// of DFFHQNx1 is 0.52 to 0.69 fF over the kit's libraries, and 0.6 fF stands for it.
 std::string logic_load();
 
 // Unit and polarity lines of an interpolator code.

@@ -110,6 +110,7 @@ int main(int argc, char** argv) {
         // TRANSISTOR LANE
         lane::LaneSettings settings;
         settings.step_load = mode == "lane_load";
+        settings.launch_timing = mode == "lane_load";
         settings.latch_lead = blocks.params.latch_lead_ps * 1e-12;
         const auto& response = blocks.params.responses[codes.ctle];
         settings.front_delay = (lane::peak_time_ps(response) + blocks.params.buffer_delay_ps) * 1e-12 - lane::ui / 2;
@@ -137,6 +138,19 @@ int main(int argc, char** argv) {
         std::printf("eye_height_mv = %.2f\neye_width_ui = %.4f\n", lane_result.eye_height_mv, lane_result.eye_width_ui);
         std::printf("model_eye_height_mv = %.2f\nmodel_eye_width_ui = %.4f\n", model_eye, figure(replay, "eye_width_ui"));
         if (mode == "lane") std::printf("eye_height_error_pct = %.2f\n", error_pct);
+        if (settings.launch_timing) {
+            const auto& launch = lane_result.launch;
+            long data_changes = 0, err_changes = 0;
+            for (int line = 0; line < 16; ++line) (line < 8 ? data_changes : err_changes) += launch.line_changes[line];
+            std::printf("clk_to_data_min_ps = %.2f\nclk_to_data_max_ps = %.2f\n", launch.delay_min * 1e12,
+                        launch.delay_max * 1e12);
+            std::printf("clk_to_data_min_line = %d\nclk_to_data_max_line = %d\n", launch.line_min, launch.line_max);
+            std::printf("data_changes = %ld\nerr_changes = %ld\n", data_changes, err_changes);
+            std::printf("clk_2g_period_min_ps = %.2f\nclk_2g_period_max_ps = %.2f\n", launch.period_min * 1e12,
+                        launch.period_max * 1e12);
+            std::printf("clk_2g_high_min_ps = %.2f\nclk_2g_high_max_ps = %.2f\n", launch.high_min * 1e12,
+                        launch.high_max * 1e12);
+        }
         if (seed) lane::print_seed_lane(*seed, codes);
         std::printf("bench_cpu_s = %.1f\n", lane::cpu_seconds() - start);
 

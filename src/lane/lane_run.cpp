@@ -12,6 +12,7 @@
 #include "meas/clock.h"
 #include "meas/energy.h"
 #include "meas/eye.h"
+#include "meas/launch.h"
 #include "meas/prbs.h"
 #include "meas/signal.h"
 #include "meas/wave.h"
@@ -119,7 +120,8 @@ std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneSt
          << "let supply = -i(vmeas)\n"
          << "let die = v(vdd_die)\n"
          << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
-         << "wrdata lane.txt latch clock term supply die clk_2g d0 d1 d2 d3 d4 d5 d6 d7\n"
+         << "wrdata lane.txt latch clock term supply die clk_2g d0 d1 d2 d3 d4 d5 d6 d7"
+         << " e0 e1 e2 e3 e4 e5 e6 e7\n"
          << "echo ANALYSIS DONE\n"
          << ".endc\n.end\n";
     return deck.str();
@@ -158,6 +160,22 @@ LaneResult run_lane(const Corner& corner, const LaneCodes& codes, const LaneStim
     result.errors = alignment.errors;
     result.bits = alignment.compared;
     result.latency_bits = alignment.delay;
+
+    // DATA AND ERR TIMING AT THE LOGIC INPUT
+    // The window holds the changes that form the compared words, from the rise before the
+    // first to the rise that reads the last. Half the die supply at each instant is the
+    // threshold, because the step load moves the supply of the drivers and the logic alike.
+    if (settings.launch_timing) {
+        long first_cycle = alignment.first / 8;
+        long last_cycle = (alignment.first + alignment.compared - 1) / 8;
+        if (first_cycle < 1 || last_cycle >= (long)capture.size())
+            throw std::runtime_error("lane: compared words outside the clk_2g rises");
+        std::vector<std::vector<double>> inputs;
+        for (const char* bus : {"d", "e"})
+            for (int bit = 0; bit < 8; ++bit) inputs.push_back(wave.col(bus + std::to_string(bit)));
+        result.launch = meas::launch_timing(time, wave.col("clk_2g"), wave.col("die"), inputs,
+                                            capture[first_cycle - 1], capture[last_cycle]);
+    }
 
     // EYE AT THE DATA-LATCH INPUT
     double window_start = start + stimulus.compare_first * ui + settings.front_delay;

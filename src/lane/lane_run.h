@@ -3,6 +3,7 @@
 #include <vector>
 
 #include "lane/spice.h"
+#include "meas/launch.h"
 
 namespace lane {
 
@@ -49,6 +50,7 @@ struct LaneSettings {
     double front_delay = 0;  // s, driver bit centre to the pulse peak at the data-latch input
     std::string mismatch;    // alter lines run ahead of the transient
     std::string logic;       // deck lines placed beside the lane, such as a d_cosim instance
+    bool launch_timing = false;  // time data and err from the clk_2g fall
 };
 
 struct LaneResult {
@@ -64,6 +66,7 @@ struct LaneResult {
     double instant_even_ps = 0;   // even data latch sampling instant, in [0, 125) ps
     double instant_odd_ps = 0;
     double least_die_supply_v = 0;
+    meas::LaunchTiming launch{};
 };
 
 std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneStimulus& stimulus, bool step_load,
