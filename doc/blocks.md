@@ -160,6 +160,53 @@ At ss_hot the latches need 17.5 ps (DLLx1) and 20 ps (DHLx1) of setup, and the w
 
 An interpolator code step shortens the ck8 high phase. With the code walked from 62 across the 63/0 step to 1 and back twice in the same deck, with the polarity line 20 ps before and after its unit line, the high phase fell to 56.8 ps at ss_hot and 58.9 ps at ss_cold, and every latch kept at least 42.8 ps of setup.
 
+## Timing at the logic input
+
+The deserialisers change data[7:0] and err[7:0] on the clk_2g fall, and the logic captures them on the next rise, about 250 ps later. The logic's flow checks that capture against input delays measured on the transistor lane. The lane_load bench measures them on every compared word, with the step load on and the logic in mission mode.
+
+In the lane decks every data and err output carries the load of one logic input.
+
+| Net | Load |
+|---|---|
+| d0..d7, e0..e7 | 0.6 fF for one flip-flop D pin (DFFHQNx1 is 0.52 to 0.69 fF over the kit's libraries) and {cwire} of wire |
+| clk_2g | 20 fF |
+
+We take the delays from the lane deck's own waveforms:
+
+- Every crossing of clk_2g and of the sixteen lines is taken at half the die supply (vdd_die) at that instant. The step load pulls the die supply down to 0.645 V at the slow corners (0.665 V at the source), and the output inverters sit on that rail, so half the corner's vdd would misplace the slower edges.
+- The window runs from the clk_2g rise before the first compared word to the rise that reads the last one.
+- Each line change is timed from the last clk_2g fall before it. A change more than half the local fall-to-fall period after its fall stops the bench with a message, because it could then reach the capturing rise. A change just ahead of its own fall reads as almost a period late and is stopped by the same rule.
+- The clk_2g period is taken from rise to rise and from fall to fall, and the high time from a rise to the next fall.
+
+| Corner | clk_to_data_min_ps | clk_to_data_max_ps | Data changes | Err changes | clk_2g period (ps) | clk_2g high (ps) |
+|---|---|---|---|---|---|---|
+| tt | 79.39 | 84.78 | 69 | 0 | 499.69 to 500.20 | 251.53 to 251.90 |
+| ss_hot | 109.34 | 119.08 | 69 | 25 | 499.70 to 500.30 | 250.86 to 251.19 |
+| ss_cold | 104.35 | 112.55 | 69 | 4 | 499.68 to 500.47 | 251.15 to 251.50 |
+| ff_cold | 60.30 | 63.27 | 69 | 0 | 499.72 to 500.16 | 251.85 to 252.26 |
+
+The figures come from the lane_load bench on the schematic (`signoff sim -j 1 signoff/lane.toml lane_load --corner C` at commit 25efd2b), at the nominal wire load. The same runs repeat the lane with every wire load doubled (cwire 0.30 fF), which makes the delays 0.9 to 2.2 ps longer.
+
+| Corner, wire loads doubled | clk_to_data_min_ps | clk_to_data_max_ps | Err changes |
+|---|---|---|---|
+| tt | 80.72 | 86.17 | 4 |
+| ss_hot | 111.36 | 121.25 | 25 |
+| ss_cold | 106.21 | 114.56 | 6 |
+| ff_cold | 61.19 | 64.25 | 0 |
+
+The bench also prints clk_to_data_min_line and clk_to_data_max_line, the line of each extreme numbered 0 to 7 for d0..d7 and 8 to 15 for e0..e7. Both extremes fall on data lines at every corner.
+
+The trained dlev leaves few ones above the error threshold, so the err lines change rarely, and not at all inside the window at ff_cold and at tt with the nominal wire load. In those runs only the data lines set the figures. The err deserialisers are the same subcircuit on the same ck8 and clk_2g nets, with the same load, so their word registers launch as the data ones do. In the waveforms of the nominal runs, read with a script outside the tree, a rising output comes 3 ps (ff_cold) to 9 ps (ss_hot) after a falling one, and the lines of one direction lie within 1 ps of each other.
+
+The logic's flow takes the least minimum over the corners and both wire loads as the -min input delay and the greatest maximum as the -max input delay, both on data and err and relative to the clk_2g fall:
+
+```
+set_input_delay -clock clk_2g -clock_fall -min 60.30 [get_ports {data[*] err[*]}]
+set_input_delay -clock clk_2g -clock_fall -max 121.25 [get_ports {data[*] err[*]}]
+```
+
+The delays are measured from clk_2g at the logic's clock input, so the clock's source latency is zero in these constraints. At ss_hot with the wire loads doubled the last change comes 129.21 ps before the capturing rise (121.25 ps against a high time of at least 250.46 ps).
+
 ## Benches
 
 The model, lane and step-load lane benches each measure the blocks at their corner before they train the logic, and the interpolator bench runs the same code walk. Every ngspice batch run of the command benches goes through a run cache (build/run_cache). A deck whose text and included files, comment lines aside, match an earlier run's is given that run's log and written files, and the bench prints `ngspice: NAME from the run cache (KEY)`. The key covers the contents of every included file to any depth, so a changed circuit, corner or cell list runs again. A deck that reads or writes a file the key cannot follow (a PWL file, a d_cosim design, source, shell, write) always runs. In one sign-off run the block decks are then run once a corner and wire load, and the code walk, responses and buffers run side by side.
