@@ -15,7 +15,7 @@ module cosim_top (
     logic        check_q;
 
     logic signed [6:0] word_votes, word_levels;
-    logic [5:0]        word_nonzero, word_disagree;
+    logic [5:0]        word_nonzero, word_above, word_below;
     logic              word_error;
     logic [10:0]       clean_words;
     logic [15:0]       error_count;
@@ -72,7 +72,8 @@ module cosim_top (
         .word_votes    (word_votes),
         .word_nonzero  (word_nonzero),
         .word_levels   (word_levels),
-        .word_disagree (word_disagree)
+        .word_above    (word_above),
+        .word_below    (word_below)
     );
 
     prbs_check u_prbs (
