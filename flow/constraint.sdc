@@ -30,11 +30,13 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
 # LANE INPUTS
-# Placeholders until the lane_load bench gives the least and greatest delay from the clk_2g fall
-# to each data and err bit at every corner.
+# Least and greatest delay from the clk_2g fall to any data or err change in the lane_load bench,
+# over the four corners at both wire loads (60.30 ps at ff_cold, 121.25 ps at ss_hot with the
+# wire doubled). The lane's high phase runs up to 2.26 ps past the 250 ps of this clock, so the
+# greatest delay carries that too.
 set lane_inputs [get_ports {data[*] err[*]}]
-set_input_delay -clock clk_2g -clock_fall -min 20 $lane_inputs
-set_input_delay -clock clk_2g -clock_fall -max 90 $lane_inputs
+set_input_delay -clock clk_2g -clock_fall -min 60 $lane_inputs
+set_input_delay -clock clk_2g -clock_fall -max 124 $lane_inputs
 
 # REGISTER PORT
 # The host drives and samples the port on clk_2g with 150 ps on its side. It takes reg_rdata on

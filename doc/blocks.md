@@ -234,11 +234,11 @@ The trained dlev leaves few ones above the error threshold, so the err lines cha
 The logic's flow takes the least minimum over the corners and both wire loads as the -min input delay and the greatest maximum as the -max input delay, both on data and err and relative to the clk_2g fall:
 
 ```
-set_input_delay -clock clk_2g -clock_fall -min 60.30 [get_ports {data[*] err[*]}]
-set_input_delay -clock clk_2g -clock_fall -max 121.25 [get_ports {data[*] err[*]}]
+set_input_delay -clock clk_2g -clock_fall -min 60 [get_ports {data[*] err[*]}]
+set_input_delay -clock clk_2g -clock_fall -max 124 [get_ports {data[*] err[*]}]
 ```
 
-The delays are measured from clk_2g at the logic's clock input, so the clock's source latency is zero in these constraints. At ss_hot with the wire loads doubled the last change comes 129.21 ps before the capturing rise (121.25 ps against a high time of at least 250.46 ps).
+The SDC's clock falls at 250 ps, while the lane's clk_2g stays high for up to 252.26 ps, so the greatest delay carries the 2.26 ps of difference (121.25 + 2.26, rounded up), and the least delay is rounded down. The delays are measured from clk_2g at the logic's clock input, so the clock's source latency is zero in these constraints. At ss_hot with the wire loads doubled the last change comes 129.21 ps before the capturing rise (121.25 ps against a high time of at least 250.46 ps).
 
 ## Benches
 

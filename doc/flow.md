@@ -35,7 +35,7 @@ flow/constraint.sdc is in ps and fF. Delays of the ports are taken from the cloc
 | clk_2g | 500 ps, source latency 0, uncertainty 10 ps | the lane's delays are measured from the clk_2g edge at this port |
 | clk_word | generated, divide by 4, at u_gearbox.u_word_clock/Y; uncertainty 10 ps | |
 | all | derate 0.95 early and 1.05 late on cell and net delays | on-chip variation of 5% at both corners |
-| data, err | input delay from the clk_2g fall, 20 ps least and 90 ps greatest | placeholders until the lane_load bench gives the delays from the clk_2g fall to every bit at every corner |
+| data, err | input delay from the clk_2g fall, 60 ps least and 124 ps greatest | the least and greatest delay from the clk_2g fall to a data or err change in the lane_load bench over every corner and both wire loads, plus the 2.26 ps by which the lane's high phase exceeds 250 ps (doc/blocks.md, Timing at the logic input) |
 | reg_write, reg_addr, reg_wdata | input delay from the clk_2g rise, 20 to 150 ps | the host drives the port on clk_2g and keeps 150 ps of the cycle |
 | reg_rdata | output delay 0 to 150 ps on clk_2g, two-cycle setup | the read decode of 27 addresses alone takes about 430 ps at the slow corner |
 | reg_rdata from clk_word registers | false path | these change once a word at no fixed time from a read |
