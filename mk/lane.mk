@@ -15,12 +15,8 @@ $(BIN)/test_lane: $(TEST_MAIN) $(BUILD)/obj/tests/test_lane.o $(BUILD)/obj/src/l
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(GTEST_LIBS)
 
-$(BIN)/test_cache: $(TEST_MAIN) $(BUILD)/obj/tests/test_cache.o $(LANE_OBJ) $(BUILD)/lib/libmeas.a
-	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -o $@ $^ $(GTEST_LIBS)
-
 PROGRAMS += $(BIN)/lane_bench
-TESTS += $(BIN)/test_lane $(BIN)/test_cache
+TESTS += $(BIN)/test_lane
 
 .PHONY: lane
 lane: all

@@ -7,7 +7,6 @@
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
-#include <sys/stat.h>
 #include <unistd.h>
 
 #include "meas/wave.h"
@@ -118,231 +117,34 @@ static void retry_from_walk(const std::string& dir, const std::string& name, con
     run_checked(dir, name, with_nodesets(deck, walk_end(dir + "/" + shunted + ".txt", temperature)));
 }
 
-// RUN CACHE
-namespace {
-
-// Two 64-bit hashes of the keyed text, FNV-1a and a multiply-shift, for 128 bits of key.
-struct TextHash {
-    unsigned long long first = 0xcbf29ce484222325ull;
-    unsigned long long second = 0x6a09e667f3bcc909ull;
-    void add(const std::string& text) {
-        for (unsigned char c : text) {
-            first = (first ^ c) * 0x100000001b3ull;
-            second = (second ^ c) * 0x9e3779b97f4a7c15ull;
-            second ^= second >> 29;
-        }
-    }
-    std::string hex() const {
-        char text[40];
-        std::snprintf(text, sizeof text, "%016llx%016llx", first, second);
-        return text;
-    }
-};
-
-bool read_whole(const std::string& path, std::string& text) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) return false;
-    std::ostringstream buffer;
-    buffer << in.rdbuf();
-    text = buffer.str();
-    return true;
-}
-
-bool is_folder(const std::string& path) {
-    struct stat info;
-    return stat(path.c_str(), &info) == 0 && S_ISDIR(info.st_mode);
-}
-
-std::string lowered(std::string text) {
-    for (char& c : text) c = (char)std::tolower((unsigned char)c);
-    return text;
-}
-
-std::string unquoted(std::string text) {
-    if (text.size() >= 2 && (text.front() == '"' || text.front() == '\'') && text.back() == text.front())
-        text = text.substr(1, text.size() - 2);
-    return text;
-}
-
-std::string folder_of(const std::string& path) {
-    size_t slash = path.rfind('/');
-    return slash == std::string::npos ? "." : path.substr(0, slash);
-}
-
-// The text with every included file replaced by the hash of its own keyed text, the run
-// folder's path by a placeholder and comment lines left out (the tool's cell file names its
-// bench in a comment). False when the text reads or writes a file that the key
-// cannot follow. Written files are collected for the top deck only.
-bool keyed_text(const std::string& text, const std::string& base, const std::string& dir, int depth,
-                std::string& keyed, std::vector<std::string>* outputs) {
-    if (depth > 8) return false;
-    std::istringstream lines(text);
-    std::ostringstream out;
-    std::string line;
-    bool control = false;
-    while (std::getline(lines, line)) {
-        std::string low = lowered(line);
-        std::istringstream tokens(line);
-        std::string first, second, rest;
-        tokens >> first >> second;
-        std::getline(tokens, rest);
-        std::string command = lowered(first);
-        if (first.empty() || first[0] == '*') continue;
-        if (low.find("file=") != std::string::npos) return false;
-
-        // A co-simulated design reads its own files and writes its own records.
-        if (low.find("d_cosim") != std::string::npos || low.find("sim_args") != std::string::npos) return false;
-        if (command == ".control") control = true;
-        if (command == ".endc") control = false;
-        if (command == ".include" || command == ".inc" || command == ".lib") {
-            std::string path = unquoted(second);
-            if (path.empty()) return false;
-            if (path[0] != '/') path = base + "/" + path;
-            std::string content, inner;
-            if (!read_whole(path, content)) return false;
-            if (!keyed_text(content, folder_of(path), dir, depth + 1, inner, nullptr)) return false;
-            TextHash hash;
-            hash.add(inner);
-            out << command << " #" << hash.hex() << rest << "\n";
-            continue;
-        }
-        if (control) {
-            if (command == "load" || command == "source" || command == "shell" || command == "write" ||
-                command == "cd" || command == "codemodel" || command == "osdi" || command == "pre_osdi" ||
-                (command == "set" && lowered(second).rfind("sourcepath", 0) == 0))
-                return false;
-            if (line.find('>') != std::string::npos && (command == "print" || command == "echo")) return false;
-            if (command == "wrdata") {
-                if (second.empty() || second[0] == '/' || second.find("..") != std::string::npos) return false;
-                if (outputs) outputs->push_back(second);
-            }
-        }
-        size_t at;
-        while (!dir.empty() && (at = line.find(dir)) != std::string::npos) line.replace(at, dir.size(), "$DIR");
-        out << line << "\n";
-    }
-    keyed = out.str();
-    return true;
-}
-
-std::string cache_folder() {
-    if (const char* named = std::getenv("LANE_RUN_CACHE")) return named;
-    char cwd[4096];
-    if (!getcwd(cwd, sizeof cwd)) return "";
-    std::string build = std::string(cwd) + "/build";
-    return is_folder(build) ? build + "/run_cache" : "";
-}
-
-bool copy_file(const std::string& from, const std::string& to) {
-    std::string content;
-    if (!read_whole(from, content)) return false;
-    std::ofstream out(to, std::ios::binary);
-    out << content;
-    return (bool)out;
-}
-
-// A hit copies the run's log and written files into the folder.
-bool restore(const std::string& dir, const std::string& name, const RunKey& key) {
-    std::string folder = cache_folder();
-    if (key.key.empty() || folder.empty()) return false;
-    std::string entry = folder + "/" + key.key;
-    if (!is_folder(entry)) return false;
-    if (!copy_file(entry + "/ngspice.log", dir + "/" + name + ".log")) return false;
-    for (const auto& output : key.outputs)
-        if (!copy_file(entry + "/" + output, dir + "/" + output)) return false;
-    std::printf("ngspice: %s from the run cache (%s)\n", name.c_str(), key.key.c_str());
-    std::fflush(stdout);
-    return true;
-}
-
-// The entry is filled under a name of its own and renamed, so a reader never sees half of
-// one. When two runs store the same key, the second keeps the first one's entry.
-void store(const std::string& dir, const std::string& name, const RunKey& key) {
-    std::string folder = cache_folder();
-    if (key.key.empty() || folder.empty()) return;
-    mkdir(folder.c_str(), 0755);
-    std::string entry = folder + "/" + key.key;
-    std::string partial = entry + ".part" + std::to_string(getpid()) + "_" + name;
-    if (mkdir(partial.c_str(), 0755) != 0) return;
-    std::vector<std::string> written;
-    bool complete = copy_file(dir + "/" + name + ".log", partial + "/ngspice.log");
-    written.push_back(partial + "/ngspice.log");
-    for (const auto& output : key.outputs) {
-        complete = complete && copy_file(dir + "/" + output, partial + "/" + output);
-        written.push_back(partial + "/" + output);
-    }
-    if (complete && rename(partial.c_str(), entry.c_str()) == 0) return;
-    for (const auto& path : written) std::remove(path.c_str());
-    rmdir(partial.c_str());
-}
-
-}  // namespace
-
-RunKey run_key(const std::string& dir, const std::string& deck) {
-    RunKey key;
-    std::string keyed;
-    if (!keyed_text(deck, dir, dir, 0, keyed, &key.outputs)) {
-        key.outputs.clear();
-        return key;
-    }
-    TextHash hash;
-    hash.add(keyed);
-
-    // ngspice's own start-up files
-    std::vector<std::string> inits{dir + "/.spiceinit"};
-    if (const char* init_dir = std::getenv("SPICE_USERINIT_DIR")) inits.push_back(std::string(init_dir) + "/.spiceinit");
-    if (const char* home = std::getenv("HOME")) inits.push_back(std::string(home) + "/.spiceinit");
-    for (const auto& path : inits) {
-        std::string content;
-        hash.add("\n* init " + std::string(read_whole(path, content) ? content : "none") + "\n");
-    }
-    key.key = hash.hex();
-    return key;
-}
-
 void run_ngspice(const std::string& dir, const std::string& name, const std::string& deck) {
-    RunKey key = run_key(dir, deck);
-    if (restore(dir, name, key)) {
-        write_deck(dir, name, deck);
-        check_log(dir, name);
-        return;
-    }
     try {
         run_checked(dir, name, deck);
     } catch (const std::runtime_error& error) {
         retry_from_walk(dir, name, deck, error);
     }
-    store(dir, name, key);
 }
 
 void run_ngspice_batch(const std::string& dir, const std::vector<std::string>& names,
                        const std::vector<std::string>& decks, int jobs) {
     if (names.size() != decks.size() || names.empty()) throw std::runtime_error("ngspice batch: bad list");
-    std::vector<RunKey> keys;
-    std::vector<bool> restored;
     std::string list;
     for (size_t i = 0; i < names.size(); ++i) {
         write_deck(dir, names[i], decks[i]);
-        keys.push_back(run_key(dir, decks[i]));
-        restored.push_back(restore(dir, names[i], keys.back()));
-        if (!restored.back()) list += names[i] + "\n";
+        list += names[i] + "\n";
     }
     std::string command = "cd '" + dir + "' && printf '" + list + "' | xargs -P " + std::to_string(jobs) +
                           " -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1'";
     // The exit status is left aside, because each log is checked below and a deck whose
     // operating point failed gets its retry there.
-    if (!list.empty()) {
-        int status = std::system(command.c_str());
-        (void)status;
-    }
+    int status = std::system(command.c_str());
+    (void)status;
     for (size_t i = 0; i < names.size(); ++i) {
         try {
             check_log(dir, names[i]);
         } catch (const std::runtime_error& error) {
-            if (restored[i]) throw;
             retry_from_walk(dir, names[i], decks[i], error);
         }
-        if (!restored[i]) store(dir, names[i], keys[i]);
     }
 }
 

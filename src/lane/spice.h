@@ -47,19 +47,6 @@ std::string with_shunts(const std::string& deck, double ohms);
 // The deck with a .nodeset for each node, placed ahead of its control block.
 std::string with_nodesets(const std::string& deck, const std::map<std::string, double>& nodes);
 
-// RUN CACHE
-// A deck that matches an earlier run in its text and in the contents of every file it
-// includes gets that run's log and written files instead of a new run, so the benches at one
-// corner share their block decks. The key leaves out the run folder's own path. A deck that
-// reads or writes a file the key cannot follow (file=, d_cosim, load, source, shell, a write
-// other than wrdata) gets no key and always runs. LANE_RUN_CACHE names the cache folder, and without it
-// the cache is build/run_cache below the working folder, used only when build/ exists there.
-struct RunKey {
-    std::string key;                   // empty when the deck cannot be cached
-    std::vector<std::string> outputs;  // files that the deck writes, relative to its folder
-};
-RunKey run_key(const std::string& dir, const std::string& deck);
-
 // Parallel ngspice runs for the searches: LANE_JOBS if set, else 4, never above the cores.
 int search_jobs();
 
