@@ -13,7 +13,7 @@ $(BIN)/cosim_bench: $(BUILD)/obj/src/cosim/cosim_bench.o $(COSIM_OBJ) $(BUILD)/o
 		$(BUILD)/obj/src/lane/blocks.o $(BUILD)/obj/src/lane/instants.o $(BUILD)/obj/src/lane/thresholds.o \
 		$(BLOCKS_OBJ) $(BUILD)/lib/libmodel.a $(BUILD)/lib/libmeas.a | $(BIN)/model $(BUILD)/cosim/cosim_top.vvp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(BIN)/model $(BUILD)/cosim/cosim_top.vvp,$^) -lngspice -pthread
+	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(BIN)/model $(BUILD)/cosim/cosim_top.vvp,$^) $(FFTW_LIBS) -lngspice -pthread
 
 $(BIN)/test_cosim: $(TEST_MAIN) $(BUILD)/obj/tests/test_cosim.o $(COSIM_OBJ) $(BUILD)/lib/libmeas.a
 	@mkdir -p $(dir $@)

@@ -9,7 +9,7 @@ LANE_BENCH_OBJ := $(BUILD)/obj/src/lane/lane_bench.o $(BUILD)/obj/src/lane/lane_
 
 $(BIN)/lane_bench: $(LANE_BENCH_OBJ) $(BUILD)/lib/libmeas.a | $(BIN)/model
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(BIN)/model,$^) -lngspice -pthread
+	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(BIN)/model,$^) $(FFTW_LIBS) -lngspice -pthread
 
 $(BIN)/test_lane: $(TEST_MAIN) $(BUILD)/obj/tests/test_lane.o $(BUILD)/obj/src/lane/lane_run.o $(LANE_OBJ) $(BUILD)/lib/libmeas.a
 	@mkdir -p $(dir $@)

@@ -1,4 +1,5 @@
 #include <cmath>
+#include <complex>
 #include <limits>
 #include <sstream>
 #include <string>
@@ -63,52 +64,209 @@ TEST(blocks, half_difference_bad_input) {
     ASSERT_ANY_THROW(lane::half_difference_mv(time, bad, flat, 0, 10 * ps, 1 * ps, 20)) << "NaN sample";
 }
 
-// RESPONSE WALK
-TEST(blocks, walk_plan_segments) {
-    lane::WalkPlan plan = lane::response_plan();
-    ASSERT_TRUE(plan.flipped.size() == 8 && plan.switches.size() == 8) << "a flipped bit and a switch a code";
-    for (int code = 0; code < 8; ++code) {
-        ASSERT_TRUE(plan.bits[plan.flipped[code]] == 0) << "copy zero holds 0 at the flipped bit";
-        double arrival = lane::edge_time(plan, plan.flipped[code]) + lane::channel_delay;
-        ASSERT_NEAR(arrival - plan.switches[code], lane::switch_lead_bits * lane::ui, 1e-15)
-                << "switch ahead of the arrival";
-        if (code > 0) {
-            ASSERT_NEAR(plan.switches[code] - plan.switches[code - 1], lane::segment_bits * lane::ui, 1e-15)
-                    << "segment length";
-        }
-    }
-    ASSERT_NEAR(plan.stop - plan.switches[7], lane::segment_bits * lane::ui, 1e-15) << "last segment complete";
+// TRANSIENT PULSE
+TEST(blocks, pulse_plan_holds_the_window) {
+    lane::PulsePlan plan = lane::pulse_plan(5);
+    ASSERT_TRUE(plan.code == 5) << "code";
+    ASSERT_TRUE(plan.bits[plan.flipped] == 0) << "copy zero holds 0 at the flipped bit";
+    double window_end = lane::edge_time(plan, plan.flipped) + lane::response_t0 + lane::response_count * lane::response_step;
+    ASSERT_TRUE(plan.stop >= window_end) << "run covers the window";
+    ASSERT_TRUE(lane::edge_time(plan, (int)plan.bits.size()) >= plan.stop) << "driver covers the run";
+    ASSERT_ANY_THROW(lane::pulse_plan(8)) << "no code 8";
+    ASSERT_ANY_THROW(lane::pulse_plan(-1)) << "no code -1";
 }
 
-TEST(blocks, walk_responses_by_code) {
-    // Each code gets its own height, so a code taken from the wrong segment is caught.
-    lane::WalkPlan plan = lane::response_plan();
+TEST(blocks, pulse_response_from_the_copies) {
+    lane::PulsePlan plan = lane::pulse_plan(3);
     meas::Wave wave;
     wave.names = {"ctle_one", "ctle_zero"};
     wave.scale = grid(plan.stop, 1 * ps);
     wave.cols.assign(2, std::vector<double>(wave.scale.size(), 0.0));
-    for (size_t i = 0; i < wave.scale.size(); ++i)
-        for (int code = 0; code < 8; ++code) {
-            double begin = lane::edge_time(plan, plan.flipped[code]) + lane::channel_delay + 100 * ps;
-            double pulse = triangle(wave.scale[i], begin, 0.010 * (code + 1));
-            wave.cols[0][i] += pulse;
-            wave.cols[1][i] -= pulse;
-        }
-    auto responses = lane::measure_responses(wave, plan);
-    ASSERT_TRUE(responses.size() == 8) << "eight codes";
-    for (int code = 0; code < 8; ++code) {
-        const auto& response = responses[code];
-        ASSERT_TRUE(response.code == code) << "code order";
-        ASSERT_NEAR(response.t0_ps, 1000.0 - (lane::switch_lead_bits - 1) * 62.5, 1e-9)
-                << "window opens a bit after the switch";
-        ASSERT_NEAR(lane::main_cursor_mv(response), 10.0 * (code + 1), 1e-6)
-                << "height of code " + std::to_string(code);
-        size_t peak_index = (size_t)std::lround(1000 + 100 + 20 - response.t0_ps);
-        ASSERT_NEAR(response.mv[peak_index], 10.0 * (code + 1), 1e-6) << "peak time of code " + std::to_string(code);
+    double begin = lane::edge_time(plan, plan.flipped) + lane::channel_delay + 100 * ps;
+    for (size_t i = 0; i < wave.scale.size(); ++i) {
+        double pattern = 0.02 * std::sin(wave.scale[i] / (45 * ps));
+        wave.cols[0][i] = pattern + triangle(wave.scale[i], begin, 0.04);
+        wave.cols[1][i] = pattern - triangle(wave.scale[i], begin, 0.04);
     }
+    lane::Response response = lane::measure_pulse(wave, plan);
+    ASSERT_TRUE(response.code == 3) << "code";
+    ASSERT_NEAR(response.t0_ps, 875.0, 1e-9) << "window opens two bits ahead of the channel delay";
+    ASSERT_TRUE((int)response.mv.size() == lane::response_count) << "length";
+    ASSERT_NEAR(lane::main_cursor_mv(response), 40.0, 1e-6) << "unit response, not twice it";
+    ASSERT_NEAR(lane::peak_time_ps(response), 1000 + 100 + 20, 1e-6) << "peak time";
     meas::Wave missing = wave;
     missing.names = {"ctle_one", "ctle"};
-    ASSERT_ANY_THROW(lane::measure_responses(missing, plan)) << "missing column";
+    ASSERT_ANY_THROW(lane::measure_pulse(missing, plan)) << "missing column";
+}
+
+// AC RESPONSES
+namespace {
+
+// Trapezoid of height amplitude with half-height crossings at 0 and width through a single
+// pole of time constant tau, in closed form: each corner of the trapezoid starts a ramp, and
+// a ramp of unit slope through the pole is x - tau (1 - exp(-x / tau)).
+double pole_pulse(double t, double amplitude, double width, double edge_width, double tau) {
+    auto ramp = [&](double x) { return x <= 0 ? 0.0 : x - tau * (1 - std::exp(-x / tau)); };
+    double start = t + edge_width / 2;
+    return amplitude / edge_width *
+           (ramp(start) - ramp(start - edge_width) - ramp(start - width) + ramp(start - width - edge_width));
+}
+
+std::vector<std::complex<double>> pole_transfer(double corner_hz, double delay, int points, double step) {
+    std::vector<std::complex<double>> transfer;
+    for (int k = 1; k <= points; ++k) {
+        double f = k * step;
+        transfer.push_back(std::polar(1.0, -2 * M_PI * f * delay) / std::complex<double>(1, f / corner_hz));
+    }
+    return transfer;
+}
+
+meas::Wave ac_wave(const std::vector<std::complex<double>>& transfer, double step) {
+    meas::Wave wave;
+    wave.names = {"ctle_re", "ctle_im"};
+    wave.cols.assign(2, {});
+    for (size_t k = 0; k < transfer.size(); ++k) {
+        wave.scale.push_back((k + 1) * step);
+        wave.cols[0].push_back(transfer[k].real());
+        wave.cols[1].push_back(transfer[k].imag());
+    }
+    return wave;
+}
+
+}  // namespace
+
+TEST(blocks, pulse_through_single_pole) {
+    // 10 GHz pole, a 0.3 V bit of 62.5 ps with 15 ps edges: the closed form peaks near 290 mV
+    // where the falling edge begins.
+    double tau = 1 / (2 * M_PI * 10e9);
+    auto transfer = pole_transfer(10e9, 0, 3200, lane::ac_step);
+    auto mv = lane::pulse_through(transfer, lane::ac_step, 0.3, 62.5 * ps, 15 * ps, -100 * ps, 1 * ps, 600);
+    double peak = 0, worst = 0;
+    for (int i = 0; i < 600; ++i) {
+        double expected = 1e3 * pole_pulse(-100 * ps + i * ps, 0.3, 62.5 * ps, 15 * ps, tau);
+        peak = std::max(peak, expected);
+        worst = std::max(worst, std::fabs(mv[i] - expected));
+    }
+    ASSERT_TRUE(peak > 280 && peak < 300) << "closed form peak " << peak;
+    ASSERT_TRUE(worst < 0.005 * peak) << "worst error " << worst << " mV";
+    ASSERT_NEAR(mv[100], 1e3 * pole_pulse(0, 0.3, 62.5 * ps, 15 * ps, tau), 0.005 * peak) << "at the edge centre";
+
+    auto negative = lane::pulse_through(transfer, lane::ac_step, -0.3, 62.5 * ps, 15 * ps, -100 * ps, 1 * ps, 600);
+    ASSERT_NEAR(negative[180], -mv[180], 1e-9) << "a falling bit gives the opposite sign";
+}
+
+TEST(blocks, pulse_through_delay_moves_it_later) {
+    double tau = 1 / (2 * M_PI * 10e9);
+    auto transfer = pole_transfer(10e9, 1e-9, 3200, lane::ac_step);
+    auto mv = lane::pulse_through(transfer, lane::ac_step, 0.3, 62.5 * ps, 15 * ps, 875 * ps, 1 * ps, 400);
+    double worst = 0;
+    for (int i = 0; i < 400; ++i)
+        worst = std::max(worst, std::fabs(mv[i] - 1e3 * pole_pulse(875 * ps + i * ps - 1e-9, 0.3, 62.5 * ps, 15 * ps, tau)));
+    ASSERT_TRUE(worst < 1.0) << "1 ns delay shows as 1 ns later, worst error " << worst << " mV";
+    ASSERT_NEAR(mv[0], 0, 1.0) << "nothing before the delay";
+}
+
+TEST(blocks, pulse_through_bad_input) {
+    ASSERT_ANY_THROW(lane::pulse_through({}, lane::ac_step, 0.3, 62.5 * ps, 15 * ps, 0, 1 * ps, 10)) << "no transfer";
+    auto transfer = pole_transfer(10e9, 0, 100, lane::ac_step);
+    ASSERT_ANY_THROW(lane::pulse_through(transfer, lane::ac_step, 0.3, 62.5 * ps, 15 * ps, 0, 1 * ps, 0)) << "no samples";
+    ASSERT_ANY_THROW(lane::pulse_through(transfer, lane::ac_step, 0.3, 62.5 * ps, 15 * ps, 0, 0.7 * ps, 10))
+            << "period not a whole number of samples";
+    transfer[7] = {std::nan(""), 0};
+    ASSERT_ANY_THROW(lane::pulse_through(transfer, lane::ac_step, 0.3, 62.5 * ps, 15 * ps, 0, 1 * ps, 10)) << "NaN";
+}
+
+TEST(blocks, frequency_response_read) {
+    auto transfer = pole_transfer(10e9, 1e-9, lane::ac_points, lane::ac_step);
+    auto read = lane::frequency_response(ac_wave(transfer, lane::ac_step), lane::ac_step);
+    ASSERT_TRUE(read.size() == transfer.size()) << "every point";
+    ASSERT_NEAR(read[20].imag(), transfer[20].imag(), 1e-15) << "imaginary part kept";
+    ASSERT_NEAR(read[20].real(), transfer[20].real(), 1e-15) << "real part kept";
+}
+
+TEST(blocks, frequency_response_bad_input) {
+    auto transfer = pole_transfer(10e9, 0, lane::ac_points, lane::ac_step);
+    meas::Wave good = ac_wave(transfer, lane::ac_step);
+
+    meas::Wave missing = good;
+    missing.names = {"ctle_re", "ctle"};
+    ASSERT_ANY_THROW(lane::frequency_response(missing, lane::ac_step)) << "missing column";
+
+    meas::Wave off_grid = good;
+    off_grid.scale[40] *= 1.01;
+    ASSERT_ANY_THROW(lane::frequency_response(off_grid, lane::ac_step)) << "frequency off the grid";
+
+    meas::Wave other_step = good;
+    ASSERT_ANY_THROW(lane::frequency_response(other_step, 2 * lane::ac_step)) << "another step";
+
+    meas::Wave short_sweep = ac_wave(pole_transfer(10e9, 0, lane::ac_points - 1, lane::ac_step), lane::ac_step);
+    ASSERT_ANY_THROW(lane::frequency_response(short_sweep, lane::ac_step)) << "sweep cut short";
+
+    meas::Wave not_finite = good;
+    not_finite.cols[1][12] = std::numeric_limits<double>::infinity();
+    ASSERT_ANY_THROW(lane::frequency_response(not_finite, lane::ac_step)) << "value not finite";
+}
+
+TEST(blocks, response_from_ac_keeps_the_window) {
+    auto response = lane::response_from_ac(2, pole_transfer(10e9, 1e-9, lane::ac_points, lane::ac_step), lane::ac_step);
+    ASSERT_TRUE(response.code == 2) << "code";
+    ASSERT_NEAR(response.t0_ps, 875.0, 1e-9) << "same window as the transient pulse";
+    ASSERT_TRUE((int)response.mv.size() == lane::response_count) << "length";
+    ASSERT_NEAR(lane::peak_time_ps(response), 1000 + 62.5 - 7.5, 2) << "peak where the falling edge begins, after the delay";
+}
+
+TEST(blocks, compression_from_a_neighbour) {
+    ASSERT_TRUE(lane::reference_code(4) == 5) << "the next code up";
+    ASSERT_TRUE(lane::reference_code(0) == 1) << "from code 0";
+    ASSERT_TRUE(lane::reference_code(7) == 6) << "the top code looks down";
+    ASSERT_ANY_THROW(lane::reference_code(8)) << "no code 8";
+
+    lane::Response linear{5, 875, {0, 20, 80, 10}};
+    lane::Response transient{5, 875, {0, 19, 76, 9}};
+    ASSERT_NEAR(lane::compression_ratio(linear, transient), 0.95, 1e-12) << "transient over linear";
+    ASSERT_NEAR(lane::compression_ratio(transient, linear), 80.0 / 76, 1e-12) << "the other way round";
+    lane::scale_response(linear, 0.95);
+    ASSERT_NEAR(linear.mv[2], 76, 1e-12) << "main cursor scaled";
+    ASSERT_NEAR(linear.mv[3], 9.5, 1e-12) << "every sample scaled";
+
+    lane::Response negative{5, 875, {0, -20, -80}};
+    ASSERT_ANY_THROW(lane::compression_ratio(negative, transient)) << "an inverted response";
+    ASSERT_ANY_THROW(lane::compression_ratio(transient, lane::Response{5, 875, {}})) << "an empty response";
+    ASSERT_ANY_THROW(lane::scale_response(linear, 0)) << "zero ratio";
+    ASSERT_ANY_THROW(lane::scale_response(linear, std::nan(""))) << "NaN ratio";
+}
+
+TEST(blocks, response_agreement) {
+    lane::Response transient{4, 875, std::vector<double>(400, 0.0)};
+    transient.mv[100] = 60;
+    transient.mv[162] = 10;
+    transient.mv[225] = -5;
+    auto same = lane::compare_responses(transient, transient, 62.5);
+    ASSERT_TRUE(same.met && same.main_error_pct == 0 && same.worst_sample_pct == 0) << "equal responses";
+
+    lane::Response high = transient;
+    for (double& value : high.mv) value *= 1.06;
+    auto scaled = lane::compare_responses(high, transient, 62.5);
+    ASSERT_NEAR(scaled.main_error_pct, 6, 1e-9) << "main cursor 6% high";
+    ASSERT_TRUE(!scaled.met) << "6% on the main cursor fails";
+
+    // One sample 3 mV off and another 7 mV off, in both orders along the window.
+    lane::Response bumped = transient;
+    bumped.mv[50] += 3;
+    bumped.mv[300] -= 7;
+    ASSERT_NEAR(lane::compare_responses(bumped, transient, 62.5).worst_sample_pct, 100 * 7 / 60.0, 1e-9) << "worst late";
+    bumped = transient;
+    bumped.mv[50] -= 7;
+    bumped.mv[300] += 3;
+    ASSERT_NEAR(lane::compare_responses(bumped, transient, 62.5).worst_sample_pct, 100 * 7 / 60.0, 1e-9) << "worst early";
+
+    lane::Response shorter{4, 875, std::vector<double>(399, 0.0)};
+    ASSERT_ANY_THROW(lane::compare_responses(shorter, transient, 62.5)) << "windows of unequal length";
+    lane::Response later = transient;
+    later.t0_ps = 876;
+    ASSERT_ANY_THROW(lane::compare_responses(later, transient, 62.5)) << "windows that start apart";
+    lane::Response flat{4, 875, std::vector<double>(400, 0.0)};
+    ASSERT_ANY_THROW(lane::compare_responses(transient, flat, 62.5)) << "a transient pulse with no cursor";
 }
 
 TEST(blocks, main_cursor_either_side) {

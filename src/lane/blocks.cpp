@@ -39,10 +39,9 @@ BlockRun measure_blocks(const Corner& corner) {
     double start = cpu_seconds();
 
     // BLOCK DECKS
-    // The code walk does not depend on the others, so it runs beside them.
-    WalkPlan plan = response_plan();
-    std::vector<std::string> names{"walk", "responses", "buffers"};
-    std::vector<std::string> decks{walk_deck(corner), response_deck(corner, plan), buffer_deck(corner)};
+    // The code walk, the AC sweeps and the buffer sweeps do not depend on each other.
+    std::vector<std::string> names{"walk", "ac", "buffers"};
+    std::vector<std::string> decks{walk_deck(corner), ac_deck(corner), buffer_deck(corner)};
     run_ngspice_batch(corner.dir, names, decks, search_jobs());
     run.blocks_cpu_s = cpu_seconds() - start;
 
@@ -52,17 +51,20 @@ BlockRun measure_blocks(const Corner& corner) {
     params.ui_ps = ui * 1e12;
     params.response_step_ps = response_step * 1e12;
 
-    // RESPONSES AND BUFFERS
-    meas::Wave walk = meas::read_wrdata(corner.dir + "/responses.txt");
-    params.responses = measure_responses(walk, plan);
+    // RESPONSES FROM THE AC SWEEPS
+    for (int code = 0; code < ctle_code_count; ++code) {
+        meas::Wave sweep = meas::read_wrdata(corner.dir + "/ac" + std::to_string(code) + ".txt");
+        params.responses.push_back(response_from_ac(code, frequency_response(sweep, ac_step), ac_step));
+    }
+    std::vector<double> linear_eyes_mv;
+    for (const auto& response : params.responses) linear_eyes_mv.push_back(pulse_eye_mv(response, params.ui_ps));
+    run.best_code = widest_eye_code(linear_eyes_mv);
+
+    // BUFFERS
     FrontEndStatics statics = measure_statics(corner.dir, corner.vdd);
     params.ctle_rest_mv = statics.rest_mv;
     params.buffer_data = statics.data;
     params.buffer_error = statics.error;
-    run.buffer_check = check_static_transfer(walk, statics.data, plan.switches.front(), plan.stop - 1e-12, max_buffer_lag_ps);
-    params.buffer_delay_ps = run.buffer_check.lag_ps;
-    for (const auto& response : params.responses) run.pulse_eyes_mv.push_back(pulse_eye_mv(response, params.ui_ps));
-    run.best_code = widest_eye_code(run.pulse_eyes_mv);
 
     // SAMPLING INSTANTS
     run.instants = measure_instants(corner.dir);
@@ -70,12 +72,36 @@ BlockRun measure_blocks(const Corner& corner) {
     params.instant_ps = {instants.data_even, instants.data_odd, instants.error_even, instants.error_odd};
     params.latch_lead_ps = instants.lead_ps;
 
-    // LATENCY
-    double latency_start = cpu_seconds();
-    run_ngspice(corner.dir, "latency", latency_deck(corner, latency_code(instants.data_even, instants.data_odd)));
-    run.blocks_cpu_s += cpu_seconds() - latency_start;
+    // TRANSIENT PULSES AND LATENCY
+    double second_start = cpu_seconds();
+    PulsePlan plan = pulse_plan(run.best_code);
+    PulsePlan reference = pulse_plan(reference_code(run.best_code));
+    run_ngspice_batch(corner.dir, {"pulse", "pulse_reference", "latency"},
+                      {pulse_deck(corner, plan, "pulse"), pulse_deck(corner, reference, "pulse_reference"),
+                       latency_deck(corner, latency_code(instants.data_even, instants.data_odd))},
+                      search_jobs());
+    run.blocks_cpu_s += cpu_seconds() - second_start;
+
+    // COMPRESSION AND CHECK
+    meas::Wave pulse = meas::read_wrdata(corner.dir + "/pulse.txt");
+    run.transient_pulse = measure_pulse(pulse, plan);
+    run.reference_code = reference.code;
+    run.linear_h0_mv = main_cursor_mv(params.responses[run.best_code]);
+    Response reference_pulse = measure_pulse(meas::read_wrdata(corner.dir + "/pulse_reference.txt"), reference);
+    run.compression = compression_ratio(params.responses[reference.code], reference_pulse);
+    for (auto& response : params.responses) scale_response(response, run.compression);
+    run.agreement = compare_responses(params.responses[run.best_code], run.transient_pulse, params.ui_ps);
+    if (!run.agreement.met)
+        throw std::runtime_error(fmt("the AC response of the chosen code is %.2f%% off the transient main cursor, ",
+                                     run.agreement.main_error_pct) +
+                                 fmt("%.2f%% off in its worst sample and ", run.agreement.worst_sample_pct) +
+                                 fmt("%.2f%% off in its pulse eye", run.agreement.eye_error_pct));
+    run.buffer_check = check_static_transfer(pulse, statics.data, edge_time(plan, 0) + channel_delay, plan.stop - 1e-12,
+                                             max_buffer_lag_ps);
+    params.buffer_delay_ps = run.buffer_check.lag_ps;
     run.latency = measure_latency(meas::read_wrdata(corner.dir + "/latency.txt"), instants.lead_ps * 1e-12, corner.vdd);
     params.latency_words = run.latency.words;
+    for (const auto& response : params.responses) run.pulse_eyes_mv.push_back(pulse_eye_mv(response, params.ui_ps));
 
     // THRESHOLD TABLES
     // They are taken with cal on at the code that the responses favour.
@@ -102,6 +128,10 @@ void print_blocks(const BlockRun& run) {
     std::printf("blocks: latency step at even position %d, %.1f ps from a sampling instant\n", run.latency.position,
                 run.latency.margin_ps);
     std::printf("h0_mv = %.3f\n", main_cursor_mv(params.responses[run.best_code]));
+    std::printf("linear_h0_mv = %.3f\ntransient_h0_mv = %.3f\n", run.linear_h0_mv, main_cursor_mv(run.transient_pulse));
+    std::printf("compression_code = %d\ncompression_ratio = %.4f\n", run.reference_code, run.compression);
+    std::printf("ac_pulse_main_error_pct = %.2f\nac_pulse_worst_sample_pct = %.2f\nac_pulse_eye_error_pct = %.2f\n",
+                run.agreement.main_error_pct, run.agreement.worst_sample_pct, run.agreement.eye_error_pct);
     std::printf("data_buffer_gain = %.4f\n", gain_at_zero(params.buffer_data));
     std::printf("error_buffer_gain = %.4f\n", gain_at_zero(params.buffer_error));
     std::printf("data_buffer_static_error_mv = %.3f\n", run.buffer_check.rms_mv);

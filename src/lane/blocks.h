@@ -5,6 +5,7 @@
 #include "lane/instants.h"
 #include "lane/latency.h"
 #include "lane/params.h"
+#include "lane/responses.h"
 #include "lane/spice.h"
 
 namespace lane {
@@ -15,6 +16,11 @@ struct BlockRun {
     BlockParams params;
     std::vector<double> pulse_eyes_mv;   // a CTLE code
     int best_code = 0;                   // widest pulse-response eye
+    Response transient_pulse;            // at best_code
+    int reference_code = 0;              // code of the compression pulse
+    double compression = 1;              // applied to every response
+    double linear_h0_mv = 0;             // best_code before the compression
+    ResponseAgreement agreement;
     Latency latency;
     StaticCheck buffer_check;
     Instants instants;

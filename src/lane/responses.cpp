@@ -6,6 +6,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "channel/spectrum.h"
 #include "lane/deck.h"
 #include "lane/stimulus.h"
 #include "meas/eye.h"
@@ -13,48 +14,10 @@
 
 namespace lane {
 
-// RESPONSE WALK
-WalkPlan response_plan() {
-    WalkPlan plan;
-    plan.start = lead_bits * ui;
-    int total = history_bits + ctle_code_count * segment_bits + switch_lead_bits + 4;
-    meas::Prbs generator = meas::prbs7();
-    plan.bits = generator.bits(total);
-    for (int code = 0; code < ctle_code_count; ++code) {
-        int bit = history_bits + code * segment_bits;
-        plan.flipped.push_back(bit);
-        plan.bits[bit] = 0;
-        plan.switches.push_back(edge_time(plan, bit) + channel_delay - switch_lead_bits * ui);
-    }
-    plan.stop = plan.switches.back() + segment_bits * ui;
-    return plan;
-}
-
-double edge_time(const WalkPlan& plan, int bit) { return plan.start + bit * ui; }
-
-static std::string code_line_sources(const WalkPlan& plan, double vdd) {
-    // Code lines change with 20 ps edges. Code 0 holds from the operating point.
-    constexpr double line_edge = 20e-12;
-    std::ostringstream text;
-    for (int line = 0; line < 3; ++line) {
-        Pwl corners{{0.0, 0.0}};
-        int level = 0;
-        for (int code = 1; code < ctle_code_count; ++code) {
-            int next = (code >> line) & 1;
-            if (next == level) continue;
-            double when = plan.switches[code];
-            corners.push_back({when - line_edge / 2, level * vdd});
-            corners.push_back({when + line_edge / 2, next * vdd});
-            level = next;
-        }
-        text << "Vcode" << line << " code" << line << "_s 0 " << pwl_text(corners) << "\n";
-    }
-    return text.str();
-}
-
-// One copy of the bench, every net suffixed with its name.
-static std::string walk_copy(const std::string& name, const std::vector<int>& bits, double start,
-                             const std::string& ibias) {
+// ONE COPY OF THE FRONT END
+// Every net is suffixed with the copy's name, and the driver legs are given as source values.
+static std::string front_copy(const std::string& name, const std::string& driver_p, const std::string& driver_n,
+                              const std::string& ibias) {
     auto net = [&](const std::string& base) { return base + "_" + name; };
     auto nets = [&](const std::string& prefix, int width) {
         std::string text;
@@ -65,10 +28,8 @@ static std::string walk_copy(const std::string& name, const std::vector<int>& bi
     deck << "* COPY " << name << "\n"
          << "Xbias_" << name << " " << ibias << " " << net("vcm_rx") << " " << net("vcm_cml") << " "
          << net("vbn_cs") << " " << net("vbn_dac") << " " << net("vck_cm") << " vdd_die 0 bias\n"
-         << "Vdp_" << name << " " << net("dp_s") << " 0 "
-         << pwl_text(nrz_leg(bits, start, ui, edge, driver_common, driver_swing, 1)) << "\n"
-         << "Vdn_" << name << " " << net("dn_s") << " 0 "
-         << pwl_text(nrz_leg(bits, start, ui, edge, driver_common, driver_swing, -1)) << "\n"
+         << "Vdp_" << name << " " << net("dp_s") << " 0 " << driver_p << "\n"
+         << "Vdn_" << name << " " << net("dn_s") << " 0 " << driver_n << "\n"
          << "Rdp_" << name << " " << net("dp_s") << " " << net("drv_p") << " 50\n"
          << "Rdn_" << name << " " << net("dn_s") << " " << net("drv_n") << " 50\n"
          << "Xchannel_" << name << " " << net("drv_p") << " " << net("drv_n") << " " << net("rxp") << " "
@@ -91,7 +52,7 @@ static std::string walk_copy(const std::string& name, const std::vector<int>& bi
     deck << control(net("cal"), 0);
     for (int bit = 0; bit < 6; ++bit)
         deck << control(net("fe" + std::to_string(bit)), (32 >> bit) & 1)
-             << control(net("dl" + std::to_string(bit)), (walk_dlev >> bit) & 1);
+             << control(net("dl" + std::to_string(bit)), (front_dlev >> bit) & 1);
     for (int line = 0; line < 3; ++line)
         deck << "Rc_" << net("c" + std::to_string(line)) << " code" << line << "_s " << net("c" + std::to_string(line))
              << " 1k\n";
@@ -103,24 +64,111 @@ static std::string walk_copy(const std::string& name, const std::vector<int>& bi
     return deck.str();
 }
 
-std::string response_deck(const Corner& corner, const WalkPlan& plan) {
+static std::string nrz_source(const std::vector<int>& bits, double start, int sign) {
+    return pwl_text(nrz_leg(bits, start, ui, edge, driver_common, driver_swing, sign));
+}
+
+// AC SWEEP
+std::string ac_deck(const Corner& corner) {
+    std::string vdd = fmt("%.4f", corner.vdd);
+    std::string common = fmt("%.4f", driver_common);
+    std::ostringstream deck;
+    deck << deck_head(corner, "CTLE frequency responses, one sweep a code") << supply(false)
+         << "* CODE LINES\n";
+    for (int line = 0; line < 3; ++line) deck << "Vcode" << line << " code" << line << "_s 0 DC 0\n";
+    deck << front_copy("ac", "DC " + common + " AC 0.5", "DC " + common + " AC 0.5 180", "ibias")
+         << ".control\n"
+         << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n";
+    for (int code = 0; code < ctle_code_count; ++code) {
+        for (int line = 0; line < 3; ++line)
+            deck << "alter vcode" << line << " dc = " << ((code >> line) & 1 ? vdd : "0") << "\n";
+        deck << "ac lin " << ac_points << " " << fmt("%.6e", ac_step) << " " << fmt("%.6e", ac_points * ac_step) << "\n"
+             << "let ctle_re = real(v(xfront_ac.mp) - v(xfront_ac.mn))\n"
+             << "let ctle_im = imag(v(xfront_ac.mp) - v(xfront_ac.mn))\n"
+             << "wrdata ac" << code << ".txt ctle_re ctle_im\n";
+    }
+    deck << "echo ANALYSIS DONE\n"
+         << ".endc\n.end\n";
+    return deck.str();
+}
+
+std::vector<std::complex<double>> frequency_response(const meas::Wave& wave, double step) {
+    const auto& re = wave.col("ctle_re");
+    const auto& im = wave.col("ctle_im");
+    if ((int)wave.scale.size() < ac_points) throw std::runtime_error("ac: fewer points than the sweep holds");
+    std::vector<std::complex<double>> transfer;
+    for (size_t k = 0; k < wave.scale.size(); ++k) {
+        if (std::fabs(wave.scale[k] - (k + 1) * step) > 1e-6 * step)
+            throw std::runtime_error("ac: frequency " + std::to_string(wave.scale[k]) + " off the sweep grid");
+        if (!std::isfinite(re[k]) || !std::isfinite(im[k])) throw std::runtime_error("ac: value not finite");
+        transfer.push_back({re[k], im[k]});
+    }
+    return transfer;
+}
+
+std::vector<double> pulse_through(const std::vector<std::complex<double>>& transfer, double step, double height,
+                                  double width, double edge_width, double t0, double sample_step, int count) {
+    if (transfer.size() < 2 || !(step > 0)) throw std::runtime_error("pulse: no transfer");
+    if (count < 1 || !(sample_step > 0)) throw std::runtime_error("pulse: bad sampling");
+
+    // The coupling capacitors' corner lies near 16 kHz, far below the first sweep point, and
+    // their 10 us tail never reaches the window. The first point therefore stands in for DC,
+    // which keeps the coupling out of the transform's mean.
+    std::vector<std::complex<double>> spectrum;
+    spectrum.reserve(transfer.size() + 1);
+    for (size_t k = 0; k <= transfer.size(); ++k) {
+        double frequency = k * step;
+        std::complex<double> gain = transfer[k == 0 ? 0 : k - 1];
+        spectrum.push_back(gain * channel::trapezoid_spectrum(frequency, height, width, edge_width, -edge_width / 2));
+    }
+
+    std::vector<double> times;
+    for (int i = 0; i < count; ++i) times.push_back(t0 + i * sample_step);
+    std::vector<double> volts = channel::inverse_dft(spectrum, step, times);
+    std::vector<double> mv;
+    for (double value : volts) mv.push_back(1e3 * value);
+    return mv;
+}
+
+// TRANSIENT PULSE
+PulsePlan pulse_plan(int code) {
+    if (code < 0 || code >= ctle_code_count) throw std::runtime_error("pulse: no code " + std::to_string(code));
+    PulsePlan plan;
+    plan.code = code;
+    plan.start = lead_bits * ui;
+    plan.flipped = history_bits;
+    double window_end = response_t0 + response_count * response_step;
+    int total = history_bits + 2 + (int)std::ceil(window_end / ui);
+    meas::Prbs generator = meas::prbs7();
+    plan.bits = generator.bits(total);
+    plan.bits[plan.flipped] = 0;
+    plan.stop = edge_time(plan, plan.flipped) + window_end;
+    return plan;
+}
+
+double edge_time(const PulsePlan& plan, int bit) { return plan.start + bit * ui; }
+
+std::string pulse_deck(const Corner& corner, const PulsePlan& plan, const std::string& output) {
     std::vector<int> one = plan.bits;
-    for (int bit : plan.flipped) one[bit] = 1;
+    one[plan.flipped] = 1;
     std::ostringstream deck;
     // Both copies hang on one package. Their CML stages draw a steady current, and what the
     // supply carries is common to both copies, so it drops out of their difference.
-    deck << deck_head(corner, "CTLE responses, one segment a code") << supply(false)
+    deck << deck_head(corner, "CTLE pulse at code " + std::to_string(plan.code)) << supply(false)
          << "Iib_zero vsup ibias_zero 50u\nRib_zero vsup ibias_zero 1Meg\n"
-         << "* CODE WALK\n" << code_line_sources(plan, corner.vdd)
-         << walk_copy("one", one, plan.start, "ibias") << walk_copy("zero", plan.bits, plan.start, "ibias_zero")
+         << "* CODE LINES\n";
+    for (int line = 0; line < 3; ++line)
+        deck << "Vcode" << line << " code" << line << "_s 0 DC " << ((plan.code >> line) & 1 ? fmt("%.4f", corner.vdd) : "0")
+             << "\n";
+    deck << front_copy("one", nrz_source(one, plan.start, 1), nrz_source(one, plan.start, -1), "ibias")
+         << front_copy("zero", nrz_source(plan.bits, plan.start, 1), nrz_source(plan.bits, plan.start, -1), "ibias_zero")
          << ".control\n"
-         << "tran " << fmt("%.3e", response_time_step) << " " << fmt("%.6e", plan.stop) << "\n"
+         << "tran " << fmt("%.3e", pulse_time_step) << " " << fmt("%.6e", plan.stop) << "\n"
          << "let ctle_one = v(xfront_one.mp) - v(xfront_one.mn)\n"
          << "let ctle_zero = v(xfront_zero.mp) - v(xfront_zero.mn)\n"
          << "let data_one = v(dinp_one) - v(dinn_one)\n"
-         << "let error_one = v(einp_one) - v(einn_one)\n"
          << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
-         << "wrdata responses.txt ctle_one ctle_zero data_one error_one\n"
+         << "wrdata " << output << ".txt ctle_one ctle_zero data_one\n"
          << "echo ANALYSIS DONE\n"
          << ".endc\n.end\n";
     return deck.str();
@@ -145,26 +193,54 @@ std::vector<double> half_difference_mv(const std::vector<double>& time, const st
     return mv;
 }
 
-std::vector<Response> measure_responses(const meas::Wave& wave, const WalkPlan& plan) {
-    if ((int)plan.flipped.size() != ctle_code_count || (int)plan.switches.size() != ctle_code_count)
-        throw std::runtime_error("response: plan has no bit for every code");
+Response measure_pulse(const meas::Wave& wave, const PulsePlan& plan) {
+    Response response;
+    response.code = plan.code;
+    response.t0_ps = response_t0 * 1e12;
+    response.mv = half_difference_mv(wave.scale, wave.col("ctle_one"), wave.col("ctle_zero"),
+                                     edge_time(plan, plan.flipped), response_t0, response_step, response_count);
+    return response;
+}
 
-    // The window opens one bit after the code switch and closes at the next switch.
-    double t0 = channel_delay - (switch_lead_bits - 1) * ui;
-    int count = (int)std::floor((segment_bits - 1) * ui / response_step + 1e-6);
-    t0 = std::round(t0 / response_step) * response_step;
+Response response_from_ac(int code, const std::vector<std::complex<double>>& transfer, double step) {
+    Response response;
+    response.code = code;
+    response.t0_ps = response_t0 * 1e12;
+    response.mv = pulse_through(transfer, step, bit_volts, ui, edge, response_t0, response_step, response_count);
+    return response;
+}
 
-    std::vector<Response> responses;
-    for (int code = 0; code < ctle_code_count; ++code) {
-        double edge_centre = edge_time(plan, plan.flipped[code]);
-        Response response;
-        response.code = code;
-        response.t0_ps = t0 * 1e12;
-        response.mv = half_difference_mv(wave.scale, wave.col("ctle_one"), wave.col("ctle_zero"), edge_centre, t0,
-                                         response_step, count);
-        responses.push_back(response);
-    }
-    return responses;
+int reference_code(int chosen) {
+    if (chosen < 0 || chosen >= ctle_code_count) throw std::runtime_error("no code " + std::to_string(chosen));
+    return chosen + 1 < ctle_code_count ? chosen + 1 : chosen - 1;
+}
+
+double compression_ratio(const Response& derived, const Response& transient) {
+    double derived_main = main_cursor_mv(derived), transient_main = main_cursor_mv(transient);
+    if (!(derived_main > 0) || !(transient_main > 0)) throw std::runtime_error("compression: a main cursor is not positive");
+    return transient_main / derived_main;
+}
+
+void scale_response(Response& response, double ratio) {
+    if (!(ratio > 0) || !std::isfinite(ratio)) throw std::runtime_error("compression: bad ratio");
+    for (double& value : response.mv) value *= ratio;
+}
+
+ResponseAgreement compare_responses(const Response& derived, const Response& transient, double ui_ps) {
+    if (derived.mv.size() != transient.mv.size() || std::fabs(derived.t0_ps - transient.t0_ps) > 1e-9)
+        throw std::runtime_error("response check: the two windows differ");
+    double main = main_cursor_mv(transient);
+    if (!(main > 0)) throw std::runtime_error("response check: the transient pulse has no positive cursor");
+    ResponseAgreement agreement;
+    agreement.main_error_pct = 100 * std::fabs(main_cursor_mv(derived) - main) / main;
+    double worst = 0;
+    for (size_t i = 0; i < derived.mv.size(); ++i) worst = std::max(worst, std::fabs(derived.mv[i] - transient.mv[i]));
+    agreement.worst_sample_pct = 100 * worst / main;
+    double eye = pulse_eye_mv(transient, ui_ps);
+    agreement.eye_error_pct = 100 * std::fabs(pulse_eye_mv(derived, ui_ps) - eye) / std::fabs(eye);
+    agreement.met = agreement.main_error_pct <= agreement_main_pct && agreement.worst_sample_pct <= agreement_sample_pct &&
+                    agreement.eye_error_pct <= agreement_eye_pct;
+    return agreement;
 }
 
 double main_cursor_mv(const Response& response) {

@@ -1,7 +1,9 @@
 #pragma once
+#include <complex>
 #include <string>
 #include <vector>
 
+#include "lane/deck.h"
 #include "lane/spice.h"
 #include "meas/wave.h"
 
@@ -9,36 +11,62 @@ namespace lane {
 
 constexpr int ctle_code_count = 8;
 
-// RESPONSE WALK
-// Two copies of driver, channel and front end run the same PRBS7 pattern while the CTLE code
-// steps through 0..7, one segment a code. In each segment one bit is 1 in copy "one" and 0 in
-// copy "zero", so half their difference is that code's response to a unit bit, taken with the
-// stream at its real amplitude around it.
+// RESPONSE WINDOW
+// A response is the CTLE output (second stage, mp-mn) for a unit bit, half the difference
+// between a driver bit of 1 and of 0, against time from the centre of the edge that starts
+// the bit. Its window opens two bits ahead of the channel delay and holds 31 UI.
 constexpr double channel_delay = 1e-9;    // flat delay of the channel model
-constexpr int lead_bits = 2;              // driver at common mode
-constexpr int history_bits = 12;          // pattern ahead of the first flipped bit
-constexpr int segment_bits = 32;
-constexpr int switch_lead_bits = 3;       // code switch ahead of the flipped bit's arrival
 constexpr double response_step = 1e-12;
-constexpr double response_time_step = 5e-12;
+constexpr double response_t0 = 875e-12;
+constexpr int response_count = 1937;
+constexpr double bit_volts = 2 * driver_swing;   // half of a flipped bit, open circuit
+
 // At dlev 0 the error buffer rests 145 mV off balance, and the operating point of the error
 // latches with their clocks resting fails. Near mid code they rest close to balance.
-constexpr int walk_dlev = 32;
+constexpr int front_dlev = 32;
 
-struct WalkPlan {
-    std::vector<int> bits;       // pattern of copy "zero"
-    std::vector<int> flipped;    // bit index a code
-    std::vector<double> switches;  // time at which each code takes over
-    double start;                // centre of the first bit's edge
+// AC SWEEP
+// One deck sweeps the linear front end from the driver to the CTLE output at every code,
+// each code at its own operating point. 1/ac_step is 32 ns, far longer than the response,
+// so the periodic inverse transform does not fold it onto itself.
+constexpr double ac_step = 31.25e6;
+constexpr int ac_points = 1600;           // up to 50 GHz
+
+std::string ac_deck(const Corner& corner);
+
+// CTLE output against the driver's open-circuit differential voltage at step, 2 step ...
+// (columns ctle_re and ctle_im). Throws on a missing column, a frequency off that grid, a
+// value that is not finite or fewer than ac_points rows.
+std::vector<std::complex<double>> frequency_response(const meas::Wave& wave, double step);
+
+// Response of a trapezoid of the given height (V) and edge, with its half-height crossings at
+// 0 and width, through the transfer given at step, 2 step ..., sampled count times from t0
+// every sample_step, in mV. The value at step stands in for DC (see the source).
+std::vector<double> pulse_through(const std::vector<std::complex<double>>& transfer, double step, double height,
+                                  double width, double edge_width, double t0, double sample_step, int count);
+
+// TRANSIENT PULSE
+// Two copies of driver, channel and front end run the same PRBS7 pattern at one CTLE code.
+// One bit is 1 in copy "one" and 0 in copy "zero", so half their difference is the code's
+// response to a unit bit with the stream at its real amplitude around it.
+constexpr int lead_bits = 2;              // driver at common mode
+constexpr int history_bits = 12;          // pattern ahead of the flipped bit
+constexpr double pulse_time_step = 5e-12;
+
+struct PulsePlan {
+    int code;
+    std::vector<int> bits;   // pattern of copy "zero"
+    int flipped;
+    double start;            // centre of the first bit's edge
     double stop;
 };
 
-WalkPlan response_plan();
+PulsePlan pulse_plan(int code);
 
-// Bit edge centre of a bit of the plan.
-double edge_time(const WalkPlan& plan, int bit);
-
-std::string response_deck(const Corner& corner, const WalkPlan& plan);
+// Centre of the edge that starts a bit of the plan.
+double edge_time(const PulsePlan& plan, int bit);
+// Writes output.txt with columns ctle_one, ctle_zero and data_one.
+std::string pulse_deck(const Corner& corner, const PulsePlan& plan, const std::string& output);
 
 struct Response {
     int code;
@@ -51,8 +79,39 @@ std::vector<double> half_difference_mv(const std::vector<double>& time, const st
                                        const std::vector<double>& zero, double edge, double t0,
                                        double step, int count);
 
-// Every code's response from the walk's waveforms (columns ctle_one and ctle_zero).
-std::vector<Response> measure_responses(const meas::Wave& wave, const WalkPlan& plan);
+// The pulse run's response (columns ctle_one and ctle_zero).
+Response measure_pulse(const meas::Wave& wave, const PulsePlan& plan);
+
+// The same code's response from its frequency response.
+Response response_from_ac(int code, const std::vector<std::complex<double>>& transfer, double step);
+
+// COMPRESSION
+// The sweep is linear, while the CTLE compresses a few percent at the stream's real
+// amplitude. Every code's response is scaled by the ratio of transient to AC main cursor
+// at a neighbouring code, so that the check at the chosen code stays independent.
+int reference_code(int chosen);
+
+// Transient main cursor over derived main cursor; throws unless both are positive.
+double compression_ratio(const Response& derived, const Response& transient);
+
+void scale_response(Response& response, double ratio);
+
+// AC AGAINST TRANSIENT
+// Limits fixed ahead of the first comparison: the main cursor within 5%, every sample
+// within 10% of the transient main cursor and the pulse eye within 10%.
+constexpr double agreement_main_pct = 5;
+constexpr double agreement_sample_pct = 10;
+constexpr double agreement_eye_pct = 10;
+
+struct ResponseAgreement {
+    double main_error_pct;
+    double worst_sample_pct;
+    double eye_error_pct;
+    bool met;
+};
+
+// Throws when the two responses differ in window or length.
+ResponseAgreement compare_responses(const Response& derived, const Response& transient, double ui_ps);
 
 // Main cursor of a response, its greatest sample, in mV.
 double main_cursor_mv(const Response& response);
@@ -90,8 +149,8 @@ double gain_at_zero(const Transfer& transfer);
 // Linear interpolation in a table, held at its end values outside it.
 double transfer_at(const Transfer& transfer, double x_mv);
 
-// How well the static data-buffer table, applied to the walk's CTLE output, reproduces the
-// walk's own data-latch input (columns ctle_one and data_one), over [start, stop] on a 1 ps
+// How well the static data-buffer table, applied to the pulse run's CTLE output, reproduces
+// that run's own data-latch input (columns ctle_one and data_one), over [start, stop] on a 1 ps
 // grid. The table is tried with the CTLE output delayed by 0 to max_lag whole picoseconds.
 struct StaticCheck {
     double rms_mv;

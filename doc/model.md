@@ -29,7 +29,7 @@ The sampling instant of a latch in clock period k is
 
 where T is the 125 ps clock period and U is the instant table unwrapped over one turn, so that neighbouring codes differ by less than T/2 and one turn of 64 codes adds exactly T. The model keeps an interpolator position that counts codes without wrapping. Each new code from the logic moves it by the shorter way round, so the phase stays continuous when the code wraps from 63 to 0. The odd data latch is placed half a period after the even one, and each error latch beside its data latch.
 
-The buffers are static, so their delay is taken out of every sampling instant: the model samples the CTLE output buffer_delay_ps before the latch's own instant. The model bench takes that delay as the lag at which the data buffer's static table best reproduces the data-latch input of its response run (3 ps at tt, ss_cold and ff_cold).
+The buffers are static, so their delay is taken out of every sampling instant: the model samples the CTLE output buffer_delay_ps before the latch's own instant. The model bench takes that delay as the lag at which the data buffer's static table best reproduces the data-latch input of its transient pulse run (below).
 
 Each clk_2g cycle holds four clock periods and so eight data and eight error decisions. data[0] is the even latch's decision in the first period. The word sampled in cycle m is presented to the logic at the clk_2g rise that ends cycle m + latency_words - 1, so a latency of one cycle means capture at the end of the sampling cycle. The logic's codes take effect for the samples of the next cycle. The interpolator code is decoded back from pi_unit, pi_sign_i and pi_sign_q with the decode of the interpolator note (Interpolator control decode, section Decode), and a line pattern that no code drives stops the run with an error.
 
@@ -67,6 +67,20 @@ Other benches call the library in src/model directly. train() runs one training 
 
 The replay form serves the lane bench. It trains at 0 ppm with no jitter or noise on the stimulus, repeated with its period after its last bit, and stops in mission mode. It prints the codes it hands to the transistor lane (ctle_code, pi_code, fe_trim, trim_de, trim_do, trim_ee, trim_eo, dlev) and the data latches' instants at that pi_code, then replays the stimulus alone with those codes and prints eye_height_mv and eye_width_ui. The eye is meas::sampled_eye over the compared bits, on the data-latch input computed every 0.25 ps and sampled at the data latches' instants for the handed code. A sampling instant belongs to the bit whose pulse peak lies within half a UI of it.
 
+## Pulse responses
+
+The model bench takes the eight responses from one .ac deck (ac.sp). It holds one copy of driver, channel and front end with the four sampling latches as loads, drives the driver's open-circuit differential with 1 V, and sweeps 31.25 MHz to 50 GHz in 1600 linear steps at each CTLE code, each at its own operating point with the driver at its common mode. Each response is the sweep times the spectrum of the unit bit (a 0.3 V trapezoid one UI wide between its half-height crossings, with 15 ps edges), transformed back with FFTW onto the parameter file's 1 ps grid. The transform repeats every 32 ns, far beyond the 3 ns that a response lasts. The coupling capacitors' corner (about 16 kHz) lies far below the first point, so that point stands in for DC.
+
+The sweep is linear, and the CTLE compresses by a few percent at the stream's real amplitude. With a swing five times smaller the transient pulse at ss_cold came within 0.33% of the sweep's main cursor, so the gap is compression and not the transform (doc/failures.md, Pulse responses from an AC sweep). We measure it with transient pulses. Two copies of the bench run 58 bits of PRBS7 at one code with one bit flipped in one copy, and half their difference is the transient response on the same window. Such a pulse is run at the chosen code (the widest pulse eye) and at its reference code (the next code up, or code 6 when code 7 is chosen). The ratio of transient to swept main cursor at the reference code scales all eight responses, so the responses keep their meaning of a unit bit at the real amplitude.
+
+The scaled response of the chosen code is then checked against its own transient pulse, and the bench stops with an error unless all of these hold:
+
+- the main cursors agree within 5% of the transient one,
+- every sample agrees within 10% of the transient main cursor,
+- the pulse eyes agree within 10%.
+
+These limits were fixed before the first comparison. The chosen code's pulse run also gives the buffer delay. The bench prints linear_h0_mv (the chosen code before scaling), transient_h0_mv, compression_code, compression_ratio and the three errors as ac_pulse_main_error_pct, ac_pulse_worst_sample_pct and ac_pulse_eye_error_pct.
+
 ## Parameter file
 
 Plain text, one item a line, `KEY value value ...`. A '#' starts a comment, and numbers are plain decimal (an exponent is accepted, hex, inf and nan are not). An unknown, repeated or missing key, a wrong count of values and anything that is not a number stop the reader with the file name and line.
@@ -77,7 +91,7 @@ Plain text, one item a line, `KEY value value ...`. A '#' starts a comment, and 
 | vdd_v | 1 | supply |
 | ui_ps | 1 | 62.5 |
 | response_step_ps | 1 | time step of every response line |
-| response | code t0_ps v... | one line for each CTLE code 0 to 7, each code exactly once, at least 2 samples. Differential voltage at the CTLE output (second stage, mp-mn) in mV per unit bit, half the difference of two runs in which one driver bit is flipped, against time from the centre of the driver edge that starts that bit, first sample at t0_ps. Zero outside the sampled span |
+| response | code t0_ps v... | one line for each CTLE code 0 to 7, each code exactly once, at least 2 samples. Differential voltage at the CTLE output (second stage, mp-mn) in mV per unit bit, the linear response to half the difference between a driver bit of 1 and of 0, against time from the centre of the driver edge that starts that bit, first sample at t0_ps (see Pulse responses). Zero outside the sampled span |
 | ctle_rest_mv | 8 values | y_rest for each code, the DC differential at the CTLE output with the driver at its common mode |
 | buffer_data | n x1..xn y1..yn | static DC transfer of the data buffer from CTLE output mV to data-latch input mV at fe_trim 32, n at least 2, x strictly rising |
 | buffer_error | n x1..xn y1..yn | the same for the error buffer to the error-latch input, dlev at code 0 |
@@ -103,7 +117,7 @@ The stimulus describes the lane deck's driver in the same line format.
 | compare_first | 1 | index in bits of the first compared bit |
 | compare_count | 1 | compared bits, all inside bits |
 
-tests/cases/lane_prbs7.stimulus holds the driver of the lane deck in src/lane/lane_bench.cpp, 197 bits of PRBS7 from its default seed starting at 125 ps, and the 127 bits from index 14 that its eye uses.
+tests/cases/lane_prbs7.stimulus holds the driver of the lane deck in src/lane/lane_bench.cpp, 184 bits of PRBS7 from its default seed starting at 125 ps, and the 127 bits from index 14 that its eye uses.
 
 ## Logic bench
 
