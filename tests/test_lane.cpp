@@ -202,7 +202,7 @@ TEST(lane, mean_instant_rejects_bad_input) {
 
 TEST(lane, lane_stimulus_layout) {
     lane::LaneStimulus stimulus = lane::lane_stimulus();
-    ASSERT_TRUE(stimulus.bits.size() == 197) << "197 driven bits, got " + std::to_string(stimulus.bits.size());
+    ASSERT_TRUE(stimulus.bits.size() == 184) << "184 driven bits, got " + std::to_string(stimulus.bits.size());
     ASSERT_NEAR(stimulus.start, 125e-12, 1e-18) << "first driven edge after two held bits";
     ASSERT_TRUE(stimulus.compare_first == 14 && stimulus.compare_count == 127) << "compared window";
     int ones = 0;

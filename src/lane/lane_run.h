@@ -21,12 +21,16 @@ struct LaneCodes {
 // PRBS7 STIMULUS
 // The driver legs sit at the common mode for the operating point and the first prbs_hold_bits,
 // then carry PRBS7 from its default seed. Bits from compare_first on are compared and form
-// the eye; the tail leaves room for the channel and the pipeline.
+// the eye.
+// The alignment needs the word that holds received bit delay_min + 158, which is captured at
+// most 150 UI after the first compared bit reaches the data latch. With the front end's 17.4
+// UI at tt, the tail ends the run 3.6 UI after that bound (187 UI, where 24 tail bits ran to
+// 200 UI and the word came at 182.1 UI). A run cut shorter fails in the alignment.
 constexpr int prbs_lead_bits = 16;
 constexpr int prbs_hold_bits = 2;
 constexpr int compared_min = 127;
 constexpr int prbs_delay_span = 32;       // latency search, bits
-constexpr int prbs_tail_bits = 24;
+constexpr int prbs_tail_bits = 11;
 
 struct LaneStimulus {
     std::vector<int> bits;  // driven bits, the first at start
