@@ -48,7 +48,7 @@ make lane     # builds everything and runs the whole lane at the typical corner
 make check    # builds everything and passes the tests
 ```
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which took 34 minutes on 8 cores (doc/datasheet.md, Sign-off run). `make worst-seed`, which CI does not run, takes the offset bench's seed of largest raw offset at ss_cold and runs the step-load lane with that seed's mismatch and trained codes (doc/datasheet.md, Worst offset seed on the lane).
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. Every model, lane, lane_load and cosim run measures its own block set in its own run folder, and no bench or run takes another's results. The eight CTLE responses come from one .ac sweep through an FFTW transform, scaled for the CTLE's compression and checked against a transient pulse (doc/model.md, Pulse responses). doc/blocks.md (Benches) lists the block decks. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which took 34 minutes on 8 cores (doc/datasheet.md, Sign-off run). `make worst-seed`, which CI does not run, takes the offset bench's seed of largest raw offset at ss_cold and runs the step-load lane with that seed's mismatch and trained codes (doc/datasheet.md, Worst offset seed on the lane).
 
 `make check` runs every unit-test program (GoogleTest, one for each tests/test_*.cpp) and the functional testbench of the logic, and it ends with the single line `check: N passed, N failed`. A skipped or disabled test counts as failed. A case known to fail stays in as a listed miss. It records the test property `listed_miss` with the reason, and it is printed but not counted.
 
@@ -57,7 +57,7 @@ The chip team's model is a program of its own. `build/bin/model PARAMS` trains f
 ## Tools
 
 - `signoff` is the project's sign-off command and is needed to run the benches. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in `signoff/pending`, which is the one list of what is not met yet.
-- ngspice 45 with the OSDI BSIM-CMG module of the kit and its shared library (the offset and threshold benches drive it in-process), Icarus Verilog 13 and Verilator 5 as the machine has them, g++ (C++17), GNU make, gnuplot, GoogleTest for the unit tests and FFTW 3 for the channel's transforms (Debian's gnuplot-nox, libgtest-dev and libfftw3-dev, installed by `.ci/run`).
+- ngspice 45 with the OSDI BSIM-CMG module of the kit and its shared library (the offset and threshold benches drive it in-process), Icarus Verilog 13 and Verilator 5 as the machine has them, g++ (C++17), GNU make, gnuplot, GoogleTest for the unit tests and FFTW 3 for the transforms of the channel and the CTLE responses (Debian's gnuplot-nox, libgtest-dev and libfftw3-dev, installed by `.ci/run`).
 
 ## Layout of the tree
 

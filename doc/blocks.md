@@ -126,7 +126,7 @@ The codes are those the logic trained on the model, as in the lane bench, with t
 | rst_n | rises at 0.5 ns, after the first clk_2g rise (the bench checks this) |
 | check | rises when the first compared bit can reach the outputs, taken at the next clk_word rise |
 
-The word clock's phase against the data is left to the logic's own reset and divider. The checker primes on the first word after check is taken and counts from the next. The deck runs until at least four words are counted at any clk_word phase, 19.75 ns at tt (313 driven bits against 197 in the lane bench). The wrapper writes each counted word, its error word, the detector's vote sum and the checker's count. The bench sums the votes and compares them with the same vote rule applied to the bit-level model's decisions at the same codes, over the same sent bits.
+The word clock's phase against the data is left to the logic's own reset and divider. The checker primes on the first word after check is taken and counts from the next. The deck runs until at least four words are counted at any clk_word phase, 19.75 ns at tt (313 driven bits against 184 in the lane bench). The wrapper writes each counted word, its error word, the detector's vote sum and the checker's count. The bench sums the votes and compares them with the same vote rule applied to the bit-level model's decisions at the same codes, over the same sent bits.
 
 | Figure (cosim bench at tt, schematic and RTL) | Code 48 (trained - 3) | Code 54 (trained + 3) |
 |---|---|---|
@@ -162,4 +162,12 @@ An interpolator code step shortens the ck8 high phase. With the code walked from
 
 ## Benches
 
-The model, lane and step-load lane benches each measure the blocks at their corner before they train the logic, and the interpolator bench runs the same code walk. Every ngspice batch run of the command benches goes through a run cache (build/run_cache). A deck whose text and included files, comment lines aside, match an earlier run's is given that run's log and written files, and the bench prints `ngspice: NAME from the run cache (KEY)`. The key covers the contents of every included file to any depth, so a changed circuit, corner or cell list runs again. A deck that reads or writes a file the key cannot follow (a PWL file, a d_cosim design, source, shell, write) always runs. In one sign-off run the block decks are then run once a corner and wire load, and the code walk, responses and buffers run side by side.
+The model, lane, step-load lane and cosim benches each measure the whole block set at their corner in their own run folder before the logic trains on the model. No bench or run takes a result from another, and nothing is kept between runs. The interpolator bench runs its own code walk and skewed walk side by side, with only the cells those two decks hold.
+
+The block set runs in three steps:
+
+- The code walk (walk.sp), the AC sweeps of the front end at the eight CTLE codes (ac.sp) and the DC sweeps of the buffers and CTLE rest levels (buffers.sp) run side by side.
+- The transient pulses at the chosen CTLE code and at its reference code (pulse.sp, pulse_reference.sp) and the latency deck (latency.sp) run side by side. The pulses give the compression and the check of the AC responses (doc/model.md, Pulse responses) and the buffer delay.
+- The threshold tables run in the bench's own process through ngspice's shared library.
+
+The AC sweeps and two short pulses replace a transient walk of both copies through all eight codes. Every bench prints blocks_cpu_s (the decks of the first two steps), tables_cpu_s and bench_cpu_s.
