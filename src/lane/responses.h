@@ -30,7 +30,7 @@ constexpr int front_dlev = 32;
 // each code at its own operating point. 1/ac_step is 32 ns, far longer than the response,
 // so the periodic inverse transform does not fold it onto itself.
 constexpr double ac_step = 31.25e6;
-constexpr int ac_points = 1600;           // up to 50 GHz
+constexpr int ac_points = 1600;           // up to 50 GHz, where the front end is 110 dB down at tt
 
 std::string ac_deck(const Corner& corner);
 
@@ -41,7 +41,7 @@ std::vector<std::complex<double>> frequency_response(const meas::Wave& wave, dou
 
 // Response of a trapezoid of the given height (V) and edge, with its half-height crossings at
 // 0 and width, through the transfer given at step, 2 step ..., sampled count times from t0
-// every sample_step, in mV. The value at step stands in for DC (see the source).
+// every sample_step, in mV. The value at step stands in for DC.
 std::vector<double> pulse_through(const std::vector<std::complex<double>>& transfer, double step, double height,
                                   double width, double edge_width, double t0, double sample_step, int count);
 
@@ -65,6 +65,7 @@ PulsePlan pulse_plan(int code);
 
 // Centre of the edge that starts a bit of the plan.
 double edge_time(const PulsePlan& plan, int bit);
+
 // Writes output.txt with columns ctle_one, ctle_zero and data_one.
 std::string pulse_deck(const Corner& corner, const PulsePlan& plan, const std::string& output);
 

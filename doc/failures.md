@@ -195,3 +195,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Cosim bench ends the run.** The sign-off tool starts the project's own rows after every locked row, so the cosim bench started 13 minutes into the run of commit 7cf69a3, when the first lane and step-load lane runs freed their slots. Its two transistor runs of 313 driven bits each (19.75 ns, about 880 CPU s each; in a 4 ns trial of the same deck, 162 CPU s with the logic against 140 s without) took 15.7 minutes, and it ended 5.4 minutes after the last locked bench. The fault reruns added 4.4 minutes and the whole script took 34 min 9 s. The deck needs the 313 bits to let the logic's reset, the word clock and the checker's priming word pass at any clk_word phase before four words are counted at each code, so a shorter run would count fewer bits than the row asks for.
 - **Two cores at the limit.** The same commit held to two cores took 99 min 18 s against the 100 minutes allowed, with 183.4 CPU minutes of bench runs. The cosim bench started 69 minutes in and ended 90 minutes in, and the fault reruns took 8.6 minutes. Any bench added to CI needs CPU taken out elsewhere first.
 - **Cosim bench fails in a folder with capital letters (open).** In a clean clone under /work/ci_stop.mVgi the cosim bench stopped with "cannot read cosim_words.txt" at both codes, because ngspice lowercased the d_cosim sim_args path to /work/ci_stop.mvgi/main/build/cosim/cosim_top.vvp and Icarus could not open it. The runs in lowercase folders were unaffected. The fix is to copy the compiled wrapper into each run folder under a lowercase name and pass that relative name, since ngspice runs in the run folder.
+
+## Pulse responses from an AC sweep
+
+- **Linear responses 5.01% over the transient pulse at ss_cold.** The first form gave the model the swept responses as the transform returned them and checked the chosen code against one transient pulse, with the limits of doc/model.md (Pulse responses) fixed beforehand. On the bench's own decks run by hand at ss_cold (this tree, schematic), code 4's main cursor was 96.55 mV from the sweep against 91.94 mV from the pulse, 5.01% against at most 5%, with the worst sample 6.95% and the pulse eye 2.21% off. At tt code 5 gave 77.55 against 74.64 mV (3.89%). With the driver's swing cut to a fifth in the same pulse deck the two came within 0.33%, so the transform is right and the gap is the CTLE's compression at the stream's real amplitude, which the transient walk had taken into its responses. Every response is now scaled by the ratio of transient to swept main cursor at the reference code (0.9495 at ss_cold, code 5's 96.70 against 101.84 mV), and the chosen code is still checked against its own pulse with the same limits. On the same hand runs the scaled code 4 came within 0.3% at ss_cold.
