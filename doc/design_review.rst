@@ -197,9 +197,10 @@ their cases, and the plan was fixed before the work began.
      - An isolated pulse swings the latch input to about 2h0, where the buffers compress it,
        so a model built on it reads the eye 10 to 15% low (81 against 137 mVppd at tt).
      - model_agreement at every corner
-     - The model takes the linear response at the CTLE output, as half the difference of
-       two runs with one bit flipped, and each buffer's static DC transfer, with the
-       buffers' delay taken out of the sampling instants.
+     - The model takes a linear response at the CTLE output from an .ac sweep, scaled by
+       the compression of a transient pulse at a neighbouring code and checked against the
+       chosen code's own pulse, and each buffer's static DC transfer, with the buffers'
+       delay taken out of the sampling instants.
      - The lane bench's replay eye against the transistor eye at tt first, then
        model_agreement at every corner.
      - Yes: lane bench (eye_height_error_pct)
@@ -210,11 +211,10 @@ their cases, and the plan was fixed before the work began.
      - One transient walks all 64 interpolator codes, one transient a seed steps the trims,
        the lane decks keep the least bit count, and every bench prints its CPU time.
      - .ci/run prints each bench's CPU time and the total.
-     - Yes: .ci/run. The benches now share identical decks through a run cache, so the
-       block decks run once a corner. The clean-clone run of commit 7cf69a3 printed 186.0
-       CPU minutes for the bench runs, the fault reruns and the new cosim bench (30.3)
-       included, against 185.6 without cosim before the cache. The same commit held to two
-       cores took 99 min 18 s, against 100 minutes
+     - Yes: .ci/run. The run cache of commit 7cf69a3 is gone (DR24), and every bench
+       measures its own block set, with the CTLE responses from an .ac sweep in place of
+       the transient walk and lane decks of 184 driven bits. doc/failures.md (CI time)
+       gives the CPU time of each bench and corner.
    * - DR13
      - A 256-word lock window is half the 1 MHz jitter period, so a fixed 4 LSB integral
        test fails over most jitter phases.

@@ -170,4 +170,16 @@ The block set runs in three steps:
 - The transient pulses at the chosen CTLE code and at its reference code (pulse.sp, pulse_reference.sp) and the latency deck (latency.sp) run side by side. The pulses give the compression and the check of the AC responses (doc/model.md, Pulse responses) and the buffer delay.
 - The threshold tables run in the bench's own process through ngspice's shared library.
 
-The AC sweeps and two short pulses replace a transient walk of both copies through all eight codes. Every bench prints blocks_cpu_s (the decks of the first two steps), tables_cpu_s and bench_cpu_s.
+The AC sweeps and two short pulses replace a transient walk of both copies through all eight codes, which took 76 CPU s at tt on its own (model bench, commit 37afa31). Every bench prints blocks_cpu_s (the decks of the first two steps), tables_cpu_s and bench_cpu_s. The model bench of commit 8214514 spent these CPU seconds on its block set (schematic):
+
+| Deck | tt | ff_cold |
+|---|---|---|
+| walk | 135.5 | 96.6 |
+| ac | 6.4 | 7.9 |
+| buffers | 7.6 | 6.5 |
+| pulse, pulse_reference | 12.0, 12.0 | 8.7, 8.7 |
+| latency | 40.4 | 21.5 |
+| threshold tables | 27.9 | 19.6 |
+| blocks_cpu_s, tables_cpu_s | 218.3, 27.9 | 152.8, 19.6 |
+
+On the shared machine the same deck varies by about a third from run to run (the walk at tt took 126 to 156 s in the benches of that commit). A deck whose operating point fails runs again from a temperature walk, which at ss_cold cost the AC deck 53 s before its 8 s run.

@@ -79,7 +79,16 @@ The scaled response of the chosen code is then checked against its own transient
 - every sample agrees within 10% of the transient main cursor,
 - the pulse eyes agree within 10%.
 
-These limits were fixed before the first comparison. The chosen code's pulse run also gives the buffer delay. The bench prints linear_h0_mv (the chosen code before scaling), transient_h0_mv, compression_code, compression_ratio and the three errors as ac_pulse_main_error_pct, ac_pulse_worst_sample_pct and ac_pulse_eye_error_pct.
+These limits were fixed before the first comparison. The chosen code's pulse run also gives the buffer delay. The lane bench runs of commit 8214514 (schematic) gave:
+
+| Corner | Chosen code | Reference code | Compression ratio | Main cursor (%) | Worst sample (%) | Pulse eye (%) |
+|---|---|---|---|---|---|---|
+| tt | 5 | 6 | 0.9643 | 0.18 | 3.58 | 1.37 |
+| ss_hot | 5 | 6 | 0.9575 | 0.14 | 3.18 | 0.16 |
+| ss_cold | 4 | 5 | 0.9496 | 0.28 | 3.98 | 2.95 |
+| ff_cold | 6 | 7 | 0.9771 | 0.06 | 3.27 | 0.78 |
+
+The worst sample lies on the rising edge about 35 ps ahead of the peak (2.67 mV at tt), and the cursors a UI apart agree within 0.4 mV at tt. The bench prints linear_h0_mv (the chosen code before scaling), transient_h0_mv, compression_code, compression_ratio and the three errors as ac_pulse_main_error_pct, ac_pulse_worst_sample_pct and ac_pulse_eye_error_pct.
 
 ## Parameter file
 
