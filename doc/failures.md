@@ -196,6 +196,18 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Two cores at the limit.** The same commit held to two cores took 99 min 18 s against the 100 minutes allowed, with 183.4 CPU minutes of bench runs. The cosim bench started 69 minutes in and ended 90 minutes in, and the fault reruns took 8.6 minutes. Any bench added to CI needs CPU taken out elsewhere first.
 - **Cosim bench fails in a folder with capital letters (open).** In a clean clone under /work/ci_stop.mVgi the cosim bench stopped with "cannot read cosim_words.txt" at both codes, because ngspice lowercased the d_cosim sim_args path to /work/ci_stop.mvgi/main/build/cosim/cosim_top.vvp and Icarus could not open it. The runs in lowercase folders were unaffected. The fix is to copy the compiled wrapper into each run folder under a lowercase name and pass that relative name, since ngspice runs in the run folder.
 
+- **Attempt 3: no cache, the block set cheaper by method (open).** The run cache is gone, so every model, lane, lane_load and cosim run measures its own block set again (doc/blocks.md, Benches). With the cache taken out alone, the model bench at tt spent 308.6 of its 389.5 CPU s on the block decks (walk 176, transient responses 76, latency 44, buffers about 8), 28.4 s on the threshold tables and 52.3 s in the model, and at ff_cold 210.6 of 299.8 s (walk 121, responses 50, latency about 33, buffers 6), while the lane bench at tt took 904.6 s with 578 s in its lane deck (commit 37afa31, schematic). The responses now come from an AC sweep and two short pulses (30.4 CPU s at tt against 76), and the lane deck drives 184 bits in place of 197. On commit 8214514 the benches printed these bench_cpu_s, one bench at a time on the shared machine, where one deck's CPU time varied by about a third between runs:
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| model | 289.3 | 224.3 | 380.2 | 210.9 |
+| lane | 688.4 | 656.4 | 749.1 | 744.9 |
+| lane_load | 770.4 | 640.1 | 606.0 | 787.0 |
+| lane_load, wire load doubled | | 609.3 | 611.5 | |
+| pi | 196.9 | 174.4 | 141.9 | 145.4 |
+
+These benches and the pi fault's rerun at four corners come to about 155 CPU minutes, so with the offset bench (about 60), cosim (30 or more), the flow and its fault (20 to 30) and the small benches, CI lands near 280 CPU minutes against 190. The walk (84 to 156 s a run, 23 runs in CI with the pi fault) and the lane decks (364 to 525 s, 10 runs) are the largest items left. A 6 ps largest step in the walk cut it from about 176 to 105 CPU s at tt and moved no sampling instant by more than 0.19 ps (settling 0.097 ps against 0.2), but it was not adopted because it was not run at the other corners, where a long step has collapsed the time step before.
+
 ## Pulse responses from an AC sweep
 
 - **Linear responses 5.01% over the transient pulse at ss_cold.** The first form gave the model the swept responses as the transform returned them and checked the chosen code against one transient pulse, with the limits of doc/model.md (Pulse responses) fixed beforehand. On the bench's own decks run by hand at ss_cold (this tree, schematic), code 4's main cursor was 96.55 mV from the sweep against 91.94 mV from the pulse, 5.01% against at most 5%, with the worst sample 6.95% and the pulse eye 2.21% off. At tt code 5 gave 77.55 against 74.64 mV (3.89%). With the driver's swing cut to a fifth in the same pulse deck the two came within 0.33%, so the transform is right and the gap is the CTLE's compression at the stream's real amplitude, which the transient walk had taken into its responses. Every response is now scaled by the ratio of transient to swept main cursor at the reference code (0.9495 at ss_cold, code 5's 96.70 against 101.84 mV), and the chosen code is still checked against its own pulse with the same limits. On the same hand runs the scaled code 4 came within 0.3% at ss_cold.
