@@ -9,18 +9,14 @@ LANE_BENCH_OBJ := $(BUILD)/obj/src/lane/lane_bench.o $(BUILD)/obj/src/lane/lane_
 
 $(BIN)/lane_bench: $(LANE_BENCH_OBJ) $(BUILD)/lib/libmeas.a | $(BIN)/model
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(BIN)/model,$^) -lngspice -pthread
+	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(BIN)/model,$^) $(FFTW_LIBS) -lngspice -pthread
 
 $(BIN)/test_lane: $(TEST_MAIN) $(BUILD)/obj/tests/test_lane.o $(BUILD)/obj/src/lane/lane_run.o $(LANE_OBJ) $(BUILD)/lib/libmeas.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(GTEST_LIBS)
 
-$(BIN)/test_cache: $(TEST_MAIN) $(BUILD)/obj/tests/test_cache.o $(LANE_OBJ) $(BUILD)/lib/libmeas.a
-	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -o $@ $^ $(GTEST_LIBS)
-
 PROGRAMS += $(BIN)/lane_bench
-TESTS += $(BIN)/test_lane $(BIN)/test_cache
+TESTS += $(BIN)/test_lane
 
 .PHONY: lane
 lane: all

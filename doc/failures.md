@@ -211,6 +211,17 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Cosim bench fails in a folder with capital letters (fixed, see the next entry).** In a clean clone under /work/ci_stop.mVgi the cosim bench stopped with "cannot read cosim_words.txt" at both codes, because ngspice lowercased the d_cosim sim_args path to /work/ci_stop.mvgi/main/build/cosim/cosim_top.vvp and Icarus could not open it. The runs in lowercase folders were unaffected. The fix is to copy the compiled wrapper into each run folder under a lowercase name and pass that relative name, since ngspice runs in the run folder.
 - **Cosim bench in a folder with capital letters (fixed).** The bench copies build/cosim/cosim_top.vvp into its run folder and names it in sim_args by its bare name, as ngspice's own Icarus example does, and the deck refuses a name with a folder or a capital. tests/test_cosim.cpp runs the wrapper deck on ideal PRBS7 bytes from build/tests/CosimCaps and counts 128 bits or more with no error. The cosim bench run from a clone of this tree under build/CapsCheck/Lane (`signoff sim signoff/lane.toml cosim --corner tt`, commit cdddbb2) gave the same figures as in a lowercase folder, with bench_cpu_s 1704.4. No whole sign-off run has been made from such a folder.
 - **CPU table left out the deck benches.** The table in .ci/run summed the bench_cpu_s lines of every command.log. The ctle and channel benches are decks and print no such line, so they never appeared, a command bench without the line was left out without a word, and fault reruns were summed with the clean runs. The table is now tools/cpu_table.sh. It lists clean runs (spec/BENCH/POINT) apart from fault reruns (faults/FAULT/run/spec/BENCH/POINT), takes a deck bench's CPU from the line "Total analysis time (seconds)" that `rusage time` prints at the end of the deck, and fails on a run without exactly one readable CPU line. tests/cpu_table_test.sh runs it on a fake run tree in tests/cases/cpu_table.
+- **Attempt 4: no cache, the block set cheaper by method (open).** The run cache is gone, so every model, lane, lane_load and cosim run measures its own block set again (doc/blocks.md, Benches). With the cache taken out alone, the model bench at tt spent 308.6 of its 389.5 CPU s on the block decks (walk 176, transient responses 76, latency 44, buffers about 8), 28.4 s on the threshold tables and 52.3 s in the model, and at ff_cold 210.6 of 299.8 s (walk 121, responses 50, latency about 33, buffers 6), while the lane bench at tt took 904.6 s with 578 s in its lane deck (commit 37afa31, schematic). The responses now come from an AC sweep and two short pulses (30.4 CPU s at tt against 76), and the lane deck drives 184 bits in place of 197. On commit 8214514 the benches printed these bench_cpu_s, one bench at a time on the shared machine, where one deck's CPU time varied by about a third between runs:
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| model | 289.3 | 224.3 | 380.2 | 210.9 |
+| lane | 688.4 | 656.4 | 749.1 | 744.9 |
+| lane_load | 770.4 | 640.1 | 606.0 | 787.0 |
+| lane_load, wire load doubled | | 609.3 | 611.5 | |
+| pi | 196.9 | 174.4 | 141.9 | 145.4 |
+
+These benches and the pi fault's rerun at four corners come to about 155 CPU minutes, so with the offset bench (about 60), cosim (30 or more), the flow and its fault (20 to 30) and the small benches, CI lands near 280 CPU minutes against 190. The walk (84 to 156 s a run, 23 runs in CI with the pi fault) and the lane decks (364 to 525 s, 10 runs) are the largest items left. A 6 ps largest step in the walk cut it from about 176 to 105 CPU s at tt and moved no sampling instant by more than 0.19 ps (settling 0.097 ps against 0.2), but it was not adopted because it was not run at the other corners, where a long step has collapsed the time step before.
 
 ## Trained-lane repairs of the logic
 
@@ -236,3 +247,8 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **PRBS error count at the slow corner.** With the density at 0.50 the repair before routing met the margin everywhere but the PRBS error count, and after global routing that path missed setup by 44.3 ps (u_prbs.error_count[9], slow corner). The platform maps every adder onto the kit's full-adder cells, which ABC cannot restructure, so the 32-flag count and the 16-bit sum became a chain of about twenty full adders. With ADDER_MAP_FILE left empty, ABC maps the adders itself: the synthesised path fell from 1800 to under 1618 ps (slow corner, no wires), at 6867 cells against 6316.
 - **Slack of each corner in the final report.** The hook that adds each corner's worst slack to 6_finish.rpt first stopped the final report twice, because this OpenROAD has neither `sta::corners` nor a -corner option on report_worst_slack (its corners are scenes). It now loops over the flow's CORNERS and asks `sta::worst_slack_scene` of each, and the bench checks the worse corner against the worst slack in 6_report.json.
 - **Flow CPU over its allowance (open).** The flow bench of db5b64b took 1835 CPU s against the 10 CPU minutes planned for it in CI and the 15 allowed, and detailed routing took 1236 s of it, in two full passes of about 9 and 10 CPU minutes. The lower density cut the first pass only from 1573 to 1422 violations. The fault rerun costs as much again, so the flow and its fault add about an hour of CPU to a CI run that was already at its limit (CI time, above).
+
+## Pulse responses from an AC sweep
+
+- **Linear responses 5.01% over the transient pulse at ss_cold.** The first form gave the model the swept responses as the transform returned them and checked the chosen code against one transient pulse, with the limits of doc/model.md (Pulse responses) fixed beforehand. On the bench's own decks run by hand at ss_cold (this tree, schematic), code 4's main cursor was 96.55 mV from the sweep against 91.94 mV from the pulse, 5.01% against at most 5%, with the worst sample 6.95% and the pulse eye 2.21% off. At tt code 5 gave 77.55 against 74.64 mV (3.89%). With the driver's swing cut to a fifth in the same pulse deck the two came within 0.33%, so the transform is right and the gap is the CTLE's compression at the stream's real amplitude, which the transient walk had taken into its responses. Every response is now scaled by the ratio of transient to swept main cursor at the reference code (0.9495 at ss_cold, code 5's 96.70 against 101.84 mV), and the chosen code is still checked against its own pulse with the same limits. On the same hand runs the scaled code 4 came within 0.3% at ss_cold.
+- **Code choice and margin moved at ss_cold.** With the scaled sweep the model's channel sweep picks CTLE code 4 at ss_cold where the transient walk gave 5, and the margin estimate rose from 0.2125 UI (sign-off run of commit 7cf69a3) to 0.2959 UI (model bench, commit 8214514, model). In the walk, copy one held every earlier segment's flipped bit, so each code's window also carried the tails of the earlier codes' pulses and a change of code three bits ahead of its own bit. At code 4 a single transient pulse gave a pulse eye of 129.74 mVppd, the scaled sweep 125.9 and the walk's segment 124.84 (the bench's decks run by hand at ss_cold, this tree, schematic). The transistor lane at code 4 met every row at ss_cold, with 0 errors in 127 bits, an eye of 184.18 mVppd and the model 2.33% from it (lane bench, commit 8214514). At tt, where the code stays 5, the margin rose from 0.2451 to 0.2697 UI. With code 5's response replaced by its own transient pulse in the same parameter file the model gave 0.2524 UI, so about 0.017 UI of the rise comes from the sweep's shape, whose rising edge lies up to 2.67 mV from the pulse's, and the rest from the walk. Every model row is still met at every corner.
