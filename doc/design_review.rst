@@ -243,6 +243,26 @@ their cases, and the plan was fixed before the work began.
      - The logic bench's cal_fail case on tables that hold the overpowered codes.
      - Yes: logic bench (trim_end_raises_cal_fail, now 150 mV on one error latch, because the
        error path's zero takes half and both error latches are flagged)
+
+Review of the trained lane
+--------------------------
+
+The lane as it stood after the wire-load study was read again in three passes, on the circuits
+with the slow-corner waveforms, on the training logic with the model, and on CI with the
+benches. Each case was worked on the tree by reading, by short single-block runs at tt or by
+runs of a copy of the Verilated model. DR20 to DR23 and DR26 concern the latch, the clock path
+and the planted faults, and their fixes are not in this tree yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Test exists
    * - DR16
      - The 4000-word time-out of the threshold and lock steps counts from reset, and a start
        from idle does not clear it, so a start 3,600 words after reset fails the threshold
@@ -285,3 +305,76 @@ their cases, and the plan was fixed before the work began.
        reversed-interpolator cases that must not.
      - Yes: logic bench (eye_50mv_locks, reversed_interpolator_never_locks,
        reversed_interpolator_never_locks_from_16_starts)
+   * - DR20
+     - A nominal data DEMUX ramped slowly up and down at tt flips 5.7 mV apart, through
+       kickback at the samplers' shared input node and at the retiming latch, and with
+       mismatch the band reaches 13.9 mV, which sets seed 1017's residual.
+     - offset_residual at tt
+     - Neutralise the reading pairs' gate-drain coupling or isolate the samplers, then search
+       each trim from both histories and take the mean.
+     - The offset bench prints the widest band at each corner; offset_residual at every
+       corner.
+     - No: not built in this tree (offset_residual at tt stays in signoff/pending)
+   * - DR21
+     - At trim code 56 the band grows to 11 to 12 mV, because the latch runs with about
+       0.6 mA of differential current at its outputs.
+     - offset_residual for latches with a large raw offset
+     - A trim on the input side, or a latch that keeps its band at the ends of the range.
+     - The offset bench prints the band at the least and greatest trim codes used.
+     - No: not built in this tree
+   * - DR22
+     - The latch clock buffer's input pair is one device a side, and the half-rate spacing
+       moves 0.19 ps a mV of its offset, so seed 1011 misses 62.5 +-1 ps.
+     - Timing margin of one half-rate phase; the bench's spacing check
+     - Build the pair from unit devices, or add a duty-cycle trim.
+     - ``make worst-seed`` passes its spacing check.
+     - No: not built in this tree (``make worst-seed`` still misses by 0.23 ps)
+   * - DR23
+     - At ss, 85 C, 0.665 V with the passives 15% low the clock-path tails sit 22 to 24 mV
+       below saturation.
+     - Interpolator weights and clock swing follow the supply under the step load
+     - A bias line of its own for the clock path, from a replica with wider tail units.
+     - The op bench's tail headroom at that crossed corner.
+     - No: not built in this tree (crossed-tail-headroom stays in signoff/pending)
+   * - DR24
+     - An ngspice deck that matched an earlier run was given that run's log and waveforms,
+       so a bench's figure could come from another bench's run.
+     - Sign-off rules broken; a fault on an unkeyed file served the clean result
+     - No cache. The CTLE responses come from one .ac sweep and an FFTW transform, checked at
+       the chosen code against a transient pulse; the lane decks drive 184 bits; the cosim
+       bench runs one deck; the offset draws settle for shorter times.
+     - .ci/run prints each bench's CPU time, clean runs and fault reruns apart, and the total,
+       with the flow included, at most 190 CPU minutes.
+     - Cache gone: yes. Budget: not met (CPU_TOTAL_PLACEHOLDER)
+   * - DR25
+     - ngspice lowercases the d_cosim sim_args path, so in a clone under a folder with capitals
+       the cosim bench cannot open the compiled logic.
+     - The first sign-off run of a newcomer fails
+     - The compiled wrapper is copied into the run folder and named by its bare name, and an
+       ngspice log line "Unable to open input file" fails the run.
+     - A unit test that runs a small d_cosim deck from a folder with capitals.
+     - Yes: tests/test_cosim.cpp (a run from build/tests/CosimCaps, and a missing wrapper that
+       must fail), and the clean-clone sign-off run under a folder with capitals
+   * - DR26
+     - No circuit fault reaches a row of the model, because the interpolator fault was aimed at
+       pi_monotonic.
+     - The model could ignore a circuit change unseen
+     - A circuit slip whose fault fails a model row, aimed at the model bench.
+     - The faults group of the sign-off run.
+     - No: not built in this tree
+   * - Also noted
+     - cal_fail was raised for the latch trims only, so a fe_trim or error-path zero at the end
+       of its range ended in an unflagged lock time-out.
+     - An uncalibrated lane with no flag
+     - cal_fail is also raised when fe_trim or the error path's zero ends at a bound while the
+       latch still decides toward it.
+     - A logic-bench case with the error path's zero beyond code 63.
+     - Yes: logic bench (error_path_zero_beyond_63_raises_cal_fail)
+   * - Also noted
+     - The deserialiser changes data and err on the clk_2g fall and the logic captures on the
+       rise, and the logic's timing was never checked against what the transistors do.
+     - Setup or hold of the 2 GHz capture unseen
+     - The lane_load bench prints the least and greatest delay from the clk_2g fall to every
+       data and err bit at every corner, and the flow's SDC takes the worst as input delays.
+     - lane_load at every corner; the flow bench's slack rows.
+     - Yes: lane_load bench (clk_to_data_min_ps, clk_to_data_max_ps) and flow bench
