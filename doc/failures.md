@@ -222,6 +222,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 | pi | 196.9 | 174.4 | 141.9 | 145.4 |
 
 These benches and the pi fault's rerun at four corners come to about 155 CPU minutes, so with the offset bench (about 60), cosim (30 or more), the flow and its fault (20 to 30) and the small benches, CI lands near 280 CPU minutes against 190. The walk (84 to 156 s a run, 23 runs in CI with the pi fault) and the lane decks (364 to 525 s, 10 runs) are the largest items left. A 6 ps largest step in the walk cut it from about 176 to 105 CPU s at tt and moved no sampling instant by more than 0.19 ps (settling 0.097 ps against 0.2), but it was not adopted because it was not run at the other corners, where a long step has collapsed the time step before.
+- **Attempt 5: a 6 ps largest step in the interpolator walks (not landed).** The code walk at tt took about 105 CPU s with a 6 ps largest step against 176 s with 4 ps, and no instant moved by more than 0.19 ps. On the merged tree with that step (pi bench, schematic, one run a corner) the walks were monotonic with 0 slips and 1.78 to 2.14 degrees of INL at tt, ss_hot and ss_cold, but at ff_cold the skewed slip walk stopped with "Timestep too small" on the package node at 232 ps, so the pi rows read not measured there. The step stays at 4 ps.
 
 ## Trained-lane repairs of the logic
 
