@@ -236,3 +236,10 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **PRBS error count at the slow corner.** With the density at 0.50 the repair before routing met the margin everywhere but the PRBS error count, and after global routing that path missed setup by 44.3 ps (u_prbs.error_count[9], slow corner). The platform maps every adder onto the kit's full-adder cells, which ABC cannot restructure, so the 32-flag count and the 16-bit sum became a chain of about twenty full adders. With ADDER_MAP_FILE left empty, ABC maps the adders itself: the synthesised path fell from 1800 to under 1618 ps (slow corner, no wires), at 6867 cells against 6316.
 - **Slack of each corner in the final report.** The hook that adds each corner's worst slack to 6_finish.rpt first stopped the final report twice, because this OpenROAD has neither `sta::corners` nor a -corner option on report_worst_slack (its corners are scenes). It now loops over the flow's CORNERS and asks `sta::worst_slack_scene` of each, and the bench checks the worse corner against the worst slack in 6_report.json.
 - **Flow CPU over its allowance (open).** The flow bench of db5b64b took 1835 CPU s against the 10 CPU minutes planned for it in CI and the 15 allowed, and detailed routing took 1236 s of it, in two full passes of about 9 and 10 CPU minutes. The lower density cut the first pass only from 1573 to 1422 violations. The fault rerun costs as much again, so the flow and its fault add about an hour of CPU to a CI run that was already at its limit (CI time, above).
+- **Attempt 1: where the CPU goes.** The step logs of the fault run of db5b64b (flow bench with the net derate removed, 1891.5 CPU s) split detailed routing into pin access (165 CPU s), a first pass of 470 s (1608 violations), a second of 417 s (119), a third of 129 s (33) and three short passes (105 s) that end at 0. The second pass costs as much as the first whatever the violations left, and global routing runs its own pin access first (135 of its 220 s). Most first-pass violations sit on M2 (eolKeepOut 519, short 146, recheck 369).
+- **Attempt 2: sparser core.** A trial flow outside the bench at 35% utilisation and a density of 0.40, on one thread, met 1745 violations in a first pass of 583 CPU s, because the wires grew longer. It was stopped after that pass.
+- **Attempt 3: cell padding.** One site of padding on each side in global and detailed placement (trial flow, two threads) cut pin access in the detailed router from 165 to 21 CPU s and the global-routing step from 220 to 106 s. The passes grew instead: 1687 violations in 516 s, 119 in 518 s and 49 in 207 s, and the stubborn-tile pass still held 1 violation when the trial was stopped. The gain in pin access is lost in the passes.
+- **Attempt 4: lower layers derated in global routing.** A layer adjustment of 0.65 on M2 and 0.55 on M3, against 0.25 on every layer from the platform, moved global-routing demand on M2 from 20886 to 13588 and onto M4 and M5 (trial flow, two threads). The first pass met 1262 violations in 443 CPU s and the second 76 in 519 s, 962 s for the two against 887 s in the fault run. The trial was stopped there.
+- **Attempt 5: shared tie cells.** The repair_tie_fanout of this OpenROAD takes -max_fanout, but on the synthesised netlist with -max_fanout 8 it still placed 981 tie cells, one a load, and TIE_SEPARATION only moves them further out. Sharing would need a script of our own after placement, which has not been written. The reset style of the RTL stays.
+- **Attempt 6: one thread outside the routers.** On two threads the floorplan, placement and clock-tree steps ran at 119 to 184% CPU with several times the system time of a one-thread run (floorplan 49 against 28 CPU s, global placement 44 against 28), so flow/run.sh was split to run them and the final report on one thread and routing on two. The flow bench of commit 0766377 met all six rows (0 violations, derate 5%, setup 0.0404 and 0.1514 ns, hold 0.0546 and 0.0187 ns at the slow and fast corners) but took 2183.6 CPU s. The steps before routing fell from 268 to 232 s, but one-thread placement gave a different layout. With the fault's constraints on both, the hold repair after the tree started from -99.9 ps against -83.7 ps on two threads, and the bench run's routed logic had 8745 cells against 8387, and global and detailed routing took 307 and 1559 s. The split was taken out again. The machine was also running another flow at the time, so part of the rise may be load.
+- **Still open.** Every setting tried keeps two full detailed-routing passes of 7 to 9 CPU minutes each, so none comes near the 12 CPU minutes aimed at. The next steps are a tie-sharing script after placement and pin access done once (the detailed router's -no_pin_access on the global router's access points), and neither has been tried.

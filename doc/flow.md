@@ -101,7 +101,19 @@ The bench took 1835 CPU s (bench_cpu_s) on two threads of a shared machine, of w
 | detailed routing | 1236 |
 | fill, merge and final report | 79 |
 
-Detailed routing takes two thirds of the run. Its first two passes take about 9 and 10 CPU minutes (1422 and then 81 violations), and two short passes end at 0. Spreading the cells from a density of 0.60 to 0.50 changed the first pass only from 1573 to 1422 violations. The flow is therefore about twice the 15 CPU minutes allowed for it, and no cheaper route was found in the time available.
+Detailed routing takes two thirds of the run. The step logs of the fault run of db5b64b (Fault, below), which routes the same logic with the net derate removed, split it as follows:
+
+| Detailed routing | Violations after it | CPU s |
+|---|---|---|
+| pin access | | 165 |
+| first pass | 1608 | 470 |
+| second pass | 119 | 417 |
+| third pass | 33 | 129 |
+| three short passes | 0 | 105 |
+
+The second pass costs as much as the first, however few violations the first leaves. Global routing runs a pin access of its own (135 of its 220 CPU s). Most first-pass violations lie on M2.
+
+The flow is therefore about 2.5 times the 12 CPU minutes aimed at for it. A sparser core, cell padding, derated M2 and M3 in global routing and one thread outside the routers were tried (doc/failures.md, Logic flow), and none cut the run, so the settings above are those of db5b64b.
 
 ## Fault
 
