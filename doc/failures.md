@@ -242,4 +242,5 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **Attempt 4: lower layers derated in global routing.** A layer adjustment of 0.65 on M2 and 0.55 on M3, against 0.25 on every layer from the platform, moved global-routing demand on M2 from 20886 to 13588 and onto M4 and M5 (trial flow, two threads). The first pass met 1262 violations in 443 CPU s and the second 76 in 519 s, 962 s for the two against 887 s in the fault run. The trial was stopped there.
 - **Attempt 5: shared tie cells.** The repair_tie_fanout of this OpenROAD takes -max_fanout, but on the synthesised netlist with -max_fanout 8 it still placed 981 tie cells, one a load, and TIE_SEPARATION only moves them further out. Sharing would need a script of our own after placement, which has not been written. The reset style of the RTL stays.
 - **Attempt 6: one thread outside the routers.** On two threads the floorplan, placement and clock-tree steps ran at 119 to 184% CPU with several times the system time of a one-thread run (floorplan 49 against 28 CPU s, global placement 44 against 28), so flow/run.sh was split to run them and the final report on one thread and routing on two. The flow bench of commit 0766377 met all six rows (0 violations, derate 5%, setup 0.0404 and 0.1514 ns, hold 0.0546 and 0.0187 ns at the slow and fast corners) but took 2183.6 CPU s. The steps before routing fell from 268 to 232 s, but one-thread placement gave a different layout. With the fault's constraints on both, the hold repair after the tree started from -99.9 ps against -83.7 ps on two threads, and the bench run's routed logic had 8745 cells against 8387, and global and detailed routing took 307 and 1559 s. The split was taken out again. The machine was also running another flow at the time, so part of the rise may be load.
-- **Still open.** Every setting tried keeps two full detailed-routing passes of 7 to 9 CPU minutes each, so none comes near the 12 CPU minutes aimed at. The next steps are a tie-sharing script after placement and pin access done once (the detailed router's -no_pin_access on the global router's access points), and neither has been tried.
+- **Attempt 7: pin access done once.** The detailed router run by hand with -no_pin_access on 5_1_grt.odb of the bench run of 0766377 (two threads, trial outside the flow) started routing at once on the access points that global routing had stored, and its first two passes met 1607 and 120 violations in 499 and 453 CPU s, the same counts as the bench's own passes (531 and 518 s) after 178 s of pin access. The trial ended after two passes (-droute_end_iter 1). Whether the later passes reach 0 with access points made before the repairs in global routing has not been run, so the flow does not use it yet (it would go in DETAILED_ROUTE_ARGS, which replaces the flow's default arguments).
+- **Still open.** Every setting tried keeps two full detailed-routing passes of 7 to 9 CPU minutes each, so none comes near the 12 CPU minutes aimed at. The next steps are a whole flow bench with pin access done once and a tie-sharing script after placement.
