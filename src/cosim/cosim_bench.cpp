@@ -36,12 +36,6 @@ const char* const wrapper_vvp = "build/cosim/cosim_top.vvp";
 // eye, so the checker still sees clean data.
 constexpr int pi_offset = 3;
 
-// dlev is held one code (4.6 mV) below the trained code. The model's training leaves dlev at the
-// top of its sampled ones, and at tt the lane's ones lie a few millivolts lower, so at the trained
-// code no sampled one reached the error threshold and the detector formed no vote at either code
-// (doc/failures.md, Cosimulation bench).
-constexpr int dlev_offset = -1;
-
 // TIMELINE
 // rst_n rises once the clock path runs, as in the latency deck. Every bound below is the latest
 // that an arbitrary clk_2g phase allows. The clk_2g reset ends on the second rise, clk_word first
@@ -214,8 +208,6 @@ int main(int argc, char** argv) {
         trained.trim_ee = (int)figure(replay, "trim_ee");
         trained.trim_eo = (int)figure(replay, "trim_eo");
         trained.dlev = (int)figure(replay, "dlev");
-        int trained_dlev = trained.dlev;
-        trained.dlev = std::max(0, trained.dlev + dlev_offset);
 
         // TIMELINE AND STIMULUS
         lane::LaneSettings settings;
@@ -333,7 +325,7 @@ int main(int argc, char** argv) {
 
         cosim::Summary summary = cosim::summarise(figures);
         std::printf("trained_pi_code = %d\n", trained.pi);
-        std::printf("trained_dlev = %d\nheld_dlev = %d\n", trained_dlev, trained.dlev);
+        std::printf("trained_dlev = %d\n", trained.dlev);
         std::printf("pi_code_minus = %d\npi_code_plus = %d\n", held[0].pi_code, held[1].pi_code);
         std::printf("rtl_votes_minus = %ld\nrtl_votes_plus = %ld\n", held[0].rtl.vote_sum, held[1].rtl.vote_sum);
         std::printf("model_votes_minus = %ld\nmodel_votes_plus = %ld\n", held[0].model_votes, held[1].model_votes);
