@@ -132,7 +132,7 @@ A sampling latch decides 8.0 ps before the clock crossing that starts its hold p
 
 The cosim bench checks the order of bits and words between the lane and the logic. It runs the lane bench's PRBS7 deck at tt and feeds clk_2g, data[7:0] and err[7:0] through adc_bridges into the logic under d_cosim, with Icarus (ivlng) running benches/cosim_top.sv. That testbench wrapper holds the logic's own reset synchronisers, gearbox, clk_word input registers, Mueller-Muller detector and PRBS checker, connected as in lane_logic. The whole lane_logic top cannot be used, because its checker runs only in training steps 4 and 5 and its vote windows only in steps 3 to 5. The register port cannot reach those steps while the deck's codes are fixed, since training needs the cal switch, trims and interpolator fed back into the lane and about 1100 words of lane.
 
-The codes are those the logic trained on the model, as in the lane bench, with two exceptions. One ngspice run holds two interpolator codes. It starts 3 codes below the trained code and walks to 3 codes above it, so that the expected vote has a clear sign at each. dlev is held one code below the trained code, because at the trained code no sampled one reached the error threshold (doc/failures.md, Cosimulation bench).
+The codes are those the logic trained on the model, as in the lane bench, with one exception. One ngspice run holds two interpolator codes. It starts 3 codes below the trained code and walks to 3 codes above it, so that the expected vote has a clear sign at each. dlev is held at the trained code (43 at tt). An earlier form of the bench held it one code below, while the model's error path sat one code above the lane's, and that allowance left too few votes once the model trained dlev from the AC-swept responses (doc/failures.md, Cosimulation bench).
 
 | Item | Setting |
 |---|---|
@@ -153,7 +153,7 @@ The logic's bank moves one code a word (2 ns). The deck steps four times as ofte
 
 Every time of the deck is a bound over the clk_word phase. At the first code, four counted words are recorded by 19.5 ns at the latest. The wrapper records a word 6 ns after the gearbox takes its last byte, and the gearbox takes a byte within the latency deck's count of clk_2g periods after its last bit is sampled, which we allow one period either way. The walk starts once those four words are sampled at any phase, and the deck runs until four whole words sampled after the allowance are recorded.
 
-| Figure (cosim bench at tt, schematic and RTL, this tree) | Code 48 (trained - 3) | Code 54 (trained + 3) |
+| Figure (cosim bench at tt, schematic and RTL, commit ede47cd) | Code 48 (trained - 3) | Code 54 (trained + 3) |
 |---|---|---|
 | errors counted by the logic's checker | 0 in 128 bits | 0 in 160 bits |
 | logic's vote sum (nonzero pairs) | +3 (7) | -1 (1) |
@@ -168,9 +168,9 @@ Every time of the deck is a bound over the clk_word phase. At the first code, fo
 | all 11 counted words against the sent PRBS7 | 0 bits differ |
 | lane's own check at code 48 | 0 errors in 127 bits, eye 125.11 mVppd at the data-latch input |
 | deck length | 33.75 ns, 537 driven bits |
-| bench_cpu_s | 1894.2, of which blocks 224.6 and tables 31.4 |
+| bench_cpu_s | 1779.4, of which blocks about 200 and tables about 30 |
 
-Both signs agree with the model's and follow the detector's rule (an early phase votes up), and the figures at code 48 repeat those of the two-deck bench. Few ones clear the error threshold even one code below the trained dlev, so the logic formed only 8 votes over both codes, and the code-54 sign rests on a single vote. The deck replaced two decks of 19.75 ns (313 driven bits each), so it simulates 15% less time and solves one operating point instead of two. On a machine shared with other runs the whole bench took about as much CPU as the two-deck bench (1883.4 and 2060.8 s), and the deck alone (the bench less its blocks and tables) about 1640 s against about 880 s for each earlier deck in the clean-clone CI run. The deck runs as a single process, which takes about 25 minutes of wall time where the two decks ran side by side in 15.7.
+Both signs agree with the model's and follow the detector's rule (an early phase votes up), and the figures repeat those of the two-deck bench at the same dlev code. Few sampled ones straddle the error threshold, so the logic formed only 8 votes over both codes, and the code-54 sign rests on a single vote. The deck replaced two decks of 19.75 ns (313 driven bits each), so it simulates 15% less time and solves one operating point instead of two. On a machine shared with other runs the whole bench took about as much CPU as the two-deck bench (1883.4 and 2060.8 s), and the deck alone (the bench less its blocks and tables) about 1550 s against about 880 s for each earlier deck in the clean-clone CI run of commit 7cf69a3. The deck runs as a single process, which takes about 25 minutes of wall time where the two decks ran side by side in 15.7.
 
 ## Deserialiser
 
