@@ -192,7 +192,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Over-long timeline.** The first cosim run bounded the logic's clk_word reset at 7 ns after rst_n, where it ends within 4 ns (two clk_2g rises, two more to the first clk_word rise, and a word). The deck ran to 22.75 ns (361 driven bits, bench_cpu_s 2006.3) where 19.75 ns would have done.
 - **Attempt 1 at cosim_vote_signs: no vote at the trained dlev.** With the codes trained on the model at tt (interpolator code 51, dlev 44) and the interpolator held at codes 48 and 54, the logic's checker counted 0 errors in 160 bits at each code, and the counted words matched the sent PRBS7 with no bit wrong, so the data order of bits and words holds. The detector formed no vote at either code (0 nonzero pairs), where the model on the same bits gave +4 at code 48 and -11 at code 54, so vote_sign_mismatches = 2 (cosim bench, schematic). A copy of the code-48 deck cut to 8 ns, with the error-latch input recorded, showed that input at most 5.6 mV above the dlev threshold at any instant and every err output at 0 on every clk_2g rise after the reset state. The model's training leaves dlev at the top of its ones (at code 44 only ones of the CTLE output above about 80 mV, against h0 = 74.9 mV, clear it), and the lane's sampled ones lie a few millivolts below the model's (the lane bench's eye at tt is 146.93 mVppd on the schematic, against 150.06 mVppd from the model's replay in this run), so none reached the threshold. The same frozen dlev would leave the mission-mode loop of this lane without votes, which the model does not show.
 - **Attempt 2 at cosim_vote_signs (met, thin).** With dlev held one code below the trained code (43) and the timeline bound corrected (19.75 ns, 313 driven bits), the logic's checker counted 0 errors in 128 bits at codes 48 and 54, the counted words matched the sent PRBS7, and the detector gave +3 (7 nonzero pairs) at code 48 and -1 (1 nonzero pair) at code 54, against +9 and -11 from the model on the same bits, so vote_sign_mismatches = 0 (cosim bench, schematic and RTL, bench_cpu_s 1883.4 on a shared machine, and the same figures again at 2060.8 s with no err bit set on a data zero). Only 5 of the counted ones at code 48 and 3 at code 54 set err, where the threshold adaptation aims at the median of the ones. The lane at dlev 43 gave about as few votes as the model at 44, so the lane's ones sit about one code below the model's. The code-54 sign rests on one vote. A longer count would firm it up at about 100 CPU s a word for each code.
-- **Frozen dlev against the lane's ones (open).** The two attempts above show that the dlev the logic freezes on the model leaves the transistor lane at tt with few or no pairs of ones straddling the threshold, so in mission mode the loop of this lane would get few votes or none. The model's error path and the lane's differ by about one dlev code (4.6 mV) at the ones. Mission mode should keep dlev adapting, or the model's error path should be matched to the lane's before the frozen code is trusted. dlev now keeps adapting in mission mode (Trained-lane repairs of the logic, below), and with the AC-swept responses the model trains dlev one code lower, at the lane's level (attempts 3 and 4).
+- **Frozen dlev against the lane's ones (mended).** The two attempts above show that the dlev the logic freezes on the model leaves the transistor lane at tt with few or no pairs of ones straddling the threshold, so in mission mode the loop of this lane would get few votes or none. The model's error path and the lane's differ by about one dlev code (4.6 mV) at the ones. Mission mode should keep dlev adapting, or the model's error path should be matched to the lane's before the frozen code is trusted. dlev now keeps adapting in mission mode (Trained-lane repairs of the logic, below), and with the AC-swept responses the model trains dlev one code lower, at the lane's level (attempts 3 and 4).
 - **Attempt 3 at cosim_vote_signs: the held dlev one code too low (missed).** On the merged tree, whose model takes the CTLE responses from the AC sweep, the logic trained dlev 43 at tt against 44 before, and the bench still held it one code lower (42). The cosim bench (schematic and RTL, commit 088938b with the detector's new ports) counted 0 errors in 128 and 160 bits, but at code 54 almost every sampled one set err, so the logic formed +2 from 2 nonzero pairs against -2 from the model, and vote_sign_mismatches was 1. The one-code allowance had made up for a model error path one code above the lane's, which the AC-swept responses no longer show.
 - **Attempt 4 at cosim_vote_signs (met, thin).** With dlev held at the trained code (43, commit ede47cd) the bench gave 0 errors in 128 and 160 bits, +3 from 7 nonzero pairs at code 48 and -1 from 1 at code 54, against +9 and -13 from the model, so vote_sign_mismatches = 0, with the same figures as attempt 2 at the same dlev code. The code-54 sign still rests on one vote.
 - **Icarus without its wrapper left ngspice hung.** A first test of a deck whose compiled wrapper was missing from its folder ran for 10 minutes without an end. Icarus printed "cosim_top.vvp: Unable to open input file." at the start, and ngspice then hung without using CPU in 6 of 16 runs of two small decks, and otherwise ended with exit 0 and ANALYSIS DONE, which the batch runner takes as a pass. The bench and the tests now read the log for that line (cosim::check_logic_log), and the test of a missing wrapper cuts its run off after 20 s.
