@@ -205,6 +205,35 @@ TEST(launch, change_without_a_fall_on_both_sides_fails) {
                  std::runtime_error);
 }
 
+TEST(launch, change_after_the_last_fall_takes_the_period_before) {
+    // Line 3 last toggles 27 ps after the sixth fall, then once more after the last fall.
+    auto shifted = [](double centre) {
+        Bench bench = even_bench(rising_delays());
+        double fall = bench.falls.back();
+        auto& line = bench.lines[3];
+        size_t first = 0;
+        while (bench.time[first] < fall) ++first;
+        double before = line[first];
+        double target = before > 0.35 ? 0 : 0.7;
+        for (size_t n = first; n < bench.time.size(); ++n) {
+            double x = std::min(1.0, std::max(0.0, (bench.time[n] - (centre - 5 * ps)) / (10 * ps)));
+            line[n] = before + (target - before) * x;
+        }
+        return bench;
+    };
+
+    Bench late = shifted(4100 * ps);
+    LaunchTiming timing = launch_timing(late.time, late.clock, late.supply, late.lines, late.falls.front() - 50 * ps,
+                                        late.falls.back() + 250 * ps);
+    EXPECT_NEAR(timing.delay_max, 100 * ps, tolerance);
+    EXPECT_EQ(timing.line_max, 3);
+
+    Bench too_late = shifted(4260 * ps);
+    EXPECT_THROW(launch_timing(too_late.time, too_late.clock, too_late.supply, too_late.lines,
+                               too_late.falls.front() - 50 * ps, too_late.falls.back() + 290 * ps),
+                 std::runtime_error);
+}
+
 // BAD INPUT
 TEST(launch, bad_input_fails) {
     const Bench good = even_bench({30 * ps, 60 * ps});

@@ -75,12 +75,22 @@ LaunchTiming launch_timing(const std::vector<double>& time, const std::vector<do
         auto offset = above_half_supply(time, lines[line], supply, name);
         for (const auto& change : crossings(time, offset, 0.0, start, stop)) {
             auto next = std::upper_bound(falls.begin(), falls.end(), change.time);
-            if (next == falls.begin() || next == falls.end())
-                throw std::runtime_error(name + ": change at " + nanoseconds(change.time) +
-                                         " has no clock fall on both sides");
+            if (next == falls.begin())
+                throw std::runtime_error(name + ": change at " + nanoseconds(change.time) + " has no clock fall before it");
             double fall = *(next - 1);
             double delay = change.time - fall;
-            double half_period = (*next - fall) / 2;
+
+            // The last words of a deck can change after the last fall that the deck holds. Their
+            // half period is then taken from the fall-to-fall period before them.
+            double period;
+            if (next != falls.end())
+                period = *next - fall;
+            else if (next - 1 != falls.begin())
+                period = fall - *(next - 2);
+            else
+                throw std::runtime_error(name + ": change at " + nanoseconds(change.time) +
+                                         " has no whole clock period around it");
+            double half_period = period / 2;
             if (delay > half_period)
                 throw std::runtime_error(name + ": change at " + nanoseconds(change.time) + " comes " +
                                          picoseconds(delay) + " after its clock fall, beyond half the period");
