@@ -25,16 +25,17 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Worst offset seed on the lane, ss_cold, step load | seed 1011 (do +90.6 mV raw): 0 errors in 127 bits, 201.5 mVppd, 0.80 UI; the bench's 62.5 +-1 ps clock-spacing check misses by 0.23 ps | none in the specification | `make worst-seed` (schematic) |
 | Lane words into the logic under d_cosim, tt | 0 errors in 128 bits at each of two held interpolator codes, vote signs equal to the model's | 0, at least 127, equal (own rows) | cosim bench (schematic and RTL) |
 | Energy of the lane, tt | 1.39 pJ/bit (31.7 mA at 0.70 V) | at most 2.5 | lane bench, tt (schematic) |
-| Model eye against the transistor eye | 2.1% at tt, 0.6 to 4.8% at the other corners | at most 20% | lane bench (model and schematic) |
-| Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1338 word clocks at tt, at most 1903 at any corner | at most 4000 | model bench (model) |
-| PRBS31 after lock | 0 errors, at least 1e6 bits in each of 128 runs a corner | 0 | model bench (model) |
-| Margin at 1e-12, estimate with 0.01 UI rms random jitter and 1 mV rms noise | 0.245 UI at tt, 0.195 UI at ff_cold | at least 0.15 (stretch) | model bench (model) |
+| Model eye against the transistor eye | 1.5% at tt, 0.8 to 5.3% at the other corners | at most 20% | lane bench (model and schematic) |
+| Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1348 word clocks at tt, at most 1642 at any corner | at most 4000 | model bench (model) |
+| PRBS31 in mission mode after lock | 0 errors, at least 1e6 bits in each of 128 runs a corner | 0 | model bench (model) |
+| PRBS31 in mission mode with the front-end gain ramped to 0.85 and 1.15 after the freeze | 0 errors, at least 1e6 bits in each run, at every corner | 0 (own row) | model bench (model) |
+| Margin at 1e-12, estimate with 0.01 UI rms random jitter and 1 mV rms noise, without the loop's own dither | 0.270 UI at tt, 0.212 UI at ff_cold | at least 0.15 (stretch) | model bench (model) |
 | CTLE peaking, least and most | -0.11 and 13.38 dB at ss_hot, -0.14 and 14.92 dB at ss_cold | at most 2, at least 10 | ctle bench (schematic) |
-| Offset residual after calibration, 20 seeds at 12 mV sigma | 10.29 mV at tt (not met, one latch of 80), 7.0 to 9.6 mV at the other corners | at most 10 | offset bench (schematic) |
+| Offset residual after calibration, 20 seeds at 12 mV sigma | 10.33 mV at tt (not met, one latch of 80), 7.0 to 9.6 mV at the other corners | at most 10 | offset bench (schematic) |
 | Trim range, error threshold at full code | 70.2 to 96.5 mV; 138.8 to 145.2 mV | at least 60; at least 120 | offset bench (schematic) |
 | Interpolator INL, monotonic, divider slips | 2.0 to 4.4 degrees, yes, 0 | at most 15 degrees, yes, 0 | pi bench (schematic) |
 | Latch pair density | 0.363 to 0.635 of J_pfT | 0.35 to 0.65 | op bench (schematic) |
-| Logic bench, reset test | 0 failures in 11 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
+| Logic bench, reset test | 0 failures in 18 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
 | Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
 | Logic through the stock OpenROAD flow | 0 violations, 5% derate, worst slack 0.0415 ns setup (slow) and 0.0194 ns hold (fast) | 0, at least 5%, at least 0 | flow bench of db5b64b (routed layout, doc/flow.md) |
 

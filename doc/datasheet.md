@@ -40,7 +40,7 @@ The deserialisers' shift registers are kit latch pairs on ck8. With kit flip-flo
 
 ## Training on the model
 
-The model bench trains from reset from each of 64 start phases at +200 and -200 ppm with 0.3 UIpp of sinusoidal jitter at 1 MHz and 1 mV rms of noise, the jitter phase spread over its period, and then checks at least 1e6 bits of PRBS31 in every run. The margin is an estimate at 1e-12 from the statistical eye, assuming 0.01 UI rms random jitter and 1 mV rms noise.
+The model bench trains from reset from each of 64 start phases at +200 and -200 ppm with 0.3 UIpp of sinusoidal jitter at 1 MHz and 1 mV rms of noise, the jitter phase spread over its period. Every run then enters mission mode, which freezes the CTLE code, fe_trim and the four latch trims while the phase and dlev keep tracking, and counts at least 1e6 bits of PRBS31 there. Two more runs a corner ramp the front-end gain after the freeze, to 0.85 of its trained value at +200 ppm and to 1.15 at -200 ppm, over 10,000 words with the jitter on, and count PRBS31 in mission mode (drift_errors, a row of our own). The margin is an estimate at 1e-12 from the statistical eye, assuming 0.01 UI rms random jitter and 1 mV rms noise. It leaves out the loop's own phase dither.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -77,16 +77,16 @@ The limits are at most 2 dB and at least 10 dB at the slow corners, and a gain o
 
 ## Training logic
 
-The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (5,533 cells and 978 flip-flops before mapping to the kit, `make rtl-synth`). It has not been through the OpenROAD flow yet.
+The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (5,638 cells and 1,008 flip-flops before mapping to the kit, `make rtl-synth`). Its layout through the stock OpenROAD flow is in Logic layout below.
 
 | Figure | Value | Source |
 |---|---|---|
 | outputs unknown after reset, of output bits checked | 0 of 121 | reset bench (Icarus) |
-| logic bench cases, failures, listed misses | 11, 0, 1 | logic bench: Verilated logic around the model on tests/cases/tt.params |
+| logic bench cases, failures, listed misses | 18, 0, 1 | logic bench: Verilated logic around the model on tests/cases/tt.params |
 | cal_fail with a latch beyond its trim range | raised | logic bench, case trim_end_raises_cal_fail |
 | functional testbench checks | 24 passed, 0 failed | tests/rtl/logic_test.sh (Icarus), part of `make check` |
 
-The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params), and one error latch 100 mV off, which the error path's zero and both trims must absorb without cal_fail. That last case runs twice. With 1 mV of noise the odd error trim ends one code short of its flip (2.66 mV against a 2.45 mV step), and that run is a listed miss that the bench prints but does not count. Without noise it passes. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
+The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params), one error latch 100 mV off, which the error path's zero and both trims must absorb without cal_fail, a start 5,000 words after reset, which must lock, the front-end gain ramped to 0.85 and to 1.15 in mission mode, where PRBS31 must stay error-free with lock held and the frozen codes unmoved, a detector blinded in mission mode, which must raise LOCK_LOSS, an error path whose zero lies beyond dlev code 63, which must raise cal_fail (tests/cases/tt_error_zero_high.params), the tt responses scaled to a 50 mVppd data-latch eye with the error path at 0.6 of the data path, which must lock (tests/cases/tt_eye_50mv.params), and the reversed interpolator again from 16 start offsets. That last case runs twice. With 1 mV of noise the odd error trim ends one code short of its flip (2.66 mV against a 2.45 mV step), and that run is a listed miss that the bench prints but does not count. Without noise it passes. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
 
 ## Offset and thresholds
 
@@ -96,15 +96,15 @@ Each weight of every current DAC is built from unit devices with a draw each on 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| residual after calibration, worst (mV) | **10.29** | 7.04 | 9.59 | 8.93 | at most 10 |
+| residual after calibration, worst (mV) | **10.33** | 7.03 | 9.61 | 8.95 | at most 10 |
 | seeds | 20 | 20 | 20 | 20 | at least 20 |
 | trim range without mismatch, smaller side, codes 8 to 56 (mV) | 85.53 | 96.54 | 73.63 | 70.18 | at least 60 |
 | error threshold at full code from zero input, without mismatch (mV) | 143.60 | 138.83 | 141.13 | 145.16 | at least 120 |
 | the same two over the seeds, least (mV) | 50.78, 85.55 | 42.31, 90.58 | 42.06, 78.74 | 35.05, 76.91 | |
-| raw latch offset, worst (mV) | 93.00 | 81.37 | 90.59 | 103.91 | reported |
-| CPU seconds | 442.6 | 455.3 | 428.3 | 502.5 | |
+| raw latch offset, worst (mV) | 92.38 | 81.28 | 89.83 | 103.93 | reported |
+| CPU seconds | 427.4 | 434.0 | 420.0 | 517.5 | |
 
-The calibration finds the error path's own zero on dlev before the error-latch trims (doc/logic.md, Offset calibration), and a draw's error-latch tables are taken next to that code. No error latch of the 80 ended at a bound. At tt one residual of 80 exceeds 10 mV: seed 1017's do keeps +10.29 mV at trim code 37, with its flips on the pad ramp at -7.29 and -13.29 mV. The other 79 lie within 5.62 mV. The latches' hysteresis (up to 13.9 mV between the rising and falling flips at tt) is the suspected cause, and the row stands in signoff/pending after three attempts (doc/failures.md, Offset bench). Over the 20 seeds at tt a bit's current lies between 0.76 and 1.22 of nominal, mostly the draw's common DAC scale, and one of the 80 trim tables steps down anywhere, by 0.04 mV.
+The calibration finds the error path's own zero on dlev before the error-latch trims (doc/logic.md, Offset calibration), and a draw's error-latch tables are taken next to that code. No error latch of the 80 ended at a bound. At tt one residual of 80 exceeds 10 mV: seed 1017's do keeps +10.33 mV at trim code 37, with its flips on the pad ramp at -7.33 and -13.33 mV. The draws' settling times were shortened for CPU (doc/blocks.md, Current DACs), which moved this residual from 10.29 mV and 4 of the 80 trims at tt by one or two codes. The other 79 lie within 5.62 mV. The latches' hysteresis (up to 13.9 mV between the rising and falling flips at tt) is the suspected cause, and the row stands in signoff/pending after three attempts (doc/failures.md, Offset bench). Over the 20 seeds at tt a bit's current lies between 0.76 and 1.22 of nominal, mostly the draw's common DAC scale, and one of the 80 trim tables steps down anywhere, by 0.04 mV.
 
 ## Worst offset seed on the lane
 
@@ -154,7 +154,7 @@ The run bears on two open findings of the training logic (doc/failures.md, Lane 
 | INL at the latch clock (degrees) | 2.32 | 2.17 | 2.02 | 4.38 | at most 15 |
 | divider edges gained or lost in the skewed code walk | 0 | 0 | 0 | 0 | 0 |
 | latch decision lead (ps) | 8.03 | 10.16 | 8.35 | 7.41 | |
-| bench CPU seconds | 33.6 | 32.0 | 31.3 | 34.1 | |
+| bench CPU seconds | 182.8 | 182.5 | 185.7 | 180.1 | |
 
 The pi bench walks all 64 codes in one transient and measures each latch's decision lead in the same run with an 8 GHz data sine, then walks the code across 63/0 and every quadrant boundary in both directions with 20 ps of skew on the lines. Before the divider was rebuilt from kit latches it lost 6 edges at ss_hot (doc/failures.md, Clock divider at ss_hot).
 

@@ -259,6 +259,10 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **Attempt 7: pin access done once.** The detailed router run by hand with -no_pin_access on 5_1_grt.odb of the bench run of 0766377 (two threads, trial outside the flow) started routing at once on the access points that global routing had stored, and its first two passes met 1607 and 120 violations in 499 and 453 CPU s, the same counts as the bench's own passes (531 and 518 s) after 178 s of pin access. The trial ended after two passes (-droute_end_iter 1). Whether the later passes reach 0 with access points made before the repairs in global routing has not been run, so the flow does not use it yet (it would go in DETAILED_ROUTE_ARGS, which replaces the flow's default arguments).
 - **Still open.** Every setting tried keeps two full detailed-routing passes of 7 to 9 CPU minutes each, so none comes near the 12 CPU minutes aimed at. The next steps are a whole flow bench with pin access done once and a tie-sharing script after placement.
 
+## Lane-to-logic timing
+
+- **Last change of the shorter deck after the last clk_2g fall.** In the clean-clone sign-off run of commit 54e02bc (under /work/CapsRun, capitals in the path) lane_load stopped at ss_hot, at both wire loads, with "launch line 0: change at 11.2995 ns has no clock fall on both sides". The delay measurement took each change's half period from the fall before it to the fall after it, and it was written on the 197-bit deck. With the deck cut to 184 bits the last compared word at ss_hot changes 11.30 ns into the run, after the last clk_2g fall that the deck holds, so the rows prbs7_load, eye_height and eye_width read not measured there. The other corners end their last word earlier and passed. A change after the last fall now takes its half period from the fall-to-fall period before it, and a change with no fall before it, or with a single fall and none after, still fails. tests/test_launch.cpp holds both cases.
+
 ## Pulse responses from an AC sweep
 
 - **Linear responses 5.01% over the transient pulse at ss_cold.** The first form gave the model the swept responses as the transform returned them and checked the chosen code against one transient pulse, with the limits of doc/model.md (Pulse responses) fixed beforehand. On the bench's own decks run by hand at ss_cold (this tree, schematic), code 4's main cursor was 96.55 mV from the sweep against 91.94 mV from the pulse, 5.01% against at most 5%, with the worst sample 6.95% and the pulse eye 2.21% off. At tt code 5 gave 77.55 against 74.64 mV (3.89%). With the driver's swing cut to a fifth in the same pulse deck the two came within 0.33%, so the transform is right and the gap is the CTLE's compression at the stream's real amplitude, which the transient walk had taken into its responses. Every response is now scaled by the ratio of transient to swept main cursor at the reference code (0.9495 at ss_cold, code 5's 96.70 against 101.84 mV), and the chosen code is still checked against its own pulse with the same limits. On the same hand runs the scaled code 4 came within 0.3% at ss_cold.
