@@ -23,7 +23,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Eye at the data-latch input with the step load | 125.7 mVppd and 0.86 UI at ss_hot, 184.3 mVppd and 0.82 UI at ss_cold | at least 50 mVppd and 0.5 UI | lane_load bench (schematic) |
 | Eye with every wire load doubled (0.30 fF), step load | 122.3 mVppd at ss_hot, 177.2 mVppd at ss_cold | at least 40 (stretch) | lane_load bench at cwire 0.30 fF (schematic) |
 | Worst offset seed on the lane, ss_cold, step load | seed 1011 (do +90.6 mV raw): 0 errors in 127 bits, 201.5 mVppd, 0.80 UI; the bench's 62.5 +-1 ps clock-spacing check misses by 0.23 ps | none in the specification | `make worst-seed` (schematic) |
-| Lane words into the logic under d_cosim, tt | 0 errors in 128 bits at each of two held interpolator codes, vote signs equal to the model's | 0, at least 127, equal (own rows) | cosim bench (schematic and RTL) |
+| Lane words into the logic under d_cosim, tt | 0 errors in 128 and 160 bits at interpolator codes 48 and 54 of one deck, vote signs equal to the model's (+3 from 7 votes, -1 from 1) | 0, at least 127, equal (own rows) | cosim bench (schematic and RTL) |
 | Energy of the lane, tt | 1.39 pJ/bit (31.7 mA at 0.70 V) | at most 2.5 | lane bench, tt (schematic) |
 | Model eye against the transistor eye | 1.5% at tt, 0.8 to 5.3% at the other corners | at most 20% | lane bench (model and schematic) |
 | Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1348 word clocks at tt, at most 1642 at any corner | at most 4000 | model bench (model) |
@@ -37,7 +37,8 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Latch pair density | 0.363 to 0.635 of J_pfT | 0.35 to 0.65 | op bench (schematic) |
 | Logic bench, reset test | 0 failures in 18 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
 | Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
-| Logic through the stock OpenROAD flow | 0 violations, 5% derate, worst slack 0.0415 ns setup (slow) and 0.0194 ns hold (fast) | 0, at least 5%, at least 0 | flow bench of db5b64b (routed layout, doc/flow.md) |
+| Logic through the stock OpenROAD flow, slow and fast corners | 0 violations, 5% derate; setup slack 0.0336 ns (slow) and 0.1190 ns (fast), hold slack 0.0539 ns (slow) and 0.0182 ns (fast); 8730 cells, 1098 um2 | 0, at least 5%, at least 0 | flow bench (the flow's routed layout of the logic, doc/flow.md) |
+| Delay from the clk_2g fall to a data or err change at the logic input, step load | 60.15 ps least (ff_cold) to 121.25 ps greatest (ss_hot with the wire load doubled), taken as the flow's input delays | none in the specification | lane_load bench (schematic, doc/blocks.md) |
 
 The lane's codes come from the real logic training on the model at each corner, never from a search on transistors. A 127-bit run proves no error rate, and the model's margin is an estimate with the noise and jitter it names. The plots in doc/plots are made by make targets from simulations: the channel loss (`make plots-channel`), the eye at tt and at ss_cold with the step load (`make plots-eye`, `make plots-eye-load`), the training trace and the bathtub at tt from the model (`make plots-training`, `make plots-bathtub`), the margin scan with every wire load doubled (`make margins`, which also writes doc/margins.md), the device tables and the routed logic from the flow bench (`make plots-layout`).
 

@@ -179,17 +179,33 @@ The DAC units sit on 0.15 V of source degeneration, and every unit of a latch tr
 
 ## Logic on the transistor lane
 
-The cosim bench at tt runs the lane deck with its data and error words driving the logic's own reset synchronisers, gearbox, detector and PRBS7 checker under d_cosim (Icarus), with the interpolator 3 codes either side of the code the logic trained on the model and dlev one code below its trained code (doc/blocks.md, Logic under d_cosim). The rows are the project's own. The table comes from the sign-off run of commit 7cf69a3, which held each code in a deck of its own. The bench now walks from one code to the other in a single deck, and its run at tt on this tree gave the same figures at code 48, and 0 errors in 160 bits with a vote sum of -1 (1 nonzero pair) against -13 from the model at code 54.
+The cosim bench at tt runs the lane deck with its data and error words driving the logic's own reset synchronisers, gearbox, detector and PRBS7 checker under d_cosim (Icarus). One deck holds the interpolator 3 codes below the code the logic trained on the model, walks one code a step to 3 codes above it, and holds there, with dlev at its trained code (doc/blocks.md, Logic under d_cosim). The compiled logic is copied into the run folder and named by its bare name, so the bench runs in a clone under any folder. The rows are the project's own, and the figures come from the clean-clone sign-off run of commit 54e02bc.
 
 | Figure (cosim bench, tt, schematic and RTL) | Code 48 (trained - 3) | Code 54 (trained + 3) | Limit |
 |---|---|---|---|
 | errors counted by the logic's checker | 0 | 0 | 0 |
-| bits counted by the logic's checker | 128 | 128 | at least 127 each |
+| bits counted by the logic's checker | 128 | 160 | at least 127 each |
 | counted words against the sent PRBS7 (bits) | 0 | 0 |  |
 | logic's vote sum, nonzero pairs | +3, 7 | -1, 1 |  |
-| model's vote sum on the same bits | +9 | -11 | same sign as the logic's |
+| model's vote sum on the same bits | +9 | -13 | same sign as the logic's |
+| bench CPU seconds | 1382.4 (one deck, 537 driven bits) | | |
 
-The bit and word order between the lane and the logic holds, and both vote signs agree with the model's, on only 8 votes of the logic over both codes. At the trained dlev no sampled one of the lane reached the error threshold, so the logic formed no vote at all (doc/failures.md, Cosimulation bench). The dlev that the logic freezes on the model sits about one code (4.6 mV) above the lane's ones at tt, and in mission mode, where dlev is frozen, this lane's loop would get few votes. That finding is open.
+The bit and word order between the lane and the logic holds, and both vote signs agree with the model's, on only 8 votes of the logic over both codes. The code-54 sign rests on one vote. Held one code below its trained code, as in an earlier form of the bench, dlev left the logic with +2 from 2 votes at code 54 against -2 from the model (doc/failures.md, Cosimulation bench).
+
+## Logic layout
+
+The logic goes through the stock OpenROAD flow for asap7 with flow/run.sh, from synthesis against the slow library to a routed layout timed at the slow and fast corners with a 5% derate on cells and nets (doc/flow.md). The data and err input delays are the lane_load bench's delays from the clk_2g fall, 60 to 124 ps (doc/blocks.md, Timing at the logic input). The figures come from the flow bench in the clean-clone sign-off run of commit 54e02bc, on the flow's routed layout of the logic. The flow's LVS is not run, because the platform has no CDL netlist and its target fails as installed. doc/plots/layout_logic.png shows the routed logic (`make plots-layout`).
+
+| Figure | Value | Limit |
+|---|---|---|
+| routing DRC and slew, capacitance and fanout violations | 0 | 0 |
+| derate on cells and nets, early and late | 5% | at least 5% |
+| worst setup slack, slow and fast corner (ns) | 0.0336, 0.1190 | at least 0 |
+| worst hold slack, slow and fast corner (ns) | 0.0539, 0.0182 | at least 0 |
+| cells, area | 8730, 1097.7 um2 | |
+| bench CPU seconds | 1928.4 | |
+
+The flow takes about 32 CPU minutes, most of it in two full passes of the detailed router, against the 10 to 15 planned for it, and its planted fault reruns it whole. Seven settings were tried without a saving (doc/failures.md, Logic flow).
 
 ## Wire-load margins
 
