@@ -21,20 +21,22 @@ The lane and lane_load benches measure the blocks at their corner, write the mod
 | compared bits, no step load | 127 | 127 | 127 | 127 | at least 127, tt |
 | errors with the step load, mission mode | 0 | 0 | 0 | 0 | 0 |
 | compared bits with the step load | 127 | 127 | 127 | 127 | at least 127 |
-| eye height at the data-latch input, step load (mVppd) | 146.50 | 125.65 | 184.29 | 141.14 | at least 50, slow corners |
-| eye width at the data-latch input, step load (UI) | 0.8400 | 0.8605 | 0.8227 | 0.7860 | at least 0.5, slow corners |
-| eye height with every wire load doubled, step load (mVppd) | | 122.31 | 177.16 | | at least 40, slow corners (stretch) |
-| eye height, no step load (mVppd) | 146.98 | 125.92 | 186.68 | 141.42 |  |
-| model's replay eye height, no step load (mVppd) | 150.06 | 132.00 | 185.59 | 142.55 |  |
-| model against transistors, eye height (%) | 2.09 | 4.83 | 0.59 | 0.80 | at most 20 |
-| energy, no step load (pJ/bit) | 1.3876 | 1.1280 | 1.1465 | 1.7625 | at most 2.5, tt |
-| supply current, no step load (mA) | 31.72 | 27.14 | 27.59 | 38.37 |  |
-| least die supply with the step load (V) | 0.6775 | 0.6452 | 0.6448 | 0.7088 |  |
-| CTLE and interpolator codes from the logic | 5, 51 | 5, 53 | 5, 51 | 6, 48 |  |
-| bench CPU seconds, lane | 685.6 | 430.2 | 459.7 | 565.4 |  |
-| bench CPU seconds, lane_load | 693.3 | 686.2 | 699.9 | 775.8 |  |
+| eye height at the data-latch input, step load (mVppd) | 146.51 | 120.11 | 184.27 | 143.89 | at least 50, slow corners |
+| eye width at the data-latch input, step load (UI) | 0.8400 | 0.8268 | 0.8701 | 0.8095 | at least 0.5, slow corners |
+| eye height with every wire load doubled, step load (mVppd) | | 122.31 | 184.34 | | at least 40, slow corners (stretch) |
+| eye height, no step load (mVppd) | 146.98 | 120.34 | 184.18 | 144.08 |  |
+| model's replay eye height, no step load (mVppd) | 149.25 | 126.70 | 188.47 | 142.99 |  |
+| model against transistors, eye height (%) | 1.54 | 5.28 | 2.33 | 0.76 | at most 20 |
+| energy, no step load (pJ/bit) | 1.3881 | 1.1284 | 1.1463 | 1.7602 | at most 2.5, tt |
+| supply current, no step load (mA) | 31.73 | 27.15 | 27.58 | 38.32 |  |
+| least die supply with the step load (V) | 0.6775 | 0.6452 | 0.6448 | 0.7089 |  |
+| CTLE and interpolator codes from the logic | 5, 51 | 5, 52 | 4, 52 | 6, 49 |  |
+| delay from the clk_2g fall to a data or err change, least (ps) | 79.39 | 109.31 | 104.31 | 60.15 |  |
+| delay from the clk_2g fall to a data or err change, greatest (ps) | 84.78 | 119.07 | 112.55 | 63.12 |  |
+| bench CPU seconds, lane | 682.9 | 743.0 | 808.8 | 809.4 |  |
+| bench CPU seconds, lane_load | 677.4 | 549.9 | 760.0 | 816.9 |  |
 
-The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.06 to 0.13 ps at every corner.
+The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.04 to 0.13 ps at every corner. The figures come from the clean-clone sign-off run of commit 54e02bc, except the step-load runs at ss_hot, which stopped there on the delay measurement at the deck's end (doc/failures.md, Lane-to-logic timing) and come from `signoff sim signoff/lane.toml lane_load --corner ss_hot` at commit 6fa63ba, schematic.
 
 The deserialisers' shift registers are kit latch pairs on ck8. With kit flip-flops there the lane made 27 errors in 127 bits at ss_hot with an open eye, because a flip-flop's clock to output stretched past a short ck8 high phase (doc/failures.md, Deserialiser at ss_hot). The whole-lane deck runs with a 3 ps maximum step at ff_cold and 4 ps elsewhere, on 184 driven bits.
 
@@ -44,13 +46,15 @@ The model bench trains from reset from each of 64 start phases at +200 and -200 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| lock, worst of 128 runs (word clocks) | 1338 | 1381 | 1638 | 1903 | at most 4000 |
+| lock, worst of 128 runs (word clocks) | 1348 | 1396 | 1561 | 1642 | at most 4000 |
 | start phases at each offset | 64 | 64 | 64 | 64 | 64 |
-| PRBS31 errors, all runs | 0 | 0 | 0 | 0 | 0 |
-| PRBS31 bits, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
-| margin at 1e-12, estimate (UI) | 0.2451 | 0.2711 | 0.2125 | 0.1946 | at least 0.15 (stretch) |
-| CTLE code from the channel sweep | 5 | 5 | 5 | 6 |  |
-| bench CPU seconds | 81.5 | 82.2 | 72.3 | 69.6 |  |
+| PRBS31 errors in mission mode, all runs | 0 | 0 | 0 | 0 | 0 |
+| PRBS31 bits in mission mode, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
+| PRBS31 errors with the gain ramped to 0.85 and 1.15 after the freeze | 0 | 0 | 0 | 0 | 0 (own row) |
+| PRBS31 bits of the shorter drift run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 (own row) |
+| margin at 1e-12, estimate (UI) | 0.2698 | 0.2855 | 0.2959 | 0.2121 | at least 0.15 (stretch) |
+| CTLE code from the channel sweep | 5 | 5 | 4 | 6 |  |
+| bench CPU seconds | 321.9 | 362.1 | 416.7 | 343.1 |  |
 
 doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
@@ -217,12 +221,22 @@ doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices w
 
 ## Sign-off run
 
-The figures above come from one `.ci/run` on a clean clone of this tree with an empty HOME on 8 cores (commit 7cf69a3). It ended SIGNOFF OPEN with 32 of 39 spec items passed, the seven others in signoff/pending, the lock compared and equal, and the three faults caught (cal_settle_short by logic_failures, ctle_branch_polarity by ctle_peaking_high at ss_hot, pi_polarity_swap by pi_monotonic). `make check` gave 258 passed and 0 failed. The run took 34 min 9 s of wall time, against 30 minutes aimed at. The bench runs, the fault reruns included, printed 186.0 CPU minutes, of which the cosim bench took 30.3, and the whole script used 190.3 minutes of user CPU.
+The figures above come from one `.ci/run` on a clean clone of commit 54e02bc under /work/CapsRun/main, a folder with capitals in its path, with an empty HOME and CI=true on 8 cores. The lock compared equal, all four faults were caught (cal_settle_short by logic_failures, ctle_branch_polarity by ctle_peaking_high, pi_polarity_swap by pi_monotonic, flow_derate_cells_only by flow_derate), the cosim bench ran from that folder, and `make check` gave 314 passed and 0 failed. The run ended SIGNOFF FAIL, with 36 of 41 spec items passed: offset_residual at tt stands in signoff/pending, and the four step-load rows at ss_hot read not measured, because the delay measurement at the logic input stopped on the last change of the shorter deck (doc/failures.md, Lane-to-logic timing). Commit 6fa63ba mends the measurement, and `signoff sim signoff/lane.toml lane_load --corner ss_hot` on it met every step-load row at ss_hot at both wire loads. The whole sign-off has not been run again on the mended tree. The run took 62 min 17 s of wall time against the 30 minutes aimed at, and the script used 283 minutes of user CPU.
 
-The benches at one corner share their block decks through the run cache (doc/blocks.md, Benches), so the model and interpolator benches and the lane benches after the first at a corner run in 30 to 82 CPU seconds and 430 to 566 s. Without the cosim bench the same benches took 155.7 CPU minutes against 185.6 in the run before the cache. The sign-off tool starts the project's own rows after every locked row, so the cosim bench began 13 minutes into the run, and its two 313-bit transistor runs made it end last, 15.7 minutes later. The main run would otherwise have ended 5.4 minutes earlier (doc/failures.md, CI time).
+| Bench runs (CPU minutes) | Clean | Fault reruns |
+|---|---|---|
+| flow | 32.1 | 29.2 |
+| lane, 4 corners | 50.7 | |
+| lane_load, 6 runs (the two at ss_hot from their own run, 18.0) | 67.6 | |
+| model, 4 corners | 24.1 | |
+| offset, 4 corners | 30.0 | |
+| cosim, tt | 23.0 | |
+| pi, 4 corners | 12.2 | 7.3 |
+| ctle, op, channel, logic, reset | 2.8 | 0.5 |
+| total | 242.5 | 37.1 |
 
-A clean-clone `.ci/run` of the same commit held to two cores (taskset, so that the tools saw two) ended the same way, with 32 of 39 spec items passed, the three faults caught and 258 tests passed, in 99 min 18 s against the 100 minutes allowed there. Its bench runs printed 183.4 CPU minutes, and the cosim bench again ended the main run, 90 minutes in.
+The 279.6 CPU minutes are far over the 190 that a 2-core machine can finish inside CI's 120 minutes. Without the run cache every model, lane, lane_load and cosim run measures its own block set, the flow and its fault rerun take an hour, and the cosim deck alone takes 23 minutes (doc/failures.md, CI time and Logic flow). This is listed in signoff/pending (ci-cpu-budget).
 
 ## Not met yet
 
-signoff/pending lists every row and part that is not met, with its best figure: the offset residual at tt, the logic's flow and its rows, the flow fault, the lane-to-logic timing and the findings at the crossed corners. The flow is not built yet.
+signoff/pending lists every row and part that is not met, with its best figure: the offset residual at tt, the CI CPU budget and the findings at the crossed corners.
