@@ -345,7 +345,7 @@ and the planted faults, and their fixes are not in this tree yet.
        bench runs one deck; the offset draws settle for shorter times.
      - .ci/run prints each bench's CPU time, clean runs and fault reruns apart, and the total,
        with the flow included, at most 190 CPU minutes.
-     - Cache gone: yes. Budget: not met (CPU_TOTAL_PLACEHOLDER)
+     - Cache gone: yes. Budget: not met, 279.6 CPU minutes in the clean-clone run of commit 54e02bc (doc/datasheet.md, Sign-off run), listed in signoff/pending
    * - DR25
      - ngspice lowercases the d_cosim sim_args path, so in a clone under a folder with capitals
        the cosim bench cannot open the compiled logic.
