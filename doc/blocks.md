@@ -227,6 +227,8 @@ The figures come from the lane_load bench on the schematic (`signoff sim -j 1 si
 | ss_cold | 106.21 | 114.56 | 6 |
 | ff_cold | 61.19 | 64.25 | 0 |
 
+On the merged tree, whose codes moved at ss_hot, ss_cold and ff_cold, the clean-clone sign-off run of commit 54e02bc gave 60.15 to 63.12 ps at ff_cold, 79.39 to 84.78 ps at tt and 104.31 to 112.55 ps at ss_cold (106.30 to 114.64 ps with the wire doubled), and the ss_hot runs of commit 6fa63ba gave 109.31 to 119.07 ps (111.36 to 121.25 ps with the wire doubled), all inside the constraints below.
+
 The bench also prints clk_to_data_min_line and clk_to_data_max_line, the line of each extreme numbered 0 to 7 for d0..d7 and 8 to 15 for e0..e7. Both extremes fall on data lines at every corner.
 
 The trained dlev leaves few ones above the error threshold, so the err lines change rarely, and not at all inside the window at ff_cold and at tt with the nominal wire load. In those runs only the data lines set the figures. The err deserialisers are the same subcircuit on the same ck8 and clk_2g nets, with the same load, so their word registers launch as the data ones do. In the waveforms of the nominal runs, read with a script outside the tree, a rising output comes 3 ps (ff_cold) to 9 ps (ss_hot) after a falling one, and the lines of one direction lie within 1 ps of each other.
