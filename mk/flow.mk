@@ -2,7 +2,7 @@
 # The bench runs the stock OpenROAD flow through flow/run.sh and reads its reports.
 FLOW_OBJ := $(BUILD)/obj/src/flow/reports.o
 
-$(BIN)/flow_bench: $(BUILD)/obj/src/flow/flow_bench.o $(FLOW_OBJ)
+$(BIN)/flow_bench: $(BUILD)/obj/src/flow/flow_bench.o $(FLOW_OBJ) $(BUILD)/lib/libmeas.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 

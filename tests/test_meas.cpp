@@ -1,11 +1,16 @@
 #include "meas/bits.h"
 #include "meas/clock.h"
+#include "meas/cpu.h"
 #include "meas/energy.h"
 #include "meas/eye.h"
 #include "meas/prbs.h"
 #include "meas/signal.h"
 
+#include <sys/wait.h>
+#include <unistd.h>
+
 #include <cmath>
+#include <ctime>
 #include <limits>
 #include <vector>
 
@@ -494,4 +499,39 @@ TEST(meas, clock_bad_input) {
     ASSERT_ANY_THROW(crossing_spacing({{62.5e-12, true}, {0, false}})) << "out of time order";
     ASSERT_ANY_THROW(crossing_spacing({{0, true}})) << "one crossing";
     ASSERT_ANY_THROW(crossing_spacing({{0, true}, {62.5e-12, false}}, 0.0)) << "zero nominal";
+}
+
+// CPU TIME
+namespace {
+
+// Spins until this process has used the given CPU seconds more than at the call.
+void burn(double seconds) {
+    std::clock_t start = std::clock();
+    volatile double sink = 0;
+    while ((double)(std::clock() - start) / CLOCKS_PER_SEC < seconds) sink = sink + 1;
+}
+
+}  // namespace
+
+TEST(meas, cpu_counts_own_time_once) {
+    double start = meas::cpu_seconds();
+    burn(0.2);
+    double used = meas::cpu_seconds() - start;
+    EXPECT_GE(used, 0.19);
+    EXPECT_LT(used, 0.35);
+}
+
+TEST(meas, cpu_counts_a_finished_child) {
+    double start = meas::cpu_seconds();
+    pid_t child = fork();
+    ASSERT_GE(child, 0);
+    if (child == 0) {
+        burn(0.2);
+        _exit(0);
+    }
+    int status = 0;
+    ASSERT_EQ(waitpid(child, &status, 0), child);
+    double used = meas::cpu_seconds() - start;
+    EXPECT_GE(used, 0.19);
+    EXPECT_LT(used, 0.35);
 }

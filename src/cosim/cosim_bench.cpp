@@ -20,6 +20,7 @@
 #include "lane/spice.h"
 #include "meas/bits.h"
 #include "meas/clock.h"
+#include "meas/cpu.h"
 #include "meas/wave.h"
 #include "model/lane.h"
 #include "model/logic.h"
@@ -176,7 +177,7 @@ int main(int argc, char** argv) {
         if (argc != 1) throw std::runtime_error("usage: cosim_bench");
         (void)argv;
         lane::Corner corner = lane::corner_from_env();
-        double start = lane::cpu_seconds();
+        double start = meas::cpu_seconds();
         std::string vvp = corner.root + "/" + wrapper_vvp;
         if (!std::ifstream(vvp)) throw std::runtime_error("no compiled wrapper " + vvp + " (make all)");
 
@@ -335,7 +336,7 @@ int main(int argc, char** argv) {
         std::printf("word_bit_mismatches = %ld\nerr_on_data_zeros = %ld\n", rtl_alignment.errors, err_on_zeros);
         std::printf("walk_errors = %ld\n", walk_errors);
         std::printf("driven_bits = %zu\n", stimulus.bits.size());
-        std::printf("bench_cpu_s = %.1f\n", lane::cpu_seconds() - start);
+        std::printf("bench_cpu_s = %.1f\n", meas::cpu_seconds() - start);
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "cosim: %s\n", error.what());

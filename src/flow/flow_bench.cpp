@@ -3,27 +3,13 @@
 #include <filesystem>
 #include <stdexcept>
 #include <string>
-#include <sys/resource.h>
 
 #include "flow/reports.h"
-
-namespace {
-
-double cpu_seconds() {
-    double total = 0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        rusage usage{};
-        getrusage(who, &usage);
-        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    }
-    return total;
-}
-
-}  // namespace
+#include "meas/cpu.h"
 
 int main() {
     try {
-        double start = cpu_seconds();
+        double start = meas::cpu_seconds();
         const char* signoff_dir = std::getenv("SIGNOFF_DIR");
         std::filesystem::path run = std::filesystem::absolute(signoff_dir ? signoff_dir : "build/flow_bench");
         std::filesystem::path work = run / "flow";
@@ -49,7 +35,7 @@ int main() {
         std::printf("hold_slack_fast_ns = %.4f\n", figures.fast.hold_ns);
         std::printf("cells = %ld\n", figures.instances);
         std::printf("area_um2 = %.1f\n", figures.instance_area_um2);
-        std::printf("bench_cpu_s = %.1f\n", cpu_seconds() - start);
+        std::printf("bench_cpu_s = %.1f\n", meas::cpu_seconds() - start);
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "flow: %s\n", error.what());

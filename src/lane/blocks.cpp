@@ -1,13 +1,12 @@
 #include "lane/blocks.h"
 
-#include <sys/resource.h>
-
 #include <array>
 #include <cstdio>
 
 #include "lane/deck.h"
 #include "lane/responses.h"
 #include "lane/thresholds.h"
+#include "meas/cpu.h"
 #include "meas/wave.h"
 
 namespace lane {
@@ -24,26 +23,16 @@ std::vector<double> as_vector(const std::array<double, N>& values) {
 
 }  // namespace
 
-double cpu_seconds() {
-    double total = 0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        rusage usage;
-        getrusage(who, &usage);
-        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    }
-    return total;
-}
-
 BlockRun measure_blocks(const Corner& corner) {
     BlockRun run;
-    double start = cpu_seconds();
+    double start = meas::cpu_seconds();
 
     // BLOCK DECKS
     // The code walk, the AC sweeps and the buffer sweeps do not depend on each other.
     std::vector<std::string> names{"walk", "ac", "buffers"};
     std::vector<std::string> decks{walk_deck(corner), ac_deck(corner), buffer_deck(corner)};
     run_ngspice_batch(corner.dir, names, decks, search_jobs());
-    run.blocks_cpu_s = cpu_seconds() - start;
+    run.blocks_cpu_s = meas::cpu_seconds() - start;
 
     BlockParams& params = run.params;
     params.corner = corner.name;
@@ -73,14 +62,14 @@ BlockRun measure_blocks(const Corner& corner) {
     params.latch_lead_ps = instants.lead_ps;
 
     // TRANSIENT PULSES AND LATENCY
-    double second_start = cpu_seconds();
+    double second_start = meas::cpu_seconds();
     PulsePlan plan = pulse_plan(run.best_code);
     PulsePlan reference = pulse_plan(reference_code(run.best_code));
     run_ngspice_batch(corner.dir, {"pulse", "pulse_reference", "latency"},
                       {pulse_deck(corner, plan, "pulse"), pulse_deck(corner, reference, "pulse_reference"),
                        latency_deck(corner, latency_code(instants.data_even, instants.data_odd))},
                       search_jobs());
-    run.blocks_cpu_s += cpu_seconds() - second_start;
+    run.blocks_cpu_s += meas::cpu_seconds() - second_start;
 
     // COMPRESSION AND CHECK
     meas::Wave pulse = meas::read_wrdata(corner.dir + "/pulse.txt");
@@ -107,9 +96,9 @@ BlockRun measure_blocks(const Corner& corner) {
     // They are taken with cal on at the code that the responses favour.
     SessionSettings settings;
     settings.ctle_code = run.best_code;
-    double tables_start = cpu_seconds();
+    double tables_start = meas::cpu_seconds();
     Tables tables = measure_tables(corner, settings);
-    run.tables_cpu_s = cpu_seconds() - tables_start;
+    run.tables_cpu_s = meas::cpu_seconds() - tables_start;
     params.fe_trim_mv = as_vector(tables.fe_trim_mv);
     params.dlev_mv = as_vector(tables.dlev_mv);
     for (int latch = 0; latch < 4; ++latch) params.threshold_mv[latch] = as_vector(tables.threshold_mv[latch]);

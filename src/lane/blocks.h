@@ -34,7 +34,4 @@ BlockRun measure_blocks(const Corner& corner);
 // Prints the block figures as "name = value" lines.
 void print_blocks(const BlockRun& run);
 
-// CPU seconds of this process and its finished children.
-double cpu_seconds();
-
 }

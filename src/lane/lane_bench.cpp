@@ -13,6 +13,7 @@
 #include "lane/responses.h"
 #include "lane/seed_lane.h"
 #include "lane/spice.h"
+#include "meas/cpu.h"
 
 namespace {
 
@@ -65,7 +66,7 @@ int main(int argc, char** argv) {
         if (mode != "model" && mode != "lane" && mode != "lane_load")
             throw std::runtime_error("usage: lane_bench model|lane|lane_load");
         lane::Corner corner = lane::corner_from_env();
-        double start = lane::cpu_seconds();
+        double start = meas::cpu_seconds();
         std::optional<lane::SeedLane> seed = lane::seed_lane_from_env(corner, mode);
 
         // BLOCKS
@@ -80,7 +81,7 @@ int main(int argc, char** argv) {
         // MODEL BENCH
         if (mode == "model") {
             run(std::string(model_program) + " '" + params + "'");
-            std::printf("bench_cpu_s = %.1f\n", lane::cpu_seconds() - start);
+            std::printf("bench_cpu_s = %.1f\n", meas::cpu_seconds() - start);
             return 0;
         }
 
@@ -152,7 +153,7 @@ int main(int argc, char** argv) {
                         launch.high_max * 1e12);
         }
         if (seed) lane::print_seed_lane(*seed, codes);
-        std::printf("bench_cpu_s = %.1f\n", lane::cpu_seconds() - start);
+        std::printf("bench_cpu_s = %.1f\n", meas::cpu_seconds() - start);
 
         // DR6 AND DR7 CHECKS
         bool failed = false;

@@ -1,5 +1,3 @@
-#include <sys/resource.h>
-
 #include <cmath>
 #include <cstdlib>
 #include <cstdio>
@@ -12,6 +10,7 @@
 #include "lane/deck.h"
 #include "lane/spice.h"
 #include "lane/stimulus.h"
+#include "meas/cpu.h"
 #include "meas/signal.h"
 #include "meas/wave.h"
 #include "op/measure.h"
@@ -182,16 +181,6 @@ struct Reader {
         return column(name + ":" + device);
     }
 };
-
-double cpu_seconds() {
-    double total = 0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        rusage usage{};
-        getrusage(who, &usage);
-        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    }
-    return total;
-}
 
 bool is_pmos(const op::Device& device) { return device.model.find("pmos") != std::string::npos; }
 
@@ -412,7 +401,7 @@ int main() {
         std::printf("headroom_min_mv = %.2f\n", headroom_min.value * 1e3);
         std::printf("headroom_with_switches_min_mv = %.2f\n", switches_min.value * 1e3);
         std::printf("error_swing_full_dlev_mv = %.1f\n", swing_min.value * 1e3);
-        std::printf("bench_cpu_s = %.1f\n", cpu_seconds());
+        std::printf("bench_cpu_s = %.1f\n", meas::cpu_seconds());
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "op: %s\n", error.what());

@@ -1,28 +1,13 @@
 #include <algorithm>
 #include <cstdio>
 #include <stdexcept>
-#include <sys/resource.h>
 
 #include "lane/instants.h"
 #include "lane/spice.h"
+#include "meas/cpu.h"
 #include "meas/wave.h"
 #include "pi/linearity.h"
 #include "pi/slips.h"
-
-namespace {
-
-double cpu_seconds() {
-    double total = 0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        rusage usage{};
-        getrusage(who, &usage);
-        total += usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
-                 usage.ru_stime.tv_usec * 1e-6;
-    }
-    return total;
-}
-
-}  // namespace
 
 int main() {
     try {
@@ -83,7 +68,7 @@ int main() {
         std::printf("monotonic = %d\ncodes = %d\ninl_deg = %.3f\ndivider_slips = %ld\n", monotonic ? 1 : 0, codes,
                     inl_deg, pi::divider_slips(windows));
         std::printf("latch_lead_ps = %.3f\n", instants.lead_ps);
-        std::printf("bench_cpu_s = %.1f\n", cpu_seconds());
+        std::printf("bench_cpu_s = %.1f\n", meas::cpu_seconds());
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "pi: %s\n", error.what());
