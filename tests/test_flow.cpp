@@ -155,3 +155,15 @@ TEST(flow, run_corners_disagree) {
     folders.logs = cases + "run/logs_disagree";
     ASSERT_ANY_THROW(flow::read_run(folders)) << "worst setup in the metrics differs from both corners";
 }
+
+// DERATE BEFORE PLACEMENT
+TEST(flow, planned_derate_known_answer) {
+    ASSERT_TRUE(near(flow::planned_derate_pct(run_case("run")), 3.0)) << "derate from the floorplan SDC";
+    ASSERT_TRUE(near(flow::planned_derate_pct(run_case("run_no_net")), 0)) << "nets not derated";
+}
+
+TEST(flow, planned_derate_missing) {
+    flow::RunFolders folders = run_case("run");
+    folders.results = cases + "run/no_results";
+    ASSERT_ANY_THROW(flow::planned_derate_pct(folders)) << "no floorplan SDC";
+}

@@ -7,6 +7,18 @@
 #include "flow/reports.h"
 #include "meas/cpu.h"
 
+namespace {
+
+void run_flow(const std::filesystem::path& work, const std::filesystem::path& log, const std::string& target) {
+    std::string command =
+        "WORK_HOME='" + work.string() + "' bash flow/run.sh " + target + " >> '" + log.string() + "' 2>&1";
+    int status = std::system(command.c_str());
+    if (status != 0)
+        throw std::runtime_error("the flow failed (status " + std::to_string(status) + "), see " + log.string());
+}
+
+}  // namespace
+
 int main() {
     try {
         double start = meas::cpu_seconds();
@@ -15,16 +27,32 @@ int main() {
         std::filesystem::path work = run / "flow";
         std::filesystem::path log = run / "flow.log";
 
-        // FLOW
+        // FLOORPLAN
         // The flow starts from an empty folder on every run, so make never finds an old result.
         std::filesystem::remove_all(work);
+        std::filesystem::remove(log);
         std::filesystem::create_directories(run);
-        std::string command = "WORK_HOME='" + work.string() + "' bash flow/run.sh > '" + log.string() + "' 2>&1";
-        int status = std::system(command.c_str());
-        if (status != 0) throw std::runtime_error("the flow failed (status " + std::to_string(status) + "), see " + log.string());
+        flow::RunFolders folders = flow::run_folders(work.string());
+        run_flow(work, log, "floorplan");
+
+        // Every later step times with the SDC written here. When a delay kind carries no derate, the
+        // slacks of the routed logic would mean nothing, so the run stops with the derate alone
+        // instead of routing for half an hour.
+        double planned_derate = flow::planned_derate_pct(folders);
+        if (planned_derate <= 0) {
+            std::printf("derate_pct = %.2f\n", planned_derate);
+            std::printf("flow: stopped after floorplan, a delay kind in 2_floorplan.sdc is not derated\n");
+            std::printf("bench_cpu_s = %.1f\n", meas::cpu_seconds() - start);
+            return 0;
+        }
+
+        // PLACE, ROUTE AND FINISH
+        run_flow(work, log, "");
 
         // FIGURES
-        flow::Figures figures = flow::read_run(flow::run_folders(work.string()));
+        flow::Figures figures = flow::read_run(folders);
+        if (figures.derate_pct != planned_derate)
+            throw std::runtime_error("the final SDC's derate differs from the floorplan's");
         std::printf("drc = %ld\n", figures.drc);
         std::printf("design_rule_violations = %ld\n", figures.design_rules);
         std::printf("violations = %ld\n", figures.violations);

@@ -273,4 +273,10 @@ Figures read_run(const RunFolders& folders) {
     return figures;
 }
 
+double planned_derate_pct(const RunFolders& folders) {
+    std::string sdc_path = folders.results + "/2_floorplan.sdc";
+    std::ifstream sdc = open(sdc_path);
+    return derate_pct(sdc, sdc_path);
+}
+
 }  // namespace flow

@@ -41,4 +41,7 @@ struct RunFolders {
 RunFolders run_folders(const std::string& work_home);
 Figures read_run(const RunFolders& folders);
 
+// Derate of the SDC that the floorplan step writes, before any placement or routing.
+double planned_derate_pct(const RunFolders& folders);
+
 }  // namespace flow
