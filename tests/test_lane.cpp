@@ -140,6 +140,12 @@ TEST(lane, pwl_text_format) {
     ASSERT_TRUE(text == "PWL( 0.000000e+00 0.350000 1.000000e-12 0.500000 )") << text;
 }
 
+TEST(lane, pwl_function_format) {
+    std::string text = lane::pwl_function({{0.0, 0.35}, {1e-12, 0.5}});
+    ASSERT_TRUE(text == "V = pwl(time, 0.000000e+00, 0.350000, 1.000000e-12, 0.500000)") << text;
+    ASSERT_ANY_THROW(lane::pwl_function({})) << "no corners";
+}
+
 // INTERPOLATOR DECODE
 static int ones(const lane::PiLines& lines) {
     int count = 0;

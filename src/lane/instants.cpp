@@ -74,6 +74,10 @@ std::string clock_path_loads(const std::string& data_inputs) {
 }
 
 // CODE WALK
+static double walk_step(const Corner& corner) {
+    return corner.name.rfind("ff", 0) == 0 ? walk_max_step_fast : walk_max_step;
+}
+
 std::string walk_deck(const Corner& corner) {
     std::vector<CodeStep> steps;
     for (int index = 1; index <= pi_code_count; ++index)
@@ -93,7 +97,7 @@ std::string walk_deck(const Corner& corner) {
          << "* CLOCK PATH AND SAMPLERS\n"
          << clock_path_loads("dinp dinn") << pi_walk_controls(0, steps, corner.vdd)
          << ".control\n"
-         << "tran 1p " << fmt("%.4e", stop) << " 0 " << fmt("%.1e", walk_max_step) << "\n"
+         << "tran 1p " << fmt("%.4e", stop) << " 0 " << fmt("%.1e", walk_step(corner)) << "\n"
          << "let data_clock = v(ckdp) - v(ckdn)\n"
          << "let error_clock = v(ckep) - v(cken)\n"
          << "let latch_in = v(dinp) - v(dinn)\n"

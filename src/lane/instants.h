@@ -42,8 +42,11 @@ constexpr double walk_hold = 3 * clock_period;
 constexpr double settle_time = 100e-12;
 constexpr double settle_tolerance = 0.2e-12;   // between the last two periods of a hold
 constexpr double closure_tolerance = 0.5e-12;
-// A 4 ps step moves the crossings 0.08 ps against a 2 ps step and costs less than half.
-constexpr double walk_max_step = 4e-12;
+// A 6 ps step moved no sampling instant by more than 0.19 ps against 4 ps at tt and costs about
+// a quarter less. At ff_cold with the wire load doubled it collapsed 0.27 ns in, so the fast
+// corners keep 4 ps.
+constexpr double walk_max_step_fast = 4e-12;
+constexpr double walk_max_step = 6e-12;
 
 // The data demultiplexer samples a 16 Gb/s 1010 pattern through the data buffer during the
 // walk. Its zero crossings stay on whole UIs while the clock moves 1.95 ps a code, so the

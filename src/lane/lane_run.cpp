@@ -95,8 +95,10 @@ std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneSt
     deck << deck_head(corner, step_load ? "lane PRBS7 with the step load" : "lane PRBS7", true)
          << supply(step_load) << clocks()
          << "* DRIVER\n"
-         << "Vdp dp_s 0 " << pwl_text(nrz_leg(stimulus.bits, stimulus.start, ui, edge, driver_common, driver_swing, 1)) << "\n"
-         << "Vdn dn_s 0 " << pwl_text(nrz_leg(stimulus.bits, stimulus.start, ui, edge, driver_common, driver_swing, -1)) << "\n"
+         << "Bdp dp_s 0 " << pwl_function(nrz_leg(stimulus.bits, stimulus.start, ui, edge, driver_common, driver_swing, 1))
+         << "\n"
+         << "Bdn dn_s 0 " << pwl_function(nrz_leg(stimulus.bits, stimulus.start, ui, edge, driver_common, driver_swing, -1))
+         << "\n"
          << "Rdp dp_s drv_p 50\nRdn dn_s drv_n 50\n"
          << "Xchannel drv_p drv_n rxp rxn channel\n"
          << "* LANE\n"

@@ -38,6 +38,17 @@ std::string pwl_text(const Pwl& corners) {
     return text + " )";
 }
 
+std::string pwl_function(const Pwl& corners) {
+    if (corners.empty()) throw std::runtime_error("pwl_function: no corners");
+    std::string text = "V = pwl(time";
+    char item[64];
+    for (const auto& corner : corners) {
+        std::snprintf(item, sizeof item, ", %.6e, %.6f", corner.first, corner.second);
+        text += item;
+    }
+    return text + ")";
+}
+
 PiLines pi_decode(int code) {
     if (code < 0 || code > 63) throw std::runtime_error("pi_decode: code outside 0..63");
     int quadrant = code / 16;

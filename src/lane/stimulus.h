@@ -17,6 +17,11 @@ Pwl nrz_leg(const std::vector<int>& bits, double start, double ui, double edge, 
 // ngspice PWL text, one corner a pair.
 std::string pwl_text(const Pwl& corners);
 
+// The same corners as the value of a B source. A PWL source stops the time step at each of its
+// corners, and a long NRZ leg then costs about a seventh of a lane deck's time points. Inside a
+// B source they set no breakpoint, and the step control follows the edges alone.
+std::string pwl_function(const Pwl& corners);
+
 // INTERPOLATOR DECODE
 struct PiLines {
     int units[16];  // u0..u15, thermometer: the first n lines high give the Q pair n units

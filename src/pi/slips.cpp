@@ -66,7 +66,7 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
         deck << "Cw_" << net << " " << net << " 0 {cwire}\n";
     deck << lane::pi_walk_controls(plan.first_code, plan.steps, corner.vdd)
          << ".control\n"
-         << "tran 1p " << lane::fmt("%.4e", plan.stop) << " 0 " << lane::fmt("%.1e", lane::walk_max_step) << "\n"
+         << "tran 1p " << lane::fmt("%.4e", plan.stop) << " 0 " << lane::fmt("%.1e", slip_max_step) << "\n"
          << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
          << "wrdata slips.txt ck8 ck4 clk_2g\n"
          << "echo ANALYSIS DONE\n"

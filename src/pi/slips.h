@@ -18,6 +18,9 @@ constexpr double step_spacing = 125e-12;
 constexpr double segment_pitch = 1.0e-9;
 constexpr double jump_settle = 0.5e-9;
 constexpr double count_window = 1.0e-9;   // two clk_2g periods
+// The skewed walk at ff_cold stopped at a 6 ps step (Timestep too small), so the slip decks
+// keep 4 ps.
+constexpr double slip_max_step = 4e-12;
 
 struct Segment {
     int boundary;          // code below the boundary step
