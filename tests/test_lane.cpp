@@ -90,6 +90,13 @@ TEST(lane, nodesets_ahead_of_control) {
     ASSERT_ANY_THROW(lane::with_nodesets("* lane\nR1 a 0 1k\n.end\n", {{"a", 0.5}})) << "no control block";
 }
 
+TEST(lane, transient_op_off_first_in_control) {
+    std::string deck = "* lane\nR1 a 0 1k\n.control\nop\n.endc\n.end\n";
+    ASSERT_TRUE(lane::without_transient_op(deck) == "* lane\nR1 a 0 1k\n.control\noptran 1 1 1 0 1e-6 0\nop\n.endc\n.end\n")
+            << "optran ahead of the first analysis";
+    ASSERT_ANY_THROW(lane::without_transient_op("* lane\nR1 a 0 1k\n.end\n")) << "no control block";
+}
+
 // NRZ LEGS
 TEST(lane, leg_levels_and_edges) {
     auto corners = lane::nrz_leg({1, 0, 0, 1}, 100e-12, 62.5e-12, 15e-12, 0.35, 0.15, 1);

@@ -32,11 +32,21 @@ Corner corner_from_env() {
     return corner;
 }
 
+std::string without_transient_op(const std::string& deck) {
+    size_t control = deck.find("\n.control\n");
+    if (control == std::string::npos) throw std::runtime_error("transient op: the deck has no control block");
+    size_t after = control + std::string("\n.control\n").size();
+    return deck.substr(0, after) + "optran 1 1 1 0 1e-6 0\n" + deck.substr(after);
+}
+
+// ngspice's last fallback for an operating point, a transient from zero, never reached this
+// lane's point and cost a failing deck up to 45 CPU s before the temperature walk, which finds
+// the point in seconds. Every batch deck runs without it.
 static void write_deck(const std::string& dir, const std::string& name, const std::string& deck) {
     std::string deck_path = dir + "/" + name + ".sp";
     std::ofstream out(deck_path);
     if (!out) throw std::runtime_error("cannot write " + deck_path);
-    out << deck;
+    out << without_transient_op(deck);
 }
 
 static void check_log(const std::string& dir, const std::string& name) {

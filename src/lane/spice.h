@@ -47,6 +47,10 @@ std::string with_shunts(const std::string& deck, double ohms);
 // The deck with a .nodeset for each node, placed ahead of its control block.
 std::string with_nodesets(const std::string& deck, const std::map<std::string, double>& nodes);
 
+// The deck with ngspice's transient operating point switched off at the head of its control
+// block. Throws when the deck has no control block.
+std::string without_transient_op(const std::string& deck);
+
 // Parallel ngspice runs for the searches: LANE_JOBS if set, else 4, never above the cores.
 int search_jobs();
 
