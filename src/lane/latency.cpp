@@ -30,10 +30,6 @@ int latency_code(const std::vector<double>& even_ps, const std::vector<double>& 
     return best;
 }
 
-static double latency_step(const Corner& corner) {
-    return corner.name.rfind("ff", 0) == 0 ? latency_max_step_fast : latency_max_step;
-}
-
 std::string latency_deck(const Corner& corner, int pi_code) {
     double common = corner.vdd - 0.15;
     std::vector<int> step{1};
@@ -73,7 +69,7 @@ std::string latency_deck(const Corner& corner, int pi_code) {
     deck << "* RESET STATE\n"
          << ".ic v(de)=0 v(do)=0 v(ck8)=0\n"
          << ".control\n"
-         << "tran 1p " << fmt("%.4e", latency_stop) << " 0 " << fmt("%.1e", latency_step(corner)) << "\n"
+         << "tran 1p " << fmt("%.4e", latency_stop) << " 0 " << fmt("%.1e", latency_max_step) << "\n"
          << "let clock = v(ckdp) - v(ckdn)\n"
          << "let data = v(dinp) - v(dinn)\n"
          << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"

@@ -15,10 +15,9 @@ constexpr double step_time = 0.69e-9;
 constexpr double latency_stop = 2.3e-9;        // three clk_2g cycles after the step
 constexpr double step_swing = 0.05;            // a leg, 100 mV differential
 constexpr double step_source = 120;            // ohm
-// At 4 ps the time step collapsed at the package node at ff_cold, 0.16 ns after the data step.
-// The other corners ran at 6 ps in a third less CPU.
-constexpr double latency_max_step_fast = 3e-12;
-constexpr double latency_max_step = 6e-12;
+// At 4 ps the time step collapsed at the package node at ff_cold, 0.16 ns after the data step,
+// and at 6 ps at ss_cold with the wire load doubled.
+constexpr double latency_max_step = 3e-12;
 constexpr double clear_margin = 10e-12;        // least distance of the step from an instant
 
 std::string latency_deck(const Corner& corner, int pi_code);

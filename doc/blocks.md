@@ -265,3 +265,11 @@ The AC sweeps and two short pulses replace a transient walk of both copies throu
 | blocks_cpu_s, tables_cpu_s | 218.3, 27.9 | 152.8, 19.6 |
 
 On the shared machine the same deck varies by about a third from run to run (the walk at tt took 126 to 156 s in the benches of that commit). A deck whose operating point fails runs again from a temperature walk, which at ss_cold cost the AC deck 53 s before its 8 s run.
+
+Since then the block set and the lane decks are cheaper in three ways, none of which changes what a deck holds:
+
+- The walk takes a 6 ps largest step, and 4 ps at ff_cold, where a 6 ps walk collapsed with the wire load doubled. The latency deck keeps 3 ps, because at 6 ps it collapsed at ss_cold with the wire load doubled.
+- Every batch deck switches off ngspice's transient operating point (optran), the last of its fallbacks. On the AC deck at ss_cold the failing first try took 58.8 CPU s with it and 15.8 s without, and the temperature walk that follows took 2.8 s.
+- The driver legs of the lane decks are B sources, whose corners set no time-step breakpoints. In the first 3 ns of the lane deck at tt this gave 760 time points against 894 and 100.8 CPU s against 117.6, and the latch input moved by 0.97 mV at most.
+
+The model bench at ss_cold gave blocks_cpu_s 143.5 and bench_cpu_s 226.3, and at ss_hot 160.3 and 223.9, against 328.3 and 416.7, and 274.1 and 362.1, in the clean-clone run of commit 54e02bc (`signoff sim signoff/lane.toml model`, commit d0536c1, schematic). The lock, margin and drift rows came out the same except the lock time at ss_hot (1346 words against 1396).

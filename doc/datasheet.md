@@ -38,7 +38,7 @@ The lane and lane_load benches measure the blocks at their corner, write the mod
 
 The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.04 to 0.13 ps at every corner. The figures come from the clean-clone sign-off run of commit 54e02bc, except the step-load runs at ss_hot, which stopped there on the delay measurement at the deck's end (doc/failures.md, Lane-to-logic timing) and come from `signoff sim signoff/lane.toml lane_load --corner ss_hot` at commit 6fa63ba, schematic.
 
-The deserialisers' shift registers are kit latch pairs on ck8. With kit flip-flops there the lane made 27 errors in 127 bits at ss_hot with an open eye, because a flip-flop's clock to output stretched past a short ck8 high phase (doc/failures.md, Deserialiser at ss_hot). The whole-lane deck runs with a 3 ps maximum step at ff_cold and 4 ps elsewhere, on 184 driven bits.
+The deserialisers' shift registers are kit latch pairs on ck8. With kit flip-flops there the lane made 27 errors in 127 bits at ss_hot with an open eye, because a flip-flop's clock to output stretched past a short ck8 high phase (doc/failures.md, Deserialiser at ss_hot). The whole-lane deck runs with a 3 ps maximum step at ff_cold and 4 ps elsewhere, on 184 driven bits, with the driver legs as B sources whose corners set no time-step breakpoints.
 
 ## Training on the model
 

@@ -225,6 +225,15 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 
 These benches and the pi fault's rerun at four corners come to about 155 CPU minutes, so with the offset bench (about 60), cosim (30 or more), the flow and its fault (20 to 30) and the small benches, CI lands near 280 CPU minutes against 190. The walk (84 to 156 s a run, 23 runs in CI with the pi fault) and the lane decks (364 to 525 s, 10 runs) are the largest items left. A 6 ps largest step in the walk cut it from about 176 to 105 CPU s at tt and moved no sampling instant by more than 0.19 ps (settling 0.097 ps against 0.2), but it was not adopted because it was not run at the other corners, where a long step has collapsed the time step before.
 - **Attempt 5: a 6 ps largest step in the interpolator walks (not landed).** The code walk at tt took about 105 CPU s with a 6 ps largest step against 176 s with 4 ps, and no instant moved by more than 0.19 ps. On the merged tree with that step (pi bench, schematic, one run a corner) the walks were monotonic with 0 slips and 1.78 to 2.14 degrees of INL at tt, ss_hot and ss_cold, but at ff_cold the skewed slip walk stopped with "Timestep too small" on the package node at 232 ps, so the pi rows read not measured there. The step stays at 4 ps.
+- **Attempt 6: cheaper decks by method and a flow fault that stops at the floorplan.** The lane deck takes about 4 Newton iterations a time point, and almost every step is set by the 4 ps largest step or by a corner of the PWL driver. These were tried, each on the decks of the clean-clone run of commit 54e02bc:
+  - A 6 ps largest step in the lane deck stopped with "Timestep too small" at the package node at tt (2.2 ns in), and at ff_cold with trapezoidal (0.30 ns) and Gear integration (0.11 ns). Where it ran it took twice the Newton iterations a point, so it saved only about a sixth. Not taken.
+  - A 4 ps step at ff_cold in place of 3 ps stopped at 0.185 ns in both lane benches. Adding 100 fF at either package node did not move the failure. The fast corner keeps 3 ps.
+  - The driver legs as B sources with a pwl() value set no breakpoints. In the first 3 ns at tt the deck took 760 time points against 894 and 100.8 CPU s against 117.6, and the latch input moved by 0.97 mV at most (rms 0.23 mV). Taken.
+  - A 6 ps step in the code walk ran at tt, ss_hot and ss_cold at both wire loads and at ff_cold, but collapsed at ff_cold with the wire load doubled 0.27 ns in. Taken off the fast corner. The walk's control lines as B sources collapsed at tt 19.5 ns in. Not taken.
+  - A shorter hold in the walk (2.5 clock periods, crossings from 50 ps after a step) cut the pi bench further, but the settling between the last two periods reached 0.141 ps at ss_cold against the 0.2 ps allowed and the odd latch's decision lead at ff_cold moved by 0.55 ps, so it was not taken.
+  - The latency deck ran at 6 ps at tt, ss_hot and ss_cold (27.5 CPU s against 42.9 at tt) and collapsed at ff_cold. Taken off the fast corner at first, it then collapsed in the step-load bench at ss_cold with the wire load doubled (0.41 ns in), so it stays at 3 ps.
+  - ngspice's transient operating point, its last fallback, never reached the lane's point. Without it the failing first try of the AC deck at ss_cold took 15.8 CPU s against 58.8, before the temperature walk of 2.8 s. Every batch deck now switches it off (doc/blocks.md, Benches).
+  - The flow bench reads the derate from the floorplan's SDC and stops there when a delay kind has none (doc/flow.md, Bench), so the flow fault's rerun took 95.9 CPU s against about 1750.
 
 ## Trained-lane repairs of the logic
 

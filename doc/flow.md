@@ -58,10 +58,12 @@ The host must take reg_rdata on the second clk_2g rise after it sets reg_addr. A
 
 The flow bench (`signoff sim signoff/lane.toml flow`, no corners) removes its flow folder, runs flow/run.sh with WORK_HOME in its run folder and reads the reports with src/flow/reports.cpp. A missing report, a missing corner section or a number that does not parse stops the bench with a message.
 
+The bench runs the flow in two makes. The first ends at the floorplan, whose SDC (2_floorplan.sdc) every later step times with. When a delay kind there carries no derate, the bench prints derate_pct from it and stops, because the slacks of a layout routed without the derate would mean nothing and the route takes half an hour. The other rows then read not measured. Otherwise the second make runs the rest of the flow, and the final SDC must give the same derate as the floorplan's.
+
 | Figure | Source |
 |---|---|
 | violations | violations in 5_route_drc.rpt, plus the max slew, max capacitance and max fanout counts in 6_report.json |
-| derate_pct | the least derate of set_timing_derate in 6_final.sdc over early and late, cells and nets |
+| derate_pct | the least derate of set_timing_derate in 6_final.sdc over early and late, cells and nets (2_floorplan.sdc when the run stops there) |
 | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | the corner sections that flow/final_slack.tcl appends to 6_finish.rpt, whose worst must match the worst slack in 6_report.json |
 | cells, area_um2 | instance count and area in 6_report.json |
 | bench_cpu_s | CPU of the bench and the whole flow |
@@ -118,6 +120,8 @@ The flow is therefore about 2.5 times the 12 CPU minutes aimed at for it. A spar
 ## Fault
 
 tests/faults/flow_derate_cells_only.patch sets the derate on cell delays only, a slip that times net delays without the derate at both corners. It is entered in signoff/lane.toml as flow_derate_cells_only and must fail flow_derate. In a copy of commit db5b64b with the patch applied, in a folder with capital letters, the flow bench completed the flow with 0 violations and every slack positive (setup 0.0436 and 0.1462 ns, hold 0.0614 and 0.0193 ns at the slow and fast corners), and derate_pct read back 0, so flow_derate missed and the other five rows were met. That run took 1891.5 CPU s.
+
+The bench now stops such a run after the floorplan. With the patch on a clone of commit 6080a93, the bench printed derate_pct = 0.00 and bench_cpu_s = 95.9 (user and system time of the whole run 96 s), so the fault rerun costs a twentieth of a full flow.
 
 ## Layout
 
