@@ -28,25 +28,21 @@ Pwl nrz_leg(const std::vector<int>& bits, double start, double ui, double edge, 
     return corners;
 }
 
-std::string pwl_text(const Pwl& corners) {
-    std::string text = "PWL(";
+static std::string corner_list(const Pwl& corners, const char* format) {
+    std::string text;
     char item[64];
     for (const auto& corner : corners) {
-        std::snprintf(item, sizeof item, " %.6e %.6f", corner.first, corner.second);
+        std::snprintf(item, sizeof item, format, corner.first, corner.second);
         text += item;
     }
-    return text + " )";
+    return text;
 }
+
+std::string pwl_text(const Pwl& corners) { return "PWL(" + corner_list(corners, " %.6e %.6f") + " )"; }
 
 std::string pwl_function(const Pwl& corners) {
     if (corners.empty()) throw std::runtime_error("pwl_function: no corners");
-    std::string text = "V = pwl(time";
-    char item[64];
-    for (const auto& corner : corners) {
-        std::snprintf(item, sizeof item, ", %.6e, %.6f", corner.first, corner.second);
-        text += item;
-    }
-    return text + ")";
+    return "V = pwl(time" + corner_list(corners, ", %.6e, %.6f") + ")";
 }
 
 PiLines pi_decode(int code) {
