@@ -34,11 +34,20 @@ export PLACE_DENSITY     = 0.50
 # the tree builder then skips that clock (CTS-0105).
 export BUFFER_PORTS_ARGS = -inputs
 
+# The stock repair gives each of the 1008 flops' unused set or reset pins a tie cell of its own.
+# Those that global placement puts in one 5 um square are merged onto one tie.
+export POST_GLOBAL_PLACE_TCL = $(FLOW_DIR)/tie_merge.tcl
+
 # REPAIR
 # Routed parasitics cost the PRBS error count about 30 ps against the estimate after placement,
 # so setup is repaired with a margin before routing.
 export SETUP_SLACK_MARGIN = 40
 export HOLD_SLACK_MARGIN  = 20
+
+# ROUTING
+# Global routing has already made the pin access points, so the detailed router takes them as
+# they are. DETAILED_ROUTE_ARGS replaces the flow's own arguments, which are repeated here.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_slack.tcl
