@@ -257,7 +257,11 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **Attempt 5: shared tie cells.** The repair_tie_fanout of this OpenROAD takes -max_fanout, but on the synthesised netlist with -max_fanout 8 it still placed 981 tie cells, one a load, and TIE_SEPARATION only moves them further out. Sharing would need a script of our own after placement, which has not been written. The reset style of the RTL stays.
 - **Attempt 6: one thread outside the routers.** On two threads the floorplan, placement and clock-tree steps ran at 119 to 184% CPU with several times the system time of a one-thread run (floorplan 49 against 28 CPU s, global placement 44 against 28), so flow/run.sh was split to run them and the final report on one thread and routing on two. The flow bench of commit 0766377 met all six rows (0 violations, derate 5%, setup 0.0404 and 0.1514 ns, hold 0.0546 and 0.0187 ns at the slow and fast corners) but took 2183.6 CPU s. The steps before routing fell from 268 to 232 s, but one-thread placement gave a different layout. With the fault's constraints on both, the hold repair after the tree started from -99.9 ps against -83.7 ps on two threads, and the bench run's routed logic had 8745 cells against 8387, and global and detailed routing took 307 and 1559 s. The split was taken out again. The machine was also running another flow at the time, so part of the rise may be load.
 - **Attempt 7: pin access done once.** The detailed router run by hand with -no_pin_access on 5_1_grt.odb of the bench run of 0766377 (two threads, trial outside the flow) started routing at once on the access points that global routing had stored, and its first two passes met 1607 and 120 violations in 499 and 453 CPU s, the same counts as the bench's own passes (531 and 518 s) after 178 s of pin access. The trial ended after two passes (-droute_end_iter 1). Whether the later passes reach 0 with access points made before the repairs in global routing has not been run, so the flow does not use it yet (it would go in DETAILED_ROUTE_ARGS, which replaces the flow's default arguments).
-- **Still open.** Every setting tried keeps two full detailed-routing passes of 7 to 9 CPU minutes each, so none comes near the 12 CPU minutes aimed at. The next steps are a whole flow bench with pin access done once and a tie-sharing script after placement.
+- **Attempt 8: ties split by instance name.** Trial flows A to C ran the whole flow outside the bench on commit a37fb81 with the change given to make, two threads each, two at a time beside other jobs. A stock trial of the same commit (base) gave 8730 cells, 39698 um of global-routing wire, 106 CPU s of pin access in global routing and 124 s in the detailed router, and passes of 1602 violations in 470 s, 147 in 449 s, 53 in 163 s and three short passes to 0 in 154 s (steps 22, 43, 83, 79, 172 and 1386 CPU s from synthesis to detailed routing, 1876 CPU s in all). Synthesis leaves one TIEHIx1 on all 1011 constant pins (944 SETN, 64 RESETN and 3 D). Trial A skipped the stock repair and split that net at the floorplan into 64 ties of at most 16 loads, sorted by instance name. It gave 7776 cells, but 41912 um of wire and passes of 1739 violations in 528 s, 203 in 513 s and 73 in 253 s before the short passes (133 and 140 CPU s of pin access, 2262 CPU s in all). The loads that share a name prefix lie far apart after placement, so the name is a poor guide to place. Not kept.
+- **Attempt 9: ties merged by placement square.** Trial A2 keeps the stock repair and, after global placement, merges the ties of each 5 um square onto the one nearest their centre, at most 16 loads a tie (flow/tie_merge.tcl). The first run stopped in global placement, because the placement stage clears TIEHI_CELL_AND_PORT from the environment, so the script now finds ties by their LEF class. The run left 104 ties and 7822 cells, 40414 um of wire, 108 and 114 CPU s of pin access, and passes of 1630 violations in 419 s, 106 in 512 s and 65 in 152 s, after which one guides-tile pass of 50 s reached 0 without the stubborn-tile pass (steps 23, 58, 83, 94, 169 and 1274 CPU s, 1798 CPU s in all). No slew, capacitance or fanout violation appeared in 6_report.json, and every slack stayed positive (setup 37.1 and 118.3 ps, hold 59.9 and 19.7 ps at the slow and fast corners). Kept.
+- **Attempt 10: pin access done once, whole flow.** Trial B gave DETAILED_ROUTE_ARGS the flow's own arguments (-droute_end_iter 64 -verbose 1 -drc_report_iter_step 5) and -no_pin_access. The detailed router skipped its pin access and then met exactly the counts of the stock trial (1602, 147, 53, 1, 1, 0) on the same layout, ending at 0 violations with every slack as in the stock trial. Its passes took 496, 470, 213 and 197 s because the machine was busier, so its total of 2018 CPU s says less than the pin access saved (124 to 144 CPU s). Kept.
+- **Attempt 11: both.** Trial C, with the tie merge and -no_pin_access, gave the layout of A2 and its counts (1630, 106, 65, 0) in 489, 493, 130 and 37 s, with no pin access in the detailed router, 1787 CPU s in all. Both settings are now in flow/config.mk. The flow bench of commit 6d16df3 met all six rows (0 violations, derate 5%, setup 0.0371 and 0.1183 ns, hold 0.0599 and 0.0197 ns at the slow and fast corners) at 7822 cells and took 1682.8 CPU s, with 269 s in global routing and 1023 s in detailed routing.
+- **Still open.** The first two detailed-routing passes still take 14 to 17 CPU minutes between them in every run, so the flow remains about 2.3 times the 12 CPU minutes aimed at for it. CPU figures on this machine move by up to about 20% with load, as trial C and the bench run show for the same layout.
 
 ## Lane-to-logic timing
 

@@ -1,6 +1,6 @@
 # Logic flow
 
-The training logic (top lane_logic) goes through the stock OpenROAD flow for asap7, from synthesis to a routed GDS, with the platform's own scripts and one hook of ours that only adds to the final report. flow/run.sh runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow` from the project root, and any make target of the flow can be passed on (`flow/run.sh synth`). The flow bench runs the same script in an empty folder of its own run and reads the flow's final reports. Every figure below comes from the flow's routed layout of the logic, never from a simulation.
+The training logic (top lane_logic) goes through the stock OpenROAD flow for asap7, from synthesis to a routed GDS, with the platform's own scripts and two hooks of ours, one that merges tie cells after global placement and one that only adds to the final report. flow/run.sh runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow` from the project root, and any make target of the flow can be passed on (`flow/run.sh synth`). The flow bench runs the same script in an empty folder of its own run and reads the flow's final reports. Every figure below comes from the flow's routed layout of the logic, never from a simulation.
 
 ## Settings
 
@@ -13,10 +13,20 @@ The training logic (top lane_logic) goes through the stock OpenROAD flow for asa
 | ADDER_MAP_FILE | empty | the kit's full-adder cells made the PRBS error count a ripple chain that missed setup |
 | CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.50 | at 50% and 0.60 the detailed router took about 4 minutes a pass |
 | BUFFER_PORTS_ARGS | -inputs | a buffer on the clk_word output sits on the word clock's net, and the tree builder then skips that clock |
+| POST_GLOBAL_PLACE_TCL | flow/tie_merge.tcl | merges the tie cells of each 5 um square onto one, at most 16 loads a tie (Tie cells, below) |
+| DETAILED_ROUTE_ARGS | the flow's own arguments (-droute_end_iter 64 -verbose 1 -drc_report_iter_step 5) and -no_pin_access | the detailed router takes the pin access points that global routing has already made, which saves its own pin access of about 2 CPU minutes |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 40 ps, 20 ps | routed parasitics cost the longest word-clock path about 30 ps after the repair before routing |
 | POST_FINAL_REPORT_TCL | flow/final_slack.tcl | appends the worst setup and hold slack of each corner to 6_finish.rpt |
 
 The flow's `make lvs` is not run, because the asap7 platform has no CDL_FILE and the target fails as installed. The layout is therefore checked by the router's own DRC only.
+
+## Tie cells
+
+The kit's only flop with an asynchronous reset (DFFASRHQNx1) has both a set and a reset input, so each of the 1008 flops has one of them tied high. Synthesis leaves a single TIEHIx1 on all 1011 constant pins, and the floorplan's stock repair gives each pin a tie of its own. Global placement then puts every tie beside its load.
+
+After global placement, flow/tie_merge.tcl groups the ties by master and by 5 um square of the core, keeps in each group of at most 16 the tie nearest the group's centre, moves the other loads onto it and removes the other ties. Detailed placement fills the gaps. In the bench run below this left 104 ties of 1011, and the repairs after it added none back. The final report shows no slew, capacitance or fanout violation on the tie nets.
+
+A first version split the single tie of synthesis at the floorplan into ties of 16 loads grouped by instance name. Global routing then needed about 2200 um more wire and the detailed router met more violations than with a tie per load (doc/failures.md, Logic flow), so the grouping is taken from placement instead.
 
 ## Word clock
 
@@ -68,59 +78,59 @@ The flow bench (`signoff sim signoff/lane.toml flow`, no corners) removes its fl
 
 ## Results
 
-The figures below come from one `signoff sim signoff/lane.toml flow` of commit db5b64b, on the flow's routed layout of the logic. A second run of the same flow a commit earlier, with only the final report made again by hand, gave the same figures to the last digit, so the flow is repeatable on this machine.
+The figures below come from one `signoff sim signoff/lane.toml flow` of commit 6d16df3, on the flow's routed layout of the logic. Trial flows of the same settings outside the bench gave the same figures to the last digit, so the flow is repeatable on this machine.
 
 | Figure | Value | Limit |
 |---|---|---|
 | violations (routing DRC, slew, capacitance, fanout) | 0 | 0 |
 | derate_pct | 5.00 | at least 5 |
-| setup_slack_slow_ns | 0.0415 | at least 0 |
-| hold_slack_slow_ns | 0.0608 | at least 0 |
-| setup_slack_fast_ns | 0.1458 | at least 0 |
-| hold_slack_fast_ns | 0.0194 | at least 0 |
+| setup_slack_slow_ns | 0.0371 | at least 0 |
+| hold_slack_slow_ns | 0.0599 | at least 0 |
+| setup_slack_fast_ns | 0.1183 | at least 0 |
+| hold_slack_fast_ns | 0.0197 | at least 0 |
 
 | Design figure | Value |
 |---|---|
-| cells after synthesis | 6867 (969.4 um2, 978 flops) |
-| cells after routing, without fill | 8387 (1062.3 um2), of which 981 tie cells, 412 repair buffers and 78 clock buffers |
-| die | 48.4 um square, 50% utilisation |
+| cells after synthesis | 7147 (1000.7 um2, 1008 flops) |
+| cells after routing, without fill | 7822 (1058.1 um2), of which 104 tie cells |
+| die | 49.2 um square, 48% of the core taken by cells |
+| global-routing wire | 40414 um |
 | worst setup path | clk_2g, slow corner |
 | worst hold path | clk_2g, fast corner |
 
-The tie cells are the unused set inputs of the kit's only flop with an asynchronous reset (DFFASRHQNx1), one for each flop. The hold repair pads the register-port inputs, whose least input delay of 20 ps arrives ahead of the clk_2g tree.
+The hold repair pads the register-port inputs, whose least input delay of 20 ps arrives ahead of the clk_2g tree.
 
-The bench took 1835 CPU s (bench_cpu_s) on two threads of a shared machine, of which the tools took 1809 s:
+The bench took 1682.8 CPU s (bench_cpu_s) on two threads of a shared machine, of which the tools took 1659 s:
 
 | Step | CPU s |
 |---|---|
-| synthesis | 34 |
-| floorplan and power grid | 74 |
-| placement | 112 |
-| clock trees and their repair | 78 |
-| global routing and its repair | 195 |
-| detailed routing | 1236 |
-| fill, merge and final report | 79 |
+| synthesis | 24 |
+| floorplan and power grid | 53 |
+| placement, with the tie merge | 110 |
+| clock trees and their repair | 114 |
+| global routing and its repair | 269 |
+| detailed routing | 1023 |
+| fill, merge and final report | 66 |
 
-Detailed routing takes two thirds of the run. The step logs of the fault run of db5b64b (Fault, below), which routes the same logic with the net derate removed, split it as follows:
+Global routing runs the only pin access of the flow (174 of its 269 CPU s). Detailed routing split as follows:
 
 | Detailed routing | Violations after it | CPU s |
 |---|---|---|
-| pin access | | 165 |
-| first pass | 1608 | 470 |
-| second pass | 119 | 417 |
-| third pass | 33 | 129 |
-| three short passes | 0 | 105 |
+| first pass | 1630 | 405 |
+| second pass | 106 | 425 |
+| third pass | 65 | 126 |
+| guides-tile pass | 0 | 40 |
 
-The second pass costs as much as the first, however few violations the first leaves. Global routing runs a pin access of its own (135 of its 220 CPU s). Most first-pass violations lie on M2.
+The second pass still costs as much as the first. Most first-pass violations lie on M2.
 
-The flow is therefore about 2.5 times the 12 CPU minutes aimed at for it. A sparser core, cell padding, derated M2 and M3 in global routing and one thread outside the routers were tried (doc/failures.md, Logic flow), and none cut the run, so the settings above are those of db5b64b.
+CPU on this machine moves by up to about 20% with the load from other jobs. The same settings in a trial flow outside the bench (trial C of doc/failures.md, Logic flow) took 1787 CPU s against the bench's 1683, for the same layout, and the pin access of global routing alone took 141 s there against 174 s in the bench. The settings were therefore compared on what does not depend on load. The detailed router's own pin access is no longer run (124 to 144 CPU s in the trials of commit a37fb81), and with the ties merged detailed routing ends after its first guides-tile pass, without the guides-tile and stubborn-tile passes that took 123 and 154 CPU s in the two trials with a tie per load. The flow is still about 2.3 times the 12 CPU minutes aimed at for it, because the first two detailed-routing passes take about 14 CPU minutes between them.
 
 ## Fault
 
-tests/faults/flow_derate_cells_only.patch sets the derate on cell delays only, a slip that times net delays without the derate at both corners. It is entered in signoff/lane.toml as flow_derate_cells_only and must fail flow_derate. In a copy of commit db5b64b with the patch applied, in a folder with capital letters, the flow bench completed the flow with 0 violations and every slack positive (setup 0.0436 and 0.1462 ns, hold 0.0614 and 0.0193 ns at the slow and fast corners), and derate_pct read back 0, so flow_derate missed and the other five rows were met. That run took 1891.5 CPU s.
+tests/faults/flow_derate_cells_only.patch sets the derate on cell delays only, a slip that times net delays without the derate at both corners. It is entered in signoff/lane.toml as flow_derate_cells_only and must fail flow_derate. In a copy of commit db5b64b with the patch applied (a tie per load and the router's own pin access), in a folder with capital letters, the flow bench completed the flow with 0 violations and every slack positive (setup 0.0436 and 0.1462 ns, hold 0.0614 and 0.0193 ns at the slow and fast corners), and derate_pct read back 0, so flow_derate missed and the other five rows were met. That run took 1891.5 CPU s.
 
 ## Layout
 
 ![Routed logic, metals M1 to M6](plots/layout_logic.png)
 
-`make plots-layout` draws the routing layers of the flow bench's 6_final.gds with KLayout (headless, through `$PYTHON_EXE`) into doc/plots/layout_logic.png, and runs the bench first if its GDS is missing. The picture above is from the run of db5b64b.
+`make plots-layout` draws the routing layers of the flow bench's 6_final.gds with KLayout (headless, through `$PYTHON_EXE`) into doc/plots/layout_logic.png, and runs the bench first if its GDS is missing. The picture above is from the run of db5b64b, before the ties were merged.
