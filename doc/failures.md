@@ -261,7 +261,7 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **Attempt 9: ties merged by placement square.** Trial A2 keeps the stock repair and, after global placement, merges the ties of each 5 um square onto the one nearest their centre, at most 16 loads a tie (flow/tie_merge.tcl). The first run stopped in global placement, because the placement stage clears TIEHI_CELL_AND_PORT from the environment, so the script now finds ties by their LEF class. The run left 104 ties and 7822 cells, 40414 um of wire, 108 and 114 CPU s of pin access, and passes of 1630 violations in 419 s, 106 in 512 s and 65 in 152 s, after which one guides-tile pass of 50 s reached 0 without the stubborn-tile pass (steps 23, 58, 83, 94, 169 and 1274 CPU s, 1798 CPU s in all). No slew, capacitance or fanout violation appeared in 6_report.json, and every slack stayed positive (setup 37.1 and 118.3 ps, hold 59.9 and 19.7 ps at the slow and fast corners). Kept.
 - **Attempt 10: pin access done once, whole flow.** Trial B gave DETAILED_ROUTE_ARGS the flow's own arguments (-droute_end_iter 64 -verbose 1 -drc_report_iter_step 5) and -no_pin_access. The detailed router skipped its pin access and then met exactly the counts of the stock trial (1602, 147, 53, 1, 1, 0) on the same layout, ending at 0 violations with every slack as in the stock trial. Its passes took 496, 470, 213 and 197 s because the machine was busier, so its total of 2018 CPU s says less than the pin access saved (124 to 144 CPU s). Kept.
 - **Attempt 11: both.** Trial C, with the tie merge and -no_pin_access, gave the layout of A2 and its counts (1630, 106, 65, 0) in 489, 493, 130 and 37 s, with no pin access in the detailed router, 1787 CPU s in all. Both settings are now in flow/config.mk. The flow bench of commit 6d16df3 met all six rows (0 violations, derate 5%, setup 0.0371 and 0.1183 ns, hold 0.0599 and 0.0197 ns at the slow and fast corners) at 7822 cells and took 1682.8 CPU s, with 269 s in global routing and 1023 s in detailed routing.
-- **Attempt 12: other tie groups.** Two trials of commit 6d16df3 changed only the tie merge, run side by side. At most 32 loads in 7 um squares left 52 ties and 7787 cells, and the router met 1741, 125, 48, 1, 1 and 0 violations in 608, 499, 164 and 129 CPU s (the last three passes together), so the stubborn-tile pass came back (1988 CPU s in all). At most 8 loads in 3.5 um squares left 211 ties and 7948 cells and met 1666, 99, 85 and 0 in 592, 476, 150 and 44 s (1842 CPU s in all). Every slack stayed positive in both. Neither beat 16 loads in 5 um squares on the passes, so that setting stays.
+- **Attempt 12: other tie groups.** Two trials of commit 6d16df3 changed only the tie merge, run side by side. At most 32 loads in 7 um squares left 52 ties and 7787 cells, and the router met 1741, 125, 48, 1, 1 and 0 violations in 608, 499, 164 and 129 CPU s (the last three passes together), so the stubborn-tile pass came back (1988 CPU s in all). At most 8 loads in 3.5 um squares left 211 ties and 7948 cells and met 1666, 99, 85 and 0 in 592, 476, 150 and 44 s (1842 CPU s in all). Every slack stayed positive in both. Neither needed fewer passes or less CPU than 16 loads in 5 um squares (trial C, 1787 CPU s), so that setting stays.
 - **Still open.** The first two detailed-routing passes still take 14 to 17 CPU minutes between them in every run, so the flow remains about 2.3 times the 12 CPU minutes aimed at for it. CPU figures on this machine move by up to about 20% with load, as trial C and the bench run show for the same layout.
 
 ## Lane-to-logic timing
