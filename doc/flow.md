@@ -137,4 +137,4 @@ The bench now stops such a run after the floorplan. With the patch on a clone of
 
 ![Routed logic, metals M1 to M6](plots/layout_logic.png)
 
-`make plots-layout` draws the routing layers of the flow bench's 6_final.gds with KLayout (headless, through `$PYTHON_EXE`) into doc/plots/layout_logic.png, and runs the bench first if its GDS is missing. The picture above is from the run of db5b64b, before the ties were merged.
+`make plots-layout` draws the routing layers of the flow bench's 6_final.gds with KLayout (headless, through `$PYTHON_EXE`) into doc/plots/layout_logic.png, and runs the bench first if its GDS is missing. The picture above is from the flow bench of commit d3819a8, with the ties merged (`signoff sim signoff/lane.toml flow`, the flow's own routed layout). That run met the six rows with the same figures as the bench run of 6d16df3 and took 2007 CPU s, with the first two detailed-routing passes at 550 and 603 s against 405 and 425 s there, on a busier machine.
