@@ -31,7 +31,7 @@ set_timing_derate -late -net_delay 1.05
 
 # LANE INPUTS
 # Least and greatest delay from the clk_2g fall to any data or err change in the lane_load bench,
-# over the four corners at both wire loads (60.30 ps at ff_cold, 121.25 ps at ss_hot with the
+# over the four corners at both wire loads (60.30 ps at ff_cold, 121.33 ps at ss_hot with the
 # wire doubled). The lane's high phase runs up to 2.26 ps past the 250 ps of this clock, so the
 # greatest delay carries that too.
 set lane_inputs [get_ports {data[*] err[*]}]

@@ -14,32 +14,32 @@ ck_i, ck_q (8 GHz) ─ clock buffers ─ PI ─ clock buffers ─ both DEMUX clo
 
 ## Results
 
-Every circuit figure comes from schematic simulation in ngspice (nothing is drawn or extracted), and every model figure from the bit-level model on parameters measured on the transistors at the same corner in the same run. The figures are those of the clean-clone `.ci/run` of commit 54e02bc, except the step-load rows at ss_hot, which come from their own lane_load run after the delay measurement was mended (doc/datasheet.md, Sign-off run), and the worst-seed row, which comes from `make worst-seed` on an earlier tree. doc/datasheet.md gives every corner, and signoff/pending lists what is not met yet.
+Every circuit figure comes from schematic simulation in ngspice (nothing is drawn or extracted), and every model figure from the bit-level model on parameters measured on the transistors at the same corner in the same run. The figures are those of the clean-clone `.ci/run` of commit b7d410c (doc/datasheet.md, Sign-off run), except the worst-seed row, which comes from `make worst-seed` on an earlier tree. doc/datasheet.md gives every corner, and signoff/pending lists what is not met yet.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | PRBS7 errors at 16 Gb/s, tt | 0 in 127 compared bits | 0 in at least 127 | lane bench, tt (schematic) |
 | PRBS7 errors with the 2 GHz step load, mission mode | 0 in 127 at every corner | 0 at every corner | lane_load bench (schematic) |
-| Eye at the data-latch input with the step load | 120.1 mVppd and 0.83 UI at ss_hot, 184.3 mVppd and 0.87 UI at ss_cold | at least 50 mVppd and 0.5 UI | lane_load bench (schematic) |
-| Eye with every wire load doubled (0.30 fF), step load | 122.3 mVppd at ss_hot, 184.3 mVppd at ss_cold | at least 40 (stretch) | lane_load bench at cwire 0.30 fF (schematic) |
+| Eye at the data-latch input with the step load | 125.2 mVppd and 0.86 UI at ss_hot, 184.0 mVppd and 0.87 UI at ss_cold | at least 50 mVppd and 0.5 UI | lane_load bench (schematic) |
+| Eye with every wire load doubled (0.30 fF), step load | 126.8 mVppd at ss_hot, 184.1 mVppd at ss_cold | at least 40 (stretch) | lane_load bench at cwire 0.30 fF (schematic) |
 | Worst offset seed on the lane, ss_cold, step load | seed 1011 (do +90.6 mV raw): 0 errors in 127 bits, 201.5 mVppd, 0.80 UI; the bench's 62.5 +-1 ps clock-spacing check misses by 0.23 ps | none in the specification | `make worst-seed` (schematic) |
 | Lane words into the logic under d_cosim, tt | 0 errors in 128 and 160 bits at interpolator codes 48 and 54 of one deck, vote signs equal to the model's (+3 from 7 votes, -1 from 1) | 0, at least 127, equal (own rows) | cosim bench (schematic and RTL) |
 | Energy of the lane, tt | 1.39 pJ/bit (31.7 mA at 0.70 V) | at most 2.5 | lane bench, tt (schematic) |
-| Model eye against the transistor eye | 1.5% at tt, 0.8 to 5.3% at the other corners | at most 20% | lane bench (model and schematic) |
-| Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1348 word clocks at tt, at most 1642 at any corner | at most 4000 | model bench (model) |
+| Model eye against the transistor eye | 2.0% at tt, 0.7 to 5.5% at the other corners | at most 20% | lane bench (model and schematic) |
+| Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1287 word clocks at tt, at most 1642 at any corner | at most 4000 | model bench (model) |
 | PRBS31 in mission mode after lock | 0 errors, at least 1e6 bits in each of 128 runs a corner | 0 | model bench (model) |
 | PRBS31 in mission mode with the front-end gain ramped to 0.85 and 1.15 after the freeze | 0 errors, at least 1e6 bits in each run, at every corner | 0 (own row) | model bench (model) |
 | Margin at 1e-12, estimate with 0.01 UI rms random jitter and 1 mV rms noise, without the loop's own dither | 0.270 UI at tt, 0.212 UI at ff_cold | at least 0.15 (stretch) | model bench (model) |
 | CTLE peaking, least and most | -0.11 and 13.38 dB at ss_hot, -0.14 and 14.92 dB at ss_cold | at most 2, at least 10 | ctle bench (schematic) |
 | Offset residual after calibration, 20 seeds at 12 mV sigma | 10.33 mV at tt (not met, one latch of 80), 7.0 to 9.6 mV at the other corners | at most 10 | offset bench (schematic) |
 | Trim range, error threshold at full code | 70.2 to 96.5 mV; 138.8 to 145.2 mV | at least 60; at least 120 | offset bench (schematic) |
-| Interpolator INL, monotonic, divider slips | 2.0 to 4.4 degrees, yes, 0 | at most 15 degrees, yes, 0 | pi bench (schematic) |
+| Interpolator INL, monotonic, divider slips | 1.8 to 4.4 degrees, yes, 0 | at most 15 degrees, yes, 0 | pi bench (schematic) |
 | Latch pair density | 0.363 to 0.635 of J_pfT | 0.35 to 0.65 | op bench (schematic) |
 | Logic bench, reset test | 0 failures in 18 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
 | Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
-| CPU of the sign-off's bench runs, fault reruns included | 279.6 CPU minutes (not met) | at most 190 | .ci/run's CPU table (doc/datasheet.md, Sign-off run) |
-| Logic through the stock OpenROAD flow, slow and fast corners | 0 violations, 5% derate; setup slack 0.0336 ns (slow) and 0.1190 ns (fast), hold slack 0.0539 ns (slow) and 0.0182 ns (fast); 8730 cells, 1098 um2 | 0, at least 5%, at least 0 | flow bench (the flow's routed layout of the logic, doc/flow.md) |
-| Delay from the clk_2g fall to a data or err change at the logic input, step load | 60.15 ps least (ff_cold) to 121.25 ps greatest (ss_hot with the wire load doubled), taken as the flow's input delays | none in the specification | lane_load bench (schematic, doc/blocks.md) |
+| CPU of the sign-off's bench runs, fault reruns included | 277.0 CPU minutes (not met) | at most 190 | .ci/run's CPU table, clean-clone run of commit b7d410c (doc/datasheet.md, Sign-off run) |
+| Logic through the stock OpenROAD flow, slow and fast corners | 0 violations, 5% derate; setup slack 0.0371 ns (slow) and 0.1183 ns (fast), hold slack 0.0599 ns (slow) and 0.0197 ns (fast); 7822 cells, 1058 um2 | 0, at least 5%, at least 0 | flow bench (the flow's routed layout of the logic, doc/flow.md) |
+| Delay from the clk_2g fall to a data or err change at the logic input, step load | 60.30 ps least (ff_cold) to 121.33 ps greatest (ss_hot with the wire load doubled), taken as the flow's input delays | none in the specification | lane_load bench (schematic, doc/blocks.md) |
 
 The lane's codes come from the real logic training on the model at each corner, never from a search on transistors. A 127-bit run proves no error rate, and the model's margin is an estimate with the noise and jitter it names. The plots in doc/plots are made by make targets from simulations: the channel loss (`make plots-channel`), the eye at tt and at ss_cold with the step load (`make plots-eye`, `make plots-eye-load`), the training trace and the bathtub at tt from the model (`make plots-training`, `make plots-bathtub`), the margin scan with every wire load doubled (`make margins`, which also writes doc/margins.md), the device tables and the routed logic from the flow bench (`make plots-layout`).
 
@@ -52,7 +52,7 @@ make lane     # builds everything and runs the whole lane at the typical corner
 make check    # builds everything and passes the tests
 ```
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. Every model, lane, lane_load and cosim run measures its own block set in its own run folder, and no bench or run takes another's results. The eight CTLE responses come from one .ac sweep through an FFTW transform, scaled for the CTLE's compression and checked against a transient pulse (doc/model.md, Pulse responses). doc/blocks.md (Benches) lists the block decks. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which took 62 minutes on 8 cores and about 280 CPU minutes of bench runs, over the 190 that a 2-core machine can take (doc/datasheet.md, Sign-off run). `make worst-seed`, which CI does not run, takes the offset bench's seed of largest raw offset at ss_cold and runs the step-load lane with that seed's mismatch and trained codes (doc/datasheet.md, Worst offset seed on the lane).
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. Every model, lane, lane_load and cosim run measures its own block set in its own run folder, and no bench or run takes another's results. The eight CTLE responses come from one .ac sweep through an FFTW transform, scaled for the CTLE's compression and checked against a transient pulse (doc/model.md, Pulse responses). doc/blocks.md (Benches) lists the block decks. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which took 53 minutes on 8 cores and 277 CPU minutes of bench runs, over the 190 that a 2-core machine can take (doc/datasheet.md, Sign-off run). `make worst-seed`, which CI does not run, takes the offset bench's seed of largest raw offset at ss_cold and runs the step-load lane with that seed's mismatch and trained codes (doc/datasheet.md, Worst offset seed on the lane).
 
 `make check` runs every unit-test program (GoogleTest, one for each tests/test_*.cpp) and the functional testbench of the logic, and it ends with the single line `check: N passed, N failed`. A skipped or disabled test counts as failed. A case known to fail stays in as a listed miss. It records the test property `listed_miss` with the reason, and it is printed but not counted.
 

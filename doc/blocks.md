@@ -227,7 +227,7 @@ The figures come from the lane_load bench on the schematic (`signoff sim -j 1 si
 | ss_cold | 106.21 | 114.56 | 6 |
 | ff_cold | 61.19 | 64.25 | 0 |
 
-On the merged tree, whose codes moved at ss_hot, ss_cold and ff_cold, the clean-clone sign-off run of commit 54e02bc gave 60.15 to 63.12 ps at ff_cold, 79.39 to 84.78 ps at tt and 104.31 to 112.55 ps at ss_cold (106.30 to 114.64 ps with the wire doubled), and the ss_hot runs of commit 6fa63ba gave 109.31 to 119.07 ps (111.36 to 121.25 ps with the wire doubled), all inside the constraints below.
+On the merged tree, whose codes moved at ss_hot, ss_cold and ff_cold, the clean-clone sign-off run of commit 54e02bc gave 60.15 to 63.12 ps at ff_cold, 79.39 to 84.78 ps at tt and 104.31 to 112.55 ps at ss_cold (106.30 to 114.64 ps with the wire doubled), and the ss_hot runs of commit 6fa63ba gave 109.31 to 119.07 ps (111.36 to 121.25 ps with the wire doubled), all inside the constraints below. The clean-clone run of commit b7d410c, whose interpolator code at ss_hot is one step higher, gave 60.30 to 63.24 ps at ff_cold, 79.38 to 84.75 ps at tt, 104.31 to 112.53 ps at ss_cold (106.33 to 114.63 ps doubled) and 109.37 to 119.12 ps at ss_hot (111.41 to 121.33 ps doubled), still inside them.
 
 The bench also prints clk_to_data_min_line and clk_to_data_max_line, the line of each extreme numbered 0 to 7 for d0..d7 and 8 to 15 for e0..e7. Both extremes fall on data lines at every corner.
 

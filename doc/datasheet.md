@@ -21,22 +21,22 @@ The lane and lane_load benches measure the blocks at their corner, write the mod
 | compared bits, no step load | 127 | 127 | 127 | 127 | at least 127, tt |
 | errors with the step load, mission mode | 0 | 0 | 0 | 0 | 0 |
 | compared bits with the step load | 127 | 127 | 127 | 127 | at least 127 |
-| eye height at the data-latch input, step load (mVppd) | 146.51 | 120.11 | 184.27 | 143.89 | at least 50, slow corners |
-| eye width at the data-latch input, step load (UI) | 0.8400 | 0.8268 | 0.8701 | 0.8095 | at least 0.5, slow corners |
-| eye height with every wire load doubled, step load (mVppd) | | 122.31 | 184.34 | | at least 40, slow corners (stretch) |
-| eye height, no step load (mVppd) | 146.98 | 120.34 | 184.18 | 144.08 |  |
-| model's replay eye height, no step load (mVppd) | 149.25 | 126.70 | 188.47 | 142.99 |  |
-| model against transistors, eye height (%) | 1.54 | 5.28 | 2.33 | 0.76 | at most 20 |
-| energy, no step load (pJ/bit) | 1.3881 | 1.1284 | 1.1463 | 1.7602 | at most 2.5, tt |
-| supply current, no step load (mA) | 31.73 | 27.15 | 27.58 | 38.32 |  |
+| eye height at the data-latch input, step load (mVppd) | 146.22 | 125.24 | 184.03 | 143.68 | at least 50, slow corners |
+| eye width at the data-latch input, step load (UI) | 0.8396 | 0.8598 | 0.8696 | 0.8091 | at least 0.5, slow corners |
+| eye height with every wire load doubled, step load (mVppd) | | 126.81 | 184.08 | | at least 40, slow corners (stretch) |
+| eye height, no step load (mVppd) | 146.63 | 125.27 | 183.52 | 144.04 |  |
+| model's replay eye height, no step load (mVppd) | 149.51 | 132.11 | 188.62 | 142.99 |  |
+| model against transistors, eye height (%) | 1.97 | 5.46 | 2.78 | 0.73 | at most 20 |
+| energy, no step load (pJ/bit) | 1.3882 | 1.1251 | 1.1492 | 1.7602 | at most 2.5, tt |
+| supply current, no step load (mA) | 31.73 | 27.07 | 27.65 | 38.32 |  |
 | least die supply with the step load (V) | 0.6775 | 0.6452 | 0.6448 | 0.7089 |  |
-| CTLE and interpolator codes from the logic | 5, 51 | 5, 52 | 4, 52 | 6, 49 |  |
-| delay from the clk_2g fall to a data or err change, least (ps) | 79.39 | 109.31 | 104.31 | 60.15 |  |
-| delay from the clk_2g fall to a data or err change, greatest (ps) | 84.78 | 119.07 | 112.55 | 63.12 |  |
-| bench CPU seconds, lane | 682.9 | 743.0 | 808.8 | 809.4 |  |
-| bench CPU seconds, lane_load | 677.4 | 549.9 | 760.0 | 816.9 |  |
+| CTLE and interpolator codes from the logic | 5, 51 | 5, 53 | 4, 52 | 6, 49 |  |
+| delay from the clk_2g fall to a data or err change, least (ps) | 79.38 | 109.37 | 104.31 | 60.30 |  |
+| delay from the clk_2g fall to a data or err change, greatest (ps) | 84.75 | 119.12 | 112.53 | 63.24 |  |
+| bench CPU seconds, lane | 656.0 | 751.8 | 742.3 | 916.7 |  |
+| bench CPU seconds, lane_load | 687.4 | 697.8 | 706.4 | 874.1 |  |
 
-The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.04 to 0.13 ps at every corner. The figures come from the clean-clone sign-off run of commit 54e02bc, except the step-load runs at ss_hot, which stopped there on the delay measurement at the deck's end (doc/failures.md, Lane-to-logic timing) and come from `signoff sim signoff/lane.toml lane_load --corner ss_hot` at commit 6fa63ba, schematic.
+The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.04 to 0.23 ps at every corner. The figures come from the clean-clone sign-off run of commit b7d410c. At ss_hot the logic now trains the interpolator one code higher than in the run of commit 54e02bc (53 against 52), because the longer step of the code walk moved the measured instants by up to 0.2 ps, and the eye there is 5 mV taller.
 
 The deserialisers' shift registers are kit latch pairs on ck8. With kit flip-flops there the lane made 27 errors in 127 bits at ss_hot with an open eye, because a flip-flop's clock to output stretched past a short ck8 high phase (doc/failures.md, Deserialiser at ss_hot). The whole-lane deck runs with a 3 ps maximum step at ff_cold and 4 ps elsewhere, on 184 driven bits, with the driver legs as B sources whose corners set no time-step breakpoints.
 
@@ -46,15 +46,15 @@ The model bench trains from reset from each of 64 start phases at +200 and -200 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| lock, worst of 128 runs (word clocks) | 1348 | 1396 | 1561 | 1642 | at most 4000 |
+| lock, worst of 128 runs (word clocks) | 1287 | 1346 | 1493 | 1642 | at most 4000 |
 | start phases at each offset | 64 | 64 | 64 | 64 | 64 |
 | PRBS31 errors in mission mode, all runs | 0 | 0 | 0 | 0 | 0 |
 | PRBS31 bits in mission mode, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
 | PRBS31 errors with the gain ramped to 0.85 and 1.15 after the freeze | 0 | 0 | 0 | 0 | 0 (own row) |
 | PRBS31 bits of the shorter drift run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 (own row) |
-| margin at 1e-12, estimate (UI) | 0.2698 | 0.2855 | 0.2959 | 0.2121 | at least 0.15 (stretch) |
+| margin at 1e-12, estimate (UI) | 0.2699 | 0.2855 | 0.2960 | 0.2121 | at least 0.15 (stretch) |
 | CTLE code from the channel sweep | 5 | 5 | 4 | 6 |  |
-| bench CPU seconds | 321.9 | 362.1 | 416.7 | 343.1 |  |
+| bench CPU seconds | 325.0 | 366.9 | 364.5 | 390.6 |  |
 
 doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
@@ -104,9 +104,9 @@ Each weight of every current DAC is built from unit devices with a draw each on 
 | seeds | 20 | 20 | 20 | 20 | at least 20 |
 | trim range without mismatch, smaller side, codes 8 to 56 (mV) | 85.53 | 96.54 | 73.63 | 70.18 | at least 60 |
 | error threshold at full code from zero input, without mismatch (mV) | 143.60 | 138.83 | 141.13 | 145.16 | at least 120 |
-| the same two over the seeds, least (mV) | 50.78, 85.55 | 42.31, 90.58 | 42.06, 78.74 | 35.05, 76.91 | |
+| the same two over the seeds, least (mV) | 50.78, 85.57 | 42.19, 90.64 | 42.34, 78.78 | 34.94, 76.88 | |
 | raw latch offset, worst (mV) | 92.38 | 81.28 | 89.83 | 103.93 | reported |
-| CPU seconds | 427.4 | 434.0 | 420.0 | 517.5 | |
+| CPU seconds | 587.0 | 561.3 | 548.2 | 617.8 | |
 
 The calibration finds the error path's own zero on dlev before the error-latch trims (doc/logic.md, Offset calibration), and a draw's error-latch tables are taken next to that code. No error latch of the 80 ended at a bound. At tt one residual of 80 exceeds 10 mV: seed 1017's do keeps +10.33 mV at trim code 37, with its flips on the pad ramp at -7.33 and -13.33 mV. The draws' settling times were shortened for CPU (doc/blocks.md, Current DACs), which moved this residual from 10.29 mV and 4 of the 80 trims at tt by one or two codes. The other 79 lie within 5.62 mV. The latches' hysteresis (up to 13.9 mV between the rising and falling flips at tt) is the suspected cause, and the row stands in signoff/pending after three attempts (doc/failures.md, Offset bench). Over the 20 seeds at tt a bit's current lies between 0.76 and 1.22 of nominal, mostly the draw's common DAC scale, and one of the 80 trim tables steps down anywhere, by 0.04 mV.
 
@@ -155,10 +155,10 @@ The run bears on two open findings of the training logic (doc/failures.md, Lane 
 |---|---|---|---|---|---|
 | monotonic over 64 codes | yes | yes | yes | yes | yes |
 | codes in one period | 64 | 64 | 64 | 64 | 64 |
-| INL at the latch clock (degrees) | 2.32 | 2.17 | 2.02 | 4.38 | at most 15 |
+| INL at the latch clock (degrees) | 2.11 | 2.14 | 1.78 | 4.38 | at most 15 |
 | divider edges gained or lost in the skewed code walk | 0 | 0 | 0 | 0 | 0 |
-| latch decision lead (ps) | 8.03 | 10.16 | 8.35 | 7.41 | |
-| bench CPU seconds | 182.8 | 182.5 | 185.7 | 180.1 | |
+| latch decision lead (ps) | 8.01 | 10.21 | 8.33 | 7.41 | |
+| bench CPU seconds | 157.5 | 150.4 | 156.2 | 215.0 | |
 
 The pi bench walks all 64 codes in one transient and measures each latch's decision lead in the same run with an 8 GHz data sine, then walks the code across 63/0 and every quadrant boundary in both directions with 20 ps of skew on the lines. Before the divider was rebuilt from kit latches it lost 6 edges at ss_hot (doc/failures.md, Clock divider at ss_hot).
 
@@ -177,13 +177,13 @@ The op bench runs the lane with the 2 GHz step load on, CTLE code 7, dlev 63 and
 | error-latch output swing at full dlev (mV) | 334.1 | 302.0 | 341.7 | 343.3 | |
 | vbn_cs, vbn_dac, vck_cm (V) | 0.362, 0.511, 0.362 | 0.373, 0.514, 0.373 | 0.384, 0.530, 0.384 | 0.354, 0.505, 0.354 | |
 | vcm_rx (V) | 0.559 | 0.531 | 0.531 | 0.587 | |
-| bench CPU seconds | 19.2 | 18.3 | 28.2 | 29.3 | |
+| bench CPU seconds | 28.4 | 25.4 | 31.9 | 34.7 | |
 
 The DAC units sit on 0.15 V of source degeneration, and every unit of a latch trim falls below saturation at some instant while its latch output holds its low level (doc/failures.md, Offset bench). A trim sets the threshold while its latch tracks near a balanced output. The op bench's headroom_min_mv, which counts the DAC units, is therefore negative at every corner. A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails fall up to 107 to 130 mV below saturation, depending on the corner, while their output is low. They are logged by the bench and not counted. The closest tails at the slow corners are the interpolator's and the input clock buffers'.
 
 ## Logic on the transistor lane
 
-The cosim bench at tt runs the lane deck with its data and error words driving the logic's own reset synchronisers, gearbox, detector and PRBS7 checker under d_cosim (Icarus). One deck holds the interpolator 3 codes below the code the logic trained on the model, walks one code a step to 3 codes above it, and holds there, with dlev at its trained code (doc/blocks.md, Logic under d_cosim). The compiled logic is copied into the run folder and named by its bare name, so the bench runs in a clone under any folder. The rows are the project's own, and the figures come from the clean-clone sign-off run of commit 54e02bc.
+The cosim bench at tt runs the lane deck with its data and error words driving the logic's own reset synchronisers, gearbox, detector and PRBS7 checker under d_cosim (Icarus). One deck holds the interpolator 3 codes below the code the logic trained on the model, walks one code a step to 3 codes above it, and holds there, with dlev at its trained code (doc/blocks.md, Logic under d_cosim). The compiled logic is copied into the run folder and named by its bare name, so the bench runs in a clone under any folder. The rows are the project's own, and the figures come from the clean-clone sign-off run of commit b7d410c.
 
 | Figure (cosim bench, tt, schematic and RTL) | Code 48 (trained - 3) | Code 54 (trained + 3) | Limit |
 |---|---|---|---|
@@ -192,24 +192,24 @@ The cosim bench at tt runs the lane deck with its data and error words driving t
 | counted words against the sent PRBS7 (bits) | 0 | 0 |  |
 | logic's vote sum, nonzero pairs | +3, 7 | -1, 1 |  |
 | model's vote sum on the same bits | +9 | -13 | same sign as the logic's |
-| bench CPU seconds | 1382.4 (one deck, 537 driven bits) | | |
+| bench CPU seconds | 1715.9 (one deck, 537 driven bits) | | |
 
 The bit and word order between the lane and the logic holds, and both vote signs agree with the model's, on only 8 votes of the logic over both codes. The code-54 sign rests on one vote. Held one code below its trained code, as in an earlier form of the bench, dlev left the logic with +2 from 2 votes at code 54 against -2 from the model (doc/failures.md, Cosimulation bench).
 
 ## Logic layout
 
-The logic goes through the stock OpenROAD flow for asap7 with flow/run.sh, from synthesis against the slow library to a routed layout timed at the slow and fast corners with a 5% derate on cells and nets (doc/flow.md). The data and err input delays are the lane_load bench's delays from the clk_2g fall, 60 to 124 ps (doc/blocks.md, Timing at the logic input). The figures come from the flow bench in the clean-clone sign-off run of commit 54e02bc, on the flow's routed layout of the logic. The flow's LVS is not run, because the platform has no CDL netlist and its target fails as installed. doc/plots/layout_logic.png shows the routed logic (`make plots-layout`).
+The logic goes through the stock OpenROAD flow for asap7 with flow/run.sh, from synthesis against the slow library to a routed layout timed at the slow and fast corners with a 5% derate on cells and nets (doc/flow.md). The data and err input delays are the lane_load bench's delays from the clk_2g fall, 60 to 124 ps (doc/blocks.md, Timing at the logic input). The figures come from the flow bench in the clean-clone sign-off run of commit b7d410c, on the flow's routed layout of the logic. The flow's LVS is not run, because the platform has no CDL netlist and its target fails as installed. doc/plots/layout_logic.png shows the routed logic (`make plots-layout`).
 
 | Figure | Value | Limit |
 |---|---|---|
 | routing DRC and slew, capacitance and fanout violations | 0 | 0 |
 | derate on cells and nets, early and late | 5% | at least 5% |
-| worst setup slack, slow and fast corner (ns) | 0.0336, 0.1190 | at least 0 |
-| worst hold slack, slow and fast corner (ns) | 0.0539, 0.0182 | at least 0 |
-| cells, area | 8730, 1097.7 um2 | |
-| bench CPU seconds | 1928.4 | |
+| worst setup slack, slow and fast corner (ns) | 0.0371, 0.1183 | at least 0 |
+| worst hold slack, slow and fast corner (ns) | 0.0599, 0.0197 | at least 0 |
+| cells, area | 7822, 1058.1 um2 | |
+| bench CPU seconds | 2151.2 | |
 
-The flow takes about 32 CPU minutes, most of it in two full passes of the detailed router, against the 10 to 15 planned for it, and its planted fault reruns it whole. Seven settings were tried without a saving (doc/failures.md, Logic flow).
+The tie cells of the flops' unused set and reset pins are merged by placement square after global placement, and the detailed router reuses global routing's pin access (doc/flow.md, Settings). The flow still takes 28 to 36 CPU minutes, most of it in two full passes of the detailed router, against the 10 to 15 planned for it (doc/failures.md, Logic flow). Its planted fault stops after the floorplan, where the bench reads the derate (99.0 CPU s in this run).
 
 ## Wire-load margins
 
@@ -221,21 +221,21 @@ doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices w
 
 ## Sign-off run
 
-The figures above come from one `.ci/run` on a clean clone of commit 54e02bc under /work/CapsRun/main, a folder with capitals in its path, with an empty HOME and CI=true on 8 cores. The lock compared equal, all four faults were caught (cal_settle_short by logic_failures, ctle_branch_polarity by ctle_peaking_high, pi_polarity_swap by pi_monotonic, flow_derate_cells_only by flow_derate), the cosim bench ran from that folder, and `make check` gave 314 passed and 0 failed. The run ended SIGNOFF FAIL, with 36 of 41 spec items passed: offset_residual at tt stands in signoff/pending, and the four step-load rows at ss_hot read not measured, because the delay measurement at the logic input stopped on the last change of the shorter deck (doc/failures.md, Lane-to-logic timing). Commit 6fa63ba mends the measurement, and `signoff sim signoff/lane.toml lane_load --corner ss_hot` on it met every step-load row at ss_hot at both wire loads. The whole sign-off has not been run again on the mended tree. The run took 62 min 17 s of wall time against the 30 minutes aimed at, and the script used 283 minutes of user CPU.
+The figures above come from one `.ci/run` on a clean clone of commit b7d410c under /work/CiRun/Main, a folder with capitals in its path, with an empty HOME and CI=true on 8 cores. The run ended SIGNOFF OPEN with 40 of 41 spec items passed, the one open item being offset_residual at tt, which stands in signoff/pending. The lock compared equal, all four faults were caught (cal_settle_short by logic_failures, ctle_branch_polarity by ctle_peaking_high, pi_polarity_swap by pi_monotonic, flow_derate_cells_only by flow_derate), and `make check` gave 321 passed and 0 failed. The run took 53 min 15 s of wall time against the 30 minutes aimed at, and the script used 277 minutes of user CPU.
 
 | Bench runs (CPU minutes) | Clean | Fault reruns |
 |---|---|---|
-| flow | 32.1 | 29.2 |
-| lane, 4 corners | 50.7 | |
-| lane_load, 6 runs (the two at ss_hot from their own run, 18.0) | 67.6 | |
+| flow | 35.9 | 1.6 |
+| lane, 4 corners | 51.1 | |
+| lane_load, 6 runs | 73.3 | |
 | model, 4 corners | 24.1 | |
-| offset, 4 corners | 30.0 | |
-| cosim, tt | 23.0 | |
-| pi, 4 corners | 12.2 | 7.3 |
-| ctle, op, channel, logic, reset | 2.8 | 0.5 |
-| total | 242.5 | 37.1 |
+| offset, 4 corners | 38.6 | |
+| cosim, tt | 28.6 | |
+| pi, 4 corners | 11.3 | 8.9 |
+| ctle, op, channel, logic, reset | 2.7 | 0.8 |
+| total | 265.6 | 11.3 |
 
-The 279.6 CPU minutes are far over the 190 that a 2-core machine can finish inside CI's 120 minutes. Without the run cache every model, lane, lane_load and cosim run measures its own block set, the flow and its fault rerun take an hour, and the cosim deck alone takes 23 minutes (doc/failures.md, CI time and Logic flow). This is listed in signoff/pending (ci-cpu-budget).
+The 277.0 CPU minutes are still far over the 190 that a 2-core machine can finish inside CI's 120 minutes, and this is listed in signoff/pending (ci-cpu-budget). The fault reruns fell from 37.1 to 11.3 minutes, because the flow fault now stops after the floorplan. The clean runs did not fall, although the same benches at this commit took about a quarter less CPU when run one or two at a time (the lane bench at tt 491.1 s against 656.0 s here, the model bench at ss_cold 226.3 s against 364.5 s). A bench's CPU seconds on this machine rise by a third or more when every core is busy, and the sign-off run keeps all eight busy for most of its length (doc/failures.md, CI time).
 
 ## Not met yet
 
