@@ -342,10 +342,12 @@ and the planted faults, and their fixes are not in this tree yet.
      - Sign-off rules broken; a fault on an unkeyed file served the clean result
      - No cache. The CTLE responses come from one .ac sweep and an FFTW transform, checked at
        the chosen code against a transient pulse; the lane decks drive 184 bits; the cosim
-       bench runs one deck; the offset draws settle for shorter times.
+       bench runs one deck; the offset draws settle for shorter times; the driver legs are B
+       sources; the walk takes 6 ps off the fast corner; no deck runs ngspice's transient
+       operating point; the flow fault stops after the floorplan.
      - .ci/run prints each bench's CPU time, clean runs and fault reruns apart, and the total,
        with the flow included, at most 190 CPU minutes.
-     - Cache gone: yes. Budget: not met, 279.6 CPU minutes in the clean-clone run of commit 54e02bc (doc/datasheet.md, Sign-off run), listed in signoff/pending
+     - Cache gone: yes. Budget: not met, 277.0 CPU minutes in the clean-clone run of commit b7d410c (doc/datasheet.md, Sign-off run), listed in signoff/pending
    * - DR25
      - ngspice lowercases the d_cosim sim_args path, so in a clone under a folder with capitals
        the cosim bench cannot open the compiled logic.
