@@ -125,7 +125,7 @@ Global routing runs the only pin access of the flow (174 of its 269 CPU s). Deta
 
 The second pass still costs as much as the first. Most first-pass violations lie on M2.
 
-CPU on this machine moves by up to about 20% with the load from other jobs. The same settings in a trial flow outside the bench (trial C of doc/failures.md, Logic flow) took 1787 CPU s against the bench's 1683, for the same layout, and the pin access of global routing alone took 141 s there against 174 s in the bench. The settings were therefore compared on what does not depend on load. The detailed router's own pin access is no longer run (124 to 144 CPU s in the trials of commit a37fb81), and with the ties merged detailed routing ends after its first guides-tile pass, without the guides-tile and stubborn-tile passes that took 123 and 154 CPU s in the two trials with a tie per load. The flow is still about 2.3 times the 12 CPU minutes aimed at for it, because the first two detailed-routing passes take about 14 CPU minutes between them.
+CPU on this machine moves with the load from other jobs, by up to about 20% between these trials and by 28% in the clean-clone sign-off run of commit b7d410c, where the same layout took 2151.2 CPU s with all eight cores busy. The same settings in a trial flow outside the bench (trial C of doc/failures.md, Logic flow) took 1787 CPU s against the bench's 1683, for the same layout, and the pin access of global routing alone took 141 s there against 174 s in the bench. The settings were therefore compared on what does not depend on load. The detailed router's own pin access is no longer run (124 to 144 CPU s in the trials of commit a37fb81), and with the ties merged detailed routing ends after its first guides-tile pass, without the guides-tile and stubborn-tile passes that took 123 and 154 CPU s in the two trials with a tie per load. The flow is still about 2.3 times the 12 CPU minutes aimed at for it, because the first two detailed-routing passes take about 14 CPU minutes between them.
 
 ## Fault
 
