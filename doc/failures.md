@@ -232,6 +232,7 @@ These benches and the pi fault's rerun at four corners come to about 155 CPU min
   - A 6 ps step in the code walk ran at tt, ss_hot and ss_cold at both wire loads and at ff_cold, but collapsed at ff_cold with the wire load doubled 0.27 ns in. Taken off the fast corner. The walk's control lines as B sources collapsed at tt 19.5 ns in. Not taken.
   - A shorter hold in the walk (2.5 clock periods, crossings from 50 ps after a step) cut the pi bench further, but the settling between the last two periods reached 0.141 ps at ss_cold against the 0.2 ps allowed and the odd latch's decision lead at ff_cold moved by 0.55 ps, so it was not taken.
   - The latency deck ran at 6 ps at tt, ss_hot and ss_cold (27.5 CPU s against 42.9 at tt) and collapsed at ff_cold. Taken off the fast corner at first, it then collapsed in the step-load bench at ss_cold with the wire load doubled (0.41 ns in), so it stays at 3 ps.
+  - The pulse decks' driver legs as B sources ran at every corner and took about a sixth less CPU (6.8 against 8.4 s at tt), but moved the CTLE output of the transient pulse by up to 1.1 mV of a 96 mV peak at tt. That pulse is the reference the AC responses are checked against, so its driver stays a PWL source.
   - ngspice's transient operating point, its last fallback, never reached the lane's point. Without it the failing first try of the AC deck at ss_cold took 15.8 CPU s against 58.8, before the temperature walk of 2.8 s. Every batch deck now switches it off (doc/blocks.md, Benches).
   - The flow bench reads the derate from the floorplan's SDC and stops there when a delay kind has none (doc/flow.md, Bench), so the flow fault's rerun took 95.9 CPU s against about 1750.
   - Tie cells merged by placement square and the detailed router on global routing's pin access cut the flow bench from 1876 to 1683 CPU s in runs of their own (Logic flow, attempts 8 to 12).
@@ -274,7 +275,7 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **Attempt 10: pin access done once, whole flow.** Trial B gave DETAILED_ROUTE_ARGS the flow's own arguments (-droute_end_iter 64 -verbose 1 -drc_report_iter_step 5) and -no_pin_access. The detailed router skipped its pin access and then met exactly the counts of the stock trial (1602, 147, 53, 1, 1, 0) on the same layout, ending at 0 violations with every slack as in the stock trial. Its passes took 496, 470, 213 and 197 s because the machine was busier, so its total of 2018 CPU s says less than the pin access saved (124 to 144 CPU s). Kept.
 - **Attempt 11: both.** Trial C, with the tie merge and -no_pin_access, gave the layout of A2 and its counts (1630, 106, 65, 0) in 489, 493, 130 and 37 s, with no pin access in the detailed router, 1787 CPU s in all. Both settings are now in flow/config.mk. The flow bench of commit 6d16df3 met all six rows (0 violations, derate 5%, setup 0.0371 and 0.1183 ns, hold 0.0599 and 0.0197 ns at the slow and fast corners) at 7822 cells and took 1682.8 CPU s, with 269 s in global routing and 1023 s in detailed routing.
 - **Attempt 12: other tie groups.** Two trials of commit 6d16df3 changed only the tie merge, run side by side. At most 32 loads in 7 um squares left 52 ties and 7787 cells, and the router met 1741, 125, 48, 1, 1 and 0 violations in 608, 499, 164 and 129 CPU s (the last three passes together), so the stubborn-tile pass came back (1988 CPU s in all). At most 8 loads in 3.5 um squares left 211 ties and 7948 cells and met 1666, 99, 85 and 0 in 592, 476, 150 and 44 s (1842 CPU s in all). Every slack stayed positive in both. Neither needed fewer passes or less CPU than 16 loads in 5 um squares (trial C, 1787 CPU s), so that setting stays.
-- **Still open.** The first two detailed-routing passes still take 14 to 17 CPU minutes between them in every run, so the flow remains about 2.3 times the 12 CPU minutes aimed at for it. CPU figures on this machine move by up to about 20% with load, as trial C and the bench run show for the same layout.
+- **Still open.** The first two detailed-routing passes still take 14 to 17 CPU minutes between them in every run, so the flow remains about 2.3 times the 12 CPU minutes aimed at for it. CPU figures on this machine move by up to about 20% with load, as trial C and the bench run show for the same layout, and the same layout took 2151.2 CPU s in the clean-clone sign-off run of commit b7d410c, with all eight cores busy (CI time, attempt 6).
 
 ## Lane-to-logic timing
 
