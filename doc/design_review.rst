@@ -347,7 +347,7 @@ and the planted faults, and their fixes are not in this tree yet.
        operating point; the flow fault stops after the floorplan.
      - .ci/run prints each bench's CPU time, clean runs and fault reruns apart, and the total,
        with the flow included, at most 190 CPU minutes.
-     - Cache gone: yes. Budget: not met, 277.0 CPU minutes in the clean-clone run of commit b7d410c (doc/datasheet.md, Sign-off run), listed in signoff/pending
+     - Cache gone: yes. Budget: not met, 246.2 CPU minutes in the clean-clone run of commit 8af8342 (277.0 in that of b7d410c) (doc/datasheet.md, Sign-off run), listed in signoff/pending
    * - DR25
      - ngspice lowercases the d_cosim sim_args path, so in a clone under a folder with capitals
        the cosim bench cannot open the compiled logic.

@@ -37,7 +37,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Latch pair density | 0.363 to 0.635 of J_pfT | 0.35 to 0.65 | op bench (schematic) |
 | Logic bench, reset test | 0 failures in 18 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
 | Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
-| CPU of the sign-off's bench runs, fault reruns included | 277.0 CPU minutes (not met) | at most 190 | .ci/run's CPU table, clean-clone run of commit b7d410c (doc/datasheet.md, Sign-off run) |
+| CPU of the sign-off's bench runs, fault reruns included | 246.2 CPU minutes (not met) | at most 190 | .ci/run's CPU table, clean-clone run of commit 8af8342 (doc/datasheet.md, Sign-off run) |
 | Logic through the stock OpenROAD flow, slow and fast corners | 0 violations, 5% derate; setup slack 0.0371 ns (slow) and 0.1183 ns (fast), hold slack 0.0599 ns (slow) and 0.0197 ns (fast); 7822 cells, 1058 um2 | 0, at least 5%, at least 0 | flow bench (the flow's routed layout of the logic, doc/flow.md) |
 | Delay from the clk_2g fall to a data or err change at the logic input, step load | 60.30 ps least (ff_cold) to 121.33 ps greatest (ss_hot with the wire load doubled), taken as the flow's input delays | none in the specification | lane_load bench (schematic, doc/blocks.md) |
 
@@ -52,7 +52,7 @@ make lane     # builds everything and runs the whole lane at the typical corner
 make check    # builds everything and passes the tests
 ```
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. Every model, lane, lane_load and cosim run measures its own block set in its own run folder, and no bench or run takes another's results. The eight CTLE responses come from one .ac sweep through an FFTW transform, scaled for the CTLE's compression and checked against a transient pulse (doc/model.md, Pulse responses). doc/blocks.md (Benches) lists the block decks. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which took 53 minutes on 8 cores and 277 CPU minutes of bench runs, over the 190 that a 2-core machine can take (doc/datasheet.md, Sign-off run). `make worst-seed`, which CI does not run, takes the offset bench's seed of largest raw offset at ss_cold and runs the step-load lane with that seed's mismatch and trained codes (doc/datasheet.md, Worst offset seed on the lane).
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. Every model, lane, lane_load and cosim run measures its own block set in its own run folder, and no bench or run takes another's results. The eight CTLE responses come from one .ac sweep through an FFTW transform, scaled for the CTLE's compression and checked against a transient pulse (doc/model.md, Pulse responses). doc/blocks.md (Benches) lists the block decks. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which took 48 minutes on 8 cores and 246 CPU minutes of bench runs in the clean-clone run of commit 8af8342, over the 190 that a 2-core machine can take (doc/datasheet.md, Sign-off run). `make worst-seed`, which CI does not run, takes the offset bench's seed of largest raw offset at ss_cold and runs the step-load lane with that seed's mismatch and trained codes (doc/datasheet.md, Worst offset seed on the lane).
 
 `make check` runs every unit-test program (GoogleTest, one for each tests/test_*.cpp) and the functional testbench of the logic, and it ends with the single line `check: N passed, N failed`. A skipped or disabled test counts as failed. A case known to fail stays in as a listed miss. It records the test property `listed_miss` with the reason, and it is printed but not counted.
 

@@ -237,6 +237,8 @@ The figures above come from one `.ci/run` on a clean clone of commit b7d410c und
 
 The 277.0 CPU minutes are still far over the 190 that a 2-core machine can finish inside CI's 120 minutes, and this is listed in signoff/pending (ci-cpu-budget). The fault reruns fell from 37.1 to 11.3 minutes, because the flow fault now stops after the floorplan. The clean runs did not fall, although the same benches at this commit took about a quarter less CPU when run one or two at a time (the lane bench at tt 491.1 s against 656.0 s here, the model bench at ss_cold 226.3 s against 364.5 s). A bench's CPU seconds on this machine rise by a third or more when every core is busy, and the sign-off run keeps all eight busy for most of its length (doc/failures.md, CI time).
 
+A second clean-clone `.ci/run`, of commit 8af8342 in the same folder, which differs from b7d410c in its documents, a comment of the SDC and .ci/run without LANE_JOBS=1, ended the same way (SIGNOFF OPEN, 40 of 41, faults 4 of 4, 321 tests passed) with every figure above the same. It took 47 min 41 s and printed 246.2 CPU minutes, 237.0 in clean runs and 9.3 in fault reruns (lane_load 67.0, lane 43.8, offset 34.8, flow 34.5, cosim 26.4, model 17.3, pi 10.5 and its fault 7.2). The 31 minutes between the two runs of the same benches show how far the table moves with the machine's load.
+
 ## Not met yet
 
 signoff/pending lists every row and part that is not met, with its best figure: the offset residual at tt, the CI CPU budget and the findings at the crossed corners.
