@@ -250,8 +250,8 @@ Review of the trained lane
 The lane as it stood after the wire-load study was read again in three passes, on the circuits
 with the slow-corner waveforms, on the training logic with the model, and on CI with the
 benches. Each case was worked on the tree by reading, by short single-block runs at tt or by
-runs of a copy of the Verilated model. DR20 to DR23 and DR26 concern the latch, the clock path
-and the planted faults, and their fixes are not in this tree yet.
+runs of a copy of the Verilated model. DR20 to DR23 concern the latch and the clock path, and
+their fixes are not in this tree yet.
 
 .. list-table::
    :header-rows: 1
@@ -361,9 +361,14 @@ and the planted faults, and their fixes are not in this tree yet.
      - No circuit fault reaches a row of the model, because the interpolator fault was aimed at
        pi_monotonic.
      - The model could ignore a circuit change unseen
-     - A circuit slip whose fault fails a model row, aimed at the model bench.
+     - A circuit slip whose fault fails a model row, aimed at the model bench: the fe_trim
+       DAC with its output pair crossed at its instance. The model's fe_trim table is a line
+       through the data-latch input measured at five codes, so it takes the reversed slope,
+       and the calibration runs fe_trim to an end code and raises cal_fail.
      - The faults group of the sign-off run.
-     - No: not built in this tree
+     - Yes: fault fe_trim_crossed (cdr_lock). The model bench on commit 3f61b41 with the
+       patch left all 128 runs unlocked at each of the four corners, at the 8000-word
+       time-out (model on block parameters from the schematic)
    * - Also noted
      - cal_fail was raised for the latch trims only, so a fe_trim or error-path zero at the end
        of its range ended in an unflagged lock time-out.

@@ -286,3 +286,8 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 
 - **Linear responses 5.01% over the transient pulse at ss_cold.** The first form gave the model the swept responses as the transform returned them and checked the chosen code against one transient pulse, with the limits of doc/model.md (Pulse responses) fixed beforehand. On the bench's own decks run by hand at ss_cold (this tree, schematic), code 4's main cursor was 96.55 mV from the sweep against 91.94 mV from the pulse, 5.01% against at most 5%, with the worst sample 6.95% and the pulse eye 2.21% off. At tt code 5 gave 77.55 against 74.64 mV (3.89%). With the driver's swing cut to a fifth in the same pulse deck the two came within 0.33%, so the transform is right and the gap is the CTLE's compression at the stream's real amplitude, which the transient walk had taken into its responses. Every response is now scaled by the ratio of transient to swept main cursor at the reference code (0.9495 at ss_cold, code 5's 96.70 against 101.84 mV), and the chosen code is still checked against its own pulse with the same limits. On the same hand runs the scaled code 4 came within 0.3% at ss_cold.
 - **Code choice and margin moved at ss_cold.** With the scaled sweep the model's channel sweep picks CTLE code 4 at ss_cold where the transient walk gave 5, and the margin estimate rose from 0.2125 UI (sign-off run of commit 7cf69a3) to 0.2959 UI (model bench, commit 8214514, model). In the walk, copy one held every earlier segment's flipped bit, so each code's window also carried the tails of the earlier codes' pulses and a change of code three bits ahead of its own bit. At code 4 a single transient pulse gave a pulse eye of 129.74 mVppd, the scaled sweep 125.9 and the walk's segment 124.84 (the bench's decks run by hand at ss_cold, this tree, schematic). The transistor lane at code 4 met every row at ss_cold, with 0 errors in 127 bits, an eye of 184.18 mVppd and the model 2.33% from it (lane bench, commit 8214514). At tt, where the code stays 5, the margin rose from 0.2451 to 0.2697 UI. With code 5's response replaced by its own transient pulse in the same parameter file the model gave 0.2524 UI, so about 0.017 UI of the rise comes from the sweep's shape, whose rising edge lies up to 2.67 mV from the pulse's, and the rest from the walk. Every model row is still met at every corner.
+
+## Model-row fault
+
+- **Sign bit swapped in the current DAC stopped the model bench.** The first slip tried for a fault on a model row was the bit-5 steering pair of circuits/current_dac.sp driven from the wrong phases (b5 and its complement exchanged), which reaches all six DACs. The model bench at tt on a copy of commit 3f61b41 with that change stopped in its code walk with "lead: no data edge near a latch clock crossing" and measured no row. At code 32 the changed DAC steers all 63 units to one side, so the walk's data step, which passes the data buffer with fe_trim at 32, no longer crosses zero at the latch input. A crash is no catch, so this slip was not kept.
+- **Fix: fe_trim DAC with its output pair crossed.** The fault kept (fe_trim_crossed) crosses only the fe_trim DAC's outputs at its instance in the front end. Code 32 stays within one unit of balance, so every block measurement runs, and the model's fe_trim table, a line through the data-latch input at five codes, takes the reversed slope (+2.99 mV a code against -2.99 at tt). In the model's replay at tt the calibration ran fe_trim to code 0, and in its trace at +200 ppm the offset step failed on cal_fail after about 620 words, inside its 2048-word time-out. The model bench left all 128 runs unlocked at every corner, so cdr_lock read 8000 words against 1287 on the clean tree at tt (commit 3f61b41, model on schematic block parameters).
