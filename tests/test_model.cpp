@@ -392,6 +392,128 @@ TEST(model, margin_takes_nearer_edge) {
     ASSERT_NEAR(late.margin_ui, 20.25 / 62.5 - 0.069, 0.006) << "right edge nearer";
 }
 
+// PHASE DITHER
+// The one-UI pulse sampled at its centre, whose margin without dither is 0.431 UI.
+Params flat_pulse_params() {
+    Params params = small_params();
+    for (auto& response : params.response) {
+        response.step_ps = 0.5;
+        response.mv.assign(126, 40.0);
+        response.mv.push_back(0.0);
+    }
+    return params;
+}
+
+// A record with counts at whole grid steps from the phase, one bin a step.
+PhaseRecord record_at_steps(double phase_ps, const std::vector<std::pair<int, long>>& points) {
+    double step = 62.5 / 256;
+    PhaseRecord record(phase_ps - 64.5 * step, step, 129);
+    for (const auto& [offset, count] : points) record.counts[64 + offset] += count;
+    return record;
+}
+
+TEST(model, dither_moments_and_grid) {
+    Dither two = phase_dither(record_at_steps(31.25, {{-16, 500}, {16, 500}}), 31.25, 62.5);
+    ASSERT_NEAR(two.mean_ui, 0.0, 1e-12) << "symmetric";
+    ASSERT_NEAR(two.rms_ui, 0.0625, 1e-12) << "+-16 steps of 1/256 UI";
+    ASSERT_NEAR(two.weight[two.centre - 16], 0.5, 1e-9) << "half at -16 steps";
+    ASSERT_NEAR(two.weight[two.centre + 16], 0.5, 1e-9) << "half at +16 steps";
+    ASSERT_NEAR(two.earliest_ui, -0.0625, 1e-12) << "earliest sample";
+    ASSERT_NEAR(two.latest_ui, 0.0625, 1e-12) << "latest sample";
+
+    Dither late = phase_dither(record_at_steps(31.25, {{8, 10}}), 31.25, 62.5);
+    ASSERT_NEAR(late.mean_ui, 8.0 / 256, 1e-12) << "8 steps late";
+    ASSERT_NEAR(late.rms_ui, 0.0, 1e-12) << "one point";
+
+    // A bin centre between grid points is shared so that the mean is kept.
+    Dither between = phase_dither(record_at_steps(31.25 - 0.25 * 62.5 / 256, {{4, 10}}), 31.25, 62.5);
+    ASSERT_NEAR(between.mean_ui, 3.75 / 256, 1e-12) << "3.75 steps";
+    ASSERT_NEAR(between.weight[between.centre + 3], 0.25, 1e-9) << "a quarter at 3 steps";
+    ASSERT_NEAR(between.weight[between.centre + 4], 0.75, 1e-9) << "three quarters at 4 steps";
+}
+
+TEST(model, two_point_dither_shrinks_margin_by_its_half_width) {
+    Params params = flat_pulse_params();
+    Margin plain = timing_margin(params, 0, 31.25, params.ctle_rest_mv[0], 0.01, 1.0, 1e-12);
+    Dither dither = phase_dither(record_at_steps(31.25, {{-16, 500}, {16, 500}}), 31.25, 62.5);
+    Margin dithered = timing_margin(params, 0, 31.25, params.ctle_rest_mv[0], 0.01, 1.0, 1e-12, dither);
+    // Half the samples sit on each side, so one side alone must reach 2e-12, 0.1 sigma (0.001 UI) further out.
+    ASSERT_NEAR(plain.margin_ui - dithered.margin_ui, 0.0625 - 0.001, 0.0005) << "shrinks by d = 0.0625 UI";
+    ASSERT_NEAR(plain.right_ui - dithered.right_ui, 0.0625 - 0.001, 0.0005) << "right edge";
+    ASSERT_NEAR(dithered.left_ui - plain.left_ui, 0.0625 - 0.001, 0.0005) << "left edge";
+}
+
+TEST(model, no_dither_leaves_margin_unchanged) {
+    Params params = flat_pulse_params();
+    Margin plain = timing_margin(params, 0, 31.25, params.ctle_rest_mv[0], 0.01, 1.0, 1e-12);
+    Dither still = phase_dither(record_at_steps(31.25, {{0, 1000}}), 31.25, 62.5);
+    Margin same = timing_margin(params, 0, 31.25, params.ctle_rest_mv[0], 0.01, 1.0, 1e-12, still);
+    ASSERT_NEAR(same.margin_ui, plain.margin_ui, 1e-12) << "a record at the phase itself";
+    ASSERT_NEAR(plain.margin_ui, 0.431, 0.006) << "half a UI less 6.94 sigma of 0.01 UI";
+}
+
+TEST(model, dither_sign_follows_the_phase) {
+    Params params = flat_pulse_params();
+    Margin plain = timing_margin(params, 0, 31.25, params.ctle_rest_mv[0], 0.01, 1.0, 1e-12);
+
+    // Every sample 8 steps late moves the whole contour 8 steps early against the phase.
+    Dither late = phase_dither(record_at_steps(31.25, {{8, 10}}), 31.25, 62.5);
+    Margin moved = timing_margin(params, 0, 31.25, params.ctle_rest_mv[0], 0.01, 1.0, 1e-12, late);
+    ASSERT_NEAR(plain.right_ui - moved.right_ui, 8.0 / 256, 1e-9) << "right edge nearer by 8 steps";
+    ASSERT_NEAR(moved.left_ui - plain.left_ui, -8.0 / 256, 1e-9) << "left edge further by 8 steps";
+
+    // Two thirds 8 steps early and one third 16 steps late, mean zero.
+    Dither skewed = phase_dither(record_at_steps(31.25, {{-8, 200}, {16, 100}}), 31.25, 62.5);
+    ASSERT_NEAR(skewed.mean_ui, 0.0, 1e-12) << "zero mean";
+    ASSERT_NEAR(skewed.rms_ui, std::sqrt(128.0) / 256, 1e-12) << "rms of 8 and 16 steps at 2:1";
+    Margin uneven = timing_margin(params, 0, 31.25, params.ctle_rest_mv[0], 0.01, 1.0, 1e-12, skewed);
+    ASSERT_NEAR(plain.right_ui - uneven.right_ui, 0.0625 - 0.0015, 0.0008) << "the late third sets the right edge";
+    ASSERT_NEAR(uneven.left_ui - plain.left_ui, 0.03125 - 0.0006, 0.0008) << "the early two thirds set the left edge";
+}
+
+TEST(model, bad_phase_record_fails) {
+    ASSERT_ANY_THROW(phase_dither(PhaseRecord{}, 31.25, 62.5)) << "no bins";
+    ASSERT_ANY_THROW(phase_dither(record_at_steps(31.25, {}), 31.25, 62.5)) << "no samples";
+    ASSERT_ANY_THROW(phase_dither(record_at_steps(31.25, {{0, 10}, {3, -1}}), 31.25, 62.5)) << "negative count";
+    PhaseRecord garbled = record_at_steps(31.25, {{0, 10}});
+    garbled.bin_ps = 0;
+    ASSERT_ANY_THROW(phase_dither(garbled, 31.25, 62.5)) << "zero bin width";
+    garbled.bin_ps = std::nan("");
+    ASSERT_ANY_THROW(phase_dither(garbled, 31.25, 62.5)) << "bin width not a number";
+    garbled = record_at_steps(31.25, {{0, 10}});
+    garbled.origin_ps = std::nan("");
+    ASSERT_ANY_THROW(phase_dither(garbled, 31.25, 62.5)) << "origin not a number";
+    ASSERT_ANY_THROW(phase_dither(record_at_steps(31.25, {{0, 10}}), std::nan(""), 62.5)) << "phase not a number";
+
+    PhaseRecord record(0.0, 0.25, 8);
+    ASSERT_ANY_THROW(record.add(2.0)) << "beyond the last bin";
+    ASSERT_ANY_THROW(record.add(-0.01)) << "before the first bin";
+    ASSERT_ANY_THROW(record.add(std::nan(""))) << "not a number";
+    ASSERT_ANY_THROW(record.merge(PhaseRecord(0.0, 0.5, 8))) << "other bins";
+    ASSERT_ANY_THROW(PhaseRecord(0.0, -0.25, 8)) << "negative bin width";
+}
+
+TEST(model, phase_records_merge) {
+    PhaseRecord total;
+    PhaseRecord first(0.0, 0.25, 8), second(0.0, 0.25, 8);
+    first.add(0.1);
+    second.add(0.3);
+    second.add(1.9);
+    total.merge(first);
+    total.merge(second);
+    total.merge(PhaseRecord{});
+    ASSERT_TRUE(total.samples() == 3) << "three samples";
+    ASSERT_TRUE(total.counts[0] == 1 && total.counts[1] == 1 && total.counts[7] == 1) << "bins kept";
+}
+
+TEST(model, narrowest_margin_in_both_orders) {
+    Margin wide{0.20, -0.20, 0.25, {}, {}, {}};
+    Margin narrow{0.15, -0.30, 0.15, {}, {}, {}};
+    ASSERT_TRUE(narrowest({wide, narrow}) == 1) << "narrow second";
+    ASSERT_TRUE(narrowest({narrow, wide}) == 0) << "narrow first";
+    ASSERT_ANY_THROW(narrowest({})) << "no margins";
+}
+
 // TRAINING LOOP
 // A stand-in logic that keeps code 0 and reports lock after a set number of cycles.
 class StandIn : public Logic {
@@ -444,6 +566,24 @@ TEST(model, run_without_lock_reports_the_time_out) {
     Tally tally;
     tally.add(result);
     ASSERT_TRUE(tally.worst_lock_words > 4000 && tally.unlocked == 1) << "fails the 4000-word limit";
+}
+
+TEST(model, phase_records_hold_the_samples_of_the_mean) {
+    Params params = small_params();
+    TrainingSettings settings;
+    settings.timeout_words = 8000;
+    settings.check_bits = 2000;
+    StandIn locks(400);
+    TrainingResult result = train(params, locks, settings, prbs31_levels());
+    ASSERT_TRUE(result.locked) << "locked";
+    const auto& records = result.phase_records;
+    ASSERT_TRUE(records[0].samples() > 0 && records[0].samples() == records[1].samples()) << "both latches recorded";
+    ASSERT_TRUE(records[0].samples() + records[1].samples() == result.phase_samples) << "same samples as the mean";
+    for (const PhaseRecord& record : records) {
+        Dither dither = phase_dither(record, result.mean_phase_ps, params.ui_ps);
+        ASSERT_NEAR(dither.mean_ui * params.ui_ps, 0.0, record.bin_ps / 2) << "record centred on the mean";
+        ASSERT_TRUE(dither.rms_ui * params.ui_ps < 1e-9) << "a held code samples one phase";
+    }
 }
 
 TEST(model, replay_eye_of_triangular_pulse) {

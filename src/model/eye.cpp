@@ -11,6 +11,7 @@ namespace model {
 namespace {
 
 constexpr double bin_mv = 0.01;  // grid of the intersymbol distribution
+constexpr int margin_steps = 256;  // margin grid, steps a UI
 
 struct Level {
     double mv;
@@ -156,11 +157,106 @@ Sweep channel_sweep(const Params& params) {
     return sweep;
 }
 
+PhaseRecord::PhaseRecord(double origin, double bin, int bins) : origin_ps(origin), bin_ps(bin), counts(bins, 0) {
+    if (!std::isfinite(origin) || !std::isfinite(bin) || !(bin > 0) || bins < 1)
+        throw std::runtime_error("phase record: bad bins");
+}
+
+void PhaseRecord::add(double phase_ps) {
+    double bin = std::floor((phase_ps - origin_ps) / bin_ps);
+    if (!(bin >= 0 && bin < (double)counts.size())) throw std::runtime_error("phase record: phase outside its bins");
+    ++counts[(size_t)bin];
+}
+
+void PhaseRecord::merge(const PhaseRecord& other) {
+    if (other.counts.empty()) return;
+    if (counts.empty()) {
+        *this = other;
+        return;
+    }
+    if (other.origin_ps != origin_ps || other.bin_ps != bin_ps || other.counts.size() != counts.size())
+        throw std::runtime_error("phase record: merging records with different bins");
+    for (size_t i = 0; i < counts.size(); ++i) counts[i] += other.counts[i];
+}
+
+long PhaseRecord::samples() const {
+    long total = 0;
+    for (long count : counts) total += count;
+    return total;
+}
+
+Dither no_dither() { return Dither{{1.0}, 0, 0.0, 0.0}; }
+
+Dither phase_dither(const PhaseRecord& record, double phase_ps, double ui_ps) {
+    if (!std::isfinite(record.origin_ps) || !std::isfinite(record.bin_ps) || !(record.bin_ps > 0))
+        throw std::runtime_error("dither: phase record without valid bins");
+    if (!std::isfinite(phase_ps) || !std::isfinite(ui_ps) || !(ui_ps > 0))
+        throw std::runtime_error("dither: sampling phase or UI not finite");
+    long total = 0;
+    for (long count : record.counts) {
+        if (count < 0) throw std::runtime_error("dither: negative count in the phase record");
+        total += count;
+    }
+    if (total == 0) throw std::runtime_error("dither: empty phase record");
+
+    // MOMENTS
+    auto offset_ps = [&](size_t bin) { return record.origin_ps + (bin + 0.5) * record.bin_ps - phase_ps; };
+    double sum = 0;
+    for (size_t bin = 0; bin < record.counts.size(); ++bin) sum += record.counts[bin] * offset_ps(bin);
+    double mean = sum / total;
+    double square = 0;
+    for (size_t bin = 0; bin < record.counts.size(); ++bin) {
+        double deviation = offset_ps(bin) - mean;
+        square += record.counts[bin] * deviation * deviation;
+    }
+
+    // GRID
+    double step = ui_ps / margin_steps;
+    size_t first = 0, last = record.counts.size() - 1;
+    while (record.counts[first] == 0) ++first;
+    while (record.counts[last] == 0) --last;
+    long low = std::min(0L, (long)std::floor(offset_ps(first) / step));
+    long high = std::max(0L, (long)std::floor(offset_ps(last) / step) + 1);
+    Dither dither;
+    dither.weight.assign(high - low + 1, 0.0);
+    dither.centre = (int)-low;
+    for (size_t bin = first; bin <= last; ++bin) {
+        if (record.counts[bin] == 0) continue;
+        double position = offset_ps(bin) / step;
+        long below = (long)std::floor(position);
+        double fraction = position - below;
+        double probability = (double)record.counts[bin] / total;
+        dither.weight[below - low] += (1 - fraction) * probability;
+        dither.weight[below - low + 1] += fraction * probability;
+    }
+    dither.mean_ui = mean / ui_ps;
+    dither.rms_ui = std::sqrt(square / total) / ui_ps;
+    dither.earliest_ui = offset_ps(first) / ui_ps;
+    dither.latest_ui = offset_ps(last) / ui_ps;
+    return dither;
+}
+
+std::vector<double> jitter_kernel(const Dither& dither, double sigma_steps, int& centre) {
+    if (dither.weight.empty() || dither.centre < 0 || dither.centre >= (int)dither.weight.size())
+        throw std::runtime_error("margin: dither without its centre");
+    if (!(sigma_steps >= 0)) throw std::runtime_error("margin: jitter must not be negative");
+    int reach = sigma_steps > 0 ? (int)std::ceil(7 * sigma_steps) : 0;
+    std::vector<double> gaussian(2 * reach + 1, 1.0);
+    if (sigma_steps > 0)
+        for (int i = -reach; i <= reach; ++i) gaussian[i + reach] = std::exp(-0.5 * i * i / (sigma_steps * sigma_steps));
+
+    std::vector<double> kernel(dither.weight.size() + 2 * reach, 0.0);
+    for (size_t m = 0; m < dither.weight.size(); ++m)
+        for (size_t i = 0; i < gaussian.size(); ++i) kernel[m + i] += dither.weight[m] * gaussian[i];
+    centre = dither.centre + reach;
+    return kernel;
+}
+
 Margin timing_margin(const Params& params, int ctle_code, double phase_ps, double threshold_mv, double rj_ui,
-                     double noise_mv, double error_rate) {
+                     double noise_mv, double error_rate, const Dither& dither) {
     if (!(rj_ui >= 0)) throw std::runtime_error("margin: jitter must not be negative");
     const Response& response = params.response[ctle_code];
-    constexpr int steps = 256;  // a UI
+    constexpr int steps = margin_steps;
     double step_ps = params.ui_ps / steps;
 
     std::vector<double> rate(2 * steps + 1);
@@ -169,19 +265,17 @@ Margin timing_margin(const Params& params, int ctle_code, double phase_ps, doubl
         rate[j + steps] = slicer_error_rate(cursors, params.ctle_rest_mv[ctle_code], params.buffer_data, noise_mv, threshold_mv);
     }
 
-    // RANDOM JITTER
-    std::vector<double> jittered(rate);
-    double sigma = rj_ui * steps;
-    if (sigma > 0) {
-        int reach = (int)std::ceil(7 * sigma);
-        std::vector<double> weight(2 * reach + 1);
-        double total = 0;
-        for (int i = -reach; i <= reach; ++i) total += weight[i + reach] = std::exp(-0.5 * i * i / (sigma * sigma));
-        for (int j = 0; j <= 2 * steps; ++j) {
-            double sum = 0;
-            for (int i = -reach; i <= reach; ++i) sum += weight[i + reach] * rate[std::clamp(j + i, 0, 2 * steps)];
-            jittered[j] = sum / total;
-        }
+    // DITHER AND RANDOM JITTER
+    // rate at offset j averaged over the kernel: sum_i K_i rate(j + i - centre) / sum_i K_i
+    int centre = 0;
+    std::vector<double> kernel = jitter_kernel(dither, rj_ui * steps, centre);
+    double total = 0;
+    for (double weight : kernel) total += weight;
+    std::vector<double> jittered(rate.size());
+    for (int j = 0; j <= 2 * steps; ++j) {
+        double sum = 0;
+        for (int i = 0; i < (int)kernel.size(); ++i) sum += kernel[i] * rate[std::clamp(j + i - centre, 0, 2 * steps)];
+        jittered[j] = sum / total;
     }
 
     // CONTOUR
@@ -200,6 +294,14 @@ Margin timing_margin(const Params& params, int ctle_code, double phase_ps, doubl
     margin.left_ui = crossing(-1) / steps;
     margin.margin_ui = std::min(margin.right_ui, -margin.left_ui);
     return margin;
+}
+
+size_t narrowest(const std::vector<Margin>& margins) {
+    if (margins.empty()) throw std::runtime_error("margin: no margins to compare");
+    size_t least = 0;
+    for (size_t i = 1; i < margins.size(); ++i)
+        if (margins[i].margin_ui < margins[least].margin_ui) least = i;
+    return least;
 }
 
 }

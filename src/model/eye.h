@@ -38,18 +38,55 @@ struct Sweep {
 };
 Sweep channel_sweep(const Params& params);
 
+// PHASE RECORD
+// Histogram of a data latch's sampling phase against the sampled bit's edge, bins of bin_ps
+// from origin_ps.
+struct PhaseRecord {
+    double origin_ps = 0;
+    double bin_ps = 0;
+    std::vector<long> counts;
+
+    PhaseRecord() = default;
+    PhaseRecord(double origin_ps, double bin_ps, int bins);
+    void add(double phase_ps);                // throws outside the bins
+    void merge(const PhaseRecord& other);     // an empty record takes the other's bins
+    long samples() const;
+};
+
+// PHASE DITHER
+// Distribution of the sampling phase about phase_ps on the margin's grid of ui/256. Each bin
+// centre is shared linearly between the two grid points beside it, which keeps the mean.
+struct Dither {
+    std::vector<double> weight;  // probability of an offset of (i - centre) grid steps
+    int centre = 0;
+    double mean_ui = 0;          // against phase_ps
+    double rms_ui = 0;           // about its own mean
+    double earliest_ui = 0;      // outermost bin centres counted, against phase_ps
+    double latest_ui = 0;
+};
+Dither no_dither();
+Dither phase_dither(const PhaseRecord& record, double phase_ps, double ui_ps);
+
 // TIMING MARGIN
-// Distance in UI from the sampling phase to the nearer phase where the error rate, with random
-// jitter of rj_ui rms on the instant, reaches error_rate. 0 when the phase itself fails.
+// Distance in UI from the sampling phase to the nearer phase where the error rate, averaged
+// over the phase dither and random jitter of rj_ui rms on the instant, reaches error_rate.
+// 0 when the phase itself fails.
 struct Margin {
     double margin_ui;
     double left_ui;   // contour edges against the sampling phase
     double right_ui;
     std::vector<double> offset_ui;      // bathtub, offsets from the sampling phase
-    std::vector<double> rate;           // error rate without random jitter
-    std::vector<double> jittered_rate;  // with it
+    std::vector<double> rate;           // error rate at a fixed instant
+    std::vector<double> jittered_rate;  // averaged over dither and random jitter
 };
 Margin timing_margin(const Params& params, int ctle_code, double phase_ps, double threshold_mv, double rj_ui,
-                     double noise_mv, double error_rate);
+                     double noise_mv, double error_rate, const Dither& dither = no_dither());
+
+// Jitter kernel on the grid: the dither convolved with the Gaussian of sigma_steps rms.
+// kernel[i] weighs an offset of (i - centre) steps, unnormalised.
+std::vector<double> jitter_kernel(const Dither& dither, double sigma_steps, int& centre);
+
+// Index of the narrowest margin, the first of equals. Throws on an empty list.
+std::size_t narrowest(const std::vector<Margin>& margins);
 
 }

@@ -32,6 +32,7 @@ void Lane::reset() {
     monitor_mismatches_ = 0;
     phase_sum_ = 0;
     phase_count_ = 0;
+    phase_records_ = {};
 }
 
 double Lane::ctle_at(double t_ps) {
@@ -93,9 +94,17 @@ void Lane::sample(CycleRecord& record) {
             record.err |= (uint8_t)(error << bit);
 
             if (measuring_ && !codes.cal) {
-                long n = source_.bit_at(t_data, peak - params_.ui_ps / 2);
-                phase_sum_ += t_data - source_.bit(n).edge_ps;
+                double lag = peak - params_.ui_ps / 2;
+                long n = source_.bit_at(t_data, lag);
+                double phase = t_data - source_.bit(n).edge_ps;
+                phase_sum_ += phase;
                 ++phase_count_;
+
+                // A bit lasts a little over a UI under the jitter, so the bins reach past it.
+                PhaseRecord& record = phase_records_[odd];
+                double bin = params_.ui_ps / 256;
+                if (record.counts.empty()) record = PhaseRecord(lag - 4 * bin, bin, 264);
+                record.add(phase);
             }
         }
     }

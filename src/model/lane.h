@@ -5,6 +5,7 @@
 #include <functional>
 #include <memory>
 
+#include "model/eye.h"
 #include "model/logic.h"
 #include "model/params.h"
 #include "model/random.h"
@@ -53,6 +54,7 @@ public:
     void measure_phase(bool on) { measuring_ = on; }
     double mean_phase_ps() const { return phase_count_ ? phase_sum_ / phase_count_ : 0.0; }
     long phase_samples() const { return phase_count_; }
+    const std::array<PhaseRecord, 2>& phase_records() const { return phase_records_; }  // even, odd data
 
     // Error decisions held at 0 from now on, as a blind detector.
     void blind_errors(bool on) { settings_.errors_low = on; }
@@ -90,6 +92,7 @@ private:
     double gain_ = 1.0;
     double phase_sum_ = 0;
     long phase_count_ = 0;
+    std::array<PhaseRecord, 2> phase_records_;
 };
 
 // PRBS CHECKER

@@ -1,8 +1,11 @@
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "model/eye.h"
 #include "model/logic.h"
@@ -45,11 +48,13 @@ int bench(const std::string& path) {
     // The jitter phase steps by 27/64 of a turn from one start phase to the next, so each offset
     // meets every jitter phase once, in an order unrelated to the start phase.
     Tally tally;
+    std::array<std::array<PhaseRecord, 2>, 2> records;  // by offset, then even and odd data latch
     Codes trained;
     long violations = 0;
     long outside_mission = 0;
     int index = 0;
-    for (double ppm : offsets_ppm) {
+    for (int offset = 0; offset < 2; ++offset) {
+        double ppm = offsets_ppm[offset];
         for (int phase = 0; phase < start_phases; ++phase, ++index) {
             TrainingSettings settings;
             SourceSettings& source = settings.lane.source;
@@ -70,6 +75,7 @@ int bench(const std::string& path) {
             auto logic = verilated_logic();
             TrainingResult result = train(params, *logic, settings, prbs31_levels());
             tally.add(result);
+            for (int latch : {even_data, odd_data}) records[offset][latch].merge(result.phase_records[latch]);
             if (!result.mission_mode) ++outside_mission;
             violations += result.pi_violations;
             if (index == 0) trained = result.codes_at_lock;
@@ -111,24 +117,12 @@ int bench(const std::string& path) {
                     result.checked_bits, result.dlev_low, result.dlev_high, result.codes_held, result.lock_lost);
     }
 
-    // MARGIN
-    // Each data latch slices at its own threshold less the front-end trim of the first run.
     double phase = tally.mean_phase_ps();
-    double margin = 1e9;
-    for (int latch : {even_data, odd_data}) {
-        double threshold = params.threshold_mv[latch][trained.trim[latch]] - params.fe_trim_mv[trained.fe_trim];
-        Margin contour = timing_margin(params, ctle, phase, threshold, rj_ui, noise_mv, target_rate);
-        std::printf("margin: latch %s threshold %.2f mV, contour %+.3f to %+.3f UI\n", latch_names[latch], threshold,
-                    contour.left_ui, contour.right_ui);
-        margin = std::min(margin, contour.margin_ui);
-    }
-
     std::printf("ctle_code = %d\n", ctle);
     std::printf("lock_words = %ld\n", tally.worst_lock_words);
     std::printf("start_phases = %d\n", start_phases);
     std::printf("prbs31_errors = %ld\n", tally.total_errors);
     std::printf("prbs31_bits = %ld\n", tally.shortest_bits);
-    std::printf("margin_ui = %.4f\n", margin);
     std::printf("sampling_phase_ps = %.2f\n", phase);
     std::printf("unlocked_runs = %ld\n", tally.unlocked);
     std::printf("interpolator_step_violations = %ld\n", violations);
@@ -136,9 +130,40 @@ int bench(const std::string& path) {
     std::printf("drift_errors = %ld\n", drift.errors);
     std::printf("drift_bits = %ld\n", drift.fewest_bits);
     std::printf("drift_lock_lost = %ld\n", drift.lock_lost);
+
+    // MARGIN
+    // Each data latch slices at its own threshold less the front-end trim of the first run. With
+    // dither, each latch is judged at each offset on its own phase record about the mean phase.
+    double without_dither = 1e9;
+    double dither_rms = 0;
+    std::vector<Margin> margins;
+    for (int latch : {even_data, odd_data}) {
+        double threshold = params.threshold_mv[latch][trained.trim[latch]] - params.fe_trim_mv[trained.fe_trim];
+        Margin contour = timing_margin(params, ctle, phase, threshold, rj_ui, noise_mv, target_rate);
+        std::printf("margin: latch %s threshold %.2f mV, contour without dither %+.3f to %+.3f UI\n",
+                    latch_names[latch], threshold, contour.left_ui, contour.right_ui);
+        without_dither = std::min(without_dither, contour.margin_ui);
+        for (int offset = 0; offset < 2; ++offset) {
+            Dither dither = phase_dither(records[offset][latch], phase, params.ui_ps);
+            margins.push_back(timing_margin(params, ctle, phase, threshold, rj_ui, noise_mv, target_rate, dither));
+            dither_rms = std::max(dither_rms, dither.rms_ui);
+            std::printf("margin: latch %s at %+.0f ppm, phase %+.4f UI from the mean, %.4f UI rms, %+.4f to %+.4f UI "
+                        "over %ld samples, contour %+.3f to %+.3f UI\n",
+                        latch_names[latch], offsets_ppm[offset], dither.mean_ui, dither.rms_ui, dither.earliest_ui,
+                        dither.latest_ui, records[offset][latch].samples(), margins.back().left_ui,
+                        margins.back().right_ui);
+        }
+    }
+    std::printf("margin_ui = %.4f\n", margins[narrowest(margins)].margin_ui);
+    std::printf("margin_no_dither_ui = %.4f\n", without_dither);
+    std::printf("phase_dither_rms_ui = %.4f\n", dither_rms);
     std::printf("cpu_seconds = %.1f\n", cpu_seconds());
-    std::printf("note: margin_ui is an estimate at 1e-12 from the statistical eye, assuming %.2f UI rms random "
-                "jitter and %.1f mV rms noise\n", rj_ui, noise_mv);
+    std::printf("note: margin_ui is an estimate at 1e-12 from the statistical eye with the loop's own phase dither "
+                "from the runs above, assuming %.2f UI rms random jitter and %.1f mV rms noise\n", rj_ui, noise_mv);
+    std::printf("note: margin_no_dither_ui is the same estimate without the dither, for comparison\n");
+    std::printf("note: phase_dither_rms_ui is an estimate, the largest rms of one data latch's sampling phase about "
+                "its mean over the PRBS31 part of the runs at one offset, with %.1f UIpp at 1 MHz, %.1f mV rms noise "
+                "and no random jitter\n", sj_ui_pp, noise_mv);
     return 0;
 }
 

@@ -92,6 +92,7 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
         result.errors = checker.errors();
         result.mean_phase_ps = lane.mean_phase_ps();
         result.phase_samples = lane.phase_samples();
+        result.phase_records = lane.phase_records();
     };
     auto plain = [&]() -> const CycleRecord& { return step(LogicInputs{}); };
     if (result.locked && settings.check_bits > 0 && !settings.check_in_mission) check(plain);

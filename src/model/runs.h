@@ -1,7 +1,9 @@
 #pragma once
+#include <array>
 #include <functional>
 #include <vector>
 
+#include "model/eye.h"
 #include "model/lane.h"
 #include "model/logic.h"
 #include "model/params.h"
@@ -73,6 +75,7 @@ struct TrainingResult {
     int code_wraps_before_lock = 0;
     double mean_phase_ps = 0;    // data latches against the sampled bit's edge, after lock
     long phase_samples = 0;
+    std::array<PhaseRecord, 2> phase_records;  // even and odd data latch, same samples as the mean
     bool codes_held = true;      // trims, fe_trim and ctle_code unchanged through mission mode
     int dlev_low = -1, dlev_high = -1;  // dlev range in mission mode
     bool lock_lost = false;      // loss-of-lock flag at the end of the run
