@@ -42,7 +42,7 @@ The deserialisers' shift registers are kit latch pairs on ck8. With kit flip-flo
 
 ## Training on the model
 
-The model bench trains from reset from each of 64 start phases at +200 and -200 ppm with 0.3 UIpp of sinusoidal jitter at 1 MHz and 1 mV rms of noise, the jitter phase spread over its period. Every run then enters mission mode, which freezes the CTLE code, fe_trim and the four latch trims while the phase and dlev keep tracking, and counts at least 1e6 bits of PRBS31 there. Two more runs a corner ramp the front-end gain after the freeze, to 0.85 of its trained value at +200 ppm and to 1.15 at -200 ppm, over 10,000 words with the jitter on, and count PRBS31 in mission mode (drift_errors, a row of our own). The margin is an estimate at 1e-12 from the statistical eye, assuming 0.01 UI rms random jitter and 1 mV rms noise. It leaves out the loop's own phase dither.
+The model bench trains from reset from each of 64 start phases at +200 and -200 ppm with 0.3 UIpp of sinusoidal jitter at 1 MHz and 1 mV rms of noise, the jitter phase spread over its period. Every run then enters mission mode, which freezes the CTLE code, fe_trim and the four latch trims while the phase and dlev keep tracking, and counts at least 1e6 bits of PRBS31 there. Two more runs a corner ramp the front-end gain after the freeze, to 0.85 of its trained value at +200 ppm and to 1.15 at -200 ppm, over 10,000 words with the jitter on, and count PRBS31 in mission mode (drift_errors, a row of our own). The margin is an estimate at 1e-12 from the statistical eye, assuming 0.01 UI rms random jitter and 1 mV rms noise, and it includes the loop's own phase dither, the spread of the data latches' sampling phase in mission mode in these runs (Bit-level model, Phase dither). The margin without the dither is listed beside it for comparison.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -52,11 +52,15 @@ The model bench trains from reset from each of 64 start phases at +200 and -200 
 | PRBS31 bits in mission mode, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
 | PRBS31 errors with the gain ramped to 0.85 and 1.15 after the freeze | 0 | 0 | 0 | 0 | 0 (own row) |
 | PRBS31 bits of the shorter drift run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 (own row) |
-| margin at 1e-12, estimate (UI) | 0.2699 | 0.2855 | 0.2960 | 0.2121 | at least 0.15 (stretch) |
+| margin at 1e-12 with the phase dither, estimate (UI) | 0.1920 | 0.1898 | 0.2205 | 0.1263 | at least 0.15 (stretch) |
+| margin at 1e-12 without the phase dither, estimate (UI) | 0.2699 | 0.2855 | 0.2960 | 0.2121 |  |
+| phase dither, worst latch and offset, rms (UI) | 0.0215 | 0.0268 | 0.0212 | 0.0231 |  |
 | CTLE code from the channel sweep | 5 | 5 | 4 | 6 |  |
 | bench CPU seconds | 325.0 | 366.9 | 364.5 | 390.6 |  |
 
-doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
+The margin with the dither and the dither come from the model bench runs of commit 37ec966 (`signoff sim signoff/lane.toml model --corner CORNER`, model on parameters measured on the schematic), and the margin without it from the sign-off run of commit b7d410c. The runs of 37ec966 gave the same margin without the dither and the same figures in every other row of the table except the CPU seconds (373.3, 400.1, 414.9 and 456.7). The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
+
+doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt with random jitter only (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
 ## Channel
 

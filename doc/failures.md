@@ -286,3 +286,9 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 
 - **Linear responses 5.01% over the transient pulse at ss_cold.** The first form gave the model the swept responses as the transform returned them and checked the chosen code against one transient pulse, with the limits of doc/model.md (Pulse responses) fixed beforehand. On the bench's own decks run by hand at ss_cold (this tree, schematic), code 4's main cursor was 96.55 mV from the sweep against 91.94 mV from the pulse, 5.01% against at most 5%, with the worst sample 6.95% and the pulse eye 2.21% off. At tt code 5 gave 77.55 against 74.64 mV (3.89%). With the driver's swing cut to a fifth in the same pulse deck the two came within 0.33%, so the transform is right and the gap is the CTLE's compression at the stream's real amplitude, which the transient walk had taken into its responses. Every response is now scaled by the ratio of transient to swept main cursor at the reference code (0.9495 at ss_cold, code 5's 96.70 against 101.84 mV), and the chosen code is still checked against its own pulse with the same limits. On the same hand runs the scaled code 4 came within 0.3% at ss_cold.
 - **Code choice and margin moved at ss_cold.** With the scaled sweep the model's channel sweep picks CTLE code 4 at ss_cold where the transient walk gave 5, and the margin estimate rose from 0.2125 UI (sign-off run of commit 7cf69a3) to 0.2959 UI (model bench, commit 8214514, model). In the walk, copy one held every earlier segment's flipped bit, so each code's window also carried the tails of the earlier codes' pulses and a change of code three bits ahead of its own bit. At code 4 a single transient pulse gave a pulse eye of 129.74 mVppd, the scaled sweep 125.9 and the walk's segment 124.84 (the bench's decks run by hand at ss_cold, this tree, schematic). The transistor lane at code 4 met every row at ss_cold, with 0 errors in 127 bits, an eye of 184.18 mVppd and the model 2.33% from it (lane bench, commit 8214514). At tt, where the code stays 5, the margin rose from 0.2451 to 0.2697 UI. With code 5's response replaced by its own transient pulse in the same parameter file the model gave 0.2524 UI, so about 0.017 UI of the rise comes from the sweep's shape, whose rising edge lies up to 2.67 mV from the pulse's, and the rest from the walk. Every model row is still met at every corner.
+
+## Margin with the phase dither
+
+- **margin_1e12 at ff_cold with the loop's own dither (open).** With the dither of the model's own runs the margin estimate at ff_cold is 0.1263 UI against the stretch row's 0.15, where it read 0.2121 UI without it (model bench, commit 37ec966, model on parameters from the schematic). The other corners keep 0.1898 to 0.2205 UI. The data latches' sampling phase spreads 0.021 to 0.027 UI rms about its mean at every corner, and its histogram reaches 3 to 4 codes (0.10 to 0.13 UI) either side, so the dither takes 0.075 to 0.096 UI off every corner's margin. At ff_cold the eye without dither is already lopsided (contour -0.212 to +0.514 UI), because the loop locks where the detector balances and not at the eye's centre, so the early side binds.
+- The dither is mostly the loop's own limit cycle. A program of our own, outside the repository, ran 16 trainings a case on that run's ff_cold parameter file with the rest of the bench's settings. At 0 ppm with neither sinusoidal jitter nor noise the phase spread 0.0195 UI rms, was 2 codes early for 0.9% of the samples and 2 codes late for 1.7%, and left a margin of 0.154 UI. The +200 ppm offset alone added excursions to 3 and 4 codes on the early side (6.6e-4 and 2.5e-6 of the samples) and brought the margin to 0.128 UI, and the jitter at 0 ppm gave 0.145 UI. The bench's case of +200 ppm with the jitter gave 0.1263 UI, as the bench did.
+- No fix has been made. A smaller proportional step or a shorter loop latency would narrow the limit cycle, and a lock point moved toward the eye's centre at ff_cold would recover more, but neither was tried.

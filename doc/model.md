@@ -39,7 +39,27 @@ At a sampling phase tau after a bit's edge the cursors are h_k = p(tau + k ui), 
 
 The channel sweep takes, for each CTLE code, the largest noiseless eye over phases within one UI of the pulse peak. The best code is written into the logic's CTLE register before training starts.
 
-The timing margin is estimated at 1e-12 with 1 mV rms noise and 0.01 UI rms random jitter. We compute the bit error rate of each data latch at its trained threshold (its threshold table at the trained trim less the fe_trim shift) on a grid of 1/256 UI over one UI either side of the sampling phase, and convolve it with the Gaussian jitter. The sampling phase is the mean phase of the data latches against the sampled bit's edge over the PRBS31 part of every run. The margin is the distance from that phase to the nearer point where the rate reaches 1e-12, and the smaller of the two data latches is printed. It is an estimate, and it leaves out the loop's tracking error.
+The timing margin is estimated at 1e-12 with 1 mV rms noise, 0.01 UI rms random jitter and the loop's own phase dither. We compute the bit error rate BER(x) of each data latch at its trained threshold (its threshold table at the trained trim less the fe_trim shift) on a grid of 1/256 UI over one UI either side of the sampling phase. The sampling phase is the mean phase of the data latches against the sampled bit's edge over the PRBS31 part of every run. The rate is then averaged over where the latch really samples,
+
+    BER_j(x) = sum_m w_m sum_i g_i BER(x + (m + i) / 256 UI)
+
+with g the Gaussian of the random jitter on the same grid, cut at 7 sigma, and w the dither, the distribution of the latch's sampling phase about the mean phase (below). The two sums form one kernel, the dither convolved with the Gaussian (jitter_kernel in src/model/eye.cpp). The margin is the distance from x = 0 to the nearer point where BER_j reaches 1e-12, and the smallest over the two data latches at the two offsets is printed as margin_ui. margin_no_dither_ui is the same estimate with w a single point at the mean phase for both latches, as the margin was taken before the dither was added, and is printed for comparison. All three figures are estimates that hold only for the jitter and noise they assume.
+
+### Phase dither
+
+The dither is taken from the very samples that give the mean phase: every data decision of the PRBS31 check in mission mode, from 64 words after the freeze, in each of the 128 training runs (at least 1e6 bits a run). Each decision's sampling phase against the edge of the bit it samples is counted in a histogram of 1/256 UI bins, one histogram for each data latch at each offset, so each holds about 3.2e7 samples from 64 runs. This choice, and the statistic below, were fixed before any dithered margin was computed. These runs are the ones the model already makes, in the mode the lane ships in, with the bench's +-200 ppm, 0.3 UIpp at 1 MHz and 1 mV of noise, and their start phases spread the jitter phase over its period, so each histogram is a time average over the jitter cycle.
+
+We take the phase against the data and not the interpolator code itself. At 200 ppm the code turns through all 64 codes in about 0.6 us and follows 9.6 codes of sinusoidal jitter, so the code's spread about its mean measures what the loop follows, not its error. The phase against the bit edge is what the eye sees: the loop's limit cycle of a code or two either side, its lag on the jitter, the integral path's ripple and the nonlinearity of the instant table.
+
+The whole histogram is used, not only its rms added in quadrature. The loop steps whole codes, so its dither is bounded and far from Gaussian, and a Gaussian of the same rms would put tails at 1e-12 that no run shows. Each bin's centre is shared linearly between the two grid points beside it, which keeps the mean. Each latch at each offset is judged on its own histogram about the common mean phase, so a phase step between the latches or between +200 and -200 ppm shifts that histogram and is not averaged away.
+
+The estimate assumes that:
+
+- the dither is independent of the random jitter and of the data pattern, so the statistical eye's rate at each phase holds for every sample,
+- random jitter, which the runs leave out, would not change the loop's dither,
+- the histogram has nothing beyond its outermost counts. It is known only to about one sample in 3e7, and a rarer excursion of the loop would count at 1e-12.
+
+phase_dither_rms_ui is the largest of the four histograms' rms about their own means. A test with a known answer is in tests/test_model.cpp: a two-point dither of +-d shrinks the margin by d less 0.1 sigma of the random jitter, because each side carries half the samples.
 
 ## Running it
 
@@ -71,7 +91,9 @@ The whole program took 47 to 58 CPU seconds on the parameter files of the four c
 | start_phases | start phases run at each offset |
 | prbs31_errors | PRBS31 errors in mission mode, summed over all runs |
 | prbs31_bits | PRBS31 bits checked in mission mode in the shortest run |
-| margin_ui | estimated timing margin at 1e-12 |
+| margin_ui | estimated timing margin at 1e-12 with the phase dither, worst latch and offset |
+| margin_no_dither_ui | the same estimate without the phase dither |
+| phase_dither_rms_ui | rms of a data latch's sampling phase about its mean in mission mode, worst latch and offset |
 | ctle_code | code chosen by the channel sweep |
 | sampling_phase_ps | mean sampling phase after the bit edge |
 | unlocked_runs | runs that never locked |
