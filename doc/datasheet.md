@@ -58,7 +58,7 @@ The model bench trains from reset from each of 64 start phases at +200 and -200 
 | CTLE code from the channel sweep | 5 | 5 | 4 | 6 |  |
 | bench CPU seconds | 325.0 | 366.9 | 364.5 | 390.6 |  |
 
-The margin with the dither and the dither come from the model bench runs of commit 37ec966 (`signoff sim signoff/lane.toml model --corner CORNER`, model on parameters measured on the schematic), and the margin without it from the sign-off run of commit b7d410c. The runs of 37ec966 gave the same margin without the dither and the same figures in every other row of the table except the CPU seconds (373.3, 400.1, 414.9 and 456.7). The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
+The margin with the dither and the dither's rms come from the model bench runs of commit 37ec966 (`signoff sim signoff/lane.toml model --corner CORNER`, model on parameters measured on the schematic), and the margin without it from the sign-off run of commit b7d410c. The runs of 37ec966 gave the same margin without the dither and the same figures in every other row of the table except the CPU seconds (373.3, 400.1, 414.9 and 456.7). The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
 
 doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt with random jitter only (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
