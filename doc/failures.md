@@ -291,3 +291,9 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 
 - **Sign bit swapped in the current DAC stopped the model bench.** The first slip tried for a fault on a model row was the bit-5 steering pair of circuits/current_dac.sp driven from the wrong phases (b5 and its complement exchanged), which reaches all six DACs. The model bench at tt on a copy of commit 3f61b41 with that change stopped in its code walk with "lead: no data edge near a latch clock crossing" and measured no row. At code 32 the changed DAC steers all 63 units to one side, so the walk's data step, which passes the data buffer with fe_trim at 32, no longer crosses zero at the latch input. A crash is no catch, so this slip was not kept.
 - **Fix: fe_trim DAC with its output pair crossed.** The fault kept (fe_trim_crossed) crosses only the fe_trim DAC's outputs at its instance in the front end. Code 32 stays within one unit of balance, so every block measurement runs, and the model's fe_trim table, a line through the data-latch input at five codes, takes the reversed slope (+2.99 mV a code against -2.99 at tt). In the model's replay at tt the calibration ran fe_trim to code 0, and in its trace at +200 ppm the offset step failed on cal_fail after about 620 words, inside its 2048-word time-out. The model bench left all 128 runs unlocked at every corner, so cdr_lock read 8000 words against 1287 on the clean tree at tt (commit 3f61b41, model on schematic block parameters).
+
+## Margin with the phase dither
+
+- **margin_1e12 at ff_cold with the loop's own dither (open).** With the dither of the model's own runs the margin estimate at ff_cold is 0.1263 UI against the stretch row's 0.15, where it read 0.2121 UI without it (model bench, commit 37ec966, model on parameters from the schematic). The other corners keep 0.1898 to 0.2205 UI. The data latches' sampling phase spreads 0.021 to 0.027 UI rms about its mean at every corner, and its histogram reaches 3 to 4 codes (0.10 to 0.13 UI) either side, so the dither takes 0.075 to 0.096 UI off every corner's margin. At ff_cold the eye without dither is already lopsided (contour -0.212 to +0.514 UI), because the loop locks where the detector balances and not at the eye's centre, so the early side binds.
+- The dither is mostly the loop's own limit cycle. A program of our own, outside the repository, ran 16 trainings a case on that run's ff_cold parameter file with the rest of the bench's settings. At 0 ppm with neither sinusoidal jitter nor noise the phase spread 0.0195 UI rms, was 2 codes early for 0.9% of the samples and 2 codes late for 1.7%, and left a margin of 0.154 UI. The +200 ppm offset alone added excursions to 3 and 4 codes on the early side (6.6e-4 and 2.5e-6 of the samples) and brought the margin to 0.128 UI, and the jitter at 0 ppm gave 0.145 UI. The bench's case of +200 ppm with the jitter gave 0.1263 UI, as the bench did.
+- No fix has been made. A smaller proportional step or a shorter loop latency would narrow the limit cycle, and a lock point moved toward the eye's centre at ff_cold would recover more, but neither was tried.
