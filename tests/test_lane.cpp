@@ -1,4 +1,5 @@
 #include <cmath>
+#include "lane/deck.h"
 #include "lane/lane_run.h"
 #include "lane/spice.h"
 #include "lane/stimulus.h"
@@ -79,6 +80,15 @@ TEST(lane, shunts_replaced_on_option_lines) {
     ASSERT_TRUE(lane::with_shunts("* lane\n.option rshunt=1e12\n", 1e8) == "* lane\n.option rshunt=1e+08\n")
             << "rshunt at the end of its line";
     ASSERT_ANY_THROW(lane::with_shunts("* lane\n.option klu\n.control\n", 1e8)) << "no rshunt";
+}
+
+TEST(lane, held_low_lines) {
+    ASSERT_TRUE(lane::held_low({"ck8"}) == ".ic v(ck8)=0\n") << "one net";
+    ASSERT_TRUE(lane::held_low({"ck8", "xdivider.r4"}) == ".ic v(ck8)=0 v(xdivider.r4)=0\n") << "two nets in order";
+    ASSERT_ANY_THROW(lane::held_low({})) << "no net";
+    ASSERT_ANY_THROW(lane::held_low({"ck8", ""})) << "blank name";
+    ASSERT_ANY_THROW(lane::held_low({"ck8 ck4"})) << "two names in one";
+    ASSERT_ANY_THROW(lane::held_low({"v(ck8)"})) << "name already wrapped";
 }
 
 TEST(lane, nodesets_ahead_of_control) {

@@ -354,6 +354,16 @@ TEST(pi, slips_bad_input) {
     ASSERT_ANY_THROW(pi::divider_slips({})) << "no windows";
 }
 
+TEST(pi, slip_deck_holds_ck8_low) {
+    lane::Corner corner{"tt", "/header.spice", "/cells.spice", "/run", "/root", 0.7};
+    std::string deck = pi::slip_deck(corner, pi::slip_plan());
+    size_t hold = deck.find("\n* RESET STATE\n.ic v(ck8)=0\n.control\ntran 1p ");
+    ASSERT_TRUE(hold != std::string::npos) << "ck8 held low just ahead of the control block";
+    ASSERT_TRUE(deck.find(".ic ") == deck.rfind(".ic ")) << "one hold line";
+    ASSERT_TRUE(deck.find("Xcmos_ck ckcp ckcn ck8 ") < hold) << "ck8 is the converter's output";
+    ASSERT_TRUE(deck.find(".nodeset") == std::string::npos) << "no nodesets, so the runners' retries stay open";
+}
+
 TEST(pi, slip_plan_crosses_every_boundary) {
     auto plan = pi::slip_plan();
     ASSERT_TRUE(plan.segments.size() == 8) << "two orders at four boundaries";

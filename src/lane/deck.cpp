@@ -3,6 +3,7 @@
 #include <cctype>
 #include <cstdio>
 #include <sstream>
+#include <stdexcept>
 
 #include "lane/stimulus.h"
 
@@ -70,6 +71,17 @@ std::string reset_state(const std::string& lane, double vdd) {
     // Converter outputs, ck8 low as its converter's offset leaves it
     for (const char* converter : {"de", "do", "ee", "eo", "ck8"}) hold(converter, "0");
     return deck.str();
+}
+
+std::string held_low(const std::vector<std::string>& nets) {
+    if (nets.empty()) throw std::runtime_error("held nets: none named");
+    std::string text = ".ic";
+    for (const auto& net : nets) {
+        if (net.empty() || net.find_first_of(" \t\n()=") != std::string::npos)
+            throw std::runtime_error("held nets: bad name '" + net + "'");
+        text += " v(" + net + ")=0";
+    }
+    return text + "\n";
 }
 
 std::string supply(bool step_load) {

@@ -1,5 +1,6 @@
 #pragma once
 #include <string>
+#include <vector>
 
 #include "lane/spice.h"
 
@@ -28,6 +29,10 @@ std::string deck_head(const Corner& corner, const std::string& title, bool flip_
 // The whole lane's operating point solved with every demux latch holding a zero, for the
 // lane instance named (e.g. "Xlane").
 std::string reset_state(const std::string& lane, double vdd);
+
+// .ic lines holding each net named at 0 V while the operating point is solved. ngspice releases
+// them at the first time step. An empty list or a blank or malformed name throws.
+std::string held_low(const std::vector<std::string>& nets);
 
 // Corner supply through the package, the bench step load and the bias reference.
 std::string supply(bool step_load);

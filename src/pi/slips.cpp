@@ -64,7 +64,14 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
     for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "ckdp", "ckdn", "ckep", "cken",
                             "ckcp", "ckcn", "ck8", "ck4"})
         deck << "Cw_" << net << " " << net << " 0 {cwire}\n";
-    deck << lane::pi_walk_controls(plan.first_code, plan.steps, corner.vdd)
+    deck << lane::pi_walk_controls(plan.first_code, plan.steps, corner.vdd);
+
+    // At ff, -5 C, 0.735 V and resistors 15% high the ck8 converter's first inverter rests
+    // near mid-rail at the balanced clock start, and neither stepping, the temperature walks
+    // nor the shunted start reached the operating point. ck8 is held low, where it rests at
+    // the locked corners, until the first time step.
+    deck << "* RESET STATE\n"
+         << lane::held_low({"ck8"})
          << ".control\n"
          << "tran 1p " << lane::fmt("%.4e", plan.stop) << " 0 " << lane::fmt("%.1e", slip_max_step) << "\n"
          << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
