@@ -82,13 +82,21 @@ TEST(lane, shunts_replaced_on_option_lines) {
     ASSERT_ANY_THROW(lane::with_shunts("* lane\n.option klu\n.control\n", 1e8)) << "no rshunt";
 }
 
-TEST(lane, held_low_lines) {
-    ASSERT_TRUE(lane::held_low({"ck8"}) == ".ic v(ck8)=0\n") << "one net";
-    ASSERT_TRUE(lane::held_low({"ck8", "xdivider.r4"}) == ".ic v(ck8)=0 v(xdivider.r4)=0\n") << "two nets in order";
-    ASSERT_ANY_THROW(lane::held_low({})) << "no net";
-    ASSERT_ANY_THROW(lane::held_low({"ck8", ""})) << "blank name";
-    ASSERT_ANY_THROW(lane::held_low({"ck8 ck4"})) << "two names in one";
-    ASSERT_ANY_THROW(lane::held_low({"v(ck8)"})) << "name already wrapped";
+TEST(lane, divider_reset_state_lines) {
+    ASSERT_TRUE(lane::divider_reset_state("Xdivider", 0.7) ==
+                "* RESET STATE\n"
+                ".ic v(ck8)=0\n.ic v(ck4)=0.7000\n"
+                ".ic v(xdivider.t4b)=0\n.ic v(xdivider.t4a)=0\n"
+                ".ic v(xdivider.r1)=0\n.ic v(xdivider.r2)=0.7000\n.ic v(xdivider.r3)=0.7000\n"
+                ".ic v(xdivider.r4)=0.7000\n.ic v(xdivider.r4b)=0\n.ic v(xdivider.ck2b)=0\n"
+                ".ic v(clk_2g)=0\n")
+            << "ck8 low, ck4 high, clk_2g low and the ring one ck8 rise from its clk_2g rise";
+    ASSERT_TRUE(lane::divider_reset_state("Xdiv", 0.735).find(".ic v(xdiv.r4)=0.7350\n") != std::string::npos)
+            << "instance name and supply followed";
+    ASSERT_ANY_THROW(lane::divider_reset_state("", 0.7)) << "no instance";
+    ASSERT_ANY_THROW(lane::divider_reset_state("Xdivider ck8", 0.7)) << "garbled instance";
+    ASSERT_ANY_THROW(lane::divider_reset_state("Xdivider", 0.0)) << "no supply";
+    ASSERT_ANY_THROW(lane::divider_reset_state("Xdivider", NAN)) << "supply not a number";
 }
 
 TEST(lane, nodesets_ahead_of_control) {

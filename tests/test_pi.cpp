@@ -1,3 +1,4 @@
+#include "lane/deck.h"
 #include "lane/instants.h"
 #include "pi/linearity.h"
 #include "pi/slips.h"
@@ -354,13 +355,14 @@ TEST(pi, slips_bad_input) {
     ASSERT_ANY_THROW(pi::divider_slips({})) << "no windows";
 }
 
-TEST(pi, slip_deck_holds_ck8_low) {
+TEST(pi, slip_deck_holds_divider_state) {
     lane::Corner corner{"tt", "/header.spice", "/cells.spice", "/run", "/root", 0.7};
     std::string deck = pi::slip_deck(corner, pi::slip_plan());
-    size_t hold = deck.find("\n* RESET STATE\n.ic v(ck8)=0\n.control\ntran 1p ");
-    ASSERT_TRUE(hold != std::string::npos) << "ck8 held low just ahead of the control block";
-    ASSERT_TRUE(deck.find(".ic ") == deck.rfind(".ic ")) << "one hold line";
-    ASSERT_TRUE(deck.find("Xcmos_ck ckcp ckcn ck8 ") < hold) << "ck8 is the converter's output";
+    std::string state = lane::divider_reset_state("Xdivider", 0.7);
+    size_t hold = deck.find("\n" + state + ".control\ntran 1p ");
+    ASSERT_TRUE(hold != std::string::npos) << "divider state held just ahead of the control block";
+    ASSERT_TRUE(deck.find(".ic ") > hold) << "no other holds";
+    ASSERT_TRUE(deck.find("Xdivider ck8 ck4 clk_2g ") < hold) << "the instance held is the divider on ck8";
     ASSERT_TRUE(deck.find(".nodeset") == std::string::npos) << "no nodesets, so the runners' retries stay open";
 }
 

@@ -73,15 +73,34 @@ std::string reset_state(const std::string& lane, double vdd) {
     return deck.str();
 }
 
-std::string held_low(const std::vector<std::string>& nets) {
-    if (nets.empty()) throw std::runtime_error("held nets: none named");
-    std::string text = ".ic";
-    for (const auto& net : nets) {
-        if (net.empty() || net.find_first_of(" \t\n()=") != std::string::npos)
-            throw std::runtime_error("held nets: bad name '" + net + "'");
-        text += " v(" + net + ")=0";
-    }
-    return text + "\n";
+std::string divider_reset_state(const std::string& divider, double vdd) {
+    if (divider.empty() || divider.find_first_of(" \t\n().=") != std::string::npos)
+        throw std::runtime_error("divider reset state: bad instance name '" + divider + "'");
+    if (!(vdd > 0)) throw std::runtime_error("divider reset state: supply not positive");
+    std::string prefix;
+    for (char letter : divider) prefix += (char)std::tolower((unsigned char)letter);
+    prefix += ".";
+    std::string high = fmt("%.4f", vdd);
+    std::ostringstream deck;
+    auto hold = [&](const std::string& node, const std::string& level) {
+        deck << ".ic v(" << node << ")=" << level << "\n";
+    };
+
+    // With ck8 low the masters pass their inputs and the slaves hold, so ck4 and the ring's two
+    // slaves (r2, r4) set every other node.
+    deck << "* RESET STATE\n";
+    hold("ck8", "0");
+    hold("ck4", high);
+    hold(prefix + "t4b", "0");
+    hold(prefix + "t4a", "0");
+    hold(prefix + "r1", "0");
+    hold(prefix + "r2", high);
+    hold(prefix + "r3", high);
+    hold(prefix + "r4", high);
+    hold(prefix + "r4b", "0");
+    hold(prefix + "ck2b", "0");
+    hold("clk_2g", "0");
+    return deck.str();
 }
 
 std::string supply(bool step_load) {

@@ -1,6 +1,5 @@
 #pragma once
 #include <string>
-#include <vector>
 
 #include "lane/spice.h"
 
@@ -30,9 +29,11 @@ std::string deck_head(const Corner& corner, const std::string& title, bool flip_
 // lane instance named (e.g. "Xlane").
 std::string reset_state(const std::string& lane, double vdd);
 
-// .ic lines holding each net named at 0 V while the operating point is solved. ngspice releases
-// them at the first time step. An empty list or a blank or malformed name throws.
-std::string held_low(const std::vector<std::string>& nets);
+// ck8 low and the clock divider instance named (e.g. "Xdivider"), with ck4 and clk_2g, held in
+// one state of its cycle while the operating point is solved: ck4 high, clk_2g low and clk_2g
+// rising on the second ck8 rise, as the locked corners solve it unheld. ngspice releases the
+// holds at the first time step. A blank name or a supply that is not positive throws.
+std::string divider_reset_state(const std::string& divider, double vdd);
 
 // Corner supply through the package, the bench step load and the bias reference.
 std::string supply(bool step_load);

@@ -67,11 +67,10 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
     deck << lane::pi_walk_controls(plan.first_code, plan.steps, corner.vdd);
 
     // At ff, -5 C, 0.735 V and resistors 15% high the ck8 converter's first inverter rests
-    // near mid-rail at the balanced clock start, and neither stepping, the temperature walks
-    // nor the shunted start reached the operating point. ck8 is held low, where it rests at
-    // the locked corners, until the first time step.
-    deck << "* RESET STATE\n"
-         << lane::held_low({"ck8"})
+    // near mid-rail at the balanced clock start, and neither stepping, the temperature walks nor the
+    // shunted start reached the operating point. ck8 and the divider are held in the state the
+    // locked corners reach unheld until the first time step.
+    deck << lane::divider_reset_state("Xdivider", corner.vdd)
          << ".control\n"
          << "tran 1p " << lane::fmt("%.4e", plan.stop) << " 0 " << lane::fmt("%.1e", slip_max_step) << "\n"
          << "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
