@@ -90,13 +90,25 @@ TEST(lane, divider_reset_state_lines) {
                 ".ic v(xdivider.r1)=0\n.ic v(xdivider.r2)=0.7000\n.ic v(xdivider.r3)=0.7000\n"
                 ".ic v(xdivider.r4)=0.7000\n.ic v(xdivider.r4b)=0\n.ic v(xdivider.ck2b)=0\n"
                 ".ic v(clk_2g)=0\n")
-            << "ck8 low, ck4 high, clk_2g low and the ring one ck8 rise from its clk_2g rise";
+            << "ck8 low, ck4 high, clk_2g low and both ring slaves high";
     ASSERT_TRUE(lane::divider_reset_state("Xdiv", 0.735).find(".ic v(xdiv.r4)=0.7350\n") != std::string::npos)
             << "instance name and supply followed";
     ASSERT_ANY_THROW(lane::divider_reset_state("", 0.7)) << "no instance";
     ASSERT_ANY_THROW(lane::divider_reset_state("Xdivider ck8", 0.7)) << "garbled instance";
     ASSERT_ANY_THROW(lane::divider_reset_state("Xdivider", 0.0)) << "no supply";
     ASSERT_ANY_THROW(lane::divider_reset_state("Xdivider", NAN)) << "supply not a number";
+}
+
+TEST(lane, log_lines_that_fail) {
+    ASSERT_TRUE(lane::log_line_fails("Warning : IC on non-existent node - nosuch, ignored")) << "hold dropped";
+    ASSERT_TRUE(lane::log_line_fails("Error: The operating point could not be simulated successfully.")) << "error";
+    ASSERT_TRUE(lane::log_line_fails("tran simulation(s) aborted")) << "abort";
+    ASSERT_TRUE(lane::log_line_fails("doAnalyses: Timestep too small; time = 2.78e-09")) << "collapsed step";
+    ASSERT_TRUE(lane::log_line_fails("Warning: r1 a 0 is not a valid resistor instance line, ignored")) << "dropped line";
+    ASSERT_FALSE(lane::log_line_fails("Note: Dynamic gmin stepping completed")) << "ordinary note";
+    ASSERT_FALSE(lane::log_line_fails("Warning : Nodeset on non-existent node - nosuch, ignored")) << "walk nodeset";
+    ASSERT_FALSE(lane::log_line_fails("Warning: singular matrix:  check node xdivider.xl4.n_4_25")) << "stepping warning";
+    ASSERT_FALSE(lane::log_line_fails("")) << "blank line";
 }
 
 TEST(lane, nodesets_ahead_of_control) {

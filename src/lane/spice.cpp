@@ -49,6 +49,16 @@ static void write_deck(const std::string& dir, const std::string& name, const st
     out << without_transient_op(deck);
 }
 
+// A hold (.ic) on a node the circuit lacks is dropped with a warning only, and the deck then
+// solves a different start without a sign. A dropped nodeset is let pass, because the
+// nodesets of a temperature walk are only a first guess.
+bool log_line_fails(const std::string& line) {
+    return line.rfind("Error", 0) == 0 || line.find("aborted") != std::string::npos ||
+           line.find("Timestep too small") != std::string::npos || line.find("is not a valid") != std::string::npos ||
+           line.find("Unable to find definition") != std::string::npos ||
+           line.find("IC on non-existent node") != std::string::npos;
+}
+
 static void check_log(const std::string& dir, const std::string& name) {
     std::string deck_path = dir + "/" + name + ".sp";
     std::string log_path = dir + "/" + name + ".log";
@@ -59,11 +69,7 @@ static void check_log(const std::string& dir, const std::string& name) {
     while (std::getline(log, line)) {
         if (line.find("ANALYSIS DONE") != std::string::npos && line.find("echo") == std::string::npos)
             done = true;
-        bool bad = line.rfind("Error", 0) == 0 || line.find("aborted") != std::string::npos ||
-                   line.find("Timestep too small") != std::string::npos ||
-                   line.find("is not a valid") != std::string::npos ||
-                   line.find("Unable to find definition") != std::string::npos;
-        if (bad)
+        if (log_line_fails(line))
             throw std::runtime_error("ngspice: '" + line + "' in " + log_path);
     }
     if (!done) throw std::runtime_error("ngspice did not finish " + deck_path);

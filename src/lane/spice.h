@@ -22,6 +22,10 @@ Corner corner_from_env();
 // non-zero exit throws, because an aborted ASAP7 run can exit 0.
 void run_ngspice(const std::string& dir, const std::string& name, const std::string& deck);
 
+// A log line that fails a run: an error, an abort, a collapsed time step, an ignored netlist
+// line, a missing definition, or a hold (.ic) on a node the circuit lacks.
+bool log_line_fails(const std::string& line);
+
 // A deck whose operating point fails, and which sets no nodesets of its own, runs once more
 // from the last point of a DC temperature walk (below) as nodesets. Both runners do this.
 

@@ -66,10 +66,10 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
         deck << "Cw_" << net << " " << net << " 0 {cwire}\n";
     deck << lane::pi_walk_controls(plan.first_code, plan.steps, corner.vdd);
 
-    // At ff, -5 C, 0.735 V and resistors 15% high the ck8 converter's first inverter rests
-    // near mid-rail at the balanced clock start, and neither stepping, the temperature walks nor the
-    // shunted start reached the operating point. ck8 and the divider are held in the state the
-    // locked corners reach unheld until the first time step.
+    // At ff, -5 C, 0.735 V and resistors 15% high the ck8 converter's first inverter rests near
+    // mid-rail at the balanced clock start, and neither stepping, the temperature walks nor the
+    // shunted start reached the operating point. ck8 and the divider are held in the state that
+    // the locked corners reach unheld, until the first time step.
     deck << lane::divider_reset_state("Xdivider", corner.vdd)
          << ".control\n"
          << "tran 1p " << lane::fmt("%.4e", plan.stop) << " 0 " << lane::fmt("%.1e", slip_max_step) << "\n"
