@@ -45,7 +45,7 @@ The ff_cold_slow_passives pi row comes from a later run, `CORNERS=ff_cold_slow_p
 - **CTLE peaking at slow devices and fast passives (mended).** The first run gave 9.63 dB of peaking on the top code against at least 10, and a front-end gain of 1.18 at 8 GHz. The largest degeneration capacitor went from 400 fF to 600 fF a side, which gives 10.58 dB there. The gain of 1.31 at this corner stays below the 1.5 budgeted at ss_hot.
 - **Tail headroom at slow devices and fast passives (open).** With resistors 15% low, the constant-swing replica raises every tail current by 15% to keep the 0.15 V drops, and the slow devices need a larger Vdsat for it. The input clock-buffer tails sit 23.8 mV and the interpolator tails 22.2 mV below saturation there (6.9 mV above at ss_hot). A bias unit of 32 fins in place of 16, in the replica and in every tail on vbn_cs, left 12.8 mV to spare, but it slowed the lane transient at ff_cold at least sevenfold (the first 3 ns took more than 1200 CPU s against 168 s), so it did not land. The interpolator stays monotonic with 0 slips there and the lane makes no error, but the tails are listed in signoff/pending.
 - **No operating point with fast devices at 85 C and 0.665 V (mended in the runners).** The op bench's .op, and later the pi and lane decks, failed at ff_hot_low with every node NaN after ngspice's transient fallback. Cutting the deck apart found no single node at fault, while a DC sweep of temperature at the same supply followed one smooth solution, so the solver's start from zero was at fault and not the circuit. A deck whose operating point fails, and which sets no nodesets of its own, now runs once more from the last point of a temperature walk started at 25 C, -5 C or 85 C, whichever converges first, and failing those from a point found with 10 nS node shunts.
-- **Skewed interpolator walk without an operating point at ff_cold_slow_passives (mended in the deck).** With the deserialisers' 32 shift-register clock pins standing in on ck8, the pi bench's skewed walk failed its operating point at ff, -5 C, 0.735 V and resistors 15% high, and neither the temperature walks nor the shunted start reached it. At the balanced clock start the ck8 converter's first inverter rests near mid-rail there (0.410 V), and the deck without the divider failed the same way. The slip deck now holds ck8 low and the divider in the state that the locked corners reach unheld (ck4 high, clk_2g low), and releases them at the first time step. Dynamic gmin stepping then converges, and the walk gives 0 slips. At tt and ff_cold every pi figure is as before the hold, apart from the CPU seconds.
+- **Skewed interpolator walk without an operating point at ff_cold_slow_passives (mended in the deck).** With the deserialisers' 32 shift-register clock pins standing in on ck8, the pi bench's skewed walk failed its operating point at ff, -5 C, 0.735 V and resistors 15% high, and neither the temperature walks nor the shunted start reached it. At the balanced clock start the ck8 converter's first inverter rests near mid-rail there (0.410 V), and the deck without the divider failed the same way. The slip deck now holds ck8 low and the divider in the state that the locked corners reach unheld (ck4 high, clk_2g low), and releases them at the first time step. Dynamic gmin stepping then converges, and the walk gives 0 slips. At the four locked corners every pi figure is as before the hold, apart from the CPU seconds. At ff_hot_low the skewed walk now needs no temperature walk, and a rerun there gave the figures of its row.
 - **Reading-pair density below 0.35 at fast devices, 85 C and 0.665 V (open).** The reading pairs run at 0.3497 of J_pfT at ff_hot_low and 0.3333 with the slow passives. The latch current is set through resistors by the clock common-mode replica, while J_pfT follows the devices, so fast devices with high resistors sit lowest. Fewer reading fins would raise every corner's density, but the holding pair already runs at 0.635 at ff_cold, so the latch needs a change of its own.
 - **Lane deck slow at fast devices, 85 C, 0.665 V and slow passives (open).** With the latch shift register and the unit DACs, the lane deck at ff_hot_low_slow_passives had run 26 CPU minutes, against about 10 for a whole-lane run elsewhere, when we stopped it to free the machine. An earlier run there, with 32-fin bias units and the flip-flop shift register, compared 127 bits with no error (152.7 mVppd, 0.799 UI) in 664 CPU s. Where the time step shrinks was not looked at.
 - **DAC units below saturation (open, every corner).** The unit-device DACs sit on 0.15 V of source degeneration, and at some instant every unit falls below saturation, by up to 70.5 mV at these corners, while its latch holds a low output (doc/failures.md, Offset bench).

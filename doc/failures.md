@@ -74,7 +74,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **PRBS7 errors with slow devices at 85 C and fast passives (fixed, see Deserialiser at ss_hot).** The lane bench made 27 errors in 127 bits with an open eye (67.1 mVppd, 0.88 UI), the count seen at ss_hot. We took it to be the deserialiser fault under Clock divider at ss_hot, without checking it at the flip-flop. With the latch shift register the lane makes no error there (0 of 127, 69.8 mVppd).
 - **Training on the model did not lock at ff_hot_low (open).** The lane bench stopped before its transistor run because the logic, trained on the model with the parameters measured at ff_hot_low on the lane's repeated PRBS7 at 0 ppm, never left its lock step. The interpolator code held at 51 to 53, but the lock windows held 0 to 45 nonzero Mueller-Muller votes against the 64 the lock detector asks for (101 at ss_cold_high). Start offsets from 110 to 150 ps made no difference, and the model bench's own training (PRBS31, +200 ppm, jitter) locked in 994 words on the same parameters.
 - **Latency and threshold decks without an operating point at ff, -5 C and resistors 15% high (fixed).** The lane bench's latency deck, which carries the back end's kit flip-flops, failed its operating point by every stepping method at ff_cold_slow_passives, with the 16-fin units as well, and the temperature walks from 25 C and 85 C failed at their first points. With 1 nS node shunts it still failed, and with 10 nS dynamic gmin stepping reached the point at -5 C. The deck with its own 100 pS shunts then ran its transient from that point as nodesets, so the runners try this after the walks. The bench then stopped at the threshold tables' deck with "Transient op failed, timestep too small". That deck drives ngspice through its shared library, outside the runners. Once it held its latch outputs while its point is solved and gained a start with 1 nS shunts (Offset bench), the lane bench ran through at this corner with no error.
-- **Skewed interpolator walk without an operating point at ff, -5 C, 0.735 V and slow passives (mended in the deck).** With the deserialisers' 32 latch clock pins standing in on ck8, the pi bench's skewed walk failed its operating point at ff_cold_slow_passives by gmin and source stepping, the temperature walks and the 10 nS start, so no slip count existed there (tools/crossed_corners.sh, pi). The code walk of the same run was monotonic (6.43 degrees of INL), and the four locked corners run the same deck. The ck8 converter was at fault and not the divider. Without the divider the deck failed the same way. With the divider's latch outputs held, the point was found with the converter's first inverter at 0.349 V in and 0.410 V out on a 0.735 V supply, and ck8 at 30 mV, so at the balanced clock start the converter's built-in offset leaves its inverters near mid-rail and at high gain at this corner. Holding ck8 alone at 0 V reached the point there too, but at tt it moved the solve from dynamic gmin stepping to source stepping, and the ring then started one ck8 rise earlier. The slip deck now holds ck8 low and the whole divider in the state that the locked corners reach unheld (ck4 high, clk_2g low, both ring slaves high) while the operating point is solved, and releases the holds at the first time step. Dynamic gmin stepping then converges at ff_cold_slow_passives, and the walk gives 0 slips, monotonic with 64 codes and 6.43 degrees of INL (tools/crossed_corners.sh, pi bench, commit 53a6150, schematic). The pi bench at tt and ff_cold on commits d48046e and 53a6150 printed the same walk, linearity and slip lines, and ck8, ck4 and clk_2g agreed within 6 uV after the first 0.3 ns, at the same 3034 time points. Only bench_cpu_s moved, from 132.9 to 152.3 s at tt and from 191.3 to 211.8 s at ff_cold, with the machine's load. The two slip decks at tt, run side by side, took 46.5 CPU s unheld and 43.1 s held. ngspice drops a hold on a node the circuit lacks with a warning only, so the runners now fail a deck whose log carries that warning.
+- **Skewed interpolator walk without an operating point at ff, -5 C, 0.735 V and slow passives (mended in the deck).** With the deserialisers' 32 latch clock pins standing in on ck8, the pi bench's skewed walk failed its operating point at ff_cold_slow_passives by gmin and source stepping, the temperature walks and the 10 nS start, so no slip count existed there (tools/crossed_corners.sh, pi). The code walk of the same run was monotonic (6.43 degrees of INL), and the four locked corners run the same deck. The ck8 converter was at fault and not the divider. Without the divider the deck failed the same way. With the divider's latch outputs held, the point was found with the converter's first inverter at 0.349 V in and 0.410 V out on a 0.735 V supply, and ck8 at 30 mV, so at the balanced clock start the converter's built-in offset leaves its inverters near mid-rail and at high gain at this corner. Holding ck8 alone at 0 V reached the point there too, but at tt it moved the solve from dynamic gmin stepping to source stepping, and the ring then started one ck8 rise earlier. The slip deck now holds ck8 low and the whole divider in the state that the locked corners reach unheld (ck4 high, clk_2g low, both ring slaves high) while the operating point is solved, and releases the holds at the first time step. Dynamic gmin stepping then converges at ff_cold_slow_passives, and the walk gives 0 slips, monotonic with 64 codes and 6.43 degrees of INL (tools/crossed_corners.sh, pi bench, commit 53a6150, schematic). The pi bench at all four locked corners on commits d48046e and 53a6150 printed the same walk, linearity and slip lines, and ck8, ck4 and clk_2g agreed within 16 uV after the first 0.3 ns, at the same 3034 time points. Only bench_cpu_s moved, with the machine's load (132.9 and 152.3 s at tt, 191.3 and 211.8 s at ff_cold, 168.8 and 169.6 s at ss_hot, 170.9 and 188.7 s at ss_cold). At ff_hot_low the skewed walk now reaches its point by dynamic gmin stepping without the temperature walk, and prints the figures of its earlier row (1.39 degrees of INL, 0 slips; tools/crossed_corners.sh, commit 53a6150). The two slip decks at tt, run side by side, took 46.5 CPU s unheld and 43.1 s held. ngspice drops a hold on a node the circuit lacks with a warning only, so the runners now fail a deck whose log carries that warning.
 - **Lane deck slow at ff, 85 C, 0.665 V and slow passives (open).** With the latch shift register and the unit DACs the lane deck at ff_hot_low_slow_passives had run 26 CPU minutes, against about 10 elsewhere, when it was stopped. Where the time step shrinks was not looked at.
 - **Lane transient at ff_cold slowed by the 32-fin unit (open).** After the bias unit went to 32 fins, the lane_load bench at ff_cold did not finish in its 40 minutes, while tt (460 CPU s for the lane bench) and ss_cold (547 s for lane_load) ran as before. The first 3 ns of the ff_cold lane deck took 168 CPU s with the 16-fin cells and did not finish in 1200 s with the 32-fin cells, both from the same operating-point method. Where the time step collapses is not known yet, and the 16-fin unit stays.
 
