@@ -52,13 +52,13 @@ The model bench trains from reset from each of 64 start phases at +200 and -200 
 | PRBS31 bits in mission mode, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
 | PRBS31 errors with the gain ramped to 0.85 and 1.15 after the freeze | 0 | 0 | 0 | 0 | 0 (own row) |
 | PRBS31 bits of the shorter drift run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 (own row) |
-| margin at 1e-12 with the phase dither, estimate (UI) | 0.1920 | 0.1898 | 0.2205 | 0.1263 | at least 0.15 (stretch) |
-| margin at 1e-12 without the phase dither, estimate (UI) | 0.2699 | 0.2855 | 0.2960 | 0.2121 |  |
-| phase dither, worst latch and offset, rms (UI) | 0.0215 | 0.0268 | 0.0212 | 0.0231 |  |
+| margin at 1e-12 with the phase dither, estimate (UI) | 0.2038 | 0.1883 | 0.2304 | 0.1284 | at least 0.15 (stretch) |
+| margin at 1e-12 without the phase dither, estimate (UI) | 0.2702 | 0.2851 | 0.2960 | 0.2118 |  |
+| phase dither, worst latch and offset, rms (UI) | 0.0226 | 0.0323 | 0.0221 | 0.0261 |  |
 | CTLE code from the channel sweep | 5 | 5 | 4 | 6 |  |
 | bench CPU seconds | 325.0 | 366.9 | 364.5 | 390.6 |  |
 
-The margin with the dither and the dither's rms come from the model bench runs of commit 37ec966 (`signoff sim signoff/lane.toml model --corner CORNER`, model on parameters measured on the schematic), and the margin without it from the sign-off run of commit b7d410c. The runs of 37ec966 gave the same margin without the dither and the same figures in every other row of the table except the CPU seconds (373.3, 400.1, 414.9 and 456.7). The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
+The three margin rows come from the model bench runs of commit 04a3682 (`signoff sim signoff/lane.toml model --corner CORNER`, model on parameters measured on the schematic), in which mission mode runs at its own loop gains (Lane logic, Mission gains). The other rows come from the sign-off run of commit b7d410c, and the runs of 04a3682 gave the same figures in them except the CPU seconds (368.7, 410.1, 417.8 and 438.4). Before the mission gains, the runs of commit 37ec966 gave 0.1920, 0.1898, 0.2205 and 0.1263 UI with the dither, with a dither of 0.0215, 0.0268, 0.0212 and 0.0231 UI rms. The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
 
 doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt with random jitter only (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
@@ -94,7 +94,7 @@ The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by
 | cal_fail with a latch beyond its trim range | raised | logic bench, case trim_end_raises_cal_fail |
 | functional testbench checks | 24 passed, 0 failed | tests/rtl/logic_test.sh (Icarus), part of `make check` |
 
-The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params), one error latch 100 mV off, which the error path's zero and both trims must absorb without cal_fail, a start 5,000 words after reset, which must lock, the front-end gain ramped to 0.85 and to 1.15 in mission mode, where PRBS31 must stay error-free with lock held and the frozen codes unmoved, a detector blinded in mission mode, which must raise LOCK_LOSS, an error path whose zero lies beyond dlev code 63, which must raise cal_fail (tests/cases/tt_error_zero_high.params), the tt responses scaled to a 50 mVppd data-latch eye with the error path at 0.6 of the data path, which must lock (tests/cases/tt_eye_50mv.params), and the reversed interpolator again from 16 start offsets. That last case runs twice. With 1 mV of noise the odd error trim ends one code short of its flip (2.66 mV against a 2.45 mV step), and that run is a listed miss that the bench prints but does not count. Without noise it passes. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
+The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, the integral stepping at the lock gain in the lock step and at the mission gain in mission mode, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params), one error latch 100 mV off, which the error path's zero and both trims must absorb without cal_fail, a start 5,000 words after reset, which must lock, the front-end gain ramped to 0.85 and to 1.15 in mission mode, where PRBS31 must stay error-free with lock held and the frozen codes unmoved, a detector blinded in mission mode, which must raise LOCK_LOSS, an error path whose zero lies beyond dlev code 63, which must raise cal_fail (tests/cases/tt_error_zero_high.params), the tt responses scaled to a 50 mVppd data-latch eye with the error path at 0.6 of the data path, which must lock (tests/cases/tt_eye_50mv.params), and the reversed interpolator again from 16 start offsets. That last case runs twice. With 1 mV of noise the odd error trim ends one code short of its flip (2.66 mV against a 2.45 mV step), and that run is a listed miss that the bench prints but does not count. Without noise it passes. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
 
 ## Offset and thresholds
 
