@@ -1,3 +1,5 @@
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <string>
 #include <vector>
@@ -294,6 +296,81 @@ TEST(offset, seed_run_rejects_garbled_text) {
     ASSERT_ANY_THROW(lane::parse_seed_run(without("codes") + "codes 41.5 3 30 31 33 34 1\n")) << "code not whole";
     ASSERT_ANY_THROW(lane::parse_seed_run("")) << "empty text";
     ASSERT_ANY_THROW(lane::parse_seed_run(without("start") + "start 3\n")) << "start outside 0..2";
+}
+
+// HYSTERESIS BANDS
+TEST(offset, band_width_known_answer) {
+    lane::Residual flips;
+    flips.measured = true;
+    flips.rising_mv = -7.33;
+    flips.falling_mv = -13.33;
+    ASSERT_NEAR(lane::band_width_mv(flips), 6.0, 1e-12) << "rising less falling";
+    flips.rising_mv = 2.5;
+    flips.falling_mv = 4.0;
+    ASSERT_NEAR(lane::band_width_mv(flips), -1.5, 1e-12) << "a swapped pair reads negative";
+}
+
+TEST(offset, band_width_rejects_a_missing_flip) {
+    lane::Residual flips;
+    flips.rising_mv = 3;
+    ASSERT_ANY_THROW(lane::band_width_mv(flips)) << "not measured";
+    flips.measured = true;
+    flips.falling_mv = NAN;
+    ASSERT_ANY_THROW(lane::band_width_mv(flips)) << "flip not finite";
+}
+
+TEST(offset, band_summary_in_both_orders) {
+    std::vector<lane::CodedBand> bands = {{37, 6.0}, {12, 3.5}, {12, 4.25}, {50, 2.0}, {31, 9.5}, {50, 1.0}};
+    for (int order = 0; order < 2; ++order) {
+        lane::BandSummary summary = lane::summarise_bands(bands);
+        ASSERT_NEAR(summary.widest_mv, 9.5, 1e-12) << "widest band, order " << order;
+        ASSERT_TRUE(summary.least_code == 12) << "least code, order " << order;
+        ASSERT_NEAR(summary.least_code_mv, 4.25, 1e-12) << "wider of the two at the least code, order " << order;
+        ASSERT_TRUE(summary.greatest_code == 50) << "greatest code, order " << order;
+        ASSERT_NEAR(summary.greatest_code_mv, 2.0, 1e-12) << "wider of the two at the greatest code, order " << order;
+        std::reverse(bands.begin(), bands.end());
+    }
+}
+
+TEST(offset, band_summary_rejects_bad_bands) {
+    ASSERT_ANY_THROW(lane::summarise_bands({})) << "no bands";
+    ASSERT_ANY_THROW(lane::summarise_bands({{64, 1.0}})) << "code 64";
+    ASSERT_ANY_THROW(lane::summarise_bands({{-1, 1.0}})) << "code -1";
+    ASSERT_ANY_THROW(lane::summarise_bands({{30, 1.0}, {31, NAN}})) << "width not finite";
+}
+
+TEST(offset, band_run_round_trip) {
+    lane::BandRun run;
+    run.codes = {32, 8, 56};
+    for (int k = 0; k < 3; ++k) {
+        std::array<lane::Residual, 2> pair;
+        pair[0] = {true, 0, 5.5 + k, 0.75 - k, 0};
+        pair[1] = {k != 1, 0, 4.25 + k, 1.5 - 2 * k, 0};
+        run.data.push_back(pair);
+    }
+    run.step_mv = 0.8;
+    run.cpu_s = 141.75;
+    lane::BandRun back = lane::parse_band_run(lane::band_run_text(run));
+    ASSERT_TRUE(back.codes == run.codes) << "codes in order";
+    ASSERT_TRUE(back.data.size() == 3) << "three codes";
+    ASSERT_NEAR(back.data[2][0].rising_mv, 7.5, 1e-12) << "even rising at code 56";
+    ASSERT_NEAR(back.data[2][1].falling_mv, -2.5, 1e-12) << "odd falling at code 56";
+    ASSERT_TRUE(!back.data[1][1].measured && back.data[1][0].measured) << "measured flags kept apart";
+    ASSERT_NEAR(back.step_mv, 0.8, 1e-12) << "step";
+    ASSERT_NEAR(back.cpu_s, 141.75, 1e-12) << "cpu";
+}
+
+TEST(offset, band_run_rejects_garbled_text) {
+    const std::string good = "band 32 1 5.5 0.75 1 4.25 1.5\nstep_mv 0.8\ncpu_s 12\n";
+    ASSERT_NO_THROW(lane::parse_band_run(good)) << "good text";
+    ASSERT_ANY_THROW(lane::parse_band_run("step_mv 0.8\ncpu_s 12\n")) << "no band";
+    ASSERT_ANY_THROW(lane::parse_band_run("band 32 1 5.5 0.75 1 4.25\nstep_mv 0.8\ncpu_s 12\n")) << "short band line";
+    ASSERT_ANY_THROW(lane::parse_band_run("band 64 1 5.5 0.75 1 4.25 1.5\nstep_mv 0.8\ncpu_s 12\n")) << "code 64";
+    ASSERT_ANY_THROW(lane::parse_band_run("band 32 2 5.5 0.75 1 4.25 1.5\nstep_mv 0.8\ncpu_s 12\n")) << "flag 2";
+    ASSERT_ANY_THROW(lane::parse_band_run("band 32 1 5.5x 0.75 1 4.25 1.5\nstep_mv 0.8\ncpu_s 12\n")) << "not a number";
+    ASSERT_ANY_THROW(lane::parse_band_run(good + "cpu_s 3\n")) << "repeated cpu";
+    ASSERT_ANY_THROW(lane::parse_band_run(good + "width 3\n")) << "unknown key";
+    ASSERT_ANY_THROW(lane::parse_band_run("band 32 1 5.5 0.75 1 4.25 1.5\ncpu_s 12\n")) << "no step";
 }
 
 // RESIDUAL FROM THE PAD

@@ -128,6 +128,30 @@ double trim_range_mv(const CodeTable& threshold, int low_code, int high_code) {
     return std::min(threshold[high_code] - threshold[32], threshold[32] - threshold[low_code]);
 }
 
+double band_width_mv(const Residual& flips) {
+    if (!flips.measured) throw std::runtime_error("band: a flip is missing");
+    if (!std::isfinite(flips.rising_mv) || !std::isfinite(flips.falling_mv)) throw std::runtime_error("band: flip not finite");
+    return flips.rising_mv - flips.falling_mv;
+}
+
+BandSummary summarise_bands(const std::vector<CodedBand>& bands) {
+    if (bands.empty()) throw std::runtime_error("summarise_bands: no bands");
+    BandSummary summary;
+    summary.least_code = dac_codes;
+    summary.greatest_code = -1;
+    summary.widest_mv = -1e300;
+    for (const auto& band : bands) {
+        if (band.code < 0 || band.code >= dac_codes) throw std::runtime_error("summarise_bands: code outside 0..63");
+        if (!std::isfinite(band.width_mv)) throw std::runtime_error("summarise_bands: width not finite");
+        summary.widest_mv = std::max(summary.widest_mv, band.width_mv);
+        if (band.code < summary.least_code) summary.least_code = band.code, summary.least_code_mv = band.width_mv;
+        else if (band.code == summary.least_code) summary.least_code_mv = std::max(summary.least_code_mv, band.width_mv);
+        if (band.code > summary.greatest_code) summary.greatest_code = band.code, summary.greatest_code_mv = band.width_mv;
+        else if (band.code == summary.greatest_code) summary.greatest_code_mv = std::max(summary.greatest_code_mv, band.width_mv);
+    }
+    return summary;
+}
+
 // TRIM SEARCH
 TrimSearch::TrimSearch(int low, int bits) : low_(low), bits_(bits), bit_(bits - 1) {
     if (bits < 1 || bits > 6 || low < 0 || low + (1 << bits) > dac_codes)
@@ -1016,6 +1040,130 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     return run;
 }
 
+// BAND SESSION
+constexpr double band_step_mv = 0.8;        // ramp step at the data-latch input, one a clock period
+constexpr double band_margin_mv = 6;        // first level below the lower predicted flip
+constexpr double band_reach_mv = 30;        // farthest a leg moves the data-latch input
+constexpr double band_settle = 300e-12;     // after the operating point and after each code change
+
+BandRun run_band_session(const Corner& corner, const SessionSettings& settings, const std::vector<int>& codes,
+                         const std::string& name) {
+    if (!settings.nominal) throw std::runtime_error("band session: needs nominal tables");
+    if (codes.empty()) throw std::runtime_error("band session: no codes");
+    for (int code : codes)
+        if (code < 0 || code >= dac_codes) throw std::runtime_error("band session: code outside 0..63");
+    const Tables& nominal = *settings.nominal;
+    double gain = nominal.pad_gain_data;
+    if (!(gain > 0.05)) throw std::runtime_error("band session: pad gain too low");
+
+    std::string header_path = corner.dir + "/" + name + ".header.spice";
+    {
+        std::ofstream header(header_path);
+        if (!header) throw std::runtime_error("cannot write " + header_path);
+        header << seeded_header(corner, settings);
+    }
+    std::string deck_path = corner.dir + "/" + name + ".sp";
+    {
+        std::ofstream deck(deck_path);
+        if (!deck) throw std::runtime_error("cannot write " + deck_path);
+        deck << session_deck(corner, settings, header_path);
+    }
+
+    double step = 1e-3 * band_step_mv / gain;
+    double reach = 1e-3 * band_reach_mv / gain;
+    int leg_limit = ramp_leg_stops(step, reach, 8);
+    double stop_time = 2 * period + codes.size() * (band_settle + (3 * leg_limit + 4) * period);
+    std::string transient = "tran 1p " + fmt("%.6e", stop_time) + " 0 " + fmt("%.3e", settings.max_step_ps * 1e-12);
+    double vdd = corner.vdd;
+
+    Session session(corner.dir + "/" + name + ".log");
+    session.command("source " + deck_path);
+    std::string saves = "save time";
+    for (const char* node : saved_nodes) saves += std::string(" v(") + node + ")";
+    session.command(saves);
+    Bus even_bus(trim_prefix[even_data], 32), odd_bus(trim_prefix[odd_data], 32);
+
+    // CLOCK PHASE
+    session.advance(period + 10e-12, transient);
+    auto rises = hold_starts(read_waves(session), "ckdp", "ckdn", true, 0, period + 10e-12);
+    if (rises.empty()) throw std::runtime_error("latch clock does not toggle");
+    double first_rise = rises.front();
+    auto even_stop = [&](double after) {
+        double n = std::ceil((after - first_rise - stop_delay) / period);
+        return first_rise + n * period + stop_delay;
+    };
+
+    // LEGS AT EACH CODE
+    // The level changes at an even stop, after the odd sampler's decision, so the even sampler
+    // decides on it half a period later and the odd one a period later.
+    BandRun run;
+    run.codes = codes;
+    run.step_mv = band_step_mv;
+    std::vector<std::pair<double, double>> up_legs, down_legs;
+    double time = even_stop(session.now());
+    const int latches[2] = {even_data, odd_data};
+    for (int code : codes) {
+        session.advance(time, transient);
+        even_bus.set(session, code, vdd);
+        odd_bus.set(session, code, vdd);
+        double lowest = 1e9;
+        for (int latch : latches)
+            lowest = std::min(lowest, (nominal.threshold_mv[latch][code] - nominal.cal_data_mv) / gain);
+        double level = 1e-3 * (lowest - band_margin_mv / gain);
+        session.command("alter vramp dc = " + fmt("%.6e", level));
+        session.note("bands at code " + std::to_string(code));
+        time = even_stop(time + band_settle);
+
+        int direction = -1, leg = 0, stops = 0;
+        std::array<int, 2> last{{-1, -1}};
+        double leg_start = time;
+        while (true) {
+            for (int half = 1; half <= 2; ++half) {
+                session.advance(time + half * period / 2, transient);
+                int index = half == 2 ? 0 : 1;  // the even sampler holds at the even stop
+                std::string node = latch_node[latches[index]];
+                last[index] = session.last(node + "p") > session.last(node + "n") ? 1 : 0;
+            }
+            time += period;
+            ++stops;
+            int wanted = direction > 0 ? 1 : 0;
+            bool turn = last[0] == wanted && last[1] == wanted;
+            if (turn || stops >= leg_limit) {
+                if (leg == 1) up_legs.push_back({leg_start, time});
+                if (leg == 2) down_legs.push_back({leg_start, time});
+                if (!turn) session.note("leg " + std::to_string(leg) + " ended at its limit");
+                if (leg == 2) break;
+                direction = -direction;
+                ++leg;
+                stops = 0;
+                leg_start = time;
+            }
+            level += direction * step;
+            session.command("alter vramp dc = " + fmt("%.6e", level));
+        }
+    }
+    session.advance(time + tail, transient);
+    session.close();
+
+    // FLIPS
+    Waves waves = read_waves(session);
+    for (size_t k = 0; k < codes.size(); ++k) {
+        std::array<Residual, 2> pair;
+        for (int index = 0; index < 2; ++index) {
+            auto rising = find_flips(latch_samples(waves, latches[index], up_legs[k].first, up_legs[k].second, true));
+            auto falling = find_flips(latch_samples(waves, latches[index], down_legs[k].first, down_legs[k].second, true));
+            Flips flips;
+            flips.rising = rising.rising;
+            flips.rising_mv = rising.rising_mv;
+            flips.falling = falling.falling;
+            flips.falling_mv = falling.falling_mv;
+            pair[index] = residual_from_pad(flips, gain);
+        }
+        run.data.push_back(pair);
+    }
+    return run;
+}
+
 std::string read_file(const std::string& path) {
     std::ifstream in(path);
     if (!in) return "";
@@ -1095,6 +1243,45 @@ SeedRun measure_session(const Corner& corner, const SessionSettings& settings, c
             return run;
         }
     }
+}
+
+BandRun measure_bands(const Corner& corner, const SessionSettings& settings, const std::vector<int>& codes,
+                      const std::string& name) {
+    std::string result_path = corner.dir + "/" + name + ".result";
+    std::string error_path = corner.dir + "/" + name + ".error";
+    std::remove(result_path.c_str());
+    std::remove(error_path.c_str());
+    std::fflush(nullptr);
+
+    pid_t child = fork();
+    if (child < 0) throw std::runtime_error("fork failed");
+    if (child == 0) {
+        int status = 0;
+        try {
+            double start = cpu_seconds();
+            BandRun run = run_band_session(corner, settings, codes, name);
+            run.cpu_s = cpu_seconds() - start;
+            std::ofstream out(result_path);
+            out << band_run_text(run);
+            if (!out) throw std::runtime_error("cannot write " + result_path);
+        } catch (const std::exception& error) {
+            std::ofstream out(error_path);
+            out << error.what() << "\n";
+            status = 1;
+        }
+        std::fflush(nullptr);
+        _exit(status);
+    }
+    int status = 0;
+    if (waitpid(child, &status, 0) != child) throw std::runtime_error("lost the session process of " + name);
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+        std::string message = read_file(error_path);
+        while (!message.empty() && message.back() == '\n') message.pop_back();
+        throw std::runtime_error(name + ": " + (message.empty() ? "session process failed" : message));
+    }
+    std::string text = read_file(result_path);
+    if (text.empty()) throw std::runtime_error(name + ": no result");
+    return parse_band_run(text);
 }
 
 Tables measure_tables(const Corner& corner, const SessionSettings& settings) {
@@ -1254,6 +1441,64 @@ SeedRun parse_seed_run(const std::string& text) {
     }
     run.cpu_s = take("cpu_s", 1)[0];
     if (!items.empty()) throw std::runtime_error("seed run: unknown key " + items.begin()->first);
+    return run;
+}
+
+// One line a code: the code, then measured, rising and falling for the even and the odd sampler.
+std::string band_run_text(const BandRun& run) {
+    if (run.codes.size() != run.data.size()) throw std::runtime_error("band run: codes and bands differ in count");
+    std::ostringstream out;
+    for (size_t k = 0; k < run.codes.size(); ++k) {
+        std::vector<double> values{(double)run.codes[k]};
+        for (const Residual& r : run.data[k]) {
+            values.push_back(r.measured ? 1.0 : 0.0);
+            values.push_back(r.rising_mv);
+            values.push_back(r.falling_mv);
+        }
+        put(out, "band", values);
+    }
+    put(out, "step_mv", {run.step_mv});
+    put(out, "cpu_s", {run.cpu_s});
+    return out.str();
+}
+
+BandRun parse_band_run(const std::string& text) {
+    BandRun run;
+    bool step = false, cpu = false;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty()) continue;
+        std::istringstream words(line);
+        std::string key, token;
+        words >> key;
+        std::vector<double> values;
+        while (words >> token) values.push_back(number(token, key));
+        if (key == "band") {
+            if (values.size() != 7) throw std::runtime_error("band run: a band line needs 7 values");
+            int code = whole(values[0], key);
+            if (code < 0 || code >= dac_codes) throw std::runtime_error("band run: code outside 0..63");
+            std::array<Residual, 2> pair;
+            for (int index = 0; index < 2; ++index) {
+                double flag = values[1 + 3 * index];
+                if (flag != 0 && flag != 1) throw std::runtime_error("band run: measured is not 0 or 1");
+                pair[index].measured = flag == 1;
+                pair[index].rising_mv = values[2 + 3 * index];
+                pair[index].falling_mv = values[3 + 3 * index];
+                if (pair[index].measured) pair[index].residual_mv = -0.5 * (pair[index].rising_mv + pair[index].falling_mv);
+            }
+            run.codes.push_back(code);
+            run.data.push_back(pair);
+        } else if (key == "step_mv" || key == "cpu_s") {
+            bool& seen = key == "step_mv" ? step : cpu;
+            if (seen || values.size() != 1) throw std::runtime_error("band run: bad " + key + " line");
+            seen = true;
+            (key == "step_mv" ? run.step_mv : run.cpu_s) = values[0];
+        } else {
+            throw std::runtime_error("band run: unknown key " + key);
+        }
+    }
+    if (run.codes.empty() || !step || !cpu) throw std::runtime_error("band run: incomplete");
     return run;
 }
 

@@ -143,6 +143,28 @@ int ramp_leg_stops(double step, double reach, int least);
 // never beyond -reach. Levels in volts. Throws on a level that is not finite.
 double ramp_start(const std::vector<double>& predicted, double margin, double reach);
 
+// HYSTERESIS BAND
+// Width between the rising and the falling flip of one latch, in mV at its input. Throws when a
+// flip is missing or a value is not finite.
+double band_width_mv(const Residual& flips);
+
+// A latch's band with the trim code it ran at.
+struct CodedBand {
+    int code = 32;
+    double width_mv = 0;
+};
+
+// Widest band over all latches, and the widest among the latches at the least and at the
+// greatest code. Throws on an empty list, a code outside 0..63 or a width that is not finite.
+struct BandSummary {
+    double widest_mv = 0;
+    int least_code = 0;
+    double least_code_mv = 0;
+    int greatest_code = 0;
+    double greatest_code_mv = 0;
+};
+BandSummary summarise_bands(const std::vector<CodedBand>& bands);
+
 struct SessionSettings {
     double mmsig = 0;
     int seed = 1;
@@ -195,6 +217,24 @@ std::string reseeded_header(const std::string& header, int seed);
 // .nodeset lines for the node voltages of the first transient solution in an ngspice log, the
 // internal device nodes left out. Throws when the log holds no such table.
 std::string nodeset_text(const std::string& log);
+
+// BANDS WITHOUT MISMATCH
+// One session with cal off and fe_trim at 32: both data-latch trims are set to each code in
+// turn, and the pad moves one step a clock period, down until both data samplers decide 0, up
+// until both decide 1 and down again until both decide 0. The flips of each leg are read at
+// the pad and taken to the latch input with the nominal pad gain. Needs nominal tables, which
+// place the first level. Throws when ngspice fails.
+struct BandRun {
+    std::vector<int> codes;
+    std::vector<std::array<Residual, 2>> data;  // even and odd data sampler at each code
+    double step_mv = 0;                         // ramp step at the latch input
+    double cpu_s = 0;
+};
+BandRun measure_bands(const Corner& corner, const SessionSettings& settings, const std::vector<int>& codes,
+                      const std::string& name);
+
+std::string band_run_text(const BandRun& run);
+BandRun parse_band_run(const std::string& text);
 
 // TEXT FORM
 // One item a line, as the child hands its run to the parent. The reader throws on an unknown

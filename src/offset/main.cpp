@@ -97,6 +97,41 @@ Transfer transfer(const lane::CodeTable& table) {
     return {(table[range_high] - table[range_low]) / (range_high - range_low), table[32] - table[31]};
 }
 
+// BANDS WITHOUT MISMATCH
+// The data samplers' bands at mid-range and at the ends of the working range.
+int print_bands(const lane::Corner& corner, const lane::SeedRun& nominal, double nominal_cpu) {
+    lane::SessionSettings settings;
+    settings.ctle_code = ctle_code;
+    settings.nominal = nominal.tables;
+    settings.nodeset = nominal.nodeset;
+    const std::vector<int> codes = {32, range_low, range_high};
+    lane::BandRun run = lane::measure_bands(corner, settings, codes, "bands");
+    std::vector<double> widest(codes.size(), 0);
+    bool complete = true;
+    for (size_t k = 0; k < codes.size(); ++k)
+        for (int index = 0; index < 2; ++index) {
+            const lane::Residual& flips = run.data[k][index];
+            const char* name = lane::sampling_latch_names[index];
+            if (!flips.measured) {
+                std::printf("bands: %s at trim %d has a flip missing\n", name, codes[k]);
+                complete = false;
+                continue;
+            }
+            double width = lane::band_width_mv(flips);
+            widest[k] = std::max(widest[k], width);
+            std::printf("bands: %s at trim %d flips %+.2f up and %+.2f down, band %.2f mV\n", name, codes[k],
+                        flips.rising_mv, flips.falling_mv, width);
+        }
+    std::printf("bands: ramp step %.2f mV at the latch input, session cpu %.1f s, nominal cpu %.1f s\n", run.step_mv,
+                run.cpu_s, nominal_cpu);
+    if (!complete) return 1;
+    std::printf("band_mid_mv = %.2f\n", widest[0]);
+    std::printf("band_low_code_mv = %.2f\n", widest[1]);
+    std::printf("band_high_code_mv = %.2f\n", widest[2]);
+    std::printf("bench_cpu_s = %.1f\n", nominal_cpu + run.cpu_s);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -105,8 +140,9 @@ int main(int argc, char** argv) {
 
         // One seed alone while working on the bench
         std::vector<int> seeds = all_seeds;
+        bool bands_only = argc == 2 && std::string(argv[1]) == "--bands";
         if (argc == 3 && std::string(argv[1]) == "--seed") seeds = {std::stoi(argv[2])};
-        else if (argc != 1) throw std::runtime_error("usage: offset_bench [--seed N]");
+        else if (argc != 1 && !bands_only) throw std::runtime_error("usage: offset_bench [--seed N | --bands]");
         int seed_count = (int)seeds.size();
         int jobs = std::min(lane::search_jobs(), max_jobs);
         double cpu_before = children_cpu_seconds();
@@ -126,6 +162,8 @@ int main(int argc, char** argv) {
         std::printf("nominal: fe_trim %+.2f to %+.2f mV, dlev %.2f mV at code 63, pad gain %.3f and %.3f, cpu %.1f s\n",
                     nominal.tables.fe_trim_mv[0], nominal.tables.fe_trim_mv[63], nominal.tables.dlev_mv[63],
                     nominal.tables.pad_gain_data, nominal.tables.pad_gain_error, nominal.cpu_s);
+
+        if (bands_only) return print_bands(corner, nominal, children_cpu_seconds() - cpu_before);
 
         int nominal_zero = offset::calibrate_with_logic(nominal.tables, corner.name, corner.vdd, ctle_code).codes.dlev;
         std::printf("nominal: the logic finds the error path's zero at dlev %d\n", nominal_zero);
@@ -147,6 +185,7 @@ int main(int argc, char** argv) {
         bool unmeasured = false;
         double worst_error_need = 0, worst_front_end = 0, least_fe_reach = 1e9, worst_hysteresis = 0;
         int unmeasured_count = 0;
+        std::vector<lane::CodedBand> bands;
         for (int index = 0; index < seed_count; ++index) {
             std::string name = run_name(seeds[index]);
             lane::SeedRun run;
@@ -202,7 +241,11 @@ int main(int argc, char** argv) {
                             residual.measured ? lane::fmt("%+.2f", residual.residual_mv).c_str() : "not measured",
                             codes.trim[latch], flips.c_str(), residual.zero_input_mv, raw, threshold[32], trim.lsb_mv,
                             trim.carry_mv, range);
-                if (residual.measured) worst_hysteresis = std::max(worst_hysteresis, residual.rising_mv - residual.falling_mv);
+                if (residual.measured) {
+                    double width = lane::band_width_mv(residual);
+                    worst_hysteresis = std::max(worst_hysteresis, width);
+                    bands.push_back({codes.trim[latch], width});
+                }
                 if (!residual.measured) ++unmeasured_count;
                 worst_raw = std::max(worst_raw, std::fabs(raw));
                 least_range = std::min(least_range, range);
@@ -227,6 +270,13 @@ int main(int argc, char** argv) {
 
         // A residual outside the ramp was not measured, so the ramp's reach stands as its floor.
         std::printf("offset: widest hysteresis between the rising and falling flips %.2f mV\n", worst_hysteresis);
+        if (bands.empty()) {
+            std::printf("offset: no latch flipped both ways, so no band exists\n");
+            return 1;
+        }
+        lane::BandSummary band = lane::summarise_bands(bands);
+        std::printf("offset: band %.2f mV at trim %d, the least code used, and %.2f mV at trim %d, the greatest\n",
+                    band.least_code_mv, band.least_code, band.greatest_code_mv, band.greatest_code);
         if (unmeasured) {
             std::printf("offset: %d residuals lie beyond the +-%.1f mV ramp; residual_mv is that floor\n", unmeasured_count,
                         base.ramp_mv);
@@ -254,6 +304,9 @@ int main(int argc, char** argv) {
         std::printf("threshold_full_seed_min_mv = %.2f\n", least_threshold);
 
         std::printf("residual_mv = %.3f\n", worst_residual);
+        std::printf("band_widest_mv = %.2f\n", band.widest_mv);
+        std::printf("band_least_code_mv = %.2f\n", band.least_code_mv);
+        std::printf("band_greatest_code_mv = %.2f\n", band.greatest_code_mv);
         std::printf("seeds = %d\n", complete);
         std::printf("trim_range_mv = %.2f\n", nominal_range);
         std::printf("threshold_full_mv = %.2f\n", nominal_threshold);
