@@ -10,13 +10,6 @@ Rln vdd qn {1500/k*rscale} $ R_u/k, 0.15 V drop
 Nrp qn dp sr vss nmos_lvt l=20n nfin={32*k} delvtrand={mmsig*agauss(0,1,1)} $ reading pair, 0.36 to 0.45 J_pfT
 Nrn qp dn sr vss nmos_lvt l=20n nfin={32*k} delvtrand={mmsig*agauss(0,1,1)} $ reading pair, 0.36 to 0.45 J_pfT
 
-* NEUTRALISING DUMMIES
-* Each cancels the gate-drain coupling of the reading device beside it, so the swing at a
-* regenerating output kicks no difference back onto the inputs. Source and drain sit on the
-* opposite output from that device's drain, so the device carries no current.
-Nzp qp dp qp vss nmos_lvt l=20n nfin={14*k} delvtrand={mmsig*agauss(0,1,1)} $ 14 fins a unit, between 12 (2.4 to 4 mV of band at codes 8 and 56) and 16 (a negative band)
-Nzn qn dn qn vss nmos_lvt l=20n nfin={14*k} delvtrand={mmsig*agauss(0,1,1)} $ 14 fins a unit, between 12 (2.4 to 4 mV of band at codes 8 and 56) and 16 (a negative band)
-
 * HOLDING PAIR
 Nhp qn qp sh vss nmos_lvt l=20n nfin={40*k} delvtrand={mmsig*agauss(0,1,1)} $ holding pair, 0.50 to 0.64 J_pfT, 40 fins keep ff_cold under 0.65
 Nhn qp qn sh vss nmos_lvt l=20n nfin={40*k} delvtrand={mmsig*agauss(0,1,1)} $ holding pair, 0.50 to 0.64 J_pfT, 40 fins keep ff_cold under 0.65
