@@ -1081,7 +1081,7 @@ BandRun run_band_session(const Corner& corner, const SessionSettings& settings, 
     std::string saves = "save time";
     for (const char* node : saved_nodes) saves += std::string(" v(") + node + ")";
     session.command(saves);
-    Bus even_bus(trim_prefix[even_data], 32), odd_bus(trim_prefix[odd_data], 32);
+    Bus even_bus(trim_prefix[even_data], 32), odd_bus(trim_prefix[odd_data], 32), fe_bus("fe", 32);
 
     // CLOCK PHASE
     session.advance(period + 10e-12, transient);
@@ -1106,12 +1106,22 @@ BandRun run_band_session(const Corner& corner, const SessionSettings& settings, 
         session.advance(time, transient);
         even_bus.set(session, code, vdd);
         odd_bus.set(session, code, vdd);
+
+        // fe_trim brings the data-latch input near the two flips, so the pad moves only a few mV
+        // about zero, where the front end's gain is the nominal session's.
+        double middle = 0.5 * (nominal.threshold_mv[even_data][code] + nominal.threshold_mv[odd_data][code]);
+        int fe_code = 0;
+        for (int trial = 0; trial < dac_codes; ++trial)
+            if (std::fabs(nominal.cal_data_mv + nominal.fe_trim_mv[trial] - middle) <
+                std::fabs(nominal.cal_data_mv + nominal.fe_trim_mv[fe_code] - middle))
+                fe_code = trial;
+        fe_bus.set(session, fe_code, vdd);
+        double input_mv = nominal.cal_data_mv + nominal.fe_trim_mv[fe_code];
         double lowest = 1e9;
-        for (int latch : latches)
-            lowest = std::min(lowest, (nominal.threshold_mv[latch][code] - nominal.cal_data_mv) / gain);
+        for (int latch : latches) lowest = std::min(lowest, (nominal.threshold_mv[latch][code] - input_mv) / gain);
         double level = 1e-3 * (lowest - band_margin_mv / gain);
         session.command("alter vramp dc = " + fmt("%.6e", level));
-        session.note("bands at code " + std::to_string(code));
+        session.note("bands at code " + std::to_string(code) + ", fe_trim " + std::to_string(fe_code));
         time = even_stop(time + band_settle);
 
         int direction = -1, leg = 0, stops = 0;
@@ -1143,6 +1153,11 @@ BandRun run_band_session(const Corner& corner, const SessionSettings& settings, 
         }
     }
     session.advance(time + tail, transient);
+    std::string written = "wrdata " + corner.dir + "/" + name + ".txt";
+    for (const char* node : saved_nodes) written += std::string(" v(") + node + ")";
+    session.command("set wr_singlescale");
+    session.command("set wr_vecnames");
+    session.command(written);
     session.close();
 
     // FLIPS
@@ -1150,8 +1165,13 @@ BandRun run_band_session(const Corner& corner, const SessionSettings& settings, 
     for (size_t k = 0; k < codes.size(); ++k) {
         std::array<Residual, 2> pair;
         for (int index = 0; index < 2; ++index) {
-            auto rising = find_flips(latch_samples(waves, latches[index], up_legs[k].first, up_legs[k].second, true));
-            auto falling = find_flips(latch_samples(waves, latches[index], down_legs[k].first, down_legs[k].second, true));
+            // A leg that ended at its limit can be a single step long, and then holds no flip.
+            auto leg_flips = [&](const std::pair<double, double>& leg) {
+                auto samples = latch_samples(waves, latches[index], leg.first, leg.second, true);
+                return samples.size() < 2 ? Flips{} : find_flips(samples);
+            };
+            Flips rising = leg_flips(up_legs[k]);
+            Flips falling = leg_flips(down_legs[k]);
             Flips flips;
             flips.rising = rising.rising;
             flips.rising_mv = rising.rising_mv;

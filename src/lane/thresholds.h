@@ -219,11 +219,12 @@ std::string reseeded_header(const std::string& header, int seed);
 std::string nodeset_text(const std::string& log);
 
 // BANDS WITHOUT MISMATCH
-// One session with cal off and fe_trim at 32: both data-latch trims are set to each code in
-// turn, and the pad moves one step a clock period, down until both data samplers decide 0, up
-// until both decide 1 and down again until both decide 0. The flips of each leg are read at
-// the pad and taken to the latch input with the nominal pad gain. Needs nominal tables, which
-// place the first level. Throws when ngspice fails.
+// One session with cal off: both data-latch trims are set to each code in turn, with fe_trim at
+// the code that brings the data-latch input nearest their flips, and the pad moves one step a
+// clock period, down until both data samplers decide 0, up until both decide 1 and down again
+// until both decide 0. The flips of each leg are read at the pad and taken to the latch input
+// with the nominal pad gain. Needs nominal tables, which place fe_trim and the first level.
+// Throws when ngspice fails.
 struct BandRun {
     std::vector<int> codes;
     std::vector<std::array<Residual, 2>> data;  // even and odd data sampler at each code
