@@ -17,6 +17,9 @@ $(BIN)/test_offset: $(TEST_MAIN) $(BUILD)/obj/tests/test_offset.o $(BUILD)/obj/s
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(VERILATED_LIBS),$^) $(VERILATED_LIBS) $(NGSPICE_LIB) $(GTEST_LIBS)
 
-.PHONY: offset
+.PHONY: offset hysteresis
 offset: $(BIN)/offset_bench
 	signoff sim signoff/lane.toml offset --corner tt
+
+hysteresis: $(BIN)/offset_bench
+	signoff sim signoff/lane.toml hysteresis --corner tt
