@@ -144,7 +144,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 | bench_cpu_s | 637.0 | 494.3 | 639.5 | 551.8 |
 
   The ranges come from the nominal session, whose timing did not change. At ff_cold 2 of 80 trims moved, no residual by more than 0.05 mV and no raw offset by more than 0.09 mV. At tt 4 of 80 trims moved by one or two codes (seeds 1010 and 1012), residuals of seeds 1008, 1009, 1010 and 1012 moved by 0.8 to 1.5 mV, and the worst raw offset (seed 1011's do) by 0.62 mV, while a draw's cal_data moved by 0.07 mV on average with no common sign. Two runs with slightly different tables are known to land a latch on another code (Latch hysteresis, above). The latch inputs read one period after the release lie within 0.13 mV on average of those read two periods after it (72 latches with unchanged codes at tt). bench_cpu_s fell by 22% at tt and 14% at ff_cold on a shared machine, where the CPU a simulated nanosecond also fell, from 7.5 to 6.3 s at tt, so the method accounts for about 8%. offset_residual stays pending at tt, set by seed 1017's do at trim 37 as before (flips at -7.33 and -13.33 mV).
-- **Kickback band of the nominal latch (DR20, DR21).** The hysteresis bench ramps the pad with cal off, one step a clock period (0.8 mV at the data-latch input), down until both data samplers decide 0, up until both decide 1 and down again, at trim codes 32, 8 and 56 on the deck of the offset sessions (front end, both demultiplexers, bias and clock buffers, no mismatch). With the latch as it stands (`signoff sim signoff/lane.toml hysteresis --corner tt`, commit e83cde1, schematic) both samplers flip 4.80 mV apart at code 32 and 9.60 to 10.40 mV apart at codes 8 and 56. At ff_cold the bands are 4.80, 8.00 to 8.80 and 8.80 to 9.60 mV, and at ss_hot 4.00, 12.80 to 13.60 and 17.60 to 18.40 mV, where fe_trim reaches 92.55 mV against flips near 109 mV at code 56 and the pad moves the input the remaining 16 to 36 mV. The review's deck of the data demultiplexer alone gave 5.66 mV at code 32. This deck adds the CTLE and the error path, and reads a band to one 0.8 mV step.
+- **Kickback band of the nominal latch (DR20, DR21).** The hysteresis bench ramps the pad with cal off, one step a clock period (0.8 mV at the data-latch input), down until both data samplers decide 0, up until both decide 1 and down again, at trim codes 32, 8 and 56 on the deck of the offset sessions (front end, both demultiplexers, bias and clock buffers, no mismatch). With the latch as it stands (`signoff sim signoff/lane.toml hysteresis --corner tt`, commit e83cde1, schematic) both samplers flip 4.80 mV apart at code 32 and 9.60 to 10.40 mV apart at codes 8 and 56. At ff_cold the bands are 4.80, 8.00 to 8.80 and 8.80 to 9.60 mV, and at ss_hot 4.00, 12.80 to 13.60 and 17.60 to 18.40 mV, where fe_trim reaches 92.55 mV against flips near 109 mV at code 56 and the pad moves the input the remaining 16 to 36 mV. The offset bench on the latch as it stands prints band_widest_mv 13.90, 14.58, 12.69 and 18.57 mV at tt, ss_hot, ss_cold and ff_cold, and 3.48, 3.00, 3.00 and 7.43 mV at the least trim code used (21 or 22) and 3.48, 0.00, 0.00 and 3.71 mV at the greatest (40 to 45), with residual_mv 10.329, 7.026, 9.614 and 8.947 as before (`signoff sim signoff/lane.toml offset`, commit 3446f55 at tt and 1f30048 elsewhere, schematic). The review's deck of the data demultiplexer alone gave 5.66 mV at code 32. This deck adds the CTLE and the error path, and reads a band to one 0.8 mV step.
 - **Bands at the end codes read through a compressed front end (fixed).** The first form of the hysteresis bench (commit 50adfdc) left fe_trim at 32 and moved the data-latch input to the flips from the pad alone, about 90 mV at codes 8 and 56. The front end is then far off balance, where its gain need not be the small-signal pad gain that takes a band to the latch input. It printed 13.60 to 14.40 mV at code 8 and 17.60 to 18.40 mV at code 56 at tt, against 9.60 to 10.40 mV at both once fe_trim brings the input there, and at ss_hot the up leg at code 56 ran to its limit without a flip and the bench stopped on a leg with one sample. fe_trim now brings the input near the flips, the pad moves a few mV about zero, and a leg that ends at its limit reads as a missing flip, which fails the bench.
 - **Neutralising dummies on the reading pairs (offset_residual, attempt 4, not landed).** Every latch got a dummy device on each side, gate on one input and source and drain on the opposite output, so that it carries no current and its overlap capacitance cancels the reading device's gate-drain coupling. The hysteresis bench at tt (schematic) gave, with the first form of the bench (pad drive alone) for the sweep and the present form for the last three rows:
 
@@ -170,7 +170,9 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 | residual_mv | 20 (the reach) | 20 (the reach) |
 
   The dummies take the band out of most latches, but a few draws keep wide bands whichever latch is used (seed 1002 de 9.0 mV in both, seed 1015 ee 20.9 and 21.9 mV). The row at tt is set by the latches beyond the reach, seed 1015 do in both runs and, with the dummies, seed 1017 ee. That latch flips 3.48 mV apart with 1-fin dummies, and with 14-fin dummies it decides in runs of three or four alike that alternate while its input is held at zero pad, so 14 fins over-neutralise some draws. 12 fins, which left a small positive band without mismatch, have not been run on the draws. At ss_hot the dummies gave residual_mv 20 with a widest band of 45.0 mV (seed 1015 do) and one latch beyond the reach (seed 1015 ee), where the latch as it stands met the row at 7.03 mV on its own draws (clean-clone sign-off run of commit 54e02bc). With 1-fin dummies on the same draws at ss_hot the latch as it stands gave 11.47 mV (seed 1002 de) with every latch measured and the same 45.0 mV band, so on these draws the row misses at ss_hot without the dummies as well. The mean band at ss_hot fell from 3.68 to 0.01 mV with the dummies. The op bench met both density rows at every corner with the dummies (least 0.3559 of J_pfT at ss_hot against 0.3632, greatest 0.6355 at ff_cold), the ctle bench at ss_hot gave 13.38 dB of peaking and a front-end gain of 2.40 at 8 GHz, and the lane at tt made 0 errors in 127 bits with a 144.90 mVppd eye, 1.3927 pJ/bit and the model 0.01% from it. The lane_load bench at ss_hot made 0 errors in 127 bits with a 124.85 mVppd eye, 0.8259 UI and 130.19 mVppd with the wire load doubled. These runs are of the tree of commit 5f34e25, schematic. Because offset_residual would go from met to missed at ss_hot, the dummies are not in the latch. They would need the stuck latch below understood first.
-- **A sampling latch that keeps one decision over the whole ramp (open).** In the draws of attempt 4, seed 1015's odd data latch at tt decided 0 at every level of the ramp, which took its input from 27.5 mV below to 20.4 mV above the input at zero pad. Its first trim search with cal on put its flip between codes 46 and 47 at 0 mV, while its second search, at fe_trim 24 and -20.9 mV, decided 0 at every trial down to code 33, so the table rests on one anchor and the logic chose code 40. A batch run of the same draw with the final codes and a triangle at the pad (cal off, 10 ns) shows the latch output at the end of each track phase between -0.12 and -0.19 V for every input from -32 to -6.5 mV, with a gain of about 2.8, which puts its threshold at code 40 near +35 mV against -21 mV in its table. The same latch is unmeasured without the dummies, so it belongs to the draw, and at ss_hot it flips 45.0 mV apart with and without them. Which device draw moves it between the two searches was not found. The two seeds with the highest latch clock common mode at tt (1002 at 0.391 V and 1015 at 0.387 V, against 0.362 V without mismatch) hold the widest bands, which has not been shown to be the cause. The largest residual, seed 1010's odd data latch at -13.88 mV, sits at trim 46, where its own offset is -84.8 mV.
+- **A sampling latch that keeps one decision over the whole ramp (open).** In the draws of attempt 4, seed 1015's odd data latch at tt decided 0 at every level of the ramp, which took its input from 27.5 mV below to 20.4 mV above the input at zero pad. Its first trim search with cal on put its flip between codes 46 and 47 at 0 mV, while its second search, at fe_trim 24 and -20.9 mV, decided 0 at every trial down to code 33, so the table rests on one anchor and the logic chose code 40. A batch run of the same draw with the final codes and a triangle at the pad (cal off, 10 ns) shows the latch output at the end of each track phase between -0.12 and -0.19 V for every input from -32 to -6.5 mV, with a gain of about 2.8, which puts its threshold at code 40 near +35 mV against -21 mV in its table. The same latch is unmeasured without the dummies, so it belongs to the draw, and at ss_hot it flips 45.0 mV apart with and without them. The batch run with the latch's trim at 32, 40 and 48 kept it at 1, 0 and 0 over the whole triangle, with its output at the end of track between +0.08 and +0.17 V, -0.12 and -0.19 V, and -0.18 and -0.22 V, so the trim, which acts on the held outputs, sets the decision, and the input barely moves it. The hold clock device is a single device a latch with the whole 12 mV draw. With 30 mV taken off the threshold of every hold clock device, the hysteresis bench at tt without mismatch widened the band at code 32 from 4.80 to 8.00 mV and lost a flip within the reach at codes 8 and 56, where 24 mV added to every track clock device had left the bands as they were. A hold device drawn low keeps the holding pair regenerating through the track phase, which fits a latch that keeps its state. Which device of seed 1015's latch is drawn low was not read. The two seeds with the highest latch clock common mode at tt (1002 at 0.391 V and 1015 at 0.387 V, against 0.362 V without mismatch) hold the widest bands, which has not been shown to be the cause. The largest residual, seed 1010's odd data latch at -13.88 mV, sits at trim 46, where its own offset is -84.8 mV.
+- **Unit clock devices with 12-fin dummies (offset_residual, attempt 5, not landed).** Each clock device of the latch was split into four units with a draw each (3 and 5 fins a unit on the track and hold sides), so that one draw moves a side by about 6 mV, and the dummies went to 12 fins a unit. In the offset runs (`signoff sim signoff/lane.toml offset`, a copy of commit 1f30048 with that latch, schematic) 79 of 80 latches at tt lay within 9.12 mV, with a mean band of 0.26 mV and a median of 0.00 mV, and 78 of 80 at ss_hot within 10.35 mV (mean band -0.20 mV). residual_mv was 20, the reach, at both, because seed 1015's even error latch at tt, and both its error latches at ss_hot, flipped no way within the reach, and its data latches at ss_hot kept bands of 24.0 and 21.0 mV (residuals 10.35 and 7.35 mV). Every latch outside 9.12 mV at tt and 8.57 mV at ss_hot belongs to seed 1015, so the latch was not landed and the other rows were not run.
+- **Sticky latches follow the seed's tail bias (open).** Seed 1015 holds the worst latches both with 8 and with 14 devices a latch, which draw the latch devices differently, while the bias block's draw, and with it vbn_cs and vck_cm, stays the same in every run. With the 6 devices of the latch as it stands, its latches keep bands of at most 5.21 mV and residuals within 3.69 mV (the offset bench on seed 1015 alone at tt, the latch of commit 3f61b41 in a copy of the tree). Its vbn_cs is 0.334 V at tt and 0.332 V at ss_hot, the second lowest and the lowest of the 20 seeds, against 0.362 and 0.373 V without mismatch. vbn_cs sets the tails of the clock buffers, so the latch clock swing should be smaller there, and a weaker track phase would leave the holding pair regenerating. Seed 1017, whose odd data latch sets the row at tt on the draws of commit 54e02bc, has the third lowest vbn_cs at tt (0.335 V), and seed 1004, the lowest (0.319 V), holds the worst latch outside seed 1015 in attempt 5 at both corners (9.12 mV at tt, 8.57 mV at ss_hot). The clock swing of these seeds was not read. A clock path on its own bias line (DR23) or a latch that resets at the least clock swing is where we would look next.
 
 ## Clock divider at ss_hot
 
