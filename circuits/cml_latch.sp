@@ -10,13 +10,6 @@ Rln vdd qn {1500/k*rscale} $ R_u/k, 0.15 V drop
 Nrp qn dp sr vss nmos_lvt l=20n nfin={32*k} delvtrand={mmsig*agauss(0,1,1)} $ reading pair, 0.36 to 0.45 J_pfT
 Nrn qp dn sr vss nmos_lvt l=20n nfin={32*k} delvtrand={mmsig*agauss(0,1,1)} $ reading pair, 0.36 to 0.45 J_pfT
 
-* NEUTRALISING DUMMIES
-* Each cancels the gate-drain coupling of the reading device beside it, so the swing at a
-* regenerating output kicks no difference back onto the inputs. Source and drain sit on the
-* opposite output from that device's drain, so the device carries no current.
-Nzp qp dp qp vss nmos_lvt l=20n nfin={12*k} delvtrand={mmsig*agauss(0,1,1)} $ 12 fins a unit, 14 over-neutralised some mismatch draws
-Nzn qn dn qn vss nmos_lvt l=20n nfin={12*k} delvtrand={mmsig*agauss(0,1,1)} $ 12 fins a unit, 14 over-neutralised some mismatch draws
-
 * HOLDING PAIR
 Nhp qn qp sh vss nmos_lvt l=20n nfin={40*k} delvtrand={mmsig*agauss(0,1,1)} $ holding pair, 0.50 to 0.64 J_pfT, 40 fins keep ff_cold under 0.65
 Nhn qp qn sh vss nmos_lvt l=20n nfin={40*k} delvtrand={mmsig*agauss(0,1,1)} $ holding pair, 0.50 to 0.64 J_pfT, 40 fins keep ff_cold under 0.65
@@ -27,17 +20,8 @@ Nhn qp qn sh vss nmos_lvt l=20n nfin={40*k} delvtrand={mmsig*agauss(0,1,1)} $ ho
 * The hold device is the wider one so that a latch keeps its state past the
 * crossing while the next latch closes. With an equal split and 0.3 Vppd
 * clocks, a large input leaks through a latch in hold at ss_hot.
-* Each side is four unit devices with a draw each. A single hold device drawn
-* low keeps the holding pair regenerating through the track phase, and the
-* latch then keeps its state whatever its input.
-Nckp sr ckp vss vss nmos_lvt l=20n nfin={3*k} delvtrand={mmsig*agauss(0,1,1)} $ clock switch unit, 6.25 uA/fin, 0.51 J_pfT
-Nckp2 sr ckp vss vss nmos_lvt l=20n nfin={3*k} delvtrand={mmsig*agauss(0,1,1)} $ clock switch unit, 6.25 uA/fin, 0.51 J_pfT
-Nckp3 sr ckp vss vss nmos_lvt l=20n nfin={3*k} delvtrand={mmsig*agauss(0,1,1)} $ clock switch unit, 6.25 uA/fin, 0.51 J_pfT
-Nckp4 sr ckp vss vss nmos_lvt l=20n nfin={3*k} delvtrand={mmsig*agauss(0,1,1)} $ clock switch unit, 6.25 uA/fin, 0.51 J_pfT
-Nckn sh ckn vss vss nmos_lvt l=20n nfin={5*k} delvtrand={mmsig*agauss(0,1,1)} $ clock switch unit, 6.25 uA/fin, 0.51 J_pfT
-Nckn2 sh ckn vss vss nmos_lvt l=20n nfin={5*k} delvtrand={mmsig*agauss(0,1,1)} $ clock switch unit, 6.25 uA/fin, 0.51 J_pfT
-Nckn3 sh ckn vss vss nmos_lvt l=20n nfin={5*k} delvtrand={mmsig*agauss(0,1,1)} $ clock switch unit, 6.25 uA/fin, 0.51 J_pfT
-Nckn4 sh ckn vss vss nmos_lvt l=20n nfin={5*k} delvtrand={mmsig*agauss(0,1,1)} $ clock switch unit, 6.25 uA/fin, 0.51 J_pfT
+Nckp sr ckp vss vss nmos_lvt l=20n nfin={12*k} delvtrand={mmsig*agauss(0,1,1)} $ clock switch, 6.25 uA/fin, 0.51 J_pfT
+Nckn sh ckn vss vss nmos_lvt l=20n nfin={20*k} delvtrand={mmsig*agauss(0,1,1)} $ clock switch, 6.25 uA/fin, 0.51 J_pfT
 
 * WIRE LOAD
 Cw_sr sr vss {cwire}
