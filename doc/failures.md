@@ -171,7 +171,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 
   The dummies take the band out of most latches, but a few draws keep wide bands whichever latch is used (seed 1002 de 9.0 mV in both, seed 1015 ee 20.9 and 21.9 mV). The row at tt is set by the latches beyond the reach, seed 1015 do in both runs and, with the dummies, seed 1017 ee. That latch flips 3.48 mV apart with 1-fin dummies, and with 14-fin dummies it decides in runs of three or four alike that alternate while its input is held at zero pad, so 14 fins over-neutralise some draws. 12 fins, which left a small positive band without mismatch, have not been run on the draws. At ss_hot the dummies gave residual_mv 20 with a widest band of 45.0 mV (seed 1015 do) and one latch beyond the reach (seed 1015 ee), where the latch as it stands met the row at 7.03 mV on its own draws (clean-clone sign-off run of commit 54e02bc). With 1-fin dummies on the same draws at ss_hot the latch as it stands gave 11.47 mV (seed 1002 de) with every latch measured and the same 45.0 mV band, so on these draws the row misses at ss_hot without the dummies as well. The mean band at ss_hot fell from 3.68 to 0.01 mV with the dummies. The op bench met both density rows at every corner with the dummies (least 0.3559 of J_pfT at ss_hot against 0.3632, greatest 0.6355 at ff_cold), the ctle bench at ss_hot gave 13.38 dB of peaking and a front-end gain of 2.40 at 8 GHz, and the lane at tt made 0 errors in 127 bits with a 144.90 mVppd eye, 1.3927 pJ/bit and the model 0.01% from it. The lane_load bench at ss_hot made 0 errors in 127 bits with a 124.85 mVppd eye, 0.8259 UI and 130.19 mVppd with the wire load doubled. These runs are of the tree of commit 5f34e25, schematic. Because offset_residual would go from met to missed at ss_hot, the dummies are not in the latch. They would need the stuck latch below understood first.
 - **A sampling latch that keeps one decision over the whole ramp (open).** In the draws of attempt 4, seed 1015's odd data latch at tt decided 0 at every level of the ramp, which took its input from 27.5 mV below to 20.4 mV above the input at zero pad. Its first trim search with cal on put its flip between codes 46 and 47 at 0 mV, while its second search, at fe_trim 24 and -20.9 mV, decided 0 at every trial down to code 33, so the table rests on one anchor and the logic chose code 40. A batch run of the same draw with the final codes and a triangle at the pad (cal off, 10 ns) shows the latch output at the end of each track phase between -0.12 and -0.19 V for every input from -32 to -6.5 mV, with a gain of about 2.8, which puts its threshold at code 40 near +35 mV against -21 mV in its table. The same latch is unmeasured without the dummies, so it belongs to the draw, and at ss_hot it flips 45.0 mV apart with and without them. The batch run with the latch's trim at 32, 40 and 48 kept it at 1, 0 and 0 over the whole triangle, with its output at the end of track between +0.08 and +0.17 V, -0.12 and -0.19 V, and -0.18 and -0.22 V, so the trim, which acts on the held outputs, sets the decision, and the input barely moves it. The hold clock device is a single device a latch with the whole 12 mV draw. With 30 mV taken off the threshold of every hold clock device, the hysteresis bench at tt without mismatch widened the band at code 32 from 4.80 to 8.00 mV and lost a flip within the reach at codes 8 and 56, where 24 mV added to every track clock device had left the bands as they were. A hold device drawn low keeps the holding pair regenerating through the track phase, which fits a latch that keeps its state. Which device of seed 1015's latch is drawn low was not read. The two seeds with the highest latch clock common mode at tt (1002 at 0.391 V and 1015 at 0.387 V, against 0.362 V without mismatch) hold the widest bands, which has not been shown to be the cause. The largest residual, seed 1010's odd data latch at -13.88 mV, sits at trim 46, where its own offset is -84.8 mV.
-- **Unit clock devices with 12-fin dummies (offset_residual, attempt 5, not landed).** Each clock device of the latch was split into four units with a draw each (3 and 5 fins a unit on the track and hold sides), so that one draw moves a side by about 6 mV, and the dummies went to 12 fins a unit. Without mismatch the hysteresis bench at tt gave 0.00 mV at code 32, 0.80 and 1.60 mV at code 8 and 1.60 mV at code 56. In the offset runs (`signoff sim signoff/lane.toml offset`, a copy of commit 1f30048 with that latch, schematic) 79 of 80 latches at tt lay within 9.12 mV, with a mean band of 0.26 mV and a median of 0.00 mV, and 78 of 80 at ss_hot within 10.35 mV (mean band -0.20 mV). residual_mv was 20, the reach, at both, because seed 1015's even error latch at tt, and both its error latches at ss_hot, flipped no way within the reach, and its data latches at ss_hot kept bands of 24.0 and 21.0 mV (residuals 10.35 and 7.35 mV). Every latch outside 9.12 mV at tt and 8.57 mV at ss_hot belongs to seed 1015, so the latch was not landed and the other rows were not run.
+- **Unit clock devices with 12-fin dummies (offset_residual, attempt 5, not landed).** Each clock device of the latch was split into four units with a draw each (3 and 5 fins a unit on the track and hold sides), so that one draw moves a side by about 6 mV, and the dummies went to 12 fins a unit. Without mismatch the hysteresis bench at tt gave 0.00 mV at code 32, 0.80 and 1.60 mV at code 8 and 1.60 mV at code 56. In the offset runs (`signoff sim signoff/lane.toml offset`, the latch of commit 8522651 in a copy of commit 1f30048, schematic) 79 of 80 latches at tt lay within 9.12 mV, with a mean band of 0.26 mV and a median of 0.00 mV, and 78 of 80 at ss_hot within 10.35 mV (mean band -0.20 mV). residual_mv was 20, the reach, at both, because seed 1015's even error latch at tt, and both its error latches at ss_hot, flipped no way within the reach, and its data latches at ss_hot kept bands of 24.0 and 21.0 mV (residuals 10.35 and 7.35 mV). Every latch outside 9.12 mV at tt and 8.57 mV at ss_hot belongs to seed 1015, so the latch was not landed and the other rows were not run.
 - **Sticky latches follow the seed's tail bias (open).** Seed 1015 holds the worst latches both with 8 and with 14 devices a latch, which draw the latch devices differently, while the bias block's draw, and with it vbn_cs and vck_cm, stays the same in every run. With the 6 devices of the latch as it stands, its latches keep bands of at most 5.21 mV and residuals within 3.69 mV (the offset bench on seed 1015 alone at tt, the latch of commit 3f61b41 in a copy of the tree). Its vbn_cs is 0.334 V at tt and 0.332 V at ss_hot, the second lowest and the lowest of the 20 seeds, against 0.362 and 0.373 V without mismatch. vbn_cs sets the tails of the clock buffers, and a weaker track phase would leave the holding pair regenerating. Seed 1017, whose odd data latch sets the row at tt on the draws of commit 54e02bc, has the third lowest vbn_cs at tt (0.335 V), and seed 1004, the lowest (0.319 V), holds the worst latch outside seed 1015 in attempt 5 at both corners (9.12 mV at tt, 8.57 mV at ss_hot). In the offset run at tt on those draws (commit 3446f55), the latch clocks' differential swing over the run after its first nanosecond follows vbn_cs: 0.25 to 0.50 Vppd for the four seeds of lowest vbn_cs against 0.57 to 0.70 Vppd for the six highest, and seed 1015 has 0.472 Vppd at the data latches and 0.367 Vppd at the error latches with a clock common mode of 0.387 V, the second highest after seed 1002 (0.391 V). A clock path on its own bias line (DR23) or a latch that resets at the least clock swing is where we would look next.
 
 ## Clock divider at ss_hot
