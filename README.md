@@ -33,7 +33,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | CTLE peaking, least and most | -0.11 and 13.38 dB at ss_hot, -0.14 and 14.92 dB at ss_cold | at most 2, at least 10 | ctle bench (schematic) |
 | Offset residual after calibration, 20 seeds at 12 mV sigma | 10.33 mV at tt (not met, one latch of 80), 7.0 to 9.6 mV at the other corners | at most 10 | offset bench (schematic) |
 | Trim range, error threshold at full code | 70.2 to 96.5 mV; 138.8 to 145.2 mV | at least 60; at least 120 | offset bench (schematic) |
-| Latch hysteresis band without mismatch, data samplers at trim 32, 8 and 56 | 4.80, 9.60 to 10.40 and 9.60 to 10.40 mV at tt; 4.00, 12.80 to 13.60 and 17.60 to 18.40 mV at ss_hot; 4.80, 8.00 to 8.80 and 8.80 to 9.60 mV at ff_cold | none in the specification | hysteresis bench (schematic, commit e83cde1) |
+| Latch hysteresis band without mismatch, data samplers at trim 32, 8 and 56 | 4.80, 9.60 to 10.40 and 9.60 to 10.40 mV at tt; 4.00, 12.80 to 13.60 and 17.60 to 18.40 mV at ss_hot; 3.20, 6.40 to 7.20 and 7.20 to 8.00 mV at ss_cold; 4.80, 8.00 to 8.80 and 8.80 to 9.60 mV at ff_cold | none in the specification | hysteresis bench (schematic, commit e83cde1) |
 | Interpolator INL, monotonic, divider slips | 1.8 to 4.4 degrees, yes, 0 | at most 15 degrees, yes, 0 | pi bench (schematic) |
 | Latch pair density | 0.363 to 0.635 of J_pfT | 0.35 to 0.65 | op bench (schematic) |
 | Logic bench, reset test | 0 failures in 18 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |

@@ -144,7 +144,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 | bench_cpu_s | 637.0 | 494.3 | 639.5 | 551.8 |
 
   The ranges come from the nominal session, whose timing did not change. At ff_cold 2 of 80 trims moved, no residual by more than 0.05 mV and no raw offset by more than 0.09 mV. At tt 4 of 80 trims moved by one or two codes (seeds 1010 and 1012), residuals of seeds 1008, 1009, 1010 and 1012 moved by 0.8 to 1.5 mV, and the worst raw offset (seed 1011's do) by 0.62 mV, while a draw's cal_data moved by 0.07 mV on average with no common sign. Two runs with slightly different tables are known to land a latch on another code (Latch hysteresis, above). The latch inputs read one period after the release lie within 0.13 mV on average of those read two periods after it (72 latches with unchanged codes at tt). bench_cpu_s fell by 22% at tt and 14% at ff_cold on a shared machine, where the CPU a simulated nanosecond also fell, from 7.5 to 6.3 s at tt, so the method accounts for about 8%. offset_residual stays pending at tt, set by seed 1017's do at trim 37 as before (flips at -7.33 and -13.33 mV).
-- **Kickback band of the nominal latch (DR20, DR21).** The hysteresis bench ramps the pad with cal off, one step a clock period (0.8 mV at the data-latch input), down until both data samplers decide 0, up until both decide 1 and down again, at trim codes 32, 8 and 56 on the deck of the offset sessions (front end, both demultiplexers, bias and clock buffers, no mismatch). With the latch as it stands (`signoff sim signoff/lane.toml hysteresis --corner tt`, commit e83cde1, schematic) both samplers flip 4.80 mV apart at code 32 and 9.60 to 10.40 mV apart at codes 8 and 56. At ff_cold the bands are 4.80, 8.00 to 8.80 and 8.80 to 9.60 mV, and at ss_hot 4.00, 12.80 to 13.60 and 17.60 to 18.40 mV, where fe_trim reaches 92.55 mV against flips near 109 mV at code 56 and the pad moves the input the remaining 16 to 36 mV. The offset bench on the latch as it stands prints band_widest_mv 13.90, 14.58, 12.69 and 18.57 mV at tt, ss_hot, ss_cold and ff_cold, and 3.48, 3.00, 3.00 and 7.43 mV at the least trim code used (21 or 22) and 3.48, 0.00, 0.00 and 3.71 mV at the greatest (40 to 45), with residual_mv 10.329, 7.026, 9.614 and 8.947 as before (`signoff sim signoff/lane.toml offset`, commit 3446f55 at tt and 1f30048 elsewhere, schematic). The review's deck of the data demultiplexer alone gave 5.66 mV at code 32. This deck adds the CTLE and the error path, and reads a band to one 0.8 mV step.
+- **Kickback band of the nominal latch (DR20, DR21).** The hysteresis bench ramps the pad with cal off, one step a clock period (0.8 mV at the data-latch input), down until both data samplers decide 0, up until both decide 1 and down again, at trim codes 32, 8 and 56 on the deck of the offset sessions (front end, both demultiplexers, bias and clock buffers, no mismatch). With the latch as it stands (`signoff sim signoff/lane.toml hysteresis --corner tt`, commit e83cde1, schematic) both samplers flip 4.80 mV apart at code 32 and 9.60 to 10.40 mV apart at codes 8 and 56. At ff_cold the bands are 4.80, 8.00 to 8.80 and 8.80 to 9.60 mV, at ss_cold 3.20, 6.40 to 7.20 and 7.20 to 8.00 mV, and at ss_hot 4.00, 12.80 to 13.60 and 17.60 to 18.40 mV, where fe_trim reaches 92.55 mV against flips near 109 mV at code 56 and the pad moves the input the remaining 16 to 36 mV. The offset bench on the latch as it stands prints band_widest_mv 13.90, 14.58, 12.69 and 18.57 mV at tt, ss_hot, ss_cold and ff_cold, and 3.48, 3.00, 3.00 and 7.43 mV at the least trim code used (21 or 22) and 3.48, 0.00, 0.00 and 3.71 mV at the greatest (40 to 45), with residual_mv 10.329, 7.026, 9.614 and 8.947 as before (`signoff sim signoff/lane.toml offset`, commit 3446f55 at tt and 1f30048 elsewhere, schematic). The review's deck of the data demultiplexer alone gave 5.66 mV at code 32. This deck adds the CTLE and the error path, and reads a band to one 0.8 mV step.
 - **Bands at the end codes read through a compressed front end (fixed).** The first form of the hysteresis bench (commit 50adfdc) left fe_trim at 32 and moved the data-latch input to the flips from the pad alone, about 90 mV at codes 8 and 56. The front end is then far off balance, where its gain need not be the small-signal pad gain that takes a band to the latch input. It printed 13.60 to 14.40 mV at code 8 and 17.60 to 18.40 mV at code 56 at tt, against 9.60 to 10.40 mV at both once fe_trim brings the input there, and at ss_hot the up leg at code 56 ran to its limit without a flip and the bench stopped on a leg with one sample. fe_trim now brings the input near the flips, the pad moves a few mV about zero, and a leg that ends at its limit reads as a missing flip, which fails the bench.
 - **Neutralising dummies on the reading pairs (offset_residual, attempt 4, not landed).** Every latch got a dummy device on each side, gate on one input and source and drain on the opposite output, so that it carries no current and its overlap capacitance cancels the reading device's gate-drain coupling. The hysteresis bench at tt (schematic) gave, with the first form of the bench (pad drive alone) for the sweep and the present form for the last three rows:
 
