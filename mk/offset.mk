@@ -21,5 +21,7 @@ $(BIN)/test_offset: $(TEST_MAIN) $(BUILD)/obj/tests/test_offset.o $(BUILD)/obj/s
 offset: $(BIN)/offset_bench
 	signoff sim signoff/lane.toml offset --corner tt
 
+# The hysteresis bench has no rows, so it runs from a study configuration of its own, outside CI.
+HYSTERESIS_CORNERS ?= tt
 hysteresis: $(BIN)/offset_bench
-	signoff sim signoff/lane.toml hysteresis --corner tt
+	bash tools/study_bench.sh build/study benches/hysteresis.toml hysteresis $(HYSTERESIS_CORNERS)

@@ -57,7 +57,7 @@ A draw of the offset bench is one transient at a 4 ps maximum step, driven throu
 
 The nominal session steps the pad by 20 mV from 250 to 500 ps to measure the pad gains, turns cal on at 500 ps and starts its five levels 200 ps later, after the front end's step response.
 
-The hysteresis bench (`signoff sim signoff/lane.toml hysteresis`) runs the offset bench's nominal session and then one more session on the same deck without mismatch, with cal off. Both data-sampler trims are set to codes 32, 8 and 56 in turn, and at each code fe_trim is set to the code whose nominal shift brings the data-latch input nearest the mean of the two flips that the nominal tables predict, so that the pad moves only a few mV about zero, where the front end keeps its small-signal gain. The pad starts 6 mV (at the data-latch input) below the lower flip that the nominal tables predict and moves one step a clock period, 0.8 mV at the data-latch input, down until both data samplers decide 0, up until both decide 1, and down again until both decide 0. The level changes at the stop after the odd sampler's decision, so each sampler decides once on every level. The rising flip is read on the up leg and the falling flip on the down leg, at the pad, and the band between them is taken to the latch input with the nominal pad gain, to one step. A leg ends after at most 79 steps (twice a 30 mV reach, and four to turn), and a sampler with a flip missing fails the bench. It prints band_mid_mv, band_low_code_mv and band_high_code_mv, the wider of the two samplers at each code, and took 124.9 CPU s at tt, 208.1 s at ss_hot, 99.6 s at ss_cold and 136.4 s at ff_cold (commit e83cde1), about 9.5 CPU minutes of a CI run over the four corners.
+The hysteresis bench (`make hysteresis`, with HYSTERESIS_CORNERS for corners other than tt) runs the offset bench's nominal session and then one more session on the same deck without mismatch, with cal off. Both data-sampler trims are set to codes 32, 8 and 56 in turn, and at each code fe_trim is set to the code whose nominal shift brings the data-latch input nearest the mean of the two flips that the nominal tables predict, so that the pad moves only a few mV about zero, where the front end keeps its small-signal gain. The pad starts 6 mV (at the data-latch input) below the lower flip that the nominal tables predict and moves one step a clock period, 0.8 mV at the data-latch input, down until both data samplers decide 0, up until both decide 1, and down again until both decide 0. The level changes at the stop after the odd sampler's decision, so each sampler decides once on every level. The rising flip is read on the up leg and the falling flip on the down leg, at the pad, and the band between them is taken to the latch input with the nominal pad gain, to one step. A leg ends after at most 79 steps (twice a 30 mV reach, and four to turn), and a sampler with a flip missing fails the bench. It prints band_mid_mv, band_low_code_mv and band_high_code_mv, the wider of the two samplers at each code, and took 124.9 CPU s at tt, 208.1 s at ss_hot, 99.6 s at ss_cold and 136.4 s at ff_cold (commit e83cde1). It has no rows, so it stays out of the sign-off configuration and CI. tools/study_bench.sh gives it a configuration of its own under build/study with the lane's corners and cells.
 
 The offset bench prints the band of every calibrated latch from its residual ramp (rising less falling flip, to one ramp step) as band_widest_mv, and the band of the latches at the least and at the greatest trim code used over the 20 seeds (band_least_code_mv, band_greatest_code_mv, the wider where several latches share the code).
 
