@@ -247,7 +247,7 @@ int main() {
         auto nodes = op::read_operating_point(corner.dir + "/op_point.txt");
 
         // BIAS AT THE OPERATING POINT
-        for (const char* bias : {"vbn_cs", "vbn_dac", "vck_cm", "vcm_rx"}) {
+        for (const char* bias : {"vbn_cs", "vbn_ck", "vbn_dac", "vck_cm", "vcm_rx"}) {
             auto found = nodes.find(std::string("xlane.") + bias);
             if (found == nodes.end()) throw std::runtime_error(std::string("no bias node ") + bias + " in the operating point");
             std::printf("bias_%s_v = %.4f\n", bias, found->second);
