@@ -12,13 +12,14 @@ Every block is one subcircuit in circuits/, named as its file. Ports are listed 
 
 ## Bias units
 
-All current-mode-logic tails are built from one unit so that one constant-swing replica biases them all. The tables in tables/ put J_pfT of nmos_lvt at 12.4 uA/fin at tt (10.4 at the slow corners, 14.2 at ff_cold), so J_pfT/2 is 6.2 uA/fin and J_pfT/5 is 2.5 uA/fin at tt.
+The current-mode-logic tails are built from one unit so that one constant-swing replica biases them all. The clock input buffers and the interpolator are the exception. Their tails are units of twice the fins on vbn_ck, from a replica of their own, so that they keep their headroom under pairs that sit high on the supply (design review, DR23). The tables in tables/ put J_pfT of nmos_lvt at 12.4 uA/fin at tt (10.4 at the slow corners, 14.2 at ff_cold), so J_pfT/2 is 6.2 uA/fin and J_pfT/5 is 2.5 uA/fin at tt.
 
 | Item | Value at tt |
 |---|---|
 | unit tail device | nmos_lvt, nfin=16, gate at vbn_cs (0.36 V at tt), Vds 0.13 to 0.19 V in the replica |
 | unit current I_u | 100 uA (held at 0.15 V over R_u) |
 | unit load R_u | 1500 ohm x rscale |
+| clock-tail unit | nmos_lvt, nfin=32, gate at vbn_ck (0.31 V at tt), I_u from its own replica, used by the clock input buffers and the interpolator |
 | a stage with k units | tail nfin=16k, load R_u/k, drop 0.15 V at balance |
 | DAC unit device | nmos_lvt, nfin=1, gate at vbn_dac (0.51 V at tt), source on 0.15 V of degeneration, 6.25 uA (I_u/16) |
 | latch clock unit | nmos_lvt, nfin=16, gate at vck_cm, 100 uA at the clock crossing with the reading pair above it |
@@ -73,12 +74,12 @@ The op bench measures every whole half period of all twenty pairs (ten latches i
 | cml_buffer | inp inn outp outn vbn_cs vdd vss, parameters k (tail units) and m (the multiple of its DAC) |
 | current_dac | outp outn b0 b1 b2 b3 b4 b5 vbn_dac vdd vss, parameter m (unit multiple) |
 | cml_latch | dp dn qp qn ckp ckn vdd vss, parameter k (units) |
-| phase_interpolator | ip in qp qn outp outn u0 .. u15 si sq vbn_cs vdd vss |
-| clock_buffer | inp inn outp outn vcm_out vbn_cs vdd vss, parameters k, load, fins (outputs AC-coupled, biased at vcm_out) |
+| phase_interpolator | ip in qp qn outp outn u0 .. u15 si sq vbn_ck vdd vss |
+| clock_buffer | inp inn outp outn vcm_out vbn vdd vss, parameters k, load, fins (pair fins a unit of k), unit (tail fins a unit of k) (outputs AC-coupled, biased at vcm_out) |
 | cml_to_cmos | inp inn out vbn_cs vdd vss |
 | clock_divider | ck8 ck4 ck2 vdd vss |
 | deserialiser | din ck8 ck2 q0 q1 q2 q3 vdd vss |
-| bias | ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd vss |
+| bias | ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vbn_ck vdd vss |
 | decap | vdd vss |
 | trim_return | oddp oddn evenp evenn vbn_dac vdd vss |
 
