@@ -7,7 +7,7 @@ ctle peaking over codes and front-end gain at 8 GHz
 Vsup vdd 0 {vdd}
 
 * BIAS
-Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vbn_ck vdd 0 bias
+Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd 0 bias
 Iib vdd ibias 50u
 Rib vdd ibias 1Meg
 

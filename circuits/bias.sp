@@ -1,4 +1,4 @@
-.subckt bias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vbn_ck vdd vss
+.subckt bias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd vss
 
 * INPUT MIRROR
 Nin ibias ibias vss vss nmos_lvt l=20n nfin=8 delvtrand={mmsig*agauss(0,1,1)} $ input diode, 6.25 uA/fin
@@ -24,23 +24,6 @@ Ncs_load cs_ota_out cs_mirror vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mmsig*aga
 Ncs_drive vbn_cs cs_ota_out vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mmsig*agauss(0,1,1)} $ density of mirror diode
 Ncs_pull vbn_cs ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 12.5 uA sink
 Ccs_hold vbn_cs vss {2p*cscale} $ dominant pole
-
-* CLOCK TAIL REPLICA
-* The clock input buffers and the interpolator take their tails from vbn_ck, a replica of
-* their own with a 32-fin unit. The CML unit of 16 fins falls out of saturation under
-* those pairs with slow devices, 85 C and resistors 15% low, and a 32-fin unit on
-* vbn_cs slowed the whole-lane transient at ff_cold.
-Rct vdd ct_load {1500*rscale} $ unit load R_u
-Nct_in ct_load ref ct_tail vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ steered unit, 6.25 uA/fin
-Nct_tail ct_tail vbn_ck vss vss nmos_lvt l=20n nfin=32 delvtrand={mmsig*agauss(0,1,1)} $ clock-tail unit, half density
-Nct_bias ct_ota_tail ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 12.5 uA tail
-Nct_ref ct_mirror ref ct_ota_tail vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
-Nct_sense ct_ota_out ct_load ct_ota_tail vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 6.25 uA/fin, 0.5 J_pfT
-Nct_diode ct_mirror ct_mirror vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 3.1 uA/fin
-Nct_load ct_ota_out ct_mirror vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ mirror load
-Nct_drive vbn_ck ct_ota_out vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mmsig*agauss(0,1,1)} $ density of mirror diode
-Nct_pull vbn_ck ibias vss vss nmos_lvt l=20n nfin=2 delvtrand={mmsig*agauss(0,1,1)} $ 12.5 uA sink
-Cct_hold vbn_ck vss {2p*cscale} $ dominant pole
 
 * CLOCK COMMON-MODE REPLICA
 Rck vdd ck_load {1500*rscale} $ unit load R_u
@@ -92,11 +75,6 @@ Cw_cs_tail cs_tail vss {cwire}
 Cw_cs_ota_tail cs_ota_tail vss {cwire}
 Cw_cs_mirror cs_mirror vss {cwire}
 Cw_cs_ota_out cs_ota_out vss {cwire}
-Cw_ct_load ct_load vss {cwire}
-Cw_ct_tail ct_tail vss {cwire}
-Cw_ct_ota_tail ct_ota_tail vss {cwire}
-Cw_ct_mirror ct_mirror vss {cwire}
-Cw_ct_ota_out ct_ota_out vss {cwire}
 Cw_ck_load ck_load vss {cwire}
 Cw_ck_source ck_source vss {cwire}
 Cw_ck_ota_tail ck_ota_tail vss {cwire}

@@ -1,14 +1,14 @@
 .subckt lane rxp rxn vdd vss cki_p cki_n ckq_p ckq_n ibias c0 c1 c2 fe0 fe1 fe2 fe3 fe4 fe5 tde0 tde1 tde2 tde3 tde4 tde5 tdo0 tdo1 tdo2 tdo3 tdo4 tdo5 tee0 tee1 tee2 tee3 tee4 tee5 teo0 teo1 teo2 teo3 teo4 teo5 dl0 dl1 dl2 dl3 dl4 dl5 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 si sq cal d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 clk_2g
 
 * BIAS AND SUPPLY
-Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vbn_ck vdd vss bias
+Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd vss bias
 Xdecap vdd vss decap
 
 * FRONT END
 Xfront rxp rxn cal c0 c1 c2 fe0 fe1 fe2 fe3 fe4 fe5 dl0 dl1 dl2 dl3 dl4 dl5 dinp dinn einp einn vcm_rx vbn_cs vbn_dac vdd vss frontend
 
 * CLOCKS
-Xclock cki_p cki_n ckq_p ckq_n u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vbn_ck vdd vss clock_path
+Xclock cki_p cki_n ckq_p ckq_n u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs ibias vdd vss clock_path
 
 * SAMPLERS
 Xdemux_data dinp dinn ckdp ckdn devp devn dodp dodn tde0 tde1 tde2 tde3 tde4 tde5 tdo0 tdo1 tdo2 tdo3 tdo4 tdo5 vbn_dac vdd vss demux
@@ -35,7 +35,6 @@ Cw_vcm_cml vcm_cml vss {cwire}
 Cw_vbn_cs vbn_cs vss {cwire}
 Cw_vbn_dac vbn_dac vss {cwire}
 Cw_vck_cm vck_cm vss {cwire}
-Cw_vbn_ck vbn_ck vss {cwire}
 Cw_dinp dinp vss {cwire}
 Cw_dinn dinn vss {cwire}
 Cw_einp einp vss {cwire}

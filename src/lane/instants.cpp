@@ -56,10 +56,10 @@ std::string pi_walk_controls(int first_code, const std::vector<CodeStep>& steps,
 // CLOCK PATH AND LOADS
 std::string clock_path_loads(const std::string& data_inputs) {
     std::ostringstream deck;
-    deck << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vbn_ck vdd_die 0 bias\n"
+    deck << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
          << "Xdecap vdd_die 0 decap\n"
          << "Xclock cki_p cki_n ckq_p ckq_n" << bus_nets("u", 16)
-         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vbn_ck vdd_die 0 clock_path\n"
+         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs ibias vdd_die 0 clock_path\n"
          << "Xdemux_data " << data_inputs << " ckdp ckdn devp devn dodp dodn" << bus_nets("tde", 6)
          << bus_nets("tdo", 6) << " vbn_dac vdd_die 0 demux\n"
          << "Xdemux_error vcm_cml vcm_cml ckep cken eevp eevn eodp eodn" << bus_nets("tee", 6) << bus_nets("teo", 6)
@@ -67,7 +67,7 @@ std::string clock_path_loads(const std::string& data_inputs) {
          << "Xcmos_ck ckcp ckcn ck8 vbn_cs vdd_die 0 cml_to_cmos\n"
          << "Cpins_ck8 ck8 0 " << fmt("%.3e", ck8_pins * pin_capacitance) << "\n"
          << bus("tde", 32, 6) << bus("tdo", 32, 6) << bus("tee", 32, 6) << bus("teo", 32, 6);
-    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "vbn_ck", "ckdp", "ckdn", "ckep", "cken",
+    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "ckdp", "ckdn", "ckep", "cken",
                             "ckcp", "ckcn", "devp", "devn", "dodp", "dodn", "eevp", "eevn", "eodp", "eodn", "ck8"})
         deck << "Cw_" << net << " " << net << " 0 {cwire}\n";
     return deck.str();

@@ -38,9 +38,9 @@ std::string latency_deck(const Corner& corner, int pi_code) {
     // output and drives its wire alone.
     std::ostringstream deck;
     deck << deck_head(corner, "sampler to logic latency", true) << supply(false) << clocks()
-         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vbn_ck vdd_die 0 bias\n"
+         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
          << "Xclock cki_p cki_n ckq_p ckq_n" << bus_nets("u", 16)
-         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vbn_ck vdd_die 0 clock_path\n"
+         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs ibias vdd_die 0 clock_path\n"
          << "* DATA STEP\n"
          << "Vsp sp_s 0 " << pwl_text(nrz_leg(step, step_time, ui, edge, common, step_swing, 1, 0)) << "\n"
          << "Vsn sn_s 0 " << pwl_text(nrz_leg(step, step_time, ui, edge, common, step_swing, -1, 0)) << "\n"
@@ -58,7 +58,7 @@ std::string latency_deck(const Corner& corner, int pi_code) {
          << "Cl_d0 d0 0 0.6f\nCl_d2 d2 0 0.6f\nCl_d4 d4 0 0.6f\nCl_d6 d6 0 0.6f\nCl_clk clk_2g 0 20f\n"
          << pi_controls(pi_code) << bus("tde", 32, 6) << bus("tdo", 32, 6)
          << "* WIRE LOAD\n";
-    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "vbn_ck", "dinp", "dinn", "ckdp", "ckdn",
+    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "dinp", "dinn", "ckdp", "ckdn",
                             "ckep", "cken", "ckcp", "ckcn", "devp", "devn", "dodp", "dodn", "de", "do", "ck8", "ck4"})
         deck << "Cw_" << net << " " << net << " 0 {cwire}\n";
 

@@ -27,8 +27,7 @@ static std::string front_copy(const std::string& name, const std::string& driver
     std::ostringstream deck;
     deck << "* COPY " << name << "\n"
          << "Xbias_" << name << " " << ibias << " " << net("vcm_rx") << " " << net("vcm_cml") << " "
-         << net("vbn_cs") << " " << net("vbn_dac") << " " << net("vck_cm") << " " << net("vbn_ck")
-         << " vdd_die 0 bias\n"
+         << net("vbn_cs") << " " << net("vbn_dac") << " " << net("vck_cm") << " vdd_die 0 bias\n"
          << "Vdp_" << name << " " << net("dp_s") << " 0 " << driver_p << "\n"
          << "Vdn_" << name << " " << net("dn_s") << " 0 " << driver_n << "\n"
          << "Rdp_" << name << " " << net("dp_s") << " " << net("drv_p") << " 50\n"
@@ -59,7 +58,7 @@ static std::string front_copy(const std::string& name, const std::string& driver
              << " 1k\n";
 
     deck << "* WIRE LOAD " << name << "\n";
-    for (const char* base : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "vbn_ck", "dinp", "dinn", "einp", "einn",
+    for (const char* base : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "dinp", "dinn", "einp", "einn",
                              "qdep", "qden", "qdop", "qdon", "qeep", "qeen", "qeop", "qeon"})
         deck << "Cw_" << net(base) << " " << net(base) << " 0 {cwire}\n";
     return deck.str();
@@ -353,7 +352,7 @@ StaticCheck check_static_transfer(const meas::Wave& wave, const Transfer& data, 
 std::string buffer_deck(const Corner& corner) {
     std::ostringstream deck;
     deck << deck_head(corner, "buffer transfers and CTLE rest levels") << supply(false)
-         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vbn_ck vdd_die 0 bias\n"
+         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
          << "* PAD DRIVE\n"
          << "* A floating source behind 50 ohm a side leaves the common mode to the termination.\n"
          << "Vpad drv_p drv_n DC 0\n"
@@ -364,7 +363,7 @@ std::string buffer_deck(const Corner& corner) {
          << " dinp dinn einp einn vcm_rx vbn_cs vbn_dac vdd_die 0 frontend\n"
          << control("cal", 0) << bus("c", sweep_code, 3) << bus("fe", 32, 6) << bus("dl", 0, 6)
          << "* WIRE LOAD\n";
-    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "vbn_ck", "dinp", "dinn", "einp", "einn"})
+    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "dinp", "dinn", "einp", "einn"})
         deck << "Cw_" << net << " " << net << " 0 {cwire}\n";
 
     // The step is rounded down, so the fourth step ends within 1 mV under vdd and is not lost

@@ -489,7 +489,7 @@ std::string session_deck(const Corner& corner, const SessionSettings& settings, 
          << "Vsup vdd_die 0 {vdd}\n"
          << "Iib vdd_die ibias 50u\nRib vdd_die ibias 1Meg\n"
          << "* FRONT END AND SAMPLERS\n"
-         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vbn_ck vdd_die 0 bias\n"
+         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
          << "Xfront rxp rxn cal" << bus_nets("c", 3) << bus_nets("fe", 6) << bus_nets("dl", 6)
          << " dinp dinn einp einn vcm_rx vbn_cs vbn_dac vdd_die 0 frontend\n"
          << "Xdemux_data dinp dinn ckdp ckdn devp devn dodp dodn" << bus_nets("tde", 6) << bus_nets("tdo", 6)
@@ -503,7 +503,7 @@ std::string session_deck(const Corner& corner, const SessionSettings& settings, 
     // The CML-to-CMOS converters are left out. They load only the retiming latches, and with a
     // mismatch draw a balanced retiming output can hold one at mid-rail, where the operating
     // point fails for about one seed in five.
-    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "vbn_ck", "dinp", "dinn", "einp", "einn", "ckdp",
+    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "dinp", "dinn", "einp", "einn", "ckdp",
                             "ckdn", "ckep", "cken", "devp", "devn", "dodp", "dodn", "eevp", "eevn", "eodp", "eodn",
                             "ck_p", "ck_n"})
         deck << "Cw_" << net << " " << net << " 0 {cwire}\n";

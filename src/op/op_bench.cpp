@@ -5,6 +5,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "lane/deck.h"
@@ -247,10 +248,16 @@ int main() {
         auto nodes = op::read_operating_point(corner.dir + "/op_point.txt");
 
         // BIAS AT THE OPERATING POINT
-        for (const char* bias : {"vbn_cs", "vbn_ck", "vbn_dac", "vck_cm", "vcm_rx"}) {
-            auto found = nodes.find(std::string("xlane.") + bias);
-            if (found == nodes.end()) throw std::runtime_error(std::string("no bias node ") + bias + " in the operating point");
-            std::printf("bias_%s_v = %.4f\n", bias, found->second);
+        const std::pair<const char*, const char*> bias_nodes[] = {{"vbn_cs", "xlane.vbn_cs"},
+                                                                 {"vbn_ck", "xlane.xclock.vbn_ck"},
+                                                                 {"vbn_dac", "xlane.vbn_dac"},
+                                                                 {"vck_cm", "xlane.vck_cm"},
+                                                                 {"vcm_rx", "xlane.vcm_rx"}};
+        for (const auto& bias : bias_nodes) {
+            auto found = nodes.find(bias.second);
+            if (found == nodes.end())
+                throw std::runtime_error(std::string("no bias node ") + bias.first + " in the operating point");
+            std::printf("bias_%s_v = %.4f\n", bias.first, found->second);
         }
         lane::run_ngspice(corner.dir, "op", tran_deck(body, nodes, probes));
         meas::Wave wave = meas::read_wrdata(corner.dir + "/op.txt");

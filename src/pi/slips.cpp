@@ -47,10 +47,10 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
     std::ostringstream deck;
     deck << lane::deck_head(corner, "interpolator skewed code walk", true) << lane::supply(false) << lane::clocks()
          << "* CLOCK PATH\n"
-         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vbn_ck vdd_die 0 bias\n"
+         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
          << "Xdecap vdd_die 0 decap\n"
          << "Xclock cki_p cki_n ckq_p ckq_n" << lane::bus_nets("u", 16)
-         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vbn_ck vdd_die 0 clock_path\n"
+         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs ibias vdd_die 0 clock_path\n"
          << "Xcmos_ck ckcp ckcn ck8 vbn_cs vdd_die 0 cml_to_cmos\n"
          << "* DIVIDER\n"
          << "Xdivider ck8 ck4 clk_2g vdd_die 0 clock_divider\n"
@@ -61,7 +61,7 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
          << "Cpins_ck8 ck8 0 " << lane::fmt("%.3e", 32 * lane::pin_capacitance) << "\n"
          << "Cpins_clk_2g clk_2g 0 " << lane::fmt("%.3e", 16 * lane::pin_capacitance) << "\n"
          << "Cl_clk clk_2g 0 20f\n";
-    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "vbn_ck", "ckdp", "ckdn", "ckep", "cken",
+    for (const char* net : {"vcm_rx", "vcm_cml", "vbn_cs", "vbn_dac", "vck_cm", "ckdp", "ckdn", "ckep", "cken",
                             "ckcp", "ckcn", "ck8", "ck4"})
         deck << "Cw_" << net << " " << net << " 0 {cwire}\n";
     deck << lane::pi_walk_controls(plan.first_code, plan.steps, corner.vdd)
