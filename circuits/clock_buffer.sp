@@ -2,7 +2,7 @@
 
 * STAGE
 * The defaults drive the five latch clock pairs of a demultiplexer on vbn_cs, and the
-* converter clock uses k=6. The interpolator inputs use load=0.5 fins=16 unit=32 on vbn_ck
+* converter clock uses k=6. The interpolator inputs use load=1 fins=16 unit=32 on vbn_ck
 * (6.25 uA/fin, 0.5 J_pfT), a low-gain stage that keeps the bench sine nearly sinusoidal,
 * because a square drive bunches the interpolator codes near the axes.
 Ntail tail vbn vss vss nmos_lvt l=20n nfin={unit*k} delvtrand={mmsig*agauss(0,1,1)} $ k bias units of unit fins

@@ -6,10 +6,8 @@
 Xbias_ck vcm_cml ibias vbn_ck vdd vss clock_bias
 
 * INPUT BUFFERS
-* Half the usual load keeps the gain of the J_pfT/2 pairs low. At load=1 the squarer
-* drive raised the interpolator's INL at tt from 2.7 to 6.1 degrees.
-Xbuf_i cki_p cki_n pii_p pii_n vcm_cml vbn_ck vdd vss clock_buffer k=6 load=0.5 fins=16 unit=32
-Xbuf_q ckq_p ckq_n piq_p piq_n vcm_cml vbn_ck vdd vss clock_buffer k=6 load=0.5 fins=16 unit=32
+Xbuf_i cki_p cki_n pii_p pii_n vcm_cml vbn_ck vdd vss clock_buffer k=6 load=1 fins=16 unit=32
+Xbuf_q ckq_p ckq_n piq_p piq_n vcm_cml vbn_ck vdd vss clock_buffer k=6 load=1 fins=16 unit=32
 
 * INTERPOLATOR
 Xpi pii_p pii_n piq_p piq_n pio_p pio_n u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 si sq vbn_ck vdd vss phase_interpolator

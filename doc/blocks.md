@@ -12,7 +12,7 @@ Every block is one subcircuit in circuits/, named as its file. Ports are listed 
 
 ## Bias units
 
-The current-mode-logic tails are built from one unit so that one constant-swing replica biases them all. The clock input buffers and the interpolator are the exception. Their tails are units of twice the fins on vbn_ck, from a replica of their own, so that they keep their headroom under pairs that sit high on the supply (design review, DR23). The tables in tables/ put J_pfT of nmos_lvt at 12.4 uA/fin at tt (10.4 at the slow corners, 14.2 at ff_cold), so J_pfT/2 is 6.2 uA/fin and J_pfT/5 is 2.5 uA/fin at tt.
+The current-mode-logic tails are built from one unit so that one constant-swing replica biases them all. The clock input buffers and the interpolator are the exception. Their tails are units of twice the fins on vbn_ck, from a replica of their own (clock_bias, inside the clock path), so that they keep their headroom under pairs that sit high on the supply (design review, DR23). The tables in tables/ put J_pfT of nmos_lvt at 12.4 uA/fin at tt (10.4 at the slow corners, 14.2 at ff_cold), so J_pfT/2 is 6.2 uA/fin and J_pfT/5 is 2.5 uA/fin at tt.
 
 | Item | Value at tt |
 |---|---|
@@ -58,6 +58,16 @@ A draw of the offset bench is one transient at a 4 ps maximum step, driven throu
 
 The nominal session steps the pad by 20 mV from 250 to 500 ps to measure the pad gains, turns cal on at 500 ps and starts its five levels 200 ps later, after the front end's step response.
 
+## Clock path
+
+Each side of a clock buffer's input pair is sixteen devices of fins x k/16 fins, each with its own draw, for the reason the DAC weights are built from units. The half-rate spacing at the latches moves about 0.19 ps a mV of pair offset, and sixteen draws a side bring the pair's offset from 17 mV sigma to 4.2 mV. The interpolator's pairs are 256 fins, at up to 6.25 uA/fin (0.5 J_pfT), on sixteen 32-fin units from vbn_ck.
+
+| Instance | k | load | fins | unit | Pair devices a side | Tail line | Pair density, one side full |
+|---|---|---|---|---|---|---|---|
+| latch clocks, data and error | 16 | 2 | 32 | 16 | 16 of 32 fins | vbn_cs | 3.1 uA/fin, 0.25 J_pfT |
+| converter clock | 6 | 2 | 32 | 16 | 16 of 12 fins | vbn_cs | 3.1 uA/fin, 0.25 J_pfT |
+| interpolator inputs, I and Q | 6 | 1 | 16 | 32 | 16 of 6 fins | vbn_ck | 6.25 uA/fin, 0.5 J_pfT |
+
 ## Latch pair density
 
 The latch has no tail, so the density of its reading and holding pairs needs its own definition. We take a pair's current as the sum of its two drain currents, which is the current of the clock device under it. A pair conducts only in the half period in which its own clock device is driven above the other (the reading pair while ckp is above ckn, the holding pair in the other half), and its current rises from the crossing to the clock peak and falls back. The density of a pair is the mean of that current over one such half period, divided by the fins of one device of the pair. This is the constant tail current that would move the same charge in the same time, so it compares directly with the tail current over one device's fins of a tailed CML stage. The current at the crossing is not used because it is split between the two pairs, and the peak is not used because it lasts only an instant.
@@ -79,7 +89,8 @@ The op bench measures every whole half period of all twenty pairs (ten latches i
 | cml_to_cmos | inp inn out vbn_cs vdd vss |
 | clock_divider | ck8 ck4 ck2 vdd vss |
 | deserialiser | din ck8 ck2 q0 q1 q2 q3 vdd vss |
-| bias | ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vbn_ck vdd vss |
+| bias | ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd vss |
+| clock_bias | vref ibias vbn_ck vdd vss |
 | decap | vdd vss |
 | trim_return | oddp oddn evenp evenn vbn_dac vdd vss |
 
@@ -89,6 +100,7 @@ Parents include their children by `.include` in the decks only.
 |---|---|---|
 | ctle | inp inn outp outn c0 c1 c2 vbn_cs vdd vss | two ctle_stage |
 | demux | dp dn ckp ckn evp evn odp odn te0..te5 to0..to5 vbn_dac vdd vss | five cml_latch, two current_dac (trims at the L3 and L1 outputs) and one trim_return |
+| clock_path | cki_p cki_n ckq_p ckq_n u0..u15 si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs ibias vdd vss | clock_bias, two input clock_buffer (k=6, load=1, fins=16, unit=32), phase_interpolator, three clock_buffer for the latch and converter clocks |
 | lane | see Lane ports below | every block |
 
 ## Lane ports
