@@ -19,7 +19,7 @@ The current-mode-logic tails are built from one unit so that one constant-swing 
 | unit tail device | nmos_lvt, nfin=16, gate at vbn_cs (0.36 V at tt), Vds 0.13 to 0.19 V in the replica |
 | unit current I_u | 100 uA (held at 0.15 V over R_u) |
 | unit load R_u | 1500 ohm x rscale |
-| clock-tail unit | nmos_lvt, nfin=32, gate at vbn_ck (0.31 V at tt), I_u from its own replica, used by the clock input buffers and the interpolator |
+| clock-tail unit | nmos_lvt, nfin=32, gate at vbn_ck (0.31 V at tt), I_u from its own replica (clock_bias, about 125 uA with its amplifier), used by the clock input buffers and the interpolator |
 | a stage with k units | tail nfin=16k, load R_u/k, drop 0.15 V at balance |
 | DAC unit device | nmos_lvt, nfin=1, gate at vbn_dac (0.51 V at tt), source on 0.15 V of degeneration, 6.25 uA (I_u/16) |
 | latch clock unit | nmos_lvt, nfin=16, gate at vck_cm, 100 uA at the clock crossing with the reading pair above it |
