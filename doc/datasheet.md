@@ -123,14 +123,14 @@ We checked the transfer of the draws once. The operating point of seed 1011's se
 
 The latch clock buffers' input pairs are now sixteen devices a side (doc/blocks.md, Clock path). Because the offset deck draws its devices in the order ngspice expands them and the clock buffers come last, every other device of each seed keeps its draw, and the first unit of each side keeps the draw of the former single device.
 
-On commit a208d88 (schematic) `make worst-seed` did not reach the transistor lane, so it gives no eye, error count or clock-spacing figure. The offset run at ss_cold picked seed 1011 again (do, +89.82 mV raw). The logic then failed its offset calibration on the model: the seed's fe_trim transfer reaches 89.0 mV at code 63 at the data-latch input, and the odd data latch needs slightly more, so the fe_trim search on that latch ended at its bound and raised cal_fail at word 623. Replayed once with that transfer scaled by 1.03, as a check outside the bench, the same parameters calibrated and locked in 1095 words. The run of the earlier tree, with one device a side, calibrated with fe_trim 57 and missed only the spacing check (1.23 ps against 1 ps). What moved this seed across the fe_trim bound against the earlier tree was not traced (doc/failures.md, Worst-seed lane).
+On commit a208d88 (schematic) `make worst-seed` did not reach the transistor lane, so it gives no eye, error count or clock-spacing figure. The offset run at ss_cold picked seed 1011 again (do, +89.82 mV raw). The logic's training on the model then ended in its offset calibration step at word 623. The seed's fe_trim transfer reaches 89.0 mV at code 63 at the data-latch input while the odd data latch's raw offset is 89.82 mV, which points to the fe_trim search on that latch ending at its bound. Replayed once with that transfer scaled by 1.03, as a check outside the bench, the same parameters calibrated and locked in 1095 words. The run of the earlier tree, with one device a side, calibrated with fe_trim 57 and missed only the spacing check (1.23 ps against 1 ps). What moved this seed across the fe_trim bound against the earlier tree was not traced (doc/failures.md, Worst-seed lane).
 
 | Figure | Value |
 |---|---|
 | seed of largest raw offset at ss_cold | 1011 (do, +89.82 mV) |
 | offset bench at ss_cold, raw_mv and residual_mv | 89.82 mV, 5.87 mV (bench_cpu_s 535.5) |
 | data and error latch clock buffers' pair offsets (mean of sixteen draws a side) | +4.48 and -0.76 mV (+7.29 mV for the data buffer with one device a side) |
-| model training on the seed's tables | cal_fail on the odd data latch's fe_trim search, lock not reached |
+| model training on the seed's tables | ended in offset calibration at word 623, lock not reached |
 | transistor lane, step load | not run |
 | latch clock crossings, worst gap from 62.5 ps | no bench figure; 1.04 ps over the 64 codes and 0.44 to 0.65 ps at codes 48 to 52 in a walk deck of our own with only the seed's latch clock buffer draws (0.35 ps without draws, doc/failures.md, Clock path) |
 

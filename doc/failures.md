@@ -189,7 +189,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 ## Worst-seed lane
 
 - **Latch clock crossings 1.23 ps off with seed 1011 (open).** In `make worst-seed` at ss_cold (schematic, lane_load with the draws of offset seed 1011) the lane made no error in 127 bits with a 201.49 mVppd eye, but one gap between the data latches' clock crossings was 63.73 ps. The lane bench allows 62.5 +-1 ps, so it exited with a failure and the lane_load rows read not measured. We reran its deck twice at the same codes and read the gaps from the clock trace with a short script that repeats the bench's measurement and gives 1.23 ps on the original trace. Without any draw the worst gap was 0.19 ps short, and with every draw except the six on the two latch clock buffers it was 0.17 ps short. The data latch clock buffer's input pair carries +5.02 and -2.27 mV of delvtrand, 0.43 sigma of the pair difference. By a linear estimate from these runs (0.19 ps a mV of pair offset), about three draws in four would miss the check by this path alone. The check stays as it is. The clock buffer pair needs more area or a duty-cycle trim, or the lane bench needs a limit of its own for mismatched lanes.
-- **Calibration fails on the model with seed 1011 (open).** After the latch clock buffers' pairs were built from units, `make worst-seed` at ss_cold (commit a208d88, schematic) picked seed 1011 again (do, +89.82 mV raw, residual_mv 5.87 over the 80 latches), but the logic's offset calibration on the model raised cal_fail at word 623 and the bench stopped before the transistor lane. The seed's fe_trim transfer reaches 89.0 mV at code 63 at the data-latch input, and the odd data latch needs slightly more, so its fe_trim search ends at the bound. A replay of the same parameters with the fe_trim transfer scaled by 1.03, run by hand outside the bench, calibrated and locked in 1095 words (fe_trim 56, interpolator code 52, dlev 53). The earlier tree calibrated this seed with fe_trim 57 and did not fail. Every device of the offset deck other than the latch clock buffers keeps its draw, and the seed's raw offsets moved by 0.8 mV at most, so what took the seed across the bound was not traced. The fe_trim reach at ss_cold for the worst seed has under 1 mV of margin either way, which belongs to the trim range rather than the clock path.
+- **Calibration fails on the model with seed 1011 (open).** After the latch clock buffers' pairs were built from units, `make worst-seed` at ss_cold (commit a208d88, schematic) picked seed 1011 again (do, +89.82 mV raw, residual_mv 5.87 over the 80 latches), but the logic's training on the model ended in its offset calibration step at word 623 and the bench stopped before the transistor lane. The seed's fe_trim transfer reaches 89.0 mV at code 63 at the data-latch input while the odd data latch's raw offset is 89.82 mV, which points to the fe_trim search on that latch ending at its bound. A replay of the same parameters with the fe_trim transfer scaled by 1.03, run by hand outside the bench, calibrated and locked in 1095 words (fe_trim 56, interpolator code 52, dlev 53). The earlier tree calibrated this seed with fe_trim 57 and did not fail. Every device of the offset deck other than the latch clock buffers keeps its draw, and the seed's raw offsets moved by 0.8 mV at most, so what took the seed across the bound was not traced. On this seed the fe_trim reach at ss_cold and the odd latch's need lie within about 1 mV of each other, which is a matter of the trim range rather than of the clock path.
 
 ## Cosimulation bench
 
