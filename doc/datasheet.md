@@ -165,21 +165,21 @@ The pi bench walks all 64 codes in one transient and measures each latch's decis
 
 The op bench runs the lane with the 2 GHz step load on, CTLE code 7, dlev 63 and a 7-bit run at the input. A pair's density is its mean current over its own half period over one device's fins (doc/blocks.md, Latch pair density).
 
-The figures come from the op bench at each corner on commit a208d88 (schematic), with the clock input buffers and interpolator on their own tail line, run one at a time beside other jobs.
+The figures come from the op bench on commit a208d88 at tt, ss_hot and ss_cold and on commit 27df986 at ff_cold, where the bench now takes a 3 ps maximum step (schematic), with the clock input buffers and interpolator on their own tail line, run one or two at a time beside other jobs.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| least pair density (of J_pfT) | 0.4154 | 0.3783 | 0.4354 | 0.4552 | at least 0.35 |
-| greatest pair density (of J_pfT) | 0.5728 | 0.5198 | 0.5805 | 0.6375 | at most 0.65 |
-| least Vds - Vdsat of the CML tails (CTLE, buffers, clock buffers, interpolator) (mV) | 103.5 | 52.9 | 52.3 | 147.5 | |
-| least Vds - Vdsat of the clock-buffer tails, interpolator tails (mV) | 127.9, 103.5 | 78.9, 52.9 | 72.0, 52.3 | 171.0, 149.8 | |
-| least Vds - Vdsat of the latch clock devices (mV) | 104.8 | 55.9 | 47.2 | 149.3 | |
+| least pair density (of J_pfT) | 0.4154 | 0.3783 | 0.4354 | 0.4558 | at least 0.35 |
+| greatest pair density (of J_pfT) | 0.5728 | 0.5198 | 0.5805 | 0.6386 | at most 0.65 |
+| least Vds - Vdsat of the CML tails (CTLE, buffers, clock buffers, interpolator) (mV) | 103.5 | 52.9 | 52.3 | 147.4 | |
+| least Vds - Vdsat of the clock-buffer tails, interpolator tails (mV) | 127.9, 103.5 | 78.9, 52.9 | 72.0, 52.3 | 171.0, 149.6 | |
+| least Vds - Vdsat of the latch clock devices (mV) | 104.8 | 55.9 | 47.2 | 148.7 | |
 | least Vds - Vdsat of the DAC units (mV) | -58.7 | -74.8 | -81.4 | -38.0 | |
 | least Vds - Vdsat with the closed DAC switches (mV) | -169.6 | -145.7 | -150.6 | -193.3 | |
 | error-latch output swing at full dlev (mV) | 335.7 | 306.8 | 342.7 | 343.2 | |
 | vbn_cs, vbn_ck, vbn_dac, vck_cm (V) | 0.362, 0.313, 0.511, 0.362 | 0.373, 0.314, 0.514, 0.373 | 0.384, 0.333, 0.530, 0.384 | 0.354, 0.310, 0.505, 0.354 | |
 | vcm_rx (V) | 0.559 | 0.531 | 0.531 | 0.587 | |
-| bench CPU seconds | 34.4 | 31.1 | 29.6 | 35.5 | |
+| bench CPU seconds | 34.4 | 31.1 | 29.6 | 39.3 | |
 
 The DAC units sit on 0.15 V of source degeneration, and every unit of a latch trim falls below saturation at some instant while its latch output holds its low level (doc/failures.md, Offset bench). A trim sets the threshold while its latch tracks near a balanced output. The op bench's headroom_min_mv, which counts the DAC units, is therefore negative at every corner. A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails fall up to 107 to 130 mV below saturation, depending on the corner, while their output is low. They are logged by the bench and not counted. The closest tails at the slow corners are the interpolator's, about 52 mV from the edge since they moved to 32-fin units on vbn_ck (7.0 mV at ss_hot before).
 

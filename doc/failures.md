@@ -38,7 +38,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Clock-path tails below saturation with slow devices, 85 C and fast passives (design review, DR23; fixed).** The input clock-buffer tails sat 23.8 mV and the interpolator tails 22.2 mV below saturation at ss, 85 C, 0.665 V with the passives 15% low, and the 32-fin bias unit that fixed it for every tail slowed the ff_cold lane deck (Crossed corners). The input buffers and the interpolator now take their tails from vbn_ck, whose replica has a 32-fin unit, while every other CML tail stays on vbn_cs with the 16-fin unit. Their pairs moved nearer J_pfT/2, which lowers their Vgs and so raises the tails' drains: the input buffers from fins=8 to fins=16 (1.0 to 0.5 J_pfT with one side full), the interpolating pairs from 160 to 256 fins (0.81 to 0.51 J_pfT). The op bench at that crossed corner now leaves the clock-buffer tails 60.4 mV and the interpolator tails 30.9 mV in saturation (commit a208d88, schematic), and at the locked corners the least CML tail margin is 103.5, 52.9, 52.3 and 147.5 mV at tt, ss_hot, ss_cold and ff_cold, against 62.1, 7.0, 10.5 and 110.5 before. The lane bench at ff_cold took 982.3 CPU s on commit a208d88 against 1070.9 s for the unchanged tree (commit 3f61b41) run on the same machine the same morning, both beside other jobs, so the separate line did not slow the ff_cold deck as the 32-fin unit on vbn_cs had. That run made 0 errors in 127 bits with an eye of 140.89 mVppd and 0.7818 UI at the data-latch input (144.04 mVppd and 0.8093 UI unchanged) at 1.7841 pJ/bit (1.7602), and the lane_load bench at ss_hot made 0 errors with 127.31 mVppd and 0.8616 UI (122.65 mVppd with the wire load doubled).
 - **Clock-tail replica in the bias block redrew every offset seed (fixed).** The first form of the vbn_ck replica sat in the bias block. The offset bench draws each device's delvtrand in the order ngspice expands the deck, and the bias block comes ahead of the front end and the demultiplexers, so its ten new devices gave every seed a different lane. Seed 1011's odd data latch went from +90.59 to -29.56 mV of raw offset, and at ss_cold two latches of the redrawn set (seed 1015's eo and seed 1017's de) flipped nowhere within the +-20 mV ramp, so residual_mv read its 20 mV floor against 9.61 mV for the locked draws (offset bench at ss_cold, commit 6361faa, schematic). The replica now sits in the clock path as its own cell (clock_bias), which the offset deck does not hold, so only the latch clock buffers' own draws change. On commit a208d88 the offset bench at ss_cold gives seed 1011 the same raw offsets within 0.8 mV, raw_mv 89.82 and residual_mv 5.87. The redrawn set shows that the residual at ss_cold depends on the draw set, which bears on the open offset_residual row.
 - **Input buffers at reduced load (not landed).** With the J_pfT/2 pairs at load=1 the interpolator's INL rose from 2.11 to 6.10 degrees at tt and from 4.38 to 8.70 at ff_cold (pi bench, commit a208d88), the steps ranging from 1.27 to 3.07 ps and the largest error near the axes, because the larger pairs have more gain and square the drive. Lower loads gave 2.69 degrees at load=0.5, 4.37 at 0.75 and 5.20 at 0.875 (pi bench at tt, commit 8a47335 with the load changed, schematic). But at load=0.5 the smaller interpolator input left the latch clock too soft at ss_hot, and the op bench's least pair density fell to 0.3315 against at least 0.35, while 0.75 gave 0.3619 and load=1 0.3783 (op bench at ss_hot, commit 2834b7e with the load changed, and a208d88). The load stays at 1, which keeps the density row's margin at ss_hot above the 0.3632 of the earlier design, at the cost of INL, which stays inside its 15 degrees. ss_hot and ss_cold were not run in the pi bench on this tree.
-- **Op transient at ff, -5 C and slow passives stops (open).** With the clock path on its own tail line, the op bench at ff_cold_slow_passives (tools/crossed_corners.sh, commit a208d88) stopped at 2.0025 ns with "Timestep too small" at vpkg1, after singular-matrix warnings at the CTLE's k2n nodes and an error latch's holding device. vbn_ck and vbn_cs held steady to 0.4 mV up to the stop, so the new replica's loop does not ring there. The earlier tree ran through, and the four locked corners and the other four crossed corners run through on this one. The cause was not found, and the row is listed in signoff/pending.
+- **Op transient at ff, -5 C and slow passives stops (fixed).** With the clock path on its own tail line, the op bench at ff_cold_slow_passives (tools/crossed_corners.sh, commit a208d88) stopped at 2.0025 ns with "Timestep too small" at vpkg1, after singular-matrix warnings at the CTLE's k2n nodes and an error latch's holding device. vbn_ck and vbn_cs held steady to 0.4 mV up to the stop, so the new replica's loop does not ring there. The same deck with a 3 ps maximum step in place of 4 ps ran to its end, as the lane deck did at ff_cold (Lane deck at the corners), so the op bench now takes 3 ps at the fast corners. On commit 27df986 it runs through at ff_cold_slow_passives (least density 0.4275) and ff_cold (0.4558 and 0.6386 against 0.4552 and 0.6375 at 4 ps).
 
 ## CMOS back end
 
