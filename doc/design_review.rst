@@ -250,8 +250,9 @@ Review of the trained lane
 The lane as it stood after the wire-load study was read again in three passes, on the circuits
 with the slow-corner waveforms, on the training logic with the model, and on CI with the
 benches. Each case was worked on the tree by reading, by short single-block runs at tt or by
-runs of a copy of the Verilated model. DR20 to DR23 concern the latch and the clock path, and
-their fixes are not in this tree yet.
+runs of a copy of the Verilated model. DR20 to DR23 concern the latch and the clock path. DR23
+is fixed in this tree and DR22 is built but not yet shown, while the latch of DR20 and DR21 is
+unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -314,28 +315,38 @@ their fixes are not in this tree yet.
        each trim from both histories and take the mean.
      - The offset bench prints the widest band at each corner; offset_residual at every
        corner.
-     - No: not built in this tree (offset_residual at tt stays in signoff/pending)
+     - Partly: the hysteresis bench (``make hysteresis``) and the offset bench's band
+       figures are built. Neutralising dummies, alone and with unit clock devices, cut the
+       nominal band at trim 32 to 0 mV but were not landed, because on their new draws
+       offset_residual missed at tt and ss_hot (doc/failures.md, Offset bench, attempts 4 and
+       5). offset_residual stays in signoff/pending
    * - DR21
      - At trim code 56 the band grows to 11 to 12 mV, because the latch runs with about
        0.6 mA of differential current at its outputs.
      - offset_residual for latches with a large raw offset
      - A trim on the input side, or a latch that keeps its band at the ends of the range.
      - The offset bench prints the band at the least and greatest trim codes used.
-     - No: not built in this tree
+     - Partly: the offset bench prints band_least_code_mv and band_greatest_code_mv, and the
+       hysteresis bench gives 9.6 to 18.4 mV at trims 8 and 56 without mismatch; the trim is
+       unchanged
    * - DR22
      - The latch clock buffer's input pair is one device a side, and the half-rate spacing
        moves 0.19 ps a mV of its offset, so seed 1011 misses 62.5 +-1 ps.
      - Timing margin of one half-rate phase; the bench's spacing check
      - Build the pair from unit devices, or add a duty-cycle trim.
      - ``make worst-seed`` passes its spacing check.
-     - No: not built in this tree (``make worst-seed`` still misses by 0.23 ps)
+     - Built, not shown: each side of the pair is sixteen unit devices. ``make worst-seed``
+       stopped in the logic's offset calibration for seed 1011 on its new draws (fe_trim at
+       the end of its range), so its spacing check did not run
    * - DR23
      - At ss, 85 C, 0.665 V with the passives 15% low the clock-path tails sit 22 to 24 mV
        below saturation.
      - Interpolator weights and clock swing follow the supply under the step load
      - A bias line of its own for the clock path, from a replica with wider tail units.
      - The op bench's tail headroom at that crossed corner.
-     - No: not built in this tree (crossed-tail-headroom stays in signoff/pending)
+     - Yes: the clock_bias cell drives vbn_ck for the input buffers and the interpolator
+       tails. At the crossed corner the op bench put the clock-buffer tails 60.4 mV and the
+       interpolator tails 30.9 mV into saturation (commit a208d88, schematic)
    * - DR24
      - An ngspice deck that matched an earlier run was given that run's log and waveforms,
        so a bench's figure could come from another bench's run.
