@@ -8,7 +8,7 @@ Xdecap vdd vss decap
 Xfront rxp rxn cal c0 c1 c2 fe0 fe1 fe2 fe3 fe4 fe5 dl0 dl1 dl2 dl3 dl4 dl5 dinp dinn einp einn vcm_rx vbn_cs vbn_dac vdd vss frontend
 
 * CLOCKS
-Xclock cki_p cki_n ckq_p ckq_n u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs ibias vdd vss clock_path
+Xclock cki_p cki_n ckq_p ckq_n u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vdd vss clock_path
 
 * SAMPLERS
 Xdemux_data dinp dinn ckdp ckdn devp devn dodp dodn tde0 tde1 tde2 tde3 tde4 tde5 tdo0 tdo1 tdo2 tdo3 tdo4 tdo5 vbn_dac vdd vss demux

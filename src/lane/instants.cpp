@@ -59,7 +59,7 @@ std::string clock_path_loads(const std::string& data_inputs) {
     deck << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
          << "Xdecap vdd_die 0 decap\n"
          << "Xclock cki_p cki_n ckq_p ckq_n" << bus_nets("u", 16)
-         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs ibias vdd_die 0 clock_path\n"
+         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vdd_die 0 clock_path\n"
          << "Xdemux_data " << data_inputs << " ckdp ckdn devp devn dodp dodn" << bus_nets("tde", 6)
          << bus_nets("tdo", 6) << " vbn_dac vdd_die 0 demux\n"
          << "Xdemux_error vcm_cml vcm_cml ckep cken eevp eevn eodp eodn" << bus_nets("tee", 6) << bus_nets("teo", 6)

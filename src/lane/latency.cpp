@@ -40,7 +40,7 @@ std::string latency_deck(const Corner& corner, int pi_code) {
     deck << deck_head(corner, "sampler to logic latency", true) << supply(false) << clocks()
          << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
          << "Xclock cki_p cki_n ckq_p ckq_n" << bus_nets("u", 16)
-         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs ibias vdd_die 0 clock_path\n"
+         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vdd_die 0 clock_path\n"
          << "* DATA STEP\n"
          << "Vsp sp_s 0 " << pwl_text(nrz_leg(step, step_time, ui, edge, common, step_swing, 1, 0)) << "\n"
          << "Vsn sn_s 0 " << pwl_text(nrz_leg(step, step_time, ui, edge, common, step_swing, -1, 0)) << "\n"

@@ -5,7 +5,6 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
-#include <utility>
 #include <vector>
 
 #include "lane/deck.h"
@@ -29,9 +28,6 @@ using lane::fmt;
 constexpr int hold_bits = 2;            // legs at the common mode for the operating point
 constexpr double settle = 0.6e-9;       // clock coupling and bias settle
 constexpr double max_step = 4e-12;
-// At fast devices, -5 C and resistors 15% high the 4 ps step stopped the transient at 2.0 ns
-// with the step too small at the package node, and 3 ps ran through, as for the lane deck.
-constexpr double max_step_fast = 3e-12;
 constexpr int latch_count = 10;
 constexpr double table_agreement = 0.01;  // J_pfT of the summary against its corner table
 
@@ -147,14 +143,13 @@ std::string op_deck(const std::string& body) {
     return body + ".control\nop\nprint all > op_point.txt\necho ANALYSIS DONE\n.endc\n.end\n";
 }
 
-std::string tran_deck(const std::string& body, const std::map<std::string, double>& nodes, const Probes& probes,
-                      double step) {
+std::string tran_deck(const std::string& body, const std::map<std::string, double>& nodes, const Probes& probes) {
     std::ostringstream deck;
     deck << body;
     for (const auto& node : nodes) deck << ".nodeset v(" << node.first << ")=" << fmt("%.9e", node.second) << "\n";
     deck << ".control\n";
     for (const auto& probe : probes.order) deck << "save " << probe.second << "\n";
-    deck << "tran 1p " << fmt("%.4e", stop) << " 0 " << fmt("%.1e", step) << "\n";
+    deck << "tran 1p " << fmt("%.4e", stop) << " 0 " << fmt("%.1e", max_step) << "\n";
     std::string columns;
     for (const auto& probe : probes.order) {
         bool node = probe.first[0] == 'v';
@@ -252,19 +247,12 @@ int main() {
         auto nodes = op::read_operating_point(corner.dir + "/op_point.txt");
 
         // BIAS AT THE OPERATING POINT
-        const std::pair<const char*, const char*> bias_nodes[] = {{"vbn_cs", "xlane.vbn_cs"},
-                                                                 {"vbn_ck", "xlane.xclock.vbn_ck"},
-                                                                 {"vbn_dac", "xlane.vbn_dac"},
-                                                                 {"vck_cm", "xlane.vck_cm"},
-                                                                 {"vcm_rx", "xlane.vcm_rx"}};
-        for (const auto& bias : bias_nodes) {
-            auto found = nodes.find(bias.second);
-            if (found == nodes.end())
-                throw std::runtime_error(std::string("no bias node ") + bias.first + " in the operating point");
-            std::printf("bias_%s_v = %.4f\n", bias.first, found->second);
+        for (const char* bias : {"vbn_cs", "vbn_dac", "vck_cm", "vcm_rx"}) {
+            auto found = nodes.find(std::string("xlane.") + bias);
+            if (found == nodes.end()) throw std::runtime_error(std::string("no bias node ") + bias + " in the operating point");
+            std::printf("bias_%s_v = %.4f\n", bias, found->second);
         }
-        double step = corner.name.rfind("ff", 0) == 0 ? max_step_fast : max_step;
-        lane::run_ngspice(corner.dir, "op", tran_deck(body, nodes, probes, step));
+        lane::run_ngspice(corner.dir, "op", tran_deck(body, nodes, probes));
         meas::Wave wave = meas::read_wrdata(corner.dir + "/op.txt");
         Reader reader{wave, probes};
         const auto& time = wave.scale;

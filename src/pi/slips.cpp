@@ -50,7 +50,7 @@ std::string slip_deck(const lane::Corner& corner, const SlipPlan& plan) {
          << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
          << "Xdecap vdd_die 0 decap\n"
          << "Xclock cki_p cki_n ckq_p ckq_n" << lane::bus_nets("u", 16)
-         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs ibias vdd_die 0 clock_path\n"
+         << " si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs vdd_die 0 clock_path\n"
          << "Xcmos_ck ckcp ckcn ck8 vbn_cs vdd_die 0 cml_to_cmos\n"
          << "* DIVIDER\n"
          << "Xdivider ck8 ck4 clk_2g vdd_die 0 clock_divider\n"

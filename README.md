@@ -22,7 +22,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | PRBS7 errors with the 2 GHz step load, mission mode | 0 in 127 at every corner | 0 at every corner | lane_load bench (schematic) |
 | Eye at the data-latch input with the step load | 125.2 mVppd and 0.86 UI at ss_hot, 184.0 mVppd and 0.87 UI at ss_cold | at least 50 mVppd and 0.5 UI | lane_load bench (schematic) |
 | Eye with every wire load doubled (0.30 fF), step load | 126.8 mVppd at ss_hot, 184.1 mVppd at ss_cold | at least 40 (stretch) | lane_load bench at cwire 0.30 fF (schematic) |
-| Worst offset seed on the lane, ss_cold, step load | seed 1011 (do +89.8 mV raw): the logic's training on the model ends in its offset calibration step (fe_trim about 1 mV short of the odd data latch's offset), so the transistor lane does not run (with one device a side in the latch clock buffers' pairs the lane made 0 errors and missed the bench's 62.5 +-1 ps clock-spacing check by 0.23 ps) | none in the specification | `make worst-seed` (schematic) |
+| Worst offset seed on the lane, ss_cold, step load | seed 1011 (do +90.6 mV raw): 0 errors in 127 bits, 201.5 mVppd, 0.80 UI; the bench's 62.5 +-1 ps clock-spacing check misses by 0.23 ps | none in the specification | `make worst-seed` (schematic) |
 | Lane words into the logic under d_cosim, tt | 0 errors in 128 and 160 bits at interpolator codes 48 and 54 of one deck, vote signs equal to the model's (+3 from 7 votes, -1 from 1) | 0, at least 127, equal (own rows) | cosim bench (schematic and RTL) |
 | Energy of the lane, tt | 1.39 pJ/bit (31.7 mA at 0.70 V) | at most 2.5 | lane bench, tt (schematic) |
 | Model eye against the transistor eye | 2.0% at tt, 0.7 to 5.5% at the other corners | at most 20% | lane bench (model and schematic) |

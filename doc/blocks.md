@@ -12,14 +12,13 @@ Every block is one subcircuit in circuits/, named as its file. Ports are listed 
 
 ## Bias units
 
-The current-mode-logic tails are built from one unit so that one constant-swing replica biases them all. The clock input buffers and the interpolator are the exception. Their tails are units of twice the fins on vbn_ck, from a replica of their own (clock_bias, inside the clock path), so that they keep their headroom under pairs that sit high on the supply (design review, DR23). The tables in tables/ put J_pfT of nmos_lvt at 12.4 uA/fin at tt (10.4 at the slow corners, 14.2 at ff_cold), so J_pfT/2 is 6.2 uA/fin and J_pfT/5 is 2.5 uA/fin at tt.
+All current-mode-logic tails are built from one unit so that one constant-swing replica biases them all. The tables in tables/ put J_pfT of nmos_lvt at 12.4 uA/fin at tt (10.4 at the slow corners, 14.2 at ff_cold), so J_pfT/2 is 6.2 uA/fin and J_pfT/5 is 2.5 uA/fin at tt.
 
 | Item | Value at tt |
 |---|---|
 | unit tail device | nmos_lvt, nfin=16, gate at vbn_cs (0.36 V at tt), Vds 0.13 to 0.19 V in the replica |
 | unit current I_u | 100 uA (held at 0.15 V over R_u) |
 | unit load R_u | 1500 ohm x rscale |
-| clock-tail unit | nmos_lvt, nfin=32, gate at vbn_ck (0.31 V at tt), I_u from its own replica (clock_bias, about 125 uA with its amplifier), used by the clock input buffers and the interpolator |
 | a stage with k units | tail nfin=16k, load R_u/k, drop 0.15 V at balance |
 | DAC unit device | nmos_lvt, nfin=1, gate at vbn_dac (0.51 V at tt), source on 0.15 V of degeneration, 6.25 uA (I_u/16) |
 | latch clock unit | nmos_lvt, nfin=16, gate at vck_cm, 100 uA at the clock crossing with the reading pair above it |
@@ -62,16 +61,6 @@ The hysteresis bench (`make hysteresis`, with HYSTERESIS_CORNERS for corners oth
 
 The offset bench prints the band of every calibrated latch from its residual ramp (rising less falling flip, to one ramp step) as band_widest_mv, and the band of the latches at the least and at the greatest trim code used over the 20 seeds (band_least_code_mv, band_greatest_code_mv, the wider where several latches share the code).
 
-## Clock path
-
-Each side of a clock buffer's input pair is sixteen devices of fins x k/16 fins, each with its own draw, for the reason the DAC weights are built from units. The half-rate spacing at the latches moves about 0.19 ps a mV of pair offset, and sixteen draws a side bring the pair's offset from 17 mV sigma to 4.2 mV. The interpolator's pairs are 256 fins, at up to 6.25 uA/fin (0.5 J_pfT), on sixteen 32-fin units from vbn_ck.
-
-| Instance | k | load | fins | unit | Pair devices a side | Tail line | Pair density, one side full |
-|---|---|---|---|---|---|---|---|
-| latch clocks, data and error | 16 | 2 | 32 | 16 | 16 of 32 fins | vbn_cs | 3.1 uA/fin, 0.25 J_pfT |
-| converter clock | 6 | 2 | 32 | 16 | 16 of 12 fins | vbn_cs | 3.1 uA/fin, 0.25 J_pfT |
-| interpolator inputs, I and Q | 6 | 1 | 16 | 32 | 16 of 6 fins | vbn_ck | 6.25 uA/fin, 0.5 J_pfT |
-
 ## Latch pair density
 
 The latch has no tail, so the density of its reading and holding pairs needs its own definition. We take a pair's current as the sum of its two drain currents, which is the current of the clock device under it. A pair conducts only in the half period in which its own clock device is driven above the other (the reading pair while ckp is above ckn, the holding pair in the other half), and its current rises from the crossing to the clock peak and falls back. The density of a pair is the mean of that current over one such half period, divided by the fins of one device of the pair. This is the constant tail current that would move the same charge in the same time, so it compares directly with the tail current over one device's fins of a tailed CML stage. The current at the crossing is not used because it is split between the two pairs, and the peak is not used because it lasts only an instant.
@@ -88,13 +77,12 @@ The op bench measures every whole half period of all twenty pairs (ten latches i
 | cml_buffer | inp inn outp outn vbn_cs vdd vss, parameters k (tail units) and m (the multiple of its DAC) |
 | current_dac | outp outn b0 b1 b2 b3 b4 b5 vbn_dac vdd vss, parameter m (unit multiple) |
 | cml_latch | dp dn qp qn ckp ckn vdd vss, parameter k (units) |
-| phase_interpolator | ip in qp qn outp outn u0 .. u15 si sq vbn_ck vdd vss |
-| clock_buffer | inp inn outp outn vcm_out vbn vdd vss, parameters k, load, fins (pair fins a unit of k), unit (tail fins a unit of k) (outputs AC-coupled, biased at vcm_out) |
+| phase_interpolator | ip in qp qn outp outn u0 .. u15 si sq vbn_cs vdd vss |
+| clock_buffer | inp inn outp outn vcm_out vbn_cs vdd vss, parameters k, load, fins (outputs AC-coupled, biased at vcm_out) |
 | cml_to_cmos | inp inn out vbn_cs vdd vss |
 | clock_divider | ck8 ck4 ck2 vdd vss |
 | deserialiser | din ck8 ck2 q0 q1 q2 q3 vdd vss |
 | bias | ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd vss |
-| clock_bias | vref ibias vbn_ck vdd vss |
 | decap | vdd vss |
 | trim_return | oddp oddn evenp evenn vbn_dac vdd vss |
 
@@ -104,7 +92,6 @@ Parents include their children by `.include` in the decks only.
 |---|---|---|
 | ctle | inp inn outp outn c0 c1 c2 vbn_cs vdd vss | two ctle_stage |
 | demux | dp dn ckp ckn evp evn odp odn te0..te5 to0..to5 vbn_dac vdd vss | five cml_latch, two current_dac (trims at the L3 and L1 outputs) and one trim_return |
-| clock_path | cki_p cki_n ckq_p ckq_n u0..u15 si sq ckdp ckdn ckep cken ckcp ckcn vcm_cml vck_cm vbn_cs ibias vdd vss | clock_bias, two input clock_buffer (k=6, load=1, fins=16, unit=32), phase_interpolator, three clock_buffer for the latch and converter clocks |
 | lane | see Lane ports below | every block |
 
 ## Lane ports

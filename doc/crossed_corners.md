@@ -12,15 +12,15 @@ The locked corners pair each process with one supply and temperature, and move t
 
 ## Results
 
-The ctle figures come from the run of `tools/crossed_corners.sh` made when the CTLE capacitor was enlarged (below). The op, pi and lane figures come from single runs of the script on this tree, with 16-fin bias units, the unit-device DACs and the latch shift register. All are from the schematic. The offset bench was not run at these corners. The op columns come from later runs of `tools/crossed_corners.sh OUT op`, at commit a208d88 for the slow corners and at commit 27df986 (a 3 ps maximum step at the fast corners) for the fast ones, with the clock input buffers and the interpolator on their own tail line (doc/failures.md, Clock path). The pi and lane rows were not run again on that tree. At ss_hot_fast_passives and ff_hot_low_slow_passives the least clock-buffer tail is a latch clock buffer's, at ff_hot_low an input buffer's.
+The ctle figures come from the run of `tools/crossed_corners.sh` made when the CTLE capacitor was enlarged (below). The op, pi and lane figures come from single runs of the script on this tree, with 16-fin bias units, the unit-device DACs and the latch shift register. All are from the schematic. The offset bench was not run at these corners.
 
 | Corner | ctle peaking, least and most (dB) | front-end gain at 8 GHz, top code | pair density, least and greatest (J_pfT) | least Vds - Vdsat, clock-buffer and interpolator tails (mV) | least Vds - Vdsat, DAC units (mV) |
 |---|---|---|---|---|---|
-| ss_cold_high | -0.13, 15.33 | 4.26 | 0.4785, 0.6490 | 127.8, 104.8 | -71.1 |
-| ff_hot_low | -0.09, 11.67 | 1.82 | 0.3639, 0.5154 | 123.8, 99.4 | -42.1 |
-| ss_hot_fast_passives | -0.06, 10.58 | 1.31 | 0.4072, 0.588 | 60.4, 30.9 | -59.5 |
-| ff_cold_slow_passives | -0.20, 16.80 | 6.43 | 0.4275, 0.5855 | 178.0, 160.8 | -70.8 |
-| ff_hot_low_slow_passives | -0.14, 14.62 | 3.29 | **0.3399**, 0.4692 | 137.2, 113.3 | -69.6 |
+| ss_cold_high | -0.13, 15.33 | 4.26 | 0.4725, 0.6428 | 77.4, 61.3 | -70.1 |
+| ff_hot_low | -0.09, 11.67 | 1.82 | **0.3497**, 0.5024 | 55.2, 58.7 | -38.7 |
+| ss_hot_fast_passives | -0.06, 10.58 | 1.31 | 0.384, 0.559 | **-23.8**, **-22.2** | -56.2 |
+| ff_cold_slow_passives | -0.20, 16.80 | 6.43 | 0.4247, 0.5819 | 143.3, 127.1 | -70.5 |
+| ff_hot_low_slow_passives | -0.14, 14.62 | 3.29 | **0.3333**, 0.4619 | 80.6, 77.6 | -68.2 |
 
 | Corner | pi monotonic, codes | INL (deg) | divider slips | latch decision lead (ps) | pi bench CPU s |
 |---|---|---|---|---|---|
@@ -42,13 +42,11 @@ The ff_cold_slow_passives pi row comes from a later run, `CORNERS=ff_cold_slow_p
 
 ## What failed
 
-- **Op transient without an end at fast devices, -5 C and slow passives (mended in the bench).** With the clock path on its own tail line, the op bench's transient at ff_cold_slow_passives stopped at 2.0025 ns with "Timestep too small" at vpkg1, while vbn_ck and vbn_cs held steady. With a 3 ps maximum step, which the lane deck already takes at ff_cold, it ran through, so the bench now takes 3 ps at the fast corners.
-
 - **CTLE peaking at slow devices and fast passives (mended).** The first run gave 9.63 dB of peaking on the top code against at least 10, and a front-end gain of 1.18 at 8 GHz. The largest degeneration capacitor went from 400 fF to 600 fF a side, which gives 10.58 dB there. The gain of 1.31 at this corner stays below the 1.5 budgeted at ss_hot.
-- **Tail headroom at slow devices and fast passives (mended).** With resistors 15% low, the constant-swing replica raises every tail current by 15% to keep the 0.15 V drops, and the slow devices need a larger Vdsat for it. The input clock-buffer tails sit 23.8 mV and the interpolator tails 22.2 mV below saturation there (6.9 mV above at ss_hot). A bias unit of 32 fins in place of 16, in the replica and in every tail on vbn_cs, left 12.8 mV to spare, but it slowed the lane transient at ff_cold at least sevenfold (the first 3 ns took more than 1200 CPU s against 168 s), so it did not land. The clock input buffers and the interpolator now take 32-fin tail units from a replica of their own in the clock path, and their pairs run near J_pfT/2, which leaves the clock-buffer tails 60.4 mV and the interpolator tails 30.9 mV in saturation there. The CML tails on vbn_cs keep their 16-fin unit.
+- **Tail headroom at slow devices and fast passives (open).** With resistors 15% low, the constant-swing replica raises every tail current by 15% to keep the 0.15 V drops, and the slow devices need a larger Vdsat for it. The input clock-buffer tails sit 23.8 mV and the interpolator tails 22.2 mV below saturation there (6.9 mV above at ss_hot). A bias unit of 32 fins in place of 16, in the replica and in every tail on vbn_cs, left 12.8 mV to spare, but it slowed the lane transient at ff_cold at least sevenfold (the first 3 ns took more than 1200 CPU s against 168 s), so it did not land. The interpolator stays monotonic with 0 slips there and the lane makes no error, but the tails are listed in signoff/pending.
 - **No operating point with fast devices at 85 C and 0.665 V (mended in the runners).** The op bench's .op, and later the pi and lane decks, failed at ff_hot_low with every node NaN after ngspice's transient fallback. Cutting the deck apart found no single node at fault, while a DC sweep of temperature at the same supply followed one smooth solution, so the solver's start from zero was at fault and not the circuit. A deck whose operating point fails, and which sets no nodesets of its own, now runs once more from the last point of a temperature walk started at 25 C, -5 C or 85 C, whichever converges first, and failing those from a point found with 10 nS node shunts.
 - **Skewed interpolator walk without an operating point at ff_cold_slow_passives (mended in the deck).** With the deserialisers' 32 shift-register clock pins standing in on ck8, the pi bench's skewed walk failed its operating point at ff, -5 C, 0.735 V and resistors 15% high, and neither the temperature walks nor the shunted start reached it. At the balanced clock start the ck8 converter's first inverter rests near mid-rail there (0.410 V), and the deck without the divider failed the same way. The slip deck now holds ck8 low and the divider in the state that the locked corners reach unheld (ck4 high, clk_2g low), and releases them at the first time step. Dynamic gmin stepping then converges, and the walk gives 0 slips. At the four locked corners every pi figure is as before the hold, apart from the CPU seconds. At ff_hot_low the skewed walk now needs no temperature walk, and a rerun there gave the figures of its row.
-- **Reading-pair density below 0.35 at fast devices, 85 C and 0.665 V (open).** The reading pairs ran at 0.3497 of J_pfT at ff_hot_low and 0.3333 with the slow passives. With the clock path on its own tail line they run at 0.3639 and 0.3399, so the slow-passives corner still misses. The latch current is set through resistors by the clock common-mode replica, while J_pfT follows the devices, so fast devices with high resistors sit lowest. Fewer reading fins would raise every corner's density, but the holding pair already runs at 0.635 at ff_cold, so the latch needs a change of its own.
+- **Reading-pair density below 0.35 at fast devices, 85 C and 0.665 V (open).** The reading pairs run at 0.3497 of J_pfT at ff_hot_low and 0.3333 with the slow passives. The latch current is set through resistors by the clock common-mode replica, while J_pfT follows the devices, so fast devices with high resistors sit lowest. Fewer reading fins would raise every corner's density, but the holding pair already runs at 0.635 at ff_cold, so the latch needs a change of its own.
 - **Lane deck slow at fast devices, 85 C, 0.665 V and slow passives (open).** With the latch shift register and the unit DACs, the lane deck at ff_hot_low_slow_passives had run 26 CPU minutes, against about 10 for a whole-lane run elsewhere, when we stopped it to free the machine. An earlier run there, with 32-fin bias units and the flip-flop shift register, compared 127 bits with no error (152.7 mVppd, 0.799 UI) in 664 CPU s. Where the time step shrinks was not looked at.
 - **DAC units below saturation (open, every corner).** The unit-device DACs sit on 0.15 V of source degeneration, and at some instant every unit falls below saturation, by up to 70.5 mV at these corners, while its latch holds a low output (doc/failures.md, Offset bench).
 - **Slip counted at a window edge at fast devices, 85 C, slow passives (mended in the bench).** The first pi run there counted one clk_2g edge missing in its last window, with clk_2g rising every 0.494 to 0.531 ns over the whole walk. The window opened 2 ps before a clk_2g edge passed mid-level, and the edge counter armed itself from the window's first sample, so that edge counted in neither window. Edges are now found over the whole waveform and kept by time in each window.

@@ -119,33 +119,36 @@ The calibration finds the error path's own zero on dlev before the error-latch t
 `make worst-seed` runs the step-load lane at ss_cold with the mismatch of the offset bench's seed of largest raw offset. It is not part of CI. The target takes the offset run at ss_cold (a kept one, or a new `signoff sim signoff/lane.toml offset --corner ss_cold`) and runs `signoff sim signoff/lane.toml lane_load --corner ss_cold` with LANE_OFFSET_RUN naming that run. The lane_load bench then does the following:
 
 - It picks from the offset bench's printed lines the seed whose sampling latch has the largest raw offset in magnitude.
-- It lists the seed's offset-session deck as ngspice expands it, and gives each of that deck's 752 devices (bias block, front end, both demultiplexers and the two latch clock buffers) the same delvtrand in the lane deck, set by alter ahead of the transient. The interpolator, the clock-tail replica, the input and converter clock buffers, the converters, the divider and the deserialisers keep no mismatch, because the offset session draws none for them.
+- It lists the seed's offset-session deck as ngspice expands it, and gives each of that deck's 692 devices (bias block, front end, both demultiplexers and the two latch clock buffers) the same delvtrand in the lane deck, set by alter ahead of the transient. The interpolator, the input and converter clock buffers, the converters, the divider and the deserialisers keep no mismatch, because the offset session draws none for them.
 - It writes the model's parameter file with the seed's fe_trim, dlev and threshold tables and its levels with cal on. Both buffer transfers move by the seed's offset with cal on against that of the nominal session, so the model's mission mode carries the offset that calibration trims. The responses, instants and buffer gains stay those of the lane without mismatch.
 - The logic trains on that file (offset calibration, CDR, dlev adaptation and lock probe) and hands its codes to the transistor lane.
 
 We checked the transfer of the draws once. The operating point of seed 1011's session deck with mmsig at 0 and the alter lines matched that of the seeded deck to 1 nV at both latch inputs.
 
-The latch clock buffers' input pairs are now sixteen devices a side (doc/blocks.md, Clock path). Because the offset deck draws its devices in the order ngspice expands them and the clock buffers come last, every other device of each seed keeps its draw, and the first unit of each side keeps the draw of the former single device.
-
-On commit a208d88 (schematic) `make worst-seed` did not reach the transistor lane, so it gives no eye, error count or clock-spacing figure. The offset run at ss_cold picked seed 1011 again (do, +89.82 mV raw). The logic's training on the model then ended in its offset calibration step at word 623. The seed's fe_trim transfer reaches 89.0 mV at code 63 at the data-latch input while the odd data latch's raw offset is 89.82 mV, which points to the fe_trim search on that latch ending at its bound. Replayed once with that transfer scaled by 1.03, as a check outside the bench, the same parameters calibrated and locked in 1095 words. The run of the earlier tree, with one device a side, calibrated with fe_trim 57 and missed only the spacing check (1.23 ps against 1 ps). What moved this seed across the fe_trim bound against the earlier tree was not traced (doc/failures.md, Worst-seed lane).
+The figures below come from `make worst-seed` on this tree at ss_cold (schematic), on the offset run at ss_cold of the same tree. A second run of the target, and a third on commit 488ba4d after the run cache (bench_cpu_s 723.2), gave the same figures. Raw and residual offsets are the offset bench's.
 
 | Figure | Value |
 |---|---|
-| seed of largest raw offset at ss_cold | 1011 (do, +89.82 mV) |
-| offset bench at ss_cold, raw_mv and residual_mv | 89.82 mV, 5.87 mV (bench_cpu_s 535.5) |
-| data and error latch clock buffers' pair offsets (mean of sixteen draws a side) | +4.48 and -0.76 mV (+7.29 mV for the data buffer with one device a side) |
-| model training on the seed's tables | ended in offset calibration at word 623, lock not reached |
-| transistor lane, step load | not run |
-| latch clock crossings, worst gap from 62.5 ps | no bench figure; 1.04 ps over the 64 codes and 0.44 to 0.65 ps at codes 48 to 52 in a walk deck of our own with only the seed's latch clock buffer draws (0.35 ps without draws, doc/failures.md, Clock path) |
+| seed of largest raw offset at ss_cold | 1011 (do, +90.59 mV) |
+| codes handed over | ctle 5, pi 50, fe_trim 57, trims de 25, do 39, ee 25, eo 41, dlev 53 |
+| errors in compared bits, step load | 0 of 127 |
+| eye height at the data-latch input, step load (mVppd) | 201.49 |
+| eye width at the data-latch input, step load (UI) | 0.7995 |
+| model's replay eye height and width | 183.95 mVppd, 0.7919 UI |
+| the same lane with every wire load doubled | 0 of 127, 201.31 mVppd, 0.7992 UI |
+| latch clock crossings, worst gap from 62.5 ps | 1.23 ps (the bench allows 1 ps) |
+| bench CPU seconds, first and second run | 656.9 and 715.4, with doubled wire load 686.2 and 704.7 |
 
 | Latch | Raw offset (mV) | Residual (mV) | Trim |
 |---|---|---|---|
-| de | +55.67 | +1.15 | 25 |
-| do | +89.82 | +2.65 | 39 |
-| ee | -9.67 | -2.02 | 25 |
-| eo | +33.50 | -1.12 | 41 |
+| de | +55.64 | +1.46 | 25 |
+| do | +90.59 | +2.96 | 39 |
+| ee | -9.74 | -1.84 | 25 |
+| eo | +34.01 | -0.93 | 41 |
 
-The earlier run of the target, with one device a side, bears on two open findings of the training logic (doc/failures.md, Lane logic):
+The seed's front end puts +65.84 mV on the data-latch input with cal on, and fe_trim 57 takes it back. The logic on the model set the same trims as the offset bench's calibration. The lane made no error. Its eye is taller and a little narrower than that of the lane without mismatch (184.29 mVppd and 0.8227 UI in the sign-off run), which we have not traced. The bench still exits with a failure, because the data latches' clock crossings lie 1.23 ps from 62.5 ps against its limit of 1 ps, so the sign-off tool lists the lane_load rows of this run as not measured. The seed's draws on the latch clock buffers cause it (doc/failures.md, Worst-seed lane).
+
+The run bears on two open findings of the training logic (doc/failures.md, Lane logic):
 
 - Lock probe level. Calibration held dlev at code 38, so the probe drives code 43, five codes up, which with this seed's dlev table is 20.5 mV above code 38 at the error-latch input. dlev adapted to 53, 66.7 mV above code 38, so the ones cleared the probe level about three times over. The probe ran on the model only, and on an eye far above the specification's least eye, so the finding stays open.
 - dlev reach above a high zero. This seed's error-path zero lies at dlev 36.1, 119.31 mV below the threshold at code 63, and dlev ended 10 codes (44.0 mV) short of 63. The least reach at ss_cold belongs to seed 1006 (zero at 44.5, 78.74 mV), which this run does not cover, so that finding stays open too.
@@ -156,12 +159,10 @@ The earlier run of the target, with one device a side, bears on two open finding
 |---|---|---|---|---|---|
 | monotonic over 64 codes | yes | yes | yes | yes | yes |
 | codes in one period | 64 | 64 | 64 | 64 | 64 |
-| INL at the latch clock (degrees) | 6.10 | 2.14 | 1.78 | 8.70 | at most 15 |
+| INL at the latch clock (degrees) | 2.11 | 2.14 | 1.78 | 4.38 | at most 15 |
 | divider edges gained or lost in the skewed code walk | 0 | 0 | 0 | 0 | 0 |
-| latch decision lead (ps) | 7.83 | 10.21 | 8.33 | 7.20 | |
-| bench CPU seconds | 235.0 | 150.4 | 156.2 | 297.3 | |
-
-The tt and ff_cold columns come from the pi bench on commit a208d88 (schematic), with the clock input buffers' and the interpolator's pairs near J_pfT/2, on a machine busy with other runs. The ss_hot and ss_cold columns come from the tree before that change and were not run again. The larger pairs raised the INL from 2.11 to 6.10 degrees at tt and from 4.38 to 8.70 at ff_cold (doc/failures.md, Clock path).
+| latch decision lead (ps) | 8.01 | 10.21 | 8.33 | 7.41 | |
+| bench CPU seconds | 157.5 | 150.4 | 156.2 | 215.0 | |
 
 The pi bench walks all 64 codes in one transient and measures each latch's decision lead in the same run with an 8 GHz data sine, then walks the code across 63/0 and every quadrant boundary in both directions with 20 ps of skew on the lines. Before the divider was rebuilt from kit latches it lost 6 edges at ss_hot (doc/failures.md, Clock divider at ss_hot).
 
@@ -169,23 +170,20 @@ The pi bench walks all 64 codes in one transient and measures each latch's decis
 
 The op bench runs the lane with the 2 GHz step load on, CTLE code 7, dlev 63 and a 7-bit run at the input. A pair's density is its mean current over its own half period over one device's fins (doc/blocks.md, Latch pair density).
 
-The figures come from the op bench on commit a208d88 at tt, ss_hot and ss_cold and on commit 27df986 at ff_cold, where the bench now takes a 3 ps maximum step (schematic), with the clock input buffers and interpolator on their own tail line, run one or two at a time beside other jobs.
-
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| least pair density (of J_pfT) | 0.4154 | 0.3783 | 0.4354 | 0.4558 | at least 0.35 |
-| greatest pair density (of J_pfT) | 0.5728 | 0.5198 | 0.5805 | 0.6386 | at most 0.65 |
-| least Vds - Vdsat of the CML tails (CTLE, buffers, clock buffers, interpolator) (mV) | 103.5 | 52.9 | 52.3 | 147.4 | |
-| least Vds - Vdsat of the clock-buffer tails, interpolator tails (mV) | 127.9, 103.5 | 78.9, 52.9 | 72.0, 52.3 | 171.0, 149.6 | |
-| least Vds - Vdsat of the latch clock devices (mV) | 104.8 | 55.9 | 47.2 | 148.7 | |
-| least Vds - Vdsat of the DAC units (mV) | -58.7 | -74.8 | -81.4 | -38.0 | |
-| least Vds - Vdsat with the closed DAC switches (mV) | -169.6 | -145.7 | -150.6 | -193.3 | |
-| error-latch output swing at full dlev (mV) | 335.7 | 306.8 | 342.7 | 343.2 | |
-| vbn_cs, vbn_ck, vbn_dac, vck_cm (V) | 0.362, 0.313, 0.511, 0.362 | 0.373, 0.314, 0.514, 0.373 | 0.384, 0.333, 0.530, 0.384 | 0.354, 0.310, 0.505, 0.354 | |
+| least pair density (of J_pfT) | 0.4082 | 0.3632 | 0.4293 | 0.4537 | at least 0.35 |
+| greatest pair density (of J_pfT) | 0.5651 | 0.5049 | 0.5752 | 0.6354 | at most 0.65 |
+| least Vds - Vdsat of the CML tails (CTLE, buffers, clock buffers, interpolator) (mV) | 62.1 | 7.0 | 10.5 | 110.5 | |
+| least Vds - Vdsat of the latch clock devices (mV) | 105.3 | 56.9 | 46.8 | 147.8 | |
+| least Vds - Vdsat of the DAC units (mV) | -57.2 | -71.8 | -80.6 | -37.2 | |
+| least Vds - Vdsat with the closed DAC switches (mV) | -168.0 | -142.1 | -149.4 | -192.5 | |
+| error-latch output swing at full dlev (mV) | 334.1 | 302.0 | 341.7 | 343.3 | |
+| vbn_cs, vbn_dac, vck_cm (V) | 0.362, 0.511, 0.362 | 0.373, 0.514, 0.373 | 0.384, 0.530, 0.384 | 0.354, 0.505, 0.354 | |
 | vcm_rx (V) | 0.559 | 0.531 | 0.531 | 0.587 | |
-| bench CPU seconds | 34.4 | 31.1 | 29.6 | 39.3 | |
+| bench CPU seconds | 28.4 | 25.4 | 31.9 | 34.7 | |
 
-The DAC units sit on 0.15 V of source degeneration, and every unit of a latch trim falls below saturation at some instant while its latch output holds its low level (doc/failures.md, Offset bench). A trim sets the threshold while its latch tracks near a balanced output. The op bench's headroom_min_mv, which counts the DAC units, is therefore negative at every corner. A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails fall up to 107 to 130 mV below saturation, depending on the corner, while their output is low. They are logged by the bench and not counted. The closest tails at the slow corners are the interpolator's, about 52 mV from the edge since they moved to 32-fin units on vbn_ck (7.0 mV at ss_hot before).
+The DAC units sit on 0.15 V of source degeneration, and every unit of a latch trim falls below saturation at some instant while its latch output holds its low level (doc/failures.md, Offset bench). A trim sets the threshold while its latch tracks near a balanced output. The op bench's headroom_min_mv, which counts the DAC units, is therefore negative at every corner. A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails fall up to 107 to 130 mV below saturation, depending on the corner, while their output is low. They are logged by the bench and not counted. The closest tails at the slow corners are the interpolator's and the input clock buffers'.
 
 ## Logic on the transistor lane
 
@@ -223,7 +221,7 @@ doc/margins.md gives every margin at the corners' own wire load (0.15 fF on ever
 
 ## Crossed corners
 
-doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices with the high supply, fast devices at 85 C with the low supply, and the passives against the devices, run once outside CI. The CTLE capacitor was enlarged for one of them, and the lane makes no error at the four crossed corners where it ran. The clock-buffer and interpolator tails, once below saturation at slow devices, 85 C and fast passives, now keep 60.4 and 30.9 mV there. Three findings stand in signoff/pending: the reading-pair density under 0.35 at fast devices, 85 C and the low supply, no lock of the model's replay training there, and no operating point for the pi bench's skewed walk at fast devices, -5 C and slow passives.
+doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices with the high supply, fast devices at 85 C with the low supply, and the passives against the devices, run once outside CI. The CTLE capacitor was enlarged for one of them, and the lane makes no error at the four crossed corners where it ran. Four findings stand in signoff/pending: the clock-buffer and interpolator tails below saturation at slow devices, 85 C and fast passives, the reading-pair density under 0.35 at fast devices, 85 C and the low supply, no lock of the model's replay training there, and no operating point for the pi bench's skewed walk at fast devices, -5 C and slow passives.
 
 ## Sign-off run
 

@@ -34,11 +34,6 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 
 - **Interpolator codes bunched near the axes.** INL was 11 degrees at tt, with steps from 0.8 to 4.6 ps, because the input clock buffers drove the interpolating pairs into hard switching and the summed edges were too square. The input buffers are now low-gain stages (load=1, fins=8, k=6), and the interpolator output carries no shaping capacitor, which brought INL to 2.4 degrees at tt.
 - **Latch clock too small at ss_hot.** With the demux clock buffer's pair near J_pfT its gain was about 1 and the latch clock only 0.26 Vppd, because gain is about 0.15 V times gm/ID. The pair moved to 0.25 J_pfT (fins=32) and the output capacitor was removed, giving 0.43 Vppd.
-- **Half-rate spacing set by one draw (design review, DR22; open).** The latch clock buffer's input pair was one device a side, each with a whole 12 mV draw, and the data latches' crossing spacing moves about 0.19 ps a mV of pair offset, so seed 1011 missed the lane bench's 62.5 +-1 ps check by 0.23 ps (Worst-seed lane). Each side is now sixteen devices of fins x k/16 fins with a draw each, as the DAC weights are built, which keeps every instance's fins and current (16 of 32 fins at k=16, 16 of 12 at k=6, 16 of 6 for the interpolator inputs) and brings the pair's offset from 17 to 4.2 mV sigma. By the same linear estimate that still leaves about 0.8 ps of spacing sigma, so about one draw in five would miss by this pair alone, and a duty-cycle trim is the fix that would remove it. `make worst-seed` on commit a208d88 did not show the check: the logic failed its offset calibration on the model with seed 1011's tables, so the transistor lane did not run (Worst-seed lane). In a walk deck of our own (the lane_load bench's interpolator walk at ss_cold with the seed's 66 latch clock buffer draws set by alter and none elsewhere, no step load, not kept in the repository) the data buffer's pair offset of +4.48 mV, against +7.29 mV with one device a side, left the worst crossing gap 1.04 ps from 62.5 ps over the 64 codes and 0.44 to 0.65 ps at codes 48 to 52, against 0.35 ps without draws. The units therefore do not bring this seed inside 1 ps at every code, and DR22 stays open.
-- **Clock-path tails below saturation with slow devices, 85 C and fast passives (design review, DR23; fixed).** The input clock-buffer tails sat 23.8 mV and the interpolator tails 22.2 mV below saturation at ss, 85 C, 0.665 V with the passives 15% low, and the 32-fin bias unit that fixed it for every tail slowed the ff_cold lane deck (Crossed corners). The input buffers and the interpolator now take their tails from vbn_ck, whose replica has a 32-fin unit, while every other CML tail stays on vbn_cs with the 16-fin unit. Their pairs moved nearer J_pfT/2, which lowers their Vgs and so raises the tails' drains: the input buffers from fins=8 to fins=16 (1.0 to 0.5 J_pfT with one side full), the interpolating pairs from 160 to 256 fins (0.81 to 0.51 J_pfT). The op bench at that crossed corner now leaves the clock-buffer tails 60.4 mV and the interpolator tails 30.9 mV in saturation (commit a208d88, schematic), and at the locked corners the least CML tail margin is 103.5, 52.9, 52.3 and 147.5 mV at tt, ss_hot, ss_cold and ff_cold, against 62.1, 7.0, 10.5 and 110.5 before. The lane bench at ff_cold took 982.3 CPU s on commit a208d88 against 1070.9 s for the unchanged tree (commit 3f61b41) run on the same machine the same morning, both beside other jobs, so the separate line did not slow the ff_cold deck as the 32-fin unit on vbn_cs had. That run made 0 errors in 127 bits with an eye of 140.89 mVppd and 0.7818 UI at the data-latch input (144.04 mVppd and 0.8093 UI unchanged) at 1.7841 pJ/bit (1.7602), and the lane_load bench at ss_hot made 0 errors with 127.31 mVppd and 0.8616 UI (122.65 mVppd with the wire load doubled).
-- **Clock-tail replica in the bias block redrew every offset seed (fixed).** The first form of the vbn_ck replica sat in the bias block. The offset bench draws each device's delvtrand in the order ngspice expands the deck, and the bias block comes ahead of the front end and the demultiplexers, so its ten new devices gave every seed a different lane. Seed 1011's odd data latch went from +90.59 to -29.56 mV of raw offset, and at ss_cold two latches of the redrawn set (seed 1015's eo and seed 1017's de) flipped nowhere within the +-20 mV ramp, so residual_mv read its 20 mV floor against 9.61 mV for the locked draws (offset bench at ss_cold, commit 6361faa, schematic). The replica now sits in the clock path as its own cell (clock_bias), which the offset deck does not hold, so only the latch clock buffers' own draws change. On commit a208d88 the offset bench at ss_cold gives seed 1011 the same raw offsets within 0.8 mV, raw_mv 89.82 and residual_mv 5.87. The redrawn set shows that the residual at ss_cold depends on the draw set, which bears on the open offset_residual row.
-- **Input buffers at reduced load (not landed).** With the J_pfT/2 pairs at load=1 the interpolator's INL rose from 2.11 to 6.10 degrees at tt and from 4.38 to 8.70 at ff_cold (pi bench, commit a208d88), the steps ranging from 1.27 to 3.07 ps and the largest error near the axes, because the larger pairs have more gain and square the drive. Lower loads gave 2.69 degrees at load=0.5, 4.37 at 0.75 and 5.20 at 0.875 (pi bench at tt, commit 8a47335 with the load changed, schematic). But at load=0.5 the smaller interpolator input left the latch clock too soft at ss_hot, and the op bench's least pair density fell to 0.3315 against at least 0.35, while 0.75 gave 0.3619 and load=1 0.3783 (op bench at ss_hot, commit 2834b7e with the load changed, and a208d88). The load stays at 1, which keeps the density row's margin at ss_hot above the 0.3632 of the earlier design, at the cost of INL, which stays inside its 15 degrees. ss_hot and ss_cold were not run in the pi bench on this tree.
-- **Op transient at ff, -5 C and slow passives stops (fixed).** With the clock path on its own tail line, the op bench at ff_cold_slow_passives (tools/crossed_corners.sh, commit a208d88) stopped at 2.0025 ns with "Timestep too small" at vpkg1, after singular-matrix warnings at the CTLE's k2n nodes and an error latch's holding device. vbn_ck and vbn_cs held steady to 0.4 mV up to the stop, so the new replica's loop does not ring there. The same deck with a 3 ps maximum step in place of 4 ps ran to its end, as the lane deck did at ff_cold (Lane deck at the corners), so the op bench now takes 3 ps at the fast corners. On commit 27df986 it runs through at ff_cold_slow_passives (least density 0.4275) and ff_cold (0.4558 and 0.6386 against 0.4552 and 0.6375 at 4 ps).
 
 ## CMOS back end
 
@@ -72,7 +67,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 ## Crossed corners
 
 - **CTLE peaking short with slow devices and fast passives.** Run outside CI at ss, 85 C and 0.665 V with resistors and capacitors 15% low (tools/crossed_corners.sh, ctle bench), the top code peaked 9.63 dB against at least 10, and the front end's gain at 8 GHz fell to 1.18. The degeneration zero moves up with the passives while the slow devices keep their gm low. The largest degeneration capacitor went from 400 fF to 600 fF a side, which gives 10.58 dB there and raises the top code's peaking at every locked corner (13.38 dB at ss_hot, 14.92 dB at ss_cold).
-- **Tails below saturation with slow devices and fast passives (fixed, see Clock path).** At ss, 85 C and 0.665 V with resistors 15% low, the op bench put the sixteen interpolator tails 19.9 to 22.3 mV below saturation and the input clock-buffer tails 23.8 mV below, against 6.9 mV above at ss_hot. The replica raises every tail current by 15% to hold its 0.15 V drop on the lower resistors, and slow devices need a larger Vdsat for it, while the tail's drain stays where the pair above it puts it. Attempt 1: the bias unit went from 16 to 32 fins, the replica's unit tail with it, so every tail carries the same current at half the density. The kit model at ss and 85 C gives a Vdsat of 0.163 V for 127 uA on 16 fins and 0.132 V on 32. The least Vds - Vdsat is now 12.8 mV at that corner, and 83.1, 36.4, 38.7 and 108.2 mV at tt, ss_hot, ss_cold and ff_cold. vbn_cs fell from 0.36 V to 0.31 V at tt. The larger tails add drain capacitance at the CTLE sources, which took the front-end gain at 8 GHz from 2.38 to 2.31 at ss_hot and the top code's peaking from 13.38 to 13.36 dB. The 32-fin unit did not land, because it slowed the ff_cold lane transient at least sevenfold (entry below), and the tails stay 16 fins a unit.
+- **Tails below saturation with slow devices and fast passives (open).** At ss, 85 C and 0.665 V with resistors 15% low, the op bench put the sixteen interpolator tails 19.9 to 22.3 mV below saturation and the input clock-buffer tails 23.8 mV below, against 6.9 mV above at ss_hot. The replica raises every tail current by 15% to hold its 0.15 V drop on the lower resistors, and slow devices need a larger Vdsat for it, while the tail's drain stays where the pair above it puts it. Attempt 1: the bias unit went from 16 to 32 fins, the replica's unit tail with it, so every tail carries the same current at half the density. The kit model at ss and 85 C gives a Vdsat of 0.163 V for 127 uA on 16 fins and 0.132 V on 32. The least Vds - Vdsat is now 12.8 mV at that corner, and 83.1, 36.4, 38.7 and 108.2 mV at tt, ss_hot, ss_cold and ff_cold. vbn_cs fell from 0.36 V to 0.31 V at tt. The larger tails add drain capacitance at the CTLE sources, which took the front-end gain at 8 GHz from 2.38 to 2.31 at ss_hot and the top code's peaking from 13.38 to 13.36 dB. The 32-fin unit did not land, because it slowed the ff_cold lane transient at least sevenfold (entry below), and the tails stay 16 fins a unit.
 - **No operating point with fast devices at 85 C and 0.665 V (fixed in the ngspice runners).** The op bench's .op failed at both fast-hot corners, and ngspice's transient fallback then ended in a collapsed time step in the channel model with every node NaN. We cut the deck apart at ff_hot_low. The lane without the latch clock buffers converged, and so did it with the data clock buffer at k=6, or at k=16 with its output common mode from vcm_cml instead of vck_cm, while the buffer as built failed. No single node was at fault, and the singular-matrix warnings named a different node in every variant. A DC sweep of temperature from -5 C to 85 C at 0.665 V followed one smooth solution (vbn_cs from 0.350 to 0.336 V, 16-fin tails), and its last point given as nodesets let the .op converge without stepping, so the solver's start was at fault and not the circuit. Once the op bench had its figures, the pi and lane decks failed the same way at ff_hot_low, and with the 32-fin tails the op bench's .op also failed at ss, -5 C and 0.735 V. Every deck run through lane::run_ngspice or its batch runner, whose operating point fails and which sets no nodesets of its own, now runs once more from the last point of a temperature walk that starts at 25 C, -5 C or 85 C, whichever converges first. The op bench's .op at ff_hot_low and the pi bench's skewed walk were walked from -5 C, the pi code walk from 25 C. The threshold tables, which drive ngspice through its shared library, do not have this.
 - **Reading-pair density below 0.35 with fast devices at 85 C and 0.665 V (open).** The op bench puts the reading pairs at 0.3497 of J_pfT at ff_hot_low and 0.334 with resistors 15% high, against a J_pfT of 13.79 uA/fin from a new ff_hot_low table (14.22 at ff_cold). The clock common-mode replica sets the latch current through resistors while J_pfT follows the devices, so fast devices with high resistors sit lowest. Fewer reading fins would lift every corner, but the holding pair is at 0.636 at ff_cold against 0.65 and the trim range at ff_cold is already short, so the latch needs a change of its own.
 - **Divider slip counted at a window edge (fixed).** The pi bench at ff, 85 C, 0.665 V and resistors 15% high counted one clk_2g edge missing in its last count window, while clk_2g rose every 0.494 to 0.531 ns through the whole walk. The window opened 2 ps before a clk_2g edge passed mid-level, and the counter armed itself from the window's first sample, so that edge counted in neither window. Edges are now found over the whole waveform and kept by time in [start, stop), and the same corner gives 0 slips. tt, ss_hot and ff_cold give 0 as before.
@@ -219,7 +214,6 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 ## Worst-seed lane
 
 - **Latch clock crossings 1.23 ps off with seed 1011 (open).** In `make worst-seed` at ss_cold (schematic, lane_load with the draws of offset seed 1011) the lane made no error in 127 bits with a 201.49 mVppd eye, but one gap between the data latches' clock crossings was 63.73 ps. The lane bench allows 62.5 +-1 ps, so it exited with a failure and the lane_load rows read not measured. We reran its deck twice at the same codes and read the gaps from the clock trace with a short script that repeats the bench's measurement and gives 1.23 ps on the original trace. Without any draw the worst gap was 0.19 ps short, and with every draw except the six on the two latch clock buffers it was 0.17 ps short. The data latch clock buffer's input pair carries +5.02 and -2.27 mV of delvtrand, 0.43 sigma of the pair difference. By a linear estimate from these runs (0.19 ps a mV of pair offset), about three draws in four would miss the check by this path alone. The check stays as it is. The clock buffer pair needs more area or a duty-cycle trim, or the lane bench needs a limit of its own for mismatched lanes.
-- **Calibration fails on the model with seed 1011 (open).** After the latch clock buffers' pairs were built from units, `make worst-seed` at ss_cold (commit a208d88, schematic) picked seed 1011 again (do, +89.82 mV raw, residual_mv 5.87 over the 80 latches), but the logic's training on the model ended in its offset calibration step at word 623 and the bench stopped before the transistor lane. The seed's fe_trim transfer reaches 89.0 mV at code 63 at the data-latch input while the odd data latch's raw offset is 89.82 mV, which points to the fe_trim search on that latch ending at its bound. A replay of the same parameters with the fe_trim transfer scaled by 1.03, run by hand outside the bench, calibrated and locked in 1095 words (fe_trim 56, interpolator code 52, dlev 53). The earlier tree calibrated this seed with fe_trim 57 and did not fail. Every device of the offset deck other than the latch clock buffers keeps its draw, and the seed's raw offsets moved by 0.8 mV at most, so what took the seed across the bound was not traced. On this seed the fe_trim reach at ss_cold and the odd latch's need lie within about 1 mV of each other, which is a matter of the trim range rather than of the clock path.
 
 ## Cosimulation bench
 
