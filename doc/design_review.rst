@@ -250,9 +250,9 @@ Review of the trained lane
 The lane as it stood after the wire-load study was read again in three passes, on the circuits
 with the slow-corner waveforms, on the training logic with the model, and on CI with the
 benches. Each case was worked on the tree by reading, by short single-block runs at tt or by
-runs of a copy of the Verilated model. DR20 to DR23 concern the latch and the clock path. DR23
-is fixed in this tree and DR22 is built but not yet shown, while the latch of DR20 and DR21 is
-unchanged.
+runs of a copy of the Verilated model. DR20 to DR23 concern the latch and the clock path, whose
+circuits are unchanged in this tree. Their tries are in doc/failures.md (Offset bench, Clock
+path).
 
 .. list-table::
    :header-rows: 1
@@ -335,18 +335,19 @@ unchanged.
      - Timing margin of one half-rate phase; the bench's spacing check
      - Build the pair from unit devices, or add a duty-cycle trim.
      - ``make worst-seed`` passes its spacing check.
-     - Built, not shown: each side of the pair is sixteen unit devices. ``make worst-seed``
-       stopped in the logic's offset calibration for seed 1011 on its new draws (fe_trim at
-       the end of its range), so its spacing check did not run
+     - No: a pair of sixteen unit devices a side was built and not landed. ``make
+       worst-seed`` stopped in the logic's offset calibration for seed 1011 on its new draws,
+       so its spacing check did not run (doc/failures.md, Clock path)
    * - DR23
      - At ss, 85 C, 0.665 V with the passives 15% low the clock-path tails sit 22 to 24 mV
        below saturation.
      - Interpolator weights and clock swing follow the supply under the step load
      - A bias line of its own for the clock path, from a replica with wider tail units.
      - The op bench's tail headroom at that crossed corner.
-     - Yes: the clock_bias cell drives vbn_ck for the input buffers and the interpolator
-       tails. At the crossed corner the op bench put the clock-buffer tails 60.4 mV and the
-       interpolator tails 30.9 mV into saturation (commit a208d88, schematic)
+     - No: a bias line of its own met the crossed corner (tails 60.4 and 30.9 mV into
+       saturation, commit a208d88) but was not landed, because the cosim bench's detector then
+       counted no vote at either code (doc/failures.md, Clock path). crossed-tail-headroom
+       stays in signoff/pending
    * - DR24
      - An ngspice deck that matched an earlier run was given that run's log and waveforms,
        so a bench's figure could come from another bench's run.

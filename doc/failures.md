@@ -34,6 +34,11 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 
 - **Interpolator codes bunched near the axes.** INL was 11 degrees at tt, with steps from 0.8 to 4.6 ps, because the input clock buffers drove the interpolating pairs into hard switching and the summed edges were too square. The input buffers are now low-gain stages (load=1, fins=8, k=6), and the interpolator output carries no shaping capacitor, which brought INL to 2.4 degrees at tt.
 - **Latch clock too small at ss_hot.** With the demux clock buffer's pair near J_pfT its gain was about 1 and the latch clock only 0.26 Vppd, because gain is about 0.15 V times gm/ID. The pair moved to 0.25 J_pfT (fins=32) and the output capacitor was removed, giving 0.43 Vppd.
+- **Clock path on its own tail line, and pairs from units (built, not landed).** We built the input pairs of every clock buffer from sixteen unit devices a side (DR22) and gave the input buffers and the interpolator tails their own bias line vbn_ck from a replica with a 32-fin tail unit (new cell clock_bias), with the interpolator pairs at 256 fins and the input buffers at 16 fins a unit, near J_pfT/2 (DR23). At the crossed corner ss, 85 C, 0.665 V with the passives 15% low the op bench then put the clock-buffer tails 60.4 mV and the interpolator tails 30.9 mV into saturation, against 23.8 and 22.2 mV below it before, and every tail held at the four sign-off corners (commit a208d88, schematic). The pi bench stayed monotonic with 0 slips, but its INL rose from 2.11 to 6.10 degrees at tt and from 4.38 to 8.70 at ff_cold, because the larger pairs square the summed drive. The lane at tt and ff_cold and the step-load lane at ss_hot made no error. Three findings kept it out:
+  - The cosim bench at tt (commit f5f4cc6) trained code 50 and dlev 44, and the logic's detector counted no vote at codes 47 and 53, against +3 and -6 from the model, so cosim_vote_signs missed (2 codes). That row rests on a few votes at dlev one code under the trained level.
+  - The unit devices take draws of their own, so every offset seed became another draw. offset_residual read 5.72 mV at tt, 13.60 at ss_hot (seed 1015's do, flips at -9.10 and -18.10 mV), 5.87 at ss_cold and 7.50 at ff_cold (offset bench, commit f5f4cc6, schematic), against 10.33, 7.03, 9.61 and 8.95 on the present draws.
+  - `make worst-seed` stopped in the logic's offset calibration for seed 1011 on its new draws, with fe_trim at the end of its range, so the spacing check of DR22 never ran. A walk of that seed's clock-buffer draws alone still gave a worst crossing gap of 1.04 ps over the 64 codes.
+  The tree keeps the clock path as before, and crossed-tail-headroom stays in signoff/pending. The next try should keep the interpolator's drive as it was while the tails move to their own line, and give the cosim bench more votes to judge.
 
 ## CMOS back end
 
