@@ -5,9 +5,12 @@ LOGIC_SRC := $(sort $(wildcard rtl/*.sv))
 rtl-lint:
 	verilator --lint-only -Wall -Irtl --top-module lane_logic $(LOGIC_SRC)
 
+# Under synthesis the gearbox places a kit buffer on clk_word, so its Liberty is read as a black box.
+WORD_CLOCK_LIB := $(FLOW_HOME)/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz
 rtl-synth:
 	@mkdir -p $(BUILD)/rtl
-	yosys -q -l $(BUILD)/rtl/synth.log -p 'read_slang $(LOGIC_SRC) --top lane_logic; synth -top lane_logic; check -assert; stat'
+	test -f $(WORD_CLOCK_LIB)
+	yosys -q -l $(BUILD)/rtl/synth.log -p 'read_liberty -lib $(WORD_CLOCK_LIB); read_slang $(LOGIC_SRC) --top lane_logic; synth -top lane_logic; check -assert; stat'
 
 rtl-reset:
 	bash tests/rtl/reset_bench.sh

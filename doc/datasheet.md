@@ -85,7 +85,7 @@ The limits are at most 2 dB and at least 10 dB at the slow corners, and a gain o
 
 ## Training logic
 
-The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (5,638 cells and 1,008 flip-flops before mapping to the kit, `make rtl-synth`). Its layout through the stock OpenROAD flow is in Logic layout below.
+The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (5,654 cells and 1,032 flip-flops before mapping to the kit, `make rtl-synth`, which reads the kit buffer on clk_word as a black box from its Liberty). Its layout through the stock OpenROAD flow is in Logic layout below.
 
 | Figure | Value | Source |
 |---|---|---|

@@ -260,7 +260,7 @@ These runs were made on the RTL as it stands:
 | Run | Command | Result |
 |---|---|---|
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | no warning, no waiver |
-| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5638 cells and 1008 flops |
+| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5654 cells and 1032 flops (kit buffer on clk_word read from its Liberty as a black box) |
 | reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
 | functional | `make rtl-test` (Icarus 13, about 50 s) | 24 passed, 0 failed |
 | training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
