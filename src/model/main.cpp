@@ -134,6 +134,16 @@ int bench(const std::string& path) {
     // MARGIN
     // Each data latch slices at its own threshold less the front-end trim of the first run. With
     // dither, each latch is judged at each offset on its own phase record about the mean phase.
+    // When no run reached mission mode there is no dither to take, and the lock row above carries
+    // the failure, so the margin figures are left out and the margin row reads as not measured.
+    long mission_samples = 0;
+    for (const auto& offset_records : records)
+        for (int latch : {even_data, odd_data}) mission_samples += offset_records[latch].samples();
+    if (mission_samples == 0) {
+        std::printf("margin: no run reached mission mode, so no margin is estimated\n");
+        std::printf("cpu_seconds = %.1f\n", cpu_seconds());
+        return 0;
+    }
     double without_dither = 1e9;
     double dither_rms = 0;
     std::vector<Margin> margins;
