@@ -243,6 +243,8 @@ The 277.0 CPU minutes are still far over the 190 that a 2-core machine can finis
 
 A second clean-clone `.ci/run`, of commit 8af8342 in the same folder, which differs from b7d410c in its documents, a comment of the SDC and .ci/run without LANE_JOBS=1, ended the same way (SIGNOFF OPEN, 40 of 41, faults 4 of 4, 321 tests passed) with every figure above the same. It took 47 min 41 s and printed 246.2 CPU minutes, 237.0 in clean runs and 9.3 in fault reruns (lane_load 67.0, lane 43.8, offset 34.8, flow 34.5, cosim 26.4, model 17.3, pi 10.5 and its fault 7.2). The 31 minutes between the two runs of the same benches show how far the table moves with the machine's load.
 
+A clean-clone `.ci/run` of commit 97fb9ea in the same folder, which adds the model-row fault, the margin with the phase dither, the mission-mode loop gains and the held divider state of the skewed walk, ended SIGNOFF FAIL after 75 min 1 s with `make check` at 338 passed. The fault fe_trim_crossed was not caught, because the model exited on an empty phase record when no run locked (mended in commit 0b6187a, not yet rerun through signoff), and cosim_vote_signs missed with no vote from the logic at either code, for a cause not yet found. Its other rows read as above, and its CPU table 363.2 minutes on a day when the same flow took twice its quiet CPU (doc/failures.md, CI time).
+
 ## Not met yet
 
 signoff/pending lists every row and part that is not met, with its best figure: the offset residual at tt, the CI CPU budget and the findings at the crossed corners.

@@ -273,6 +273,10 @@ These benches and the pi fault's rerun at four corners come to about 155 CPU min
   - Run one or two at a time, the benches of commit d0536c1 took about a quarter less CPU than in the run of commit 54e02bc: lane at tt 491.1 s against 682.9, at ss_hot 493.8 against 743.0, at ss_cold 499.3 against 808.8 and at ff_cold 583.3 against 809.4; model at ss_cold 226.3 against 416.7 and at ss_hot 223.9 against 362.1; cosim 1319.0 against 1382.4. No row moved beyond its own run-to-run spread, but at ss_hot the logic trained the interpolator one code higher (53 against 52) and the step-load eye there rose from 120.11 to 125.24 mVppd.
   - The clean-clone sign-off run of commit b7d410c, with CI's benches held to one ngspice process each (LANE_JOBS=1), still printed 277.0 CPU minutes: 265.6 in clean runs and 11.3 in fault reruns, against 242.5 and 37.1 (279.6 with the two step-load runs at ss_hot of their own) in the run of commit 54e02bc. The fault reruns fell as expected, but the clean runs did not. The same lane bench at tt took 656.0 CPU s there against 491.1 s alone, the model bench at ss_cold 364.5 against 226.3, and the flow 2151.2 against 1683 and 2007 in quieter runs of the same layout. A bench's CPU seconds on this machine rise by a third or more when all eight cores are busy, which the sign-off run keeps them for most of its 53 minutes, so the savings measured one bench at a time do not carry over to the CI table. One process a bench gave no measurable change in that (the offset bench, run serially, took 548 to 618 s a corner against 420 to 518 s), so CI runs the benches' decks side by side again. A second clean-clone run, of commit 8af8342 with that setting gone, gave the same figures and 246.2 CPU minutes (237.0 clean, 9.3 fault reruns), 31 minutes fewer for the same benches. The budget stays open in signoff/pending. The work left is the real cost of the decks: the lane and lane_load decks at about 300 CPU s each alone, the cosim deck, the offset bench and the two full passes of the detailed router.
 - **Attempt 7: DAC bits as one instance of their units (not landed).** Each of the six current DACs holds 63 unit sources, which DR14 wants drawn and which carry their own draws only in the offset bench's sessions. The code walk of the lane bench at tt (commit 014bc5d), run by hand beside its unchanged copy on the same machine, took 81.2 CPU s with each bit as one device of 2^b units' multiplier against 139.4 s with the units, so the units are about 40% of a walk. We wrote the bit sources of circuits/current_dac.sp under an ngspice `.if` on a deck parameter (dac_lumped, set only where no mismatch is drawn), which in a bare ngspice deck gave the same current as the units to all ten printed digits. Through `signoff sim` the cell arrived with `.if`, `.else` and `.endif` moved ahead of the devices, so both the units and the single devices were in the deck, and the run was stopped. A unit with a zero multiplier costs as much as a unit (145.2 CPU s for the same walk), so no form without a conditional helps. The DAC keeps its units, and the change was taken out.
+- **Clean-clone run of commit 97fb9ea (failed).** The sign-off run ended SIGNOFF FAIL after 75 min 1 s on 8 cores, for two reasons, with `make check` at 338 passed and 0 failed and every other locked row as before (offset_residual at tt still 10.33 mV and pending).
+  - The model-row fault fe_trim_crossed was not caught. With it no training run reaches mission mode, and the model's margin with the phase dither then threw on an empty phase record and exited 1, so the bench printed no lock figure. The fault was chosen on a tree without the dither. The model now leaves the margin figures out when no run reached mission mode (commit 0b6187a), and on that run's fault parameters at tt it printed lock_words 8000 and exited 0, while the clean tt parameters gave the same figures as the sign-off run. The fault has not yet been rerun through signoff.
+  - cosim_vote_signs missed. At codes 48 and 54 about the trained code 51, with dlev held at the trained 44, the logic's detector counted no vote at either code, against +3 and -7 from the model, where the sign-off run of commit b7d410c counted +3 from 7 pairs and -1 from 1 against +9 and -13. Neither the cosim bench nor its wrapper's modules changed, and the trained codes are the same, so the cause has not been found. The row rested on 8 votes before.
+  - The CPU table read 363.2 minutes (348.0 clean, 15.2 in fault reruns, the four failed fault runs without a figure), with the flow at 59.7, lane_load 93.6, lane 63.9, offset 47.9, cosim 34.0 and model 30.3. The flow alone, run on the same machine earlier in the day beside other jobs, took 3568.8 CPU s against 1683 in a quiet run, so the machine itself ran slower that day. The table moves with the host far more than with the tree.
 
 ## Trained-lane repairs of the logic
 
