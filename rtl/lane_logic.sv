@@ -34,7 +34,6 @@ module lane_logic (
     logic [2:0]  ctle_setting;
     logic [5:0]  range_low, range_high;
     logic [3:0]  kp_lock_shift, kp_acquire_shift, ki_shift, dlev_shift;
-    logic [3:0]  kp_mission_shift, ki_mission_shift;
     logic [7:0]  lock_bound;
     logic [5:0]  dlev_zero;
     logic [6:0]  load;
@@ -46,7 +45,6 @@ module lane_logic (
     logic [2:0]  ctle_q;
     logic [5:0]  low_q, high_q;
     logic [3:0]  kp_lock_q, kp_acquire_q, ki_q, dlev_shift_q;
-    logic [3:0]  kp_mission_q, ki_mission_q;
     logic [7:0]  bound_q;
     logic [5:0]  dlev_zero_q;
     logic [6:0]  load_q, load_now;
@@ -56,7 +54,6 @@ module lane_logic (
     logic signed [6:0] word_votes, word_levels;
     logic [5:0]        word_nonzero, word_above, word_below;
     logic signed [6:0] loop_votes;
-    logic [3:0]        loop_kp_shift, loop_ki_shift;
 
     // Sequence
     logic [7:0]  step_status;
@@ -129,8 +126,6 @@ module lane_logic (
         .kp_lock_shift    (kp_lock_shift),
         .kp_acquire_shift (kp_acquire_shift),
         .ki_shift         (ki_shift),
-        .kp_mission_shift (kp_mission_shift),
-        .ki_mission_shift (ki_mission_shift),
         .dlev_shift       (dlev_shift),
         .lock_bound       (lock_bound),
         .dlev_zero        (dlev_zero),
@@ -208,8 +203,6 @@ module lane_logic (
             kp_lock_q    <= 4'd2;
             kp_acquire_q <= 4'd3;
             ki_q         <= 4'd8;
-            kp_mission_q <= 4'd3;
-            ki_mission_q <= 4'd9;
             dlev_shift_q <= 4'd7;
             bound_q      <= 8'd16;
             dlev_zero_q  <= 6'd32;
@@ -227,8 +220,6 @@ module lane_logic (
             kp_lock_q    <= kp_lock_shift;
             kp_acquire_q <= kp_acquire_shift;
             ki_q         <= ki_shift;
-            kp_mission_q <= kp_mission_shift;
-            ki_mission_q <= ki_mission_shift;
             dlev_shift_q <= dlev_shift;
             bound_q      <= lock_bound;
             dlev_zero_q  <= dlev_zero;
@@ -356,19 +347,14 @@ module lane_logic (
     // The loop coasts on its integral while the lock probe holds the votes.
     assign loop_votes = probe_hold ? 7'sd0 : word_votes;
 
-    // Mission mode runs at its own gains from MISSION_GAIN. The lock windows keep ki_q, because
-    // LOCK_BOUND counts integral steps of the lock gain.
-    assign loop_kp_shift = mission_mode ? kp_mission_q : full_gain ? kp_lock_q : kp_acquire_q;
-    assign loop_ki_shift = mission_mode ? ki_mission_q : ki_q;
-
     cdr_loop #(.FRACTION(FRACTION)) u_loop (
         .clk            (clk_word),
         .rst_n          (rst_word_n),
         .word_votes     (loop_votes),
         .enable         (loop_enable),
         .clear_integral (cal_start),
-        .kp_shift       (loop_kp_shift),
-        .ki_shift       (loop_ki_shift),
+        .kp_shift       (full_gain ? kp_lock_q : kp_acquire_q),
+        .ki_shift       (ki_q),
         .load           (load_now[6]),
         .load_code      (values_q[41:36]),
         .phase_code     (phase_code),

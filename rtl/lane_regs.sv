@@ -19,8 +19,6 @@ module lane_regs (
     output logic [3:0]         kp_lock_shift,
     output logic [3:0]         kp_acquire_shift,
     output logic [3:0]         ki_shift,
-    output logic [3:0]         kp_mission_shift,
-    output logic [3:0]         ki_mission_shift,
     output logic [3:0]         dlev_shift,
     output logic [7:0]         lock_bound,
     output logic [5:0]         dlev_zero,
@@ -98,7 +96,6 @@ module lane_regs (
     localparam logic [4:0] ADDR_ZERO_SPLIT   = 5'h19;
     localparam logic [4:0] ADDR_LOCK_PROBE   = 5'h1a;
     localparam logic [4:0] ADDR_LOCK_LOSS    = 5'h1b;
-    localparam logic [4:0] ADDR_MISSION_GAIN = 5'h1c;
 
     logic [15:0] integral_wide, last_votes_wide;
 
@@ -107,7 +104,6 @@ module lane_regs (
     logic [2:0]  ctle_live;
     logic [5:0]  low_live, high_live;
     logic [3:0]  kp_lock_live, kp_acquire_live, ki_live, dlev_shift_live;
-    logic [3:0]  kp_mission_live, ki_mission_live;
     logic [7:0]  bound_live;
     logic [5:0]  zero_live;
 
@@ -146,8 +142,6 @@ module lane_regs (
             kp_acquire_live <= 4'd3;
             ki_live         <= 4'd8;
             dlev_shift_live <= 4'd7;
-            kp_mission_live <= 4'd3;
-            ki_mission_live <= 4'd9;
             bound_live      <= 8'd16;
             zero_live       <= 6'd32;
             load_live       <= '0;
@@ -167,10 +161,6 @@ module lane_regs (
                     kp_acquire_live <= reg_wdata[7:4];
                     ki_live         <= reg_wdata[11:8];
                     dlev_shift_live <= reg_wdata[15:12];
-                end
-                ADDR_MISSION_GAIN: begin
-                    kp_mission_live <= reg_wdata[3:0];
-                    ki_mission_live <= reg_wdata[11:8];
                 end
                 ADDR_LOCK_BOUND: bound_live <= reg_wdata[7:0];
                 ADDR_DLEV_ZERO:  zero_live  <= reg_wdata[5:0];
@@ -201,8 +191,6 @@ module lane_regs (
             kp_acquire_shift <= 4'd3;
             ki_shift         <= 4'd8;
             dlev_shift       <= 4'd7;
-            kp_mission_shift <= 4'd3;
-            ki_mission_shift <= 4'd9;
             lock_bound       <= 8'd16;
             dlev_zero        <= 6'd32;
         end else if (word_end && word_running) begin
@@ -220,8 +208,6 @@ module lane_regs (
             kp_acquire_shift <= kp_acquire_live;
             ki_shift         <= ki_live;
             dlev_shift       <= dlev_shift_live;
-            kp_mission_shift <= kp_mission_live;
-            ki_mission_shift <= ki_mission_live;
             lock_bound       <= bound_live;
             dlev_zero        <= zero_live;
         end else begin
@@ -265,7 +251,6 @@ module lane_regs (
             ADDR_ZERO_SPLIT:   reg_rdata = {2'd0, zero_odd, 2'd0, zero_even};
             ADDR_LOCK_PROBE:   reg_rdata = {probe_pass, 6'd0, probe_count};
             ADDR_LOCK_LOSS:    reg_rdata = {lock_lost, 13'd0, clamped, starved};
-            ADDR_MISSION_GAIN: reg_rdata = {4'd0, ki_mission_live, 4'd0, kp_mission_live};
             default:           reg_rdata = '0;
         endcase
     end

@@ -263,51 +263,6 @@ int main(int argc, char** argv) {
             return findings.failed;
         }});
 
-        // MISSION GAINS
-        // The integral moves one step a word at most. Its step is 16 LSB at the lock gain and 8 LSB
-        // at the mission gain (2^-9 code a word, 2^-12 code an LSB). The step is registered, so the
-        // first two words of mission mode are left out.
-        cases.push_back({"mission_gains_take_over_at_the_freeze", [&] {
-            Findings findings;
-            TrainingSettings settings = base_settings(typical, ctle);
-            with_jitter(settings, +200, 1.0, 340);
-            settings.mission_words = 2000;
-            auto logic = verilated_logic();
-            std::vector<long> lock_steps(17, 0), mission_steps(17, 0);
-            long other = 0, mission_cycles = 0;
-            int last = 0;
-            bool first = true;
-            TrainingResult result = train(typical, *logic, settings, prbs31_levels(), [&](Lane&, const CycleRecord& record) {
-                int step = record.outputs.train_step;
-                if (step != step::lock && step != step::mission) {
-                    first = true;
-                    return;
-                }
-                if (step == step::mission) ++mission_cycles;
-                int integral = (int16_t)logic->read(reg::integral);
-                int change = std::abs(integral - last);
-                if (!first && change > 0 && (step == step::lock || mission_cycles > 8)) {
-                    if (change <= 16) ++(step == step::lock ? lock_steps : mission_steps)[change];
-                    else ++other;
-                }
-                last = integral;
-                first = false;
-            });
-            report_run(result);
-            uint16_t gains = logic->read(reg::mission_gain);
-            std::printf("  MISSION_GAIN %04x; integral steps of 16 and 8 LSB: %ld and %ld in lock, "
-                        "%ld and %ld in mission mode, %ld of other sizes\n", gains, lock_steps[16], lock_steps[8],
-                        mission_steps[16], mission_steps[8], other);
-            long lock_total = 0, mission_total = 0;
-            for (int i = 1; i <= 16; ++i) lock_total += lock_steps[i], mission_total += mission_steps[i];
-            findings.require(gains == 0x0903, "MISSION_GAIN reads its reset value 0x0903");
-            findings.require(result.mission_mode, "mission mode entered");
-            findings.require(lock_steps[16] > 0 && lock_steps[16] == lock_total, "the lock step moves the integral 16 LSB");
-            findings.require(mission_steps[8] >= 100 && mission_steps[8] == mission_total && other == 0,
-                             "mission mode moves the integral 8 LSB");
-            return findings.failed;
-        }});
-
         // LATE START
         // The threshold and lock steps share a time-out that must count from the start.
         cases.push_back({"start_5000_words_after_reset_locks", [&] {

@@ -24,7 +24,6 @@ constexpr int dlev_found = 0x18;  // error path's zero found by offset calibrati
 constexpr int zero_split = 0x19;  // the zero on the even error latch in [5:0], the odd in [13:8]
 constexpr int lock_probe = 0x1a;  // ones outside the probe levels in the last lock probe in [8:0], passed in bit 15
 constexpr int lock_loss = 0x1b;   // loss of lock since it was declared in bit 15, starvation in bit 0, clamp in bit 1
-constexpr int mission_gain = 0x1c;  // proportional shift in mission mode in [3:0], integral shift in [11:8]
 constexpr uint16_t start = 1u << 0;
 constexpr uint16_t prbs31 = 1u << 1;
 constexpr uint16_t mission = 1u << 2;

@@ -29,7 +29,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1287 word clocks at tt, at most 1642 at any corner | at most 4000 | model bench (model) |
 | PRBS31 in mission mode after lock | 0 errors, at least 1e6 bits in each of 128 runs a corner | 0 | model bench (model) |
 | PRBS31 in mission mode with the front-end gain ramped to 0.85 and 1.15 after the freeze | 0 errors, at least 1e6 bits in each run, at every corner | 0 (own row) | model bench (model) |
-| Margin at 1e-12, estimate with 0.01 UI rms random jitter, 1 mV rms noise and the loop's own phase dither | 0.204 UI at tt, 0.128 UI at ff_cold (not met); 0.270 and 0.212 UI without the dither | at least 0.15 (stretch) | model bench, commit 04a3682 (model) |
+| Margin at 1e-12, estimate with 0.01 UI rms random jitter, 1 mV rms noise and the loop's own phase dither | 0.192 UI at tt, 0.126 UI at ff_cold (not met); 0.270 and 0.212 UI without the dither | at least 0.15 (stretch) | model bench, commit 37ec966 (model) |
 | CTLE peaking, least and most | -0.11 and 13.38 dB at ss_hot, -0.14 and 14.92 dB at ss_cold | at most 2, at least 10 | ctle bench (schematic) |
 | Offset residual after calibration, 20 seeds at 12 mV sigma | 10.33 mV at tt (not met, one latch of 80), 7.0 to 9.6 mV at the other corners | at most 10 | offset bench (schematic) |
 | Trim range, error threshold at full code | 70.2 to 96.5 mV; 138.8 to 145.2 mV | at least 60; at least 120 | offset bench (schematic) |

@@ -52,13 +52,13 @@ The model bench trains from reset from each of 64 start phases at +200 and -200 
 | PRBS31 bits in mission mode, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
 | PRBS31 errors with the gain ramped to 0.85 and 1.15 after the freeze | 0 | 0 | 0 | 0 | 0 (own row) |
 | PRBS31 bits of the shorter drift run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 (own row) |
-| margin at 1e-12 with the phase dither, estimate (UI) | 0.2038 | 0.1883 | 0.2304 | 0.1284 | at least 0.15 (stretch) |
-| margin at 1e-12 without the phase dither, estimate (UI) | 0.2702 | 0.2851 | 0.2960 | 0.2118 |  |
-| phase dither, worst latch and offset, rms (UI) | 0.0226 | 0.0323 | 0.0221 | 0.0261 |  |
+| margin at 1e-12 with the phase dither, estimate (UI) | 0.1920 | 0.1898 | 0.2205 | 0.1263 | at least 0.15 (stretch) |
+| margin at 1e-12 without the phase dither, estimate (UI) | 0.2699 | 0.2855 | 0.2960 | 0.2121 |  |
+| phase dither, worst latch and offset, rms (UI) | 0.0215 | 0.0268 | 0.0212 | 0.0231 |  |
 | CTLE code from the channel sweep | 5 | 5 | 4 | 6 |  |
 | bench CPU seconds | 325.0 | 366.9 | 364.5 | 390.6 |  |
 
-The three margin rows come from the model bench runs of commit 04a3682 (`signoff sim signoff/lane.toml model --corner CORNER`, model on parameters measured on the schematic), in which mission mode runs at its own loop gains (Lane logic, Mission gains). The other rows come from the sign-off run of commit b7d410c, and the runs of 04a3682 gave the same figures in them except the CPU seconds (368.7, 410.1, 417.8 and 438.4). Before the mission gains, the runs of commit 37ec966 gave 0.1920, 0.1898, 0.2205 and 0.1263 UI with the dither, with a dither of 0.0215, 0.0268, 0.0212 and 0.0231 UI rms. The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
+The three margin rows come from the model bench runs of commit 37ec966 (`signoff sim signoff/lane.toml model --corner CORNER`, model on parameters measured on the schematic), and the other rows from the sign-off run of commit b7d410c, whose figures those runs repeated. Mission-mode loop gains of half the lock gains gave 0.2038, 0.1883, 0.2304 and 0.1284 UI, within the estimate's spread at ff_cold, and moved the trained dlev at tt from 43 to 44, where the cosim bench's logic counted no vote, so they were taken out again. The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
 
 doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt with random jitter only (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
@@ -85,7 +85,7 @@ The limits are at most 2 dB and at least 10 dB at the slow corners, and a gain o
 
 ## Training logic
 
-The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (5,654 cells and 1,032 flip-flops before mapping to the kit, `make rtl-synth`, which reads the kit buffer on clk_word as a black box from its Liberty). Its layout through the stock OpenROAD flow is in Logic layout below.
+The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (5,601 cells and 1,008 flip-flops before mapping to the kit, `make rtl-synth`, which reads the kit buffer on clk_word as a black box from its Liberty). Its layout through the stock OpenROAD flow is in Logic layout below.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -94,7 +94,7 @@ The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by
 | cal_fail with a latch beyond its trim range | raised | logic bench, case trim_end_raises_cal_fail |
 | functional testbench checks | 24 passed, 0 failed | tests/rtl/logic_test.sh (Icarus), part of `make check` |
 
-The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, the integral stepping at the lock gain in the lock step and at the mission gain in mission mode, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params), one error latch 100 mV off, which the error path's zero and both trims must absorb without cal_fail, a start 5,000 words after reset, which must lock, the front-end gain ramped to 0.85 and to 1.15 in mission mode, where PRBS31 must stay error-free with lock held and the frozen codes unmoved, a detector blinded in mission mode, which must raise LOCK_LOSS, an error path whose zero lies beyond dlev code 63, which must raise cal_fail (tests/cases/tt_error_zero_high.params), the tt responses scaled to a 50 mVppd data-latch eye with the error path at 0.6 of the data path, which must lock (tests/cases/tt_eye_50mv.params), and the reversed interpolator again from 16 start offsets. That last case runs twice. With 1 mV of noise the odd error trim ends one code short of its flip (2.66 mV against a 2.45 mV step), and that run is a listed miss that the bench prints but does not count. Without noise it passes. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
+The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params), one error latch 100 mV off, which the error path's zero and both trims must absorb without cal_fail, a start 5,000 words after reset, which must lock, the front-end gain ramped to 0.85 and to 1.15 in mission mode, where PRBS31 must stay error-free with lock held and the frozen codes unmoved, a detector blinded in mission mode, which must raise LOCK_LOSS, an error path whose zero lies beyond dlev code 63, which must raise cal_fail (tests/cases/tt_error_zero_high.params), the tt responses scaled to a 50 mVppd data-latch eye with the error path at 0.6 of the data path, which must lock (tests/cases/tt_eye_50mv.params), and the reversed interpolator again from 16 start offsets. That last case runs twice. With 1 mV of noise the odd error trim ends one code short of its flip (2.66 mV against a 2.45 mV step), and that run is a listed miss that the bench prints but does not count. Without noise it passes. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
 
 ## Offset and thresholds
 
@@ -243,7 +243,7 @@ The 277.0 CPU minutes are still far over the 190 that a 2-core machine can finis
 
 A second clean-clone `.ci/run`, of commit 8af8342 in the same folder, which differs from b7d410c in its documents, a comment of the SDC and .ci/run without LANE_JOBS=1, ended the same way (SIGNOFF OPEN, 40 of 41, faults 4 of 4, 321 tests passed) with every figure above the same. It took 47 min 41 s and printed 246.2 CPU minutes, 237.0 in clean runs and 9.3 in fault reruns (lane_load 67.0, lane 43.8, offset 34.8, flow 34.5, cosim 26.4, model 17.3, pi 10.5 and its fault 7.2). The 31 minutes between the two runs of the same benches show how far the table moves with the machine's load.
 
-A clean-clone `.ci/run` of commit 97fb9ea in the same folder, which adds the model-row fault, the margin with the phase dither, the mission-mode loop gains and the held divider state of the skewed walk, ended SIGNOFF FAIL after 75 min 1 s with `make check` at 338 passed. The fault fe_trim_crossed was not caught, because the model exited on an empty phase record when no run locked (mended in commit 0b6187a, not yet rerun through signoff), and cosim_vote_signs missed with no vote from the logic at either code, for a cause not yet found. Its other rows read as above, and its CPU table 363.2 minutes on a day when the same flow took twice its quiet CPU (doc/failures.md, CI time).
+A clean-clone `.ci/run` of commit 97fb9ea in the same folder, which adds the model-row fault, the margin with the phase dither, the mission-mode loop gains and the held divider state of the skewed walk, ended SIGNOFF FAIL after 75 min 1 s with `make check` at 338 passed. The fault fe_trim_crossed was not caught, because the model exited on an empty phase record when no run locked (mended in commit 0b6187a, not yet rerun through signoff), and cosim_vote_signs missed with no vote from the logic at either code, most likely because the mission-mode loop gains moved the trained dlev at tt from 43 to 44. The gains were taken out again, and neither fix has been rerun through signoff. Its other rows read as above, and its CPU table 363.2 minutes on a day when the same flow took twice its quiet CPU (doc/failures.md, CI time).
 
 ## Not met yet
 

@@ -275,7 +275,7 @@ These benches and the pi fault's rerun at four corners come to about 155 CPU min
 - **Attempt 7: DAC bits as one instance of their units (not landed).** Each of the six current DACs holds 63 unit sources, which DR14 wants drawn and which carry their own draws only in the offset bench's sessions. The code walk of the lane bench at tt (commit 014bc5d), run by hand beside its unchanged copy on the same machine, took 81.2 CPU s with each bit as one device of 2^b units' multiplier against 139.4 s with the units, so the units are about 40% of a walk. We wrote the bit sources of circuits/current_dac.sp under an ngspice `.if` on a deck parameter (dac_lumped, set only where no mismatch is drawn), which in a bare ngspice deck gave the same current as the units to all ten printed digits. Through `signoff sim` the cell arrived with `.if`, `.else` and `.endif` moved ahead of the devices, so both the units and the single devices were in the deck, and the run was stopped. A unit with a zero multiplier costs as much as a unit (145.2 CPU s for the same walk), so no form without a conditional helps. The DAC keeps its units, and the change was taken out.
 - **Clean-clone run of commit 97fb9ea (failed).** The sign-off run ended SIGNOFF FAIL after 75 min 1 s on 8 cores, for two reasons, with `make check` at 338 passed and 0 failed and every other locked row as before (offset_residual at tt still 10.33 mV and pending).
   - The model-row fault fe_trim_crossed was not caught. With it no training run reaches mission mode, and the model's margin with the phase dither then threw on an empty phase record and exited 1, so the bench printed no lock figure. The fault was chosen on a tree without the dither. The model now leaves the margin figures out when no run reached mission mode (commit 0b6187a), and on that run's fault parameters at tt it printed lock_words 8000 and exited 0, while the clean tt parameters gave the same figures as the sign-off run. The fault has not yet been rerun through signoff.
-  - cosim_vote_signs missed. At codes 48 and 54 about the trained code 51, with dlev held at the trained 44, the logic's detector counted no vote at either code, against +3 and -7 from the model, where the sign-off run of commit b7d410c counted +3 from 7 pairs and -1 from 1 against +9 and -13. Neither the cosim bench nor its wrapper's modules changed, and the trained codes are the same, so the cause has not been found. The row rested on 8 votes before.
+  - cosim_vote_signs missed. At codes 48 and 54 about the trained code 51, with dlev held at the trained 44, the logic's detector counted no vote at either code, against +3 and -7 from the model, where the sign-off run of commit b7d410c counted +3 from 7 pairs and -1 from 1 against +9 and -13. Neither the cosim bench nor its wrapper's modules changed. The trained dlev did: the lane bench at tt on the tree before the mission-mode loop gains (commit 014bc5d) trained dlev 43, and this run 44, where the first form of the cosim bench also counted no vote (Cosimulation bench, attempt 1). The gains are the likely cause and were taken out again (Margin with the phase dither, attempt 1); the cosim bench has not been rerun without them. The row rested on 8 votes before.
   - The CPU table read 363.2 minutes (348.0 clean, 15.2 in fault reruns, the four failed fault runs without a figure), with the flow at 59.7, lane_load 93.6, lane 63.9, offset 47.9, cosim 34.0 and model 30.3. The flow alone, run on the same machine earlier in the day beside other jobs, took 3568.8 CPU s against 1683 in a quiet run, so the machine itself ran slower that day. The table moves with the host far more than with the tree.
 
 ## Trained-lane repairs of the logic
@@ -335,7 +335,7 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **margin_1e12 at ff_cold with the loop's own dither (open).** With the dither of the model's own runs the margin estimate at ff_cold is 0.1263 UI against the stretch row's 0.15, where it read 0.2121 UI without it (model bench, commit 37ec966, model on parameters from the schematic). The other corners keep 0.1898 to 0.2205 UI. The data latches' sampling phase spreads 0.021 to 0.027 UI rms about its mean at every corner, and its histogram reaches 3 to 4 codes (0.10 to 0.13 UI) either side, so the dither takes 0.075 to 0.096 UI off every corner's margin. At ff_cold the eye without dither is already lopsided (contour -0.212 to +0.514 UI), because the loop locks where the detector balances and not at the eye's centre, so the early side binds.
 - The dither is mostly the loop's own limit cycle. A program of our own, outside the repository, ran 16 trainings a case on that run's ff_cold parameter file with the rest of the bench's settings. At 0 ppm with neither sinusoidal jitter nor noise the phase spread 0.0195 UI rms, was 2 codes early for 0.9% of the samples and 2 codes late for 1.7%, and left a margin of 0.154 UI. The +200 ppm offset alone added excursions to 3 and 4 codes on the early side (6.6e-4 and 2.5e-6 of the samples) and brought the margin to 0.128 UI, and the jitter at 0 ppm gave 0.145 UI. The bench's case of +200 ppm with the jitter gave 0.1263 UI, as the bench did.
 - At +-200 ppm the code turns through the interpolator's nonlinearity as well. On the ff_cold parameters the sampling instant departs from a straight line by up to +-0.8 code with a period of 16 codes, which at 0.2 codes a word is a phase disturbance of about 80 words whose slope (about 0.06 codes a word) matches the jitter's. The loop must follow both with its proportional step, while its limit cycle grows with the same step times the loop delay (about 6 words). The two pull the proportional step in opposite directions.
-- **Attempt 1: mission-mode gains (landed).** MISSION_GAIN sets the loop's steps in mission mode, by default Kp = 2^-3 code and Ki = 2^-9 code a word, half the lock gains at the same damping, and lock and training keep LOOP_GAIN. Before choosing the defaults the program above ran ten pairs of Kp from 2^-2 to 2^-4 and Ki from 2^-7 to 2^-10 on the ff_cold parameter file, with every fourth start phase at each offset and without the drift runs. The margin read 0.1231 at the lock gains, 0.1415 and 0.1430 at Kp = 2^-3 with Ki = 2^-8 and 2^-9, at most 0.1338 at Kp = 2^-4, and at most 0.1247 with Ki = 2^-7 or 2^-10 at Kp = 2^-3. The model bench on commit 04a3682 then gave 0.1284 UI at ff_cold (0.2118 without the dither, 0.0261 UI rms), 0.2038 at tt, 0.1883 at ss_hot and 0.2304 at ss_cold, with cdr_lock, the start phases, the PRBS31 rows and the drift rows met at all four corners. Samples more than 3 codes early fell from 8.0e-5 to 6.0e-6 of the total at +200 ppm and rose from 8.4e-7 to 1.1e-5 at -200 ppm, and the spread within 2 codes grew (0.0231 to 0.0261 UI rms), because the smaller step follows the nonlinearity and the jitter less closely. The same gains written to LOOP_GAIN a few words after the freeze, on the RTL before MISSION_GAIN, gave 0.1404 on the same parameters, and the lock gains written to MISSION_GAIN the same way gave 0.1261. The margin is set by a few samples in 3.2e7 at the edge of the histogram, so it moves by about 0.01 UI between runs that differ only in where the gains change, and the ff_cold figure has not moved beyond that.
+- **Attempt 1: mission-mode gains (landed, then taken out).** In the clean-clone run of commit 97fb9ea they moved the trained dlev at tt from 43 to 44, where the cosim bench's logic counted no vote at either code, so cosim_vote_signs missed, and their gain at ff_cold lay within the estimate's spread (CI time). The RTL is back to one loop gain for lock and mission. MISSION_GAIN sets the loop's steps in mission mode, by default Kp = 2^-3 code and Ki = 2^-9 code a word, half the lock gains at the same damping, and lock and training keep LOOP_GAIN. Before choosing the defaults the program above ran ten pairs of Kp from 2^-2 to 2^-4 and Ki from 2^-7 to 2^-10 on the ff_cold parameter file, with every fourth start phase at each offset and without the drift runs. The margin read 0.1231 at the lock gains, 0.1415 and 0.1430 at Kp = 2^-3 with Ki = 2^-8 and 2^-9, at most 0.1338 at Kp = 2^-4, and at most 0.1247 with Ki = 2^-7 or 2^-10 at Kp = 2^-3. The model bench on commit 04a3682 then gave 0.1284 UI at ff_cold (0.2118 without the dither, 0.0261 UI rms), 0.2038 at tt, 0.1883 at ss_hot and 0.2304 at ss_cold, with cdr_lock, the start phases, the PRBS31 rows and the drift rows met at all four corners. Samples more than 3 codes early fell from 8.0e-5 to 6.0e-6 of the total at +200 ppm and rose from 8.4e-7 to 1.1e-5 at -200 ppm, and the spread within 2 codes grew (0.0231 to 0.0261 UI rms), because the smaller step follows the nonlinearity and the jitter less closely. The same gains written to LOOP_GAIN a few words after the freeze, on the RTL before MISSION_GAIN, gave 0.1404 on the same parameters, and the lock gains written to MISSION_GAIN the same way gave 0.1261. The margin is set by a few samples in 3.2e7 at the edge of the histogram, so it moves by about 0.01 UI between runs that differ only in where the gains change, and the ff_cold figure has not moved beyond that.
 - **Attempt 2: three-level proportional step (not landed).** In mission mode the proportional step was halved on words whose vote sum is +1 or -1 and kept on larger sums, so the loop would move less near lock and follow larger errors at the full step. With every fourth start phase the ff_cold margin read 0.1218, 0.1387 and 0.1347 at the lock step 2^-2 with Ki = 2^-8, 2^-9 and 2^-10, and 0.0983 at a step of 2^-1 with Ki = 2^-9, no better than attempt 1.
 - **Attempt 3: integral dead band (not landed).** In mission mode the integral stepped only on words whose vote sum reached 2 in magnitude, so the votes of a locked loop would not walk the frequency estimate. With Kp = 2^-3 the ff_cold margin read 0.1397 at Ki = 2^-8 and 0.1142 at 2^-7, no better than attempt 1.
 - Gains alone do not reach 0.15 at ff_cold. What is left is the loop's lag on the interpolator's nonlinearity and on the jitter, which needs more bandwidth at the same limit cycle, that is a shorter loop delay, or a more linear interpolator at ff_cold. A lock point moved toward the eye's centre would also help, because the eye without the dither is lopsided there (-0.212 to +0.514 UI) and its early side binds. None of these was tried.

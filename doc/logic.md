@@ -66,9 +66,9 @@ Addresses not listed read as zero. Code registers marked "idle" are loaded into 
 | 0x01 | CTLE | write, read | 2:0 | 4 | ctle_setting, driven on ctle_code except in mission mode |
 | 0x02 | TRIM_RANGE | write, read | 5:0 | 8 | low bound of the latch trim search |
 | | | | 13:8 | 56 | high bound of the latch trim search |
-| 0x03 | LOOP_GAIN | write, read | 3:0 | 2 | kp_lock_shift, proportional step 2^-n code in steps 3 and 4 |
+| 0x03 | LOOP_GAIN | write, read | 3:0 | 2 | kp_lock_shift, proportional step 2^-n code in steps 3 to 5 |
 | | | | 7:4 | 3 | kp_acquire_shift, proportional step 2^-n code in step 2 |
-| | | | 11:8 | 8 | ki_shift, integral step 2^-n code a word in steps 2 to 4, and the unit of LOCK_BOUND |
+| | | | 11:8 | 8 | ki_shift, integral step 2^-n code a word |
 | | | | 15:12 | 7 | dlev_shift, dlev step 2^-n code a sample |
 | 0x04 | LOCK_BOUND | write, read | 7:0 | 16 | integral travel allowed in a lock window, in integral steps |
 | 0x05 | STATUS | read | 7:0 | 0 | step status, two bits a step (offset, threshold, lock, PRBS from bit 0) |
@@ -100,8 +100,6 @@ Addresses not listed read as zero. Code registers marked "idle" are loaded into 
 | 0x1b | LOCK_LOSS | read | 0 | 0 | vote starvation since lock was declared |
 | | | | 1 | 0 | integral at its clamp since lock was declared |
 | | | | 15 | 0 | lock_lost, either of the two |
-| 0x1c | MISSION_GAIN | write, read | 3:0 | 3 | kp_mission_shift, proportional step 2^-n code in step 5 |
-| | | | 11:8 | 9 | ki_mission_shift, integral step 2^-n code a word in step 5 |
 
 ## Training
 
@@ -114,7 +112,7 @@ Training starts when 1 is written to the start bit. A start written while traini
 | 2 | threshold and phase | dlev adapts, loop on at the acquisition gain | dlev within +-1 code of one value for 256 words | 4000 words from the start, shared with step 3 |
 | 3 | lock | loop at full gain, lock windows run | two lock windows in a row pass, then the lock probe passes | as step 2 |
 | 4 | PRBS check | checker runs, error count cleared at entry | 1024 error-free words in a row (prbs_ok) | 4096 words from the step's start |
-| 5 | mission | trims, fe_trim and ctle_code frozen, loop (at the mission gains) and dlev keep tracking | | none |
+| 5 | mission | trims, fe_trim and ctle_code frozen, loop and dlev keep tracking | | none |
 | 7 | failed | codes hold | | |
 
 The lane stays in step 4 after prbs_ok until mission_request is set, and moves to step 5 on the next clock once both hold.
@@ -170,18 +168,6 @@ The integral carries the frequency offset. With Ki = 2^-8 code a word (16 LSB), 
 The proportional path must dominate the integral over the loop delay, or a bang-bang loop of second order oscillates. Over D the integral moves at most Ki D = 0.023 codes a word, 9% of Kp, so the loop behaves as a first-order bang-bang loop with a slow frequency estimate. Its phase dithers by about Kp D = 1.5 codes either way (2.9 ps, 0.05 UI). The proportional step stays below one code, as DR5 requires.
 
 In step 2 the proportional step is 2^-3 code, which keeps the phase quieter while dlev settles. The integral does the frequency pull-in alone at this gain, and the phase slips by at most a few codes while it charges.
-
-### Mission gains
-
-In mission mode the loop takes its steps from MISSION_GAIN, Kp = 2^-3 code and Ki = 2^-9 code a word by default. Both steps are half the lock gains, so the ratio Kp / (Ki D) that sets the damping stays at about 11 and the loop keeps its shape on a time scale twice as long. The part of the limit cycle set by the proportional step, about Kp D, halves to 0.75 code either way. The halved steps still meet what the bench asks of them:
-
-- Kp = 0.125 code a word is twice the 0.060 codes a word of the jitter's peak slope,
-- Ki = 1.95e-3 codes a word per word is 2.6 times the 7.6e-4 that the jitter's change of frequency needs,
-- the integral still reaches the 0.2048 codes a word of 200 ppm after 105 votes of one sign, and it only has to hold it, because lock has already been reached at the lock gains.
-
-The lock and training steps keep LOOP_GAIN, so the lock time does not change. The lock windows that keep running in mission mode still take LOCK_BOUND in steps of the lock gain. The step sizes are still registered in cdr_loop, so the selection sits ahead of those registers and adds nothing to the loop path. The gains take effect one word after mission_mode rises. The model bench's PRBS31 and gain-drift runs (DR17) stay error-free at all four corners at these gains.
-
-The narrower limit cycle does not narrow the dither that the margin sees. At +-200 ppm the code turns through the interpolator's nonlinearity (about +-0.8 code at ff_cold with a period of 16 codes, so about 80 words at 0.2 codes a word), and a smaller Kp follows it and the jitter less closely. At ff_cold the model's rms phase dither grew from 0.0231 to 0.0261 UI at the mission gains and its margin moved from 0.1263 to 0.1284 UI, within the estimate's spread between runs. A proportional step of 2^-4 code or an integral step of 2^-7 or 2^-10 code gave less margin than the defaults (Design failures, Margin with the phase dither).
 
 ## Lock detection
 
@@ -242,7 +228,7 @@ The checker predicts each bit of the word from the bits 7 and 6 (PRBS7, x^7 + x^
 
 ## Mission mode
 
-In mission mode the latch trims, fe_trim and ctle_code hold their trained values. Writes to CTLE still change the register but not the output until training is started again. The loop keeps tracking at the mission gains (Mission gains), the PRBS checker keeps counting, and the lock windows keep running.
+In mission mode the latch trims, fe_trim and ctle_code hold their trained values. Writes to CTLE still change the register but not the output until training is started again. The loop keeps tracking at the lock gain, the PRBS checker keeps counting, and the lock windows keep running.
 
 dlev keeps adapting at its LMS rate, because it is the reference of the phase detector. The detector votes only on pairs of ones that straddle dlev, so a frozen dlev starves it as soon as the eye moves. With dlev frozen, the logic bench's case mission_gain_drift_to_0p85 (front-end gain ramped to 0.85 over 10,000 words after the freeze, +200 ppm with the jitter) gave 103,294 PRBS31 errors in 400,003 bits on tests/cases/tt.params, and 0 once dlev tracked. At 2^-7 code a sample dlev can move about one code in 8 words, so it follows the eye's drift with temperature and supply, and it is far too slow to follow the 2 GHz step load.
 
@@ -260,11 +246,11 @@ These runs were made on the RTL as it stands:
 | Run | Command | Result |
 |---|---|---|
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | no warning, no waiver |
-| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5654 cells and 1032 flops (kit buffer on clk_word read from its Liberty as a black box) |
+| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5601 cells and 1008 flops (kit buffer on clk_word read from its Liberty as a black box) |
 | reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
 | functional | `make rtl-test` (Icarus 13, about 50 s) | 24 passed, 0 failed |
 | training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
-| logic bench | `signoff sim signoff/lane.toml logic` (Verilator 5.046) | failures = 0, cases = 19 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1 |
+| logic bench | `signoff sim signoff/lane.toml logic` (Verilator 5.046) | failures = 0, cases = 18 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1 |
 | model bench | `signoff sim signoff/lane.toml model --corner tt` (blocks from the schematic, commit 5a39982) | lock_words = 1352, prbs31_errors = 0 and prbs31_bits = 1000003 counted in mission mode, margin_ui = 0.2452, drift_errors = 0, drift_bits = 1000003 |
 
 The reset testbench (tests/rtl/reset_tb.sv) asserts rst_n with no clock running, runs 20 clocks in reset and 64 after release with changing data and err, and reads every register address. An output bit counts as unknown if it is X or Z at any of these checks.

@@ -180,7 +180,6 @@ build/bin/logic_bench closes the Verilated logic's loops around the model on tes
 | errors_held_low_never_lock | error decisions held at 0 once cal is off | calibration passes, lock is never reported, and training ends in its time-out |
 | trim_end_raises_cal_fail | even error latch 150 mV high, so that each error latch is 75 mV from its trim at code 32 once the error path's zero has taken half | cal_fail is raised, both error latches are flagged in CAL_RESULT, and lock never comes |
 | mission_holds_trained_codes | +200 ppm with jitter, mission requested after the PRBS check, 3000 words | trims, fe_trim and ctle_code unchanged, and the interpolator still moves at least 300 times |
-| mission_gains_take_over_at_the_freeze | +200 ppm with jitter, mission requested after the PRBS check, 2000 words | MISSION_GAIN reads 0x0903, every integral step in the lock step is 16 LSB (2^-8 code a word), and from the third word of mission mode every step is 8 LSB (2^-9), at least 100 of them |
 | start_5000_words_after_reset_locks | start written 5000 words after reset, 0 ppm | no calibration or training failure, lock within 4000 words of the start, no error in 1e5 bits of PRBS31 |
 | mission_gain_drift_to_0p85, mission_gain_drift_to_1p15 | +200 ppm with jitter, front-end gain ramped after the freeze to 0.85 or 1.15 over 10,000 words | mission mode, no PRBS31 error in 400,000 bits counted from the freeze, locked and LOCK_LOSS clear at the end, trims, fe_trim and ctle_code unchanged |
 | mission_blind_detector_flags_loss_of_lock | +200 ppm with jitter, error decisions held at 0 from the freeze, 1000 words | mission mode, LOCK_LOSS raised with its starvation bit |
