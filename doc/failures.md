@@ -275,7 +275,7 @@ These benches and the pi fault's rerun at four corners come to about 155 CPU min
 - **Attempt 7: DAC bits as one instance of their units (not landed).** Each of the six current DACs holds 63 unit sources, which DR14 wants drawn and which carry their own draws only in the offset bench's sessions. The code walk of the lane bench at tt (commit 014bc5d), run by hand beside its unchanged copy on the same machine, took 81.2 CPU s with each bit as one device of 2^b units' multiplier against 139.4 s with the units, so the units are about 40% of a walk. We wrote the bit sources of circuits/current_dac.sp under an ngspice `.if` on a deck parameter (dac_lumped, set only where no mismatch is drawn), which in a bare ngspice deck gave the same current as the units to all ten printed digits. Through `signoff sim` the cell arrived with `.if`, `.else` and `.endif` moved ahead of the devices, so both the units and the single devices were in the deck, and the run was stopped. A unit with a zero multiplier costs as much as a unit (145.2 CPU s for the same walk), so no form without a conditional helps. The DAC keeps its units, and the change was taken out.
 - **Clean-clone run of commit 97fb9ea (failed).** The sign-off run ended SIGNOFF FAIL after 75 min 1 s on 8 cores, for two reasons, with `make check` at 338 passed and 0 failed and every other locked row as before (offset_residual at tt still 10.33 mV and pending).
   - The model-row fault fe_trim_crossed was not caught. With it no training run reaches mission mode, and the model's margin with the phase dither then threw on an empty phase record and exited 1, so the bench printed no lock figure. The fault was chosen on a tree without the dither. The model now leaves the margin figures out when no run reached mission mode (commit 0b6187a), and on that run's fault parameters at tt it printed lock_words 8000 and exited 0, while the clean tt parameters gave the same figures as the sign-off run. The fault has not yet been rerun through signoff.
-  - cosim_vote_signs missed. At codes 48 and 54 about the trained code 51, with dlev held at the trained 44, the logic's detector counted no vote at either code, against +3 and -7 from the model, where the sign-off run of commit b7d410c counted +3 from 7 pairs and -1 from 1 against +9 and -13. Neither the cosim bench nor its wrapper's modules changed. The trained dlev did: the lane bench at tt on the tree before the mission-mode loop gains (commit 014bc5d) trained dlev 43, and this run 44, where the first form of the cosim bench also counted no vote (Cosimulation bench, attempt 1). The gains are the likely cause and were taken out again (Margin with the phase dither, attempt 1); the cosim bench has not been rerun without them. The row rested on 8 votes before.
+  - cosim_vote_signs missed. At codes 48 and 54 about the trained code 51, with dlev held at the trained 44, the logic's detector counted no vote at either code, against +3 and -7 from the model, where the sign-off run of commit b7d410c counted +3 from 7 pairs and -1 from 1 against +9 and -13. Neither the cosim bench nor its wrapper's modules changed. The trained dlev did: the lane bench at tt on the tree before the mission-mode loop gains (commit 014bc5d) trained dlev 43, and this run 44, where the first form of the cosim bench also counted no vote (Cosimulation bench, attempt 1). The gains are the likely cause and were taken out again (Margin with the phase dither, attempt 1), after which the model's replay at tt trained dlev 43 once more (lane bench, commit b7e8dfc); the cosim bench has not been rerun without them. The row rested on 8 votes before.
   - The CPU table read 363.2 minutes (348.0 clean, 15.2 in fault reruns, the four failed fault runs without a figure), with the flow at 59.7, lane_load 93.6, lane 63.9, offset 47.9, cosim 34.0 and model 30.3. The flow alone, run on the same machine earlier in the day beside other jobs, took 3568.8 CPU s against 1683 in a quiet run, so the machine itself ran slower that day. The table moves with the host far more than with the tree.
 
 ## Trained-lane repairs of the logic
