@@ -14,7 +14,7 @@ ck_i, ck_q (8 GHz) ─ clock buffers ─ PI ─ clock buffers ─ both DEMUX clo
 
 ## Results
 
-Every circuit figure comes from schematic simulation in ngspice (nothing is drawn or extracted), and every model figure from the bit-level model on parameters measured on the transistors at the same corner in the same run. The figures are those of the clean-clone `.ci/run` of commit b7d410c (doc/datasheet.md, Sign-off run), except the worst-seed row, which comes from `make worst-seed` on an earlier tree, and the margins at 1e-12, which come from the model bench runs of commit 04a3682. doc/datasheet.md gives every corner, and signoff/pending lists what is not met yet.
+Every circuit figure comes from schematic simulation in ngspice (nothing is drawn or extracted), and every model figure from the bit-level model on parameters measured on the transistors at the same corner in the same run. The figures are those of the clean-clone `.ci/run` of commit b7d410c (doc/datasheet.md, Sign-off run), except the worst-seed row, which comes from `make worst-seed` on an earlier tree, and the margins at 1e-12, which come from the model bench runs of commit 37ec966. doc/datasheet.md gives every corner, and signoff/pending lists what is not met yet.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
