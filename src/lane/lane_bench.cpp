@@ -138,7 +138,7 @@ int main(int argc, char** argv) {
         std::printf("supply_ma = %.2f\n", lane_result.supply_ma);
         std::printf("eye_height_mv = %.2f\neye_width_ui = %.4f\n", lane_result.eye_height_mv, lane_result.eye_width_ui);
         std::printf("model_eye_height_mv = %.2f\nmodel_eye_width_ui = %.4f\n", model_eye, figure(replay, "eye_width_ui"));
-        if (mode == "lane") std::printf("eye_height_error_pct = %.2f\n", error_pct);
+        std::printf("eye_height_error_pct = %.2f\n", error_pct);
         if (settings.launch_timing) {
             const auto& launch = lane_result.launch;
             long data_changes = 0, err_changes = 0;
