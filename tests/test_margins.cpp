@@ -217,7 +217,7 @@ TEST(margins, study_document_known_answer) {
     ASSERT_TRUE(contains(text, "lane_load at ss_hot, 0.15 and 0.30 fF, 1234567, schematic")) << "run named";
     ASSERT_TRUE(contains(text, "cdr_lock` | tt | 2000 | 2000 | +0 (+0.0%) |")) << "model row";
     ASSERT_TRUE(contains(text, "model at tt, 0.15 and 0.30 fF, 1234567, model")) << "model source";
-    ASSERT_TRUE(contains(text, "lane at tt, 0.15 and 0.30 fF, 1234567, model against schematic")) << "agreement source";
+    ASSERT_TRUE(contains(text, "lane_load at tt, 0.15 and 0.30 fF, 1234567, model against schematic")) << "agreement source";
     ASSERT_TRUE(contains(text, "0.15 fF") && contains(text, "0.30 fF")) << "wire loads named";
     ASSERT_TRUE(contains(text, "The runs took 8.00 CPU hours")) << "CPU sum of 48 runs at 600 s";
 }

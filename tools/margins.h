@@ -285,8 +285,12 @@ inline bool judged(const Limit& limit, const Run& run) {
 }
 
 inline std::string source_of(const Limit& limit, const Run& run) {
-    if (limit.figure == "lane.eye_height_error_pct" || limit.figure == "lane.model_eye_height_mv")
-        return "model against schematic";
+    for (const char* figure : {".eye_height_error_pct", ".model_eye_height_mv"}) {
+        std::string suffix = figure;
+        if (limit.figure.size() > suffix.size() &&
+            limit.figure.compare(limit.figure.size() - suffix.size(), suffix.size(), suffix) == 0)
+            return "model against schematic";
+    }
     return run.source();
 }
 
