@@ -18,6 +18,57 @@ static std::string scratch_file(const std::string& name, const std::string& text
     return path;
 }
 
+// PARALLEL DEVICES
+TEST(lane, merge_known_answer) {
+    std::string netlist =
+            "* cells\n.subckt dac o b vb vss m=1\n"
+            "Nsw o b s0 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)}\n"
+            "Nu0 s0 vb d0 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} $ unit of bit 0\n"
+            "Nu1 s1 vb d1 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} $ unit of bit 1\n"
+            "Rd0 d0 vss 24k\n"
+            "Nu2 s1 vb d1 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} $ unit of bit 1\n"
+            "Nu3 s2 vb d2 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)}\n"
+            "Nu4 s2 vb d2 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)}\n"
+            "Nu5 s2 vb d2 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)}\n"
+            "Nu6 s2 vb d2 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)}\n"
+            ".ends dac\n";
+    std::string merged = lane::merge_parallel_devices(netlist);
+    std::string expected =
+            "* cells\n.subckt dac o b vb vss m=1\n"
+            "Nsw o b s0 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)}\n"
+            "Nu0 s0 vb d0 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} $ unit of bit 0\n"
+            "Nu1 s1 vb d1 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} m=2\n"
+            "Rd0 d0 vss 24k\n"
+            "Nu3 s2 vb d2 vss nmos_lvt l=20n nfin={m} delvtrand={mmsig*agauss(0,1,1)} m=4\n"
+            ".ends dac\n";
+    ASSERT_EQ(merged, expected) << "bits of 1, 2 and 4 units, the switch and resistor kept";
+}
+
+TEST(lane, merge_keeps_unequal_devices) {
+    std::string a = "Na x g s vss nmos_lvt l=20n nfin=2\n", b = "Nb x g s vss nmos_lvt l=20n nfin=3\n";
+    std::string c = "Nc x g t vss nmos_lvt l=20n nfin=2\n";
+    for (int order = 0; order < 2; ++order) {
+        std::string body = order ? b + a + c : a + c + b;
+        std::string netlist = ".subckt one x g s t vss\n" + body + ".ends\n";
+        ASSERT_EQ(lane::merge_parallel_devices(netlist), netlist) << "another nfin or node, order " << order;
+    }
+    std::string own = ".subckt one x g s vss\nNa x g s vss nmos_lvt nfin=2 m=2\nNb x g s vss nmos_lvt nfin=2 m=2\n.ends\n";
+    ASSERT_EQ(lane::merge_parallel_devices(own), own) << "a multiplier of its own";
+    std::string cut = ".subckt one x g s vss\nNa x g s vss nmos_lvt nfin=2\n+ l=20n\nNb x g s vss nmos_lvt nfin=2\n.ends\n";
+    ASSERT_EQ(lane::merge_parallel_devices(cut), cut) << "a continued line";
+    std::string two = ".subckt p x g s vss\nNa x g s vss nmos_lvt nfin=2\n.ends\n"
+                      ".subckt q x g s vss\nNa x g s vss nmos_lvt nfin=2\n.ends\n";
+    ASSERT_EQ(lane::merge_parallel_devices(two), two) << "devices of two subcircuits";
+    std::string top = "Na x g s 0 nmos_lvt nfin=2\nNb x g s 0 nmos_lvt nfin=2\n";
+    ASSERT_EQ(lane::merge_parallel_devices(top), top) << "devices outside a subcircuit";
+}
+
+TEST(lane, merge_bad_netlists) {
+    ASSERT_ANY_THROW(lane::merge_parallel_devices(".subckt p x\nNa x x x x nmos_lvt nfin=1\n")) << "left open";
+    ASSERT_ANY_THROW(lane::merge_parallel_devices("Na x x x x nmos_lvt nfin=1\n.ends\n")) << "stray .ends";
+    ASSERT_ANY_THROW(lane::merge_parallel_devices(".subckt p x\n.subckt q y\n.ends\n.ends\n")) << "nested";
+}
+
 // TEMPERATURE WALK
 TEST(lane, deck_temperature_from_header) {
     std::string hot = scratch_file("header_hot.spice", "* ff_hot_low\n.param vdd=0.665\n.temp 85\n");

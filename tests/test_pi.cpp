@@ -356,7 +356,7 @@ TEST(pi, slips_bad_input) {
 }
 
 TEST(pi, slip_deck_holds_divider_state) {
-    lane::Corner corner{"tt", "/header.spice", "/cells.spice", "/run", "/root", 0.7};
+    lane::Corner corner{"tt", "/header.spice", "/cells.spice", "/run", "/root", 0.7, "/run/cells_merged.spice"};
     std::string deck = pi::slip_deck(corner, pi::slip_plan());
     std::string state = lane::divider_reset_state("Xdivider", 0.7);
     size_t hold = deck.find("\n" + state + ".control\ntran 1p ");

@@ -15,11 +15,12 @@ std::string fmt(const char* format, double value) {
     return text;
 }
 
-std::string deck_head(const Corner& corner, const std::string& title, bool flip_flops) {
+std::string deck_head(const Corner& corner, const std::string& title, bool flip_flops, bool served) {
+    if (!served && corner.merged.empty()) throw std::runtime_error("deck head: no merged cells");
     std::ostringstream deck;
     deck << "* " << title << "\n"
          << ".include " << corner.header << "\n"
-         << ".include " << corner.netlist << "\n"
+         << ".include " << (served ? corner.netlist : corner.merged) << "\n"
          << ".include " << corner.root << "/circuits/ctle.sp\n"
          << ".include " << corner.root << "/circuits/demux.sp\n"
          << ".include " << corner.root << "/circuits/frontend.sp\n"

@@ -22,8 +22,10 @@ constexpr double lane_max_step = 4e-12;
 std::string fmt(const char* format, double value);
 
 // DECK PIECES
-// Title, corner header and cells, the parents, the channel and the solver options.
-std::string deck_head(const Corner& corner, const std::string& title, bool flip_flops = false);
+// Title, corner header and cells, the parents, the channel and the solver options. The cells
+// are the merged ones unless served is set, which a deck that alters draws or probes single
+// unit devices needs.
+std::string deck_head(const Corner& corner, const std::string& title, bool flip_flops = false, bool served = false);
 
 // The whole lane's operating point solved with every demux latch holding a zero, for the
 // lane instance named (e.g. "Xlane").

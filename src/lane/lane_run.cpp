@@ -92,7 +92,7 @@ std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneSt
                       const std::string& mismatch, const std::string& logic, const std::string& pi_lines) {
     double stop = stimulus.start + (stimulus.bits.size() + 1) * ui;
     std::ostringstream deck;
-    deck << deck_head(corner, step_load ? "lane PRBS7 with the step load" : "lane PRBS7", true)
+    deck << deck_head(corner, step_load ? "lane PRBS7 with the step load" : "lane PRBS7", true, !mismatch.empty())
          << supply(step_load) << clocks()
          << "* DRIVER\n"
          << "Bdp dp_s 0 " << pwl_function(nrz_leg(stimulus.bits, stimulus.start, ui, edge, driver_common, driver_swing, 1))

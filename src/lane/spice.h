@@ -12,10 +12,20 @@ struct Corner {
     std::string dir;      // run folder
     std::string root;     // project root
     double vdd;
+    std::string merged;   // the cells with identical parallel devices merged, written by corner_from_env
 };
 
-// From the SIGNOFF_* variables that the sign-off tool sets; throws when one is missing.
+// From the SIGNOFF_* variables that the sign-off tool sets; throws when one is missing. It
+// writes the merged cells into the run folder.
 Corner corner_from_env();
+
+// The netlist with every group of identical devices in parallel inside a subcircuit written as
+// its first device with the group's count as multiplier, in the first device's place. Only N
+// devices on one line and without a multiplier of their own are merged, and only when their
+// nodes, model and parameters are all equal. The result is exact only where every draw is zero,
+// so a deck that draws or alters mismatch takes the cells as served. Throws on an .ends outside a
+// subcircuit, a nested subcircuit or a subcircuit left open.
+std::string merge_parallel_devices(const std::string& netlist);
 
 // Runs ngspice in batch on dir/name.sp, writing dir/name.log. The deck must echo
 // "ANALYSIS DONE" after its last analysis; a run without it, with an error line, or with a

@@ -481,10 +481,12 @@ std::string pwl(const std::vector<std::pair<double, double>>& corners) {
 }
 
 std::string session_deck(const Corner& corner, const SessionSettings& settings, const std::string& header_path) {
+    if (settings.merged && (settings.mmsig != 0 || corner.merged.empty()))
+        throw std::runtime_error("session: merged cells with draws or without the merged file");
     std::ostringstream deck;
     deck << "* offset session\n"
          << ".include " << header_path << "\n"
-         << ".include " << corner.netlist << "\n"
+         << ".include " << (settings.merged ? corner.merged : corner.netlist) << "\n"
          << ".include " << corner.root << "/circuits/ctle.sp\n"
          << ".include " << corner.root << "/circuits/demux.sp\n"
          << ".include " << corner.root << "/circuits/frontend.sp\n"
@@ -1305,7 +1307,9 @@ BandRun measure_bands(const Corner& corner, const SessionSettings& settings, con
 }
 
 Tables measure_tables(const Corner& corner, const SessionSettings& settings) {
-    return measure_session(corner, settings, nullptr, "tables_" + corner.name).tables;
+    SessionSettings merged = settings;
+    merged.merged = true;
+    return measure_session(corner, merged, nullptr, "tables_" + corner.name).tables;
 }
 
 // TEXT FORM

@@ -183,6 +183,7 @@ struct SessionSettings {
     int ramp_periods = 16;                        // least limit of a ramp leg in clock periods
     double max_step_ps = 4;
     double shunt_ohms = 1e12;                     // from every node to ground
+    bool merged = false;                          // merged cells, for tables that no draw starts from
 };
 
 struct SeedRun {

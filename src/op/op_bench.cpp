@@ -114,7 +114,7 @@ std::string circuit(const lane::Corner& corner, const std::string& analog_lane) 
     std::vector<int> bits = pattern();
     std::ostringstream deck;
     // Solver settings for the operating point, as for the .op run below.
-    deck << lane::deck_head(corner, "lane operating point, headroom and latch density")
+    deck << lane::deck_head(corner, "lane operating point, headroom and latch density", false, true)
          << ".option itl1=500 gminsteps=50\n"
          << lane::supply(true) << lane::clocks()
          << "* DRIVER\n"
