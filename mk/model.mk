@@ -64,3 +64,8 @@ model-cases: $(BIN)/synthetic_params
 	$(BIN)/synthetic_params --reversed-interpolator tests/cases/tt_reversed_pi.params
 	$(BIN)/synthetic_params --error-offset-mv 130 tests/cases/tt_error_zero_high.params
 	$(BIN)/synthetic_params --eye-mv 50 --error-gain 0.6 tests/cases/tt_eye_50mv.params
+
+# Planted logic bugs, each applied to a copy of the tree, where a named logic-bench case must
+# fail. The copy starts from this tree's objects, so the bench must be built first.
+TESTS += tests/logic_faults_test.sh
+check: $(BIN)/logic_bench

@@ -60,6 +60,8 @@ module lane_logic (
     logic        cal_start, adapt_enable, loop_enable, full_gain, steady_enable, lock_enable;
     logic        prbs_enable, prbs_clear;
     logic [12:0] origin_words, lock_words;
+    logic        reacquiring, reacquire;
+    logic [7:0]  reacquisitions;
     logic        codes_writable;
 
     // Calibration
@@ -72,11 +74,14 @@ module lane_logic (
     // Loop
     logic [5:0]                 phase_code;
     logic signed [FRACTION+2:0] integral;
+    logic                       integral_clamped;
 
     // Lock and PRBS
     logic                dlev_steady, window_pass, lock_seen;
     logic                probe_enable, probe_level, probe_upper, probe_hold, probe_pass;
-    logic                watch_enable, starved, clamped, lock_lost;
+    logic                watch_enable, starved, clamped, lock_lost, lock_drop;
+    logic                last_starved;
+    logic [2:0]          window_count;
     logic [5:0]          probe_low, probe_high, probe_code;
     logic signed [9:0]   probe_wide;           // twice the upper probe code, before the clamp
     logic [8:0]          probe_count;
@@ -158,6 +163,8 @@ module lane_logic (
         .zero_even        (zero_even),
         .zero_odd         (zero_odd),
         .last_nonzero     (last_nonzero),
+        .last_starved     (last_starved),
+        .window_count     (window_count),
         .window_pass      (window_pass),
         .probe_count      (probe_count),
         .probe_pass       (probe_pass),
@@ -167,7 +174,8 @@ module lane_logic (
         .word_error       (word_error),
         .starved          (starved),
         .clamped          (clamped),
-        .lock_lost        (lock_lost)
+        .lock_lost        (lock_lost),
+        .reacquisitions   (reacquisitions)
     );
 
     // WORD CLOCK RESET
@@ -254,6 +262,7 @@ module lane_logic (
         .cal_fail        (cal_fail),
         .dlev_steady     (dlev_steady),
         .lock_seen       (lock_seen),
+        .lock_drop       (lock_drop),
         .clean_words     (clean_words),
         .train_step      (train_step),
         .step_status     (step_status),
@@ -270,6 +279,9 @@ module lane_logic (
         .prbs_ok         (prbs_ok),
         .mission_mode    (mission_mode),
         .train_fail      (train_fail),
+        .reacquiring     (reacquiring),
+        .reacquire       (reacquire),
+        .reacquisitions  (reacquisitions),
         .origin_words    (origin_words),
         .lock_words      (lock_words)
     );
@@ -344,15 +356,17 @@ module lane_logic (
     );
 
     // CLOCK RECOVERY
-    // The loop coasts on its integral while the lock probe holds the votes.
-    assign loop_votes = probe_hold ? 7'sd0 : word_votes;
+    // The loop coasts on its integral while the lock probe holds the votes. A re-acquisition
+    // keeps the integral, except from its clamp, where it holds no frequency worth keeping.
+    assign loop_votes       = probe_hold ? 7'sd0 : word_votes;
+    assign integral_clamped = (integral == {1'b0, {(FRACTION + 2){1'b1}}}) || (integral == {1'b1, {(FRACTION + 2){1'b0}}});
 
     cdr_loop #(.FRACTION(FRACTION)) u_loop (
         .clk            (clk_word),
         .rst_n          (rst_word_n),
         .word_votes     (loop_votes),
         .enable         (loop_enable),
-        .clear_integral (cal_start),
+        .clear_integral (cal_start || (reacquire && integral_clamped)),
         .kp_shift       (full_gain ? kp_lock_q : kp_acquire_q),
         .ki_shift       (ki_q),
         .load           (load_now[6]),
@@ -381,6 +395,7 @@ module lane_logic (
         .lock_enable   (lock_enable),
         .probe_enable  (probe_enable),
         .watch_enable  (watch_enable),
+        .clear_loss    (cal_start),
         .word_votes    (word_votes),
         .word_nonzero  (word_nonzero),
         .word_above    (word_above),
@@ -389,6 +404,7 @@ module lane_logic (
         .ki_shift      (ki_q),
         .lock_bound    (bound_q),
         .dlev          (dlev_trained),
+        .dlev_zero     (dlev_found),
         .dlev_steady   (dlev_steady),
         .probe_level   (probe_level),
         .probe_upper   (probe_upper),
@@ -396,13 +412,16 @@ module lane_logic (
         .window_pass   (window_pass),
         .lock_seen     (lock_seen),
         .last_nonzero  (last_nonzero),
+        .last_starved  (last_starved),
+        .window_count  (window_count),
         .last_votes    (last_votes),
         .last_travel   (last_travel),
         .probe_count   (probe_count),
         .probe_pass    (probe_pass),
         .starved       (starved),
         .clamped       (clamped),
-        .lock_lost     (lock_lost)
+        .lock_lost     (lock_lost),
+        .lock_drop     (lock_drop)
     );
 
     // PRBS CHECK
@@ -419,11 +438,12 @@ module lane_logic (
     );
 
     // CTLE CODE
-    // Mission mode holds the code that training ran with, whatever the register is given later.
+    // Mission mode and every re-acquisition after it hold the code that training ran with,
+    // whatever the register is given later.
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
             ctle_code <= 3'd4;
-        end else if (!mission_mode) begin
+        end else if (!mission_mode && !reacquiring) begin
             ctle_code <= ctle_q;
         end
     end

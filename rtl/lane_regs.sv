@@ -55,6 +55,8 @@ module lane_regs (
     input  logic [5:0]         zero_even,
     input  logic [5:0]         zero_odd,
     input  logic [10:0]        last_nonzero,
+    input  logic               last_starved,
+    input  logic [2:0]         window_count,
     input  logic               window_pass,
     input  logic [8:0]         probe_count,
     input  logic               probe_pass,
@@ -64,7 +66,8 @@ module lane_regs (
     input  logic               word_error,
     input  logic               starved,
     input  logic               clamped,
-    input  logic               lock_lost
+    input  logic               lock_lost,
+    input  logic [7:0]         reacquisitions
 );
 
     // ADDRESSES
@@ -242,7 +245,7 @@ module lane_regs (
             ADDR_LOCK_WORDS:   reg_rdata = {3'd0, lock_words};
             ADDR_WORD_COUNT:   reg_rdata = {3'd0, origin_words};
             ADDR_FE_SPLIT:     reg_rdata = {2'd0, fe_odd, 2'd0, fe_even};
-            ADDR_LOCK_NONZERO: reg_rdata = {window_pass, 4'd0, last_nonzero};
+            ADDR_LOCK_NONZERO: reg_rdata = {window_pass, last_starved, window_count, last_nonzero};
             ADDR_LOCK_VOTES:   reg_rdata = last_votes_wide;
             ADDR_PRBS_RUN:     reg_rdata = {word_error, 4'd0, clean_words};
             ADDR_LOCK_TRAVEL:  reg_rdata = last_travel;
@@ -250,7 +253,7 @@ module lane_regs (
             ADDR_DLEV_FOUND:   reg_rdata = {10'd0, dlev_found};
             ADDR_ZERO_SPLIT:   reg_rdata = {2'd0, zero_odd, 2'd0, zero_even};
             ADDR_LOCK_PROBE:   reg_rdata = {probe_pass, 6'd0, probe_count};
-            ADDR_LOCK_LOSS:    reg_rdata = {lock_lost, 13'd0, clamped, starved};
+            ADDR_LOCK_LOSS:    reg_rdata = {lock_lost, 3'd0, reacquisitions, 2'd0, clamped, starved};
             default:           reg_rdata = '0;
         endcase
     end

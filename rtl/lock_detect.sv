@@ -8,6 +8,7 @@ module lock_detect #(
     input  logic                       lock_enable,
     input  logic                       probe_enable,    // lock is still to be declared
     input  logic                       watch_enable,    // lock has been declared
+    input  logic                       clear_loss,      // training starts
     input  logic signed [6:0]          word_votes,
     input  logic [5:0]                 word_nonzero,
     input  logic [5:0]                 word_above,      // ones that also cleared dlev
@@ -16,6 +17,7 @@ module lock_detect #(
     input  logic [3:0]                 ki_shift,
     input  logic [7:0]                 lock_bound,      // integral travel allowed in a window, in integral steps
     input  logic [5:0]                 dlev,            // trained code, not the one the probe drives
+    input  logic [5:0]                 dlev_zero,       // error path's zero from offset calibration
     output logic                       dlev_steady,     // within +-1 code of its reference for 256 words
     output logic                       probe_level,     // dlev driven at a probe level
     output logic                       probe_upper,     // the upper probe level, else the lower
@@ -25,11 +27,14 @@ module lock_detect #(
     output logic [8:0]                 probe_count,     // ones on the wrong side of the probe levels
     output logic                       probe_pass,
     output logic [10:0]                last_nonzero,
+    output logic                       last_starved,    // the last window counted toward starvation
+    output logic [2:0]                 window_count,    // windows ended, wrapping
     output logic signed [11:0]         last_votes,
     output logic [FRACTION+3:0]        last_travel,     // integral travel over the last window
-    output logic                       starved,         // four windows in a row after lock under the vote floor
+    output logic                       starved,         // four starved windows in a row after lock
     output logic                       clamped,         // the integral reached its clamp after lock
-    output logic                       lock_lost
+    output logic                       lock_lost,
+    output logic                       lock_drop        // one word as either cause is met
 );
 
     localparam int INTEGRAL_BITS = FRACTION + 3;
@@ -40,6 +45,11 @@ module lock_detect #(
     // Nonzero votes a 32-word window needs. A true lock at the least eye gives well over this,
     // while a blind detector gives under one.
     localparam logic [10:0] VOTE_FLOOR = 11'd16;
+
+    // A window also starves when the adapted dlev lies within this many codes of the error
+    // path's zero. With no signal the ones are noise, which gives plenty of random votes, and the
+    // LMS takes dlev to the zero. The least eye leaves it 4 to 5 codes above.
+    localparam logic [6:0] ZERO_CODES = 7'd2;
 
     // Eye probe: at each level the wait covers the sampler-to-logic latency as in offset
     // calibration, and 256 samples are counted. At most PROBE_LIMIT ones may lie under the lower
@@ -93,6 +103,7 @@ module lock_detect #(
     logic [INTEGRAL_BITS+8:0]       travel_bound;
     logic [3:0]                     ki_limited;
     logic                           pass_now;
+    logic                           window_starved;
     logic [1:0]                     passes;
 
     typedef enum logic [1:0] {PROBE_OFF, PROBE_SETTLING, PROBE_COUNTING, PROBE_RESTORING} probe_state_t;
@@ -118,6 +129,8 @@ module lock_detect #(
                       && ({8'd0, travel_magnitude} <= travel_bound)
                       && !window_dlev_moved;
 
+    assign window_starved = (nonzero_total < VOTE_FLOOR) || ({1'b0, dlev} <= {1'b0, dlev_zero} + ZERO_CODES);
+
     // The second pass in a row starts the probe while lock is still to be declared.
     assign probe_start    = (window_words == 5'd31) && pass_now && (passes != 2'd0) && probe_enable && !lock_seen;
     assign probe_total    = probe_count + 9'(probe_upper ? word_above : word_below);
@@ -135,6 +148,8 @@ module lock_detect #(
             passes         <= '0;
             lock_seen      <= 1'b0;
             last_nonzero   <= '0;
+            last_starved   <= 1'b0;
+            window_count   <= '0;
             last_votes     <= '0;
             last_travel    <= '0;
             probe_state    <= PROBE_OFF;
@@ -209,6 +224,8 @@ module lock_detect #(
                 window_dlev    <= dlev;
                 window_pass    <= pass_now;
                 last_nonzero   <= nonzero_total;
+                last_starved   <= window_starved;
+                window_count   <= window_count + 3'd1;
                 last_votes     <= votes_total;
                 last_travel    <= travel_magnitude;
                 if (!pass_now) begin
@@ -229,33 +246,41 @@ module lock_detect #(
     end
 
     // LOSS OF LOCK
-    // A true lock leaves up to one window in 200 under the floor, so
-    // starvation takes STARVE_WINDOWS in a row. Both causes are held until training starts again.
-    localparam logic [1:0] STARVE_WINDOWS = 2'd3;  // windows under the floor before the last one
+    // A true lock leaves up to one window in 200 under the floor, so starvation takes
+    // STARVE_WINDOWS starved windows in a row. watch_enable gates the setting only. Both causes
+    // are held until training starts again, so a failed step keeps them for the host.
+    localparam logic [1:0] STARVE_WINDOWS = 2'd3;  // starved windows before the last one
 
     logic [1:0] starve_run;
+    logic       starve_now, clamp_now;
+
+    assign starve_now = watch_enable && (window_words == 5'd31) && !probe_hold && window_starved
+                        && (starve_run == STARVE_WINDOWS);
+    assign clamp_now  = watch_enable && (integral == INTEGRAL_MAX || integral == INTEGRAL_MIN);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             starve_run <= '0;
             starved    <= 1'b0;
             clamped    <= 1'b0;
-        end else if (!watch_enable) begin
-            starve_run <= '0;
-            starved    <= 1'b0;
-            clamped    <= 1'b0;
+            lock_drop  <= 1'b0;
         end else begin
-            if (window_words == 5'd31) begin
-                if (nonzero_total >= VOTE_FLOOR) begin
+            lock_drop <= (starve_now || clamp_now) && !clear_loss;
+            if (!watch_enable || clear_loss) begin
+                starve_run <= '0;
+            end else if (window_words == 5'd31 && !probe_hold) begin
+                if (!window_starved) begin
                     starve_run <= '0;
-                end else if (starve_run == STARVE_WINDOWS) begin
-                    starved <= 1'b1;
-                end else begin
+                end else if (starve_run != STARVE_WINDOWS) begin
                     starve_run <= starve_run + 2'd1;
                 end
             end
-            if (integral == INTEGRAL_MAX || integral == INTEGRAL_MIN) begin
-                clamped <= 1'b1;
+            if (clear_loss) begin
+                starved <= 1'b0;
+                clamped <= 1'b0;
+            end else begin
+                if (starve_now) starved <= 1'b1;
+                if (clamp_now) clamped <= 1'b1;
             end
         end
     end

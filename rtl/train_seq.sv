@@ -8,6 +8,7 @@ module train_seq (
     input  logic        cal_fail,
     input  logic        dlev_steady,
     input  logic        lock_seen,
+    input  logic        lock_drop,      // loss of lock met this word
     input  logic [10:0] clean_words,
     output logic [2:0]  train_step,
     output logic [7:0]  step_status,    // two bits a step: 0 not run, 1 running, 2 passed, 3 failed
@@ -24,8 +25,11 @@ module train_seq (
     output logic        prbs_ok,
     output logic        mission_mode,
     output logic        train_fail,
-    output logic [12:0] origin_words,   // words since reset or since a restart, held at 8191
-    output logic [12:0] lock_words      // origin_words when lock was declared
+    output logic        reacquiring,    // a loss of lock in mission mode since the start
+    output logic        reacquire,      // one word on leaving mission mode for step 2
+    output logic [7:0]  reacquisitions, // since the start, held at 255
+    output logic [12:0] origin_words,   // words since the start, or since reset before it, held at 8191
+    output logic [12:0] lock_words      // origin_words when lock was first declared
 );
 
     localparam logic [2:0] STEP_IDLE      = 3'd0;
@@ -48,10 +52,11 @@ module train_seq (
     localparam logic [10:0] PRBS_CLEAN   = 11'd1024;
 
     logic [12:0] step_words;
-    logic [12:0] start_words;   // words since the last start, held at 8191
+    logic [12:0] start_words;   // words since the last start or re-acquisition, held at 8191
     logic        lock_out, step_out;
 
-    assign lock_out = (start_words >= LOCK_LIMIT);
+    assign lock_out  = (start_words >= LOCK_LIMIT);
+    assign reacquire = (train_step == STEP_MISSION) && lock_drop && !start;
 
     always_comb begin
         case (train_step)
@@ -62,13 +67,12 @@ module train_seq (
     end
 
     // WORD COUNTERS
-    // The origin counter restarts only when training is started again after a first run, so the
-    // lock time of a first run is counted from reset. Time-outs never use it, because a host may
-    // start long after reset.
+    // Every start clears both. The shared time-out of steps 2 and 3 restarts with a
+    // re-acquisition.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             origin_words <= '0;
-        end else if (start && train_step != STEP_IDLE) begin
+        end else if (start) begin
             origin_words <= '0;
         end else if (origin_words != 13'h1fff) begin
             origin_words <= origin_words + 13'd1;
@@ -78,7 +82,7 @@ module train_seq (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_words <= '0;
-        end else if (start) begin
+        end else if (start || reacquire) begin
             start_words <= '0;
         end else if (start_words != 13'h1fff) begin
             start_words <= start_words + 13'd1;
@@ -88,14 +92,16 @@ module train_seq (
     // STEPS
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            train_step  <= STEP_IDLE;
-            step_status <= '0;
-            step_words  <= '0;
-            cal_start   <= 1'b0;
-            prbs_clear  <= 1'b0;
-            locked      <= 1'b0;
-            prbs_ok     <= 1'b0;
-            lock_words  <= '0;
+            train_step     <= STEP_IDLE;
+            step_status    <= '0;
+            step_words     <= '0;
+            cal_start      <= 1'b0;
+            prbs_clear     <= 1'b0;
+            locked         <= 1'b0;
+            prbs_ok        <= 1'b0;
+            lock_words     <= '0;
+            reacquiring    <= 1'b0;
+            reacquisitions <= '0;
         end else begin
             cal_start  <= 1'b0;
             prbs_clear <= 1'b0;
@@ -104,13 +110,28 @@ module train_seq (
             end
 
             if (start) begin
-                train_step  <= STEP_OFFSET;
-                step_status <= {NOT_RUN, NOT_RUN, NOT_RUN, RUNNING};
-                step_words  <= '0;
-                cal_start   <= 1'b1;
-                locked      <= 1'b0;
-                prbs_ok     <= 1'b0;
-                lock_words  <= '0;
+                train_step     <= STEP_OFFSET;
+                step_status    <= {NOT_RUN, NOT_RUN, NOT_RUN, RUNNING};
+                step_words     <= '0;
+                cal_start      <= 1'b1;
+                locked         <= 1'b0;
+                prbs_ok        <= 1'b0;
+                lock_words     <= '0;
+                reacquiring    <= 1'b0;
+                reacquisitions <= '0;
+            end else if (reacquire) begin
+                // RE-ACQUISITION
+                // Trims and the CTLE code stay, and dlev and the phase go on from where they
+                // stand. The PRBS check has passed, so lock leads straight back to mission mode.
+                train_step       <= STEP_THRESHOLD;
+                step_status[3:2] <= RUNNING;
+                step_status[5:4] <= NOT_RUN;
+                step_words       <= '0;
+                locked           <= 1'b0;
+                reacquiring      <= 1'b1;
+                if (reacquisitions != 8'hff) begin
+                    reacquisitions <= reacquisitions + 8'd1;
+                end
             end else begin
                 case (train_step)
                     STEP_OFFSET: begin
@@ -143,7 +164,11 @@ module train_seq (
                     end
 
                     STEP_LOCK: begin
-                        if (lock_seen) begin
+                        if (lock_seen && reacquiring) begin
+                            train_step       <= STEP_MISSION;
+                            step_status[5:4] <= PASSED;
+                            locked           <= 1'b1;
+                        end else if (lock_seen) begin
                             train_step       <= STEP_PRBS;
                             step_status[5:4] <= PASSED;
                             step_status[7:6] <= RUNNING;

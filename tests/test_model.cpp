@@ -369,6 +369,84 @@ TEST(model, gain_ramp_reaches_its_end_and_holds) {
     ASSERT_NEAR(ramped_gain(settings, 4 * 2500), 1.0375, 1e-12) << "rising ramp";
 }
 
+TEST(model, outage_holds_the_gain_at_zero_for_its_length) {
+    TrainingSettings settings;
+    settings.gain_ramp_words = 0;
+    settings.mission_gain = 1.0;
+    settings.outage_from_words = 500;
+    settings.outage_words = 2000;
+    ASSERT_NEAR(ramped_gain(settings, 4 * 500 - 1), 1.0, 1e-12) << "before the outage";
+    ASSERT_NEAR(ramped_gain(settings, 4 * 500), 0.0, 1e-12) << "first cycle of the outage";
+    ASSERT_NEAR(ramped_gain(settings, 4 * 2500 - 1), 0.0, 1e-12) << "last cycle of the outage";
+    ASSERT_NEAR(ramped_gain(settings, 4 * 2500), 1.0, 1e-12) << "signal back";
+}
+
+// LOCK_NONZERO as a lock window leaves it: count in [10:0], window count in [13:11], starved in 14.
+class WindowRegister : public Logic {
+public:
+    LogicOutputs reset(int) override { return LogicOutputs{}; }
+    LogicOutputs cycle(const LogicInputs&) override { return LogicOutputs{}; }
+    uint16_t read(int address) override { return address == reg::lock_nonzero ? value : 0; }
+    void window(int count, bool starved = false) {
+        sequence = (sequence + 1) & 7;
+        value = (uint16_t)((starved ? 1 << 14 : 0) | (sequence << 11) | count);
+    }
+    uint16_t value = 0;
+    int sequence = 0;
+};
+
+VoteWindows windows_of(const std::vector<int>& counts) {
+    WindowRegister logic;
+    VoteWindows windows;
+    windows.word(logic, true);
+    for (int count : counts) {
+        logic.window(count, count < 16);
+        for (int word = 0; word < 32; ++word) windows.word(logic, true);
+    }
+    return windows;
+}
+
+TEST(model, vote_windows_least_and_percentile_in_both_orders) {
+    std::vector<int> counts;
+    for (int i = 0; i < 200; ++i) counts.push_back(100 + i);
+    counts[17] = 9;
+    counts[150] = 40;
+    VoteWindows rising = windows_of(counts);
+    std::vector<int> reversed(counts.rbegin(), counts.rend());
+    VoteWindows falling = windows_of(reversed);
+    for (const VoteWindows* windows : {&rising, &falling}) {
+        ASSERT_TRUE(windows->windows() == 200) << "one count a window, got " << windows->windows();
+        ASSERT_TRUE(windows->least() == 9) << "least, got " << windows->least();
+        ASSERT_TRUE(windows->percentile(1.0) == 40) << "2nd of 200 is the 1st percentile, got " << windows->percentile(1.0);
+        ASSERT_TRUE(windows->starved() == 1) << "one starved window";
+    }
+}
+
+TEST(model, vote_windows_count_only_while_locked) {
+    WindowRegister logic;
+    VoteWindows windows;
+    logic.window(5);
+    windows.word(logic, false);
+    logic.window(6);
+    windows.word(logic, false);
+    windows.word(logic, true);
+    logic.window(70);
+    windows.word(logic, true);
+    ASSERT_TRUE(windows.windows() == 1 && windows.least() == 70) << "the window ended before lock is left out";
+}
+
+TEST(model, vote_windows_missed_or_empty_fail) {
+    WindowRegister logic;
+    VoteWindows windows;
+    windows.word(logic, true);
+    logic.window(50);
+    logic.window(60);
+    ASSERT_THROW(windows.word(logic, true), std::runtime_error) << "two windows between reads";
+    VoteWindows none;
+    ASSERT_THROW(none.least(), std::runtime_error) << "no window";
+    ASSERT_THROW(none.percentile(1.0), std::runtime_error) << "no window";
+}
+
 TEST(model, sweep_picks_best_code_in_both_orders) {
     Params params = small_params();
     params.response[2].mv = {0, 5, 30, 5, 0};

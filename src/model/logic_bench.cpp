@@ -112,6 +112,7 @@ void report_run(const TrainingResult& result) {
 int main(int argc, char** argv) {
     try {
         std::string path = argc > 1 ? argv[1] : "tests/cases/tt.params";
+        std::vector<std::string> chosen(argv + std::min(argc, 2), argv + argc);  // every case when none is named
         const Params typical = read_params(path);
         int ctle = channel_sweep(typical).best;
         std::printf("parameters %s, ctle_code %d from the channel sweep\n", path.c_str(), ctle);
@@ -274,10 +275,17 @@ int main(int argc, char** argv) {
             TrainingResult result = train(typical, *logic, settings, prbs31_levels());
             report_run(result);
             long from_start = result.lock_words - settings.start_words;
+            long run_from_start = result.words - settings.start_words;
             int status = logic->read(reg::status);
-            std::printf("  lock %ld words after the start, status %04x\n", from_start, status);
+            int lock_register = logic->read(reg::lock_words) & 0x1fff;
+            int count_register = logic->read(reg::word_count) & 0x1fff;
+            std::printf("  lock %ld words after the start, LOCK_WORDS %d; run ends %ld words after the start, WORD_COUNT %d; "
+                        "status %04x\n",
+                        from_start, lock_register, run_from_start, count_register, status);
             findings.require(!result.cal_fail && !result.train_fail, "no calibration or training failure");
             findings.require(result.locked && from_start <= lock_limit_words, "lock within 4000 words of the start");
+            findings.require(std::labs(lock_register - from_start) <= 4, "LOCK_WORDS counts from the start");
+            findings.require(std::labs(count_register - run_from_start) <= 4, "WORD_COUNT counts from the start");
             findings.require(result.checked_bits >= check_bits && result.errors == 0, "no PRBS31 error after lock");
             return findings.failed;
         }});
@@ -308,8 +316,32 @@ int main(int argc, char** argv) {
         cases.push_back({"mission_gain_drift_to_0p85", [&] { return gain_drift(0.85, 310); }});
         cases.push_back({"mission_gain_drift_to_1p15", [&] { return gain_drift(1.15, 320); }});
 
+        // GAIN STEP IN MISSION MODE
+        // The front-end gain steps to 1.3 at the freeze, so the ones rise past the trained dlev
+        // at once. A dlev frozen there loses lock, where the ramp to 1.15 gave it none.
+        cases.push_back({"mission_gain_step_to_1p30", [&] {
+            Findings findings;
+            TrainingSettings settings = base_settings(typical, ctle);
+            with_jitter(settings, -200, 1.7, 325);
+            settings.check_in_mission = true;
+            settings.check_bits = check_bits;
+            settings.mission_gain = 1.3;
+            settings.gain_ramp_words = 0;
+            auto logic = verilated_logic();
+            TrainingResult result = train(typical, *logic, settings, prbs31_levels());
+            report_run(result);
+            uint16_t loss = logic->read(reg::lock_loss);
+            std::printf("  dlev %d to %d in mission mode, lock loss register %04x\n", result.dlev_low, result.dlev_high, loss);
+            findings.require(result.mission_entered, "mission mode entered");
+            findings.require(result.checked_bits >= check_bits && result.errors == 0, "no PRBS31 error in mission mode");
+            findings.require(result.locked_at_end && result.mission_mode && loss == 0, "lock held, no loss of lock or re-acquisition");
+            findings.require(result.codes_held, "trims, fe_trim and ctle_code held");
+            return findings.failed;
+        }});
+
         // LOSS OF LOCK
-        // Error decisions held at 0 from the freeze leave the detector without votes.
+        // Error decisions held at 0 from the freeze leave the detector without votes. The lane
+        // leaves mission mode to re-acquire, which cannot succeed while the detector stays blind.
         cases.push_back({"mission_blind_detector_flags_loss_of_lock", [&] {
             Findings findings;
             TrainingSettings settings = base_settings(typical, ctle);
@@ -321,8 +353,112 @@ int main(int argc, char** argv) {
             report_run(result);
             uint16_t loss = logic->read(reg::lock_loss);
             std::printf("  lock loss register %04x\n", loss);
-            findings.require(result.mission_mode, "mission mode entered");
+            findings.require(result.mission_entered, "mission mode entered");
             findings.require(result.lock_lost && (loss & 1), "loss of lock flagged with vote starvation");
+            findings.require(((loss >> 4) & 0xff) >= 1 && !result.locked_at_end, "re-acquisition under way, lock not reported");
+            findings.require(result.codes_held, "trims, fe_trim and ctle_code held");
+            return findings.failed;
+        }});
+
+        // LOSS OF SIGNAL IN MISSION MODE
+        // The front-end gain drops to 0 for 2,000 words from 500 words after the freeze. The
+        // loss must be flagged during the outage, the lane must re-acquire from the codes it
+        // holds, and PRBS31 is checked once it is back in mission mode.
+        auto outage = [&](double ppm, uint64_t seed) {
+            Findings findings;
+            constexpr long from_words = 500, outage_words = 2000;
+            TrainingSettings settings = base_settings(typical, ctle);
+            with_jitter(settings, ppm, 0.9, seed);
+            settings.gain_ramp_words = 0;
+            settings.outage_from_words = from_words;
+            settings.outage_words = outage_words;
+            settings.mission_words = from_words + outage_words + lock_limit_words + check_bits / 32 + 2 * settings.settle_words;
+            long freeze = -1, left = -1, back = -1;
+            bool flagged_in_outage = false;
+            PrbsChecker checker(31, 28);
+            auto logic = verilated_logic();
+            Logic* handle = logic.get();
+            TrainingResult result = train(typical, *logic, settings, prbs31_levels(), [&](Lane& lane, const CycleRecord& record) {
+                long cycle = lane.cycles();
+                if (freeze < 0) {
+                    if (record.outputs.mission_mode) freeze = cycle;
+                    return;
+                }
+                long outage_end = freeze + 4 * (from_words + outage_words);
+                if (left < 0 && !record.outputs.mission_mode) left = cycle;
+                if (cycle == outage_end) flagged_in_outage = (handle->read(reg::lock_loss) >> 15) & 1;
+                if (back < 0 && cycle >= outage_end && left >= 0 && record.outputs.mission_mode) back = cycle;
+                if (back >= 0 && cycle >= back + 4 * settings.settle_words && checker.bits() < check_bits)
+                    for (int bit = 0; bit < 8; ++bit) checker.feed((record.data >> bit) & 1);
+            });
+            report_run(result);
+            uint16_t loss = logic->read(reg::lock_loss);
+            std::string label = std::to_string((int)ppm) + " ppm";
+            std::printf("  %s: mission left %ld words after the freeze, back %ld words after the outage, lock loss register "
+                        "%04x, dlev %d to %d, %ld errors in %ld bits after the return\n",
+                        label.c_str(), left < 0 ? -1 : (left - freeze) / 4, back < 0 ? -1 : (back - freeze) / 4 - from_words - outage_words,
+                        loss, result.dlev_low, result.dlev_high, checker.errors(), checker.bits());
+            findings.require(result.mission_entered, label + ": mission mode entered");
+            findings.require(left >= freeze + 4 * from_words && left < freeze + 4 * (from_words + outage_words),
+                             label + ": mission mode left during the outage");
+            findings.require(flagged_in_outage, label + ": LOCK_LOSS raised during the outage");
+            findings.require(((loss >> 4) & 0xff) >= 1, label + ": re-acquisition counted");
+            findings.require(result.mission_mode && result.locked_at_end, label + ": back in mission mode with lock");
+            findings.require(result.codes_held, label + ": trims, fe_trim and ctle_code held");
+            findings.require(checker.bits() >= check_bits && checker.errors() == 0, label + ": no PRBS31 error after the return");
+            return findings.failed;
+        };
+        cases.push_back({"mission_outage_2000_words_reacquires_plus_200ppm", [&] { return outage(+200, 350); }});
+        cases.push_back({"mission_outage_2000_words_reacquires_minus_200ppm", [&] { return outage(-200, 351); }});
+
+        // FAILED PRBS STEP
+        // Error decisions held at 0 from lock blind the detector in the PRBS step, the phase
+        // coasts off the eye, and the step times out. The loss-of-lock flag must outlast it.
+        cases.push_back({"prbs_timeout_keeps_loss_of_lock", [&] {
+            Findings findings;
+            TrainingSettings settings = base_settings(typical, ctle);
+            with_jitter(settings, +200, 2.1, 360);
+            settings.mission_words = 1;
+            auto logic = verilated_logic();
+            TrainingResult result = train(typical, *logic, settings, prbs31_levels(), [&](Lane& lane, const CycleRecord& record) {
+                if (record.outputs.locked) lane.blind_errors(true);
+            });
+            for (int cycle = 0; cycle < 4 * 64; ++cycle) logic->cycle(LogicInputs{});
+            report_run(result);
+            int status = logic->read(reg::status);
+            uint16_t loss = logic->read(reg::lock_loss);
+            std::printf("  status %04x, lock loss register %04x\n", status, loss);
+            findings.require(result.locked, "lock before the detector is blinded");
+            findings.require(((status >> 6) & 3) == 3 && ((status >> 15) & 1), "the PRBS step times out");
+            findings.require(((loss >> 15) & 1) && (loss & 1), "LOCK_LOSS still reads starvation");
+            return findings.failed;
+        }});
+
+        // VOTE FLOOR AGAINST THE WINDOWS OF A TRUE LOCK
+        // Acquisition and the starvation check share the floor, so it must stand below the
+        // windows of a true lock, of which up to one in 200 falls under 16 on these tables.
+        cases.push_back({"lock_windows_clear_vote_floor", [&] {
+            Findings findings;
+            VoteWindows windows;
+            for (double ppm : {+200.0, -200.0}) {
+                TrainingSettings settings = base_settings(typical, ctle);
+                with_jitter(settings, ppm, 1.3, ppm > 0 ? 370 : 371);
+                settings.mission_words = 3000;
+                VoteWindows run;
+                auto logic = verilated_logic();
+                Logic* handle = logic.get();
+                TrainingResult result = train(typical, *logic, settings, prbs31_levels(), [&](Lane& lane, const CycleRecord& record) {
+                    if (lane.cycles() % 4 == 0) run.word(*handle, record.outputs.locked);
+                });
+                report_run(result);
+                findings.require(result.mission_mode && result.locked_at_end, std::to_string((int)ppm) + " ppm: lock held in mission mode");
+                windows.merge(run);
+            }
+            if (windows.windows() > 0)
+                std::printf("  %ld windows after lock, %ld starved, least %d votes, 1st percentile %d\n", windows.windows(),
+                            windows.starved(), windows.least(), windows.percentile(1.0));
+            findings.require(windows.windows() >= 200, "windows after lock counted");
+            findings.require(windows.starved() * 50 <= windows.windows(), "at most 2% of the windows after lock starved");
             return findings.failed;
         }});
 
@@ -546,6 +682,15 @@ int main(int argc, char** argv) {
         }});
 
         // RUN
+        if (!chosen.empty()) {
+            std::vector<Case> named;
+            for (const auto& name : chosen) {
+                auto found = std::find_if(cases.begin(), cases.end(), [&](const Case& c) { return c.name == name; });
+                if (found == cases.end()) throw std::runtime_error("no case named " + name);
+                named.push_back(*found);
+            }
+            cases = named;
+        }
         std::vector<std::string> failed_cases, listed_misses;
         for (const auto& c : cases) {
             std::printf("case %s\n", c.name.c_str());

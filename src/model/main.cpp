@@ -52,6 +52,8 @@ int bench(const std::string& path) {
     Codes trained;
     long violations = 0;
     long outside_mission = 0;
+    VoteWindows windows;          // lock windows after lock, every run
+    int dlev_above_zero = 99;     // least adapted dlev after lock, in codes above the error path's zero
     int index = 0;
     for (int offset = 0; offset < 2; ++offset) {
         double ppm = offsets_ppm[offset];
@@ -73,7 +75,17 @@ int bench(const std::string& path) {
             settings.check_in_mission = true;
 
             auto logic = verilated_logic();
-            TrainingResult result = train(params, *logic, settings, prbs31_levels());
+            Logic* handle = logic.get();
+            VoteWindows run;
+            int zero = -1;
+            TrainingResult result = train(params, *logic, settings, prbs31_levels(), [&](Lane& lane, const CycleRecord& record) {
+                if (lane.cycles() % 4 != 0) return;
+                run.word(*handle, record.outputs.locked);
+                if (!record.outputs.locked) return;
+                if (zero < 0) zero = handle->read(reg::dlev_found) & 63;
+                dlev_above_zero = std::min(dlev_above_zero, record.outputs.codes.dlev - zero);
+            });
+            windows.merge(run);
             tally.add(result);
             for (int latch : {even_data, odd_data}) records[offset][latch].merge(result.phase_records[latch]);
             if (!result.mission_mode) ++outside_mission;
@@ -130,6 +142,18 @@ int bench(const std::string& path) {
     std::printf("drift_errors = %ld\n", drift.errors);
     std::printf("drift_bits = %ld\n", drift.fewest_bits);
     std::printf("drift_lock_lost = %ld\n", drift.lock_lost);
+
+    // VOTE WINDOWS
+    // The lock window's vote floor must stand below the least of these at every corner.
+    if (windows.windows() > 0) {
+        std::printf("vote_windows = %ld\n", windows.windows());
+        std::printf("vote_window_least = %d\n", windows.least());
+        std::printf("vote_window_p1 = %d\n", windows.percentile(1.0));
+        std::printf("vote_windows_starved = %ld\n", windows.starved());
+        std::printf("dlev_above_zero_least = %d\n", dlev_above_zero);
+    } else {
+        std::printf("vote windows: no window after lock in any run\n");
+    }
 
     // MARGIN
     // Each data latch slices at its own threshold less the front-end trim of the first run. With

@@ -1,6 +1,7 @@
 #include "model/runs.h"
 
 #include <algorithm>
+#include <cmath>
 #include <memory>
 #include <stdexcept>
 
@@ -107,6 +108,7 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
         limit = lane.cycles() + 4 * 64;
         while (!lane.outputs().mission_mode && lane.cycles() < limit) step(LogicInputs{});
         if (lane.outputs().mission_mode) {
+            result.mission_entered = true;
             Codes trained = lane.codes();
             result.dlev_low = result.dlev_high = trained.dlev;
             if (settings.blind_in_mission) lane.blind_errors(true);
@@ -141,9 +143,44 @@ TrainingResult train(const Params& params, Logic& logic, const TrainingSettings&
 }
 
 double ramped_gain(const TrainingSettings& settings, long mission_cycles) {
+    long outage = mission_cycles - 4 * settings.outage_from_words;
+    if (settings.outage_words > 0 && outage >= 0 && outage < 4 * settings.outage_words) return 0.0;
     if (settings.gain_ramp_words <= 0) return settings.mission_gain;
     double done = std::min(1.0, mission_cycles / (4.0 * settings.gain_ramp_words));
     return 1.0 + (settings.mission_gain - 1.0) * done;
+}
+
+void VoteWindows::word(Logic& logic, bool locked) {
+    if (!locked) {
+        sequence_ = -1;
+        return;
+    }
+    uint16_t value = logic.read(reg::lock_nonzero);
+    int sequence = (value >> 11) & 7;
+    if (sequence_ >= 0 && sequence != sequence_) {
+        if (sequence != ((sequence_ + 1) & 7)) throw std::runtime_error("vote windows: a window ended unread");
+        counts_.push_back(value & 0x7ff);
+        if ((value >> 14) & 1) ++starved_;
+    }
+    sequence_ = sequence;
+}
+
+int VoteWindows::least() const {
+    if (counts_.empty()) throw std::runtime_error("vote windows: no window after lock");
+    return *std::min_element(counts_.begin(), counts_.end());
+}
+
+int VoteWindows::percentile(double percent) const {
+    if (counts_.empty()) throw std::runtime_error("vote windows: no window after lock");
+    std::vector<int> sorted = counts_;
+    std::sort(sorted.begin(), sorted.end());
+    long rank = (long)std::ceil(percent / 100.0 * sorted.size());
+    return sorted[std::max(rank, 1L) - 1];
+}
+
+void VoteWindows::merge(const VoteWindows& other) {
+    counts_.insert(counts_.end(), other.counts_.begin(), other.counts_.end());
+    starved_ += other.starved_;
 }
 
 void DriftTally::add(const TrainingResult& result) {

@@ -20,10 +20,13 @@ constexpr int cal_result = 0x06;  // latches that raised cal_fail, de, do, ee, e
 constexpr int error_count = 0x07;
 constexpr int pi_code = 0x0e;  // loads the interpolator code while training is stopped
 constexpr int integral = 0x0f;
+constexpr int lock_words = 0x10;  // words from the start to lock
+constexpr int word_count = 0x11;  // words from the start
+constexpr int lock_nonzero = 0x13;  // last window's nonzero votes in [10:0], its window count in [13:11], starved in bit 14, passed in bit 15
 constexpr int dlev_found = 0x18;  // error path's zero found by offset calibration
 constexpr int zero_split = 0x19;  // the zero on the even error latch in [5:0], the odd in [13:8]
 constexpr int lock_probe = 0x1a;  // ones outside the probe levels in the last lock probe in [8:0], passed in bit 15
-constexpr int lock_loss = 0x1b;   // loss of lock since it was declared in bit 15, starvation in bit 0, clamp in bit 1
+constexpr int lock_loss = 0x1b;   // loss of lock since the start in bit 15, starvation in bit 0, clamp in bit 1, re-acquisitions in [11:4]
 constexpr uint16_t start = 1u << 0;
 constexpr uint16_t prbs31 = 1u << 1;
 constexpr uint16_t mission = 1u << 2;
@@ -52,6 +55,8 @@ struct TrainingSettings {
     bool check_in_mission = false;  // the model's PRBS check runs in mission mode, after the freeze
     double mission_gain = 1.0;   // front-end gain reached in mission mode, against the trained gain
     long gain_ramp_words = 10000;  // words from the freeze over which the gain ramps, then held
+    long outage_from_words = 0;  // words from the freeze to a loss of signal (front-end gain 0)
+    long outage_words = 0;       // its length, 0 for none
     bool blind_in_mission = false;  // error decisions held at 0 from the freeze
     bool calibration_only = false;  // stop when offset calibration is over, codes in codes_at_end
 };
@@ -62,7 +67,8 @@ struct TrainingResult {
     bool cal_fail = false;
     bool train_fail = false;
     bool prbs_ok = false;
-    bool mission_mode = false;
+    bool mission_mode = false;   // at the end of the run
+    bool mission_entered = false;
     int last_step = 0;
     long checked_bits = 0;
     long errors = 0;
@@ -115,7 +121,26 @@ struct DriftTally {
     void add(const TrainingResult& result);
 };
 
-// Front-end gain after mission_cycles clk_2g cycles of mission mode.
+// VOTE WINDOWS AFTER LOCK
+// Nonzero-vote counts of the lock windows that end while lock is reported, read from
+// LOCK_NONZERO once a word. A window count that moves by more than one between two reads means
+// a window was missed, and that throws.
+class VoteWindows {
+public:
+    void word(Logic& logic, bool locked);
+    long windows() const { return (long)counts_.size(); }
+    long starved() const { return starved_; }  // windows that counted toward starvation
+    int least() const;                         // throws when no window was seen
+    int percentile(double percent) const;      // nearest rank, throws when no window was seen
+    void merge(const VoteWindows& other);
+
+private:
+    std::vector<int> counts_;
+    long starved_ = 0;
+    int sequence_ = -1;
+};
+
+// Front-end gain after mission_cycles clk_2g cycles from the freeze, 0 in an outage.
 double ramped_gain(const TrainingSettings& settings, long mission_cycles);
 
 }
