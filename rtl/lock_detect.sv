@@ -42,9 +42,9 @@ module lock_detect #(
     localparam logic signed [INTEGRAL_BITS-1:0] INTEGRAL_MAX = {1'b0, {(INTEGRAL_BITS - 1){1'b1}}};
     localparam logic signed [INTEGRAL_BITS-1:0] INTEGRAL_MIN = {1'b1, {(INTEGRAL_BITS - 1){1'b0}}};
 
-    // Nonzero votes a 32-word window needs. A true lock at the least eye gives well over this,
-    // while a blind detector gives under one.
-    localparam logic [10:0] VOTE_FLOOR = 11'd16;
+    // Nonzero votes a 32-word window needs. It stands under the least window of a true lock at
+    // every corner of the model bench (5 at ff_cold), and a detector that cannot vote gives 0.
+    localparam logic [10:0] VOTE_FLOOR = 11'd3;
 
     // A window also starves when the adapted dlev lies within this many codes of the error
     // path's zero. With no signal the ones are noise, which gives plenty of random votes, and the
@@ -246,8 +246,8 @@ module lock_detect #(
     end
 
     // LOSS OF LOCK
-    // A true lock leaves up to one window in 200 under the floor, so starvation takes
-    // STARVE_WINDOWS starved windows in a row. watch_enable gates the setting only. Both causes
+    // A single starved window is no proof, so starvation takes STARVE_WINDOWS starved windows
+    // in a row. watch_enable gates the setting only. Both causes
     // are held until training starts again, so a failed step keeps them for the host.
     localparam logic [1:0] STARVE_WINDOWS = 2'd3;  // starved windows before the last one
 

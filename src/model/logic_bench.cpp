@@ -436,7 +436,7 @@ int main(int argc, char** argv) {
 
         // VOTE FLOOR AGAINST THE WINDOWS OF A TRUE LOCK
         // Acquisition and the starvation check share the floor, so it must stand below the
-        // windows of a true lock, of which up to one in 200 falls under 16 on these tables.
+        // windows of a true lock. A floor of 64 counts about a fifth of them here.
         cases.push_back({"lock_windows_clear_vote_floor", [&] {
             Findings findings;
             VoteWindows windows;
