@@ -397,3 +397,80 @@ path).
        data and err bit at every corner, and the flow's SDC takes the worst as input delays.
      - lane_load at every corner; the flow bench's slack rows.
      - Yes: lane_load bench (clk_to_data_min_ps, clk_to_data_max_ps) and flow bench
+
+Review of the repaired logic and the flow
+-----------------------------------------
+
+The tree after the logic repairs, the flow and the latch attempts was read again, the training
+logic with its bench and the flow with its constraints. The logic cases were worked on runs of
+the Verilated logic, on the repaired RTL and on the RTL before the repairs. DR27 to DR31 concern
+the training logic. Their runs are in doc/failures.md (Loss-of-lock repairs of the logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Test exists
+   * - DR27
+     - Two repairs have no failing case. On the RTL with dlev frozen in mission mode,
+       mission_gain_drift_to_1p15 passes, and with the vote floor back at 64 every lock case
+       passes and only the two drift cases fail, through the starvation check.
+     - DR17's rise half and DR18 can come back unseen
+     - A case that counts the windows after lock at tt against the floor that acquisition
+       uses, and a case that steps the front-end gain to 1.3 at the freeze.
+     - Both cases fail on a copy of the tree with the floor at 64 or with dlev frozen in
+       mission mode, applied as a patch by a test.
+     - Yes: logic bench (lock_windows_clear_vote_floor, mission_gain_step_to_1p30) and
+       tests/logic_faults_test.sh in ``make check`` with tests/faults/vote_floor_64.patch
+       (54 of 250 windows starved) and tests/faults/dlev_frozen_in_mission.patch (LOCK_LOSS
+       raised)
+   * - DR28
+     - With the front-end gain at 0 for 2,000 words in mission mode, dlev walks to the error
+       path's zero, noise gives plenty of random votes, LOCK_LOSS reads 0 with lock still
+       reported, and nothing re-acquires.
+     - Lock reported on a dead input; a real loss needs the host to restart
+     - A window also starves when the adapted dlev lies within 2 codes of the error path's
+       zero. A loss in mission mode returns to step 2 with the trims and CTLE code held, dlev
+       and the phase go on from where they stand, lock leads back to mission mode, and
+       LOCK_LOSS[11:4] counts the re-acquisitions.
+     - A logic-bench case with the gain at 0 for 2,000 words in mission mode at +200 and
+       -200 ppm, which must flag the loss during the outage, re-acquire and end with PRBS31
+       error-free.
+     - Yes: logic bench (mission_outage_2000_words_reacquires_plus_200ppm and
+       _minus_200ppm). Both failed on the RTL of commit 4a36a92 with LOCK_LOSS at 0000
+   * - DR29
+     - After lock, a blinded detector in the PRBS step raises LOCK_LOSS, the step times out,
+       and the flag reads 0 two words later, because it was cleared whenever watch_enable
+       fell.
+     - The host loses the cause of a failed training
+     - LOCK_LOSS is cleared by a start alone; watch_enable only gates its setting.
+     - A logic-bench case that reads LOCK_LOSS after the PRBS step has timed out.
+     - Yes: logic bench (prbs_timeout_keeps_loss_of_lock). It read 0000 on the RTL of commit
+       4a36a92 and reads 8001 now
+   * - DR30
+     - A first start long after reset leaves LOCK_WORDS and WORD_COUNT counting from reset,
+       so a start 9,000 words late reads 8191 for both.
+     - A host that starts late reads a meaningless lock time
+     - Every start clears the lock-time counter. The benches start at reset, so cdr_lock is
+       unchanged.
+     - The late-start case checks LOCK_WORDS and WORD_COUNT against the words counted from
+       its start.
+     - Yes: logic bench (start_5000_words_after_reset_locks). LOCK_WORDS read 6162 against
+       1165 on the RTL of commit 4a36a92 and reads 1161 now. cdr_lock read 1287 to 1642
+       words at the four corners before and after (model bench)
+   * - DR31
+     - The floor of 16 was derived at the least eye, but a large clean eye whose ones bunch at
+       a few levels gives fewer votes, and the model bench's windows after lock fell under 16
+       at every corner, down to 5 at ff_cold.
+     - A false starvation or a lost lock on a clean channel
+     - The model bench prints the least and 1st-percentile vote counts of the windows after
+       lock, and the floor is set below the least of every corner, at 3, with the derivation
+       corrected (doc/logic.md, Vote floor).
+     - The model bench at every corner (vote_window_least, vote_window_p1).
+     - Yes: model bench, commit f2224f8, at tt, ss_hot, ss_cold and ff_cold (model on block
+       parameters from the schematic)

@@ -37,6 +37,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Interpolator INL, monotonic, divider slips | 1.8 to 4.4 degrees, yes, 0 | at most 15 degrees, yes, 0 | pi bench (schematic) |
 | Latch pair density | 0.363 to 0.635 of J_pfT | 0.35 to 0.65 | op bench (schematic) |
 | Logic bench, reset test | 0 failures in 18 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
+| Re-acquisition after the front-end gain falls to 0 for 2,000 words in mission mode | LOCK_LOSS raised during the outage, mission mode again 474 and 410 words after the signal returns at +200 and -200 ppm, 0 PRBS31 errors in 100,003 bits after each | none in the specification | logic bench, commit f2224f8, cases mission_outage_2000_words_reacquires_plus_200ppm and _minus_200ppm (RTL on the synthetic tests/cases/tt.params) |
 | Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
 | CPU of the sign-off's bench runs, fault reruns included | 246.2 CPU minutes (not met) | at most 190 | .ci/run's CPU table, clean-clone run of commit 8af8342 (doc/datasheet.md, Sign-off run) |
 | Logic through the stock OpenROAD flow, slow and fast corners | 0 violations, 5% derate; setup slack 0.0371 ns (slow) and 0.1183 ns (fast), hold slack 0.0599 ns (slow) and 0.0197 ns (fast); 7822 cells, 1058 um2 | 0, at least 5%, at least 0 | flow bench (the flow's routed layout of the logic, doc/flow.md) |

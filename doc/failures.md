@@ -293,6 +293,17 @@ Each case below was added to the logic bench and run on the RTL of commit bb2147
 - **Error path's zero beyond the dlev DAC raised no cal_fail.** On tests/cases/tt_error_zero_high.params both zero searches ended at code 63 with the error latches still deciding 1, the error-latch trims absorbed the rest, and training ended in the lock step's time-out with cal_fail low. The search bound check now covers fe_trim and the dlev searches, and the case raises cal_fail with both error latches flagged.
 - **Crossed-corner script stopped on the project's own rows.** The first run of `CORNERS=ff_hot_low tools/crossed_corners.sh build/crossed lane` stopped before any bench with "there is no corner tt", because the script copied the cosim rows of signoff/lane.toml, whose corner list names tt, into a configuration that holds only the crossed corners. The script now leaves the configuration's own rows out, as it leaves out the faults, and takes only the locked rows of the benches it runs.
 
+## Loss-of-lock repairs of the logic
+
+Each new case below was run once on the RTL of commit 4a36a92, before the repairs, with this tree's logic bench built against it (`build/bin/logic_bench tests/cases/tt.params CASE`, model), and then on the repaired RTL of commit b33689e, where all pass.
+
+- **A 2,000-word outage in mission mode went unflagged (DR28, mended).** mission_outage_2000_words_reacquires_plus_200ppm and its -200 ppm twin failed: LOCK_LOSS read 0000 at the end of the outage, dlev walked from 51 to 32, the error path's zero, and the lane stayed in step 5 with lock reported and nothing re-trained. A window now also counts as starved when the adapted dlev lies within 2 codes of the zero, and a loss in mission mode returns to step 2 with the trims and CTLE code held. Both cases then left mission mode 634 words after the freeze, during the outage, and were back 474 and 410 words after the signal returned, with 0 PRBS31 errors in 100,003 bits.
+- **A failed PRBS step wiped LOCK_LOSS (DR29, mended).** prbs_timeout_keeps_loss_of_lock failed: the PRBS step timed out (STATUS 97ea) and LOCK_LOSS then read 0000, because the flags were cleared whenever watch_enable fell. They are now cleared by a start alone, and the case reads 8001.
+- **LOCK_WORDS of a late start counted from reset (DR30, mended).** start_5000_words_after_reset_locks, now checking the registers, failed: LOCK_WORDS read 6162 against lock 1165 words after the start, and WORD_COUNT read 8191 against 4356. Every start now clears the counter, and the case reads 1161 and 4354.
+- **The blinded-detector case met the re-acquisition.** mission_blind_detector_flags_loss_of_lock checked mission mode at the end of the run, which the repaired lane leaves when it loses lock. It now checks that mission mode was entered, that the starvation bit and a re-acquisition are counted, and that lock is no longer reported. On the RTL before the repairs it fails the re-acquisition check (LOCK_LOSS 8001, step 5).
+- **The floor of 64 and the frozen dlev had no failing case (DR27).** On the repaired RTL with tests/faults/vote_floor_64.patch applied, lock_windows_clear_vote_floor counted 54 of 250 windows after lock as starved against 0 of 250 at the floor of 16, and fails on its 2% bound. The ramp to 1.15 keeps enough ones straddling a frozen dlev, so a step was tried instead. With tests/faults/dlev_frozen_in_mission.patch, steps to 1.2, 1.3, 1.5, 1.7 and 2.0 at the freeze (-200 ppm with the jitter) all raised LOCK_LOSS with a re-acquisition, where the tracking dlev moved from 51 to 54, 56, 59, 61 and 63 with no loss. The case steps to 1.3. Both cases run on patched copies in `make check`.
+- **The vote floor of 16 stood above windows of a true lock at every corner (DR31, mended).** With the floor at 16, the model bench of commit b33689e counted the nonzero votes of the 129,280 windows after lock at each corner (model on block parameters from the schematic). The least window held 11 votes at tt, 12 at ss_hot, 10 at ss_cold and 5 at ff_cold, and 11, 2, 36 and 39 windows fell under 16, although the 1st percentile was 62, 76, 54 and 46. No run lost lock, because starvation takes four windows in a row. The floor is now 3, under the least of every corner, and the model bench of commit f2224f8 gave the figures in doc/logic.md (Vote floor).
+
 ## Logic flow
 
 - **Word clock left without a tree.** The first full run buffered every port, and the buffer on the clk_word output sat on the word clock's own net, so the tree builder skipped clk_word (CTS-0105) and left its 665 sinks on one BUFx4. The repair after the tree stood at -1549 ps of setup when it was stopped. Outputs are no longer buffered (BUFFER_PORTS_ARGS = -inputs), and both trees are built.

@@ -83,10 +83,12 @@ Addresses not listed read as zero. Code registers marked "idle" are loaded into 
 | 0x0e | PI_CODE | read, write idle | 5:0 | 0 | pi_code on read. A write places the accumulator on that code and the lines walk to it one code a word |
 | | | | 13:8 | 0 | whole code of the phase accumulator |
 | 0x0f | INTEGRAL | read | 15:0 | 0 | integral register, signed, 2^-12 code a word |
-| 0x10 | LOCK_WORDS | read | 12:0 | 0 | words from reset to lock |
-| 0x11 | WORD_COUNT | read | 12:0 | 0 | words from reset, held at 8191 |
+| 0x10 | LOCK_WORDS | read | 12:0 | 0 | words from the start to the first lock after it |
+| 0x11 | WORD_COUNT | read | 12:0 | 0 | words from the start, or from reset before the first start, held at 8191 |
 | 0x12 | FE_SPLIT | read | 5:0, 13:8 | 32 | fe_trim found on the even and on the odd data latch |
 | 0x13 | LOCK_NONZERO | read | 10:0 | 0 | nonzero votes in the last lock window |
+| | | | 13:11 | 0 | lock windows ended, counted modulo 8 |
+| | | | 14 | 0 | the last lock window was starved (Mission mode) |
 | | | | 15 | 0 | the last lock window passed |
 | 0x14 | LOCK_VOTES | read | 15:0 | 0 | vote sum of the last lock window, signed |
 | 0x15 | PRBS_RUN | read | 10:0 | 0 | error-free words in a row, held at 1024 |
@@ -97,8 +99,9 @@ Addresses not listed read as zero. Code registers marked "idle" are loaded into 
 | 0x19 | ZERO_SPLIT | read | 5:0, 13:8 | 32 | dlev code of zero threshold found on the even and on the odd error latch |
 | 0x1a | LOCK_PROBE | read | 8:0 | 0 | ones under the lower probe level or above the upper one in the last lock probe, 256 samples at each level |
 | | | | 15 | 0 | the last lock probe passed |
-| 0x1b | LOCK_LOSS | read | 0 | 0 | vote starvation since lock was declared |
-| | | | 1 | 0 | integral at its clamp since lock was declared |
+| 0x1b | LOCK_LOSS | read | 0 | 0 | vote starvation since the start |
+| | | | 1 | 0 | integral at its clamp since the start |
+| | | | 11:4 | 0 | re-acquisitions since the start, held at 255 |
 | | | | 15 | 0 | lock_lost, either of the two |
 
 ## Training
@@ -112,12 +115,14 @@ Training starts when 1 is written to the start bit. A start written while traini
 | 2 | threshold and phase | dlev adapts, loop on at the acquisition gain | dlev within +-1 code of one value for 256 words | 4000 words from the start, shared with step 3 |
 | 3 | lock | loop at full gain, lock windows run | two lock windows in a row pass, then the lock probe passes | as step 2 |
 | 4 | PRBS check | checker runs, error count cleared at entry | 1024 error-free words in a row (prbs_ok) | 4096 words from the step's start |
-| 5 | mission | trims, fe_trim and ctle_code frozen, loop and dlev keep tracking | | none |
+| 5 | mission | trims, fe_trim and ctle_code frozen, loop and dlev keep tracking | | none, a loss of lock returns to step 2 |
 | 7 | failed | codes hold | | |
 
 The lane stays in step 4 after prbs_ok until mission_request is set, and moves to step 5 on the next clock once both hold.
 
-Every start clears the step counter and a counter of words since the start, and the shared time-out of steps 2 and 3 is taken from the latter. A host may therefore start training at any time after reset. Lock time (LOCK_WORDS) is still counted from reset for a first run, because the benches start at reset, and from its own start for a later run. Both counters hold at 8191.
+Every start clears the step counter, a counter of words since the start and the lock-time counter (WORD_COUNT), and the shared time-out of steps 2 and 3 is taken from the second. A host may therefore start training at any time after reset, and LOCK_WORDS always counts from the start (DR16, DR30). Before the first start WORD_COUNT counts from reset. The benches write the start a few words after reset, so the lock figures of the model bench, which count from reset, are unchanged. Both counters hold at 8191.
+
+A loss of lock in mission mode starts a re-acquisition (Mission mode).
 
 ## Offset calibration
 
@@ -173,7 +178,7 @@ In step 2 the proportional step is 2^-3 code, which keeps the phase quieter whil
 
 Lock is judged on the loop state over a window of 32 words that restarts at every window end. A window passes when all of the following hold:
 
-- at least 16 pairs gave a nonzero vote (VOTE_FLOOR),
+- at least 3 pairs gave a nonzero vote (VOTE_FLOOR),
 - the vote sum is within 1/8 of the number of nonzero votes,
 - the integral moved by at most LOCK_BOUND integral steps between the window's ends,
 - dlev stayed within +-1 code of its value at the window's start.
@@ -184,22 +189,24 @@ The integral bound follows from the jitter and the loop gains (DR13). Over a 32-
 
 ### Vote floor
 
-The floor was 64 votes when the window was 256 words long, and it was kept when the window became 32 words. We derived it again for the 32-word window at the least eye that the specification allows (50 mVppd at the data-latch input), where the ones crowd into the fewest dlev codes.
+A window must hold at least VOTE_FLOOR nonzero votes to pass, and after lock a window under it counts toward starvation. Acquisition and the starvation check share the floor, so it must stand below the windows of a true lock at every corner. Beyond that, it only has to catch a detector that cannot vote, and a detector that sees every e equal gives exactly 0.
 
-- A window holds 1024 pairs of adjacent samples. With PRBS31 a quarter of them are two ones, so about 256 pairs can vote, with a spread of about 14.
-- A pair votes when its two ones fall on opposite sides of dlev. With a fraction q of the ones above dlev, and the two levels taken as independent, the window gives about 256 x 2q(1 - q) votes, which is 128 at q = 1/2.
-- The sign-sign LMS holds dlev at the median of the ones on average, but the driven code is whole, and within a window it dithers between the codes either side of the median. The count then depends on how the ones spread across those codes. Were every one between the same two codes, q would be 1 at the lower and 0 at the upper, and no pair would vote. At the least eye the error buffer's gain of 0.6 puts the lowest one 15 mV above the error path's zero, and the adapted dlev sits only 4 to 5 codes (about 21 mV) above it (tests/cases/tt_eye_50mv.params), so the ones cover about three codes of 4.6 mV. With q at 0.9 and 0.1 at the two codes visited, 2q(1 - q) = 0.18 gives about 46 votes, with a spread of about 6.
-- A blind detector gives 0 to 0.5 votes a window, so a floor of 16 is never reached by chance (Poisson with a mean of 0.5, below 1e-17 a window).
-- The reversed-interpolator false lock gives 110 to 229 votes, more than a true lock, so no floor separates it. The lock probe does.
+A pair of ones votes only when its two ones fall on opposite sides of dlev. The sign-sign LMS holds dlev at the median of the ones on average, but the driven code is whole and dithers between the codes either side of the median, so the count depends on how the ones spread across those codes. Were every one between the same two codes, no pair would vote.
 
-The logic bench's parameters gave these counts over 16 runs each (+200 and -200 ppm, 0.3 UIpp at 1 MHz, 1 mV of noise, PRBS31, about 5500 windows after lock each), on the RTL of this tree:
+The first derivation for the 32-word window took the least eye that the specification allows (50 mVppd at the data-latch input) as the eye with the fewest votes, estimated about 46 there, and set the floor to 16. That was wrong. A large clean eye whose ones bunch at a few levels gives fewer votes than a small eye whose ones spread over several dlev codes. Over 16 runs each on the logic bench's parameters, 6 of 5548 windows after lock held under 16 votes at the least eye (tests/cases/tt_eye_50mv.params) against 30 of 5549 on the larger eye of tests/cases/tt.params, where the least held 4 (DR31).
 
-| Parameters | Median | 5th percentile | 1st percentile | Windows under 16 | Windows under 64 |
-|---|---|---|---|---|---|
-| tests/cases/tt_eye_50mv.params | 95 | 64 | 45 | 6 of 5548 | 264 of 5548 |
-| tests/cases/tt.params | 72 | 40 | 19 | 30 of 5549 | 1756 of 5549 |
+The floor is therefore set from the windows of the lane itself. The model bench counts the nonzero votes of every window that ends after lock in its 128 runs (64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz and 1 mV of noise, 1010 windows a run) and prints the least and the 1st percentile (nearest rank). These are the figures of the model bench at each corner on commit f2224f8 (`signoff sim signoff/lane.toml model --corner CORNER`, model on block parameters from the schematic):
 
-We set the floor to 16. It lies five spreads under the 46 of that estimate and under a third of the measured 1st percentile at the least eye, and 30 times over a blind detector. The larger eye of tests/cases/tt.params gives fewer votes because its ones sit in tighter groups, and the floor still leaves more than 99% of its windows passing on this test, where 64 failed 32% of them. The vote balance (1/8 of the nonzero votes) is now the test that fails most often.
+| Corner | Windows after lock | Least | 1st percentile | Counted as starved | Least dlev above the zero | lock_words |
+|---|---|---|---|---|---|---|
+| tt | 129,280 | 11 | 62 | 0 | 11 codes | 1287 |
+| ss_hot | 129,280 | 12 | 76 | 0 | 11 codes | 1346 |
+| ss_cold | 129,280 | 10 | 54 | 0 | 14 codes | 1493 |
+| ff_cold | 129,280 | 5 | 46 | 0 | 9 codes | 1642 |
+
+The same runs on commit b33689e, with the floor still at 16, gave the same least and 1st-percentile counts and lock times, and 11, 2, 36 and 39 windows under 16. The dlev rule of the starvation check (Mission mode) stands 7 codes under the least dlev of any corner.
+
+We set the floor to 3. It stands 2 votes under the least window of any corner (5 at ff_cold) and under a fifteenth of every corner's 1st percentile. A floor of 16 would have left up to 39 windows a corner under it. A blind detector's windows hold 0 votes, and starvation needs four windows in a row under the floor, so one that votes now and then is still caught. The reversed-interpolator false lock gives 110 to 229 votes, more than a true lock, so no floor separates it. The lock probe does.
 
 ### Lock probe
 
@@ -232,12 +239,21 @@ In mission mode the latch trims, fe_trim and ctle_code hold their trained values
 
 dlev keeps adapting at its LMS rate, because it is the reference of the phase detector. The detector votes only on pairs of ones that straddle dlev, so a frozen dlev starves it as soon as the eye moves. With dlev frozen, the logic bench's case mission_gain_drift_to_0p85 (front-end gain ramped to 0.85 over 10,000 words after the freeze, +200 ppm with the jitter) gave 103,294 PRBS31 errors in 400,003 bits on tests/cases/tt.params, and 0 once dlev tracked. At 2^-7 code a sample dlev can move about one code in 8 words, so it follows the eye's drift with temperature and supply, and it is far too slow to follow the 2 GHz step load.
 
-LOCK_LOSS is cleared at every start and raised in steps 4 and 5 by either cause below. Both stay set until training is started again.
+LOCK_LOSS is raised in steps 4 and 5 by either cause below. It is cleared only by a start, so it stays set through a failed step and through a re-acquisition (DR29).
 
-- Vote starvation: four windows in a row with fewer nonzero votes than the floor of 16. A true lock on the logic bench's parameters leaves up to one window in 200 under the floor (Vote floor), so a single window would give false alarms.
+- Vote starvation: four starved windows in a row. A window is starved when it holds fewer nonzero votes than the floor of 3, or when the adapted dlev ends it within 2 codes of the error path's zero (DLEV_FOUND) or below it. A single starved window is no proof of a lost lock, and four in a row leave room for an occasional window of a true lock that falls under the floor at a corner not run.
 - Integral at its clamp: the integral register at +4 or -4 codes a word, which a loop that tracks +-200 ppm never reaches.
 
-The flag does not clear `locked` or change the step.
+The dlev rule catches a lost signal. With the front-end gain at 0 the latches see only noise, which gives plenty of random votes, so the windows keep their floor, and the LMS walks dlev down to the error path's zero within about 150 words. Before this rule a 2,000-word outage on the logic bench left LOCK_LOSS at 0 while dlev sat at the zero (DR28). The least eye leaves dlev 4 to 5 codes above the zero (tests/cases/tt_eye_50mv.params), and the model bench prints the least distance after lock at each corner (Vote floor).
+
+In step 4 the flag is only raised, and the PRBS check goes on to pass or to time out. In step 5 a loss starts a re-acquisition:
+
+- the sequencer returns to step 2, with the trims, fe_trim and ctle_code held as in mission mode,
+- dlev and the phase accumulator go on from where they stand, and the integral is kept unless it sits at its clamp, where it is cleared,
+- locked falls, and steps 2 and 3 run again with their shared 4000-word time-out counted from the re-acquisition,
+- lock leads straight back to step 5 without a PRBS check, because mission traffic need not be PRBS.
+
+Each re-acquisition counts in LOCK_LOSS[11:4], and LOCK_WORDS keeps the time of the first lock. A re-acquisition that times out ends in step 7 as a training step does, so a signal lost for longer than about 4000 words after the flag needs a start. On the logic bench of commit f2224f8 a 2,000-word outage 500 words after the freeze left mission mode 634 words after the freeze, and the lane was back in mission mode 474 words (+200 ppm) and 410 words (-200 ppm) after the signal returned, with no PRBS31 error in the 100,003 bits that followed.
 
 ## Verification
 
@@ -246,12 +262,13 @@ These runs were made on the RTL as it stands:
 | Run | Command | Result |
 |---|---|---|
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | no warning, no waiver |
-| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5601 cells and 1008 flops (kit buffer on clk_word read from its Liberty as a black box) |
+| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5710 cells and 1022 flops (kit buffer on clk_word read from its Liberty as a black box) |
 | reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
 | functional | `make rtl-test` (Icarus 13, about 50 s) | 24 passed, 0 failed |
 | training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
-| logic bench | `signoff sim signoff/lane.toml logic` (Verilator 5.046) | failures = 0, cases = 18 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1 |
-| model bench | `signoff sim signoff/lane.toml model --corner tt` (blocks from the schematic, commit 5a39982) | lock_words = 1352, prbs31_errors = 0 and prbs31_bits = 1000003 counted in mission mode, margin_ui = 0.2452, drift_errors = 0, drift_bits = 1000003 |
+| logic bench | `signoff sim signoff/lane.toml logic --corner tt` (Verilator 5.046) | failures = 0, cases = 23 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1, bench_cpu_s = 7.0 (6.8 on commit 4a36a92 with 18 cases) |
+| planted logic bugs | `make check` (tests/logic_faults_test.sh) | tests/faults/vote_floor_64.patch fails lock_windows_clear_vote_floor, and tests/faults/dlev_frozen_in_mission.patch fails mission_gain_step_to_1p30, each on a copy of the tree |
+| model bench | `signoff sim signoff/lane.toml model --corner tt` (blocks from the schematic, commit f2224f8) | lock_words = 1287, prbs31_errors = 0 and prbs31_bits = 1000003 counted in mission mode, margin_ui = 0.1920, drift_errors = 0, drift_bits = 1000003, vote_window_least = 11, vote_window_p1 = 62; the other corners under Vote floor |
 
 The reset testbench (tests/rtl/reset_tb.sv) asserts rst_n with no clock running, runs 20 clocks in reset and 64 after release with changing data and err, and reads every register address. An output bit counts as unknown if it is X or Z at any of these checks.
 

@@ -102,9 +102,13 @@ The whole program took 47 to 58 CPU seconds on the parameter files of the four c
 | drift_errors | PRBS31 errors in mission mode over the two gain-drift runs, summed |
 | drift_bits | PRBS31 bits checked in mission mode in the shorter gain-drift run |
 | drift_lock_lost | gain-drift runs that raised LOCK_LOSS or ended unlocked |
+| vote_windows | lock windows that ended after lock, over the 128 runs |
+| vote_window_least, vote_window_p1 | least and 1st-percentile (nearest rank) nonzero-vote count of those windows |
+| vote_windows_starved | those windows that the logic counted as starved |
+| dlev_above_zero_least | least adapted dlev after lock, in codes above the error path's zero, over the 128 runs |
 | cpu_seconds | CPU time of the whole program |
 
-Other benches call the library in src/model directly. train() runs one training from reset on a parameter set and a logic, and with calibration_only set it stops when offset calibration is over and returns the codes it left. Its settings also delay the start from reset, move the PRBS check into mission mode, ramp the front-end gain after the freeze and blind the error decisions there.
+Other benches call the library in src/model directly. train() runs one training from reset on a parameter set and a logic, and with calibration_only set it stops when offset calibration is over and returns the codes it left. Its settings also delay the start from reset, move the PRBS check into mission mode, ramp the front-end gain after the freeze, drop it to 0 for an outage and blind the error decisions there.
 
 The replay form serves the lane bench. It trains at 0 ppm with no jitter or noise on the stimulus, repeated with its period after its last bit, and stops in mission mode. It prints the codes it hands to the transistor lane (ctle_code, pi_code, fe_trim, trim_de, trim_do, trim_ee, trim_eo, dlev) and the data latches' instants at that pi_code, then replays the stimulus alone with those codes and prints eye_height_mv and eye_width_ui. The eye is meas::sampled_eye over the compared bits, on the data-latch input computed every 0.25 ps and sampled at the data latches' instants for the handed code. A sampling instant belongs to the bit whose pulse peak lies within half a UI of it.
 
@@ -171,7 +175,7 @@ tests/cases/lane_prbs7.stimulus holds the driver of the lane deck in src/lane/la
 
 ## Logic bench
 
-build/bin/logic_bench closes the Verilated logic's loops around the model on tests/cases/tt.params and prints `failures`, `cases` and `cal_fail_flagged`. A case that fails is listed by name with each check it missed. All cases run with 1 mV rms noise unless stated, and the whole bench takes about 6 CPU seconds.
+build/bin/logic_bench closes the Verilated logic's loops around the model on tests/cases/tt.params and prints `failures`, `cases` and `cal_fail_flagged`. Names given after the parameter file run those cases alone, in that order, and an unknown name fails the bench. A case that fails is listed by name with each check it missed. All cases run with 1 mV rms noise unless stated, and the whole bench takes about 7 CPU seconds.
 
 | Case | Stimulus | Passes when |
 |---|---|---|
@@ -180,9 +184,13 @@ build/bin/logic_bench closes the Verilated logic's loops around the model on tes
 | errors_held_low_never_lock | error decisions held at 0 once cal is off | calibration passes, lock is never reported, and training ends in its time-out |
 | trim_end_raises_cal_fail | even error latch 150 mV high, so that each error latch is 75 mV from its trim at code 32 once the error path's zero has taken half | cal_fail is raised, both error latches are flagged in CAL_RESULT, and lock never comes |
 | mission_holds_trained_codes | +200 ppm with jitter, mission requested after the PRBS check, 3000 words | trims, fe_trim and ctle_code unchanged, and the interpolator still moves at least 300 times |
-| start_5000_words_after_reset_locks | start written 5000 words after reset, 0 ppm | no calibration or training failure, lock within 4000 words of the start, no error in 1e5 bits of PRBS31 |
+| start_5000_words_after_reset_locks | start written 5000 words after reset, 0 ppm | no calibration or training failure, lock within 4000 words of the start, no error in 1e5 bits of PRBS31, LOCK_WORDS and WORD_COUNT within 4 words of the words counted from the start |
 | mission_gain_drift_to_0p85, mission_gain_drift_to_1p15 | +200 ppm with jitter, front-end gain ramped after the freeze to 0.85 or 1.15 over 10,000 words | mission mode, no PRBS31 error in 400,000 bits counted from the freeze, locked and LOCK_LOSS clear at the end, trims, fe_trim and ctle_code unchanged |
-| mission_blind_detector_flags_loss_of_lock | +200 ppm with jitter, error decisions held at 0 from the freeze, 1000 words | mission mode, LOCK_LOSS raised with its starvation bit |
+| mission_gain_step_to_1p30 | -200 ppm with jitter, front-end gain stepped to 1.3 at the freeze | no PRBS31 error in 1e5 bits counted from the freeze, locked in mission mode at the end, LOCK_LOSS clear with no re-acquisition, trims, fe_trim and ctle_code unchanged |
+| mission_blind_detector_flags_loss_of_lock | +200 ppm with jitter, error decisions held at 0 from the freeze, 1000 words | mission mode entered, LOCK_LOSS raised with its starvation bit, a re-acquisition counted with lock no longer reported, trims, fe_trim and ctle_code unchanged |
+| mission_outage_2000_words_reacquires_plus_200ppm, mission_outage_2000_words_reacquires_minus_200ppm | +200 or -200 ppm with jitter, front-end gain 0 from 500 to 2,500 words after the freeze | mission mode left during the outage with LOCK_LOSS set at its end, a re-acquisition counted, back in mission mode with lock, trims, fe_trim and ctle_code unchanged, and no PRBS31 error in 1e5 bits counted from 64 words after the return |
+| prbs_timeout_keeps_loss_of_lock | +200 ppm with jitter, error decisions held at 0 from lock | the PRBS step times out, and LOCK_LOSS still reads starvation afterwards |
+| lock_windows_clear_vote_floor | +200 and -200 ppm with jitter, 3000 words of mission mode | at least 200 lock windows end after lock, at most 2% of them starved |
 | one_interpolator_line_an_update | -200 ppm with jitter, codes rising through several turns | no update changes more than one line, except a unit line with the polarity line on the four axis steps, and every axis step is crossed |
 | offset_5mv_latency_2_words | every latch 5 mV high, latency 8 clk_2g cycles, no noise | calibration passes and every trim lands within 1 LSB |
 | error_path_zero_away_from_32 | tests/cases/tt_error_offset.params, 0 ppm, no jitter | the tables put both error latches beyond their working range at dlev 32, the zero found on each error latch (ZERO_SPLIT) is within one code of where the tables put it, dlev is held at their rounded-up mean, every trim lands within 1 LSB, both error-latch trims stay clear of their bounds by more than one code, and the lane locks within 4000 words with no error in 1e5 bits |
