@@ -90,11 +90,11 @@ The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by
 | Figure | Value | Source |
 |---|---|---|
 | outputs unknown after reset, of output bits checked | 0 of 121 | reset bench (Icarus) |
-| logic bench cases, failures, listed misses | 18, 0, 1 | logic bench: Verilated logic around the model on tests/cases/tt.params |
+| logic bench cases, failures, listed misses | 23, 0, 1 | logic bench: Verilated logic around the model on tests/cases/tt.params |
 | cal_fail with a latch beyond its trim range | raised | logic bench, case trim_end_raises_cal_fail |
 | functional testbench checks | 24 passed, 0 failed | tests/rtl/logic_test.sh (Icarus), part of `make check` |
 
-The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params), one error latch 100 mV off, which the error path's zero and both trims must absorb without cal_fail, a start 5,000 words after reset, which must lock, the front-end gain ramped to 0.85 and to 1.15 in mission mode, where PRBS31 must stay error-free with lock held and the frozen codes unmoved, a detector blinded in mission mode, which must raise LOCK_LOSS, an error path whose zero lies beyond dlev code 63, which must raise cal_fail (tests/cases/tt_error_zero_high.params), the tt responses scaled to a 50 mVppd data-latch eye with the error path at 0.6 of the data path, which must lock (tests/cases/tt_eye_50mv.params), and the reversed interpolator again from 16 start offsets. That last case runs twice. With 1 mV of noise the odd error trim ends one code short of its flip (2.66 mV against a 2.45 mV step), and that run is a listed miss that the bench prints but does not count. Without noise it passes. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
+The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params), one error latch 100 mV off, which the error path's zero and both trims must absorb without cal_fail, a start 5,000 words after reset, which must lock with LOCK_WORDS counted from its start, the front-end gain ramped to 0.85 and to 1.15 in mission mode, where PRBS31 must stay error-free with lock held and the frozen codes unmoved, the gain stepped to 1.3 at the freeze, which must keep lock, a detector blinded in mission mode, which must raise LOCK_LOSS, the front-end gain at 0 for 2,000 words in mission mode at +200 and at -200 ppm, which must raise LOCK_LOSS, re-acquire and end with PRBS31 error-free, a detector blinded in the PRBS step, after whose time-out LOCK_LOSS must still read set, the windows after lock at tt, none of which may fall under the vote floor, an error path whose zero lies beyond dlev code 63, which must raise cal_fail (tests/cases/tt_error_zero_high.params), the tt responses scaled to a 50 mVppd data-latch eye with the error path at 0.6 of the data path, which must lock (tests/cases/tt_eye_50mv.params), and the reversed interpolator again from 16 start offsets. That last case runs twice. With 1 mV of noise the odd error trim ends one code short of its flip (2.66 mV against a 2.45 mV step), and that run is a listed miss that the bench prints but does not count. Without noise it passes. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
 
 ## Offset and thresholds
 
