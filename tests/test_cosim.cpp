@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 #include "cosim/cosim.h"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -8,6 +9,7 @@
 #include <stdexcept>
 #include <sys/wait.h>
 
+#include "lane/lane_run.h"
 #include "meas/bits.h"
 #include "meas/prbs.h"
 
@@ -158,19 +160,168 @@ TEST(cosim, mm_votes_rejects) {
 
 // SUMMARY
 TEST(cosim, summary_both_orders) {
-    cosim::CodeFigures minus{0, 160, 14, 9}, plus{2, 128, -11, -6};
+    cosim::CodeFigures minus{0, 160, 14, 9, 20}, plus{2, 128, -11, -6, 17};
     for (const auto& order : {std::vector<cosim::CodeFigures>{minus, plus}, std::vector<cosim::CodeFigures>{plus, minus}}) {
         cosim::Summary summary = cosim::summarise(order);
         ASSERT_TRUE(summary.errors == 2) << "errors summed";
         ASSERT_TRUE(summary.bits == 128) << "the fewer bits";
         ASSERT_TRUE(summary.vote_sign_mismatches == 0) << "matching signs";
+        ASSERT_TRUE(summary.vote_pairs_min == 17) << "the fewer nonzero pairs, not the first or the bits' code";
     }
-    cosim::CodeFigures wrong{0, 160, 14, -9}, zero{0, 192, 0, -9};
+    cosim::CodeFigures wrong{0, 160, 14, -9, 14}, zero{0, 192, 0, -9, 0};
     ASSERT_TRUE(cosim::summarise({wrong, plus}).vote_sign_mismatches == 1) << "one opposite sign";
     ASSERT_TRUE(cosim::summarise({plus, zero}).vote_sign_mismatches == 1) << "a zero logic sum";
     ASSERT_TRUE(cosim::summarise({wrong, zero}).vote_sign_mismatches == 2) << "both";
+    ASSERT_TRUE(cosim::summarise({plus, zero}).vote_pairs_min == 0 && cosim::summarise({zero, plus}).vote_pairs_min == 0) << "no pair at one code, both orders";
     ASSERT_ANY_THROW(cosim::summarise({})) << "no code";
-    ASSERT_ANY_THROW(cosim::summarise({minus, cosim::CodeFigures{0, 0, 1, 1}})) << "a code without bits";
+    ASSERT_ANY_THROW(cosim::summarise({minus, cosim::CodeFigures{0, 0, 1, 1, 1}})) << "a code without bits";
+    ASSERT_ANY_THROW(cosim::summarise({minus, cosim::CodeFigures{0, 128, -5, 1, 4}})) << "more votes than nonzero pairs";
+    ASSERT_ANY_THROW(cosim::summarise({minus, cosim::CodeFigures{0, 128, 0, 1, -1}})) << "negative pairs";
+}
+
+// VOTE PAIRS
+TEST(cosim, nonzero_pairs_known_answer) {
+    //                        k: 0  1  2  3  4  5  6  7
+    std::vector<int> data     = {1, 1, 1, 0, 1, 1, 1, 1};
+    std::vector<int> err      = {0, 1, 1, 1, 1, 0, 0, 1};
+    // Nonzero pairs: (0,1) up, (4,5) down, (6,7) up; (3,4) has a data zero.
+    ASSERT_TRUE(cosim::nonzero_pairs(data, err, 1, 7) == 3) << "whole stream, both signs counted alike";
+    ASSERT_TRUE(cosim::mm_vote_sum(data, err, 1, 7) == 1) << "where the votes sum to one";
+    ASSERT_TRUE(cosim::nonzero_pairs(data, err, 2, 3) == 0) << "a data zero and an equal error";
+    ASSERT_TRUE(cosim::nonzero_pairs(data, err, 5, 1) == 1) << "the window's first pair reaches the bit before it";
+    std::vector<int> ones(64, 1), rising(64, 0);
+    for (int k = 0; k < 64; ++k) rising[k] = k % 2;
+    ASSERT_TRUE(cosim::nonzero_pairs(ones, rising, 1, 62) == 62) << "alternating errors: every pair, though the sum is zero";
+
+    ASSERT_ANY_THROW(cosim::nonzero_pairs(data, err, 0, 2)) << "no bit before the window";
+    ASSERT_ANY_THROW(cosim::nonzero_pairs(data, err, 1, 8)) << "window past the end";
+    ASSERT_ANY_THROW(cosim::nonzero_pairs(data, {0, 1}, 1, 1)) << "streams of different lengths";
+    ASSERT_ANY_THROW(cosim::nonzero_pairs({1, 2, 1}, {0, 1, 1}, 1, 2)) << "an undecided bit";
+}
+
+TEST(cosim, least_word_pairs_both_orders) {
+    // Ones throughout, err alternating over bits 0..63 and 0 after, so the nonzero pairs are
+    // k = 1..64. Mirrored, they are k = 136..199.
+    std::vector<int> data(200, 1), err(200, 0);
+    for (int k = 0; k < 64; ++k) err[k] = k % 2;
+    std::vector<int> mirrored(err.rbegin(), err.rend());
+    ASSERT_TRUE(cosim::least_word_pairs(data, err, 0, 100, 1, true) == 0) << "last word: 28 pairs at its earliest boundary, none at its latest";
+    ASSERT_TRUE(cosim::least_word_pairs(data, mirrored, 100, 200, 1, false) == 0) << "first word, mirrored: none at its earliest boundary";
+    ASSERT_TRUE(cosim::least_word_pairs(data, err, 0, 66, 2, false) == 63) << "two words: 64 pairs from bit 1, 63 from bit 2";
+    ASSERT_TRUE(cosim::least_word_pairs(data, mirrored, 134, 200, 2, true) == 63) << "the same mirrored";
+
+    // A window of 41 bits fits one word at first bits 1..9; pairs at k = 1..10 leave 2 at the
+    // last boundary, and the mirror leaves 2 at the first.
+    std::vector<int> short_data(41, 1), early(41, 0);
+    for (int k = 0; k < 10; ++k) early[k] = k % 2;
+    std::vector<int> late(early.rbegin(), early.rend());
+    ASSERT_TRUE(cosim::least_word_pairs(short_data, early, 0, 41, 1, false) == 2) << "first word from bit 9 keeps pairs 9 and 10";
+    ASSERT_TRUE(cosim::least_word_pairs(short_data, late, 0, 41, 1, true) == 2) << "last word from bit 1 keeps pairs 31 and 32";
+
+    ASSERT_ANY_THROW(cosim::least_word_pairs(data, err, 0, 32, 1, true)) << "window one bit short of a word and its bit ahead";
+    ASSERT_ANY_THROW(cosim::least_word_pairs(data, err, 0, 300, 1, true)) << "window past the streams";
+    ASSERT_ANY_THROW(cosim::least_word_pairs(data, err, 0, 100, 0, true)) << "no word";
+    ASSERT_ANY_THROW(cosim::least_word_pairs(data, std::vector<int>(199, 0), 0, 100, 1, true)) << "streams of different lengths";
+}
+
+// THRESHOLD AT THE MEDIAN OF THE ONES
+TEST(cosim, median_known_answer) {
+    ASSERT_TRUE(cosim::median({3, 1, 2}) == 2) << "odd count";
+    ASSERT_TRUE(cosim::median({4, 1, 3, 2}) == 2.5) << "even count, mean of the middle two";
+    ASSERT_TRUE(cosim::median({-1, 7, 100, 5, 6}) == 6) << "an outlier does not pull it";
+    ASSERT_ANY_THROW(cosim::median({})) << "no value";
+    ASSERT_ANY_THROW(cosim::median({1, std::nan(""), 2})) << "a value not finite";
+}
+
+TEST(cosim, ones_over_threshold_known_answer) {
+    // Bit i is sampled at 1000 + 10 i ps; even samples carry a 2 mV threshold, odd ones -1 mV.
+    cosim::BitClock clock{1000e-12, 10e-12, -5e-12, 2e-12};
+    std::vector<int> sent = {1, 0, 1, 1, 0, 1};
+    std::vector<cosim::ErrorSample> samples;
+    for (int i = 0; i < 6; ++i) samples.push_back({(1000 + 10 * i + (i == 3 ? 1 : 0)) * 1e-12, 10.0 + i, i % 2 == 0});
+    std::vector<double> ones = cosim::ones_over_threshold(samples, sent, clock, 0, 1, 2, -1);
+    ASSERT_TRUE(ones == std::vector<double>({8, 10, 14, 16})) << "ones only, each less its own latch's threshold";
+    std::vector<double> window = cosim::ones_over_threshold(samples, sent, clock, 1015e-12, 1035e-12, 2, -1);
+    ASSERT_TRUE(window == std::vector<double>({10, 14})) << "inside the window alone";
+    ASSERT_TRUE(cosim::ones_over_threshold(samples, sent, clock, 0, 1, -1, 2) == std::vector<double>({11, 13, 11, 13})) << "thresholds swapped";
+
+    std::vector<cosim::ErrorSample> between = {{1004e-12, 1, true}};
+    ASSERT_ANY_THROW(cosim::ones_over_threshold(between, sent, clock, 0, 1, 0, 0)) << "a sample between bits";
+    std::vector<cosim::ErrorSample> outside = {{1070e-12, 1, true}};
+    ASSERT_ANY_THROW(cosim::ones_over_threshold(outside, sent, clock, 0, 1, 0, 0)) << "a sample past the stimulus";
+    std::vector<cosim::ErrorSample> garbled = {{1000e-12, std::nan(""), true}};
+    ASSERT_ANY_THROW(cosim::ones_over_threshold(garbled, sent, clock, 0, 1, 0, 0)) << "an input not finite";
+}
+
+TEST(cosim, dlev_codes_known_answer) {
+    std::vector<double> table(64);
+    for (int code = 0; code < 64; ++code) table[code] = 4.0 * code;
+    // Sampled at code 40: a one at -3 mV lies above the thresholds of codes 39 and below.
+    std::vector<double> levels = {-9, -7, -3, -1, 0.5, 2, 5};
+    std::vector<long> above = cosim::ones_above_codes(levels, table, 40);
+    ASSERT_TRUE(above.size() == 64) << "every code";
+    ASSERT_TRUE(above[40] == 3 && above[39] == 5 && above[38] == 6 && above[41] == 1 && above[42] == 0) << "counts about the sampled code";
+    ASSERT_TRUE(above[0] == 7 && above[63] == 0) << "all above the bottom code, none above the top";
+    ASSERT_TRUE(cosim::ones_above_codes(levels, table, 42)[42] == 3) << "counts follow the sampled code";
+    ASSERT_TRUE(cosim::even_split_code(above, std::vector<long>(64, 7), 0) == 40) << "3 of 7 above at 40 against 5 of 7 at 39";
+
+    ASSERT_TRUE(cosim::even_split_code({20, 18, 11, 5}, {32, 32, 32, 32}, 40) == 41) << "18 of 32 nearer half than 11";
+    ASSERT_TRUE(cosim::even_split_code({5, 11, 18, 20}, {32, 32, 32, 32}, 40) == 42) << "the same counts in the other order";
+    ASSERT_TRUE(cosim::even_split_code({12, 20}, {32, 32}, 10) == 10) << "a tie takes the lower code";
+    ASSERT_TRUE(cosim::even_split_code({31, 2}, {32, 32}, 10) == 11) << "far from half on both, the nearer wins";
+    ASSERT_TRUE(cosim::even_split_code({9, 12}, {16, 32}, 10) == 10) << "shares compared, not counts";
+
+    ASSERT_ANY_THROW(cosim::ones_above_codes({}, table, 40)) << "no sampled one";
+    ASSERT_ANY_THROW(cosim::ones_above_codes({1, std::nan("")}, table, 40)) << "a level not finite";
+    std::vector<double> falling(table.rbegin(), table.rend());
+    ASSERT_ANY_THROW(cosim::ones_above_codes(levels, falling, 40)) << "a table that falls";
+    ASSERT_ANY_THROW(cosim::ones_above_codes(levels, std::vector<double>(63, 1), 40)) << "a short table";
+    ASSERT_ANY_THROW(cosim::ones_above_codes(levels, table, 64)) << "a code outside the table";
+    ASSERT_ANY_THROW(cosim::even_split_code({20}, {32, 32}, 40)) << "unequal counts";
+    ASSERT_ANY_THROW(cosim::even_split_code({}, {}, 40)) << "no count";
+    ASSERT_ANY_THROW(cosim::even_split_code({0, 0}, {0, 0}, 40)) << "no ones";
+    ASSERT_ANY_THROW(cosim::even_split_code({33}, {32}, 40)) << "more ones above than ones";
+}
+
+TEST(cosim, dlev_step_lines) {
+    std::string lines = cosim::dlev_step_lines(43, 40, 12e-9, 0.7);
+    // 43 = 101011, 40 = 101000: bits 0 and 1 fall, the others hold.
+    ASSERT_TRUE(lines.find("Vc_dl0 dl0_s 0 PWL(0 7.000000e-01 1.199500e-08 7.000000e-01 1.200500e-08 0.000000e+00)\nRc_dl0 dl0_s dl0 1k\n") != std::string::npos) << "bit 0 falls across the step";
+    ASSERT_TRUE(lines.find("Vc_dl2 dl2_s 0 PWL(0 0.000000e+00 1.199500e-08 0.000000e+00 1.200500e-08 0.000000e+00)") != std::string::npos) << "bit 2 stays low";
+    ASSERT_TRUE(lines.find("Vc_dl5 dl5_s 0 PWL(0 7.000000e-01 1.199500e-08 7.000000e-01 1.200500e-08 7.000000e-01)") != std::string::npos) << "bit 5 stays high";
+    ASSERT_TRUE(cosim::dlev_step_lines(40, 43, 12e-9, 0.7).find("Vc_dl1 dl1_s 0 PWL(0 0.000000e+00 1.199500e-08 0.000000e+00 1.200500e-08 7.000000e-01)") != std::string::npos) << "bit 1 rises the other way";
+    ASSERT_ANY_THROW(cosim::dlev_step_lines(64, 40, 12e-9, 0.7)) << "code outside the DAC";
+    ASSERT_ANY_THROW(cosim::dlev_step_lines(43, -1, 12e-9, 0.7)) << "negative code";
+    ASSERT_ANY_THROW(cosim::dlev_step_lines(43, 40, 0, 0.7)) << "step at the start";
+    ASSERT_ANY_THROW(cosim::dlev_step_lines(43, 40, 12e-9, 0)) << "no supply";
+}
+
+TEST(cosim, error_probes) {
+    std::string deck = "V1 a 0 1\n.control\ntran 1p 1n\nlet latch = v(a)\nwrdata lane.txt latch clk_2g\necho ANALYSIS DONE\n.endc\n";
+    std::string probed = cosim::with_error_probes(deck);
+    ASSERT_TRUE(probed.find("let error = v(xlane.einp) - v(xlane.einn)\nlet eclock = v(xlane.ckep) - v(xlane.cken)\nwrdata lane.txt latch clk_2g error eclock\n") != std::string::npos) << "both vectors defined ahead of the line and written at its end";
+    ASSERT_TRUE(probed.find("tran 1p 1n\n") < probed.find("let error")) << "after the transient";
+    ASSERT_ANY_THROW(cosim::with_error_probes("tran 1p 1n\n")) << "no wrdata line";
+    ASSERT_ANY_THROW(cosim::with_error_probes(deck + "wrdata lane.txt latch\n")) << "two wrdata lines";
+    ASSERT_ANY_THROW(cosim::with_error_probes("wrdata lane.txt latch")) << "a line without its end";
+}
+
+TEST(cosim, lane_deck_takes_dlev_lines) {
+    lane::Corner corner;
+    corner.name = "tt";
+    corner.header = "header.spice";
+    corner.netlist = "cells.spice";
+    corner.root = ".";
+    corner.vdd = 0.7;
+    lane::LaneCodes codes;
+    codes.dlev = 43;
+    lane::LaneStimulus stimulus = lane::lane_stimulus();
+    std::string held = lane::lane_deck(corner, codes, stimulus, false);
+    ASSERT_TRUE(held.find("Vc_dl0 dl0_s 0 {vdd}\n") != std::string::npos && held.find("Vc_dl2 dl2_s 0 0\n") != std::string::npos) << "held code 43 without lines";
+    std::string lines = cosim::dlev_step_lines(43, 40, 12e-9, 0.7);
+    std::string stepped = lane::lane_deck(corner, codes, stimulus, false, "", "", "", lines);
+    ASSERT_TRUE(stepped.find(lines) != std::string::npos) << "the lines placed";
+    ASSERT_TRUE(stepped.find("Vc_dl0 dl0_s 0 {vdd}") == std::string::npos && stepped.find("Vc_dl0 ") == stepped.rfind("Vc_dl0 ")) << "in place of the held code's, each line once";
 }
 
 // STREAMS AND DECK

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cerrno>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -171,14 +172,103 @@ long mm_vote_sum(const std::vector<int>& data, const std::vector<int>& err, long
     return sum;
 }
 
+long nonzero_pairs(const std::vector<int>& data, const std::vector<int>& err, long first, long count) {
+    if (data.size() != err.size()) throw std::runtime_error("pairs: data and error streams differ in length");
+    if (first < 1 || count < 1 || first + count > (long)data.size())
+        throw std::runtime_error("pairs: window outside the streams");
+    long pairs = 0;
+    for (long k = first; k < first + count; ++k) {
+        for (long i : {k - 1, k})
+            if ((data[i] != 0 && data[i] != 1) || (err[i] != 0 && err[i] != 1))
+                throw std::runtime_error("pairs: a decision not 0 or 1");
+        if (data[k] && data[k - 1] && err[k] != err[k - 1]) ++pairs;
+    }
+    return pairs;
+}
+
+long least_word_pairs(const std::vector<int>& data, const std::vector<int>& err, long from, long to, int words,
+                      bool last) {
+    if (words < 1 || from < 0 || to > (long)data.size() || to - from < 32L * words + 1)
+        throw std::runtime_error("pairs: window too short for its words");
+    long least = -1;
+    for (int phase = 0; phase < 32; ++phase) {
+        long first = last ? to - 32L * words - phase : from + 1 + phase;
+        if (first - 1 < from || first + 32L * words > to) continue;
+        long pairs = nonzero_pairs(data, err, first, 32L * words);
+        if (least < 0 || pairs < least) least = pairs;
+    }
+    if (least < 0) throw std::runtime_error("pairs: no word boundary fits the window");
+    return least;
+}
+
+// THRESHOLD AT THE MEDIAN OF THE ONES
+double median(std::vector<double> values) {
+    if (values.empty()) throw std::runtime_error("median: no value");
+    for (double value : values)
+        if (!std::isfinite(value)) throw std::runtime_error("median: a value not finite");
+    std::sort(values.begin(), values.end());
+    size_t middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
+}
+
+std::vector<double> ones_over_threshold(const std::vector<ErrorSample>& samples, const std::vector<int>& sent,
+                                        const BitClock& clock, double from, double to, double even_mv, double odd_mv) {
+    if (!(clock.ui > 0) || !(clock.guard >= 0)) throw std::runtime_error("ones: bad bit clock");
+    std::vector<double> levels;
+    for (const ErrorSample& sample : samples) {
+        if (sample.instant < from || sample.instant >= to) continue;
+        double place = (sample.instant - clock.start - clock.front_delay) / clock.ui - 0.5;
+        long index = std::lround(place);
+        if (index < 0 || index >= (long)sent.size()) throw std::runtime_error("ones: a sample outside the stimulus");
+        if (std::fabs(place - index) * clock.ui > clock.guard) throw std::runtime_error("ones: a sample between bits");
+        if (!std::isfinite(sample.input_mv)) throw std::runtime_error("ones: an input not finite");
+        if (sent[index] == 1) levels.push_back(sample.input_mv - (sample.even ? even_mv : odd_mv));
+    }
+    return levels;
+}
+
+std::vector<long> ones_above_codes(const std::vector<double>& levels, const std::vector<double>& table, int sampled_code) {
+    if (table.size() != 64) throw std::runtime_error("dlev: the threshold table wants 64 codes");
+    for (size_t code = 1; code < table.size(); ++code)
+        if (!(table[code] > table[code - 1])) throw std::runtime_error("dlev: the threshold table does not rise");
+    if (sampled_code < 0 || sampled_code > 63) throw std::runtime_error("dlev: sampled code outside 0..63");
+    if (levels.empty()) throw std::runtime_error("dlev: no sampled one");
+    std::vector<long> above(64, 0);
+    for (double level : levels) {
+        if (!std::isfinite(level)) throw std::runtime_error("dlev: a level not finite");
+        for (int code = 0; code < 64; ++code)
+            if (level > table[code] - table[sampled_code]) ++above[code];
+    }
+    return above;
+}
+
+int even_split_code(const std::vector<long>& above, const std::vector<long>& ones, int low) {
+    if (above.empty() || above.size() != ones.size()) throw std::runtime_error("dlev: counts empty or of unequal length");
+    int best = -1;
+    long best_distance = 0;
+    for (size_t i = 0; i < above.size(); ++i) {
+        if (ones[i] < 1 || above[i] < 0 || above[i] > ones[i]) throw std::runtime_error("dlev: a code without its ones");
+        long distance = std::labs(2 * above[i] - ones[i]);
+        if (best < 0 || distance * ones[best - low] < best_distance * ones[i]) {
+            best = low + (int)i;
+            best_distance = distance;
+        }
+    }
+    return best;
+}
+
 Summary summarise(const std::vector<CodeFigures>& codes) {
     if (codes.empty()) throw std::runtime_error("summary: no code");
     Summary summary;
     summary.bits = codes.front().bits;
+    summary.vote_pairs_min = codes.front().rtl_pairs;
     for (const CodeFigures& code : codes) {
         if (code.errors < 0 || code.bits <= 0) throw std::runtime_error("summary: a code without checked bits");
+        if (code.rtl_pairs < 0 || std::labs(code.rtl_votes) > code.rtl_pairs)
+            throw std::runtime_error("summary: votes outside the nonzero pairs");
         summary.errors += code.errors;
         summary.bits = std::min(summary.bits, code.bits);
+        summary.vote_pairs_min = std::min(summary.vote_pairs_min, code.rtl_pairs);
         if (signs_differ(code.rtl_votes, code.model_votes)) ++summary.vote_sign_mismatches;
     }
     return summary;
@@ -227,6 +317,32 @@ std::string logic_deck(const LogicDeck& settings) {
          << "] [logic_clk_word] logic\n"
          << ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"" << settings.vvp << "\"] delay=1e-12\n";
     return deck.str();
+}
+
+std::string with_error_probes(const std::string& lane_deck) {
+    const std::string key = "wrdata lane.txt ";
+    size_t at = lane_deck.find(key);
+    if (at == std::string::npos || lane_deck.find(key, at + 1) != std::string::npos)
+        throw std::runtime_error("error probes: the deck wants exactly one wrdata line");
+    size_t end = lane_deck.find('\n', at);
+    if (end == std::string::npos) throw std::runtime_error("error probes: the wrdata line has no end");
+    std::string deck = lane_deck;
+    deck.insert(end, " error eclock");
+    deck.insert(at, "let error = v(xlane.einp) - v(xlane.einn)\nlet eclock = v(xlane.ckep) - v(xlane.cken)\n");
+    return deck;
+}
+
+std::string dlev_step_lines(int first, int second, double at, double vdd) {
+    if (first < 0 || first > 63 || second < 0 || second > 63) throw std::runtime_error("dlev lines: code outside 0..63");
+    if (!(at > 10e-12) || !(vdd > 0)) throw std::runtime_error("dlev lines: bad step time or supply");
+    std::string text;
+    for (int bit = 0; bit < 6; ++bit) {
+        std::string net = "dl" + std::to_string(bit);
+        std::string before = seconds(((first >> bit) & 1) * vdd), after = seconds(((second >> bit) & 1) * vdd);
+        text += "Vc_" + net + " " + net + "_s 0 PWL(0 " + before + " " + seconds(at - 5e-12) + " " + before + " " +
+                seconds(at + 5e-12) + " " + after + ")\nRc_" + net + " " + net + "_s " + net + " 1k\n";
+    }
+    return text;
 }
 
 std::string place_wrapper(const std::string& vvp, const std::string& dir) {

@@ -80,18 +80,57 @@ bool signs_differ(long rtl_sum, long model_sum);
 // data[k - 1] and data[k] both 1, err[k] - err[k - 1]. first must be at least 1.
 long mm_vote_sum(const std::vector<int>& data, const std::vector<int>& err, long first, long count);
 
+// Pairs k in [first, first + count) whose vote is not zero: data[k - 1] and data[k] both 1 and
+// err[k] != err[k - 1]. first must be at least 1.
+long nonzero_pairs(const std::vector<int>& data, const std::vector<int>& err, long first, long count);
+
+// Fewest nonzero pairs in the words last words of 32 bits that end before stream index to, or
+// in the first words words that start after from (last = false), taken over all 32 places of
+// the word boundary. Each word pairs its first bit with the bit ahead of it, which must lie
+// after from as well.
+long least_word_pairs(const std::vector<int>& data, const std::vector<int>& err, long from, long to, int words,
+                      bool last);
+
+// THRESHOLD AT THE MEDIAN OF THE ONES
+// Middle value, or the mean of the two middle values. Throws on no value or one not finite.
+double median(std::vector<double> values);
+
+// A sampling instant of an error latch and the input there in mV.
+struct ErrorSample {
+    double instant = 0;  // s
+    double input_mv = 0;
+    bool even = true;
+};
+
+// Inputs at the sent ones sampled inside [from, to), each less its latch's threshold in mV. A
+// sample is taken as sent bit round((instant - start - ui / 2 - front_delay) / ui), which must
+// lie in the stimulus and within guard of that time.
+std::vector<double> ones_over_threshold(const std::vector<ErrorSample>& samples, const std::vector<int>& sent,
+                                        const BitClock& clock, double from, double to, double even_mv, double odd_mv);
+
+// Ones above the threshold of every dlev code, from inputs over their latch thresholds taken at
+// sampled_code. table holds the threshold of every code against code 0 and must rise.
+std::vector<long> ones_above_codes(const std::vector<double>& levels, const std::vector<double>& table, int sampled_code);
+
+// The code of low, low + 1, ... whose threshold splits the sampled ones most evenly, the lower
+// code on a tie; above[i] of ones[i] ones lie above the threshold of code low + i. Throws on
+// mismatched or empty counts or a code without ones.
+int even_split_code(const std::vector<long>& above, const std::vector<long>& ones, int low);
+
 // FIGURES OVER THE HELD CODES
 struct CodeFigures {
     long errors = 0;       // the logic's checker
     long bits = 0;
     long rtl_votes = 0;
     long model_votes = 0;
+    long rtl_pairs = 0;    // the logic's nonzero vote pairs
 };
 
 struct Summary {
     long errors = 0;                 // summed over the codes
     long bits = 0;                   // the least of the codes
     long vote_sign_mismatches = 0;
+    long vote_pairs_min = 0;         // the logic's, the least of the codes
 };
 
 Summary summarise(const std::vector<CodeFigures>& codes);
@@ -117,6 +156,14 @@ struct LogicDeck {
 // the wrapper must be named without a folder or a capital, and a run folder whose path holds
 // capitals then still works. Throws on any other name.
 std::string logic_deck(const LogicDeck& settings);
+
+// A lane deck that also writes the error-latch input (error) and the error-latch clock (eclock)
+// beside its other vectors. Throws on a deck without exactly one "wrdata lane.txt" line.
+std::string with_error_probes(const std::string& lane_deck);
+
+// dlev control lines that hold first and change to second at time at, with a 10 ps edge, in
+// place of the deck's fixed dl0..dl5 lines.
+std::string dlev_step_lines(int first, int second, double at, double vdd);
 
 // Copies the compiled wrapper into the run folder and returns the name to give logic_deck.
 std::string place_wrapper(const std::string& vvp, const std::string& dir);

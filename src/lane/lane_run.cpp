@@ -89,7 +89,8 @@ double mean_instant(const std::vector<double>& crossings, double lead, double pe
 
 // DECK
 std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneStimulus& stimulus, bool step_load,
-                      const std::string& mismatch, const std::string& logic, const std::string& pi_lines) {
+                      const std::string& mismatch, const std::string& logic, const std::string& pi_lines,
+                      const std::string& dlev_lines) {
     double stop = stimulus.start + (stimulus.bits.size() + 1) * ui;
     std::ostringstream deck;
     deck << deck_head(corner, step_load ? "lane PRBS7 with the step load" : "lane PRBS7", true)
@@ -110,7 +111,8 @@ std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneSt
          << control("cal", 0) << bus("c", codes.ctle, 3) << bus("fe", codes.fe_trim, 6)
          << bus("tde", codes.trim_de, 6) << bus("tdo", codes.trim_do, 6)
          << bus("tee", codes.trim_ee, 6) << bus("teo", codes.trim_eo, 6)
-         << bus("dl", codes.dlev, 6) << (pi_lines.empty() ? pi_controls(codes.pi) : pi_lines)
+         << (dlev_lines.empty() ? bus("dl", codes.dlev, 6) : dlev_lines)
+         << (pi_lines.empty() ? pi_controls(codes.pi) : pi_lines)
          << logic
          << reset_state("Xlane", corner.vdd)
          << ".control\n"
@@ -133,7 +135,7 @@ std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneSt
 LaneResult run_lane(const Corner& corner, const LaneCodes& codes, const LaneStimulus& stimulus,
                     const LaneSettings& settings, const std::string& eye_file) {
     run_ngspice(corner.dir, "lane", lane_deck(corner, codes, stimulus, settings.step_load, settings.mismatch,
-                                              settings.logic, settings.pi_lines));
+                                              settings.logic, settings.pi_lines, settings.dlev_lines));
     meas::Wave wave = meas::read_wrdata(corner.dir + "/lane.txt");
     const auto& time = wave.scale;
     const auto& sent = stimulus.bits;

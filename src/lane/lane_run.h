@@ -55,6 +55,7 @@ struct LaneSettings {
     std::string mismatch;    // alter lines run ahead of the transient
     std::string logic;       // deck lines placed beside the lane, such as a d_cosim instance
     std::string pi_lines;    // interpolator control sources in place of the held code's, such as a code walk
+    std::string dlev_lines;  // dlev control sources in place of the held code's
     bool launch_timing = false;  // time data and err from the clk_2g fall
 };
 
@@ -75,7 +76,8 @@ struct LaneResult {
 };
 
 std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneStimulus& stimulus, bool step_load,
-                      const std::string& mismatch = "", const std::string& logic = "", const std::string& pi_lines = "");
+                      const std::string& mismatch = "", const std::string& logic = "", const std::string& pi_lines = "",
+                      const std::string& dlev_lines = "");
 
 // Runs the deck as lane.sp in the corner's folder and measures it. eye_file, when not empty,
 // receives one trace a sampling instant for the eye plot.
