@@ -31,11 +31,24 @@ namespace {
 const char* const model_program = "build/bin/model";
 const char* const wrapper_vvp = "build/cosim/cosim_top.vvp";
 
-// The interpolator starts 3 codes (5.9 ps, 0.09 UI) below the trained code and walks to 3 codes
-// above it. At the trained code the votes balance and their sum can take either sign, while 3
-// codes off the expected vote h1 - h-1 has a clear sign and the sampling stays well inside the
-// eye, so the checker still sees clean data.
-constexpr int pi_offset = 3;
+// The interpolator starts at least 3 codes (5.9 ps, 0.09 UI) below the trained code and walks to
+// at least 3 codes above it. At the trained code the votes balance and their sum can take either
+// sign, while 3 codes off the expected vote h1 - h-1 has a clear sign and the sampling stays well
+// inside the eye, so the checker still sees clean data. The codes and the words counted at each
+// are the cheapest deck in which the model gives enough nonzero pairs at every word boundary.
+constexpr int offset_least = 3;
+constexpr int offset_most = 6;
+constexpr int words_most = 10;
+constexpr long pairs_least = 16;
+
+// DLEV AT THE MEDIAN OF THE ONES
+// A threshold at the median of the sampled ones splits them evenly, which gives the detector the
+// most nonzero pairs. The trained dlev can sit above nearly all the lane's ones (doc/failures.md,
+// Cosimulation bench), so each lane takes its own median over the same bits at the trained
+// interpolator code: the transistor lane from a short deck of its own, the model from its
+// decisions at every dlev code near the trained one.
+constexpr int median_bits = 64;     // from the first compared bit
+constexpr int median_reach = 16;    // model codes tried either side of the trained dlev
 
 // TIMELINE
 // rst_n rises once the clock path runs, as in the latency deck. Every bound below is the latest
@@ -72,17 +85,19 @@ struct WalkPlan {
 
 // check_start is when the first compared bit can reach the outputs. words_latest is the
 // sampler-to-gearbox latency of a byte's last bit in clk_2g rises, taken as one rise either way.
-WalkPlan walk_plan(double check_start, int words_latest, int steps) {
+WalkPlan walk_plan(double check_start, int words_latest, int steps, int words_first, int words_last) {
+    if (words_first < counted_words_min || words_last < counted_words_min || steps < 1)
+        throw std::runtime_error("walk plan: too few words or steps");
     double first_count = std::max(reset_release + word_reset_latest + word_period, check_start + word_period) +
                          3 * word_period;
     double least_latency = logic_pipeline + (words_latest - 1) * clk_2g_period;
     double most_latency = logic_pipeline + (words_latest + 1) * clk_2g_period;
     WalkPlan plan;
-    plan.walk_start = first_count + (counted_words_min - 1) * word_period + word_period / 2 - least_latency +
+    plan.walk_start = first_count + (words_first - 1) * word_period + word_period / 2 - least_latency +
                       2 * sampling_guard;
     plan.settled = plan.walk_start + (steps - 1) * walk_step + code_settle;
     // The first whole word after the settled bits can start up to a word later.
-    double last_bit = plan.settled + 2 * sampling_guard + (counted_words_min + 1) * word_period;
+    double last_bit = plan.settled + 2 * sampling_guard + (words_last + 1) * word_period;
     plan.stop = last_bit + most_latency + stop_margin;
     return plan;
 }
@@ -160,6 +175,148 @@ ModelStreams model_streams(const model::Params& params, const model::Codes& code
     return {cosim::serial_bits(data), cosim::serial_bits(err)};
 }
 
+// Stream index of sent bit 0 in the model's decisions.
+int model_delay(const std::vector<int>& sent, const ModelStreams& streams) {
+    return meas::align_by_delay(sent, streams.data, 0, 32, 127).delay;
+}
+
+// Sent bits sampled in [from, to), as [first, end).
+struct BitRange {
+    long first = 0;
+    long end = 0;
+};
+
+BitRange bits_sampled_in(const cosim::BitClock& clock, double from, double to) {
+    auto index = [&](double time) { return (time - clock.start - clock.front_delay) / clock.ui - 0.5; };
+    return {(long)std::ceil(index(from)), (long)std::ceil(index(to))};
+}
+
+// MODEL DECISIONS
+// The model's decisions over the whole stimulus at a held interpolator and dlev code, each pair
+// run once.
+class ModelRuns {
+public:
+    ModelRuns(const model::Params& params, const model::Codes& codes, const lane::LaneStimulus& stimulus)
+        : params_(params), codes_(codes), stimulus_(stimulus) {}
+
+    const ModelStreams& at(int pi_code, int dlev) {
+        auto key = std::make_pair(pi_code, dlev);
+        auto found = runs_.find(key);
+        if (found != runs_.end()) return found->second;
+        model::Codes codes = codes_;
+        codes.dlev = dlev;
+        ModelStreams streams = model_streams(params_, codes, pi_code, stimulus_);
+        delays_[key] = model_delay(stimulus_.bits, streams);
+        return runs_.emplace(key, std::move(streams)).first->second;
+    }
+
+    int delay(int pi_code, int dlev) {
+        at(pi_code, dlev);
+        return delays_[std::make_pair(pi_code, dlev)];
+    }
+
+    // Code near the trained dlev that splits the sent ones over bits most evenly.
+    int split_dlev(int pi_code, BitRange bits) {
+        int low = std::max(0, codes_.dlev - median_reach), high = std::min(63, codes_.dlev + median_reach);
+        std::vector<long> above, ones;
+        for (int code = low; code <= high; ++code) {
+            const ModelStreams& streams = at(pi_code, code);
+            int shift = delay(pi_code, code);
+            long up = 0, count = 0;
+            for (long bit = bits.first; bit < bits.end; ++bit) {
+                if (!stimulus_.bits.at(bit)) continue;
+                ++count;
+                up += streams.err.at(bit + shift);
+            }
+            above.push_back(up);
+            ones.push_back(count);
+        }
+        return cosim::even_split_code(above, ones, low);
+    }
+
+private:
+    const model::Params& params_;
+    model::Codes codes_;
+    const lane::LaneStimulus& stimulus_;
+    std::map<std::pair<int, int>, ModelStreams> runs_;
+    std::map<std::pair<int, int>, int> delays_;
+};
+
+// MEDIAN DECK
+// The short deck holds the first code over median_bits from the first compared bit, walks as the
+// cosim deck does, and holds the last code over median_bits more.
+struct MedianPlan {
+    double first_from = 0, first_to = 0;
+    double walk_start = 0, settled = 0;
+    double last_from = 0, last_to = 0;
+    long driven = 0;
+};
+
+MedianPlan median_plan(const lane::LaneStimulus& stimulus, double front_delay, int steps) {
+    MedianPlan plan;
+    plan.first_from = stimulus.start + stimulus.compare_first * lane::ui + front_delay;
+    plan.first_to = plan.first_from + median_bits * lane::ui;
+    plan.walk_start = plan.first_to + sampling_guard;
+    plan.settled = plan.walk_start + (steps - 1) * walk_step + code_settle;
+    plan.last_from = plan.settled + sampling_guard;
+    plan.last_to = plan.last_from + median_bits * lane::ui;
+    plan.driven = (long)std::ceil((plan.last_to + sampling_guard - stimulus.start) / lane::ui);
+    return plan;
+}
+
+struct LaneSplit {
+    int dlev = 0;
+    double median_mv = 0;  // ones over their latch thresholds at the trained dlev
+    long ones = 0;
+};
+
+// dlev of the transistor lane at the first and the last code, from its error-latch inputs at the
+// error latches' own sampling instants.
+std::vector<LaneSplit> lane_split_dlev(const lane::Corner& corner, const lane::BlockRun& blocks, lane::LaneCodes codes,
+                                       const lane::LaneSettings& settings, int first_code, int last_code, int steps) {
+    if ((first_code + steps) % 64 != last_code) throw std::runtime_error("median deck: the walk misses the last code");
+    lane::LaneStimulus stimulus = lane::lane_stimulus();
+    MedianPlan plan = median_plan(stimulus, settings.front_delay, steps);
+    if (plan.driven > (long)stimulus.bits.size())
+        stimulus = lane::lane_stimulus((int)(plan.driven - (long)stimulus.bits.size()));
+    stimulus.bits.resize(plan.driven);
+    std::vector<lane::CodeStep> walk;
+    for (int step = 1; step <= steps; ++step)
+        walk.push_back({plan.walk_start + (step - 1) * walk_step, (first_code + step) % 64, 0.0, 0.0});
+    codes.pi = first_code;
+
+    lane::Corner run = corner;
+    run.dir = corner.dir + "/median";
+    if (mkdir(run.dir.c_str(), 0777) != 0 && errno != EEXIST) throw std::runtime_error("cannot make " + run.dir);
+    std::string deck = lane::lane_deck(run, codes, stimulus, false, "", "", lane::pi_walk_controls(first_code, walk, corner.vdd));
+    lane::run_ngspice(run.dir, "lane", cosim::with_error_probes(deck));
+
+    meas::Wave wave = meas::read_wrdata(run.dir + "/lane.txt");
+    if (wave.scale.back() < plan.last_to + sampling_guard) throw std::runtime_error("median deck ended early");
+    std::vector<cosim::ErrorSample> samples;
+    double lead = blocks.params.latch_lead_ps * 1e-12;
+    for (const auto& crossing : meas::crossings(wave.scale, wave.col("eclock"), 0.0, plan.first_from - lane::ui,
+                                                plan.last_to + lane::ui)) {
+        double instant = crossing.time - lead;
+        samples.push_back({instant, 1e3 * meas::at(wave.scale, wave.col("error"), instant), crossing.rising});
+    }
+    cosim::BitClock clock{stimulus.start, lane::ui, settings.front_delay, sampling_guard};
+    const auto& thresholds = blocks.params.threshold_mv;
+    std::vector<LaneSplit> splits;
+    for (auto window : {std::make_pair(plan.first_from, plan.first_to), std::make_pair(plan.last_from, plan.last_to)}) {
+        std::vector<double> ones = cosim::ones_over_threshold(samples, stimulus.bits, clock, window.first, window.second,
+                                                              thresholds[2].at(codes.trim_ee), thresholds[3].at(codes.trim_eo));
+        if ((long)ones.size() < median_bits / 4) throw std::runtime_error("median deck: too few sampled ones");
+        std::vector<long> above = cosim::ones_above_codes(ones, blocks.params.dlev_mv, codes.dlev);
+        LaneSplit split;
+        split.dlev = cosim::even_split_code(above, std::vector<long>(above.size(), (long)ones.size()), 0);
+        split.median_mv = cosim::median(ones);
+        split.ones = (long)ones.size();
+        splits.push_back(split);
+    }
+    return splits;
+}
+
 // ONE CODE OF THE WALK
 struct CodeFigures {
     int pi_code = 0;
@@ -167,6 +324,7 @@ struct CodeFigures {
     cosim::WordRange range;
     cosim::Tally rtl;
     long model_votes = 0;
+    long model_pairs = 0;
     long model_errors = 0;  // the model's own decisions against the sent bits
 };
 
@@ -210,26 +368,101 @@ int main(int argc, char** argv) {
         trained.trim_eo = (int)figure(replay, "trim_eo");
         trained.dlev = (int)figure(replay, "dlev");
 
-        // TIMELINE AND STIMULUS
+        // TIMELINE
         lane::LaneSettings settings;
         settings.latch_lead = blocks.params.latch_lead_ps * 1e-12;
         const auto& response = blocks.params.responses[trained.ctle];
         settings.front_delay = (lane::peak_time_ps(response) + blocks.params.buffer_delay_ps) * 1e-12 - lane::ui / 2;
         double first_word_bit = stimulus.start + (stimulus.compare_first + 0.5) * lane::ui;
         double check_start = first_word_bit + settings.front_delay + (blocks.latency.words_latest + 1) * clk_2g_period;
-        int first_code = (trained.pi - pi_offset + 64) % 64;
-        int last_code = (trained.pi + pi_offset) % 64;
-        WalkPlan plan = walk_plan(check_start, blocks.latency.words_latest, 2 * pi_offset);
+        cosim::BitClock bit_clock{stimulus.start, lane::ui, settings.front_delay, sampling_guard};
+        auto plan_of = [&](int below, int above, int words_first, int words_last) {
+            return walk_plan(check_start, blocks.latency.words_latest, below + above, words_first, words_last);
+        };
+        WalkPlan longest = plan_of(offset_most, offset_most, words_most, words_most);
+        lane::LaneStimulus long_stimulus = lane::lane_stimulus(
+            (int)std::max(0L, (long)std::ceil((longest.stop - stimulus.start) / lane::ui) - (long)stimulus.bits.size()));
+
+        // MODEL
+        model::Params params = model::read_params(params_path);
+        model::Codes model_codes;
+        model_codes.ctle = trained.ctle;
+        model_codes.fe_trim = trained.fe_trim;
+        model_codes.dlev = trained.dlev;
+        model_codes.trim = {{trained.trim_de, trained.trim_do, trained.trim_ee, trained.trim_eo}};
+        ModelRuns runs(params, model_codes, long_stimulus);
+
+        // CODES, DLEV AND WORDS FROM THE MODEL
+        // Each code's dlev splits the model's ones over the median deck's bits at that code. The
+        // cheapest deck in bits is taken among every offset either side and every word count.
+        auto code_at = [&](int offset) { return (trained.pi + offset + 64) % 64; };
+        auto first_dlev = [&](int below, int above) {
+            MedianPlan median = median_plan(stimulus, settings.front_delay, below + above);
+            return runs.split_dlev(code_at(-below), bits_sampled_in(bit_clock, median.first_from, median.first_to));
+        };
+        auto last_dlev = [&](int below, int above) {
+            MedianPlan median = median_plan(stimulus, settings.front_delay, below + above);
+            return runs.split_dlev(code_at(above), bits_sampled_in(bit_clock, median.last_from, median.last_to));
+        };
+        struct Choice {
+            int below = 0, above = 0, words_first = 0, words_last = 0;
+            int dlev_first = 0, dlev_last = 0;
+            long pairs_first = 0, pairs_last = 0;
+            long cost = -1;
+        } choice;
+        for (int below = offset_least; below <= offset_most; ++below)
+            for (int above = offset_least; above <= offset_most; ++above) {
+                int dlev_first = first_dlev(below, above), dlev_last = last_dlev(below, above);
+                const ModelStreams& low = runs.at(code_at(-below), dlev_first);
+                const ModelStreams& high = runs.at(code_at(above), dlev_last);
+                int low_delay = runs.delay(code_at(-below), dlev_first), high_delay = runs.delay(code_at(above), dlev_last);
+                for (int words_first = counted_words_min; words_first <= words_most; ++words_first)
+                    for (int words_last = counted_words_min; words_last <= words_most; ++words_last) {
+                        long cost = 32L * (words_first + words_last) + 8L * (below + above);
+                        if (choice.cost >= 0 && cost >= choice.cost) continue;
+                        WalkPlan plan = plan_of(below, above, words_first, words_last);
+                        BitRange first = bits_sampled_in(bit_clock, 0, plan.walk_start - sampling_guard);
+                        BitRange last = bits_sampled_in(bit_clock, plan.settled + sampling_guard, 1e30);
+                        long pairs_first = cosim::least_word_pairs(low.data, low.err, first.end - 32L * (words_first + 1) + low_delay,
+                                                                   first.end + low_delay, words_first, true);
+                        long pairs_last = cosim::least_word_pairs(high.data, high.err, last.first + high_delay,
+                                                                  last.first + 32L * (words_last + 1) + 1 + high_delay, words_last, false);
+                        if (pairs_first < pairs_least || pairs_last < pairs_least) continue;
+                        choice = {below, above, words_first, words_last, dlev_first, dlev_last, pairs_first, pairs_last, cost};
+                    }
+            }
+        if (choice.cost < 0)
+            throw std::runtime_error("the model gives fewer than " + std::to_string(pairs_least) +
+                                     " nonzero pairs at every code and word count tried");
+        int first_code = code_at(-choice.below);
+        int last_code = code_at(choice.above);
+        int steps_total = choice.below + choice.above;
+        WalkPlan plan = plan_of(choice.below, choice.above, choice.words_first, choice.words_last);
         long needed = (long)std::ceil((plan.stop - stimulus.start) / lane::ui) - 1;
         stimulus = lane::lane_stimulus((int)std::max(0L, needed - (long)stimulus.bits.size()));
+        std::printf("cosim: codes %d and %d, model dlev %d and %d (trained %d), %d and %d words counted, least model pairs "
+                    "%ld and %ld over the word boundaries\n",
+                    first_code, last_code, choice.dlev_first, choice.dlev_last, trained.dlev, choice.words_first,
+                    choice.words_last, choice.pairs_first, choice.pairs_last);
+
+        // TRANSISTOR DLEV
+        double split_start = meas::cpu_seconds();
+        std::vector<LaneSplit> splits = lane_split_dlev(corner, blocks, trained, settings, first_code, last_code, steps_total);
+        double split_cpu = meas::cpu_seconds() - split_start;
+        std::printf("cosim: lane dlev %d and %d, ones at a median of %.2f and %.2f mV over their latch thresholds at dlev "
+                    "%d (%ld and %ld ones), median deck %.1f CPU s\n",
+                    splits[0].dlev, splits[1].dlev, splits[0].median_mv, splits[1].median_mv, trained.dlev,
+                    splits[0].ones, splits[1].ones, split_cpu);
 
         // CODE WALK
         std::vector<lane::CodeStep> steps;
-        for (int step = 1; step <= 2 * pi_offset; ++step)
+        for (int step = 1; step <= steps_total; ++step)
             steps.push_back({plan.walk_start + (step - 1) * walk_step, (first_code + step) % 64, 0.0, 0.0});
         lane::LaneCodes codes = trained;
         codes.pi = first_code;
+        codes.dlev = splits[0].dlev;
         settings.pi_lines = lane::pi_walk_controls(first_code, steps, corner.vdd);
+        settings.dlev_lines = cosim::dlev_step_lines(splits[0].dlev, splits[1].dlev, plan.walk_start, corner.vdd);
 
         // TRANSISTOR RUN
         // ngspice runs in the run folder, so the wrapper goes there under its bare name.
@@ -265,13 +498,12 @@ int main(int argc, char** argv) {
         long first_sent = -rtl_alignment.delay;
 
         // WORDS AT EACH CODE
-        cosim::BitClock bit_clock{stimulus.start, lane::ui, settings.front_delay, sampling_guard};
         std::vector<CodeFigures> held(2);
         held[0].pi_code = first_code;
-        held[0].offset = -pi_offset;
+        held[0].offset = -choice.below;
         held[0].range = cosim::words_sampled_in(first_sent, rtl.words, bit_clock, 0, plan.walk_start);
         held[1].pi_code = last_code;
-        held[1].offset = pi_offset;
+        held[1].offset = choice.above;
         held[1].range = cosim::words_sampled_in(first_sent, rtl.words, bit_clock, plan.settled, 1e30);
         for (CodeFigures& code : held) {
             if (code.range.count < 1)
@@ -282,17 +514,13 @@ int main(int argc, char** argv) {
             throw std::runtime_error("the words of the two codes overlap");
 
         // MODEL VOTES ON THE SAME BITS
-        model::Params params = model::read_params(params_path);
-        model::Codes model_codes;
-        model_codes.ctle = trained.ctle;
-        model_codes.fe_trim = trained.fe_trim;
-        model_codes.dlev = trained.dlev;
-        model_codes.trim = {{trained.trim_de, trained.trim_do, trained.trim_ee, trained.trim_eo}};
         for (CodeFigures& code : held) {
+            model_codes.dlev = &code == &held[0] ? choice.dlev_first : choice.dlev_last;
             ModelStreams streams = model_streams(params, model_codes, code.pi_code, stimulus);
             meas::Alignment model_alignment = meas::align_by_delay(stimulus.bits, streams.data, 0, 32, 127);
             long first = first_sent + 32 * code.range.first + model_alignment.delay;
             code.model_votes = cosim::mm_vote_sum(streams.data, streams.err, first, code.rtl.bits);
+            code.model_pairs = cosim::nonzero_pairs(streams.data, streams.err, first, code.rtl.bits);
             code.model_errors = model_alignment.errors;
         }
 
@@ -304,13 +532,14 @@ int main(int argc, char** argv) {
             long stray = cosim::errors_on_zeros(words);
             std::printf("cosim: pi_code %d (trained %+d): rtl errors %ld in %ld bits (counted words %ld to %ld, recorded "
                         "%.3f to %.3f ns), rtl votes %+ld (sign %+d, %ld nonzero), model votes %+ld (sign %+d, %ld "
-                        "model errors), %ld err bits on data zeros\n",
+                        "nonzero, %ld model errors), %ld err bits on data zeros\n",
                         code.pi_code, code.offset, words.errors, words.bits, code.range.first,
                         code.range.first + code.range.count - 1, words.counted_times.front() * 1e-3,
                         words.counted_times.back() * 1e-3, words.vote_sum, cosim::vote_sign(words.vote_sum),
-                        words.nonzero, code.model_votes, cosim::vote_sign(code.model_votes), code.model_errors, stray);
+                        words.nonzero, code.model_votes, cosim::vote_sign(code.model_votes), code.model_pairs,
+                        code.model_errors, stray);
             err_on_zeros += stray;
-            figures.push_back({words.errors, words.bits, words.vote_sum, code.model_votes});
+            figures.push_back({words.errors, words.bits, words.vote_sum, code.model_votes, words.nonzero});
         }
         long walk_first = held[0].range.first + held[0].range.count;
         long walk_words = held[1].range.first - walk_first;
@@ -327,12 +556,19 @@ int main(int argc, char** argv) {
         cosim::Summary summary = cosim::summarise(figures);
         std::printf("trained_pi_code = %d\n", trained.pi);
         std::printf("trained_dlev = %d\n", trained.dlev);
+        std::printf("model_dlev_minus = %d\nmodel_dlev_plus = %d\n", choice.dlev_first, choice.dlev_last);
+        std::printf("lane_dlev_minus = %d\nlane_dlev_plus = %d\n", splits[0].dlev, splits[1].dlev);
+        std::printf("lane_ones_median_minus_mv = %.2f\nlane_ones_median_plus_mv = %.2f\n", splits[0].median_mv,
+                    splits[1].median_mv);
+        std::printf("median_deck_cpu_s = %.1f\n", split_cpu);
         std::printf("pi_code_minus = %d\npi_code_plus = %d\n", held[0].pi_code, held[1].pi_code);
         std::printf("rtl_votes_minus = %ld\nrtl_votes_plus = %ld\n", held[0].rtl.vote_sum, held[1].rtl.vote_sum);
         std::printf("model_votes_minus = %ld\nmodel_votes_plus = %ld\n", held[0].model_votes, held[1].model_votes);
+        std::printf("rtl_pairs_minus = %ld\nrtl_pairs_plus = %ld\n", held[0].rtl.nonzero, held[1].rtl.nonzero);
+        std::printf("model_pairs_minus = %ld\nmodel_pairs_plus = %ld\n", held[0].model_pairs, held[1].model_pairs);
         std::printf("bits_minus = %ld\nbits_plus = %ld\n", held[0].rtl.bits, held[1].rtl.bits);
-        std::printf("errors = %ld\nbits = %ld\nvote_sign_mismatches = %ld\n", summary.errors, summary.bits,
-                    summary.vote_sign_mismatches);
+        std::printf("errors = %ld\nbits = %ld\nvote_sign_mismatches = %ld\nvote_pairs_min = %ld\n", summary.errors,
+                    summary.bits, summary.vote_sign_mismatches, summary.vote_pairs_min);
         std::printf("word_bit_mismatches = %ld\nerr_on_data_zeros = %ld\n", rtl_alignment.errors, err_on_zeros);
         std::printf("walk_errors = %ld\n", walk_errors);
         std::printf("driven_bits = %zu\n", stimulus.bits.size());
