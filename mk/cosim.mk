@@ -15,9 +15,17 @@ $(BIN)/cosim_bench: $(BUILD)/obj/src/cosim/cosim_bench.o $(COSIM_OBJ) $(BUILD)/o
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(BIN)/model $(BUILD)/cosim/cosim_top.vvp,$^) $(FFTW_LIBS) -lngspice -pthread
 
-$(BIN)/test_cosim: $(TEST_MAIN) $(BUILD)/obj/tests/test_cosim.o $(COSIM_OBJ) $(BUILD)/lib/libmeas.a
+$(BIN)/test_cosim: $(TEST_MAIN) $(BUILD)/obj/tests/test_cosim.o $(COSIM_OBJ) $(BUILD)/obj/src/lane/lane_run.o \
+		$(BUILD)/obj/src/lane/thresholds.o $(BUILD)/obj/src/lane/spice.o $(BUILD)/obj/src/lane/deck.o \
+		$(BUILD)/obj/src/lane/stimulus.o $(BUILD)/lib/libmeas.a
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -o $@ $^ $(GTEST_LIBS)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -lngspice $(GTEST_LIBS)
 
 PROGRAMS += $(BIN)/cosim_bench $(BUILD)/cosim/cosim_top.vvp
 TESTS += $(BIN)/test_cosim
+
+# The cosim bench runs from a study configuration of its own, outside CI, where signoff judges
+# its rows. One ngspice process at a time keeps it on one core.
+.PHONY: cosim
+cosim: $(BIN)/cosim_bench $(BUILD)/cosim/cosim_top.vvp
+	LANE_JOBS=1 bash tools/study_bench.sh --judge build/study benches/cosim.toml cosim
