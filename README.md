@@ -14,7 +14,7 @@ ck_i, ck_q (8 GHz) ─ clock buffers ─ PI ─ clock buffers ─ both DEMUX clo
 
 ## Results
 
-Every circuit figure comes from schematic simulation in ngspice (nothing is drawn or extracted), and every model figure from the bit-level model on parameters measured on the transistors at the same corner in the same run. The figures are those of the clean-clone `.ci/run` of commit b7d410c (doc/datasheet.md, Sign-off run), except the worst-seed row, which comes from `make worst-seed` on an earlier tree, and the margins at 1e-12, which come from the model bench runs of commit 37ec966. doc/datasheet.md gives every corner, and signoff/pending lists what is not met yet.
+Every circuit figure comes from schematic simulation in ngspice (nothing is drawn or extracted), and every model figure from the bit-level model on parameters measured on the transistors at the same corner in the same run. The figures are those of the clean-clone `.ci/run` of commit b7d410c (doc/datasheet.md, Sign-off run), except the worst-seed row, which comes from `make worst-seed` on an earlier tree, the cosim row, which comes from `make cosim` on commit 5f8798a, and the margins at 1e-12, which come from the model bench runs of commit 37ec966. doc/datasheet.md gives every corner, and signoff/pending lists what is not met yet.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
@@ -23,7 +23,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Eye at the data-latch input with the step load | 125.2 mVppd and 0.86 UI at ss_hot, 184.0 mVppd and 0.87 UI at ss_cold | at least 50 mVppd and 0.5 UI | lane_load bench (schematic) |
 | Eye with every wire load doubled (0.30 fF), step load | 126.8 mVppd at ss_hot, 184.1 mVppd at ss_cold | at least 40 (stretch) | lane_load bench at cwire 0.30 fF (schematic) |
 | Worst offset seed on the lane, ss_cold, step load | seed 1011 (do +90.6 mV raw): 0 errors in 127 bits, 201.5 mVppd, 0.80 UI; the bench's 62.5 +-1 ps clock-spacing check misses by 0.23 ps | none in the specification | `make worst-seed` (schematic) |
-| Lane words into the logic under d_cosim, tt | 0 errors in 128 and 160 bits at interpolator codes 48 and 54 of one deck, vote signs equal to the model's (+3 from 7 votes, -1 from 1) | 0, at least 127, equal (own rows) | cosim bench (schematic and RTL) |
+| Lane words into the logic under d_cosim, tt | 0 errors in 160 and 160 bits at interpolator codes 46 and 56 of one deck, vote signs equal to the model's (+22 from 22 votes, -5 from 5); 5 votes at code 56 (not met) | 0, at least 127, equal, at least 16 votes a code (own rows) | `make cosim` on commit 5f8798a, not in CI (schematic, RTL and model) |
 | Energy of the lane, tt | 1.39 pJ/bit (31.7 mA at 0.70 V) | at most 2.5 | lane bench, tt (schematic) |
 | Model eye against the transistor eye | 2.0% at tt, 0.7 to 5.5% at the other corners | at most 20% | lane bench (model and schematic) |
 | Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1287 word clocks at tt, at most 1642 at any corner | at most 4000 | model bench (model) |
@@ -53,7 +53,7 @@ make lane     # builds everything and runs the whole lane at the typical corner
 make check    # builds everything and passes the tests
 ```
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. Every model, lane, lane_load and cosim run measures its own block set in its own run folder, and no bench or run takes another's results. The eight CTLE responses come from one .ac sweep through an FFTW transform, scaled for the CTLE's compression and checked against a transient pulse (doc/model.md, Pulse responses). doc/blocks.md (Benches) lists the block decks. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which took 48 minutes on 8 cores and 246 CPU minutes of bench runs in the clean-clone run of commit 8af8342, over the 190 that a 2-core machine can take (doc/datasheet.md, Sign-off run). `make worst-seed`, which CI does not run, takes the offset bench's seed of largest raw offset at ss_cold and runs the step-load lane with that seed's mismatch and trained codes (doc/datasheet.md, Worst offset seed on the lane).
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. Every model, lane, lane_load and cosim run measures its own block set in its own run folder, and no bench or run takes another's results. The eight CTLE responses come from one .ac sweep through an FFTW transform, scaled for the CTLE's compression and checked against a transient pulse (doc/model.md, Pulse responses). doc/blocks.md (Benches) lists the block decks. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone and which took 48 minutes on 8 cores and 246 CPU minutes of bench runs (the cosim bench's 26 among them) in the clean-clone run of commit 8af8342, over the 190 that a 2-core machine can take (doc/datasheet.md, Sign-off run). CI does not run the cosim bench. `make cosim` runs it from a study configuration of its own (build/study/cosim.toml, built by tools/study_bench.sh from benches/cosim.toml and the lane's corners and cells), where `signoff run` judges its four rows. It is one long transistor run at tt, and doc/datasheet.md (Logic on the transistor lane) records its last run. `make worst-seed`, which CI does not run either, takes the offset bench's seed of largest raw offset at ss_cold and runs the step-load lane with that seed's mismatch and trained codes (doc/datasheet.md, Worst offset seed on the lane).
 
 `make check` runs every unit-test program (GoogleTest, one for each tests/test_*.cpp) and the functional testbench of the logic, and it ends with the single line `check: N passed, N failed`. A skipped or disabled test counts as failed. A case known to fail stays in as a listed miss. It records the test property `listed_miss` with the reason, and it is printed but not counted.
 

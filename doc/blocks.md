@@ -136,7 +136,11 @@ A sampling latch decides 8.0 ps before the clock crossing that starts its hold p
 
 The cosim bench checks the order of bits and words between the lane and the logic. It runs the lane bench's PRBS7 deck at tt and feeds clk_2g, data[7:0] and err[7:0] through adc_bridges into the logic under d_cosim, with Icarus (ivlng) running benches/cosim_top.sv. That testbench wrapper holds the logic's own reset synchronisers, gearbox, clk_word input registers, Mueller-Muller detector and PRBS checker, connected as in lane_logic. The whole lane_logic top cannot be used, because its checker runs only in training steps 4 and 5 and its vote windows only in steps 3 to 5. The register port cannot reach those steps while the deck's codes are fixed, since training needs the cal switch, trims and interpolator fed back into the lane and about 1100 words of lane.
 
-The codes are those the logic trained on the model, as in the lane bench, with one exception. One ngspice run holds two interpolator codes. It starts 3 codes below the trained code and walks to 3 codes above it, so that the expected vote has a clear sign at each. dlev is held at the trained code (43 at tt). An earlier form of the bench held it one code below, while the model's error path sat one code above the lane's, and that allowance left too few votes once the model trained dlev from the AC-swept responses (doc/failures.md, Cosimulation bench).
+The codes are those the logic trained on the model, as in the lane bench, except the interpolator and dlev. One ngspice run holds two interpolator codes. It starts at least 3 codes below the trained code and walks to at least 3 codes above it, so that the expected vote has a clear sign at each. The detector votes only on a pair of ones that fall on either side of the error threshold, and at the trained dlev the lane's ones can sit almost all below it (doc/failures.md, Cosimulation bench). Each lane therefore sets dlev at each held code to the code whose threshold splits its own sampled ones there most evenly, which puts it at their median to within a DAC step.
+
+For the transistor lane, the ones are read in a short deck of its own (the median deck) at the trained dlev. It holds the first code over 64 bits from the first compared bit, walks as the cosim deck does, and holds the last code over 64 more. The bench reads the error-latch input at the error latches' own sampling instants, takes each sent one less its latch's threshold at its trim, and counts it above a code when it exceeds that code's threshold step from the trained dlev in the block parameters' dlev table. For the model, the same count comes from its decisions at every dlev code within 16 of the trained one, over the same sent bits at the same held codes. The cosim deck then steps dlev from the first code's value to the last code's at the first step of the walk.
+
+The bench chooses the two codes and the words it counts at each from the model before any transistor run. Among offsets of 3 to 6 codes either side and 4 to 10 counted words at each code, it takes the deck with the fewest driven bits in which the model, at its own dlev, gives at least 16 nonzero vote pairs at each code wherever the word boundary falls. The row cosim_vote_pairs asks the same 16 of the logic's detector on the transistor lane's words.
 
 | Item | Setting |
 |---|---|
@@ -147,34 +151,18 @@ The codes are those the logic trained on the model, as in the lane bench, with o
 | rst_n | rises at 0.5 ns, after the first clk_2g rise (the bench checks this) |
 | check | rises when the first compared bit can reach the outputs, taken at the next clk_word rise |
 | walk | one code every 500 ps, every line of a step changed together with a 10 ps edge |
+| dlev | the first code's value until the first step of the walk, then the last code's, with a 10 ps edge |
 | settling allowance | 250 ps after the last step |
 
 ngspice lowercases every netlist line, sim_args included. A wrapper named by its path would be missing in a clone under a folder with capitals, and Icarus would then print "Unable to open input file" while ngspice hangs or ends with exit 0. The bench therefore passes only the bare name, which the deck refuses to take with a folder or a capital, and it fails on that line in the ngspice log.
 
-The word clock's phase against the data is left to the logic's own reset and divider. The checker primes on the first word after check is taken and counts from the next, and it counts on through the walk. The wrapper writes each counted word with its record time, its error word, the detector's vote sum and the checker's running count. The bench aligns the counted words to the sent PRBS7 and places each sent bit at its sampling time, taken from the front end's delay to within one UI. A word counts at the first code when all its bits were sampled before the first step, and at the last code when all its bits, and the bit ahead of it that the detector pairs with its first bit, were sampled after the settling allowance. Words in between count at neither code. The checker's errors of a code are the rise of its running count over that code's words. The bench sums the votes of each code and compares them with the same vote rule applied to the bit-level model's decisions at that code, held from the start, over the same sent bits.
+The word clock's phase against the data is left to the logic's own reset and divider. The checker primes on the first word after check is taken and counts from the next, and it counts on through the walk. The wrapper writes each counted word with its record time, its error word, the detector's vote sum and the checker's running count. The bench aligns the counted words to the sent PRBS7 and places each sent bit at its sampling time, taken from the front end's delay to within one UI. A word counts at the first code when all its bits were sampled before the first step, and at the last code when all its bits, and the bit ahead of it that the detector pairs with its first bit, were sampled after the settling allowance. Words in between count at neither code. The checker's errors of a code are the rise of its running count over that code's words. The bench sums the votes and nonzero pairs of each code and compares them with the same vote rule applied to the bit-level model's decisions at that code and its own dlev, held from the start, over the same sent bits.
 
 The logic's bank moves one code a word (2 ns). The deck steps four times as often, which leaves each step four latch clock periods where the pi bench reads its crossings from 100 ps after a step, and keeps the walk 7.5 ns shorter. The settling allowance covers the 10 ps line edges behind 1 kohm, the clock path's delay and the same 100 ps.
 
-Every time of the deck is a bound over the clk_word phase. At the first code, four counted words are recorded by 19.5 ns at the latest. The wrapper records a word 6 ns after the gearbox takes its last byte, and the gearbox takes a byte within the latency deck's count of clk_2g periods after its last bit is sampled, which we allow one period either way. The walk starts once those four words are sampled at any phase, and the deck runs until four whole words sampled after the allowance are recorded.
+Every time of the deck is a bound over the clk_word phase. The wrapper records a word 6 ns after the gearbox takes its last byte, and the gearbox takes a byte within the latency deck's count of clk_2g periods after its last bit is sampled, which we allow one period either way. The walk starts once the words chosen for the first code are sampled at any phase, and the deck runs until the whole words chosen for the last code, sampled after the allowance, are recorded. With four words at the first code, they are recorded by 19.5 ns at the latest.
 
-| Figure (cosim bench at tt, schematic and RTL, commit ede47cd) | Code 48 (trained - 3) | Code 54 (trained + 3) |
-|---|---|---|
-| errors counted by the logic's checker | 0 in 128 bits | 0 in 160 bits |
-| logic's vote sum (nonzero pairs) | +3 (7) | -1 (1) |
-| model's vote sum | +9 | -13 |
-| err bits set on a data zero | 0 | 0 |
-| counted words | 0 to 3 | 6 to 10 |
-
-| Deck figure | Value |
-|---|---|
-| walk | codes 48 to 54, from 13.625 ns, settled at 16.375 ns |
-| words counted during the walk | 2, no checker error |
-| all 11 counted words against the sent PRBS7 | 0 bits differ |
-| lane's own check at code 48 | 0 errors in 127 bits, eye 125.11 mVppd at the data-latch input |
-| deck length | 33.75 ns, 537 driven bits |
-| bench_cpu_s | 1779.4, of which blocks about 200 and tables about 30 |
-
-Both signs agree with the model's and follow the detector's rule (an early phase votes up), and the figures repeat those of the two-deck bench at the same dlev code. Few sampled ones straddle the error threshold, so the logic formed only 8 votes over both codes, and the code-54 sign rests on a single vote. The deck replaced two decks of 19.75 ns (313 driven bits each), so it simulates 15% less time and solves one operating point instead of two. On a machine shared with other runs the whole bench took about as much CPU as the two-deck bench (1883.4 and 2060.8 s), and the deck alone (the bench less its blocks and tables) about 1550 s against about 880 s for each earlier deck in the clean-clone CI run of commit 7cf69a3. The deck runs as a single process, which takes about 25 minutes of wall time where the two decks ran side by side in 15.7.
+The figures of the last run, and its CPU, are in doc/datasheet.md (Logic on the transistor lane).
 
 ## Deserialiser
 

@@ -187,18 +187,31 @@ The DAC units sit on 0.15 V of source degeneration, and every unit of a latch tr
 
 ## Logic on the transistor lane
 
-The cosim bench at tt runs the lane deck with its data and error words driving the logic's own reset synchronisers, gearbox, detector and PRBS7 checker under d_cosim (Icarus). One deck holds the interpolator 3 codes below the code the logic trained on the model, walks one code a step to 3 codes above it, and holds there, with dlev at its trained code (doc/blocks.md, Logic under d_cosim). The compiled logic is copied into the run folder and named by its bare name, so the bench runs in a clone under any folder. The rows are the project's own, and the figures come from the clean-clone sign-off run of commit b7d410c.
+The cosim bench at tt runs the lane deck with its data and error words driving the logic's own reset synchronisers, gearbox, detector and PRBS7 checker under d_cosim (Icarus). It places its two interpolator codes, and the words it counts at each, where the model gives at least 16 nonzero vote pairs at every word boundary. It takes dlev at each code from the lane's own sampled ones in a short deck of its own, and then runs one deck that holds the first code, walks to the second and holds it there (doc/blocks.md, Logic under d_cosim). CI does not run the bench. `make cosim` runs it from a study configuration of its own, where `signoff run` judges its four rows, all of them the project's own.
 
-| Figure (cosim bench, tt, schematic and RTL) | Code 48 (trained - 3) | Code 54 (trained + 3) | Limit |
+The figures come from `make cosim` on commit 5f8798a at tt (schematic, RTL and model), run as one process. It ended SIGNOFF FAIL, with cosim_vote_pairs not met.
+
+| Figure (cosim bench, tt) | Code 46 (trained - 5) | Code 56 (trained + 5) | Limit |
 |---|---|---|---|
-| errors counted by the logic's checker | 0 | 0 | 0 |
-| bits counted by the logic's checker | 128 | 160 | at least 127 each |
-| counted words against the sent PRBS7 (bits) | 0 | 0 |  |
-| logic's vote sum, nonzero pairs | +3, 7 | -1, 1 |  |
-| model's vote sum on the same bits | +9 | -13 | same sign as the logic's |
-| bench CPU seconds | 1715.9 (one deck, 537 driven bits) | | |
+| dlev of the transistor lane (of the model) | 41 (42) | 43 (43) | |
+| median of the lane's ones over their latch thresholds at dlev 43 (ones) | -8.89 mV (30) | +0.08 mV (33) | |
+| errors counted by the logic's checker | 0 | 0 | 0, summed (cosim_errors) |
+| bits counted by the logic's checker | 160 | 160 | at least 127 each (cosim_bits) |
+| counted words against the sent PRBS7 (bits that differ) | 0 | 0 | |
+| logic's vote sum, nonzero pairs | +22, 22 | -5, 5 | at least 16 pairs each (cosim_vote_pairs, not met) |
+| model's vote sum, nonzero pairs on the same bits | +19, 21 | -20, 22 | same sign as the logic's (cosim_vote_signs, met) |
+| model's least nonzero pairs over the word boundaries, as placed | 18 | 16 | at least 16 |
 
-The bit and word order between the lane and the logic holds, and both vote signs agree with the model's, on only 8 votes of the logic over both codes. The code-54 sign rests on one vote. Held one code below its trained code, as in an earlier form of the bench, dlev left the logic with +2 from 2 votes at code 54 against -2 from the model (doc/failures.md, Cosimulation bench).
+| Run figure | Value |
+|---|---|
+| trained codes | interpolator 51, dlev 43 |
+| cosim deck | 37.75 ns, 601 driven bits, walk from 15.625 ns, settled at 20.375 ns |
+| words counted during the walk | 3, no checker error |
+| lane's own check at code 46 | 0 errors in 127 bits, eye 105.43 mVppd at the data-latch input |
+| bench CPU | 3406.9 s: blocks 258.1, tables 48.0, median deck 721.0 (15.1 ns), the rest mostly the cosim deck |
+| wall time of the spec check | 3549 s |
+
+At code 46, 41 of the 82 counted ones set err, and the sign rests on 22 votes of the logic against 21 nonzero pairs of the model. At code 56 the signs agree, but only 6 of the 82 counted ones set err, so the logic formed 5 votes against 22 from the model at the same code and dlev. The median deck had put the lane's ones there 0.08 mV above the dlev-43 threshold, where about half of them should set err. A dlev step is 4.56 mV at the error-latch input and the ones at this code lie within about one step, so a few millivolts decide the count. The data samplers' hysteresis band is as wide (4.8 mV at trim 32 at tt, hysteresis bench), and the error latches are the same cell, while the median deck read other bits of the PRBS7 than those counted. Neither cause has been tested (doc/failures.md, Cosimulation bench). The row stands in signoff/pending.
 
 ## Logic layout
 
@@ -239,7 +252,7 @@ The figures above come from one `.ci/run` on a clean clone of commit b7d410c und
 | ctle, op, channel, logic, reset | 2.7 | 0.8 |
 | total | 265.6 | 11.3 |
 
-The 277.0 CPU minutes are still far over the 190 that a 2-core machine can finish inside CI's 120 minutes, and this is listed in signoff/pending (ci-cpu-budget). The fault reruns fell from 37.1 to 11.3 minutes, because the flow fault now stops after the floorplan. The clean runs did not fall, although the same benches at this commit took about a quarter less CPU when run one or two at a time (the lane bench at tt 491.1 s against 656.0 s here, the model bench at ss_cold 226.3 s against 364.5 s). A bench's CPU seconds on this machine rise by a third or more when every core is busy, and the sign-off run keeps all eight busy for most of its length (doc/failures.md, CI time).
+The cosim bench has since left CI for `make cosim` (Logic on the transistor lane), so the cosim line above is no longer part of a CI run. The 277.0 CPU minutes are still far over the 190 that a 2-core machine can finish inside CI's 120 minutes, and this is listed in signoff/pending (ci-cpu-budget). The fault reruns fell from 37.1 to 11.3 minutes, because the flow fault now stops after the floorplan. The clean runs did not fall, although the same benches at this commit took about a quarter less CPU when run one or two at a time (the lane bench at tt 491.1 s against 656.0 s here, the model bench at ss_cold 226.3 s against 364.5 s). A bench's CPU seconds on this machine rise by a third or more when every core is busy, and the sign-off run keeps all eight busy for most of its length (doc/failures.md, CI time).
 
 A second clean-clone `.ci/run`, of commit 8af8342 in the same folder, which differs from b7d410c in its documents, a comment of the SDC and .ci/run without LANE_JOBS=1, ended the same way (SIGNOFF OPEN, 40 of 41, faults 4 of 4, 321 tests passed) with every figure above the same. It took 47 min 41 s and printed 246.2 CPU minutes, 237.0 in clean runs and 9.3 in fault reruns (lane_load 67.0, lane 43.8, offset 34.8, flow 34.5, cosim 26.4, model 17.3, pi 10.5 and its fault 7.2). The 31 minutes between the two runs of the same benches show how far the table moves with the machine's load.
 
