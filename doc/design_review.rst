@@ -397,3 +397,15 @@ path).
        data and err bit at every corner, and the flow's SDC takes the worst as input delays.
      - lane_load at every corner; the flow bench's slack rows.
      - Yes: lane_load bench (clk_to_data_min_ps, clk_to_data_max_ps) and flow bench
+   * - DR32
+     - The cosim vote row rested on one to eight votes: at codes 48 and 54 about the trained
+       51 the logic counted +3 from 7 nonzero pairs and -1 from 1, and no vote when the
+       trained dlev moved one code.
+     - A real circuit repair blocked by a row too thin to tell a fault from noise
+     - The two codes and the words counted at each are placed where the model gives at least
+       16 nonzero pairs at every word boundary, and dlev at each code splits the lane's own
+       sampled ones from a short deck of its own. The bench leaves CI for make cosim.
+     - cosim_vote_pairs beside cosim_vote_signs, judged by signoff in the study configuration.
+     - Yes, not met: make cosim on commit 5f8798a gave 22 pairs at code 46 and 5 at code 56
+       (signs equal to the model's, 0 errors in 160 bits at each), so cosim_vote_pairs reads 5
+       (schematic, RTL and model)

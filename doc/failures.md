@@ -229,6 +229,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Frozen dlev against the lane's ones (mended).** The two attempts above show that the dlev the logic freezes on the model leaves the transistor lane at tt with few or no pairs of ones straddling the threshold, so in mission mode the loop of this lane would get few votes or none. The model's error path and the lane's differ by about one dlev code (4.6 mV) at the ones. Mission mode should keep dlev adapting, or the model's error path should be matched to the lane's before the frozen code is trusted. dlev now keeps adapting in mission mode (Trained-lane repairs of the logic, below), and with the AC-swept responses the model trains dlev one code lower, at the lane's level (attempts 3 and 4).
 - **Attempt 3 at cosim_vote_signs: the held dlev one code too low (missed).** On the merged tree, whose model takes the CTLE responses from the AC sweep, the logic trained dlev 43 at tt against 44 before, and the bench still held it one code lower (42). The cosim bench (schematic and RTL, commit 088938b with the detector's new ports) counted 0 errors in 128 and 160 bits, but at code 54 almost every sampled one set err, so the logic formed +2 from 2 nonzero pairs against -2 from the model, and vote_sign_mismatches was 1. The one-code allowance had made up for a model error path one code above the lane's, which the AC-swept responses no longer show.
 - **Attempt 4 at cosim_vote_signs (met, thin).** With dlev held at the trained code (43, commit ede47cd) the bench gave 0 errors in 128 and 160 bits, +3 from 7 nonzero pairs at code 48 and -1 from 1 at code 54, against +9 and -13 from the model, so vote_sign_mismatches = 0, with the same figures as attempt 2 at the same dlev code. The code-54 sign still rests on one vote.
+- **Attempt 5: dlev from the lane's own ones, codes placed by the model (DR32, pairs not met).** The bench now takes dlev at each held code from that lane's own sampled ones and places the codes and counted words where the model gives at least 16 nonzero pairs at every word boundary (doc/blocks.md, Logic under d_cosim). A first form took, from a 97-bit deck at the trained code 51 only, the least dlev code whose threshold lay at or above the median of the lane's ones. The ones there lay between -9.7 and +1.3 mV about the dlev-43 threshold with their median at -1.91 mV, so that rule kept 43, above which only 6 of 33 ones lay, where 42 would have put 22 of them above (cosim bench stopped after the deck, schematic). The bench now takes the code whose threshold splits the ones most evenly, at each held code, from a median deck that holds and walks as the cosim deck does. `make cosim` on commit 5f8798a placed codes 46 and 56 (trained 51 -5 and +5) with 5 and 4 words, where the model gave at least 18 and 16 pairs at dlev 42 and 43, and the median deck gave the lane dlev 41 and 43. The logic's checker counted 0 errors in 160 bits at each code, and the signs agreed with the model's (+22 from 22 pairs against +19 from 21, and -5 from 5 against -20 from 22), so cosim_vote_signs is met on many more votes at code 46. At code 56 only 6 of 82 counted ones set err, although the median deck had put the lane's ones there 0.08 mV above the dlev-43 threshold, so cosim_vote_pairs read 5 against at least 16. A dlev step is 4.56 mV at the error-latch input, and the ones at that code lie within about a step, so a few millivolts decide the count. Two causes are open and untested: the latch's hysteresis band (4.8 mV at trim 32 at tt for the data samplers, the same cell), which a threshold read from the analog median ignores, and the median deck's 64 bits at that code, which are other PRBS7 bits than the counted ones. A next try should count the ones above each dlev code from the latches' own decisions (a median deck that steps dlev), or pick codes where the model's ones spread over more than a step. The run took 3406.9 CPU s in one process (median deck 721.0 s), against about 1700 s for attempt 4.
 - **Icarus without its wrapper left ngspice hung.** A first test of a deck whose compiled wrapper was missing from its folder ran for 10 minutes without an end. Icarus printed "cosim_top.vvp: Unable to open input file." at the start, and ngspice then hung without using CPU in 6 of 16 runs of two small decks, and otherwise ended with exit 0 and ANALYSIS DONE, which the batch runner takes as a pass. The bench and the tests now read the log for that line (cosim::check_logic_log), and the test of a missing wrapper cuts its run off after 20 s.
 
 ## Wire-load margins
@@ -277,6 +278,7 @@ These benches and the pi fault's rerun at four corners come to about 155 CPU min
   - The model-row fault fe_trim_crossed was not caught. With it no training run reaches mission mode, and the model's margin with the phase dither then threw on an empty phase record and exited 1, so the bench printed no lock figure. The fault was chosen on a tree without the dither. The model now leaves the margin figures out when no run reached mission mode (commit 0b6187a), and on that run's fault parameters at tt it printed lock_words 8000 and exited 0, while the clean tt parameters gave the same figures as the sign-off run. The fault has not yet been rerun through signoff.
   - cosim_vote_signs missed. At codes 48 and 54 about the trained code 51, with dlev held at the trained 44, the logic's detector counted no vote at either code, against +3 and -7 from the model, where the sign-off run of commit b7d410c counted +3 from 7 pairs and -1 from 1 against +9 and -13. Neither the cosim bench nor its wrapper's modules changed. The trained dlev did: the lane bench at tt on the tree before the mission-mode loop gains (commit 014bc5d) trained dlev 43, and this run 44, where the first form of the cosim bench also counted no vote (Cosimulation bench, attempt 1). The gains are the likely cause and were taken out again (Margin with the phase dither, attempt 1), after which the model's replay at tt trained dlev 43 once more (lane bench, commit b7e8dfc); the cosim bench has not been rerun without them. The row rested on 8 votes before.
   - The CPU table read 363.2 minutes (348.0 clean, 15.2 in fault reruns, the four failed fault runs without a figure), with the flow at 59.7, lane_load 93.6, lane 63.9, offset 47.9, cosim 34.0 and model 30.3. The flow alone, run on the same machine earlier in the day beside other jobs, took 3568.8 CPU s against 1683 in a quiet run, so the machine itself ran slower that day. The table moves with the host far more than with the tree.
+- **Cosim bench out of CI.** The cosim bench was one long transistor run of the project's own rows, 26 to 34 CPU minutes and the last bench to end in every sign-off run. It now runs from a study configuration of its own (`make cosim`, benches/cosim.toml), like the hysteresis bench, and CI does not run it. signoff judges its rows there with `signoff run`, which gives every other check of that configuration N/A.
 
 ## Trained-lane repairs of the logic
 
