@@ -44,10 +44,10 @@ constexpr long pairs_least = 16;
 // DLEV AT THE MEDIAN OF THE ONES
 // A threshold at the median of the sampled ones splits them evenly, which gives the detector the
 // most nonzero pairs. The trained dlev can sit above nearly all the lane's ones (doc/failures.md,
-// Cosimulation bench), so each lane takes its own median over the same bits at the trained
-// interpolator code: the transistor lane from a short deck of its own, the model from its
-// decisions at every dlev code near the trained one.
-constexpr int median_bits = 64;     // from the first compared bit
+// Cosimulation bench), so each lane takes, at each held code, the dlev code that splits its own
+// ones there most evenly: the transistor lane from a short deck of its own, the model from its
+// decisions at every dlev code near the trained one over the same bits.
+constexpr int median_bits = 64;     // at each code
 constexpr int median_reach = 16;    // model codes tried either side of the trained dlev
 
 // TIMELINE
