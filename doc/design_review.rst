@@ -474,3 +474,15 @@ the training logic. Their runs are in doc/failures.md (Loss-of-lock repairs of t
      - The model bench at every corner (vote_window_least, vote_window_p1).
      - Yes: model bench, commit f2224f8, at tt, ss_hot, ss_cold and ff_cold (model on block
        parameters from the schematic)
+   * - DR32
+     - The cosim vote row rested on one to eight votes: at codes 48 and 54 about the trained
+       51 the logic counted +3 from 7 nonzero pairs and -1 from 1, and no vote when the
+       trained dlev moved one code.
+     - A real circuit repair blocked by a row too thin to tell a fault from noise
+     - The two codes and the words counted at each are placed where the model gives at least
+       16 nonzero pairs at every word boundary, and dlev at each code splits the lane's own
+       sampled ones from a short deck of its own. The bench leaves CI for make cosim.
+     - cosim_vote_pairs beside cosim_vote_signs, judged by signoff in the study configuration.
+     - Yes, not met: make cosim on commit 5f8798a gave 22 pairs at code 46 and 5 at code 56
+       (signs equal to the model's, 0 errors in 160 bits at each), so cosim_vote_pairs reads 5
+       (schematic, RTL and model)
