@@ -311,6 +311,7 @@ TEST(cosim, lane_deck_takes_dlev_lines) {
     corner.name = "tt";
     corner.header = "header.spice";
     corner.netlist = "cells.spice";
+    corner.merged = "cells_merged.spice";
     corner.root = ".";
     corner.vdd = 0.7;
     lane::LaneCodes codes;
