@@ -157,9 +157,9 @@ TEST(worst, places_alters) {
     std::string line = "alter @n.xlane.xbias.nin[delvtrand]=-2.169561666355122e-03\n";
     std::string seeded = lane::lane_deck(corner, codes, stimulus, true, line);
     ASSERT_TRUE(seeded.find(".control\n" + line + "tran ") != std::string::npos) << "alter ahead of the transient";
-    ASSERT_TRUE(plain.find(".include cells_merged.spice\n") != std::string::npos) << "merged cells without a seed";
+    ASSERT_TRUE(plain.find(".include cells.spice\n") != std::string::npos) << "the served cells without a seed";
     ASSERT_TRUE(seeded.find(".include cells.spice\n") != std::string::npos) << "the served cells with a seed";
-    ASSERT_TRUE(seeded.size() == plain.size() + line.size() - std::string("_merged").size()) << "nothing else changed";
+    ASSERT_TRUE(seeded.size() == plain.size() + line.size()) << "nothing else changed";
 }
 
 // SEED PARAMETERS

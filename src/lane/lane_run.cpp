@@ -93,7 +93,9 @@ std::string lane_deck(const Corner& corner, const LaneCodes& codes, const LaneSt
                       const std::string& dlev_lines) {
     double stop = stimulus.start + (stimulus.bits.size() + 1) * ui;
     std::ostringstream deck;
-    deck << deck_head(corner, step_load ? "lane PRBS7 with the step load" : "lane PRBS7", true, !mismatch.empty())
+    // The whole-lane deck keeps the served cells. Merged, its first 3 ns at ff_cold had not
+    // finished after 263 CPU s against 233 s served, and at tt the merge saved only about 8%.
+    deck << deck_head(corner, step_load ? "lane PRBS7 with the step load" : "lane PRBS7", true, true)
          << supply(step_load) << clocks()
          << "* DRIVER\n"
          << "Bdp dp_s 0 " << pwl_function(nrz_leg(stimulus.bits, stimulus.start, ui, edge, driver_common, driver_swing, 1))

@@ -278,7 +278,7 @@ These benches and the pi fault's rerun at four corners come to about 155 CPU min
   - The model-row fault fe_trim_crossed was not caught. With it no training run reaches mission mode, and the model's margin with the phase dither then threw on an empty phase record and exited 1, so the bench printed no lock figure. The fault was chosen on a tree without the dither. The model now leaves the margin figures out when no run reached mission mode (commit 0b6187a), and on that run's fault parameters at tt it printed lock_words 8000 and exited 0, while the clean tt parameters gave the same figures as the sign-off run. The fault has not yet been rerun through signoff.
   - cosim_vote_signs missed. At codes 48 and 54 about the trained code 51, with dlev held at the trained 44, the logic's detector counted no vote at either code, against +3 and -7 from the model, where the sign-off run of commit b7d410c counted +3 from 7 pairs and -1 from 1 against +9 and -13. Neither the cosim bench nor its wrapper's modules changed. The trained dlev did: the lane bench at tt on the tree before the mission-mode loop gains (commit 014bc5d) trained dlev 43, and this run 44, where the first form of the cosim bench also counted no vote (Cosimulation bench, attempt 1). The gains are the likely cause and were taken out again (Margin with the phase dither, attempt 1), after which the model's replay at tt trained dlev 43 once more (lane bench, commit b7e8dfc); the cosim bench has not been rerun without them. The row rested on 8 votes before.
   - The CPU table read 363.2 minutes (348.0 clean, 15.2 in fault reruns, the four failed fault runs without a figure), with the flow at 59.7, lane_load 93.6, lane 63.9, offset 47.9, cosim 34.0 and model 30.3. The flow alone, run on the same machine earlier in the day beside other jobs, took 3568.8 CPU s against 1683 in a quiet run, so the machine itself ran slower that day. The table moves with the host far more than with the tree.
-- **Attempt 8: DAC units merged where no draw is made (landed).** Attempt 7's aim without a conditional in the cell: every deck without draws takes the served cells with each group of identical devices in parallel written as one device with the group's count as its multiplier (doc/blocks.md, Benches). In a bare deck the merged DAC gave the same bit and output currents as the units to nine digits at m=1 and m=2. On the step-load lane at tt it cut bench_cpu_s from 912.6 to 659.9 with the same parameters and lane figures. The lane deck gained about 8% only.
+- **Attempt 8: DAC units merged where no draw is made (landed).** Attempt 7's aim without a conditional in the cell: every deck without draws takes the served cells with each group of identical devices in parallel written as one device with the group's count as its multiplier (doc/blocks.md, Benches). In a bare deck the merged DAC gave the same bit and output currents as the units to nine digits at m=1 and m=2. On the step-load lane at tt it cut bench_cpu_s from 912.6 to 659.9 with the same parameters and lane figures. The lane deck gained about 8% only, and in a two-core rehearsal of the sign-off run the merged lane deck at ff_cold ran over 22 CPU minutes. Its first 3 ns alone had not finished after 263 CPU s merged against 233 s with the served cells, so the lane decks take the served cells again, while the code walk at ff_cold still gains (35.7 against 66.7 CPU s for its first 6 ns).
 - **Kit cells with their wire resistors shorted (not landed).** The lane deck at tt has 23,387 equations, most of them the nodes of the kit cells' parasitic networks, whose resistors are 0.3 to 20 ohm. A copy of the served cells with each resistor network collapsed into its net and every capacitor kept ran the first 3 ns of the lane deck in 299.5 CPU s and 1,048 time points against 151.2 s and 768 points with the networks, so the flip-flops' internal nodes without their wires made the solve harder, not easier. The kit's netlists stay as served.
 - **Cosim bench out of CI.** The cosim bench was one long transistor run of the project's own rows, 26 to 34 CPU minutes and the last bench to end in every sign-off run. It now runs from a study configuration of its own (`make cosim`, benches/cosim.toml), like the hysteresis bench, and CI does not run it. signoff judges its rows there with `signoff run`, which gives every other check of that configuration N/A.
 
