@@ -14,30 +14,31 @@ module gearbox (
     logic [23:0] data_part, err_part;
     logic [1:0]  divider;     // drives clocks only
 
-    // BYTE CAPTURE
+    // BYTE COUNT
     always_ff @(posedge clk_2g or negedge rst_n) begin
         if (!rst_n) begin
             beat       <= '0;
             word_end   <= 1'b0;
             divider    <= '0;
-            data_part  <= '0;
-            err_part   <= '0;
             data_word  <= '0;
-            err_word   <= '0;
         end else begin
             beat       <= beat + 2'd1;
             word_end   <= (beat == 2'd2);
             divider    <= divider + 2'd1;
-            case (beat)
-                2'd0: begin data_part[7:0]   <= data; err_part[7:0]   <= err; end
-                2'd1: begin data_part[15:8]  <= data; err_part[15:8]  <= err; end
-                2'd2: begin data_part[23:16] <= data; err_part[23:16] <= err; end
-                default: begin
-                    data_word <= {data, data_part};
-                    err_word  <= {err, err_part};
-                end
-            endcase
+            if (beat == 2'd3) data_word <= {data, data_part};
         end
+    end
+
+    // BYTE CAPTURE
+    // The partial words and err_word carry data only and take plain flops. data_word keeps its
+    // reset because it also leaves the logic as word.
+    always_ff @(posedge clk_2g) begin
+        case (beat)
+            2'd0: begin data_part[7:0]   <= data; err_part[7:0]   <= err; end
+            2'd1: begin data_part[15:8]  <= data; err_part[15:8]  <= err; end
+            2'd2: begin data_part[23:16] <= data; err_part[23:16] <= err; end
+            default: err_word <= {err, err_part};
+        endcase
     end
 
 
