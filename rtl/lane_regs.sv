@@ -144,7 +144,6 @@ module lane_regs (
             dlev_shift_live <= 4'd7;
             bound_live      <= 8'd16;
             zero_live       <= 6'd32;
-            load_live       <= '0;
         end else if (reg_write) begin
             case (reg_addr)
                 ADDR_CONTROL: begin
@@ -166,9 +165,13 @@ module lane_regs (
                 ADDR_DLEV_ZERO:  zero_live  <= reg_wdata[5:0];
                 default: ;
             endcase
-            for (int i = 0; i < 7; i++) begin
-                if (load_write[i]) load_live[6*i +: 6] <= reg_wdata[5:0];
-            end
+        end
+    end
+
+    // Code values are taken only with their load request, so they need no reset
+    always_ff @(posedge clk_2g) begin
+        for (int i = 0; i < 7; i++) begin
+            if (load_write[i]) load_live[6*i +: 6] <= reg_wdata[5:0];
         end
     end
 
@@ -181,7 +184,6 @@ module lane_regs (
             load_pending     <= '0;
             start            <= 1'b0;
             load             <= '0;
-            load_values      <= '0;
             prbs31           <= 1'b0;
             mission_request  <= 1'b0;
             ctle_setting     <= 3'd4;
@@ -198,7 +200,6 @@ module lane_regs (
             load_pending     <= load_write;
             start            <= start_pending;
             load             <= load_pending;
-            load_values      <= load_live;
             prbs31           <= prbs31_live;
             mission_request  <= mission_live;
             ctle_setting     <= ctle_live;
@@ -214,6 +215,10 @@ module lane_regs (
             start_pending <= start_pending || start_write;
             load_pending  <= load_pending | load_write;
         end
+    end
+
+    always_ff @(posedge clk_2g) begin
+        if (word_end && word_running) load_values <= load_live;
     end
 
     assign integral_wide   = {integral[14], integral};
