@@ -192,8 +192,6 @@ module lane_logic (
     // whole word period.
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
-            data_q       <= '0;
-            err_q        <= '0;
             start_q      <= 1'b0;
             prbs31_q     <= 1'b0;
             mission_q    <= 1'b0;
@@ -207,10 +205,7 @@ module lane_logic (
             bound_q      <= 8'd16;
             dlev_zero_q  <= 6'd32;
             load_q       <= '0;
-            values_q     <= '0;
         end else begin
-            data_q       <= data_word;
-            err_q        <= err_word;
             start_q      <= start;
             prbs31_q     <= prbs31;
             mission_q    <= mission_request;
@@ -224,8 +219,14 @@ module lane_logic (
             bound_q      <= lock_bound;
             dlev_zero_q  <= dlev_zero;
             load_q       <= load;
-            values_q     <= load_values;
         end
+    end
+
+    // Lane words and code values carry data only and take plain flops
+    always_ff @(posedge clk_word) begin
+        data_q   <= data_word;
+        err_q    <= err_word;
+        values_q <= load_values;
     end
 
     // Codes are loaded only while training is stopped
