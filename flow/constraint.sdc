@@ -13,15 +13,31 @@ create_generated_clock -name clk_word -source [get_ports clk_2g] -divide_by 4 \
     [get_pins u_gearbox.u_word_clock/Y]
 set_clock_uncertainty 10 [get_clocks clk_word]
 
+# The lane drives clk_2g from a BUFx4_ASAP7_75t_L loaded with about 20 fF. Its output transition
+# there is 66 ps in the kit's slow library and 31 ps in the fast one.
+set_input_transition -max 66 [get_ports clk_2g]
+set_input_transition -min 31 [get_ports clk_2g]
+
 # CLOCK CROSSINGS
-# Every clk_2g register that clk_word logic reads changes only on the clk_word fall, 1 ns either
-# side of the rise that takes it, and the only clk_word signal that clk_2g registers take is
-# word_running, which is used only on that fall. clk_word lags clk_2g by its divider and its
-# own tree, about 430 ps at the slow corner, so single-cycle checks here would be false misses.
-set_multicycle_path -setup -start 2 -from [get_clocks clk_2g] -to [get_clocks clk_word]
-set_multicycle_path -hold -start 3 -from [get_clocks clk_2g] -to [get_clocks clk_word]
-set_multicycle_path -setup -end 2 -from [get_clocks clk_word] -to [get_clocks clk_2g]
-set_multicycle_path -hold -end 1 -from [get_clocks clk_word] -to [get_clocks clk_2g]
+# clk_word lags clk_2g by its divider and its own tree, about 430 ps at the slow corner, so
+# single-cycle checks on the crossings would be false misses. The word registers and the
+# register file's copies change only on the clk_2g rise at the divider's wrap, a whole
+# nanosecond either side of the clk_word rise that takes them, and the logic testbench asserts
+# this. The same holds for the release of the word clock's reset, because the divider leaves
+# reset with it and clk_word first rises two clk_2g cycles later. word_running is the only clk_word register that clk_2g logic takes, and it is used only
+# on that same rise. Any other crossing is timed as a single cycle.
+set word_registers [get_cells {u_gearbox.data_word[* u_gearbox.err_word[*}]
+set register_copies [get_cells {u_regs.start$* u_regs.load[* u_regs.load_values[* u_regs.prbs31$* \
+    u_regs.mission_request$* u_regs.ctle_setting[* u_regs.range_low[* u_regs.range_high[* \
+    u_regs.kp_lock_shift[* u_regs.kp_acquire_shift[* u_regs.ki_shift[* u_regs.dlev_shift[* \
+    u_regs.lock_bound[* u_regs.dlev_zero[*}]
+set word_release [get_cells u_reset.rst_sync_n$*]
+set word_crossing [concat $word_registers $register_copies $word_release]
+set_multicycle_path -setup -start 2 -from $word_crossing -to [get_clocks clk_word]
+set_multicycle_path -hold -start 3 -from $word_crossing -to [get_clocks clk_word]
+set word_running [get_cells word_running$*]
+set_multicycle_path -setup -end 2 -from $word_running -to [get_clocks clk_2g]
+set_multicycle_path -hold -end 1 -from $word_running -to [get_clocks clk_2g]
 
 # DERATE
 set_timing_derate -early -cell_delay 0.95
