@@ -242,6 +242,37 @@ module logic_tb;
         code_before  = pi_code;
     end
 
+    // CLOCK CROSSING
+    // The flow's crossing multicycles rest on this: the word registers and the register file's
+    // copies change only on the clk_2g rise at which the divider wraps from 3 to 0. Both sides are
+    // sampled on the clk_2g fall, so exactly one rise lies between two samples.
+    logic [160:0] crossing_now, crossing_before;
+    logic [1:0]   divider_before;
+    logic         crossing_valid = 1'b0;
+    int           crossing_changes = 0;
+    int           crossing_faults = 0;
+
+    assign crossing_now = {dut.u_gearbox.data_word, dut.u_gearbox.err_word, dut.u_regs.start,
+                           dut.u_regs.load, dut.u_regs.load_values, dut.u_regs.prbs31,
+                           dut.u_regs.mission_request, dut.u_regs.ctle_setting, dut.u_regs.range_low,
+                           dut.u_regs.range_high, dut.u_regs.kp_lock_shift, dut.u_regs.kp_acquire_shift,
+                           dut.u_regs.ki_shift, dut.u_regs.dlev_shift, dut.u_regs.lock_bound,
+                           dut.u_regs.dlev_zero};
+
+    always @(negedge clk_2g) begin
+        if (!dut.rst_sync_n) begin
+            crossing_valid = 1'b0;
+        end else begin
+            if (crossing_valid && crossing_now !== crossing_before) begin
+                crossing_changes++;
+                if (divider_before != 2'd3) crossing_faults++;
+            end
+            crossing_valid = 1'b1;
+        end
+        crossing_before = crossing_now;
+        divider_before  = dut.u_gearbox.divider;
+    end
+
     // REGISTER ACCESS
     task automatic write_register(input logic [4:0] address, input logic [15:0] value);
         @(negedge clk_2g);
@@ -496,6 +527,9 @@ module logic_tb;
             if (!$value$plusargs("start_code=%d", point_code)) point_code = 0;
             case_training(point_ppm, 1'b1, 6'(point_code), point_phase);
         end
+        expect_true(crossing_faults == 0 && crossing_changes > 0,
+                    $sformatf("word registers and register copies change only at the divider's wrap (%0d changes, %0d off the wrap)",
+                              crossing_changes, crossing_faults));
         $display("logic_tb: %0d passed, %0d failed", passed, failed);
         $finish;
     end
