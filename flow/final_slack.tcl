@@ -1,13 +1,6 @@
 # The stock report gives the worst slack over both corners only, so each corner is added here
 # under its own heading, with the time unit of the numbers in seconds.
-proc slack_text { value unit } {
-  # A corner without a constrained path has an unbounded slack. It is printed as INF, which the
-  # bench refuses.
-  if { abs($value) > 1e-6 } {
-    return INF
-  }
-  return [format "%.4f" [expr { $value / $unit }]]
-}
+source [file join [file dirname [info script]] report_lines.tcl]
 
 set unit [sta::unit_scale time]
 set report [open $::env(REPORTS_DIR)/6_finish.rpt a]
