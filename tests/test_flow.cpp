@@ -133,11 +133,20 @@ TEST(flow, metrics_garbled) {
 TEST(flow, run_known_answer) {
     flow::Figures figures = flow::read_run(run_case("run"));
     ASSERT_EQ(figures.drc, 1) << "one routing violation";
+    ASSERT_EQ(figures.klayout_drc, 2) << "two KLayout DRC items";
     ASSERT_EQ(figures.design_rules, 3) << "two slew and one capacitance violation";
-    ASSERT_EQ(figures.violations, 4) << "routing and design rules together";
+    ASSERT_EQ(figures.violations, 6) << "router, KLayout and design rules together";
     ASSERT_TRUE(near(figures.derate_pct, 3.0)) << "derate from the final SDC";
-    ASSERT_TRUE(near(figures.slow.setup_ns, 0.0125) && near(figures.fast.setup_ns, 0.140)) << "setup at each corner";
-    ASSERT_TRUE(near(figures.slow.hold_ns, 0.00325) && near(figures.fast.hold_ns, 0.00775)) << "hold at each corner";
+    ASSERT_TRUE(near(figures.slow.setup_ns, 0.0125) && near(figures.slow.hold_ns, 0.00325)) << "slow corner from the flow's session";
+    ASSERT_TRUE(near(figures.fast.setup_ns, 0.15125) && near(figures.fast.hold_ns, 0.0215)) << "fast corner from its own session";
+    ASSERT_TRUE(near(figures.fast_joint.setup_ns, 0.140) && near(figures.fast_joint.hold_ns, 0.00775)) << "fast corner in the flow's session";
+    ASSERT_TRUE(near(figures.slow_alone.setup_ns, 0.014) && near(figures.slow_alone.hold_ns, 0.045)) << "slow corner alone";
+    ASSERT_TRUE(near(figures.word_fast.late_ns, 0.3125) && near(figures.word_slow.late_ns, 0.4375)) << "clk_word at each corner";
+    ASSERT_TRUE(near(figures.clock_fast.late_ns, 0.068) && near(figures.clock_slow.late_ns, 0.150)) << "clk_2g at each corner";
+    ASSERT_EQ(figures.cells.async_flops, 2) << "flops with set and reset";
+    ASSERT_EQ(figures.cells.ties, 1) << "ties";
+    ASSERT_TRUE(near(figures.route_cpu_s, 832.75)) << "detailed router CPU";
+    ASSERT_EQ(figures.route_first_violations, 1630) << "first pass";
     ASSERT_EQ(figures.instances, 9127) << "cell count";
 }
 
@@ -148,6 +157,11 @@ TEST(flow, run_missing_report) {
     folders = run_case("run");
     folders.logs = cases + "run/no_logs";
     ASSERT_ANY_THROW(flow::read_run(folders)) << "no 6_report.json";
+    folders = run_case("run");
+    folders.reports = cases + "run/reports_no_session";
+    ASSERT_ANY_THROW(flow::read_run(folders)) << "no fast-corner session";
+    folders.reports = cases + "run/reports_no_klayout";
+    ASSERT_ANY_THROW(flow::read_run(folders)) << "no KLayout DRC database";
 }
 
 TEST(flow, run_corners_disagree) {
@@ -166,4 +180,126 @@ TEST(flow, planned_derate_missing) {
     flow::RunFolders folders = run_case("run");
     folders.results = cases + "run/no_results";
     ASSERT_ANY_THROW(flow::planned_derate_pct(folders)) << "no floorplan SDC";
+}
+
+// DERATE ON OBJECTS
+TEST(flow, derate_scoped_below_global) {
+    std::ifstream below = open_case("derate_scoped_below.sdc");
+    ASSERT_ANY_THROW(flow::derate_pct(below, "scoped below")) << "a net derate of 2% under a global 5%";
+    std::istringstream above(
+        "set_timing_derate -early 0.9500\n"
+        "set_timing_derate -late 1.0500\n"
+        "set_timing_derate -early -net_delay 0.9000 [get_nets {clk_word}]\n");
+    ASSERT_TRUE(near(flow::derate_pct(above, "scoped above"), 5.0)) << "a wider derate on objects leaves the global 5%";
+    std::istringstream late_below(
+        "set_timing_derate -early 0.9500\n"
+        "set_timing_derate -late 1.0500\n"
+        "set_timing_derate -late -cell_delay 1.0100 [get_cells {u_slow}]\n");
+    ASSERT_ANY_THROW(flow::derate_pct(late_below, "late below")) << "a late cell derate of 1% under 5%";
+}
+
+// CLOCK LATENCY
+TEST(flow, latency_known_answer) {
+    std::ifstream fast_in = open_case("session_fast.rpt");
+    flow::Latency word = flow::clock_latency(fast_in, "fast", "clk_word", "fast");
+    ASSERT_TRUE(near(word.late_ns, 0.3125)) << "clk_word latest edge in ns, not the line after the section";
+    ASSERT_TRUE(near(word.early_ns, 0.250)) << "clk_word earliest edge";
+    std::ifstream clock_in = open_case("session_fast.rpt");
+    flow::Latency clock = flow::clock_latency(clock_in, "fast", "clk_2g", "fast");
+    ASSERT_TRUE(near(clock.late_ns, 0.068) && near(clock.early_ns, 0.061)) << "clk_2g, the other clock of the section";
+
+    std::ifstream slack_in = open_case("session_fast.rpt");
+    flow::CornerSlack slack = flow::corner_slack(slack_in, "fast", "fast");
+    ASSERT_TRUE(near(slack.setup_ns, 0.15125) && near(slack.hold_ns, 0.0215)) << "the session's slacks";
+}
+
+TEST(flow, latency_word_first) {
+    std::ifstream word_in = open_case("session_word_first.rpt");
+    flow::Latency word = flow::clock_latency(word_in, "slow", "clk_word", "word first");
+    ASSERT_TRUE(near(word.late_ns, 0.4375) && near(word.early_ns, 0.3125)) << "report in ns, clk_word line first";
+    std::ifstream clock_in = open_case("session_word_first.rpt");
+    flow::Latency clock = flow::clock_latency(clock_in, "slow", "clk_2g", "word first");
+    ASSERT_TRUE(near(clock.late_ns, 0.150) && near(clock.early_ns, 0.125)) << "clk_2g line second";
+}
+
+TEST(flow, latency_missing_or_garbled) {
+    std::ifstream no_word = open_case("session_no_word.rpt");
+    ASSERT_ANY_THROW(flow::clock_latency(no_word, "fast", "clk_word", "no word")) << "clk_word only after the section";
+    std::ifstream garbled = open_case("session_garbled.rpt");
+    ASSERT_ANY_THROW(flow::clock_latency(garbled, "fast", "clk_word", "garbled")) << "latency line without its earliest edge";
+    std::ifstream other_corner = open_case("session_fast.rpt");
+    ASSERT_ANY_THROW(flow::clock_latency(other_corner, "slow", "clk_word", "other corner")) << "no slow section";
+    std::istringstream swapped(
+        "finish report_worst_slack corner fast\ntime_unit_s 1e-12\nlatency clk_word max 250.0 min 312.5\n");
+    ASSERT_ANY_THROW(flow::clock_latency(swapped, "fast", "clk_word", "swapped")) << "earliest edge after the latest";
+}
+
+// KLAYOUT DRC
+TEST(flow, klayout_drc_known_count) {
+    std::ifstream two = open_case("klayout_drc_two.lyrdb");
+    ASSERT_EQ(flow::count_klayout_drc(two, "two"), 2) << "two items under two rules";
+    std::ifstream clean = open_case("klayout_drc_clean.lyrdb");
+    ASSERT_EQ(flow::count_klayout_drc(clean, "clean"), 0) << "rules run, no item";
+}
+
+TEST(flow, klayout_drc_cut_or_missing) {
+    std::ifstream cut = open_case("klayout_drc_cut.lyrdb");
+    ASSERT_ANY_THROW(flow::count_klayout_drc(cut, "cut")) << "database cut inside an item";
+    std::istringstream empty("");
+    ASSERT_ANY_THROW(flow::count_klayout_drc(empty, "empty")) << "empty file";
+    std::istringstream not_run("DRC not supported on this platform\n");
+    ASSERT_ANY_THROW(flow::count_klayout_drc(not_run, "not run")) << "the flow's line for a platform without a deck";
+}
+
+// CELLS
+TEST(flow, cells_known_count) {
+    std::ifstream netlist = open_case("netlist_small.v");
+    flow::CellCounts counts = flow::count_cells(netlist, "small");
+    ASSERT_EQ(counts.async_flops, 2) << "flops with set and reset";
+    ASSERT_EQ(counts.plain_flops, 3) << "plain flops of two masters";
+    ASSERT_EQ(counts.ties, 1) << "one tie";
+    ASSERT_EQ(counts.instances, 8) << "every kit instance";
+}
+
+TEST(flow, cells_cut_netlist) {
+    std::ifstream cut = open_case("netlist_cut.v");
+    ASSERT_ANY_THROW(flow::count_cells(cut, "cut")) << "netlist without endmodule";
+    std::istringstream no_cells("module lane_logic (clk_2g);\n input clk_2g;\nendmodule\n");
+    ASSERT_ANY_THROW(flow::count_cells(no_cells, "no cells")) << "no kit cell";
+}
+
+// DETAILED ROUTER
+TEST(flow, route_known_answer) {
+    std::ifstream cpu_in = open_case("route_small.log");
+    ASSERT_TRUE(near(flow::step_cpu_s(cpu_in, "route"), 812.5 + 20.25)) << "user and system CPU of the step";
+    std::ifstream pass_in = open_case("route_small.log");
+    ASSERT_EQ(flow::first_pass_violations(pass_in, "route"), 1630) << "the first pass, not the larger or smaller later ones";
+}
+
+TEST(flow, route_missing_or_garbled) {
+    std::ifstream no_cpu = open_case("route_no_cpu.log");
+    ASSERT_ANY_THROW(flow::step_cpu_s(no_cpu, "no cpu")) << "log of a step that did not end";
+    std::ifstream no_pass = open_case("route_no_cpu.log");
+    ASSERT_ANY_THROW(flow::first_pass_violations(no_pass, "no pass")) << "first pass without its count";
+    std::istringstream garbled("Elapsed time: 0:13.24[h:]min:sec. CPU time: user 9.8x sys 0.42 (77%).\n");
+    ASSERT_ANY_THROW(flow::step_cpu_s(garbled, "garbled")) << "user CPU 9.8x";
+}
+
+// KLAYOUT DECK
+TEST(flow, deck_threads) {
+    std::ifstream small = open_case("deck_small.lydrc");
+    std::stringstream text;
+    text << small.rdbuf();
+    std::string deck = flow::deck_with_threads(text.str(), 2, "small");
+    ASSERT_NE(deck.find("\nthreads(2)\n"), std::string::npos) << "two threads";
+    ASSERT_EQ(deck.find("threads(8)"), std::string::npos) << "the kit's eight are gone";
+    ASSERT_NE(deck.find("m1.width(0.018.um)"), std::string::npos) << "rules kept";
+    ASSERT_EQ(deck.size(), text.str().size() - 2) << "only the thread line changed";
+
+    for (const char* name : {"deck_no_threads.lydrc", "deck_two_threads.lydrc"}) {
+        std::ifstream in = open_case(name);
+        std::stringstream other;
+        other << in.rdbuf();
+        ASSERT_ANY_THROW(flow::deck_with_threads(other.str(), 2, name)) << name;
+    }
 }

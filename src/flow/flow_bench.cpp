@@ -1,6 +1,8 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -9,12 +11,30 @@
 
 namespace {
 
-void run_flow(const std::filesystem::path& work, const std::filesystem::path& log, const std::string& target) {
-    std::string command =
-        "WORK_HOME='" + work.string() + "' bash flow/run.sh " + target + " >> '" + log.string() + "' 2>&1";
+void run_flow(const std::filesystem::path& work, const std::filesystem::path& log, const std::string& target,
+              const std::string& environment = "") {
+    std::string command = environment + " WORK_HOME='" + work.string() + "' bash flow/run.sh " + target + " >> '" +
+                          log.string() + "' 2>&1";
     int status = std::system(command.c_str());
     if (status != 0)
         throw std::runtime_error("the flow failed (status " + std::to_string(status) + "), see " + log.string());
+}
+
+// The kit's own KLayout DRC deck, run at the flow's two threads instead of its own eight.
+std::filesystem::path two_thread_deck(const std::filesystem::path& run) {
+    const char* flow_home = std::getenv("FLOW_HOME");
+    if (!flow_home) throw std::runtime_error("FLOW_HOME is not set");
+    std::filesystem::path kit = std::filesystem::path(flow_home) / "platforms/asap7/drc/asap7.lydrc";
+    std::ifstream in(kit);
+    if (!in) throw std::runtime_error("missing KLayout DRC deck " + kit.string());
+    std::stringstream text;
+    text << in.rdbuf();
+
+    std::filesystem::path deck = run / "asap7.lydrc";
+    std::ofstream out(deck);
+    out << flow::deck_with_threads(text.str(), 2, kit.string());
+    if (!out) throw std::runtime_error("cannot write " + deck.string());
+    return deck;
 }
 
 }  // namespace
@@ -49,11 +69,23 @@ int main() {
         // PLACE, ROUTE AND FINISH
         run_flow(work, log, "");
 
+        // ONE CORNER A SESSION
+        std::filesystem::path session = std::filesystem::absolute("flow/corner_session.tcl");
+        for (const char* corner : {"fast", "slow"})
+            run_flow(work, log,
+                     "run RUN_SCRIPT='" + session.string() + "' RUN_LOG_NAME_STEM=6_session_" + corner,
+                     std::string("SESSION_CORNER=") + corner);
+
+        // KLAYOUT DRC
+        std::filesystem::path deck = two_thread_deck(run);
+        run_flow(work, log, "drc KLAYOUT_DRC_FILE='" + deck.string() + "'");
+
         // FIGURES
         flow::Figures figures = flow::read_run(folders);
         if (figures.derate_pct != planned_derate)
             throw std::runtime_error("the final SDC's derate differs from the floorplan's");
         std::printf("drc = %ld\n", figures.drc);
+        std::printf("klayout_drc = %ld\n", figures.klayout_drc);
         std::printf("design_rule_violations = %ld\n", figures.design_rules);
         std::printf("violations = %ld\n", figures.violations);
         std::printf("derate_pct = %.2f\n", figures.derate_pct);
@@ -61,8 +93,23 @@ int main() {
         std::printf("hold_slack_slow_ns = %.4f\n", figures.slow.hold_ns);
         std::printf("setup_slack_fast_ns = %.4f\n", figures.fast.setup_ns);
         std::printf("hold_slack_fast_ns = %.4f\n", figures.fast.hold_ns);
+        std::printf("setup_slack_slow_alone_ns = %.4f\n", figures.slow_alone.setup_ns);
+        std::printf("hold_slack_slow_alone_ns = %.4f\n", figures.slow_alone.hold_ns);
+        std::printf("setup_slack_fast_joint_ns = %.4f\n", figures.fast_joint.setup_ns);
+        std::printf("hold_slack_fast_joint_ns = %.4f\n", figures.fast_joint.hold_ns);
+        std::printf("clk_word_latency_slow_ns = %.4f\n", figures.word_slow.late_ns);
+        std::printf("clk_word_latency_slow_early_ns = %.4f\n", figures.word_slow.early_ns);
+        std::printf("clk_word_latency_fast_ns = %.4f\n", figures.word_fast.late_ns);
+        std::printf("clk_word_latency_fast_early_ns = %.4f\n", figures.word_fast.early_ns);
+        std::printf("clk_2g_latency_slow_ns = %.4f\n", figures.clock_slow.late_ns);
+        std::printf("clk_2g_latency_fast_ns = %.4f\n", figures.clock_fast.late_ns);
         std::printf("cells = %ld\n", figures.instances);
         std::printf("area_um2 = %.1f\n", figures.instance_area_um2);
+        std::printf("flops_async_reset = %ld\n", figures.cells.async_flops);
+        std::printf("flops_plain = %ld\n", figures.cells.plain_flops);
+        std::printf("tie_cells = %ld\n", figures.cells.ties);
+        std::printf("route_first_pass_violations = %ld\n", figures.route_first_violations);
+        std::printf("route_cpu_s = %.1f\n", figures.route_cpu_s);
         std::printf("bench_cpu_s = %.1f\n", meas::cpu_seconds() - start);
         return 0;
     } catch (const std::exception& error) {

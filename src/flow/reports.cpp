@@ -150,13 +150,16 @@ CornerSlack corner_slack(std::istream& in, const std::string& corner, const std:
 // DERATE
 // Only derates on the whole design count. A line without -early or -late sets both, and one
 // without a delay type sets cell and net delays. A combination of edge and path kind that no line
-// sets is not derated, and the smallest spread from 1 is returned.
+// sets is not derated, and the smallest spread from 1 is returned. A derate on objects may only
+// widen the spread, because a narrower one would time those objects below the figure returned.
 double derate_pct(std::istream& sdc, const std::string& name) {
     enum { early, late };
     enum { cell, net };
     std::array<double, 16> factor;
     factor.fill(NAN);
     auto slot = [](int timing, int type, int edge, int path) { return ((timing * 2 + type) * 2 + edge) * 2 + path; };
+
+    std::vector<std::pair<std::vector<int>, double>> scoped;
 
     std::string line, command;
     while (std::getline(sdc, line)) {
@@ -190,29 +193,181 @@ double derate_pct(std::istream& sdc, const std::string& name) {
         }
         if (value.empty()) throw std::runtime_error(name + ": set_timing_derate without a factor");
         double number = parse_number(value, "derate factor", name);
-        if (!objects.empty() || (check_only && types.empty())) continue;
+        if (check_only && types.empty()) continue;
 
         if (timings.empty()) timings = {early, late};
         if (types.empty()) types = {cell, net};
         if (edges.empty()) edges = {0, 1};
         if (paths.empty()) paths = {0, 1};
+        std::vector<int> slots;
         for (int timing : timings)
             for (int type : types)
                 for (int edge : edges)
-                    for (int path : paths) factor[slot(timing, type, edge, path)] = number;
+                    for (int path : paths) slots.push_back(slot(timing, type, edge, path));
+        if (!objects.empty()) {
+            scoped.emplace_back(slots, number);
+            continue;
+        }
+        for (int index : slots) factor[index] = number;
     }
 
+    auto spread = [&](int index, double number) {
+        if (std::isnan(number)) number = 1;
+        bool is_early = index / 8 == early;
+        return 100 * (is_early ? 1 - number : number - 1);
+    };
+    for (const auto& [slots, number] : scoped)
+        for (int index : slots)
+            if (spread(index, number) < spread(index, factor[index]))
+                throw std::runtime_error(name + ": a derate on objects is below the global one");
+
     double smallest = INFINITY;
-    for (int timing : {early, late})
-        for (int type : {cell, net})
-            for (int edge : {0, 1})
-                for (int path : {0, 1}) {
-                    double number = factor[slot(timing, type, edge, path)];
-                    if (std::isnan(number)) number = 1;
-                    double spread = 100 * (timing == early ? 1 - number : number - 1);
-                    smallest = std::min(smallest, spread);
-                }
+    for (int index = 0; index < 16; ++index) smallest = std::min(smallest, spread(index, factor[index]));
     return smallest;
+}
+
+// CLOCK LATENCY
+// The line that the corner's section carries for each clock, in the section's time unit.
+Latency clock_latency(std::istream& in, const std::string& corner, const std::string& clock, const std::string& name) {
+    const std::string heading = "finish report_worst_slack corner " + corner;
+    const std::string prefix = "latency " + clock + " ";
+    std::string line;
+    bool inside = false;
+    bool found = false;
+    bool have_latency = false;
+    double unit_ns = 0;
+    Latency latency;
+
+    while (std::getline(in, line)) {
+        std::string text = trim(line);
+        if (!inside) {
+            if (text == heading) inside = found = true;
+            continue;
+        }
+        if (starts_with(text, "=====")) break;
+
+        if (starts_with(text, "time_unit_s ")) {
+            double unit_s = parse_number(text.substr(12), "time unit at " + corner, name);
+            if (unit_s <= 0) throw std::runtime_error(name + ": time unit at " + corner + " is not positive");
+            unit_ns = unit_s * 1e9;
+        } else if (starts_with(text, prefix)) {
+            std::istringstream words(text.substr(prefix.size()));
+            std::string max_word, late, min_word, early, extra;
+            if (!(words >> max_word >> late >> min_word >> early) || (words >> extra) || max_word != "max" || min_word != "min")
+                throw std::runtime_error(name + ": unparsed latency line '" + text + "'");
+            latency.late_ns = parse_number(late, clock + " latency at " + corner, name);
+            latency.early_ns = parse_number(early, clock + " latency at " + corner, name);
+            have_latency = true;
+        }
+    }
+
+    if (!found) throw std::runtime_error(name + ": no section '" + heading + "'");
+    if (unit_ns == 0) throw std::runtime_error(name + ": no time unit at corner " + corner);
+    if (!have_latency) throw std::runtime_error(name + ": no latency of " + clock + " at corner " + corner);
+    if (latency.early_ns > latency.late_ns)
+        throw std::runtime_error(name + ": earliest " + clock + " edge after its latest at corner " + corner);
+    latency.late_ns *= unit_ns;
+    latency.early_ns *= unit_ns;
+    return latency;
+}
+
+// KLAYOUT DRC
+// A report database holds one item for each violation, each under a rule's category. A database
+// without its closing tag was cut short.
+long count_klayout_drc(std::istream& in, const std::string& name) {
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    if (text.find("<report-database>") == std::string::npos || text.find("</report-database>") == std::string::npos)
+        throw std::runtime_error(name + ": not a whole KLayout report database");
+    if (text.find("<items>") == std::string::npos && text.find("<items/>") == std::string::npos)
+        throw std::runtime_error(name + ": no items section");
+
+    long items = 0;
+    size_t at = 0;
+    while ((at = text.find("<item>", at)) != std::string::npos) {
+        size_t close = text.find("</item>", at);
+        if (close == std::string::npos) throw std::runtime_error(name + ": an item without its end");
+        if (text.substr(at, close - at).find("<category>") == std::string::npos)
+            throw std::runtime_error(name + ": an item without a rule");
+        ++items;
+        at = close;
+    }
+    return items;
+}
+
+// CELLS OF THE FINAL NETLIST
+// Every instance line of the netlist opens with its master.
+CellCounts count_cells(std::istream& netlist, const std::string& name) {
+    CellCounts counts;
+    bool module = false, end = false;
+    std::string line;
+    while (std::getline(netlist, line)) {
+        std::istringstream words(line);
+        std::string master;
+        if (!(words >> master)) continue;
+        if (master == "module") module = true;
+        if (master == "endmodule") end = true;
+        if (master.find("_ASAP7_") == std::string::npos) continue;
+
+        ++counts.instances;
+        if (starts_with(master, "DFFASRHQN")) ++counts.async_flops;
+        else if (starts_with(master, "DFF")) ++counts.plain_flops;
+        else if (starts_with(master, "TIEHI") || starts_with(master, "TIELO")) ++counts.ties;
+    }
+    if (!module || !end) throw std::runtime_error(name + ": not a whole netlist");
+    if (counts.instances == 0) throw std::runtime_error(name + ": no kit cells");
+    return counts;
+}
+
+// CPU OF ONE FLOW STEP
+// The flow closes every step's log with its elapsed and CPU time.
+double step_cpu_s(std::istream& log, const std::string& name) {
+    const std::string marker = "CPU time: user ";
+    std::string line, last;
+    while (std::getline(log, line))
+        if (line.find(marker) != std::string::npos) last = line;
+    if (last.empty()) throw std::runtime_error(name + ": no CPU time");
+
+    std::istringstream words(last.substr(last.find(marker) + marker.size()));
+    std::string user, sys_word, sys;
+    if (!(words >> user >> sys_word >> sys) || sys_word != "sys")
+        throw std::runtime_error(name + ": unparsed CPU time '" + trim(last) + "'");
+    return parse_number(user, "user CPU", name) + parse_number(sys, "system CPU", name);
+}
+
+// DETAILED ROUTER'S FIRST PASS
+long first_pass_violations(std::istream& log, const std::string& name) {
+    const std::string marker = "Number of violations = ";
+    std::string line;
+    bool first_pass = false;
+    while (std::getline(log, line)) {
+        if (line.find("Start 0th optimization iteration") != std::string::npos) first_pass = true;
+        size_t at = line.find(marker);
+        if (!first_pass || at == std::string::npos) continue;
+
+        std::string value = trim(line.substr(at + marker.size()));
+        if (!value.empty() && value.back() == '.') value.pop_back();
+        double number = parse_number(value, "first-pass violations", name);
+        if (number < 0 || number != std::floor(number)) throw std::runtime_error(name + ": first-pass violations are not a count");
+        return static_cast<long>(number);
+    }
+    throw std::runtime_error(name + (first_pass ? ": no violation count after the first pass" : ": no first pass"));
+}
+
+// KLAYOUT DECK
+std::string deck_with_threads(const std::string& deck, int threads, const std::string& name) {
+    std::istringstream in(deck);
+    std::string out, line;
+    int found = 0;
+    while (std::getline(in, line)) {
+        std::string text = trim(line);
+        if (starts_with(text, "threads(") && text.back() == ')') {
+            ++found;
+            line = "threads(" + std::to_string(threads) + ")";
+        }
+        out += line + "\n";
+    }
+    if (found != 1) throw std::runtime_error(name + ": " + std::to_string(found) + " thread settings, expected exactly one");
+    return out;
 }
 
 // ONE RUN
@@ -247,25 +402,60 @@ Figures read_run(const RunFolders& folders) {
     figures.instances = count_metric(metrics, "finish__design__instance__count", json_path);
     figures.instance_area_um2 = metric(metrics, "finish__design__instance__area", json_path);
 
-    std::string finish_path = folders.reports + "/6_finish.rpt";
-    {
-        std::ifstream finish = open(finish_path);
-        figures.slow = corner_slack(finish, "slow", finish_path);
-    }
-    {
-        std::ifstream finish = open(finish_path);
-        figures.fast = corner_slack(finish, "fast", finish_path);
-    }
+    std::string klayout_path = folders.reports + "/6_drc.lyrdb";
+    std::ifstream klayout = open(klayout_path);
+    figures.klayout_drc = count_klayout_drc(klayout, klayout_path);
+    figures.violations += figures.klayout_drc;
 
-    // The metrics are in the time unit of the corner sections, and the worse corner must match
-    // their worst slack to within one unit.
-    if (figures.slow.unit_ns != figures.fast.unit_ns) throw std::runtime_error(finish_path + ": corners in different time units");
+    // SLACK AND LATENCY
+    // The rows of each corner come from the flow's own session at the slow corner and from the
+    // fast corner's session of its own. Each corner's session gives that corner's clock latency.
+    std::string finish_path = folders.reports + "/6_finish.rpt";
+    auto read_slack = [](const std::string& path, const std::string& corner) {
+        std::ifstream in = open(path);
+        return corner_slack(in, corner, path);
+    };
+    auto read_latency = [](const std::string& path, const std::string& corner, const std::string& clock) {
+        std::ifstream in = open(path);
+        return clock_latency(in, corner, clock, path);
+    };
+    figures.slow = read_slack(finish_path, "slow");
+    figures.fast_joint = read_slack(finish_path, "fast");
+
+    std::string fast_path = folders.reports + "/6_session_fast.rpt";
+    std::string slow_path = folders.reports + "/6_session_slow.rpt";
+    figures.fast = read_slack(fast_path, "fast");
+    figures.slow_alone = read_slack(slow_path, "slow");
+    figures.word_fast = read_latency(fast_path, "fast", "clk_word");
+    figures.clock_fast = read_latency(fast_path, "fast", "clk_2g");
+    figures.word_slow = read_latency(slow_path, "slow", "clk_word");
+    figures.clock_slow = read_latency(slow_path, "slow", "clk_2g");
+
+    // The metrics are in the time unit of the corner sections, and the worse corner of the
+    // flow's own session must match their worst slack to within one unit.
+    for (double unit_ns : {figures.fast_joint.unit_ns, figures.fast.unit_ns, figures.slow_alone.unit_ns})
+        if (unit_ns != figures.slow.unit_ns) throw std::runtime_error(finish_path + ": sessions in different time units");
     figures.setup_ws_ns = figures.slow.unit_ns * metric(metrics, "finish__timing__setup__ws", json_path);
     figures.hold_ws_ns = figures.slow.unit_ns * metric(metrics, "finish__timing__hold__ws", json_path);
     const double agreement_ns = figures.slow.unit_ns;
-    if (std::fabs(std::min(figures.slow.setup_ns, figures.fast.setup_ns) - figures.setup_ws_ns) > agreement_ns ||
-        std::fabs(std::min(figures.slow.hold_ns, figures.fast.hold_ns) - figures.hold_ws_ns) > agreement_ns)
+    if (std::fabs(std::min(figures.slow.setup_ns, figures.fast_joint.setup_ns) - figures.setup_ws_ns) > agreement_ns ||
+        std::fabs(std::min(figures.slow.hold_ns, figures.fast_joint.hold_ns) - figures.hold_ws_ns) > agreement_ns)
         throw std::runtime_error(finish_path + ": corner slacks disagree with " + json_path);
+
+    // CELLS AND ROUTER
+    std::string netlist_path = folders.results + "/6_final.v";
+    std::ifstream netlist = open(netlist_path);
+    figures.cells = count_cells(netlist, netlist_path);
+
+    std::string route_path = folders.logs + "/5_2_route.log";
+    {
+        std::ifstream route = open(route_path);
+        figures.route_cpu_s = step_cpu_s(route, route_path);
+    }
+    {
+        std::ifstream route = open(route_path);
+        figures.route_first_violations = first_pass_violations(route, route_path);
+    }
 
     std::string sdc_path = folders.results + "/6_final.sdc";
     std::ifstream sdc = open(sdc_path);

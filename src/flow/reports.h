@@ -11,13 +11,33 @@ struct CornerSlack {
     double unit_ns = 0;  // time unit of the flow's reports
 };
 
+struct Latency {
+    double late_ns = 0;   // latest rising edge at a register clock pin
+    double early_ns = 0;  // earliest
+};
+
+struct CellCounts {
+    long async_flops = 0;  // DFFASRHQNx1, with set and reset
+    long plain_flops = 0;
+    long ties = 0;
+    long instances = 0;
+};
+
 struct Figures {
     long drc = 0;            // 5_route_drc.rpt
+    long klayout_drc = 0;    // the kit's KLayout DRC deck on 6_final.gds
     long design_rules = 0;   // slew, capacitance and fanout violations in 6_report.json
     long violations = 0;
     double derate_pct = 0;
-    CornerSlack slow;
-    CornerSlack fast;
+    CornerSlack slow;        // the flow's own session, both corners
+    CornerSlack fast;        // a session of the fast corner alone
+    CornerSlack fast_joint;  // the fast corner in the flow's own session
+    CornerSlack slow_alone;  // a session of the slow corner alone
+    Latency word_slow, word_fast;  // clk_word, each from its own corner's session
+    Latency clock_slow, clock_fast;  // clk_2g, likewise
+    CellCounts cells;
+    double route_cpu_s = 0;          // detailed routing, 5_2_route.log
+    long route_first_violations = 0; // after the detailed router's first pass
     double setup_ws_ns = 0;  // both corners, from 6_report.json
     double hold_ws_ns = 0;
     long instances = 0;
@@ -31,6 +51,14 @@ std::map<std::string, std::string> read_metrics(std::istream& in, const std::str
 double metric(const std::map<std::string, std::string>& metrics, const std::string& key, const std::string& name);
 CornerSlack corner_slack(std::istream& in, const std::string& corner, const std::string& name);
 double derate_pct(std::istream& sdc, const std::string& name);
+Latency clock_latency(std::istream& in, const std::string& corner, const std::string& clock, const std::string& name);
+long count_klayout_drc(std::istream& in, const std::string& name);
+CellCounts count_cells(std::istream& netlist, const std::string& name);
+double step_cpu_s(std::istream& log, const std::string& name);
+long first_pass_violations(std::istream& log, const std::string& name);
+
+// The kit's deck with its thread count set to the flow's. The deck must set it exactly once.
+std::string deck_with_threads(const std::string& deck, int threads, const std::string& name);
 
 struct RunFolders {
     std::string reports;
