@@ -14,6 +14,11 @@ export ABC_CLOCK_PERIOD_IN_PS = 500
 # slow corner, so adders are left to ABC.
 export ADDER_MAP_FILE =
 
+# Data-only registers have no reset, and with the platform's list alone synthesis maps them onto
+# DFFHQx4, whose output needs no inverter. The kit's plain DFFHQNx1 is a fifth smaller, so the x4
+# flop is added to the platform's list, which an ordinary assignment here would not reach.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_R
+
 # CORNERS
 # Synthesis maps against the slow library, and every later step times both.
 export CORNER   = WC
@@ -34,7 +39,7 @@ export PLACE_DENSITY     = 0.50
 # the tree builder then skips that clock (CTS-0105).
 export BUFFER_PORTS_ARGS = -inputs
 
-# The stock repair gives each of the 1008 flops' unused set or reset pins a tie cell of its own.
+# The stock repair gives the unused set or reset pin of every flop with a reset a tie cell of its own.
 # Those that global placement puts in one 5 um square are merged onto one tie.
 export POST_GLOBAL_PLACE_TCL = $(FLOW_DIR)/tie_merge.tcl
 
