@@ -6,6 +6,9 @@ source [file join [file dirname [info script]] report_lines.tcl]
 set corner $::env(SESSION_CORNER)
 
 # DESIGN AT ONE CORNER
+if { [info exists ::env(PLATFORM_TCL)] } {
+  source $::env(PLATFORM_TCL)
+}
 foreach lib $::env([string toupper $corner]_LIB_FILES) {
   read_liberty $lib
 }
