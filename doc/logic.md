@@ -1,6 +1,6 @@
 # Lane logic
 
-The lane logic in rtl/ takes the 8-bit data and error words from the deserialisers, forms the 32-bit word, recovers the clock with a baud-rate Mueller-Muller loop, and trains the lane from reset to mission mode. Two clocks are used. clk_2g runs the byte capture, the gearbox and the register port. clk_word, clk_2g divided by 4, runs everything that works once a word, so the loop, calibration and training logic get a whole 2 ns period. Reset is asserted asynchronously in both clock domains. The clk_2g logic leaves reset on the second clk_2g rise after rst_n rises, and the clk_word logic two clk_word rises later through its own synchroniser, so each reset tree has a whole period of its own clock.
+The lane logic in rtl/ takes the 8-bit data and error words from the deserialisers, forms the 32-bit word, recovers the clock with a baud-rate Mueller-Muller loop, and trains the lane from reset to mission mode. Two clocks are used. clk_2g runs the byte capture, the gearbox and the register port. clk_word, clk_2g divided by 4, runs everything that works once a word, so the loop, calibration and training logic get a whole 2 ns period. Reset is asserted asynchronously in both clock domains. Registers that only carry data have no reset: the gearbox's partial words and err_word, the code values written for a load and their copies, and the word logic's input registers of the lane words and code values. Each is written before anything reads it. The clk_2g logic leaves reset on the second clk_2g rise after rst_n rises, and the clk_word logic two clk_word rises later through its own synchroniser, so each reset tree has a whole period of its own clock.
 
 | Module | File | Clock | Function |
 |---|---|---|---|
