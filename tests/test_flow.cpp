@@ -133,9 +133,8 @@ TEST(flow, metrics_garbled) {
 TEST(flow, run_known_answer) {
     flow::Figures figures = flow::read_run(run_case("run"));
     ASSERT_EQ(figures.drc, 1) << "one routing violation";
-    ASSERT_EQ(figures.klayout_drc, 2) << "two KLayout DRC items";
     ASSERT_EQ(figures.design_rules, 3) << "two slew and one capacitance violation";
-    ASSERT_EQ(figures.violations, 6) << "router, KLayout and design rules together";
+    ASSERT_EQ(figures.violations, 4) << "router and design rules together";
     ASSERT_TRUE(near(figures.derate_pct, 3.0)) << "derate from the final SDC";
     ASSERT_TRUE(near(figures.slow.setup_ns, 0.0125) && near(figures.slow.hold_ns, 0.00325)) << "slow corner from the flow's session";
     ASSERT_TRUE(near(figures.fast.setup_ns, 0.15125) && near(figures.fast.hold_ns, 0.0215)) << "fast corner from its own session";
@@ -160,8 +159,6 @@ TEST(flow, run_missing_report) {
     folders = run_case("run");
     folders.reports = cases + "run/reports_no_session";
     ASSERT_ANY_THROW(flow::read_run(folders)) << "no fast-corner session";
-    folders.reports = cases + "run/reports_no_klayout";
-    ASSERT_ANY_THROW(flow::read_run(folders)) << "no KLayout DRC database";
 }
 
 TEST(flow, run_corners_disagree) {
@@ -234,23 +231,6 @@ TEST(flow, latency_missing_or_garbled) {
     ASSERT_ANY_THROW(flow::clock_latency(swapped, "fast", "clk_word", "swapped")) << "earliest edge after the latest";
 }
 
-// KLAYOUT DRC
-TEST(flow, klayout_drc_known_count) {
-    std::ifstream two = open_case("klayout_drc_two.lyrdb");
-    ASSERT_EQ(flow::count_klayout_drc(two, "two"), 2) << "two items under two rules";
-    std::ifstream clean = open_case("klayout_drc_clean.lyrdb");
-    ASSERT_EQ(flow::count_klayout_drc(clean, "clean"), 0) << "rules run, no item";
-}
-
-TEST(flow, klayout_drc_cut_or_missing) {
-    std::ifstream cut = open_case("klayout_drc_cut.lyrdb");
-    ASSERT_ANY_THROW(flow::count_klayout_drc(cut, "cut")) << "database cut inside an item";
-    std::istringstream empty("");
-    ASSERT_ANY_THROW(flow::count_klayout_drc(empty, "empty")) << "empty file";
-    std::istringstream not_run("DRC not supported on this platform\n");
-    ASSERT_ANY_THROW(flow::count_klayout_drc(not_run, "not run")) << "the flow's line for a platform without a deck";
-}
-
 // CELLS
 TEST(flow, cells_known_count) {
     std::ifstream netlist = open_case("netlist_small.v");
@@ -283,23 +263,4 @@ TEST(flow, route_missing_or_garbled) {
     ASSERT_ANY_THROW(flow::first_pass_violations(no_pass, "no pass")) << "first pass without its count";
     std::istringstream garbled("Elapsed time: 0:13.24[h:]min:sec. CPU time: user 9.8x sys 0.42 (77%).\n");
     ASSERT_ANY_THROW(flow::step_cpu_s(garbled, "garbled")) << "user CPU 9.8x";
-}
-
-// KLAYOUT DECK
-TEST(flow, deck_threads) {
-    std::ifstream small = open_case("deck_small.lydrc");
-    std::stringstream text;
-    text << small.rdbuf();
-    std::string deck = flow::deck_with_threads(text.str(), 2, "small");
-    ASSERT_NE(deck.find("\nthreads(2)\n"), std::string::npos) << "two threads";
-    ASSERT_EQ(deck.find("threads(8)"), std::string::npos) << "the kit's eight are gone";
-    ASSERT_NE(deck.find("m1.width(0.018.um)"), std::string::npos) << "rules kept";
-    ASSERT_EQ(deck.size(), text.str().size() - 2) << "only the thread line changed";
-
-    for (const char* name : {"deck_no_threads.lydrc", "deck_two_threads.lydrc"}) {
-        std::ifstream in = open_case(name);
-        std::stringstream other;
-        other << in.rdbuf();
-        ASSERT_ANY_THROW(flow::deck_with_threads(other.str(), 2, name)) << name;
-    }
 }

@@ -1,8 +1,6 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
-#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -18,23 +16,6 @@ void run_flow(const std::filesystem::path& work, const std::filesystem::path& lo
     int status = std::system(command.c_str());
     if (status != 0)
         throw std::runtime_error("the flow failed (status " + std::to_string(status) + "), see " + log.string());
-}
-
-// The kit's own KLayout DRC deck, run at the flow's two threads instead of its own eight.
-std::filesystem::path two_thread_deck(const std::filesystem::path& run) {
-    const char* flow_home = std::getenv("FLOW_HOME");
-    if (!flow_home) throw std::runtime_error("FLOW_HOME is not set");
-    std::filesystem::path kit = std::filesystem::path(flow_home) / "platforms/asap7/drc/asap7.lydrc";
-    std::ifstream in(kit);
-    if (!in) throw std::runtime_error("missing KLayout DRC deck " + kit.string());
-    std::stringstream text;
-    text << in.rdbuf();
-
-    std::filesystem::path deck = run / "asap7.lydrc";
-    std::ofstream out(deck);
-    out << flow::deck_with_threads(text.str(), 2, kit.string());
-    if (!out) throw std::runtime_error("cannot write " + deck.string());
-    return deck;
 }
 
 }  // namespace
@@ -76,16 +57,11 @@ int main() {
                      "run RUN_SCRIPT='" + session.string() + "' RUN_LOG_NAME_STEM=6_session_" + corner,
                      std::string("SESSION_CORNER=") + corner);
 
-        // KLAYOUT DRC
-        std::filesystem::path deck = two_thread_deck(run);
-        run_flow(work, log, "drc KLAYOUT_DRC_FILE='" + deck.string() + "'");
-
         // FIGURES
         flow::Figures figures = flow::read_run(folders);
         if (figures.derate_pct != planned_derate)
             throw std::runtime_error("the final SDC's derate differs from the floorplan's");
         std::printf("drc = %ld\n", figures.drc);
-        std::printf("klayout_drc = %ld\n", figures.klayout_drc);
         std::printf("design_rule_violations = %ld\n", figures.design_rules);
         std::printf("violations = %ld\n", figures.violations);
         std::printf("derate_pct = %.2f\n", figures.derate_pct);

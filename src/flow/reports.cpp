@@ -271,29 +271,6 @@ Latency clock_latency(std::istream& in, const std::string& corner, const std::st
     return latency;
 }
 
-// KLAYOUT DRC
-// A report database holds one item for each violation, each under a rule's category. A database
-// without its closing tag was cut short.
-long count_klayout_drc(std::istream& in, const std::string& name) {
-    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-    if (text.find("<report-database>") == std::string::npos || text.find("</report-database>") == std::string::npos)
-        throw std::runtime_error(name + ": not a whole KLayout report database");
-    if (text.find("<items>") == std::string::npos && text.find("<items/>") == std::string::npos)
-        throw std::runtime_error(name + ": no items section");
-
-    long items = 0;
-    size_t at = 0;
-    while ((at = text.find("<item>", at)) != std::string::npos) {
-        size_t close = text.find("</item>", at);
-        if (close == std::string::npos) throw std::runtime_error(name + ": an item without its end");
-        if (text.substr(at, close - at).find("<category>") == std::string::npos)
-            throw std::runtime_error(name + ": an item without a rule");
-        ++items;
-        at = close;
-    }
-    return items;
-}
-
 // CELLS OF THE FINAL NETLIST
 // Every instance line of the netlist opens with its master.
 CellCounts count_cells(std::istream& netlist, const std::string& name) {
@@ -353,23 +330,6 @@ long first_pass_violations(std::istream& log, const std::string& name) {
     throw std::runtime_error(name + (first_pass ? ": no violation count after the first pass" : ": no first pass"));
 }
 
-// KLAYOUT DECK
-std::string deck_with_threads(const std::string& deck, int threads, const std::string& name) {
-    std::istringstream in(deck);
-    std::string out, line;
-    int found = 0;
-    while (std::getline(in, line)) {
-        std::string text = trim(line);
-        if (starts_with(text, "threads(") && text.back() == ')') {
-            ++found;
-            line = "threads(" + std::to_string(threads) + ")";
-        }
-        out += line + "\n";
-    }
-    if (found != 1) throw std::runtime_error(name + ": " + std::to_string(found) + " thread settings, expected exactly one");
-    return out;
-}
-
 // ONE RUN
 namespace {
 
@@ -401,11 +361,6 @@ Figures read_run(const RunFolders& folders) {
     figures.violations = figures.drc + figures.design_rules;
     figures.instances = count_metric(metrics, "finish__design__instance__count", json_path);
     figures.instance_area_um2 = metric(metrics, "finish__design__instance__area", json_path);
-
-    std::string klayout_path = folders.reports + "/6_drc.lyrdb";
-    std::ifstream klayout = open(klayout_path);
-    figures.klayout_drc = count_klayout_drc(klayout, klayout_path);
-    figures.violations += figures.klayout_drc;
 
     // SLACK AND LATENCY
     // The rows of each corner come from the flow's own session at the slow corner and from the

@@ -25,7 +25,6 @@ struct CellCounts {
 
 struct Figures {
     long drc = 0;            // 5_route_drc.rpt
-    long klayout_drc = 0;    // the kit's KLayout DRC deck on 6_final.gds
     long design_rules = 0;   // slew, capacitance and fanout violations in 6_report.json
     long violations = 0;
     double derate_pct = 0;
@@ -52,13 +51,9 @@ double metric(const std::map<std::string, std::string>& metrics, const std::stri
 CornerSlack corner_slack(std::istream& in, const std::string& corner, const std::string& name);
 double derate_pct(std::istream& sdc, const std::string& name);
 Latency clock_latency(std::istream& in, const std::string& corner, const std::string& clock, const std::string& name);
-long count_klayout_drc(std::istream& in, const std::string& name);
 CellCounts count_cells(std::istream& netlist, const std::string& name);
 double step_cpu_s(std::istream& log, const std::string& name);
 long first_pass_violations(std::istream& log, const std::string& name);
-
-// The kit's deck with its thread count set to the flow's. The deck must set it exactly once.
-std::string deck_with_threads(const std::string& deck, int threads, const std::string& name);
 
 struct RunFolders {
     std::string reports;
