@@ -397,3 +397,42 @@ path).
        data and err bit at every corner, and the flow's SDC takes the worst as input delays.
      - lane_load at every corner; the flow bench's slack rows.
      - Yes: lane_load bench (clk_to_data_min_ps, clk_to_data_max_ps) and flow bench
+
+Review of the repaired logic and the flow
+-----------------------------------------
+
+The tree after the logic repairs and the flow was read in two passes side by side, the training
+logic with its bench and the flow with its constraints, and its clean-clone sign-off run was read
+with the circuits' failure notes. The flow pass read sources and the flow's reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Test exists
+   * - DR33
+     - With both corners in one session, clk_word's network delay in a fast-corner hold path
+       is 514 ps, near its slow value, against 68 ps for clk_2g. The crossing multicycles give
+       every clk_2g-to-clk_word path 1000 ps of setup and hold by a rule of the RTL that
+       nothing checks, and the only DRC counted is the router's.
+     - flow_setup_fast and flow_hold_fast are not fast-corner figures for the crossings, and a
+       later RTL change inside the multicycles' scope goes untimed
+     - The routed design is timed at each corner in an OpenROAD session of its own, and the
+       fast rows come from the fast one. The multicycles are scoped to the word registers, the
+       register file's copies and the word reset's release, and the logic testbench asserts
+       that these change only at the divider's wrap. The kit's KLayout DRC deck on the routed
+       GDS, counted in flow_violations. clk_2g has an input transition. A derate on objects
+       below the global one stops the flow bench.
+     - flow_setup_fast and flow_hold_fast from the fast session, flow_violations with the
+       KLayout count, the crossing check of the logic testbench, tests/test_flow.cpp.
+     - Partly. Yes: the fast rows from the fast session (0.1241 and 0.0207 ns against 0.1228
+       and 0.0195 in the two-corner session, flow bench run of commit 64a7a85, read from its
+       folder), clk_word at 0.512 ns (slow) and 0.266 ns (fast), the crossing check in the
+       logic testbench (make check, and a copy that breaks the rule fails it), the derate
+       and report readers in tests/test_flow.cpp. No: the KLayout count, because the
+       platform's ASAP7 deck did not finish on the layout (doc/failures.md, Logic flow)
