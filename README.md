@@ -39,7 +39,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Logic bench, reset test | 0 failures in 18 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
 | Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
 | CPU of the sign-off's bench runs, fault reruns included | 246.2 CPU minutes (not met) | at most 190 | .ci/run's CPU table, clean-clone run of commit 8af8342 (doc/datasheet.md, Sign-off run) |
-| Logic through the stock OpenROAD flow, slow and fast corners | 0 violations, 5% derate; setup slack 0.0371 ns (slow) and 0.1183 ns (fast), hold slack 0.0599 ns (slow) and 0.0197 ns (fast); 7822 cells, 1058 um2 | 0, at least 5%, at least 0 | flow bench (the flow's routed layout of the logic, doc/flow.md) |
+| Logic through the stock OpenROAD flow, slow and fast corners | 0 violations of the router's DRC and the final report (no KLayout DRC: the platform's ASAP7 deck did not finish on the layout), 5% derate; setup slack 0.0439 ns (slow) and 0.1241 ns (fast, a session of its own), hold slack 0.0603 ns (slow) and 0.0207 ns (fast); 7530 cells, 1002 um2. LVS is not run, because neither the kit nor the flow's platform has an LVS deck for ASAP7 | 0, at least 5%, at least 0 | flow bench run of commit 64a7a85, read from its folder after its time-out in the KLayout deck (the flow's routed layout of the logic, doc/flow.md) |
 | Delay from the clk_2g fall to a data or err change at the logic input, step load | 60.30 ps least (ff_cold) to 121.33 ps greatest (ss_hot with the wire load doubled), taken as the flow's input delays | none in the specification | lane_load bench (schematic, doc/blocks.md) |
 
 The lane's codes come from the real logic training on the model at each corner, never from a search on transistors. A 127-bit run proves no error rate, and the model's margin is an estimate with the noise and jitter it names. The plots in doc/plots are made by make targets from simulations: the channel loss (`make plots-channel`), the eye at tt and at ss_cold with the step load (`make plots-eye`, `make plots-eye-load`), the training trace and the bathtub at tt from the model (`make plots-training`, `make plots-bathtub`), the margin scan with every wire load doubled (`make margins`, which also writes doc/margins.md), the device tables and the routed logic from the flow bench (`make plots-layout`).

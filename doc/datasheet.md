@@ -202,7 +202,7 @@ The bit and word order between the lane and the logic holds, and both vote signs
 
 ## Logic layout
 
-The logic goes through the stock OpenROAD flow for asap7 with flow/run.sh, from synthesis against the slow library to a routed layout timed at the slow and fast corners with a 5% derate on cells and nets (doc/flow.md). The data and err input delays are the lane_load bench's delays from the clk_2g fall, 60 to 124 ps (doc/blocks.md, Timing at the logic input). The figures come from the flow bench in the clean-clone sign-off run of commit b7d410c, on the flow's routed layout of the logic. The flow's LVS is not run, because the platform has no CDL netlist and its target fails as installed. doc/plots/layout_logic.png shows the routed logic (`make plots-layout`).
+The logic goes through the stock OpenROAD flow for asap7 with flow/run.sh, from synthesis against the slow library to a routed layout timed at the slow and fast corners with a 5% derate on cells and nets (doc/flow.md). The data and err input delays are the lane_load bench's delays from the clk_2g fall, 60 to 124 ps (doc/blocks.md, Timing at the logic input). The figures come from the flow bench in the clean-clone sign-off run of commit b7d410c, on the flow's routed layout of the logic. LVS is not run, because neither the kit nor the flow's platform has an LVS deck for ASAP7 (doc/flow.md, Checks on the layout). doc/plots/layout_logic.png shows the routed logic (`make plots-layout`).
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -213,7 +213,7 @@ The logic goes through the stock OpenROAD flow for asap7 with flow/run.sh, from 
 | cells, area | 7822, 1058.1 um2 | |
 | bench CPU seconds | 2151.2 | |
 
-The tie cells of the flops' unused set and reset pins are merged by placement square after global placement, and the detailed router reuses global routing's pin access (doc/flow.md, Settings). The flow still takes 28 to 36 CPU minutes, most of it in two full passes of the detailed router, against the 10 to 15 planned for it (doc/failures.md, Logic flow). Its planted fault stops after the floorplan, where the bench reads the derate (99.0 CPU s in this run).
+The tie cells of the flops' unused set and reset pins are merged by placement square after global placement, and the detailed router reuses global routing's pin access (doc/flow.md, Settings). In the tree of commit 64a7a85 the registers that only carry data have no reset (270 plain flops of 1008), the fast-corner rows come from a timing session of the fast library alone, and the crossing exceptions cover only the registers that the logic testbench checks (doc/flow.md). The flow bench of that commit gave 0 violations, setup 0.0439 and 0.1241 ns and hold 0.0603 and 0.0207 ns at the slow and fast corners, and was stopped at its time-out in the KLayout deck, which has since been taken out of the bench. The flow still takes 28 to 36 CPU minutes, most of it in two full passes of the detailed router, against the 10 to 15 planned for it (doc/failures.md, Logic flow). Its planted fault stops after the floorplan, where the bench reads the derate (99.0 CPU s in this run).
 
 ## Wire-load margins
 
