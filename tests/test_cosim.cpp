@@ -296,6 +296,40 @@ TEST(cosim, dlev_step_lines) {
     ASSERT_ANY_THROW(cosim::dlev_step_lines(43, 40, 12e-9, 0)) << "no supply";
 }
 
+TEST(cosim, dlev_walk_lines) {
+    std::string lines = cosim::dlev_walk_lines(41, {{10e-9, 42}, {20e-9, 40}}, 0.7);
+    // 41 = 101001, 42 = 101010, 40 = 101000: bit 0 falls then stays, bit 1 rises then falls.
+    ASSERT_TRUE(lines.find("Vc_dl0 dl0_s 0 PWL(0 7.000000e-01 9.995000e-09 7.000000e-01 1.000500e-08 0.000000e+00 1.999500e-08 0.000000e+00 2.000500e-08 0.000000e+00)\n") != std::string::npos) << "bit 0 falls at the first change";
+    ASSERT_TRUE(lines.find("Vc_dl1 dl1_s 0 PWL(0 0.000000e+00 9.995000e-09 0.000000e+00 1.000500e-08 7.000000e-01 1.999500e-08 7.000000e-01 2.000500e-08 0.000000e+00)\n") != std::string::npos) << "bit 1 rises, then falls at the second";
+    ASSERT_TRUE(cosim::dlev_walk_lines(43, {{12e-9, 40}}, 0.7) == cosim::dlev_step_lines(43, 40, 12e-9, 0.7)) << "one change as the step lines";
+    ASSERT_ANY_THROW(cosim::dlev_walk_lines(41, {{20e-9, 42}, {10e-9, 40}}, 0.7)) << "times out of order";
+    ASSERT_ANY_THROW(cosim::dlev_walk_lines(41, {{10e-9, 42}, {10.005e-9, 40}}, 0.7)) << "edges overlap";
+    ASSERT_ANY_THROW(cosim::dlev_walk_lines(41, {{10e-9, 64}}, 0.7)) << "code outside the DAC";
+    ASSERT_ANY_THROW(cosim::dlev_walk_lines(41, {}, 0.7)) << "no change";
+}
+
+TEST(cosim, ones_setting_err_known_answer) {
+    std::vector<int> sent = {1, 0, 1, 1, 0, 1, 1, 1};
+    // received index = sent index + 2
+    std::vector<int> data = {0, 0, 1, 0, 1, 1, 0, 1, 1, 1};
+    std::vector<int> err = {1, 1, 1, 0, 0, 1, 0, 0, 1, 0};
+    cosim::OnesSetting all = cosim::ones_setting_err(sent, data, err, 2, 0, 8);
+    ASSERT_TRUE(all.ones == 6 && all.set == 3 && all.data_errors == 0) << "3 of 6 ones set err";
+    cosim::OnesSetting part = cosim::ones_setting_err(sent, data, err, 2, 3, 8);
+    ASSERT_TRUE(part.ones == 4 && part.set == 2) << "the range alone";
+    ASSERT_TRUE(cosim::ones_setting_err(sent, data, err, 1, 0, 8).set == 2) << "one bit off reads other decisions";
+    std::vector<int> wrong = data;
+    wrong[4] = 0;
+    ASSERT_TRUE(cosim::ones_setting_err(sent, wrong, err, 2, 0, 8).data_errors == 1) << "a data error counted";
+    std::vector<int> undecided = err;
+    undecided[5] = -1;
+    ASSERT_ANY_THROW(cosim::ones_setting_err(sent, data, undecided, 2, 0, 8)) << "an undecided err at a one";
+    ASSERT_ANY_THROW(cosim::ones_setting_err(sent, data, err, 3, 0, 8)) << "past the received bits";
+    ASSERT_ANY_THROW(cosim::ones_setting_err(sent, data, err, 2, 0, 9)) << "past the stimulus";
+    ASSERT_ANY_THROW(cosim::ones_setting_err(sent, data, err, 2, 1, 2)) << "no one in the range";
+    ASSERT_ANY_THROW(cosim::ones_setting_err(sent, data, std::vector<int>(9, 0), 2, 0, 8)) << "streams of unequal length";
+}
+
 TEST(cosim, error_probes) {
     std::string deck = "V1 a 0 1\n.control\ntran 1p 1n\nlet latch = v(a)\nwrdata lane.txt latch clk_2g\necho ANALYSIS DONE\n.endc\n";
     std::string probed = cosim::with_error_probes(deck);

@@ -333,16 +333,50 @@ std::string with_error_probes(const std::string& lane_deck) {
 }
 
 std::string dlev_step_lines(int first, int second, double at, double vdd) {
-    if (first < 0 || first > 63 || second < 0 || second > 63) throw std::runtime_error("dlev lines: code outside 0..63");
-    if (!(at > 10e-12) || !(vdd > 0)) throw std::runtime_error("dlev lines: bad step time or supply");
+    return dlev_walk_lines(first, {{at, second}}, vdd);
+}
+
+std::string dlev_walk_lines(int first, const std::vector<DlevStep>& steps, double vdd) {
+    if (first < 0 || first > 63) throw std::runtime_error("dlev lines: code outside 0..63");
+    if (steps.empty() || !(vdd > 0)) throw std::runtime_error("dlev lines: no step or no supply");
+    double last = 10e-12;
+    for (const DlevStep& step : steps) {
+        if (step.code < 0 || step.code > 63) throw std::runtime_error("dlev lines: code outside 0..63");
+        if (!(step.at > last)) throw std::runtime_error("dlev lines: step times out of order or at the start");
+        last = step.at + 10e-12;
+    }
     std::string text;
     for (int bit = 0; bit < 6; ++bit) {
         std::string net = "dl" + std::to_string(bit);
-        std::string before = seconds(((first >> bit) & 1) * vdd), after = seconds(((second >> bit) & 1) * vdd);
-        text += "Vc_" + net + " " + net + "_s 0 PWL(0 " + before + " " + seconds(at - 5e-12) + " " + before + " " +
-                seconds(at + 5e-12) + " " + after + ")\nRc_" + net + " " + net + "_s " + net + " 1k\n";
+        std::string level = seconds(((first >> bit) & 1) * vdd);
+        std::string corners = "0 " + level;
+        for (const DlevStep& step : steps) {
+            std::string next = seconds(((step.code >> bit) & 1) * vdd);
+            corners += " " + seconds(step.at - 5e-12) + " " + level + " " + seconds(step.at + 5e-12) + " " + next;
+            level = next;
+        }
+        text += "Vc_" + net + " " + net + "_s 0 PWL(" + corners + ")\nRc_" + net + " " + net + "_s " + net + " 1k\n";
     }
     return text;
+}
+
+// ERR ON THE SENT ONES
+OnesSetting ones_setting_err(const std::vector<int>& sent, const std::vector<int>& data, const std::vector<int>& err,
+                             long shift, long first, long end) {
+    if (data.size() != err.size()) throw std::runtime_error("ones: data and err of unequal length");
+    if (first < 0 || end > (long)sent.size() || first >= end) throw std::runtime_error("ones: range outside the stimulus");
+    if (first + shift < 0 || end + shift > (long)data.size()) throw std::runtime_error("ones: range outside the received bits");
+    OnesSetting count;
+    for (long bit = first; bit < end; ++bit) {
+        long received = bit + shift;
+        if (data[received] != sent[bit]) ++count.data_errors;
+        if (sent[bit] != 1) continue;
+        if (err[received] != 0 && err[received] != 1) throw std::runtime_error("ones: an err decision undecided");
+        ++count.ones;
+        count.set += err[received];
+    }
+    if (count.ones < 1) throw std::runtime_error("ones: no sent one in the range");
+    return count;
 }
 
 std::string place_wrapper(const std::string& vvp, const std::string& dir) {

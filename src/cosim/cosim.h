@@ -165,6 +165,26 @@ std::string with_error_probes(const std::string& lane_deck);
 // place of the deck's fixed dl0..dl5 lines.
 std::string dlev_step_lines(int first, int second, double at, double vdd);
 
+// The same lines for several changes, each at its time with a 10 ps edge. The times must rise
+// by more than an edge.
+struct DlevStep {
+    double at = 0;  // s
+    int code = 0;
+};
+std::string dlev_walk_lines(int first, const std::vector<DlevStep>& steps, double vdd);
+
+// ERR ON THE SENT ONES
+// The lane's own error decisions on the sent ones at stimulus index [first, end), where data[k]
+// and err[k] hold sent bit k - shift. Throws on an index outside the streams, an undecided err
+// at a one or a range without ones.
+struct OnesSetting {
+    long ones = 0;
+    long set = 0;          // ones whose err is 1
+    long data_errors = 0;  // data decisions other than the sent bit over the range
+};
+OnesSetting ones_setting_err(const std::vector<int>& sent, const std::vector<int>& data, const std::vector<int>& err,
+                             long shift, long first, long end);
+
 // Copies the compiled wrapper into the run folder and returns the name to give logic_deck.
 std::string place_wrapper(const std::string& vvp, const std::string& dir);
 

@@ -41,14 +41,20 @@ constexpr int offset_most = 6;
 constexpr int words_most = 10;
 constexpr long pairs_least = 16;
 
-// DLEV AT THE MEDIAN OF THE ONES
-// A threshold at the median of the sampled ones splits them evenly, which gives the detector the
-// most nonzero pairs. The trained dlev can sit above nearly all the lane's ones (doc/failures.md,
-// Cosimulation bench), so each lane takes, at each held code, the dlev code that splits its own
-// ones there most evenly: the transistor lane from a short deck of its own, the model from its
-// decisions at every dlev code near the trained one over the same bits.
-constexpr int median_bits = 64;     // at each code
-constexpr int median_reach = 16;    // model codes tried either side of the trained dlev
+// DLEV FROM THE LANE'S OWN DECISIONS
+// A threshold that splits the sampled ones evenly gives the detector the most nonzero pairs. The
+// trained dlev can sit above nearly all the lane's ones, so each lane takes its own dlev at each
+// held code. The model takes the code that splits its ones most evenly. The transistor lane holds
+// split_codes dlev codes in turn, in a short deck of its own, and takes the
+// one at which the share of sent ones that set err lies nearest half. The error latches decide
+// there, so their hysteresis and offset are inside the count, which an analog median of their
+// inputs misses. Each code is held over one whole PRBS7 period, so the count covers every pattern
+// position that the cosim deck counts over its 128 bits or more. The tried codes lie one to
+// split_codes below the model's, because at the model's own code the lane's error latches set err
+// on almost none of the ones (1 and 0 of 30 at dlev 43 at codes 46 and 56 at tt).
+constexpr int split_codes = 3;
+constexpr int split_bits = 127;   // at each tried code
+constexpr int median_reach = 16;  // model codes tried either side of the trained dlev
 
 // TIMELINE
 // rst_n rises once the clock path runs, as in the latency deck. Every bound below is the latest
@@ -76,6 +82,10 @@ constexpr double walk_step = clk_2g_period;
 // the control lines' edges, the clock path's delay and the 100 ps above.
 constexpr double code_settle = 2 * lane::clock_period;
 constexpr double sampling_guard = lane::ui;  // error of a bit's sampling time taken from the front delay
+
+// Bits count at a tried dlev code from a clk_2g period after its change, four latch clock periods
+// for the DAC to settle at the error latches.
+constexpr double dlev_settle = clk_2g_period;
 
 struct WalkPlan {
     double walk_start = 0;  // first step, after the last bit of four counted words at the first code
@@ -242,41 +252,82 @@ private:
     std::map<std::pair<int, int>, int> delays_;
 };
 
-// MEDIAN DECK
-// The short deck holds the first code over median_bits from the first compared bit, walks as the
-// cosim deck does, and holds the last code over median_bits more.
-struct MedianPlan {
-    double first_from = 0, first_to = 0;
+// SPLIT DECK
+// The short deck holds the first code and steps dlev through the tried codes, one PRBS7 period
+// each, from the first compared bit, walks as the cosim deck does, and steps dlev again at the
+// last code.
+struct SplitWindow {
+    double from = 0, to = 0;
+    int dlev = 0;
+};
+
+struct SplitPlan {
+    std::vector<SplitWindow> first, last;
     double walk_start = 0, settled = 0;
-    double last_from = 0, last_to = 0;
+    std::vector<cosim::DlevStep> dlev_steps;
     long driven = 0;
 };
 
-MedianPlan median_plan(const lane::LaneStimulus& stimulus, double front_delay, int steps) {
-    MedianPlan plan;
-    plan.first_from = stimulus.start + stimulus.compare_first * lane::ui + front_delay;
-    plan.first_to = plan.first_from + median_bits * lane::ui;
-    plan.walk_start = plan.first_to + sampling_guard;
+// The windows at one code, the first from start, each after a dlev change and its settling.
+// Every window starts on a bit boundary of the sampling instants (origin + k ui), half a bit
+// from the nearest instant, so a window holds the same bits for its decisions and its inputs.
+std::vector<SplitWindow> split_windows(double origin, double start, const std::vector<int>& codes) {
+    auto boundary = [&](double time) { return origin + std::ceil((time - origin) / lane::ui - 1e-9) * lane::ui; };
+    std::vector<SplitWindow> windows;
+    double from = boundary(start);
+    for (int code : codes) {
+        windows.push_back({from, from + split_bits * lane::ui, code});
+        from = boundary(windows.back().to + sampling_guard + dlev_settle);
+    }
+    return windows;
+}
+
+SplitPlan split_plan(const lane::LaneStimulus& stimulus, double front_delay, int steps, int words_latest,
+                     const std::vector<int>& first_codes, const std::vector<int>& last_codes) {
+    SplitPlan plan;
+    double origin = stimulus.start + front_delay;
+    plan.first = split_windows(origin, origin + stimulus.compare_first * lane::ui, first_codes);
+    plan.walk_start = plan.first.back().to + sampling_guard;
     plan.settled = plan.walk_start + (steps - 1) * walk_step + code_settle;
-    plan.last_from = plan.settled + sampling_guard;
-    plan.last_to = plan.last_from + median_bits * lane::ui;
-    plan.driven = (long)std::ceil((plan.last_to + sampling_guard - stimulus.start) / lane::ui);
+    plan.last = split_windows(origin, plan.settled + sampling_guard, last_codes);
+    for (size_t i = 1; i < plan.first.size(); ++i) plan.dlev_steps.push_back({plan.first[i - 1].to + sampling_guard, plan.first[i].dlev});
+    plan.dlev_steps.push_back({plan.walk_start, plan.last.front().dlev});
+    for (size_t i = 1; i < plan.last.size(); ++i) plan.dlev_steps.push_back({plan.last[i - 1].to + sampling_guard, plan.last[i].dlev});
+    // The last window's bits must still pass the deserialiser before the deck ends.
+    plan.driven = (long)std::ceil((plan.last.back().to + sampling_guard - stimulus.start) / lane::ui) +
+                  8L * (words_latest + 2);
     return plan;
+}
+
+// The tried dlev codes at a held code, below the model's split.
+std::vector<int> tried_codes(int model_dlev) {
+    std::vector<int> codes;
+    for (int code = model_dlev - 1; code >= model_dlev - split_codes; --code)
+        codes.push_back(std::max(0, std::min(63, code)));
+    std::sort(codes.begin(), codes.end());
+    codes.erase(std::unique(codes.begin(), codes.end()), codes.end());
+    return codes;
 }
 
 struct LaneSplit {
     int dlev = 0;
-    double median_mv = 0;  // ones over their latch thresholds at the trained dlev
-    long ones = 0;
+    int analog_dlev = 0;               // the even split of the error-latch inputs, for comparison
+    std::vector<int> codes;
+    std::vector<cosim::OnesSetting> counts;  // at each tried code
+    std::vector<long> analog_above;          // ones over the threshold at each tried code, from the inputs
+    std::vector<long> analog_ones;
+    std::vector<double> median_mv;           // ones over the threshold at each tried code, median
 };
 
-// dlev of the transistor lane at the first and the last code, from its error-latch inputs at the
-// error latches' own sampling instants.
+// dlev of the transistor lane at the first and the last code, from its own error decisions on
+// the sent ones, beside the even split that its error-latch inputs give at the same instants.
 std::vector<LaneSplit> lane_split_dlev(const lane::Corner& corner, const lane::BlockRun& blocks, lane::LaneCodes codes,
-                                       const lane::LaneSettings& settings, int first_code, int last_code, int steps) {
-    if ((first_code + steps) % 64 != last_code) throw std::runtime_error("median deck: the walk misses the last code");
+                                       const lane::LaneSettings& settings, int first_code, int last_code, int steps,
+                                       int model_first, int model_last) {
+    if ((first_code + steps) % 64 != last_code) throw std::runtime_error("split deck: the walk misses the last code");
     lane::LaneStimulus stimulus = lane::lane_stimulus();
-    MedianPlan plan = median_plan(stimulus, settings.front_delay, steps);
+    SplitPlan plan = split_plan(stimulus, settings.front_delay, steps, blocks.latency.words_latest,
+                                tried_codes(model_first), tried_codes(model_last));
     if (plan.driven > (long)stimulus.bits.size())
         stimulus = lane::lane_stimulus((int)(plan.driven - (long)stimulus.bits.size()));
     stimulus.bits.resize(plan.driven);
@@ -284,34 +335,72 @@ std::vector<LaneSplit> lane_split_dlev(const lane::Corner& corner, const lane::B
     for (int step = 1; step <= steps; ++step)
         walk.push_back({plan.walk_start + (step - 1) * walk_step, (first_code + step) % 64, 0.0, 0.0});
     codes.pi = first_code;
+    codes.dlev = plan.first.front().dlev;
 
     lane::Corner run = corner;
-    run.dir = corner.dir + "/median";
+    run.dir = corner.dir + "/split";
     if (mkdir(run.dir.c_str(), 0777) != 0 && errno != EEXIST) throw std::runtime_error("cannot make " + run.dir);
-    std::string deck = lane::lane_deck(run, codes, stimulus, false, "", "", lane::pi_walk_controls(first_code, walk, corner.vdd));
+    std::string deck = lane::lane_deck(run, codes, stimulus, false, "", "", lane::pi_walk_controls(first_code, walk, corner.vdd),
+                                       cosim::dlev_walk_lines(codes.dlev, plan.dlev_steps, corner.vdd));
     lane::run_ngspice(run.dir, "lane", cosim::with_error_probes(deck));
-
     meas::Wave wave = meas::read_wrdata(run.dir + "/lane.txt");
-    if (wave.scale.back() < plan.last_to + sampling_guard) throw std::runtime_error("median deck ended early");
+    if (wave.scale.back() < plan.last.back().to + sampling_guard) throw std::runtime_error("split deck ended early");
+
+    // DECISIONS AT CLK_2G
+    // The deserialiser updates on the falling edge of clk_2g, so its outputs are read on the rising one.
+    std::vector<double> capture;
+    for (const auto& crossing : meas::crossings(wave.scale, wave.col("clk_2g"), corner.vdd / 2, 0.5e-9, wave.scale.back()))
+        if (crossing.rising) capture.push_back(crossing.time);
+    if (capture.empty()) throw std::runtime_error("split deck: clk_2g never rises");
+    std::vector<std::vector<int>> data_lines, err_lines;
+    for (int bit = 0; bit < 8; ++bit) {
+        data_lines.push_back(meas::sample_cmos(wave.scale, wave.col("d" + std::to_string(bit)), capture, corner.vdd));
+        err_lines.push_back(meas::sample_cmos(wave.scale, wave.col("e" + std::to_string(bit)), capture, corner.vdd));
+    }
+    std::vector<int> data = meas::bits_from_lines(data_lines), err = meas::bits_from_lines(err_lines);
+    std::vector<int> compared(stimulus.bits.begin() + stimulus.compare_first, stimulus.bits.end() - lane::prbs_delay_span);
+    double earliest = stimulus.start + stimulus.compare_first * lane::ui + settings.front_delay;
+    int delay_min = (int)std::floor((earliest - capture.front()) / lane::ui) - 8;
+    meas::Alignment alignment =
+        meas::align_by_delay(compared, data, delay_min, delay_min + lane::prbs_delay_span, lane::compared_min);
+    long shift = alignment.delay - stimulus.compare_first;
+
+    // ERROR-LATCH INPUTS
     std::vector<cosim::ErrorSample> samples;
     double lead = blocks.params.latch_lead_ps * 1e-12;
-    for (const auto& crossing : meas::crossings(wave.scale, wave.col("eclock"), 0.0, plan.first_from - lane::ui,
-                                                plan.last_to + lane::ui)) {
+    for (const auto& crossing : meas::crossings(wave.scale, wave.col("eclock"), 0.0, plan.first.front().from - lane::ui,
+                                                plan.last.back().to + lane::ui)) {
         double instant = crossing.time - lead;
         samples.push_back({instant, 1e3 * meas::at(wave.scale, wave.col("error"), instant), crossing.rising});
     }
     cosim::BitClock clock{stimulus.start, lane::ui, settings.front_delay, sampling_guard};
     const auto& thresholds = blocks.params.threshold_mv;
+
     std::vector<LaneSplit> splits;
-    for (auto window : {std::make_pair(plan.first_from, plan.first_to), std::make_pair(plan.last_from, plan.last_to)}) {
-        std::vector<double> ones = cosim::ones_over_threshold(samples, stimulus.bits, clock, window.first, window.second,
-                                                              thresholds[2].at(codes.trim_ee), thresholds[3].at(codes.trim_eo));
-        if ((long)ones.size() < median_bits / 4) throw std::runtime_error("median deck: too few sampled ones");
-        std::vector<long> above = cosim::ones_above_codes(ones, blocks.params.dlev_mv, codes.dlev);
+    for (const auto* windows : {&plan.first, &plan.last}) {
         LaneSplit split;
-        split.dlev = cosim::even_split_code(above, std::vector<long>(above.size(), (long)ones.size()), 0);
-        split.median_mv = cosim::median(ones);
-        split.ones = (long)ones.size();
+        std::vector<long> set, ones;
+        for (const SplitWindow& window : *windows) {
+            BitRange bits = bits_sampled_in(clock, window.from, window.to);
+            cosim::OnesSetting count = cosim::ones_setting_err(stimulus.bits, data, err, shift, bits.first, bits.end);
+            // A tenth of the bits wrong means a lost alignment rather than errors of the lane.
+            if (count.data_errors * 10 > bits.end - bits.first)
+                throw std::runtime_error("split deck: " + std::to_string(count.data_errors) + " data errors at dlev " +
+                                         std::to_string(window.dlev));
+            std::vector<double> levels = cosim::ones_over_threshold(samples, stimulus.bits, clock, window.from, window.to,
+                                                                    thresholds[2].at(codes.trim_ee), thresholds[3].at(codes.trim_eo));
+            std::vector<long> above = cosim::ones_above_codes(levels, blocks.params.dlev_mv, window.dlev);
+            if (&window == &windows->front())
+                split.analog_dlev = cosim::even_split_code(above, std::vector<long>(above.size(), (long)levels.size()), 0);
+            split.codes.push_back(window.dlev);
+            split.counts.push_back(count);
+            split.analog_above.push_back(above[window.dlev]);
+            split.analog_ones.push_back((long)levels.size());
+            split.median_mv.push_back(cosim::median(levels));
+            set.push_back(count.set);
+            ones.push_back(count.ones);
+        }
+        split.dlev = cosim::even_split_code(set, ones, split.codes.front());
         splits.push_back(split);
     }
     return splits;
@@ -393,17 +482,13 @@ int main(int argc, char** argv) {
         ModelRuns runs(params, model_codes, long_stimulus);
 
         // CODES, DLEV AND WORDS FROM THE MODEL
-        // Each code's dlev splits the model's ones over the median deck's bits at that code. The
-        // cheapest deck in bits is taken among every offset either side and every word count.
+        // Each code's dlev splits the model's ones over one PRBS7 period. The cheapest deck in bits
+        // is taken among every offset either side and every word count.
         auto code_at = [&](int offset) { return (trained.pi + offset + 64) % 64; };
-        auto first_dlev = [&](int below, int above) {
-            MedianPlan median = median_plan(stimulus, settings.front_delay, below + above);
-            return runs.split_dlev(code_at(-below), bits_sampled_in(bit_clock, median.first_from, median.first_to));
-        };
-        auto last_dlev = [&](int below, int above) {
-            MedianPlan median = median_plan(stimulus, settings.front_delay, below + above);
-            return runs.split_dlev(code_at(above), bits_sampled_in(bit_clock, median.last_from, median.last_to));
-        };
+        double period_from = stimulus.start + stimulus.compare_first * lane::ui + settings.front_delay;
+        BitRange period = bits_sampled_in(bit_clock, period_from, period_from + split_bits * lane::ui);
+        auto first_dlev = [&](int below, int) { return runs.split_dlev(code_at(-below), period); };
+        auto last_dlev = [&](int, int above) { return runs.split_dlev(code_at(above), period); };
         struct Choice {
             int below = 0, above = 0, words_first = 0, words_last = 0;
             int dlev_first = 0, dlev_last = 0;
@@ -447,12 +532,23 @@ int main(int argc, char** argv) {
 
         // TRANSISTOR DLEV
         double split_start = meas::cpu_seconds();
-        std::vector<LaneSplit> splits = lane_split_dlev(corner, blocks, trained, settings, first_code, last_code, steps_total);
+        std::vector<LaneSplit> splits = lane_split_dlev(corner, blocks, trained, settings, first_code, last_code, steps_total,
+                                                        choice.dlev_first, choice.dlev_last);
         double split_cpu = meas::cpu_seconds() - split_start;
-        std::printf("cosim: lane dlev %d and %d, ones at a median of %.2f and %.2f mV over their latch thresholds at dlev "
-                    "%d (%ld and %ld ones), median deck %.1f CPU s\n",
-                    splits[0].dlev, splits[1].dlev, splits[0].median_mv, splits[1].median_mv, trained.dlev,
-                    splits[0].ones, splits[1].ones, split_cpu);
+        for (int side = 0; side < 2; ++side) {
+            const LaneSplit& split = splits[side];
+            std::string counts;
+            for (size_t i = 0; i < split.codes.size(); ++i) {
+                char text[200];
+                std::snprintf(text, sizeof text, "%sdlev %d: %ld of %ld ones set err (%ld data errors), %ld of %ld above from the inputs (median %+.2f mV)",
+                              i ? "; " : "", split.codes[i], split.counts[i].set, split.counts[i].ones,
+                              split.counts[i].data_errors, split.analog_above[i], split.analog_ones[i], split.median_mv[i]);
+                counts += text;
+            }
+            std::printf("cosim: split deck at code %d: %s; lane dlev %d, %d from the inputs\n", side ? last_code : first_code,
+                        counts.c_str(), split.dlev, split.analog_dlev);
+        }
+        std::printf("cosim: split deck %.1f CPU s\n", split_cpu);
 
         // CODE WALK
         std::vector<lane::CodeStep> steps;
@@ -558,9 +654,14 @@ int main(int argc, char** argv) {
         std::printf("trained_dlev = %d\n", trained.dlev);
         std::printf("model_dlev_minus = %d\nmodel_dlev_plus = %d\n", choice.dlev_first, choice.dlev_last);
         std::printf("lane_dlev_minus = %d\nlane_dlev_plus = %d\n", splits[0].dlev, splits[1].dlev);
-        std::printf("lane_ones_median_minus_mv = %.2f\nlane_ones_median_plus_mv = %.2f\n", splits[0].median_mv,
-                    splits[1].median_mv);
-        std::printf("median_deck_cpu_s = %.1f\n", split_cpu);
+        std::printf("lane_analog_dlev_minus = %d\nlane_analog_dlev_plus = %d\n", splits[0].analog_dlev, splits[1].analog_dlev);
+        for (int side = 0; side < 2; ++side) {
+            const LaneSplit& split = splits[side];
+            auto chosen = std::find(split.codes.begin(), split.codes.end(), split.dlev) - split.codes.begin();
+            std::printf("lane_ones_set_%s = %ld\nlane_ones_%s = %ld\n", side ? "plus" : "minus", split.counts[chosen].set,
+                        side ? "plus" : "minus", split.counts[chosen].ones);
+        }
+        std::printf("split_deck_cpu_s = %.1f\n", split_cpu);
         std::printf("pi_code_minus = %d\npi_code_plus = %d\n", held[0].pi_code, held[1].pi_code);
         std::printf("rtl_votes_minus = %ld\nrtl_votes_plus = %ld\n", held[0].rtl.vote_sum, held[1].rtl.vote_sum);
         std::printf("model_votes_minus = %ld\nmodel_votes_plus = %ld\n", held[0].model_votes, held[1].model_votes);
