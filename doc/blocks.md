@@ -136,9 +136,9 @@ A sampling latch decides 8.0 ps before the clock crossing that starts its hold p
 
 The cosim bench checks the order of bits and words between the lane and the logic. It runs the lane bench's PRBS7 deck at tt and feeds clk_2g, data[7:0] and err[7:0] through adc_bridges into the logic under d_cosim, with Icarus (ivlng) running benches/cosim_top.sv. That testbench wrapper holds the logic's own reset synchronisers, gearbox, clk_word input registers, Mueller-Muller detector and PRBS checker, connected as in lane_logic. The whole lane_logic top cannot be used, because its checker runs only in training steps 4 and 5 and its vote windows only in steps 3 to 5. The register port cannot reach those steps while the deck's codes are fixed, since training needs the cal switch, trims and interpolator fed back into the lane and about 1100 words of lane.
 
-The codes are those the logic trained on the model, as in the lane bench, except the interpolator and dlev. One ngspice run holds two interpolator codes. It starts at least 3 codes below the trained code and walks to at least 3 codes above it, so that the expected vote has a clear sign at each. The detector votes only on a pair of ones that fall on either side of the error threshold, and at the trained dlev the lane's ones can sit almost all below it (doc/failures.md, Cosimulation bench). Each lane therefore sets dlev at each held code to the code whose threshold splits its own sampled ones there most evenly, which puts it at their median to within a DAC step.
+The codes are those the logic trained on the model, as in the lane bench, except the interpolator and dlev. One ngspice run holds two interpolator codes. It starts at least 3 codes below the trained code and walks to at least 3 codes above it, so that the expected vote has a clear sign at each. The detector votes only on a pair of ones that fall on either side of the error threshold, and at the trained dlev the lane's ones can sit almost all below it (doc/failures.md, Cosimulation bench). Each lane therefore sets dlev at each held code to the code at which about half of its own sent ones set err there.
 
-For the transistor lane, the ones are read in a short deck of its own (the median deck) at the trained dlev. It holds the first code over 64 bits from the first compared bit, walks as the cosim deck does, and holds the last code over 64 more. The bench reads the error-latch input at the error latches' own sampling instants, takes each sent one less its latch's threshold at its trim, and counts it above a code when it exceeds that code's threshold step from the trained dlev in the block parameters' dlev table. For the model, the same count comes from its decisions at every dlev code within 16 of the trained one, over the same sent bits at the same held codes. The cosim deck then steps dlev from the first code's value to the last code's at the first step of the walk.
+For the transistor lane, the count comes from its own error decisions in a short deck of its own (the split deck). It holds the first code and steps dlev through three codes, one to three below the model's, each over one whole PRBS7 period (127 bits), walks as the cosim deck does, and steps dlev through three codes again at the last code. The bench reads the deserialiser's data and err outputs on the clk_2g rises, aligns the data to the sent PRBS7, and counts at each tried code the sent ones whose err is set. It takes the code whose share lies nearest half. The tried codes lie below the model's, because at the model's own code the lane's error latches set err on almost none of the ones in the run of commit 5f8798a (doc/failures.md, Cosimulation bench, attempt 6). The error latches decide in this count, so their offset and hysteresis are inside it, and a window of a whole period holds every pattern position that the cosim deck counts over its 128 bits or more. The bench also reads the error-latch input at the latches' own sampling instants and prints, beside each count, how many of the same ones lie above the threshold from those analog values, and the code that would split them evenly. For the model, the count comes from its decisions at every dlev code within 16 of the trained one, over one PRBS7 period at each held code. The cosim deck then steps dlev from the first code's value to the last code's at the first step of the walk.
 
 The bench chooses the two codes and the words it counts at each from the model before any transistor run. Among offsets of 3 to 6 codes either side and 4 to 10 counted words at each code, it takes the deck with the fewest driven bits in which the model, at its own dlev, gives at least 16 nonzero vote pairs at each code wherever the word boundary falls. The row cosim_vote_pairs asks the same 16 of the logic's detector on the transistor lane's words.
 
@@ -152,6 +152,7 @@ The bench chooses the two codes and the words it counts at each from the model b
 | check | rises when the first compared bit can reach the outputs, taken at the next clk_word rise |
 | walk | one code every 500 ps, every line of a step changed together with a 10 ps edge |
 | dlev | the first code's value until the first step of the walk, then the last code's, with a 10 ps edge |
+| split deck | dlev changed with a 10 ps edge after each window, the next window counted from a clk_2g period (500 ps) later, every window starting half a bit from a sampling instant |
 | settling allowance | 250 ps after the last step |
 
 ngspice lowercases every netlist line, sim_args included. A wrapper named by its path would be missing in a clone under a folder with capitals, and Icarus would then print "Unable to open input file" while ngspice hangs or ends with exit 0. The bench therefore passes only the bare name, which the deck refuses to take with a folder or a capital, and it fails on that line in the ngspice log.
