@@ -138,7 +138,7 @@ The cosim bench checks the order of bits and words between the lane and the logi
 
 The codes are those the logic trained on the model, as in the lane bench, except the interpolator and dlev. One ngspice run holds two interpolator codes. It starts at least 3 codes below the trained code and walks to at least 3 codes above it, so that the expected vote has a clear sign at each. The detector votes only on a pair of ones that fall on either side of the error threshold, and at the trained dlev the lane's ones can sit almost all below it (doc/failures.md, Cosimulation bench). Each lane therefore sets dlev at each held code to the code at which about half of its own sent ones set err there.
 
-For the transistor lane, the count comes from its own error decisions in a short deck of its own (the split deck). It holds the first code and steps dlev through three codes, one to three below the model's, each over one whole PRBS7 period (127 bits), walks as the cosim deck does, and steps dlev through three codes again at the last code. The bench reads the deserialiser's data and err outputs on the clk_2g rises, aligns the data to the sent PRBS7, and counts at each tried code the sent ones whose err is set. It takes the code whose share lies nearest half. The tried codes lie below the model's, because at the model's own code the lane's error latches set err on almost none of the ones in the run of commit 5f8798a (doc/failures.md, Cosimulation bench, attempt 6). The error latches decide in this count, so their offset and hysteresis are inside it, and a window of a whole period holds every pattern position that the cosim deck counts over its 128 bits or more. The bench also reads the error-latch input at the latches' own sampling instants and prints, beside each count, how many of the same ones lie above the threshold from those analog values, and the code that would split them evenly. For the model, the count comes from its decisions at every dlev code within 16 of the trained one, over one PRBS7 period at each held code. The cosim deck then steps dlev from the first code's value to the last code's at the first step of the walk.
+For the transistor lane, the count comes from its own error decisions in a short deck of its own (the split deck). It holds the first code and steps dlev through three codes, one to three below the model's, each over one whole PRBS7 period (127 bits), walks as the cosim deck does, and steps dlev through three codes again at the last code. The bench reads the deserialiser's data and err outputs on the clk_2g rises, aligns the data to the sent PRBS7, and counts at each tried code the sent ones whose err is set. It takes the code whose share lies nearest half. The tried codes lie below the model's, because at the model's own code the lane's error latches set err on almost none of the ones in the run of commit 5f8798a (Design failures, Cosimulation bench, attempt 6). The error latches decide in this count, so their offset and hysteresis are inside it, and a window of a whole period holds every pattern position that the cosim deck counts over its 128 bits or more. The bench also reads the error-latch input at the latches' own sampling instants and prints, beside each count, how many of the same ones lie above the threshold from those analog values, and the code that would split them evenly. For the model, the count comes from its decisions at every dlev code within 16 of the trained one, over one PRBS7 period at each held code. The cosim deck then steps dlev from the first code's value to the last code's at the first step of the walk.
 
 The bench chooses the two codes and the words it counts at each from the model before any transistor run. Among offsets of 3 to 6 codes either side and 4 to 10 counted words at each code, it takes the deck with the fewest driven bits in which the model, at its own dlev, gives at least 16 nonzero vote pairs at each code wherever the word boundary falls. The row cosim_vote_pairs asks the same 16 of the logic's detector on the transistor lane's words.
 
