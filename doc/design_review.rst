@@ -481,8 +481,12 @@ the training logic. Their runs are in doc/failures.md (Loss-of-lock repairs of t
      - A real circuit repair blocked by a row too thin to tell a fault from noise
      - The two codes and the words counted at each are placed where the model gives at least
        16 nonzero pairs at every word boundary, and dlev at each code splits the lane's own
-       sampled ones from a short deck of its own. The bench leaves CI for make cosim.
+       ones by its error latches' own decisions in a short deck of its own. The bench leaves
+       CI for make cosim.
      - cosim_vote_pairs beside cosim_vote_signs, judged by signoff in the study configuration.
-     - Yes, not met: make cosim on commit 5f8798a gave 22 pairs at code 46 and 5 at code 56
-       (signs equal to the model's, 0 errors in 160 bits at each), so cosim_vote_pairs reads 5
-       (schematic, RTL and model)
+     - Yes, not met: make cosim on commit 5f8798a (dlev from the analog median) gave 22 pairs
+       at code 46 and 5 at code 56 (signs equal to the model's, 0 errors in 160 bits at each),
+       so cosim_vote_pairs read 5. On commit 53c8084 (dlev from the latches' decisions) the
+       bench aligned its words a PRBS7 period late and gave no value; its word record, read
+       afterwards, holds 14 pairs at code 48 and 8 at code 56, with 0 errors in 128 bits at
+       each and the signs equal to the model's (schematic, RTL and model)

@@ -187,31 +187,33 @@ The DAC units sit on 0.15 V of source degeneration, and every unit of a latch tr
 
 ## Logic on the transistor lane
 
-The cosim bench at tt runs the lane deck with its data and error words driving the logic's own reset synchronisers, gearbox, detector and PRBS7 checker under d_cosim (Icarus). It places its two interpolator codes, and the words it counts at each, where the model gives at least 16 nonzero vote pairs at every word boundary. It takes dlev at each code from the lane's own sampled ones in a short deck of its own, and then runs one deck that holds the first code, walks to the second and holds it there (doc/blocks.md, Logic under d_cosim). CI does not run the bench. `make cosim` runs it from a study configuration of its own, where `signoff run` judges its four rows, all of them the project's own.
+The cosim bench at tt runs the lane deck with its data and error words driving the logic's own reset synchronisers, gearbox, detector and PRBS7 checker under d_cosim (Icarus). It places its two interpolator codes, and the words it counts at each, where the model gives at least 16 nonzero vote pairs at every word boundary. It takes dlev at each code from the lane's own error decisions in a short deck of its own (the split deck), and then runs one deck that holds the first code, walks to the second and holds it there (Block interfaces, Logic under d_cosim). CI does not run the bench. `make cosim` runs it from a study configuration of its own, where `signoff run` judges its four rows, all of them the project's own.
 
-The figures come from `make cosim` on commit 5f8798a at tt (schematic, RTL and model), run as one process. It ended SIGNOFF FAIL, with cosim_vote_pairs not met.
+The last run is `make cosim` on commit 53c8084 at tt (schematic, RTL and model), run as one process. It ended SIGNOFF FAIL with no value for any row, because the bench aligned the counted words one PRBS7 period late and threw before printing its figures (Design failures, Cosimulation bench). The logic's figures below were read afterwards from that run's word record at the correct alignment (first sent bit 60), with the bench's own word and vote functions, and the model's from the bench's model code on the run's parameters and bits. signoff judged none of them.
 
-| Figure (cosim bench, tt) | Code 46 (trained - 5) | Code 56 (trained + 5) | Limit |
+| Figure (cosim bench, tt, commit 53c8084) | Code 48 (trained - 3) | Code 56 (trained + 5) | Limit |
 |---|---|---|---|
-| dlev of the transistor lane (of the model) | 41 (42) | 43 (43) | |
-| median of the lane's ones over their latch thresholds at dlev 43 (ones) | -8.89 mV (30) | +0.08 mV (33) | |
+| dlev of the transistor lane (from its inputs, of the model) | 41 (42, 43) | 42 (43, 43) | |
+| ones of 64 that set err in the split deck at dlev 40, 41, 42 | 50, 34, 30 | 64, 64, 43 | |
+| ones of 64 above the threshold from the error-latch inputs at dlev 40, 41, 42 | 63, 54, 38 | 64, 64, 57 | |
 | errors counted by the logic's checker | 0 | 0 | 0, summed (cosim_errors) |
-| bits counted by the logic's checker | 160 | 160 | at least 127 each (cosim_bits) |
+| bits counted by the logic's checker | 128 | 128 | at least 127 each (cosim_bits) |
 | counted words against the sent PRBS7 (bits that differ) | 0 | 0 | |
-| logic's vote sum, nonzero pairs | +22, 22 | -5, 5 | at least 16 pairs each (cosim_vote_pairs, not met) |
-| model's vote sum, nonzero pairs on the same bits | +19, 21 | -20, 22 | same sign as the logic's (cosim_vote_signs, met) |
-| model's least nonzero pairs over the word boundaries, as placed | 18 | 16 | at least 16 |
+| logic's vote sum, nonzero pairs | +14, 14 | -8, 8 | at least 16 pairs each (cosim_vote_pairs, not met) |
+| model's vote sum, nonzero pairs on the same bits at its dlev | +9, 21 | -14, 16 | same sign as the logic's (cosim_vote_signs) |
 
 | Run figure | Value |
 |---|---|
 | trained codes | interpolator 51, dlev 43 |
-| cosim deck | 37.75 ns, 601 driven bits, walk from 15.625 ns, settled at 20.375 ns |
+| split deck | 57.5 ns, 2311.7 CPU s |
+| cosim deck | 34.75 ns, 553 driven bits, walk from 13.625 ns |
 | words counted during the walk | 3, no checker error |
-| lane's own check at code 46 | 0 errors in 127 bits, eye 105.43 mVppd at the data-latch input |
-| bench CPU | 3406.9 s: blocks 258.1, tables 48.0, median deck 721.0 (15.1 ns), the rest mostly the cosim deck |
-| wall time of the spec check | 3549 s |
+| bench CPU | blocks 169.1 s, tables 23.1 s, split deck 2311.7 s; the total was not printed |
+| wall time of the spec check | 4586 s |
 
-At code 46, 41 of the 82 counted ones set err, and the sign rests on 22 votes of the logic against 21 nonzero pairs of the model. At code 56 the signs agree, but only 6 of the 82 counted ones set err, so the logic formed 5 votes against 22 from the model at the same code and dlev. The median deck had put the lane's ones there 0.08 mV above the dlev-43 threshold, where about half of them should set err. A dlev step is 4.56 mV at the error-latch input and the ones at this code lie within about one step, so a few millivolts decide the count. The data samplers' hysteresis band is as wide (4.8 mV at trim 32 at tt, hysteresis bench), and the error latches are the same cell, while the median deck read other bits of the PRBS7 than those counted. Neither cause has been tested (doc/failures.md, Cosimulation bench). The row stands in signoff/pending.
+The split deck shows that the error latches need about one dlev code more input than their analog inputs suggest, at both codes. At code 56 no code splits the lane's ones, because one step (4.56 mV at the error-latch input) takes the share from 43 of 64 at dlev 42 to 6 of 82 at dlev 43 (the run of commit 5f8798a), and at code 48 an even split (34 of 64) still gave only 14 pairs. The row stands in signoff/pending.
+
+The run before, `make cosim` on commit 5f8798a, took dlev from the analog median of the lane's ones (41 and 43 at codes 46 and 56), and signoff judged 0 errors in 160 bits at each code, +22 from 22 pairs and -5 from 5 against +19 from 21 and -20 from 22 from the model, so cosim_vote_signs was met and cosim_vote_pairs read 5 (bench CPU 3406.9 s, spec check 3549 s of wall time).
 
 ## Logic layout
 

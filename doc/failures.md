@@ -230,6 +230,8 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Attempt 3 at cosim_vote_signs: the held dlev one code too low (missed).** On the merged tree, whose model takes the CTLE responses from the AC sweep, the logic trained dlev 43 at tt against 44 before, and the bench still held it one code lower (42). The cosim bench (schematic and RTL, commit 088938b with the detector's new ports) counted 0 errors in 128 and 160 bits, but at code 54 almost every sampled one set err, so the logic formed +2 from 2 nonzero pairs against -2 from the model, and vote_sign_mismatches was 1. The one-code allowance had made up for a model error path one code above the lane's, which the AC-swept responses no longer show.
 - **Attempt 4 at cosim_vote_signs (met, thin).** With dlev held at the trained code (43, commit ede47cd) the bench gave 0 errors in 128 and 160 bits, +3 from 7 nonzero pairs at code 48 and -1 from 1 at code 54, against +9 and -13 from the model, so vote_sign_mismatches = 0, with the same figures as attempt 2 at the same dlev code. The code-54 sign still rests on one vote.
 - **Attempt 5: dlev from the lane's own ones, codes placed by the model (DR32, pairs not met).** The bench now takes dlev at each held code from that lane's own sampled ones and places the codes and counted words where the model gives at least 16 nonzero pairs at every word boundary (doc/blocks.md, Logic under d_cosim). A first form took, from a 97-bit deck at the trained code 51 only, the least dlev code whose threshold lay at or above the median of the lane's ones. The ones there lay between -9.7 and +1.3 mV about the dlev-43 threshold with their median at -1.91 mV, so that rule kept 43, above which only 6 of 33 ones lay, where 42 would have put 22 of them above (cosim bench stopped after the deck, schematic). The bench now takes the code whose threshold splits the ones most evenly, at each held code, from a median deck that holds and walks as the cosim deck does. `make cosim` on commit 5f8798a placed codes 46 and 56 (trained 51 -5 and +5) with 5 and 4 words, where the model gave at least 18 and 16 pairs at dlev 42 and 43, and the median deck gave the lane dlev 41 and 43. The logic's checker counted 0 errors in 160 bits at each code, and the signs agreed with the model's (+22 from 22 pairs against +19 from 21, and -5 from 5 against -20 from 22), so cosim_vote_signs is met on many more votes at code 46. At code 56 only 6 of 82 counted ones set err, although the median deck had put the lane's ones there 0.08 mV above the dlev-43 threshold, so cosim_vote_pairs read 5 against at least 16. A dlev step is 4.56 mV at the error-latch input, and the ones at that code lie within about a step, so a few millivolts decide the count. Two causes are open and untested: the latch's hysteresis band (4.8 mV at trim 32 at tt for the data samplers, the same cell), which a threshold read from the analog median ignores, and the median deck's 64 bits at that code, which are other PRBS7 bits than the counted ones. A next try should count the ones above each dlev code from the latches' own decisions (a median deck that steps dlev), or pick codes where the model's ones spread over more than a step. The run took 3406.9 CPU s in one process (median deck 721.0 s), against about 1700 s for attempt 4.
+- **Attempt 6: dlev from the error latches' own decisions (pairs not met, run without figures).** The bench now takes the lane's dlev at each held code from its own err outputs in a short deck (the split deck) that holds three dlev codes, one to three below the model's, over one PRBS7 period each (Block interfaces, Logic under d_cosim). `make cosim` on commit 53c8084 placed codes 48 and 56 (trained 51 -3 and +5) with 4 words each, where the model at its own dlev 43 gave at least 21 and 16 pairs. The split deck counted, of 64 ones, 50, 34 and 30 setting err at dlev 40, 41 and 42 at code 48, and 64, 64 and 43 at code 56, so the lane took 41 and 42. From the error-latch inputs at the same instants the ones above each threshold were 63, 54 and 38, and 64, 64 and 57, which would have given 42 and 43. The latches therefore need a few millivolts more than the analog reading, about one code, as attempt 5 suspected. The bench then threw ("the logic counted no word sampled at interpolator code 48") before printing its figures, so signoff gave no value for any of the four rows (below). Read afterwards from the run's word record at the correct alignment, the logic's checker counted 0 errors in 128 bits at each code, and the detector gave +14 from 14 nonzero pairs at code 48 and -8 from 8 at code 56, against +9 from 21 and -14 from 16 from the model at dlev 43 on the same bits, so the signs agree but the fewer pairs are 8 against at least 16. At code 56 no code splits the ones, since one step (4.56 mV) takes the share from 43 of 64 at dlev 42 to 6 of 82 counted ones at dlev 43 in attempt 5's cosim deck: the lane's ones there lie within less than a step, which the choice of dlev cannot mend. At code 48 an even split (34 of 64) gave 14 pairs. A next try should place the codes where the lane's own ones spread over more than a step, or count more words at each code. The split deck took 2311.7 CPU s (57.5 ns), and signoff's spec check 4586 s of wall time, against 3549 s for attempt 5.
+- **PRBS7 alignment over more than a period.** In the run of attempt 6 the logic's counted words matched the sent PRBS7 at first sent bits 60 and 187, one period apart, because the stimulus left 201 spare bits against 352 counted bits, and the alignment took the later. Every counted word then lay after the walk's start, and the bench threw. The run of attempt 5 had left too few spare bits for a second match. The alignment must search less than one period (127 bits) about the delay that the timeline predicts; this fix is not yet made, and the bench stands as run.
 - **Icarus without its wrapper left ngspice hung.** A first test of a deck whose compiled wrapper was missing from its folder ran for 10 minutes without an end. Icarus printed "cosim_top.vvp: Unable to open input file." at the start, and ngspice then hung without using CPU in 6 of 16 runs of two small decks, and otherwise ended with exit 0 and ANALYSIS DONE, which the batch runner takes as a pass. The bench and the tests now read the log for that line (cosim::check_logic_log), and the test of a missing wrapper cuts its run off after 20 s.
 
 ## Wire-load margins
