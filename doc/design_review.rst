@@ -513,3 +513,19 @@ reports. DR27 to DR31 concern the training logic, and their runs are in doc/fail
        logic testbench (make check, and a copy that breaks the rule fails it), the derate
        and report readers in tests/test_flow.cpp. No: the KLayout count, because the
        platform's ASAP7 deck did not finish on the layout (doc/failures.md, Logic flow)
+   * - DR34
+     - The clean-clone run of commit 08cbca0 took 69 minutes on 8 cores with 314.2 CPU minutes
+       of bench runs, and held to two cores it had finished 27 of its 35 clean command runs at
+       120 minutes, with the flow at clock-tree synthesis and the cosim bench and the fault
+       reruns not started.
+     - A session on a two-core machine cannot land
+     - model_agreement is read from the step-load lane at every corner, so the lane bench runs
+       at tt alone. The cosim bench moves to a study configuration run by make cosim. Every
+       block deck without draws takes the served cells with each DAC bit's identical units
+       merged into one device, and the flow maps data-only registers onto plain flops.
+     - A clean-clone run held to two cores inside 105 minutes, recorded in doc/datasheet.md
+       (Sign-off run).
+     - Not met: the clean-clone run of commit 79e7055 held to two cores had not finished at
+       105 minutes, with every clean bench run but the flow ended (181.0 CPU minutes) and the
+       flow, the fault reruns and make check still to run (doc/datasheet.md, Sign-off run).
+       ci-cpu-budget stays in signoff/pending

@@ -17,26 +17,28 @@ The lane and lane_load benches measure the blocks at their corner, write the mod
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| errors in compared bits, no step load | 0 | 0 | 0 | 0 | 0, tt |
-| compared bits, no step load | 127 | 127 | 127 | 127 | at least 127, tt |
+| errors in compared bits, no step load | 0 | | | | 0, tt |
+| compared bits, no step load | 127 | | | | at least 127, tt |
 | errors with the step load, mission mode | 0 | 0 | 0 | 0 | 0 |
 | compared bits with the step load | 127 | 127 | 127 | 127 | at least 127 |
 | eye height at the data-latch input, step load (mVppd) | 146.22 | 125.24 | 184.03 | 143.68 | at least 50, slow corners |
 | eye width at the data-latch input, step load (UI) | 0.8396 | 0.8598 | 0.8696 | 0.8091 | at least 0.5, slow corners |
 | eye height with every wire load doubled, step load (mVppd) | | 126.81 | 184.08 | | at least 40, slow corners (stretch) |
-| eye height, no step load (mVppd) | 146.63 | 125.27 | 183.52 | 144.04 |  |
-| model's replay eye height, no step load (mVppd) | 149.51 | 132.11 | 188.62 | 142.99 |  |
-| model against transistors, eye height (%) | 1.97 | 5.46 | 2.78 | 0.73 | at most 20 |
-| energy, no step load (pJ/bit) | 1.3882 | 1.1251 | 1.1492 | 1.7602 | at most 2.5, tt |
-| supply current, no step load (mA) | 31.73 | 27.07 | 27.65 | 38.32 |  |
-| least die supply with the step load (V) | 0.6775 | 0.6452 | 0.6448 | 0.7089 |  |
-| CTLE and interpolator codes from the logic | 5, 51 | 5, 53 | 4, 52 | 6, 49 |  |
-| delay from the clk_2g fall to a data or err change, least (ps) | 79.38 | 109.37 | 104.31 | 60.30 |  |
-| delay from the clk_2g fall to a data or err change, greatest (ps) | 84.75 | 119.12 | 112.53 | 63.24 |  |
-| bench CPU seconds, lane | 656.0 | 751.8 | 742.3 | 916.7 |  |
-| bench CPU seconds, lane_load | 687.4 | 697.8 | 706.4 | 874.1 |  |
+| eye height, no step load (mVppd) | 146.63 | | | | |
+| model's replay eye height (mVppd) | 149.51 | 132.15 | 188.46 | 142.99 | |
+| model against transistors with the step load, eye height (%) | 2.25 | 5.52 | 2.41 | 0.48 | at most 20 |
+| model against transistors without the step load, eye height (%) | 1.97 | | | | |
+| energy, no step load (pJ/bit) | 1.3882 | | | | at most 2.5, tt |
+| supply current, no step load (mA) | 31.73 | | | | |
+| least die supply with the step load (V) | 0.6775 | 0.6452 | 0.6448 | 0.7089 | |
+| CTLE and interpolator codes from the logic | 5, 51 | 5, 53 | 4, 52 | 6, 49 | |
+| delay from the clk_2g fall to a data or err change, least (ps) | 79.38 | 109.38 | 104.31 | 60.30 | |
+| delay from the clk_2g fall to a data or err change, greatest (ps) | 84.75 | 119.10 | 112.52 | 63.24 | |
+| bench CPU seconds, lane | 720.4 | | | | |
+| bench CPU seconds, lane_load | 721.4 | 758.8 | 804.2 | 993.9 | |
+| bench CPU seconds, lane_load with every wire load doubled | | 771.8 | 796.0 | | |
 
-The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The instant gap was 0.04 to 0.23 ps at every corner. The figures come from the clean-clone sign-off run of commit b7d410c. At ss_hot the logic now trains the interpolator one code higher than in the run of commit 54e02bc (53 against 52), because the longer step of the code walk moved the measured instants by up to 0.2 ps, and the eye there is 5 mV taller.
+The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The figures come from the clean-clone sign-off run of commit 79e7055 held to two cores (Sign-off run). The lane bench now runs at tt alone, because model_agreement is read from the step-load lane at every corner, the model against the transistor lane in mission mode with the load on. Without the load the same comparison read 1.97, 5.46, 2.78 and 0.73% at tt, ss_hot, ss_cold and ff_cold in the run of commit b7d410c. The transistor figures agree with that run within 0.02 ps, and the model's replay eye moved by up to 0.16 mV (at ss_cold), as the merged block decks measure the same parameters to within their last printed digits (doc/blocks.md, Benches).
 
 The deserialisers' shift registers are kit latch pairs on ck8. With kit flip-flops there the lane made 27 errors in 127 bits at ss_hot with an open eye, because a flip-flop's clock to output stretched past a short ck8 high phase (doc/failures.md, Deserialiser at ss_hot). The whole-lane deck runs with a 3 ps maximum step at ff_cold and 4 ps elsewhere, on 184 driven bits, with the driver legs as B sources whose corners set no time-step breakpoints.
 
@@ -46,19 +48,21 @@ The model bench trains from reset from each of 64 start phases at +200 and -200 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| lock, worst of 128 runs (word clocks) | 1287 | 1346 | 1493 | 1642 | at most 4000 |
+| lock, worst of 128 runs (word clocks) | 1287 | 1473 | 1477 | 1811 | at most 4000 |
 | start phases at each offset | 64 | 64 | 64 | 64 | 64 |
 | PRBS31 errors in mission mode, all runs | 0 | 0 | 0 | 0 | 0 |
 | PRBS31 bits in mission mode, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
 | PRBS31 errors with the gain ramped to 0.85 and 1.15 after the freeze | 0 | 0 | 0 | 0 | 0 (own row) |
 | PRBS31 bits of the shorter drift run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 (own row) |
-| margin at 1e-12 with the phase dither, estimate (UI) | 0.1920 | 0.1898 | 0.2205 | 0.1263 | at least 0.15 (stretch) |
-| margin at 1e-12 without the phase dither, estimate (UI) | 0.2699 | 0.2855 | 0.2960 | 0.2121 |  |
-| phase dither, worst latch and offset, rms (UI) | 0.0215 | 0.0268 | 0.0212 | 0.0231 |  |
+| margin at 1e-12 with the phase dither, estimate (UI) | 0.1919 | 0.1867 | 0.2215 | 0.1293 | at least 0.15 (stretch) |
+| margin at 1e-12 without the phase dither, estimate (UI) | 0.2699 | 0.2853 | 0.2962 | 0.2113 |  |
+| phase dither, worst latch and offset, rms (UI) | 0.0215 | 0.0268 | 0.0212 | 0.0230 |  |
+| nonzero votes in a 32-word window after lock, least | 11 | 14 | 9 | 7 | above the floor of 3 |
+| nonzero votes in a 32-word window after lock, 1st percentile | 62 | 76 | 55 | 46 |  |
 | CTLE code from the channel sweep | 5 | 5 | 4 | 6 |  |
-| bench CPU seconds | 325.0 | 366.9 | 364.5 | 390.6 |  |
+| bench CPU seconds | 321.0 | 318.6 | 315.3 | 356.8 |  |
 
-The three margin rows come from the model bench runs of commit 37ec966 (`signoff sim signoff/lane.toml model --corner CORNER`, model on parameters measured on the schematic), and the other rows from the sign-off run of commit b7d410c, whose figures those runs repeated. Mission-mode loop gains of half the lock gains gave 0.2038, 0.1883, 0.2304 and 0.1284 UI, within the estimate's spread at ff_cold, and moved the trained dlev at tt from 43 to 44, where the cosim bench's logic counted no vote, so they were taken out again. The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
+Every row comes from the clean-clone sign-off run of commit 79e7055 held to two cores (model on block parameters from the schematic). Against the run of commit b7d410c the lock time rose at ss_hot (1473 against 1346 words) and ff_cold (1811 against 1642) and fell at ss_cold (1477 against 1493), with the vote floor at 3 in place of 16 and the merged block decks, and the margins moved by about 0.003 UI. Mission-mode loop gains of half the lock gains, tried on commit 37ec966, gave 0.2038, 0.1883, 0.2304 and 0.1284 UI with the dither, within the estimate's spread at ff_cold, and moved the trained dlev at tt from 43 to 44, where the cosim bench's logic counted no vote, so they were taken out again. The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
 
 doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt with random jitter only (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
@@ -240,21 +244,23 @@ doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices w
 
 ## Sign-off run
 
-The figures above come from one `.ci/run` on a clean clone of commit b7d410c under /work/CiRun/Main, a folder with capitals in its path, with an empty HOME and CI=true on 8 cores. The run ended SIGNOFF OPEN with 40 of 41 spec items passed, the one open item being offset_residual at tt, which stands in signoff/pending. The lock compared equal, all four faults were caught (cal_settle_short by logic_failures, ctle_branch_polarity by ctle_peaking_high, pi_polarity_swap by pi_monotonic, flow_derate_cells_only by flow_derate), and `make check` gave 321 passed and 0 failed. The run took 53 min 15 s of wall time against the 30 minutes aimed at, and the script used 277 minutes of user CPU.
+The figures above come from one `.ci/run` on a clean clone of commit 79e7055 under /work/CiRun/Main, a folder with capitals in its path, with ../shared copied beside it, an empty HOME and CI=true, started held to two cores with `taskset -c 0,1 bash .ci/run` on the 8-core machine. It had not finished at 105 minutes, the time aimed at for two cores, so ci-cpu-budget stays in signoff/pending. By then the build had taken 6 minutes, and every clean bench run but the flow had ended, 181.0 CPU minutes of them, while the flow was in global routing and the fault reruns and `make check` had not started. `make cosim` ran on another core of the machine for most of that time. The run was then let onto all eight cores to finish (signoff kept its two slots), so its later times are not two-core figures. The lock compared equal. When this was written the flow was in detailed routing, 10 minutes after the release, and the fault reruns and `make check` had not started, so the run's verdict is not recorded here. The commits after 79e7055 change the cosim bench, which CI does not run, and documents, and `make check` on the tree after them gave 366 passed and 0 failed.
 
-| Bench runs (CPU minutes) | Clean | Fault reruns |
-|---|---|---|
-| flow | 35.9 | 1.6 |
-| lane, 4 corners | 51.1 | |
-| lane_load, 6 runs | 73.3 | |
-| model, 4 corners | 24.1 | |
-| offset, 4 corners | 38.6 | |
-| cosim, tt | 28.6 | |
-| pi, 4 corners | 11.3 | 8.9 |
-| ctle, op, channel, logic, reset | 2.7 | 0.8 |
-| total | 265.6 | 11.3 |
+| Bench runs | CPU minutes |
+|---|---|
+| lane_load, 6 runs | 80.8 |
+| offset, 4 runs | 51.5 |
+| model, 4 runs | 21.9 |
+| lane, 1 run | 12.0 |
+| pi, 4 runs | 10.9 |
+| op, 4 runs | 2.7 |
+| ctle, 2 runs | 1.1 |
+| logic, reset, channel | 0.1 |
+| clean runs but the flow, at 105 minutes | 181.0 |
 
-The cosim bench has since left CI for `make cosim` (Logic on the transistor lane), so the cosim line above is no longer part of a CI run. The 277.0 CPU minutes are still far over the 190 that a 2-core machine can finish inside CI's 120 minutes, and this is listed in signoff/pending (ci-cpu-budget). The fault reruns fell from 37.1 to 11.3 minutes, because the flow fault now stops after the floorplan. The clean runs did not fall, although the same benches at this commit took about a quarter less CPU when run one or two at a time (the lane bench at tt 491.1 s against 656.0 s here, the model bench at ss_cold 226.3 s against 364.5 s). A bench's CPU seconds on this machine rise by a third or more when every core is busy, and the sign-off run keeps all eight busy for most of its length (doc/failures.md, CI time).
+A first start of this run was stopped after 17 minutes, because an affinity change meant for the other jobs on the machine had moved its processes off its two cores as well. The run above was started again from a fresh clone.
+
+The earlier runs were on 8 cores. The clean-clone run of commit b7d410c ended SIGNOFF OPEN with 40 of 41 spec items passed, all four faults caught and 321 tests passed, in 53 min 15 s, with 277.0 CPU minutes of bench runs (flow 35.9 and 1.6, lane at four corners 51.1, lane_load 73.3, model 24.1, offset 38.6, cosim 28.6, pi 11.3 and 8.9).
 
 A second clean-clone `.ci/run`, of commit 8af8342 in the same folder, which differs from b7d410c in its documents, a comment of the SDC and .ci/run without LANE_JOBS=1, ended the same way (SIGNOFF OPEN, 40 of 41, faults 4 of 4, 321 tests passed) with every figure above the same. It took 47 min 41 s and printed 246.2 CPU minutes, 237.0 in clean runs and 9.3 in fault reruns (lane_load 67.0, lane 43.8, offset 34.8, flow 34.5, cosim 26.4, model 17.3, pi 10.5 and its fault 7.2). The 31 minutes between the two runs of the same benches show how far the table moves with the machine's load.
 
@@ -262,4 +268,4 @@ A clean-clone `.ci/run` of commit 97fb9ea in the same folder, which adds the mod
 
 ## Not met yet
 
-signoff/pending lists every row and part that is not met, with its best figure: the offset residual at tt, the CI CPU budget and the findings at the crossed corners.
+signoff/pending lists every row and part that is not met, with its best figure: the offset residual at tt, the CI time held to two cores, the findings at the crossed corners, the stretch margin at ff_cold, the cosim bench's vote pairs and the KLayout DRC count of the routed logic.
