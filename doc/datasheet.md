@@ -221,18 +221,22 @@ The run before, `make cosim` on commit 5f8798a, took dlev from the analog median
 
 ## Logic layout
 
-The logic goes through the stock OpenROAD flow for asap7 with flow/run.sh, from synthesis against the slow library to a routed layout timed at the slow and fast corners with a 5% derate on cells and nets (doc/flow.md). The data and err input delays are the lane_load bench's delays from the clk_2g fall, 60 to 124 ps (doc/blocks.md, Timing at the logic input). The figures come from the flow bench in the clean-clone sign-off run of commit b7d410c, on the flow's routed layout of the logic. LVS is not run, because neither the kit nor the flow's platform has an LVS deck for ASAP7 (doc/flow.md, Checks on the layout). doc/plots/layout_logic.png shows the routed logic (`make plots-layout`).
+The logic goes through the stock OpenROAD flow for asap7 with flow/run.sh, from synthesis against the slow library to a routed layout timed at the slow and fast corners with a 5% derate on cells and nets (doc/flow.md). The data and err input delays are the lane_load bench's delays from the clk_2g fall, 60 to 124 ps (doc/blocks.md, Timing at the logic input). The figures come from the flow bench in the clean-clone sign-off run of commit 79e7055, on the flow's routed layout of the logic. The flow ran two threads on the two cores it was held to until its detailed routing, which finished on the whole machine. LVS is not run, because neither the kit nor the flow's platform has an LVS deck for ASAP7 (doc/flow.md, Checks on the layout). doc/plots/layout_logic.png shows the routed logic (`make plots-layout`).
 
 | Figure | Value | Limit |
 |---|---|---|
 | routing DRC and slew, capacitance and fanout violations | 0 | 0 |
 | derate on cells and nets, early and late | 5% | at least 5% |
-| worst setup slack, slow and fast corner (ns) | 0.0371, 0.1183 | at least 0 |
-| worst hold slack, slow and fast corner (ns) | 0.0599, 0.0197 | at least 0 |
-| cells, area | 7822, 1058.1 um2 | |
-| bench CPU seconds | 2151.2 | |
+| worst setup slack, slow and fast corner (ns) | 0.0455, 0.1265 | at least 0 |
+| worst hold slack, slow and fast corner (ns) | 0.0529, 0.0182 | at least 0 |
+| the fast corner timed beside the slow one, setup and hold (ns) | 0.1247, 0.0174 | |
+| clk_word latency, latest and earliest register, slow and fast (ns) | 0.530 and 0.426, 0.279 and 0.220 | |
+| cells, area | 7743, 1036.9 um2 | |
+| flops with set or reset, plain flops, tie cells | 752, 270, 93 | |
+| detailed router's first-pass violations, router CPU seconds | 1544, 2606.8 | |
+| bench CPU seconds | 3762.7 | |
 
-The tie cells of the flops' unused set and reset pins are merged by placement square after global placement, and the detailed router reuses global routing's pin access (doc/flow.md, Settings). In the tree of commit 64a7a85 the registers that only carry data have no reset (270 plain flops of 1008), the fast-corner rows come from a timing session of the fast library alone, and the crossing exceptions cover only the registers that the logic testbench checks (doc/flow.md). The flow bench of that commit gave 0 violations, setup 0.0439 and 0.1241 ns and hold 0.0603 and 0.0207 ns at the slow and fast corners, and was stopped at its time-out in the KLayout deck, which has since been taken out of the bench. The flow still takes 28 to 36 CPU minutes, most of it in two full passes of the detailed router, against the 10 to 15 planned for it (doc/failures.md, Logic flow). Its planted fault stops after the floorplan, where the bench reads the derate (99.0 CPU s in this run).
+The tie cells of the flops' unused set and reset pins are merged by placement square after global placement, and the detailed router reuses global routing's pin access (doc/flow.md, Settings). In the tree of commit 64a7a85 the registers that only carry data have no reset (270 plain flops of 1008), the fast-corner rows come from a timing session of the fast library alone, and the crossing exceptions cover only the registers that the logic testbench checks (doc/flow.md). The flow bench of that commit gave 0 violations, setup 0.0439 and 0.1241 ns and hold 0.0603 and 0.0207 ns at the slow and fast corners, and was stopped at its time-out in the KLayout deck, which has since been taken out of the bench. The plain flops moved the router's first pass from 1630 to 1544 violations only, and the flow still spends most of its CPU in the detailed router, against the 10 to 15 minutes planned for it (doc/failures.md, Logic flow). Its planted fault stops after the floorplan, where the bench reads the derate (99.0 CPU s in this run).
 
 ## Wire-load margins
 
@@ -244,7 +248,7 @@ doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices w
 
 ## Sign-off run
 
-The figures above come from one `.ci/run` on a clean clone of commit 79e7055 under /work/CiRun/Main, a folder with capitals in its path, with ../shared copied beside it, an empty HOME and CI=true, started held to two cores with `taskset -c 0,1 bash .ci/run` on the 8-core machine. It had not finished at 105 minutes, the time aimed at for two cores, so ci-cpu-budget stays in signoff/pending. By then the build had taken 6 minutes, and every clean bench run but the flow had ended, 181.0 CPU minutes of them, while the flow was in global routing and the fault reruns and `make check` had not started. `make cosim` ran on another core of the machine for most of that time. The run was then let onto all eight cores to finish (signoff kept its two slots), so its later times are not two-core figures. The lock compared equal. When this was written the flow was in detailed routing, 10 minutes after the release, and the fault reruns and `make check` had not started, so the run's verdict is not recorded here. The commits after 79e7055 change the cosim bench, which CI does not run, and documents, and `make check` on the tree after them gave 366 passed and 0 failed.
+The figures above come from one `.ci/run` on a clean clone of commit 79e7055 under /work/CiRun/Main, a folder with capitals in its path, with ../shared copied beside it, an empty HOME and CI=true, started held to two cores with `taskset -c 0,1 bash .ci/run` on the 8-core machine. It had not finished at 105 minutes, the time aimed at for two cores, so ci-cpu-budget stays in signoff/pending. By then the build had taken 6 minutes, and every clean bench run but the flow had ended, 181.0 CPU minutes of them, while the flow was in global routing and the fault reruns and `make check` had not started. `make cosim` ran on another core of the machine for most of that time. The run was then let onto all eight cores to finish (signoff kept its two slots), so its later times are not two-core figures. The lock compared equal. The flow ended 25 minutes after the release with every flow row met (3762.7 CPU s on two threads). When this was written the fault reruns were running and `make check` had not started, so the run's verdict is not recorded here. The commits after 79e7055 change the cosim bench, which CI does not run, and documents, and `make check` on the tree after them gave 366 passed and 0 failed.
 
 | Bench runs | CPU minutes |
 |---|---|
@@ -257,6 +261,7 @@ The figures above come from one `.ci/run` on a clean clone of commit 79e7055 und
 | ctle, 2 runs | 1.1 |
 | logic, reset, channel | 0.1 |
 | clean runs but the flow, at 105 minutes | 181.0 |
+| flow, 1 run, ended after the release | 62.7 |
 
 A first start of this run was stopped after 17 minutes, because an affinity change meant for the other jobs on the machine had moved its processes off its two cores as well. The run above was started again from a fresh clone.
 
