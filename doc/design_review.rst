@@ -507,9 +507,9 @@ reports. DR27 to DR31 concern the training logic, and their runs are in doc/fail
        below the global one stops the flow bench.
      - flow_setup_fast and flow_hold_fast from the fast session, flow_violations with the
        KLayout count, the crossing check of the logic testbench, tests/test_flow.cpp.
-     - Partly. Yes: the fast rows from the fast session (0.1241 and 0.0207 ns against 0.1228
-       and 0.0195 in the two-corner session, flow bench run of commit 64a7a85, read from its
-       folder), clk_word at 0.512 ns (slow) and 0.266 ns (fast), the crossing check in the
+     - Partly. Yes: the fast rows from the fast session (0.1265 and 0.0182 ns against 0.1247
+       and 0.0174 in the two-corner session, flow bench in the clean-clone run of commit
+       79e7055), clk_word at 0.530 ns (slow) and 0.279 ns (fast), the crossing check in the
        logic testbench (make check, and a copy that breaks the rule fails it), the derate
        and report readers in tests/test_flow.cpp. No: the KLayout count, because the
        platform's ASAP7 deck did not finish on the layout (doc/failures.md, Logic flow)
