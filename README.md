@@ -39,7 +39,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Logic bench, reset test | 0 failures in 23 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
 | Re-acquisition after the front-end gain falls to 0 for 2,000 words in mission mode | LOCK_LOSS raised during the outage, mission mode again 474 and 410 words after the signal returns at +200 and -200 ppm, 0 PRBS31 errors in 100,003 bits after each | none in the specification | logic bench, commit f2224f8, cases mission_outage_2000_words_reacquires_plus_200ppm and _minus_200ppm (RTL on the synthetic tests/cases/tt.params) |
 | Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
-| Clean-clone CI held to two cores (`taskset -c 0,1`) | not finished at 105 minutes (not met): the build and every clean bench run but the flow had ended, 181.0 CPU minutes of bench runs, while the flow, the fault reruns and `make check` had not | at most 105 minutes | clean-clone `.ci/run` of commit 79e7055 (doc/datasheet.md, Sign-off run) |
+| Clean-clone CI held to two cores (`taskset -c 0,1`) | not finished at 105 minutes (not met): the build and every clean bench run but the flow had ended, 181.0 CPU minutes of bench runs, while the flow, the fault reruns and `make check` had not. Let onto all eight cores then, it ended SIGNOFF OPEN after 143.6 minutes with 269.2 CPU minutes of bench runs | at most 105 minutes | clean-clone `.ci/run` of commit 79e7055 (doc/datasheet.md, Sign-off run) |
 | Logic through the stock OpenROAD flow, slow and fast corners | 0 violations of the router's DRC and the final report, 5% derate; setup slack 0.0455 ns (slow) and 0.1265 ns (fast, a session of its own), hold slack 0.0529 ns (slow) and 0.0182 ns (fast); 7743 cells, 1037 um2, 752 flops with set or reset and 270 plain. LVS is not run, because neither the kit nor the flow's platform has an LVS deck for ASAP7, and the kit's KLayout DRC is not counted, because the platform's ASAP7 deck did not finish on the layout (signoff/pending) | 0, at least 5%, at least 0 | flow bench in the clean-clone run of commit 79e7055 (the flow's routed layout of the logic, doc/flow.md) |
 | Delay from the clk_2g fall to a data or err change at the logic input, step load | 60.30 ps least (ff_cold) to 121.33 ps greatest (ss_hot with the wire load doubled), taken as the flow's input delays | none in the specification | lane_load bench (schematic, doc/blocks.md) |
 

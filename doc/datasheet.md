@@ -248,11 +248,12 @@ doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices w
 
 ## Sign-off run
 
-The figures above come from one `.ci/run` on a clean clone of commit 79e7055 under /work/CiRun/Main, a folder with capitals in its path, with ../shared copied beside it, an empty HOME and CI=true, started held to two cores with `taskset -c 0,1 bash .ci/run` on the 8-core machine. It had not finished at 105 minutes, the time aimed at for two cores, so ci-cpu-budget stays in signoff/pending. By then the build had taken 6 minutes, and every clean bench run but the flow had ended, 181.0 CPU minutes of them, while the flow was in global routing and the fault reruns and `make check` had not started. `make cosim` ran on another core of the machine for most of that time. The run was then let onto all eight cores to finish (signoff kept its two slots), so its later times are not two-core figures. The lock compared equal. The flow ended 25 minutes after the release with every flow row met (3762.7 CPU s on two threads). When this was written the fault reruns were running and `make check` had not started, so the run's verdict is not recorded here. The commits after 79e7055 change the cosim bench, which CI does not run, and documents, and `make check` on the tree after them gave 366 passed and 0 failed.
+The figures above come from one `.ci/run` on a clean clone of commit 79e7055 under /work/CiRun/Main, a folder with capitals in its path, with ../shared copied beside it, an empty HOME and CI=true, started held to two cores with `taskset -c 0,1 bash .ci/run` on the 8-core machine. It had not finished at 105 minutes, the time aimed at for two cores, so ci-cpu-budget stays in signoff/pending. By then the build had taken 6 minutes, and every clean bench run but the flow had ended, 181.0 CPU minutes of them, while the flow was in global routing and the fault reruns and `make check` had not started. `make cosim` ran on another core of the machine for most of that time. The run was then let onto all eight cores to finish (signoff kept its two slots), so its later times are not two-core figures. The lock compared equal. The flow ended 25 minutes after the release with every flow row met (3762.7 CPU s on two threads). The run ended SIGNOFF OPEN after 143.6 minutes in all, 38.7 of them on the whole machine, with 37 of 38 spec items passed, the one open item being offset_residual at tt, which stands in signoff/pending, and all five faults caught (faults 5 of 5). `make check` gave 364 passed and 0 failed. Its bench runs took 269.2 CPU minutes, 243.7 in clean runs and 25.6 in fault reruns. The commits after 79e7055 change the cosim bench, which CI does not run, and documents, and `make check` on the tree after them gave 366 passed and 0 failed.
 
 | Bench runs | CPU minutes |
 |---|---|
 | lane_load, 6 runs | 80.8 |
+| flow, 1 run, its detailed routing after the release | 62.7 |
 | offset, 4 runs | 51.5 |
 | model, 4 runs | 21.9 |
 | lane, 1 run | 12.0 |
@@ -260,8 +261,12 @@ The figures above come from one `.ci/run` on a clean clone of commit 79e7055 und
 | op, 4 runs | 2.7 |
 | ctle, 2 runs | 1.1 |
 | logic, reset, channel | 0.1 |
-| clean runs but the flow, at 105 minutes | 181.0 |
-| flow, 1 run, ended after the release | 62.7 |
+| fault fe_trim_crossed, model at 4 corners | 12.4 |
+| fault pi_polarity_swap, pi at 4 corners | 9.8 |
+| fault flow_derate_cells_only, flow to the floorplan | 2.1 |
+| fault ctle_branch_polarity, ctle at 2 corners | 1.1 |
+| fault cal_settle_short, logic | 0.1 |
+| total | 269.2 |
 
 A first start of this run was stopped after 17 minutes, because an affinity change meant for the other jobs on the machine had moved its processes off its two cores as well. The run above was started again from a fresh clone.
 
