@@ -284,7 +284,7 @@ These benches and the pi fault's rerun at four corners come to about 155 CPU min
 - **Attempt 8: DAC units merged where no draw is made (landed).** Attempt 7's aim without a conditional in the cell: every deck without draws takes the served cells with each group of identical devices in parallel written as one device with the group's count as its multiplier (doc/blocks.md, Benches). In a bare deck the merged DAC gave the same bit and output currents as the units to nine digits at m=1 and m=2. On the step-load lane at tt it cut bench_cpu_s from 912.6 to 659.9 with the same parameters and lane figures. The lane deck gained about 8% only, and in a two-core rehearsal of the sign-off run the merged lane deck at ff_cold ran over 22 CPU minutes. Its first 3 ns alone had not finished after 263 CPU s merged against 233 s with the served cells, so the lane decks take the served cells again, while the code walk at ff_cold still gains (35.7 against 66.7 CPU s for its first 6 ns).
 - **Kit cells with their wire resistors shorted (not landed).** The lane deck at tt has 23,387 equations, most of them the nodes of the kit cells' parasitic networks, whose resistors are 0.3 to 20 ohm. A copy of the served cells with each resistor network collapsed into its net and every capacitor kept ran the first 3 ns of the lane deck in 299.5 CPU s and 1,048 time points against 151.2 s and 768 points with the networks, so the flip-flops' internal nodes without their wires made the solve harder, not easier. The kit's netlists stay as served.
 - **Cosim bench out of CI.** The cosim bench was one long transistor run of the project's own rows, 26 to 34 CPU minutes and the last bench to end in every sign-off run. It now runs from a study configuration of its own (`make cosim`, benches/cosim.toml), like the hysteresis bench, and CI does not run it. signoff judges its rows there with `signoff run`, which gives every other check of that configuration N/A.
-- **Clean-clone run of commit 79e7055 held to two cores (over 105 minutes).** With the lane bench at tt alone, the cosim bench out of CI, the merged DAC units in the block decks and the flow's data registers on plain flops, the run under `taskset -c 0,1` had not finished at 105 minutes. The build took 6 minutes, and every clean bench run but the flow had ended, 181.0 CPU minutes of them (lane_load 80.8 in six runs, offset 51.5, model 21.9, lane 12.0, pi 10.9, op 2.7, ctle 1.1), while the flow was in global routing and the fault reruns and `make check` had not started. Each lane or step-load lane run took 720 to 994 CPU s, about what it took on 8 cores, but the offset bench took 759 to 787 s a corner against about 523 s in the 8-core run of commit 08cbca0. `make cosim` ran on another core for most of the run. A first start of the same run was stopped after 17 minutes, because an affinity change meant for the other jobs on the machine had also moved the run's processes off its two cores. What is left is the lane decks (about two thirds of each lane run, with the kit cells' parasitic networks most of their 23,387 equations), the offset bench's 20 seeds at four corners and the flow. A rehearsal on commit d2f3a65 without the cosim bench, stopped after 70 minutes, had run the merged lane deck at ff_cold for over 22 CPU minutes, which is why the lane decks take the served cells.
+- **Clean-clone run of commit 79e7055 held to two cores (over 105 minutes).** With the lane bench at tt alone, the cosim bench out of CI, the merged DAC units in the block decks and the flow's data registers on plain flops, the run under `taskset -c 0,1` had not finished at 105 minutes. The build took 6 minutes, and every clean bench run but the flow had ended, 181.0 CPU minutes of them (lane_load 80.8 in six runs, offset 51.5, model 21.9, lane 12.0, pi 10.9, op 2.7, ctle 1.1), while the flow was in global routing and the fault reruns and `make check` had not started. Let onto all eight cores then, it ended SIGNOFF OPEN after 143.6 minutes in all, with 269.2 CPU minutes of bench runs (flow 62.7, fault reruns 25.6). Each lane or step-load lane run took 720 to 994 CPU s, about what it took on 8 cores, but the offset bench took 759 to 787 s a corner against about 523 s in the 8-core run of commit 08cbca0. `make cosim` ran on another core for most of the run. A first start of the same run was stopped after 17 minutes, because an affinity change meant for the other jobs on the machine had also moved the run's processes off its two cores. What is left is the lane decks (about two thirds of each lane run, with the kit cells' parasitic networks most of their 23,387 equations), the offset bench's 20 seeds at four corners and the flow. A rehearsal on commit d2f3a65 without the cosim bench, stopped after 70 minutes, had run the merged lane deck at ff_cold for over 22 CPU minutes, which is why the lane decks take the served cells.
 
 ## Trained-lane repairs of the logic
 
