@@ -23,7 +23,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | Eye at the data-latch input with the step load | 125.2 mVppd and 0.86 UI at ss_hot, 184.0 mVppd and 0.87 UI at ss_cold | at least 50 mVppd and 0.5 UI | lane_load bench (schematic) |
 | Eye with every wire load doubled (0.30 fF), step load | 126.8 mVppd at ss_hot, 184.1 mVppd at ss_cold | at least 40 (stretch) | lane_load bench at cwire 0.30 fF (schematic) |
 | Worst offset seed on the lane, ss_cold, step load | seed 1011 (do +90.6 mV raw): 0 errors in 127 bits, 201.5 mVppd, 0.80 UI; the bench's 62.5 +-1 ps clock-spacing check misses by 0.23 ps | none in the specification | `make worst-seed` (schematic) |
-| Lane words into the logic under d_cosim, tt | 0 errors in 160 and 160 bits at interpolator codes 46 and 56 of one deck, vote signs equal to the model's (+22 from 22 votes, -5 from 5); 5 votes at code 56 (not met) | 0, at least 127, equal, at least 16 votes a code (own rows) | `make cosim` on commit 5f8798a, not in CI (schematic, RTL and model) |
+| Lane words into the logic under d_cosim, tt | 0 errors in 160 and 160 bits at interpolator codes 46 and 56 of one deck, vote signs equal to the model's (+22 from 22 votes, -5 from 5); 5 votes at code 56 (not met) | 0, at least 127, equal, at least 16 votes a code (own rows) | `make cosim` on commit 5f8798a, not in CI (schematic, RTL and model); its run on commit 53c8084 printed no value, because the bench aligned its words one PRBS7 period late (all four cosim rows in signoff/pending) |
 | Energy of the lane, tt | 1.39 pJ/bit (31.7 mA at 0.70 V) | at most 2.5 | lane bench, tt (schematic) |
 | Model eye against the transistor lane with the step load, mission mode | 2.25% at tt, 0.48 to 5.52% at the other corners | at most 20% | lane_load bench (model and schematic) |
 | Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1287 word clocks at tt, at most 1811 at any corner | at most 4000 | model bench (model) |
