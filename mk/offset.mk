@@ -7,12 +7,12 @@ NGSPICE_LIB := -lngspice
 PROGRAMS += $(BIN)/offset_bench
 TESTS += $(BIN)/test_offset
 
-$(BIN)/offset_bench: $(BUILD)/obj/src/offset/main.o $(BUILD)/obj/src/offset/calibrate.o $(THRESHOLDS_OBJ) \
+$(BIN)/offset_bench: $(BUILD)/obj/src/offset/main.o $(BUILD)/obj/src/offset/calibrate.o $(BUILD)/obj/src/offset/reach.o $(THRESHOLDS_OBJ) \
 		$(MODEL_LOGIC) $(BUILD)/lib/libmodel.a $(BUILD)/lib/libmeas.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(VERILATED_LIBS),$^) $(VERILATED_LIBS) $(NGSPICE_LIB) -pthread
 
-$(BIN)/test_offset: $(TEST_MAIN) $(BUILD)/obj/tests/test_offset.o $(BUILD)/obj/src/offset/calibrate.o $(THRESHOLDS_OBJ) \
+$(BIN)/test_offset: $(TEST_MAIN) $(BUILD)/obj/tests/test_offset.o $(BUILD)/obj/src/offset/calibrate.o $(BUILD)/obj/src/offset/reach.o $(THRESHOLDS_OBJ) \
 		$(MODEL_LOGIC) $(BUILD)/lib/libmodel.a $(BUILD)/lib/libmeas.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $(filter-out $(VERILATED_LIBS),$^) $(VERILATED_LIBS) $(NGSPICE_LIB) $(GTEST_LIBS)

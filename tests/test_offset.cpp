@@ -8,6 +8,7 @@
 
 #include "lane/thresholds.h"
 #include "offset/calibrate.h"
+#include "offset/reach.h"
 
 namespace {
 
@@ -449,4 +450,151 @@ TEST(offset, logic_calibrates_linear_tables) {
                 << std::string(lane::sampling_latch_names[latch]) + " residual " + std::to_string(residual) + " mV";
     }
     ASSERT_TRUE(!codes.cal_fail) << "no cal_fail";
+}
+
+// FE_TRIM REACH
+// Binary bits of 10 uA and -100 mV per mA: from code 32 the input moves +64 mV at code 0 and
+// -62 mV at code 63.
+namespace {
+
+offset::FrontEndDraw front_end_draw(int seed, double data_mv) {
+    offset::FrontEndDraw draw;
+    draw.seed = seed;
+    draw.data_mv = data_mv;
+    draw.fe_bits = binary_bits(10e-6);
+    draw.dlev_bits = binary_bits(10e-6);
+    return draw;
+}
+
+constexpr double reach_slope = -100000.0;  // mV per ampere of steered current
+
+}  // namespace
+
+TEST(offset, fe_reach_known_answer) {
+    offset::Reach reach = offset::fe_reach(front_end_draw(1, -50), reach_slope);
+    ASSERT_NEAR(reach.at_low_mv, 14.0, 1e-9) << "input at fe_trim 0";
+    ASSERT_NEAR(reach.at_high_mv, -112.0, 1e-9) << "input at fe_trim 63";
+    ASSERT_NEAR(reach.margin_mv, 14.0, 1e-9) << "margin on the near side";
+    ASSERT_TRUE(reach.inside) << "inside";
+}
+
+TEST(offset, fe_reach_beyond_either_end) {
+    offset::Reach low = offset::fe_reach(front_end_draw(2, -80), reach_slope);
+    ASSERT_NEAR(low.margin_mv, -16.0, 1e-9) << "16 mV beyond code 0";
+    ASSERT_TRUE(!low.inside) << "beyond code 0";
+    offset::Reach high = offset::fe_reach(front_end_draw(3, 70), reach_slope);
+    ASSERT_NEAR(high.at_high_mv, 8.0, 1e-9) << "input at fe_trim 63";
+    ASSERT_NEAR(high.margin_mv, -8.0, 1e-9) << "8 mV beyond code 63";
+    ASSERT_TRUE(!high.inside) << "beyond code 63";
+    offset::Reach reversed = offset::fe_reach(front_end_draw(4, 70), -reach_slope);
+    ASSERT_NEAR(reversed.margin_mv, -6.0, 1e-9) << "a slope of the other sign reaches the other way";
+}
+
+TEST(offset, fe_reach_rejects_a_bad_slope) {
+    ASSERT_ANY_THROW(offset::fe_reach(front_end_draw(1, 0), 0.0)) << "zero slope";
+    ASSERT_ANY_THROW(offset::fe_reach(front_end_draw(1, 0), std::nan(""))) << "slope not a number";
+}
+
+TEST(offset, reach_summary_in_both_orders) {
+    std::vector<offset::FrontEndDraw> draws = {front_end_draw(11, -10), front_end_draw(12, 10),
+                                               front_end_draw(13, -80), front_end_draw(14, 70)};
+    for (int order = 0; order < 2; ++order) {
+        if (order == 1) std::reverse(draws.begin(), draws.end());
+        offset::ReachSummary summary = offset::summarise_reach(draws, reach_slope);
+        ASSERT_TRUE(summary.draws == 4) << "draws";
+        ASSERT_TRUE(summary.beyond == 2) << "two beyond";
+        ASSERT_NEAR(summary.least_margin_mv, -16.0, 1e-9) << "least margin";
+        ASSERT_TRUE(summary.least_seed == 13) << "least margin's draw";
+        ASSERT_NEAR(summary.mean_mv, -2.5, 1e-9) << "mean";
+        ASSERT_NEAR(summary.sigma_mv, std::sqrt((56.25 + 156.25 + 6006.25 + 5256.25) / 3), 1e-9) << "sample sigma";
+    }
+    ASSERT_ANY_THROW(offset::summarise_reach({front_end_draw(1, 0)}, reach_slope)) << "one draw";
+}
+
+TEST(offset, error_zero_code_known_answer) {
+    // +32 mV at code 32 and 1 mV a code: the error-latch input crosses zero 32 codes up, at 64,
+    // which is beyond. At -20 mV it crosses 20 codes down.
+    offset::FrontEndDraw draw = front_end_draw(1, 0);
+    const double per_code = -0.5 / 10e-6;  // mV per ampere, two units a code
+    draw.error_mv = -20;
+    ASSERT_NEAR(offset::error_zero_code(draw, per_code), 12.0, 1e-9) << "zero 20 codes below 32";
+    draw.error_mv = 20;
+    ASSERT_NEAR(offset::error_zero_code(draw, per_code), 52.0, 1e-9) << "zero 20 codes above 32";
+    draw.error_mv = 40;
+    ASSERT_NEAR(offset::error_zero_code(draw, per_code), 64.0, 1e-9) << "beyond code 63";
+    draw.error_mv = -40;
+    ASSERT_NEAR(offset::error_zero_code(draw, per_code), -1.0, 1e-9) << "below code 0";
+    ASSERT_ANY_THROW(offset::error_zero_code(draw, 0.0)) << "zero slope";
+}
+
+TEST(offset, front_end_log_read) {
+    std::string log = "Circuit: * front end of draw 2001\n"
+                      "data_mv = -2.772050819e+01\n"
+                      "error_mv = 1.2376191889e+02\n";
+    for (int bit = 0; bit < 6; ++bit) {
+        log += "fe_bit" + std::to_string(bit) + " = " + std::to_string((bit + 1) * 1e-5) + "\n";
+        log += "dl_bit" + std::to_string(bit) + " = " + std::to_string((bit + 1) * 2e-5) + "\n";
+    }
+    offset::FrontEndDraw draw = offset::read_front_end_log(log, 2001);
+    ASSERT_TRUE(draw.seed == 2001) << "seed";
+    ASSERT_NEAR(draw.data_mv, -27.7205, 1e-4) << "data-latch input";
+    ASSERT_NEAR(draw.error_mv, 123.762, 1e-3) << "error-latch input";
+    ASSERT_NEAR(draw.fe_bits[5], 6e-5, 1e-12) << "fe_trim bit 5";
+    ASSERT_NEAR(draw.dlev_bits[0], 2e-5, 1e-12) << "dlev bit 0";
+
+    std::string missing = log.substr(0, log.find("error_mv")) + log.substr(log.find("fe_bit0"));
+    ASSERT_ANY_THROW(offset::read_front_end_log(missing, 1)) << "error-latch input missing";
+    ASSERT_ANY_THROW(offset::read_front_end_log(log + "data_mv = 1.0\n", 1)) << "printed twice";
+    std::string garbled = log;
+    garbled.replace(garbled.find("-2.772050819e+01"), 16, "nan");
+    ASSERT_ANY_THROW(offset::read_front_end_log(garbled, 1)) << "not a number";
+}
+
+TEST(offset, front_end_deck_draws_and_alters) {
+    lane::Corner corner;
+    corner.netlist = "/run/cells.spice";
+    corner.root = "/project";
+    corner.vdd = 0.7;
+    std::string header = "* tt\n.option seed=1\n.temp 25\n";
+    std::string deck = offset::front_end_deck(corner, header, 2007, 6, {{"n.xfront.xbuf_data.n2", 0.1}});
+    ASSERT_TRUE(deck.find(".option seed=2007\n") != std::string::npos) << "the draw's seed";
+    ASSERT_TRUE(deck.find("alter @n.xfront.xbuf_data.n2[delvtrand]=1.000000e-01\n") != std::string::npos) << "alter";
+    ASSERT_TRUE(deck.find("alter @") < deck.find("\nop\n")) << "alter ahead of the analysis";
+    ASSERT_TRUE(deck.find("Vc_cal cal_s 0 {vdd}") != std::string::npos) << "cal on";
+    ASSERT_TRUE(deck.find("Vc_c1 c1_s 0 {vdd}") != std::string::npos && deck.find("Vc_c0 c0_s 0 0") != std::string::npos)
+            << "CTLE code 6";
+    ASSERT_TRUE(deck.find("Vc_fe5 fe5_s 0 {vdd}") != std::string::npos && deck.find("Vc_fe4 fe4_s 0 0") != std::string::npos)
+            << "fe_trim 32";
+    ASSERT_TRUE(deck.find("echo ANALYSIS DONE") != std::string::npos) << "end marker";
+    std::string gain_deck = offset::front_end_deck(corner, header, 2007, 6, {}, false, 10);
+    ASSERT_TRUE(gain_deck.find("Vc_cal cal_s 0 0\n") != std::string::npos) << "cal off";
+    ASSERT_TRUE(gain_deck.find("Vpad_p pad_p 0 0.565000\n") != std::string::npos &&
+                gain_deck.find("Vpad_n pad_n 0 0.555000\n") != std::string::npos)
+            << "10 mV differential about 0.8 vdd, positive leg high";
+    ASSERT_TRUE(deck.find("Vpad_p pad_p 0 0.560000\n") != std::string::npos) << "no differential by default";
+    ASSERT_ANY_THROW(offset::front_end_deck(corner, header, 1, 6, {{"n.xfront.xbuf_data.n2", std::nan("")}}))
+            << "alter not a number";
+    ASSERT_ANY_THROW(offset::front_end_deck(corner, "* no seed\n", 1, 6, {})) << "header without a seed";
+}
+
+TEST(offset, negative_input_devices_found) {
+    std::string cells = ".subckt ctle_stage inp inn outp outn c0 c1 c2 vbn_cs vdd vss\n"
+                        "N1 outn inp sp vss nmos_lvt l=20n nfin=48\n"
+                        "N2 outp inn sn vss nmos_lvt l=20n nfin=48\n"
+                        ".ends ctle_stage\n"
+                        ".subckt cml_buffer inp inn outp outn vbn_cs vdd vss k=10 m=2\n"
+                        "N1a outn inp s vss nmos_lvt l=20n nfin={3*k}\n"
+                        "N2a outp inn s vss nmos_lvt l=20n nfin={3*k}\n"
+                        "N2b outp INN s vss nmos_lvt l=20n nfin={3*k} $ unit\n"
+                        "N3 s vbn_cs vss vss nmos_lvt l=20n nfin={16*k}\n"
+                        ".ends cml_buffer\n";
+    std::vector<std::string> devices = offset::negative_input_devices(cells);
+    const std::vector<std::string> expected = {"n.xfront.xbuf_data.n2a", "n.xfront.xbuf_data.n2b",
+                                               "n.xfront.xctle.x1.n2", "n.xfront.xctle.x2.n2"};
+    ASSERT_TRUE(devices == expected) << "the buffer's two units and each CTLE stage's device";
+    std::string no_buffer = cells.substr(0, cells.find(".subckt cml_buffer"));
+    ASSERT_ANY_THROW(offset::negative_input_devices(no_buffer)) << "no cml_buffer";
+    std::string none = cells;
+    none.replace(none.find("N2 outp inn"), 11, "N2 outp inp");
+    ASSERT_ANY_THROW(offset::negative_input_devices(none)) << "no CTLE device on inn";
 }

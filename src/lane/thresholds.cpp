@@ -323,8 +323,9 @@ Timeline timeline(const SessionSettings& settings) {
     t.cal_on = settings.nominal ? 50e-12 : 500e-12;
     t.levels = t.cal_on + (settings.nominal ? cal_settle_draw : cal_settle_nominal);
     t.release = t.levels + (level_count(settings) * level_periods(settings) + 1) * period;
-    int leg = settings.nominal ? leg_limit(settings, settings.nominal->pad_gain_data, settings.nominal->pad_gain_error)
-                               : 2 * settings.ramp_periods;
+    int leg = 2 * settings.ramp_periods;
+    if (settings.pad_gains) leg = leg_limit(settings, settings.pad_gains->first, settings.pad_gains->second);
+    else if (settings.nominal) leg = leg_limit(settings, settings.nominal->pad_gain_data, settings.nominal->pad_gain_error);
     t.end = t.release + (release_periods + zero_periods + ramp_legs * (leg + 1) / 2 + 3) * period;
     return t;
 }
@@ -691,6 +692,8 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
 
     Session session(corner.dir + "/" + name + ".log");
     session.command("source " + deck_path);
+    for (const auto& alter : settings.alters)
+        session.command("alter @" + alter.first + "[delvtrand]=" + fmt("%.6e", alter.second));
     std::string saves = "save time";
     for (const char* node : saved_nodes) saves += std::string(" v(") + node + ")";
     session.command(saves);
@@ -751,8 +754,8 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     session.advance(plan.cal_on, transient);
     Waves opening = read_waves(session);
     if (draw) {
-        tables.pad_gain_data = settings.nominal->pad_gain_data;
-        tables.pad_gain_error = settings.nominal->pad_gain_error;
+        tables.pad_gain_data = settings.pad_gains ? settings.pad_gains->first : settings.nominal->pad_gain_data;
+        tables.pad_gain_error = settings.pad_gains ? settings.pad_gains->second : settings.nominal->pad_gain_error;
     } else {
         auto gain = [&](const std::string& p, const std::string& n) {
             auto input = difference(opening, p, n);

@@ -2,6 +2,7 @@
 #include <array>
 #include <functional>
 #include <optional>
+#include <utility>
 #include <string>
 #include <vector>
 
@@ -184,6 +185,10 @@ struct SessionSettings {
     double max_step_ps = 4;
     double shunt_ohms = 1e12;                     // from every node to ground
     bool merged = false;                          // merged cells, for tables that no draw starts from
+    std::vector<std::pair<std::string, double>> alters;  // device and threshold shift in volts, set over its draw
+    // Data and error pad gains for a draw whose front end is far from the nominal one, in place of
+    // the nominal tables' gains.
+    std::optional<std::pair<double, double>> pad_gains;
 };
 
 struct SeedRun {

@@ -6,15 +6,18 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "lane/deck.h"
 #include "lane/spice.h"
 #include "lane/thresholds.h"
 #include "offset/calibrate.h"
+#include "offset/reach.h"
 
 namespace {
 
@@ -26,6 +29,15 @@ constexpr int ctle_code = 6;
 constexpr int range_low = 8;   // working range of the latch trims, as the logic resets it
 constexpr int range_high = 56;
 constexpr int max_jobs = 2;
+
+// Front-end draws whose data-latch input is held against the fe_trim reach, and the case whose
+// front end lies beyond it.
+constexpr int reach_first_seed = 2001;
+constexpr int reach_draws = 200;
+constexpr int case_seed = 1001;
+constexpr double case_target_mv = -130;
+constexpr double case_tolerance_mv = 3;
+const char* const case_name = "fe_case";
 
 std::string run_name(int seed) { return "seed" + std::to_string(seed); }
 
@@ -49,10 +61,17 @@ double children_cpu_seconds() {
     return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
-// SEEDS IN WORKERS
-// Each worker takes every jobs-th seed; a session runs in its own process below the worker.
-bool run_seeds(const lane::Corner& corner, const lane::SessionSettings& base, const std::vector<int>& seeds, int jobs) {
-    int seed_count = (int)seeds.size();
+// SESSIONS IN WORKERS
+// Each worker takes every jobs-th session; a session runs in its own process below the worker.
+struct Job {
+    std::string name;
+    int seed;
+    std::vector<offset::Alter> alters;
+    std::optional<std::pair<double, double>> pad_gains;
+};
+
+bool run_sessions(const lane::Corner& corner, const lane::SessionSettings& base, const std::vector<Job>& list, int jobs) {
+    int count = (int)list.size();
     std::vector<pid_t> workers;
     std::fflush(nullptr);
     for (int worker = 0; worker < jobs; ++worker) {
@@ -60,14 +79,16 @@ bool run_seeds(const lane::Corner& corner, const lane::SessionSettings& base, co
         if (pid < 0) throw std::runtime_error("fork failed");
         if (pid == 0) {
             int status = 0;
-            for (int index = worker; index < seed_count; index += jobs) {
+            for (int index = worker; index < count; index += jobs) {
                 lane::SessionSettings settings = base;
-                settings.seed = seeds[index];
+                settings.seed = list[index].seed;
+                settings.alters = list[index].alters;
+                settings.pad_gains = list[index].pad_gains;
                 auto calibrate = [&](const lane::Tables& tables) {
                     return offset::calibrate_with_logic(tables, corner.name, corner.vdd, ctle_code).codes;
                 };
                 try {
-                    lane::measure_session(corner, settings, calibrate, run_name(seeds[index]));
+                    lane::measure_session(corner, settings, calibrate, list[index].name);
                 } catch (const std::exception& error) {
                     std::fprintf(stderr, "offset: %s\n", error.what());
                     status = 1;
@@ -138,11 +159,16 @@ int main(int argc, char** argv) {
     try {
         lane::Corner corner = lane::corner_from_env();
 
-        // One seed alone while working on the bench
+        // One part alone while working on the bench
         std::vector<int> seeds = all_seeds;
-        bool bands_only = argc == 2 && std::string(argv[1]) == "--bands";
+        std::string mode = argc == 2 ? argv[1] : "";
+        bool bands_only = mode == "--bands";
+        bool with_reach = argc == 1 || mode == "--reach";
+        bool with_case = argc == 1 || mode == "--case";
         if (argc == 3 && std::string(argv[1]) == "--seed") seeds = {std::stoi(argv[2])};
-        else if (argc != 1 && !bands_only) throw std::runtime_error("usage: offset_bench [--seed N | --bands]");
+        else if (mode == "--reach" || mode == "--case") seeds.clear();
+        else if (argc != 1 && !bands_only)
+            throw std::runtime_error("usage: offset_bench [--seed N | --bands | --reach | --case]");
         int seed_count = (int)seeds.size();
         int jobs = std::min(lane::search_jobs(), max_jobs);
         double cpu_before = children_cpu_seconds();
@@ -168,6 +194,63 @@ int main(int argc, char** argv) {
         int nominal_zero = offset::calibrate_with_logic(nominal.tables, corner.name, corner.vdd, ctle_code).codes.dlev;
         std::printf("nominal: the logic finds the error path's zero at dlev %d\n", nominal_zero);
 
+        // FRONT END AGAINST THE FE_TRIM REACH
+        // The data-latch input with cal on at fe_trim 32 and the fe_trim bit currents of each
+        // draw, at one operating point of the bias block and the front end alone.
+        offset::ReachSummary reach_summary;
+        if (with_reach) {
+            std::vector<int> reach_seeds;
+            for (int k = 0; k < reach_draws; ++k) reach_seeds.push_back(reach_first_seed + k);
+            double scan_before = children_cpu_seconds();
+            auto draws = offset::scan_front_end(corner, ctle_code, reach_seeds, jobs, corner.dir + "/reach");
+            double slope = nominal.tables.data_input.slope;
+            offset::ReachSummary summary = offset::summarise_reach(draws, slope);
+            double zero_low = 1e9, zero_high = -1e9, reach_low = 1e9;
+            for (const auto& draw : draws) {
+                offset::Reach reach = offset::fe_reach(draw, slope);
+                reach_low = std::min(reach_low, std::min(std::fabs(reach.at_low_mv - draw.data_mv),
+                                                         std::fabs(reach.at_high_mv - draw.data_mv)));
+                double zero = offset::error_zero_code(draw, nominal.tables.error_input.slope);
+                zero_low = std::min(zero_low, zero);
+                zero_high = std::max(zero_high, zero);
+                if (!reach.inside)
+                    std::printf("reach: draw %d puts %+.2f mV on the data-latch input at fe_trim 32, %+.2f at 0 and %+.2f "
+                                "at 63, beyond the reach by %.2f mV\n",
+                                draw.seed, draw.data_mv, reach.at_low_mv, reach.at_high_mv, -reach.margin_mv);
+            }
+            std::printf("reach: %d draws (seeds %d to %d) at %.0f mV sigma a device, data-latch input at fe_trim 32 "
+                        "mean %+.2f mV, sigma %.2f mV\n",
+                        summary.draws, reach_seeds.front(), reach_seeds.back(), 1e3 * mismatch_sigma, summary.mean_mv,
+                        summary.sigma_mv);
+            std::printf("reach: fe_trim moves the input at least %.2f mV from code 32; least margin %+.2f mV (draw %d); "
+                        "%d beyond\n",
+                        reach_low, summary.least_margin_mv, summary.least_seed, summary.beyond);
+            std::printf("reach: error path's zero from dlev %.1f to %.1f; scan cpu %.1f s\n", zero_low, zero_high,
+                        children_cpu_seconds() - scan_before);
+            reach_summary = summary;
+        }
+
+        // CASE BEYOND THE FE_TRIM REACH
+        // One draw with every negative-input device of the CTLE stages and the data buffer shifted
+        // until the front end puts the target on the data-latch input, then the whole calibration
+        // as for the seeds.
+        std::vector<Job> list;
+        for (int seed : seeds) list.push_back({run_name(seed), seed, {}});
+        if (with_case) {
+            offset::FrontEndCase fe_case = offset::front_end_case(corner, ctle_code, case_seed, case_target_mv,
+                                                                  case_tolerance_mv, corner.dir + "/case");
+            std::printf("case: seed %d with the %zu devices on the negative inputs of both CTLE stages and the data "
+                        "buffer at %+.1f mV of threshold puts %+.2f mV on the data-latch input at fe_trim 32 (operating "
+                        "point)\n",
+                        case_seed, fe_case.alters.size(), 1e3 * fe_case.shift_v, fe_case.data_mv);
+            offset::PadGains gains = offset::front_end_pad_gains(corner, ctle_code, case_seed, fe_case.alters,
+                                                                 corner.dir + "/case/gain");
+            std::printf("case: pad gain %.3f to the data latches and %.3f to the error latches at the operating point, "
+                        "against %.3f and %.3f without mismatch\n",
+                        gains.data, gains.error, nominal.tables.pad_gain_data, nominal.tables.pad_gain_error);
+            list.push_back({case_name, case_seed, fe_case.alters, std::make_pair(gains.data, gains.error)});
+        }
+
         lane::SessionSettings base;
         base.mmsig = mismatch_sigma;
         base.ctle_code = ctle_code;
@@ -177,7 +260,43 @@ int main(int argc, char** argv) {
         std::printf("offset: %d seeds at %.0f mV sigma a device, ctle_code %d, %d at once\n", seed_count,
                     1e3 * mismatch_sigma, ctle_code, jobs);
         std::printf("offset: calibration by the Verilated rtl/lane_logic on the model with each seed's tables\n");
-        bool all_ran = run_seeds(corner, base, seeds, jobs);
+        bool all_ran = run_sessions(corner, base, list, jobs);
+
+        // CASE RESULT
+        // Its four latches are a draw like the seeds', and its residual is judged apart from theirs.
+        lane::SeedRun case_run;
+        double case_residual = 0;
+        if (with_case) {
+            case_run = lane::parse_seed_run(read_text(corner.dir + "/" + std::string(case_name) + ".result"));
+            const lane::Codes& codes = case_run.codes;
+            std::printf("case: cal_data %+.2f mV at fe_trim 32 (transient), fe_trim %.3f mV/code, reach %+.2f at 0 and "
+                        "%+.2f at 63\n",
+                        case_run.tables.cal_data_mv, transfer(case_run.tables.fe_trim_mv).lsb_mv,
+                        case_run.tables.cal_data_mv + case_run.tables.fe_trim_mv[0],
+                        case_run.tables.cal_data_mv + case_run.tables.fe_trim_mv[63]);
+            std::printf("case: cpu %.1f s%s, codes fe_trim %d dlev %d trims %d %d %d %d%s\n", case_run.cpu_s,
+                        start_note(case_run.start), codes.fe_trim, codes.dlev, codes.trim[0], codes.trim[1], codes.trim[2],
+                        codes.trim[3], codes.cal_fail ? ", cal_fail raised" : "");
+            for (int latch = 0; latch < lane::sampling_latches; ++latch) {
+                const lane::Residual& residual = case_run.residuals[latch];
+                if (!residual.measured) {
+                    std::printf("case %s: a flip not seen within the reach at trim %d\n", lane::sampling_latch_names[latch],
+                                codes.trim[latch]);
+                    case_residual = std::max(case_residual, base.ramp_mv);
+                    continue;
+                }
+                std::printf("case %s: residual %+.2f mV at trim %d, flips %+.2f up and %+.2f down\n",
+                            lane::sampling_latch_names[latch], residual.residual_mv, codes.trim[latch], residual.rising_mv,
+                            residual.falling_mv);
+                case_residual = std::max(case_residual, std::fabs(residual.residual_mv));
+            }
+        }
+        if (seed_count == 0) {
+            if (!all_ran) return 1;
+            if (with_reach) std::printf("fe_beyond_reach = %d\n", reach_summary.beyond);
+            if (with_case) std::printf("fe_case_cal_fail = %d\n", case_run.codes.cal_fail ? 1 : 0);
+            return 0;
+        }
 
         // RESULTS
         double worst_residual = 0, worst_raw = 0, least_range = 1e9, least_threshold = 1e9, cpu_sum = 0;
@@ -311,6 +430,19 @@ int main(int argc, char** argv) {
         std::printf("trim_range_mv = %.2f\n", nominal_range);
         std::printf("threshold_full_mv = %.2f\n", nominal_threshold);
         std::printf("raw_mv = %.2f\n", worst_raw);
+
+        // FRONT END BEYOND THE FE_TRIM REACH
+        if (with_reach) {
+            std::printf("fe_draws = %d\n", reach_summary.draws);
+            std::printf("fe_beyond_reach = %d\n", reach_summary.beyond);
+            std::printf("fe_reach_sigma_mv = %.2f\n", reach_summary.sigma_mv);
+            std::printf("fe_reach_margin_mv = %.2f\n", reach_summary.least_margin_mv);
+        }
+        if (with_case) {
+            std::printf("fe_case_input_mv = %.2f\n", std::fabs(case_run.tables.cal_data_mv));
+            std::printf("fe_case_cal_fail = %d\n", case_run.codes.cal_fail ? 1 : 0);
+            std::printf("fe_case_residual_mv = %.3f\n", case_residual);
+        }
         std::printf("bench_cpu_s = %.1f\n", cpu_total);
         return 0;
     } catch (const std::exception& error) {
