@@ -323,9 +323,8 @@ Timeline timeline(const SessionSettings& settings) {
     t.cal_on = settings.nominal ? 50e-12 : 500e-12;
     t.levels = t.cal_on + (settings.nominal ? cal_settle_draw : cal_settle_nominal);
     t.release = t.levels + (level_count(settings) * level_periods(settings) + 1) * period;
-    int leg = 2 * settings.ramp_periods;
-    if (settings.pad_gains) leg = leg_limit(settings, settings.pad_gains->first, settings.pad_gains->second);
-    else if (settings.nominal) leg = leg_limit(settings, settings.nominal->pad_gain_data, settings.nominal->pad_gain_error);
+    int leg = settings.nominal ? leg_limit(settings, settings.nominal->pad_gain_data, settings.nominal->pad_gain_error)
+                               : 2 * settings.ramp_periods;
     t.end = t.release + (release_periods + zero_periods + ramp_legs * (leg + 1) / 2 + 3) * period;
     return t;
 }
@@ -686,7 +685,7 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     }
 
     Timeline plan = timeline(settings);
-    double stop_time = calibrate ? plan.end : plan.release;
+    double stop_time = calibrate && settings.ramp ? plan.end : plan.release;
     std::string transient = "tran 1p " + fmt("%.6e", stop_time) + " 0 " + fmt("%.3e", settings.max_step_ps * 1e-12);
     double vdd = corner.vdd;
 
@@ -754,8 +753,8 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     session.advance(plan.cal_on, transient);
     Waves opening = read_waves(session);
     if (draw) {
-        tables.pad_gain_data = settings.pad_gains ? settings.pad_gains->first : settings.nominal->pad_gain_data;
-        tables.pad_gain_error = settings.pad_gains ? settings.pad_gains->second : settings.nominal->pad_gain_error;
+        tables.pad_gain_data = settings.nominal->pad_gain_data;
+        tables.pad_gain_error = settings.nominal->pad_gain_error;
     } else {
         auto gain = [&](const std::string& p, const std::string& n) {
             auto input = difference(opening, p, n);
@@ -946,6 +945,10 @@ SeedRun run_session(const Corner& corner, const SessionSettings& settings, const
     // CALIBRATION
     run.codes = calibrate(tables);
     run.calibrated = true;
+    if (!settings.ramp) {
+        session.finish(stop_time);
+        return run;
+    }
     const Codes& codes = run.codes;
 
     // RELEASE

@@ -186,9 +186,7 @@ struct SessionSettings {
     double shunt_ohms = 1e12;                     // from every node to ground
     bool merged = false;                          // merged cells, for tables that no draw starts from
     std::vector<std::pair<std::string, double>> alters;  // device and threshold shift in volts, set over its draw
-    // Data and error pad gains for a draw whose front end is far from the nominal one, in place of
-    // the nominal tables' gains.
-    std::optional<std::pair<double, double>> pad_gains;
+    bool ramp = true;                             // after calibrating, release cal and ramp the pad
 };
 
 struct SeedRun {

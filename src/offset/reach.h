@@ -37,9 +37,8 @@ std::vector<FrontEndDraw> scan_front_end(const lane::Corner& corner, int ctle_co
                                          const std::vector<Alter>& alters = {});
 
 // DC gain from the pad differential to the data-latch and the error-latch input with cal off, from
-// two operating points 20 mV apart at the pad. A front end far off balance compresses, so a draw
-// whose front end is not near the nominal one takes its own. Throws on a gain that is not
-// positive.
+// two operating points 20 mV apart at the pad. A front end far off balance compresses. Throws on a
+// gain that is not positive.
 struct PadGains {
     double data = 0;
     double error = 0;
