@@ -556,7 +556,7 @@ TEST(offset, front_end_deck_draws_and_alters) {
     corner.root = "/project";
     corner.vdd = 0.7;
     std::string header = "* tt\n.option seed=1\n.temp 25\n";
-    std::string deck = offset::front_end_deck(corner, header, 2007, 6, {{"n.xfront.xbuf_data.n2", 0.1}});
+    std::string deck = offset::front_end_deck(corner, header, 2007, 0.012, 6, {{"n.xfront.xbuf_data.n2", 0.1}});
     ASSERT_TRUE(deck.find(".option seed=2007\n") != std::string::npos) << "the draw's seed";
     ASSERT_TRUE(deck.find("alter @n.xfront.xbuf_data.n2[delvtrand]=1.000000e-01\n") != std::string::npos) << "alter";
     ASSERT_TRUE(deck.find("alter @") < deck.find("\nop\n")) << "alter ahead of the analysis";
@@ -566,15 +566,17 @@ TEST(offset, front_end_deck_draws_and_alters) {
     ASSERT_TRUE(deck.find("Vc_fe5 fe5_s 0 {vdd}") != std::string::npos && deck.find("Vc_fe4 fe4_s 0 0") != std::string::npos)
             << "fe_trim 32";
     ASSERT_TRUE(deck.find("echo ANALYSIS DONE") != std::string::npos) << "end marker";
-    std::string gain_deck = offset::front_end_deck(corner, header, 2007, 6, {}, false, 10);
+    std::string gain_deck = offset::front_end_deck(corner, header, 2007, 0, 6, {}, false, 10);
     ASSERT_TRUE(gain_deck.find("Vc_cal cal_s 0 0\n") != std::string::npos) << "cal off";
+    ASSERT_TRUE(deck.find(".param mmsig=0.012\n") != std::string::npos && gain_deck.find(".param mmsig=0\n") != std::string::npos)
+            << "draws at 12 mV, and none";
     ASSERT_TRUE(gain_deck.find("Vpad_p pad_p 0 0.565000\n") != std::string::npos &&
                 gain_deck.find("Vpad_n pad_n 0 0.555000\n") != std::string::npos)
             << "10 mV differential about 0.8 vdd, positive leg high";
     ASSERT_TRUE(deck.find("Vpad_p pad_p 0 0.560000\n") != std::string::npos) << "no differential by default";
-    ASSERT_ANY_THROW(offset::front_end_deck(corner, header, 1, 6, {{"n.xfront.xbuf_data.n2", std::nan("")}}))
+    ASSERT_ANY_THROW(offset::front_end_deck(corner, header, 1, 0.012, 6, {{"n.xfront.xbuf_data.n2", std::nan("")}}))
             << "alter not a number";
-    ASSERT_ANY_THROW(offset::front_end_deck(corner, "* no seed\n", 1, 6, {})) << "header without a seed";
+    ASSERT_ANY_THROW(offset::front_end_deck(corner, "* no seed\n", 1, 0.012, 6, {})) << "header without a seed";
 }
 
 TEST(offset, negative_input_devices_found) {

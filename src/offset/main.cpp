@@ -29,10 +29,10 @@ constexpr int range_high = 56;
 constexpr int max_jobs = 2;
 
 // Front-end draws whose data-latch input is held against the fe_trim reach, and the case whose
-// front end lies beyond it.
+// front end lies beyond it. The case has no draws, so that the last stage keeps the nominal range
+// in which the target lies at every corner.
 constexpr int reach_first_seed = 2001;
 constexpr int reach_draws = 200;
-constexpr int case_seed = 1001;
 constexpr double case_target_mv = -130;
 constexpr double case_tolerance_mv = 3;
 const char* const case_name = "fe_case";
@@ -64,6 +64,7 @@ double children_cpu_seconds() {
 struct Job {
     std::string name;
     int seed;
+    double mmsig;
     std::vector<offset::Alter> alters;
     bool ramp;
 };
@@ -80,6 +81,7 @@ bool run_sessions(const lane::Corner& corner, const lane::SessionSettings& base,
             for (int index = worker; index < count; index += jobs) {
                 lane::SessionSettings settings = base;
                 settings.seed = list[index].seed;
+                settings.mmsig = list[index].mmsig;
                 settings.alters = list[index].alters;
                 settings.ramp = list[index].ramp;
                 auto calibrate = [&](const lane::Tables& tables) {
@@ -200,7 +202,7 @@ int main(int argc, char** argv) {
             std::vector<int> reach_seeds;
             for (int k = 0; k < reach_draws; ++k) reach_seeds.push_back(reach_first_seed + k);
             double scan_before = children_cpu_seconds();
-            auto draws = offset::scan_front_end(corner, ctle_code, reach_seeds, jobs, corner.dir + "/reach");
+            auto draws = offset::scan_front_end(corner, ctle_code, reach_seeds, jobs, corner.dir + "/reach", mismatch_sigma);
             double slope = nominal.tables.data_input.slope;
             offset::ReachSummary summary = offset::summarise_reach(draws, slope);
             double zero_low = 1e9, zero_high = -1e9, reach_low = 1e9;
@@ -229,27 +231,26 @@ int main(int argc, char** argv) {
         }
 
         // CASE BEYOND THE FE_TRIM REACH
-        // One draw with every negative-input device of the CTLE stages and the data buffer shifted
-        // until the front end puts the target on the data-latch input, then the whole calibration
-        // as for the seeds.
+        // Every negative-input device of the CTLE stages and the data buffer shifted until the front
+        // end puts the target on the data-latch input, then the whole calibration as for the seeds.
         std::vector<Job> list;
-        for (int seed : seeds) list.push_back({run_name(seed), seed, {}, true});
+        for (int seed : seeds) list.push_back({run_name(seed), seed, mismatch_sigma, {}, true});
         if (with_case) {
-            offset::FrontEndCase fe_case = offset::front_end_case(corner, ctle_code, case_seed, case_target_mv,
-                                                                  case_tolerance_mv, corner.dir + "/case");
-            std::printf("case: seed %d with the %zu devices on the negative inputs of both CTLE stages and the data "
-                        "buffer at %+.1f mV of threshold puts %+.2f mV on the data-latch input at fe_trim 32 (operating "
+            offset::FrontEndCase fe_case =
+                offset::front_end_case(corner, ctle_code, case_target_mv, case_tolerance_mv, corner.dir + "/case");
+            std::printf("case: the %zu devices on the negative inputs of both CTLE stages and the data buffer at %+.1f mV "
+                        "of threshold, no other draw, put %+.2f mV on the data-latch input at fe_trim 32 (operating "
                         "point)\n",
-                        case_seed, fe_case.alters.size(), 1e3 * fe_case.shift_v, fe_case.data_mv);
-            offset::PadGains gains = offset::front_end_pad_gains(corner, ctle_code, case_seed, fe_case.alters,
-                                                                 corner.dir + "/case/gain");
+                        fe_case.alters.size(), 1e3 * fe_case.shift_v, fe_case.data_mv);
+            offset::PadGains gains =
+                offset::front_end_pad_gains(corner, ctle_code, fe_case.alters, corner.dir + "/case/gain");
             std::printf("case: pad gain %.3f to the data latches and %.3f to the error latches at the operating point, "
                         "against %.3f and %.3f without mismatch\n",
                         gains.data, gains.error, nominal.tables.pad_gain_data, nominal.tables.pad_gain_error);
 
             // The data buffer is close to its full switch here, so a pad ramp barely moves the
             // latch input and the residual is not measured. The case ends with its codes.
-            list.push_back({case_name, case_seed, fe_case.alters, false});
+            list.push_back({case_name, 1, 0.0, fe_case.alters, false});
         }
 
         lane::SessionSettings base;

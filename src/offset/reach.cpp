@@ -17,7 +17,6 @@ namespace offset {
 
 namespace {
 
-constexpr double mismatch_sigma = 0.012;  // volts of threshold a device
 constexpr double trial_shift_v = 0.02;
 constexpr int case_runs = 10;
 constexpr double gain_step_mv = 20;   // at the pad, as the nominal session's gain step
@@ -44,15 +43,15 @@ std::string draw_name(int seed) { return "draw" + std::to_string(seed); }
 }  // namespace
 
 // DECK
-std::string front_end_deck(const lane::Corner& corner, const std::string& header, int seed, int ctle_code,
-                           const std::vector<Alter>& alters, bool cal, double pad_mv) {
+std::string front_end_deck(const lane::Corner& corner, const std::string& header, int seed, double mmsig,
+                           int ctle_code, const std::vector<Alter>& alters, bool cal, double pad_mv) {
     std::ostringstream deck;
     deck << "* front end of draw " << seed << "\n"
          << lane::reseeded_header(header, seed)
          << ".include " << corner.netlist << "\n"
          << ".include " << corner.root << "/circuits/ctle.sp\n"
          << ".include " << corner.root << "/circuits/frontend.sp\n"
-         << ".param mmsig=" << lane::fmt("%.6g", mismatch_sigma) << "\n"
+         << ".param mmsig=" << lane::fmt("%.6g", mmsig) << "\n"
          // Direct Newton from zero never reached this point, so gmin stepping starts at once.
          << ".option klu noopiter rshunt=1e12\n"
          << "* SUPPLY\n"
@@ -121,14 +120,15 @@ FrontEndDraw read_front_end_log(const std::string& log, int seed) {
 }
 
 std::vector<FrontEndDraw> scan_front_end(const lane::Corner& corner, int ctle_code, const std::vector<int>& seeds,
-                                         int jobs, const std::string& folder, const std::vector<Alter>& alters) {
+                                         int jobs, const std::string& folder, double mmsig,
+                                         const std::vector<Alter>& alters) {
     if (seeds.empty()) throw std::runtime_error("front-end scan: no seeds");
     ::mkdir(folder.c_str(), 0755);
     std::string header = read_text(corner.header);
     std::vector<std::string> names, decks;
     for (int seed : seeds) {
         names.push_back(draw_name(seed));
-        decks.push_back(front_end_deck(corner, header, seed, ctle_code, alters));
+        decks.push_back(front_end_deck(corner, header, seed, mmsig, ctle_code, alters));
     }
     lane::run_ngspice_batch(folder, names, decks, jobs);
     std::vector<FrontEndDraw> draws;
@@ -137,13 +137,14 @@ std::vector<FrontEndDraw> scan_front_end(const lane::Corner& corner, int ctle_co
     return draws;
 }
 
-PadGains front_end_pad_gains(const lane::Corner& corner, int ctle_code, int seed, const std::vector<Alter>& alters,
+PadGains front_end_pad_gains(const lane::Corner& corner, int ctle_code, const std::vector<Alter>& alters,
                              const std::string& folder) {
+    const int seed = 1;  // no draws
     ::mkdir(folder.c_str(), 0755);
     std::string header = read_text(corner.header);
     std::vector<std::string> names = {"pad_low", "pad_high"};
-    std::vector<std::string> decks = {front_end_deck(corner, header, seed, ctle_code, alters, false, -gain_step_mv / 2),
-                                      front_end_deck(corner, header, seed, ctle_code, alters, false, gain_step_mv / 2)};
+    std::vector<std::string> decks = {front_end_deck(corner, header, seed, 0, ctle_code, alters, false, -gain_step_mv / 2),
+                                      front_end_deck(corner, header, seed, 0, ctle_code, alters, false, gain_step_mv / 2)};
     lane::run_ngspice_batch(folder, names, decks, 1);
     FrontEndDraw low = read_front_end_log(read_text(folder + "/pad_low.log"), seed);
     FrontEndDraw high = read_front_end_log(read_text(folder + "/pad_high.log"), seed);
@@ -244,8 +245,9 @@ std::vector<std::string> negative_input_devices(const std::string& netlist) {
     return devices;
 }
 
-FrontEndCase front_end_case(const lane::Corner& corner, int ctle_code, int seed, double target_mv,
-                            double tolerance_mv, const std::string& folder) {
+FrontEndCase front_end_case(const lane::Corner& corner, int ctle_code, double target_mv, double tolerance_mv,
+                            const std::string& folder) {
+    const int seed = 1;  // no draws
     std::vector<std::string> devices = negative_input_devices(read_text(corner.netlist));
     auto shifted = [&](double shift) {
         std::vector<Alter> alters;
@@ -256,7 +258,7 @@ FrontEndCase front_end_case(const lane::Corner& corner, int ctle_code, int seed,
     int runs = 0;
     auto input_at = [&](double shift) {
         std::string place = folder + "/run" + std::to_string(runs++);
-        return scan_front_end(corner, ctle_code, {seed}, 1, place, shifted(shift)).front().data_mv;
+        return scan_front_end(corner, ctle_code, {seed}, 1, place, 0, shifted(shift)).front().data_mv;
     };
 
     // SECANT SEARCH

@@ -22,28 +22,28 @@ struct FrontEndDraw {
     lane::BitCurrents dlev_bits{};
 };
 
-// The deck of one draw: the corner header with its seed replaced, the served cells, and an
-// operating point at the CTLE code, with cal on or with cal off and pad_mv differential at the
-// pad. Alters go in ahead of the analysis.
-std::string front_end_deck(const lane::Corner& corner, const std::string& header, int seed, int ctle_code,
-                           const std::vector<Alter>& alters, bool cal = true, double pad_mv = 0);
+// The deck of one draw: the corner header with its seed replaced, the served cells at mmsig volts
+// of threshold sigma a device, and an operating point at the CTLE code, with cal on or with cal off
+// and pad_mv differential at the pad. Alters go in ahead of the analysis.
+std::string front_end_deck(const lane::Corner& corner, const std::string& header, int seed, double mmsig,
+                           int ctle_code, const std::vector<Alter>& alters, bool cal = true, double pad_mv = 0);
 
 // Values the deck prints. Throws on a value missing, given twice or not a number.
 FrontEndDraw read_front_end_log(const std::string& log, int seed);
 
 // One deck a draw, jobs at once, in folder (made if missing). Throws when a deck fails.
 std::vector<FrontEndDraw> scan_front_end(const lane::Corner& corner, int ctle_code, const std::vector<int>& seeds,
-                                         int jobs, const std::string& folder,
+                                         int jobs, const std::string& folder, double mmsig,
                                          const std::vector<Alter>& alters = {});
 
-// DC gain from the pad differential to the data-latch and the error-latch input with cal off, from
-// two operating points 20 mV apart at the pad. A front end far off balance compresses. Throws on a
-// gain that is not positive.
+// DC gain from the pad differential to the data-latch and the error-latch input with cal off and no
+// draws, from two operating points 20 mV apart at the pad. A front end far off balance compresses.
+// Throws on a gain that is not positive.
 struct PadGains {
     double data = 0;
     double error = 0;
 };
-PadGains front_end_pad_gains(const lane::Corner& corner, int ctle_code, int seed, const std::vector<Alter>& alters,
+PadGains front_end_pad_gains(const lane::Corner& corner, int ctle_code, const std::vector<Alter>& alters,
                              const std::string& folder);
 
 // FE_TRIM REACH
@@ -84,14 +84,14 @@ double error_zero_code(const FrontEndDraw& draw, double error_slope);
 std::vector<std::string> negative_input_devices(const std::string& netlist);
 
 // The threshold shift of those devices that puts target_mv on the data-latch input at fe_trim
-// 32 with cal on, found by a secant search on the draw's operating point. Throws when ten runs
-// do not land within tolerance_mv.
+// 32 with cal on and no draws, found by a secant search on the operating point. Throws when ten
+// runs do not land within tolerance_mv.
 struct FrontEndCase {
     std::vector<Alter> alters;
     double shift_v = 0;
     double data_mv = 0;        // as found
 };
-FrontEndCase front_end_case(const lane::Corner& corner, int ctle_code, int seed, double target_mv,
-                            double tolerance_mv, const std::string& folder);
+FrontEndCase front_end_case(const lane::Corner& corner, int ctle_code, double target_mv, double tolerance_mv,
+                            const std::string& folder);
 
 }
