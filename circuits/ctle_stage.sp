@@ -8,12 +8,42 @@ Rlp vdd outp {110*rscale} $ 0.11 V drop at tt
 Rln vdd outn {110*rscale} $ 0.11 V drop at tt
 
 * INPUT PAIR
-N1 outn inp sp vss nmos_lvt l=20n nfin=384 delvtrand={mmsig*agauss(0,1,1)} $ input pair, 2.7 uA/fin, J_pfT/4.6
-N2 outp inn sn vss nmos_lvt l=20n nfin=384 delvtrand={mmsig*agauss(0,1,1)} $ input pair, 2.7 uA/fin, J_pfT/4.6
+* Each side is eight units with a draw of their own, so the pair offset is
+* 12 mV/sqrt(8) a device and the front end stays inside the fe_trim reach.
+Nip0 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nip1 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nip2 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nip3 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nip4 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nip5 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nip6 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nip7 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nin0 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nin1 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nin2 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nin3 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nin4 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nin5 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nin6 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nin7 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
 
 * TAILS
-N3 sp vbn_cs vss vss nmos_lvt l=20n nfin=128 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
-N4 sn vbn_cs vss vss nmos_lvt l=20n nfin=128 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntp0 sp vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntp1 sp vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntp2 sp vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntp3 sp vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntp4 sp vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntp5 sp vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntp6 sp vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntp7 sp vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntn0 sn vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntn1 sn vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntn2 sn vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntn3 sn vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntn4 sn vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntn5 sn vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntn6 sn vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
+Ntn7 sn vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side
 
 * CODE COMPLEMENTS
 N5 c0b c0 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mmsig*agauss(0,1,1)} $ static inverter

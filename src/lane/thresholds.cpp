@@ -282,6 +282,7 @@ constexpr int release_periods = 1;
 constexpr double cal_settle_nominal = 200e-12;
 constexpr double cal_settle_draw = 100e-12;
 constexpr double tail = 30e-12;            // after the last ramp stop, so that its hold lies in the waveform
+constexpr int reserved_draws = 230;        // draws of the front end built of single devices
 
 // Rough steps, used only to centre the levels: fe_trim and dlev at the buffer outputs.
 constexpr double fe_step_mv = 2.45;
@@ -515,16 +516,21 @@ std::string session_deck(const Corner& corner, const SessionSettings& settings, 
          << "Vsup vdd_die 0 {vdd}\n"
          << "Iib vdd_die ibias 50u\nRib vdd_die ibias 1Meg\n"
          << "* FRONT END AND SAMPLERS\n"
-         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n"
-         << "Xfront rxp rxn cal" << bus_nets("c", 3) << bus_nets("fe", 6) << bus_nets("dl", 6)
-         << " dinp dinn einp einn vcm_rx vbn_cs vbn_dac vdd_die 0 frontend\n"
-         << "Xdemux_data dinp dinn ckdp ckdn devp devn dodp dodn" << bus_nets("tde", 6) << bus_nets("tdo", 6)
+         << "Xbias ibias vcm_rx vcm_cml vbn_cs vbn_dac vck_cm vdd_die 0 bias\n";
+    // The draws are taken in deck order. The front end's units come last, and the draws its
+    // single devices once took are spent here, so each seed keeps the latch and clock draws
+    // that the offset figures were first measured on.
+    for (int draw = 0; draw < reserved_draws; ++draw)
+        deck << "Rreserve" << draw << " reserve 0 {1e6*(1+0*agauss(0,1,1))}\n";
+    deck << "Xdemux_data dinp dinn ckdp ckdn devp devn dodp dodn" << bus_nets("tde", 6) << bus_nets("tdo", 6)
          << " vbn_dac vdd_die 0 demux\n"
          << "Xdemux_error einp einn ckep cken eevp eevn eodp eodn" << bus_nets("tee", 6) << bus_nets("teo", 6)
          << " vbn_dac vdd_die 0 demux\n"
          << "* LATCH CLOCKS\n"
          << "Xclock_data ck_p ck_n ckdp ckdn vck_cm vbn_cs vdd_die 0 clock_buffer\n"
          << "Xclock_error ck_p ck_n ckep cken vck_cm vbn_cs vdd_die 0 clock_buffer\n"
+         << "Xfront rxp rxn cal" << bus_nets("c", 3) << bus_nets("fe", 6) << bus_nets("dl", 6)
+         << " dinp dinn einp einn vcm_rx vbn_cs vbn_dac vdd_die 0 frontend\n"
          << "* WIRE LOAD\n";
     // The CML-to-CMOS converters are left out. They load only the retiming latches, and with a
     // mismatch draw a balanced retiming output can hold one at mid-rail, where the operating

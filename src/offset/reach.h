@@ -8,7 +8,7 @@
 
 namespace offset {
 
-// A device parameter set by alter after the draw, e.g. {"n.xfront.xbuf_data.n2", 0.1} for a
+// A device parameter set by alter after the draw, e.g. {"n.xfront.xbuf_data.nin0", 0.1} for a
 // threshold shift of 100 mV on that device.
 using Alter = std::pair<std::string, double>;
 
@@ -79,7 +79,7 @@ double error_zero_code(const FrontEndDraw& draw, double error_slope);
 
 // CASE BEYOND THE FE_TRIM REACH
 // Every device whose gate is its stage's negative input in the two CTLE stages and the data
-// buffer, as named after expansion under the front end (e.g. n.xfront.xctle.x1.n2), read from
+// buffer, as named after expansion under the front end (e.g. n.xfront.xctle.x1.nin0), read from
 // the served cells. Throws when the netlist lacks either cell or one has no device on that input.
 std::vector<std::string> negative_input_devices(const std::string& netlist);
 

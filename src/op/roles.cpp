@@ -9,8 +9,8 @@ namespace op {
 const std::vector<Rule>& lane_rules() {
     static const std::vector<Rule> rules = {
         // TAILS
-        {"ctle_stage", "n3", false, Role::tail, "CTLE tail", true},
-        {"ctle_stage", "n4", false, Role::tail, "CTLE tail", true},
+        {"ctle_stage", "ntp", true, Role::tail, "CTLE tail", true},
+        {"ctle_stage", "ntn", true, Role::tail, "CTLE tail", true},
         {"cml_buffer", "n3", false, Role::tail, "buffer tail", true},
         {"phase_interpolator", "ntail", true, Role::tail, "interpolator tail", true},
         {"clock_buffer", "ntail", false, Role::tail, "clock buffer tail", true},
