@@ -95,6 +95,36 @@ double zero_code(const Params& params, int latch) {
     return -1;
 }
 
+// Front-end offset at both data-latch inputs, with cal on and in the data path alike.
+Params with_front_end_offset(const Params& params, double offset_mv) {
+    Params shifted = params;
+    shifted.cal_data_mv += offset_mv;
+    for (double& value : shifted.buffer_data.y_mv) value += offset_mv;
+    return shifted;
+}
+
+// fe_trim end code that moves the data-latch input furthest against an offset of this sign.
+int fe_end_code(const Params& params, int sign) {
+    bool falling = params.fe_trim_mv[trim_codes - 1] < params.fe_trim_mv[0];
+    return (sign > 0) == falling ? trim_codes - 1 : 0;
+}
+
+// Front-end offset of this sign that leaves both data latches beyond_mv past what fe_trim at
+// its end code reaches with the data trims at trim_code.
+double front_end_offset_beyond(const Params& params, int sign, int trim_code, double beyond_mv) {
+    double fe = params.fe_trim_mv[fe_end_code(params, sign)];
+    double reach_even = params.threshold_mv[even_data][trim_code] - params.cal_data_mv - fe;
+    double reach_odd = params.threshold_mv[odd_data][trim_code] - params.cal_data_mv - fe;
+    double reach = sign > 0 ? std::max(reach_even, reach_odd) : std::min(reach_even, reach_odd);
+    return reach + sign * beyond_mv;
+}
+
+std::string mv_label(double mv) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%+.1f mV", mv);
+    return text;
+}
+
 std::string sibling(const std::string& path, const std::string& name) {
     std::size_t slash = path.find_last_of('/');
     return (slash == std::string::npos ? std::string() : path.substr(0, slash + 1)) + name;
@@ -586,6 +616,69 @@ int main(int argc, char** argv) {
             findings.require(result.cal_fail, "cal_fail raised");
             findings.require(flagged == 0xc, "both error latches flagged");
             findings.require(!result.locked, "no lock after a failed calibration");
+            return findings.failed;
+        }});
+
+        // FRONT END BEYOND THE FE_TRIM REACH
+        // Both data latches see an offset at least 20 mV past what fe_trim reaches, high and then low.
+        // fe_trim ends at its end code and the data trims take the rest inside their working
+        // range. Without noise, so that no decision count near an even split moves a trim by a code.
+        cases.push_back({"front_end_beyond_fe_trim_taken_by_data_trims", [&] {
+            Findings findings;
+            for (int sign : {+1, -1}) {
+                double offset = front_end_offset_beyond(typical, sign, 32, 20.0);
+                std::string label = mv_label(offset);
+                int fe_end = fe_end_code(typical, sign);
+                Params params = with_front_end_offset(typical, offset);
+                TrainingSettings settings = base_settings(params, ctle);
+                settings.lane.noise_mv = 0.0;
+                settings.check_bits = check_bits;
+                auto logic = verilated_logic();
+                TrainingResult result = train(params, *logic, settings, prbs31_levels());
+                report_run(result);
+                const Codes& codes = result.codes_at_lock;
+                uint16_t split = logic->read(reg::fe_split);
+                int found_even = split & 63, found_odd = (split >> 8) & 63;
+                std::printf("  %s: fe found at %d and %d, fe_trim %d, trim_de %d and trim_do %d\n", label.c_str(),
+                            found_even, found_odd, codes.fe_trim, codes.trim[even_data], codes.trim[odd_data]);
+                findings.require(!result.cal_fail, label + ": no cal_fail");
+                findings.require(found_even == fe_end && found_odd == fe_end && codes.fe_trim == fe_end,
+                                 label + ": fe_trim at its end code on both data latches");
+                for (int latch : {even_data, odd_data}) {
+                    const auto& table = params.threshold_mv[latch];
+                    double moved = table[codes.trim[latch]] - table[32];
+                    findings.require(moved * sign > 0,
+                                     label + ": trim_" + latch_names[latch] + " moved from 32 toward the offset");
+                }
+                require_trims_within_one_lsb(params, codes, result.cal_dlev, findings);
+                findings.require(result.locked && result.lock_words <= lock_limit_words, label + ": lock within 4000 words");
+                findings.require(result.checked_bits >= check_bits && result.errors == 0, label + ": no PRBS31 error after lock");
+            }
+            return findings.failed;
+        }});
+
+        // FRONT END BEYOND FE_TRIM AND THE DATA TRIMS
+        // The offset lies 20 mV past fe_trim at its end code with the data trims at their
+        // working-range bound, high and then low.
+        cases.push_back({"front_end_beyond_data_path_reach_raises_cal_fail", [&] {
+            Findings findings;
+            for (int sign : {+1, -1}) {
+                double offset = front_end_offset_beyond(typical, sign, sign > 0 ? range_high : range_low, 20.0);
+                std::string label = mv_label(offset);
+                Params params = with_front_end_offset(typical, offset);
+                TrainingSettings settings = base_settings(params, ctle);
+                settings.timeout_words = lock_limit_words + 2000;
+                auto logic = verilated_logic();
+                TrainingResult result = train(params, *logic, settings, prbs31_levels());
+                report_run(result);
+                const Codes& codes = result.codes_at_end;
+                int flagged = logic->read(reg::cal_result) & 0xf;
+                std::printf("  %s: fe_trim %d, trim_de ended at %d and trim_do at %d, CAL_RESULT %x\n", label.c_str(),
+                            codes.fe_trim, codes.trim[even_data], codes.trim[odd_data], flagged);
+                findings.require(result.cal_fail, label + ": cal_fail raised");
+                findings.require(flagged == 0x3, label + ": both data latches flagged");
+                findings.require(!result.locked, label + ": no lock after a failed calibration");
+            }
             return findings.failed;
         }});
 

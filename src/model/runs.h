@@ -22,6 +22,7 @@ constexpr int pi_code = 0x0e;  // loads the interpolator code while training is 
 constexpr int integral = 0x0f;
 constexpr int lock_words = 0x10;  // words from the start to lock
 constexpr int word_count = 0x11;  // words from the start
+constexpr int fe_split = 0x12;  // fe_trim found on the even data latch in [5:0], the odd in [13:8]
 constexpr int lock_nonzero = 0x13;  // last window's nonzero votes in [10:0], its window count in [13:11], starved in bit 14, passed in bit 15
 constexpr int dlev_found = 0x18;  // error path's zero found by offset calibration
 constexpr int zero_split = 0x19;  // the zero on the even error latch in [5:0], the odd in [13:8]
