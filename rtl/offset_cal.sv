@@ -60,7 +60,7 @@ module offset_cal (
     logic        decide_high, decide_low;
     logic [5:0]  raw_trial;
     logic [5:0]  low_bound, high_bound, next_low, next_high;
-    logic        latch_target;
+    logic        latch_target, fe_target;
     logic        bound_fail;
     logic        finished;
     logic [5:0]  fe_mean, zero_mean;
@@ -97,7 +97,10 @@ module offset_cal (
 
     // SEARCH BOUNDS
     // The front-end trim and dlev have no overpowered end codes and search their whole range.
+    // A front-end trim that ends at code 0 or 63 raises no cal_fail, because the data-latch trims
+    // take what is left and flag their latch if they cannot.
     assign latch_target = (target >= LATCH_DE);
+    assign fe_target    = (target == FE_ON_DE) || (target == FE_ON_DO);
     assign low_bound    = latch_target ? range_low : 6'd0;
     assign high_bound   = latch_target ? range_high : 6'd63;
     assign next_low     = (target_next >= LATCH_DE) ? range_low : 6'd0;
@@ -116,11 +119,12 @@ module offset_cal (
     // NEXT TRIAL
     assign raw_trial   = sar_code | (6'd1 << bit_index);
     assign sar_next    = decide_high ? raw_trial : sar_code;
-    assign bound_fail  = (applied == high_bound && decide_high) || (applied == low_bound && decide_low);
+    assign bound_fail  = !fe_target && ((applied == high_bound && decide_high)
+                                        || (applied == low_bound && decide_low));
     assign finished    = checking && (target == LATCH_EO);
     assign fe_mean     = 6'(({1'b0, fe_even} + {1'b0, applied} + 7'd1) >> 1);
     assign zero_mean   = 6'(({1'b0, zero_even} + {1'b0, applied} + 7'd1) >> 1);
-    assign latch_index = target[1:0];  // fe and dlev searches flag the latch they ran on
+    assign latch_index = target[1:0];  // dlev searches flag the error latch they ran on
     assign target_next = checking ? target + 3'd1 : target;
 
     always_comb begin

@@ -11,6 +11,7 @@ failed=0
 checks=(
     "vote_floor_64 lock_windows_clear_vote_floor"
     "dlev_frozen_in_mission mission_gain_step_to_1p30"
+    "fe_bound_fails front_end_beyond_fe_trim_taken_by_data_trims"
 )
 
 for check in "${checks[@]}"; do
