@@ -140,7 +140,11 @@ dlev sits in dlev_adapt. offset_cal writes it on the same clk_word edge as a tri
 
 Each search is a six-bit successive approximation. A trial code is written and the count waits 6 words, which covers 4 words of sampler-to-logic latency and the 2 words that the gearbox and the clk_word input registers add. Only then are 64 decisions of that latch counted, 16 a word over 4 words. More than 32 ones keep the trial bit. The latch trims are clamped to the TRIM_RANGE bounds before every write, because beyond them a trim overpowers the reading pair. fe_trim and dlev search all 64 codes.
 
-After the last bit the result is written and counted once more. If the result sits at its high bound and the latch still gives more than 32 ones, or at its low bound with fewer than 32, cal_fail is raised and the latch is flagged in CAL_RESULT. This holds for all eight searches. The bounds are those of TRIM_RANGE for the latch trims and codes 0 and 63 for fe_trim and dlev. A front-end offset beyond the fe_trim DAC flags the data latch it was searched on, and an error path's zero beyond the dlev DAC flags the error latch. An offset that one latch of a pair cannot reach is shared by both through the mean, so a latch 130 mV off in the testbench flags both latches of its pair. A search costs 7 measurements of 10 words and a decision word, so the whole step takes about 620 words.
+After the last bit the result is written and counted once more. If a dlev or latch trim result sits at its high bound and the latch still gives more than 32 ones, or at its low bound with fewer than 32, cal_fail is raised and the latch is flagged in CAL_RESULT. The bounds are those of TRIM_RANGE for the latch trims and codes 0 and 63 for dlev. An error path's zero beyond the dlev DAC flags the error latch it was searched on.
+
+The fe_trim searches never raise cal_fail. A front-end offset beyond the fe_trim DAC leaves fe_trim at code 0 or 63, and the data-latch trims take what is left within their working range. cal_fail comes only when fe_trim and a data-latch trim together cannot reach the offset, and then that data latch is flagged. On the logic bench a front-end offset of +95.5 mV, which leaves both data latches at least 20 mV beyond fe_trim at code 63, ends with trim_de at 40 and trim_do at 42, and the lane locks.
+
+An offset that one latch of a pair cannot reach is shared by both through the mean, so a latch 130 mV off in the testbench flags both latches of its pair. A search costs 7 measurements of 10 words and a decision word, so the whole step takes about 620 words.
 
 ## Phase detector
 
@@ -262,12 +266,12 @@ These runs were made on the RTL as it stands:
 | Run | Command | Result |
 |---|---|---|
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | no warning, no waiver |
-| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5710 cells and 1022 flops (kit buffer on clk_word read from its Liberty as a black box) |
+| synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5761 cells and 1022 flops (kit buffer on clk_word read from its Liberty as a black box) |
 | reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
 | functional | `make rtl-test` (Icarus 13, about 50 s) | 24 passed, 0 failed |
 | training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
-| logic bench | `signoff sim signoff/lane.toml logic --corner tt` (Verilator 5.046) | failures = 0, cases = 23 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1, bench_cpu_s = 7.0 (6.8 on commit 4a36a92 with 18 cases) |
-| planted logic bugs | `make check` (tests/logic_faults_test.sh) | tests/faults/vote_floor_64.patch fails lock_windows_clear_vote_floor, and tests/faults/dlev_frozen_in_mission.patch fails mission_gain_step_to_1p30, each on a copy of the tree |
+| logic bench | `build/bin/logic_bench tests/cases/tt.params` (Verilator 5.046) | failures = 0, cases = 25 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1, bench_cpu_s = 4.8 |
+| planted logic bugs | `make check` (tests/logic_faults_test.sh) | tests/faults/vote_floor_64.patch fails lock_windows_clear_vote_floor, tests/faults/dlev_frozen_in_mission.patch fails mission_gain_step_to_1p30, and tests/faults/fe_bound_fails.patch fails front_end_beyond_fe_trim_taken_by_data_trims, each on a copy of the tree |
 | model bench | `signoff sim signoff/lane.toml model --corner tt` (blocks from the schematic, commit f2224f8) | lock_words = 1287, prbs31_errors = 0 and prbs31_bits = 1000003 counted in mission mode, margin_ui = 0.1920, drift_errors = 0, drift_bits = 1000003, vote_window_least = 11, vote_window_p1 = 62; the other corners under Vote floor |
 
 The reset testbench (tests/rtl/reset_tb.sv) asserts rst_n with no clock running, runs 20 clocks in reset and 64 after release with changing data and err, and reads every register address. An output bit counts as unknown if it is X or Z at any of these checks.

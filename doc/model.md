@@ -197,6 +197,8 @@ build/bin/logic_bench closes the Verilated logic's loops around the model on tes
 | error_latch_100mv_absorbed_with_noise | even error latch 100 mV high, 0 ppm, 1 mV of noise | listed miss, printed and not counted: no cal_fail, lock, and every trim within 1 LSB. The odd error trim ends one code short (2.66 mV against a 2.45 mV step) |
 | error_latch_100mv_absorbed | the same without noise | no cal_fail, lock, and every trim within 1 LSB |
 | error_path_zero_beyond_63_raises_cal_fail | tests/cases/tt_error_zero_high.params | the tables leave both error latches deciding 1 at dlev 63 with cal on, cal_fail is raised, both error latches are flagged, and lock never comes |
+| front_end_beyond_fe_trim_taken_by_data_trims | front-end offset on both data latches, with cal on and in the data path, that leaves each data latch at least 20 mV beyond fe_trim at code 63 (+95.5 mV) and then at code 0 (-101.2 mV), no noise | no cal_fail, fe_trim and FE_SPLIT at the end code, each data trim moved from 32 toward the offset, every trim within 1 LSB, lock within 4000 words and no error in 1e5 bits of PRBS31 |
+| front_end_beyond_data_path_reach_raises_cal_fail | front-end offset that leaves each data latch at least 20 mV beyond fe_trim at its end code with its trim at the working-range bound (+154.3 and -160.0 mV) | cal_fail is raised, both data latches are flagged in CAL_RESULT, and lock never comes |
 | eye_50mv_locks | tests/cases/tt_eye_50mv.params, +200 and -200 ppm with jitter | the tables give a 50 mVppd eye within 1 mV, no cal_fail, lock within 4000 words, no error in 1e5 bits of PRBS31 |
 | reversed_interpolator_never_locks | tests/cases/tt_reversed_pi.params, +200 and -200 ppm with jitter | calibration passes, at least one lock probe runs and every probe counts more than 8 ones outside its levels, lock is never reported, and the lock step times out |
 | reversed_interpolator_never_locks_from_16_starts | tests/cases/tt_reversed_pi.params, 16 runs alternating +200 and -200 ppm, jitter phase 0.7 rad apart, data offset 37 ps apart, noise seeds 900 to 915 | lock is never reported in any run |
