@@ -238,8 +238,8 @@ their cases, and the plan was fixed before the work began.
      - Beyond codes 8 and 56 a trim overpowers its latch, so the search never ends at 0 or
        63 and cal_fail is never raised.
      - Uncalibrated latch with no flag
-     - Each search is bounded to its working range, held in registers, and cal_fail is
-       raised when a result sits at a bound while its latch still decides toward it.
+     - Each latch-trim search is bounded to its working range, held in registers, and
+       cal_fail is raised when a result sits at a bound while its latch still decides toward it.
      - The logic bench's cal_fail case on tables that hold the overpowered codes.
      - Yes: logic bench (trim_end_raises_cal_fail, now 150 mV on one error latch, because the
        error path's zero takes half and both error latches are flagged)
@@ -529,3 +529,10 @@ reports. DR27 to DR31 concern the training logic, and their runs are in doc/fail
        105 minutes, with every clean bench run but the flow ended (181.0 CPU minutes) and the
        flow, the fault reruns and make check still to run (doc/datasheet.md, Sign-off run).
        ci-cpu-budget stays in signoff/pending
+   * - DR35
+     - Single-device front-end pairs and tails left dies beyond the fe_trim reach, and an
+       fe_trim end code raised cal_fail.
+     - No training
+     - Eight drawn units a side, and the latch trims take what fe_trim leaves.
+     - offset_fe_beyond_reach, offset_fe_case_cal_fail
+     - Yes: offset bench
