@@ -525,10 +525,8 @@ reports. DR27 to DR31 concern the training logic, and their runs are in doc/fail
        merged into one device, and the flow maps data-only registers onto plain flops.
      - A clean-clone run held to two cores inside 105 minutes, recorded in doc/datasheet.md
        (Sign-off run).
-     - Not met: the clean-clone run of commit 79e7055 held to two cores had not finished at
-       105 minutes, with every clean bench run but the flow ended (181.0 CPU minutes) and the
-       flow, the fault reruns and make check still to run (doc/datasheet.md, Sign-off run).
-       ci-cpu-budget stays in signoff/pending
+     - Yes: the clean-clone run of commit dc7e153 on a two-core machine ended in 72 min 22 s
+       (doc/datasheet.md, Sign-off run)
    * - DR35
      - Single-device front-end pairs and tails left dies beyond the fe_trim reach, and an
        fe_trim end code raised cal_fail.

@@ -14,34 +14,35 @@ ck_i, ck_q (8 GHz) ─ clock buffers ─ PI ─ clock buffers ─ both DEMUX clo
 
 ## Results
 
-Every circuit figure comes from schematic simulation in ngspice (nothing is drawn or extracted), and every model figure from the bit-level model on parameters measured on the transistors at the same corner in the same run. The figures are those of the clean-clone `.ci/run` of commit 79e7055 held to two cores (doc/datasheet.md, Sign-off run), except the rows that name another run: the worst-seed row from `make worst-seed` on an earlier tree, the cosim row from `make cosim` on commit 5f8798a, the re-acquisition row from the logic bench of commit f2224f8 and the hysteresis row. doc/datasheet.md gives every corner, and signoff/pending lists what is not met yet.
+Every circuit figure comes from schematic simulation in ngspice (nothing is drawn or extracted), and every model figure from the bit-level model on parameters measured on the transistors at the same corner in the same run. The figures are those of the clean-clone `.ci/run` of commit dc7e153 held to two cores (doc/datasheet.md, Sign-off run), except the rows that name another run: the worst-seed row from `make worst-seed` on an earlier tree, the cosim row from `make cosim` on commit 5f8798a, the re-acquisition row from the logic bench of commit f2224f8 and the hysteresis row. doc/datasheet.md gives every corner, and signoff/pending lists what is not met yet.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | PRBS7 errors at 16 Gb/s, tt | 0 in 127 compared bits | 0 in at least 127 | lane bench, tt (schematic) |
 | PRBS7 errors with the 2 GHz step load, mission mode | 0 in 127 at every corner | 0 at every corner | lane_load bench (schematic) |
 | Eye at the data-latch input with the step load | 125.2 mVppd and 0.86 UI at ss_hot, 184.0 mVppd and 0.87 UI at ss_cold | at least 50 mVppd and 0.5 UI | lane_load bench (schematic) |
-| Eye with every wire load doubled (0.30 fF), step load | 126.8 mVppd at ss_hot, 184.1 mVppd at ss_cold | at least 40 (stretch) | lane_load bench at cwire 0.30 fF (schematic) |
+| Eye with every wire load doubled (0.30 fF), step load | 122.0 mVppd at ss_hot, 184.1 mVppd at ss_cold | at least 40 (stretch) | lane_load bench at cwire 0.30 fF (schematic) |
 | Worst offset seed on the lane, ss_cold, step load | seed 1011 (do +90.6 mV raw): 0 errors in 127 bits, 201.5 mVppd, 0.80 UI; the bench's 62.5 +-1 ps clock-spacing check misses by 0.23 ps | none in the specification | `make worst-seed` (schematic) |
 | Lane words into the logic under d_cosim, tt | 0 errors in 160 and 160 bits at interpolator codes 46 and 56 of one deck, vote signs equal to the model's (+22 from 22 votes, -5 from 5); 5 votes at code 56 (not met) | 0, at least 127, equal, at least 16 votes a code (own rows) | `make cosim` on commit 5f8798a, not in CI (schematic, RTL and model); its run on commit 53c8084 printed no value, because the bench aligned its words one PRBS7 period late (all four cosim rows in signoff/pending) |
 | Energy of the lane, tt | 1.39 pJ/bit (31.7 mA at 0.70 V) | at most 2.5 | lane bench, tt (schematic) |
-| Model eye against the transistor lane with the step load, mission mode | 2.25% at tt, 0.48 to 5.52% at the other corners | at most 20% | lane_load bench (model and schematic) |
-| Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1287 word clocks at tt, at most 1811 at any corner | at most 4000 | model bench (model) |
+| Model eye against the transistor lane with the step load, mission mode | 2.24% at tt, 0.54 to 5.47% at the other corners | at most 20% | lane_load bench (model and schematic) |
+| Lock from 64 start phases at +200 and -200 ppm with 0.3 UIpp at 1 MHz | 1348 word clocks at tt, at most 1569 at any corner | at most 4000 | model bench (model) |
 | PRBS31 in mission mode after lock | 0 errors, at least 1e6 bits in each of 128 runs a corner | 0 | model bench (model) |
 | PRBS31 in mission mode with the front-end gain ramped to 0.85 and 1.15 after the freeze | 0 errors, at least 1e6 bits in each run, at every corner | 0 (own row) | model bench (model) |
-| Margin at 1e-12, estimate with 0.01 UI rms random jitter, 1 mV rms noise and the loop's own phase dither | 0.192 UI at tt, 0.129 UI at ff_cold (not met); 0.270 and 0.211 UI without the dither | at least 0.15 (stretch) | model bench (model) |
+| Margin at 1e-12, estimate with 0.01 UI rms random jitter, 1 mV rms noise and the loop's own phase dither | 0.198 UI at tt, 0.126 UI at ff_cold (not met); 0.270 and 0.212 UI without the dither | at least 0.15 (stretch) | model bench (model) |
 | CTLE peaking, least and most | -0.11 and 13.38 dB at ss_hot, -0.14 and 14.92 dB at ss_cold | at most 2, at least 10 | ctle bench (schematic) |
-| Offset residual after calibration, 20 seeds at 12 mV sigma | 10.33 mV at tt (not met, one latch of 80), 7.0 to 9.6 mV at the other corners | at most 10 | offset bench (schematic) |
+| Offset residual after calibration, 20 seeds at 12 mV sigma | 10.76 mV at tt (not met, one latch of 80), 6.5 to 8.7 mV at the other corners | at most 10 | offset bench (schematic) |
+| Front end against the fe_trim reach | 0 of 200 draws beyond it at every corner (sigma 10.7 to 14.4 mV at the data-latch input); a die with 126 mV there calibrates without cal_fail at every corner | none in the specification (rows of our own) | offset bench (schematic) |
 | Trim range, error threshold at full code | 70.2 to 96.5 mV; 138.8 to 145.2 mV | at least 60; at least 120 | offset bench (schematic) |
 | Latch hysteresis band without mismatch, data samplers at trim 32, 8 and 56 | 4.80, 9.60 to 10.40 and 9.60 to 10.40 mV at tt; 4.00, 12.80 to 13.60 and 17.60 to 18.40 mV at ss_hot; 3.20, 6.40 to 7.20 and 7.20 to 8.00 mV at ss_cold; 4.80, 8.00 to 8.80 and 8.80 to 9.60 mV at ff_cold | none in the specification | hysteresis bench (schematic, commit e83cde1) |
 | Interpolator INL, monotonic, divider slips | 1.8 to 4.4 degrees, yes, 0 | at most 15 degrees, yes, 0 | pi bench (schematic) |
 | Latch pair density | 0.363 to 0.635 of J_pfT | 0.35 to 0.65 | op bench (schematic) |
-| Logic bench, reset test | 0 failures in 23 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
+| Logic bench, reset test | 0 failures in 25 cases (one more a listed miss), cal_fail raised; 0 of 121 outputs unknown | 0; raised; 0 | logic and reset benches (RTL) |
 | Re-acquisition after the front-end gain falls to 0 for 2,000 words in mission mode | LOCK_LOSS raised during the outage, mission mode again 474 and 410 words after the signal returns at +200 and -200 ppm, 0 PRBS31 errors in 100,003 bits after each | none in the specification | logic bench, commit f2224f8, cases mission_outage_2000_words_reacquires_plus_200ppm and _minus_200ppm (RTL on the synthetic tests/cases/tt.params) |
 | Channel loss at 8 GHz | 14.30 dB | 14.0 to 14.6 | channel bench |
-| Clean-clone CI held to two cores (`taskset -c 0,1`) | not finished at 105 minutes (not met): the build and every clean bench run but the flow had ended, 181.0 CPU minutes of bench runs, while the flow, the fault reruns and `make check` had not. Let onto all eight cores then, it ended SIGNOFF OPEN after 143.6 minutes with 269.2 CPU minutes of bench runs | at most 105 minutes | clean-clone `.ci/run` of commit 79e7055 (doc/datasheet.md, Sign-off run) |
-| Logic through the stock OpenROAD flow, slow and fast corners | 0 violations of the router's DRC and the final report, 5% derate; setup slack 0.0455 ns (slow) and 0.1265 ns (fast, a session of its own), hold slack 0.0529 ns (slow) and 0.0182 ns (fast); 7743 cells, 1037 um2, 752 flops with set or reset and 270 plain. LVS is not run, because neither the kit nor the flow's platform has an LVS deck for ASAP7, and the kit's KLayout DRC is not counted, because the platform's ASAP7 deck did not finish on the layout (signoff/pending) | 0, at least 5%, at least 0 | flow bench in the clean-clone run of commit 79e7055 (the flow's routed layout of the logic, doc/flow.md) |
-| Delay from the clk_2g fall to a data or err change at the logic input, step load | 60.30 ps least (ff_cold) to 121.33 ps greatest (ss_hot with the wire load doubled), taken as the flow's input delays | none in the specification | lane_load bench (schematic, doc/blocks.md) |
+| Clean-clone CI held to two cores (`taskset -c 0,1`) | 72 min 22 s on a two-core machine, SIGNOFF OPEN (offset_residual at tt), faults 5 of 5, 375 tests passed, 134.2 CPU minutes of bench runs | at most 105 minutes | clean-clone `.ci/run` of commit dc7e153 (doc/datasheet.md, Sign-off run) |
+| Logic through the stock OpenROAD flow, slow and fast corners | 0 violations of the router's DRC and the final report, 5% derate; setup slack 0.0467 ns (slow) and 0.1221 ns (fast, a session of its own), hold slack 0.0615 ns (slow) and 0.0187 ns (fast); 7752 cells, 1033 um2, 752 flops with set or reset and 270 plain. LVS is not run, because neither the kit nor the flow's platform has an LVS deck for ASAP7, and the kit's KLayout DRC is not counted, because the platform's ASAP7 deck did not finish on the layout (signoff/pending) | 0, at least 5%, at least 0 | flow bench (the flow's routed layout of the logic, doc/flow.md) |
+| Delay from the clk_2g fall to a data or err change at the logic input, step load | 60.30 ps least (ff_cold) to 121.23 ps greatest (ss_hot with the wire load doubled), taken as the flow's input delays | none in the specification | lane_load bench (schematic, doc/blocks.md) |
 
 The lane's codes come from the real logic training on the model at each corner, never from a search on transistors. A 127-bit run proves no error rate, and the model's margin is an estimate with the noise and jitter it names. The plots in doc/plots are made by make targets from simulations: the channel loss (`make plots-channel`), the eye at tt and at ss_cold with the step load (`make plots-eye`, `make plots-eye-load`), the training trace and the bathtub at tt from the model (`make plots-training`, `make plots-bathtub`), the margin scan with every wire load doubled (`make margins`, which also writes doc/margins.md), the device tables and the routed logic from the flow bench (`make plots-layout`).
 
@@ -54,7 +55,7 @@ make lane     # builds everything and runs the whole lane at the typical corner
 make check    # builds everything and passes the tests
 ```
 
-`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. Every model, lane, lane_load and cosim run measures its own block set in its own run folder, and no bench or run takes another's results. The eight CTLE responses come from one .ac sweep through an FFTW transform, scaled for the CTLE's compression and checked against a transient pulse (doc/model.md, Pulse responses). doc/blocks.md (Benches) lists the block decks. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone. Held to two cores, the clean-clone run of commit 79e7055 had not finished at 105 minutes, the time aimed at: every clean bench run but the flow had ended, 181.0 CPU minutes of them, and the flow, the fault reruns and `make check` were still to run (doc/datasheet.md, Sign-off run). The lane bench runs at tt alone, and model_agreement comes from the step-load lane at every corner. CI does not run the cosim bench. `make cosim` runs it from a study configuration of its own (build/study/cosim.toml, built by tools/study_bench.sh from benches/cosim.toml and the lane's corners and cells), where `signoff run` judges its four rows. It is one long transistor run at tt, and doc/datasheet.md (Logic on the transistor lane) records its last run. `make worst-seed`, which CI does not run either, takes the offset bench's seed of largest raw offset at ss_cold and runs the step-load lane with that seed's mismatch and trained codes (doc/datasheet.md, Worst offset seed on the lane).
+`make lane` runs `signoff sim signoff/lane.toml lane --corner tt`. It measures the blocks at tt, writes the model's parameter file, lets the logic train on the model, runs the transistor lane at the codes the logic found, and prints the lane's figures and the model's agreement. Every model, lane, lane_load and cosim run measures its own block set in its own run folder, and no bench or run takes another's results. The eight CTLE responses come from one .ac sweep through an FFTW transform, scaled for the CTLE's compression and checked against a transient pulse (doc/model.md, Pulse responses). doc/blocks.md (Benches) lists the block decks. The whole sign-off is `signoff run signoff/lane.toml`, which `.ci/run` calls on a clean clone. Held to two cores, the clean-clone run of commit dc7e153 took 72 min 22 s on a two-core machine, against the 105 minutes aimed at (doc/datasheet.md, Sign-off run). The lane bench runs at tt alone, and model_agreement comes from the step-load lane at every corner. CI does not run the cosim bench. `make cosim` runs it from a study configuration of its own (build/study/cosim.toml, built by tools/study_bench.sh from benches/cosim.toml and the lane's corners and cells), where `signoff run` judges its four rows. It is one long transistor run at tt, and doc/datasheet.md (Logic on the transistor lane) records its last run. `make worst-seed`, which CI does not run either, takes the offset bench's seed of largest raw offset at ss_cold and runs the step-load lane with that seed's mismatch and trained codes (doc/datasheet.md, Worst offset seed on the lane).
 
 `make check` runs every unit-test program (GoogleTest, one for each tests/test_*.cpp) and the functional testbench of the logic, and it ends with the single line `check: N passed, N failed`. A skipped or disabled test counts as failed. A case known to fail stays in as a listed miss. It records the test property `listed_miss` with the reason, and it is printed but not counted.
 

@@ -61,6 +61,18 @@ The hysteresis bench (`make hysteresis`, with HYSTERESIS_CORNERS for corners oth
 
 The offset bench prints the band of every calibrated latch from its residual ramp (rising less falling flip, to one ramp step) as band_widest_mv, and the band of the latches at the least and at the greatest trim code used over the 20 seeds (band_least_code_mv, band_greatest_code_mv, the wider where several latches share the code).
 
+## Front-end units
+
+Each side of the input pair of both CTLE stages and of both buffers, and each tail side of the CTLE stages, is eight parallel units of an eighth of the fins, each its own instance with its own draw (Nip0 to Nip7 and Nin0 to Nin7 for a pair, Ntp and Ntn for the CTLE tails). The nominal circuit is the same as with one device a side. As with the DAC units, a single wide device would carry the whole 12 mV threshold sigma.
+
+| Stage | Pair unit | Tail |
+|---|---|---|
+| ctle_stage (x2) | nfin=48, 8 a side (384) | nfin=16, 8 a side (128) |
+| cml_buffer, data (k=10) | nfin=30, 8 a side (240) | one device, nfin=160 |
+| cml_buffer, error (k=6) | nfin=18, 8 a side (144) | one device, nfin=96 |
+
+The buffer's tail is shared by both sides, so its draw changes only the gain. With single devices the front end put 34 mV sigma on the data-latch input at fe_trim 32 at tt, while fe_trim moves it by about 95 mV from code 32 without mismatch. With the units the sigma is 12.74 mV and no draw of 200 lies beyond the reach at any corner (doc/datasheet.md, Offset and thresholds).
+
 ## Latch pair density
 
 The latch has no tail, so the density of its reading and holding pairs needs its own definition. We take a pair's current as the sum of its two drain currents, which is the current of the clock device under it. A pair conducts only in the half period in which its own clock device is driven above the other (the reading pair while ckp is above ckn, the holding pair in the other half), and its current rises from the crossing to the clock peak and falls back. The density of a pair is the mean of that current over one such half period, divided by the fins of one device of the pair. This is the constant tail current that would move the same charge in the same time, so it compares directly with the tail current over one device's fins of a tailed CML stage. The current at the crossing is not used because it is split between the two pairs, and the peak is not used because it lasts only an instant.
@@ -264,6 +276,6 @@ Since then the block set and the lane decks are cheaper in three ways, none of w
 - The walk takes a 6 ps largest step, and 4 ps at ff_cold, where a 6 ps walk collapsed with the wire load doubled. The latency deck keeps 3 ps, because at 6 ps it collapsed at ss_cold with the wire load doubled.
 - Every batch deck switches off ngspice's transient operating point (optran), the last of its fallbacks. On the AC deck at ss_cold the failing first try took 58.8 CPU s with it and 15.8 s without, and the temperature walk that follows took 2.8 s.
 - The driver legs of the lane decks are B sources, whose corners set no time-step breakpoints. In the first 3 ns of the lane deck at tt this gave 760 time points against 894 and 100.8 CPU s against 117.6, and the latch input moved by 0.97 mV at most.
-- Every block deck without draws (the block set and the threshold tables of the model, lane and step-load lane benches, and the interpolator walks) takes the served cells with each group of identical devices in parallel written as one device with the group's count as its multiplier (`merge_parallel_devices` in src/lane/spice.cpp, into cells_merged.spice of the run folder). The only such groups are the 2^b unit sources of each DAC bit, so a DAC holds 30 devices in place of 87. With every draw at zero the units share every node and every parameter, and the merged device carries exactly their current. The offset bench, the seed lane of `make worst-seed` and the op bench take the cells as served, because they draw or alter each unit or probe units by name. On the step-load lane at tt, run one after the other on the shared machine (`signoff sim signoff/lane.toml lane_load --corner tt`, schematic), the merged cells cut blocks_cpu_s from 288.5 to 149.6, tables_cpu_s from 54.3 to 20.4 and bench_cpu_s from 912.6 to 659.9. Every figure of params.txt agreed to its last printed digit (0.0001 mV or ps) but one sample of one CTLE response (0.036 mV), the sampling instants within 0.0005 ps, and the lane printed the same codes, errors, bits, eye, supply current and clock-to-data delays. The whole-lane deck gained least, about 8% in a 3 ns piece at tt, because its 23,387 equations are mostly the kit cells' parasitic networks, and at ff_cold its first 3 ns had not finished after 263 CPU s merged against 233 s served, so the lane decks keep the served cells. At ff_cold the merged code walk took 35.7 CPU s for its first 6 ns against 66.7 s, and the latency deck 49.4 s against 53.8 s (ngspice alone on one core each, decks of a sign-off run of commit d2f3a65).
+- Every block deck without draws (the block set and the threshold tables of the model, lane and step-load lane benches, and the interpolator walks) takes the served cells with each group of identical devices in parallel written as one device with the group's count as its multiplier (`merge_parallel_devices` in src/lane/spice.cpp, into cells_merged.spice of the run folder). Such groups are the 2^b unit sources of each DAC bit, so a DAC holds 30 devices in place of 87, and the eight units of each front-end pair side and CTLE tail side. With every draw at zero the units share every node and every parameter, and the merged device carries exactly their current. The offset bench, the seed lane of `make worst-seed` and the op bench take the cells as served, because they draw or alter each unit or probe units by name. On the step-load lane at tt, run one after the other on the shared machine (`signoff sim signoff/lane.toml lane_load --corner tt`, schematic), the merged cells cut blocks_cpu_s from 288.5 to 149.6, tables_cpu_s from 54.3 to 20.4 and bench_cpu_s from 912.6 to 659.9. Every figure of params.txt agreed to its last printed digit (0.0001 mV or ps) but one sample of one CTLE response (0.036 mV), the sampling instants within 0.0005 ps, and the lane printed the same codes, errors, bits, eye, supply current and clock-to-data delays. The whole-lane deck gained least, about 8% in a 3 ns piece at tt, because its 23,387 equations are mostly the kit cells' parasitic networks, and at ff_cold its first 3 ns had not finished after 263 CPU s merged against 233 s served, so the lane decks keep the served cells. At ff_cold the merged code walk took 35.7 CPU s for its first 6 ns against 66.7 s, and the latency deck 49.4 s against 53.8 s (ngspice alone on one core each, decks of a sign-off run of commit d2f3a65).
 
 The model bench at ss_cold gave blocks_cpu_s 143.5 and bench_cpu_s 226.3, and at ss_hot 160.3 and 223.9, against 328.3 and 416.7, and 274.1 and 362.1, in the clean-clone run of commit 54e02bc (`signoff sim signoff/lane.toml model`, commit d0536c1, schematic). The lock, margin and drift rows came out the same except the lock time at ss_hot (1346 words against 1396).

@@ -21,24 +21,24 @@ The lane and lane_load benches measure the blocks at their corner, write the mod
 | compared bits, no step load | 127 | | | | at least 127, tt |
 | errors with the step load, mission mode | 0 | 0 | 0 | 0 | 0 |
 | compared bits with the step load | 127 | 127 | 127 | 127 | at least 127 |
-| eye height at the data-latch input, step load (mVppd) | 146.22 | 125.24 | 184.03 | 143.68 | at least 50, slow corners |
+| eye height at the data-latch input, step load (mVppd) | 146.23 | 125.24 | 184.03 | 143.68 | at least 50, slow corners |
 | eye width at the data-latch input, step load (UI) | 0.8396 | 0.8598 | 0.8696 | 0.8091 | at least 0.5, slow corners |
-| eye height with every wire load doubled, step load (mVppd) | | 126.81 | 184.08 | | at least 40, slow corners (stretch) |
+| eye height with every wire load doubled, step load (mVppd) | | 122.03 | 184.08 | | at least 40, slow corners (stretch) |
 | eye height, no step load (mVppd) | 146.63 | | | | |
-| model's replay eye height (mVppd) | 149.51 | 132.15 | 188.46 | 142.99 | |
-| model against transistors with the step load, eye height (%) | 2.25 | 5.52 | 2.41 | 0.48 | at most 20 |
-| model against transistors without the step load, eye height (%) | 1.97 | | | | |
+| model's replay eye height (mVppd) | 149.51 | 132.10 | 188.63 | 142.90 | |
+| model against transistors with the step load, eye height (%) | 2.24 | 5.47 | 2.50 | 0.54 | at most 20 |
+| model against transistors without the step load, eye height (%) | 1.96 | | | | |
 | energy, no step load (pJ/bit) | 1.3882 | | | | at most 2.5, tt |
 | supply current, no step load (mA) | 31.73 | | | | |
 | least die supply with the step load (V) | 0.6775 | 0.6452 | 0.6448 | 0.7089 | |
 | CTLE and interpolator codes from the logic | 5, 51 | 5, 53 | 4, 52 | 6, 49 | |
-| delay from the clk_2g fall to a data or err change, least (ps) | 79.38 | 109.38 | 104.31 | 60.30 | |
-| delay from the clk_2g fall to a data or err change, greatest (ps) | 84.75 | 119.10 | 112.52 | 63.24 | |
-| bench CPU seconds, lane | 720.4 | | | | |
-| bench CPU seconds, lane_load | 721.4 | 758.8 | 804.2 | 993.9 | |
-| bench CPU seconds, lane_load with every wire load doubled | | 771.8 | 796.0 | | |
+| delay from the clk_2g fall to a data or err change, least (ps) | 79.38 | 109.37 | 104.31 | 60.30 | |
+| delay from the clk_2g fall to a data or err change, greatest (ps) | 84.75 | 119.12 | 112.52 | 63.24 | |
+| bench CPU seconds, lane | 391.2 | | | | |
+| bench CPU seconds, lane_load | 396.4 | 345.8 | 347.4 | 514.8 | |
+| bench CPU seconds, lane_load with every wire load doubled | | 408.3 | 403.3 | | |
 
-The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The figures come from the clean-clone sign-off run of commit 79e7055 held to two cores (Sign-off run). The lane bench now runs at tt alone, because model_agreement is read from the step-load lane at every corner, the model against the transistor lane in mission mode with the load on. Without the load the same comparison read 1.97, 5.46, 2.78 and 0.73% at tt, ss_hot, ss_cold and ff_cold in the run of commit b7d410c. The transistor figures agree with that run within 0.02 ps, and the model's replay eye moved by up to 0.16 mV (at ss_cold), as the merged block decks measure the same parameters to within their last printed digits (doc/blocks.md, Benches).
+The bench fails its own run if the mean differential at the termination is more than 5 mV from the PRBS7 mean, if the latch clock crossings are not 62.5 +-1 ps apart, or if the transistor sampling instant of the handed code is more than 2 codes (3.9 ps) from the model's. The figures come from the clean-clone sign-off run of commit dc7e153 held to two cores (Sign-off run). Against the run of commit 79e7055, before the front-end units, the transistor eyes moved by 0.01 mV or less and the model's replay eye by up to 0.17 mV (at ss_cold), and at ss_hot with the wire load doubled the logic chose interpolator code 52 where it chose 53, which took that eye from 126.81 to 122.03 mVppd. The lane bench now runs at tt alone, because model_agreement is read from the step-load lane at every corner, the model against the transistor lane in mission mode with the load on. Without the load the same comparison read 1.97, 5.46, 2.78 and 0.73% at tt, ss_hot, ss_cold and ff_cold in the run of commit b7d410c. The transistor figures agree with that run within 0.02 ps, and the model's replay eye moved by up to 0.16 mV (at ss_cold), as the merged block decks measure the same parameters to within their last printed digits (doc/blocks.md, Benches).
 
 The deserialisers' shift registers are kit latch pairs on ck8. With kit flip-flops there the lane made 27 errors in 127 bits at ss_hot with an open eye, because a flip-flop's clock to output stretched past a short ck8 high phase (doc/failures.md, Deserialiser at ss_hot). The whole-lane deck runs with a 3 ps maximum step at ff_cold and 4 ps elsewhere, on 184 driven bits, with the driver legs as B sources whose corners set no time-step breakpoints.
 
@@ -48,21 +48,21 @@ The model bench trains from reset from each of 64 start phases at +200 and -200 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| lock, worst of 128 runs (word clocks) | 1287 | 1473 | 1477 | 1811 | at most 4000 |
+| lock, worst of 128 runs (word clocks) | 1348 | 1533 | 1362 | 1569 | at most 4000 |
 | start phases at each offset | 64 | 64 | 64 | 64 | 64 |
 | PRBS31 errors in mission mode, all runs | 0 | 0 | 0 | 0 | 0 |
 | PRBS31 bits in mission mode, shortest run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 |
 | PRBS31 errors with the gain ramped to 0.85 and 1.15 after the freeze | 0 | 0 | 0 | 0 | 0 (own row) |
 | PRBS31 bits of the shorter drift run | 1000003 | 1000003 | 1000003 | 1000003 | at least 1e6 (own row) |
-| margin at 1e-12 with the phase dither, estimate (UI) | 0.1919 | 0.1867 | 0.2215 | 0.1293 | at least 0.15 (stretch) |
-| margin at 1e-12 without the phase dither, estimate (UI) | 0.2699 | 0.2853 | 0.2962 | 0.2113 |  |
-| phase dither, worst latch and offset, rms (UI) | 0.0215 | 0.0268 | 0.0212 | 0.0230 |  |
-| nonzero votes in a 32-word window after lock, least | 11 | 14 | 9 | 7 | above the floor of 3 |
-| nonzero votes in a 32-word window after lock, 1st percentile | 62 | 76 | 55 | 46 |  |
+| margin at 1e-12 with the phase dither, estimate (UI) | 0.1983 | 0.1810 | 0.2170 | 0.1262 | at least 0.15 (stretch) |
+| margin at 1e-12 without the phase dither, estimate (UI) | 0.2699 | 0.2852 | 0.2954 | 0.2115 |  |
+| phase dither, worst latch and offset, rms (UI) | 0.0215 | 0.0268 | 0.0213 | 0.0231 |  |
+| nonzero votes in a 32-word window after lock, least | 12 | 14 | 8 | 8 | above the floor of 3 |
+| nonzero votes in a 32-word window after lock, 1st percentile | 62 | 76 | 54 | 45 |  |
 | CTLE code from the channel sweep | 5 | 5 | 4 | 6 |  |
-| bench CPU seconds | 321.0 | 318.6 | 315.3 | 356.8 |  |
+| bench CPU seconds | 148.9 | 155.8 | 166.9 | 172.0 |  |
 
-Every row comes from the clean-clone sign-off run of commit 79e7055 held to two cores (model on block parameters from the schematic). Against the run of commit b7d410c the lock time rose at ss_hot (1473 against 1346 words) and ff_cold (1811 against 1642) and fell at ss_cold (1477 against 1493), with the vote floor at 3 in place of 16 and the merged block decks, and the margins moved by about 0.003 UI. Mission-mode loop gains of half the lock gains, tried on commit 37ec966, gave 0.2038, 0.1883, 0.2304 and 0.1284 UI with the dither, within the estimate's spread at ff_cold, and moved the trained dlev at tt from 43 to 44, where the cosim bench's logic counted no vote, so they were taken out again. The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
+Every row comes from the clean-clone sign-off run of commit dc7e153 held to two cores (model on block parameters from the schematic). Against the run of commit 79e7055, before the front-end units, the block parameters moved the model's replay eye by 0.17 mV or less, and the lock time moved from 1287, 1473, 1477 and 1811 words and the margin with the dither from 0.1919, 0.1867, 0.2215 and 0.1293 UI, because any change of the parameters changes the trajectories of the noisy runs. In the run of commit 79e7055, against that of commit b7d410c, the lock time rose at ss_hot (1473 against 1346 words) and ff_cold (1811 against 1642) and fell at ss_cold (1477 against 1493), with the vote floor at 3 in place of 16 and the merged block decks, and the margins moved by about 0.003 UI. Mission-mode loop gains of half the lock gains, tried on commit 37ec966, gave 0.2038, 0.1883, 0.2304 and 0.1284 UI with the dither, within the estimate's spread at ff_cold, and moved the trained dlev at tt from 43 to 44, where the cosim bench's logic counted no vote, so they were taken out again. The margin with the dither misses the stretch row at ff_cold (Design failures, Margin with the phase dither).
 
 doc/plots/training_tt.png shows one training from reset at tt and +200 ppm with the jitter (`make plots-training`), and doc/plots/bathtub_tt.png the bathtub of the even data latch at tt with random jitter only (`make plots-bathtub`), both from the model on the tt parameters of a model bench run.
 
@@ -89,34 +89,53 @@ The limits are at most 2 dB and at least 10 dB at the slow corners, and a gain o
 
 ## Training logic
 
-The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (5,601 cells and 1,008 flip-flops before mapping to the kit, `make rtl-synth`, which reads the kit buffer on clk_word as a black box from its Liberty). Its layout through the stock OpenROAD flow is in Logic layout below.
+The logic (rtl/, doc/logic.md) runs on clk_2g and on clk_word, clk_2g divided by four. It lints clean in Verilator with -Wall and no waivers, and synthesises in Yosys (5,761 cells and 1,022 flip-flops before mapping to the kit, `make rtl-synth`, which reads the kit buffer on clk_word as a black box from its Liberty). Its layout through the stock OpenROAD flow is in Logic layout below.
 
 | Figure | Value | Source |
 |---|---|---|
 | outputs unknown after reset, of output bits checked | 0 of 121 | reset bench (Icarus) |
-| logic bench cases, failures, listed misses | 23, 0, 1 | logic bench: Verilated logic around the model on tests/cases/tt.params |
+| logic bench cases, failures, listed misses | 25, 0, 1 | logic bench: Verilated logic around the model on tests/cases/tt.params |
 | cal_fail with a latch beyond its trim range | raised | logic bench, case trim_end_raises_cal_fail |
-| functional testbench checks | 24 passed, 0 failed | tests/rtl/logic_test.sh (Icarus), part of `make check` |
+| cal_fail with a front-end offset 20 mV beyond fe_trim, at either sign | not raised, lock, 0 PRBS31 errors | logic bench, case front_end_beyond_fe_trim_taken_by_data_trims |
+| functional testbench checks | 25 passed, 0 failed | tests/rtl/logic_test.sh (Icarus), part of `make check` |
 
-The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params), one error latch 100 mV off, which the error path's zero and both trims must absorb without cal_fail, a start 5,000 words after reset, which must lock with LOCK_WORDS counted from its start, the front-end gain ramped to 0.85 and to 1.15 in mission mode, where PRBS31 must stay error-free with lock held and the frozen codes unmoved, the gain stepped to 1.3 at the freeze, which must keep lock, a detector blinded in mission mode, which must raise LOCK_LOSS, the front-end gain at 0 for 2,000 words in mission mode at +200 and at -200 ppm, which must raise LOCK_LOSS, re-acquire and end with PRBS31 error-free, a detector blinded in the PRBS step, after whose time-out LOCK_LOSS must still read set, the windows after lock at tt, none of which may fall under the vote floor, an error path whose zero lies beyond dlev code 63, which must raise cal_fail (tests/cases/tt_error_zero_high.params), the tt responses scaled to a 50 mVppd data-latch eye with the error path at 0.6 of the data path, which must lock (tests/cases/tt_eye_50mv.params), and the reversed interpolator again from 16 start offsets. That last case runs twice. With 1 mV of noise the odd error trim ends one code short of its flip (2.66 mV against a 2.45 mV step), and that run is a listed miss that the bench prints but does not count. Without noise it passes. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
+The logic bench's cases are training from reset, a start at code 60 at +200 and -200 ppm with the jitter started at 16 phases, error decisions held low (time-out, never lock), a latch beyond its working range (cal_fail), mission mode holding every code while the interpolator moves, one interpolator line an update, a 5 mV offset with two words of latency, an error path whose zero lies near dlev code 17 (tests/cases/tt_error_offset.params), an interpolator whose phase falls with code, which must never lock (tests/cases/tt_reversed_pi.params), one error latch 100 mV off, which the error path's zero and both trims must absorb without cal_fail, a start 5,000 words after reset, which must lock with LOCK_WORDS counted from its start, the front-end gain ramped to 0.85 and to 1.15 in mission mode, where PRBS31 must stay error-free with lock held and the frozen codes unmoved, the gain stepped to 1.3 at the freeze, which must keep lock, a detector blinded in mission mode, which must raise LOCK_LOSS, the front-end gain at 0 for 2,000 words in mission mode at +200 and at -200 ppm, which must raise LOCK_LOSS, re-acquire and end with PRBS31 error-free, a detector blinded in the PRBS step, after whose time-out LOCK_LOSS must still read set, the windows after lock at tt, none of which may fall under the vote floor, an error path whose zero lies beyond dlev code 63, which must raise cal_fail (tests/cases/tt_error_zero_high.params), a front-end offset 20 mV beyond fe_trim at either end, which the data-latch trims must take without cal_fail before the lane locks, an offset 20 mV beyond fe_trim and the data trims together, which must raise cal_fail, the tt responses scaled to a 50 mVppd data-latch eye with the error path at 0.6 of the data path, which must lock (tests/cases/tt_eye_50mv.params), and the reversed interpolator again from 16 start offsets. That last case runs twice. With 1 mV of noise the odd error trim ends one code short of its flip (2.66 mV against a 2.45 mV step), and that run is a listed miss that the bench prints but does not count. Without noise it passes. tests/cases/tt.params is synthetic, so these cases test the logic and not the circuit.
 
 ## Offset and thresholds
 
 The offset bench draws 12 mV sigma on every device of its deck (front end, buffers, DACs, demultiplexers, and also the bias block and clock buffers, whose mismatch the review's plan did not ask for), with 20 fixed seeds (1001 to 1020). Each seed's tables come from one operating point and one transient that steps the trims, the Verilated logic calibrates on them, and the residual is measured on transistors after cal is released.
 
-Each weight of every current DAC is built from unit devices with a draw each on 0.15 V of source degeneration (doc/blocks.md, Current DACs). The residual is the midpoint of the rising and falling flips on a slow pad ramp, read as pad levels and taken to the latch input with the pad gain at DC.
+Each weight of every current DAC is built from unit devices with a draw each on 0.15 V of source degeneration (doc/blocks.md, Current DACs), and so is each side of the front end's pairs and CTLE tails (doc/blocks.md, Front-end units). The session draws in deck order. It places the front end last and spends the 230 draws that a front end of single devices took in their old place, so each seed keeps the latch and clock draws it had before the front-end units. The residual is the midpoint of the rising and falling flips on a slow pad ramp, read as pad levels and taken to the latch input with the pad gain at DC.
+
+The figures come from the clean-clone sign-off run of commit dc7e153 (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| residual after calibration, worst (mV) | **10.33** | 7.03 | 9.61 | 8.95 | at most 10 |
+| residual after calibration, worst (mV) | **10.76** | 6.71 | 8.70 | 6.55 | at most 10 |
 | seeds | 20 | 20 | 20 | 20 | at least 20 |
 | trim range without mismatch, smaller side, codes 8 to 56 (mV) | 85.53 | 96.54 | 73.63 | 70.18 | at least 60 |
 | error threshold at full code from zero input, without mismatch (mV) | 143.60 | 138.83 | 141.13 | 145.16 | at least 120 |
-| the same two over the seeds, least (mV) | 50.78, 85.57 | 42.19, 90.64 | 42.34, 78.78 | 34.94, 76.88 | |
-| raw latch offset, worst (mV) | 92.38 | 81.28 | 89.83 | 103.93 | reported |
-| CPU seconds | 587.0 | 561.3 | 548.2 | 617.8 | |
+| the same two over the seeds, least (mV) | 50.28, 113.90 | 50.40, 113.71 | 44.49, 110.68 | 37.78, 113.27 | |
+| raw latch offset, worst (mV) | 51.67 | 56.53 | 47.88 | 52.52 | reported |
+| widest band between rising and falling flips (mV) | 9.00 | 14.58 | 12.69 | 11.14 | |
+| front-end draws, beyond the fe_trim reach | 200, 0 | 200, 0 | 200, 0 | 200, 0 | at least 200, at most 0 (own rows) |
+| front-end sigma at the data-latch input, fe_trim 32 (mV) | 12.74 | 10.71 | 13.93 | 14.40 | |
+| least margin to the fe_trim reach (mV) | 43.76 | 43.79 | 38.64 | 40.78 | |
+| case beyond the reach, data-latch input at fe_trim 32 (mV) | 125.75 | 126.73 | 126.74 | 125.73 | at least 120 (own row) |
+| case cal_fail | 0 | 0 | 0 | 0 | 0 (own row) |
+| case fe_trim, data trims | 0; 22, 22 | 0; 22, 22 | 0; 20, 19 | 0; 19, 19 | |
+| case residuals predicted by its tables, data latches (mV) | 1.48, 1.46 | 2.11, 2.10 | 0.01, 2.49 | 2.38, 2.38 | |
+| CPU seconds | 427.7 | 437.5 | 497.8 | 517.6 | |
 
-The calibration finds the error path's own zero on dlev before the error-latch trims (doc/logic.md, Offset calibration), and a draw's error-latch tables are taken next to that code. No error latch of the 80 ended at a bound. At tt one residual of 80 exceeds 10 mV: seed 1017's do keeps +10.33 mV at trim code 37, with its flips on the pad ramp at -7.33 and -13.33 mV. The draws' settling times were shortened for CPU (doc/blocks.md, Current DACs), which moved this residual from 10.29 mV and 4 of the 80 trims at tt by one or two codes. The other 79 lie within 5.62 mV. The latches' hysteresis (up to 13.9 mV between the rising and falling flips at tt) is the suspected cause, and the row stands in signoff/pending after three attempts (doc/failures.md, Offset bench). Over the 20 seeds at tt a bit's current lies between 0.76 and 1.22 of nominal, mostly the draw's common DAC scale, and one of the 80 trim tables steps down anywhere, by 0.04 mV.
+The calibration finds the error path's own zero on dlev before the error-latch trims (doc/logic.md, Offset calibration), and a draw's error-latch tables are taken next to that code. No trim of the 320 ended at a bound (codes 20 to 46), and fe_trim lay between 23 and 41. At tt one residual of 80 exceeds 10 mV: seed 1017's do keeps +10.76 mV at trim code 38, with its flips on the pad ramp at -7.76 and -13.76 mV. The other 79 lie within 7.74 mV. With the front end of single devices the same latch kept +10.33 mV at trim 37 (clean-clone sign-off run of commit 54e02bc). The front-end units moved that die's fe_trim from 33 to 32 and the latch's input at zero pad from -10.43 to -7.50 mV, and both its flips lie below zero at either code. The latches' hysteresis is the suspected cause, and the row stands in signoff/pending after five attempts (doc/failures.md, Offset bench).
+
+A data latch's raw offset is its input with cal on at fe_trim 32 less its own threshold at trim 32, so it carries the front end's offset. The front-end units brought the worst raw offset from 81 to 104 mV down to 48 to 57 mV.
+
+### Front end against the fe_trim reach
+
+200 further draws (seeds 2001 to 2200) of the bias block and the front end alone are solved at the operating point with cal on and CTLE code 6. A draw's reach is where its own fe_trim bit currents, taken through the nominal slope, move the data-latch input at codes 0 and 63, and a draw lies beyond it when its input at fe_trim 32 does. At tt fe_trim moves the input by at least 48.47 mV from code 32 in every draw, and by 95.64 and 92.65 mV without mismatch.
+
+The case beyond the reach is the die without draws, with the 24 devices on the negative inputs of both CTLE stages and the data buffer shifted by one threshold (+52.4 to +68.3 mV, found by a secant search at each corner) until the data-latch input reads 127.5 to 128.5 mV at fe_trim 32 at the operating point. The logic calibrates it on transistors and the session ends at its codes. fe_trim runs to code 0, which leaves 29 to 34 mV on the data-latch inputs, and the data trims take that without cal_fail. With the data buffer that far off balance its pad gain falls to 0.083 to 0.129 against 0.30 to 0.42, so the case's residual on a pad ramp is not measured, and the table says what the calibration left.
 
 ## Worst offset seed on the lane
 
@@ -166,7 +185,7 @@ The run bears on two open findings of the training logic (doc/failures.md, Lane 
 | INL at the latch clock (degrees) | 2.11 | 2.14 | 1.78 | 4.38 | at most 15 |
 | divider edges gained or lost in the skewed code walk | 0 | 0 | 0 | 0 | 0 |
 | latch decision lead (ps) | 8.01 | 10.21 | 8.33 | 7.41 | |
-| bench CPU seconds | 157.5 | 150.4 | 156.2 | 215.0 | |
+| bench CPU seconds | 71.7 | 67.8 | 64.8 | 76.8 | |
 
 The pi bench walks all 64 codes in one transient and measures each latch's decision lead in the same run with an 8 GHz data sine, then walks the code across 63/0 and every quadrant boundary in both directions with 20 ps of skew on the lines. Before the divider was rebuilt from kit latches it lost 6 edges at ss_hot (doc/failures.md, Clock divider at ss_hot).
 
@@ -185,7 +204,7 @@ The op bench runs the lane with the 2 GHz step load on, CTLE code 7, dlev 63 and
 | error-latch output swing at full dlev (mV) | 334.1 | 302.0 | 341.7 | 343.3 | |
 | vbn_cs, vbn_dac, vck_cm (V) | 0.362, 0.511, 0.362 | 0.373, 0.514, 0.373 | 0.384, 0.530, 0.384 | 0.354, 0.505, 0.354 | |
 | vcm_rx (V) | 0.559 | 0.531 | 0.531 | 0.587 | |
-| bench CPU seconds | 28.4 | 25.4 | 31.9 | 34.7 | |
+| bench CPU seconds | 23.5 | 19.3 | 22.8 | 20.0 | |
 
 The DAC units sit on 0.15 V of source degeneration, and every unit of a latch trim falls below saturation at some instant while its latch output holds its low level (doc/failures.md, Offset bench). A trim sets the threshold while its latch tracks near a balanced output. The op bench's headroom_min_mv, which counts the DAC units, is therefore negative at every corner. A closed DAC switch has its gate at vdd and sits in triode when its latch output is low, while the unit under it still sets the current, so the switches are printed apart. The CML-to-CMOS tails fall up to 107 to 130 mV below saturation, depending on the corner, while their output is low. They are logged by the bench and not counted. The closest tails at the slow corners are the interpolator's and the input clock buffers'.
 
@@ -221,22 +240,22 @@ The run before, `make cosim` on commit 5f8798a, took dlev from the analog median
 
 ## Logic layout
 
-The logic goes through the stock OpenROAD flow for asap7 with flow/run.sh, from synthesis against the slow library to a routed layout timed at the slow and fast corners with a 5% derate on cells and nets (doc/flow.md). The data and err input delays are the lane_load bench's delays from the clk_2g fall, 60 to 124 ps (doc/blocks.md, Timing at the logic input). The figures come from the flow bench in the clean-clone sign-off run of commit 79e7055, on the flow's routed layout of the logic. The flow ran two threads on the two cores it was held to until its detailed routing, which finished on the whole machine. LVS is not run, because neither the kit nor the flow's platform has an LVS deck for ASAP7 (doc/flow.md, Checks on the layout). doc/plots/layout_logic.png shows the routed logic (`make plots-layout`).
+The logic goes through the stock OpenROAD flow for asap7 with flow/run.sh, from synthesis against the slow library to a routed layout timed at the slow and fast corners with a 5% derate on cells and nets (doc/flow.md). The data and err input delays are the lane_load bench's delays from the clk_2g fall, 60 to 124 ps (doc/blocks.md, Timing at the logic input). The figures come from the flow bench in the clean-clone sign-off run of commit dc7e153 on a two-core machine, on the flow's routed layout of the logic. LVS is not run, because neither the kit nor the flow's platform has an LVS deck for ASAP7 (doc/flow.md, Checks on the layout). doc/plots/layout_logic.png shows the routed logic (`make plots-layout`).
 
 | Figure | Value | Limit |
 |---|---|---|
 | routing DRC and slew, capacitance and fanout violations | 0 | 0 |
 | derate on cells and nets, early and late | 5% | at least 5% |
-| worst setup slack, slow and fast corner (ns) | 0.0455, 0.1265 | at least 0 |
-| worst hold slack, slow and fast corner (ns) | 0.0529, 0.0182 | at least 0 |
-| the fast corner timed beside the slow one, setup and hold (ns) | 0.1247, 0.0174 | |
-| clk_word latency, latest and earliest register, slow and fast (ns) | 0.530 and 0.426, 0.279 and 0.220 | |
-| cells, area | 7743, 1036.9 um2 | |
-| flops with set or reset, plain flops, tie cells | 752, 270, 93 | |
-| detailed router's first-pass violations, router CPU seconds | 1544, 2606.8 | |
-| bench CPU seconds | 3762.7 | |
+| worst setup slack, slow and fast corner (ns) | 0.0467, 0.1221 | at least 0 |
+| worst hold slack, slow and fast corner (ns) | 0.0615, 0.0187 | at least 0 |
+| the fast corner timed beside the slow one, setup and hold (ns) | 0.1206, 0.0192 | |
+| clk_word latency, latest and earliest register, slow and fast (ns) | 0.512 and 0.420, 0.266 and 0.216 | |
+| cells, area | 7752, 1033.3 um2 | |
+| flops with set or reset, plain flops, tie cells | 752, 270, 97 | |
+| detailed router's first-pass violations, router CPU seconds | 1628, 1141.3 | |
+| bench CPU seconds | 1627.7 | |
 
-The tie cells of the flops' unused set and reset pins are merged by placement square after global placement, and the detailed router reuses global routing's pin access (doc/flow.md, Settings). In the tree of commit 64a7a85 the registers that only carry data have no reset (270 plain flops of 1008), the fast-corner rows come from a timing session of the fast library alone, and the crossing exceptions cover only the registers that the logic testbench checks (doc/flow.md). The flow bench of that commit gave 0 violations, setup 0.0439 and 0.1241 ns and hold 0.0603 and 0.0207 ns at the slow and fast corners, and was stopped at its time-out in the KLayout deck, which has since been taken out of the bench. The plain flops moved the router's first pass from 1630 to 1544 violations only, and the flow still spends most of its CPU in the detailed router, against the 10 to 15 minutes planned for it (doc/failures.md, Logic flow). Its planted fault stops after the floorplan, where the bench reads the derate (99.0 CPU s in this run).
+The tie cells of the flops' unused set and reset pins are merged by placement square after global placement, and the detailed router reuses global routing's pin access (doc/flow.md, Settings). In the tree of commit 64a7a85 the registers that only carry data have no reset (270 plain flops of 1008), the fast-corner rows come from a timing session of the fast library alone, and the crossing exceptions cover only the registers that the logic testbench checks (doc/flow.md). The flow bench of that commit gave 0 violations, setup 0.0439 and 0.1241 ns and hold 0.0603 and 0.0207 ns at the slow and fast corners, and was stopped at its time-out in the KLayout deck, which has since been taken out of the bench. The plain flops moved the router's first pass from 1630 to 1544 violations only, and the flow still spends most of its CPU in the detailed router, against the 10 to 15 minutes planned for it (doc/failures.md, Logic flow). Its planted fault stops after the floorplan, where the bench reads the derate (55.6 CPU s in this run).
 
 ## Wire-load margins
 
@@ -248,27 +267,27 @@ doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices w
 
 ## Sign-off run
 
-The figures above come from one `.ci/run` on a clean clone of commit 79e7055 under /work/CiRun/Main, a folder with capitals in its path, with ../shared copied beside it, an empty HOME and CI=true, started held to two cores with `taskset -c 0,1 bash .ci/run` on the 8-core machine. It had not finished at 105 minutes, the time aimed at for two cores, so ci-cpu-budget stays in signoff/pending. By then the build had taken 6 minutes, and every clean bench run but the flow had ended, 181.0 CPU minutes of them, while the flow was in global routing and the fault reruns and `make check` had not started. `make cosim` ran on another core of the machine for most of that time. The run was then let onto all eight cores to finish (signoff kept its two slots), so its later times are not two-core figures. The lock compared equal. The flow ended 25 minutes after the release with every flow row met (3762.7 CPU s on two threads). The run ended SIGNOFF OPEN after 143.6 minutes in all, 38.7 of them on the whole machine, with 37 of 38 spec items passed, the one open item being offset_residual at tt, which stands in signoff/pending, and all five faults caught (faults 5 of 5). `make check` gave 364 passed and 0 failed. Its bench runs took 269.2 CPU minutes, 243.7 in clean runs and 25.6 in fault reruns. The commits after 79e7055 change the cosim bench, which CI does not run, and documents, and `make check` on the tree after them gave 366 passed and 0 failed.
+The figures above come from one `.ci/run` on a clean clone of commit dc7e153 under /tmp/CiRun_1556/Lane, a folder with capitals in its path, with ../shared copied beside it, an empty HOME and CI=true, started with `taskset -c 0,1 bash .ci/run` on a machine of two cores, on which nothing else ran but the reading and editing of documents. It ended with exit status 0 after 72 min 22 s, inside the 105 minutes aimed at for two cores. The package install, the build and `make check` took about 2.4 minutes of it, the spec items 63.1 minutes and the fault reruns 6.9 minutes. The lock compared equal, 41 of 42 spec items passed, the one open item being offset_residual at tt, which stands in signoff/pending, and all five faults were caught (faults 5 of 5), so signoff ended SIGNOFF OPEN. `make check` gave 375 passed and 0 failed. Its bench runs took 134.2 CPU minutes, 122.6 in clean runs and 11.6 in fault reruns.
 
 | Bench runs | CPU minutes |
 |---|---|
-| lane_load, 6 runs | 80.8 |
-| flow, 1 run, its detailed routing after the release | 62.7 |
-| offset, 4 runs | 51.5 |
-| model, 4 runs | 21.9 |
-| lane, 1 run | 12.0 |
-| pi, 4 runs | 10.9 |
-| op, 4 runs | 2.7 |
-| ctle, 2 runs | 1.1 |
-| logic, reset, channel | 0.1 |
-| fault fe_trim_crossed, model at 4 corners | 12.4 |
-| fault pi_polarity_swap, pi at 4 corners | 9.8 |
-| fault flow_derate_cells_only, flow to the floorplan | 2.1 |
-| fault ctle_branch_polarity, ctle at 2 corners | 1.1 |
-| fault cal_settle_short, logic | 0.1 |
-| total | 269.2 |
+| lane_load, 6 runs | 40.3 |
+| offset, 4 runs | 31.3 |
+| flow, 1 run | 27.1 |
+| model, 4 runs | 10.7 |
+| lane, 1 run | 6.5 |
+| pi, 4 runs | 4.7 |
+| op, 4 runs | 1.4 |
+| ctle, 2 runs | 0.5 |
+| logic, reset, channel | 0.0 |
+| fault fe_trim_crossed, model at 4 corners | 6.2 |
+| fault pi_polarity_swap, pi at 4 corners | 3.7 |
+| fault flow_derate_cells_only, flow to the floorplan | 0.9 |
+| fault ctle_branch_polarity, ctle at 2 corners | 0.8 |
+| fault cal_settle_short, logic | 0.0 |
+| total | 134.2 |
 
-A first start of this run was stopped after 17 minutes, because an affinity change meant for the other jobs on the machine had moved its processes off its two cores as well. The run above was started again from a fresh clone.
+The same benches took 269.2 CPU minutes in the run of commit 79e7055, held to two cores of an 8-core machine with `make cosim` on another core, which had not finished at 105 minutes and was let onto all eight cores to end after 143.6 minutes. The flow alone took 62.7 CPU minutes there against 27.1 here, so most of the difference lies in the machine and its load, not in the tree (doc/failures.md, CI time).
 
 The earlier runs were on 8 cores. The clean-clone run of commit b7d410c ended SIGNOFF OPEN with 40 of 41 spec items passed, all four faults caught and 321 tests passed, in 53 min 15 s, with 277.0 CPU minutes of bench runs (flow 35.9 and 1.6, lane at four corners 51.1, lane_load 73.3, model 24.1, offset 38.6, cosim 28.6, pi 11.3 and 8.9).
 
@@ -278,4 +297,4 @@ A clean-clone `.ci/run` of commit 97fb9ea in the same folder, which adds the mod
 
 ## Not met yet
 
-signoff/pending lists every row and part that is not met, with its best figure: the offset residual at tt, the CI time held to two cores, the findings at the crossed corners, the stretch margin at ff_cold, the cosim bench's vote pairs and the KLayout DRC count of the routed logic.
+signoff/pending lists every row and part that is not met, with its best figure: the offset residual at tt, the findings at the crossed corners, the stretch margin at ff_cold, the cosim bench's vote pairs and the KLayout DRC count of the routed logic.

@@ -178,6 +178,14 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **A sampling latch that keeps one decision over the whole ramp (open).** In the draws of attempt 4, seed 1015's odd data latch at tt decided 0 at every level of the ramp, which took its input from 27.5 mV below to 20.4 mV above the input at zero pad. Its first trim search with cal on put its flip between codes 46 and 47 at 0 mV, while its second search, at fe_trim 24 and -20.9 mV, decided 0 at every trial down to code 33, so the table rests on one anchor and the logic chose code 40. A batch run of the same draw with the final codes and a triangle at the pad (cal off, 10 ns) shows the latch output at the end of each track phase between -0.12 and -0.19 V for every input from -32 to -6.5 mV, with a gain of about 2.8, which puts its threshold at code 40 near +35 mV against -21 mV in its table. The same latch is unmeasured without the dummies, so it belongs to the draw, and at ss_hot it flips 45.0 mV apart with and without them. The batch run with the latch's trim at 32, 40 and 48 kept it at 1, 0 and 0 over the whole triangle, with its output at the end of track between +0.08 and +0.17 V, -0.12 and -0.19 V, and -0.18 and -0.22 V, so the trim, which acts on the held outputs, sets the decision, and the input barely moves it. The hold clock device is a single device a latch with the whole 12 mV draw. With 30 mV taken off the threshold of every hold clock device, the hysteresis bench at tt without mismatch widened the band at code 32 from 4.80 to 8.00 mV and lost a flip within the reach at codes 8 and 56, where 24 mV added to every track clock device had left the bands as they were. A hold device drawn low keeps the holding pair regenerating through the track phase, which fits a latch that keeps its state. Which device of seed 1015's latch is drawn low was not read. The two seeds with the highest latch clock common mode at tt (1002 at 0.391 V and 1015 at 0.387 V, against 0.362 V without mismatch) hold the widest bands, which has not been shown to be the cause. The largest residual, seed 1010's odd data latch at -13.88 mV, sits at trim 46, where its own offset is -84.8 mV.
 - **Unit clock devices with 12-fin dummies (offset_residual, attempt 5, not landed).** Each clock device of the latch was split into four units with a draw each (3 and 5 fins a unit on the track and hold sides), so that one draw moves a side by about 6 mV, and the dummies went to 12 fins a unit. Without mismatch the hysteresis bench at tt gave 0.00 mV at code 32, 0.80 and 1.60 mV at code 8 and 1.60 mV at code 56. In the offset runs (`signoff sim signoff/lane.toml offset`, the latch of commit 8522651 in a copy of commit 1f30048, schematic) 79 of 80 latches at tt lay within 9.12 mV, with a mean band of 0.26 mV and a median of 0.00 mV, and 78 of 80 at ss_hot within 10.35 mV (mean band -0.20 mV). residual_mv was 20, the reach, at both, because seed 1015's even error latch at tt, and both its error latches at ss_hot, flipped no way within the reach, and its data latches at ss_hot kept bands of 24.0 and 21.0 mV (residuals 10.35 and 7.35 mV). Every latch outside 9.12 mV at tt and 8.57 mV at ss_hot belongs to seed 1015, so the latch was not landed and the other rows were not run.
 - **Sticky latches follow the seed's tail bias (open).** Seed 1015 holds the worst latches both with 8 and with 14 devices a latch, which draw the latch devices differently, while the bias block's draw, and with it vbn_cs and vck_cm, stays the same in every run. With the 6 devices of the latch as it stands, its latches keep bands of at most 5.21 mV and residuals within 3.69 mV (the offset bench on seed 1015 alone at tt, the latch of commit 3f61b41 in a copy of the tree). Its vbn_cs is 0.334 V at tt and 0.332 V at ss_hot, the second lowest and the lowest of the 20 seeds, against 0.362 and 0.373 V without mismatch. vbn_cs sets the tails of the clock buffers, and a weaker track phase would leave the holding pair regenerating. Seed 1017, whose odd data latch sets the row at tt on the draws of commit 54e02bc, has the third lowest vbn_cs at tt (0.335 V), and seed 1004, the lowest (0.319 V), holds the worst latch outside seed 1015 in attempt 5 at both corners (9.12 mV at tt, 8.57 mV at ss_hot). In the offset run at tt on those draws (commit 3446f55), the latch clocks' differential swing over the run after its first nanosecond follows vbn_cs: 0.25 to 0.50 Vppd for the four seeds of lowest vbn_cs against 0.57 to 0.70 Vppd for the six highest, and seed 1015 has 0.472 Vppd at the data latches and 0.367 Vppd at the error latches with a clock common mode of 0.387 V, the second highest after seed 1002 (0.391 V). A clock path on its own bias line (DR23) or a latch that resets at the least clock swing is where we would look next.
+- **Front end beyond the fe_trim reach (fixed).** A die whose front end put more on the data-latch input than fe_trim takes out never trained. The offset bench now holds 200 draws of the bias block and the front end (seeds 2001 to 2200, operating point with cal on, CTLE code 6) against the reach that each draw's own fe_trim bit currents give, and calibrates a case on transistors, the die without draws with the negative-input devices of both CTLE stages and the data buffer shifted until the data-latch input reads 130 mV at fe_trim 32. On the tree before the fix (offset bench at each corner, schematic) the front end's sigma at the data-latch input was 34.27 mV at tt, 28.94 at ss_hot, 37.33 at ss_cold and 38.51 at ff_cold, 2, 2, 5 and 4 draws lay beyond the reach, and the least margin was -41.92 mV at tt (seed 2100) and -52.04 mV at ff_cold. The case read 125.7 to 126.7 mV in its calibration transient and ended with cal_fail at every corner, fe_trim at 0 and the data trims at 19 to 22. There were two causes.
+  - Each input pair and tail of the front end was one wide device with one 12 mV draw. One device at 12 mV moved the data-latch input by 15.8 mV for a buffer pair device, 11.7 and 11.0 mV for the second CTLE stage's pair and tail and 8.8 and 8.0 mV for the first's (tt, operating point), while fe_trim moves it by about 95 mV from code 32 without mismatch (2.99 mV a code at tt) and less where a draw lowers the DAC bias (at least 48.5 mV over the 200 draws at tt, on the tree after the fix).
+  - offset_cal raised cal_fail whenever the fe_trim search ended at code 0 or 63, before the data-latch trims could take what was left.
+
+  The 20 seeds of the residual row held no such die (raw worst 81 to 104 mV), so no row showed the fault. The fix splits each pair side of both CTLE stages and both buffers, and each CTLE tail side, into eight units with a draw each (doc/blocks.md, Front-end units), and lets the data-latch trims take what an fe_trim end code leaves, so cal_fail comes only from a latch trim or dlev at its bound (doc/logic.md, Offset calibration). The logic bench's case front_end_beyond_fe_trim_taken_by_data_trims failed on the old rule with cal_fail and no lock. After the fix the offset bench (clean-clone sign-off run of commit dc7e153) gives 0 draws beyond the reach at every corner, a sigma of 12.74 mV and a least margin of 43.76 mV at tt, and the case ends without cal_fail at every corner with fe_trim at 0, the data trims at 19 to 22 and table residuals within 2.5 mV.
+- **Case beyond the reach on a seed's draws (replaced).** The case first took seed 1001's draws and shifted the negative-input devices on top. With the old front end its data-latch input went no further than about -108 mV whatever the shift, because the data buffer was near full switch, and at ff_cold the pad gain to the data latches fell to 0.046, under the ramp's floor of 0.05, and the bench stopped. The case is now the die without draws, and it ends at its codes without a pad ramp. Its pad gain is still only 0.083 to 0.129 against 0.30 to 0.42 without the shift, so its residual on the pad is not measured and the bench prints the residuals its tables predict.
+- **Latch draws moved by the front-end units (kept apart).** The offset session draws its devices in deck order. With the units drawn in the front end's old place every later device of the deck draws anew, and the offset bench at each corner (schematic, a tree with the units drawn in place) gave residual_mv 20 (the ramp's reach) at tt, ss_hot and ss_cold and 15.05 mV at ff_cold, set by latches of those new draws (seed 1010's ee with 85 mV of its own offset, seed 1015's do, seed 1004's ee). This is the open residual fault on another sample, as in attempts 4 and 5 above, and not the front end. The session now places the front end last and spends the 230 draws its single devices took in their old place, so each seed keeps its latch and clock draws.
+- **Residual at tt grew with the front-end units (open).** On the kept latch draws the worst residual at tt is 10.76 mV against 10.33 mV before the units, again seed 1017's do. Its front end moved fe_trim from 33 to 32 and its input at zero pad from -10.43 to -7.50 mV, and the logic put its trim at 38 instead of 37. Its flips on the pad ramp moved from -7.33 and -13.33 mV to -7.76 and -13.76 mV, both below zero at either code, as in Latch hysteresis above. No change was tried for this figure.
 
 ## Clock divider at ss_hot
 
@@ -285,6 +293,7 @@ These benches and the pi fault's rerun at four corners come to about 155 CPU min
 - **Kit cells with their wire resistors shorted (not landed).** The lane deck at tt has 23,387 equations, most of them the nodes of the kit cells' parasitic networks, whose resistors are 0.3 to 20 ohm. A copy of the served cells with each resistor network collapsed into its net and every capacitor kept ran the first 3 ns of the lane deck in 299.5 CPU s and 1,048 time points against 151.2 s and 768 points with the networks, so the flip-flops' internal nodes without their wires made the solve harder, not easier. The kit's netlists stay as served.
 - **Cosim bench out of CI.** The cosim bench was one long transistor run of the project's own rows, 26 to 34 CPU minutes and the last bench to end in every sign-off run. It now runs from a study configuration of its own (`make cosim`, benches/cosim.toml), like the hysteresis bench, and CI does not run it. signoff judges its rows there with `signoff run`, which gives every other check of that configuration N/A.
 - **Clean-clone run of commit 79e7055 held to two cores (over 105 minutes).** With the lane bench at tt alone, the cosim bench out of CI, the merged DAC units in the block decks and the flow's data registers on plain flops, the run under `taskset -c 0,1` had not finished at 105 minutes. The build took 6 minutes, and every clean bench run but the flow had ended, 181.0 CPU minutes of them (lane_load 80.8 in six runs, offset 51.5, model 21.9, lane 12.0, pi 10.9, op 2.7, ctle 1.1), while the flow was in global routing and the fault reruns and `make check` had not started. Let onto all eight cores then, it ended SIGNOFF OPEN after 143.6 minutes in all, with 269.2 CPU minutes of bench runs (flow 62.7, fault reruns 25.6). Each lane or step-load lane run took 720 to 994 CPU s, about what it took on 8 cores, but the offset bench took 759 to 787 s a corner against about 523 s in the 8-core run of commit 08cbca0. `make cosim` ran on another core for most of the run. A first start of the same run was stopped after 17 minutes, because an affinity change meant for the other jobs on the machine had also moved the run's processes off its two cores. What is left is the lane decks (about two thirds of each lane run, with the kit cells' parasitic networks most of their 23,387 equations), the offset bench's 20 seeds at four corners and the flow. A rehearsal on commit d2f3a65 without the cosim bench, stopped after 70 minutes, had run the merged lane deck at ff_cold for over 22 CPU minutes, which is why the lane decks take the served cells.
+- **Clean-clone run of commit dc7e153 on a two-core machine (inside 105 minutes).** With the same benches, the front-end units and the fe_trim rule of the offset calibration, the run under `taskset -c 0,1` on a machine of two cores, with nothing else running, ended with exit status 0 after 72 min 22 s and 134.2 CPU minutes of bench runs (lane_load 40.3, offset 31.3 with its 200 front-end draws a corner, flow 27.1, model 10.7, fault reruns 11.6). Each lane or step-load lane run took 346 to 515 CPU s and the flow 1627.7 s, about half of what they took in the run of commit 79e7055, so the machine and its load made most of the difference. One run on one machine proves no margin, so the time of the next run on a loaded machine can be longer.
 
 ## Trained-lane repairs of the logic
 

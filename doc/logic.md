@@ -268,7 +268,7 @@ These runs were made on the RTL as it stands:
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | no warning, no waiver |
 | synthesis | `make rtl-synth` (Yosys 0.69 with read_slang, generic synth) | no latch, check passes, 5761 cells and 1022 flops (kit buffer on clk_word read from its Liberty as a black box) |
 | reset | `signoff sim signoff/lane.toml reset --corner tt` (Icarus 13) | unknown_outputs = 0, outputs_checked = 121 |
-| functional | `make rtl-test` (Icarus 13, about 50 s) | 24 passed, 0 failed |
+| functional | `make rtl-test` (Icarus 13, about 50 s) | 25 passed, 0 failed |
 | training sweep | `make rtl-sweep` (Icarus 13, about 6 minutes) | see below |
 | logic bench | `build/bin/logic_bench tests/cases/tt.params` (Verilator 5.046) | failures = 0, cases = 25 with one listed miss (error_latch_100mv_absorbed_with_noise), cal_fail_flagged = 1, bench_cpu_s = 4.8 |
 | planted logic bugs | `make check` (tests/logic_faults_test.sh) | tests/faults/vote_floor_64.patch fails lock_windows_clear_vote_floor, tests/faults/dlev_frozen_in_mission.patch fails mission_gain_step_to_1p30, and tests/faults/fe_bound_fails.patch fails front_end_beyond_fe_trim_taken_by_data_trims, each on a copy of the tree |
