@@ -135,7 +135,7 @@ A data latch's raw offset is its input with cal on at fe_trim 32 less its own th
 
 200 further draws (seeds 2001 to 2200) of the bias block and the front end alone are solved at the operating point with cal on and CTLE code 6. A draw's reach is where its own fe_trim bit currents, taken through the nominal slope, move the data-latch input at codes 0 and 63, and a draw lies beyond it when its input at fe_trim 32 does. At tt fe_trim moves the input by at least 48.47 mV from code 32 in every draw, and by 95.64 and 92.65 mV without mismatch.
 
-The case beyond the reach is the die without draws, with the 24 devices on the negative inputs of both CTLE stages and the data buffer shifted by one threshold (+52.4 to +68.3 mV, found by a secant search at each corner) until the data-latch input reads 127.5 to 128.5 mV at fe_trim 32 at the operating point. The logic calibrates it on transistors and the session ends at its codes. fe_trim runs to code 0, which leaves 29 to 34 mV on the data-latch inputs, and the data trims take that without cal_fail. With the data buffer that far off balance its pad gain falls to 0.083 to 0.129 against 0.30 to 0.42, so the case's residual on a pad ramp is not measured, and the table says what the calibration left.
+The case beyond the reach is the die without draws, with the 24 devices on the negative inputs of both CTLE stages and the data buffer shifted by one threshold (+52.4 to +68.3 mV, found by a secant search at each corner) until the data-latch input reads 127.5 to 128.5 mV at fe_trim 32 at the operating point. The logic calibrates it on transistors and the session ends at its codes. fe_trim runs to code 0, which leaves 29 to 34 mV on the data-latch inputs, and the data trims take that without cal_fail. With the data buffer that far off balance its pad gain falls to 0.083 to 0.129 against 0.30 to 0.42, so the case's residual on a pad ramp is not measured, and the table above gives the residuals its own threshold tables predict at the codes found.
 
 ## Worst offset seed on the lane
 
