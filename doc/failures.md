@@ -185,7 +185,16 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
   The 20 seeds of the residual row held no such die (raw worst 81 to 104 mV), so no row showed the fault. The fix splits each pair side of both CTLE stages and both buffers, and each CTLE tail side, into eight units with a draw each (doc/blocks.md, Front-end units), and lets the data-latch trims take what an fe_trim end code leaves, so cal_fail comes only from a latch trim or dlev at its bound (doc/logic.md, Offset calibration). The logic bench's case front_end_beyond_fe_trim_taken_by_data_trims failed on the old rule with cal_fail and no lock. After the fix the offset bench (clean-clone sign-off run of commit dc7e153) gives 0 draws beyond the reach at every corner, a sigma of 12.74 mV and a least margin of 43.76 mV at tt, and the case ends without cal_fail at every corner with fe_trim at 0, the data trims at 19 to 22 and table residuals within 2.5 mV.
 - **Case beyond the reach on a seed's draws (replaced).** The case first took seed 1001's draws and shifted the negative-input devices on top. With the old front end its data-latch input went no further than about -108 mV whatever the shift, because the data buffer was near full switch, and at ff_cold the pad gain to the data latches fell to 0.046, under the ramp's floor of 0.05, and the bench stopped. The case is now the die without draws, and it ends at its codes without a pad ramp. Its pad gain is still only 0.083 to 0.129 against 0.30 to 0.42 without the shift, so its residual on the pad is not measured and the bench prints the residuals its tables predict.
 - **Latch draws moved by the front-end units (kept apart).** The offset session draws its devices in deck order. With the units drawn in the front end's old place every later device of the deck draws anew, and the offset bench at each corner (schematic, a tree with the units drawn in place) gave residual_mv 20 (the ramp's reach) at tt, ss_hot and ss_cold and 15.05 mV at ff_cold, set by latches of those new draws (seed 1010's ee with 85 mV of its own offset, seed 1015's do, seed 1004's ee). This is the open residual fault on another sample, as in attempts 4 and 5 above, and not the front end. The session now places the front end last and spends the 230 draws its single devices took in their old place, so each seed keeps its latch and clock draws.
-- **Residual at tt grew with the front-end units (open).** On the kept latch draws the worst residual at tt is 10.76 mV against 10.33 mV before the units, again seed 1017's do. Its front end moved fe_trim from 33 to 32 and its input at zero pad from -10.43 to -7.50 mV, and the logic put its trim at 38 instead of 37. Its flips on the pad ramp moved from -7.33 and -13.33 mV to -7.76 and -13.76 mV, both below zero at either code, as in Latch hysteresis above. No change was tried for this figure.
+- **Residual at tt grew with the front-end units (open).** On the kept latch draws the worst residual at tt is 10.76 mV against 10.33 mV before the units, again seed 1017's do. Its front end moved fe_trim from 33 to 32 and its input at zero pad from -10.43 to -7.50 mV, and the logic put its trim at 38 instead of 37. Its flips on the pad ramp moved from -7.33 and -13.33 mV to -7.76 and -13.76 mV, both below zero at either code, as in Latch hysteresis above. The offset bench on commit e142a29, before the units, against the sign-off run of commit dc7e153 on the same latch draws (schematic) shows how far every residual moves with the front end alone:
+
+| Corner | Trims moved of 80 | Mean and largest move of a residual (mV) | Mean residual magnitude, before and after (mV) | Residuals over 5 mV, before and after | Worst, before and after (mV) |
+|---|---|---|---|---|---|
+| tt | 44 | 1.73, 7.67 (seed 1018 de) | 1.77, 2.16 | 2, 7 | 10.33, 10.76 |
+| ss_hot | 36 | 1.99, 6.28 (seed 1003 do) | 2.05, 2.02 | 5, 5 | 7.03, 6.71 |
+| ss_cold | 51 | 1.63, 11.17 (seed 1015 eo) | 1.75, 2.02 | 5, 7 | 9.61, 8.70 |
+| ff_cold | 54 | 1.87, 10.58 (seed 1005 ee) | 2.11, 1.82 | 8, 7 | 8.95, 6.55 |
+
+  A residual moves by 1.6 to 2.0 mV on average when only the front end's draw changes, and the worst moved up at tt and down at the other three corners. No change was tried for this figure, because any new front-end draw moves it by as much.
 
 ## Clock divider at ss_hot
 
