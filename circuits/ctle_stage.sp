@@ -10,22 +10,22 @@ Rln vdd outn {110*rscale} $ 0.11 V drop at tt
 * INPUT PAIR
 * Each side is eight units with a draw of their own, so the pair offset is
 * 12 mV/sqrt(8) a device and the front end stays inside the fe_trim reach.
-Nip0 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nip1 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nip2 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nip3 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nip4 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nip5 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nip6 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nip7 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nin0 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nin1 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nin2 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nin3 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nin4 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nin5 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nin6 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
-Nin7 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin
+Nip0 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nip1 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nip2 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nip3 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nip4 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nip5 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nip6 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nip7 outn inp sp vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nin0 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nin1 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nin2 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nin3 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nin4 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nin5 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nin6 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
+Nin7 outp inn sn vss nmos_lvt l=20n nfin=48 delvtrand={mmsig*agauss(0,1,1)} $ 384 fins a side, 2.7 uA/fin, J_pfT/4.6
 
 * TAILS
 Ntp0 sp vbn_cs vss vss nmos_lvt l=20n nfin=16 delvtrand={mmsig*agauss(0,1,1)} $ 8 units a side

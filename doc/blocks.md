@@ -71,7 +71,7 @@ Each side of the input pair of both CTLE stages and of both buffers, and each ta
 | cml_buffer, data (k=10) | nfin=30, 8 a side (240) | one device, nfin=160 |
 | cml_buffer, error (k=6) | nfin=18, 8 a side (144) | one device, nfin=96 |
 
-The buffer's tail is shared by both sides, so its draw changes only the gain. With single devices the front end put 34 mV sigma on the data-latch input at fe_trim 32 at tt, while fe_trim moves it by about 95 mV from code 32 without mismatch. With the units the sigma is 12.74 mV and no draw of 200 lies beyond the reach at any corner (doc/datasheet.md, Offset and thresholds).
+The buffer's tail is shared by both sides, so its draw changes only the gain. With single devices the front end put 34 mV sigma on the data-latch input at fe_trim 32 at tt (offset bench on the tree of commit 89a74c3, schematic), while fe_trim moves it by about 95 mV from code 32 without mismatch. With the units the sigma is 12.74 mV and no draw of 200 lies beyond the reach at any corner (doc/datasheet.md, Offset and thresholds).
 
 ## Latch pair density
 

@@ -129,7 +129,7 @@ The figures come from the clean-clone sign-off run of commit dc7e153 (schematic)
 
 The calibration finds the error path's own zero on dlev before the error-latch trims (doc/logic.md, Offset calibration), and a draw's error-latch tables are taken next to that code. No trim of the 320 ended at a bound (codes 20 to 46), and fe_trim lay between 23 and 41. At tt one residual of 80 exceeds 10 mV: seed 1017's do keeps +10.76 mV at trim code 38, with its flips on the pad ramp at -7.76 and -13.76 mV. The other 79 lie within 7.74 mV. With the front end of single devices the same latch kept +10.33 mV at trim 37 (clean-clone sign-off run of commit 54e02bc). The front-end units moved that die's fe_trim from 33 to 32 and the latch's input at zero pad from -10.43 to -7.50 mV, and both its flips lie below zero at either code. The latches' hysteresis is the suspected cause, and the row stands in signoff/pending after five attempts (doc/failures.md, Offset bench).
 
-A data latch's raw offset is its input with cal on at fe_trim 32 less its own threshold at trim 32, so it carries the front end's offset. The front-end units brought the worst raw offset from 81 to 104 mV down to 48 to 57 mV.
+A data latch's raw offset is its input with cal on at fe_trim 32 less its own threshold at trim 32, so it carries the front end's offset. The front-end units brought the worst raw offset from 81 to 104 mV (clean-clone run of commit 79e7055) down to 48 to 57 mV.
 
 ### Front end against the fe_trim reach
 

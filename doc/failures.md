@@ -68,6 +68,7 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **Operating point failed at ff_cold without the back end.** Gmin and source stepping both failed inside the transient, with singular-matrix warnings at the interpolator output. A plain .op of the same circuit with itl1=500 and gminsteps=50 converged by source stepping, so the bench runs that .op first and gives its node voltages to the transient as nodesets.
 - **Holding pairs above the density ceiling at ff_cold (fixed, see Latch pair density).** All ten holding pairs run at 0.68 to 0.70 of J_pfT at their worst phase against 0.65, with the reading pairs at 0.45 to 0.52. The hold clock device is 20 fins a unit against 12 for the track device, so in its own half period the holding pair carries about 5/3 of the reading pair's current over only 36/32 of its fins.
 - **Closed DAC switches below saturation (accepted).** The headroom figure now counts the DAC units under the switches, and the switches are printed apart. At every corner the closed steering switches of the latch trims fall 140 to 190 mV below saturation when their latch output is at its low level near the clock peak (0.26 V at tt). Their gates are CMOS lines at vdd, so a closed switch has a Vdsat near 0.2 V while its source sits only about 0.05 V under that output. The DAC unit under each switch stays saturated, by 56 mV at least (ss_cold).
+- **CTLE tail rules named single devices (fixed).** Once each CTLE tail side became eight units (Ntp0 to Ntp7 and Ntn0 to Ntn7), the op bench stopped before its first figure, because its role rules still named N3 and N4 of ctle_stage and the bench refuses a rule that matches no device. The rules now take every numbered Ntp and Ntn unit, and the op bench at tt gave the same densities as before (0.4082 and 0.5651, schematic).
 
 ## Crossed corners
 
@@ -178,13 +179,13 @@ Each entry gives what failed, its cause and its fix. Entries are in the order th
 - **A sampling latch that keeps one decision over the whole ramp (open).** In the draws of attempt 4, seed 1015's odd data latch at tt decided 0 at every level of the ramp, which took its input from 27.5 mV below to 20.4 mV above the input at zero pad. Its first trim search with cal on put its flip between codes 46 and 47 at 0 mV, while its second search, at fe_trim 24 and -20.9 mV, decided 0 at every trial down to code 33, so the table rests on one anchor and the logic chose code 40. A batch run of the same draw with the final codes and a triangle at the pad (cal off, 10 ns) shows the latch output at the end of each track phase between -0.12 and -0.19 V for every input from -32 to -6.5 mV, with a gain of about 2.8, which puts its threshold at code 40 near +35 mV against -21 mV in its table. The same latch is unmeasured without the dummies, so it belongs to the draw, and at ss_hot it flips 45.0 mV apart with and without them. The batch run with the latch's trim at 32, 40 and 48 kept it at 1, 0 and 0 over the whole triangle, with its output at the end of track between +0.08 and +0.17 V, -0.12 and -0.19 V, and -0.18 and -0.22 V, so the trim, which acts on the held outputs, sets the decision, and the input barely moves it. The hold clock device is a single device a latch with the whole 12 mV draw. With 30 mV taken off the threshold of every hold clock device, the hysteresis bench at tt without mismatch widened the band at code 32 from 4.80 to 8.00 mV and lost a flip within the reach at codes 8 and 56, where 24 mV added to every track clock device had left the bands as they were. A hold device drawn low keeps the holding pair regenerating through the track phase, which fits a latch that keeps its state. Which device of seed 1015's latch is drawn low was not read. The two seeds with the highest latch clock common mode at tt (1002 at 0.391 V and 1015 at 0.387 V, against 0.362 V without mismatch) hold the widest bands, which has not been shown to be the cause. The largest residual, seed 1010's odd data latch at -13.88 mV, sits at trim 46, where its own offset is -84.8 mV.
 - **Unit clock devices with 12-fin dummies (offset_residual, attempt 5, not landed).** Each clock device of the latch was split into four units with a draw each (3 and 5 fins a unit on the track and hold sides), so that one draw moves a side by about 6 mV, and the dummies went to 12 fins a unit. Without mismatch the hysteresis bench at tt gave 0.00 mV at code 32, 0.80 and 1.60 mV at code 8 and 1.60 mV at code 56. In the offset runs (`signoff sim signoff/lane.toml offset`, the latch of commit 8522651 in a copy of commit 1f30048, schematic) 79 of 80 latches at tt lay within 9.12 mV, with a mean band of 0.26 mV and a median of 0.00 mV, and 78 of 80 at ss_hot within 10.35 mV (mean band -0.20 mV). residual_mv was 20, the reach, at both, because seed 1015's even error latch at tt, and both its error latches at ss_hot, flipped no way within the reach, and its data latches at ss_hot kept bands of 24.0 and 21.0 mV (residuals 10.35 and 7.35 mV). Every latch outside 9.12 mV at tt and 8.57 mV at ss_hot belongs to seed 1015, so the latch was not landed and the other rows were not run.
 - **Sticky latches follow the seed's tail bias (open).** Seed 1015 holds the worst latches both with 8 and with 14 devices a latch, which draw the latch devices differently, while the bias block's draw, and with it vbn_cs and vck_cm, stays the same in every run. With the 6 devices of the latch as it stands, its latches keep bands of at most 5.21 mV and residuals within 3.69 mV (the offset bench on seed 1015 alone at tt, the latch of commit 3f61b41 in a copy of the tree). Its vbn_cs is 0.334 V at tt and 0.332 V at ss_hot, the second lowest and the lowest of the 20 seeds, against 0.362 and 0.373 V without mismatch. vbn_cs sets the tails of the clock buffers, and a weaker track phase would leave the holding pair regenerating. Seed 1017, whose odd data latch sets the row at tt on the draws of commit 54e02bc, has the third lowest vbn_cs at tt (0.335 V), and seed 1004, the lowest (0.319 V), holds the worst latch outside seed 1015 in attempt 5 at both corners (9.12 mV at tt, 8.57 mV at ss_hot). In the offset run at tt on those draws (commit 3446f55), the latch clocks' differential swing over the run after its first nanosecond follows vbn_cs: 0.25 to 0.50 Vppd for the four seeds of lowest vbn_cs against 0.57 to 0.70 Vppd for the six highest, and seed 1015 has 0.472 Vppd at the data latches and 0.367 Vppd at the error latches with a clock common mode of 0.387 V, the second highest after seed 1002 (0.391 V). A clock path on its own bias line (DR23) or a latch that resets at the least clock swing is where we would look next.
-- **Front end beyond the fe_trim reach (fixed).** A die whose front end put more on the data-latch input than fe_trim takes out never trained. The offset bench now holds 200 draws of the bias block and the front end (seeds 2001 to 2200, operating point with cal on, CTLE code 6) against the reach that each draw's own fe_trim bit currents give, and calibrates a case on transistors, the die without draws with the negative-input devices of both CTLE stages and the data buffer shifted until the data-latch input reads 130 mV at fe_trim 32. On the tree before the fix (offset bench at each corner, schematic) the front end's sigma at the data-latch input was 34.27 mV at tt, 28.94 at ss_hot, 37.33 at ss_cold and 38.51 at ff_cold, 2, 2, 5 and 4 draws lay beyond the reach, and the least margin was -41.92 mV at tt (seed 2100) and -52.04 mV at ff_cold. The case read 125.7 to 126.7 mV in its calibration transient and ended with cal_fail at every corner, fe_trim at 0 and the data trims at 19 to 22. There were two causes.
-  - Each input pair and tail of the front end was one wide device with one 12 mV draw. One device at 12 mV moved the data-latch input by 15.8 mV for a buffer pair device, 11.7 and 11.0 mV for the second CTLE stage's pair and tail and 8.8 and 8.0 mV for the first's (tt, operating point), while fe_trim moves it by about 95 mV from code 32 without mismatch (2.99 mV a code at tt) and less where a draw lowers the DAC bias (at least 48.5 mV over the 200 draws at tt, on the tree after the fix).
+- **Front end beyond the fe_trim reach (fixed).** A die whose front end put more on the data-latch input than fe_trim takes out never trained. The offset bench now holds 200 draws of the bias block and the front end (seeds 2001 to 2200, operating point with cal on, CTLE code 6) against the reach that each draw's own fe_trim bit currents give, and calibrates a case on transistors, the die without draws with the negative-input devices of both CTLE stages and the data buffer shifted until the data-latch input reads 130 mV at fe_trim 32. On the tree before the fix (offset bench at each corner on the tree of commit 89a74c3, schematic, whose clean-clone run on record gave the same 2 to 5 draws and cal_fail at every corner) the front end's sigma at the data-latch input was 34.27 mV at tt, 28.94 at ss_hot, 37.33 at ss_cold and 38.51 at ff_cold, 2, 2, 5 and 4 draws lay beyond the reach, and the least margin was -41.92 mV at tt (seed 2100) and -52.04 mV at ff_cold. The case read 125.7 to 126.7 mV in its calibration transient and ended with cal_fail at every corner, fe_trim at 0 and the data trims at 19 to 22. There were two causes.
+  - Each input pair and tail of the front end was one wide device with one 12 mV draw. One device at 12 mV moved the data-latch input by 15.8 mV for a buffer pair device, 11.7 and 11.0 mV for the second CTLE stage's pair and tail and 8.8 and 8.0 mV for the first's (tt, operating point of the bias block and front end with one device shifted at a time, on the tree before the fix, schematic), while fe_trim moves it by about 95 mV from code 32 without mismatch (2.99 mV a code at tt) and less where a draw lowers the DAC bias (at least 48.5 mV over the 200 draws at tt, on the tree after the fix).
   - offset_cal raised cal_fail whenever the fe_trim search ended at code 0 or 63, before the data-latch trims could take what was left.
 
   The 20 seeds of the residual row held no such die (raw worst 81 to 104 mV), so no row showed the fault. The fix splits each pair side of both CTLE stages and both buffers, and each CTLE tail side, into eight units with a draw each (doc/blocks.md, Front-end units), and lets the data-latch trims take what an fe_trim end code leaves, so cal_fail comes only from a latch trim or dlev at its bound (doc/logic.md, Offset calibration). The logic bench's case front_end_beyond_fe_trim_taken_by_data_trims failed on the old rule with cal_fail and no lock. After the fix the offset bench (clean-clone sign-off run of commit dc7e153) gives 0 draws beyond the reach at every corner, a sigma of 12.74 mV and a least margin of 43.76 mV at tt, and the case ends without cal_fail at every corner with fe_trim at 0, the data trims at 19 to 22 and table residuals within 2.5 mV.
-- **Case beyond the reach on a seed's draws (replaced).** The case first took seed 1001's draws and shifted the negative-input devices on top. With the old front end its data-latch input went no further than about -108 mV whatever the shift, because the data buffer was near full switch, and at ff_cold the pad gain to the data latches fell to 0.046, under the ramp's floor of 0.05, and the bench stopped. The case is now the die without draws, and it ends at its codes without a pad ramp. Its pad gain is still only 0.083 to 0.129 against 0.30 to 0.42 without the shift, so its residual on the pad is not measured and the bench prints the residuals its tables predict.
-- **Latch draws moved by the front-end units (kept apart).** The offset session draws its devices in deck order. With the units drawn in the front end's old place every later device of the deck draws anew, and the offset bench at each corner (schematic, a tree with the units drawn in place) gave residual_mv 20 (the ramp's reach) at tt, ss_hot and ss_cold and 15.05 mV at ff_cold, set by latches of those new draws (seed 1010's ee with 85 mV of its own offset, seed 1015's do, seed 1004's ee). This is the open residual fault on another sample, as in attempts 4 and 5 above, and not the front end. The session now places the front end last and spends the 230 draws its single devices took in their old place, so each seed keeps its latch and clock draws.
+- **Case beyond the reach on a seed's draws (replaced).** The case first took seed 1001's draws and shifted the negative-input devices on top (offset bench of commit 168ff96, schematic). With the old front end its data-latch input went no further than about -108 mV whatever the shift, because the data buffer was near full switch, and at ff_cold the pad gain to the data latches fell to 0.046, under the ramp's floor of 0.05, and the bench stopped. The case is now the die without draws, and it ends at its codes without a pad ramp. Its pad gain is still only 0.083 to 0.129 against 0.30 to 0.42 without the shift, so its residual on the pad is not measured and the bench prints the residuals its tables predict.
+- **Latch draws moved by the front-end units (kept apart).** The offset session draws its devices in deck order. With the units drawn in the front end's old place every later device of the deck draws anew, and the offset bench at each corner (schematic, a working tree with the units drawn in place, not committed) gave residual_mv 20 (the ramp's reach) at tt, ss_hot and ss_cold and 15.05 mV at ff_cold, set by latches of those new draws (seed 1010's ee with 85 mV of its own offset, seed 1015's do, seed 1004's ee). This is the open residual fault on another sample, as in attempts 4 and 5 above, and not the front end. The session now places the front end last and spends the 230 draws its single devices took in their old place, so each seed keeps its latch and clock draws.
 - **Residual at tt grew with the front-end units (open).** On the kept latch draws the worst residual at tt is 10.76 mV against 10.33 mV before the units, again seed 1017's do. Its front end moved fe_trim from 33 to 32 and its input at zero pad from -10.43 to -7.50 mV, and the logic put its trim at 38 instead of 37. Its flips on the pad ramp moved from -7.33 and -13.33 mV to -7.76 and -13.76 mV, both below zero at either code, as in Latch hysteresis above. The offset bench on commit e142a29, before the units, against the sign-off run of commit dc7e153 on the same latch draws (schematic) shows how far every residual moves with the front end alone:
 
 | Corner | Trims moved of 80 | Mean and largest move of a residual (mV) | Mean residual magnitude, before and after (mV) | Residuals over 5 mV, before and after | Worst, before and after (mV) |
@@ -370,6 +371,7 @@ Each new case below was run once on the RTL of commit 4a36a92, before the repair
 
 - **Sign bit swapped in the current DAC stopped the model bench.** The first slip tried for a fault on a model row was the bit-5 steering pair of circuits/current_dac.sp driven from the wrong phases (b5 and its complement exchanged), which reaches all six DACs. The model bench at tt on a copy of commit 3f61b41 with that change stopped in its code walk with "lead: no data edge near a latch clock crossing" and measured no row. At code 32 the changed DAC steers all 63 units to one side, so the walk's data step, which passes the data buffer with fe_trim at 32, no longer crosses zero at the latch input. A crash is no catch, so this slip was not kept.
 - **Fix: fe_trim DAC with its output pair crossed.** The fault kept (fe_trim_crossed) crosses only the fe_trim DAC's outputs at its instance in the front end. Code 32 stays within one unit of balance, so every block measurement runs, and the model's fe_trim table, a line through the data-latch input at five codes, takes the reversed slope (+2.99 mV a code against -2.99 at tt). In the model's replay at tt the calibration ran fe_trim to code 0, and in its trace at +200 ppm the offset step failed on cal_fail after about 620 words, inside its 2048-word time-out. The model bench left all 128 runs unlocked at every corner, so cdr_lock read 8000 words against 1287 on the clean tree at tt (commit 3f61b41, model on schematic block parameters).
+- **fe_trim_crossed trains through at ss_hot (noted).** Since an fe_trim end code no longer raises cal_fail, the data-latch trims take what the crossed fe_trim search leaves wherever they can. In the clean-clone sign-off run of commit dc7e153 (model on schematic block parameters) the fault's model bench locked all 128 runs at ss_hot, worst 1409 words, and left all 128 unlocked at tt, ss_cold and ff_cold, so cdr_lock still fails and the fault is still caught, at three corners of four. We did not weaken the calibration to catch it at ss_hot.
 
 ## Margin with the phase dither
 
