@@ -111,7 +111,7 @@ The figures come from the clean-clone sign-off run of commit dc7e153 (schematic)
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| residual after calibration, worst (mV) | **10.76** | 6.71 | 8.70 | 6.55 | at most 10 |
+| residual after calibration, worst, kept draws (mV) | **10.76** | 6.71 | 8.70 | 6.55 | at most 10 |
 | seeds | 20 | 20 | 20 | 20 | at least 20 |
 | trim range without mismatch, smaller side, codes 8 to 56 (mV) | 85.53 | 96.54 | 73.63 | 70.18 | at least 60 |
 | error threshold at full code from zero input, without mismatch (mV) | 143.60 | 138.83 | 141.13 | 145.16 | at least 120 |
@@ -127,7 +127,7 @@ The figures come from the clean-clone sign-off run of commit dc7e153 (schematic)
 | case residuals predicted by its tables, data latches (mV) | 1.48, 1.46 | 2.11, 2.10 | 0.01, 2.49 | 2.38, 2.38 | |
 | CPU seconds | 427.7 | 437.5 | 497.8 | 517.6 | |
 
-The calibration finds the error path's own zero on dlev before the error-latch trims (doc/logic.md, Offset calibration), and a draw's error-latch tables are taken next to that code. No trim of the 320 ended at a bound (codes 20 to 46), and fe_trim lay between 23 and 41. At tt one residual of 80 exceeds 10 mV: seed 1017's do keeps +10.76 mV at trim code 38, with its flips on the pad ramp at -7.76 and -13.76 mV. The other 79 lie within 7.74 mV. With the front end of single devices the same latch kept +10.33 mV at trim 37 (clean-clone sign-off run of commit 54e02bc). The front-end units moved that die's fe_trim from 33 to 32 and the latch's input at zero pad from -10.43 to -7.50 mV, and both its flips lie below zero at either code. The latches' hysteresis is the suspected cause, and the row stands in signoff/pending after five attempts (doc/failures.md, Offset bench).
+The calibration finds the error path's own zero on dlev before the error-latch trims (doc/logic.md, Offset calibration), and a draw's error-latch tables are taken next to that code. No trim of the 320 ended at a bound (codes 20 to 46), and fe_trim lay between 23 and 41. At tt one residual of 80 exceeds 10 mV: seed 1017's do keeps +10.76 mV at trim code 38, with its flips on the pad ramp at -7.76 and -13.76 mV. On the same seeds drawn in deck order it read 20 mV (the ramp's reach) at tt, ss_hot and ss_cold and 15.05 mV at ff_cold (offset bench, schematic, an uncommitted tree with the front-end units drawn in place). The other 79 of the kept draws lie within 7.74 mV. With the front end of single devices the same latch kept +10.33 mV at trim 37 (clean-clone sign-off run of commit 54e02bc). The front-end units moved that die's fe_trim from 33 to 32 and the latch's input at zero pad from -10.43 to -7.50 mV, and both its flips lie below zero at either code. The latches' hysteresis is the suspected cause, and the row stands in signoff/pending after five attempts (doc/failures.md, Offset bench).
 
 A data latch's raw offset is its input with cal on at fe_trim 32 less its own threshold at trim 32, so it carries the front end's offset. The front-end units brought the worst raw offset from 81 to 104 mV (clean-clone run of commit 79e7055) down to 48 to 57 mV.
 
