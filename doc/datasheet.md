@@ -289,6 +289,8 @@ The figures above come from one `.ci/run` on a clean clone of commit dc7e153 und
 
 A second clean-clone run, of commit ff38ccc, which changes only documents, device comments and a fault patch's header after dc7e153, ended the same way (exit status 0, SIGNOFF OPEN with offset_residual at tt open, faults 5 of 5, `make check` 375 passed) after 66 min 12 s on the same machine, with 121.6 CPU minutes of bench runs, 109.0 in clean runs and 12.7 in fault reruns.
 
+A third, of commit 0c0685f, which changes only documents and signoff/pending after ee93f24, ended the same way after 66 min 42 s in a mktemp folder with capitals in its name, with 123.1 CPU minutes of bench runs, 111.2 in clean runs and 11.9 in fault reruns.
+
 The same benches took 269.2 CPU minutes in the run of commit 79e7055, held to two cores of an 8-core machine with `make cosim` on another core, which had not finished at 105 minutes and was let onto all eight cores to end after 143.6 minutes. The flow alone took 62.7 CPU minutes there against 27.1 here, so most of the difference lies in the machine and its load, not in the tree (doc/failures.md, CI time).
 
 The earlier runs were on 8 cores. The clean-clone run of commit b7d410c ended SIGNOFF OPEN with 40 of 41 spec items passed, all four faults caught and 321 tests passed, in 53 min 15 s, with 277.0 CPU minutes of bench runs (flow 35.9 and 1.6, lane at four corners 51.1, lane_load 73.3, model 24.1, offset 38.6, cosim 28.6, pi 11.3 and 8.9).
