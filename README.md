@@ -31,7 +31,7 @@ Every circuit figure comes from schematic simulation in ngspice (nothing is draw
 | PRBS31 in mission mode with the front-end gain ramped to 0.85 and 1.15 after the freeze | 0 errors, at least 1e6 bits in each run, at every corner | 0 (own row) | model bench (model) |
 | Margin at 1e-12, estimate with 0.01 UI rms random jitter, 1 mV rms noise and the loop's own phase dither | 0.198 UI at tt, 0.126 UI at ff_cold (not met); 0.270 and 0.212 UI without the dither | at least 0.15 (stretch) | model bench (model) |
 | CTLE peaking, least and most | -0.11 and 13.38 dB at ss_hot, -0.14 and 14.92 dB at ss_cold | at most 2, at least 10 | ctle bench (schematic) |
-| Offset residual after calibration, 20 seeds at 12 mV sigma | 10.76 mV at tt (not met, one latch of 80), 6.5 to 8.7 mV at the other corners on the kept draws; 20 mV (the ramp's reach) at tt, ss_hot and ss_cold on the same seeds drawn in deck order (not met) | at most 10 | offset bench (schematic) |
+| Offset residual after calibration, 20 seeds at 12 mV sigma | 10.76 mV at tt (not met, one latch of 80), 6.5 to 8.7 mV at the other corners on the kept draws; 20 mV (the ramp's reach) at tt, ss_hot and ss_cold and 15.05 mV at ff_cold on the same seeds drawn in deck order (not met; an uncommitted tree with the front-end units drawn in place) | at most 10 | offset bench (schematic) |
 | Front end against the fe_trim reach | 0 of 200 draws beyond it at every corner (sigma 10.7 to 14.4 mV at the data-latch input); a die with 126 mV there calibrates without cal_fail at every corner | none in the specification (rows of our own) | offset bench (schematic) |
 | Trim range, error threshold at full code | 70.2 to 96.5 mV; 138.8 to 145.2 mV | at least 60; at least 120 | offset bench (schematic) |
 | Latch hysteresis band without mismatch, data samplers at trim 32, 8 and 56 | 4.80, 9.60 to 10.40 and 9.60 to 10.40 mV at tt; 4.00, 12.80 to 13.60 and 17.60 to 18.40 mV at ss_hot; 3.20, 6.40 to 7.20 and 7.20 to 8.00 mV at ss_cold; 4.80, 8.00 to 8.80 and 8.80 to 9.60 mV at ff_cold | none in the specification | hysteresis bench (schematic, commit e83cde1) |

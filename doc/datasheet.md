@@ -269,27 +269,27 @@ doc/crossed_corners.md gives the ctle, op, pi and lane benches at slow devices w
 
 The figures above come from one `.ci/run` on a clean clone of commit dc7e153 under /tmp/CiRun_1556/Lane, a folder with capitals in its path, with ../shared copied beside it, an empty HOME and CI=true, started with `taskset -c 0,1 bash .ci/run` on a machine of two cores, on which nothing else ran but the reading and editing of documents. It ended with exit status 0 after 72 min 22 s, inside the 105 minutes aimed at for two cores. The package install, the build and `make check` took about 2.4 minutes of it, the spec items 63.1 minutes and the fault reruns 6.9 minutes. The lock compared equal, 41 of 42 spec items passed, the one open item being offset_residual at tt, which stands in signoff/pending, and all five faults were caught (faults 5 of 5), so signoff ended SIGNOFF OPEN. `make check` gave 375 passed and 0 failed. Its bench runs took 134.2 CPU minutes, 122.6 in clean runs and 11.6 in fault reruns.
 
-| Bench runs | CPU minutes |
-|---|---|
-| lane_load, 6 runs | 40.3 |
-| offset, 4 runs | 31.3 |
-| flow, 1 run | 27.1 |
-| model, 4 runs | 10.7 |
-| lane, 1 run | 6.5 |
-| pi, 4 runs | 4.7 |
-| op, 4 runs | 1.4 |
-| ctle, 2 runs | 0.5 |
-| logic, reset, channel | 0.0 |
-| fault fe_trim_crossed, model at 4 corners | 6.2 |
-| fault pi_polarity_swap, pi at 4 corners | 3.7 |
-| fault flow_derate_cells_only, flow to the floorplan | 0.9 |
-| fault ctle_branch_polarity, ctle at 2 corners | 0.8 |
-| fault cal_settle_short, logic | 0.0 |
-| total | 134.2 |
+| Bench runs | CPU minutes, dc7e153 | CPU minutes, 0c0685f |
+|---|---|---|
+| lane_load, 6 runs | 40.3 | 38.8 |
+| offset, 4 runs | 31.3 | 27.9 |
+| flow, 1 run | 27.1 | 25.2 |
+| model, 4 runs | 10.7 | 7.7 |
+| lane, 1 run | 6.5 | 6.6 |
+| pi, 4 runs | 4.7 | 3.4 |
+| op, 4 runs | 1.4 | 1.1 |
+| ctle, 2 runs | 0.5 | 0.5 |
+| logic, reset, channel | 0.0 | 0.1 |
+| fault fe_trim_crossed, model at 4 corners | 6.2 | 6.6 |
+| fault pi_polarity_swap, pi at 4 corners | 3.7 | 3.7 |
+| fault flow_derate_cells_only, flow to the floorplan | 0.9 | 1.1 |
+| fault ctle_branch_polarity, ctle at 2 corners | 0.8 | 0.4 |
+| fault cal_settle_short, logic | 0.0 | 0.1 |
+| total | 134.2 | 123.1 |
 
 A second clean-clone run, of commit ff38ccc, which changes only documents, device comments and a fault patch's header after dc7e153, ended the same way (exit status 0, SIGNOFF OPEN with offset_residual at tt open, faults 5 of 5, `make check` 375 passed) after 66 min 12 s on the same machine, with 121.6 CPU minutes of bench runs, 109.0 in clean runs and 12.7 in fault reruns.
 
-A third, of commit 0c0685f, which changes only documents and signoff/pending after ee93f24, ended the same way after 66 min 42 s in a mktemp folder with capitals in its name, with 123.1 CPU minutes of bench runs, 111.2 in clean runs and 11.9 in fault reruns.
+A third, of commit 0c0685f, which changes only documents and signoff/pending after ee93f24, ended the same way (exit status 0, SIGNOFF OPEN with offset_residual at tt open, faults 5 of 5, `make check` 375 passed) after 66 min 42 s on the same two-core machine, in a mktemp folder under /tmp with capitals in its name, with 123.1 CPU minutes of bench runs, 111.2 in clean runs and 11.9 in fault reruns; the table above gives them by bench beside the run of dc7e153.
 
 The same benches took 269.2 CPU minutes in the run of commit 79e7055, held to two cores of an 8-core machine with `make cosim` on another core, which had not finished at 105 minutes and was let onto all eight cores to end after 143.6 minutes. The flow alone took 62.7 CPU minutes there against 27.1 here, so most of the difference lies in the machine and its load, not in the tree (doc/failures.md, CI time).
 
